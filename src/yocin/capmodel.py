@@ -1,0 +1,78 @@
+"""Capacitance model: C and Miller tables C(slew, load) per pin and edge, and their interpolation.
+
+The table is bilinear in (ln slew, ln load); a point outside the grid is an error, never an
+extrapolation. The committed form is lib/<corner>/<cell>.cap.json (architecture 5.7); the held-out
+check reads only that file.
+"""
+
+from __future__ import annotations
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+from yocin import YocinError
+
+SCHEMA = "yocin-cap-1"
+
+
+def _bracket(axis: np.ndarray, x: float, name: str) -> tuple[int, float]:
+    """Index i and weight w with x = axis[i] + w (axis[i+1] - axis[i]) in log space."""
+    if len(axis) < 2 or np.any(np.diff(axis) <= 0) or np.any(axis <= 0):
+        raise YocinError(f"{name} axis is not a rising list of positive values: {list(axis)}")
+    if not (axis[0] <= x <= axis[-1]) or not math.isfinite(x):
+        raise YocinError(f"{name} {x:g} is outside the table [{axis[0]:g}, {axis[-1]:g}]: no extrapolation")
+    i = int(np.searchsorted(axis, x, side="right") - 1)
+    i = min(i, len(axis) - 2)
+    lx, l0, l1 = math.log(x), math.log(axis[i]), math.log(axis[i + 1])
+    return i, (lx - l0) / (l1 - l0)
+
+
+def interpolate(slews, loads, table, slew: float, load: float) -> float:
+    """Bilinear interpolation in (ln slew, ln load); table[i][j] is at (slews[i], loads[j])."""
+    s = np.asarray(slews, dtype=float)
+    c = np.asarray(loads, dtype=float)
+    t = np.asarray(table, dtype=float)
+    if t.shape != (len(s), len(c)):
+        raise YocinError(f"table shape {t.shape} does not match axes ({len(s)}, {len(c)})")
+    if not np.all(np.isfinite(t)):
+        raise YocinError("table holds a NaN or an infinite value")
+    i, u = _bracket(s, slew, "slew")
+    j, v = _bracket(c, load, "load")
+    return float((1 - u) * (1 - v) * t[i, j] + u * (1 - v) * t[i + 1, j]
+                 + (1 - u) * v * t[i, j + 1] + u * v * t[i + 1, j + 1])
+
+
+def load(path: Path) -> dict:
+    """Read a cap.json; a missing or garbled file is an error naming it."""
+    path = Path(path)
+    if not path.is_file():
+        raise YocinError(f"capacitance model {path} is missing")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as e:
+        raise YocinError(f"capacitance model {path} is not JSON: {e}") from e
+    if data.get("schema") != SCHEMA:
+        raise YocinError(f"capacitance model {path}: schema is {data.get('schema')!r}, not {SCHEMA!r}")
+    for pin, p in data.get("pins", {}).items():
+        for edge in ("rise", "fall"):
+            e = p.get("edges", {}).get(edge)
+            if e is None:
+                raise YocinError(f"capacitance model {path}: pin {pin} has no {edge} edge")
+            for key in ("slew_ps", "load_ff", "c_switching", "c_held", "miller", "state", "output", "outputs_before"):
+                if key not in e:
+                    raise YocinError(f"capacitance model {path}: {pin} {edge} lacks {key}")
+    if not data.get("pins"):
+        raise YocinError(f"capacitance model {path} has no pins")
+    return data
+
+
+def save(path: Path, data: dict) -> None:
+    data = dict(data, schema=SCHEMA)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(path.suffix + ".tmp")
+    tmp.write_text(json.dumps(data, indent=1, sort_keys=False) + "\n")
+    tmp.replace(path)

@@ -1,0 +1,78 @@
+"""yocin's command line: extract, characterize, liberty, heldout, kitcap."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from yocin import ROOT, YocinError
+
+FIRST_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
+
+
+def _cells(args) -> list[str]:
+    return args.cells or FIRST_CELLS
+
+
+def cmd_extract(args) -> int:
+    from yocin import extract
+    cells = args.cells or list(extract.CELLS)
+    for p in extract.extract_all(cells, Path(args.out), args.jobs):
+        print(p.relative_to(ROOT) if p.is_relative_to(ROOT) else p)
+    return 0
+
+
+def cmd_characterize(args) -> int:
+    from yocin import jobs
+    for cp, lp in jobs.characterize(_cells(args), args.corner, Path(args.out), args.jobs, args.resume):
+        print(f"wrote {lp} and {cp}")
+    return 0
+
+
+def cmd_liberty(args) -> int:
+    """Liberty and cap.json again from stored results, with no simulation."""
+    import json
+    from yocin import jobs
+    for c in _cells(args):
+        su = jobs.setup(c, args.corner)
+        rp = jobs.result_path(args.corner, c)
+        if not rp.is_file():
+            raise YocinError(f"{c} at {args.corner}: no stored result {rp}; run yocin characterize")
+        cp, lp = jobs.write_models(su, json.loads(rp.read_text()), Path(args.out))
+        print(f"wrote {lp} and {cp}")
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    from yocin import jobs, heldout, kitcap
+    ap = argparse.ArgumentParser(prog="yocin", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    p = sub.add_parser("extract", help="Magic C-only extraction of the kit layouts into netlists/")
+    p.add_argument("cells", nargs="*")
+    p.add_argument("--out", default=str(ROOT / "netlists"))
+    p.add_argument("--jobs", type=int, default=None)
+    p.set_defaults(func=cmd_extract)
+    for name, fn, hlp in (("characterize", cmd_characterize, "run the sessions, write Liberty and cap.json"),
+                          ("liberty", cmd_liberty, "write Liberty and cap.json from stored results")):
+        p = sub.add_parser(name, help=hlp)
+        p.add_argument("--corner", default="tt_025C_1v80")
+        p.add_argument("--cells", nargs="*")
+        p.add_argument("--out", default=str(ROOT / "build" / "lib"))
+        if name == "characterize":
+            p.add_argument("--jobs", type=int, default=jobs.default_jobs())
+            p.add_argument("--resume", action="store_true",
+                           help="take a stored result whose fingerprint matches this deck, netlist and models")
+        p.set_defaults(func=fn)
+    heldout.add_parser(sub)
+    kitcap.add_parser(sub)
+    args = ap.parse_args(argv)
+    try:
+        return args.func(args)
+    except YocinError as e:
+        print(f"yocin: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,115 @@
+"""Pin capacitance from the session's block 1 (architecture 5.6).
+
+Definition: C = Q / ((upper - lower)/100 * vdd), Q = the integral of the pin's own source current over
+[t_a, t_b], the input's crossings of the header's slew thresholds in the order the edge meets them
+(rise: lower then upper; fall: upper then lower). Edge rise = input rising (rise_capacitance).
+Charge flows into the pin on a rising input and out of it on a falling one: the sign is checked before
+any absolute value, and so is t_a < t_b (a reversed integ window gives 0 in ngspice, with no error).
+Miller = C(switching) - C(held), signed: X_sw drives its load, X_hold has its outputs tied to their
+pre-edge level.
+"""
+
+from __future__ import annotations
+
+from yocin import YocinError
+
+
+def capacitance(q: float, t_a: float, t_b: float, edge: str, frac: float, vdd: float, where: str) -> float:
+    """C in farads from the charge over the window; fails on a reversed window or a wrong sign."""
+    if not t_a < t_b:
+        raise YocinError(f"{where}: window reversed or empty (t_a {t_a:.4e} s >= t_b {t_b:.4e} s)")
+    if edge == "rise" and not q > 0:
+        raise YocinError(f"{where}: rising input drew charge {q:.4e} C, not into the pin")
+    if edge == "fall" and not q < 0:
+        raise YocinError(f"{where}: falling input drew charge {q:.4e} C, not out of the pin")
+    if edge not in ("rise", "fall"):
+        raise YocinError(f"{where}: edge {edge!r}")
+    c = abs(q) / (frac * vdd)
+    if not c > 0:
+        raise YocinError(f"{where}: C = {c:.4e} F is not positive")
+    return c
+
+
+def step_caps(rec: dict, edge: str, frac: float, vdd: float, where: str) -> tuple[float, float, float]:
+    """(C_switching, C_held, Miller) in farads for one block-1 step record."""
+    c_sw = capacitance(rec["q_sw"], rec["w_a"], rec["w_b"], edge, frac, vdd, where + " X_sw")
+    c_hold = capacitance(rec["q_hold"], rec["wh_a"], rec["wh_b"], edge, frac, vdd, where + " X_hold")
+    return c_sw, c_hold, c_sw - c_hold
+
+
+def largest(states: list[tuple[dict, float]], where: str) -> dict:
+    """The state with the largest C; ties keep the first in side-state order."""
+    if not states:
+        raise YocinError(f"{where}: no state to choose from")
+    best = states[0]
+    for st in states[1:]:
+        if st[1] > best[1]:
+            best = st
+    return best[0]
+
+
+def build(cell, steps, results: dict[int, dict], frac: dict[str, float], vdd: float) -> dict:
+    """Per pin and edge: nominal states, tables in the largest-C sensitising state, Liberty figures.
+
+    Returns {pin: {edge: {...}}, with figures in farads and seconds; the caller converts units.
+    """
+    F = 1e15
+    out: dict = {}
+    tables: dict = {}
+    for s in steps:
+        if s.block != 1:
+            continue
+        rec = results[s.id]
+        c_sw, c_hold, miller = step_caps(rec, s.edge, frac[s.edge], vdd, f"{cell.name}: {s.where()} "
+                                         f"slew {rec['sl']:.4e} load {rec['ld']:.4e}")
+        e = out.setdefault(s.pin, {}).setdefault(s.edge, {"nominal_states": [], "grid": []})
+        entry = dict(state=s.state, sensitising=s.sensitising, output=s.output, slew=rec["sl"], load=rec["ld"],
+                     c_switching=c_sw, c_held=c_hold, miller=miller, i=s.i, j=s.j,
+                     outputs_before=s.held)
+        if s.kind == "nominal":
+            e["nominal_states"].append(entry)
+        else:
+            key = tuple(sorted(s.state.items()))
+            tables.setdefault((s.pin, s.edge, key), []).append(entry)
+            e["grid"].append(entry)
+    result = {}
+    for pin, edges in out.items():
+        result[pin] = {}
+        for edge, e in edges.items():
+            where = f"{cell.name}/{pin} {edge}"
+            sens = [x for x in e["nominal_states"] if x["sensitising"]]
+            if not sens:
+                raise YocinError(f"{where}: no sensitising state at the nominal point")
+            state = largest([(x["state"], x["c_switching"]) for x in sens], where)
+            key = tuple(sorted(state.items()))
+            grid = tables.get((pin, edge, key))
+            if not grid:
+                raise YocinError(f"{where}: no table in state {state}")
+            ni = max(g["i"] for g in grid) + 1
+            nj = max(g["j"] for g in grid) + 1
+            if len(grid) != ni * nj:
+                raise YocinError(f"{where}: table has {len(grid)} points, not {ni} x {nj}")
+            slews = [0.0] * ni
+            loads = [0.0] * nj
+            tab = {k: [[0.0] * nj for _ in range(ni)] for k in ("c_switching", "c_held", "miller")}
+            for g in grid:
+                slews[g["i"]] = g["slew"]
+                loads[g["j"]] = g["load"]
+                for k in tab:
+                    tab[k][g["i"]][g["j"]] = g[k] * F
+            if any(b <= a for a, b in zip(slews, slews[1:])) or any(b <= a for a, b in zip(loads, loads[1:])):
+                raise YocinError(f"{where}: table axes do not rise: slews {slews}, loads {loads}")
+            everything = [x["c_switching"] for x in e["nominal_states"]] + [g["c_switching"] for g in e["grid"]]
+            result[pin][edge] = dict(
+                output=grid[0]["output"], state=state, outputs_before=grid[0]["outputs_before"],
+                slew_ps=[x * 1e12 for x in slews], load_ff=[x * F for x in loads], **tab,
+                nominal_states=[dict(state=x["state"], sensitising=x["sensitising"],
+                                     outputs_before=x["outputs_before"],
+                                     c_switching=x["c_switching"] * F, c_held=x["c_held"] * F,
+                                     miller=x["miller"] * F) for x in e["nominal_states"]],
+                # Liberty figures (farads): mean over sensitising states at the nominal point;
+                # range over every state and grid point (architecture 5.7)
+                liberty=dict(mean=sum(x["c_switching"] for x in sens) / len(sens),
+                             range=(min(everything), max(everything))),
+            )
+    return result

@@ -1,0 +1,87 @@
+"""NLDM tables from the session's block 3 (architecture 5.9).
+
+Delay: the input's crossing of input_threshold_pct_<edge> to the output's crossing of
+output_threshold_pct_<out edge>. Transition: the time between the output's slew thresholds, in the
+order its edge meets them. Per arc and output edge, the table comes from the slowest sensitising side
+state at the nominal point (slew_nom of the input edge, load_nom): the largest delay there.
+"""
+
+from __future__ import annotations
+
+from yocin import YocinError
+
+SETTLED = 0.10   # the output must end within 10 % of vdd of its final rail
+
+
+def measure(rec: dict, out_edge: str, vdd: float, where: str) -> tuple[float, float]:
+    """(delay, transition) in seconds from one block-2/3 step record; fails on anything not physical."""
+    if not rec["o_a"] < rec["o_b"]:
+        raise YocinError(f"{where}: output window reversed (o_a {rec['o_a']:.4e} >= o_b {rec['o_b']:.4e})")
+    final = vdd if out_edge == "rise" else 0.0
+    if abs(rec["v_end"] - final) > SETTLED * vdd:
+        raise YocinError(f"{where}: output ends at {rec['v_end']:.3f} V, not within 10 % of {final} V")
+    return rec["t_out"] - rec["t_in"], rec["o_b"] - rec["o_a"]
+
+
+def slowest(candidates: list[tuple[dict, float]], where: str) -> dict:
+    """The state whose nominal delay is largest; ties keep the first in side-state order."""
+    if not candidates:
+        raise YocinError(f"{where}: no sensitising state")
+    best = candidates[0]
+    for c in candidates[1:]:
+        if c[1] > best[1]:
+            best = c
+    return best[0]
+
+
+def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
+    """Timing groups: one per (related pin, output, timing_sense), each with its two delay tables.
+
+    Tables are in seconds, index slews (s) and loads (F); [slew index][load index].
+    """
+    nominal: dict = {}
+    grids: dict = {}
+    for s in steps:
+        if s.block != 3:
+            continue
+        out_edge = s.render["out_edge"]
+        rec = results[s.id]
+        where = (f"{cell.name}: {s.pin}->{s.output} {s.sense} input {s.edge} state {s.state} "
+                 f"slew {rec['sl']:.4e} load {rec['ld']:.4e}")
+        d, t = measure(rec, out_edge, vdd, where)
+        arc = (s.pin, s.output, s.sense)
+        key = tuple(sorted(s.state.items()))
+        if s.kind == "nominal":
+            nominal.setdefault((arc, out_edge), []).append((s.state, d))
+        else:
+            grids.setdefault((arc, out_edge, key), []).append((s.i, s.j, rec["sl"], rec["ld"], d, t))
+    groups: dict = {}
+    for (arc, out_edge), cands in nominal.items():
+        where = f"{cell.name}: {arc[0]}->{arc[1]} {arc[2]} output {out_edge}"
+        state = slowest(cands, where)
+        pts = grids.get((arc, out_edge, tuple(sorted(state.items()))))
+        if not pts:
+            raise YocinError(f"{where}: no grid in state {state}")
+        ni = max(p[0] for p in pts) + 1
+        nj = max(p[1] for p in pts) + 1
+        if len(pts) != ni * nj:
+            raise YocinError(f"{where}: grid has {len(pts)} points, not {ni} x {nj}")
+        slews, loads = [0.0] * ni, [0.0] * nj
+        delay = [[0.0] * nj for _ in range(ni)]
+        trans = [[0.0] * nj for _ in range(ni)]
+        for i, j, sl, ld, d, t in pts:
+            slews[i], loads[j], delay[i][j], trans[i][j] = sl, ld, d, t
+        for i in range(ni):
+            for j in range(1, nj):
+                if delay[i][j] <= delay[i][j - 1]:
+                    raise YocinError(f"{where} state {state}: delay not rising with load at slew "
+                                     f"{slews[i]:.4e}: loads {loads[j - 1]:.4e} -> {loads[j]:.4e} give "
+                                     f"{delay[i][j - 1]:.4e} -> {delay[i][j]:.4e}")
+        g = groups.setdefault(arc, dict(related_pin=arc[0], output=arc[1], timing_sense=arc[2],
+                                        timing_type="combinational", tables={}, states={}))
+        g["tables"][out_edge] = dict(slews=slews, loads=loads, delay=delay, transition=trans)
+        g["states"][out_edge] = state
+    for arc, g in groups.items():
+        if set(g["tables"]) != {"rise", "fall"}:
+            raise YocinError(f"{cell.name}: {arc[0]}->{arc[1]} lacks a {'rise' if 'rise' not in g['tables'] else 'fall'} table")
+    return list(groups.values())

@@ -1,0 +1,140 @@
+"""kitref (Liberty pin capacitances) and the kitcap gate (architecture 6.2, A2)."""
+
+import pytest
+
+from yocin import YocinError
+from yocin.kitcap import KITCAP_MEDIAN_PCT, kitcap, main
+from yocin.kitref import pin_caps
+
+CORNER = "tt_025C_1v80"
+
+
+def liberty(unit, cells):
+    """A small Liberty text; cells: {cell: {pin: (capacitance, rise, fall)}} in `unit`."""
+    out = [f'library (x) {{\n  capacitive_load_unit (1.0, "{unit}");']
+    for cell, pins in cells.items():
+        out.append(f'  cell ("{cell}") {{\n    area : 1.0;\n    pg_pin (VPWR) {{ pg_type : primary_power; }}')
+        for pin, (c, r, f) in pins.items():
+            out.append(f"    pin ({pin}) {{\n      direction : input;\n      capacitance : {c};\n"
+                       f'      rise_capacitance : {r};\n      fall_capacitance : {f};\n'
+                       f'      internal_power () {{ rise_power (t) {{ values ("1, 2"); }} }}\n    }}')
+        out.append('    pin ("Y") { direction : output; capacitance : 9; function : "(!A)"; }\n'
+                   '    test_cell () { pin (T) { direction : input; capacitance : 9; } }\n  }')
+    out.append("}\n")
+    return "\n".join(out)
+
+
+def setup(tmp_path, ours, kit):
+    """ours / kit: {cell: {pin: (c, r, f)}} in pF; writes lib/<corner>/<cell>.lib and kit.lib."""
+    folder = tmp_path / "lib" / CORNER
+    folder.mkdir(parents=True)
+    for cell, pins in ours.items():
+        (folder / f"{cell}.lib").write_text(liberty("pf", {cell: pins}))
+    (tmp_path / "kit.lib").write_text(liberty("pf", kit))
+    return tmp_path / "lib", tmp_path / "kit.lib"
+
+
+def test_pin_caps_units(tmp_path):
+    for unit, scale in (("pf", 1000.0), ("ff", 1.0)):
+        p = tmp_path / f"{unit}.lib"
+        p.write_text(liberty(unit, {"c1": {"A": (0.002, 0.0021, 0.0019)},
+                                    "c2": {"A": (0.5, 0.6, 0.4), "B": (0.7, 0.8, 0.6)}}))
+        got = pin_caps(p, "c2")
+        assert set(got) == {"A", "B"}   # no output pin, no test_cell pin
+        assert got["B"] == pytest.approx({"capacitance": 0.7 * scale, "rise_capacitance": 0.8 * scale,
+                                          "fall_capacitance": 0.6 * scale})
+        assert pin_caps(p, "c1")["A"]["rise_capacitance"] == pytest.approx(0.0021 * scale)
+
+
+def test_pin_caps_missing_cell(tmp_path):
+    p = tmp_path / "k.lib"
+    p.write_text(liberty("pf", {"c1": {"A": (1, 1, 1)}}))
+    with pytest.raises(YocinError, match="c9"):
+        pin_caps(p, "c9")
+
+
+def test_pin_caps_kit_file():
+    from yocin.kit import load_kit
+    caps = pin_caps(load_kit().liberty(CORNER), "sky130_fd_sc_hd__sdfxtp_1")
+    assert set(caps) == {"CLK", "D", "SCD", "SCE"}
+    assert all(0 < v < 20 for p in caps.values() for v in p.values())
+
+
+@pytest.mark.parametrize("ours,passed", [("0.0022", True), ("0.0022001", False), ("0.0021", True)])
+def test_gate_at_limit(tmp_path, ours, passed):
+    # kit 2 fF; ours 2.2 fF is exactly 10 %, 2.2001 fF just past it
+    lib, kit = setup(tmp_path, {"c": {"A": (ours, ours, ours)}}, {"c": {"A": ("0.002",) * 3}})
+    res = kitcap(CORNER, lib, kit_lib=kit)
+    assert res.passed is passed
+    assert (float(res.median_pct) <= KITCAP_MEDIAN_PCT) is passed
+
+
+@pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
+def test_worst_pin(tmp_path, order):
+    # pin B is off by 30 % on fall, pin A by 5 %; worst is B whatever the order
+    vals = {"A": ("0.00105", "0.00105", "0.00105"), "B": ("0.001", "0.001", "0.0013")}
+    pins = {p: vals[p] for p in order}
+    lib, kit = setup(tmp_path, {"c": pins}, {"c": {p: ("0.001",) * 3 for p in order}})
+    w = kitcap(CORNER, lib, kit_lib=kit).worst
+    assert (w.pin, w.figure, float(w.ours_ff), float(w.kit_ff)) == ("B", "fall_capacitance", 1.3, 1.0)
+    assert float(w.error_pct) == pytest.approx(30.0)
+
+
+def test_cell_medians(tmp_path):
+    lib, kit = setup(tmp_path, {"good": {"A": ("0.00102",) * 3}, "bad": {"A": ("0.0012",) * 3}},
+                     {"good": {"A": ("0.001",) * 3}, "bad": {"A": ("0.001",) * 3}})
+    res = kitcap(CORNER, lib, kit_lib=kit)
+    assert {c: float(m) for c, m in res.cell_medians.items()} == pytest.approx({"good": 2.0, "bad": 20.0})
+    assert res.cells_over() == ["bad"]
+
+
+def test_missing_lib_dir(tmp_path):
+    with pytest.raises(YocinError, match="missing"):
+        kitcap(CORNER, tmp_path / "nolib", kit_lib=tmp_path / "kit.lib")
+    assert main(["kitcap", "--corner", CORNER, "--lib-dir", str(tmp_path / "nolib")]) == 2
+
+
+def test_no_lib_file(tmp_path):
+    (tmp_path / "lib" / CORNER).mkdir(parents=True)
+    with pytest.raises(YocinError, match="no .lib"):
+        kitcap(CORNER, tmp_path / "lib", kit_lib=tmp_path / "kit.lib")
+
+
+@pytest.mark.parametrize("old,new", [("rise_capacitance : 0.001;", "rise_capacitance : abc;"),
+                                     ("fall_capacitance : 0.001;", "")])
+def test_garbled_pin(tmp_path, old, new):
+    lib, kit = setup(tmp_path, {"c": {"A": ("0.001",) * 3}}, {"c": {"A": ("0.001",) * 3}})
+    f = lib / CORNER / "c.lib"
+    f.write_text(f.read_text().replace(old, new))
+    with pytest.raises(YocinError, match="pin A.*(rise|fall)_capacitance"):
+        kitcap(CORNER, lib, kit_lib=kit)
+
+
+def test_cell_absent_from_kit(tmp_path):
+    lib, kit = setup(tmp_path, {"c": {"A": ("0.001",) * 3}}, {"other": {"A": ("0.001",) * 3}})
+    with pytest.raises(YocinError, match="cell c is not in"):
+        kitcap(CORNER, lib, kit_lib=kit)
+
+
+def test_pin_sets_differ(tmp_path):
+    lib, kit = setup(tmp_path, {"c": {"A": ("0.001",) * 3}},
+                     {"c": {"A": ("0.001",) * 3, "B": ("0.001",) * 3}})
+    with pytest.raises(YocinError, match="input pins"):
+        kitcap(CORNER, lib, kit_lib=kit)
+
+
+def test_cli_exit_and_markdown(tmp_path, capsys, monkeypatch):
+    """run() reads the kit Liberty of the corner from the kit; here a fake kit names a synthetic file."""
+    import types
+
+    import yocin.kitcap
+    lib, kit = setup(tmp_path, {"c": {"A": ("0.0021",) * 3}}, {"c": {"A": ("0.002",) * 3}})
+    monkeypatch.setattr(yocin.kitcap, "load_kit", lambda: types.SimpleNamespace(liberty=lambda c: kit))
+    md = tmp_path / "kitcap.md"
+    assert main(["kitcap", "--corner", CORNER, "--lib-dir", str(lib), "--markdown", str(md)]) == 0
+    assert "| c | A | capacitance | 2.1000 | 2.0000 | 5.00 |" in md.read_text()
+    assert "PASS" in capsys.readouterr().out
+    (lib / CORNER / "c.lib").write_text(liberty("pf", {"c": {"A": ("0.0023",) * 3}}))
+    assert main(["kitcap", "--corner", CORNER, "--lib-dir", str(lib)]) == 1
+    out = capsys.readouterr().out
+    assert "FAIL" in out and "worst c/A capacitance ours 2.3000 fF, kit 2.0000 fF" in out
