@@ -54,18 +54,23 @@ def load(path: Path) -> dict:
         data = json.loads(path.read_text())
     except json.JSONDecodeError as e:
         raise YocinError(f"capacitance model {path} is not JSON: {e}") from e
+    if not isinstance(data, dict):
+        raise YocinError(f"capacitance model {path} is not a JSON object")
     if data.get("schema") != SCHEMA:
         raise YocinError(f"capacitance model {path}: schema is {data.get('schema')!r}, not {SCHEMA!r}")
-    for pin, p in data.get("pins", {}).items():
+    pins = data.get("pins")
+    if not isinstance(pins, dict) or not pins:
+        raise YocinError(f"capacitance model {path} has no pins")
+    for pin, p in pins.items():
+        if not isinstance(p, dict) or not isinstance(p.get("edges"), dict):
+            raise YocinError(f"capacitance model {path}: pin {pin} has no edges")
         for edge in ("rise", "fall"):
-            e = p.get("edges", {}).get(edge)
-            if e is None:
+            e = p["edges"].get(edge)
+            if not isinstance(e, dict):
                 raise YocinError(f"capacitance model {path}: pin {pin} has no {edge} edge")
             for key in ("slew_ps", "load_ff", "c_switching", "c_held", "miller", "state", "output", "outputs_before"):
                 if key not in e:
                     raise YocinError(f"capacitance model {path}: {pin} {edge} lacks {key}")
-    if not data.get("pins"):
-        raise YocinError(f"capacitance model {path} has no pins")
     return data
 
 

@@ -25,7 +25,8 @@ def cmd_extract(args) -> int:
 
 def cmd_characterize(args) -> int:
     from yocin import jobs
-    for cp, lp in jobs.characterize(_cells(args), args.corner, Path(args.out), args.jobs, args.resume):
+    for cp, lp in jobs.characterize(_cells(args), args.corner, Path(args.out), args.jobs, args.resume,
+                                    shape=args.shape):
         print(f"wrote {lp} and {cp}")
     return 0
 
@@ -63,6 +64,9 @@ def main(argv: list[str] | None = None) -> int:
             p.add_argument("--jobs", type=int, default=jobs.default_jobs())
             p.add_argument("--resume", action="store_true",
                            help="take a stored result whose fingerprint matches this deck, netlist and models")
+            p.add_argument("--shape", choices=["fo4"], default=None,
+                           help="study only: input edges shaped like the FO4 stage's output, not the ramp; "
+                                "never for lib/")
         p.set_defaults(func=fn)
     heldout.add_parser(sub)
     kitcap.add_parser(sub)

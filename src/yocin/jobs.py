@@ -38,6 +38,7 @@ class Setup:
     steps: list
     deck: str
     fingerprint: str
+    job: str = JOB
 
 
 def _tree_hash(path: Path) -> str:
@@ -53,40 +54,42 @@ def _ngspice_version() -> str:
     return out.stdout.strip()
 
 
-def setup(cell_name: str, corner_name: str, netlist_dir: Path = ROOT / "netlists") -> Setup:
+def setup(cell_name: str, corner_name: str, netlist_dir: Path = ROOT / "netlists", shape: str | None = None,
+          job: str = JOB) -> Setup:
     kit = kitmod.load_kit()
     header = kit.header()
     corner = kitmod.corner(corner_name)
     cell = cellmod.get_cell(cell_name)
     th = Thresholds.from_header(header)
     max_tr = header.default_max_transition * header.time_scale
-    steps = session.build_steps(cell, th, corner.vdd, max_tr)
-    deck = session.render(cell, corner, steps, th, corner.vdd, max_tr, kit.models, netlist_dir, kit.supplies)
+    steps = session.build_steps(cell, th, corner.vdd, max_tr, shape=shape)
+    deck = session.render(cell, corner, steps, th, corner.vdd, max_tr, kit.models, netlist_dir, kit.supplies,
+                          shape=shape)
     nl = [(Path(netlist_dir) / f"{n}.spice") for n in sorted({"sky130_fd_sc_hd__inv_1", cell_name})]
     fp = session.fingerprint(deck, *(p.read_text() for p in nl), _tree_hash(kit.models.parent),
                              repr(cell), _ngspice_version())
-    return Setup(cell, corner, kit, header, th, steps, deck, fp)
+    return Setup(cell, corner, kit, header, th, steps, deck, fp, job)
 
 
-def result_path(corner: str, cell: str) -> Path:
-    return BUILD / "results" / JOB / corner / f"{cell}.json"
+def result_path(corner: str, cell: str, job: str = JOB) -> Path:
+    return BUILD / "results" / job / corner / f"{cell}.json"
 
 
-def run_dir(corner: str, cell: str) -> Path:
-    return BUILD / "runs" / JOB / corner / cell
+def run_dir(corner: str, cell: str, job: str = JOB) -> Path:
+    return BUILD / "runs" / job / corner / cell
 
 
 def simulate(su: Setup, resume: bool, progress=None) -> dict:
     """Run the session (or take a matching result when resuming) and store its result."""
-    rp = result_path(su.corner.name, su.cell.name)
+    rp = result_path(su.corner.name, su.cell.name, su.job)
     if resume and rp.is_file():
         old = json.loads(rp.read_text())
         if old.get("fingerprint") == su.fingerprint:
             if progress:
                 progress(len(su.steps))
             return old
-    by_id, nominal = session.run(su.deck, run_dir(su.corner.name, su.cell.name), su.steps, su.cell.name, progress)
-    res = dict(job=JOB, cell=su.cell.name, corner=su.corner.name, fingerprint=su.fingerprint,
+    by_id, nominal = session.run(su.deck, run_dir(su.corner.name, su.cell.name, su.job), su.steps, su.cell.name, progress)
+    res = dict(job=su.job, cell=su.cell.name, corner=su.corner.name, fingerprint=su.fingerprint,
                nominal=nominal, steps={str(k): v for k, v in sorted(by_id.items())})
     rp.parent.mkdir(parents=True, exist_ok=True)
     tmp = rp.with_suffix(".json.tmp")
@@ -136,11 +139,12 @@ def write_models(su: Setup, res: dict, out: Path) -> tuple[Path, Path]:
 
 
 def characterize(cells: list[str], corner: str, out: Path, jobs: int, resume: bool = False,
-                 simulate_only: bool = False) -> list[tuple[Path, Path]]:
+                 simulate_only: bool = False, shape: str | None = None) -> list[tuple[Path, Path]]:
     """All cells at one corner. A failed cell fails the command; nothing is written for that cell."""
     from rich.progress import Progress
 
-    setups = [setup(c, corner) for c in cells]
+    job = JOB if shape is None else f"study-{shape}"
+    setups = [setup(c, corner, shape=shape, job=job) for c in cells]
     written, errors = [], []
     with Progress() as prog, ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         # threads only wait on ngspice processes: one process, one thread, per job

@@ -80,9 +80,40 @@ def load_expr(j: int, n: int) -> str:
     return f"{TABLE_MIN_LOAD:.4e} * ($cmax / {TABLE_MIN_LOAD:.4e})^({j}/{n - 1})"
 
 
+def _src(e: str, p: int) -> str:
+    """Time at which the FO4 edge crossed p % of vdd; 0 and 100 % extend the outer segments."""
+    if p == 0:
+        return f"(2*$s{e}10 - $s{e}20)"
+    if p == 100:
+        return f"(2*$s{e}90 - $s{e}80)"
+    return f"$s{e}{p}"
+
+
+def shape_k(edge: str) -> str:
+    """The FO4 edge's own slew-threshold time (the study scales it to the step's slew)."""
+    e = "r" if edge == "rise" else "f"
+    return f"$s{e}80 - $s{e}20"
+
+
+def shape_points(edge: str, vdd: float) -> list[tuple[str, str]]:
+    """PWL points (time expression, volts) of the FO4 edge shape, starting at tstart (study only)."""
+    e = "r" if edge == "rise" else "f"
+    levels = [0, *SHAPE_PCTS, 100]
+    if edge == "fall":
+        levels = levels[::-1]
+    first = _src(e, levels[0])
+    return [(f"tstart + ({_src(e, p)} - {first}) * k", g(vdd * p / 100)) for p in levels]
+
+
 def build_steps(cell, th: "waveform.Thresholds", vdd: float, max_transition: float,
-                nldm_points: int = NLDM_POINTS, cap_points: int = CAP_POINTS) -> list[Step]:
-    """Every step of the session, in deck order: block 0, block 2 line, block 1, block 3."""
+                nldm_points: int = NLDM_POINTS, cap_points: int = CAP_POINTS, shape: str | None = None) -> list[Step]:
+    """Every step of the session, in deck order: block 0, block 2 line, block 1, block 3.
+
+    shape None: every input edge is the library's ramp (architecture 5.5). shape "fo4": a study only,
+    the FO4 stage's measured edge shape; its results never go to lib/.
+    """
+    if shape not in (None, "fo4"):
+        raise YocinError(f"edge shape {shape!r} is neither the ramp (None) nor fo4")
     from yocin import cells as cellmod
 
     steps: list[Step] = []
@@ -113,6 +144,8 @@ def build_steps(cell, th: "waveform.Thresholds", vdd: float, max_transition: flo
             oe = waveform.Edge(out_edge, th, vdd)
             r.update(output=s.output, out_edge=out_edge, v_in=g(e.v_threshold_in),
                      v_out=g(oe.v_threshold_out), o_a=g(oe.window[0]), o_b=g(oe.window[1]))
+        if shape == "fo4":
+            r.update(shape_k=shape_k(s.edge), shape_pts=shape_points(s.edge, vdd))
         s.render = r
         return s
 
@@ -200,7 +233,8 @@ def subckt_ports(netlist: Path, name: str) -> list[str]:
 
 
 def render(cell, corner, steps: list[Step], th, vdd: float, max_transition: float,
-           models: Path, netlist_dir: Path, supplies: dict[str, str], reltol: float = REFTOL) -> str:
+           models: Path, netlist_dir: Path, supplies: dict[str, str], reltol: float = REFTOL,
+           shape: str | None = None) -> str:
     inv = "sky130_fd_sc_hd__inv_1"
     inv_nl = Path(netlist_dir) / f"{inv}.spice"
     dut_nl = Path(netlist_dir) / f"{cell.name}.spice"
@@ -232,7 +266,7 @@ def render(cell, corner, steps: list[Step], th, vdd: float, max_transition: floa
             render_steps.append(s.render)
     return tpl.render(cell=cell, corner=corner, models=str(models), includes=includes, reltol=reltol,
                       inst=inst, inv="inv", dut="dut", sw_map=sw_map, hold_map=hold_map, steps=render_steps,
-                      t_start=T_START, vdd=vdd, v=v, shape_pcts=SHAPE_PCTS,
+                      t_start=T_START, vdd=vdd, v=v, shape_pcts=SHAPE_PCTS, shape=shape,
                       max_transition=f"{max_transition:.6e}")
 
 

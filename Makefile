@@ -1,0 +1,55 @@
+# yocin: `make bench` runs the main job, `make test` passes the tests; each does its own set-up.
+PY      ?= python3
+VENV    := .venv
+# the tree's own sources, never an installed copy (a signoff fault runs on a copy of the project)
+YOCIN   := PYTHONPATH=src $(VENV)/bin/python -m yocin
+CORNER  ?= tt_025C_1v80
+CELLS   ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1
+JOBS    ?= $(shell $(PY) -c 'import os; print(len(os.sched_getaffinity(0)))')
+
+.PHONY: venv tools extract characterize liberty lib bench test pytest signoff kitcap clean
+
+venv: $(VENV)/.done
+$(VENV)/.done: pyproject.toml
+	$(PY) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check $$($(PY) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))')
+	touch $@
+
+# every tool the flow runs; a missing one stops here with its name
+tools:
+	@for t in ngspice magic sta yosys signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+
+extract: venv tools
+	$(YOCIN) extract
+
+# the sessions, into build/lib/<corner>/ (nothing under lib/ is touched)
+characterize: venv tools
+	$(YOCIN) characterize --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS) --out build/lib
+
+# Liberty and cap.json again from stored results, no simulation
+liberty: venv
+	$(YOCIN) liberty --corner $(CORNER) --cells $(CELLS) --out build/lib
+
+# commit step: the built models of the listed cells into lib/<corner>/
+lib: characterize
+	mkdir -p lib/$(CORNER)
+	for c in $(CELLS); do cp build/lib/$(CORNER)/$$c.lib build/lib/$(CORNER)/$$c.cap.json lib/$(CORNER)/; done
+
+bench: characterize
+	$(YOCIN) bench --corner $(CORNER) --cells $(CELLS) --lib-dir build/lib
+
+pytest: venv
+	$(VENV)/bin/pytest -q
+
+kitcap: venv
+	$(YOCIN) kitcap --corner $(CORNER) --lib-dir lib
+
+# signoff rebuilds the [[rebuilt]] cells from build/lib, so characterize first; only SIGNOFF PASS passes
+signoff: characterize
+	signoff run signoff/yocin.toml | tee build/signoff.out
+	@tail -n 1 build/signoff.out | grep -q '^SIGNOFF PASS' || { echo "signoff did not end in SIGNOFF PASS" >&2; exit 1; }
+
+test: tools pytest kitcap signoff
+
+clean:
+	rm -rf build

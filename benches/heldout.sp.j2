@@ -1,0 +1,57 @@
+* Held-out check (A1): direct pin capacitance of {{ cell }} at {{ corner }} ({{ process }}, {{ vdd }} V, {{ temp }} C)
+* at {{ steps | length }} points drawn off the grid of lib/{{ corner }}/{{ cell }}.cap.json (seed {{ seed }}).
+* A plain deck of its own, rendered from benches/heldout.sp.j2 by yocin.heldout; it shares no code with the
+* characterisation session. Run by hand from its folder: ngspice -b heldout.sp
+*
+* Definition (architecture 5.6): C = Q / ((upper - lower)/100 * vdd), Q = the charge into the pin between the
+* input's crossings of the slew thresholds, t1 < t2 in time order (a falling input crosses upper first).
+* Q = -integ i(V) over [t1, t2]: ngspice counts a source's current positive from + through the source, so
+* charge flowing out of the source into the pin is negative. Rising input: Q > 0; falling input: Q < 0.
+* X_sw has every output loaded by CL, X_hold every output tied to its level before the edge; Miller = C_sw - C_hold.
+* Each instance has its own source with the same waveform: one source would sum both charges (review B-aside).
+
+.include "{{ header }}"
+.include "{{ netlist }}"
+
+* Supplies: VPWR = VPB = vdd, VGND = VNB = 0.
+Vvpwr vpwr 0 {{ vdd }}
+
+X_sw {{ sw_nodes | join(' ') }} {{ cell }}
+{% for o in outputs -%}
+{{ o.cap }} {{ o.sw }} 0 {{ first.load }}
+{% endfor %}
+X_hold {{ hold_nodes | join(' ') }} {{ cell }}
+{% for o in outputs -%}
+{{ o.held }} {{ o.hold }} 0 dc {{ first.held[o.held] }}
+{% endfor %}
+* Inputs: a straight ramp on the driven pin, DC on the others (values of step 0; every step sets its own).
+{% for i in inputs -%}
+{{ i.src_sw }} {{ i.sw }} 0 pwl({{ first.pwl[i.src_sw] }})
+{{ i.src_hold }} {{ i.hold }} 0 pwl({{ first.pwl[i.src_hold] }})
+{% endfor %}
+.control
+set num_threads=1
+{% for s in steps %}
+* step {{ s.index }}: {{ s.pin }} {{ s.edge }}, {{ s.kind }} point, slew {{ s.slew }} ps, load {{ s.load }};
+*   full swing {{ s.ramp }} from {{ s.t0 }}; window: crossings of {{ s.v1 }} V then {{ s.v2 }} V; side inputs {{ s.state }}
+echo STEP {{ s.index }} {{ s.pin }} {{ s.edge }} slew {{ s.slew }} ps load {{ s.load }}
+{% for src, pwl in s.pwl.items() -%}
+alter @{{ src }}[pwl] = [ {{ pwl }} ]
+{% endfor -%}
+{% for o in outputs -%}
+alter {{ o.cap }} = {{ s.load }}
+alter {{ o.held }} dc = {{ s.held[o.held] }}
+{% endfor -%}
+delete all
+save v({{ s.node }}) i({{ s.src_sw }}) i({{ s.src_hold }})
+* max step = min(ramp/20, stop/2000) (architecture 5.4)
+tran {{ s.tmax }} {{ s.tstop }} 0 {{ s.tmax }}
+meas tran t1 when v({{ s.node }})={{ s.v1 }} {{ s.cross }}=1
+meas tran t2 when v({{ s.node }})={{ s.v2 }} {{ s.cross }}=1
+meas tran q_sw integ i({{ s.src_sw }}) from=$&t1 to=$&t2
+meas tran q_hold integ i({{ s.src_hold }}) from=$&t1 to=$&t2
+echo RESULT step={{ s.index }} t1=$&t1 t2=$&t2 q_sw=$&q_sw q_hold=$&q_hold
+destroy all
+{% endfor %}
+.endc
+.end

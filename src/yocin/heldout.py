@@ -1,0 +1,639 @@
+"""Held-out check A1: the committed capacitance model against direct transistor-level runs.
+
+A signoff [[bench]] command, one per cell (architecture 5.6, 5.7, 6.1; review O1, L5, B-aside). It reads
+lib/<corner>/<cell>.cap.json, draws points the model never saw, renders its own plain ngspice deck
+(benches/heldout.sp.j2) on signoff's header and netlist, integrates the pin charge in that deck, and prints
+
+    cap_err_ratio = max over points and figures of |model - direct| / max(5 % |direct|, 0.1 fF)
+
+Figures: C (the edge's C_switching) for every pin; Miller (C_switching - C_held, signed) for `switching`
+pins only. It shares no code with the characterisation (pincap, session): it imports only yocin.capmodel
+(loader, interpolation) and, for runs by hand, the model file's path from yocin.kit.
+
+Points per pin and edge: 4 drawn uniformly in (ln slew, ln load) inside the grid, each at least OFF_GRID of
+its log interval away from every grid line: point 0 in the corner cell (last slew and last load interval),
+point 1 in the last slew interval and any other load interval, point 2 in the last load interval and any
+other slew interval, point 3 anywhere; so two points lie in the last interval of each axis. Switching pins
+add the slow-light point (largest slew, smallest load of the grid), where Miller is largest (review L5).
+"""
+
+from __future__ import annotations
+
+import argparse
+import importlib.util
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import zlib
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from yocin import ROOT, YocinError, capmodel
+
+# What signoff hands a command bench (signoff help spec): the one place these names are read.
+ENV = {"dir": "SIGNOFF_DIR", "header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST",
+       "corner": "SIGNOFF_CORNER", "process": "SIGNOFF_PROCESS", "vdd": "SIGNOFF_VDD",
+       "temp": "SIGNOFF_TEMP", "seed": "SIGNOFF_SEED"}
+
+TEMPLATE = ROOT / "benches" / "heldout.sp.j2"
+DEFAULT_CORNER = "tt_025C_1v80"
+DEFAULT_SEED = 20261219         # used when signoff draws no mismatch sample (SIGNOFF_SEED empty)
+POINTS_PER_EDGE = 4
+OFF_GRID = 0.05                 # least distance of a point from a grid line, as a share of its log interval
+MAX_DRAWS = 1000                # redraws allowed for one point before the grid is called unusable
+REL_BOUND = 0.05                # A1: 5 % of |direct| ...
+FLOOR_FF = 0.1                  # ... or 0.1 fF, whichever is larger
+SLEW_MATCH = 0.005              # measured t2 - t1 must be the point's slew within 0.5 %
+SUPPLY_LEVEL = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}   # share of vdd
+CLASSES = ("switching", "quiet", "clock")
+EDGES = ("rise", "fall")
+
+
+# ------------------------------------------------------------------------------------------ figures
+
+def err_ratio(model_ff: float, direct_ff: float) -> float:
+    """A1's error as a share of its bound: |model - direct| / max(5 % |direct|, 0.1 fF); 1 is the limit."""
+    return abs(model_ff - direct_ff) / max(REL_BOUND * abs(direct_ff), FLOOR_FF)
+
+
+@dataclass(frozen=True)
+class Row:
+    """One figure at one point: the model's value, the direct run's, and their err_ratio."""
+    cell: str
+    pin: str
+    edge: str
+    figure: str          # "C" (C_switching of the edge) or "Miller"
+    kind: str            # "off-grid" or "slow-light"
+    slew_ps: float
+    load_ff: float
+    model_ff: float
+    direct_ff: float
+
+    @property
+    def ratio(self) -> float:
+        return err_ratio(self.model_ff, self.direct_ff)
+
+
+def worst(rows: list[Row]) -> Row:
+    """The row with the largest err_ratio (the first of equals)."""
+    if not rows:
+        raise YocinError("no figure to judge: the model gave no point")
+    return max(rows, key=lambda r: r.ratio)
+
+
+def worst_line(r: Row) -> str:
+    # "worst:" rather than "worst =": signoff reads every "name = value" line as a figure.
+    return (f"worst: {r.cell}/{r.pin} {r.edge} {r.figure} at slew {r.slew_ps:.4g} ps load {r.load_ff:.4g} fF: "
+            f"model {r.model_ff:.4f} fF -> direct {r.direct_ff:.4f} fF")
+
+
+# ------------------------------------------------------------------------------------------- model
+
+def kit_header():
+    from yocin import kit
+    return kit.load_kit().header()
+
+
+def load_model(path: Path, cell: str) -> dict:
+    """capmodel.load, then what this check relies on; a garbled file is an error naming it and the item."""
+    path = Path(path)
+    try:
+        data = capmodel.load(path)
+    except (AttributeError, TypeError, KeyError) as e:   # capmodel.load walks dicts it has not checked
+        raise YocinError(f"capacitance model {path} is garbled: {type(e).__name__}: {e}") from e
+
+    def bad(what: str) -> YocinError:
+        return YocinError(f"capacitance model {path}: {what}")
+
+    if data.get("cell") != cell:
+        raise bad(f"cell is {data.get('cell')!r}, not {cell}")
+    if data.get("units") != {"capacitance": "fF", "time": "ps"}:
+        raise bad(f"units are {data.get('units')!r}, not fF and ps")
+    for key in ("process", "vdd", "temp"):
+        if key not in data:
+            raise bad(f"lacks {key}")
+    th = data.get("thresholds")
+    if not isinstance(th, dict):
+        raise bad("lacks thresholds")
+    for edge in EDGES:
+        lo, hi = th.get(f"slew_lower_{edge}"), th.get(f"slew_upper_{edge}")
+        if not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in (lo, hi)) or not 0 < lo < hi < 100:
+            raise bad(f"slew thresholds of the {edge} edge are {lo!r}, {hi!r}: not 0 < lower < upper < 100")
+        # the window is the kit header's, not whatever the model says (the model is what is judged)
+        kit_lo = getattr(kit_header(), f"slew_lower_threshold_pct_{edge}")
+        kit_hi = getattr(kit_header(), f"slew_upper_threshold_pct_{edge}")
+        if (lo, hi) != (kit_lo, kit_hi):
+            raise bad(f"slew thresholds of the {edge} edge are {lo}/{hi} %, the kit header's {kit_lo}/{kit_hi} %")
+    for pin, p in data["pins"].items():
+        if not isinstance(p, dict) or p.get("class") not in CLASSES:
+            raise bad(f"pin {pin} has class {p.get('class') if isinstance(p, dict) else p!r}, not one of {CLASSES}")
+        for edge in EDGES:
+            e = p["edges"][edge]
+            where = f"{pin} {edge}"
+            for axis in ("slew_ps", "load_ff"):
+                a = e[axis]
+                if (not isinstance(a, list) or len(a) < 3 or not all(_is_number(x) and x > 0 for x in a)
+                        or any(y <= x for x, y in zip(a, a[1:]))):
+                    raise bad(f"{where} {axis} is not a rising list of at least 3 positive numbers: {a!r}")
+            for table in ("c_switching", "c_held", "miller"):
+                t = e[table]
+                if (not isinstance(t, list) or len(t) != len(e["slew_ps"])
+                        or not all(isinstance(r, list) and len(r) == len(e["load_ff"]) and all(map(_is_number, r))
+                                   for r in t)):
+                    raise bad(f"{where} {table} is not a {len(e['slew_ps'])} x {len(e['load_ff'])} table of numbers")
+            if not isinstance(e["state"], dict) or pin in e["state"] or any(v not in (0, 1) for v in e["state"].values()):
+                raise bad(f"{where} state {e['state']!r} is not side inputs at 0 or 1")
+            ob = e["outputs_before"]
+            if not isinstance(ob, dict) or not ob or any(v not in (0, 1) for v in ob.values()):
+                raise bad(f"{where} outputs_before {ob!r} is not outputs at 0 or 1")
+    return data
+
+
+def _is_number(x) -> bool:
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
+def model_figures(model: dict, pin: str, edge: str, slew_ps: float, load_ff: float) -> dict[str, float]:
+    """The model's C (c_switching) and, for switching pins, Miller at a point: bilinear in (ln slew, ln load)."""
+    p = model["pins"][pin]
+    e = p["edges"][edge]
+    tables = {"C": "c_switching", "Miller": "miller"} if p["class"] == "switching" else {"C": "c_switching"}
+    try:
+        return {f: capmodel.interpolate(e["slew_ps"], e["load_ff"], e[t], slew_ps, load_ff) for f, t in tables.items()}
+    except YocinError as err:
+        raise YocinError(f"{model['cell']}/{pin} {edge}: {err}") from err
+
+
+# ------------------------------------------------------------------------------------------- points
+
+@dataclass(frozen=True)
+class Point:
+    pin: str
+    edge: str
+    kind: str            # "off-grid" or "slow-light"
+    slew_ps: float
+    load_ff: float
+
+
+def on_grid_line(axis, x: float) -> bool:
+    """True when x lies within OFF_GRID of its log interval from a grid line (or outside the grid)."""
+    la = np.log(np.asarray(axis, dtype=float))
+    lx = math.log(x)
+    if not la[0] < lx < la[-1]:
+        return True
+    i = int(np.searchsorted(la, lx) - 1)
+    u = (lx - la[i]) / (la[i + 1] - la[i])
+    return not OFF_GRID <= u <= 1 - OFF_GRID
+
+
+def draw_points(slews, loads, rng: np.random.Generator) -> list[tuple[float, float]]:
+    """POINTS_PER_EDGE (slew, load) points, uniform in log inside the grid and off its lines (plan: module doc)."""
+    ls, ll = np.log(np.asarray(slews, dtype=float)), np.log(np.asarray(loads, dtype=float))
+    last_s, last_l = (ls[-2], ls[-1]), (ll[-2], ll[-1])
+    rest_s, rest_l = (ls[0], ls[-2]), (ll[0], ll[-2])
+    all_s, all_l = (ls[0], ls[-1]), (ll[0], ll[-1])
+    plan = [(last_s, last_l), (last_s, rest_l), (rest_s, last_l), (all_s, all_l)]
+    points = []
+    for k, (rs, rl) in enumerate(plan):
+        for _ in range(MAX_DRAWS):
+            s, c = math.exp(rng.uniform(*rs)), math.exp(rng.uniform(*rl))
+            if not (on_grid_line(slews, s) or on_grid_line(loads, c)):
+                points.append((s, c))
+                break
+        else:
+            raise YocinError(f"point {k}: {MAX_DRAWS} draws all fell on a grid line")
+    return points
+
+
+def plan_points(model: dict, seed: int) -> list[Point]:
+    """Every point of the cell: per pin and edge its own generator, from (seed, pin/edge), so that
+    adding a pin moves no other pin's points."""
+    points = []
+    for pin in sorted(model["pins"]):
+        p = model["pins"][pin]
+        for edge in EDGES:
+            e = p["edges"][edge]
+            rng = np.random.default_rng([seed, zlib.crc32(f"{pin}/{edge}".encode())])
+            try:
+                drawn = draw_points(e["slew_ps"], e["load_ff"], rng)
+            except YocinError as err:
+                raise YocinError(f"{model['cell']}/{pin} {edge}: {err}") from err
+            points += [Point(pin, edge, "off-grid", s, c) for s, c in drawn]
+            if p["class"] == "switching":
+                points.append(Point(pin, edge, "slow-light", float(e["slew_ps"][-1]), float(e["load_ff"][0])))
+    return points
+
+
+# ------------------------------------------------------------------------------------------ netlist
+
+def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    """The ports of `.subckt <cell>` in their order, continuation lines included."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise YocinError(f"netlist {netlist} of {cell} is missing")
+    lines = netlist.read_text().splitlines()
+    for k, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            for more in lines[k + 1:]:
+                if not more.startswith("+"):
+                    break
+                words += more[1:].split()
+            ports = [w for w in words[2:] if "=" not in w]
+            if not ports:
+                raise YocinError(f"netlist {netlist}: .subckt {cell} has no ports")
+            return ports
+    raise YocinError(f"netlist {netlist} has no .subckt {cell}")
+
+
+# --------------------------------------------------------------------------------------------- deck
+
+@dataclass(frozen=True)
+class Step:
+    """One transient of the deck: a point, its edge and window, in the numbers the deck uses."""
+    index: int
+    point: Point
+    lower: float          # slew thresholds of the edge, % of vdd
+    upper: float
+
+
+def _ps(x: float) -> str:
+    return f"{x:.7g}p"
+
+
+def _ff(x: float) -> str:
+    return f"{x:.7g}f"
+
+
+def _v(x: float) -> str:
+    return f"{x:.7g}"
+
+
+def node(prefix: str, port: str) -> str:
+    return f"{prefix}_{port.lower()}"
+
+
+def render_deck(cell: str, ports: list[str], model: dict, points: list[Point], vdd: float, *, corner: str,
+                process: str, temp: float, seed: int, header: str, netlist: str) -> tuple[str, list[Step]]:
+    """The deck's text and its steps, one transient per point.
+
+    Edge: a straight ramp whose slew (time between the slew thresholds) is the point's slew; full swing
+    ramp = slew / ((upper - lower)/100), starting at t0 = ramp/10; the run stops at t0 + 1.1 ramp, as Q is
+    integrated inside the input's slew window only. Window [t1, t2]: the first and second threshold
+    crossings of the driven input (rise: lower then upper; fall: upper then lower).
+    """
+    th = model["thresholds"]
+    pins = model["pins"]
+    unknown = [p for p in pins if p not in ports]
+    if unknown:
+        raise YocinError(f"{cell}: pins {unknown} of the model are not ports of the netlist ({' '.join(ports)})")
+    outputs = [p for p in ports if p not in pins and p not in SUPPLY_LEVEL]
+    if not outputs:
+        raise YocinError(f"{cell}: the netlist's ports {' '.join(ports)} leave no output")
+    inputs = [p for p in ports if p in pins]
+
+    def port_node(prefix: str, port: str) -> str:
+        if port in SUPPLY_LEVEL:
+            return "vpwr" if SUPPLY_LEVEL[port] else "0"
+        return node(prefix, port)
+
+    outs = [{"name": o, "sw": node("sw", o), "hold": node("hold", o), "cap": f"cl_{o.lower()}",
+             "held": f"vh_{o.lower()}"} for o in outputs]
+    ins = [{"pin": i, "sw": node("sw", i), "hold": node("hold", i), "src_sw": f"vsw_{i.lower()}",
+            "src_hold": f"vhold_{i.lower()}"} for i in inputs]
+
+    steps, views = [], []
+    for k, pt in enumerate(points):
+        e = pins[pt.pin]["edges"][pt.edge]
+        item = f"{cell}/{pt.pin} {pt.edge}"
+        side = [i for i in inputs if i != pt.pin]
+        missing = [i for i in side if i not in e["state"]]
+        if missing or set(e["state"]) - set(side):
+            raise YocinError(f"{item}: state {e['state']} does not set exactly the side inputs {side}")
+        if set(e["outputs_before"]) != set(outputs):
+            raise YocinError(f"{item}: outputs_before {e['outputs_before']} does not give every output {outputs}")
+        lower, upper = float(th[f"slew_lower_{pt.edge}"]), float(th[f"slew_upper_{pt.edge}"])
+        ramp = pt.slew_ps / ((upper - lower) / 100)
+        t0 = ramp / 10
+        tstop = t0 + 1.1 * ramp
+        tmax = min(ramp / 20, tstop / 2000)
+        v_lo, v_hi = lower / 100 * vdd, upper / 100 * vdd
+        start, end = (0.0, vdd) if pt.edge == "rise" else (vdd, 0.0)
+        pwl = {}
+        for i in ins:
+            if i["pin"] == pt.pin:
+                wave = f"0 {_v(start)} {_ps(t0)} {_v(start)} {_ps(t0 + ramp)} {_v(end)} {_ps(tstop)} {_v(end)}"
+            else:
+                level = _v(e["state"][i["pin"]] * vdd)
+                wave = f"0 {level} {_ps(t0)} {level} {_ps(t0 + ramp)} {level} {_ps(tstop)} {level}"
+            pwl[i["src_sw"]] = pwl[i["src_hold"]] = wave
+        driven = next(i for i in ins if i["pin"] == pt.pin)
+        steps.append(Step(k, pt, lower, upper))
+        views.append({
+            "index": k, "pin": pt.pin, "edge": pt.edge, "kind": pt.kind, "slew": f"{pt.slew_ps:.6g}",
+            "load": _ff(pt.load_ff), "ramp": _ps(ramp), "t0": _ps(t0), "tstop": _ps(tstop), "tmax": _ps(tmax),
+            "v1": _v(v_lo if pt.edge == "rise" else v_hi), "v2": _v(v_hi if pt.edge == "rise" else v_lo),
+            "cross": pt.edge, "node": driven["sw"], "src_sw": driven["src_sw"], "src_hold": driven["src_hold"],
+            "state": " ".join(f"{s}={v}" for s, v in sorted(e["state"].items())) or "none",
+            "pwl": pwl, "held": {o["held"]: _v(e["outputs_before"][o["name"]] * vdd) for o in outs}})
+    if not steps:
+        raise YocinError(f"{cell}: no point to simulate")
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATE.parent), undefined=jinja2.StrictUndefined,
+                             keep_trailing_newline=True)
+    text = env.get_template(TEMPLATE.name).render(
+        cell=cell, corner=corner, process=process, vdd=_v(vdd), temp=f"{temp:g}", seed=seed, header=header,
+        netlist=netlist, sw_nodes=[port_node("sw", p) for p in ports], hold_nodes=[port_node("hold", p) for p in ports],
+        outputs=outs, inputs=ins, steps=views, first=views[0])
+    return text, steps
+
+
+# ---------------------------------------------------------------------------------------- results
+
+@dataclass(frozen=True)
+class Direct:
+    c_sw_ff: float
+    c_held_ff: float
+
+    @property
+    def miller_ff(self) -> float:
+        return self.c_sw_ff - self.c_held_ff
+
+
+_ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|\bfailed!|timestep too small|aborted|unable to open|"
+                    r"no such (command|vector|variable)|undefined parameter", re.I)
+_STEP = re.compile(r"^STEP (\d+)\b")
+_RESULT = re.compile(r"^RESULT step=(\d+)((?: \w+=\S*)*)\s*$")
+RESULT_KEYS = ("t1", "t2", "q_sw", "q_hold")
+
+
+def read_results(text: str, steps: list[Step], vdd: float, cell: str) -> list[Direct]:
+    """Direct C_sw and C_held of every step from the ngspice log; anything short of a clean result fails,
+    naming cell, pin, edge, slew and load.
+
+    Checks, in order: no error line; one RESULT line a step with every value a finite number (an empty
+    value is a failed meas); t1 < t2 (ngspice integrates a reversed window to 0 with no error); t2 - t1 is
+    the point's slew; the charge sign (into the pin on a rising input, out on a falling one), before any
+    absolute value: C = |Q| / ((upper - lower)/100 * vdd), so C > 0 follows.
+    """
+    def name(k: int | None) -> str:
+        if k is None or not 0 <= k < len(steps):
+            return f"{cell} (deck, before any step)" if k is None else f"{cell} step {k} (not in the deck)"
+        p = steps[k].point
+        return f"{cell}/{p.pin} {p.edge} at slew {p.slew_ps:.4g} ps load {p.load_ff:.4g} fF"
+
+    found: dict[int, dict[str, str]] = {}
+    current = None
+    for line in text.splitlines():
+        if m := _STEP.match(line):
+            current = int(m.group(1))
+        elif m := _RESULT.match(line):
+            k = int(m.group(1))
+            if k in found:
+                raise YocinError(f"{name(k)}: two RESULT lines")
+            found[k] = dict(f.split("=", 1) for f in m.group(2).split())
+        elif line.startswith("RESULT"):
+            raise YocinError(f"{name(current)}: unparsed RESULT line: {line.strip()}")
+        elif _ERROR.search(line):
+            raise YocinError(f"{name(current)}: ngspice: {line.strip()}")
+    out = []
+    for k, step in enumerate(steps):
+        if k not in found:
+            raise YocinError(f"{name(k)}: no RESULT line")
+        values = {}
+        for key in RESULT_KEYS:
+            raw = found[k].get(key)
+            if raw is None:
+                raise YocinError(f"{name(k)}: RESULT lacks {key}")
+            if raw == "":
+                raise YocinError(f"{name(k)}: meas {key} failed (empty value)")
+            try:
+                values[key] = float(raw)
+            except ValueError:
+                raise YocinError(f"{name(k)}: {key}={raw} is not a number") from None
+            if not math.isfinite(values[key]):
+                raise YocinError(f"{name(k)}: {key} is {raw}")
+        p = step.point
+        t1, t2 = values["t1"], values["t2"]
+        if not t1 < t2:
+            raise YocinError(f"{name(k)}: reversed window, t1 {t1:.4g} s is not before t2 {t2:.4g} s")
+        if abs((t2 - t1) * 1e12 - p.slew_ps) > SLEW_MATCH * p.slew_ps:
+            raise YocinError(f"{name(k)}: the window t2 - t1 = {(t2 - t1) * 1e12:.4g} ps is not the point's slew")
+        swing = (step.upper - step.lower) / 100 * vdd
+        c = {}
+        for inst in ("sw", "hold"):
+            q_in = -values[f"q_{inst}"]                 # charge into the pin, C
+            if not (q_in > 0 if p.edge == "rise" else q_in < 0):
+                way = "into" if p.edge == "rise" else "out of"
+                raise YocinError(f"{name(k)}: wrong charge sign on X_{inst}: {q_in * 1e15:+.4g} fC into the pin, "
+                                 f"a {p.edge}ing input must draw charge {way} it (C_{inst} <= 0)")
+            c[inst] = abs(q_in) / swing * 1e15
+        out.append(Direct(c["sw"], c["hold"]))
+    return out
+
+
+# ------------------------------------------------------------------------------------------- setup
+
+@dataclass(frozen=True)
+class Setup:
+    cell: str
+    corner: str
+    process: str
+    vdd: float
+    temp: float
+    seed: int
+    work: Path
+    model: Path
+    netlist: Path
+    header: Path | None        # signoff's header; None: write one for a run by hand
+    models: Path | None        # device models of a run by hand
+    signoff: bool
+
+
+def _env_number(env, key: str) -> float:
+    name = ENV[key]
+    try:
+        return float(env[name])
+    except KeyError:
+        raise YocinError(f"{name} is not set, though {ENV['dir']} is: not a signoff run?") from None
+    except ValueError:
+        raise YocinError(f"{name}={env[name]!r} is not a number") from None
+
+
+def _kit_models() -> tuple[Path, tuple[str, ...] | None]:
+    """The device models of a run by hand: the kit descriptor's when yocin.kit exists, else the combined models."""
+    if importlib.util.find_spec("yocin.kit") is not None:
+        from yocin import kit
+        k = kit.load_kit()
+        return Path(k.models), tuple(k.sections)
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise YocinError("PDK_ROOT is not set: the device models are under $PDK_ROOT")
+    return Path(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice"), None
+
+
+def setup(args, env=os.environ) -> Setup:
+    cell = args.cell
+    if env.get(ENV["dir"]):
+        for flag in ("netlist", "models", "work", "corner", "process", "corner_vdd", "temp"):
+            if getattr(args, flag) is not None:
+                raise YocinError(f"--{flag.replace('_', '-')} is for runs by hand: under signoff "
+                                 f"{ENV['dir']} and its companions say it")
+        for key in ("header", "netlist", "corner", "process"):
+            if not env.get(ENV[key]):
+                raise YocinError(f"{ENV[key]} is not set, though {ENV['dir']} is")
+        corner = env[ENV["corner"]]
+        seed_text = env.get(ENV["seed"], "")
+        try:
+            seed = int(seed_text) if seed_text else (args.seed if args.seed is not None else DEFAULT_SEED)
+        except ValueError:
+            raise YocinError(f"{ENV['seed']}={seed_text!r} is not an integer") from None
+        return Setup(cell, corner, env[ENV["process"]], _env_number(env, "vdd"), _env_number(env, "temp"), seed,
+                     Path(env[ENV["dir"]]), Path(args.model) if args.model else ROOT / "lib" / corner / f"{cell}.cap.json",
+                     Path(env[ENV["netlist"]]), Path(env[ENV["header"]]), None, True)
+    corner = args.corner or DEFAULT_CORNER
+    model = Path(args.model) if args.model else ROOT / "lib" / corner / f"{cell}.cap.json"
+    return Setup(cell, corner, args.process, args.corner_vdd, args.temp,
+                 args.seed if args.seed is not None else DEFAULT_SEED,
+                 Path(args.work) if args.work else ROOT / "build" / "heldout" / corner / cell, model,
+                 Path(args.netlist) if args.netlist else ROOT / "netlists" / f"{cell}.spice",
+                 None, Path(args.models) if args.models else None, False)
+
+
+def _conditions(s: Setup, model: dict) -> Setup:
+    """The run's (process, vdd, temp): the model's own unless given; a model made elsewhere is an error."""
+    process = s.process if s.process is not None else model["process"]
+    vdd = s.vdd if s.vdd is not None else float(model["vdd"])
+    temp = s.temp if s.temp is not None else float(model["temp"])
+    if model.get("corner") != s.corner:
+        raise YocinError(f"capacitance model {s.model} is for corner {model.get('corner')!r}, the run is at {s.corner}")
+    if (process, round(vdd, 6), round(temp, 6)) != (model["process"], round(float(model["vdd"]), 6),
+                                                    round(float(model["temp"]), 6)):
+        raise YocinError(f"capacitance model {s.model} is for ({model['process']}, {model['vdd']} V, {model['temp']} C), "
+                         f"the run is at ({process}, {vdd:g} V, {temp:g} C)")
+    return replace(s, process=process, vdd=vdd, temp=temp)
+
+
+def _include(path: Path, work: Path) -> str:
+    """A path as the deck in `work` should name it: relative, so the run folder is runnable where it lies."""
+    return os.path.relpath(Path(path).resolve(), work.resolve())
+
+
+# --------------------------------------------------------------------------------------------- run
+
+def simulate(deck: Path) -> str:
+    """Run ngspice on the deck in its folder; its log is <deck>.log. Returns the log's text."""
+    ngspice, stdbuf = shutil.which("ngspice"), shutil.which("stdbuf")
+    if not ngspice:
+        raise YocinError("ngspice is not on PATH")
+    if not stdbuf:
+        raise YocinError("stdbuf is not on PATH (it keeps ngspice's messages in order, to name the failed step)")
+    log = deck.with_suffix(".log")
+    with open(log, "w") as out:
+        done = subprocess.run([stdbuf, "-oL", "-eL", ngspice, "-b", deck.name], cwd=deck.parent,
+                              stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise YocinError(f"ngspice exited with {done.returncode} on {deck}; see {log}")
+    return text
+
+
+def measure(s: Setup, model: dict, points: list[Point]) -> tuple[list[Direct], Path]:
+    """Render the deck into the work folder, run it once, and read every step."""
+    s.work.mkdir(parents=True, exist_ok=True)
+    ports = subckt_ports(s.netlist, s.cell)
+    header = s.header
+    if header is None:
+        models, sections = (s.models, None) if s.models else _kit_models()
+        if not Path(models).is_file():
+            raise YocinError(f"device models {models} are missing")
+        if sections is not None and s.process not in sections:
+            raise YocinError(f"process {s.process} is not a section of {models} ({', '.join(sections)})")
+        header = s.work / "header.spice"
+        header.write_text(f"* models, temperature and vdd of a run by hand (signoff writes its own)\n"
+                          f'.lib "{models}" {s.process}\n.temp {s.temp:g}\n.param vdd={s.vdd:g}\n')
+    elif not header.is_file():
+        raise YocinError(f"signoff's header {header} is missing")
+    text, steps = render_deck(s.cell, ports, model, points, s.vdd, corner=s.corner, process=s.process,
+                              temp=s.temp, seed=s.seed, header=_include(header, s.work),
+                              netlist=_include(s.netlist, s.work))
+    deck = s.work / "heldout.sp"
+    deck.write_text(text)
+    return read_results(simulate(deck), steps, s.vdd, s.cell), deck
+
+
+def compare(model: dict, points: list[Point], direct: list[Direct]) -> list[Row]:
+    rows = []
+    for p, d in zip(points, direct, strict=True):
+        figures = model_figures(model, p.pin, p.edge, p.slew_ps, p.load_ff)
+        measured = {"C": d.c_sw_ff, "Miller": d.miller_ff}
+        rows += [Row(model["cell"], p.pin, p.edge, f, p.kind, p.slew_ps, p.load_ff, v, measured[f])
+                 for f, v in figures.items()]
+    return rows
+
+
+def table(rows: list[Row]) -> list[str]:
+    """The per-point table; no line has the form `name = value`, which signoff would read as a figure."""
+    lines = [f"{'pin':<6} {'edge':<4} {'figure':<6} {'point':<10} {'slew_ps':>8} {'load_ff':>8} "
+             f"{'model_fF':>9} {'direct_fF':>9} {'ratio':>6}"]
+    lines += [f"{r.pin:<6} {r.edge:<4} {r.figure:<6} {r.kind:<10} {r.slew_ps:8.4g} {r.load_ff:8.4g} "
+              f"{r.model_ff:9.4f} {r.direct_ff:9.4f} {r.ratio:6.3f}" for r in rows]
+    return lines
+
+
+def run(args) -> int:
+    try:
+        s = setup(args)
+        model = load_model(s.model, s.cell)
+        s = _conditions(s, model)
+        points = plan_points(model, s.seed)
+        direct, deck = measure(s, model, points)
+        rows = compare(model, points, direct)
+        w = worst(rows)
+    except YocinError as e:
+        print(f"heldout: {e}", file=sys.stderr)
+        return 1
+    print(f"heldout {s.cell} at {s.corner} ({s.process}, {s.vdd:g} V, {s.temp:g} C), seed {s.seed}, "
+          f"{len(points)} points, deck {deck}")
+    print("\n".join(table(rows)))
+    print(f"cap_err_ratio = {w.ratio:.6g}")
+    print(worst_line(w))
+    return 0
+
+
+def _add_arguments(p: argparse.ArgumentParser) -> None:
+    p.add_argument("--cell", required=True, help="full cell name, e.g. sky130_fd_sc_hd__nand2_1")
+    p.add_argument("--model", help="capacitance model (default lib/<corner>/<cell>.cap.json)")
+    p.add_argument("--seed", type=int, help=f"point seed when SIGNOFF_SEED is empty (default {DEFAULT_SEED})")
+    g = p.add_argument_group("runs by hand (signoff sets these through SIGNOFF_*)")
+    g.add_argument("--corner", help=f"corner name (default {DEFAULT_CORNER})")
+    g.add_argument("--netlist", help="cell netlist (default netlists/<cell>.spice)")
+    g.add_argument("--models", help="device model library (default: the kit's combined models)")
+    g.add_argument("--process", help="its .lib section (default: the model's process)")
+    g.add_argument("--corner-vdd", type=float, help="vdd in V (default: the model's)")
+    g.add_argument("--temp", type=float, help="temperature in C (default: the model's)")
+    g.add_argument("--work", help="run folder (default build/heldout/<corner>/<cell>)")
+
+
+def add_parser(subparsers) -> argparse.ArgumentParser:
+    p = subparsers.add_parser("heldout", help="A1: the capacitance model against direct runs at off-grid points",
+                              description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    _add_arguments(p)
+    p.set_defaults(func=run)
+    return p
+
+
+def main(argv=None) -> int:
+    p = argparse.ArgumentParser(prog="python -m yocin.heldout", description=__doc__,
+                                formatter_class=argparse.RawDescriptionHelpFormatter)
+    _add_arguments(p)
+    return run(p.parse_args(argv))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

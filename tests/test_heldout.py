@@ -1,0 +1,284 @@
+"""Held-out check A1: the ratio, the worst, the points, the model's and ngspice's failures, and one real
+ngspice run against a hand calculation of inv_1's input capacitance."""
+
+import json
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from yocin import ROOT, YocinError, capmodel
+from yocin import heldout as h
+
+DATA = Path(__file__).parent / "data"
+NAND2 = DATA / "heldout_nand2_1.cap.json"      # made-up smooth tables, corners all different
+INV = "sky130_fd_sc_hd__inv_1"
+INV_NETLIST = ROOT / "netlists" / f"{INV}.spice"
+
+
+def nand2():
+    return json.loads(NAND2.read_text())
+
+
+# ------------------------------------------------------------------------------------------ ratio
+
+@pytest.mark.parametrize("direct, bound", [(10.0, 0.5),     # 5 % of |direct| decides
+                                           (1.0, 0.1),      # the 0.1 fF floor decides
+                                           (-0.3, 0.1)])    # a negative Miller: |direct|, floor
+def test_err_ratio_just_past_and_below_the_limit(direct, bound):
+    assert h.err_ratio(direct + 1.01 * bound, direct) > 1
+    assert h.err_ratio(direct - 1.01 * bound, direct) > 1
+    assert h.err_ratio(direct + 0.99 * bound, direct) < 1
+    assert h.err_ratio(direct - 0.99 * bound, direct) < 1
+
+
+def test_worst_in_both_orders():
+    a = h.Row("c", "A", "rise", "C", "off-grid", 100, 5, 2.1, 2.0)        # ratio 1.0
+    b = h.Row("c", "B", "fall", "Miller", "slow-light", 900, 0.5, 0.9, 0.7)  # ratio 2.0
+    assert h.worst([a, b]) is b and h.worst([b, a]) is b
+    assert a.ratio == pytest.approx(1.0) and b.ratio == pytest.approx(2.0)
+    line = h.worst_line(b)
+    assert line.startswith("worst: c/B fall Miller at slew 900 ps load 0.5 fF: model 0.9000 fF -> direct 0.7000 fF")
+    with pytest.raises(YocinError, match="no figure"):
+        h.worst([])
+
+
+# ----------------------------------------------------------------------------------------- points
+
+def _interval(axis, x):
+    return int(np.searchsorted(axis, x)) - 1
+
+
+def test_points_fixed_seed_off_grid_inside_and_two_in_each_last_interval():
+    model = h.load_model(NAND2, "sky130_fd_sc_hd__nand2_1")
+    points = h.plan_points(model, 7)
+    assert points == h.plan_points(model, 7)
+    assert points != h.plan_points(model, 8)
+    for pin in ("A", "B"):
+        for edge in h.EDGES:
+            e = model["pins"][pin]["edges"][edge]
+            s, c = e["slew_ps"], e["load_ff"]
+            ours = [p for p in points if (p.pin, p.edge) == (pin, edge)]
+            drawn = [p for p in ours if p.kind == "off-grid"]
+            assert len(drawn) == 4
+            for p in drawn:
+                assert s[0] < p.slew_ps < s[-1] and c[0] < p.load_ff < c[-1]
+                assert not h.on_grid_line(s, p.slew_ps) and not h.on_grid_line(c, p.load_ff)
+            assert sum(_interval(s, p.slew_ps) == len(s) - 2 for p in drawn) >= 2
+            assert sum(_interval(c, p.load_ff) == len(c) - 2 for p in drawn) >= 2
+            (slow,) = [p for p in ours if p.kind == "slow-light"]
+            assert (slow.slew_ps, slow.load_ff) == (s[-1], c[0])
+
+
+def test_on_grid_line_margin():
+    axis = [10, 100, 1000]
+    assert h.on_grid_line(axis, 100) and h.on_grid_line(axis, 10) and h.on_grid_line(axis, 5)
+    assert h.on_grid_line(axis, 100 * 10 ** 0.049) and not h.on_grid_line(axis, 100 * 10 ** 0.051)
+
+
+def test_quiet_pin_has_no_miller_and_no_slow_light_point():
+    model = nand2()
+    model["pins"]["B"]["class"] = "quiet"
+    points = h.plan_points(model, 1)
+    assert not [p for p in points if p.pin == "B" and p.kind == "slow-light"]
+    assert set(h.model_figures(model, "B", "rise", 100, 5)) == {"C"}
+    e = model["pins"]["A"]["edges"]["fall"]
+    got = h.model_figures(model, "A", "fall", 100, 5)
+    assert got == {"C": capmodel.interpolate(e["slew_ps"], e["load_ff"], e["c_switching"], 100, 5),
+                   "Miller": capmodel.interpolate(e["slew_ps"], e["load_ff"], e["miller"], 100, 5)}
+
+
+# ------------------------------------------------------------------------------------------ model
+
+def test_missing_model_fails(tmp_path):
+    with pytest.raises(YocinError, match="missing.cap.json is missing"):
+        h.load_model(tmp_path / "missing.cap.json", "sky130_fd_sc_hd__nand2_1")
+
+
+@pytest.mark.parametrize("garble, says", [
+    (lambda t, d: t[:len(t) // 2], "is not JSON"),
+    (lambda t, d: "[1, 2]", "garbled"),
+    (lambda t, d: d["pins"]["A"].pop("class") and json.dumps(d), "pin A has class None"),
+    (lambda t, d: d["pins"]["B"]["edges"]["fall"]["miller"].pop() and json.dumps(d), "B fall miller is not a 6 x 6"),
+    (lambda t, d: d["thresholds"].update(slew_upper_fall=10) or json.dumps(d), "fall edge"),
+    (lambda t, d: d["pins"]["A"]["edges"]["rise"].update(outputs_before={"Y": 2}) or json.dumps(d), "A rise outputs_before"),
+])
+def test_garbled_model_fails(tmp_path, garble, says):
+    path = tmp_path / "g.cap.json"
+    path.write_text(garble(NAND2.read_text(), nand2()))
+    with pytest.raises(YocinError, match=re.escape(str(path))) as e:
+        h.load_model(path, "sky130_fd_sc_hd__nand2_1")
+    assert says in str(e.value)
+
+
+def test_model_of_another_corner_fails(tmp_path):
+    args = h_args(model=NAND2, corner="tt_100C_1v80", temp=100.0)
+    s = h.setup(args, env={})
+    with pytest.raises(YocinError, match="for corner 'tt_025C_1v80', the run is at tt_100C_1v80"):
+        h._conditions(s, h.load_model(NAND2, "sky130_fd_sc_hd__nand2_1"))
+
+
+def h_args(**given):
+    fields = dict(cell="sky130_fd_sc_hd__nand2_1", model=None, seed=None, corner=None, netlist=None, models=None,
+                  process=None, corner_vdd=None, temp=None, work=None)
+    return type("Args", (), fields | given)()
+
+
+def test_signoff_environment_incomplete_or_mixed_with_hand_flags_fails(tmp_path):
+    env = {h.ENV["dir"]: str(tmp_path), h.ENV["netlist"]: "cells.spice", h.ENV["corner"]: "tt_025C_1v80",
+           h.ENV["process"]: "tt", h.ENV["vdd"]: "1.8", h.ENV["temp"]: "25"}
+    with pytest.raises(YocinError, match="SIGNOFF_HEADER is not set"):
+        h.setup(h_args(), env)
+    env[h.ENV["header"]] = "header.spice"
+    assert h.setup(h_args(), env).seed == h.DEFAULT_SEED
+    assert h.setup(h_args(), env | {h.ENV["seed"]: "3"}).seed == 3
+    with pytest.raises(YocinError, match="--netlist is for runs by hand"):
+        h.setup(h_args(netlist="x.spice"), env)
+    with pytest.raises(YocinError, match="SIGNOFF_VDD='1v8' is not a number"):
+        h.setup(h_args(), env | {h.ENV["vdd"]: "1v8"})
+
+
+# ---------------------------------------------------------------------------------------- results
+
+def _steps():
+    return [h.Step(0, h.Point("A", "rise", "off-grid", 100.0, 5.0), 20, 80),
+            h.Step(1, h.Point("B", "fall", "off-grid", 50.0, 2.0), 20, 80)]
+
+
+GOOD = ("STEP 0 A rise\nRESULT step=0 t1=1e-10 t2=2e-10 q_sw=-2.4e-15 q_hold=-2.2e-15\n"
+        "STEP 1 B fall\nRESULT step=1 t1=1e-10 t2=1.5e-10 q_sw=2.3e-15 q_hold=2.2e-15\n")
+
+
+def test_results_read():
+    a, b = h.read_results(GOOD, _steps(), 1.8, "nand2")
+    assert a.c_sw_ff == pytest.approx(2.4 / 1.08) and a.miller_ff == pytest.approx(0.2 / 1.08)
+    assert b.c_held_ff == pytest.approx(2.2 / 1.08)
+
+
+@pytest.mark.parametrize("broken, says", [
+    (GOOD.replace("t2=1.5e-10", "t2="), "meas t2 failed"),
+    (GOOD.replace("STEP 1 B fall\n", "STEP 1 B fall\nError: measure  t1  when(WHEN) : out of interval\n"), "ngspice: Error"),
+    (GOOD.replace("q_hold=2.2e-15", "q_hold=nan"), "q_hold is nan"),
+    (GOOD.replace("q_sw=2.3e-15", "q_sw=-2.3e-15"), "wrong charge sign on X_sw"),
+    (GOOD.replace("q_hold=2.2e-15", "q_hold=0"), "wrong charge sign on X_hold"),
+    (GOOD.replace("t1=1e-10 t2=1.5e-10", "t1=1.5e-10 t2=1e-10"), "reversed window"),
+    (GOOD.replace("t2=1.5e-10", "t2=1.6e-10"), "is not the point's slew"),
+    (GOOD.replace("RESULT step=1", "RESULT step=9"), "no RESULT line"),
+])
+def test_results_fail_naming_the_item(broken, says):
+    with pytest.raises(YocinError) as e:
+        h.read_results(broken, _steps(), 1.8, "nand2")
+    assert says in str(e.value) and "nand2/B fall at slew 50 ps load 2 fF" in str(e.value)
+
+
+def test_subckt_ports(tmp_path):
+    net = tmp_path / "n.spice"
+    net.write_text("* x\n.SUBCKT sky130_fd_sc_hd__nand2_1 A B\n+ VGND VNB VPB VPWR Y\nX0 a b c\n.ends\n")
+    assert h.subckt_ports(net, "sky130_fd_sc_hd__nand2_1") == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    with pytest.raises(YocinError, match="has no .subckt sky130_fd_sc_hd__inv_1"):
+        h.subckt_ports(net, INV)
+
+
+# ------------------------------------------------------------------------------- one real ngspice run
+
+def _card(text, model, w_um, l_um):
+    """The parameters of the bin of `model` that holds (w, l), as {name: text}."""
+    for m in re.finditer(rf"(?m)^\.model\s+{re.escape(model)}\.\d+\s+\w+\n((?:\+.*\n)+)", text):
+        p = dict(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", m.group(1).replace("\n+", " ")))
+        if float(p["lmin"]) <= l_um * 1e-6 < float(p["lmax"]) and float(p["wmin"]) <= w_um * 1e-6 < float(p["wmax"]):
+            return p
+    raise AssertionError(f"no bin of {model} holds w={w_um} l={l_um}")
+
+
+def hand_gate_capacitance_ff(netlist: Path, pin: str) -> float:
+    """Hand calculation of a pin's capacitance, tt: sum over the devices whose gate is the pin of
+    Cox W L + (cgso + cgdo) W, with Cox = epsrox eps0 / toxe from the device's model bin in the combined
+    models, plus the extracted wiring capacitors on the pin's net.
+
+    The combined models scale cgso/cgdo by sw_func_tox_lv_ratio = sw_tox_lv / sw_tox_lv_nom, which at tt
+    (parameters_fet_tt) is 1; the test reads both to show it. cf, cgsl/cgdl and cgbo are left out (under
+    0.05 fF on inv_1); so is the channel's bias dependence: every channel counts as inverted all the time.
+    """
+    combined = Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "continuous")
+    fets = (combined / "models_fet.spice").read_text()
+    corner = re.search(r"sw_tox_lv_corner\s*=\s*\{([\d.eE+-]+)\+corner_factor\*0\.0\}",
+                       (combined / "parameters_fet_tt.spice").read_text()).group(1)
+    nominal = re.search(r"sw_tox_lv_nom\s*=\s*([\d.eE+-]+)", (combined / "models_global.spice").read_text()).group(1)
+    assert float(corner) == float(nominal)                   # sw_func_tox_lv_ratio = 1
+    eps0 = 8.8541878128e-12
+    total = 0.0
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx" and len(words) > 5 and words[2] == pin:   # X d g s b model w= l=
+            kv = dict(w.split("=") for w in words[6:])
+            w_um, l_um = float(kv["w"]), float(kv["l"])
+            inner = re.search(rf"(?m)^M{re.escape(words[5])}\s+d g s b (\w+)", fets).group(1)
+            p = _card(fets, inner, w_um, l_um)
+            cox = float(p["epsrox"]) * eps0 / float(p["toxe"])                      # F/m^2
+            overlap = sum(float(re.match(r"\{([\d.eE+-]+)/sw_func_tox_lv_ratio\}", p[k]).group(1))
+                          for k in ("cgso", "cgdo"))                                 # F/m
+            total += cox * w_um * l_um * 1e-12 + overlap * w_um * 1e-6
+        elif words and words[0][0] in "Cc" and pin in words[1:3]:
+            total += float(words[3].rstrip("f")) * 1e-15
+    return total * 1e15
+
+
+def test_inv_1_direct_against_hand_calculation(tmp_path):
+    """inv_1 A at 10 ps slew and 50 fF: the output barely moves inside the 10 ps window, so Miller is
+    nil and C_sw, C_held are the gate and wiring charge alone. The hand figure (2.79 fF) counts both
+    channels inverted over the whole 20-80 % window; the pfet (|Vth| about 1 V) is inverted over only part
+    of it, and BSIM4's charge sits below the oxide, so the direct C lies below: 2.13 fF rise, 2.07 fF fall.
+    Band: 0.6 to 1.05 of the hand figure (1.05 covers the fringe and light-doped overlaps left out). A
+    factor of 2 either way (0.38 or 1.52) falls outside. A swapped edge cannot reach the band: its charge
+    has the wrong sign, which read_results refuses; the fall step here checks that sign path on a real run."""
+    hand = hand_gate_capacitance_ff(INV_NETLIST, "A")
+    assert 2.7 < hand < 2.9
+    model = {"thresholds": {"slew_lower_rise": 20, "slew_upper_rise": 80, "slew_lower_fall": 20,
+                            "slew_upper_fall": 80},
+             "pins": {"A": {"class": "switching", "edges": {
+                 "rise": {"state": {}, "outputs_before": {"Y": 1}}, "fall": {"state": {}, "outputs_before": {"Y": 0}}}}}}
+    points = [h.Point("A", "rise", "test", 10.0, 50.0), h.Point("A", "fall", "test", 10.0, 50.0)]
+    models, _ = h._kit_models()
+    (tmp_path / "header.spice").write_text(f'.lib "{models}" tt\n.temp 25\n.param vdd=1.8\n')
+    text, steps = h.render_deck(INV, h.subckt_ports(INV_NETLIST, INV), model, points, 1.8, corner="tt_025C_1v80",
+                                process="tt", temp=25, seed=0, header="header.spice",
+                                netlist=h._include(INV_NETLIST, tmp_path))
+    (tmp_path / "heldout.sp").write_text(text)
+    rise, fall = h.read_results(h.simulate(tmp_path / "heldout.sp"), steps, 1.8, INV)
+    for d in (rise, fall):
+        for c in (d.c_sw_ff, d.c_held_ff):
+            assert 0.6 * hand < c < 1.05 * hand, (c, hand)
+        assert abs(d.miller_ff) < 0.02
+
+
+def test_run_under_signoff_environment(tmp_path, monkeypatch, capsys):
+    """The whole command as signoff starts it, on inv_1 with the fixture's A tables (made up, so the ratio
+    is whatever it is): one deck in SIGNOFF_DIR, the table, one figure line, the worst; then a missing model."""
+    data = nand2()
+    data["cell"] = INV
+    data["pins"] = {"A": data["pins"]["A"]}
+    for e in data["pins"]["A"]["edges"].values():
+        e["state"] = {}
+    model = tmp_path / "inv.cap.json"
+    model.write_text(json.dumps(data))
+    models, _ = h._kit_models()
+    (tmp_path / "header.spice").write_text(f'.lib "{models}" tt\n.temp 25\n.param vdd=1.8\n')
+    (tmp_path / "cells.spice").write_text(INV_NETLIST.read_text())
+    env = {"dir": tmp_path, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice",
+           "corner": "tt_025C_1v80", "process": "tt", "vdd": "1.8", "temp": "25", "seed": ""}
+    for key, value in env.items():
+        monkeypatch.setenv(h.ENV[key], str(value))
+    assert h.main(["--cell", INV, "--model", str(model)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    figures = [line for line in out if " = " in line]
+    assert len(figures) == 1 and figures[0].startswith("cap_err_ratio = ")
+    rows = [line.split() for line in out if line.startswith("A ")]
+    assert len(rows) == 2 * (4 + 1) * 2                     # edges x (4 drawn + slow-light) x (C, Miller)
+    assert float(figures[0].split()[-1]) == pytest.approx(max(float(r[-1]) for r in rows), abs=1e-3)
+    assert out[-1].startswith(f"worst: {INV}/A ")
+    assert '.include "header.spice"' in (tmp_path / "heldout.sp").read_text()
+
+    assert h.main(["--cell", INV, "--model", str(tmp_path / "none.cap.json")]) == 1
+    assert "none.cap.json is missing" in capsys.readouterr().err

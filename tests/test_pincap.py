@@ -1,0 +1,146 @@
+"""Pin capacitance: sign and window checks, the worst state, and the per-pin figures (architecture 5.6, 5.7)."""
+
+from types import SimpleNamespace
+
+import pytest
+
+from yocin import YocinError, pincap
+from yocin.session import Step
+
+VDD, FRAC = 1.8, 0.6
+TINY = 1e-30
+W = "inv_1/A step 7"
+
+
+@pytest.mark.parametrize("edge, q", [("rise", TINY), ("fall", -TINY)])
+def test_sign_just_right_passes(edge, q):
+    assert pincap.capacitance(q, 1e-10, 2e-10, edge, FRAC, VDD, W) > 0
+
+
+@pytest.mark.parametrize("edge, q", [("rise", 0.0), ("rise", -TINY), ("fall", 0.0), ("fall", TINY)])
+def test_sign_wrong_or_zero_fails(edge, q):
+    with pytest.raises(YocinError, match=f"{W}: .* charge"):
+        pincap.capacitance(q, 1e-10, 2e-10, edge, FRAC, VDD, W)
+
+
+@pytest.mark.parametrize("t_a, t_b", [(2e-10, 2e-10), (2e-10, 1e-10)])
+def test_window_empty_or_reversed_fails(t_a, t_b):
+    for edge, q in (("rise", 1e-15), ("fall", -1e-15)):
+        with pytest.raises(YocinError, match=f"{W}: window reversed or empty"):
+            pincap.capacitance(q, t_a, t_b, edge, FRAC, VDD, W)
+
+
+def test_unknown_edge_fails():
+    with pytest.raises(YocinError, match="edge 'rising'"):
+        pincap.capacitance(1e-15, 1e-10, 2e-10, "rising", FRAC, VDD, W)
+
+
+def test_value():
+    # 2.16 fC over 60 % of 1.8 V is 2 fF, on either edge
+    assert pincap.capacitance(2.16e-15, 1e-10, 2e-10, "rise", FRAC, VDD, W) == pytest.approx(2e-15, rel=1e-12)
+    assert pincap.capacitance(-2.16e-15, 1e-10, 2e-10, "fall", FRAC, VDD, W) == pytest.approx(2e-15, rel=1e-12)
+
+
+def test_step_caps_miller_signed():
+    rec = dict(w_a=1e-10, w_b=2e-10, wh_a=1e-10, wh_b=2e-10, q_sw=2.16e-15, q_hold=2.376e-15)
+    c_sw, c_hold, miller = pincap.step_caps(rec, "rise", FRAC, VDD, W)
+    assert (c_sw, c_hold, miller) == pytest.approx((2e-15, 2.2e-15, -0.2e-15), rel=1e-9)
+
+
+def test_step_caps_names_the_instance():
+    rec = dict(w_a=1e-10, w_b=2e-10, wh_a=2e-10, wh_b=1e-10, q_sw=2e-15, q_hold=2e-15)
+    with pytest.raises(YocinError, match=f"{W} X_hold: window reversed"):
+        pincap.step_caps(rec, "rise", FRAC, VDD, W)
+
+
+@pytest.mark.parametrize("states, best", [([({"B": 0}, 1.0), ({"B": 1}, 2.0)], {"B": 1}),
+                                          ([({"B": 1}, 2.0), ({"B": 0}, 1.0)], {"B": 1}),
+                                          ([({"B": 0}, 2.0), ({"B": 1}, 2.0)], {"B": 0})])   # tie: first
+def test_largest(states, best):
+    assert pincap.largest(states, W) == best
+
+
+def test_largest_empty_fails():
+    with pytest.raises(YocinError, match=f"{W}: no state"):
+        pincap.largest([], W)
+
+
+# --------------------------------------------------------------------------------------- build
+
+S1, S2, S3 = {"B": 1, "C": 0}, {"B": 0, "C": 1}, {"B": 0, "C": 0}    # S3 does not sensitise A
+SLEWS, LOADS = [10e-12, 1.5e-9], [0.5e-15, 100e-15]
+
+
+def synthetic(c_nom, grids):
+    """Block-1 steps and records for pin A. c_nom: {edge: [C of S1, S2, S3]} at the nominal point (fF);
+    grids: {edge: {0: 2x2 C table of S1, 1: of S2}} (fF). C_held = C - 0.1 fF."""
+    steps, results = [], {}
+    cell = SimpleNamespace(name="cell")
+
+    def add(edge, state, sens, kind, c, i=-1, j=-1, sl=60e-12, ld=8e-15):
+        s = Step(id=len(steps), block=1, pin="A", edge=edge, state=dict(state), sensitising=sens, output="Y",
+                 kind=kind, i=i, j=j, held={"Y": 1 if edge == "rise" else 0})
+        sign = 1 if edge == "rise" else -1
+        results[s.id] = dict(sl=sl, ld=ld, w_a=1e-10, w_b=2e-10, wh_a=1e-10, wh_b=2e-10,
+                             q_sw=sign * c * 1e-15 * FRAC * VDD, q_hold=sign * (c - 0.1) * 1e-15 * FRAC * VDD)
+        steps.append(s)
+
+    for edge in ("rise", "fall"):
+        for st, sens, c in zip((S1, S2, S3), (True, True, False), c_nom[edge]):
+            add(edge, st, sens, "nominal", c)
+        for k, st in enumerate((S1, S2)):
+            for i in range(2):
+                for j in range(2):
+                    add(edge, st, True, "table", grids[edge][k][i][j], i, j, SLEWS[i], LOADS[j])
+    return cell, steps, results
+
+
+GRID_1 = [[1.5, 1.6], [2.2, 2.1]]
+GRID_2 = [[2.8, 2.9], [3.6, 3.3]]
+
+
+@pytest.mark.parametrize("c1, c2, state, grid", [(2.0, 3.0, S2, GRID_2), (3.0, 2.0, S1, GRID_1)])
+def test_build_table_in_largest_sensitising_state(c1, c2, state, grid):
+    # S3 has the largest C of all, but does not sensitise A: it never gives the table
+    nom = {"rise": [c1, c2, 10.0], "fall": [c1 - 0.5, c2 - 0.5, 9.0]}
+    cell, steps, results = synthetic(nom, {"rise": [GRID_1, GRID_2], "fall": [GRID_1, GRID_2]})
+    caps = pincap.build(cell, steps, results, {"rise": FRAC, "fall": FRAC}, VDD)
+    for edge in ("rise", "fall"):
+        e = caps["A"][edge]
+        assert e["state"] == state
+        assert e["c_switching"] == pytest.approx(grid, rel=1e-9)
+        assert e["c_held"] == pytest.approx([[x - 0.1 for x in r] for r in grid], rel=1e-9)
+        assert e["miller"] == pytest.approx([[0.1, 0.1], [0.1, 0.1]], rel=1e-6)
+        assert e["slew_ps"] == pytest.approx([10.0, 1500.0]) and e["load_ff"] == pytest.approx([0.5, 100.0])
+        assert [x["state"] for x in e["nominal_states"]] == [S1, S2, S3]
+
+
+def test_build_liberty_mean_and_range():
+    nom = {"rise": [2.0, 3.0, 10.0], "fall": [1.0, 1.4, 0.2]}
+    grids = {"rise": [GRID_1, GRID_2], "fall": [[[0.9, 1.0], [1.1, 1.2]], [[1.3, 1.5], [1.7, 1.6]]]}
+    cell, steps, results = synthetic(nom, grids)
+    caps = pincap.build(cell, steps, results, {"rise": FRAC, "fall": FRAC}, VDD)
+    r, f = caps["A"]["rise"]["liberty"], caps["A"]["fall"]["liberty"]
+    # mean over the sensitising states S1, S2 only; range over every state and both states' grids
+    assert r["mean"] == pytest.approx(2.5e-15, rel=1e-9)
+    assert r["range"] == pytest.approx((1.5e-15, 10e-15), rel=1e-9)
+    assert f["mean"] == pytest.approx(1.2e-15, rel=1e-9)
+    assert f["range"] == pytest.approx((0.2e-15, 1.7e-15), rel=1e-9)
+
+
+def test_build_wrong_sign_names_the_step():
+    cell, steps, results = synthetic({"rise": [2, 3, 1], "fall": [2, 3, 1]},
+                                     {"rise": [GRID_1, GRID_2], "fall": [GRID_1, GRID_2]})
+    bad = next(s for s in steps if s.edge == "fall" and s.kind == "table")
+    results[bad.id]["q_sw"] *= -1
+    with pytest.raises(YocinError, match=f"step {bad.id} .* X_sw: falling input"):
+        pincap.build(cell, steps, results, {"rise": FRAC, "fall": FRAC}, VDD)
+
+
+def test_build_missing_table_point_fails():
+    cell, steps, results = synthetic({"rise": [2, 3, 1], "fall": [2, 3, 1]},
+                                     {"rise": [GRID_1, GRID_2], "fall": [GRID_1, GRID_2]})
+    gone = next(s for s in steps if s.edge == "rise" and s.state == S2 and (s.i, s.j) == (0, 1))
+    steps = [s for s in steps if s is not gone]
+    with pytest.raises(YocinError, match="cell/A rise: table has 3 points"):
+        pincap.build(cell, steps, results, {"rise": FRAC, "fall": FRAC}, VDD)

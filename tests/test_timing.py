@@ -1,0 +1,140 @@
+"""NLDM measurement: delay and transition of one step, the slowest state, and the tables (architecture 5.9)."""
+
+from types import SimpleNamespace
+
+import pytest
+
+from yocin import YocinError, timing
+from yocin.session import Step
+
+VDD = 1.8
+W = "inv_1: A->Y"
+
+
+def rec(v_end, o_a=2e-10, o_b=3e-10, t_in=1e-10, t_out=2.5e-10):
+    return dict(o_a=o_a, o_b=o_b, t_in=t_in, t_out=t_out, v_end=v_end)
+
+
+def test_measure_values():
+    assert timing.measure(rec(VDD), "rise", VDD, W) == pytest.approx((1.5e-10, 1e-10), rel=1e-12)
+    assert timing.measure(rec(0.0), "fall", VDD, W) == pytest.approx((1.5e-10, 1e-10), rel=1e-12)
+
+
+@pytest.mark.parametrize("o_a, o_b", [(3e-10, 3e-10), (3e-10, 2e-10)])
+def test_measure_output_window_reversed_fails(o_a, o_b):
+    with pytest.raises(YocinError, match=f"{W}: output window reversed"):
+        timing.measure(rec(VDD, o_a, o_b), "rise", VDD, W)
+
+
+@pytest.mark.parametrize("out_edge, rail", [("rise", VDD), ("fall", 0.0)])
+def test_measure_settled_limit(out_edge, rail):
+    inward = -1 if out_edge == "rise" else 1        # toward the other rail
+    timing.measure(rec(rail + inward * 0.09 * VDD), out_edge, VDD, W)
+    timing.measure(rec(rail - inward * 0.09 * VDD), out_edge, VDD, W)
+    for v in (rail + inward * 0.11 * VDD, rail - inward * 0.11 * VDD):
+        with pytest.raises(YocinError, match=f"{W}: output ends at"):
+            timing.measure(rec(v), out_edge, VDD, W)
+
+
+@pytest.mark.parametrize("cands, best", [([({"B": 0}, 50e-12), ({"B": 1}, 60e-12)], {"B": 1}),
+                                         ([({"B": 1}, 60e-12), ({"B": 0}, 50e-12)], {"B": 1}),
+                                         ([({"B": 0}, 60e-12), ({"B": 1}, 60e-12)], {"B": 0})])  # tie: first
+def test_slowest(cands, best):
+    assert timing.slowest(cands, W) == best
+
+
+def test_slowest_empty_fails():
+    with pytest.raises(YocinError, match=f"{W}: no sensitising state"):
+        timing.slowest([], W)
+
+
+# --------------------------------------------------------------------------------------- build
+
+S1, S2 = {"B": 1}, {"B": 0}
+SLEWS, LOADS = [10e-12, 1.5e-9], [0.5e-15, 100e-15]
+T_IN = 1e-9
+
+
+def synthetic(d_nom, grids):
+    """Block-3 steps of arc A->Y negative_unate, two side states, a 2x2 grid each.
+    d_nom: {input edge: (delay of S1, of S2)} at the nominal point; grids: {input edge: (S1 grid, S2 grid)}."""
+    steps, results = [], {}
+    cell = SimpleNamespace(name="cell")
+
+    def add(edge, state, kind, d, i=-1, j=-1, sl=60e-12, ld=8e-15):
+        out_edge = "fall" if edge == "rise" else "rise"
+        s = Step(id=len(steps), block=3, pin="A", edge=edge, state=dict(state), sensitising=True, output="Y",
+                 sense="negative_unate", kind=kind, i=i, j=j, render={"out_edge": out_edge})
+        results[s.id] = dict(sl=sl, ld=ld, t_in=T_IN, t_out=T_IN + d, o_a=T_IN, o_b=T_IN + 2 * d,
+                             v_end=VDD if out_edge == "rise" else 0.0)
+        steps.append(s)
+
+    for edge in ("rise", "fall"):
+        for k, st in enumerate((S1, S2)):
+            add(edge, st, "nominal", d_nom[edge][k])
+            for i in range(2):
+                for j in range(2):
+                    add(edge, st, "grid", grids[edge][k][i][j], i, j, SLEWS[i], LOADS[j])
+    return cell, steps, results
+
+
+G1 = [[10e-12, 40e-12], [20e-12, 70e-12]]
+G2 = [[15e-12, 50e-12], [30e-12, 90e-12]]
+
+
+@pytest.mark.parametrize("d1, d2, state, grid", [(50e-12, 60e-12, S2, G2), (60e-12, 50e-12, S1, G1)])
+def test_build_uses_slowest_state(d1, d2, state, grid):
+    cell, steps, results = synthetic({"rise": (d1, d2), "fall": (d1, d2)}, {"rise": (G1, G2), "fall": (G1, G2)})
+    groups = timing.build(cell, steps, results, VDD)
+    assert len(groups) == 1
+    g = groups[0]
+    assert (g["related_pin"], g["output"], g["timing_sense"], g["timing_type"]) == \
+        ("A", "Y", "negative_unate", "combinational")
+    for out_edge in ("rise", "fall"):
+        tb = g["tables"][out_edge]
+        assert g["states"][out_edge] == state
+        assert tb["delay"] == pytest.approx(grid, rel=1e-9)
+        assert tb["transition"] == pytest.approx([[2 * x for x in r] for r in grid], rel=1e-9)
+        assert tb["slews"] == SLEWS and tb["loads"] == LOADS
+
+
+def test_build_each_output_edge_its_own_state():
+    # input rise -> output fall slowest in S1; input fall -> output rise slowest in S2
+    cell, steps, results = synthetic({"rise": (60e-12, 50e-12), "fall": (50e-12, 60e-12)},
+                                     {"rise": (G1, G2), "fall": (G1, G2)})
+    g = timing.build(cell, steps, results, VDD)[0]
+    assert g["states"] == {"fall": S1, "rise": S2}
+    assert g["tables"]["fall"]["delay"] == pytest.approx(G1, rel=1e-9)
+    assert g["tables"]["rise"]["delay"] == pytest.approx(G2, rel=1e-9)
+
+
+def test_build_delay_not_rising_with_load_fails():
+    flat = [[15e-12, 50e-12], [30e-12, 30e-12]]      # equal at the largest slew: not rising
+    cell, steps, results = synthetic({"rise": (50e-12, 60e-12), "fall": (50e-12, 60e-12)},
+                                     {"rise": (G1, G2), "fall": (G1, flat)})
+    with pytest.raises(YocinError, match="A->Y negative_unate output rise .* delay not rising with load"):
+        timing.build(cell, steps, results, VDD)
+
+
+def test_build_missing_grid_point_fails():
+    cell, steps, results = synthetic({"rise": (50e-12, 60e-12), "fall": (50e-12, 60e-12)},
+                                     {"rise": (G1, G2), "fall": (G1, G2)})
+    gone = next(s for s in steps if s.edge == "rise" and s.state == S2 and (s.i, s.j) == (0, 1))
+    with pytest.raises(YocinError, match="A->Y negative_unate output fall: grid has 3 points"):
+        timing.build(cell, [s for s in steps if s is not gone], results, VDD)
+
+
+def test_build_unsettled_output_names_the_arc():
+    cell, steps, results = synthetic({"rise": (50e-12, 60e-12), "fall": (50e-12, 60e-12)},
+                                     {"rise": (G1, G2), "fall": (G1, G2)})
+    bad = next(s for s in steps if s.edge == "fall" and s.kind == "grid")
+    results[bad.id]["v_end"] = 0.8 * VDD
+    with pytest.raises(YocinError, match="A->Y negative_unate input fall .* output ends at"):
+        timing.build(cell, steps, results, VDD)
+
+
+def test_build_missing_output_edge_fails():
+    cell, steps, results = synthetic({"rise": (50e-12, 60e-12), "fall": (50e-12, 60e-12)},
+                                     {"rise": (G1, G2), "fall": (G1, G2)})
+    with pytest.raises(YocinError, match="A->Y lacks a rise table"):
+        timing.build(cell, [s for s in steps if s.edge == "rise"], results, VDD)
