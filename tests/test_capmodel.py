@@ -4,9 +4,17 @@ reader (architecture 5.7)."""
 import json
 import math
 
+import numpy as np
 import pytest
 
 from yocin import YocinError, capmodel
+
+
+def near(x, rel=1e-6):
+    """pytest.approx with no absolute floor (its 1e-12 default passes any two femtofarads); tables as arrays."""
+    return pytest.approx(np.asarray(x, dtype=float) if isinstance(x, list) and x and isinstance(x[0], list) else x,
+                         rel=rel, abs=0)
+
 
 SLEWS = [10e-12, 30e-12, 100e-12]                 # s
 LOADS = [0.5e-15, 2e-15, 8e-15, 40e-15]           # F
@@ -29,7 +37,7 @@ def by_hand(i, u, j, v):
                                         (1, 0.9, 0, 0.6)])    # last slew interval, first load one
 def test_interpolate_off_grid(i, u, j, v):
     s, c = geo(SLEWS[i], SLEWS[i + 1], u), geo(LOADS[j], LOADS[j + 1], v)
-    assert capmodel.interpolate(SLEWS, LOADS, T, s, c) == pytest.approx(by_hand(i, u, j, v), rel=1e-12)
+    assert capmodel.interpolate(SLEWS, LOADS, T, s, c) == near(by_hand(i, u, j, v), rel=1e-12)
 
 
 def test_interpolate_is_in_log_space():
@@ -37,14 +45,14 @@ def test_interpolate_is_in_log_space():
     s = (SLEWS[1] + SLEWS[2]) / 2
     u = math.log(s / SLEWS[1]) / math.log(SLEWS[2] / SLEWS[1])
     got = capmodel.interpolate(SLEWS, LOADS, T, s, LOADS[3])
-    assert got == pytest.approx((1 - u) * T[1][3] + u * T[2][3], rel=1e-12)
-    assert got != pytest.approx((T[1][3] + T[2][3]) / 2, rel=1e-6)
+    assert got == near((1 - u) * T[1][3] + u * T[2][3], rel=1e-12)
+    assert got != near((T[1][3] + T[2][3]) / 2, rel=1e-6)
 
 
 def test_interpolate_grid_points():
     for i, s in enumerate(SLEWS):
         for j, c in enumerate(LOADS):
-            assert capmodel.interpolate(SLEWS, LOADS, T, s, c) == pytest.approx(T[i][j], rel=1e-12)
+            assert capmodel.interpolate(SLEWS, LOADS, T, s, c) == near(T[i][j], rel=1e-12)
 
 
 @pytest.mark.parametrize("s, c, name", [(SLEWS[0] * (1 - 1e-9), LOADS[1], "slew"),

@@ -4,13 +4,21 @@
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from yocin import cells, kit, liberty, pincap, session, timing
 from yocin.waveform import Edge, Thresholds
 
+
+def near(x, rel=1e-6):
+    """pytest.approx with no absolute floor (its 1e-12 default passes any two femtofarads); tables as arrays."""
+    return pytest.approx(np.asarray(x, dtype=float) if isinstance(x, list) and x and isinstance(x[0], list) else x,
+                         rel=rel, abs=0)
+
+
 DATA = Path(__file__).parent / "data"
-LOG = DATA / "session_inv_1_2x2.log"     # a real session of the current deck, nldm_points=2, cap_points=2
+LOG = DATA / "session_inv_1_2x2.txt"     # a real session of the current deck, nldm_points=2, cap_points=2
 INV = "sky130_fd_sc_hd__inv_1"
 CORNER = "tt_025C_1v80"
 AREA = 3.7536
@@ -20,8 +28,8 @@ THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_th
 
 
 def test_to_unit():
-    assert liberty.to_unit(2.2e-15, 1e-12) == pytest.approx(0.0022, rel=1e-12)   # fF in pF, not 2.2 or 2.2e-6
-    assert liberty.to_unit(1.5e-9, 1e-9) == pytest.approx(1.5, rel=1e-12)
+    assert liberty.to_unit(2.2e-15, 1e-12) == near(0.0022, rel=1e-12)   # fF in pF, not 2.2 or 2.2e-6
+    assert liberty.to_unit(1.5e-9, 1e-9) == near(1.5, rel=1e-12)
 
 
 def attr(text, name):
@@ -74,15 +82,15 @@ def test_render_from_session_log():
     assert 'timing_sense : "negative_unate";' in text and 'related_pin : "A";' in text
     # by hand from the log: rise_capacitance = q_sw of step 7 (A rising, nominal) / (0.6 x 1.8 V), in pF
     rise, fall = attr(text, "rise_capacitance"), attr(text, "fall_capacitance")
-    assert rise == pytest.approx(by_id[7]["q_sw"] / 1.08 / 1e-12, rel=1e-6)
-    assert fall == pytest.approx(-by_id[12]["q_sw"] / 1.08 / 1e-12, rel=1e-6)
-    assert attr(text, "capacitance") == pytest.approx((rise + fall) / 2, rel=1e-6)
-    assert attr(text, "max_capacitance") == pytest.approx(0.141589, rel=1e-6)
+    assert rise == near(by_id[7]["q_sw"] / 1.08 / 1e-12, rel=1e-6)
+    assert fall == near(-by_id[12]["q_sw"] / 1.08 / 1e-12, rel=1e-6)
+    assert attr(text, "capacitance") == near((rise + fall) / 2, rel=1e-6)
+    assert attr(text, "max_capacitance") == near(0.141589, rel=1e-6)
     # negative unate: cell_fall comes from A rising (step 18), cell_rise from A falling (step 23), in ns
     d = lambda n: (by_id[n]["t_out"] - by_id[n]["t_in"]) * 1e9   # noqa: E731
-    assert values(text, "cell_fall")[0][0] == pytest.approx(d(18), rel=1e-6)
-    assert values(text, "cell_rise")[0][0] == pytest.approx(d(23), rel=1e-6)
-    assert values(text, "rise_transition")[1][1] == pytest.approx((by_id[26]["o_b"] - by_id[26]["o_a"]) * 1e9,
+    assert values(text, "cell_fall")[0][0] == near(d(18), rel=1e-6)
+    assert values(text, "cell_rise")[0][0] == near(d(23), rel=1e-6)
+    assert values(text, "rise_transition")[1][1] == near((by_id[26]["o_b"] - by_id[26]["o_a"]) * 1e9,
                                                                   rel=1e-6)
 
 
@@ -90,8 +98,8 @@ def test_render_driver_waveform_is_the_ramp():
     text, _, _ = from_log()
     m = re.search(r"normalized_driver_waveform .*?index_1 \(\"([^\"]*)\"\)", text, re.S)
     slews = [float(x) for x in m.group(1).split(",")]
-    assert slews == pytest.approx([0.01, 1.5])
-    assert values(text, "normalized_driver_waveform") == pytest.approx([[0, s / 1.2, s / 0.6] for s in slews],
+    assert slews == near([0.01, 1.5])
+    assert values(text, "normalized_driver_waveform") == near([[0, s / 1.2, s / 0.6] for s in slews],
                                                                        rel=1e-6)
 
 
@@ -113,14 +121,14 @@ def test_render_each_edge_in_its_place():
     k = kit.load_kit()
     text = liberty.render(cells.get_cell(INV), kit.corner(CORNER), k.header(), AREA, k.supplies,
                           synthetic_caps(), synthetic_groups(), 0.1e-12, "test")
-    assert attr(text, "rise_capacitance") == pytest.approx(0.002)
-    assert attr(text, "fall_capacitance") == pytest.approx(0.001)
-    assert attr(text, "capacitance") == pytest.approx(0.0015)
-    assert pair(text, "rise_capacitance_range") == pytest.approx((0.0018, 0.0025))
-    assert pair(text, "fall_capacitance_range") == pytest.approx((0.0009, 0.0012))
-    assert values(text, "cell_rise") == pytest.approx([[0.001, 0.002], [0.003, 0.004]])
-    assert values(text, "cell_fall") == pytest.approx([[0.01, 0.02], [0.03, 0.04]])
-    assert values(text, "rise_transition") == pytest.approx([[0.005, 0.006], [0.007, 0.008]])
-    assert values(text, "fall_transition") == pytest.approx([[0.05, 0.06], [0.07, 0.08]])
-    assert attr(text, "max_capacitance") == pytest.approx(0.1)
-    assert attr(text, "area") == pytest.approx(AREA)
+    assert attr(text, "rise_capacitance") == near(0.002)
+    assert attr(text, "fall_capacitance") == near(0.001)
+    assert attr(text, "capacitance") == near(0.0015)
+    assert pair(text, "rise_capacitance_range") == near((0.0018, 0.0025))
+    assert pair(text, "fall_capacitance_range") == near((0.0009, 0.0012))
+    assert values(text, "cell_rise") == near([[0.001, 0.002], [0.003, 0.004]])
+    assert values(text, "cell_fall") == near([[0.01, 0.02], [0.03, 0.04]])
+    assert values(text, "rise_transition") == near([[0.005, 0.006], [0.007, 0.008]])
+    assert values(text, "fall_transition") == near([[0.05, 0.06], [0.07, 0.08]])
+    assert attr(text, "max_capacitance") == near(0.1)
+    assert attr(text, "area") == near(AREA)

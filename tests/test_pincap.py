@@ -2,10 +2,18 @@
 
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from yocin import YocinError, pincap
 from yocin.session import Step
+
+
+def near(x, rel=1e-6):
+    """pytest.approx with no absolute floor (its 1e-12 default passes any two femtofarads); tables as arrays."""
+    return pytest.approx(np.asarray(x, dtype=float) if isinstance(x, list) and x and isinstance(x[0], list) else x,
+                         rel=rel, abs=0)
+
 
 VDD, FRAC = 1.8, 0.6
 TINY = 1e-30
@@ -37,14 +45,14 @@ def test_unknown_edge_fails():
 
 def test_value():
     # 2.16 fC over 60 % of 1.8 V is 2 fF, on either edge
-    assert pincap.capacitance(2.16e-15, 1e-10, 2e-10, "rise", FRAC, VDD, W) == pytest.approx(2e-15, rel=1e-12)
-    assert pincap.capacitance(-2.16e-15, 1e-10, 2e-10, "fall", FRAC, VDD, W) == pytest.approx(2e-15, rel=1e-12)
+    assert pincap.capacitance(2.16e-15, 1e-10, 2e-10, "rise", FRAC, VDD, W) == near(2e-15, rel=1e-12)
+    assert pincap.capacitance(-2.16e-15, 1e-10, 2e-10, "fall", FRAC, VDD, W) == near(2e-15, rel=1e-12)
 
 
 def test_step_caps_miller_signed():
     rec = dict(w_a=1e-10, w_b=2e-10, wh_a=1e-10, wh_b=2e-10, q_sw=2.16e-15, q_hold=2.376e-15)
     c_sw, c_hold, miller = pincap.step_caps(rec, "rise", FRAC, VDD, W)
-    assert (c_sw, c_hold, miller) == pytest.approx((2e-15, 2.2e-15, -0.2e-15), rel=1e-9)
+    assert (c_sw, c_hold, miller) == near((2e-15, 2.2e-15, -0.2e-15), rel=1e-9)
 
 
 def test_step_caps_names_the_instance():
@@ -108,10 +116,10 @@ def test_build_table_in_largest_sensitising_state(c1, c2, state, grid):
     for edge in ("rise", "fall"):
         e = caps["A"][edge]
         assert e["state"] == state
-        assert e["c_switching"] == pytest.approx(grid, rel=1e-9)
-        assert e["c_held"] == pytest.approx([[x - 0.1 for x in r] for r in grid], rel=1e-9)
-        assert e["miller"] == pytest.approx([[0.1, 0.1], [0.1, 0.1]], rel=1e-6)
-        assert e["slew_ps"] == pytest.approx([10.0, 1500.0]) and e["load_ff"] == pytest.approx([0.5, 100.0])
+        assert e["c_switching"] == near(grid, rel=1e-9)
+        assert e["c_held"] == near([[x - 0.1 for x in r] for r in grid], rel=1e-9)
+        assert e["miller"] == near([[0.1, 0.1], [0.1, 0.1]], rel=1e-6)
+        assert e["slew_ps"] == near([10.0, 1500.0]) and e["load_ff"] == near([0.5, 100.0])
         assert [x["state"] for x in e["nominal_states"]] == [S1, S2, S3]
 
 
@@ -122,10 +130,10 @@ def test_build_liberty_mean_and_range():
     caps = pincap.build(cell, steps, results, {"rise": FRAC, "fall": FRAC}, VDD)
     r, f = caps["A"]["rise"]["liberty"], caps["A"]["fall"]["liberty"]
     # mean over the sensitising states S1, S2 only; range over every state and both states' grids
-    assert r["mean"] == pytest.approx(2.5e-15, rel=1e-9)
-    assert r["range"] == pytest.approx((1.5e-15, 10e-15), rel=1e-9)
-    assert f["mean"] == pytest.approx(1.2e-15, rel=1e-9)
-    assert f["range"] == pytest.approx((0.2e-15, 1.7e-15), rel=1e-9)
+    assert r["mean"] == near(2.5e-15, rel=1e-9)
+    assert r["range"] == near((1.5e-15, 10e-15), rel=1e-9)
+    assert f["mean"] == near(1.2e-15, rel=1e-9)
+    assert f["range"] == near((0.2e-15, 1.7e-15), rel=1e-9)
 
 
 def test_build_wrong_sign_names_the_step():

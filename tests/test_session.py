@@ -4,13 +4,21 @@
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from yocin import ROOT, YocinError, cells, kit, pincap, session
 from yocin.waveform import Edge, Thresholds
 
+
+def near(x, rel=1e-6):
+    """pytest.approx with no absolute floor (its 1e-12 default passes any two femtofarads); tables as arrays."""
+    return pytest.approx(np.asarray(x, dtype=float) if isinstance(x, list) and x and isinstance(x[0], list) else x,
+                         rel=rel, abs=0)
+
+
 DATA = Path(__file__).parent / "data"
-LOG = DATA / "session_inv_1_2x2.log"     # a real session of the current deck, nldm_points=2, cap_points=2
+LOG = DATA / "session_inv_1_2x2.txt"     # a real session of the current deck, nldm_points=2, cap_points=2
 INV = "sky130_fd_sc_hd__inv_1"
 VDD = 1.8
 TH = Thresholds(20, 80, 20, 80, 50, 50, 50, 50)   # the kit header's (tt_025C_1v80)
@@ -106,7 +114,7 @@ def test_parse_step_not_in_the_list_fails():
 
 
 def test_session_runs_inv_1(tmp_path):
-    """One real ngspice session of inv_1: blocks 0 and 2 and the block-1 nominal steps (~13 s)."""
+    """One real ngspice session of inv_1: blocks 0 and 2 and the block-1 nominal steps (~12 s)."""
     k = kit.load_kit()
     h = k.header()
     corner = kit.corner("tt_025C_1v80")
@@ -126,7 +134,7 @@ def test_session_runs_inv_1(tmp_path):
     assert sorted(s.edge for s in nominal) == ["fall", "rise"]
     for s in nominal:
         rec = by_id[s.id]
-        assert rec["sl"] == pytest.approx(nom[f"slew_nom_{s.edge}"], rel=1e-5)
-        assert rec["ld"] == pytest.approx(nom["load_nom"], rel=1e-5)
+        assert rec["sl"] == near(nom[f"slew_nom_{s.edge}"], rel=1e-5)
+        assert rec["ld"] == near(nom["load_nom"], rel=1e-5)
         c_sw, _, _ = pincap.step_caps(rec, s.edge, Edge(s.edge, th, corner.vdd).frac, corner.vdd, s.where())
         assert 1e-15 < c_sw < 4e-15, (s.edge, c_sw)

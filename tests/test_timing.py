@@ -2,10 +2,18 @@
 
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from yocin import YocinError, timing
 from yocin.session import Step
+
+
+def near(x, rel=1e-6):
+    """pytest.approx with no absolute floor (its 1e-12 default passes any two femtofarads); tables as arrays."""
+    return pytest.approx(np.asarray(x, dtype=float) if isinstance(x, list) and x and isinstance(x[0], list) else x,
+                         rel=rel, abs=0)
+
 
 VDD = 1.8
 W = "inv_1: A->Y"
@@ -16,8 +24,8 @@ def rec(v_end, o_a=2e-10, o_b=3e-10, t_in=1e-10, t_out=2.5e-10):
 
 
 def test_measure_values():
-    assert timing.measure(rec(VDD), "rise", VDD, W) == pytest.approx((1.5e-10, 1e-10), rel=1e-12)
-    assert timing.measure(rec(0.0), "fall", VDD, W) == pytest.approx((1.5e-10, 1e-10), rel=1e-12)
+    assert timing.measure(rec(VDD), "rise", VDD, W) == near((1.5e-10, 1e-10), rel=1e-12)
+    assert timing.measure(rec(0.0), "fall", VDD, W) == near((1.5e-10, 1e-10), rel=1e-12)
 
 
 @pytest.mark.parametrize("o_a, o_b", [(3e-10, 3e-10), (3e-10, 2e-10)])
@@ -93,8 +101,8 @@ def test_build_uses_slowest_state(d1, d2, state, grid):
     for out_edge in ("rise", "fall"):
         tb = g["tables"][out_edge]
         assert g["states"][out_edge] == state
-        assert tb["delay"] == pytest.approx(grid, rel=1e-9)
-        assert tb["transition"] == pytest.approx([[2 * x for x in r] for r in grid], rel=1e-9)
+        assert tb["delay"] == near(grid, rel=1e-9)
+        assert tb["transition"] == near([[2 * x for x in r] for r in grid], rel=1e-9)
         assert tb["slews"] == SLEWS and tb["loads"] == LOADS
 
 
@@ -104,8 +112,8 @@ def test_build_each_output_edge_its_own_state():
                                      {"rise": (G1, G2), "fall": (G1, G2)})
     g = timing.build(cell, steps, results, VDD)[0]
     assert g["states"] == {"fall": S1, "rise": S2}
-    assert g["tables"]["fall"]["delay"] == pytest.approx(G1, rel=1e-9)
-    assert g["tables"]["rise"]["delay"] == pytest.approx(G2, rel=1e-9)
+    assert g["tables"]["fall"]["delay"] == near(G1, rel=1e-9)
+    assert g["tables"]["rise"]["delay"] == near(G2, rel=1e-9)
 
 
 def test_build_delay_not_rising_with_load_fails():

@@ -1,4 +1,4 @@
-"""yocin's command line: extract, characterize, liberty, heldout, kitcap."""
+"""yocin's command line: extract, characterize, liberty, heldout, kitcap, bench."""
 
 from __future__ import annotations
 
@@ -26,7 +26,8 @@ def cmd_extract(args) -> int:
 def cmd_characterize(args) -> int:
     from yocin import jobs
     for cp, lp in jobs.characterize(_cells(args), args.corner, Path(args.out), args.jobs, args.resume,
-                                    shape=args.shape):
+                                    shape=args.shape, netlist_dir=args.netlists and Path(args.netlists),
+                                    job=args.job):
         print(f"wrote {lp} and {cp}")
     return 0
 
@@ -46,7 +47,7 @@ def cmd_liberty(args) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
-    from yocin import jobs, heldout, kitcap
+    from yocin import bench, benchmark, jobs, heldout, kitcap
     ap = argparse.ArgumentParser(prog="yocin", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("extract", help="Magic C-only extraction of the kit layouts into netlists/")
@@ -67,9 +68,13 @@ def main(argv: list[str] | None = None) -> int:
             p.add_argument("--shape", choices=["fo4"], default=None,
                            help="study only: input edges shaped like the FO4 stage's output, not the ramp; "
                                 "never for lib/")
+            p.add_argument("--netlists", default=None, help="netlist folder (default netlists/); studies only")
+            p.add_argument("--job", default=None, help="job name in build/runs and build/results (studies)")
         p.set_defaults(func=fn)
     heldout.add_parser(sub)
     kitcap.add_parser(sub)
+    bench.add_parser(sub)
+    benchmark.add_parser(sub)
     args = ap.parse_args(argv)
     try:
         return args.func(args)

@@ -139,12 +139,13 @@ def write_models(su: Setup, res: dict, out: Path) -> tuple[Path, Path]:
 
 
 def characterize(cells: list[str], corner: str, out: Path, jobs: int, resume: bool = False,
-                 simulate_only: bool = False, shape: str | None = None) -> list[tuple[Path, Path]]:
+                 simulate_only: bool = False, shape: str | None = None, netlist_dir: Path | None = None,
+                 job: str | None = None) -> list[tuple[Path, Path]]:
     """All cells at one corner. A failed cell fails the command; nothing is written for that cell."""
     from rich.progress import Progress
 
-    job = JOB if shape is None else f"study-{shape}"
-    setups = [setup(c, corner, shape=shape, job=job) for c in cells]
+    job = job or (JOB if shape is None else f"study-{shape}")
+    setups = [setup(c, corner, netlist_dir=netlist_dir or ROOT / "netlists", shape=shape, job=job) for c in cells]
     written, errors = [], []
     with Progress() as prog, ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         # threads only wait on ngspice processes: one process, one thread, per job

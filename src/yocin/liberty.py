@@ -10,8 +10,8 @@ from pathlib import Path
 
 import jinja2
 
-from yocin import ROOT
-from yocin.waveform import driver_waveform
+from yocin import ROOT, YocinError
+from yocin.waveform import Edge, Thresholds, driver_waveform
 
 TEMPLATE = ROOT / "liberty" / "cell.lib.j2"
 PG_TYPE = {"power": "primary_power", "ground": "primary_ground", "nwell": "nwell", "pwell": "pwell"}
@@ -40,10 +40,13 @@ def render(cell, corner, header, area: float, supplies: dict[str, str], caps: di
     ts, cs = header.time_scale, header.cap_scale
     t = lambda x: to_unit(x, ts)  # noqa: E731
     c = lambda x: to_unit(x, cs)  # noqa: E731
-    power = next(p for p, r in supplies.items() if r == "power")
-    ground = next(p for p, r in supplies.items() if r == "ground")
-    nwell = next(p for p, r in supplies.items() if r == "nwell")
-    pwell = next(p for p, r in supplies.items() if r == "pwell")
+    def pin_of(role: str) -> str:
+        pins = [p for p, r in supplies.items() if r == role]
+        if len(pins) != 1:
+            raise YocinError(f"{cell.name}: the kit's supplies name {len(pins)} pins of role {role}, not one")
+        return pins[0]
+
+    power, ground, nwell, pwell = (pin_of(r) for r in ("power", "ground", "nwell", "pwell"))
     bias = {power: nwell, ground: pwell}
     pg_pins = []
     for name in sorted(supplies):
@@ -74,7 +77,7 @@ def render(cell, corner, header, area: float, supplies: dict[str, str], caps: di
                 if slews is None:
                     slews, loads = tb["slews"], tb["loads"]
                 elif tb["slews"] != slews or tb["loads"] != loads:
-                    raise ValueError(f"{cell.name}: timing tables on different grids")
+                    raise YocinError(f"{cell.name}: timing tables on different grids")
                 i1, i2 = row(t(x) for x in tb["slews"]), row(c(x) for x in tb["loads"])
                 tabs.append(dict(name=f"cell_{out_edge}", index_1=i1, index_2=i2,
                                  vals=table([[t(x) for x in r] for r in tb["delay"]])))
@@ -85,9 +88,12 @@ def render(cell, corner, header, area: float, supplies: dict[str, str], caps: di
                                timing_type=g["timing_type"], tables=tabs))
         outputs.append(dict(name=o, function=out.function, max_capacitance=fmt(c(cmax)), timing=timing))
     if slews is None:
-        raise ValueError(f"{cell.name}: no timing table")
-    from yocin.waveform import Edge, Thresholds
-    frac = Edge("rise", Thresholds.from_header(header), corner.vdd).frac
+        raise YocinError(f"{cell.name}: no timing table")
+    th = Thresholds.from_header(header)
+    fracs = {Edge(e, th, corner.vdd).frac for e in ("rise", "fall")}
+    if len(fracs) != 1:
+        raise YocinError("rise and fall slew thresholds differ: one ramp waveform cannot serve both")
+    frac = fracs.pop()
     wf = driver_waveform(slews, frac)
     waveform = dict(index_1=row(t(x) for x in slews), index_2=row([0.0, 0.5, 1.0]),
                     vals=table([[t(x) for x in r] for r in wf]))

@@ -271,6 +271,12 @@ def render(cell, corner, steps: list[Step], th, vdd: float, max_transition: floa
 
 
 RESULT_RE = re.compile(r"^RESULT\s+(.*)$")
+# the fields each block prints on its RESULT line (decks/session.sp.j2)
+FIELDS = {0: ("cr", "r_lo", "r_hi", "q_r", "f_hi", "f_lo", "q_f"),
+          1: ("sl", "ld", "w_a", "w_b", "wh_a", "wh_b", "q_sw", "q_hold"),
+          2: ("sl", "ld", "w_a", "w_b", "t_in", "t_out", "o_a", "o_b", "v_end"),
+          3: ("sl", "ld", "w_a", "w_b", "t_in", "t_out", "o_a", "o_b", "v_end")}
+SHAPE_FIELDS = tuple(f"s{e}{p}" for p in SHAPE_PCTS for e in "rf")
 
 
 def parse(text: str, steps: list[Step], cell: str) -> tuple[dict[int, dict], dict]:
@@ -324,9 +330,17 @@ def parse(text: str, steps: list[Step], cell: str) -> tuple[dict[int, dict], dic
             target[k] = x
     if not ended:
         raise YocinError(f"{cell}: the session did not reach its end (no 'RESULT end' line)")
+    ids = {s.id for s in steps}
+    for n in by_id:
+        if n not in ids:
+            raise YocinError(f"{cell}: RESULT line for step {n}, which the session does not have")
     for s in steps:
         if s.id not in by_id:
             raise YocinError(f"{cell}: {s.where()}: no RESULT line")
+        need = FIELDS[s.block] + (SHAPE_FIELDS if s.block == 0 else ())
+        lacking = [f for f in need if f not in by_id[s.id]]
+        if lacking:
+            raise YocinError(f"{cell}: {s.where()}: RESULT line lacks {', '.join(lacking)}")
     for k in ("slew_nom_rise", "slew_nom_fall", "load_nom", "cmax"):
         if k not in nominal:
             raise YocinError(f"{cell}: the session announced no {k}")

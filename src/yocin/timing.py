@@ -19,7 +19,7 @@ def measure(rec: dict, out_edge: str, vdd: float, where: str) -> tuple[float, fl
         raise YocinError(f"{where}: output window reversed (o_a {rec['o_a']:.4e} >= o_b {rec['o_b']:.4e})")
     final = vdd if out_edge == "rise" else 0.0
     if abs(rec["v_end"] - final) > SETTLED * vdd:
-        raise YocinError(f"{where}: output ends at {rec['v_end']:.3f} V, not within 10 % of {final} V")
+        raise YocinError(f"{where}: output ends at {rec['v_end']:.3f} V, not within {SETTLED:.0%} of vdd of {final} V")
     return rec["t_out"] - rec["t_in"], rec["o_b"] - rec["o_a"]
 
 

@@ -1,0 +1,59 @@
+# yocin
+
+A regression bench for input-pin capacitance on extracted sky130_fd_sc_hd cells. It measures the load
+each input pin presents, per edge and per side-input state, with its Miller part; writes Liberty that
+OpenSTA and Yosys read; and, as it grows, derives logical effort (g, p, tau) and flags when a model drop,
+an ngspice option or a corner moves the load. The plan is the project's architecture; its section 9 is
+the order of work, and `signoff/pending` lists what is not built or not met yet.
+
+Built now: all eight netlists (Magic C-only extraction of the kit layouts); inv_1 and nand2_1 at
+tt_025C_1v80 (pin capacitance rise, fall and Miller in every side-input state, capacitance tables,
+NLDM tables, Liberty); the held-out capacitance check; the kit capacitance median; two planted faults.
+
+## The two commands
+
+    make bench    # set-up, characterise inv_1 and nand2_1 at tt_025C_1v80, print their pin table
+    make test     # set-up, pytest, the kit capacitance median, characterise again, signoff
+
+Both make their own Python environment (`.venv`, from `pyproject.toml`) on a fresh clone. yocin runs
+from the tree's own sources (`PYTHONPATH=src python -m yocin`), never from an installed copy, so a
+fault planted in a copy of the project runs the copy's code. CI is `.ci/run`: it installs what it uses,
+runs `make test`, prints `signoff/pending`, and fails when that list holds a row on an accuracy check.
+
+## Tools the project needs
+
+ngspice, Magic 8.3, OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT`, and **`signoff`**, the
+project's sign-off. `signoff run signoff/yocin.toml` re-simulates the written Liberty and judges it;
+its last line is the verdict, and only a last line **SIGNOFF PASS** is signed off (OPEN, PARTIAL, FAIL
+and ERROR are not). The specification's part of its configuration is locked (`signoff/yocin.limits.toml`,
+`bench/thresholds.toml`); `signoff run` compares the project's copies with the lock.
+
+## Commands
+
+    yocin extract [CELL ...]                    netlists/<cell>.spice from the kit layouts (Magic, C only)
+    yocin characterize --corner C --cells ...   one ngspice session per cell: build/lib/<corner>/<cell>.lib, .cap.json
+    yocin liberty --corner C --cells ...        Liberty and cap.json again from stored results
+    yocin heldout --cell CELL                   A1: direct runs at points the capacitance model never saw
+    yocin kitcap --corner C                     A2: capacitance median against the kit's Liberty (at most 10 %)
+    yocin bench                                 the measured pin figures (the baseline comes later)
+
+`make lib` characterises and copies the built models into `lib/<corner>/`, the committed copy.
+
+## Definitions
+
+- Input edge: the library's driver waveform, a straight ramp; slew = time between the kit header's slew
+  thresholds (20/80 %), full swing = slew / 0.6.
+- Pin capacitance: C = Q / ((upper - lower)/100 x vdd), Q the pin's own source charge between the input's
+  slew-threshold crossings; rise = input rising. Miller = C(output switching) - C(output held), signed.
+- Nominal point per edge: slew_nom = the FO4 inv_1 output transition of that edge, load_nom = 4 x C(inv_1 A),
+  both measured in block 0 of each session. Slow-light point: the largest slew and smallest load of the grid.
+- Liberty: rise/fall_capacitance = mean over sensitising states at the nominal point; capacitance =
+  their mean; *_capacitance_range = (min, max) over every state and grid point. NLDM tables in the slowest
+  sensitising side state at the nominal point; delay by the input/output thresholds (50 %).
+
+## Layout
+
+`decks/session.sp.j2` (the characterisation session), `benches/heldout.sp.j2` (the held-out deck),
+`liberty/cell.lib.j2`, `extract/magic_extract.tcl`, `src/yocin/`, `kits/`, `cells/`, `corners.toml`,
+`netlists/`, `lib/`, `reports/`, `signoff/`, `tests/` (with `tests/faults/*.patch`, deliberate test bugs
+that signoff plants in copies), `docs/review.md` (each design-review finding and what shows its fix).
