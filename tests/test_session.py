@@ -138,3 +138,28 @@ def test_session_runs_inv_1(tmp_path):
         assert rec["ld"] == near(nom["load_nom"], rel=1e-5)
         c_sw, _, _ = pincap.step_caps(rec, s.edge, Edge(s.edge, th, corner.vdd).frac, corner.vdd, s.where())
         assert 1e-15 < c_sw < 4e-15, (s.edge, c_sw)
+
+
+def test_session_pin_capacitance_against_hand_calculation():
+    """The session's own measurement of inv_1 A (block 1, table step at 10 ps and the grid's largest
+    load, from the real session in the fixture) against the hand calculation of its gate capacitance
+    (oxide capacitance and overlap of the two devices, plus the extracted wiring on A; tests/handcalc.py).
+    At 10 ps the output barely moves inside the window, so the charge is gate and wiring alone. Band 0.6
+    to 1.05 of the hand figure, as in the held-out test: a factor of 2 either way falls outside, and a
+    swapped edge (rise charge read on the fall step) has the wrong sign, which pincap refuses."""
+    from handcalc import hand_gate_capacitance_ff
+    hand = hand_gate_capacitance_ff(ROOT / "netlists" / f"{INV}.spice", "A")
+    by_id, _ = parse(LOG.read_text())
+    steps = steps_2x2()
+    fast_heavy = [s for s in steps if s.block == 1 and s.kind == "table" and s.i == 0 and s.j == 1]
+    assert {s.edge for s in fast_heavy} == {"rise", "fall"}
+    for s in fast_heavy:
+        rec = by_id[s.id]
+        c_sw, c_hold, _ = pincap.step_caps(rec, s.edge, 0.6, VDD, s.where())
+        for c in (c_sw * 1e15, c_hold * 1e15):
+            assert 0.6 * hand < c < 1.05 * hand, (s.edge, c, hand)
+        for factor in (0.5, 2.0):
+            assert not 0.6 * hand < factor * c_sw * 1e15 < 1.05 * hand
+        other = "fall" if s.edge == "rise" else "rise"
+        with pytest.raises(YocinError, match="charge"):
+            pincap.step_caps(rec, other, 0.6, VDD, s.where())

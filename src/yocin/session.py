@@ -59,8 +59,9 @@ class Step:
 
     def where(self) -> str:
         st = ",".join(f"{k}={v}" for k, v in self.state.items()) or "-"
+        at = f" slew {self.render['slew']} load {self.render['load']}" if "slew" in self.render else ""
         return (f"step {self.id} block {self.block} pin {self.pin or '-'} edge {self.edge or '-'} "
-                f"state {st} {self.kind} i={self.i} j={self.j}")
+                f"state {st} {self.kind} i={self.i} j={self.j}{at}")
 
 
 def g(x: float) -> str:
@@ -234,13 +235,16 @@ def subckt_ports(netlist: Path, name: str) -> list[str]:
 
 def render(cell, corner, steps: list[Step], th, vdd: float, max_transition: float,
            models: Path, netlist_dir: Path, supplies: dict[str, str], reltol: float = REFTOL,
-           shape: str | None = None) -> str:
+           shape: str | None = None, run_dir: Path | None = None) -> str:
+    """The deck text. Netlists are included relative to run_dir, where the deck runs, so the same
+    session in a copy of the project renders the same text."""
     inv = "sky130_fd_sc_hd__inv_1"
     inv_nl = Path(netlist_dir) / f"{inv}.spice"
     dut_nl = Path(netlist_dir) / f"{cell.name}.spice"
-    includes = [str(inv_nl.resolve())]
+    where = Path(run_dir).resolve() if run_dir else None
+    includes = [os.path.relpath(inv_nl.resolve(), where) if where else str(inv_nl.resolve())]
     if cell.name != inv:
-        includes.append(str(dut_nl.resolve()))
+        includes.append(os.path.relpath(dut_nl.resolve(), where) if where else str(dut_nl.resolve()))
     inv_ports = subckt_ports(inv_nl, inv)
     dut_ports = subckt_ports(dut_nl, cell.name)
 
