@@ -8,11 +8,9 @@ import pytest
 from yocin import YocinError, pincap
 from yocin.session import Step
 
+from common import near
 
-def near(x, rel=1e-6):
-    """pytest.approx with no absolute floor (its 1e-12 default passes any two femtofarads); tables as arrays."""
-    return pytest.approx(np.asarray(x, dtype=float) if isinstance(x, list) and x and isinstance(x[0], list) else x,
-                         rel=rel, abs=0)
+
 
 
 VDD, FRAC = 1.8, 0.6
@@ -69,7 +67,7 @@ def test_largest(states, best):
 
 
 def test_largest_empty_fails():
-    with pytest.raises(YocinError, match=f"{W}: no state"):
+    with pytest.raises(YocinError, match=f"{W}: nothing to choose from"):
         pincap.largest([], W)
 
 

@@ -10,16 +10,11 @@ import pytest
 from yocin import ROOT, YocinError, cells, kit, pincap, session
 from yocin.waveform import Edge, Thresholds
 
-
-def near(x, rel=1e-6):
-    """pytest.approx with no absolute floor (its 1e-12 default passes any two femtofarads); tables as arrays."""
-    return pytest.approx(np.asarray(x, dtype=float) if isinstance(x, list) and x and isinstance(x[0], list) else x,
-                         rel=rel, abs=0)
+from common import near, DATA, LOG, INV
 
 
-DATA = Path(__file__).parent / "data"
-LOG = DATA / "session_inv_1_2x2.txt"     # a real session of the current deck, nldm_points=2, cap_points=2
-INV = "sky130_fd_sc_hd__inv_1"
+
+
 VDD = 1.8
 TH = Thresholds(20, 80, 20, 80, 50, 50, 50, 50)   # the kit header's (tt_025C_1v80)
 MAX_TR = 1.5e-9

@@ -8,11 +8,9 @@ import pytest
 from yocin import YocinError, timing
 from yocin.session import Step
 
+from common import near
 
-def near(x, rel=1e-6):
-    """pytest.approx with no absolute floor (its 1e-12 default passes any two femtofarads); tables as arrays."""
-    return pytest.approx(np.asarray(x, dtype=float) if isinstance(x, list) and x and isinstance(x[0], list) else x,
-                         rel=rel, abs=0)
+
 
 
 VDD = 1.8
@@ -52,7 +50,7 @@ def test_slowest(cands, best):
 
 
 def test_slowest_empty_fails():
-    with pytest.raises(YocinError, match=f"{W}: no sensitising state"):
+    with pytest.raises(YocinError, match=f"{W}: nothing to choose from"):
         timing.slowest([], W)
 
 

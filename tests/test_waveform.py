@@ -5,11 +5,9 @@ import pytest
 
 from yocin.waveform import Edge, Thresholds, driver_waveform
 
+from common import near
 
-def near(x, rel=1e-6):
-    """pytest.approx with no absolute floor (its 1e-12 default passes any two femtofarads); tables as arrays."""
-    return pytest.approx(np.asarray(x, dtype=float) if isinstance(x, list) and x and isinstance(x[0], list) else x,
-                         rel=rel, abs=0)
+
 
 
 VDD = 1.8

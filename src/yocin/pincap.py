@@ -11,7 +11,7 @@ pre-edge level.
 
 from __future__ import annotations
 
-from yocin import YocinError
+from yocin import YocinError, first_largest
 
 
 def capacitance(q: float, t_a: float, t_b: float, edge: str, frac: float, vdd: float, where: str) -> float:
@@ -39,13 +39,7 @@ def step_caps(rec: dict, edge: str, frac: float, vdd: float, where: str) -> tupl
 
 def largest(states: list[tuple[dict, float]], where: str) -> dict:
     """The state with the largest C; ties keep the first in side-state order."""
-    if not states:
-        raise YocinError(f"{where}: no state to choose from")
-    best = states[0]
-    for st in states[1:]:
-        if st[1] > best[1]:
-            best = st
-    return best[0]
+    return first_largest(states, where)
 
 
 def build(cell, steps, results: dict[int, dict], frac: dict[str, float], vdd: float) -> dict:

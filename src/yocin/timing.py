@@ -8,7 +8,7 @@ state at the nominal point (slew_nom of the input edge, load_nom): the largest d
 
 from __future__ import annotations
 
-from yocin import YocinError
+from yocin import YocinError, first_largest
 
 SETTLED = 0.10   # the output must end within 10 % of vdd of its final rail
 
@@ -25,13 +25,7 @@ def measure(rec: dict, out_edge: str, vdd: float, where: str) -> tuple[float, fl
 
 def slowest(candidates: list[tuple[dict, float]], where: str) -> dict:
     """The state whose nominal delay is largest; ties keep the first in side-state order."""
-    if not candidates:
-        raise YocinError(f"{where}: no sensitising state")
-    best = candidates[0]
-    for c in candidates[1:]:
-        if c[1] > best[1]:
-            best = c
-    return best[0]
+    return first_largest(candidates, where)
 
 
 def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:

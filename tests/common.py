@@ -1,0 +1,16 @@
+"""Helpers shared by the tests: a comparison with no absolute floor, and the committed session fixture."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+DATA = Path(__file__).parent / "data"
+LOG = DATA / "session_inv_1_2x2.txt"     # a real session of the current deck, nldm_points=2, cap_points=2
+INV = "sky130_fd_sc_hd__inv_1"
+
+
+def near(x, rel=1e-6):
+    """pytest.approx with no absolute floor (its 1e-12 default passes any two femtofarads); tables as arrays."""
+    return pytest.approx(np.asarray(x, dtype=float) if isinstance(x, list) and x and isinstance(x[0], list) else x,
+                         rel=rel, abs=0)
