@@ -17,12 +17,12 @@ signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run show
 | L3 | pins the output cannot follow had no state | pin classes switching / quiet / clock in `cells/sky130_fd_sc_hd.toml`: `test_cells.py::test_description_errors`, `::test_ebufn_4_driver_off_is_not_sensitising`; heldout leaves Miller out on quiet pins: `test_heldout.py::test_quiet_pin_has_no_miller_and_no_slow_light_point`; sessions for quiet and clock pins come with ebufn_4 and sdfxtp_1 (steps 5, 6) | partly |
 | L4 | a left-out inv_1 removes chain cells; A2 could pass by deletion | kitcap keeps per-cell medians (`test_kitcap.py::test_cell_medians`) and the kit report keeps a left-out cell's median; the chain built from present cells is issue 3 | partly |
 | L5 | Miller of either sign; reversed integ window returns 0; one slew_nom for two edges | C(switching) > 0 and C(held) > 0, sign before absolute value, window order: `test_pincap.py::test_sign_wrong_or_zero_fails`, `::test_window_empty_or_reversed_fails`, `::test_step_caps_miller_signed`; heldout the same on its own deck: `test_heldout.py::test_results_fail_naming_the_item`; slew_nom per edge from block 0: `test_session.py::test_session_runs_inv_1` (rising FO4 slew above falling); Miller judged at the slow-light point by the heldout rows (signoff spec) | shown |
-| B1 | 12,000 forced steps, two instances: sessions of hours | step rule of O5 under ngspice's error control; X_hold held at DC outside block 1 (it stays in the circuit, static); wall time and transients of both cells in the benchmark report for tt_025C_1v80 | partly |
-| B2 | vectors kept: ~35 GB a sdfxtp_1 session | `destroy all` after every step's RESULT line and `save` of the probed vectors only, in both decks; peak memory in the benchmark report for tt_025C_1v80 | shown |
+| B1 | 12,000 forced steps, two instances: sessions of hours | step rule of O5 under ngspice's error control; X_hold held at DC outside block 1 (it stays in the circuit, static: one instance is not yet removed from blocks 2 and 3); `yocin benchmark` at 9737979: inv_1 80 s for 211 transients, nand2_1 222 s for 423, one core each, within the 5-minute budget (benchmark report for tt_025C_1v80) | partly |
+| B2 | vectors kept: ~35 GB a sdfxtp_1 session | `destroy all` after every step's RESULT line and `save` of the probed vectors only, in both decks; peak ngspice RSS 79 MB over both sessions (benchmark report for tt_025C_1v80, 9737979) | shown |
 | B3 | CI's fixed list cost >= 1,690 CPU-min | Liberty only at the six kit-named corners (`corners.toml`); CI characterises the two built cells at tt only, heldout at 5 points a pin and edge; the bench list comes with step 7 | partly |
 | B4 | temperatures inside one session tripled sessions | one session per (cell, corner): temperature and vdd are the job's (`jobs.setup`, run folder build/runs/characterize/<corner>/<cell>); the fingerprint of each result covers deck, netlists, models and ngspice | shown |
 | B5 | step 1 held four issues of work | the order of work re-cut into nine steps; each issue states its flow-run estimate | shown (process) |
-| B-aside | one stimulus for X_sw and X_hold summed both charges | each instance has its own source and ammeter (VS_/VMS_ and VH_/VMH_ in the session deck, two sources in the heldout deck); a factor of 2 in C fails the hand calculation `test_heldout.py::test_inv_1_direct_against_hand_calculation`; signoff arcs' own charge over swing agrees within its bound | shown |
+| B-aside | one stimulus for X_sw and X_hold summed both charges | each instance has its own source and ammeter (VS_/VMS_ and VH_/VMH_ in the session deck, two sources in the heldout deck); a factor of 2 in C fails the hand calculation, on the heldout deck (`test_heldout.py::test_inv_1_direct_against_hand_calculation`) and on the session's own measurement (`test_session.py::test_session_pin_capacitance_against_hand_calculation`); signoff arcs' own charge over swing agrees within its bound | shown |
 | O-aside | `make bench` at tt failed on a 15-point baseline | rows compared within the change set's scope: comes with the bench (step 7); `make bench` says no baseline exists yet | later |
 
 ## Second review of the plan (cases read from the plan, none simulated by the reviewer)
@@ -31,5 +31,5 @@ signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run show
 |---|---|---|
 | 1 | the locked limits hold no heldout or chain row and one corner, so the project's copy could ease a row | the project cannot edit the lock; `test_signoff_config.py` holds every committed cell to a heldout row of max 1.0 at every corner and every `lib/` corner to a locked one (both orders of a break tested); `signoff/pending` row `brief:lock:rows` until the specification adds the rows | still open, listed |
 | 2 | the effort check uses inv_1 only, so a wrong C_in scale on other gates passes | the rule (a second simulation of a221oi_2 driving copies of its own input, g and p compared separately) is on `signoff/pending` as `brief:R3:effort-second-simulation`, for issue 3 | not built yet |
-| 3 | a resumed run could take an old result as new | results live under build/results/<job>/<corner>/<cell>.json and carry a fingerprint of deck, netlists, model files, cell description and ngspice version; `--resume` takes only a matching one, and `yocin liberty` refuses a result from another deck (`jobs.models_from`) | fixed (characterisation); the bench's change-set paths come with step 7 |
+| 3 | a resumed run could take an old result as new | results live under build/results/<job>/<corner>/<cell>.json and carry a fingerprint of deck, netlists, model files, cell description and ngspice version; `--resume` takes only a matching one, and `yocin liberty` refuses a result from another deck: `test_jobs.py::test_resume_takes_only_a_matching_result`, `::test_fingerprint_follows_deck_and_netlist`, `::test_models_refuse_a_result_of_another_deck` | fixed (characterisation); the bench's change-set paths come with step 7 |
 | 4 | ebufn_4 A->Z and sdfxtp_1 CLK->Q get no g or p | quiet and clock classes bound only capacitance and Miller; g and p of those arcs are on `signoff/pending` as `brief:R3:quiet-clock-arcs` | not built yet |
