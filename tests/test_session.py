@@ -158,3 +158,17 @@ def test_session_pin_capacitance_against_hand_calculation():
         other = "fall" if s.edge == "rise" else "rise"
         with pytest.raises(YocinError, match="charge"):
             pincap.step_caps(rec, other, 0.6, VDD, s.where())
+
+
+@pytest.mark.parametrize("share, fails", [(0.019, False), (0.021, True), (-0.021, True)])
+def test_fo4_iterations_must_settle(share, fails):
+    """The last FO4 iteration ran with receiver load cr; load_nom came out of it. Just inside and just
+    past the 2 % bound (session.FO4_CONVERGED), on either side."""
+    text = LOG.read_text()
+    cr = 8.75768e-15 * (1 - share)
+    text = sub(text, "RESULT step=2 ", "cr=8.71627E-15", f"cr={cr:.6E}")
+    if fails:
+        with pytest.raises(YocinError, match="block 0 did not settle"):
+            parse(text)
+    else:
+        parse(text)

@@ -20,7 +20,6 @@ add the slow-light point (largest slew, smallest load of the grid), where Miller
 from __future__ import annotations
 
 import argparse
-import importlib.util
 import math
 import os
 import re
@@ -103,10 +102,7 @@ def kit_header():
 def load_model(path: Path, cell: str) -> dict:
     """capmodel.load, then what this check relies on; a garbled file is an error naming it and the item."""
     path = Path(path)
-    try:
-        data = capmodel.load(path)
-    except (AttributeError, TypeError, KeyError) as e:   # capmodel.load walks dicts it has not checked
-        raise YocinError(f"capacitance model {path} is garbled: {type(e).__name__}: {e}") from e
+    data = capmodel.load(path)
 
     def bad(what: str) -> YocinError:
         return YocinError(f"capacitance model {path}: {what}")
@@ -465,16 +461,11 @@ def _env_number(env, key: str) -> float:
         raise YocinError(f"{name}={env[name]!r} is not a number") from None
 
 
-def _kit_models() -> tuple[Path, tuple[str, ...] | None]:
-    """The device models of a run by hand: the kit descriptor's when yocin.kit exists, else the combined models."""
-    if importlib.util.find_spec("yocin.kit") is not None:
-        from yocin import kit
-        k = kit.load_kit()
-        return Path(k.models), tuple(k.sections)
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise YocinError("PDK_ROOT is not set: the device models are under $PDK_ROOT")
-    return Path(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice"), None
+def _kit_models() -> tuple[Path, tuple[str, ...]]:
+    """The device models of a run by hand: the kit descriptor's."""
+    from yocin import kit
+    k = kit.load_kit()
+    return Path(k.models), tuple(k.sections)
 
 
 def setup(args, env=os.environ) -> Setup:

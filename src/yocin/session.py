@@ -28,6 +28,7 @@ REFTOL = 1e-4               # reference numerics: trap, reltol 1e-4 (architectur
 T_START = 100e-12           # the input edge starts here, after the DC operating point
 FO4_SLEW = 100e-12          # slew of the ramp into the FO4 shaping stage; the measured stage sees XF1's edge
 FO4_ITERATIONS = 3          # receiver load iterations of block 0 (limit by count)
+FO4_CONVERGED = 0.02        # the last iteration's load within 2 % of the load_nom it gives
 SHAPE_PCTS = (10, 20, 30, 40, 50, 60, 70, 80, 90)
 LINE_LOADS = (20e-15, 80e-15)   # block 2 line: two loads at the smallest slew
 LINE_STOP = "4n"                # settle of the line steps, before any transition is known
@@ -348,7 +349,18 @@ def parse(text: str, steps: list[Step], cell: str) -> tuple[dict[int, dict], dic
     for k in ("slew_nom_rise", "slew_nom_fall", "load_nom", "cmax"):
         if k not in nominal:
             raise YocinError(f"{cell}: the session announced no {k}")
+    fo4_converged(by_id, nominal, steps, cell)
     return by_id, nominal
+
+
+def fo4_converged(by_id: dict, nominal: dict, steps: list[Step], cell: str) -> None:
+    """Block 0 iterates the receivers' load a fixed number of times; the last iteration must have been
+    run with a load within FO4_CONVERGED of the load_nom it found, or slew_nom belongs to another load."""
+    last = max(s.id for s in steps if s.block == 0)
+    used, found = by_id[last]["cr"], nominal["load_nom"]
+    if not found > 0 or abs(used - found) > FO4_CONVERGED * found:
+        raise YocinError(f"{cell}: block 0 did not settle in {FO4_ITERATIONS} iterations: receiver load "
+                         f"{used:.4e} F gave load_nom {found:.4e} F (more than {FO4_CONVERGED:.0%} apart)")
 
 
 def ngspice() -> str:
