@@ -26,7 +26,7 @@ def cmd_extract(args) -> int:
 def cmd_characterize(args) -> int:
     from yocin import jobs
     for cp, lp in jobs.characterize(_cells(args), args.corner, Path(args.out), args.jobs, args.resume,
-                                    shape=args.shape, netlist_dir=args.netlists and Path(args.netlists),
+                                    shape=args.shape, netlist_dir=args.netlists,
                                     job=args.job):
         print(f"wrote {lp} and {cp}")
     return 0

@@ -8,7 +8,8 @@ lib/<corner>/<cell>.cap.json, draws points the model never saw, renders its own 
 
 Figures: C (the edge's C_switching) for every pin; Miller (C_switching - C_held, signed) for `switching`
 pins only. It shares no code with the characterisation (pincap, session): it imports only yocin.capmodel
-(loader, interpolation) and, for runs by hand, the model file's path from yocin.kit.
+(loader, interpolation) and the kit descriptor yocin.kit (the header's slew thresholds, the supply roles
+and, for runs by hand, the model file's path).
 
 Points per pin and edge: 4 drawn uniformly in (ln slew, ln load) inside the grid, each at least OFF_GRID of
 its log interval away from every grid line: point 0 in the corner cell (last slew and last load interval),
@@ -49,7 +50,13 @@ MAX_DRAWS = 1000                # redraws allowed for one point before the grid 
 REL_BOUND = 0.05                # A1: 5 % of |direct| ...
 FLOOR_FF = 0.1                  # ... or 0.1 fF, whichever is larger
 SLEW_MATCH = 0.005              # measured t2 - t1 must be the point's slew within 0.5 %
-SUPPLY_LEVEL = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}   # share of vdd
+ROLE_LEVEL = {"power": 1, "nwell": 1, "ground": 0, "pwell": 0}   # share of vdd, by the kit's supply role
+
+
+def supply_level() -> dict[str, int]:
+    """Supply pin -> share of vdd, from the kit descriptor's roles (one place for the supplies)."""
+    from yocin import kit
+    return {pin: ROLE_LEVEL[role] for pin, role in kit.load_kit().supplies.items()}
 CLASSES = ("switching", "quiet", "clock")
 EDGES = ("rise", "fall")
 
@@ -289,14 +296,15 @@ def render_deck(cell: str, ports: list[str], model: dict, points: list[Point], v
     unknown = [p for p in pins if p not in ports]
     if unknown:
         raise YocinError(f"{cell}: pins {unknown} of the model are not ports of the netlist ({' '.join(ports)})")
-    outputs = [p for p in ports if p not in pins and p not in SUPPLY_LEVEL]
+    levels = supply_level()
+    outputs = [p for p in ports if p not in pins and p not in levels]
     if not outputs:
         raise YocinError(f"{cell}: the netlist's ports {' '.join(ports)} leave no output")
     inputs = [p for p in ports if p in pins]
 
     def port_node(prefix: str, port: str) -> str:
-        if port in SUPPLY_LEVEL:
-            return "vpwr" if SUPPLY_LEVEL[port] else "0"
+        if port in levels:
+            return "vpwr" if levels[port] else "0"
         return node(prefix, port)
 
     outs = [{"name": o, "sw": node("sw", o), "hold": node("hold", o), "cap": f"cl_{o.lower()}",

@@ -242,10 +242,10 @@ def render(cell, corner, steps: list[Step], th, vdd: float, max_transition: floa
     inv = "sky130_fd_sc_hd__inv_1"
     inv_nl = Path(netlist_dir) / f"{inv}.spice"
     dut_nl = Path(netlist_dir) / f"{cell.name}.spice"
-    where = Path(run_dir).resolve() if run_dir else None
-    includes = [os.path.relpath(inv_nl.resolve(), where) if where else str(inv_nl.resolve())]
-    if cell.name != inv:
-        includes.append(os.path.relpath(dut_nl.resolve(), where) if where else str(dut_nl.resolve()))
+    def include(p: Path) -> str:
+        return os.path.relpath(p.resolve(), Path(run_dir).resolve()) if run_dir else str(p.resolve())
+
+    includes = [include(inv_nl)] + ([include(dut_nl)] if cell.name != inv else [])
     inv_ports = subckt_ports(inv_nl, inv)
     dut_ports = subckt_ports(dut_nl, cell.name)
 
