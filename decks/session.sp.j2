@@ -1,9 +1,128 @@
 {#- yocin characterisation session: one ngspice process for one (cell, corner) (architecture 5.4).
-    Rendered by yocin.session; the rendered deck is plain ngspice, run by hand from its run folder
-    with `ngspice -b session.sp`. Every step prints one line `RESULT step=N block=B key=value ...`
-    and ends with `destroy all` (design review B2). Values persisting across steps are `set` variables.
-    Blocks, in order: 0 FO4 inv_1 (slew_nom per edge, load_nom, edge shape); 2 the transition line
-    that gives C_max; 1 pin capacitance; 3 NLDM. -#}
+    Rendered by yocin.session; the rendered deck is plain ngspice, run by hand from its run folder with
+    `ngspice -b session.sp`. The grids, pins, edges, side states and arcs are loops of the control
+    language (`foreach`, `alter` on the sources and capacitors named through {$pin}, {$o}); the template
+    unrolls nothing that grows with a grid, only the step body once per block (ngspice's control language
+    has no subroutine). Each measured point prints one line
+    `RESULT block=B pin=P [out=O] edge=E state=K i=I j=J key=value ...` and ends with `destroy all`
+    (design review B2); ngspice prints names in lower case, the parser maps them back.
+    The corner's nominal point (slew_nom per edge, load_nom) comes from its nominal job
+    (decks/nominal.sp.j2) as `set` variables: this session holds no FO4 instance (review F2).
+    One instance, X_sw (review F2, architecture 5.9): block 1 runs each point twice, free and with the
+    outputs held at their pre-edge level through RH_<out>, which `alter` switches between an open and a
+    stiff value; blocks 2 and 3 run it free. -#}
+{%- macro drive() -%}
+* side inputs at the state's levels; the pin's own source ramps from v0 to v1 (the library's ramp:
+* full swing = slew / frac, frac = share of the swing between the slew thresholds)
+foreach q $pins
+  let lv = vdd * lv_{$pin}_{$q}[$k]
+  alter @vs_{$q}[pwl] = [ 0 $&lv 1 $&lv ]
+end
+let v0 = v0_{$edge}
+let v1 = v1_{$edge}
+{%- if shape %}
+* study only: the FO4 stage's own edge shape, scaled so that its slew-threshold time is sl
+let pt = tstart + sl * sht_{$edge}
+let pv = shv_{$edge}
+let tr = pt[{{ shape.n - 1 }}] - tstart
+let t1 = tstart + tr
+alter @vs_{$pin}[pwl] = [ 0 $&v0{% for m in range(shape.n) %} $&pt[{{ m }}] $&pv[{{ m }}]{% endfor %} ]
+{%- else %}
+let tr = sl / frac_{$edge}
+let t1 = tstart + tr
+alter @vs_{$pin}[pwl] = [ 0 $&v0 $&tstart $&v0 $&t1 $&v1 ]
+{%- endif %}
+{%- endmacro %}
+{%- macro steprule(settle) -%}
+* step rule (architecture 5.4): stop = edge + settle; max step = min(ramp/20, stop/2000)
+let tstop = t1 + {{ settle }}
+let tmax = tr/20
+if tmax > tstop/2000
+  let tmax = tstop/2000
+end
+{%- endmacro %}
+{%- macro window(prefix) -%}
+* input window: the crossings of the slew thresholds, in the order the edge meets them
+let wa = wa_{$edge}
+let wb = wb_{$edge}
+meas tran {{ prefix }}_a when v(s_{$pin})=$&wa {$edge}=1
+meas tran {{ prefix }}_b when v(s_{$pin})=$&wb {$edge}=1
+{%- endmacro %}
+{%- macro pincap(i, j) -%}
+{{ drive() }}
+{{ steprule(settle) }}
+* outputs before the edge (for the held run) and every output loaded by ld (the free run)
+foreach o $outputs
+  let vh = vdd * pre_{$pin}_{$o}_{$edge}[$k]
+  alter @voh_{$o}[dc] = $&vh
+  alter cl_{$o} = $&ld
+end
+delete all
+save v(s_{$pin}) i(vms_{$pin})
+* free run: RH open, the outputs follow the pin
+foreach o $outputs
+  alter rh_{$o} = {{ r_free }}
+end
+tran $&tmax $&tstop 0 $&tmax
+{{ window("w") }}
+* pin charge: the pin's own ammeter over its window
+meas tran q_sw integ i(vms_{$pin}) from=w_a to=w_b
+set r_sw = "w_a=$&w_a w_b=$&w_b q_sw=$&q_sw"
+destroy all
+* held run: RH stiff, the outputs stay at their pre-edge level
+foreach o $outputs
+  alter rh_{$o} = {{ r_held }}
+end
+tran $&tmax $&tstop 0 $&tmax
+{{ window("wh") }}
+meas tran q_hold integ i(vms_{$pin}) from=wh_a to=wh_b
+echo "RESULT block=1 pin=$pin edge=$edge state=$k i={{ i }} j={{ j }} sl=$&sl ld=$&ld $r_sw wh_a=$&wh_a wh_b=$&wh_b q_hold=$&q_hold"
+destroy all
+{%- endmacro %}
+{%- macro arcstep(settle, block, i, j) -%}
+{{ drive() }}
+{{ steprule(settle) }}
+* only the arc's output is loaded; every RH open (block 1's held run leaves them stiff)
+foreach o $outputs
+  alter rh_{$o} = {{ r_free }}
+  alter cl_{$o} = 1e-18
+end
+alter cl_{$out} = $&ld
+delete all
+save v(s_{$pin}) v(so_{$out})
+tran $&tmax $&tstop 0 $&tmax
+{{ window("w") }}
+* delay: input at its input threshold to output at its output threshold; transition: the output's
+* slew thresholds in the order its edge meets them; v_end: the output must have settled
+let vi = vin_{$edge}
+let vo = vout_{$oedge}
+let oa = wa_{$oedge}
+let ob = wb_{$oedge}
+meas tran t_in when v(s_{$pin})=$&vi {$edge}=1
+meas tran t_out when v(so_{$out})=$&vo {$oedge}=1
+meas tran o_a when v(so_{$out})=$&oa {$oedge}=1
+meas tran o_b when v(so_{$out})=$&ob {$oedge}=1
+let t_end = tstop - 2*tmax
+meas tran v_end find v(so_{$out}) at=$&t_end
+echo "RESULT block={{ block }} pin=$pin out=$out edge=$edge state=$k i={{ i }} j={{ j }} sl=$&sl ld=$&ld w_a=$&w_a w_b=$&w_b t_in=$&t_in t_out=$&t_out o_a=$&o_a o_b=$&o_b v_end=$&v_end"
+{%- endmacro %}
+{%- macro arcloop() -%}
+foreach n {{ range(1, arcs|length + 1)|join(" ") }}
+  set pin = $arc_pin[$n]
+  set out = $arc_out[$n]
+  let neg = $arc_neg[$n]
+  foreach k {{ states|join(" ") }}
+    let on = arcst_{$n}[$k]
+    if on
+      foreach edge rise fall
+        * the output's edge: the input's for positive_unate, the other one for negative_unate
+        let oup = up_{$edge} + neg - 2*neg*up_{$edge}
+        if oup > 0.5
+          set oedge = rise
+        else
+          set oedge = fall
+        end
+{%- endmacro %}
 * yocin session: {{ cell.name }} at {{ corner.name }} ({{ corner.process }}, {{ corner.vdd }} V, {{ corner.temp }} C)
 * generated by yocin characterize from decks/session.sp.j2; run by hand: ngspice -b session.sp
 .lib "{{ models }}" {{ corner.process }}
@@ -17,187 +136,162 @@
 VPWR vpwr 0 {{ corner.vdd }}
 VGND vgnd 0 0
 
-* block 0: FO4 inv_1. f0 ramps; XF1 shapes the edge, loaded FO4 (XF2 and three copies); XF2 is
-* the stage measured: it drives four receivers through the ammeter VFM, each receiver loaded by CF*
-* (set at run time to 4 x the receiver input capacitance, iterated).
-VF0 f0 0 pwl(0 0 1 0)
-{{ inst("XF1", inv, {"A": "f0", "Y": "f1"}) }}
-{{ inst("XF2", inv, {"A": "f1", "Y": "f2"}) }}
-{%- for k in range(3) %}
-{{ inst("XF1D%d" % k, inv, {"A": "f1", "Y": "fd%d" % k}) }}
-{%- endfor %}
-VFM f2 f2r 0
-{%- for k in range(4) %}
-{{ inst("XF3R%d" % k, inv, {"A": "f2r", "Y": "fr%d" % k}) }}
-CF{{ k }} fr{{ k }} 0 1f
-{%- endfor %}
-
-* device under test: X_sw (outputs loaded by CL_*) and X_hold (outputs tied by VOH_* to their pre-edge
-* level). Every input of each instance has its own source and ammeter (design review B-aside).
+* the one instance under test, X_sw: each input has its own source VS_ and ammeter VMS_; each output
+* its load CL_ and, through RH_, a source VOH_ at its pre-edge level (held when RH_ is stiff)
 {%- for p in cell.inputs %}
 VS_{{ p }} ss_{{ p }} 0 pwl(0 0 1 0)
 VMS_{{ p }} ss_{{ p }} s_{{ p }} 0
-VH_{{ p }} hs_{{ p }} 0 pwl(0 0 1 0)
-VMH_{{ p }} hs_{{ p }} h_{{ p }} 0
 {%- endfor %}
-{{ inst("X_sw", dut, sw_map) }}
-{{ inst("X_hold", dut, hold_map) }}
+{{ dut_inst }}
 {%- for o in cell.outputs %}
 CL_{{ o }} so_{{ o }} 0 1f
+RH_{{ o }} so_{{ o }} ho_{{ o }} {{ r_free }}
 VOH_{{ o }} ho_{{ o }} 0 0
 {%- endfor %}
 
 .control
 set num_threads=1
 option method=trap reltol={{ reltol }}
+rusage netloadtime netparsetime
+
+* the corner's nominal point, from its nominal job (fingerprint {{ nominal.fingerprint[:12] }})
+set slew_nom_rise = {{ "%.6e" % nominal.slew_nom_rise }}
+set slew_nom_fall = {{ "%.6e" % nominal.slew_nom_fall }}
+set load_nom = {{ "%.6e" % nominal.load_nom }}
+let slnom_rise = $slew_nom_rise
+let slnom_fall = $slew_nom_fall
+
+let vdd = {{ vdd }}
 let tstart = {{ "%.4e" % t_start }}
-set cr = 1e-18
+set pins = ( {{ pins|join(" ") }} )
+set outputs = ( {{ outs|join(" ") }} )
 
-{%- for s in steps %}
-
-* step {{ s.id }}: block {{ s.block }} {{ s.comment }}
-{%- if s.block == 0 %}
-* FO4: input rises at tstart (f2 rises), falls at tstart + 2 ns (f2 falls)
-alter cf0 = $cr
-alter cf1 = $cr
-alter cf2 = $cr
-alter cf3 = $cr
-let tr = {{ "%.4e" % s.fo4_ramp }}
-let t1 = tstart + tr
-let t2 = tstart + 2n
-let t3 = t2 + tr
-let tstop = t3 + 2n
-let tmax = tr/20
-alter @vf0[pwl] = [ 0 0 $&tstart 0 $&t1 {{ vdd }} $&t2 {{ vdd }} $&t3 0 ]
-* only the probed vectors are kept (design review B2)
-delete all
-save v(f2) i(vfm)
-tran $&tmax $&tstop 0 $&tmax
-* rising output of the FO4 stage: 20/80 % crossings, and the receivers' charge between them
-meas tran r_lo when v(f2)={{ v.slew_lower_rise }} rise=1
-meas tran r_hi when v(f2)={{ v.slew_upper_rise }} rise=1
-meas tran q_r integ i(vfm) from=r_lo to=r_hi
-meas tran f_hi when v(f2)={{ v.slew_upper_fall }} fall=1
-meas tran f_lo when v(f2)={{ v.slew_lower_fall }} fall=1
-meas tran q_f integ i(vfm) from=f_hi to=f_lo
-{%- for pct in shape_pcts %}
-meas tran sr{{ pct }} when v(f2)={{ "%.6g" % (vdd * pct / 100) }} rise=1
-meas tran sf{{ pct }} when v(f2)={{ "%.6g" % (vdd * pct / 100) }} fall=1
+* edges (the header's thresholds): levels, share of the swing between the slew thresholds, the slew
+* window in the order the edge meets it, the input and output thresholds
+{%- for e in edges %}
+let up_{{ e.name }} = {{ e.up }}
+let v0_{{ e.name }} = {{ e.v0 }}
+let v1_{{ e.name }} = {{ e.v1 }}
+let frac_{{ e.name }} = {{ e.frac }}
+let wa_{{ e.name }} = {{ e.wa }}
+let wb_{{ e.name }} = {{ e.wb }}
+let vin_{{ e.name }} = {{ e.vin }}
+let vout_{{ e.name }} = {{ e.vout }}
 {%- endfor %}
-echo "RESULT step={{ s.id }} block=0 iter={{ s.iter }} cr=$cr r_lo=$&r_lo r_hi=$&r_hi q_r=$&q_r f_hi=$&f_hi f_lo=$&f_lo q_f=$&q_f{% for pct in shape_pcts %} sr{{ pct }}=$&sr{{ pct }} sf{{ pct }}=$&sf{{ pct }}{% endfor %}"
-* C(inv_1 A) = the four receivers' charge over swing, mean of both edges, over 4; the next iteration
-* loads each receiver with 4 x C(inv_1 A), which is also load_nom: so crx = the four receivers' C
-let crx = (q_r / {{ v.swing_rise }} - q_f / {{ v.swing_fall }}) / 2
-set cr = "$&crx"
-let sn = r_hi - r_lo
-set slew_nom_rise = "$&sn"
-let sn = f_lo - f_hi
-set slew_nom_fall = "$&sn"
-set load_nom = "$&crx"
-{%- for pct in shape_pcts %}
-set sr{{ pct }} = "$&sr{{ pct }}"
-set sf{{ pct }} = "$&sf{{ pct }}"
-{%- endfor %}
-destroy all
-{%- else %}
-* one DUT step: input edge on pin s.pin of both instances, side inputs and held outputs at DC
-let sl = {{ s.slew }}
-let ld = {{ s.load }}
-let tr = sl / {{ s.frac }}
 {%- if shape %}
-* study only: the FO4 stage's own edge shape, scaled so that its slew-threshold time is sl
-let k = sl / abs({{ s.shape_k }})
-{%- for t, v in s.shape_pts %}
-let p{{ loop.index0 }} = {{ t }}
+* study only: the FO4 edge shape, times per slew-threshold time from its start, and its levels
+{%- for e in edges %}
+compose sht_{{ e.name }} values {{ shape[e.name].t|join(" ") }}
+compose shv_{{ e.name }} values {{ shape[e.name].v|join(" ") }}
 {%- endfor %}
-let tr = p{{ s.shape_pts|length - 1 }} - tstart
-{%- set ramp %}0 {{ s.v0 }}{% for t, v in s.shape_pts %} $&p{{ loop.index0 }} {{ v }}{% endfor %}{% endset %}
-{%- else %}
-{%- set ramp %}0 {{ s.v0 }} $&tstart {{ s.v0 }} $&t1 {{ s.v1 }}{% endset %}
 {%- endif %}
-let t1 = tstart + tr
-let tstop = t1 + {{ s.settle }}
-let tmax = tr/20
-if tmax > tstop/2000
-  let tmax = tstop/2000
-end
-{%- for p in cell.inputs %}
-{%- if p == s.pin %}
-alter @vs_{{ p }}[pwl] = [ {{ ramp }} ]
-{%- if s.block == 1 %}
-alter @vh_{{ p }}[pwl] = [ {{ ramp }} ]
-{%- else %}
-alter @vh_{{ p }}[pwl] = [ 0 {{ s.v0 }} 1 {{ s.v0 }} ]
-{%- endif %}
-{%- else %}
-alter @vs_{{ p }}[pwl] = [ 0 {{ s.side_v[p] }} 1 {{ s.side_v[p] }} ]
-alter @vh_{{ p }}[pwl] = [ 0 {{ s.side_v[p] }} 1 {{ s.side_v[p] }} ]
-{%- endif %}
+
+* side states of each pin: lv_<pin>_<input>[k] is that input's level in state k (a binary count over
+* the other inputs in port order; the pin's own entry is 0, its ramp replaces it); pre_<pin>_<out>_<edge>[k]
+* is the output's level before the edge; tab_<pin>[k] = 1 where state k sensitises an output (tables)
+{%- for p in pins %}
+{%- for q in pins %}
+compose lv_{{ p }}_{{ q }} values {{ lv[p][q]|join(" ") }}
 {%- endfor %}
-{%- for o in cell.outputs %}
-alter voh_{{ o }} = {{ s.held_v[o] }}
-alter cl_{{ o }} = {{ "$&ld" if s.loaded[o] else "1e-18" }}
+{%- for o in outs %}
+{%- for e in edges %}
+compose pre_{{ p }}_{{ o }}_{{ e.name }} values {{ pre[p][o][e.name]|join(" ") }}
 {%- endfor %}
-delete all
-{%- if s.block == 1 %}
-save v(s_{{ s.pin }}) v(h_{{ s.pin }}) i(vms_{{ s.pin }}) i(vmh_{{ s.pin }})
-{%- else %}
-save v(s_{{ s.pin }}) v(so_{{ s.output }})
-{%- endif %}
-tran $&tmax $&tstop 0 $&tmax
-* input window: the crossings of the slew thresholds, in the order the edge meets them
-meas tran w_a when v(s_{{ s.pin }})={{ s.w_a }} {{ s.edge }}=1
-meas tran w_b when v(s_{{ s.pin }})={{ s.w_b }} {{ s.edge }}=1
-{%- if s.block == 1 %}
-meas tran wh_a when v(h_{{ s.pin }})={{ s.w_a }} {{ s.edge }}=1
-meas tran wh_b when v(h_{{ s.pin }})={{ s.w_b }} {{ s.edge }}=1
-* pin charge: the current of each instance's own ammeter over that instance's window
-meas tran q_sw integ i(vms_{{ s.pin }}) from=w_a to=w_b
-meas tran q_hold integ i(vmh_{{ s.pin }}) from=wh_a to=wh_b
-echo "RESULT step={{ s.id }} block=1 sl=$&sl ld=$&ld w_a=$&w_a w_b=$&w_b wh_a=$&wh_a wh_b=$&wh_b q_sw=$&q_sw q_hold=$&q_hold"
-{%- else %}
-* delay: input at its input threshold to output at its output threshold; transition: output slew thresholds
-meas tran t_in when v(s_{{ s.pin }})={{ s.v_in }} {{ s.edge }}=1
-meas tran t_out when v(so_{{ s.output }})={{ s.v_out }} {{ s.out_edge }}=1
-meas tran o_a when v(so_{{ s.output }})={{ s.o_a }} {{ s.out_edge }}=1
-meas tran o_b when v(so_{{ s.output }})={{ s.o_b }} {{ s.out_edge }}=1
-let t_end = tstop - 2*tmax
-meas tran v_end find v(so_{{ s.output }}) at=$&t_end
-echo "RESULT step={{ s.id }} block={{ s.block }} sl=$&sl ld=$&ld w_a=$&w_a w_b=$&w_b t_in=$&t_in t_out=$&t_out o_a=$&o_a o_b=$&o_b v_end=$&v_end"
-{%- if s.block == 2 %}
-let ot = o_b - o_a
-set ot{{ s.id }} = "$&ot"
-{%- endif %}
-{%- endif %}
-destroy all
-{%- if s.line_end %}
-* block 2 line: transition = a + b load at the smallest slew, from the two loads; C_max is where it reaches default_max_transition (architecture 5.9); the worst a and b set the settle time
-let lb = ($ot{{ s.line_end[1] }} - $ot{{ s.line_end[0] }}) / ({{ s.line_loads[1] }} - {{ s.line_loads[0] }})
-let la = $ot{{ s.line_end[0] }} - lb * {{ s.line_loads[0] }}
-let lc = ({{ max_transition }} - la) / lb
-echo "RESULT step={{ s.id }} block=2l a=$&la b=$&lb cmax=$&lc"
-{%- if s.line_first %}
-set cmax = "$&lc"
-set tra = "$&la"
-set trb = "$&lb"
-{%- else %}
-if lc < $cmax
-  set cmax = "$&lc"
-end
-if la > $tra
-  set tra = "$&la"
-end
-if lb > $trb
-  set trb = "$&lb"
-end
-{%- endif %}
-{%- endif %}
-{%- endif %}
-{%- if s.announce %}
-echo "RESULT step={{ s.id }}n block=nom slew_nom_rise=$slew_nom_rise slew_nom_fall=$slew_nom_fall load_nom=$load_nom{% if s.block == 2 %} cmax=$cmax tra=$tra trb=$trb{% endif %}"
-{%- endif %}
 {%- endfor %}
-echo "RESULT end steps={{ steps|length }}"
+compose tab_{{ p }} values {{ tab[p]|join(" ") }}
+{%- endfor %}
+
+* timing arcs: related pin, output, negative_unate (1) or positive_unate (0), sensitising states
+set arc_pin = ( {{ arcs|map(attribute="pin")|join(" ") }} )
+set arc_out = ( {{ arcs|map(attribute="out")|join(" ") }} )
+set arc_neg = ( {{ arcs|map(attribute="neg")|join(" ") }} )
+{%- for a in arcs %}
+compose arcst_{{ loop.index }} values {{ a.states|join(" ") }}
+{%- endfor %}
+
+* grids: slews (s) of the capacitance tables and of the NLDM tables; loads are geometric from lmin to
+* C_max, which block 2 finds
+compose capslew values {{ cap_slews|join(" ") }}
+compose nldmslew values {{ nldm_slews|join(" ") }}
+compose lineload values {{ line_loads|join(" ") }}
+let lmin = {{ lmin }}
+
+* block 2 line: output transition = a + b load at the smallest slew, from two loads, per arc, sensitising
+* state and edge; C_max is the least load at which it reaches default_max_transition (architecture 5.9);
+* the largest a and b set the settle time of blocks 1 and 3
+let cmax = 1
+let tra = 0
+let trb = 0
+{{ arcloop() }}
+        foreach j 0 1
+          let sl = {{ smallest }}
+          let ld = lineload[$j]
+          {{ arcstep(line_stop, 2, 0, "$j")|indent(10) }}
+          let ot = o_b - o_a
+          set ot{$j} = "$&ot"
+          destroy all
+        end
+        let lb = ($ot1 - $ot0) / (lineload[1] - lineload[0])
+        let la = $ot0 - lb * lineload[0]
+        let lc = ({{ max_transition }} - la) / lb
+        echo "RESULT block=2l pin=$pin out=$out edge=$edge state=$k a=$&la b=$&lb cmax=$&lc"
+        if lc < cmax
+          let cmax = lc
+        end
+        if la > tra
+          let tra = la
+        end
+        if lb > trb
+          let trb = lb
+        end
+      end
+    end
+  end
+end
+echo "RESULT block=cmax cmax=$&cmax tra=$&tra trb=$&trb"
+
+* block 1: pin capacitance, every pin, edge and side state at the nominal point (slew_nom of the edge,
+* load_nom); the tables C(slew, load) in every sensitising state
+foreach pin $pins
+  foreach edge rise fall
+    foreach k {{ states|join(" ") }}
+      let sl = slnom_{$edge}
+      let ld = $load_nom
+      {{ pincap("nom", "nom")|indent(6) }}
+      let on = tab_{$pin}[$k]
+      if on
+        foreach i {{ range(cap_points)|join(" ") }}
+          foreach j {{ range(cap_points)|join(" ") }}
+            let sl = capslew[$i]
+            let ld = lmin * (cmax / lmin)^($j / {{ cap_points - 1 }})
+            {{ pincap("$i", "$j")|indent(12) }}
+          end
+        end
+      end
+    end
+  end
+end
+
+* block 3: NLDM, every arc, sensitising state and edge, at the nominal point and on the grid
+{{ arcloop() }}
+        let sl = slnom_{$edge}
+        let ld = $load_nom
+        {{ arcstep(settle, 3, "nom", "nom")|indent(8) }}
+        destroy all
+        foreach i {{ range(nldm_points)|join(" ") }}
+          foreach j {{ range(nldm_points)|join(" ") }}
+            let sl = nldmslew[$i]
+            let ld = lmin * (cmax / lmin)^($j / {{ nldm_points - 1 }})
+            {{ arcstep(settle, 3, "$i", "$j")|indent(12) }}
+            destroy all
+          end
+        end
+      end
+    end
+  end
+end
+rusage trantime
+echo "RESULT end"
 quit
 .endc
 .end

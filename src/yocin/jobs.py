@@ -3,21 +3,21 @@
 Run folder build/runs/characterize/<corner>/<cell>/, result build/results/characterize/<corner>/<cell>.json,
 written to a temporary name and renamed. The job type is part of both paths, and each result carries a
 fingerprint of its deck, netlists, models, cell description and ngspice version: `--resume` takes a
-result only when that fingerprint matches (second design review, case 3).
+result only when that fingerprint matches (second design review, case 3). The corner's nominal job
+(yocin.nominal) runs first when its result is missing or of another fingerprint; each cell's deck holds
+its figures, so a cell's fingerprint follows the nominal result it was run with.
 """
 
 from __future__ import annotations
 
-import hashlib
 import json
 import os
-import subprocess
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
 from yocin import ROOT, YocinError
-from yocin import capmodel, cells as cellmod, kit as kitmod, liberty, pincap, session, timing
+from yocin import capmodel, cells as cellmod, kit as kitmod, liberty, nominal as nominalmod, pincap, session, timing
 from yocin.waveform import Edge, Thresholds
 
 BUILD = ROOT / "build"
@@ -38,25 +38,15 @@ class Setup:
     steps: list
     deck: str
     fingerprint: str
+    nominal: dict                 # the corner's nominal job result the deck was rendered with
     job: str = JOB
     shape: str | None = None
 
 
-def _tree_hash(path: Path) -> str:
-    h = hashlib.sha256()
-    for f in sorted(p for p in path.rglob("*") if p.is_file()):
-        h.update(str(f.relative_to(path)).encode())
-        h.update(f.read_bytes())
-    return h.hexdigest()
-
-
-def _ngspice_version() -> str:
-    out = subprocess.run([session.ngspice(), "--version"], capture_output=True, text=True)
-    return out.stdout.strip()
-
-
 def setup(cell_name: str, corner_name: str, netlist_dir: Path | None = None, shape: str | None = None,
-          job: str = JOB) -> Setup:
+          job: str = JOB, nominal: dict | None = None) -> Setup:
+    """The session of one cell at one corner. nominal: the corner's nominal result; by default the stored
+    one, which must match the nominal deck as it is now (yocin characterize runs it when it does not)."""
     netlist_dir = Path(netlist_dir) if netlist_dir else ROOT / "netlists"
     kit = kitmod.load_kit()
     header = kit.header()
@@ -64,13 +54,17 @@ def setup(cell_name: str, corner_name: str, netlist_dir: Path | None = None, sha
     cell = cellmod.get_cell(cell_name)
     th = Thresholds.from_header(header)
     max_tr = header.default_max_transition * header.time_scale
-    steps = session.build_steps(cell, th, corner.vdd, max_tr, shape=shape)
-    deck = session.render(cell, corner, steps, th, corner.vdd, max_tr, kit.models, netlist_dir, kit.supplies,
+    if nominal is None:
+        nominal = nominalmod.obtain(corner_name, run_if_needed=False)
+    if nominal.get("corner") != corner_name:
+        raise YocinError(f"{cell_name} at {corner_name}: nominal result is of corner {nominal.get('corner')}")
+    steps = session.build_steps(cell, th, corner.vdd, max_tr)
+    deck = session.render(cell, corner, nominal, th, corner.vdd, max_tr, kit.models, netlist_dir, kit.supplies,
                           shape=shape, run_dir=run_dir(corner_name, cell_name, job))
-    nl = [(netlist_dir / f"{n}.spice") for n in sorted({"sky130_fd_sc_hd__inv_1", cell_name})]
-    fp = session.fingerprint(deck, *(p.read_text() for p in nl), _tree_hash(kit.models.parent),
-                             repr(cell), _ngspice_version())
-    return Setup(cell, corner, kit, header, th, steps, deck, fp, job, shape)
+    nl = netlist_dir / f"{cell_name}.spice"
+    fp = session.fingerprint(deck, nl.read_text(), session.tree_hash(kit.models.parent), repr(cell),
+                             session.ngspice_version())
+    return Setup(cell, corner, kit, header, th, steps, deck, fp, nominal, job, shape)
 
 
 def result_path(corner: str, cell: str, job: str = JOB) -> Path:
@@ -88,11 +82,14 @@ def simulate(su: Setup, resume: bool, progress=None) -> dict:
         old = json.loads(rp.read_text())
         if old.get("fingerprint") == su.fingerprint:
             if progress:
-                progress(len(su.steps))
+                progress(session.result_lines(su.steps))
             return old
-    by_id, nominal = session.run(su.deck, run_dir(su.corner.name, su.cell.name, su.job), su.steps, su.cell.name, progress)
+    by_id, line = session.run(su.deck, run_dir(su.corner.name, su.cell.name, su.job), su.steps, su.cell.name,
+                              progress)
+    nom = {k: su.nominal[k] for k in nominalmod.NOM_FIELDS}
     res = dict(job=su.job, cell=su.cell.name, corner=su.corner.name, fingerprint=su.fingerprint,
-               nominal=nominal, steps={str(k): v for k, v in sorted(by_id.items())})
+               nominal_fingerprint=su.nominal["fingerprint"], nominal=dict(nom, **line),
+               steps={str(k): v for k, v in sorted(by_id.items())})
     rp.parent.mkdir(parents=True, exist_ok=True)
     tmp = rp.with_suffix(".json.tmp")
     tmp.write_text(json.dumps(res) + "\n")
@@ -149,11 +146,14 @@ def characterize(cells: list[str], corner: str, out: Path, jobs: int, resume: bo
     from rich.progress import Progress
 
     job = job or (JOB if shape is None else f"study-{shape}")
-    setups = [setup(c, corner, netlist_dir=netlist_dir, shape=shape, job=job) for c in cells]
+    # the corner's nominal point first: every cell's deck holds its figures
+    nom = nominalmod.obtain(corner, run_if_needed=True)
+    setups = [setup(c, corner, netlist_dir=netlist_dir, shape=shape, job=job, nominal=nom) for c in cells]
     written, errors = [], []
     with Progress() as prog, ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         # threads only wait on ngspice processes: one process, one thread, per job
-        tasks = {su.cell.name: prog.add_task(su.cell.name, total=len(su.steps) + 1) for su in setups}
+        tasks = {su.cell.name: prog.add_task(su.cell.name, total=session.result_lines(su.steps))
+                 for su in setups}
         futs = {pool.submit(simulate, su, resume,
                             lambda n, t=tasks[su.cell.name]: prog.advance(t, n)): su for su in setups}
         for f in as_completed(futs):

@@ -1,13 +1,18 @@
-"""A characterisation session: the step list, the rendered deck, the ngspice run and its RESULT lines.
+"""A characterisation session: the plan of its measured points, the rendered deck, the ngspice run and its
+RESULT lines.
 
 One session is one ngspice process for one (cell, corner) (architecture 5.4). The deck is
-decks/session.sp.j2; every step prints one `RESULT step=N block=B key=value ...` line. Only RESULT
-lines are read; a missing step, an empty or non-numeric value, an ngspice `Error` line or a non-zero
-exit fails the session, naming cell, pin, edge, state, slew and load of the step.
+decks/session.sp.j2: its grids, pins, edges, side states and arcs are loops of ngspice's control language,
+and every measured point prints one line `RESULT block=B pin=P [out=O] edge=E state=K i=I j=J key=value ...`.
+build_steps lists the same points in Python, keyed by (block, pin, out, edge, state, i, j); the parser maps
+each line to its point. A missing, repeated, unknown or short line, an empty or non-numeric value, an
+ngspice `Error` line or a non-zero exit fails the session, naming cell, pin, edge, state, slew and load.
+The corner's nominal point comes from its nominal job (yocin.nominal); the session never measures it.
 """
 
 from __future__ import annotations
 
+import functools
 import hashlib
 import math
 import os
@@ -26,43 +31,47 @@ from yocin import waveform
 DECK = ROOT / "decks" / "session.sp.j2"
 REFTOL = 1e-4               # reference numerics: trap, reltol 1e-4 (architecture 5.11)
 T_START = 100e-12           # the input edge starts here, after the DC operating point
-FO4_SLEW = 100e-12          # slew of the ramp into the FO4 shaping stage; the measured stage sees XF1's edge
-FO4_ITERATIONS = 3          # receiver load iterations of block 0 (limit by count)
-FO4_CONVERGED = 0.02        # the last iteration's load within 2 % of the load_nom it gives
-SHAPE_PCTS = (10, 20, 30, 40, 50, 60, 70, 80, 90)
 LINE_LOADS = (20e-15, 80e-15)   # block 2 line: two loads at the smallest slew
 LINE_STOP = "4n"                # settle of the line steps, before any transition is known
 TABLE_MIN_LOAD = 0.5e-15        # smallest load of every grid (architecture 5.9)
 NLDM_POINTS = 8                 # at least 8 x 8 (architecture 5.9)
 CAP_POINTS = 6                  # at least 5 x 5 (architecture 5.6)
-SETTLE = "3*($tra + $trb*ld) + 50p"   # three expected output transitions past the input ramp
+SETTLE = "3*(tra + trb*ld) + 50p"   # three expected output transitions past the input ramp
+# RH_<out> between the output and its pre-edge source: stiff in block 1's held run (1 mOhm: at the
+# cell's ~100 uA the output moves by ~0.1 uV), open otherwise (1 TOhm: ~2 pA at full swing)
+R_HELD = 1e-3
+R_FREE = 1e12
+EDGES = ("rise", "fall")
 
 
 @dataclass
 class Step:
+    """One measured point of the session, as its RESULT line names it."""
     id: int
-    block: int
-    pin: str = ""
-    edge: str = ""                # input edge: rise | fall
-    state: dict = field(default_factory=dict)
-    sensitising: bool = False
-    output: str = ""
-    sense: str = ""
-    kind: str = ""                # fo4 | line | nominal | table | grid
-    i: int = -1                   # slew index
-    j: int = -1                   # load index
-    iter: int = 0
-    line_end: tuple | None = None
-    line_first: bool = False
-    announce: bool = False
+    block: int                    # 1 pin capacitance, 2 the C_max line, 3 NLDM
+    pin: str
+    edge: str                     # input edge: rise | fall
+    state: dict                   # side-input levels
+    k: int                        # index of the state in cells.side_states(cell, pin)
+    sensitising: bool
+    kind: str                     # line | nominal | table | grid
+    output: str = ""              # blocks 2, 3: the arc's output; block 1: the output its table serves
+    sense: str = ""               # blocks 2, 3: the arc's timing_sense
+    i: int = -1                   # slew index; -1 at the nominal point
+    j: int = -1                   # load index; -1 at the nominal point
     held: dict = field(default_factory=dict)     # output levels before the edge (0/1)
-    render: dict = field(default_factory=dict)
+
+    def key(self) -> tuple[str, ...]:
+        """The point as its RESULT line names it (ngspice prints names in lower case)."""
+        ij = ("nom", "nom") if self.kind == "nominal" else (str(self.i), str(self.j))
+        out = self.output.lower() if self.block in (2, 3) else ""
+        return (str(self.block), self.pin.lower(), out, self.edge, str(self.k), *ij)
 
     def where(self) -> str:
         st = ",".join(f"{k}={v}" for k, v in self.state.items()) or "-"
-        at = f" slew {self.render['slew']} load {self.render['load']}" if "slew" in self.render else ""
-        return (f"step {self.id} block {self.block} pin {self.pin or '-'} edge {self.edge or '-'} "
-                f"state {st} {self.kind} i={self.i} j={self.j}{at}")
+        out = f"->{self.output}" if self.block in (2, 3) else ""
+        return (f"block {self.block} pin {self.pin}{out} edge {self.edge} state {st} {self.kind} "
+                f"i={self.i} j={self.j}")
 
 
 def g(x: float) -> str:
@@ -75,138 +84,88 @@ def slew_grid(lo: float, hi: float, n: int) -> list[float]:
     return [float(x) for x in np.geomspace(lo, hi, n)]
 
 
-def load_expr(j: int, n: int) -> str:
-    """Runtime load of grid index j: geometric from TABLE_MIN_LOAD to the session's C_max."""
-    if j == 0:
-        return f"{TABLE_MIN_LOAD:.4e}"
-    return f"{TABLE_MIN_LOAD:.4e} * ($cmax / {TABLE_MIN_LOAD:.4e})^({j}/{n - 1})"
-
-
-def _src(e: str, p: int) -> str:
-    """Time at which the FO4 edge crossed p % of vdd; 0 and 100 % extend the outer segments."""
-    if p == 0:
-        return f"(2*$s{e}10 - $s{e}20)"
-    if p == 100:
-        return f"(2*$s{e}90 - $s{e}80)"
-    return f"$s{e}{p}"
-
-
-def shape_k(edge: str) -> str:
-    """The FO4 edge's own slew-threshold time (the study scales it to the step's slew)."""
-    e = "r" if edge == "rise" else "f"
-    return f"$s{e}80 - $s{e}20"
-
-
-def shape_points(edge: str, vdd: float) -> list[tuple[str, str]]:
-    """PWL points (time expression, volts) of the FO4 edge shape, starting at tstart (study only)."""
-    e = "r" if edge == "rise" else "f"
-    levels = [0, *SHAPE_PCTS, 100]
-    if edge == "fall":
-        levels = levels[::-1]
-    first = _src(e, levels[0])
-    return [(f"tstart + ({_src(e, p)} - {first}) * k", g(vdd * p / 100)) for p in levels]
-
-
-def build_steps(cell, th: "waveform.Thresholds", vdd: float, max_transition: float,
-                nldm_points: int = NLDM_POINTS, cap_points: int = CAP_POINTS, shape: str | None = None) -> list[Step]:
-    """Every step of the session, in deck order: block 0, block 2 line, block 1, block 3.
-
-    shape None: every input edge is the library's ramp (architecture 5.5). shape "fo4": a study only,
-    the FO4 stage's measured edge shape; its results never go to lib/.
-    """
-    if shape not in (None, "fo4"):
-        raise YocinError(f"edge shape {shape!r} is neither the ramp (None) nor fo4")
+def _arcs(cell) -> list:
+    """The combinational arcs; others (three-state, clock) are not built yet."""
     from yocin import cells as cellmod
-
-    steps: list[Step] = []
-
-    def add(**kw) -> Step:
-        s = Step(id=len(steps), **kw)
-        steps.append(s)
-        return s
-
-    for k in range(FO4_ITERATIONS):
-        add(block=0, kind="fo4", iter=k)
-    steps[-1].announce = True
-
-    def dut(s: Step, slew: str, load: str, settle: str) -> Step:
-        e = waveform.Edge(s.edge, th, vdd)
-        side_v = {p: g(s.state.get(p, 0) * vdd) for p in cell.inputs if p != s.pin}
-        values_before = dict(s.state, **{s.pin: 0 if s.edge == "rise" else 1})
-        s.held = {o: cellmod.output_level(cell, o, values_before) for o in cell.outputs}
-        held_v = {o: g(lvl * vdd) for o, lvl in s.held.items()}
-        r = dict(comment=s.where(), pin=s.pin, edge=s.edge, v0=g(e.v0), v1=g(e.v1), frac=g(e.frac),
-                 slew=slew, load=load, settle=settle, side_v=side_v, held_v=held_v,
-                 loaded={o: (s.block == 1 or o == s.output) for o in cell.outputs},
-                 w_a=g(e.window[0]), w_b=g(e.window[1]), id=s.id, block=s.block,
-                 line_end=s.line_end, line_first=s.line_first, announce=s.announce,
-                 line_loads=[f"{x:.4e}" for x in LINE_LOADS])
-        if s.block in (2, 3):
-            out_edge = e.output_edge(s.sense)
-            oe = waveform.Edge(out_edge, th, vdd)
-            r.update(output=s.output, out_edge=out_edge, v_in=g(e.v_threshold_in),
-                     v_out=g(oe.v_threshold_out), o_a=g(oe.window[0]), o_b=g(oe.window[1]))
-        if shape == "fo4":
-            r.update(shape_k=shape_k(s.edge), shape_pts=shape_points(s.edge, vdd))
-        s.render = r
-        return s
-
     arcs = cellmod.arcs(cell)
-    smallest = f"{th.min_slew:.4e}"
-    first = True
-    for arc in arcs:
-        for st in arc.states:
-            for edge in ("rise", "fall"):
-                a = add(block=2, kind="line", pin=arc.related_pin, edge=edge, state=dict(st.side),
-                        sensitising=True, output=arc.output, sense=arc.timing_sense, j=0)
-                dut(a, smallest, f"{LINE_LOADS[0]:.4e}", LINE_STOP)
-                b = add(block=2, kind="line", pin=arc.related_pin, edge=edge, state=dict(st.side),
-                        sensitising=True, output=arc.output, sense=arc.timing_sense, j=1)
-                b.line_end = (a.id, b.id)
-                b.line_first = first
-                first = False
-                dut(b, smallest, f"{LINE_LOADS[1]:.4e}", LINE_STOP)
-    if first:
+    for a in arcs:
+        if a.timing_type != "combinational":
+            raise YocinError(f"{cell.name}: {a.timing_type} arc {a.related_pin}->{a.output} is not built yet")
+    if not arcs:
         raise YocinError(f"{cell.name}: no combinational arc, so no C_max line")
-    steps[-1].announce = True
-    steps[-1].render["announce"] = True
+    return arcs
 
-    cap_slews = slew_grid(th.min_slew, max_transition, cap_points)
+
+def _states(cell) -> dict[str, list[dict]]:
+    """Side states per pin; the deck loops over one list of state indices, so every pin has as many."""
+    from yocin import cells as cellmod
     for pin in cell.inputs:
         if cell.pin_class[pin] != "switching":
             raise YocinError(f"{cell.name}/{pin}: class {cell.pin_class[pin]} is not built yet")
-        outputs = list(cell.outputs)
-        for edge in ("rise", "fall"):
-            sens = {}
-            for o in outputs:
-                for st in cellmod.sensitising_states(cell, pin, o):
-                    sens.setdefault(tuple(sorted(st.side.items())), (o, st))
-            for side in cellmod.side_states(cell, pin):
-                key = tuple(sorted(side.items()))
-                o = sens[key][0] if key in sens else outputs[0]
-                s = add(block=1, kind="nominal", pin=pin, edge=edge, state=dict(side),
-                        sensitising=key in sens, output=o)
-                dut(s, f"$slew_nom_{edge}", "$load_nom", SETTLE)
-            for key, (o, st) in sens.items():
-                for i, sl in enumerate(cap_slews):
-                    for j in range(cap_points):
-                        s = add(block=1, kind="table", pin=pin, edge=edge, state=dict(st.side),
-                                sensitising=True, output=o, i=i, j=j)
-                        dut(s, f"{sl:.4e}", load_expr(j, cap_points), SETTLE)
+    states = {p: cellmod.side_states(cell, p) for p in cell.inputs}
+    if len({len(s) for s in states.values()}) != 1:
+        raise YocinError(f"{cell.name}: pins have different numbers of side states")
+    return states
 
-    nldm_slews = slew_grid(th.min_slew, max_transition, nldm_points)
+
+def _index(states: list[dict], side: dict, where: str) -> int:
+    for k, s in enumerate(states):
+        if s == side:
+            return k
+    raise YocinError(f"{where}: state {side} is not a side state")
+
+
+def build_steps(cell, th: "waveform.Thresholds", vdd: float, max_transition: float,
+                nldm_points: int = NLDM_POINTS, cap_points: int = CAP_POINTS) -> list[Step]:
+    """Every measured point of the session, in deck order: block 2 line, block 1, block 3."""
+    from yocin import cells as cellmod
+
+    states = _states(cell)
+    arcs = _arcs(cell)
+    steps: list[Step] = []
+
+    def add(pin, edge, side, k, sensitising, kind, output="", sense="", i=-1, j=-1, block=1) -> None:
+        before = dict(side, **{pin: 0 if edge == "rise" else 1})
+        held = {o: cellmod.output_level(cell, o, before) for o in cell.outputs}
+        steps.append(Step(len(steps), block, pin, edge, dict(side), k, sensitising, kind, output, sense, i, j, held))
+
+    def arc_states(arc):
+        return sorted(_index(states[arc.related_pin], st.side, f"{cell.name}/{arc.related_pin}")
+                      for st in arc.states)
+
     for arc in arcs:
-        for st in arc.states:
-            for edge in ("rise", "fall"):
-                kw = dict(block=3, pin=arc.related_pin, edge=edge, state=dict(st.side), sensitising=True,
-                          output=arc.output, sense=arc.timing_sense)
-                s = add(kind="nominal", **kw)
-                dut(s, f"$slew_nom_{edge}", "$load_nom", SETTLE)
-                for i, sl in enumerate(nldm_slews):
+        for k in arc_states(arc):
+            for edge in EDGES:
+                for j in range(len(LINE_LOADS)):
+                    add(arc.related_pin, edge, states[arc.related_pin][k], k, True, "line", arc.output,
+                        arc.timing_sense, 0, j, block=2)
+    for pin in cell.inputs:
+        sens = {}
+        for o in cell.outputs:
+            for st in cellmod.sensitising_states(cell, pin, o):
+                sens.setdefault(_index(states[pin], st.side, f"{cell.name}/{pin}"), o)
+        for edge in EDGES:
+            for k, side in enumerate(states[pin]):
+                o = sens.get(k, next(iter(cell.outputs)))
+                add(pin, edge, side, k, k in sens, "nominal", o)
+                if k in sens:
+                    for i in range(cap_points):
+                        for j in range(cap_points):
+                            add(pin, edge, side, k, True, "table", o, i=i, j=j)
+    for arc in arcs:
+        for k in arc_states(arc):
+            for edge in EDGES:
+                kw = dict(output=arc.output, sense=arc.timing_sense, block=3)
+                add(arc.related_pin, edge, states[arc.related_pin][k], k, True, "nominal", **kw)
+                for i in range(nldm_points):
                     for j in range(nldm_points):
-                        s = add(kind="grid", i=i, j=j, **kw)
-                        dut(s, f"{sl:.4e}", load_expr(j, nldm_points), SETTLE)
+                        add(arc.related_pin, edge, states[arc.related_pin][k], k, True, "grid", i=i, j=j, **kw)
     return steps
+
+
+def result_lines(steps: list[Step]) -> int:
+    """RESULT lines the session prints: one a point, one a C_max line (two points each), C_max, the end."""
+    return len(steps) + sum(s.block == 2 for s in steps) // len(LINE_LOADS) + 2
 
 
 def instance(name: str, ports: list[str], subckt: str, nets: dict[str, str], supplies: dict[str, str]) -> str:
@@ -234,133 +193,200 @@ def subckt_ports(netlist: Path, name: str) -> list[str]:
     raise YocinError(f"netlist {netlist} has no .subckt {name}")
 
 
-def render(cell, corner, steps: list[Step], th, vdd: float, max_transition: float,
-           models: Path, netlist_dir: Path, supplies: dict[str, str], reltol: float = REFTOL,
-           shape: str | None = None, run_dir: Path | None = None) -> str:
-    """The deck text. Netlists are included relative to run_dir, where the deck runs, so the same
-    session in a copy of the project renders the same text."""
-    inv = "sky130_fd_sc_hd__inv_1"
-    inv_nl = Path(netlist_dir) / f"{inv}.spice"
+def include_path(p: Path, run_dir: Path | None) -> str:
+    """A netlist as the deck includes it: relative to the run folder, so a copy of the project renders
+    the same text."""
+    return os.path.relpath(Path(p).resolve(), Path(run_dir).resolve()) if run_dir else str(Path(p).resolve())
+
+
+def edge_shape(nominal: dict, edge: str, vdd: float, pcts) -> dict:
+    """The FO4 stage's edge (study only): the times at which it crossed 0, pcts..., 100 % of vdd, in the
+    order the edge meets them, from its start and per its own slew-threshold time (20 to 80 %); 0 and
+    100 % extend the outer segments. The deck scales the times by the step's slew."""
+    e = "r" if edge == "rise" else "f"
+    t = {p: float(nominal[f"s{e}{p}"]) for p in pcts}
+    lo, hi = min(pcts), max(pcts)
+    t[0] = 2 * t[lo] - t[pcts[1]]
+    t[100] = 2 * t[hi] - t[pcts[-2]]
+    levels = [0, *pcts, 100]
+    if edge == "fall":
+        levels = levels[::-1]
+    unit = abs(t[80] - t[20])
+    return dict(t=[g((t[p] - t[levels[0]]) / unit) for p in levels], v=[g(vdd * p / 100) for p in levels],
+                n=len(levels))
+
+
+def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, models: Path,
+           netlist_dir: Path, supplies: dict[str, str], reltol: float = REFTOL, shape: str | None = None,
+           run_dir: Path | None = None, nldm_points: int = NLDM_POINTS, cap_points: int = CAP_POINTS) -> str:
+    """The deck text. nominal: the corner's nominal job result (slew_nom_rise, slew_nom_fall, load_nom,
+    fingerprint; the FO4 edge samples for shape "fo4"). shape None: every input edge is the library's ramp
+    (architecture 5.5); "fo4": a study only, the FO4 stage's measured edge shape, never for lib/."""
+    from yocin import cells as cellmod
+    from yocin.nominal import SHAPE_PCTS
+
+    if shape not in (None, "fo4"):
+        raise YocinError(f"edge shape {shape!r} is neither the ramp (None) nor fo4")
+    states = _states(cell)
+    arcs = _arcs(cell)
     dut_nl = Path(netlist_dir) / f"{cell.name}.spice"
-    def include(p: Path) -> str:
-        return os.path.relpath(p.resolve(), Path(run_dir).resolve()) if run_dir else str(p.resolve())
-
-    includes = [include(inv_nl)] + ([include(dut_nl)] if cell.name != inv else [])
-    inv_ports = subckt_ports(inv_nl, inv)
     dut_ports = subckt_ports(dut_nl, cell.name)
+    nets = {p: f"s_{p}" for p in cell.inputs} | {o: f"so_{o}" for o in cell.outputs}
+    dut_inst = instance("X_sw", dut_ports, cell.name, nets, supplies)
 
-    def inst(name, which, nets):
-        ports, sub = (inv_ports, inv) if which == "inv" else (dut_ports, cell.name)
-        return instance(name, ports, sub, nets, supplies)
-
-    sw_map = {p: f"s_{p}" for p in cell.inputs} | {o: f"so_{o}" for o in cell.outputs}
-    hold_map = {p: f"h_{p}" for p in cell.inputs} | {o: f"ho_{o}" for o in cell.outputs}
+    pins = [p.lower() for p in cell.inputs]
+    outs = [o.lower() for o in cell.outputs]
+    lv, pre, tab = {}, {}, {}
+    for p in cell.inputs:
+        lp = p.lower()
+        lv[lp] = {q.lower(): [s.get(q, 0) for s in states[p]] for q in cell.inputs}
+        pre[lp] = {o.lower(): {e: [cellmod.output_level(cell, o, dict(s, **{p: 0 if e == "rise" else 1}))
+                                   for s in states[p]] for e in EDGES} for o in cell.outputs}
+        sens = set()
+        for o in cell.outputs:
+            sens |= {_index(states[p], st.side, p) for st in cellmod.sensitising_states(cell, p, o)}
+        tab[lp] = [int(k in sens) for k in range(len(states[p]))]
+    arc_rows = []
+    for a in arcs:
+        ks = {_index(states[a.related_pin], st.side, a.related_pin) for st in a.states}
+        arc_rows.append(dict(pin=a.related_pin.lower(), out=a.output.lower(),
+                             neg=int(a.timing_sense == "negative_unate"),
+                             states=[int(k in ks) for k in range(len(states[a.related_pin]))]))
+    edges = []
+    for e in EDGES:
+        ed = waveform.Edge(e, th, vdd)
+        edges.append(dict(name=e, up=int(e == "rise"), v0=g(ed.v0), v1=g(ed.v1), frac=g(ed.frac),
+                          wa=g(ed.window[0]), wb=g(ed.window[1]), vin=g(ed.v_threshold_in),
+                          vout=g(ed.v_threshold_out)))
+    shp = None
+    if shape == "fo4":
+        shp = {e: edge_shape(nominal, e, vdd, SHAPE_PCTS) for e in EDGES}
+        shp["n"] = shp["rise"]["n"]
     env = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
                              loader=jinja2.FileSystemLoader(str(DECK.parent)))
     tpl = env.get_template(DECK.name)
-    rise, fall = waveform.Edge("rise", th, vdd), waveform.Edge("fall", th, vdd)
-    v = dict(slew_lower_rise=g(rise.v_lower), slew_upper_rise=g(rise.v_upper),
-             slew_lower_fall=g(fall.v_lower), slew_upper_fall=g(fall.v_upper),
-             swing_rise=f"{rise.frac * vdd:.6g}", swing_fall=f"{fall.frac * vdd:.6g}")
-    render_steps = []
-    for s in steps:
-        if s.block == 0:
-            render_steps.append(dict(id=s.id, block=0, iter=s.iter, comment="FO4 inv_1, iteration %d" % s.iter,
-                                     fo4_ramp=FO4_SLEW / rise.frac, line_end=None, announce=s.announce))
-        else:
-            render_steps.append(s.render)
-    return tpl.render(cell=cell, corner=corner, models=str(models), includes=includes, reltol=reltol,
-                      inst=inst, inv="inv", dut="dut", sw_map=sw_map, hold_map=hold_map, steps=render_steps,
-                      t_start=T_START, vdd=vdd, v=v, shape_pcts=SHAPE_PCTS, shape=shape,
-                      max_transition=f"{max_transition:.6e}")
+    f4 = lambda xs: [f"{x:.4e}" for x in xs]  # noqa: E731
+    return tpl.render(
+        cell=cell, corner=corner, models=str(models), includes=[include_path(dut_nl, run_dir)], reltol=reltol,
+        dut_inst=dut_inst, nominal=nominal, vdd=g(vdd), t_start=T_START, pins=pins, outs=outs, edges=edges,
+        lv=lv, pre=pre, tab=tab, arcs=arc_rows, states=range(len(states[cell.inputs[0]])),
+        cap_slews=f4(slew_grid(th.min_slew, max_transition, cap_points)),
+        nldm_slews=f4(slew_grid(th.min_slew, max_transition, nldm_points)),
+        cap_points=cap_points, nldm_points=nldm_points, line_loads=f4(LINE_LOADS), lmin=f"{TABLE_MIN_LOAD:.4e}",
+        smallest=f"{th.min_slew:.4e}", max_transition=f"{max_transition:.6e}", settle=SETTLE,
+        line_stop=LINE_STOP, r_held=f"{R_HELD:g}", r_free=f"{R_FREE:g}", shape=shp)
 
 
 RESULT_RE = re.compile(r"^RESULT\s+(.*)$")
-# the fields each block prints on its RESULT line (decks/session.sp.j2)
-FIELDS = {0: ("cr", "r_lo", "r_hi", "q_r", "f_hi", "f_lo", "q_f"),
-          1: ("sl", "ld", "w_a", "w_b", "wh_a", "wh_b", "q_sw", "q_hold"),
-          2: ("sl", "ld", "w_a", "w_b", "t_in", "t_out", "o_a", "o_b", "v_end"),
-          3: ("sl", "ld", "w_a", "w_b", "t_in", "t_out", "o_a", "o_b", "v_end")}
-SHAPE_FIELDS = tuple(f"s{e}{p}" for p in SHAPE_PCTS for e in "rf")
+# what each block's RESULT line names (keys) and measures (values) (decks/session.sp.j2)
+POINT_KEYS = {"1": ("pin", "edge", "state", "i", "j"),
+              "2": ("pin", "out", "edge", "state", "i", "j"),
+              "3": ("pin", "out", "edge", "state", "i", "j"),
+              "2l": ("pin", "out", "edge", "state"),
+              "cmax": ()}
+VALUES = {"1": ("sl", "ld", "w_a", "w_b", "q_sw", "wh_a", "wh_b", "q_hold"),
+          "2": ("sl", "ld", "w_a", "w_b", "t_in", "t_out", "o_a", "o_b", "v_end"),
+          "3": ("sl", "ld", "w_a", "w_b", "t_in", "t_out", "o_a", "o_b", "v_end"),
+          "2l": ("a", "b", "cmax"),
+          "cmax": ("cmax", "tra", "trb")}
+
+
+def result_fields(line: str, where: str) -> dict[str, str]:
+    """key=value fields of one RESULT line; a field without '=' or a repeated key fails."""
+    fields: dict[str, str] = {}
+    for tok in line.split()[1:]:
+        if "=" not in tok:
+            raise YocinError(f"{where}: unparsed RESULT field {tok!r} in: {line}")
+        k, val = tok.split("=", 1)
+        if k in fields:
+            raise YocinError(f"{where}: RESULT field {k} twice in: {line}")
+        fields[k] = val
+    return fields
+
+
+def numbers(fields: dict[str, str], names, where: str) -> dict[str, float]:
+    """The named fields as finite floats; an empty or non-numeric value is a failed measure."""
+    out = {}
+    for k in names:
+        val = fields[k]
+        try:
+            x = float(val)
+        except ValueError:
+            raise YocinError(f"{where}: {k} = {val!r} is not a number (a failed measure?)") from None
+        if not math.isfinite(x):
+            raise YocinError(f"{where}: {k} is {val}")
+        out[k] = x
+    return out
+
+
+def check_keys(fields: dict, need: tuple, where: str, line: str) -> None:
+    """A RESULT line carries exactly the keys of its block: a missing or unknown one fails, naming it."""
+    if missing := [k for k in need if k not in fields]:
+        raise YocinError(f"{where}: RESULT line lacks {', '.join(missing)}: {line}")
+    if unknown := [k for k in fields if k not in need]:
+        raise YocinError(f"{where}: RESULT line has unknown key {', '.join(unknown)}: {line}")
+
+
+def ngspice_errors(text: str, where: str) -> None:
+    for line in text.splitlines():
+        if line.lstrip().startswith("Error") or " failed!" in line:
+            raise YocinError(f"{where}: ngspice: {line.strip()}")
 
 
 def parse(text: str, steps: list[Step], cell: str) -> tuple[dict[int, dict], dict]:
-    """RESULT lines by step id, and the announced nominal figures. Fails on anything amiss."""
-    for line in text.splitlines():
-        if line.lstrip().startswith("Error") or " failed!" in line:
-            raise YocinError(f"{cell}: ngspice: {line.strip()}")
+    """Measured values by step id, and the session's C_max line figures. Fails on anything amiss."""
+    ngspice_errors(text, cell)
+    plan = {s.key(): s for s in steps}
+    if len(plan) != len(steps):
+        raise YocinError(f"{cell}: the plan names a point twice")
     by_id: dict[int, dict] = {}
-    nominal: dict = {}
+    lines: dict[tuple, dict] = {}
+    extra: dict = {}
     ended = False
-    for line in text.splitlines():
-        m = RESULT_RE.match(line.strip())
-        if not m:
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not RESULT_RE.match(line):
             continue
-        if m.group(1).split()[0] == "end":
-            ended = m.group(1).split()[1:] == [f"steps={len(steps)}"]
-            if not ended:
-                raise YocinError(f"{cell}: garbled end line: {line.strip()}")
+        if ended:
+            raise YocinError(f"{cell}: RESULT line after the end line: {line}")
+        if line.split()[1:] == ["end"]:
+            ended = True
             continue
-        fields = {}
-        for tok in m.group(1).split():
-            if "=" not in tok:
-                raise YocinError(f"{cell}: unparsed RESULT field {tok!r} in: {line.strip()}")
-            k, val = tok.split("=", 1)
-            fields[k] = val
-        sid = fields.pop("step", None)
-        if sid is None:
-            raise YocinError(f"{cell}: RESULT line without step: {line.strip()}")
-        block = fields.pop("block", "")
-        if block == "2l":
-            target = {}
-            nominal.setdefault("lines", []).append(target)
-        elif block == "nom":
-            target = nominal
+        fields = result_fields(line, cell)
+        block = fields.pop("block", None)
+        if block not in POINT_KEYS:
+            raise YocinError(f"{cell}: RESULT line with unknown or missing block {block!r}: {line}")
+        check_keys(fields, POINT_KEYS[block] + VALUES[block], cell, line)
+        key = tuple(fields[k] for k in POINT_KEYS[block])
+        if block in ("1", "2", "3"):
+            pkey = (block, key[0], "" if block == "1" else key[1], *key[-4:])
+            s = plan.get(pkey)
+            if s is None:
+                raise YocinError(f"{cell}: RESULT line for a point the session does not have: {line}")
+            if s.id in by_id:
+                raise YocinError(f"{cell}: {s.where()}: printed twice")
+            by_id[s.id] = numbers(fields, VALUES[block], f"{cell}: {s.where()}")
+        elif block == "2l":
+            if key in lines:
+                raise YocinError(f"{cell}: C_max line of {' '.join(key)} printed twice")
+            lines[key] = numbers(fields, VALUES[block], f"{cell}: C_max line of {' '.join(key)}")
         else:
-            try:
-                n = int(sid)
-            except ValueError as e:
-                raise YocinError(f"{cell}: RESULT step {sid!r} is not a number") from e
-            if n in by_id:
-                raise YocinError(f"{cell}: step {n} printed twice")
-            target = by_id.setdefault(n, {})
-        for k, val in fields.items():
-            try:
-                x = float(val)
-            except ValueError:
-                where = steps[int(sid)].where() if sid.isdigit() and int(sid) < len(steps) else f"step {sid}"
-                raise YocinError(f"{cell}: {where}: {k} = {val!r} is not a number (a failed measure?)") from None
-            if not math.isfinite(x):
-                raise YocinError(f"{cell}: step {sid}: {k} is {val}")
-            target[k] = x
+            if extra:
+                raise YocinError(f"{cell}: C_max printed twice")
+            extra = numbers(fields, VALUES[block], f"{cell}: C_max")
     if not ended:
         raise YocinError(f"{cell}: the session did not reach its end (no 'RESULT end' line)")
-    ids = {s.id for s in steps}
-    for n in by_id:
-        if n not in ids:
-            raise YocinError(f"{cell}: RESULT line for step {n}, which the session does not have")
     for s in steps:
         if s.id not in by_id:
             raise YocinError(f"{cell}: {s.where()}: no RESULT line")
-        need = FIELDS[s.block] + (SHAPE_FIELDS if s.block == 0 else ())
-        lacking = [f for f in need if f not in by_id[s.id]]
-        if lacking:
-            raise YocinError(f"{cell}: {s.where()}: RESULT line lacks {', '.join(lacking)}")
-    for k in ("slew_nom_rise", "slew_nom_fall", "load_nom", "cmax"):
-        if k not in nominal:
-            raise YocinError(f"{cell}: the session announced no {k}")
-    fo4_converged(by_id, nominal, steps, cell)
-    return by_id, nominal
-
-
-def fo4_converged(by_id: dict, nominal: dict, steps: list[Step], cell: str) -> None:
-    """Block 0 iterates the receivers' load a fixed number of times; the last iteration must have been
-    run with a load within FO4_CONVERGED of the load_nom it found, or slew_nom belongs to another load."""
-    last = max(s.id for s in steps if s.block == 0)
-    used, found = by_id[last]["cr"], nominal["load_nom"]
-    if not found > 0 or abs(used - found) > FO4_CONVERGED * found:
-        raise YocinError(f"{cell}: block 0 did not settle in {FO4_ITERATIONS} iterations: receiver load "
-                         f"{used:.4e} F gave load_nom {found:.4e} F (more than {FO4_CONVERGED:.0%} apart)")
+    want = {(s.pin.lower(), s.output.lower(), s.edge, str(s.k)) for s in steps if s.block == 2}
+    if set(lines) != want:
+        lack = sorted(want - set(lines)) or sorted(set(lines) - want)
+        raise YocinError(f"{cell}: C_max lines do not match the line steps (first: {' '.join(lack[0])})")
+    if not extra:
+        raise YocinError(f"{cell}: the session printed no C_max")
+    extra["lines"] = [dict(pin=k[0], out=k[1], edge=k[2], state=k[3], **v) for k, v in lines.items()]
+    return by_id, extra
 
 
 def ngspice() -> str:
@@ -370,12 +396,13 @@ def ngspice() -> str:
     return exe
 
 
-def run(deck_text: str, run_dir: Path, steps: list[Step], cell: str, progress=None) -> tuple[dict, dict]:
-    """Write the deck into run_dir, run ngspice -b on it, and return the parsed results."""
+def run_ngspice(deck_text: str, run_dir: Path, name: str, where: str, progress=None) -> str:
+    """Write <name>.sp into run_dir, run ngspice -b on it there (one thread), and return its output;
+    the output goes to <name>.log too. A non-zero exit fails."""
     run_dir.mkdir(parents=True, exist_ok=True)
-    deck = run_dir / "session.sp"
+    deck = run_dir / f"{name}.sp"
     deck.write_text(deck_text)
-    log = run_dir / "session.log"
+    log = run_dir / f"{name}.log"
     env = dict(os.environ, OMP_NUM_THREADS="1")
     lines = []
     with open(log, "w") as lf:
@@ -389,8 +416,29 @@ def run(deck_text: str, run_dir: Path, steps: list[Step], cell: str, progress=No
                 progress(1)
         rc = p.wait()
     if rc != 0:
-        raise YocinError(f"{cell}: ngspice exited {rc}; log {log}")
-    return parse("".join(lines), steps, cell)
+        raise YocinError(f"{where}: ngspice exited {rc}; log {log}")
+    return "".join(lines)
+
+
+def run(deck_text: str, run_dir: Path, steps: list[Step], cell: str, progress=None) -> tuple[dict, dict]:
+    """Run the session in run_dir and return the parsed results."""
+    return parse(run_ngspice(deck_text, run_dir, "session", cell, progress), steps, cell)
+
+
+@functools.lru_cache(maxsize=None)
+def tree_hash(path: Path) -> str:
+    """Hash of every file under a folder (the models), names and contents."""
+    h = hashlib.sha256()
+    for f in sorted(p for p in Path(path).rglob("*") if p.is_file()):
+        h.update(str(f.relative_to(path)).encode())
+        h.update(f.read_bytes())
+    return h.hexdigest()
+
+
+@functools.lru_cache(maxsize=None)
+def ngspice_version() -> str:
+    out = subprocess.run([ngspice(), "--version"], capture_output=True, text=True)
+    return out.stdout.strip()
 
 
 def fingerprint(*texts: str) -> str:

@@ -9,6 +9,7 @@ state at the nominal point (slew_nom of the input edge, load_nom): the largest d
 from __future__ import annotations
 
 from yocin import YocinError, first_largest
+from yocin.waveform import output_edge
 
 SETTLED = 0.10   # the output must end within 10 % of vdd of its final rail
 
@@ -38,7 +39,7 @@ def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
     for s in steps:
         if s.block != 3:
             continue
-        out_edge = s.render["out_edge"]
+        out_edge = output_edge(s.edge, s.sense)
         rec = results[s.id]
         where = (f"{cell.name}: {s.pin}->{s.output} {s.sense} input {s.edge} state {s.state} "
                  f"slew {rec['sl']:.4e} load {rec['ld']:.4e}")

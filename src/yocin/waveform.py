@@ -58,11 +58,18 @@ class Edge:
 
     def output_edge(self, sense: str) -> str:
         """Edge of the output for this input edge under a timing_sense."""
-        if sense == "positive_unate":
-            return self.edge
-        if sense == "negative_unate":
-            return "fall" if self.edge == "rise" else "rise"
-        raise ValueError(f"timing_sense {sense!r} has no single output edge")
+        return output_edge(self.edge, sense)
+
+
+def output_edge(edge: str, sense: str) -> str:
+    """Edge of the output for an input edge under a timing_sense."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge {edge!r} is neither rise nor fall")
+    if sense == "positive_unate":
+        return edge
+    if sense == "negative_unate":
+        return "fall" if edge == "rise" else "rise"
+    raise ValueError(f"timing_sense {sense!r} has no single output edge")
 
 
 def driver_waveform(slews: list[float], frac: float) -> list[list[float]]:
