@@ -21,12 +21,11 @@ end
 let v0 = v0_{$edge}
 let v1 = v1_{$edge}
 {%- if shape %}
-* study only: the FO4 stage's own edge shape, scaled so that its slew-threshold time is sl
-let pt = tstart + sl * sht_{$edge}
-let pv = shv_{$edge}
-let tr = pt[{{ shape.n - 1 }}] - tstart
+* study only: the FO4 stage's own edge shape as PWL pairs (time, volts), its times scaled by sl
+let pw = shb_{$edge} + sl * shs_{$edge}
+let tr = sl * shs_{$edge}[{{ shape.last }}]
 let t1 = tstart + tr
-alter @vs_{$pin}[pwl] = [ 0 $&v0{% for m in range(shape.n) %} $&pt[{{ m }}] $&pv[{{ m }}]{% endfor %} ]
+alter @vs_{$pin}[pwl] = pw
 {%- else %}
 let tr = sl / frac_{$edge}
 let t1 = tstart + tr
@@ -179,26 +178,28 @@ let vin_{{ e.name }} = {{ e.vin }}
 let vout_{{ e.name }} = {{ e.vout }}
 {%- endfor %}
 {%- if shape %}
-* study only: the FO4 edge shape, times per slew-threshold time from its start, and its levels
+* study only: the FO4 edge shape as PWL pairs shb + sl * shs: shb holds the levels and the start times
+* (0, then tstart), shs the times from the start per slew-threshold time
 {%- for e in edges %}
-compose sht_{{ e.name }} values {{ shape[e.name].t|join(" ") }}
-compose shv_{{ e.name }} values {{ shape[e.name].v|join(" ") }}
+compose shb_{{ e.name }} values {{ shape[e.name].base|join(" ") }}
+compose shs_{{ e.name }} values {{ shape[e.name].scale|join(" ") }}
 {%- endfor %}
 {%- endif %}
 
 * side states of each pin: lv_<pin>_<input>[k] is that input's level in state k (a binary count over
 * the other inputs in port order; the pin's own entry is 0, its ramp replaces it); pre_<pin>_<out>_<edge>[k]
-* is the output's level before the edge; tab_<pin>[k] = 1 where state k sensitises an output (tables)
+* is the output's level before the edge; tab_<pin>[k] = 1 where state k sensitises an output (tables).
+* A list of one value gets a spare 0 after it: ngspice refuses to index a vector of length one.
 {%- for p in pins %}
 {%- for q in pins %}
-compose lv_{{ p }}_{{ q }} values {{ lv[p][q]|join(" ") }}
+compose lv_{{ p }}_{{ q }} values {{ lv[p][q]|vec }}
 {%- endfor %}
 {%- for o in outs %}
 {%- for e in edges %}
-compose pre_{{ p }}_{{ o }}_{{ e.name }} values {{ pre[p][o][e.name]|join(" ") }}
+compose pre_{{ p }}_{{ o }}_{{ e.name }} values {{ pre[p][o][e.name]|vec }}
 {%- endfor %}
 {%- endfor %}
-compose tab_{{ p }} values {{ tab[p]|join(" ") }}
+compose tab_{{ p }} values {{ tab[p]|vec }}
 {%- endfor %}
 
 * timing arcs: related pin, output, negative_unate (1) or positive_unate (0), sensitising states
@@ -206,7 +207,7 @@ set arc_pin = ( {{ arcs|map(attribute="pin")|join(" ") }} )
 set arc_out = ( {{ arcs|map(attribute="out")|join(" ") }} )
 set arc_neg = ( {{ arcs|map(attribute="neg")|join(" ") }} )
 {%- for a in arcs %}
-compose arcst_{{ loop.index }} values {{ a.states|join(" ") }}
+compose arcst_{{ loop.index }} values {{ a.states|vec }}
 {%- endfor %}
 
 * grids: slews (s) of the capacitance tables and of the NLDM tables; loads are geometric from lmin to

@@ -1,38 +1,46 @@
 """Jobs: run and result paths carry job and corner; a result is taken only with a matching fingerprint
-(second review of the plan, case 3: a resumed run must not take an old result as new)."""
+(second review of the plan, case 3: a resumed run must not take an old result as new); the corner's nominal
+job runs first when its result is missing or stale, and its figures are part of each cell's fingerprint."""
 
 import json
 import shutil
 
 import pytest
 
-from yocin import YocinError, jobs, session
+from yocin import YocinError, jobs, nominal, session
 
-from common import INV
+from common import INV, NOMINAL_LOG
 
 CORNER = "tt_025C_1v80"
 
 
+def nom(**change):
+    return dict(nominal.parse(NOMINAL_LOG.read_text(), "fixture"), corner=CORNER, fingerprint="f" * 64) | change
+
+
 @pytest.fixture(scope="module")
 def su():
-    return jobs.setup(INV, CORNER)
+    return jobs.setup(INV, CORNER, nominal=nom())
 
 
 def test_paths_carry_job_and_corner():
     assert jobs.result_path(CORNER, INV).parts[-3:] == ("characterize", CORNER, f"{INV}.json")
     assert jobs.result_path(CORNER, INV, "study-fo4").parts[-3] == "study-fo4"
     assert jobs.run_dir(CORNER, INV, "benchmark").parts[-3:] == ("benchmark", CORNER, INV)
+    assert nominal.result_path(CORNER).parts[-2:] == ("nominal", f"{CORNER}.json")
+    assert nominal.run_dir(CORNER).parts[-2:] == ("nominal", CORNER)
 
 
-def test_fingerprint_follows_deck_and_netlist(su, tmp_path):
-    assert jobs.setup(INV, CORNER).fingerprint == su.fingerprint          # same inputs, same print
-    assert jobs.setup(INV, CORNER, shape="fo4", job="study-fo4").fingerprint != su.fingerprint
+def test_fingerprint_follows_deck_netlist_and_nominal(su, tmp_path):
+    assert jobs.setup(INV, CORNER, nominal=nom()).fingerprint == su.fingerprint          # same inputs, same print
+    assert jobs.setup(INV, CORNER, shape="fo4", job="study-fo4", nominal=nom()).fingerprint != su.fingerprint
+    assert jobs.setup(INV, CORNER, nominal=nom(load_nom=9e-15)).fingerprint != su.fingerprint
     nl = tmp_path / "netlists"
     shutil.copytree(jobs.ROOT / "netlists", nl)
-    before = jobs.setup(INV, CORNER, netlist_dir=nl).fingerprint
+    before = jobs.setup(INV, CORNER, netlist_dir=nl, nominal=nom()).fingerprint
     p = nl / f"{INV}.spice"
     p.write_text(p.read_text().replace("l=0.15", "l=0.3", 1))             # one device changed, same path
-    assert jobs.setup(INV, CORNER, netlist_dir=nl).fingerprint != before
+    assert jobs.setup(INV, CORNER, netlist_dir=nl, nominal=nom()).fingerprint != before
 
 
 def test_resume_takes_only_a_matching_result(su, tmp_path, monkeypatch):
@@ -43,16 +51,54 @@ def test_resume_takes_only_a_matching_result(su, tmp_path, monkeypatch):
 
     def fake_run(deck, run_dir, steps, cell, progress=None):
         ran.append(cell)
-        return {0: {}}, {"slew_nom_rise": 1.0}
+        return {0: {}}, {"cmax": 1.0}
 
     monkeypatch.setattr(session, "run", fake_run)
     rp.write_text(json.dumps(dict(fingerprint=su.fingerprint, steps={}, nominal={"old": 1})))
     assert jobs.simulate(su, resume=True)["nominal"] == {"old": 1} and ran == []
     rp.write_text(json.dumps(dict(fingerprint="another deck", steps={}, nominal={"old": 1})))
-    assert jobs.simulate(su, resume=True)["nominal"] == {"slew_nom_rise": 1.0} and ran == [INV]
+    res = jobs.simulate(su, resume=True)
+    assert res["nominal"]["cmax"] == 1.0 and res["nominal"]["load_nom"] == nom()["load_nom"] and ran == [INV]
+    assert res["nominal_fingerprint"] == "f" * 64
     assert json.loads(rp.read_text())["fingerprint"] == su.fingerprint
 
 
 def test_models_refuse_a_result_of_another_deck(su):
     with pytest.raises(YocinError, match="stored result is from another deck"):
         jobs.models_from(su, {"fingerprint": "another deck", "steps": {}, "nominal": {}})
+
+
+def test_characterize_runs_the_nominal_job_first(tmp_path, monkeypatch):
+    """Bad input of the session issue: no nominal result, or a stale one, makes characterize run the
+    nominal job before any cell; a stored matching one is taken; the cell's deck holds its figures."""
+    monkeypatch.setattr(jobs, "BUILD", tmp_path)
+    order = []
+
+    def fake_nominal(su):
+        order.append("nominal")
+        res = nom(fingerprint=su.fingerprint, load_nom=7.5e-15)
+        nominal.result_path(CORNER).parent.mkdir(parents=True, exist_ok=True)
+        nominal.result_path(CORNER).write_text(json.dumps(res))
+        return res
+
+    def fake_session(deck, run_dir, steps, cell, progress=None):
+        order.append(cell)
+        assert "set load_nom = 7.500000e-15" in deck
+        return {}, {"cmax": 1.0}
+
+    monkeypatch.setattr(nominal, "run", fake_nominal)
+    monkeypatch.setattr(session, "run", fake_session)
+    jobs.characterize([INV], CORNER, tmp_path / "lib", jobs=1, simulate_only=True)
+    assert order == ["nominal", INV]
+    jobs.characterize([INV], CORNER, tmp_path / "lib", jobs=1, simulate_only=True)
+    assert order == ["nominal", INV, INV]                      # the stored result matches: not run again
+    stored = json.loads(nominal.result_path(CORNER).read_text())
+    nominal.result_path(CORNER).write_text(json.dumps(dict(stored, fingerprint="0" * 64)))
+    jobs.characterize([INV], CORNER, tmp_path / "lib", jobs=1, simulate_only=True)
+    assert order == ["nominal", INV, INV, "nominal", INV]      # stale: run again first
+
+
+def test_liberty_without_a_nominal_result_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(jobs, "BUILD", tmp_path)
+    with pytest.raises(YocinError, match="no nominal result"):
+        jobs.setup(INV, CORNER)

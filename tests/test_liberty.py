@@ -10,7 +10,7 @@ import pytest
 from yocin import cells, kit, liberty, pincap, session, timing
 from yocin.waveform import Edge, Thresholds
 
-from common import near, DATA, LOG, INV
+from common import near, DATA, LOG, INV, step
 
 
 
@@ -61,11 +61,11 @@ def from_log():
     caps = pincap.build(cell, steps, by_id, frac, corner.vdd)
     groups = timing.build(cell, steps, by_id, corner.vdd)
     text = liberty.render(cell, corner, h, AREA, k.supplies, caps, groups, nom["cmax"], "test")
-    return text, h, by_id
+    return text, h, by_id, steps
 
 
 def test_render_from_session_log():
-    text, h, by_id = from_log()
+    text, h, by_id, steps = from_log()
     for name in ("capacitance", "rise_capacitance", "fall_capacitance", "related_pin", "timing_sense",
                  "timing_type", "cell_rise", "cell_fall", "rise_transition", "fall_transition",
                  "rise_capacitance_range", "fall_capacitance_range", "pg_pin", "normalized_driver_waveform"):
@@ -75,22 +75,23 @@ def test_render_from_session_log():
     assert re.search(r'normalized_driver_waveform \("\w+"\) \{\s*driver_waveform_name : "ramp";', text)
     assert h.driver_waveform_name == "ramp"
     assert 'timing_sense : "negative_unate";' in text and 'related_pin : "A";' in text
-    # by hand from the log: rise_capacitance = q_sw of step 7 (A rising, nominal) / (0.6 x 1.8 V), in pF
+    # by hand from the log: rise_capacitance = q_sw of A rising at the nominal point / (0.6 x 1.8 V), in pF
+    rec = lambda **kw: by_id[step(steps, **kw).id]   # noqa: E731
     rise, fall = attr(text, "rise_capacitance"), attr(text, "fall_capacitance")
-    assert rise == near(by_id[7]["q_sw"] / 1.08 / 1e-12, rel=1e-6)
-    assert fall == near(-by_id[12]["q_sw"] / 1.08 / 1e-12, rel=1e-6)
+    assert rise == near(rec(block=1, edge="rise", kind="nominal")["q_sw"] / 1.08 / 1e-12, rel=1e-6)
+    assert fall == near(-rec(block=1, edge="fall", kind="nominal")["q_sw"] / 1.08 / 1e-12, rel=1e-6)
     assert attr(text, "capacitance") == near((rise + fall) / 2, rel=1e-6)
     assert attr(text, "max_capacitance") == near(0.141589, rel=1e-6)
-    # negative unate: cell_fall comes from A rising (step 18), cell_rise from A falling (step 23), in ns
-    d = lambda n: (by_id[n]["t_out"] - by_id[n]["t_in"]) * 1e9   # noqa: E731
-    assert values(text, "cell_fall")[0][0] == near(d(18), rel=1e-6)
-    assert values(text, "cell_rise")[0][0] == near(d(23), rel=1e-6)
-    assert values(text, "rise_transition")[1][1] == near((by_id[26]["o_b"] - by_id[26]["o_a"]) * 1e9,
-                                                                  rel=1e-6)
+    # negative unate: cell_fall comes from A rising, cell_rise from A falling, in ns
+    d = lambda r: (r["t_out"] - r["t_in"]) * 1e9   # noqa: E731
+    assert values(text, "cell_fall")[0][0] == near(d(rec(block=3, edge="rise", i=0, j=0)), rel=1e-6)
+    assert values(text, "cell_rise")[0][0] == near(d(rec(block=3, edge="fall", i=0, j=0)), rel=1e-6)
+    last = rec(block=3, edge="fall", i=1, j=1)
+    assert values(text, "rise_transition")[1][1] == near((last["o_b"] - last["o_a"]) * 1e9, rel=1e-6)
 
 
 def test_render_driver_waveform_is_the_ramp():
-    text, _, _ = from_log()
+    text, _, _, _ = from_log()
     m = re.search(r"normalized_driver_waveform .*?index_1 \(\"([^\"]*)\"\)", text, re.S)
     slews = [float(x) for x in m.group(1).split(",")]
     assert slews == near([0.01, 1.5])

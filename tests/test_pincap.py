@@ -84,8 +84,8 @@ def synthetic(c_nom, grids):
     cell = SimpleNamespace(name="cell")
 
     def add(edge, state, sens, kind, c, i=-1, j=-1, sl=60e-12, ld=8e-15):
-        s = Step(id=len(steps), block=1, pin="A", edge=edge, state=dict(state), sensitising=sens, output="Y",
-                 kind=kind, i=i, j=j, held={"Y": 1 if edge == "rise" else 0})
+        s = Step(id=len(steps), block=1, pin="A", edge=edge, state=dict(state), k=0, sensitising=sens,
+                 output="Y", kind=kind, i=i, j=j, held={"Y": 1 if edge == "rise" else 0})
         sign = 1 if edge == "rise" else -1
         results[s.id] = dict(sl=sl, ld=ld, w_a=1e-10, w_b=2e-10, wh_a=1e-10, wh_b=2e-10,
                              q_sw=sign * c * 1e-15 * FRAC * VDD, q_hold=sign * (c - 0.1) * 1e-15 * FRAC * VDD)
@@ -139,7 +139,7 @@ def test_build_wrong_sign_names_the_step():
                                      {"rise": [GRID_1, GRID_2], "fall": [GRID_1, GRID_2]})
     bad = next(s for s in steps if s.edge == "fall" and s.kind == "table")
     results[bad.id]["q_sw"] *= -1
-    with pytest.raises(YocinError, match=f"step {bad.id} .* X_sw: falling input"):
+    with pytest.raises(YocinError, match=r"pin A edge fall state B=1,C=0 table i=0 j=0 .* X_sw: falling input"):
         pincap.build(cell, steps, results, {"rise": FRAC, "fall": FRAC}, VDD)
 
 

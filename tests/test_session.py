@@ -1,31 +1,40 @@
-"""Session: the RESULT log parser on a real inv_1 log and its garbled variants, and one real ngspice run
-(architecture 5.4)."""
+"""Session: the rendered deck's loops, the RESULT parser on a real inv_1 log and its garbled variants, and real
+ngspice runs (architecture 5.4)."""
 
 import re
-from pathlib import Path
 
-import numpy as np
 import pytest
 
-from yocin import ROOT, YocinError, cells, kit, pincap, session
+from yocin import ROOT, YocinError, cells, kit, nominal, pincap, session
 from yocin.waveform import Edge, Thresholds
 
-from common import near, DATA, LOG, INV
+from common import near, LOG, NOMINAL_LOG, INV, step
 
-
-
-
+NAND2 = "sky130_fd_sc_hd__nand2_1"
+CORNER = "tt_025C_1v80"
 VDD = 1.8
 TH = Thresholds(20, 80, 20, 80, 50, 50, 50, 50)   # the kit header's (tt_025C_1v80)
 MAX_TR = 1.5e-9
 
 
-def steps_2x2():
-    return session.build_steps(cells.get_cell(INV), TH, VDD, MAX_TR, nldm_points=2, cap_points=2)
+def nominal_result():
+    """The nominal job the fixture session was rendered with, as nominal.obtain returns it."""
+    return dict(nominal.parse(NOMINAL_LOG.read_text(), "fixture"), corner=CORNER, fingerprint="f" * 64)
+
+
+def steps_2x2(cell=INV):
+    return session.build_steps(cells.get_cell(cell), TH, VDD, MAX_TR, nldm_points=2, cap_points=2)
 
 
 def parse(text):
     return session.parse(text, steps_2x2(), INV)
+
+
+def deck(cell=INV, n=None, shape=None):
+    k = kit.load_kit()
+    grids = dict(nldm_points=n, cap_points=n) if n else {}
+    return session.render(cells.get_cell(cell), kit.corner(CORNER), nominal_result(), TH, VDD, MAX_TR, k.models,
+                          ROOT / "netlists", k.supplies, shape=shape, **grids)
 
 
 def line_of(text, prefix):
@@ -35,16 +44,56 @@ def line_of(text, prefix):
     return found[0]
 
 
+# --- the deck -------------------------------------------------------------------------------------
+
+def test_deck_does_not_grow_with_the_grid():
+    """The grids are foreach loops: the same cell with 5 x 5 and 8 x 8 grids renders as many lines, and
+    the nand2_1 session (6 x 6 capacitance tables, 8 x 8 NLDM) stays under 600 lines (review F3: 13,895)."""
+    five, eight = deck(NAND2, 5), deck(NAND2, 8)
+    assert five != eight
+    assert len(five.splitlines()) == len(eight.splitlines())
+    assert len(deck(NAND2).splitlines()) < 600
+
+
+def test_deck_loops_and_one_instance():
+    """Pins, edges, states and grids loop in the control language; one instance, no FO4 chain (review F2)."""
+    text = deck(NAND2)
+    for loop in ("foreach pin $pins", "foreach edge rise fall", "foreach k 0 1", "foreach i 0 1 2 3 4 5",
+                 "foreach j 0 1 2 3 4 5 6 7", "alter @vs_{$pin}[pwl]"):
+        assert loop in text, loop
+    # one transient statement a block body: block 2, block 1 (free and held, nominal and table), block 3 (two)
+    assert len(re.findall(r"^\s*tran ", text, re.M)) == 7
+    assert len(re.findall(r"^X", text, re.M)) == 1 and "X_sw" in text
+    assert "sky130_fd_sc_hd__inv_1" not in text
+    # the nominal point comes from the nominal job as set variables
+    for name in ("slew_nom_rise", "slew_nom_fall", "load_nom"):
+        assert re.search(rf"^set {name} = \S+$", text, re.M), name
+
+
+def test_deck_takes_the_nominal_figures():
+    text = deck(NAND2)
+    nom = nominal_result()
+    assert f"set load_nom = {nom['load_nom']:.6e}" in text
+    assert f"set slew_nom_rise = {nom['slew_nom_rise']:.6e}" in text
+
+
+def test_deck_refuses_a_grid_of_one_point():
+    with pytest.raises(YocinError, match="at least 2"):
+        deck(NAND2, 1)
+
+
+# --- the parser -----------------------------------------------------------------------------------
+
 def test_parse_real_log():
-    by_id, nom = parse(LOG.read_text())
-    assert sorted(by_id) == list(range(27))
-    assert nom["slew_nom_rise"] == 1.14659e-10 and nom["slew_nom_fall"] == 6.5711e-11
-    assert nom["load_nom"] == 8.75768e-15 and nom["cmax"] == 1.41589e-13
-    assert [x["cmax"] for x in nom["lines"]] == [3.53697e-13, 1.41589e-13]
-    assert by_id[2]["cr"] == 8.71627e-15
-    assert by_id[7] == dict(sl=1.14659e-10, ld=8.75768e-15, w_a=1.3822e-10, w_b=2.52878e-10, wh_a=1.3822e-10,
-                            wh_b=2.52878e-10, q_sw=2.43991e-15, q_hold=2.27993e-15)
-    assert by_id[26]["v_end"] == 1.79776
+    steps = steps_2x2()
+    by_id, extra = parse(LOG.read_text())
+    assert sorted(by_id) == [s.id for s in steps] and len(steps) == 24
+    assert extra["cmax"] == 1.41589e-13 and extra["tra"] == 1.49747e-11 and extra["trb"] == 10488.3
+    assert sorted(x["cmax"] for x in extra["lines"]) == [1.41589e-13, 3.53697e-13]
+    nom_rise = step(steps, block=1, edge="rise", kind="nominal")
+    assert by_id[nom_rise.id]["sl"] == 1.14659e-10 and by_id[nom_rise.id]["ld"] == 8.75776e-15
+    last = step(steps, block=3, edge="fall", i=1, j=1)
+    assert by_id[last.id]["v_end"] == pytest.approx(1.8, abs=0.01)
 
 
 def drop(text, prefix):
@@ -53,34 +102,48 @@ def drop(text, prefix):
 
 def sub(text, prefix, old, new):
     ln = line_of(text, prefix)
-    assert old in ln
-    return text.replace(ln, ln.replace(old, new))
+    assert re.search(old, ln), (old, ln)
+    return text.replace(ln, re.sub(old, new, ln))
 
 
-def nom_without(text, key):
-    return "\n".join(re.sub(rf" {key}=\S+", "", ln) if "block=nom" in ln else ln for ln in text.splitlines())
-
+B1_NOM_RISE = "RESULT block=1 pin=a edge=rise state=0 i=nom j=nom "
+B1_FALL_00 = "RESULT block=1 pin=a edge=fall state=0 i=0 j=0 "
+B3_RISE_11 = "RESULT block=3 pin=a out=y edge=rise state=0 i=1 j=1 "
+CMAX = "RESULT block=cmax "
 
 GARBLED = {
-    "empty value": (lambda t: sub(t, "RESULT step=21 ", "v_end=4.75552E-09", "v_end="),
-                    r"step 21 block 3 pin A edge rise .*: v_end = '' is not a number"),
-    "non-numeric": (lambda t: sub(t, "RESULT step=7 ", "q_sw=2.43991E-15", "q_sw=2.4x"),
-                    r"step 7 block 1 pin A edge rise .*: q_sw = '2.4x' is not a number"),
-    "nan": (lambda t: sub(t, "RESULT step=18 ", "t_out=1.22044E-10", "t_out=nan"), r"step 18: t_out is nan"),
-    "Error line": (lambda t: t.replace("RESULT step=19 ", "Error: measure  o_b  when(WHEN) : out of interval\n"
-                                                        "RESULT step=19 "), r"ngspice: Error: measure  o_b"),
-    "failed line": (lambda t: t.replace("RESULT step=19 ", " meas tran o_b when v(so_Y)=0.36 fall=1 failed!\n"
-                                                         "RESULT step=19 "), r"ngspice: meas tran o_b .* failed!"),
-    "missing step": (lambda t: drop(t, "RESULT step=12 "), r"step 12 block 1 pin A edge fall .*: no RESULT line"),
-    "step twice": (lambda t: t.replace(line_of(t, "RESULT step=12 "), line_of(t, "RESULT step=12 ") + "\n"
-                                       + line_of(t, "RESULT step=12 ")), r"step 12 printed twice"),
+    "empty value": (lambda t: sub(t, B3_RISE_11, r"v_end=\S+", "v_end="),
+                    r"block 3 pin A->Y edge rise state - grid i=1 j=1: v_end = '' is not a number"),
+    "non-numeric": (lambda t: sub(t, B1_NOM_RISE, r"q_sw=\S+", "q_sw=2.4x"),
+                    r"block 1 pin A edge rise state - nominal i=-1 j=-1: q_sw = '2.4x' is not a number"),
+    "nan": (lambda t: sub(t, B3_RISE_11, r"t_out=\S+", "t_out=nan"), r"grid i=1 j=1: t_out is nan"),
+    "Error line": (lambda t: t.replace(B3_RISE_11, "Error: measure  o_b  when(WHEN) : out of interval\n"
+                                                   + B3_RISE_11), r"ngspice: Error: measure  o_b"),
+    "failed line": (lambda t: t.replace(B3_RISE_11, " meas tran o_b when v(so_y)=0.36 fall=1 failed!\n"
+                                                   + B3_RISE_11), r"ngspice: meas tran o_b .* failed!"),
+    "missing point": (lambda t: drop(t, B1_FALL_00),
+                      r"block 1 pin A edge fall state - table i=0 j=0: no RESULT line"),
+    "point twice": (lambda t: t.replace(line_of(t, B1_FALL_00), line_of(t, B1_FALL_00) + "\n"
+                                        + line_of(t, B1_FALL_00)),
+                    r"block 1 pin A edge fall state - table i=0 j=0: printed twice"),
+    "point not in the plan": (lambda t: sub(t, B1_FALL_00, r"i=0 j=0", "i=0 j=2"),
+                              r"a point the session does not have: RESULT block=1 pin=a edge=fall state=0 i=0 j=2"),
+    "state not in the plan": (lambda t: sub(t, B1_FALL_00, r"state=0", "state=1"),
+                              r"a point the session does not have: .*state=1"),
+    "unknown key": (lambda t: sub(t, B1_FALL_00, r" q_hold=", " qq=1 q_hold="), r"unknown key qq"),
+    "missing key": (lambda t: sub(t, B1_FALL_00, r" edge=fall", ""), r"RESULT line lacks edge"),
+    "missing value": (lambda t: sub(t, B1_FALL_00, r" wh_b=\S+", ""), r"RESULT line lacks wh_b"),
+    "key twice": (lambda t: sub(t, B1_FALL_00, r" j=0 ", " j=0 j=0 "), r"RESULT field j twice"),
+    "unknown block": (lambda t: sub(t, B1_FALL_00, r"block=1", "block=4"), r"unknown or missing block '4'"),
+    "no block": (lambda t: sub(t, B1_FALL_00, r"block=1 ", ""), r"unknown or missing block None"),
     "no end": (lambda t: drop(t, "RESULT end"), r"did not reach its end"),
-    "end count": (lambda t: sub(t, "RESULT end", "steps=27", "steps=26"), r"garbled end line: RESULT end steps=26"),
-    "field without =": (lambda t: sub(t, "RESULT step=26 ", "v_end=1.79776", "v_end 1.79776"),
-                        r"unparsed RESULT field 'v_end'"),
-    "no slew_nom_rise": (lambda t: nom_without(t, "slew_nom_rise"), r"announced no slew_nom_rise"),
-    "no load_nom": (lambda t: nom_without(t, "load_nom"), r"announced no load_nom"),
-    "no cmax": (lambda t: nom_without(t, "cmax"), r"announced no cmax"),
+    "line after the end": (lambda t: t + B1_FALL_00 + "sl=1\n", r"RESULT line after the end line"),
+    "field without =": (lambda t: sub(t, B3_RISE_11, r"v_end=(\S+)", r"v_end \1"), r"unparsed RESULT field 'v_end'"),
+    "no C_max": (lambda t: drop(t, CMAX), r"printed no C_max"),
+    "C_max twice": (lambda t: t.replace(line_of(t, CMAX), line_of(t, CMAX) + "\n" + line_of(t, CMAX)),
+                    r"C_max printed twice"),
+    "C_max line missing": (lambda t: drop(t, "RESULT block=2l pin=a out=y edge=fall"),
+                           r"C_max lines do not match the line steps \(first: a y fall 0\)"),
 }
 
 
@@ -93,46 +156,54 @@ def test_parse_garbled_fails(case):
         parse(text)
 
 
-def test_parse_step_line_lacking_a_field_fails():
-    """Each step's line carries every field its block prints; a short one is no result."""
-    text = sub(LOG.read_text(), "RESULT step=7 ", " q_hold=2.27993E-15", "")
-    with pytest.raises(YocinError, match=r"step 7 .*q_hold"):
-        parse(text)
+def test_parse_maps_lower_case_names_back():
+    """ngspice prints pin and output names in lower case; the plan keys them so, and where() names the
+    cell's own pin."""
+    s = step(steps_2x2(NAND2), block=3, pin="B", edge="fall", i=0, j=1)
+    assert s.key() == ("3", "b", "y", "fall", "1", "0", "1")
+    assert "pin B->Y" in s.where()
 
 
-def test_parse_step_not_in_the_list_fails():
-    """A RESULT line for a step the session does not have is not a result of this session."""
-    text = LOG.read_text().replace("RESULT end", line_of(LOG.read_text(), "RESULT step=26 ").replace(
-        "step=26", "step=27") + "\nRESULT end")
-    with pytest.raises(YocinError, match=r"step 27"):
-        parse(text)
+# --- real runs ------------------------------------------------------------------------------------
 
-
-def test_session_runs_inv_1(tmp_path):
-    """One real ngspice session of inv_1: blocks 0 and 2 and the block-1 nominal steps (~12 s)."""
+def run_inv_2x2(tmp_path, shape=None):
     k = kit.load_kit()
     h = k.header()
-    corner = kit.corner("tt_025C_1v80")
+    corner = kit.corner(CORNER)
     cell = cells.get_cell(INV)
     th = Thresholds.from_header(h)
     max_tr = h.default_max_transition * h.time_scale
     steps = session.build_steps(cell, th, corner.vdd, max_tr, nldm_points=2, cap_points=2)
-    steps = [s for s in steps if s.block in (0, 2) or (s.block == 1 and s.kind == "nominal")]
-    deck = session.render(cell, corner, steps, th, corner.vdd, max_tr, k.models, ROOT / "netlists", k.supplies)
-    by_id, nom = session.run(deck, tmp_path / "run", steps, INV)
-    log = (tmp_path / "run" / "session.log").read_text()
-    assert f"RESULT end steps={len(steps)}" in log
-    # rising FO4 output of inv_1 is slower than its falling one
-    assert nom["slew_nom_rise"] > nom["slew_nom_fall"] > 0
-    assert nom["cmax"] > 10 * session.TABLE_MIN_LOAD
-    nominal = [s for s in steps if s.block == 1]
-    assert sorted(s.edge for s in nominal) == ["fall", "rise"]
-    for s in nominal:
+    text = session.render(cell, corner, nominal_result(), th, corner.vdd, max_tr, k.models, ROOT / "netlists",
+                          k.supplies, shape=shape, nldm_points=2, cap_points=2)
+    by_id, extra = session.run(text, tmp_path / "run", steps, INV)
+    return steps, by_id, extra, th, corner
+
+
+def test_session_runs_inv_1(tmp_path):
+    """One real ngspice session of inv_1 on 2 x 2 grids (~6 s): every point, at the nominal job's figures,
+    C in range on each edge; the same figures as the committed fixture to 5 digits (same deck, same run)."""
+    steps, by_id, extra, th, corner = run_inv_2x2(tmp_path)
+    nom = nominal_result()
+    fixture, fx = parse(LOG.read_text())
+    assert extra["cmax"] == near(fx["cmax"], rel=1e-5)
+    for s in steps:
         rec = by_id[s.id]
-        assert rec["sl"] == near(nom[f"slew_nom_{s.edge}"], rel=1e-5)
-        assert rec["ld"] == near(nom["load_nom"], rel=1e-5)
-        c_sw, _, _ = pincap.step_caps(rec, s.edge, Edge(s.edge, th, corner.vdd).frac, corner.vdd, s.where())
-        assert 1e-15 < c_sw < 4e-15, (s.edge, c_sw)
+        assert rec == pytest.approx(fixture[s.id], rel=1e-5, abs=1e-21), s.where()
+        if s.block == 1 and s.kind == "nominal":
+            assert rec["sl"] == near(nom[f"slew_nom_{s.edge}"], rel=1e-5)
+            assert rec["ld"] == near(nom["load_nom"], rel=1e-5)
+            c_sw, _, _ = pincap.step_caps(rec, s.edge, Edge(s.edge, th, corner.vdd).frac, corner.vdd, s.where())
+            assert 1e-15 < c_sw < 4e-15, (s.edge, c_sw)
+
+
+def test_session_fo4_edge_study_runs(tmp_path):
+    """The edge-shape study (never for lib/): every input edge is the FO4 stage's own shape, scaled so that
+    its slew-threshold time is the step's slew; the measured input window must be that slew."""
+    steps, by_id, _, _, _ = run_inv_2x2(tmp_path, shape="fo4")
+    for s in steps:
+        rec = by_id[s.id]
+        assert rec["w_b"] - rec["w_a"] == near(rec["sl"], rel=2e-3), s.where()
 
 
 def test_session_pin_capacitance_against_hand_calculation():
@@ -158,17 +229,3 @@ def test_session_pin_capacitance_against_hand_calculation():
         other = "fall" if s.edge == "rise" else "rise"
         with pytest.raises(YocinError, match="charge"):
             pincap.step_caps(rec, other, 0.6, VDD, s.where())
-
-
-@pytest.mark.parametrize("share, fails", [(0.019, False), (0.021, True), (-0.021, True)])
-def test_fo4_iterations_must_settle(share, fails):
-    """The last FO4 iteration ran with receiver load cr; load_nom came out of it. Just inside and just
-    past the 2 % bound (session.FO4_CONVERGED), on either side."""
-    text = LOG.read_text()
-    cr = 8.75768e-15 * (1 - share)
-    text = sub(text, "RESULT step=2 ", "cr=8.71627E-15", f"cr={cr:.6E}")
-    if fails:
-        with pytest.raises(YocinError, match="block 0 did not settle"):
-            parse(text)
-    else:
-        parse(text)

@@ -69,8 +69,8 @@ def synthetic(d_nom, grids):
 
     def add(edge, state, kind, d, i=-1, j=-1, sl=60e-12, ld=8e-15):
         out_edge = "fall" if edge == "rise" else "rise"
-        s = Step(id=len(steps), block=3, pin="A", edge=edge, state=dict(state), sensitising=True, output="Y",
-                 sense="negative_unate", kind=kind, i=i, j=j, render={"out_edge": out_edge})
+        s = Step(id=len(steps), block=3, pin="A", edge=edge, state=dict(state), k=0, sensitising=True,
+                 output="Y", sense="negative_unate", kind=kind, i=i, j=j)
         results[s.id] = dict(sl=sl, ld=ld, t_in=T_IN, t_out=T_IN + d, o_a=T_IN, o_b=T_IN + 2 * d,
                              v_end=VDD if out_edge == "rise" else 0.0)
         steps.append(s)

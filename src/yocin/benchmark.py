@@ -1,64 +1,359 @@
-"""Benchmark (not a timed test): wall time, transient count and peak memory of a characterisation.
+"""Benchmark (not a timed test): where a characterisation's time goes, one session at a time, one thread.
 
-Runs the sessions afresh (job `benchmark`, its own run folders; nothing under lib/ is touched) and
-writes a short report naming the run. Budgets: architecture section 7.
+Per cell: wall time, transients, ngspice's own model load time and analysis time (its `rusage` lines), the
+session's overhead (the rest) and peak memory; the corner's nominal job on its own line, run first; and one
+block-3 transient of a cell in its session against the same transient in a lean deck that holds nothing but
+X_sw, its sources and its load. Everything runs afresh under build/benchmark/ (jobs.BUILD points there for
+the run: nominal, session, lean deck and the session's marked copy), so no result a user relies on is
+overwritten and nothing under lib/ is touched. Budgets: architecture section 7.
+
+ngspice's times are its own clock: user CPU seconds of its process (getrusage), not wall time.
 """
 
 from __future__ import annotations
 
 import datetime
+import json
+import math
 import os
 import platform
+import re
 import resource
 import subprocess
 import time
 from pathlib import Path
 
-from yocin import ROOT
+from yocin import ROOT, YocinError
+from yocin import session
+from yocin.waveform import Edge
 
+JOB = "benchmark"
+NAND2 = "sky130_fd_sc_hd__nand2_1"
 BUDGET_MIN = 5.0      # architecture 7: a Liberty session of inv_1 or nand2_1 at one corner, minutes
 BUDGET_MB = 300.0     # architecture 7: ngspice memory a process
+OVERHEAD_MAX = 0.10   # target: the session's overhead under 10 % of its wall time
+LEAN_MAX = 1.2        # target: a block-3 transient in the session within 1.2x of the lean deck's
+SPEEDUP_MIN = 3.0     # target: a whole nand2_1 session at least 3x faster than at 2711b21
+# a whole nand2_1 session at 2711b21 (two instances, unrolled deck), wall seconds, and where each figure is from
+BEFORE = {("tt_025C_1v80", NAND2): (
+    (222.0, "the benchmark report for tt_025C_1v80 as committed in 2711b21 (its header names 9737979)"),
+    (112.0, "2711b21's own `yocin benchmark` run again on 2026-12-19, 8 CPUs, x86_64"),
+)}
+
+# ngspice's rusage lines: `Netlist loading time= X`, `Transient analysis time = Z` (user CPU seconds)
+LOAD, PARSE = "Netlist loading time", "Netlist parsing time"
+TRAN, POINTS = "Transient analysis time", "Transient timepoints"
+DONE = "No. of Data Rows"     # ngspice prints it once a finished transient
+BLOCK3_MARK = "* block 3:"    # the session deck's block 3 comment
+END_MARK = 'echo "RESULT end"'
+
+
+def rusage(text: str, label: str, where: str) -> list[float]:
+    """Every value of the rusage line `label = value` in an ngspice log, in order. A line that starts with the
+    label but carries no finite, non-negative number fails: a garbled figure is no figure."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line.startswith(label):
+            continue
+        m = re.fullmatch(re.escape(label) + r"\s*=\s*(\S+)", line)
+        try:
+            x = float(m.group(1)) if m else math.nan
+        except ValueError:
+            x = math.nan
+        if not (math.isfinite(x) and x >= 0):
+            raise YocinError(f"{where}: garbled rusage line: {line!r}")
+        out.append(x)
+    return out
+
+
+def one(text: str, label: str, where: str) -> float:
+    vals = rusage(text, label, where)
+    if len(vals) != 1:
+        raise YocinError(f"{where}: {len(vals)} '{label}' lines, not one")
+    return vals[0]
+
+
+def session_times(text: str, where: str) -> dict[str, float]:
+    """A session log's model load time (netlist loading + parsing, printed once at its start) and analysis
+    time (the last `Transient analysis time`: ngspice sums it over every transient of the process)."""
+    tran = rusage(text, TRAN, where)
+    if not tran:
+        raise YocinError(f"{where}: no '{TRAN}' line")
+    return dict(load=one(text, LOAD, where) + one(text, PARSE, where), analysis=tran[-1])
+
+
+def overhead(wall: float, load: float, analysis: float) -> tuple[float, float]:
+    """The session's overhead: wall time neither in loading the model nor in ngspice's analyses (Python's
+    set-up, parse and Liberty, ngspice's start, the control language, meas, output), and its share of wall."""
+    ov = wall - load - analysis
+    return ov, ov / wall
+
+
+def transients(steps: list) -> int:
+    """Transients a session runs: block 1 runs each point twice (free, then with the outputs held), blocks 2
+    and 3 once."""
+    return sum(2 if s.block == 1 else 1 for s in steps)
+
+
+def finished(text: str) -> int:
+    """Transients an ngspice log shows finished (one data-rows line each)."""
+    return sum(line.startswith(DONE) for line in text.splitlines())
+
+
+def step_rule(sl: float, ld: float, edge: Edge, tra: float, trb: float) -> dict[str, float]:
+    """A block-3 transient as the session deck times it (its step rule, architecture 5.4): the ramp
+    sl / frac starts at T_START; stop = ramp's end + 3*(tra + trb*ld) + 50p; max step = min(ramp/20, stop/2000).
+    benchmark() checks that session.SETTLE still is this settle time."""
+    tr = edge.full_swing(sl)
+    t1 = session.T_START + tr
+    stop = t1 + 3 * (tra + trb * ld) + 50e-12
+    return dict(t1=t1, stop=stop, tmax=min(tr / 20, stop / 2000))
+
+
+def lean_deck(su, res: dict, run_dir: Path) -> str:
+    """Block 3's transients of a session (its result gives each point's sl and ld, its nominal dict tra and
+    trb) in a deck of X_sw, its input sources and its output load alone; plain ngspice, runnable by hand."""
+    cell, corner, vdd = su.cell, su.corner, su.corner.vdd
+    netlist = ROOT / "netlists" / f"{cell.name}.spice"
+    nets = {p: f"s_{p}" for p in cell.inputs} | {o: f"so_{o}" for o in cell.outputs}
+    x_sw = session.instance("X_sw", session.subckt_ports(netlist, cell.name), cell.name, nets, su.kit.supplies)
+    tra, trb = float(res["nominal"]["tra"]), float(res["nominal"]["trb"])
+    e = lambda x: f"{x:.9e}"  # noqa: E731
+    lines = [
+        f"* yocin lean deck: block 3 of {cell.name} at {corner.name} ({corner.process}, {vdd} V, {corner.temp} C)",
+        "* X_sw, its input sources and its load only, running its session's block-3 transients (same slew,",
+        "* load, side state, edge, stop time and max step); generated by yocin benchmark; not for lib/.",
+        "* run by hand: ngspice -b lean.sp",
+        f'.lib "{su.kit.models}" {corner.process}',
+        f'.include "{session.include_path(netlist, run_dir)}"',
+        f".temp {corner.temp}",
+        f".options method=trap reltol={session.REFTOL}",
+        "",
+        f"VPWR vpwr 0 {vdd}",
+        "VGND vgnd 0 0",
+        *[f"VS_{p} s_{p} 0 pwl(0 0 1 0)" for p in cell.inputs],
+        x_sw,
+        *[f"CL_{o} so_{o} 0 1f" for o in cell.outputs],
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
+    group = None
+    for s in (s for s in su.steps if s.block == 3):
+        r = res["steps"][str(s.id)]
+        edge = Edge(s.edge, su.th, vdd)
+        if (s.pin, s.output, s.k, s.edge) != group:
+            group = (s.pin, s.output, s.k, s.edge)
+            side = " ".join(f"{q}={v}" for q, v in s.state.items())
+            lines += ["", f"* {s.pin} -> {s.output}, {s.pin} {s.edge}, {side}: side inputs held at their levels",
+                      *[f"alter @vs_{q.lower()}[pwl] = [ 0 {vdd * v:g} 1 {vdd * v:g} ]" for q, v in s.state.items()],
+                      *[f"alter cl_{o.lower()} = 1e-18" for o in cell.outputs],
+                      "delete all", f"save v(s_{s.pin.lower()}) v(so_{s.output.lower()})"]
+        t = step_rule(r["sl"], r["ld"], edge, tra, trb)
+        ij = "nom" if s.kind == "nominal" else f"i={s.i} j={s.j}"
+        lines += [f"* {ij}: sl={r['sl']:g} ld={r['ld']:g}",
+                  f"alter @vs_{s.pin.lower()}[pwl] = [ 0 {edge.v0:g} {e(session.T_START)} {edge.v0:g} "
+                  f"{e(t['t1'])} {edge.v1:g} ]",
+                  f"alter cl_{s.output.lower()} = {e(r['ld'])}",
+                  f"tran {e(t['tmax'])} {e(t['stop'])} 0 {e(t['tmax'])}",
+                  "destroy all"]
+    lines += ["", "rusage trantime tranpoints", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def marked(deck: str) -> str:
+    """The session deck as it ran, with `rusage trantime tranpoints` before block 3 and `rusage tranpoints` beside
+    its own closing `rusage trantime`: block 3's share of the analysis time and of the time points is the
+    difference, the block running where it runs in the session."""
+    lines = deck.splitlines()
+    at3 = [n for n, ln in enumerate(lines) if ln.startswith(BLOCK3_MARK)]
+    end = [n for n, ln in enumerate(lines) if ln.strip() == END_MARK]
+    if len(at3) != 1 or len(end) != 1:
+        raise YocinError(f"session deck: {len(at3)} '{BLOCK3_MARK}' and {len(end)} '{END_MARK}' lines, not one each")
+    lines.insert(end[0], "rusage tranpoints")
+    lines.insert(at3[0], "rusage trantime tranpoints")
+    return "\n".join(lines) + "\n"
 
 
 def _commit() -> str:
     r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    return r.stdout.strip() if r.returncode == 0 else "none"
+    if r.returncode != 0:
+        return "none"
+    d = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                       text=True)
+    return r.stdout.strip() + (" (with uncommitted changes)" if d.stdout.strip() else "")
+
+
+def _cpu() -> str:
+    try:
+        for line in Path("/proc/cpuinfo").read_text().splitlines():
+            if line.startswith("model name"):
+                return line.split(":", 1)[1].strip()
+    except OSError:
+        pass
+    return platform.processor() or "CPU model unknown"
+
+
+def _children() -> tuple[float, float]:
+    """CPU seconds (user + system) of every child so far, and the largest child's peak RSS in MB."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime, r.ru_maxrss / 1024.0
+
+
+def bench(args) -> str:
+    from yocin import jobs, nominal
+
+    corner = args.corner
+    if args.lean_cell not in args.cells:
+        raise YocinError(f"the lean-deck comparison needs {args.lean_cell} among --cells")
+    if session.SETTLE != "3*(tra + trb*ld) + 50p":
+        raise YocinError(f"session settle time is now {session.SETTLE!r}; the lean deck's step rule is not it")
+    out = jobs.BUILD / "lib"
+
+    # the corner's nominal job first, on its own clock: sessions take its result and never run it
+    t0 = time.monotonic()
+    nom = nominal.run(nominal.setup(corner))
+    nom_wall = time.monotonic() - t0
+
+    rows = []
+    for cell in args.cells:
+        # one cell at a time, so each session's wall time is its own
+        cpu0, _ = _children()
+        t0 = time.monotonic()
+        jobs.characterize([cell], corner, out, jobs=1, job=JOB)
+        wall = time.monotonic() - t0
+        cpu1, rss = _children()
+        su = jobs.setup(cell, corner, job=JOB, nominal=nom)
+        where = f"{cell} session"
+        log = (jobs.run_dir(corner, cell, JOB) / "session.log").read_text()
+        n = transients(su.steps)
+        if finished(log) != n:
+            raise YocinError(f"{where}: {finished(log)} transients finished in its log, the plan counts {n}")
+        t = session_times(log, where)
+        ov, share = overhead(wall, t["load"], t["analysis"])
+        rows.append(dict(cell=cell, wall=wall, n=n, cpu=cpu1 - cpu0, rss=rss, ov=ov, share=share, **t))
+
+    # block 3: the lean deck, then the session as it ran with rusage lines around block 3
+    su = jobs.setup(args.lean_cell, corner, job=JOB, nominal=nom)
+    run_dir = jobs.run_dir(corner, args.lean_cell, JOB)
+    for line in ("let tmax = tr/20", "if tmax > tstop/2000"):
+        if line not in su.deck:
+            raise YocinError(f"session deck: step rule line '{line}' is gone; the lean deck's step rule is not it")
+    res = json.loads(jobs.result_path(corner, args.lean_cell, JOB).read_text())
+    n3 = sum(s.block == 3 for s in su.steps)
+    t0 = time.monotonic()
+    text = session.run_ngspice(lean_deck(su, res, run_dir), run_dir, "lean", f"{args.lean_cell} lean deck")
+    lean_wall = time.monotonic() - t0
+    session.ngspice_errors(text, f"{args.lean_cell} lean deck")
+    if finished(text) != n3:
+        raise YocinError(f"{args.lean_cell} lean deck: {finished(text)} transients finished, not {n3}")
+    lean = dict(analysis=one(text, TRAN, "lean deck"), points=one(text, POINTS, "lean deck"), wall=lean_wall)
+
+    where = f"{args.lean_cell} marked session"
+    deck = (run_dir / "session.sp").read_text()
+    t0 = time.monotonic()
+    text = session.run_ngspice(marked(deck), run_dir, "block3", where)
+    mark_wall = time.monotonic() - t0
+    session.parse(text, su.steps, args.lean_cell)
+    tran, pts = rusage(text, TRAN, where), rusage(text, POINTS, where)
+    if len(tran) != 2 or len(pts) != 2:
+        raise YocinError(f"{where}: {len(tran)} '{TRAN}' and {len(pts)} '{POINTS}' lines, not two each")
+    sess = dict(analysis=tran[1] - tran[0], points=pts[1] - pts[0], total=tran[1], wall=mark_wall)
+    return report(args, nom_wall, rows, lean, sess, n3)
+
+
+def report(args, nom_wall: float, rows: list[dict], lean: dict, sess: dict, n3: int) -> str:
+    corner, lc = args.corner, args.lean_cell
+    met = lambda ok: "met" if ok else "NOT MET"  # noqa: E731
+    lines = [
+        f"# Benchmark: characterisation at {corner}",
+        "",
+        f"generated by `yocin benchmark --corner {corner}` (src/yocin/benchmark.py) at commit {_commit()} "
+        f"on {datetime.date.today().isoformat()}; {os.cpu_count()} CPUs ({_cpu()}), {platform.machine()}; one "
+        "session at a time, one thread per ngspice run. A record, not a timed test. Runs under build/benchmark/.",
+        "",
+        "## Sessions",
+        "",
+        f"Targets: overhead under {OVERHEAD_MAX:.0%} of wall; budget {BUDGET_MIN:.0f} min wall and "
+        f"{BUDGET_MB:.0f} MB a session.",
+        "",
+        "| cell | wall s | transients | model load s | analysis s | overhead s | overhead / wall | CPU s | "
+        "peak RSS MB (largest child so far) | budget |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for r in rows:
+        ok = r["wall"] <= BUDGET_MIN * 60 and r["rss"] <= BUDGET_MB
+        lines.append(f"| {r['cell']} | {r['wall']:.1f} | {r['n']} | {r['load']:.2f} | {r['analysis']:.2f} | "
+                     f"{r['ov']:.2f} | {r['share']:.1%} ({met(r['share'] < OVERHEAD_MAX)}) | {r['cpu']:.1f} | "
+                     f"{r['rss']:.0f} | {'within' if ok else 'OVER'} |")
+    lines += ["", f"Nominal job (FO4 inv_1, once a corner, run first): {nom_wall:.1f} s wall. Its deck prints "
+              "no rusage lines, so it has no load / analysis split.", ""]
+
+    mean_l, mean_s = lean["analysis"] / n3, sess["analysis"] / n3
+    ratio = mean_s / mean_l
+    lines += [
+        f"## A block-3 transient of {lc}: session against a lean deck",
+        "",
+        f"Target: within {LEAN_MAX}x of the lean deck's.",
+        "",
+        "| deck | block-3 transients | analysis s | ms a transient | time points a transient | wall s |",
+        "|---|---|---|---|---|---|",
+        f"| lean: X_sw, its sources and its load | {n3} | {lean['analysis']:.2f} | {1e3 * mean_l:.1f} | "
+        f"{lean['points'] / n3:.0f} | {lean['wall']:.1f} |",
+        f"| session: block 3's share | {n3} | {sess['analysis']:.2f} | {1e3 * mean_s:.1f} | "
+        f"{sess['points'] / n3:.0f} | {sess['wall']:.1f} (whole session) |",
+        "",
+        f"Session / lean: {ratio:.2f}x ({met(ratio <= LEAN_MAX)}).",
+        "",
+    ]
+
+    wall = {r["cell"]: r["wall"] for r in rows}
+    lines += [f"## A whole {lc} session against 2711b21", "", f"Target: at least {SPEEDUP_MIN:.0f}x faster.", ""]
+    before = BEFORE.get((corner, lc))
+    if before is None or lc not in wall:
+        lines += [f"No figure of {lc} at {corner} at 2711b21 to compare with.", ""]
+    else:
+        lines += ["| 2711b21 wall s | from | now s | speed-up |", "|---|---|---|---|"]
+        for s, src in before:
+            x = s / wall[lc]
+            lines.append(f"| {s:.0f} | {src} | {wall[lc]:.1f} | {x:.1f}x ({met(x >= SPEEDUP_MIN)}) |")
+        lines.append("")
+
+    lines += [
+        "## How each time was measured",
+        "",
+        "- wall: Python's monotonic clock around the whole job, one at a time: `jobs.characterize` of one cell "
+        "(set-up, deck render, the ngspice process, RESULT parse, Liberty and cap.json), the nominal job's set-up "
+        "and run, each lean or marked ngspice run.",
+        "- transients: counted from the session's steps, block 1's points twice (free and held run), blocks 2 "
+        "and 3 once; checked against the transients its log shows finished.",
+        "- model load: ngspice's own `Netlist loading time` + `Netlist parsing time` (`rusage` at the session's "
+        "start). analysis: its last `Transient analysis time` (`rusage` at the end), which it sums over every "
+        "transient of the process. Both are ngspice's clock: user CPU seconds of its process.",
+        "- overhead: wall - model load - analysis; everything else, Python's share included.",
+        "- CPU s: user + system CPU of the job's child processes (getrusage of the children).",
+        f"- lean deck: block 3's {n3} transients of the {lc} session (each point's slew and load from the "
+        "session's result, tra and trb from its C_max line, stop time and max step by the session's step rule), "
+        "in a deck of X_sw, its input sources (a PWL ramp on the pin, flat levels on the side inputs) and its "
+        "load alone, saving the two vectors the session saves; analysis from `rusage trantime` at its end.",
+        f"- session's block 3: the {lc} session deck as it ran, run again with `rusage trantime tranpoints` "
+        "inserted before block 3 and `rusage tranpoints` at its end (no other change); block 3's share is the "
+        "difference from its closing `rusage trantime`, measured "
+        f"after blocks 2 and 1 as in the session. That run's total analysis time: {sess['total']:.2f} s.",
+    ]
+    return "\n".join(lines) + "\n"
 
 
 def run(args) -> int:
     from yocin import jobs
-    out = ROOT / "build" / "benchmark" / "lib"
-    rows = []
-    t_all = time.monotonic()
-    for cell in args.cells:
-        # one cell at a time, so each session's wall time and peak memory are its own
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        t0 = time.monotonic()
-        jobs.characterize([cell], args.corner, out, jobs=1, job="benchmark")
-        wall = time.monotonic() - t0
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        su = jobs.setup(cell, args.corner, job="benchmark")
-        # each step of the session is one transient
-        transients = len(su.steps)
-        rows.append((cell, wall, transients, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime,
-                     after.ru_maxrss / 1024.0))
-    total = time.monotonic() - t_all
-    lines = [
-        f"# Benchmark: characterisation at {args.corner}",
-        "",
-        f"generated by `yocin benchmark --corner {args.corner}` (src/yocin/benchmark.py) at commit {_commit()} "
-        f"on {datetime.date.today().isoformat()}; {os.cpu_count()} CPUs, {platform.machine()}; one session at a "
-        "time, one thread per ngspice run. A record, not a timed test.",
-        "",
-        "| cell | wall s | transients | CPU s | peak RSS MB (largest child so far) | budget |",
-        "|---|---|---|---|---|---|",
-    ]
-    for cell, wall, n, cpu, rss in rows:
-        ok = "within" if wall <= BUDGET_MIN * 60 and rss <= BUDGET_MB else "OVER"
-        lines.append(f"| {cell} | {wall:.0f} | {n} | {cpu:.0f} | {rss:.0f} | {ok} ({BUDGET_MIN:.0f} min, "
-                     f"{BUDGET_MB:.0f} MB) |")
-    lines += ["", f"Both cells: {total:.0f} s wall, one after the other."]
-    text = "\n".join(lines) + "\n"
+    build = jobs.BUILD
+    # the benchmark's own tree: its nominal run must not replace the result a user's sessions take
+    jobs.BUILD = ROOT / "build" / "benchmark"
+    try:
+        text = bench(args)
+    finally:
+        jobs.BUILD = build
     print(text)
     if args.report:
         Path(args.report).write_text(text)
@@ -66,8 +361,9 @@ def run(args) -> int:
 
 
 def add_parser(sub) -> None:
-    p = sub.add_parser("benchmark", help="wall time, transients and peak memory of a characterisation")
+    p = sub.add_parser("benchmark", help="wall, load, analysis and overhead time and peak memory of sessions")
     p.add_argument("--corner", default="tt_025C_1v80")
-    p.add_argument("--cells", nargs="+", default=["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"])
+    p.add_argument("--cells", nargs="+", default=["sky130_fd_sc_hd__inv_1", NAND2])
+    p.add_argument("--lean-cell", default=NAND2, help="the cell whose block-3 transient meets the lean deck")
     p.add_argument("--report", default=None, help="write the table here (reports/benchmark-<corner>.md)")
     p.set_defaults(func=run)

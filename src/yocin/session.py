@@ -200,20 +200,23 @@ def include_path(p: Path, run_dir: Path | None) -> str:
 
 
 def edge_shape(nominal: dict, edge: str, vdd: float, pcts) -> dict:
-    """The FO4 stage's edge (study only): the times at which it crossed 0, pcts..., 100 % of vdd, in the
-    order the edge meets them, from its start and per its own slew-threshold time (20 to 80 %); 0 and
-    100 % extend the outer segments. The deck scales the times by the step's slew."""
+    """The FO4 stage's edge (study only) as PWL pairs base + slew x scale: the times at which it crossed
+    0, pcts..., 100 % of vdd, in the order the edge meets them, from its start (at T_START) and per its own
+    slew-threshold time (20 to 80 %); 0 and 100 % extend the outer segments. A first pair (0 s, the
+    starting level) holds the level before the edge."""
     e = "r" if edge == "rise" else "f"
     t = {p: float(nominal[f"s{e}{p}"]) for p in pcts}
-    lo, hi = min(pcts), max(pcts)
-    t[0] = 2 * t[lo] - t[pcts[1]]
-    t[100] = 2 * t[hi] - t[pcts[-2]]
+    t[0] = 2 * t[pcts[0]] - t[pcts[1]]
+    t[100] = 2 * t[pcts[-1]] - t[pcts[-2]]
     levels = [0, *pcts, 100]
     if edge == "fall":
         levels = levels[::-1]
     unit = abs(t[80] - t[20])
-    return dict(t=[g((t[p] - t[levels[0]]) / unit) for p in levels], v=[g(vdd * p / 100) for p in levels],
-                n=len(levels))
+    base, scale = ["0", g(vdd * levels[0] / 100)], ["0", "0"]
+    for p in levels:
+        base += [f"{T_START:.4e}", g(vdd * p / 100)]
+        scale += [g((t[p] - t[levels[0]]) / unit), "0"]
+    return dict(base=base, scale=scale, last=len(scale) - 2)
 
 
 def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, models: Path,
@@ -227,6 +230,8 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
 
     if shape not in (None, "fo4"):
         raise YocinError(f"edge shape {shape!r} is neither the ramp (None) nor fo4")
+    if min(nldm_points, cap_points) < 2:
+        raise YocinError(f"grids of {cap_points} and {nldm_points} points: at least 2 a table axis")
     states = _states(cell)
     arcs = _arcs(cell)
     dut_nl = Path(netlist_dir) / f"{cell.name}.spice"
@@ -261,9 +266,11 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
     shp = None
     if shape == "fo4":
         shp = {e: edge_shape(nominal, e, vdd, SHAPE_PCTS) for e in EDGES}
-        shp["n"] = shp["rise"]["n"]
+        shp["last"] = shp["rise"]["last"]
     env = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
                              loader=jinja2.FileSystemLoader(str(DECK.parent)))
+    # ngspice cannot index a vector of length one: such a list gets a spare 0 after it
+    env.filters["vec"] = lambda xs: " ".join(str(x) for x in (list(xs) + [0] if len(xs) == 1 else xs))
     tpl = env.get_template(DECK.name)
     f4 = lambda xs: [f"{x:.4e}" for x in xs]  # noqa: E731
     return tpl.render(
