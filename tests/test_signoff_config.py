@@ -1,10 +1,10 @@
 """The project's signoff configuration holds every committed library to its gates.
 
-The locked limits hold one Liberty corner and no heldout row (second review of the plan, case 1), so
-the project's own copy could leave a row out or ease it and still end in SIGNOFF PASS. Until the
-specification adds them, this test stands in: every lib/<corner>/ is a locked corner, every cell there
-is in [library] cells, has its cap.json (design review O1), a heldout bench and a heldout spec row of
-max 1.0 at every corner.
+The locked limits hold the heldout rows of the cells locked so far (review at the first landing, F4) and
+one Liberty corner; a later cell's row stands in the project's configuration until the lock holds it
+(second review of the plan, case 1). This test holds the two together: every lib/<corner>/ is a locked
+corner, every cell there is in [library] cells, has its cap.json (design review O1), a heldout bench and
+a heldout spec row of max 1.0 at every corner, in the lock or in the project's file but not in both.
 """
 
 import tomllib
@@ -20,7 +20,12 @@ def problems(config: dict, limits: dict, lib_dir: Path) -> list[str]:
     locked = {c["name"]: c for c in limits.get("corner", [])}
     cells = set(config.get("library", {}).get("cells", []))
     benches = {b["name"]: b for b in config.get("bench", [])}
-    specs = {s["figure"]: s for s in config.get("spec", [])}
+    specs = {}
+    for where, rows in (("limits", limits.get("spec", [])), ("config", config.get("spec", []))):
+        for s in rows:
+            if s["figure"] in specs:
+                out.append(f"{s['figure']}: a spec row in two places (second in the {where} file)")
+            specs[s["figure"]] = s
     corners = sorted(d for d in lib_dir.iterdir() if d.is_dir()) if lib_dir.is_dir() else []
     if not corners:
         out.append(f"no corner folder under {lib_dir}")
@@ -62,13 +67,22 @@ def test_committed_libraries_have_their_rows():
 
 
 def test_an_eased_or_missing_row_is_found(tmp_path):
+    """Wherever the rows stand (lock or project file), an eased, missing, narrowed or doubled row is found."""
     config, limits = _load()
-    eased = dict(config, spec=[dict(s, max=2.0) for s in config["spec"]])
-    assert any("not max 1.0" in p for p in problems(eased, limits, ROOT / "lib"))
-    missing = dict(config, spec=config["spec"][1:])
-    assert any("no spec row" in p for p in problems(missing, limits, ROOT / "lib"))
-    narrowed = dict(config, spec=[dict(s, corners=["tt_025C_1v80"]) for s in config["spec"]])
-    assert problems(narrowed, limits, ROOT / "lib")
+    rows = limits.get("spec", []) + config.get("spec", [])
+    assert any(s["figure"] == "heldout_inv_1.cap_err_ratio" for s in limits.get("spec", []))
+    both = dict(config, spec=[])
+    bare = dict(limits, spec=[])
+    assert problems(both, dict(bare, spec=rows), ROOT / "lib") == []
+    assert problems(dict(both, spec=rows), bare, ROOT / "lib") == []
+    eased = [dict(s, max=2.0) for s in rows]
+    assert any("not max 1.0" in p for p in problems(dict(both, spec=eased), bare, ROOT / "lib"))
+    assert any("not max 1.0" in p for p in problems(both, dict(bare, spec=eased), ROOT / "lib"))
+    assert any("no spec row" in p for p in problems(both, dict(bare, spec=rows[1:]), ROOT / "lib"))
+    narrowed = [dict(s, corners=["tt_025C_1v80"]) for s in rows]
+    assert problems(both, dict(bare, spec=narrowed), ROOT / "lib")
+    doubled = problems(dict(both, spec=rows[:1]), dict(bare, spec=rows), ROOT / "lib")
+    assert any("in two places" in p for p in doubled)
 
 
 def test_an_unlocked_corner_or_missing_model_is_found(tmp_path):

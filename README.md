@@ -31,11 +31,13 @@ and ERROR are not). The specification's part of its configuration is locked (`si
 ## Commands
 
     yocin extract [CELL ...]                    netlists/<cell>.spice from the kit layouts (Magic, C only)
-    yocin characterize --corner C --cells ...   one ngspice session per cell: build/lib/<corner>/<cell>.lib, .cap.json
+    yocin characterize --corner C --cells ...   the corner's nominal job when its result is missing or stale, then one
+                                                ngspice session per cell: build/lib/<corner>/<cell>.lib, .cap.json
     yocin liberty --corner C --cells ...        Liberty and cap.json again from stored results
     yocin heldout --cell CELL                   A1: direct runs at points the capacitance model never saw
     yocin kitcap --corner C                     A2: capacitance median against the kit's Liberty (at most 10 %)
     yocin bench                                 the measured pin figures (the baseline comes later)
+    yocin benchmark                             wall, transients, model load and overhead per session (a record)
 
 `make lib` characterises and copies the built models into `lib/<corner>/`, the committed copy.
 
@@ -46,14 +48,19 @@ and ERROR are not). The specification's part of its configuration is locked (`si
 - Pin capacitance: C = Q / ((upper - lower)/100 x vdd), Q the pin's own source charge between the input's
   slew-threshold crossings; rise = input rising. Miller = C(output switching) - C(output held), signed.
 - Nominal point per edge: slew_nom = the FO4 inv_1 output transition of that edge, load_nom = 4 x C(inv_1 A),
-  both measured in block 0 of each session. Slow-light point: the largest slew and smallest load of the grid.
+  both measured once a corner by its nominal job (block 0); each cell session reads them as `set` variables.
+  Slow-light point: the largest slew and smallest load of the grid.
+- Miller's held run: the same instance, its outputs tied to their pre-edge level through RH (1 mOhm; open,
+  1 TOhm, in every other run).
 - Liberty: rise/fall_capacitance = mean over sensitising states at the nominal point; capacitance =
   their mean; *_capacitance_range = (min, max) over every state and grid point. NLDM tables in the slowest
   sensitising side state at the nominal point; delay by the input/output thresholds (50 %).
 
 ## Layout
 
-`decks/session.sp.j2` (the characterisation session), `benches/heldout.sp.j2` (the held-out deck),
+`decks/nominal.sp.j2` (block 0, once a corner), `decks/session.sp.j2` (the characterisation session: loops
+of ngspice's control language over pins, edges, side states, arcs and grids, one instance),
+`benches/heldout.sp.j2` (the held-out deck),
 `liberty/cell.lib.j2`, `extract/magic_extract.tcl`, `src/yocin/`, `kits/`, `cells/`, `corners.toml`,
 `netlists/`, `lib/`, `reports/`, `signoff/`, `tests/` (with `tests/faults/*.patch`, deliberate test bugs
 that signoff plants in copies), `docs/review.md` (each design-review finding and what shows its fix).

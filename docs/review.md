@@ -1,7 +1,8 @@
 # yocin review table
 
 One row per finding of the design review of 2026-12-19 (findings O1-O6, L1-L5, B1-B5 and the two
-asides), with the test or run that shows its fix, or the step of the order of work (architecture
+asides), of the second review of the plan (cases 1-4) and of the review at the first landing (F1-F5),
+with the test or run that shows its fix, or the step of the order of work (architecture
 section 9) that will. Tests are pytest functions under `tests/`; "signoff" is `signoff run
 signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run shows the fix), **partly**
 (part shown, the rest named), **later** (the part is not built; its row is on `signoff/pending`).
@@ -17,19 +18,30 @@ signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run show
 | L3 | pins the output cannot follow had no state | pin classes switching / quiet / clock in `cells/sky130_fd_sc_hd.toml`: `test_cells.py::test_description_errors`, `::test_ebufn_4_driver_off_is_not_sensitising`; heldout leaves Miller out on quiet pins: `test_heldout.py::test_quiet_pin_has_no_miller_and_no_slow_light_point`; sessions for quiet and clock pins come with ebufn_4 and sdfxtp_1 (steps 5, 6) | partly |
 | L4 | a left-out inv_1 removes chain cells; A2 could pass by deletion | kitcap keeps per-cell medians (`test_kitcap.py::test_cell_medians`) and the kit report keeps a left-out cell's median; the chain built from present cells is issue 3 | partly |
 | L5 | Miller of either sign; reversed integ window returns 0; one slew_nom for two edges | C(switching) > 0 and C(held) > 0, sign before absolute value, window order: `test_pincap.py::test_sign_wrong_or_zero_fails`, `::test_window_empty_or_reversed_fails`, `::test_step_caps_miller_signed`; heldout the same on its own deck: `test_heldout.py::test_results_fail_naming_the_item`; slew_nom per edge from block 0: `test_session.py::test_session_runs_inv_1` (rising FO4 slew above falling); Miller judged at the slow-light point by the heldout rows (signoff spec) | shown |
-| B1 | 12,000 forced steps, two instances: sessions of hours | step rule of O5 under ngspice's error control; X_hold held at DC outside block 1 (it stays in the circuit, static: one instance is not yet removed from blocks 2 and 3); `yocin benchmark` at 9737979: inv_1 80 s for 211 transients, nand2_1 222 s for 423, one core each, within the 5-minute budget (benchmark report for tt_025C_1v80) | partly |
+| B1 | 12,000 forced steps, two instances: sessions of hours | step rule max step = min(ramp/20, stop/2000) under ngspice's error control, in `decks/session.sp.j2` and `benches/heldout.sp.j2`; one instance outside block 1: the session holds X_sw alone, its sources and loads, and no FO4 chain (block 0 is the corner's nominal job): `test_session.py::test_deck_loops_and_one_instance`; block 1's held run is the same instance with RH_<out> stiff, C_held unchanged against the two-instance deck at three nand2_1 points (`test_held_second_simulation.py`); wall time, transients, load and overhead per cell in the benchmark report for tt_025C_1v80, which names its run | shown |
 | B2 | vectors kept: ~35 GB a sdfxtp_1 session | `destroy all` after every step's RESULT line and `save` of the probed vectors only, in both decks; peak ngspice RSS 79 MB over both sessions (benchmark report for tt_025C_1v80, 9737979) | shown |
 | B3 | CI's fixed list cost >= 1,690 CPU-min | Liberty only at the six kit-named corners (`corners.toml`); CI characterises the two built cells at tt only, heldout at 5 points a pin and edge; the bench list comes with step 7 | partly |
 | B4 | temperatures inside one session tripled sessions | one session per (cell, corner): temperature and vdd are the job's (`jobs.setup`, run folder build/runs/characterize/<corner>/<cell>); the fingerprint of each result covers deck, netlists, models and ngspice | shown |
 | B5 | step 1 held four issues of work | the order of work re-cut into nine steps; each issue states its flow-run estimate | shown (process) |
-| B-aside | one stimulus for X_sw and X_hold summed both charges | each instance has its own source and ammeter (VS_/VMS_ and VH_/VMH_ in the session deck, two sources in the heldout deck); a factor of 2 in C fails the hand calculation, on the heldout deck (`test_heldout.py::test_inv_1_direct_against_hand_calculation`) and on the session's own measurement (`test_session.py::test_session_pin_capacitance_against_hand_calculation`); signoff arcs' own charge over swing agrees within its bound | shown |
+| B-aside | one stimulus for X_sw and X_hold summed both charges | the heldout deck gives each instance its own source and ammeter; the session now holds one instance, so its switching and held charges come from two transients of that instance, each on the pin's own source and ammeter (VS_/VMS_); a factor of 2 in C fails the hand calculation, on the heldout deck (`test_heldout.py::test_inv_1_direct_against_hand_calculation`) and on the session's own measurement (`test_session.py::test_session_pin_capacitance_against_hand_calculation`); signoff arcs' own charge over swing agrees within its bound | shown |
 | O-aside | `make bench` at tt failed on a 15-point baseline | rows compared within the change set's scope: comes with the bench (step 7); `make bench` says no baseline exists yet | later |
 
 ## Second review of the plan (cases read from the plan, none simulated by the reviewer)
 
 | case | what held | state |
 |---|---|---|
-| 1 | the locked limits hold no heldout or chain row and one corner, so the project's copy could ease a row | the project cannot edit the lock; `test_signoff_config.py` holds every committed cell to a heldout row of max 1.0 at every corner and every `lib/` corner to a locked one (both orders of a break tested); `signoff/pending` row `brief:lock:rows` until the specification adds the rows | still open, listed |
+| 1 | the locked limits hold no heldout or chain row and one corner, so the project's copy could ease a row | the lock now holds the heldout rows of inv_1 and nand2_1 (copied into `signoff/yocin.limits.toml`, dropped from `signoff/yocin.toml`); `test_signoff_config.py` holds every committed cell to a heldout row of max 1.0 at every corner, in the lock or the project file and not in both, and every `lib/` corner to a locked one; the chain rows and the other corners come with their parts (pending rows brief:A3, brief:corner:*) | fixed for the built cells |
 | 2 | the effort check uses inv_1 only, so a wrong C_in scale on other gates passes | the rule (a second simulation of a221oi_2 driving copies of its own input, g and p compared separately) is on `signoff/pending` as `brief:R3:effort-second-simulation`, for issue 3 | not built yet |
 | 3 | a resumed run could take an old result as new | results live under build/results/<job>/<corner>/<cell>.json and carry a fingerprint of deck, netlists, model files, cell description and ngspice version; `--resume` takes only a matching one, and `yocin liberty` refuses a result from another deck: `test_jobs.py::test_resume_takes_only_a_matching_result`, `::test_fingerprint_follows_deck_and_netlist`, `::test_models_refuse_a_result_of_another_deck` | fixed (characterisation); the bench's change-set paths come with step 7 |
 | 4 | ebufn_4 A->Z and sdfxtp_1 CLK->Q get no g or p | quiet and clock classes bound only capacitance and Miller; g and p of those arcs are on `signoff/pending` as `brief:R3:quiet-clock-arcs` | not built yet |
+
+## Review at the first landing (inv_1 and nand2_1 at tt_025C_1v80 built)
+
+| id | finding (short) | fix shown by | state |
+|---|---|---|---|
+| F1 | OpenSTA loads a pin by its capacitance range, so A3's load check as first written could never pass | A3 judged as STA reads the ranges (`chain_load_err_ratio`, `chain_path_err_ratio`): comes with the effort and chain step (order of work, step 2b; pending row brief:A3) | later |
+| F2 | idle instances (FO4 chain, X_hold) cost as much per step as switching ones: 4.7x per transient on nand2_1 | block 0 is the corner's nominal job (`decks/nominal.sp.j2`, `src/yocin/nominal.py`, result build/results/nominal/<corner>.json with its fingerprint; `test_nominal.py`); `yocin characterize` runs it first when its result is missing or stale and a session takes no result of another corner or fingerprint (`test_jobs.py::test_characterize_runs_the_nominal_job_first`, `test_nominal.py::test_a_result_that_does_not_match_runs_again_or_fails`, `::test_a_cell_session_takes_no_nominal_result_of_another_corner`); the session holds X_sw alone (`test_session.py::test_deck_loops_and_one_instance`); block-3 transient against a lean deck and whole-session times in the benchmark report for tt_025C_1v80 | shown |
+| F3 | the template unrolled every step: 13,895 lines for nand2_1, no loop | pins, edges, side states, arcs and grids are `foreach` loops of the control language with `alter` on sources, loads and RH (`decks/session.sp.j2`); each RESULT line names block, pin, output, edge, state, i, j, and the parser fails on a missing, repeated, unknown or short line naming it (`test_session.py::test_parse_garbled_fails`); the same cell with 5 x 5 and 8 x 8 grids renders as many lines, and nand2_1's session is under 600 (`test_session.py::test_deck_does_not_grow_with_the_grid`) | shown |
+| F4 | the locked limits held no heldout row | the lock holds heldout_inv_1 and heldout_nand2_1; signoff `lock` compares the copy; `test_signoff_config.py` keeps each row in one place | shown |
+| F5 | per-cell kit medians above 10 % for inv_1 and nand4_1 predicted | no change to the method: per-cell medians in the kit report for tt_025C_1v80, the pooled median gates; NLDM in the slowest side state per point comes with nand4_1 and a221oi_2 (step 3) | later |
+
