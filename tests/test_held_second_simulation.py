@@ -23,8 +23,8 @@ import subprocess
 
 import pytest
 
-from yocin import ROOT, cells, jobs, kit as kitmod, nominal, pincap, session
-from yocin.waveform import Edge, Thresholds
+from yocin import ROOT, jobs, nominal, pincap, session
+from yocin.waveform import Edge
 
 CELL = "sky130_fd_sc_hd__nand2_1"
 CORNER = "tt_025C_1v80"
@@ -128,21 +128,16 @@ def run_two_instance(deck, run_dir, where):
 def pairs(tmp_path_factory):
     """Per point: (label, C_sw, C_held) of the session and of the two-instance deck, in farads."""
     tmp = tmp_path_factory.mktemp("held")
-    k = kitmod.load_kit()
-    h = k.header()
-    corner = kitmod.corner(CORNER)
-    cell = cells.get_cell(CELL)
-    th = Thresholds.from_header(h)
+    b = jobs.basis(CELL, CORNER)
+    k, corner, cell, th = b.kit, b.corner, b.cell, b.th
     vdd = corner.vdd
-    max_tr = h.default_max_transition * h.time_scale
     with pytest.MonkeyPatch.context() as mp:
         # the nominal job stores its result under jobs.BUILD: here, not in the project's build/
         mp.setattr(jobs, "BUILD", tmp / "build")
         nom = nominal.obtain(CORNER, run_if_needed=True)
     assert (tmp / "build" / "results" / "nominal" / f"{CORNER}.json").is_file()
-    steps = session.build_steps(cell, th, vdd, max_tr, nldm_points=2, cap_points=CAP_POINTS)
-    deck = session.render(cell, corner, nom, th, vdd, max_tr, k.models, ROOT / "netlists", k.supplies,
-                          nldm_points=2, cap_points=CAP_POINTS)
+    steps = b.steps(nldm_points=2, cap_points=CAP_POINTS)
+    deck = b.deck(nom, nldm_points=2, cap_points=CAP_POINTS)
     by_id, line = session.run(deck, tmp / "session", steps, CELL)
 
     netlist = ROOT / "netlists" / f"{CELL}.spice"

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from yocin import ROOT, YocinError, cells, kit, nominal, pincap, session
+from yocin import ROOT, YocinError, cells, jobs, nominal, pincap, session
 from yocin.waveform import Edge, Thresholds
 
 from common import near, LOG, NOMINAL_LOG, INV, step
@@ -31,10 +31,11 @@ def parse(text):
 
 
 def deck(cell=INV, n=None, shape=None):
-    k = kit.load_kit()
+    """The session deck on the test thresholds (TH, VDD, MAX_TR) and the fixture's nominal figures."""
     grids = dict(nldm_points=n, cap_points=n) if n else {}
-    return session.render(cells.get_cell(cell), kit.corner(CORNER), nominal_result(), TH, VDD, MAX_TR, k.models,
-                          ROOT / "netlists", k.supplies, shape=shape, **grids)
+    b = jobs.basis(cell, CORNER)
+    return session.render(b.cell, b.corner, nominal_result(), TH, VDD, MAX_TR, b.kit.models, ROOT / "netlists",
+                          b.kit.supplies, shape=shape, **grids)
 
 
 def line_of(text, prefix):
@@ -167,17 +168,11 @@ def test_parse_maps_lower_case_names_back():
 # --- real runs ------------------------------------------------------------------------------------
 
 def run_inv_2x2(tmp_path, shape=None):
-    k = kit.load_kit()
-    h = k.header()
-    corner = kit.corner(CORNER)
-    cell = cells.get_cell(INV)
-    th = Thresholds.from_header(h)
-    max_tr = h.default_max_transition * h.time_scale
-    steps = session.build_steps(cell, th, corner.vdd, max_tr, nldm_points=2, cap_points=2)
-    text = session.render(cell, corner, nominal_result(), th, corner.vdd, max_tr, k.models, ROOT / "netlists",
-                          k.supplies, shape=shape, nldm_points=2, cap_points=2)
+    b = jobs.basis(INV, CORNER)
+    steps = b.steps(nldm_points=2, cap_points=2)
+    text = b.deck(nominal_result(), shape=shape, nldm_points=2, cap_points=2)
     by_id, extra = session.run(text, tmp_path / "run", steps, INV)
-    return steps, by_id, extra, th, corner
+    return steps, by_id, extra, b.th, b.corner
 
 
 def test_session_runs_inv_1(tmp_path):

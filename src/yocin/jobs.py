@@ -43,28 +43,48 @@ class Setup:
     shape: str | None = None
 
 
+@dataclass(frozen=True)
+class Basis:
+    """What a session of one cell at one corner is built from: the kit, its source header, the corner, the
+    cell description, the header's thresholds and default_max_transition in seconds."""
+    kit: object
+    header: object
+    corner: object
+    cell: object
+    th: Thresholds
+    max_tr: float
+
+    def steps(self, **grids) -> list:
+        return session.build_steps(self.cell, self.th, self.corner.vdd, self.max_tr, **grids)
+
+    def deck(self, nominal: dict, netlist_dir: Path | None = None, **kw) -> str:
+        return session.render(self.cell, self.corner, nominal, self.th, self.corner.vdd, self.max_tr,
+                              self.kit.models, Path(netlist_dir) if netlist_dir else ROOT / "netlists",
+                              self.kit.supplies, **kw)
+
+
+def basis(cell_name: str, corner_name: str) -> Basis:
+    kit = kitmod.load_kit()
+    header = kit.header()
+    return Basis(kit, header, kitmod.corner(corner_name), cellmod.get_cell(cell_name), Thresholds.from_header(header),
+                 header.default_max_transition * header.time_scale)
+
+
 def setup(cell_name: str, corner_name: str, netlist_dir: Path | None = None, shape: str | None = None,
           job: str = JOB, nominal: dict | None = None) -> Setup:
     """The session of one cell at one corner. nominal: the corner's nominal result; by default the stored
     one, which must match the nominal deck as it is now (yocin characterize runs it when it does not)."""
     netlist_dir = Path(netlist_dir) if netlist_dir else ROOT / "netlists"
-    kit = kitmod.load_kit()
-    header = kit.header()
-    corner = kitmod.corner(corner_name)
-    cell = cellmod.get_cell(cell_name)
-    th = Thresholds.from_header(header)
-    max_tr = header.default_max_transition * header.time_scale
+    b = basis(cell_name, corner_name)
     if nominal is None:
         nominal = nominalmod.obtain(corner_name, run_if_needed=False)
     if nominal.get("corner") != corner_name:
         raise YocinError(f"{cell_name} at {corner_name}: nominal result is of corner {nominal.get('corner')}")
-    steps = session.build_steps(cell, th, corner.vdd, max_tr)
-    deck = session.render(cell, corner, nominal, th, corner.vdd, max_tr, kit.models, netlist_dir, kit.supplies,
-                          shape=shape, run_dir=run_dir(corner_name, cell_name, job))
+    deck = b.deck(nominal, netlist_dir, shape=shape, run_dir=run_dir(corner_name, cell_name, job))
     nl = netlist_dir / f"{cell_name}.spice"
-    fp = session.fingerprint(deck, nl.read_text(), session.tree_hash(kit.models.parent), repr(cell),
+    fp = session.fingerprint(deck, nl.read_text(), session.tree_hash(b.kit.models.parent), repr(b.cell),
                              session.ngspice_version())
-    return Setup(cell, corner, kit, header, th, steps, deck, fp, nominal, job, shape)
+    return Setup(b.cell, b.corner, b.kit, b.header, b.th, b.steps(), deck, fp, nominal, job, shape)
 
 
 def result_path(corner: str, cell: str, job: str = JOB) -> Path:
