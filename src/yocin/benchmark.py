@@ -34,6 +34,8 @@ BUDGET_MB = 300.0     # architecture 7: ngspice memory a process
 OVERHEAD_MAX = 0.10   # target: the session's overhead under 10 % of its wall time
 LEAN_MAX = 1.2        # target: a block-3 transient in the session within 1.2x of the lean deck's
 SPEEDUP_MIN = 3.0     # target: a whole nand2_1 session at least 3x faster than at 2711b21
+LIB_CHANGE_NOTE = 0.005  # a Liberty value that moved more than 0.5 % since the compared commit names its cause
+POINTS_TOL = 1e-3     # the lean deck runs the session's transients: block 3's time points agree this closely
 # a whole nand2_1 session at 2711b21 (two instances, unrolled deck), wall seconds, and where each figure is from
 BEFORE = {("tt_025C_1v80", NAND2): (
     (222.0, "the benchmark report for tt_025C_1v80 as committed in 2711b21 (its header names 9737979)"),
@@ -104,7 +106,7 @@ def finished(text: str) -> int:
 def step_rule(sl: float, ld: float, edge: Edge, tra: float, trb: float) -> dict[str, float]:
     """A block-3 transient as the session deck times it (its step rule, architecture 5.4): the ramp
     sl / frac starts at T_START; stop = ramp's end + 3*(tra + trb*ld) + 50p; max step = min(ramp/20, stop/2000).
-    benchmark() checks that session.SETTLE still is this settle time."""
+    bench() fails when session.SETTLE is no longer this settle time."""
     tr = edge.full_swing(sl)
     t1 = session.T_START + tr
     stop = t1 + 3 * (tra + trb * ld) + 50e-12
@@ -201,6 +203,29 @@ def _children() -> tuple[float, float]:
     return r.ru_utime + r.ru_stime, r.ru_maxrss / 1024.0
 
 
+def lean_run(text: str, run_dir: Path, cell: str, n3: int) -> dict:
+    where = f"{cell} lean deck"
+    t0 = time.monotonic()
+    log = session.run_ngspice(text, run_dir, "lean", where)
+    wall = time.monotonic() - t0
+    session.ngspice_errors(log, where)
+    if finished(log) != n3:
+        raise YocinError(f"{where}: {finished(log)} transients finished, not {n3}")
+    return dict(analysis=one(log, TRAN, where), points=one(log, POINTS, where), wall=wall)
+
+
+def marked_run(deck: str, run_dir: Path, su, cell: str) -> dict:
+    where = f"{cell} marked session"
+    t0 = time.monotonic()
+    log = session.run_ngspice(deck, run_dir, "block3", where)
+    wall = time.monotonic() - t0
+    session.parse(log, su.steps, cell)
+    tran, pts = rusage(log, TRAN, where), rusage(log, POINTS, where)
+    if len(tran) != 2 or len(pts) != 2:
+        raise YocinError(f"{where}: {len(tran)} '{TRAN}' and {len(pts)} '{POINTS}' lines, not two each")
+    return dict(analysis=tran[1] - tran[0], points=pts[1] - pts[0], total=tran[1], wall=wall)
+
+
 def bench(args) -> str:
     from yocin import jobs, nominal
 
@@ -209,7 +234,10 @@ def bench(args) -> str:
         raise YocinError(f"the lean-deck comparison needs {args.lean_cell} among --cells")
     if session.SETTLE != "3*(tra + trb*ld) + 50p":
         raise YocinError(f"session settle time is now {session.SETTLE!r}; the lean deck's step rule is not it")
+    if args.repeat < 1:
+        raise YocinError("--repeat: at least one lean and one marked run")
     out = jobs.BUILD / "lib"
+    load = [os.getloadavg()[0]]
 
     # the corner's nominal job first, on its own clock: sessions take its result and never run it
     t0 = time.monotonic()
@@ -242,28 +270,24 @@ def bench(args) -> str:
             raise YocinError(f"session deck: step rule line '{line}' is gone; the lean deck's step rule is not it")
     res = json.loads(jobs.result_path(corner, args.lean_cell, JOB).read_text())
     n3 = sum(s.block == 3 for s in su.steps)
-    t0 = time.monotonic()
-    text = session.run_ngspice(lean_deck(su, res, run_dir), run_dir, "lean", f"{args.lean_cell} lean deck")
-    lean_wall = time.monotonic() - t0
-    session.ngspice_errors(text, f"{args.lean_cell} lean deck")
-    if finished(text) != n3:
-        raise YocinError(f"{args.lean_cell} lean deck: {finished(text)} transients finished, not {n3}")
-    lean = dict(analysis=one(text, TRAN, "lean deck"), points=one(text, POINTS, "lean deck"), wall=lean_wall)
-
-    where = f"{args.lean_cell} marked session"
-    deck = (run_dir / "session.sp").read_text()
-    t0 = time.monotonic()
-    text = session.run_ngspice(marked(deck), run_dir, "block3", where)
-    mark_wall = time.monotonic() - t0
-    session.parse(text, su.steps, args.lean_cell)
-    tran, pts = rusage(text, TRAN, where), rusage(text, POINTS, where)
-    if len(tran) != 2 or len(pts) != 2:
-        raise YocinError(f"{where}: {len(tran)} '{TRAN}' and {len(pts)} '{POINTS}' lines, not two each")
-    sess = dict(analysis=tran[1] - tran[0], points=pts[1] - pts[0], total=tran[1], wall=mark_wall)
-    return report(args, nom_wall, rows, lean, sess, n3)
+    lean_text, deck = lean_deck(su, res, run_dir), marked((run_dir / "session.sp").read_text())
+    leans, sessions = [], []
+    # lean and marked runs alternate, so that a disturbance of the machine falls on both alike
+    for _ in range(args.repeat):
+        leans.append(lean_run(lean_text, run_dir, args.lean_cell, n3))
+        sessions.append(marked_run(deck, run_dir, su, args.lean_cell))
+    for ln, ss in zip(leans, sessions):
+        # same slews, loads, stop times and max steps give the same time points, up to the 6 digits of the
+        # RESULT lines the lean deck takes them from
+        if abs(ss["points"] - ln["points"]) > POINTS_TOL * ss["points"]:
+            raise YocinError(f"lean deck: {ln['points']:.0f} time points against block 3's {ss['points']:.0f} in "
+                             "the session: not the session's transients")
+    load.append(os.getloadavg()[0])
+    return report(args, nom_wall, rows, leans, sessions, n3, load)
 
 
-def report(args, nom_wall: float, rows: list[dict], lean: dict, sess: dict, n3: int) -> str:
+def report(args, nom_wall: float, rows: list[dict], leans: list[dict], sessions: list[dict], n3: int,
+           load: list[float]) -> str:
     corner, lc = args.corner, args.lean_cell
     met = lambda ok: "met" if ok else "NOT MET"  # noqa: E731
     lines = [
@@ -271,7 +295,9 @@ def report(args, nom_wall: float, rows: list[dict], lean: dict, sess: dict, n3: 
         "",
         f"generated by `yocin benchmark --corner {corner}` (src/yocin/benchmark.py) at commit {_commit()} "
         f"on {datetime.date.today().isoformat()}; {os.cpu_count()} CPUs ({_cpu()}), {platform.machine()}; one "
-        "session at a time, one thread per ngspice run. A record, not a timed test. Runs under build/benchmark/.",
+        "session at a time, one thread per ngspice run; machine load average (1 min) "
+        f"{load[0]:.2f} at the start, {load[1]:.2f} at the end. A record, not a timed test. Runs under "
+        "build/benchmark/.",
         "",
         "## Sessions",
         "",
@@ -290,21 +316,31 @@ def report(args, nom_wall: float, rows: list[dict], lean: dict, sess: dict, n3: 
     lines += ["", f"Nominal job (FO4 inv_1, once a corner, run first): {nom_wall:.1f} s wall. Its deck prints "
               "no rusage lines, so it has no load / analysis split.", ""]
 
-    mean_l, mean_s = lean["analysis"] / n3, sess["analysis"] / n3
-    ratio = mean_s / mean_l
+    first = next(r["analysis"] for r in rows if r["cell"] == lc)
+    least_l = min(x["analysis"] for x in leans) / n3
+    least_s = min(x["analysis"] for x in sessions) / n3
+    ratio = least_s / least_l
     lines += [
         f"## A block-3 transient of {lc}: session against a lean deck",
         "",
-        f"Target: within {LEAN_MAX}x of the lean deck's.",
+        f"Target: within {LEAN_MAX}x of the lean deck's. {n3} block-3 transients in each deck, lean and marked runs "
+        "alternating.",
         "",
-        "| deck | block-3 transients | analysis s | ms a transient | time points a transient | wall s |",
-        "|---|---|---|---|---|---|",
-        f"| lean: X_sw, its sources and its load | {n3} | {lean['analysis']:.2f} | {1e3 * mean_l:.1f} | "
-        f"{lean['points'] / n3:.0f} | {lean['wall']:.1f} |",
-        f"| session: block 3's share | {n3} | {sess['analysis']:.2f} | {1e3 * mean_s:.1f} | "
-        f"{sess['points'] / n3:.0f} | {sess['wall']:.1f} (whole session) |",
+        "| run | lean analysis s | session block 3 analysis s | lean ms a transient | session ms a transient | "
+        "session / lean | marked session's whole analysis s | wall s lean / marked |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for k, (ln, ss) in enumerate(zip(leans, sessions), 1):
+        lines.append(f"| {k} | {ln['analysis']:.2f} | {ss['analysis']:.2f} | {1e3 * ln['analysis'] / n3:.1f} | "
+                     f"{1e3 * ss['analysis'] / n3:.1f} | {ss['analysis'] / ln['analysis']:.2f} | {ss['total']:.2f} | "
+                     f"{ln['wall']:.1f} / {ss['wall']:.1f} |")
+    lines += [
+        f"| least | | | {1e3 * least_l:.1f} | {1e3 * least_s:.1f} | {ratio:.2f} | | |",
         "",
-        f"Session / lean: {ratio:.2f}x ({met(ratio <= LEAN_MAX)}).",
+        f"Session / lean, each deck's least time a transient over its runs: {ratio:.2f}x ({met(ratio <= LEAN_MAX)}). "
+        f"Time points a transient: {sessions[0]['points'] / n3:.1f} in the session's block 3, "
+        f"{leans[0]['points'] / n3:.1f} in the lean deck (the same transients). The benchmark's own {lc} session "
+        f"took {first:.2f} s of analysis in all; the marked copies' column shows the run-to-run spread.",
         "",
     ]
 
@@ -320,6 +356,8 @@ def report(args, nom_wall: float, rows: list[dict], lean: dict, sess: dict, n3: 
             lines.append(f"| {s:.0f} | {src} | {wall[lc]:.1f} | {x:.1f}x ({met(x >= SPEEDUP_MIN)}) |")
         lines.append("")
 
+    if args.before:
+        lines += liberty_changes(args.before, corner, [r["cell"] for r in rows])
     lines += [
         "## How each time was measured",
         "",
@@ -337,12 +375,41 @@ def report(args, nom_wall: float, rows: list[dict], lean: dict, sess: dict, n3: 
         "session's result, tra and trb from its C_max line, stop time and max step by the session's step rule), "
         "in a deck of X_sw, its input sources (a PWL ramp on the pin, flat levels on the side inputs) and its "
         "load alone, saving the two vectors the session saves; analysis from `rusage trantime` at its end.",
+        "- least: the smallest of a deck's runs, the one least disturbed by other work on the machine.",
         f"- session's block 3: the {lc} session deck as it ran, run again with `rusage trantime tranpoints` "
         "inserted before block 3 and `rusage tranpoints` at its end (no other change); block 3's share is the "
-        "difference from its closing `rusage trantime`, measured "
-        f"after blocks 2 and 1 as in the session. That run's total analysis time: {sess['total']:.2f} s.",
+        "difference from its closing `rusage trantime`, measured after blocks 2 and 1 as in the session.",
+        "- time points: ngspice's `Transient timepoints` (`rusage tranpoints`), summed like the analysis time.",
     ]
     return "\n".join(lines) + "\n"
+
+
+def liberty_changes(commit: str, corner: str, cells: list[str]) -> list[str]:
+    """Report lines: the largest change of any Liberty value per kind and cell, the Liberty committed at
+    `commit` against the one committed now in lib/<corner>/ (yocin.libdiff)."""
+    from yocin import libdiff
+    before = ROOT / "build" / "benchmark" / "before" / commit
+    before.mkdir(parents=True, exist_ok=True)
+    lines = [f"## Liberty values: lib/{corner} at {commit} against lib/{corner} now", "",
+             f"Largest |new - old| / |old| of any value per kind (`yocin libdiff`); a change above "
+             f"{LIB_CHANGE_NOTE:.1%} names its cause below the table.", "",
+             "| cell | kind | largest change | where | old | new |", "|---|---|---|---|---|---|"]
+    above = []
+    for cell in cells:
+        rel = f"lib/{corner}/{cell}.lib"
+        r = subprocess.run(["git", "show", f"{commit}:{rel}"], cwd=ROOT, capture_output=True, text=True)
+        if r.returncode != 0:
+            raise YocinError(f"no {rel} at {commit}: {r.stderr.strip()}")
+        (before / f"{cell}.lib").write_text(r.stdout)
+        worst = libdiff.compare(libdiff.values(before / f"{cell}.lib", cell),
+                                libdiff.values(ROOT / rel, cell), cell)
+        for kind, (change, key, a, b) in sorted(worst.items()):
+            lines.append(f"| {cell} | {kind} | {change:.4%} | {'/'.join(map(str, key))} | {a:g} | {b:g} |")
+            if change > LIB_CHANGE_NOTE:
+                above.append(f"{cell} {kind}")
+    lines += ["", "Above the note's limit: " + (", ".join(above) + " (cause to be named here)" if above else "none."),
+              ""]
+    return lines
 
 
 def run(args) -> int:
@@ -365,5 +432,8 @@ def add_parser(sub) -> None:
     p.add_argument("--corner", default="tt_025C_1v80")
     p.add_argument("--cells", nargs="+", default=["sky130_fd_sc_hd__inv_1", NAND2])
     p.add_argument("--lean-cell", default=NAND2, help="the cell whose block-3 transient meets the lean deck")
+    p.add_argument("--repeat", type=int, default=2, help="lean and marked runs of the block-3 comparison, each")
     p.add_argument("--report", default=None, help="write the table here (reports/benchmark-<corner>.md)")
+    p.add_argument("--before", default=None, metavar="COMMIT",
+                   help="also the largest change of any Liberty value of lib/<corner> since COMMIT")
     p.set_defaults(func=run)

@@ -1,0 +1,75 @@
+"""Benchmark: the rusage parser on a real session log and garbled variants, the overhead arithmetic, and the
+transient count of nand2_1."""
+
+import pytest
+
+from yocin import YocinError, benchmark, cells, session
+from yocin.waveform import Thresholds
+
+from common import near
+
+# the rusage lines of a real nand2_1 session at tt_025C_1v80 (yocin benchmark, ngspice-45), with the lines
+# around them; the middle is cut
+LOG = """
+Note: No compatibility mode selected!
+
+
+Circuit: 
+
+Netlist loading time= 3.06201
+
+Netlist parsing time= 0.00387207
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+RESULT block=3 pin=b out=y edge=fall state=1 i=7 j=7 sl=1.5E-09 ld=1.40391E-13 w_a=6E-10 w_b=2.1E-09 t_in=1.35E-09 t_out=3.11695E-09 o_a=2.44745E-09 o_b=3.95922E-09 v_end=1.79778
+Transient analysis time = 24.0017
+RESULT end
+ngspice-45 done
+"""
+
+
+def test_real_log():
+    t = benchmark.session_times(LOG, "fixture")
+    assert t == dict(load=near(3.06201 + 0.00387207), analysis=24.0017)
+
+
+def test_last_analysis_time_is_the_sum():
+    # ngspice sums the analysis time over the process: a marked copy prints it twice, the last is the whole
+    text = LOG.replace("RESULT block=3", "Transient analysis time = 13.0711\nRESULT block=3")
+    assert benchmark.rusage(text, benchmark.TRAN, "fixture") == [13.0711, 24.0017]
+    assert benchmark.session_times(text, "fixture")["analysis"] == 24.0017
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Netlist loading time= 3.06201", "Netlist loading time= 3.06,201"),     # garbled
+    ("Netlist parsing time= 0.00387207", "Netlist parsing time= "),          # no value
+    ("Transient analysis time = 24.0017", "Transient analysis time = nan"),
+    ("Transient analysis time = 24.0017", "Transient analysis time = -1"),
+    ("Netlist parsing time= 0.00387207\n", ""),                              # missing
+    ("Transient analysis time = 24.0017\n", ""),
+    ("Netlist loading time= 3.06201\n", "Netlist loading time= 3.06201\nNetlist loading time= 1\n"),  # twice
+])
+def test_garbled_or_missing_line_fails(old, new):
+    assert old in LOG
+    with pytest.raises(YocinError):
+        benchmark.session_times(LOG.replace(old, new), "fixture")
+
+
+def test_overhead():
+    """wall 40 s, load 3 s, analysis 35 s: overhead 40 - 3 - 35 = 2 s, 2 / 40 = 5 % of wall."""
+    ov, share = benchmark.overhead(40.0, 3.0, 35.0)
+    assert (ov, share) == (near(2.0), near(0.05))
+
+
+def test_transients_nand2_1():
+    """nand2_1 (Y = !(A & B)): arcs A->Y with B=1 and B->Y with A=1, each pin two side states (the other
+    input 0 or 1), one of which sensitises Y; two edges.
+    block 2 (C_max line):       2 arcs x 1 state x 2 edges x 2 line loads                    =   8 runs
+    block 1 (pin capacitance):  2 pins x 2 edges x (2 states at the nominal point
+                                + 1 sensitising state x CAP_POINTS^2 = 36) = 152 points x 2 = 304 runs
+    block 3 (NLDM):             2 arcs x 1 state x 2 edges x (1 nominal + NLDM_POINTS^2 = 64)  = 260 runs
+    total 572."""
+    assert (session.CAP_POINTS, session.NLDM_POINTS, session.LINE_LOADS) == (6, 8, (20e-15, 80e-15))
+    th = Thresholds(20, 80, 20, 80, 50, 50, 50, 50)    # the kit header's (tt_025C_1v80)
+    steps = session.build_steps(cells.get_cell("sky130_fd_sc_hd__nand2_1"), th, 1.8, 1.5e-9)
+    assert [sum(s.block == b for s in steps) for b in (1, 2, 3)] == [152, 8, 260]
+    assert benchmark.transients(steps) == 572
