@@ -85,21 +85,9 @@ def setup(corner_name: str) -> Setup:
 
 def parse(text: str, where: str) -> dict:
     """The iterations and the nominal figures of a nominal job's output; fails on anything amiss."""
-    session.ngspice_errors(text, where)
     iters: dict[int, dict] = {}
     nom: dict = {}
-    ended = False
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not session.RESULT_RE.match(line):
-            continue
-        if ended:
-            raise YocinError(f"{where}: RESULT line after the end line: {line}")
-        if line.split()[1:] == ["end"]:
-            ended = True
-            continue
-        fields = session.result_fields(line, where)
-        block = fields.pop("block", None)
+    for line, block, fields in session.result_records(text, where, "nominal job"):
         if block == "0":
             session.check_keys(fields, ("iter",) + ITER_FIELDS, where, line)
             n = fields.pop("iter")
@@ -115,8 +103,6 @@ def parse(text: str, where: str) -> dict:
             nom = session.numbers(fields, NOM_FIELDS, f"{where}: nominal figures")
         else:
             raise YocinError(f"{where}: RESULT line with unknown or missing block {block!r}: {line}")
-    if not ended:
-        raise YocinError(f"{where}: the nominal job did not reach its end (no 'RESULT end' line)")
     if missing := [n for n in range(FO4_ITERATIONS) if n not in iters]:
         raise YocinError(f"{where}: iteration {missing[0]}: no RESULT line")
     if not nom:

@@ -340,27 +340,37 @@ def ngspice_errors(text: str, where: str) -> None:
             raise YocinError(f"{where}: ngspice: {line.strip()}")
 
 
-def parse(text: str, steps: list[Step], cell: str) -> tuple[dict[int, dict], dict]:
-    """Measured values by step id, and the session's C_max line figures. Fails on anything amiss."""
-    ngspice_errors(text, cell)
-    plan = {s.key(): s for s in steps}
-    if len(plan) != len(steps):
-        raise YocinError(f"{cell}: the plan names a point twice")
-    by_id: dict[int, dict] = {}
-    lines: dict[tuple, dict] = {}
-    extra: dict = {}
+def result_records(text: str, where: str, what: str) -> list[tuple[str, str | None, dict[str, str]]]:
+    """(line, block, other fields) of each RESULT line of a run's output, up to its `RESULT end` line. An
+    ngspice error, a RESULT line after the end line or no end line fails."""
+    ngspice_errors(text, where)
+    records = []
     ended = False
     for raw in text.splitlines():
         line = raw.strip()
         if not RESULT_RE.match(line):
             continue
         if ended:
-            raise YocinError(f"{cell}: RESULT line after the end line: {line}")
+            raise YocinError(f"{where}: RESULT line after the end line: {line}")
         if line.split()[1:] == ["end"]:
             ended = True
             continue
-        fields = result_fields(line, cell)
-        block = fields.pop("block", None)
+        fields = result_fields(line, where)
+        records.append((line, fields.pop("block", None), fields))
+    if not ended:
+        raise YocinError(f"{where}: the {what} did not reach its end (no 'RESULT end' line)")
+    return records
+
+
+def parse(text: str, steps: list[Step], cell: str) -> tuple[dict[int, dict], dict]:
+    """Measured values by step id, and the session's C_max line figures. Fails on anything amiss."""
+    plan = {s.key(): s for s in steps}
+    if len(plan) != len(steps):
+        raise YocinError(f"{cell}: the plan names a point twice")
+    by_id: dict[int, dict] = {}
+    lines: dict[tuple, dict] = {}
+    extra: dict = {}
+    for line, block, fields in result_records(text, cell, "session"):
         if block not in POINT_KEYS:
             raise YocinError(f"{cell}: RESULT line with unknown or missing block {block!r}: {line}")
         check_keys(fields, POINT_KEYS[block] + VALUES[block], cell, line)
@@ -381,8 +391,6 @@ def parse(text: str, steps: list[Step], cell: str) -> tuple[dict[int, dict], dic
             if extra:
                 raise YocinError(f"{cell}: C_max printed twice")
             extra = numbers(fields, VALUES[block], f"{cell}: C_max")
-    if not ended:
-        raise YocinError(f"{cell}: the session did not reach its end (no 'RESULT end' line)")
     for s in steps:
         if s.id not in by_id:
             raise YocinError(f"{cell}: {s.where()}: no RESULT line")
