@@ -78,6 +78,14 @@ def test_deck_takes_the_nominal_figures():
     assert f"set slew_nom_rise = {nom['slew_nom_rise']:.6e}" in text
 
 
+def test_pins_that_differ_only_in_case_fail():
+    """ngspice reads every name in lower case, so A and a would be one source."""
+    two = cells.Cell("twin", ["A", "a"], {"A": "switching", "a": "switching"},
+                     {"Y": cells.Output("Y", "!(A&a)")})
+    with pytest.raises(YocinError, match="differ only in case"):
+        session.build_steps(two, TH, VDD, MAX_TR)
+
+
 def test_deck_refuses_a_grid_of_one_point():
     with pytest.raises(YocinError, match="at least 2"):
         deck(NAND2, 1)

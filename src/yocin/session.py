@@ -99,6 +99,10 @@ def _arcs(cell) -> list:
 def _states(cell) -> dict[str, list[dict]]:
     """Side states per pin; the deck loops over one list of state indices, so every pin has as many."""
     from yocin import cells as cellmod
+    names = [p.lower() for p in [*cell.inputs, *cell.outputs]]
+    if len(set(names)) != len(names):
+        # ngspice reads names in lower case: two pins that differ only in case would be one source
+        raise YocinError(f"{cell.name}: pin names that differ only in case: {cell.inputs + list(cell.outputs)}")
     for pin in cell.inputs:
         if cell.pin_class[pin] != "switching":
             raise YocinError(f"{cell.name}/{pin}: class {cell.pin_class[pin]} is not built yet")
