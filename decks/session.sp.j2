@@ -33,11 +33,11 @@ alter @vs_{$pin}[pwl] = [ 0 $&v0 $&tstart $&v0 $&t1 $&v1 ]
 {%- endif %}
 {%- endmacro %}
 {%- macro steprule(settle) -%}
-* step rule (architecture 5.4): stop = edge + settle; max step = min(ramp/20, stop/2000)
+* step rule (architecture 5.4): stop = edge + settle; max step = min(ramp/{{ step_per_ramp }}, stop/{{ step_per_stop }})
 let tstop = t1 + {{ settle }}
-let tmax = tr/20
-if tmax > tstop/2000
-  let tmax = tstop/2000
+let tmax = tr/{{ step_per_ramp }}
+if tmax > tstop/{{ step_per_stop }}
+  let tmax = tstop/{{ step_per_stop }}
 end
 {%- endmacro %}
 {%- macro window(prefix) -%}

@@ -48,13 +48,10 @@ def two_instance_deck(models, process, temp, vdd, netlist, x_sw, x_hold, cell, s
     tied to their pre-edge level, each with its own input sources and ammeters, in one transient."""
     p = step.pin
     sl, ld = rec["sl"], rec["ld"]
-    # the session's ramp: from tstart, full swing = slew / frac; its step rule: stop = edge + three
-    # expected output transitions (block 2's line, tra + trb*ld) + 50 ps; max step = min(ramp/20, stop/2000)
+    # the session's ramp from tstart, its stop time and max step: session.step_rule, as the deck renders it
     tstart = session.T_START
-    tr = edge.full_swing(sl)
-    t1 = tstart + tr
-    tstop = t1 + 3 * (tra + trb * ld) + 50e-12
-    tmax = min(tr / 20, tstop / 2000)
+    t = session.step_rule(sl, ld, edge.frac, tra, trb)
+    t1, tstop, tmax = t["t1"], t["stop"], t["tmax"]
     ramp = f"pwl(0 {edge.v0:g} {tstart:.6e} {edge.v0:g} {t1:.6e} {edge.v1:g})"
     src = []
     for q in cell.inputs:

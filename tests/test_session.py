@@ -232,3 +232,15 @@ def test_session_pin_capacitance_against_hand_calculation():
         other = "fall" if s.edge == "rise" else "rise"
         with pytest.raises(YocinError, match="charge"):
             pincap.step_caps(rec, other, 0.6, VDD, s.where())
+
+
+def test_step_rule_by_hand_and_in_the_deck():
+    """session.step_rule at one point by hand: 60 ps slew (ramp 100 ps from 100 ps), 10 fF, tra 20 ps,
+    trb 1e4 s/F: settle 3 x (20 + 100) + 50 = 410 ps, stop 610 ps, max step min(100/20, 610/2000) = 0.305 ps;
+    and the deck renders the same rule."""
+    t = session.step_rule(60e-12, 10e-15, 0.6, 20e-12, 1e4)
+    assert t == pytest.approx(dict(t1=200e-12, stop=610e-12, tmax=0.305e-12), rel=1e-12)
+    text = deck(NAND2)
+    for line in ("let tstop = t1 + 3*(tra + trb*ld) + 50p", "let tmax = tr/20", "if tmax > tstop/2000",
+                 "let tmax = tstop/2000"):
+        assert line in text, line

@@ -103,16 +103,6 @@ def finished(text: str) -> int:
     return sum(line.startswith(DONE) for line in text.splitlines())
 
 
-def step_rule(sl: float, ld: float, edge: Edge, tra: float, trb: float) -> dict[str, float]:
-    """A block-3 transient as the session deck times it (its step rule, architecture 5.4): the ramp
-    sl / frac starts at T_START; stop = ramp's end + 3*(tra + trb*ld) + 50p; max step = min(ramp/20, stop/2000).
-    bench() fails when session.SETTLE is no longer this settle time."""
-    tr = edge.full_swing(sl)
-    t1 = session.T_START + tr
-    stop = t1 + 3 * (tra + trb * ld) + 50e-12
-    return dict(t1=t1, stop=stop, tmax=min(tr / 20, stop / 2000))
-
-
 def lean_deck(su, res: dict, run_dir: Path) -> str:
     """Block 3's transients of a session (its result gives each point's sl and ld, its nominal dict tra and
     trb) in a deck of X_sw, its input sources and its output load alone; plain ngspice, runnable by hand."""
@@ -152,7 +142,7 @@ def lean_deck(su, res: dict, run_dir: Path) -> str:
                       *[f"alter @vs_{q.lower()}[pwl] = [ 0 {vdd * v:g} 1 {vdd * v:g} ]" for q, v in s.state.items()],
                       *[f"alter cl_{o.lower()} = 1e-18" for o in cell.outputs],
                       "delete all", f"save v(s_{s.pin.lower()}) v(so_{s.output.lower()})"]
-        t = step_rule(r["sl"], r["ld"], edge, tra, trb)
+        t = session.step_rule(r["sl"], r["ld"], edge.frac, tra, trb)
         ij = "nom" if s.kind == "nominal" else f"i={s.i} j={s.j}"
         lines += [f"* {ij}: sl={r['sl']:g} ld={r['ld']:g}",
                   f"alter @vs_{s.pin.lower()}[pwl] = [ 0 {edge.v0:g} {e(session.T_START)} {edge.v0:g} "
@@ -232,8 +222,6 @@ def bench(args) -> str:
     corner = args.corner
     if args.lean_cell not in args.cells:
         raise YocinError(f"the lean-deck comparison needs {args.lean_cell} among --cells")
-    if session.SETTLE != "3*(tra + trb*ld) + 50p":
-        raise YocinError(f"session settle time is now {session.SETTLE!r}; the lean deck's step rule is not it")
     if args.repeat < 1:
         raise YocinError("--repeat: at least one lean and one marked run")
     out = jobs.BUILD / "lib"
@@ -265,9 +253,6 @@ def bench(args) -> str:
     # block 3: the lean deck, then the session as it ran with rusage lines around block 3
     su = jobs.setup(args.lean_cell, corner, job=JOB, nominal=nom)
     run_dir = jobs.run_dir(corner, args.lean_cell, JOB)
-    for line in ("let tmax = tr/20", "if tmax > tstop/2000"):
-        if line not in su.deck:
-            raise YocinError(f"session deck: step rule line '{line}' is gone; the lean deck's step rule is not it")
     res = json.loads(jobs.result_path(corner, args.lean_cell, JOB).read_text())
     n3 = sum(s.block == 3 for s in su.steps)
     lean_text, deck = lean_deck(su, res, run_dir), marked((run_dir / "session.sp").read_text())
@@ -372,7 +357,8 @@ def report(args, nom_wall: float, rows: list[dict], leans: list[dict], sessions:
         "- overhead: wall - model load - analysis; everything else, Python's share included.",
         "- CPU s: user + system CPU of the job's child processes (getrusage of the children).",
         f"- lean deck: block 3's {n3} transients of the {lc} session (each point's slew and load from the "
-        "session's result, tra and trb from its C_max line, stop time and max step by the session's step rule), "
+        "session's result, tra and trb from its C_max line, stop time and max step by session.step_rule, the "
+        "rule the session deck renders), "
         "in a deck of X_sw, its input sources (a PWL ramp on the pin, flat levels on the side inputs) and its "
         "load alone, saving the two vectors the session saves; analysis from `rusage trantime` at its end.",
         "- least: the smallest of a deck's runs, the one least disturbed by other work on the machine.",

@@ -36,7 +36,15 @@ LINE_STOP = "4n"                # settle of the line steps, before any transitio
 TABLE_MIN_LOAD = 0.5e-15        # smallest load of every grid (architecture 5.9)
 NLDM_POINTS = 8                 # at least 8 x 8 (architecture 5.9)
 CAP_POINTS = 6                  # at least 5 x 5 (architecture 5.6)
-SETTLE = "3*(tra + trb*ld) + 50p"   # three expected output transitions past the input ramp
+# step rule (architecture 5.4): stop = the input ramp's end + settle, settle = SETTLE_TRANSITIONS expected output
+# transitions (block 2's line: tra + trb * load) + SETTLE_MARGIN; max step = min(ramp / STEP_PER_RAMP,
+# stop / STEP_PER_STOP), the accuracy within that cap left to ngspice's error control. The deck renders it
+# from these; step_rule() is the same rule for decks written in Python (benchmark, second simulations).
+SETTLE_TRANSITIONS = 3
+SETTLE_MARGIN = 50e-12
+STEP_PER_RAMP = 20
+STEP_PER_STOP = 2000
+SETTLE = f"{SETTLE_TRANSITIONS}*(tra + trb*ld) + {SETTLE_MARGIN * 1e12:g}p"
 # RH_<out> between the output and its pre-edge source: stiff in block 1's held run (1 mOhm: at the
 # cell's ~100 uA the output moves by ~0.1 uV), open otherwise (1 TOhm: ~2 pA at full swing)
 R_HELD = 1e-3
@@ -84,20 +92,17 @@ def slew_grid(lo: float, hi: float, n: int) -> list[float]:
     return [float(x) for x in np.geomspace(lo, hi, n)]
 
 
-def _arcs(cell) -> list:
-    """The combinational arcs; others (three-state, clock) are not built yet."""
-    from yocin import cells as cellmod
-    arcs = cellmod.arcs(cell)
-    for a in arcs:
-        if a.timing_type != "combinational":
-            raise YocinError(f"{cell.name}: {a.timing_type} arc {a.related_pin}->{a.output} is not built yet")
-    if not arcs:
-        raise YocinError(f"{cell.name}: no combinational arc, so no C_max line")
-    return arcs
+@dataclass
+class Layout:
+    """What the plan and the deck both loop over: each pin's side states (cells.side_states order), per pin
+    the sensitising states by index with the first output each sensitises (block 1's tables), and the
+    combinational arcs with their sensitising state indices (blocks 2 and 3)."""
+    states: dict[str, list[dict]]
+    tables: dict[str, dict[int, str]]
+    arcs: list[tuple]                  # (cells.Arc, sorted state indices)
 
 
-def _states(cell) -> dict[str, list[dict]]:
-    """Side states per pin; the deck loops over one list of state indices, so every pin has as many."""
+def layout(cell) -> Layout:
     from yocin import cells as cellmod
     names = [p.lower() for p in [*cell.inputs, *cell.outputs]]
     if len(set(names)) != len(names):
@@ -107,16 +112,29 @@ def _states(cell) -> dict[str, list[dict]]:
         if cell.pin_class[pin] != "switching":
             raise YocinError(f"{cell.name}/{pin}: class {cell.pin_class[pin]} is not built yet")
     states = {p: cellmod.side_states(cell, p) for p in cell.inputs}
-    if len({len(s) for s in states.values()}) != 1:
+    # the deck loops over one list of state indices, so every pin has as many
+    if len({len(st) for st in states.values()}) != 1:
         raise YocinError(f"{cell.name}: pins have different numbers of side states")
-    return states
 
+    def index(pin: str, side: dict) -> int:
+        for k, st in enumerate(states[pin]):
+            if st == side:
+                return k
+        raise YocinError(f"{cell.name}/{pin}: state {side} is not a side state")
 
-def _index(states: list[dict], side: dict, where: str) -> int:
-    for k, s in enumerate(states):
-        if s == side:
-            return k
-    raise YocinError(f"{where}: state {side} is not a side state")
+    tables = {}
+    for pin in cell.inputs:
+        tables[pin] = {}
+        for o in cell.outputs:
+            for st in cellmod.sensitising_states(cell, pin, o):
+                tables[pin].setdefault(index(pin, st.side), o)
+    arcs = cellmod.arcs(cell)
+    for a in arcs:
+        if a.timing_type != "combinational":
+            raise YocinError(f"{cell.name}: {a.timing_type} arc {a.related_pin}->{a.output} is not built yet")
+    if not arcs:
+        raise YocinError(f"{cell.name}: no combinational arc, so no C_max line")
+    return Layout(states, tables, [(a, sorted(index(a.related_pin, st.side) for st in a.states)) for a in arcs])
 
 
 def build_steps(cell, th: "waveform.Thresholds", vdd: float, max_transition: float,
@@ -124,8 +142,8 @@ def build_steps(cell, th: "waveform.Thresholds", vdd: float, max_transition: flo
     """Every measured point of the session, in deck order: block 2 line, block 1, block 3."""
     from yocin import cells as cellmod
 
-    states = _states(cell)
-    arcs = _arcs(cell)
+    lay = layout(cell)
+    states = lay.states
     steps: list[Step] = []
 
     def add(pin, edge, side, k, sensitising, kind, output="", sense="", i=-1, j=-1, block=1) -> None:
@@ -133,21 +151,14 @@ def build_steps(cell, th: "waveform.Thresholds", vdd: float, max_transition: flo
         held = {o: cellmod.output_level(cell, o, before) for o in cell.outputs}
         steps.append(Step(len(steps), block, pin, edge, dict(side), k, sensitising, kind, output, sense, i, j, held))
 
-    def arc_states(arc):
-        return sorted(_index(states[arc.related_pin], st.side, f"{cell.name}/{arc.related_pin}")
-                      for st in arc.states)
-
-    for arc in arcs:
-        for k in arc_states(arc):
+    for arc, ks in lay.arcs:
+        for k in ks:
             for edge in EDGES:
                 for j in range(len(LINE_LOADS)):
                     add(arc.related_pin, edge, states[arc.related_pin][k], k, True, "line", arc.output,
                         arc.timing_sense, 0, j, block=2)
     for pin in cell.inputs:
-        sens = {}
-        for o in cell.outputs:
-            for st in cellmod.sensitising_states(cell, pin, o):
-                sens.setdefault(_index(states[pin], st.side, f"{cell.name}/{pin}"), o)
+        sens = lay.tables[pin]
         for edge in EDGES:
             for k, side in enumerate(states[pin]):
                 o = sens.get(k, next(iter(cell.outputs)))
@@ -156,8 +167,8 @@ def build_steps(cell, th: "waveform.Thresholds", vdd: float, max_transition: flo
                     for i in range(cap_points):
                         for j in range(cap_points):
                             add(pin, edge, side, k, True, "table", o, i=i, j=j)
-    for arc in arcs:
-        for k in arc_states(arc):
+    for arc, ks in lay.arcs:
+        for k in ks:
             for edge in EDGES:
                 kw = dict(output=arc.output, sense=arc.timing_sense, block=3)
                 add(arc.related_pin, edge, states[arc.related_pin][k], k, True, "nominal", **kw)
@@ -165,6 +176,15 @@ def build_steps(cell, th: "waveform.Thresholds", vdd: float, max_transition: flo
                     for j in range(nldm_points):
                         add(arc.related_pin, edge, states[arc.related_pin][k], k, True, "grid", i=i, j=j, **kw)
     return steps
+
+
+def step_rule(sl: float, ld: float, frac: float, tra: float, trb: float) -> dict[str, float]:
+    """A block-1 or block-3 transient as the deck times it: the ramp sl / frac from T_START to t1, stop time,
+    max step (the rule above SETTLE)."""
+    tr = sl / frac
+    t1 = T_START + tr
+    stop = t1 + SETTLE_TRANSITIONS * (tra + trb * ld) + SETTLE_MARGIN
+    return dict(t1=t1, stop=stop, tmax=min(tr / STEP_PER_RAMP, stop / STEP_PER_STOP))
 
 
 def result_lines(steps: list[Step]) -> int:
@@ -236,8 +256,8 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
         raise YocinError(f"edge shape {shape!r} is neither the ramp (None) nor fo4")
     if min(nldm_points, cap_points) < 2:
         raise YocinError(f"grids of {cap_points} and {nldm_points} points: at least 2 a table axis")
-    states = _states(cell)
-    arcs = _arcs(cell)
+    lay = layout(cell)
+    states = lay.states
     dut_nl = Path(netlist_dir) / f"{cell.name}.spice"
     dut_ports = subckt_ports(dut_nl, cell.name)
     nets = {p: f"s_{p}" for p in cell.inputs} | {o: f"so_{o}" for o in cell.outputs}
@@ -248,19 +268,12 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
     lv, pre, tab = {}, {}, {}
     for p in cell.inputs:
         lp = p.lower()
-        lv[lp] = {q.lower(): [s.get(q, 0) for s in states[p]] for q in cell.inputs}
-        pre[lp] = {o.lower(): {e: [cellmod.output_level(cell, o, dict(s, **{p: 0 if e == "rise" else 1}))
-                                   for s in states[p]] for e in EDGES} for o in cell.outputs}
-        sens = set()
-        for o in cell.outputs:
-            sens |= {_index(states[p], st.side, p) for st in cellmod.sensitising_states(cell, p, o)}
-        tab[lp] = [int(k in sens) for k in range(len(states[p]))]
-    arc_rows = []
-    for a in arcs:
-        ks = {_index(states[a.related_pin], st.side, a.related_pin) for st in a.states}
-        arc_rows.append(dict(pin=a.related_pin.lower(), out=a.output.lower(),
-                             neg=int(a.timing_sense == "negative_unate"),
-                             states=[int(k in ks) for k in range(len(states[a.related_pin]))]))
+        lv[lp] = {q.lower(): [st.get(q, 0) for st in states[p]] for q in cell.inputs}
+        pre[lp] = {o.lower(): {e: [cellmod.output_level(cell, o, dict(st, **{p: 0 if e == "rise" else 1}))
+                                   for st in states[p]] for e in EDGES} for o in cell.outputs}
+        tab[lp] = [int(k in lay.tables[p]) for k in range(len(states[p]))]
+    arc_rows = [dict(pin=a.related_pin.lower(), out=a.output.lower(), neg=int(a.timing_sense == "negative_unate"),
+                     states=[int(k in ks) for k in range(len(states[a.related_pin]))]) for a, ks in lay.arcs]
     edges = []
     for e in EDGES:
         ed = waveform.Edge(e, th, vdd)
@@ -285,7 +298,8 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
         nldm_slews=f4(slew_grid(th.min_slew, max_transition, nldm_points)),
         cap_points=cap_points, nldm_points=nldm_points, line_loads=f4(LINE_LOADS), lmin=f"{TABLE_MIN_LOAD:.4e}",
         smallest=f"{th.min_slew:.4e}", max_transition=f"{max_transition:.6e}", settle=SETTLE,
-        line_stop=LINE_STOP, r_held=f"{R_HELD:g}", r_free=f"{R_FREE:g}", shape=shp)
+        line_stop=LINE_STOP, r_held=f"{R_HELD:g}", r_free=f"{R_FREE:g}", shape=shp,
+        step_per_ramp=STEP_PER_RAMP, step_per_stop=STEP_PER_STOP)
 
 
 RESULT_RE = re.compile(r"^RESULT\s+(.*)$")
