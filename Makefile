@@ -7,7 +7,7 @@ CORNER  ?= tt_025C_1v80
 CELLS   ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1
 JOBS    ?= $(shell $(PY) -c 'import os; print(len(os.sched_getaffinity(0)))')
 
-.PHONY: venv tools extract characterize liberty lib bench test pytest signoff kitcap clean
+.PHONY: venv tools extract characterize liberty lib bench test pytest signoff kitcap effort clean
 
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -38,6 +38,13 @@ lib: characterize
 bench: characterize
 	$(YOCIN) bench --corner $(CORNER) --cells $(CELLS) --lib-dir build/lib
 
+# R3: g, p, tau from the stored sessions and the FO4 second simulation; fails on a miss of the second
+# simulation or on a missed fit that signoff/pending does not list. The committed report:
+# make effort EFFORT_REPORT=reports/effort-$(CORNER).md
+EFFORT_REPORT ?= build/reports/effort-$(CORNER).md
+effort: characterize
+	$(YOCIN) effort --corner $(CORNER) --cells $(CELLS) --report $(EFFORT_REPORT)
+
 pytest: venv
 	$(VENV)/bin/pytest -q
 
@@ -49,7 +56,7 @@ signoff: characterize
 	signoff run signoff/yocin.toml | tee build/signoff.out
 	@tail -n 1 build/signoff.out | grep -q '^SIGNOFF PASS' || { echo "signoff did not end in SIGNOFF PASS" >&2; exit 1; }
 
-test: tools pytest kitcap signoff
+test: tools pytest kitcap effort signoff
 
 clean:
 	rm -rf build

@@ -10,7 +10,8 @@
     (decks/nominal.sp.j2) as `set` variables: this session holds no FO4 instance (review F2).
     One instance, X_sw (review F2, architecture 5.9): block 1 runs each point twice, free and with the
     outputs held at their pre-edge level through RH_<out>, which `alter` switches between an open and a
-    stiff value; blocks 2 and 3 run it free. -#}
+    stiff value; blocks 2 and 3 run it free. Order: block 2's C_max line (it sets the loads and settle
+    times of the rest), block 1, block 2's effort sweep (its loads need block 1's C_in), block 3. -#}
 {%- macro drive() -%}
 * side inputs at the state's levels; the pin's own source ramps from v0 to v1 (the library's ramp:
 * full swing = slew / frac, frac = share of the swing between the slew thresholds)
@@ -67,6 +68,7 @@ tran $&tmax $&tstop 0 $&tmax
 * pin charge: the pin's own ammeter over its window
 meas tran q_sw integ i(vms_{$pin}) from=w_a to=w_b
 set r_sw = "w_a=$&w_a w_b=$&w_b q_sw=$&q_sw"
+set qsw = "$&q_sw"
 destroy all
 * held run: RH stiff, the outputs stay at their pre-edge level
 foreach o $outputs
@@ -216,6 +218,13 @@ compose capslew values {{ cap_slews|join(" ") }}
 compose nldmslew values {{ nldm_slews|join(" ") }}
 compose lineload values {{ line_loads|join(" ") }}
 let lmin = {{ lmin }}
+* block 2 effort sweep: electrical efforts h; its loads are h x C_in, C_in = the pin's capacitance (mean
+* over both edges and the sensitising states at the nominal point, Liberty's capacitance), summed in block 1
+compose effh values {{ effort_h|join(" ") }}
+{%- for p in pins %}
+let cin_{{ p }} = 0
+let nin_{{ p }} = 0
+{%- endfor %}
 
 * block 2 line: output transition = a + b load at the smallest slew, from two loads, per arc, sensitising
 * state and edge; C_max is the least load at which it reaches default_max_transition (architecture 5.9);
@@ -261,12 +270,29 @@ foreach pin $pins
       {{ pincap("nom", "nom")|indent(6) }}
       let on = tab_{$pin}[$k]
       if on
+        * C_in of block 2: the free run's charge over the edge's swing between the slew thresholds
+        let cin_{$pin} = cin_{$pin} + abs($qsw) / (frac_{$edge} * vdd)
+        let nin_{$pin} = nin_{$pin} + 1
         foreach i {{ range(cap_points)|join(" ") }}
           foreach j {{ range(cap_points)|join(" ") }}
             let sl = capslew[$i]
             let ld = lmin * (cmax / lmin)^($j / {{ cap_points - 1 }})
             {{ pincap("$i", "$j")|indent(12) }}
           end
+        end
+      end
+    end
+  end
+end
+
+* block 2 effort sweep (architecture 5.8): every arc, sensitising state and edge, input at the edge's
+* slew_nom, loads h x C_in of the arc's related pin; yocin effort fits d(h) = a + b h and takes the slowest state
+{{ arcloop() }}
+        foreach j {{ range(effort_h|length)|join(" ") }}
+          let sl = slnom_{$edge}
+          let ld = effh[$j] * cin_{$pin} / nin_{$pin}
+          {{ arcstep(settle, 2, "nom", "$j")|indent(10) }}
+          destroy all
         end
       end
     end

@@ -23,3 +23,9 @@ def step(steps, **attrs):
     found = [s for s in steps if all(getattr(s, k) == v for k, v in attrs.items())]
     assert len(found) == 1, (attrs, len(found))
     return found[0]
+
+
+def nominal_result():
+    """The nominal job the fixture session was rendered with, as nominal.obtain returns it."""
+    from yocin import nominal
+    return dict(nominal.parse(NOMINAL_LOG.read_text(), "fixture"), corner="tt_025C_1v80", fingerprint="f" * 64)

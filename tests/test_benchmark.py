@@ -66,10 +66,13 @@ def test_transients_nand2_1():
     block 2 (C_max line):       2 arcs x 1 state x 2 edges x 2 line loads                    =   8 runs
     block 1 (pin capacitance):  2 pins x 2 edges x (2 states at the nominal point
                                 + 1 sensitising state x CAP_POINTS^2 = 36) = 152 points x 2 = 304 runs
+    block 2 (effort sweep):     2 arcs x 1 state x 2 edges x 6 efforts h                     =  24 runs
     block 3 (NLDM):             2 arcs x 1 state x 2 edges x (1 nominal + NLDM_POINTS^2 = 64)  = 260 runs
-    total 572."""
+    total 596."""
     assert (session.CAP_POINTS, session.NLDM_POINTS, session.LINE_LOADS) == (6, 8, (20e-15, 80e-15))
+    assert session.EFFORT_H == (1, 2, 3, 4, 6, 8)
     th = Thresholds(20, 80, 20, 80, 50, 50, 50, 50)    # the kit header's (tt_025C_1v80)
     steps = session.build_steps(cells.get_cell("sky130_fd_sc_hd__nand2_1"), th, 1.8, 1.5e-9)
-    assert [sum(s.block == b for s in steps) for b in (1, 2, 3)] == [152, 8, 260]
-    assert benchmark.transients(steps) == 572
+    assert [sum(s.block == b for s in steps) for b in (1, 2, 3)] == [152, 8 + 24, 260]
+    assert sum(s.kind == "effort" for s in steps) == 24
+    assert benchmark.transients(steps) == 596

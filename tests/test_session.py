@@ -5,21 +5,16 @@ import re
 
 import pytest
 
-from yocin import ROOT, YocinError, cells, jobs, nominal, pincap, session
+from yocin import ROOT, YocinError, cells, jobs, pincap, session
 from yocin.waveform import Edge, Thresholds
 
-from common import near, LOG, NOMINAL_LOG, INV, step
+from common import near, LOG, INV, nominal_result, step
 
 NAND2 = "sky130_fd_sc_hd__nand2_1"
 CORNER = "tt_025C_1v80"
 VDD = 1.8
 TH = Thresholds(20, 80, 20, 80, 50, 50, 50, 50)   # the kit header's (tt_025C_1v80)
 MAX_TR = 1.5e-9
-
-
-def nominal_result():
-    """The nominal job the fixture session was rendered with, as nominal.obtain returns it."""
-    return dict(nominal.parse(NOMINAL_LOG.read_text(), "fixture"), corner=CORNER, fingerprint="f" * 64)
 
 
 def steps_2x2(cell=INV):
@@ -62,8 +57,10 @@ def test_deck_loops_and_one_instance():
     for loop in ("foreach pin $pins", "foreach edge rise fall", "foreach k 0 1", "foreach i 0 1 2 3 4 5",
                  "foreach j 0 1 2 3 4 5 6 7", "alter @vs_{$pin}[pwl]"):
         assert loop in text, loop
-    # one transient statement a block body: block 2, block 1 (free and held, nominal and table), block 3 (two)
-    assert len(re.findall(r"^\s*tran ", text, re.M)) == 7
+    # one transient statement a block body: block 2 line, block 1 (free and held, nominal and table), block 2
+    # effort sweep, block 3 (nominal and grid)
+    assert len(re.findall(r"^\s*tran ", text, re.M)) == 8
+    assert "foreach j 0 1 2 3 4 5\n" in text and "compose effh values 1 2 3 4 6 8" in text
     assert len(re.findall(r"^X", text, re.M)) == 1 and "X_sw" in text
     assert "sky130_fd_sc_hd__inv_1" not in text
     # the nominal point comes from the nominal job as set variables
@@ -96,7 +93,7 @@ def test_deck_refuses_a_grid_of_one_point():
 def test_parse_real_log():
     steps = steps_2x2()
     by_id, extra = parse(LOG.read_text())
-    assert sorted(by_id) == [s.id for s in steps] and len(steps) == 24
+    assert sorted(by_id) == [s.id for s in steps] and len(steps) == 24 + 12
     assert extra["cmax"] == 1.41589e-13 and extra["tra"] == 1.49747e-11 and extra["trb"] == 10488.3
     assert sorted(x["cmax"] for x in extra["lines"]) == [1.41589e-13, 3.53697e-13]
     nom_rise = step(steps, block=1, edge="rise", kind="nominal")
@@ -119,6 +116,7 @@ B1_NOM_RISE = "RESULT block=1 pin=a edge=rise state=0 i=nom j=nom "
 B1_FALL_00 = "RESULT block=1 pin=a edge=fall state=0 i=0 j=0 "
 B3_RISE_11 = "RESULT block=3 pin=a out=y edge=rise state=0 i=1 j=1 "
 CMAX = "RESULT block=cmax "
+B2_EFFORT_FALL_3 = "RESULT block=2 pin=a out=y edge=fall state=0 i=nom j=3 "
 
 GARBLED = {
     "empty value": (lambda t: sub(t, B3_RISE_11, r"v_end=\S+", "v_end="),
@@ -153,6 +151,10 @@ GARBLED = {
                     r"C_max printed twice"),
     "C_max line missing": (lambda t: drop(t, "RESULT block=2l pin=a out=y edge=fall"),
                            r"C_max lines do not match the line steps \(first: a y fall 0\)"),
+    "effort point missing": (lambda t: drop(t, B2_EFFORT_FALL_3),
+                             r"block 2 pin A->Y edge fall state - effort i=-1 j=3: no RESULT line"),
+    "effort point not in the plan": (lambda t: sub(t, B2_EFFORT_FALL_3, r" j=3 ", " j=6 "),
+                                     r"a point the session does not have: RESULT block=2 .*i=nom j=6"),
 }
 
 

@@ -33,6 +33,7 @@ REFTOL = 1e-4               # reference numerics: trap, reltol 1e-4 (architectur
 T_START = 100e-12           # the input edge starts here, after the DC operating point
 LINE_LOADS = (20e-15, 80e-15)   # block 2 line: two loads at the smallest slew
 LINE_STOP = "4n"                # settle of the line steps, before any transition is known
+EFFORT_H = (1, 2, 3, 4, 6, 8)   # block 2 effort sweep: loads h x C_in (architecture 5.8)
 TABLE_MIN_LOAD = 0.5e-15        # smallest load of every grid (architecture 5.9)
 NLDM_POINTS = 8                 # at least 8 x 8 (architecture 5.9)
 CAP_POINTS = 6                  # at least 5 x 5 (architecture 5.6)
@@ -56,13 +57,13 @@ EDGES = ("rise", "fall")
 class Step:
     """One measured point of the session, as its RESULT line names it."""
     id: int
-    block: int                    # 1 pin capacitance, 2 the C_max line, 3 NLDM
+    block: int                    # 1 pin capacitance, 2 the C_max line and the effort sweep, 3 NLDM
     pin: str
     edge: str                     # input edge: rise | fall
     state: dict                   # side-input levels
     k: int                        # index of the state in cells.side_states(cell, pin)
     sensitising: bool
-    kind: str                     # line | nominal | table | grid
+    kind: str                     # line | nominal | table | grid | effort (j: index of EFFORT_H)
     output: str = ""              # blocks 2, 3: the arc's output; block 1: the output its table serves
     sense: str = ""               # blocks 2, 3: the arc's timing_sense
     i: int = -1                   # slew index; -1 at the nominal point
@@ -71,7 +72,7 @@ class Step:
 
     def key(self) -> tuple[str, ...]:
         """The point as its RESULT line names it (ngspice prints names in lower case)."""
-        ij = ("nom", "nom") if self.kind == "nominal" else (str(self.i), str(self.j))
+        ij = ("nom" if self.i < 0 else str(self.i), "nom" if self.j < 0 else str(self.j))
         out = self.output.lower() if self.block in (2, 3) else ""
         return (str(self.block), self.pin.lower(), out, self.edge, str(self.k), *ij)
 
@@ -139,7 +140,8 @@ def layout(cell) -> Layout:
 
 def build_steps(cell, th: "waveform.Thresholds", vdd: float, max_transition: float,
                 nldm_points: int = NLDM_POINTS, cap_points: int = CAP_POINTS) -> list[Step]:
-    """Every measured point of the session, in deck order: block 2 line, block 1, block 3."""
+    """Every measured point of the session, in deck order: block 2 line, block 1, block 2 effort sweep,
+    block 3."""
     from yocin import cells as cellmod
 
     lay = layout(cell)
@@ -170,6 +172,12 @@ def build_steps(cell, th: "waveform.Thresholds", vdd: float, max_transition: flo
     for arc, ks in lay.arcs:
         for k in ks:
             for edge in EDGES:
+                for j in range(len(EFFORT_H)):
+                    add(arc.related_pin, edge, states[arc.related_pin][k], k, True, "effort", arc.output,
+                        arc.timing_sense, j=j, block=2)
+    for arc, ks in lay.arcs:
+        for k in ks:
+            for edge in EDGES:
                 kw = dict(output=arc.output, sense=arc.timing_sense, block=3)
                 add(arc.related_pin, edge, states[arc.related_pin][k], k, True, "nominal", **kw)
                 for i in range(nldm_points):
@@ -189,7 +197,7 @@ def step_rule(sl: float, ld: float, frac: float, tra: float, trb: float) -> dict
 
 def result_lines(steps: list[Step]) -> int:
     """RESULT lines the session prints: one a point, one a C_max line (two points each), C_max, the end."""
-    return len(steps) + sum(s.block == 2 for s in steps) // len(LINE_LOADS) + 2
+    return len(steps) + sum(s.kind == "line" for s in steps) // len(LINE_LOADS) + 2
 
 
 def instance(name: str, ports: list[str], subckt: str, nets: dict[str, str], supplies: dict[str, str]) -> str:
@@ -298,7 +306,7 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
         nldm_slews=f4(slew_grid(th.min_slew, max_transition, nldm_points)),
         cap_points=cap_points, nldm_points=nldm_points, line_loads=f4(LINE_LOADS), lmin=f"{TABLE_MIN_LOAD:.4e}",
         smallest=f"{th.min_slew:.4e}", max_transition=f"{max_transition:.6e}", settle=SETTLE,
-        line_stop=LINE_STOP, r_held=f"{R_HELD:g}", r_free=f"{R_FREE:g}", shape=shp,
+        line_stop=LINE_STOP, effort_h=[g(h) for h in EFFORT_H], r_held=f"{R_HELD:g}", r_free=f"{R_FREE:g}", shape=shp,
         step_per_ramp=STEP_PER_RAMP, step_per_stop=STEP_PER_STOP)
 
 
@@ -412,7 +420,7 @@ def parse(text: str, steps: list[Step], cell: str) -> tuple[dict[int, dict], dic
     for s in steps:
         if s.id not in by_id:
             raise YocinError(f"{cell}: {s.where()}: no RESULT line")
-    want = {(s.pin.lower(), s.output.lower(), s.edge, str(s.k)) for s in steps if s.block == 2}
+    want = {(s.pin.lower(), s.output.lower(), s.edge, str(s.k)) for s in steps if s.kind == "line"}
     if set(lines) != want:
         lack = sorted(want - set(lines)) or sorted(set(lines) - want)
         raise YocinError(f"{cell}: C_max lines do not match the line steps (first: {' '.join(lack[0])})")

@@ -1,0 +1,490 @@
+"""Logical effort from the session's block 2 effort sweep (architecture 5.8, R3).
+
+Sweep: per arc, sensitising side state and input edge, input at slew_nom of that edge, loads
+CL = h x C_in for h in session.EFFORT_H, C_in = the related pin's capacitance (Liberty's capacitance: the
+mean over both edges and the sensitising states at the nominal point, from block 1). Delay: the input's
+crossing of its input threshold to the output's crossing of its output threshold (the header's), keyed by
+the OUTPUT edge as Liberty's cell_rise / cell_fall are.
+Fit: least squares d(h) = a + b h per output edge and on the edge mean d_mean(h) = (d_rise + d_fall) / 2;
+residual = max over the sweep of |d - (a + b h)| / d. A fit of fewer than MIN_POINTS points or with a
+residual above MAX_RESIDUAL writes no figure: the input stands on signoff/pending with it.
+Slowest sensitising state: the one whose edge-mean fit has the largest slope b (the weakest drive per unit
+of load, the largest g); ties keep the first in side-state order.
+Figures: tau = b(inv_1), per edge and on the mean; g = b(gate) / tau; p = a(gate) / tau; p_inv = a(inv_1) / tau.
+Second simulation: the FO4 delay of inv_1's middle stage in a five-stage FO4 inv_1 chain
+(benches/fo4chain.sp.j2), per output edge, against tau (4 + p_inv) of the same edge, within FO4_BOUND.
+"""
+
+from __future__ import annotations
+
+import argparse
+import datetime
+import json
+import math
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from yocin import ROOT, YocinError
+from yocin import session, timing, waveform
+
+INV = "sky130_fd_sc_hd__inv_1"
+MIN_POINTS = 4          # a line through fewer points is no fit (architecture 8)
+MAX_RESIDUAL = 0.05     # max |residual| / d of a fit (architecture 5.8)
+LOAD_MATCH = 1e-4       # a sweep point's load must be h x C_in within this share (the deck prints 6 digits)
+SLEW_MATCH = 1e-4       # and its slew slew_nom of the input edge
+FO4_BOUND = 0.15        # second simulation: |tau (4 + p_inv) / FO4 delay - 1| at most this, per edge
+FO4_H = 4
+FO4_DECK = ROOT / "benches" / "fo4chain.sp.j2"
+FO4_STAGES = 5
+FO4_MEASURED = 3        # the middle stage: driven and loaded by chain stages, not by the ramp or the end
+FO4_SETTLE = 2e-9       # time between the chain's rising and falling input, and after the fall
+EDGES = ("rise", "fall")
+PENDING = ROOT / "signoff" / "pending"
+REPORT_DIR = ROOT / "reports"
+
+
+@dataclass(frozen=True)
+class Fit:
+    """d(h) = a + b h in seconds; residual = max |d - (a + b h)| / d over its points."""
+    a: float
+    b: float
+    residual: float
+    points: int
+
+    def ok(self) -> bool:
+        return self.points >= MIN_POINTS and self.residual <= MAX_RESIDUAL
+
+    def why(self) -> str:
+        if self.points < MIN_POINTS:
+            return f"{self.points} points, fewer than {MIN_POINTS}"
+        if self.residual > MAX_RESIDUAL:
+            return f"residual {self.residual:.2%} over {MAX_RESIDUAL:.0%}"
+        return ""
+
+
+def fit(hs: list[float], ds: list[float], where: str) -> Fit:
+    """Least-squares line through (h, d); a missing, non-finite or non-positive delay fails."""
+    if len(hs) != len(ds):
+        raise YocinError(f"{where}: {len(hs)} efforts and {len(ds)} delays")
+    for h, d in zip(hs, ds):
+        if not (math.isfinite(h) and math.isfinite(d)) or not d > 0 or not h > 0:
+            raise YocinError(f"{where}: point h={h} d={d} is not a positive finite delay at a positive effort")
+    n = len(hs)
+    if n < 2 or len(set(hs)) < 2:
+        return Fit(math.nan, math.nan, math.inf, n)
+    mh, md = sum(hs) / n, sum(ds) / n
+    sxx = sum((h - mh) ** 2 for h in hs)
+    b = sum((h - mh) * (d - md) for h, d in zip(hs, ds)) / sxx
+    a = md - b * mh
+    res = max(abs(d - (a + b * h)) / d for h, d in zip(hs, ds))
+    return Fit(a, b, res, n)
+
+
+@dataclass(frozen=True)
+class Sweep:
+    """One arc's sweep in one side state: delays (s) by output edge at the efforts hs."""
+    pin: str
+    output: str
+    sense: str
+    state: dict
+    k: int
+    hs: tuple
+    d: dict                     # output edge -> [delay per h]
+    tr: dict                    # output edge -> [output transition per h] (for the report)
+    slew: dict                  # output edge -> the input's slew (slew_nom of the input edge)
+
+    def fits(self, where: str) -> dict[str, Fit]:
+        mean = [(r + f) / 2 for r, f in zip(self.d["rise"], self.d["fall"])]
+        return {"rise": fit(list(self.hs), self.d["rise"], f"{where} output rise"),
+                "fall": fit(list(self.hs), self.d["fall"], f"{where} output fall"),
+                "mean": fit(list(self.hs), mean, f"{where} edge mean")}
+
+
+def c_in(caps: dict, pin: str) -> float:
+    """C_in of a pin in farads: Liberty's capacitance, the mean of rise_capacitance and fall_capacitance."""
+    return (caps[pin]["rise"]["liberty"]["mean"] + caps[pin]["fall"]["liberty"]["mean"]) / 2
+
+
+def sweeps(cell, steps, results: dict[int, dict], caps: dict, nominal: dict, vdd: float) -> list[Sweep]:
+    """The effort sweeps of one session, one per arc and sensitising state. Each point's load must be
+    h x C_in and its slew slew_nom of its input edge, as the deck was to compute them."""
+    pts: dict = {}
+    for s in steps:
+        if s.kind != "effort":
+            continue
+        rec = results[s.id]
+        out_edge = waveform.output_edge(s.edge, s.sense)
+        h = session.EFFORT_H[s.j]
+        where = (f"{cell.name}: {s.pin}->{s.output} input {s.edge} state {s.state} h={h:g} "
+                 f"slew {rec['sl']:.4e} load {rec['ld']:.4e}")
+        want_ld = h * c_in(caps, s.pin)
+        if abs(rec["ld"] - want_ld) > LOAD_MATCH * want_ld:
+            raise YocinError(f"{where}: load is not h x C_in = {want_ld:.5e} F")
+        want_sl = float(nominal[f"slew_nom_{s.edge}"])
+        if abs(rec["sl"] - want_sl) > SLEW_MATCH * want_sl:
+            raise YocinError(f"{where}: slew is not slew_nom_{s.edge} = {want_sl:.5e} s")
+        d, tr = timing.measure(rec, out_edge, vdd, where)
+        pts.setdefault((s.pin, s.output, s.sense, s.k), (s.state, {}))[1].setdefault(out_edge, {})[s.j] = \
+            (d, tr, rec["sl"])
+    out = []
+    for (pin, o, sense, k), (state, by_edge) in pts.items():
+        where = f"{cell.name}: {pin}->{o} state {state}"
+        if set(by_edge) != set(EDGES):
+            raise YocinError(f"{where}: effort sweep lacks an output edge ({sorted(by_edge)})")
+        js = sorted(by_edge["rise"])
+        if sorted(by_edge["fall"]) != js:
+            raise YocinError(f"{where}: rise and fall sweeps have different efforts")
+        out.append(Sweep(pin, o, sense, state, k, tuple(session.EFFORT_H[j] for j in js),
+                         {e: [by_edge[e][j][0] for j in js] for e in EDGES},
+                         {e: [by_edge[e][j][1] for j in js] for e in EDGES},
+                         {e: by_edge[e][js[0]][2] for e in EDGES}))
+    return out
+
+
+def slowest(cands: list[tuple[Sweep, dict[str, Fit]]], where: str) -> tuple[Sweep, dict[str, Fit]]:
+    """The sweep whose edge-mean fit has the largest slope b; ties keep the first in side-state order."""
+    if not cands:
+        raise YocinError(f"{where}: no effort sweep")
+    cands = sorted(cands, key=lambda c: c[0].k)
+    best = cands[0]
+    for c in cands[1:]:
+        if c[1]["mean"].b > best[1]["mean"].b:
+            best = c
+    return best
+
+
+def arcs(cell_name: str, sw: list[Sweep]) -> list[dict]:
+    """Per arc (related pin, output, timing_sense): the slowest state's sweep and its three fits."""
+    by_arc: dict = {}
+    for s in sw:
+        where = f"{cell_name}: {s.pin}->{s.output} state {s.state}"
+        by_arc.setdefault((s.pin, s.output, s.sense), []).append((s, s.fits(where)))
+    out = []
+    for (pin, o, sense), cands in by_arc.items():
+        s, f = slowest(cands, f"{cell_name}: {pin}->{o} {sense}")
+        out.append(dict(cell=cell_name, pin=pin, output=o, sense=sense, state=s.state, sweep=s, fits=f,
+                        states=len(cands)))
+    return out
+
+
+FITS = ("rise", "fall", "mean")
+
+
+def inv_key() -> str:
+    from yocin import cells as cellmod
+    return f"brief:R3:{INV}/{cellmod.get_cell(INV).inputs[0]}"
+
+
+def figures(inv_fits: dict[str, Fit], gate: dict) -> dict:
+    """g and p per output edge and on the mean for one arc, each with the same edge's tau from inv_1. A
+    figure whose fit missed (the gate's, or inv_1's for its tau) is not written: missing names it, its
+    reason, and the pending key of the input whose fit missed."""
+    fig: dict = dict(residual=max(gate["fits"][e].residual for e in FITS), missing={})
+    for e in FITS:
+        sfx = "" if e == "mean" else f"_{e}"
+        own, inv = gate["fits"][e], inv_fits[e]
+        if not own.ok():
+            fig["missing"][e] = (f"{e} fit: {own.why()}", pending_key(gate))
+        elif not inv.ok():
+            fig["missing"][e] = (f"no tau_{e}: inv_1 {e} fit {inv.why()}", inv_key())
+        else:
+            if not inv.b > 0:
+                raise YocinError(f"inv_1 effort slope {inv.b:.4e} s on the {e} fit is not positive")
+            fig[f"g{sfx}"] = own.b / inv.b
+            fig[f"p{sfx}"] = own.a / inv.b
+    fig["ok"] = not fig["missing"]
+    return fig
+
+
+def taus(inv_fits: dict[str, Fit]) -> dict:
+    """tau (s) and p_inv per output edge and on the mean, from inv_1's own fits; None where the fit missed."""
+    return {e: dict(tau=inv_fits[e].b, p_inv=inv_fits[e].a / inv_fits[e].b) if inv_fits[e].ok() else None
+            for e in FITS}
+
+
+# --- second simulation: FO4 inv_1 chain -----------------------------------------------------------------
+
+def fo4_render(corner, th, nominal: dict, models: Path, netlist: Path, supplies: dict[str, str],
+               run_dir: Path | None = None, reltol: float = session.REFTOL) -> str:
+    ports = session.subckt_ports(netlist, INV)
+    vdd = corner.vdd
+    rise, fall = waveform.Edge("rise", th, vdd), waveform.Edge("fall", th, vdd)
+    ramp_r = rise.full_swing(float(nominal["slew_nom_rise"]))
+    ramp_f = fall.full_swing(float(nominal["slew_nom_fall"]))
+    t_fall = session.T_START + ramp_r + FO4_SETTLE
+    g, e = session.g, (lambda x: f"{x:.4e}")
+    env = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
+                             loader=jinja2.FileSystemLoader(str(FO4_DECK.parent)))
+    return env.get_template(FO4_DECK.name).render(
+        corner=corner, models=str(models), include=session.include_path(netlist, run_dir), reltol=reltol,
+        inst=lambda name, nets: session.instance(name, ports, INV, nets, supplies),
+        stages=FO4_STAGES, measured=FO4_MEASURED, side_copies=lambda k: 3 if k < FO4_STAGES else 4,
+        load_nom=e(float(nominal["load_nom"])), vdd=g(vdd), t_start=e(session.T_START), ramp_rise=e(ramp_r),
+        ramp_fall=e(ramp_f), t_fall=e(t_fall), t_stop=e(t_fall + ramp_f + FO4_SETTLE),
+        step_per_ramp=session.STEP_PER_RAMP, step_per_stop=session.STEP_PER_STOP,
+        vin_rise=g(rise.v_threshold_in), vin_fall=g(fall.v_threshold_in),
+        vout_rise=g(rise.v_threshold_out), vout_fall=g(fall.v_threshold_out),
+        slew_lower_rise=g(rise.v_lower), slew_upper_rise=g(rise.v_upper),
+        slew_lower_fall=g(fall.v_lower), slew_upper_fall=g(fall.v_upper))
+
+
+FO4_FIELDS = ("d_rise", "d_fall", "s_in_rise", "s_in_fall")
+
+
+def fo4_parse(text: str, where: str) -> dict:
+    """The FO4 stage's delays (s) by output edge and its input's slews, from the deck's RESULT lines."""
+    out: dict = {}
+    for line, block, fields in session.result_records(text, where, "FO4 chain"):
+        if block != "fo4":
+            raise YocinError(f"{where}: RESULT line with unknown or missing block {block!r}: {line}")
+        if out:
+            raise YocinError(f"{where}: FO4 figures printed twice")
+        session.check_keys(fields, FO4_FIELDS, where, line)
+        out = session.numbers(fields, FO4_FIELDS, where)
+    if not out:
+        raise YocinError(f"{where}: no FO4 figures")
+    for k, v in out.items():
+        if not v > 0:
+            raise YocinError(f"{where}: {k} = {v:.4e} s is not positive")
+    return {"rise": out["d_rise"], "fall": out["d_fall"],
+            "slew_in": {"rise": out["s_in_rise"], "fall": out["s_in_fall"]}}
+
+
+def fo4_check(fo4: dict, tp: dict) -> dict:
+    """Per output edge: predicted tau (FO4_H + p_inv), the FO4 chain's delay, their ratio and whether it
+    lies within FO4_BOUND. tp: taus() of inv_1 (None for an edge whose fit missed: that edge is not
+    compared, ok None); fo4: fo4_parse()."""
+    out = {}
+    for e in EDGES:
+        meas = fo4[e]
+        if tp[e] is None:
+            out[e] = dict(predicted=None, measured=meas, error=None, ok=None)
+            continue
+        pred = tp[e]["tau"] * (FO4_H + tp[e]["p_inv"])
+        if not (pred > 0 and meas > 0):
+            raise YocinError(f"FO4 {e}: predicted {pred:.4e} s and measured {meas:.4e} s must be positive")
+        err = pred / meas - 1
+        out[e] = dict(predicted=pred, measured=meas, error=err, ok=abs(err) <= FO4_BOUND)
+    return out
+
+
+def run_fo4(corner_name: str, nominal: dict) -> dict:
+    from yocin import jobs, kit as kitmod
+    kit = kitmod.load_kit()
+    corner = kitmod.corner(corner_name)
+    th = waveform.Thresholds.from_header(kit.header())
+    rd = jobs.BUILD / "runs" / "effort" / corner_name / "fo4chain"
+    deck = fo4_render(corner, th, nominal, kit.models, ROOT / "netlists" / f"{INV}.spice", kit.supplies,
+                      run_dir=rd)
+    where = f"FO4 chain at {corner_name}"
+    return fo4_parse(session.run_ngspice(deck, rd, "fo4chain", where), where)
+
+
+# --- the command -----------------------------------------------------------------------------------------
+
+def cell_arcs(cell_name: str, corner: str) -> list[dict]:
+    """The slowest-state arcs of one cell from its stored session result (fingerprint checked)."""
+    from yocin import jobs, pincap
+    su = jobs.setup(cell_name, corner)
+    rp = jobs.result_path(corner, cell_name)
+    if not rp.is_file():
+        raise YocinError(f"{cell_name} at {corner}: no stored result {rp}; run yocin characterize")
+    res = json.loads(rp.read_text())
+    if res.get("fingerprint") != su.fingerprint:
+        raise YocinError(f"{cell_name} at {corner}: stored result is from another deck, netlist, model or "
+                         f"ngspice; characterize again")
+    results = {int(k): v for k, v in res["steps"].items()}
+    vdd = su.corner.vdd
+    frac = {e: waveform.Edge(e, su.th, vdd).frac for e in EDGES}
+    caps = pincap.build(su.cell, su.steps, results, frac, vdd)
+    out = arcs(cell_name, sweeps(su.cell, su.steps, results, caps, su.nominal, vdd))
+    for a in out:
+        a["c_in"] = c_in(caps, a["pin"])
+    return out
+
+
+def pending_keys(path: Path = PENDING) -> set[str]:
+    if not path.is_file():
+        raise YocinError(f"{path} is missing")
+    return {ln.split()[0] for ln in path.read_text().splitlines() if ln.strip() and not ln.startswith("#")}
+
+
+def pending_key(a: dict) -> str:
+    return f"brief:R3:{a['cell']}/{a['pin']}"
+
+
+def evaluate(arcs_by_cell: dict[str, list[dict]]) -> tuple[dict, dict, list[dict]]:
+    """inv_1's fits, tau and p_inv per edge, and each arc with its figures (or why not)."""
+    if INV not in arcs_by_cell:
+        raise YocinError(f"effort needs {INV} at the same corner for tau")
+    (inv,) = arcs_by_cell[INV]
+    rows = [dict(a, **figures(inv["fits"], a)) for arcs_ in arcs_by_cell.values() for a in arcs_]
+    return inv["fits"], taus(inv["fits"]), rows
+
+
+def causes(rows: list[dict], chk: dict, inv_fits: dict[str, Fit]) -> dict[str, list[str]]:
+    """Pending key -> what it holds back: every figure not written, and each FO4 edge not compared."""
+    out: dict[str, list[str]] = {}
+    for r in rows:
+        for e, (why, key) in r["missing"].items():
+            out.setdefault(key, []).append(f"{r['cell'].removeprefix('sky130_fd_sc_hd__')}/{r['pin']} "
+                                           f"{'g, p' if e == 'mean' else f'g_{e}, p_{e}'} ({why})")
+    for e in EDGES:
+        if chk[e]["ok"] is None:
+            out.setdefault(inv_key(), []).append(f"FO4 second simulation, output {e} (no tau_{e}: "
+                                                 f"inv_1 {e} fit {inv_fits[e].why()})")
+    return out
+
+
+def _short(cell: str) -> str:
+    return cell.removeprefix("sky130_fd_sc_hd__")
+
+
+def report(corner: str, inv_fits: dict[str, Fit], tp: dict, rows: list[dict], fo4: dict, chk: dict,
+           pend: dict[str, list[str]], run: str) -> str:
+    ps = 1e12
+    hs = ", ".join(f"{h:g}" for h in session.EFFORT_H)
+
+    def num(r, k):
+        return f"{r[k]:.3f}" if k in r else "not written"
+    L = [f"# Logical effort at {corner}", "",
+         f"Run: {run}. Generated by `yocin effort --corner {corner} --report`; do not edit.", "",
+         "Definitions (architecture 5.8): block 2 of each cell's session sweeps loads h x C_in, "
+         f"h in {{{hs}}}, C_in = the pin's capacitance (Liberty's `capacitance`, from block 1), input at "
+         "slew_nom of its edge, in every sensitising side state; delay from the input's to the output's "
+         "crossing of the header's thresholds, named by the output edge (as cell_rise / cell_fall). "
+         "Least-squares d(h) = a + b h per output edge and on the edge mean; the slowest state is the one "
+         "whose edge-mean slope b is largest. tau = b(inv_1), g = b/tau, p = a/tau, p_inv = a(inv_1)/tau, "
+         "each with the same edge's tau; residual = max |d - (a + b h)| / d over the sweep, the worst of "
+         f"the three fits in the table. A fit over {MAX_RESIDUAL:.0%} or of fewer than {MIN_POINTS} points "
+         "writes no figure, nor any figure that needs its tau; each such input stands on signoff/pending.", "",
+         "| inv_1 fit | tau (ps) | p_inv | residual |", "|---|---|---|---|"]
+    for e, name in (("rise", "output rise"), ("fall", "output fall"), ("mean", "edge mean")):
+        f = inv_fits[e]
+        if tp[e] is None:
+            L.append(f"| {name} | not written | not written | {f.residual:.2%} ({f.why()}) |")
+        else:
+            L.append(f"| {name} | {tp[e]['tau'] * ps:.2f} | {tp[e]['p_inv']:.3f} | {f.residual:.2%} |")
+    L += ["", "| cell | input -> output | slowest sensitising state | C_in (fF) | g_rise | g_fall | g | p_rise "
+          "| p_fall | p | residual |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        st = ", ".join(f"{k}={v}" for k, v in r["state"].items()) or "none"
+        L.append(f"| {_short(r['cell'])} | {r['pin']} -> {r['output']} | {st} (of {r['states']}) | "
+                 f"{r['c_in'] * 1e15:.3f} | {num(r, 'g_rise')} | {num(r, 'g_fall')} | {num(r, 'g')} | "
+                 f"{num(r, 'p_rise')} | {num(r, 'p_fall')} | {num(r, 'p')} | {r['residual']:.2%} |")
+    L += ["", f"Fits of the slowest state (a, b of d(h) = a + b h; delays at h = {hs}):", "",
+          "| cell | input -> output | fit | a (ps) | b (ps) | residual | delays (ps) | d - (a + b h) (ps) |",
+          "|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        sw = r["sweep"]
+        for e in FITS:
+            f = r["fits"][e]
+            ds = sw.d[e] if e != "mean" else [(x + y) / 2 for x, y in zip(sw.d["rise"], sw.d["fall"])]
+            L.append(f"| {_short(r['cell'])} | {r['pin']} -> {r['output']} | {e} | {f.a * ps:.2f} | "
+                     f"{f.b * ps:.3f} | {f.residual:.2%} | {', '.join(f'{x * ps:.2f}' for x in ds)} | "
+                     f"{', '.join(f'{(d - f.a - f.b * h) * ps:+.2f}' for h, d in zip(sw.hs, ds))} |")
+    nand = [r for r in rows if _short(r["cell"]) == "nand2_1"]
+    if nand:
+        L += ["", "nand2_1 beside the lecture's two-input NAND (g = 4/3, p = 2), compared only, not a pass mark:",
+              "", "| input | g | 4/3 | p | 2 |", "|---|---|---|---|---|"]
+        L += [f"| {r['pin']} | {num(r, 'g')} | 1.333 | {num(r, 'p')} | 2 |" for r in nand]
+    L += ["", f"## Second simulation: FO4 inv_1 (bound {FO4_BOUND:.0%})", "",
+          f"The middle stage (X{FO4_MEASURED}) of a {FO4_STAGES}-stage inv_1 chain (benches/fo4chain.sp.j2), each "
+          "stage loaded by four inv_1 inputs (the side copies' outputs carry load_nom), the chain's input the "
+          "library's ramp at slew_nom; its delay per output edge against tau (4 + p_inv) of the same edge.", "",
+          "| output edge | tau (4 + p_inv) (ps) | FO4 chain (ps) | error | stage input slew (ps) | verdict |",
+          "|---|---|---|---|---|---|"]
+    for e in EDGES:
+        c = chk[e]
+        # an inverter's output rises on a falling input
+        ein = "fall" if e == "rise" else "rise"
+        sl = f"{fo4['slew_in'][ein] * ps:.2f} ({ein})"
+        if c["ok"] is None:
+            f = inv_fits[e]
+            L.append(f"| {e} | not written | {c['measured'] * ps:.2f} | not compared | {sl} | not compared: no "
+                     f"tau_{e} (inv_1 {e} fit {f.why()}); the unwritten fit's a + 4b = {(f.a + FO4_H * f.b) * ps:.2f} "
+                     f"ps, shown for the study of its cause only |")
+        else:
+            L.append(f"| {e} | {c['predicted'] * ps:.2f} | {c['measured'] * ps:.2f} | {c['error']:+.2%} | {sl} | "
+                     f"{'within bound' if c['ok'] else 'OUTSIDE bound'} |")
+    L += ["", "## Not written (each on signoff/pending under its key)", ""]
+    L += [f"- `{k}`: {'; '.join(v)}" for k, v in sorted(pend.items())] or ["- none"]
+    missed = [(r, e) for r in rows for e in EDGES if not r["fits"][e].ok()]
+    if missed:
+        L += ["", "Each missed fit's sweep: the input's slew against the output's own transition (between the "
+              "slew thresholds) over the sweep, and the delay's increments per unit of h:", ""]
+    for r, e in missed:
+        sw = r["sweep"]
+        inc = [(d1 - d0) / (h1 - h0) for (h0, d0), (h1, d1) in zip(zip(sw.hs, sw.d[e]), list(zip(sw.hs, sw.d[e]))[1:])]
+        L.append(f"- {_short(r['cell'])}/{r['pin']} output {e}: input slew {sw.slew[e] * ps:.2f} ps; output "
+                 f"transition {sw.tr[e][0] * ps:.2f} ps at h = {sw.hs[0]:g} to {sw.tr[e][-1] * ps:.2f} ps at "
+                 f"h = {sw.hs[-1]:g}; increments {', '.join(f'{x * ps:.2f}' for x in inc)} ps per unit h")
+    return "\n".join(L) + "\n"
+
+
+def git_head() -> str:
+    try:
+        out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True).stdout.strip()
+    except OSError:
+        return "no git"
+    return out.stdout.strip() + (" with uncommitted changes" if dirty else "") if out.returncode == 0 else "no git"
+
+
+def run(args) -> int:
+    from yocin import nominal as nominalmod
+    cells = args.cells or [INV, "sky130_fd_sc_hd__nand2_1"]
+    if INV not in cells:
+        cells = [INV, *cells]
+    inv_fits, tp, rows = evaluate({c: cell_arcs(c, args.corner) for c in cells})
+    fo4 = run_fo4(args.corner, nominalmod.obtain(args.corner, run_if_needed=False))
+    chk = fo4_check(fo4, tp)
+    pend = causes(rows, chk, inv_fits)
+    run_name = (f"`yocin effort --corner {args.corner}` at {git_head()}, {datetime.date.today().isoformat()}, "
+                f"on the stored sessions of {', '.join(_short(c) for c in cells)}")
+    text = report(args.corner, inv_fits, tp, rows, fo4, chk, pend, run_name)
+    print(text)
+    if args.report:
+        out = Path(args.report) if args.report != "-" else REPORT_DIR / f"effort-{args.corner}.md"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+        print(f"wrote {out}")
+    status = 0
+    for e in EDGES:
+        c = chk[e]
+        if c["ok"] is False:
+            print(f"yocin effort: FO4 output {e}: tau (4 + p_inv) {c['predicted'] * 1e12:.2f} ps against the "
+                  f"chain's {c['measured'] * 1e12:.2f} ps ({c['error']:+.2%}), outside {FO4_BOUND:.0%}",
+                  file=sys.stderr)
+            status = 1
+    for msg in pending_problems(pend, pending_keys()):
+        print(f"yocin effort: {msg}", file=sys.stderr)
+        status = 1
+    return status
+
+
+def pending_problems(pend: dict[str, list[str]], keys: set[str]) -> list[str]:
+    """A missed fit stands on signoff/pending by name with what it holds back; a listed input whose
+    figures are all written must leave it."""
+    listed = {k for k in keys if k.startswith("brief:R3:") and "/" in k}
+    out = [f"not written: {'; '.join(what)}; signoff/pending needs the row {key}"
+           for key, what in sorted(pend.items()) if key not in listed]
+    out += [f"{key} stands on signoff/pending but nothing is held back under it: drop the row"
+            for key in sorted(listed - set(pend))]
+    return out
+
+
+def add_parser(subparsers) -> argparse.ArgumentParser:
+    p = subparsers.add_parser("effort", help="R3: g, p, tau from the stored sessions, and the FO4 second simulation",
+                              description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    p.add_argument("--corner", default="tt_025C_1v80")
+    p.add_argument("--cells", nargs="*", help="cells whose stored sessions are read (inv_1 always, for tau)")
+    p.add_argument("--report", nargs="?", const="-", default=None,
+                   help="write the report (default path reports/effort-<corner>.md)")
+    p.set_defaults(func=run)
+    return p

@@ -1,0 +1,300 @@
+"""Logical effort (yocin.effort): the fit, its bounds, the slowest state, the sweep's own checks, the
+figures and what a missed fit holds back, and the FO4 second simulation's comparison and deck."""
+
+import math
+import re
+
+import pytest
+
+from yocin import YocinError, cells, effort, session
+from yocin.waveform import Thresholds
+
+from common import near, nominal_result
+
+TH = Thresholds(20, 80, 20, 80, 50, 50, 50, 50)     # the kit header's (tt_025C_1v80)
+VDD = 1.8
+INV = "sky130_fd_sc_hd__inv_1"
+HS = list(session.EFFORT_H)
+ps = 1e-12
+
+
+# --- the fit ----------------------------------------------------------------------------------------
+
+def test_fit_recovers_a_known_line():
+    f = effort.fit(HS, [40 * ps + 12 * ps * h for h in HS], "line")
+    assert f.a == near(40 * ps, rel=1e-9) and f.b == near(12 * ps, rel=1e-9)
+    assert f.residual < 1e-9 and f.points == 6 and f.ok()
+
+
+def bent(target: float) -> list[float]:
+    """Delays on d = 40 + 12 h ps plus a bend orthogonal to (1, h), so the least-squares line stays
+    40 + 12 h and the residuals are the bend; scaled so that max |residual| / d is target."""
+    mh = sum(HS) / len(HS)
+    v = [(h - mh) ** 2 for h in HS]
+    # remove v's projection on 1 and on h - mh
+    mv = sum(v) / len(v)
+    v = [x - mv for x in v]
+    c = sum(x * (h - mh) for x, h in zip(v, HS)) / sum((h - mh) ** 2 for h in HS)
+    v = [x - c * (h - mh) for x, h in zip(v, HS)]
+    line = [40 * ps + 12 * ps * h for h in HS]
+    lo, hi = 0.0, 1.0
+    for _ in range(200):
+        eps = (lo + hi) / 2
+        r = max(abs(eps * x * ps) / (d + eps * x * ps) for x, d in zip(v, line))
+        lo, hi = (eps, hi) if r < target else (lo, eps)
+    return [d + lo * x * ps for x, d in zip(v, line)]
+
+
+def test_fit_residual_just_inside_and_just_past_the_bound():
+    inside = effort.fit(HS, bent(effort.MAX_RESIDUAL - 1e-4), "inside")
+    past = effort.fit(HS, bent(effort.MAX_RESIDUAL + 1e-4), "past")
+    assert inside.residual == near(0.0499, rel=1e-6) and inside.ok()
+    assert past.residual == near(0.0501, rel=1e-6) and not past.ok()
+    assert "residual 5.01% over 5%" in past.why()
+    # the bend leaves the line where it was
+    assert past.a == near(40 * ps, rel=1e-6) and past.b == near(12 * ps, rel=1e-6)
+
+
+def test_fit_of_fewer_than_four_points_is_no_fit():
+    three = effort.fit(HS[:3], [40 * ps + 12 * ps * h for h in HS[:3]], "three")
+    four = effort.fit(HS[:4], [40 * ps + 12 * ps * h for h in HS[:4]], "four")
+    assert not three.ok() and "3 points, fewer than 4" in three.why()
+    assert four.ok()
+
+
+@pytest.mark.parametrize("ds, msg", [
+    ([40 * ps] * 5 + [math.nan], "not a positive finite delay"),
+    ([40 * ps] * 5 + [-1 * ps], "not a positive finite delay"),
+    ([40 * ps] * 5, "6 efforts and 5 delays"),
+])
+def test_fit_garbled_input_fails(ds, msg):
+    with pytest.raises(YocinError, match=msg):
+        effort.fit(HS, ds, "garbled")
+
+
+# --- the slowest state --------------------------------------------------------------------------------
+
+def sweep(k: int, b_ps: float, a_ps: float = 40.0) -> effort.Sweep:
+    d = [(a_ps + b_ps * h) * ps for h in HS]
+    return effort.Sweep("A", "Y", "negative_unate", {"B": k}, k, tuple(HS), {"rise": d, "fall": d},
+                        {"rise": d, "fall": d}, {"rise": 50 * ps, "fall": 50 * ps})
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_state_is_the_largest_slope_in_either_order(order):
+    sw = [sweep(0, 10.0, a_ps=60.0), sweep(1, 12.0, a_ps=40.0)]
+    cands = [(s, s.fits("t")) for s in (sw[order[0]], sw[order[1]])]
+    s, f = effort.slowest(cands, "t")
+    assert s.k == 1 and f["mean"].b == near(12 * ps)
+
+
+def test_slowest_state_tie_keeps_the_first_side_state():
+    sw = [sweep(1, 12.0), sweep(0, 12.0)]
+    s, _ = effort.slowest([(x, x.fits("t")) for x in sw], "t")
+    assert s.k == 0
+
+
+# --- the sweep's own checks ---------------------------------------------------------------------------
+
+def inv_sweep_records(c_in: float, nominal: dict, d_of=lambda e, h: (40 + 12 * h) * ps):
+    cell = cells.get_cell(INV)
+    steps = session.build_steps(cell, TH, VDD, 1.5e-9, nldm_points=2, cap_points=2)
+    results = {}
+    for s in steps:
+        if s.kind != "effort":
+            continue
+        h = session.EFFORT_H[s.j]
+        oe = "fall" if s.edge == "rise" else "rise"
+        d = d_of(oe, h)
+        results[s.id] = dict(sl=nominal[f"slew_nom_{s.edge}"], ld=h * c_in, w_a=1e-10, w_b=2e-10,
+                             t_in=1.5e-10, t_out=1.5e-10 + d, o_a=1.6e-10, o_b=1.6e-10 + 2 * d,
+                             v_end=VDD if oe == "rise" else 0.0)
+    caps = {"A": {"rise": {"liberty": {"mean": c_in * 1.1}}, "fall": {"liberty": {"mean": c_in * 0.9}}}}
+    return cell, steps, results, caps
+
+
+NOM = {"slew_nom_rise": 114.659e-12, "slew_nom_fall": 65.712e-12}
+
+
+def test_sweeps_take_output_edges_and_efforts():
+    cell, steps, results, caps = inv_sweep_records(2.2e-15, NOM, d_of=lambda e, h: ((40 if e == "rise" else 30)
+                                                                                  + 12 * h) * ps)
+    (sw,) = effort.sweeps(cell, steps, results, caps, NOM, VDD)
+    assert sw.hs == tuple(HS)
+    # output rise comes from the falling input of the inverter, and keeps its own delays
+    assert sw.d["rise"][0] == near(52 * ps) and sw.d["fall"][0] == near(42 * ps)
+
+
+@pytest.mark.parametrize("field, factor, msg", [
+    ("ld", 1 + 2 * effort.LOAD_MATCH, "load is not h x C_in"),
+    ("ld", 2.0, "load is not h x C_in"),
+    ("sl", 1 + 2 * effort.SLEW_MATCH, "slew is not slew_nom_"),
+])
+def test_sweep_point_off_its_load_or_slew_fails(field, factor, msg):
+    cell, steps, results, caps = inv_sweep_records(2.2e-15, NOM)
+    sid = next(s.id for s in steps if s.kind == "effort" and s.j == 3 and s.edge == "fall")
+    results[sid][field] *= factor
+    with pytest.raises(YocinError, match=f"input fall .*h=4 .*{msg}"):
+        effort.sweeps(cell, steps, results, caps, NOM, VDD)
+
+
+def test_sweep_point_just_inside_its_load_passes():
+    cell, steps, results, caps = inv_sweep_records(2.2e-15, NOM)
+    sid = next(s.id for s in steps if s.kind == "effort" and s.j == 3)
+    results[sid]["ld"] *= 1 + effort.LOAD_MATCH / 2
+    assert effort.sweeps(cell, steps, results, caps, NOM, VDD)
+
+
+def test_sweep_point_whose_output_did_not_settle_fails():
+    cell, steps, results, caps = inv_sweep_records(2.2e-15, NOM)
+    sid = next(s.id for s in steps if s.kind == "effort" and s.edge == "rise")
+    results[sid]["v_end"] = 0.9
+    with pytest.raises(YocinError, match="output ends at 0.900 V"):
+        effort.sweeps(cell, steps, results, caps, NOM, VDD)
+
+
+# --- figures and what a missed fit holds back ---------------------------------------------------------
+
+def fits(a_ps, b_ps, bend=0.0):
+    ds = bent(bend) if bend else None
+    out = {}
+    for e in effort.FITS:
+        d = [x * (a_ps + b_ps * h) / (40 + 12 * h) for x, h in zip(ds, HS)] if ds else \
+            [(a_ps + b_ps * h) * ps for h in HS]
+        out[e] = effort.fit(HS, d, e)
+    return out
+
+
+def test_figures_against_a_hand_calculation():
+    """tau = 10 ps, a(inv) = 30 ps; the gate d = 60 + 14 h ps: g = 1.4, p = 6, p_inv = 3."""
+    inv = fits(30, 10)
+    gate = dict(fits=fits(60, 14), cell="x", pin="A")
+    f = effort.figures(inv, gate)
+    assert f["ok"] and f["g"] == near(1.4) and f["p"] == near(6.0)
+    assert f["g_rise"] == near(1.4) and f["p_fall"] == near(6.0)
+    assert effort.taus(inv)["rise"] == dict(tau=near(10 * ps), p_inv=near(3.0))
+
+
+def test_a_missed_fit_writes_no_figure_and_names_its_input():
+    inv = fits(30, 10)
+    inv["fall"] = effort.fit(HS, bent(0.06), "bent")
+    gate = dict(fits=fits(60, 14), cell="sky130_fd_sc_hd__nand2_1", pin="A")
+    f = effort.figures(inv, gate)
+    assert not f["ok"] and "g_fall" not in f and "p_fall" not in f and f["g_rise"] == near(1.4)
+    assert f["missing"]["fall"][1] == f"brief:R3:{INV}/A"
+    assert effort.taus(inv)["fall"] is None
+    gate["fits"]["rise"] = effort.fit(HS[:3], [1e-11, 2e-11, 3e-11], "three")
+    f = effort.figures(inv, gate)
+    assert f["missing"]["rise"][1] == "brief:R3:sky130_fd_sc_hd__nand2_1/A"
+
+
+def test_pending_rows_follow_the_missed_fits():
+    pend = {f"brief:R3:{INV}/A": ["inv_1/A g_fall, p_fall (fall fit: residual 8.83% over 5%)"]}
+    assert effort.pending_problems(pend, {f"brief:R3:{INV}/A", "brief:R3:quiet-clock-arcs"}) == []
+    (msg,) = effort.pending_problems(pend, {"brief:R3"})
+    assert f"needs the row brief:R3:{INV}/A" in msg
+    (msg,) = effort.pending_problems({}, {f"brief:R3:{INV}/A"})
+    assert "nothing is held back under it: drop the row" in msg
+
+
+# --- second simulation: FO4 inv_1 chain ---------------------------------------------------------------
+
+# measured at tt_025C_1v80 (reports/effort-tt_025C_1v80.md): inv_1 fits and the FO4 chain's delays
+TP = {"rise": dict(tau=16.248 * ps, p_inv=46.45 / 16.248), "fall": dict(tau=8.811 * ps, p_inv=40.51 / 8.811)}
+FO4 = {"rise": 116.92 * ps, "fall": 77.77 * ps}
+
+
+def test_fo4_check_passes_on_the_measured_figures():
+    chk = effort.fo4_check(FO4, TP)
+    assert chk["rise"]["ok"] and chk["fall"]["ok"]
+    assert chk["rise"]["predicted"] == near(111.442 * ps, rel=1e-4)
+
+
+def test_fo4_check_fails_a_factor_of_two_in_tau():
+    """tau doubled, a(inv_1) as measured (p_inv halved): tau (4 + p_inv) grows by 4 tau."""
+    doubled = {e: dict(tau=2 * v["tau"], p_inv=v["p_inv"] / 2) for e, v in TP.items()}
+    chk = effort.fo4_check(FO4, doubled)
+    assert not chk["rise"]["ok"] and not chk["fall"]["ok"]
+    halved = {e: dict(tau=v["tau"] / 2, p_inv=2 * v["p_inv"]) for e, v in TP.items()}
+    chk = effort.fo4_check(FO4, halved)
+    assert not chk["rise"]["ok"] and not chk["fall"]["ok"]
+
+
+def test_fo4_check_fails_a_swapped_edge():
+    chk = effort.fo4_check({"rise": FO4["fall"], "fall": FO4["rise"]}, TP)
+    assert not chk["rise"]["ok"] and not chk["fall"]["ok"]
+
+
+@pytest.mark.parametrize("ratio, ok", [(1.1499, True), (1.1501, False), (0.8501, True), (0.8499, False)])
+def test_fo4_check_at_its_bound(ratio, ok):
+    meas = TP["rise"]["tau"] * (4 + TP["rise"]["p_inv"]) / ratio
+    chk = effort.fo4_check({"rise": meas, "fall": FO4["fall"]}, TP)
+    assert chk["rise"]["ok"] is ok
+
+
+def test_fo4_edge_without_tau_is_not_compared_and_stands_pending():
+    tp = dict(TP, fall=None, mean=None)
+    chk = effort.fo4_check(FO4, tp)
+    assert chk["fall"]["ok"] is None and chk["rise"]["ok"]
+    inv = fits(30, 10)
+    inv["fall"] = effort.fit(HS, bent(0.06), "bent")
+    pend = effort.causes([], chk, inv)
+    assert list(pend) == [f"brief:R3:{INV}/A"] and "FO4 second simulation, output fall" in pend[f"brief:R3:{INV}/A"][0]
+
+
+FO4_LOG = ("RESULT block=fo4 d_rise=1.16921E-10 d_fall=7.77696E-11 s_in_rise=1.14713E-10 s_in_fall=6.2941E-11\n"
+           "RESULT end\n")
+
+
+def test_fo4_parse():
+    r = effort.fo4_parse(FO4_LOG, "fo4")
+    assert r["rise"] == 1.16921e-10 and r["fall"] == 7.77696e-11 and r["slew_in"]["fall"] == 6.2941e-11
+
+
+@pytest.mark.parametrize("garble, msg", [
+    (lambda t: t.replace("RESULT end\n", ""), "did not reach its end"),
+    (lambda t: t.splitlines()[0] + "\n" + t, "printed twice"),
+    (lambda t: t.replace(" s_in_fall", " x=1 s_in_fall"), "unknown key x"),
+    (lambda t: t.replace("d_fall=7.77696E-11", "d_fall="), "d_fall = '' is not a number"),
+    (lambda t: t.replace("d_fall=7.77696E-11", "d_fall=-7.7E-11"), "d_fall = -7.7000e-11 s is not positive"),
+    (lambda t: t.replace("block=fo4", "block=fo5"), "unknown or missing block 'fo5'"),
+    (lambda t: "RESULT end\n", "no FO4 figures"),
+])
+def test_fo4_parse_garbled_fails(garble, msg):
+    with pytest.raises(YocinError, match=msg):
+        effort.fo4_parse(garble(FO4_LOG), "fo4")
+
+
+def fo4_deck():
+    from yocin import kit as kitmod
+    from yocin import ROOT
+    kit = kitmod.load_kit()
+    return effort.fo4_render(kitmod.corner("tt_025C_1v80"), TH, nominal_result(), kit.models,
+                             ROOT / "netlists" / f"{INV}.spice", kit.supplies)
+
+
+def test_fo4_deck_is_five_stages_of_fan_out_four():
+    text = fo4_deck()
+    xs = re.findall(r"^(X\S+) (.*) sky130_fd_sc_hd__inv_1$", text, re.M)
+    assert len(xs) == 5 + 3 * 4 + 4
+    # every stage output n1..n5 is the input of four inv_1 (the next stage and side copies)
+    for k in range(1, 6):
+        assert sum(f" n{k} " in f" {nets} " and not nets.split()[-1] == f"n{k}"
+                   for _, nets in xs) >= 4, k
+    assert text.count("CD") == 3 * 4 + 4
+
+
+def test_fo4_chain_runs(tmp_path):
+    """One real run (~4 s): the measured stage sees the chain's own edges, whose slews lie near the
+    nominal job's FO4 slews (same stage, other loading of the stage before: within 10 %), and its rising
+    output is the slower, as in the nominal job."""
+    from yocin import ROOT
+    nom = nominal_result()
+    from yocin import kit as kitmod
+    kit = kitmod.load_kit()
+    deck = effort.fo4_render(kitmod.corner("tt_025C_1v80"), TH, nom, kit.models,
+                             ROOT / "netlists" / f"{INV}.spice", kit.supplies, run_dir=tmp_path)
+    r = effort.fo4_parse(session.run_ngspice(deck, tmp_path, "fo4chain", "fo4"), "fo4")
+    for e in ("rise", "fall"):
+        assert r["slew_in"][e] == near(nom[f"slew_nom_{e}"], rel=0.10), e
+    assert r["rise"] > r["fall"] > 0
