@@ -199,7 +199,7 @@ def test_pending_rows_follow_the_missed_fits():
 
 # --- second simulation: FO4 inv_1 chain ---------------------------------------------------------------
 
-# measured at tt_025C_1v80 (reports/effort-tt_025C_1v80.md): inv_1 fits and the FO4 chain's delays
+# measured at tt_025C_1v80 (the effort report for tt_025C_1v80): inv_1 fits and the FO4 chain's delays
 TP = {"rise": dict(tau=16.248 * ps, p_inv=46.45 / 16.248), "fall": dict(tau=8.811 * ps, p_inv=40.51 / 8.811)}
 FO4 = {"rise": 116.92 * ps, "fall": 77.77 * ps}
 
