@@ -1,4 +1,4 @@
-"""yocin's command line: extract, characterize, liberty, heldout, kitcap, bench, benchmark, libdiff, effort."""
+"""yocin's command line: extract, characterize, liberty, heldout, kitcap, bench, benchmark, libdiff, effort, chain."""
 
 from __future__ import annotations
 
@@ -47,7 +47,7 @@ def cmd_liberty(args) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
-    from yocin import bench, benchmark, effort, jobs, heldout, kitcap, libdiff
+    from yocin import bench, benchmark, chain, effort, jobs, heldout, kitcap, libdiff
     ap = argparse.ArgumentParser(prog="yocin", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("extract", help="Magic C-only extraction of the kit layouts into netlists/")
@@ -76,6 +76,7 @@ def main(argv: list[str] | None = None) -> int:
     bench.add_parser(sub)
     benchmark.add_parser(sub)
     libdiff.add_parser(sub)
+    chain.add_parser(sub)
     effort.add_parser(sub)
     args = ap.parse_args(argv)
     try:

@@ -1,0 +1,15 @@
+"""Post script of the signoff bench `chain` (A3, architecture 5.12): a thin entry point.
+
+signoff runs it after benches/chain.sp, from the project root, with SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD and
+SIGNOFF_TEMP set. It reads the deck's run.log, runs OpenSTA (sta/dcalc.tcl) on lib/$SIGNOFF_CORNER, prints
+chain_load_err_ratio, chain_path_err_ratio and the figures that are printed but not gated, and writes
+chain.json into $SIGNOFF_DIR. The logic and its tests: yocin.chain, tests/test_chain.py. Exit status 1 on any
+failure (missing file or figure, sta missing or crashed, an unparsed line).
+"""
+
+import sys
+
+from yocin.chain import post_main
+
+if __name__ == "__main__":
+    sys.exit(post_main())

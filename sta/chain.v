@@ -1,0 +1,12 @@
+// A3 chain (architecture 5.12): inv_1 -> nand2_1 (A; B tied high) -> inv_1, from the Liberty in lib/<corner>.
+// The one definition of the chain: yocin.chain reads it for the deck (benches/chain.sp.j2) and for OpenSTA
+// (sta/dcalc.tcl). Stages in path order; a tied side input is 1'b1 or 1'b0.
+module chain (in, out);
+  input in;
+  output out;
+  wire n1, n2;
+
+  sky130_fd_sc_hd__inv_1 u1 (.A(in), .Y(n1));
+  sky130_fd_sc_hd__nand2_1 u2 (.A(n1), .B(1'b1), .Y(n2));
+  sky130_fd_sc_hd__inv_1 u3 (.A(n2), .Y(out));
+endmodule
