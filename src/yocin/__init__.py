@@ -1,5 +1,6 @@
 """yocin: input-pin capacitance, logical effort and Liberty for extracted sky130_fd_sc_hd cells."""
 
+import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]  # the project's root (src/yocin/..)
@@ -20,3 +21,16 @@ def first_largest(candidates: list[tuple], where: str):
         if c[1] > best[1]:
             best = c
     return best[0]
+
+
+def git_state() -> dict:
+    """The commit a run or report is made at, and whether tracked files differ from it (untracked files, such
+    as the report being written, do not count); None where git can't tell."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = bool(subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                    capture_output=True, text=True, check=True).stdout.strip())
+    except (OSError, subprocess.CalledProcessError):
+        return {"commit": None, "dirty": None}
+    return {"commit": head, "dirty": dirty}

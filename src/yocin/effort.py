@@ -21,14 +21,13 @@ import argparse
 import datetime
 import json
 import math
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
 
-from yocin import ROOT, YocinError
+from yocin import ROOT, YocinError, git_state
 from yocin import session, timing, waveform
 
 INV = "sky130_fd_sc_hd__inv_1"
@@ -427,13 +426,10 @@ def report(corner: str, inv_fits: dict[str, Fit], tp: dict, rows: list[dict], fo
 
 
 def git_head() -> str:
-    try:
-        out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True).stdout.strip()
-    except OSError:
+    s = git_state()
+    if s["commit"] is None:
         return "no git"
-    return out.stdout.strip() + (" with uncommitted changes" if dirty else "") if out.returncode == 0 else "no git"
+    return s["commit"] + (" with uncommitted changes" if s["dirty"] else "")
 
 
 def run(args) -> int:
