@@ -8,12 +8,15 @@ the order of work, and `signoff/pending` lists what is not built or not met yet.
 
 Built now: all eight netlists (Magic C-only extraction of the kit layouts); inv_1 and nand2_1 at
 tt_025C_1v80 (pin capacitance rise, fall and Miller in every side-input state, capacitance tables,
-NLDM tables, Liberty); the held-out capacitance check; the kit capacitance median; two planted faults.
+NLDM tables, Liberty, logical effort g, p, tau with its FO4 second simulation); the held-out capacitance
+check; the kit capacitance median; the STA chain (OpenSTA's report_dcalc and path delays against ngspice
+on inv_1 -> nand2_1 -> inv_1); two planted faults.
 
 ## The two commands
 
     make bench    # set-up, characterise inv_1 and nand2_1 at tt_025C_1v80, print their pin table
-    make test     # set-up, pytest, the kit capacitance median, characterise again, signoff
+    make test     # set-up, pytest, the kit capacitance median, characterise again, logical effort and
+                  # its FO4 second simulation, signoff (with the chain bench)
 
 Both make their own Python environment (`.venv`, from `pyproject.toml`) on a fresh clone. yocin runs
 from the tree's own sources (`PYTHONPATH=src python -m yocin`), never from an installed copy, so a
@@ -36,10 +39,19 @@ and ERROR are not). The specification's part of its configuration is locked (`si
     yocin liberty --corner C --cells ...        Liberty and cap.json again from stored results
     yocin heldout --cell CELL                   A1: direct runs at points the capacitance model never saw
     yocin kitcap --corner C                     A2: capacitance median against the kit's Liberty (at most 10 %)
+    yocin effort --corner C [--report [PATH]]   R3: g, p, tau from the stored sessions and the FO4 second
+                                                simulation; fails on a miss, or on a missed fit that
+                                                signoff/pending does not list
+    yocin chain --write-deck | --check-deck     A3: render benches/chain.sp (the nominal point of every
+                                                corner in lib/), or check the committed one is fresh
+    yocin chain --simulate | --report           the chain by hand on netlists/; the report from a run
     yocin bench                                 the measured pin figures (the baseline comes later)
     yocin benchmark                             wall, transients, model load and overhead per session (a record)
 
-`make lib` characterises and copies the built models into `lib/<corner>/`, the committed copy.
+`make lib` characterises and copies the built models into `lib/<corner>/`, the committed copy;
+`make effort EFFORT_REPORT=reports/effort-<corner>.md` writes the committed effort report. The chain
+report comes from the chain bench's run (`signoff sim signoff/yocin.toml chain --corner C`, then
+`yocin chain --report --run build/signoff/yocin.sim.chain/spec/chain/C`).
 
 ## Definitions
 
@@ -55,12 +67,21 @@ and ERROR are not). The specification's part of its configuration is locked (`si
 - Liberty: rise/fall_capacitance = mean over sensitising states at the nominal point; capacitance =
   their mean; *_capacitance_range = (min, max) over every state and grid point. NLDM tables in the slowest
   sensitising side state at the nominal point; delay by the input/output thresholds (50 %).
+- Logical effort: block 2 of the session sweeps loads h x C_in (h = 1, 2, 3, 4, 6, 8; C_in = the pin's
+  `capacitance`) at slew_nom, in every sensitising state; d(h) = a + b h by least squares per output edge
+  and on the edge mean, in the state of largest mean slope; tau = b(inv_1), g = b / tau, p = a / tau.
+  A fit over 5 % residual or of fewer than 4 points writes no figure and stands on signoff/pending.
+- Chain (A3): OpenSTA loads a pin by its rise/fall_capacitance_range (top in max analysis, bottom in
+  min); the receivers' charge must lie in that bracket, the ngspice path in STA's [min, max] path
+  bracket, and the max-analysis path within 5 % of ngspice.
 
 ## Layout
 
 `decks/nominal.sp.j2` (block 0, once a corner), `decks/session.sp.j2` (the characterisation session: loops
 of ngspice's control language over pins, edges, side states, arcs and grids, one instance),
-`benches/heldout.sp.j2` (the held-out deck),
+`benches/heldout.sp.j2` (the held-out deck), `benches/fo4chain.sp.j2` (the FO4 chain of the effort check),
+`benches/chain.sp.j2` and the generated `benches/chain.sp` with `benches/chain_post.py` (the chain bench),
+`sta/chain.v` and `sta/dcalc.tcl` (the chain for OpenSTA),
 `liberty/cell.lib.j2`, `extract/magic_extract.tcl`, `src/yocin/`, `kits/`, `cells/`, `corners.toml`,
 `netlists/`, `lib/`, `reports/`, `signoff/`, `tests/` (with `tests/faults/*.patch`, deliberate test bugs
 that signoff plants in copies), `docs/review.md` (each design-review finding and what shows its fix).
