@@ -420,7 +420,7 @@ def test_real_run_at_a_corner_the_deck_does_not_hold(tmp_path):
     """Runs ngspice (it stops before the transient). tt_n40C_1v80 is a bench PVT point, never a Liberty corner, and
     no Liberty corner has 1.8 V and -40 C, so the deck holds no nominal point for it: the run fails visibly and
     prints no figure (a negative temperature also goes through the deck's corner match)."""
-    with pytest.raises(YocinError, match="ngspice exited with 1"):
+    with pytest.raises(YocinError, match="ngspice exited 1"):
         ch.simulate("tt_n40C_1v80", tmp_path)
     log = (tmp_path / "run.log").read_text()
     assert "this deck holds no nominal point at vdd 1.8 V and -40 C" in log

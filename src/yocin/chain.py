@@ -36,7 +36,8 @@ from pathlib import Path
 
 import jinja2
 
-from yocin import ROOT, YocinError, git_state
+from yocin import ROOT, YocinError, git_state, session
+from yocin.waveform import Edge, Thresholds
 
 CHAIN_V = ROOT / "sta" / "chain.v"
 DCALC = ROOT / "sta" / "dcalc.tcl"
@@ -377,13 +378,12 @@ def render_deck(chain: Chain, nominals: list[Nominal], header, supplies: dict[st
         ties = ", ".join(f"{p} tied {'high' if v else 'low'}" for p, v in s.ties)
         stages.append({"inst": s.inst, "cell": s.cell, "pin": s.pin, "in_net": s.in_net,
                        "pin_node": pin_node, "nodes": nodes, "ties": ties})
-    th = header
-    edges = [{"edge": e, "lower": _num(getattr(th, f"slew_lower_threshold_pct_{e}") / 100),
-              "upper": _num(getattr(th, f"slew_upper_threshold_pct_{e}") / 100),
-              "input": _num(getattr(th, f"input_threshold_pct_{e}") / 100),
-              "output": _num(getattr(th, f"output_threshold_pct_{e}") / 100)} for e in EDGES]
-    swing = {e: _num((getattr(th, f"slew_upper_threshold_pct_{e}") - getattr(th, f"slew_lower_threshold_pct_{e}"))
-                     / 100) for e in EDGES}
+    # the header's thresholds as shares of vdd (the deck scales them by the run's vdd), and the share of the
+    # swing between the slew thresholds: yocin.waveform's definitions
+    ed = {e: Edge(e, Thresholds.from_header(header), 1.0) for e in EDGES}
+    edges = [{"edge": e, "lower": _num(ed[e].v_lower), "upper": _num(ed[e].v_upper),
+              "input": _num(ed[e].v_threshold_in), "output": _num(ed[e].v_threshold_out)} for e in EDGES]
+    swing = {e: _num(ed[e].frac) for e in EDGES}
     corners = [{"name": n.corner, "vdd": _num(n.vdd), "temp": _num(n.temp),
                 "slew_rise": f"{_num(n.slew_rise_ps)}e-12", "slew_fall": f"{_num(n.slew_fall_ps)}e-12",
                 "load": f"{_num(n.load_ff)}e-15"} for n in nominals]
@@ -392,7 +392,8 @@ def render_deck(chain: Chain, nominals: list[Nominal], header, supplies: dict[st
     text = env.from_string(TEMPLATE.read_text()).render(
         description=chain.describe(), generator=GENERATOR, input=chain.input, output=chain.output,
         supplies=sup.replace(" = ", " at "), stages=stages, corners=corners, edges=edges, swing=swing,
-        settle=SETTLE_RAMPS, nets=chain.nets, cases=_cases(chain))
+        settle=SETTLE_RAMPS, nets=chain.nets, cases=_cases(chain),
+        step_per_ramp=session.STEP_PER_RAMP, step_per_stop=session.STEP_PER_STOP)
     return text
 
 
@@ -740,7 +741,7 @@ def measured(chain: Chain, fig: dict[str, float], header) -> Measured:
             if abs(vend - rail) > SETTLE_TOL * vdd:
                 raise YocinError(f"{net} {ne} (input {e}): {vend:.4g} V at the end of the settle time, not within "
                                  f"{SETTLE_TOL:.0%} of vdd of {rail:g} V")
-            swing = (getattr(header, f"slew_upper_threshold_pct_{ne}") - getattr(header, f"slew_lower_threshold_pct_{ne}")) / 100 * vdd
+            swing = Edge(ne, Thresholds.from_header(header), vdd).frac * vdd
             c = 0.0
             for s in chain.receivers(net):
                 q = fig[f"q_{s.receiver}_{e}"]
@@ -999,15 +1000,8 @@ def simulate(corner: str, work: Path) -> Path:
     lines = [title, f"* run by hand: `yocin chain --simulate --corner {corner}`; signoff writes its own header",
              f'.lib "{k.models}" {c.process}', f".temp {c.temp:g}", f".param vdd={c.vdd:g}"]
     lines += [f'.include "{n}"' for n in nets]
-    (work / "chain.sp").write_text("\n".join(lines) + "\n" + body)
-    ngspice = shutil.which("ngspice")
-    if not ngspice:
-        raise YocinError("ngspice is not on PATH")
-    with open(work / "run.log", "w") as out:
-        done = subprocess.run([ngspice, "-b", "chain.sp"], cwd=work, stdout=out, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
-    if done.returncode != 0:
-        raise YocinError(f"ngspice exited with {done.returncode} on {work / 'chain.sp'}; see {work / 'run.log'}")
+    # run.sp and run.log, the names signoff gives a deck run and its output
+    session.run_ngspice("\n".join(lines) + "\n" + body, work, "run", f"chain deck at {corner}")
     return work
 
 

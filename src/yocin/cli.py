@@ -34,14 +34,10 @@ def cmd_characterize(args) -> int:
 
 def cmd_liberty(args) -> int:
     """Liberty and cap.json again from stored results, with no simulation."""
-    import json
     from yocin import jobs
     for c in _cells(args):
         su = jobs.setup(c, args.corner)
-        rp = jobs.result_path(args.corner, c)
-        if not rp.is_file():
-            raise YocinError(f"{c} at {args.corner}: no stored result {rp}; run yocin characterize")
-        cp, lp = jobs.write_models(su, json.loads(rp.read_text()), Path(args.out))
+        cp, lp = jobs.write_models(su, jobs.stored_result(su), Path(args.out))
         print(f"wrote {lp} and {cp}")
     return 0
 

@@ -19,7 +19,6 @@ from __future__ import annotations
 
 import argparse
 import datetime
-import json
 import math
 import sys
 from dataclasses import dataclass
@@ -289,14 +288,7 @@ def cell_arcs(cell_name: str, corner: str) -> list[dict]:
     """The slowest-state arcs of one cell from its stored session result (fingerprint checked)."""
     from yocin import jobs, pincap
     su = jobs.setup(cell_name, corner)
-    rp = jobs.result_path(corner, cell_name)
-    if not rp.is_file():
-        raise YocinError(f"{cell_name} at {corner}: no stored result {rp}; run yocin characterize")
-    res = json.loads(rp.read_text())
-    if res.get("fingerprint") != su.fingerprint:
-        raise YocinError(f"{cell_name} at {corner}: stored result is from another deck, netlist, model or "
-                         f"ngspice; characterize again")
-    results = {int(k): v for k, v in res["steps"].items()}
+    results = {int(k): v for k, v in jobs.stored_result(su)["steps"].items()}
     vdd = su.corner.vdd
     frac = {e: waveform.Edge(e, su.th, vdd).frac for e in EDGES}
     caps = pincap.build(su.cell, su.steps, results, frac, vdd)

@@ -117,11 +117,26 @@ def simulate(su: Setup, resume: bool, progress=None) -> dict:
     return res
 
 
-def models_from(su: Setup, res: dict) -> tuple[dict, str]:
-    """cap.json data and Liberty text for one cell from its stored result."""
+def check_fingerprint(su: Setup, res: dict) -> None:
+    """A result is read only by the deck, netlist, models and ngspice that made it."""
     if res.get("fingerprint") != su.fingerprint:
         raise YocinError(f"{su.cell.name} at {su.corner.name}: stored result is from another deck, netlist, "
                          f"model or ngspice; characterize again")
+
+
+def stored_result(su: Setup) -> dict:
+    """The stored result of a session (no simulation); a missing or foreign one fails."""
+    rp = result_path(su.corner.name, su.cell.name, su.job)
+    if not rp.is_file():
+        raise YocinError(f"{su.cell.name} at {su.corner.name}: no stored result {rp}; run yocin characterize")
+    res = json.loads(rp.read_text())
+    check_fingerprint(su, res)
+    return res
+
+
+def models_from(su: Setup, res: dict) -> tuple[dict, str]:
+    """cap.json data and Liberty text for one cell from its stored result."""
+    check_fingerprint(su, res)
     results = {int(k): v for k, v in res["steps"].items()}
     vdd = su.corner.vdd
     frac = {e: Edge(e, su.th, vdd).frac for e in ("rise", "fall")}
