@@ -51,14 +51,18 @@ meas tran {{ prefix }}_b when v(s_{$pin})=$&wb {$edge}=1
 {%- macro pincap(i, j) -%}
 {{ drive() }}
 {{ steprule(settle) }}
-* outputs before the edge (for the held run) and every output loaded by ld (the free run)
+* every output loaded by ld; VOH_ at the other rail for the free run, where RH_ is open: a driven output
+* stays at its level, a floating one drifts off it (v_pre below)
 foreach o $outputs
-  let vh = vdd * pre_{$pin}_{$o}_{$edge}[$k]
+  let vh = vdd * (1 - pre_{$pin}_{$o}_{$edge}[$k])
   alter @voh_{$o}[dc] = $&vh
   alter cl_{$o} = $&ld
 end
 delete all
 save v(s_{$pin}) i(vms_{$pin})
+foreach o $outputs
+  save v(so_{$o})
+end
 * free run: RH open, the outputs follow the pin
 foreach o $outputs
   alter rh_{$o} = {{ r_free }}
@@ -67,11 +71,23 @@ tran $&tmax $&tstop 0 $&tmax
 {{ window("w") }}
 * pin charge: the pin's own ammeter over its window
 meas tran q_sw integ i(vms_{$pin}) from=w_a to=w_b
-set r_sw = "w_a=$&w_a w_b=$&w_b q_sw=$&q_sw"
+* v_pre: the largest distance of an output from its pre-edge level at tpre, before the edge (the held run
+* ties each output there, so the state must drive it to that rail)
+let v_pre = 0
+foreach o $outputs
+  meas tran vp_{$o} find v(so_{$o}) at=$&tpre
+  let dv = abs(vp_{$o} - vdd * pre_{$pin}_{$o}_{$edge}[$k])
+  if dv > v_pre
+    let v_pre = dv
+  end
+end
+set r_sw = "w_a=$&w_a w_b=$&w_b q_sw=$&q_sw v_pre=$&v_pre"
 set qsw = "$&q_sw"
 destroy all
-* held run: RH stiff, the outputs stay at their pre-edge level
+* held run: RH stiff, the outputs stay at their pre-edge level through VOH_
 foreach o $outputs
+  let vh = vdd * pre_{$pin}_{$o}_{$edge}[$k]
+  alter @voh_{$o}[dc] = $&vh
   alter rh_{$o} = {{ r_held }}
 end
 tran $&tmax $&tstop 0 $&tmax
@@ -164,6 +180,8 @@ let slnom_fall = $slew_nom_fall
 
 let vdd = {{ vdd }}
 let tstart = {{ "%.4e" % t_start }}
+* outputs are read before the edge at tpre (v_pre of block 1)
+let tpre = tstart / 2
 set pins = ( {{ pins|join(" ") }} )
 set outputs = ( {{ outs|join(" ") }} )
 
@@ -190,7 +208,7 @@ compose shs_{{ e.name }} values {{ shape[e.name].scale|join(" ") }}
 
 * side states of each pin: lv_<pin>_<input>[k] is that input's level in state k (a binary count over
 * the other inputs in port order; the pin's own entry is 0, its ramp replaces it); pre_<pin>_<out>_<edge>[k]
-* is the output's level before the edge; tab_<pin>[k] = 1 where state k sensitises an output (tables).
+* is the output's level before the edge; tab_<pin>[k] = 1 where state k sensitises an output (C_in, the table).
 * A list of one value gets a spare 0 after it: ngspice refuses to index a vector of length one.
 {%- for p in pins %}
 {%- for q in pins %}
@@ -261,9 +279,11 @@ end
 echo "RESULT block=cmax cmax=$&cmax tra=$&tra trb=$&trb"
 
 * block 1: pin capacitance, every pin, edge and side state at the nominal point (slew_nom of the edge,
-* load_nom); the tables C(slew, load) in every sensitising state
+* load_nom); the table C(slew, load) in the sensitising state of the largest C there (architecture 5.6)
 foreach pin $pins
   foreach edge rise fall
+    let cbig = 0
+    let kbig = -1
     foreach k {{ states|join(" ") }}
       let sl = slnom_{$edge}
       let ld = $load_nom
@@ -271,15 +291,22 @@ foreach pin $pins
       let on = tab_{$pin}[$k]
       if on
         * C_in of block 2: the free run's charge over the edge's swing between the slew thresholds
-        let cin_{$pin} = cin_{$pin} + abs($qsw) / (frac_{$edge} * vdd)
+        let cq = abs($qsw)
+        let cin_{$pin} = cin_{$pin} + cq / (frac_{$edge} * vdd)
         let nin_{$pin} = nin_{$pin} + 1
-        foreach i {{ range(cap_points)|join(" ") }}
-          foreach j {{ range(cap_points)|join(" ") }}
-            let sl = capslew[$i]
-            let ld = lmin * (cmax / lmin)^($j / {{ cap_points - 1 }})
-            {{ pincap("$i", "$j")|indent(12) }}
-          end
+        * the largest C: the largest charge (one edge, one swing); a tie keeps the first state
+        if cq > cbig
+          let cbig = cq
+          let kbig = $k
         end
+      end
+    end
+    set k = "$&kbig"
+    foreach i {{ range(cap_points)|join(" ") }}
+      foreach j {{ range(cap_points)|join(" ") }}
+        let sl = capslew[$i]
+        let ld = lmin * (cmax / lmin)^($j / {{ cap_points - 1 }})
+        {{ pincap("$i", "$j")|indent(8) }}
       end
     end
   end

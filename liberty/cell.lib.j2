@@ -1,6 +1,9 @@
 {#- yocin Liberty: one cell at one corner, a whole library (architecture 5.10). Rendered by yocin.liberty;
     every number comes from the project's own ngspice session, converted to the header's units there. -#}
 /* {{ generated }} */
+{%- for n in notes %}
+/* {{ n }} */
+{%- endfor %}
 library ("{{ library }}") {
     technology ("cmos");
     delay_model : "table_lookup";

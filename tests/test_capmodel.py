@@ -95,7 +95,8 @@ def test_save_load_round_trip(tmp_path):
     capmodel.save(p, model())
     got = capmodel.load(p)
     assert got["schema"] == capmodel.SCHEMA
-    assert got["pins"]["A"]["edges"]["fall"]["c_switching"] == T
+    # written to capmodel.DIGITS significant digits
+    assert got["pins"]["A"]["edges"]["fall"]["c_switching"] == [[float(f"{x:.7g}") for x in r] for r in T]
 
 
 def test_load_missing_file(tmp_path):
@@ -142,3 +143,21 @@ def test_load_no_pins(tmp_path):
     p.write_text(json.dumps({"schema": capmodel.SCHEMA, "pins": {}}))
     with pytest.raises(YocinError, match="no pins"):
         capmodel.load(p)
+
+
+def test_save_writes_rows_on_a_line_and_seven_digits(tmp_path):
+    """A table row a line, every float to 7 significant digits, and load() reads it back within that."""
+    data = {"cell": "x", "nominal": {"load_ff": 8.757760000000001, "n": 3},
+            "pins": {"A": {"edges": {e: {"slew_ps": [10.0, 1500.0], "load_ff": [0.5, 109.57400000000001],
+                                         "c_switching": [[2.0517314814814813, 2.06], [2.1, 2.2]],
+                                         "c_held": [[1.0, 1.0], [1.0, 1.0]], "miller": [[0.0, 0.1], [0.2, 0.3]],
+                                         "state": {"B": 1}, "output": "Y", "outputs_before": {"Y": 1}}
+                                     for e in ("rise", "fall")}}}}
+    p = tmp_path / "x.cap.json"
+    capmodel.save(p, data)
+    text = p.read_text()
+    assert '"nominal": {"load_ff": 8.75776, "n": 3}' in text
+    assert "[2.051731, 2.06]," in text and "109.574]" in text
+    back = capmodel.load(p)
+    assert back["pins"]["A"]["edges"]["rise"]["c_switching"][0][0] == pytest.approx(2.0517314814814813, rel=5e-7)
+    assert back["pins"]["A"]["edges"]["fall"]["state"] == {"B": 1}

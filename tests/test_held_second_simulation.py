@@ -136,6 +136,7 @@ def pairs(tmp_path_factory):
     steps = b.steps(nldm_points=2, cap_points=CAP_POINTS)
     deck = b.deck(nom, nldm_points=2, cap_points=CAP_POINTS)
     by_id, line = session.run(deck, tmp / "session", steps, CELL)
+    steps = session.resolve_tables(cell, steps, by_id)     # the table points in the deck's state
 
     netlist = ROOT / "netlists" / f"{CELL}.spice"
     ports = session.subckt_ports(netlist, CELL)
@@ -156,7 +157,7 @@ def pairs(tmp_path_factory):
         two = two_instance_deck(k.models, corner.process, corner.temp, vdd, netlist.resolve(), x_sw, x_hold,
                                 cell, s, rec, line["tra"], line["trb"], edge)
         rec2 = run_two_instance(two, tmp / f"point{n}", where + " (two-instance)")
-        c_sw2, c_held2, _ = pincap.step_caps(dict(rec2, sl=rec["sl"], ld=rec["ld"]), s.edge, edge.frac, vdd,
+        c_sw2, c_held2, _ = pincap.step_caps(dict(rec2, sl=rec["sl"], ld=rec["ld"], v_pre=rec["v_pre"]), s.edge, edge.frac, vdd,
                                              where + " (two-instance)")
         out.append((where, (c_sw, c_held), (c_sw2, c_held2)))
     return out

@@ -48,14 +48,29 @@ def test_value():
 
 
 def test_step_caps_miller_signed():
-    rec = dict(w_a=1e-10, w_b=2e-10, wh_a=1e-10, wh_b=2e-10, q_sw=2.16e-15, q_hold=2.376e-15)
+    rec = dict(w_a=1e-10, w_b=2e-10, wh_a=1e-10, wh_b=2e-10, q_sw=2.16e-15, q_hold=2.376e-15, v_pre=0.0)
     c_sw, c_hold, miller = pincap.step_caps(rec, "rise", FRAC, VDD, W)
     assert (c_sw, c_hold, miller) == near((2e-15, 2.2e-15, -0.2e-15), rel=1e-9)
 
 
 def test_step_caps_names_the_instance():
-    rec = dict(w_a=1e-10, w_b=2e-10, wh_a=2e-10, wh_b=1e-10, q_sw=2e-15, q_hold=2e-15)
+    rec = dict(w_a=1e-10, w_b=2e-10, wh_a=2e-10, wh_b=1e-10, q_sw=2e-15, q_hold=2e-15, v_pre=0.0)
     with pytest.raises(YocinError, match=f"{W} X_hold: window reversed"):
+        pincap.step_caps(rec, "rise", FRAC, VDD, W)
+
+
+@pytest.mark.parametrize("v_pre", [0.0, 0.099 * VDD])
+def test_step_caps_output_at_its_rail_passes(v_pre):
+    rec = dict(w_a=1e-10, w_b=2e-10, wh_a=1e-10, wh_b=2e-10, q_sw=2.16e-15, q_hold=2.376e-15, v_pre=v_pre)
+    pincap.step_caps(rec, "rise", FRAC, VDD, W)
+
+
+@pytest.mark.parametrize("v_pre", [0.101 * VDD, 0.5 * VDD, VDD])
+def test_step_caps_output_off_its_rail_fails(v_pre):
+    """An output floating or between the rails before the edge (v_pre past 10 % of vdd): the held run would
+    force it, so the step fails, named."""
+    rec = dict(w_a=1e-10, w_b=2e-10, wh_a=1e-10, wh_b=2e-10, q_sw=2.16e-15, q_hold=2.376e-15, v_pre=v_pre)
+    with pytest.raises(YocinError, match=f"{W}: an output sits {v_pre:.3f} V from its pre-edge rail"):
         pincap.step_caps(rec, "rise", FRAC, VDD, W)
 
 
@@ -87,7 +102,7 @@ def synthetic(c_nom, grids):
         s = Step(id=len(steps), block=1, pin="A", edge=edge, state=dict(state), k=0, sensitising=sens,
                  output="Y", kind=kind, i=i, j=j, held={"Y": 1 if edge == "rise" else 0})
         sign = 1 if edge == "rise" else -1
-        results[s.id] = dict(sl=sl, ld=ld, w_a=1e-10, w_b=2e-10, wh_a=1e-10, wh_b=2e-10,
+        results[s.id] = dict(sl=sl, ld=ld, w_a=1e-10, w_b=2e-10, wh_a=1e-10, wh_b=2e-10, v_pre=1e-9,
                              q_sw=sign * c * 1e-15 * FRAC * VDD, q_hold=sign * (c - 0.1) * 1e-15 * FRAC * VDD)
         steps.append(s)
 
@@ -149,4 +164,14 @@ def test_build_missing_table_point_fails():
     gone = next(s for s in steps if s.edge == "rise" and s.state == S2 and (s.i, s.j) == (0, 1))
     steps = [s for s in steps if s is not gone]
     with pytest.raises(YocinError, match="cell/A rise: table has 3 points"):
+        pincap.build(cell, steps, results, {"rise": FRAC, "fall": FRAC}, VDD)
+
+
+def test_build_output_off_its_rail_names_pin_edge_state():
+    """A held run's state whose output sits between the rails before the edge fails naming pin, edge, state."""
+    cell, steps, results = synthetic({"rise": [2, 3, 1], "fall": [2, 3, 1]},
+                                     {"rise": [GRID_1, GRID_2], "fall": [GRID_1, GRID_2]})
+    bad = next(s for s in steps if s.edge == "fall" and s.state == S3)
+    results[bad.id]["v_pre"] = 0.5 * VDD
+    with pytest.raises(YocinError, match=r"pin A edge fall state B=0,C=0 nominal .* an output sits 0.900 V"):
         pincap.build(cell, steps, results, {"rise": FRAC, "fall": FRAC}, VDD)

@@ -135,8 +135,10 @@ GARBLED = {
                     r"block 1 pin A edge fall state - table i=0 j=0: printed twice"),
     "point not in the plan": (lambda t: sub(t, B1_FALL_00, r"i=0 j=0", "i=0 j=2"),
                               r"a point the session does not have: RESULT block=1 pin=a edge=fall state=0 i=0 j=2"),
-    "state not in the plan": (lambda t: sub(t, B1_FALL_00, r"state=0", "state=1"),
+    "state not in the plan": (lambda t: sub(t, B1_NOM_RISE, r"state=0", "state=1"),
                               r"a point the session does not have: .*state=1"),
+    "table state not an index": (lambda t: sub(t, B1_FALL_00, r"state=0", "state=x"),
+                                 r"table state 'x' is not a state index"),
     "unknown key": (lambda t: sub(t, B1_FALL_00, r" q_hold=", " qq=1 q_hold="), r"unknown key qq"),
     "missing key": (lambda t: sub(t, B1_FALL_00, r" edge=fall", ""), r"RESULT line lacks edge"),
     "missing value": (lambda t: sub(t, B1_FALL_00, r" wh_b=\S+", ""), r"RESULT line lacks wh_b"),
@@ -246,3 +248,138 @@ def test_step_rule_by_hand_and_in_the_deck():
     for line in ("let tstop = t1 + 3*(tra + trb*ld) + 50p", "let tmax = tr/20", "if tmax > tstop/2000",
                  "let tmax = tstop/2000"):
         assert line in text, line
+
+
+# --- bad input: the cells file against the netlist, an output off its rail in a held run ---------------
+
+@pytest.mark.parametrize("inputs, outputs", [(["A", "B"], ["Y"]), ([], ["Y"]), (["A"], ["Y", "Z"]),
+                                             (["B"], ["Y"])])
+def test_cells_entry_unlike_subckt_ports_fails_naming_both(inputs, outputs):
+    """An input the netlist lacks, one it has and the file lacks, an extra output, a renamed input."""
+    from types import SimpleNamespace
+    b = jobs.basis(INV, CORNER)
+    nl = ROOT / "netlists" / f"{INV}.spice"
+    ports = session.subckt_ports(nl, INV)
+    cell = SimpleNamespace(name=INV, inputs=inputs, outputs={o: None for o in outputs})
+    with pytest.raises(YocinError, match=re.escape(f"inputs {inputs} and outputs {outputs} differ from the ports")
+                       + r".*\['A', 'Y'\]"):
+        session.check_ports(cell, ports, b.kit.supplies, nl)
+    session.check_ports(SimpleNamespace(name=INV, inputs=["A"], outputs={"Y": None}), ports, b.kit.supplies, nl)
+
+
+def test_cells_entry_unlike_subckt_ports_fails_in_render(tmp_path):
+    """The deck is never rendered for an entry whose pins are not the subckt's: a cells file naming inv_1
+    with an input B."""
+    f = tmp_path / "cells.toml"
+    f.write_text(f'[{INV}]\ninputs = ["A", "B"]\npin_class = {{ A = "switching", B = "switching" }}\n'
+                 'outputs.Y = { function = "!(A&B)" }\n')
+    cell = cells.load_cells(f)[INV]
+    b = jobs.basis(INV, CORNER)
+    with pytest.raises(YocinError, match=r"inputs \['A', 'B'\] .* differ from the ports of \.subckt "
+                                         rf"{INV} in .*: \['A', 'Y'\]"):
+        session.render(cell, b.corner, nominal_result(), TH, VDD, MAX_TR, b.kit.models, ROOT / "netlists",
+                       b.kit.supplies, nldm_points=2, cap_points=2)
+
+
+def test_session_output_between_rails_fails_the_held_step(tmp_path):
+    """A real 2 x 2 session (~6 s) of inv_1 with an 8 kOhm pull-up added on Y in a copy of its netlist: the
+    output still switches (block 2 runs), but with A high it sits more than 10 % of vdd above ground, off
+    its rail, so block 1's first falling-input step fails naming pin, edge and state."""
+    nl_dir = tmp_path / "netlists"
+    nl_dir.mkdir()
+    text = (ROOT / "netlists" / f"{INV}.spice").read_text()
+    text = text.replace("\n.ends", "\nRPULL Y VPWR 8k\n.ends")
+    assert "RPULL" in text
+    (nl_dir / f"{INV}.spice").write_text(text)
+    b = jobs.basis(INV, CORNER)
+    steps = b.steps(nldm_points=2, cap_points=2)
+    deck_text = b.deck(nominal_result(), nl_dir, nldm_points=2, cap_points=2, run_dir=tmp_path / "run")
+    by_id, _ = session.run(deck_text, tmp_path / "run", steps, INV)
+    first = next(s for s in steps if s.block == 1 and s.edge == "fall")
+    assert 0.1 * VDD < by_id[first.id]["v_pre"] < 0.5 * VDD
+    frac = {e: Edge(e, b.th, VDD).frac for e in ("rise", "fall")}
+    with pytest.raises(YocinError, match=r"block 1 pin A edge fall state - nominal .* an output sits 0\.\d+ V "
+                                         r"from its pre-edge rail"):
+        pincap.build(b.cell, steps, by_id, frac, VDD)
+
+
+# --- block 1's table state: the deck's pick, checked against the nominal charges -------------------------
+
+A221 = "sky130_fd_sc_hd__a221oi_2"
+
+
+def picked(charges, pick, other_pick=None):
+    """a221oi_2's plan on 2 x 2 grids with synthetic records: nominal charges of pin A1 rise by state
+    index (C proportional), every other nominal point 1 fC; each table point of A1 rise names `pick`
+    (its first one `other_pick` when given), every other table the pin's first sensitising state."""
+    cell = cells.get_cell(A221)
+    steps = session.build_steps(cell, TH, VDD, MAX_TR, nldm_points=2, cap_points=2)
+    lay = session.layout(cell)
+    res, first = {}, True
+    for s in steps:
+        if s.block != 1:
+            res[s.id] = {}
+            continue
+        sign = 1 if s.edge == "rise" else -1
+        mine = (s.pin, s.edge) == ("A1", "rise")
+        if s.kind == "nominal":
+            res[s.id] = dict(q_sw=sign * (charges.get(s.k, 1e-15) if mine else 1e-15))
+        else:
+            k = pick if mine else min(lay.tables[s.pin])
+            if mine and first and other_pick is not None:
+                k, first = other_pick, False
+            res[s.id] = dict(q_sw=sign * 1e-15, k=k)
+    return cell, steps, res
+
+
+def test_resolve_tables_fills_in_the_picked_state():
+    """A1's sensitising states are those with A2 = 1 and neither B1 & B2 nor C1: the pick of the largest
+    charge among them is taken, its state, output and outputs before the edge filled in."""
+    lay = session.layout(cells.get_cell(A221))
+    sens = sorted(lay.tables["A1"])
+    assert len(sens) == 3
+    cell, steps, res = picked({sens[0]: 4.0e-15, sens[1]: 4.2e-15, sens[2]: 4.1e-15}, sens[1])
+    out = session.resolve_tables(cell, steps, res)
+    tab = [s for s in out if s.block == 1 and s.kind == "table" and (s.pin, s.edge) == ("A1", "rise")]
+    assert len(tab) == 4 and all(s.k == sens[1] for s in tab)
+    assert all(s.state == lay.states["A1"][sens[1]] and s.output == "Y" and s.held == {"Y": 1} for s in tab)
+    assert all(s.k >= 0 for s in out)
+
+
+@pytest.mark.parametrize("order", [(4.2e-15, 4.0e-15), (4.0e-15, 4.2e-15)])
+def test_resolve_tables_pick_not_largest_fails(order):
+    """Unequal charges in both orders: a pick of the smaller one fails, naming both states."""
+    sens = sorted(session.layout(cells.get_cell(A221)).tables["A1"])
+    ch = {sens[0]: order[0], sens[1]: order[1], sens[2]: 1e-15}
+    small = sens[0] if order[0] < order[1] else sens[1]
+    big = sens[1] if small == sens[0] else sens[0]
+    cell, steps, res = picked(ch, small)
+    with pytest.raises(YocinError, match=rf"A1 rise: the deck's table state {small} .* is not the largest C "
+                                         rf"at the nominal point \(state {big},"):
+        session.resolve_tables(cell, steps, res)
+    cell, steps, res = picked(ch, big)
+    session.resolve_tables(cell, steps, res)
+
+
+def test_resolve_tables_near_tie_within_printed_digits_passes():
+    """The deck compares unrounded charges; within REPICK_TOL of the largest, its pick stands."""
+    sens = sorted(session.layout(cells.get_cell(A221)).tables["A1"])
+    q = 4.0e-15
+    cell, steps, res = picked({sens[0]: q, sens[1]: q * (1 - 0.5 * session.REPICK_TOL), sens[2]: 1e-15}, sens[1])
+    session.resolve_tables(cell, steps, res)
+    cell, steps, res = picked({sens[0]: q, sens[1]: q * (1 - 2 * session.REPICK_TOL), sens[2]: 1e-15}, sens[1])
+    with pytest.raises(YocinError, match="is not the largest C"):
+        session.resolve_tables(cell, steps, res)
+
+
+def test_resolve_tables_two_states_or_a_non_sensitising_one_fails():
+    lay = session.layout(cells.get_cell(A221))
+    sens = sorted(lay.tables["A1"])
+    quiet = next(k for k in range(len(lay.states["A1"])) if k not in lay.tables["A1"])
+    ch = {sens[0]: 4.2e-15, sens[1]: 4.0e-15, sens[2]: 4.1e-15}
+    cell, steps, res = picked(ch, sens[0], other_pick=sens[1])
+    with pytest.raises(YocinError, match=rf"A1 rise: table points in states \[{sens[0]}, {sens[1]}\], not one"):
+        session.resolve_tables(cell, steps, res)
+    cell, steps, res = picked(ch, quiet)
+    with pytest.raises(YocinError, match=f"A1 rise: the deck's table state {quiet} does not sensitise A1"):
+        session.resolve_tables(cell, steps, res)

@@ -86,10 +86,14 @@ def synthetic(d_nom, grids):
 
 G1 = [[10e-12, 40e-12], [20e-12, 70e-12]]
 G2 = [[15e-12, 50e-12], [30e-12, 90e-12]]
+# crosses G2: slower at (1, 1) only
+GX = [[10e-12, 40e-12], [20e-12, 95e-12]]
 
 
-@pytest.mark.parametrize("d1, d2, state, grid", [(50e-12, 60e-12, S2, G2), (60e-12, 50e-12, S1, G1)])
-def test_build_uses_slowest_state(d1, d2, state, grid):
+@pytest.mark.parametrize("d1, d2, state", [(50e-12, 60e-12, S2), (60e-12, 50e-12, S1)])
+def test_build_slowest_state_at_every_point(d1, d2, state):
+    """G2 is slower than G1 at every grid point: the table is G2's whichever state the nominal point picks;
+    where the pick is S1, all four points are listed as taken from another state."""
     cell, steps, results = synthetic({"rise": (d1, d2), "fall": (d1, d2)}, {"rise": (G1, G2), "fall": (G1, G2)})
     groups = timing.build(cell, steps, results, VDD)
     assert len(groups) == 1
@@ -99,25 +103,59 @@ def test_build_uses_slowest_state(d1, d2, state, grid):
     for out_edge in ("rise", "fall"):
         tb = g["tables"][out_edge]
         assert g["states"][out_edge] == state
-        assert tb["delay"] == near(grid, rel=1e-9)
-        assert tb["transition"] == near([[2 * x for x in r] for r in grid], rel=1e-9)
+        assert tb["delay"] == near(G2, rel=1e-9)
+        assert tb["transition"] == near([[2 * x for x in r] for r in G2], rel=1e-9)
         assert tb["slews"] == SLEWS and tb["loads"] == LOADS
+        assert len(g["per_point"][out_edge]) == (4 if state == S1 else 0)
+
+
+@pytest.mark.parametrize("d1, d2, n_other", [(60e-12, 50e-12, 3), (50e-12, 60e-12, 1)])
+def test_build_per_point_slowest_where_states_cross(d1, d2, n_other):
+    """GX is slower than G2 at (1, 1) only: each point takes the slower state's delay and transition,
+    in both orders of the nominal pick; the points not from the pick are listed with their state."""
+    cell, steps, results = synthetic({"rise": (d1, d2), "fall": (d1, d2)}, {"rise": (GX, G2), "fall": (GX, G2)})
+    g = timing.build(cell, steps, results, VDD)[0]
+    want = [[15e-12, 50e-12], [30e-12, 95e-12]]
+    for out_edge in ("rise", "fall"):
+        assert g["tables"][out_edge]["delay"] == near(want, rel=1e-9)
+        assert g["tables"][out_edge]["transition"] == near([[2 * x for x in r] for r in want], rel=1e-9)
+        pts = g["per_point"][out_edge]
+        assert len(pts) == n_other
+        if d1 > d2:
+            assert {(p["i"], p["j"]) for p in pts} == {(0, 0), (0, 1), (1, 0)} and all(p["state"] == S2 for p in pts)
+        else:
+            assert [(p["i"], p["j"], p["state"]) for p in pts] == [(1, 1, S1)]
+            assert pts[0]["delay"] / pts[0]["nominal_pick"] == near(95 / 90, rel=1e-9)
+    (note,) = [n for n in timing.per_point_notes([g]) if n.startswith("cell_rise")]
+    assert f"not the slowest at {n_other} of 4 grid points" in note
+
+
+def test_build_per_point_tie_keeps_the_nominal_pick():
+    """Equal delays at a point: the pick stays, and the point is not listed."""
+    tie = [[15e-12, 50e-12], [30e-12, 90e-12]]
+    cell, steps, results = synthetic({"rise": (60e-12, 50e-12), "fall": (60e-12, 50e-12)},
+                                     {"rise": (tie, G2), "fall": (tie, G2)})
+    g = timing.build(cell, steps, results, VDD)[0]
+    assert g["per_point"] == {"rise": [], "fall": []}
+    assert timing.per_point_notes([g]) == []
 
 
 def test_build_each_output_edge_its_own_state():
-    # input rise -> output fall slowest in S1; input fall -> output rise slowest in S2
+    # input rise -> output fall slowest in S1 at the nominal point; input fall -> output rise in S2
     cell, steps, results = synthetic({"rise": (60e-12, 50e-12), "fall": (50e-12, 60e-12)},
-                                     {"rise": (G1, G2), "fall": (G1, G2)})
+                                     {"rise": (G2, G1), "fall": (G1, G2)})
     g = timing.build(cell, steps, results, VDD)[0]
     assert g["states"] == {"fall": S1, "rise": S2}
-    assert g["tables"]["fall"]["delay"] == near(G1, rel=1e-9)
+    assert g["tables"]["fall"]["delay"] == near(G2, rel=1e-9)
     assert g["tables"]["rise"]["delay"] == near(G2, rel=1e-9)
+    assert g["per_point"] == {"rise": [], "fall": []}
 
 
 def test_build_delay_not_rising_with_load_fails():
     flat = [[15e-12, 50e-12], [30e-12, 30e-12]]      # equal at the largest slew: not rising
+    low = [[10e-12, 40e-12], [20e-12, 25e-12]]
     cell, steps, results = synthetic({"rise": (50e-12, 60e-12), "fall": (50e-12, 60e-12)},
-                                     {"rise": (G1, G2), "fall": (G1, flat)})
+                                     {"rise": (G1, G2), "fall": (low, flat)})
     with pytest.raises(YocinError, match="A->Y negative_unate output rise .* delay not rising with load"):
         timing.build(cell, steps, results, VDD)
 
@@ -126,7 +164,7 @@ def test_build_missing_grid_point_fails():
     cell, steps, results = synthetic({"rise": (50e-12, 60e-12), "fall": (50e-12, 60e-12)},
                                      {"rise": (G1, G2), "fall": (G1, G2)})
     gone = next(s for s in steps if s.edge == "rise" and s.state == S2 and (s.i, s.j) == (0, 1))
-    with pytest.raises(YocinError, match="A->Y negative_unate output fall: grid has 3 points"):
+    with pytest.raises(YocinError, match=r"A->Y negative_unate output fall state \{'B': 0\}: grid has 3 points"):
         timing.build(cell, [s for s in steps if s is not gone], results, VDD)
 
 

@@ -74,10 +74,34 @@ def load(path: Path) -> dict:
     return data
 
 
+DIGITS = 7     # significant digits a value is written with: the session prints its charges to 6
+
+
+def dumps(x, depth: int = 0) -> str:
+    """JSON text with each list of numbers and each object of scalars on one line (a table row a line), every
+    float to DIGITS significant digits; one key a line above that."""
+    def leaf(v) -> bool:
+        return not isinstance(v, (dict, list))
+
+    if isinstance(x, float):
+        return json.dumps(float(f"{x:.{DIGITS}g}"))
+    if isinstance(x, (list, dict)) and all(leaf(v) for v in (x.values() if isinstance(x, dict) else x)):
+        if isinstance(x, dict):
+            return "{" + ", ".join(f"{json.dumps(k)}: {dumps(v)}" for k, v in x.items()) + "}"
+        return "[" + ", ".join(dumps(v) for v in x) + "]"
+    pad, inner = " " * depth, " " * (depth + 1)
+    if isinstance(x, dict):
+        body = ",\n".join(f"{inner}{json.dumps(k)}: {dumps(v, depth + 1)}" for k, v in x.items())
+        return "{\n" + body + "\n" + pad + "}"
+    if isinstance(x, list):
+        return "[\n" + ",\n".join(inner + dumps(v, depth + 1) for v in x) + "\n" + pad + "]"
+    return json.dumps(x)
+
+
 def save(path: Path, data: dict) -> None:
     data = dict(data, schema=SCHEMA)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(path.suffix + ".tmp")
-    tmp.write_text(json.dumps(data, indent=1, sort_keys=False) + "\n")
+    tmp.write_text(dumps(data) + "\n")
     tmp.replace(path)

@@ -99,8 +99,9 @@ def render(cell, corner, header, area: float, supplies: dict[str, str], caps: di
                     vals=table([[t(x) for x in r] for r in wf]))
     env = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
                              loader=jinja2.FileSystemLoader(str(TEMPLATE.parent)))
+    from yocin.timing import per_point_notes
     return env.get_template(TEMPLATE.name).render(
-        generated=generated, library=f"yocin_{corner.name}_{cell.name}", h=header, corner=corner,
+        generated=generated, notes=per_point_notes(groups), library=f"yocin_{corner.name}_{cell.name}", h=header, corner=corner,
         cap_unit=(fmt(header.capacitive_load_unit[0]), header.capacitive_load_unit[1]),
         voltage_map=voltage_map, template=f"yocin_{len(slews)}x{len(loads)}",
         template_index_1=row(t(x) for x in slews), template_index_2=row(c(x) for x in loads),

@@ -12,6 +12,7 @@ pre-edge level.
 from __future__ import annotations
 
 from yocin import YocinError, first_largest
+from yocin.waveform import RAIL
 
 
 def capacitance(q: float, t_a: float, t_b: float, edge: str, frac: float, vdd: float, where: str) -> float:
@@ -31,7 +32,13 @@ def capacitance(q: float, t_a: float, t_b: float, edge: str, frac: float, vdd: f
 
 
 def step_caps(rec: dict, edge: str, frac: float, vdd: float, where: str) -> tuple[float, float, float]:
-    """(C_switching, C_held, Miller) in farads for one block-1 step record."""
+    """(C_switching, C_held, Miller) in farads for one block-1 step record. The held run ties each output to
+    its level before the edge, so the free run must find every output there (v_pre, the largest distance,
+    within RAIL of vdd): a state that leaves an output floating or between the rails fails the step."""
+    if not rec["v_pre"] <= RAIL * vdd:
+        raise YocinError(f"{where}: an output sits {rec['v_pre']:.3f} V from its pre-edge rail before the edge "
+                         f"(more than {RAIL:.0%} of vdd): floating or between the rails, so the held run "
+                         f"would force it")
     c_sw = capacitance(rec["q_sw"], rec["w_a"], rec["w_b"], edge, frac, vdd, where + " X_sw")
     c_hold = capacitance(rec["q_hold"], rec["wh_a"], rec["wh_b"], edge, frac, vdd, where + " X_hold")
     return c_sw, c_hold, c_sw - c_hold
@@ -43,14 +50,16 @@ def largest(states: list[tuple[dict, float]], where: str) -> dict:
 
 
 def build(cell, steps, results: dict[int, dict], frac: dict[str, float], vdd: float) -> dict:
-    """Per pin and edge: nominal states, tables in the largest-C sensitising state, Liberty figures.
+    """Per pin and edge: nominal states, the table in the largest-C sensitising state (the deck's pick, checked
+    in session.resolve_tables), Liberty figures.
 
     Returns {pin: {edge: {...}}, with figures in farads and seconds; the caller converts units.
     """
+    from yocin import session
     F = 1e15
     out: dict = {}
     tables: dict = {}
-    for s in steps:
+    for s in session.resolve_tables(cell, steps, results):
         if s.block != 1:
             continue
         rec = results[s.id]

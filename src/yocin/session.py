@@ -51,6 +51,10 @@ SETTLE = f"{SETTLE_TRANSITIONS}*(tra + trb*ld) + {SETTLE_MARGIN * 1e12:g}p"
 R_HELD = 1e-3
 R_FREE = 1e12
 EDGES = ("rise", "fall")
+REPICK_TOL = 2e-5    # the deck picks the table state on unrounded charges, yocin reads 6 printed digits
+
+
+TABLE_STATE = "pick"     # plan key of a block-1 table point: the deck picks its state (the largest C)
 
 
 @dataclass
@@ -61,7 +65,8 @@ class Step:
     pin: str
     edge: str                     # input edge: rise | fall
     state: dict                   # side-input levels
-    k: int                        # index of the state in cells.side_states(cell, pin)
+    k: int                        # index of the state in cells.side_states(cell, pin); -1: a block-1 table
+                                  # point, whose state the deck picks (resolve_tables fills it in)
     sensitising: bool
     kind: str                     # line | nominal | table | grid | effort (j: index of EFFORT_H)
     output: str = ""              # blocks 2, 3: the arc's output; block 1: the output its table serves
@@ -71,10 +76,11 @@ class Step:
     held: dict = field(default_factory=dict)     # output levels before the edge (0/1)
 
     def key(self) -> tuple[str, ...]:
-        """The point as its RESULT line names it (ngspice prints names in lower case)."""
+        """The point as its RESULT line names it (ngspice prints names in lower case); a block-1 table
+        point's state is the deck's pick, TABLE_STATE in the plan."""
         ij = ("nom" if self.i < 0 else str(self.i), "nom" if self.j < 0 else str(self.j))
         out = self.output.lower() if self.block in (2, 3) else ""
-        return (str(self.block), self.pin.lower(), out, self.edge, str(self.k), *ij)
+        return (str(self.block), self.pin.lower(), out, self.edge, TABLE_STATE if self.k < 0 else str(self.k), *ij)
 
     def where(self) -> str:
         st = ",".join(f"{k}={v}" for k, v in self.state.items()) or "-"
@@ -165,10 +171,11 @@ def build_steps(cell, th: "waveform.Thresholds", vdd: float, max_transition: flo
             for k, side in enumerate(states[pin]):
                 o = sens.get(k, next(iter(cell.outputs)))
                 add(pin, edge, side, k, k in sens, "nominal", o)
-                if k in sens:
-                    for i in range(cap_points):
-                        for j in range(cap_points):
-                            add(pin, edge, side, k, True, "table", o, i=i, j=j)
+            # the table, in the state the deck picks (largest C at the nominal point): filled in from its
+            # RESULT lines (resolve_tables)
+            for i in range(cap_points):
+                for j in range(cap_points):
+                    steps.append(Step(len(steps), 1, pin, edge, {}, -1, True, "table", i=i, j=j))
     for arc, ks in lay.arcs:
         for k in ks:
             for edge in EDGES:
@@ -184,6 +191,52 @@ def build_steps(cell, th: "waveform.Thresholds", vdd: float, max_transition: flo
                     for j in range(nldm_points):
                         add(arc.related_pin, edge, states[arc.related_pin][k], k, True, "grid", i=i, j=j, **kw)
     return steps
+
+
+def resolve_tables(cell, steps: list[Step], results: dict[int, dict]) -> list[Step]:
+    """The plan with each block-1 table point in the state its record names (the deck's pick, `k`): state,
+    output served and outputs before the edge filled in. One state per pin and edge, a sensitising one, and
+    the largest C at the nominal point (the free run's charge; within the printed digits, REPICK_TOL, as the
+    deck compared unrounded values): anything else fails."""
+    from dataclasses import replace
+    from yocin import cells as cellmod
+    picks: dict = {}
+    for s in steps:
+        if s.block == 1 and s.k < 0:
+            if "k" not in results[s.id]:
+                raise YocinError(f"{cell.name}: {s.where()}: the record names no table state")
+            picks.setdefault((s.pin, s.edge), set()).add(int(results[s.id]["k"]))
+    if not picks:
+        return steps
+    lay = layout(cell)
+    out = []
+    for s in steps:
+        if not (s.block == 1 and s.k < 0):
+            out.append(s)
+            continue
+        ks = picks[(s.pin, s.edge)]
+        where = f"{cell.name}/{s.pin} {s.edge}"
+        if len(ks) != 1:
+            raise YocinError(f"{where}: table points in states {sorted(ks)}, not one")
+        (k,) = ks
+        sens = lay.tables[s.pin]
+        if k not in sens:
+            raise YocinError(f"{where}: the deck's table state {k} does not sensitise {s.pin}")
+        side = lay.states[s.pin][k]
+        before = dict(side, **{s.pin: 0 if s.edge == "rise" else 1})
+        held = {o: cellmod.output_level(cell, o, before) for o in cell.outputs}
+        out.append(replace(s, state=dict(side), k=k, output=sens[k], held=held))
+    # the pick against the nominal points' charges
+    for (pin, edge), (k,) in picks.items():
+        qs = {s.k: abs(results[s.id]["q_sw"]) for s in steps
+              if s.block == 1 and s.kind == "nominal" and s.pin == pin and s.edge == edge and s.sensitising}
+        if k not in qs:
+            raise YocinError(f"{cell.name}/{pin} {edge}: no nominal point in the table state {k}")
+        if qs[k] < max(qs.values()) * (1 - REPICK_TOL):
+            big = max(qs, key=qs.get)
+            raise YocinError(f"{cell.name}/{pin} {edge}: the deck's table state {k} (charge {qs[k]:.5e} C) is not "
+                             f"the largest C at the nominal point (state {big}, {qs[big]:.5e} C)")
+    return out
 
 
 def step_rule(sl: float, ld: float, frac: float, tra: float, trb: float) -> dict[str, float]:
@@ -223,6 +276,17 @@ def subckt_ports(netlist: Path, name: str) -> list[str]:
         if len(f) >= 2 and f[0].lower() == ".subckt" and f[1] == name:
             return f[2:]
     raise YocinError(f"netlist {netlist} has no .subckt {name}")
+
+
+def check_ports(cell, ports: list[str], supplies: dict[str, str], netlist: Path) -> None:
+    """The cells file's inputs and outputs with the kit's supplies must be the netlist's subckt ports: an
+    input the netlist lacks would be driven into nothing, a port the file lacks would float."""
+    named = [*cell.inputs, *cell.outputs]
+    signal = [p for p in ports if p not in supplies]
+    if sorted(named) != sorted(signal) or len(ports) != len(signal) + len(supplies):
+        raise YocinError(f"{cell.name}: the cells file's inputs {list(cell.inputs)} and outputs "
+                         f"{list(cell.outputs)} differ from the ports of .subckt {cell.name} in {netlist}: "
+                         f"{signal} (supplies {sorted(p for p in ports if p in supplies)})")
 
 
 def include_path(p: Path, run_dir: Path | None) -> str:
@@ -268,6 +332,7 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
     states = lay.states
     dut_nl = Path(netlist_dir) / f"{cell.name}.spice"
     dut_ports = subckt_ports(dut_nl, cell.name)
+    check_ports(cell, dut_ports, supplies, dut_nl)
     nets = {p: f"s_{p}" for p in cell.inputs} | {o: f"so_{o}" for o in cell.outputs}
     dut_inst = instance("X_sw", dut_ports, cell.name, nets, supplies)
 
@@ -317,7 +382,7 @@ POINT_KEYS = {"1": ("pin", "edge", "state", "i", "j"),
               "3": ("pin", "out", "edge", "state", "i", "j"),
               "2l": ("pin", "out", "edge", "state"),
               "cmax": ()}
-VALUES = {"1": ("sl", "ld", "w_a", "w_b", "q_sw", "wh_a", "wh_b", "q_hold"),
+VALUES = {"1": ("sl", "ld", "w_a", "w_b", "q_sw", "v_pre", "wh_a", "wh_b", "q_hold"),
           "2": ("sl", "ld", "w_a", "w_b", "t_in", "t_out", "o_a", "o_b", "v_end"),
           "3": ("sl", "ld", "w_a", "w_b", "t_in", "t_out", "o_a", "o_b", "v_end"),
           "2l": ("a", "b", "cmax"),
@@ -403,12 +468,20 @@ def parse(text: str, steps: list[Step], cell: str) -> tuple[dict[int, dict], dic
         key = tuple(fields[k] for k in POINT_KEYS[block])
         if block in ("1", "2", "3"):
             pkey = (block, key[0], "" if block == "1" else key[1], *key[-4:])
+            table = block == "1" and pkey[-2] != "nom"
+            if table:
+                # a table point: the plan keys it by TABLE_STATE, the line names the deck's pick
+                pkey = (*pkey[:4], TABLE_STATE, *pkey[5:])
             s = plan.get(pkey)
             if s is None:
                 raise YocinError(f"{cell}: RESULT line for a point the session does not have: {line}")
             if s.id in by_id:
                 raise YocinError(f"{cell}: {s.where()}: printed twice")
             by_id[s.id] = numbers(fields, VALUES[block], f"{cell}: {s.where()}")
+            if table:
+                if not re.fullmatch(r"\d+", key[-3]):
+                    raise YocinError(f"{cell}: {s.where()}: table state {key[-3]!r} is not a state index: {line}")
+                by_id[s.id]["k"] = int(key[-3])
         elif block == "2l":
             if key in lines:
                 raise YocinError(f"{cell}: C_max line of {' '.join(key)} printed twice")

@@ -3,15 +3,16 @@
 Delay: the input's crossing of input_threshold_pct_<edge> to the output's crossing of
 output_threshold_pct_<out edge>. Transition: the time between the output's slew thresholds, in the
 order its edge meets them. Per arc and output edge, the table comes from the slowest sensitising side
-state at the nominal point (slew_nom of the input edge, load_nom): the largest delay there.
+state at the nominal point (slew_nom of the input edge, load_nom): the largest delay there. A table without
+`when` must hold the slowest side state at every point (signoff's arcs judge it so): where another state is
+slower at a grid point, that point's delay and transition are taken from the slowest state there, and the
+group lists those points (`per_point`) for the Liberty header's comment.
 """
 
 from __future__ import annotations
 
 from yocin import YocinError, first_largest
-from yocin.waveform import output_edge
-
-SETTLED = 0.10   # the output must end within 10 % of vdd of its final rail
+from yocin.waveform import RAIL, output_edge
 
 
 def measure(rec: dict, out_edge: str, vdd: float, where: str) -> tuple[float, float]:
@@ -19,14 +20,28 @@ def measure(rec: dict, out_edge: str, vdd: float, where: str) -> tuple[float, fl
     if not rec["o_a"] < rec["o_b"]:
         raise YocinError(f"{where}: output window reversed (o_a {rec['o_a']:.4e} >= o_b {rec['o_b']:.4e})")
     final = vdd if out_edge == "rise" else 0.0
-    if abs(rec["v_end"] - final) > SETTLED * vdd:
-        raise YocinError(f"{where}: output ends at {rec['v_end']:.3f} V, not within {SETTLED:.0%} of vdd of {final} V")
+    if abs(rec["v_end"] - final) > RAIL * vdd:
+        raise YocinError(f"{where}: output ends at {rec['v_end']:.3f} V, not within {RAIL:.0%} of vdd of {final} V")
     return rec["t_out"] - rec["t_in"], rec["o_b"] - rec["o_a"]
 
 
 def slowest(candidates: list[tuple[dict, float]], where: str) -> dict:
     """The state whose nominal delay is largest; ties keep the first in side-state order."""
     return first_largest(candidates, where)
+
+
+def grid_table(pts: list[tuple], where: str) -> tuple[list, list, list, list]:
+    """(slews, loads, delay[i][j], transition[i][j]) of one state's grid points (i, j, sl, ld, d, t)."""
+    ni = max(p[0] for p in pts) + 1
+    nj = max(p[1] for p in pts) + 1
+    if len(pts) != ni * nj or len({(p[0], p[1]) for p in pts}) != len(pts):
+        raise YocinError(f"{where}: grid has {len(pts)} points, not {ni} x {nj}")
+    slews, loads = [0.0] * ni, [0.0] * nj
+    delay = [[0.0] * nj for _ in range(ni)]
+    trans = [[0.0] * nj for _ in range(ni)]
+    for i, j, sl, ld, d, t in pts:
+        slews[i], loads[j], delay[i][j], trans[i][j] = sl, ld, d, t
+    return slews, loads, delay, trans
 
 
 def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
@@ -54,29 +69,65 @@ def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
     for (arc, out_edge), cands in nominal.items():
         where = f"{cell.name}: {arc[0]}->{arc[1]} {arc[2]} output {out_edge}"
         state = slowest(cands, where)
-        pts = grids.get((arc, out_edge, tuple(sorted(state.items()))))
-        if not pts:
-            raise YocinError(f"{where}: no grid in state {state}")
-        ni = max(p[0] for p in pts) + 1
-        nj = max(p[1] for p in pts) + 1
-        if len(pts) != ni * nj:
-            raise YocinError(f"{where}: grid has {len(pts)} points, not {ni} x {nj}")
-        slews, loads = [0.0] * ni, [0.0] * nj
+        # the nominal pick first: a tie at a grid point keeps it
+        order = [state] + [s for s, _ in cands if s != state]
+        tabs = []
+        for st in order:
+            pts = grids.get((arc, out_edge, tuple(sorted(st.items()))))
+            if not pts:
+                raise YocinError(f"{where}: no grid in state {st}")
+            tabs.append((st, grid_table(pts, f"{where} state {st}")))
+        slews, loads = tabs[0][1][0], tabs[0][1][1]
+        for st, (sl_, ld_, _, _) in tabs[1:]:
+            if sl_ != slews or ld_ != loads:
+                raise YocinError(f"{where}: state {st} has another grid than state {state}")
+        ni, nj = len(slews), len(loads)
         delay = [[0.0] * nj for _ in range(ni)]
         trans = [[0.0] * nj for _ in range(ni)]
-        for i, j, sl, ld, d, t in pts:
-            slews[i], loads[j], delay[i][j], trans[i][j] = sl, ld, d, t
+        per_point = []
+        for i in range(ni):
+            for j in range(nj):
+                # the slowest state at this point: the largest delay, the first in `order` on a tie
+                best = 0
+                for n in range(1, len(tabs)):
+                    if tabs[n][1][2][i][j] > tabs[best][1][2][i][j]:
+                        best = n
+                delay[i][j], trans[i][j] = tabs[best][1][2][i][j], tabs[best][1][3][i][j]
+                if best:
+                    per_point.append(dict(i=i, j=j, state=tabs[best][0], delay=delay[i][j],
+                                          nominal_pick=tabs[0][1][2][i][j]))
         for i in range(ni):
             for j in range(1, nj):
                 if delay[i][j] <= delay[i][j - 1]:
-                    raise YocinError(f"{where} state {state}: delay not rising with load at slew "
+                    raise YocinError(f"{where} (slowest state per point): delay not rising with load at slew "
                                      f"{slews[i]:.4e}: loads {loads[j - 1]:.4e} -> {loads[j]:.4e} give "
                                      f"{delay[i][j - 1]:.4e} -> {delay[i][j]:.4e}")
         g = groups.setdefault(arc, dict(related_pin=arc[0], output=arc[1], timing_sense=arc[2],
                                         timing_type="combinational", tables={}, states={}))
         g["tables"][out_edge] = dict(slews=slews, loads=loads, delay=delay, transition=trans)
         g["states"][out_edge] = state
+        g.setdefault("per_point", {})[out_edge] = per_point
     for arc, g in groups.items():
         if set(g["tables"]) != {"rise", "fall"}:
             raise YocinError(f"{cell.name}: {arc[0]}->{arc[1]} lacks a {'rise' if 'rise' not in g['tables'] else 'fall'} table")
     return list(groups.values())
+
+
+def per_point_notes(groups: list[dict]) -> list[str]:
+    """One line per table whose nominal pick is not the slowest state at every grid point (Liberty header)."""
+    out = []
+    for g in groups:
+        for out_edge in ("rise", "fall"):
+            pts = g.get("per_point", {}).get(out_edge, [])
+            if not pts:
+                continue
+            st = ", ".join(f"{k}={v}" for k, v in g["states"][out_edge].items()) or "none"
+            worst = max(p["delay"] / p["nominal_pick"] - 1 for p in pts)
+            n = len(g["tables"][out_edge]["slews"]) * len(g["tables"][out_edge]["loads"])
+            where = " ".join(f"({p['i']},{p['j']}):" + ",".join(f"{k}={v}" for k, v in p["state"].items())
+                             for p in pts)
+            out.append(f"cell_{out_edge}/{out_edge}_transition of {g['related_pin']}->{g['output']}: the "
+                       f"nominal point's slowest side state ({st}) is not the slowest at {len(pts)} of {n} "
+                       f"grid points; those take the slowest state there (delay up to {worst:+.2%}), "
+                       f"(slew index, load index):state {where}")
+    return out

@@ -9,6 +9,10 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+# an output is at a rail when within RAIL of vdd of it (signoff's logic check reads levels so): a held run's
+# pre-edge level and a step's settled end
+RAIL = 0.10
+
 
 @dataclass(frozen=True)
 class Thresholds:
