@@ -78,16 +78,18 @@ DIGITS = 7     # significant digits a value is written with: the session prints 
 
 
 def dumps(x, depth: int = 0) -> str:
-    """JSON text with each list of numbers and each object of scalars on one line (a table row a line), every
-    float to DIGITS significant digits; one key a line above that."""
+    """JSON text with each list of numbers and each object of scalars or of such objects on one line (a table
+    row, a nominal state a line), every float to DIGITS significant digits; one key a line above that."""
     def leaf(v) -> bool:
-        return not isinstance(v, (dict, list))
+        # a scalar, or an object of scalars (a side state, the outputs before the edge)
+        return not isinstance(v, (dict, list)) or (isinstance(v, dict) and all(
+            not isinstance(w, (dict, list)) for w in v.values()))
 
     if isinstance(x, float):
         return json.dumps(float(f"{x:.{DIGITS}g}"))
     if isinstance(x, (list, dict)) and all(leaf(v) for v in (x.values() if isinstance(x, dict) else x)):
         if isinstance(x, dict):
-            return "{" + ", ".join(f"{json.dumps(k)}: {dumps(v)}" for k, v in x.items()) + "}"
+            return "{" + ", ".join(f"{json.dumps(k)}: {dumps(v, depth)}" for k, v in x.items()) + "}"
         return "[" + ", ".join(dumps(v) for v in x) + "]"
     pad, inner = " " * depth, " " * (depth + 1)
     if isinstance(x, dict):
