@@ -65,14 +65,28 @@ def test_transients_nand2_1():
     input 0 or 1), one of which sensitises Y; two edges.
     block 2 (C_max line):       2 arcs x 1 state x 2 edges x 2 line loads                    =   8 runs
     block 1 (pin capacitance):  2 pins x 2 edges x (2 states at the nominal point
-                                + 1 sensitising state x CAP_POINTS^2 = 36) = 152 points x 2 = 304 runs
+                                + the table in the deck's pick, CAP_POINTS^2 = 100) = 408 points x 2 = 816 runs
     block 2 (effort sweep):     2 arcs x 1 state x 2 edges x 6 efforts h                     =  24 runs
     block 3 (NLDM):             2 arcs x 1 state x 2 edges x (1 nominal + NLDM_POINTS^2 = 64)  = 260 runs
-    total 596."""
-    assert (session.CAP_POINTS, session.NLDM_POINTS, session.LINE_LOADS) == (6, 8, (20e-15, 80e-15))
+    total 1108."""
+    assert (session.CAP_POINTS, session.NLDM_POINTS, session.LINE_LOADS) == (10, 8, (20e-15, 80e-15))
     assert session.EFFORT_H == (1, 2, 3, 4, 6, 8)
     th = Thresholds(20, 80, 20, 80, 50, 50, 50, 50)    # the kit header's (tt_025C_1v80)
     steps = session.build_steps(cells.get_cell("sky130_fd_sc_hd__nand2_1"), th, 1.8, 1.5e-9)
-    assert [sum(s.block == b for s in steps) for b in (1, 2, 3)] == [152, 8 + 24, 260]
+    assert [sum(s.block == b for s in steps) for b in (1, 2, 3)] == [408, 8 + 24, 260]
     assert sum(s.kind == "effort" for s in steps) == 24
-    assert benchmark.transients(steps) == 596
+    assert benchmark.transients(steps) == 1108
+
+
+def test_transients_a221oi_2():
+    """a221oi_2 (Y = !((A1&A2) | (B1&B2) | C1)): 5 pins of 16 side states; A1, A2, B1, B2 each sensitised in 3
+    of them (its partner at 1, the other pair not both 1, C1 = 0), C1 in 9: 21 arc states.
+    block 2 (C_max line):       21 states x 2 edges x 2 line loads                            =   84 runs
+    block 1 (pin capacitance):  5 pins x 2 edges x (16 nominal + one table of 100) = 1160 points x 2 = 2320 runs
+    block 2 (effort sweep):     21 states x 2 edges x 6 efforts                                =  252 runs
+    block 3 (NLDM):             21 states x 2 edges x 65                                       = 2730 runs
+    total 5386."""
+    th = Thresholds(20, 80, 20, 80, 50, 50, 50, 50)
+    steps = session.build_steps(cells.get_cell("sky130_fd_sc_hd__a221oi_2"), th, 1.8, 1.5e-9)
+    assert [sum(s.block == b for s in steps) for b in (1, 2, 3)] == [1160, 84 + 252, 2730]
+    assert benchmark.transients(steps) == 5386

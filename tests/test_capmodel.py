@@ -106,7 +106,7 @@ def test_load_missing_file(tmp_path):
 
 def test_load_not_json(tmp_path):
     p = tmp_path / "c.cap.json"
-    p.write_text('{"schema": "yocin-cap-1", "pins": ')
+    p.write_text('{"schema": "yocin-cap-2", "pins": ')
     with pytest.raises(YocinError, match="c.cap.json is not JSON"):
         capmodel.load(p)
 

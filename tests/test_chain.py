@@ -179,7 +179,7 @@ def test_capture_parses_every_line():
     assert sorted(Path(x).name for x in rep.libraries) == sorted(p.name for p in LIBDIR.glob("*.lib"))
     assert rep.units["time"] == "ns" and rep.units["capacitance"] == "pF"
     assert len(rep.arcs) == 3 * 2 * 2 and len(rep.paths) == 4
-    assert rep.paths[("rise", "max")].arrival == pytest.approx(0.158973, abs=1e-9)
+    assert rep.paths[("rise", "max")].arrival == pytest.approx(0.159007, abs=1e-9)
 
 
 @pytest.mark.parametrize("garble", [

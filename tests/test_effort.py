@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from yocin import YocinError, cells, effort, session
+from yocin import ROOT, YocinError, cells, effort, session
 from yocin.waveform import Thresholds
 
 from common import near, nominal_result
@@ -298,3 +298,64 @@ def test_fo4_chain_runs(tmp_path):
     for e in ("rise", "fall"):
         assert r["slew_in"][e] == near(nom[f"slew_nom_{e}"], rel=0.10), e
     assert r["rise"] > r["fall"] > 0
+
+
+# --- the stack each input sits in ----------------------------------------------------------------------
+
+SUPPLIES = {"VGND": "ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "power"}
+
+
+def test_stacks_heights_positions_and_fingers(tmp_path):
+    """A hand-made AOI21-like netlist: NMOS A (two parallel fingers) over B to ground, C alone; PMOS A and B
+    in parallel under C. Fingers between the same nets are one step; positions count from the output."""
+    nl = tmp_path / "x.spice"
+    nl.write_text(".subckt x A B C VGND VNB VPB VPWR Y\n"
+                  "X0 Y A m VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                  "X1 m A Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                  "X2 m B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                  "X3 Y C VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                  "X4 VPWR A q VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+                  "X5 q B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+                  "X6 Y C q VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n")
+    st = effort.stacks(nl, "x", "Y", SUPPLIES)
+    assert st["A"] == {"n": {(2, 1)}, "p": {(2, 2)}}
+    assert st["B"] == {"n": {(2, 2)}, "p": {(2, 2)}}
+    assert st["C"] == {"n": {(1, 1)}, "p": {(2, 1)}}
+    assert effort.stack_words(st["A"]) == "NMOS 2-high at 1, PMOS 2-high at 2"
+
+
+def test_stacks_of_the_committed_netlists():
+    """nand4_1: A next to the output, D next to ground; a221oi_2: the PMOS three-high, C1 next to Y."""
+    n4 = effort.stacks(ROOT / "netlists" / "sky130_fd_sc_hd__nand4_1.spice", "sky130_fd_sc_hd__nand4_1", "Y", SUPPLIES)
+    assert [n4[p]["n"] for p in "ABCD"] == [{(4, 1)}, {(4, 2)}, {(4, 3)}, {(4, 4)}]
+    a2 = effort.stacks(ROOT / "netlists" / "sky130_fd_sc_hd__a221oi_2.spice", "sky130_fd_sc_hd__a221oi_2", "Y",
+                       SUPPLIES)
+    assert a2["C1"] == {"n": {(1, 1)}, "p": {(3, 1)}} and a2["A2"] == {"n": {(2, 2)}, "p": {(3, 3)}}
+
+
+def test_stacks_without_a_path_fails(tmp_path):
+    nl = tmp_path / "x.spice"
+    nl.write_text(".subckt x A VGND VNB VPB VPWR Y\nX0 Y A m VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    with pytest.raises(YocinError, match="no transistor path from Y to a rail"):
+        effort.stacks(nl, "x", "Y", SUPPLIES)
+
+
+# --- the self-load second simulation in the effort command ----------------------------------------------
+
+def test_selfload_check_without_its_row_fails():
+    """The gate's own second simulation can't run without its effort row: an error, never a silent pass."""
+    with pytest.raises(YocinError, match="self-load second simulation needs the effort row of "
+                                         "sky130_fd_sc_hd__a221oi_2 A1"):
+        effort.selfload_check("tt_025C_1v80", [dict(cell="sky130_fd_sc_hd__nand2_1", pin="A")],
+                              {"rise": None, "fall": None, "mean": None}, nominal_result())
+
+
+def test_selfload_edges_not_compared_stand_pending():
+    """An edge without tau stands under inv_1's key; one whose row lacks g and p under the gate's own key;
+    a compared edge holds nothing back."""
+    c = lambda tau, ok: dict(tau=tau, g_ok=ok, why="why")  # noqa: E731
+    pend = effort.causes([], {e: dict(ok=True) for e in effort.EDGES}, {},
+                         {"rise": c(16e-12, True), "fall": c(None, None), "mean": c(12e-12, None)})
+    assert pend[effort.inv_key()] == ["a221oi_2/A1 self-load second simulation, output fall (why)"]
+    assert pend["brief:R3:sky130_fd_sc_hd__a221oi_2/A1"] == ["a221oi_2/A1 self-load second simulation, edge mean (why)"]
+    assert len(pend) == 2

@@ -15,7 +15,7 @@ import numpy as np
 
 from yocin import YocinError
 
-SCHEMA = "yocin-cap-1"
+SCHEMA = "yocin-cap-2"   # 2: no c_held (C_switching - Miller), nominal states without outputs_before
 
 
 def _bracket(axis: np.ndarray, x: float, name: str) -> tuple[int, float]:
@@ -68,7 +68,7 @@ def load(path: Path) -> dict:
             e = p["edges"].get(edge)
             if not isinstance(e, dict):
                 raise YocinError(f"capacitance model {path}: pin {pin} has no {edge} edge")
-            for key in ("slew_ps", "load_ff", "c_switching", "c_held", "miller", "state", "output", "outputs_before"):
+            for key in ("slew_ps", "load_ff", "c_switching", "miller", "state", "output", "outputs_before"):
                 if key not in e:
                     raise YocinError(f"capacitance model {path}: {pin} {edge} lacks {key}")
     return data

@@ -11,8 +11,9 @@ residual above MAX_RESIDUAL writes no figure: the input stands on signoff/pendin
 Slowest sensitising state: the one whose edge-mean fit has the largest slope b (the weakest drive per unit
 of load, the largest g); ties keep the first in side-state order.
 Figures: tau = b(inv_1), per edge and on the mean; g = b(gate) / tau; p = a(gate) / tau; p_inv = a(inv_1) / tau.
-Second simulation: the FO4 delay of inv_1's middle stage in a five-stage FO4 inv_1 chain
-(benches/fo4chain.sp.j2), per output edge, against tau (4 + p_inv) of the same edge, within FO4_BOUND.
+Second simulations: the FO4 delay of inv_1's middle stage in a five-stage FO4 inv_1 chain
+(benches/fo4chain.sp.j2), per output edge, against tau (4 + p_inv) of the same edge, within FO4_BOUND; and
+SELFLOAD's input driving copies of its own pin (yocin.selfload), slope and intercept against its g and p.
 """
 
 from __future__ import annotations
@@ -41,6 +42,7 @@ FO4_STAGES = 5
 FO4_MEASURED = 3        # the middle stage: driven and loaded by chain stages, not by the ramp or the end
 FO4_SETTLE = 2e-9       # time between the chain's rising and falling input, and after the fall
 EDGES = ("rise", "fall")
+SELFLOAD = ("sky130_fd_sc_hd__a221oi_2", "A1")    # the gate whose own effort a second simulation checks
 PENDING = ROOT / "signoff" / "pending"
 REPORT_DIR = ROOT / "reports"
 
@@ -204,6 +206,60 @@ def taus(inv_fits: dict[str, Fit]) -> dict:
             for e in FITS}
 
 
+# --- the stack each input sits in, from the netlist ----------------------------------------------------------
+
+def stacks(netlist: Path, cell: str, output: str, supplies: dict[str, str]) -> dict[str, dict[str, set]]:
+    """Per input (gate net) and device type ("n", "p"): the (height, position) of every series path from the
+    output to its rail (NMOS to ground, PMOS to power) through one of its devices; position 1 is next to
+    the output. Parallel fingers between the same nets are one step of the path. Read from the subckt's
+    transistor lines (X<n> drain gate source bulk model ...)."""
+    rail = {"n": next(p for p, r in supplies.items() if r == "ground"),
+            "p": next(p for p, r in supplies.items() if r == "power")}
+    devs: dict[str, set] = {"n": set(), "p": set()}
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        f = line.split()
+        if not f:
+            continue
+        if f[0].lower() == ".subckt":
+            inside = len(f) > 1 and f[1] == cell
+            continue
+        if f[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and f[0][0] in "XxMm" and len(f) >= 6:
+            model = f[5].lower()
+            kind = "n" if "nfet" in model else "p" if "pfet" in model else None
+            if kind:
+                d, g, s = f[1], f[2], f[3]
+                devs[kind].add((min(d, s), max(d, s), g))
+    out: dict[str, dict[str, set]] = {}
+    for kind, ds in devs.items():
+        def walk(node, seen, path):
+            if node == rail[kind]:
+                for pos, g in enumerate(path, 1):
+                    out.setdefault(g, {"n": set(), "p": set()})[kind].add((len(path), pos))
+                return
+            for a, b, g in ds:
+                if node in (a, b):
+                    nxt = b if node == a else a
+                    if nxt not in seen and nxt != rail["p" if kind == "n" else "n"]:
+                        walk(nxt, seen | {nxt}, path + [g])
+        walk(output, {output}, [])
+    if not out:
+        raise YocinError(f"{netlist}: no transistor path from {output} to a rail in .subckt {cell}")
+    return out
+
+
+def stack_words(st: dict[str, set]) -> str:
+    """'NMOS 2-high at 1, PMOS 3-high at 3': height and position (1 = next to the output) per type."""
+    parts = []
+    for kind, name in (("n", "NMOS"), ("p", "PMOS")):
+        hp = sorted(st.get(kind, ()))
+        parts.append(f"{name} " + (" or ".join(f"{h}-high at {p}" for h, p in hp) if hp else "none"))
+    return ", ".join(parts)
+
+
 # --- second simulation: FO4 inv_1 chain -----------------------------------------------------------------
 
 def fo4_render(corner, th, nominal: dict, models: Path, netlist: Path, supplies: dict[str, str],
@@ -295,6 +351,8 @@ def cell_arcs(cell_name: str, corner: str) -> list[dict]:
     out = arcs(cell_name, sweeps(su.cell, su.steps, results, caps, su.nominal, vdd))
     for a in out:
         a["c_in"] = c_in(caps, a["pin"])
+        st = stacks(ROOT / "netlists" / f"{cell_name}.spice", cell_name, a["output"], su.kit.supplies)
+        a["stack"] = st.get(a["pin"], {})
     return out
 
 
@@ -317,8 +375,9 @@ def evaluate(arcs_by_cell: dict[str, list[dict]]) -> tuple[dict, dict, list[dict
     return inv["fits"], taus(inv["fits"]), rows
 
 
-def causes(rows: list[dict], chk: dict, inv_fits: dict[str, Fit]) -> dict[str, list[str]]:
-    """Pending key -> what it holds back: every figure not written, and each FO4 edge not compared."""
+def causes(rows: list[dict], chk: dict, inv_fits: dict[str, Fit], self_chk: dict | None = None) -> dict[str, list[str]]:
+    """Pending key -> what it holds back: every figure not written, and each edge of a second simulation not
+    compared."""
     out: dict[str, list[str]] = {}
     for r in rows:
         for e, (why, key) in r["missing"].items():
@@ -328,6 +387,11 @@ def causes(rows: list[dict], chk: dict, inv_fits: dict[str, Fit]) -> dict[str, l
         if chk[e]["ok"] is None:
             out.setdefault(inv_key(), []).append(f"FO4 second simulation, output {e} (no tau_{e}: "
                                                  f"inv_1 {e} fit {inv_fits[e].why()})")
+    for e, c in (self_chk or {}).items():
+        if c["g_ok"] is None:
+            key = inv_key() if c["tau"] is None else f"brief:R3:{SELFLOAD[0]}/{SELFLOAD[1]}"
+            out.setdefault(key, []).append(f"{_short(SELFLOAD[0])}/{SELFLOAD[1]} self-load second simulation, "
+                                           f"{'edge mean' if e == 'mean' else f'output {e}'} ({c['why']})")
     return out
 
 
@@ -336,7 +400,7 @@ def _short(cell: str) -> str:
 
 
 def report(corner: str, inv_fits: dict[str, Fit], tp: dict, rows: list[dict], fo4: dict, chk: dict,
-           pend: dict[str, list[str]], run: str) -> str:
+           pend: dict[str, list[str]], run: str, self_lines: list[str] = ()) -> str:
     ps = 1e12
     hs = ", ".join(f"{h:g}" for h in session.EFFORT_H)
 
@@ -378,11 +442,23 @@ def report(corner: str, inv_fits: dict[str, Fit], tp: dict, rows: list[dict], fo
             L.append(f"| {_short(r['cell'])} | {r['pin']} -> {r['output']} | {e} | {f.a * ps:.2f} | "
                      f"{f.b * ps:.3f} | {f.residual:.2%} | {', '.join(f'{x * ps:.2f}' for x in ds)} | "
                      f"{', '.join(f'{(d - f.a - f.b * h) * ps:+.2f}' for h, d in zip(sw.hs, ds))} |")
-    nand = [r for r in rows if _short(r["cell"]) == "nand2_1"]
-    if nand:
-        L += ["", "nand2_1 beside the lecture's two-input NAND (g = 4/3, p = 2), compared only, not a pass mark:",
-              "", "| input | g | 4/3 | p | 2 |", "|---|---|---|---|---|"]
-        L += [f"| {r['pin']} | {num(r, 'g')} | 1.333 | {num(r, 'p')} | 2 |" for r in nand]
+    for short, n in (("nand2_1", 2), ("nand4_1", 4)):
+        nand = [r for r in rows if _short(r["cell"]) == short]
+        if nand:
+            # the lecture's n-input NAND: g = (n + 2) / 3, p = n (in units of p_inv)
+            gb = f"{(n + 2) / 3:.3f}"
+            L += ["", f"{short} beside the lecture's {n}-input NAND (g = (n + 2)/3 = {gb}, p = n = {n}), compared "
+                  "only, not a pass mark; the stack each input sits in (1 = next to the output):",
+                  "", f"| input | g | (n + 2)/3 | p | n | stack |", "|---|---|---|---|---|---|"]
+            L += [f"| {r['pin']} | {num(r, 'g')} | {gb} | {num(r, 'p')} | {n} | {stack_words(r['stack'])} |"
+                  for r in nand]
+    aoi = [r for r in rows if _short(r["cell"]) == "a221oi_2"]
+    if aoi:
+        ranked = sorted(aoi, key=lambda r: (-r["g"] if "g" in r else math.inf, r["pin"]))
+        L += ["", "a221oi_2's inputs ranked by g (edge mean; largest first), with the stack each sits in "
+              "(1 = next to the output):", "", "| rank | input | g | p | stack |", "|---|---|---|---|---|"]
+        L += [f"| {n} | {r['pin']} | {num(r, 'g')} | {num(r, 'p')} | {stack_words(r['stack'])} |"
+              for n, r in enumerate(ranked, 1)]
     L += ["", f"## Second simulation: FO4 inv_1 (bound {FO4_BOUND:.0%})", "",
           f"The middle stage (X{FO4_MEASURED}) of a {FO4_STAGES}-stage inv_1 chain (benches/fo4chain.sp.j2), each "
           "stage loaded by four inv_1 inputs (the side copies' outputs carry load_nom), the chain's input the "
@@ -402,6 +478,8 @@ def report(corner: str, inv_fits: dict[str, Fit], tp: dict, rows: list[dict], fo
         else:
             L.append(f"| {e} | {c['predicted'] * ps:.2f} | {c['measured'] * ps:.2f} | {c['error']:+.2%} | {sl} | "
                      f"{'within bound' if c['ok'] else 'OUTSIDE bound'} |")
+    if self_lines:
+        L += ["", *self_lines]
     L += ["", "## Not written (each on signoff/pending under its key)", ""]
     L += [f"- `{k}`: {'; '.join(v)}" for k, v in sorted(pend.items())] or ["- none"]
     missed = [(r, e) for r in rows for e in EDGES if not r["fits"][e].ok()]
@@ -430,12 +508,14 @@ def run(args) -> int:
     if INV not in cells:
         cells = [INV, *cells]
     inv_fits, tp, rows = evaluate({c: cell_arcs(c, args.corner) for c in cells})
-    fo4 = run_fo4(args.corner, nominalmod.obtain(args.corner, run_if_needed=False))
+    nominal = nominalmod.obtain(args.corner, run_if_needed=False)
+    fo4 = run_fo4(args.corner, nominal)
     chk = fo4_check(fo4, tp)
-    pend = causes(rows, chk, inv_fits)
+    self_chk, self_lines = selfload_check(args.corner, rows, tp, nominal)
+    pend = causes(rows, chk, inv_fits, self_chk)
     run_name = (f"`yocin effort --corner {args.corner}` at {git_head()}, {datetime.date.today().isoformat()}, "
                 f"on the stored sessions of {', '.join(_short(c) for c in cells)}")
-    text = report(args.corner, inv_fits, tp, rows, fo4, chk, pend, run_name)
+    text = report(args.corner, inv_fits, tp, rows, fo4, chk, pend, run_name, self_lines)
     print(text)
     if args.report:
         out = Path(args.report) if args.report != "-" else REPORT_DIR / f"effort-{args.corner}.md"
@@ -450,10 +530,31 @@ def run(args) -> int:
                   f"chain's {c['measured'] * 1e12:.2f} ps ({c['error']:+.2%}), outside {FO4_BOUND:.0%}",
                   file=sys.stderr)
             status = 1
+    for e, c in self_chk.items():
+        for k in ("g", "p"):
+            if c[f"{k}_ok"] is False:
+                print(f"yocin effort: self-load {_short(SELFLOAD[0])}/{SELFLOAD[1]} "
+                      f"{'edge mean' if e == 'mean' else f'output {e}'}: {k}2 {c[f'{k}2']:.3f} against {k} "
+                      f"{c[k]:.3f} ({c[f'{k}_err']:+.2%}), outside its bound", file=sys.stderr)
+                status = 1
     for msg in pending_problems(pend, pending_keys()):
         print(f"yocin effort: {msg}", file=sys.stderr)
         status = 1
     return status
+
+
+def selfload_check(corner: str, rows: list[dict], tp: dict, nominal: dict) -> tuple[dict, list[str]]:
+    """SELFLOAD's input driving copies of its own pin (yocin.selfload): its check and report lines. The
+    cell's effort row must be among the rows: without it the check can't run, and fails."""
+    from yocin import selfload
+    cell, pin = SELFLOAD
+    found = [r for r in rows if r["cell"] == cell and r["pin"] == pin]
+    if len(found) != 1:
+        raise YocinError(f"the self-load second simulation needs the effort row of {cell} {pin}: "
+                         f"add {cell} to --cells (its stored session)")
+    row = found[0]
+    chk = selfload.check(selfload.run(corner, cell, row, nominal), row, tp)
+    return chk, selfload.report_lines(chk, row)
 
 
 def pending_problems(pend: dict[str, list[str]], keys: set[str]) -> list[str]:

@@ -144,7 +144,7 @@ def load_model(path: Path, cell: str) -> dict:
                 if (not isinstance(a, list) or len(a) < 3 or not all(_is_number(x) and x > 0 for x in a)
                         or any(y <= x for x, y in zip(a, a[1:]))):
                     raise bad(f"{where} {axis} is not a rising list of at least 3 positive numbers: {a!r}")
-            for table in ("c_switching", "c_held", "miller"):
+            for table in ("c_switching", "miller"):
                 t = e[table]
                 if (not isinstance(t, list) or len(t) != len(e["slew_ps"])
                         or not all(isinstance(r, list) and len(r) == len(e["load_ff"]) and all(map(_is_number, r))

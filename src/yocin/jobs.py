@@ -158,11 +158,19 @@ def models_from(su: Setup, res: dict) -> tuple[dict, str]:
                             slew_fall_ps=float(nom["slew_nom_fall"]) * 1e12,
                             load_ff=float(nom["load_nom"]) * 1e15, cmax_ff=cmax * 1e15),
                pins={p: {"class": su.cell.pin_class[p],
-                         "edges": {e: {k: v for k, v in caps[p][e].items() if k != "liberty"}
-                                   for e in ("rise", "fall")}} for p in su.cell.inputs})
+                         "edges": {e: cap_edge(caps[p][e]) for e in ("rise", "fall")}} for p in su.cell.inputs})
     lib = liberty.render(su.cell, su.corner, su.header, su.kit.cell_area(su.cell.name), su.kit.supplies,
                          caps, groups, cmax, gen)
     return cap, lib
+
+
+def cap_edge(e: dict) -> dict:
+    """One pin edge as cap.json holds it: no Liberty figures, and nothing another entry gives (C_held =
+    C_switching - Miller; a nominal state's outputs before the edge follow from the cell's function)."""
+    out = {k: v for k, v in e.items() if k not in ("liberty", "c_held")}
+    out["nominal_states"] = [{k: v for k, v in s.items() if k not in ("c_held", "outputs_before")}
+                             for s in e["nominal_states"]]
+    return out
 
 
 def write_models(su: Setup, res: dict, out: Path) -> tuple[Path, Path]:

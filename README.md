@@ -6,17 +6,19 @@ OpenSTA and Yosys read; and, as it grows, derives logical effort (g, p, tau) and
 an ngspice option or a corner moves the load. The plan is the project's architecture; its section 9 is
 the order of work, and `signoff/pending` lists what is not built or not met yet.
 
-Built now: all eight netlists (Magic C-only extraction of the kit layouts); inv_1 and nand2_1 at
-tt_025C_1v80 (pin capacitance rise, fall and Miller in every side-input state, capacitance tables,
-NLDM tables, Liberty, logical effort g, p, tau with its FO4 second simulation); the held-out capacitance
-check; the kit capacitance median; the STA chain (OpenSTA's report_dcalc and path delays against ngspice
-on inv_1 -> nand2_1 -> inv_1); two planted faults.
+Built now: all eight netlists (Magic C-only extraction of the kit layouts); inv_1, nand2_1, nand4_1 and
+a221oi_2 at tt_025C_1v80 (pin capacitance rise, fall and Miller in every side-input state, capacitance
+tables, NLDM tables, Liberty, logical effort g, p, tau with two second simulations: the FO4 inv_1 chain and
+a221oi_2 driving copies of its own A1); the held-out capacitance check; the kit capacitance median; the STA
+chain (OpenSTA's report_dcalc and path delays against ngspice on inv_1 -> nand2_1 -> inv_1); three planted
+faults.
 
 ## The two commands
 
-    make bench    # set-up, characterise inv_1 and nand2_1 at tt_025C_1v80, print their pin table
+    make bench    # set-up, characterise inv_1, nand2_1, nand4_1 and a221oi_2 at tt_025C_1v80, print their
+                  # pin table
     make test     # set-up, pytest, the kit capacitance median, characterise again, logical effort and
-                  # its FO4 second simulation, signoff (with the chain bench)
+                  # its second simulations, signoff (with the chain bench)
 
 Both make their own Python environment (`.venv`, from `pyproject.toml`) on a fresh clone. yocin runs
 from the tree's own sources (`PYTHONPATH=src python -m yocin`), never from an installed copy, so a
@@ -63,10 +65,17 @@ report comes from the chain bench's run (`signoff sim signoff/yocin.toml chain -
   both measured once a corner by its nominal job (block 0); each cell session reads them as `set` variables.
   Slow-light point: the largest slew and smallest load of the grid.
 - Miller's held run: the same instance, its outputs tied to their pre-edge level through RH (1 mOhm; open,
-  1 TOhm, in every other run).
+  1 TOhm, in every other run). In the free run before it, RH's source sits at the other rail, so an output
+  that the side state leaves floating drifts; every output must sit within 10 % of vdd of its pre-edge
+  rail before the edge (v_pre), or the step fails naming pin, edge and state.
+- Capacitance table: 10 x 10 (slew x load), in the sensitising state with the largest C at the nominal
+  point, picked inside the deck and checked against the nominal points' charges by yocin.
 - Liberty: rise/fall_capacitance = mean over sensitising states at the nominal point; capacitance =
-  their mean; *_capacitance_range = (min, max) over every state and grid point. NLDM tables in the slowest
-  sensitising side state at the nominal point; delay by the input/output thresholds (50 %).
+  their mean; *_capacitance_range = (min, max) over every state at the nominal point and the table's grid
+  points. NLDM tables (no `when`) in the slowest sensitising side state at every grid point: the block-3
+  grid runs in every sensitising state, and a point where the nominal point's pick is not the slowest takes
+  the slowest state there, listed in the Liberty header's comment; delay by the input/output thresholds
+  (50 %).
 - Logical effort: block 2 of the session sweeps loads h x C_in (h = 1, 2, 3, 4, 6, 8; C_in = the pin's
   `capacitance`) at slew_nom, in every sensitising state; d(h) = a + b h by least squares per output edge
   and on the edge mean, in the state of largest mean slope; tau = b(inv_1), g = b / tau, p = a / tau.
