@@ -90,3 +90,16 @@ def test_transients_a221oi_2():
     steps = session.build_steps(cells.get_cell("sky130_fd_sc_hd__a221oi_2"), th, 1.8, 1.5e-9)
     assert [sum(s.block == b for s in steps) for b in (1, 2, 3)] == [1160, 84 + 252, 2730]
     assert benchmark.transients(steps) == 5386
+
+
+@pytest.mark.parametrize("cell, minutes", [("sky130_fd_sc_hd__nand4_1", 10), ("sky130_fd_sc_hd__a221oi_2", 20),
+                                           ("sky130_fd_sc_hd__inv_1", 5)])
+def test_budget_per_cell_just_inside_and_just_past(cell, minutes):
+    assert benchmark.within_budget(cell, minutes * 60 - 0.1, 100)
+    assert not benchmark.within_budget(cell, minutes * 60 + 0.1, 100)
+    assert not benchmark.within_budget(cell, 1.0, benchmark.BUDGET_MB + 1)
+
+
+def test_budget_of_a_cell_without_one_fails():
+    with pytest.raises(YocinError, match="sky130_fd_sc_hd__mux2i_1: no wall budget"):
+        benchmark.within_budget("sky130_fd_sc_hd__mux2i_1", 1.0, 1.0)

@@ -29,7 +29,10 @@ from yocin.waveform import Edge
 
 JOB = "benchmark"
 NAND2 = "sky130_fd_sc_hd__nand2_1"
-BUDGET_MIN = 5.0      # architecture 7: a Liberty session of inv_1 or nand2_1 at one corner, minutes
+# wall minutes a Liberty session of one cell at one corner may take: architecture 7 (inv_1, nand2_1; fa_1,
+# sdfxtp_1, the largest) and the nand4_1/a221oi_2 issue (nand4_1, a221oi_2); a cell without one is an error
+BUDGET_MIN = {"sky130_fd_sc_hd__inv_1": 5.0, NAND2: 5.0, "sky130_fd_sc_hd__nand4_1": 10.0,
+              "sky130_fd_sc_hd__a221oi_2": 20.0, "sky130_fd_sc_hd__fa_1": 30.0, "sky130_fd_sc_hd__sdfxtp_1": 30.0}
 BUDGET_MB = 300.0     # architecture 7: ngspice memory a process
 OVERHEAD_MAX = 0.10   # target: the session's overhead under 10 % of its wall time
 LEAN_MAX = 1.2        # target: a block-3 transient in the session within 1.2x of the lean deck's
@@ -37,6 +40,7 @@ SPEEDUP_MIN = 3.0     # target: a whole nand2_1 session at least 3x faster than 
 LIB_CHANGE_NOTE = 0.005  # a Liberty value that moved more than 0.5 % since the compared commit names its cause
 POINTS_TOL = 1e-3     # the lean deck runs the session's transients: block 3's time points agree this closely
 # a whole nand2_1 session at 2711b21 (two instances, unrolled deck), wall seconds, and where each figure is from
+BEFORE_TRANSIENTS = {("tt_025C_1v80", NAND2): 572}     # the nand2_1 session's plan at 2711b21 (6 x 6 tables)
 BEFORE = {("tt_025C_1v80", NAND2): (
     (222.0, "the benchmark report for tt_025C_1v80 as committed in 2711b21 (its header names 9737979)"),
     (112.0, "2711b21's own `yocin benchmark` run again on 2026-12-19, 8 CPUs, x86_64"),
@@ -216,10 +220,19 @@ def marked_run(deck: str, run_dir: Path, su, cell: str) -> dict:
     return dict(analysis=tran[1] - tran[0], points=pts[1] - pts[0], total=tran[1], wall=wall)
 
 
+def within_budget(cell: str, wall_s: float, rss_mb: float) -> bool:
+    """A session within its cell's wall budget (BUDGET_MIN) and BUDGET_MB; a cell without a budget fails."""
+    if cell not in BUDGET_MIN:
+        raise YocinError(f"{cell}: no wall budget in architecture 7 or its issue (benchmark.BUDGET_MIN)")
+    return wall_s <= BUDGET_MIN[cell] * 60 and rss_mb <= BUDGET_MB
+
+
 def bench(args) -> str:
     from yocin import jobs, nominal
 
     corner = args.corner
+    for cell in args.cells:
+        within_budget(cell, 0.0, 0.0)      # every cell has a budget before anything runs
     if args.lean_cell not in args.cells:
         raise YocinError(f"the lean-deck comparison needs {args.lean_cell} among --cells")
     if args.repeat < 1:
@@ -286,18 +299,18 @@ def report(args, nom_wall: float, rows: list[dict], leans: list[dict], sessions:
         "",
         "## Sessions",
         "",
-        f"Targets: overhead under {OVERHEAD_MAX:.0%} of wall; budget {BUDGET_MIN:.0f} min wall and "
+        f"Targets: overhead under {OVERHEAD_MAX:.0%} of wall; budget: the cell's wall minutes (column) and "
         f"{BUDGET_MB:.0f} MB a session.",
         "",
         "| cell | wall s | transients | model load s | analysis s | overhead s | overhead / wall | CPU s | "
-        "peak RSS MB (largest child so far) | budget |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "peak RSS MB (largest child so far) | budget min | budget |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for r in rows:
-        ok = r["wall"] <= BUDGET_MIN * 60 and r["rss"] <= BUDGET_MB
+        ok = within_budget(r["cell"], r["wall"], r["rss"])
         lines.append(f"| {r['cell']} | {r['wall']:.1f} | {r['n']} | {r['load']:.2f} | {r['analysis']:.2f} | "
                      f"{r['ov']:.2f} | {r['share']:.1%} ({met(r['share'] < OVERHEAD_MAX)}) | {r['cpu']:.1f} | "
-                     f"{r['rss']:.0f} | {'within' if ok else 'OVER'} |")
+                     f"{r['rss']:.0f} | {BUDGET_MIN[r['cell']]:.0f} | {'within' if ok else 'OVER'} |")
     lines += ["", f"Nominal job (FO4 inv_1, once a corner, run first): {nom_wall:.1f} s wall. Its deck prints "
               "no rusage lines, so it has no load / analysis split.", ""]
 
@@ -335,10 +348,14 @@ def report(args, nom_wall: float, rows: list[dict], leans: list[dict], sessions:
     if before is None or lc not in wall:
         lines += [f"No figure of {lc} at {corner} at 2711b21 to compare with.", ""]
     else:
-        lines += ["| 2711b21 wall s | from | now s | speed-up |", "|---|---|---|---|"]
+        n_then, n_now = BEFORE_TRANSIENTS[(corner, lc)], next(r["n"] for r in rows if r["cell"] == lc)
+        lines += [f"Transients: {n_then} at 2711b21, {n_now} now (the plan has grown since); the last column "
+                  "divides each wall time by its own transients, a figure beside the target, not its verdict.", "",
+                  "| 2711b21 wall s | from | now s | speed-up | speed-up a transient |", "|---|---|---|---|---|"]
         for s, src in before:
             x = s / wall[lc]
-            lines.append(f"| {s:.0f} | {src} | {wall[lc]:.1f} | {x:.1f}x ({met(x >= SPEEDUP_MIN)}) |")
+            lines.append(f"| {s:.0f} | {src} | {wall[lc]:.1f} | {x:.1f}x ({met(x >= SPEEDUP_MIN)}) | "
+                         f"{(s / n_then) / (wall[lc] / n_now):.1f}x |")
         lines.append("")
 
     if args.before:

@@ -16,7 +16,7 @@ signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run show
 | O5 / L2 | ramp/50 max step masked reltol | step rule max step = min(ramp/20, stop/2000) in `decks/session.sp.j2` and `benches/heldout.sp.j2`; change sets with `expect` and the reltol_loose flag come with the bench (step 7) | partly |
 | O6 | a shaped edge moved the kit median to 14.5 % | ramp tables; the median under the FO4 edge shape is measured as a study in the kit report for tt_025C_1v80 (its section on the edge shape names the run); the chain report for tt_025C_1v80 times the same chain with FO4-shape tables as a study: paths +7.1 / +4.3 % in max analysis (`chain_path_err_ratio` 1.43 against 0.56 with the ramp), so "shaped within 3 %" does not hold on this chain | shown |
 | L3 | pins the output cannot follow had no state | pin classes switching / quiet / clock in `cells/sky130_fd_sc_hd.toml`: `test_cells.py::test_description_errors`, `::test_ebufn_4_driver_off_is_not_sensitising`; heldout leaves Miller out on quiet pins: `test_heldout.py::test_quiet_pin_has_no_miller_and_no_slow_light_point`; sessions for quiet and clock pins come with ebufn_4 and sdfxtp_1 (steps 5, 6) | partly |
-| L4 | a left-out inv_1 removes chain cells; A2 could pass by deletion | kitcap keeps per-cell medians (`test_kitcap.py::test_cell_medians`) and the kit report keeps a left-out cell's median; the chain is read from `sta/chain.v` and built from the Liberty in `lib/<corner>`, the choice printed, a missing cell named (`test_chain.py::test_chain_v_is_the_first_chain`, `::test_a_cell_missing_from_the_corner_is_named`); the later chain (inv_1 -> nand4_1 -> a221oi_2) comes with those cells (step 3) | partly |
+| L4 | a left-out inv_1 removes chain cells; A2 could pass by deletion | kitcap keeps per-cell medians (`test_kitcap.py::test_cell_medians`) and the kit report keeps a left-out cell's median; the chain is read from `sta/chain.v` and built from the Liberty in `lib/<corner>`, the choice printed, a missing cell named (`test_chain.py::test_chain_v_is_the_first_chain`, `::test_a_cell_missing_from_the_corner_is_named`); the later chain (inv_1 -> nand4_1 -> a221oi_2) is not built: its cells are in lib/tt_025C_1v80, the chain stands on `signoff/pending` as `brief:A3:later-chain` | partly |
 | L5 | Miller of either sign; reversed integ window returns 0; one slew_nom for two edges | C(switching) > 0 and C(held) > 0, sign before absolute value, window order: `test_pincap.py::test_sign_wrong_or_zero_fails`, `::test_window_empty_or_reversed_fails`, `::test_step_caps_miller_signed`; heldout the same on its own deck: `test_heldout.py::test_results_fail_naming_the_item`; slew_nom per edge from block 0: `test_session.py::test_session_runs_inv_1` (rising FO4 slew above falling); Miller judged at the slow-light point by the heldout rows (signoff spec) | shown |
 | B1 | 12,000 forced steps, two instances: sessions of hours | step rule max step = min(ramp/20, stop/2000) under ngspice's error control, in `decks/session.sp.j2` and `benches/heldout.sp.j2`; one instance outside block 1: the session holds X_sw alone, its sources and loads, and no FO4 chain (block 0 is the corner's nominal job): `test_session.py::test_deck_loops_and_one_instance`; block 1's held run is the same instance with RH_<out> stiff, C_held unchanged against the two-instance deck at three nand2_1 points (`test_held_second_simulation.py`); wall time, transients, load and overhead per cell in the benchmark report for tt_025C_1v80, which names its run | shown |
 | B2 | vectors kept: ~35 GB a sdfxtp_1 session | `destroy all` after every step's RESULT line and `save` of the probed vectors only, in both decks; peak ngspice RSS 79 MB over both sessions (benchmark report for tt_025C_1v80, 9737979) | shown |
@@ -31,7 +31,7 @@ signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run show
 | case | what held | state |
 |---|---|---|
 | 1 | the locked limits hold no heldout or chain row and one corner, so the project's copy could ease a row | the lock now holds the heldout rows of inv_1 and nand2_1 (copied into `signoff/yocin.limits.toml`, dropped from `signoff/yocin.toml`); `test_signoff_config.py` holds every committed cell to a heldout row of max 1.0 at every corner, in the lock or the project file and not in both, and every `lib/` corner to a locked one; the chain rows and the other corners come with their parts (pending rows brief:A3, brief:corner:*) | fixed for the built cells |
-| 2 | the effort check uses inv_1 only, so a wrong C_in scale on other gates passes | R3 is built on inv_1 and nand2_1 with the FO4 inv_1 second simulation (`yocin effort`, in `make test`; `test_effort.py::test_fo4_check_fails_a_factor_of_two_in_tau`, `::test_fo4_check_fails_a_swapped_edge`); the gate's own second simulation (a221oi_2 driving copies of its own input, g and p compared separately) is on `signoff/pending` as `brief:R3:effort-second-simulation`, for the nand4_1 and a221oi_2 step (step 3) | not built yet |
+| 2 | the effort check uses inv_1 only, so a wrong C_in scale on other gates passes | R3 on inv_1, nand2_1, nand4_1 and a221oi_2 with two second simulations, both in `yocin effort` (`make effort`, in CI): the FO4 inv_1 chain (`test_effort.py::test_fo4_check_fails_a_factor_of_two_in_tau`, `::test_fo4_check_fails_a_swapped_edge`) and a221oi_2 A1 driving n = 2 and 6 copies of its own A1 in its slowest sensitising state (`benches/selfload.sp.j2`, `src/yocin/selfload.py`), slope/tau against g within 15 % and intercept/tau against p within 30 %, each on its own: a g halved (C_in taken as inv_1's) and a p halved fail (`test_selfload.py::test_g_halved_fails_on_g_only`, `::test_p_halved_fails_on_p_only`, `::test_simulated_slope_halved_fails_on_g`, `::test_at_each_bound_both_signs`), an edge without tau is never a pass (`::test_edge_without_tau_is_not_compared_never_passed`). Measured (the effort report for tt_025C_1v80): rise g +8.33 %, p -11.69 %; edge mean g +5.19 %, p -7.90 %; the fall edge is not compared (no tau_fall, `brief:R3:sky130_fd_sc_hd__inv_1/A`) | shown |
 | 3 | a resumed run could take an old result as new | results live under build/results/<job>/<corner>/<cell>.json and carry a fingerprint of deck, netlists, model files, cell description and ngspice version; `--resume` takes only a matching one, and `yocin liberty` refuses a result from another deck: `test_jobs.py::test_resume_takes_only_a_matching_result`, `::test_fingerprint_follows_deck_and_netlist`, `::test_models_refuse_a_result_of_another_deck` | fixed (characterisation); the bench's change-set paths come with step 7 |
 | 4 | ebufn_4 A->Z and sdfxtp_1 CLK->Q get no g or p | quiet and clock classes bound only capacitance and Miller; g and p of those arcs are on `signoff/pending` as `brief:R3:quiet-clock-arcs` | not built yet |
 
@@ -43,5 +43,5 @@ signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run show
 | F2 | idle instances (FO4 chain, X_hold) cost as much per step as switching ones: 4.7x per transient on nand2_1 | block 0 is the corner's nominal job (`decks/nominal.sp.j2`, `src/yocin/nominal.py`, result build/results/nominal/<corner>.json with its fingerprint; `test_nominal.py`); `yocin characterize` runs it first when its result is missing or stale and a session takes no result of another corner or fingerprint (`test_jobs.py::test_characterize_runs_the_nominal_job_first`, `test_nominal.py::test_a_result_that_does_not_match_runs_again_or_fails`, `::test_a_cell_session_takes_no_nominal_result_of_another_corner`); the session holds X_sw alone (`test_session.py::test_deck_loops_and_one_instance`); block-3 transient against a lean deck and whole-session times in the benchmark report for tt_025C_1v80 | shown |
 | F3 | the template unrolled every step: 13,895 lines for nand2_1, no loop | pins, edges, side states, arcs and grids are `foreach` loops of the control language with `alter` on sources, loads and RH (`decks/session.sp.j2`); each RESULT line names block, pin, output, edge, state, i, j, and the parser fails on a missing, repeated, unknown or short line naming it (`test_session.py::test_parse_garbled_fails`); the same cell with 5 x 5 and 8 x 8 grids renders as many lines, and nand2_1's session is under 600 (`test_session.py::test_deck_does_not_grow_with_the_grid`) | shown |
 | F4 | the locked limits held no heldout row | the lock holds heldout_inv_1 and heldout_nand2_1; signoff `lock` compares the copy; `test_signoff_config.py` keeps each row in one place | shown |
-| F5 | per-cell kit medians above 10 % for inv_1 and nand4_1 predicted | no change to the method: per-cell medians in the kit report for tt_025C_1v80, the pooled median gates; NLDM in the slowest side state per point comes with nand4_1 and a221oi_2 (step 3) | later |
+| F5 | per-cell kit medians above 10 % for inv_1 and nand4_1 predicted | no change to the method: per-cell and pooled medians in the kit report for tt_025C_1v80 (four cells, signoff at 28358c8): pooled 7.39 % (PASS), inv_1 9.85 %, nand2_1 9.45 %, nand4_1 12.74 %, a221oi_2 4.89 %; inv_1, nand2_1 and nand4_1 alone would pool to 11.69 %. nand4_1's gap is on falling outputs, and the kit's own nand4_1 tables are 13-16 % faster than ngspice there (signoff arcs on the kit's tables); yocin's pass arcs 108 of 108. NLDM in the slowest side state at every grid point (`test_timing.py::test_build_per_point_slowest_where_states_cross`, `::test_build_slowest_state_at_every_point`, `::test_build_per_point_tie_keeps_the_nominal_pick`); signoff arcs judge each delay against the slowest side state and pass on nand4_1 and a221oi_2 | shown |
 
