@@ -251,14 +251,12 @@ def test_fo4_parse():
     assert r["rise"] == 1.16921e-10 and r["fall"] == 7.77696e-11 and r["slew_in"]["fall"] == 6.2941e-11
 
 
+# the reader's own failures (end line, repeats, keys, numbers, signs) are session.one_record's
+# (test_session.py::test_one_record_garbled_fails); here the FO4 deck's own names
 @pytest.mark.parametrize("garble, msg", [
-    (lambda t: t.replace("RESULT end\n", ""), "did not reach its end"),
-    (lambda t: t.splitlines()[0] + "\n" + t, "printed twice"),
-    (lambda t: t.replace(" s_in_fall", " x=1 s_in_fall"), "unknown key x"),
-    (lambda t: t.replace("d_fall=7.77696E-11", "d_fall="), "d_fall = '' is not a number"),
-    (lambda t: t.replace("d_fall=7.77696E-11", "d_fall=-7.7E-11"), "d_fall = -7.7000e-11 s is not positive"),
-    (lambda t: t.replace("block=fo4", "block=fo5"), "unknown or missing block 'fo5'"),
-    (lambda t: "RESULT end\n", "no FO4 figures"),
+    (lambda t: t.replace(" s_in_fall=6.2941E-11", ""), "lacks s_in_fall"),
+    (lambda t: t.replace("d_fall=7.77696E-11", "d_fall=-7.7E-11"), "d_fall = -7.7000e-11 is not positive"),
+    (lambda t: t.replace("block=fo4", "block=selfload"), "unknown or missing block 'selfload'"),
 ])
 def test_fo4_parse_garbled_fails(garble, msg):
     with pytest.raises(YocinError, match=msg):

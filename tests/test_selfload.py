@@ -134,17 +134,13 @@ def test_parse():
     assert r == {"n": 2, "rise": 8.3128e-11, "fall": 7.4632e-11, "s_out": {"rise": 6.2325e-11, "fall": 5.71656e-11}}
 
 
+# the reader's own failures (end line, repeats, keys, numbers, signs) are session.one_record's
+# (test_session.py::test_one_record_garbled_fails); here the self-load deck's own names and checks
 @pytest.mark.parametrize("garble, msg", [
-    (lambda t: t.replace("RESULT end\n", ""), "did not reach its end"),
-    (lambda t: t.splitlines()[0] + "\n" + t, "printed twice"),
-    (lambda t: t.replace(" s_out_fall", " x=1 s_out_fall"), "unknown key x"),
     (lambda t: t.replace(" d_fall=7.4632E-11", ""), "lacks d_fall"),
-    (lambda t: t.replace("d_fall=7.4632E-11", "d_fall="), "d_fall = '' is not a number"),
-    (lambda t: t.replace("d_rise=8.3128E-11", "d_rise=-8.3E-11"), "d_rise = -8.3000e-11 is not positive"),
     (lambda t: t.replace("d_rise=8.3128E-11", "d_rise=0"), "d_rise = 0.0000e\\+00 is not positive"),
     (lambda t: t.replace("n=2", "n=2.5"), "not a whole number"),
     (lambda t: t.replace("block=selfload", "block=fo4"), "unknown or missing block 'fo4'"),
-    (lambda t: "RESULT end\n", "no selfload figures"),
     (lambda t: "Error: y at 1.04936 V at the stop, not settled at 1.8 V\n" + t, "not settled"),
 ])
 def test_parse_garbled_fails(garble, msg):

@@ -383,3 +383,30 @@ def test_resolve_tables_two_states_or_a_non_sensitising_one_fails():
     cell, steps, res = picked(ch, quiet)
     with pytest.raises(YocinError, match=f"A1 rise: the deck's table state {quiet} does not sensitise A1"):
         session.resolve_tables(cell, steps, res)
+
+
+# --- one_record: the reader of a second simulation's single RESULT line ----------------------------------
+
+ONE = "RESULT block=b x=1.5E-11 y=2E-12\nRESULT end\n"
+
+
+def test_one_record_reads_its_line():
+    assert session.one_record(ONE, "w", "deck", "b", ("x", "y")) == {"x": 1.5e-11, "y": 2e-12}
+
+
+@pytest.mark.parametrize("garble, msg", [
+    (lambda t: t.replace("RESULT end\n", ""), "the deck did not reach its end"),
+    (lambda t: t.splitlines()[0] + "\n" + t, "deck figures printed twice"),
+    (lambda t: t.replace(" y=", " z=1 y="), "unknown key z"),
+    (lambda t: t.replace(" y=2E-12", ""), "lacks y"),
+    (lambda t: t.replace("x=1.5E-11", "x="), "x = '' is not a number"),
+    (lambda t: t.replace("x=1.5E-11", "x=nan"), "x is nan"),
+    (lambda t: t.replace("x=1.5E-11", "x=-1.5E-11"), "x = -1.5000e-11 is not positive"),
+    (lambda t: t.replace("x=1.5E-11", "x=0"), r"x = 0.0000e\+00 is not positive"),
+    (lambda t: t.replace("block=b", "block=c"), "unknown or missing block 'c'"),
+    (lambda t: "RESULT end\n", "no deck figures"),
+    (lambda t: "Error: something\n" + t, "ngspice: Error: something"),
+])
+def test_one_record_garbled_fails(garble, msg):
+    with pytest.raises(YocinError, match=msg):
+        session.one_record(garble(ONE), "w", "deck", "b", ("x", "y"))

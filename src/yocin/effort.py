@@ -266,10 +266,8 @@ def fo4_render(corner, th, nominal: dict, models: Path, netlist: Path, supplies:
                run_dir: Path | None = None, reltol: float = session.REFTOL) -> str:
     ports = session.subckt_ports(netlist, INV)
     vdd = corner.vdd
-    rise, fall = waveform.Edge("rise", th, vdd), waveform.Edge("fall", th, vdd)
-    ramp_r = rise.full_swing(float(nominal["slew_nom_rise"]))
-    ramp_f = fall.full_swing(float(nominal["slew_nom_fall"]))
-    t_fall = session.T_START + ramp_r + FO4_SETTLE
+    io = session.rise_then_fall(th, vdd, nominal, FO4_SETTLE)
+    rise, fall = io["rise"], io["fall"]
     g, e = session.g, (lambda x: f"{x:.4e}")
     env = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
                              loader=jinja2.FileSystemLoader(str(FO4_DECK.parent)))
@@ -277,8 +275,8 @@ def fo4_render(corner, th, nominal: dict, models: Path, netlist: Path, supplies:
         corner=corner, models=str(models), include=session.include_path(netlist, run_dir), reltol=reltol,
         inst=lambda name, nets: session.instance(name, ports, INV, nets, supplies),
         stages=FO4_STAGES, measured=FO4_MEASURED, side_copies=lambda k: 3 if k < FO4_STAGES else 4,
-        load_nom=e(float(nominal["load_nom"])), vdd=g(vdd), t_start=e(session.T_START), ramp_rise=e(ramp_r),
-        ramp_fall=e(ramp_f), t_fall=e(t_fall), t_stop=e(t_fall + ramp_f + FO4_SETTLE),
+        load_nom=e(float(nominal["load_nom"])), vdd=g(vdd), t_start=e(session.T_START), ramp_rise=e(io["ramp_rise"]),
+        ramp_fall=e(io["ramp_fall"]), t_fall=e(io["t_fall"]), t_stop=e(io["t_stop"]),
         step_per_ramp=session.STEP_PER_RAMP, step_per_stop=session.STEP_PER_STOP,
         vin_rise=g(rise.v_threshold_in), vin_fall=g(fall.v_threshold_in),
         vout_rise=g(rise.v_threshold_out), vout_fall=g(fall.v_threshold_out),
@@ -291,19 +289,7 @@ FO4_FIELDS = ("d_rise", "d_fall", "s_in_rise", "s_in_fall")
 
 def fo4_parse(text: str, where: str) -> dict:
     """The FO4 stage's delays (s) by output edge and its input's slews, from the deck's RESULT lines."""
-    out: dict = {}
-    for line, block, fields in session.result_records(text, where, "FO4 chain"):
-        if block != "fo4":
-            raise YocinError(f"{where}: RESULT line with unknown or missing block {block!r}: {line}")
-        if out:
-            raise YocinError(f"{where}: FO4 figures printed twice")
-        session.check_keys(fields, FO4_FIELDS, where, line)
-        out = session.numbers(fields, FO4_FIELDS, where)
-    if not out:
-        raise YocinError(f"{where}: no FO4 figures")
-    for k, v in out.items():
-        if not v > 0:
-            raise YocinError(f"{where}: {k} = {v:.4e} s is not positive")
+    out = session.one_record(text, where, "FO4 chain", "fo4", FO4_FIELDS)
     return {"rise": out["d_rise"], "fall": out["d_fall"],
             "slew_in": {"rise": out["s_in_rise"], "fall": out["s_in_fall"]}}
 

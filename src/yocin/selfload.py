@@ -70,10 +70,8 @@ def render(corner, th, nominal: dict, models: Path, netlist: Path, supplies: dic
                          f"against the row's {row['sense']}")
     on_fall = "fall" if on_rise == "rise" else "rise"
     vdd = corner.vdd
-    rise, fall = waveform.Edge("rise", th, vdd), waveform.Edge("fall", th, vdd)
-    ramp_r = rise.full_swing(float(nominal["slew_nom_rise"]))
-    ramp_f = fall.full_swing(float(nominal["slew_nom_fall"]))
-    t_fall = session.T_START + ramp_r + SETTLE
+    io = session.rise_then_fall(th, vdd, nominal, SETTLE)
+    rise, fall = io["rise"], io["fall"]
     g, e = session.g, (lambda x: f"{x:.4e}")
     side_nets = {p: f"s_{p.lower()}" for p in row["state"]}
 
@@ -88,8 +86,8 @@ def render(corner, th, nominal: dict, models: Path, netlist: Path, supplies: dic
         state_text=", ".join(f"{p}={v}" for p, v in row["state"].items()) or "none",
         side=[(p, side_nets[p], g(vdd * v)) for p, v in row["state"].items()],
         inst=lambda name, a, y: session.instance(name, ports, cell_name, {pin: a, out: y, **side_nets}, supplies),
-        load_nom=e(float(nominal["load_nom"])), vdd=g(vdd), t_start=e(session.T_START), ramp_rise=e(ramp_r),
-        ramp_fall=e(ramp_f), t_fall=e(t_fall), t_stop=e(t_fall + ramp_f + SETTLE),
+        load_nom=e(float(nominal["load_nom"])), vdd=g(vdd), t_start=e(session.T_START), ramp_rise=e(io["ramp_rise"]),
+        ramp_fall=e(io["ramp_fall"]), t_fall=e(io["t_fall"]), t_stop=e(io["t_stop"]),
         step_per_ramp=session.STEP_PER_RAMP, step_per_stop=session.STEP_PER_STOP,
         rail=g(waveform.RAIL * vdd), y_mid=level(1), y_end=level(0), r_mid=level(y_mid), r_end=level(y_end),
         out_on_rise=on_rise, out_on_fall=on_fall,
@@ -104,19 +102,7 @@ def parse(text: str, where: str) -> dict:
     """n, the driver's delays (s) by output edge and its output transitions, from one deck's RESULT lines.
     An unknown block, a second line, a missing or unknown field, a non-number or a non-positive delay or
     transition fails."""
-    out: dict = {}
-    for line, block, fields in session.result_records(text, where, "selfload deck"):
-        if block != "selfload":
-            raise YocinError(f"{where}: RESULT line with unknown or missing block {block!r}: {line}")
-        if out:
-            raise YocinError(f"{where}: selfload figures printed twice")
-        session.check_keys(fields, FIELDS, where, line)
-        out = session.numbers(fields, FIELDS, where)
-    if not out:
-        raise YocinError(f"{where}: no selfload figures")
-    for k, v in out.items():
-        if not v > 0:
-            raise YocinError(f"{where}: {k} = {v:.4e} is not positive")
+    out = session.one_record(text, where, "selfload deck", "selfload", FIELDS)
     n = int(out["n"])
     if n != out["n"]:
         raise YocinError(f"{where}: n = {out['n']} is not a whole number of receivers")

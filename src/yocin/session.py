@@ -454,6 +454,37 @@ def result_records(text: str, where: str, what: str) -> list[tuple[str, str | No
     return records
 
 
+def rise_then_fall(th, vdd: float, nominal: dict, settle: float) -> dict:
+    """A second simulation's input: the library's ramp at slew_nom of each edge, rising from T_START, falling
+    `settle` after the rise ends, the run stopping `settle` after the fall ends (s); with both Edges."""
+    rise, fall = waveform.Edge("rise", th, vdd), waveform.Edge("fall", th, vdd)
+    ramp_r = rise.full_swing(float(nominal["slew_nom_rise"]))
+    ramp_f = fall.full_swing(float(nominal["slew_nom_fall"]))
+    t_fall = T_START + ramp_r + settle
+    return dict(rise=rise, fall=fall, ramp_rise=ramp_r, ramp_fall=ramp_f, t_fall=t_fall,
+                t_stop=t_fall + ramp_f + settle)
+
+
+def one_record(text: str, where: str, what: str, block: str, names: tuple) -> dict[str, float]:
+    """The figures of a second simulation's deck: exactly one RESULT line, of `block`, with exactly `names`,
+    each a positive finite number. Another block, a second line, a missing or unknown key, a non-number or a
+    value not above 0 fails."""
+    out: dict = {}
+    for line, blk, fields in result_records(text, where, what):
+        if blk != block:
+            raise YocinError(f"{where}: RESULT line with unknown or missing block {blk!r}: {line}")
+        if out:
+            raise YocinError(f"{where}: {what} figures printed twice")
+        check_keys(fields, names, where, line)
+        out = numbers(fields, names, where)
+    if not out:
+        raise YocinError(f"{where}: no {what} figures")
+    for k, v in out.items():
+        if not v > 0:
+            raise YocinError(f"{where}: {k} = {v:.4e} is not positive")
+    return out
+
+
 def parse(text: str, steps: list[Step], cell: str) -> tuple[dict[int, dict], dict]:
     """Measured values by step id, and the session's C_max line figures. Fails on anything amiss."""
     plan = {s.key(): s for s in steps}

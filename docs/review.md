@@ -45,3 +45,15 @@ signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run show
 | F4 | the locked limits held no heldout row | the lock holds heldout_inv_1 and heldout_nand2_1; signoff `lock` compares the copy; `test_signoff_config.py` keeps each row in one place | shown |
 | F5 | per-cell kit medians above 10 % for inv_1 and nand4_1 predicted | no change to the method: per-cell and pooled medians in the kit report for tt_025C_1v80 (four cells, signoff at 28358c8): pooled 7.39 % (PASS), inv_1 9.85 %, nand2_1 9.45 %, nand4_1 12.74 %, a221oi_2 4.89 %; inv_1, nand2_1 and nand4_1 alone would pool to 11.69 %. nand4_1's gap is on falling outputs, and the kit's own nand4_1 tables are 13-16 % faster than ngspice there (signoff arcs on the kit's tables); yocin's pass arcs 108 of 108. NLDM in the slowest side state at every grid point (`test_timing.py::test_build_per_point_slowest_where_states_cross`, `::test_build_slowest_state_at_every_point`, `::test_build_per_point_tie_keeps_the_nominal_pick`); signoff arcs judge each delay against the slowest side state and pass on nand4_1 and a221oi_2 | shown |
 
+
+## Planted faults (A4)
+
+Each is a patch under `tests/faults/` that signoff applies to a copy of the project; the copy builds what
+the patch touches and the named item must fail. Figures from `signoff run signoff/yocin.toml` at 28358c8
+(SIGNOFF PASS, faults 3 of 3).
+
+| fault | what it plants | caught by | figures |
+|---|---|---|---|
+| miller_held | block 1's switching run made with the outputs held, so Miller = 0 | spec:heldout_nand2_1 | 7.22: A rise Miller at 1075 ps, 0.75 fF, model 0.0000 fF against direct 0.7220 fF |
+| ff_as_pf | pin capacitance in fF numbers under the header's pF | arcs nand2_1/A | capacitance 2133 fF against ngspice's 1.764 to 2.483 fF (B fails too) |
+| nand4_L_doubled | nand4_1's X1, the PMOS of A (the widest device, w = 1 um), at l = 0.3 um; the copy characterises nand4_1 again | spec:heldout_nand4_1 | 5.71 on A: rise C at 22.13 ps, 40.73 fF, model 2.6557 fF against direct 2.0659 fF (+28.6 %); the other pins' worst ratios B 0.147, C 0.043, D 0.128 (limit 1) |
