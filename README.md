@@ -41,8 +41,9 @@ and ERROR are not). The specification's part of its configuration is locked (`si
     yocin liberty --corner C --cells ...        Liberty and cap.json again from stored results
     yocin heldout --cell CELL                   A1: direct runs at points the capacitance model never saw
     yocin kitcap --corner C                     A2: capacitance median against the kit's Liberty (at most 10 %)
-    yocin effort --corner C [--report [PATH]]   R3: g, p, tau from the stored sessions and the FO4 second
-                                                simulation; fails on a miss, or on a missed fit that
+    yocin effort --corner C [--report [PATH]]   R3: g, p, tau from the stored sessions and two second
+                                                simulations (FO4 inv_1 chain; a221oi_2 A1 driving copies of
+                                                its own A1); fails on a miss, or on a missed fit that
                                                 signoff/pending does not list
     yocin chain --write-deck | --check-deck     A3: render benches/chain.sp (the nominal point of every
                                                 corner in lib/), or check the committed one is fresh
@@ -80,6 +81,10 @@ report comes from the chain bench's run (`signoff sim signoff/yocin.toml chain -
   `capacitance`) at slew_nom, in every sensitising state; d(h) = a + b h by least squares per output edge
   and on the edge mean, in the state of largest mean slope; tau = b(inv_1), g = b / tau, p = a / tau.
   A fit over 5 % residual or of fewer than 4 points writes no figure and stands on signoff/pending.
+  Second simulations: the FO4 delay of a five-stage inv_1 chain's middle stage against tau (4 + p_inv),
+  within 15 %; a221oi_2 A1, in its slowest sensitising state, driving n = 2 and 6 copies of its own A1 (same
+  side state, outputs at load_nom): slope over n / tau against g within 15 %, intercept / tau against p
+  within 30 %, each on its own, per output edge with a tau and on the edge mean.
 - Chain (A3): OpenSTA loads a pin by its rise/fall_capacitance_range (top in max analysis, bottom in
   min); the receivers' charge must lie in that bracket, the ngspice path in STA's [min, max] path
   bracket, and the max-analysis path within 5 % of ngspice.
@@ -89,6 +94,7 @@ report comes from the chain bench's run (`signoff sim signoff/yocin.toml chain -
 `decks/nominal.sp.j2` (block 0, once a corner), `decks/session.sp.j2` (the characterisation session: loops
 of ngspice's control language over pins, edges, side states, arcs and grids, one instance),
 `benches/heldout.sp.j2` (the held-out deck), `benches/fo4chain.sp.j2` (the FO4 chain of the effort check),
+`benches/selfload.sp.j2` (a gate driving copies of its own input, the effort check's second deck),
 `benches/chain.sp.j2` and the generated `benches/chain.sp` with `benches/chain_post.py` (the chain bench),
 `sta/chain.v` and `sta/dcalc.tcl` (the chain for OpenSTA),
 `liberty/cell.lib.j2`, `extract/magic_extract.tcl`, `src/yocin/`, `kits/`, `cells/`, `corners.toml`,
