@@ -175,3 +175,21 @@ def test_build_output_off_its_rail_names_pin_edge_state():
     results[bad.id]["v_pre"] = 0.5 * VDD
     with pytest.raises(YocinError, match=r"pin A edge fall state B=0,C=0 nominal .* an output sits 0.900 V"):
         pincap.build(cell, steps, results, {"rise": FRAC, "fall": FRAC}, VDD)
+
+
+def test_build_takes_the_one_table_the_deck_ran():
+    """The deck runs one table, in its pick (session.resolve_tables checks it against the charges within the
+    printed digits): a near tie read the other way round here still takes that table, never fails on it."""
+    cell, steps, results = synthetic({"rise": [3.0, 3.00001, 1], "fall": [2, 3, 1]},
+                                     {"rise": [GRID_1, GRID_2], "fall": [GRID_1, GRID_2]})
+    steps = [s for s in steps if not (s.edge == "rise" and s.kind == "table" and s.state == S2)]
+    out = pincap.build(cell, steps, results, {"rise": FRAC, "fall": FRAC}, VDD)
+    assert out["A"]["rise"]["state"] == S1 and out["A"]["fall"]["state"] == S2
+
+
+def test_build_without_any_table_fails():
+    cell, steps, results = synthetic({"rise": [2, 3, 1], "fall": [2, 3, 1]},
+                                     {"rise": [GRID_1, GRID_2], "fall": [GRID_1, GRID_2]})
+    steps = [s for s in steps if not (s.edge == "fall" and s.kind == "table")]
+    with pytest.raises(YocinError, match="cell/A fall: no table in any sensitising state"):
+        pincap.build(cell, steps, results, {"rise": FRAC, "fall": FRAC}, VDD)

@@ -1069,8 +1069,8 @@ def report_markdown(result: dict, run_cmd: str, report_cmd: str, study_f: dict |
     L += [f"| {p['edge']} | {p['ngspice_ps']:.2f} | {p['sta_max_ps']:.2f} | {p['sta_min_ps']:.2f} | "
           f"{_fmt(p['max_err_pct'])} | {_fmt(p['min_err_pct'])} | {p['ratio']:.3f} |" for p in result["paths"]]
     L += ["", "Min-analysis path error (printed, not gated). Cause: min analysis loads each pin with its range "
-          "bottom, the smallest C over every side state and grid point (architecture 5.7): for nand2_1 A the "
-          "non-sensitising state B = 0, for inv_1 A a fast edge or a heavy load, where Miller is least; both lie "
+          "bottom, the smallest C over every side state at the nominal point and the table's grid points "
+          "(architecture 5.7): for nand2_1 A the non-sensitising state B = 0, for inv_1 A a fast edge or a heavy load, where Miller is least; both lie "
           "below what the chain's receivers draw. And NLDM is characterised with a straight ramp, which is not the "
           "driving stage's real edge, so STA is fast even with exact loads (design review F1: -6.8 % rising, "
           "-6.3 % falling on this chain at review, and 3.9 % fast with exact loads). The max-analysis path lands "
@@ -1083,7 +1083,7 @@ def report_markdown(result: dict, run_cmd: str, report_cmd: str, study_f: dict |
     L += [f"| {r['net']} | {r['edge']} | {r['c_ff']:.4f} | {r['sta_min_ff']:.4f} | {r['sta_max_ff']:.4f} | "
           f"{_fmt(r['top_above_pct'])} | {r['ratio']:.3f} |" for r in result["loads"]]
     L += ["", "How far each bracket top sits above the charge. Cause: a range top is the largest C over every side "
-          "state and grid point of the pin's table (architecture 5.7), found where Miller is largest, a slow edge "
+          "state at the nominal point and the grid points of the pin's table (architecture 5.7), found where Miller is largest, a slow edge "
           "into a light load, while the chain's receiver sees one slew (its driver's) and one load (architecture "
           "5.5, 5.6; design review O3, O6, F1). "
           f"The `{chain.output}` net holds only the fixed load; STA prints it to 1 aF.", "",

@@ -83,11 +83,14 @@ def build(cell, steps, results: dict[int, dict], frac: dict[str, float], vdd: fl
             sens = [x for x in e["nominal_states"] if x["sensitising"]]
             if not sens:
                 raise YocinError(f"{where}: no sensitising state at the nominal point")
-            state = largest([(x["state"], x["c_switching"]) for x in sens], where)
+            # the table's state: the deck ran one, its pick of the largest C, checked within the printed digits
+            # by session.resolve_tables; where a plan holds several, the largest-C one among them
+            tabled = [x for x in sens if (pin, edge, tuple(sorted(x["state"].items()))) in tables]
+            if not tabled:
+                raise YocinError(f"{where}: no table in any sensitising state")
+            state = largest([(x["state"], x["c_switching"]) for x in tabled], where)
             key = tuple(sorted(state.items()))
-            grid = tables.get((pin, edge, key))
-            if not grid:
-                raise YocinError(f"{where}: no table in state {state}")
+            grid = tables[(pin, edge, key)]
             ni = max(g["i"] for g in grid) + 1
             nj = max(g["j"] for g in grid) + 1
             if len(grid) != ni * nj:
@@ -111,7 +114,7 @@ def build(cell, steps, results: dict[int, dict], frac: dict[str, float], vdd: fl
                                      c_switching=x["c_switching"] * F, c_held=x["c_held"] * F,
                                      miller=x["miller"] * F) for x in e["nominal_states"]],
                 # Liberty figures (farads): mean over sensitising states at the nominal point;
-                # range over every state and grid point (architecture 5.7)
+                # range over every state at the nominal point and the table's grid points (architecture 5.7)
                 liberty=dict(mean=sum(x["c_switching"] for x in sens) / len(sens),
                              range=(min(everything), max(everything))),
             )
