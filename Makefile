@@ -7,7 +7,7 @@ CORNER  ?= tt_025C_1v80
 CELLS   ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand4_1 sky130_fd_sc_hd__a221oi_2
 JOBS    ?= $(shell $(PY) -c 'import os; print(len(os.sched_getaffinity(0)))')
 
-.PHONY: venv tools extract characterize liberty lib bench test pytest signoff kitcap effort clean
+.PHONY: venv tools extract characterize liberty lib bench bench-all baseline test pytest signoff kitcap effort clean
 
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -35,8 +35,20 @@ lib: characterize
 	mkdir -p lib/$(CORNER)
 	for c in $(CELLS); do cp build/lib/$(CORNER)/$$c.lib build/lib/$(CORNER)/$$c.cap.json lib/$(CORNER)/; done
 
-bench: characterize
-	$(YOCIN) bench --corner $(CORNER) --cells $(CELLS) --lib-dir build/lib
+# R5, the main job: the bench jobs (short sessions of their own, plan bench) at tt_025C_1v80 with the four change
+# sets of bench/changesets.toml against bench/baseline.csv; a verdict per change set, non-zero exit when one
+# differs from its expectation. Report and histograms under build/bench/.
+BENCH_OUT ?= build/bench
+bench: venv tools
+	$(YOCIN) bench --jobs $(JOBS) --report $(BENCH_OUT)/bench-tt_025C_1v80.md --png $(BENCH_OUT)/bench-tt_025C_1v80.png
+
+# outside CI: every change set over its whole scope (rerun at the 15 PVT points); the committed short report
+bench-all: venv tools
+	$(YOCIN) bench --points all --jobs $(JOBS) --report reports/bench-all.md --png $(BENCH_OUT)/bench-all.png
+
+# outside CI: bench/baseline.csv anew at the 15 PVT points (reference numerics), from a committed tree
+baseline: venv tools
+	$(YOCIN) bench --write-baseline --points all --jobs $(JOBS)
 
 # R3: g, p, tau from the stored sessions and the FO4 second simulation; fails on a miss of the second
 # simulation or on a missed fit that signoff/pending does not list. The committed report:
@@ -56,7 +68,8 @@ signoff: characterize
 	signoff run signoff/yocin.toml | tee build/signoff.out
 	@tail -n 1 build/signoff.out | grep -q '^SIGNOFF PASS' || { echo "signoff did not end in SIGNOFF PASS" >&2; exit 1; }
 
-test: tools pytest kitcap effort signoff
+# bench before signoff: signoff's bench row takes its tt rerun's stored results (--resume, same fingerprint)
+test: tools pytest kitcap effort bench signoff
 
 clean:
 	rm -rf build

@@ -71,20 +71,24 @@ def basis(cell_name: str, corner_name: str) -> Basis:
 
 
 def setup(cell_name: str, corner_name: str, netlist_dir: Path | None = None, shape: str | None = None,
-          job: str = JOB, nominal: dict | None = None) -> Setup:
+          job: str = JOB, nominal: dict | None = None, plan: str = "full", method: str = "trap",
+          reltol: float = session.REFTOL) -> Setup:
     """The session of one cell at one corner. nominal: the corner's nominal result; by default the stored
-    one, which must match the nominal deck as it is now (yocin characterize runs it when it does not)."""
+    one, which must match the nominal deck as it is now (yocin characterize runs it when it does not).
+    plan, method, reltol: session.render's (yocin bench's jobs: plan "bench", a change set's numerics); the
+    deck holds all three, so the fingerprint follows them."""
     netlist_dir = Path(netlist_dir) if netlist_dir else ROOT / "netlists"
     b = basis(cell_name, corner_name)
     if nominal is None:
         nominal = nominalmod.obtain(corner_name, run_if_needed=False)
     if nominal.get("corner") != corner_name:
         raise YocinError(f"{cell_name} at {corner_name}: nominal result is of corner {nominal.get('corner')}")
-    deck = b.deck(nominal, netlist_dir, shape=shape, run_dir=run_dir(corner_name, cell_name, job))
+    deck = b.deck(nominal, netlist_dir, shape=shape, run_dir=run_dir(corner_name, cell_name, job), plan=plan,
+                  method=method, reltol=reltol)
     nl = netlist_dir / f"{cell_name}.spice"
     fp = session.fingerprint(deck, nl.read_text(), session.tree_hash(b.kit.models.parent), repr(b.cell),
                              session.ngspice_version())
-    return Setup(b.cell, b.corner, b.kit, b.header, b.th, b.steps(), deck, fp, nominal, job, shape)
+    return Setup(b.cell, b.corner, b.kit, b.header, b.th, b.steps(plan=plan), deck, fp, nominal, job, shape)
 
 
 def result_path(corner: str, cell: str, job: str = JOB) -> Path:

@@ -44,6 +44,14 @@ def step_caps(rec: dict, edge: str, frac: float, vdd: float, where: str) -> tupl
     return c_sw, c_hold, c_sw - c_hold
 
 
+def nominal_mean(c_switching: list[float], where: str) -> float:
+    """Liberty's rise/fall_capacitance of a pin edge: the mean of C(switching) over the sensitising side states
+    at the nominal point (architecture 5.7); the bench's C_nom is the same figure."""
+    if not c_switching:
+        raise YocinError(f"{where}: no sensitising state at the nominal point")
+    return sum(c_switching) / len(c_switching)
+
+
 def largest(states: list[tuple[dict, float]], where: str) -> dict:
     """The state with the largest C; ties keep the first in side-state order."""
     return first_largest(states, where)
@@ -115,7 +123,7 @@ def build(cell, steps, results: dict[int, dict], frac: dict[str, float], vdd: fl
                                      miller=x["miller"] * F) for x in e["nominal_states"]],
                 # Liberty figures (farads): mean over sensitising states at the nominal point;
                 # range over every state at the nominal point and the table's grid points (architecture 5.7)
-                liberty=dict(mean=sum(x["c_switching"] for x in sens) / len(sens),
+                liberty=dict(mean=nominal_mean([x["c_switching"] for x in sens], where),
                              range=(min(everything), max(everything))),
             )
     return result

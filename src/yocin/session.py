@@ -53,6 +53,11 @@ R_HELD = 1e-3
 R_FREE = 1e12
 EDGES = ("rise", "fall")
 REPICK_TOL = 2e-5    # the deck picks the table state on unrounded charges, yocin reads 6 printed digits
+METHODS = ("trap", "gear")   # ngspice's integration methods; trap is the reference (architecture 5.11)
+# what a session measures: "full" every block (yocin characterize); "bench" the bench figures only
+# (architecture 5.11): block 1 at the nominal point in the sensitising states and at the table's slow-light
+# point (its largest slew, its smallest load), block 2, no block 3
+PLANS = ("full", "bench")
 
 
 TABLE_STATE = "pick"     # plan key of a block-1 table point: the deck picks its state (the largest C)
@@ -145,12 +150,24 @@ def layout(cell) -> Layout:
     return Layout(states, tables, [(a, sorted(index(a.related_pin, st.side) for st in a.states)) for a in arcs])
 
 
+def table_points(cap_points: int, plan: str) -> tuple[list[int], list[int]]:
+    """Slew and load indices of block 1's table that a plan runs: the whole grid, or (bench) the slow-light
+    point alone, the grid's largest slew and smallest load."""
+    if plan not in PLANS:
+        raise YocinError(f"session plan {plan!r} is not one of {', '.join(PLANS)}")
+    if plan == "bench":
+        return [cap_points - 1], [0]
+    return list(range(cap_points)), list(range(cap_points))
+
+
 def build_steps(cell, th: "waveform.Thresholds", vdd: float, max_transition: float,
-                nldm_points: int = NLDM_POINTS, cap_points: int = CAP_POINTS) -> list[Step]:
+                nldm_points: int = NLDM_POINTS, cap_points: int = CAP_POINTS, plan: str = "full") -> list[Step]:
     """Every measured point of the session, in deck order: block 2 line, block 1, block 2 effort sweep,
-    block 3."""
+    block 3 (plan "full"); plan "bench" runs block 1's nominal point in the sensitising states only, its table
+    at the slow-light point only, and no block 3."""
     from yocin import cells as cellmod
 
+    table_i, table_j = table_points(cap_points, plan)
     lay = layout(cell)
     states = lay.states
     steps: list[Step] = []
@@ -170,12 +187,14 @@ def build_steps(cell, th: "waveform.Thresholds", vdd: float, max_transition: flo
         sens = lay.tables[pin]
         for edge in EDGES:
             for k, side in enumerate(states[pin]):
+                if plan == "bench" and k not in sens:
+                    continue
                 o = sens.get(k, next(iter(cell.outputs)))
                 add(pin, edge, side, k, k in sens, "nominal", o)
             # the table, in the state the deck picks (largest C at the nominal point): filled in from its
             # RESULT lines (resolve_tables)
-            for i in range(cap_points):
-                for j in range(cap_points):
+            for i in table_i:
+                for j in table_j:
                     steps.append(Step(len(steps), 1, pin, edge, {}, -1, True, "table", i=i, j=j))
     for arc, ks in lay.arcs:
         for k in ks:
@@ -183,6 +202,8 @@ def build_steps(cell, th: "waveform.Thresholds", vdd: float, max_transition: flo
                 for j in range(len(EFFORT_H)):
                     add(arc.related_pin, edge, states[arc.related_pin][k], k, True, "effort", arc.output,
                         arc.timing_sense, j=j, block=2)
+    if plan == "bench":
+        return steps
     for arc, ks in lay.arcs:
         for k in ks:
             for edge in EDGES:
@@ -318,15 +339,22 @@ def edge_shape(nominal: dict, edge: str, vdd: float, pcts) -> dict:
 
 def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, models: Path,
            netlist_dir: Path, supplies: dict[str, str], reltol: float = REFTOL, shape: str | None = None,
-           run_dir: Path | None = None, nldm_points: int = NLDM_POINTS, cap_points: int = CAP_POINTS) -> str:
+           run_dir: Path | None = None, nldm_points: int = NLDM_POINTS, cap_points: int = CAP_POINTS,
+           method: str = "trap", plan: str = "full") -> str:
     """The deck text. nominal: the corner's nominal job result (slew_nom_rise, slew_nom_fall, load_nom,
     fingerprint; the FO4 edge samples for shape "fo4"). shape None: every input edge is the library's ramp
-    (architecture 5.5); "fo4": a study only, the FO4 stage's measured edge shape, never for lib/."""
+    (architecture 5.5); "fo4": a study only, the FO4 stage's measured edge shape, never for lib/. method,
+    reltol: the numerics (reference: trap, REFTOL). plan: "full" or "bench" (build_steps)."""
     from yocin import cells as cellmod
     from yocin.nominal import SHAPE_PCTS
 
     if shape not in (None, "fo4"):
         raise YocinError(f"edge shape {shape!r} is neither the ramp (None) nor fo4")
+    if method not in METHODS:
+        raise YocinError(f"integration method {method!r} is not one of {', '.join(METHODS)}")
+    if not (isinstance(reltol, float) and 0 < reltol < 1):
+        raise YocinError(f"reltol {reltol!r} is not a number between 0 and 1")
+    table_i, table_j = table_points(cap_points, plan)
     if min(nldm_points, cap_points) < 2:
         raise YocinError(f"grids of {cap_points} and {nldm_points} points: at least 2 a table axis")
     lay = layout(cell)
@@ -373,7 +401,8 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
         cap_points=cap_points, nldm_points=nldm_points, line_loads=f4(LINE_LOADS), lmin=f"{TABLE_MIN_LOAD:.4e}",
         smallest=f"{th.min_slew:.4e}", max_transition=f"{max_transition:.6e}", settle=SETTLE,
         line_stop=LINE_STOP, effort_h=[g(h) for h in EFFORT_H], r_held=f"{R_HELD:g}", r_free=f"{R_FREE:g}", shape=shp,
-        step_per_ramp=STEP_PER_RAMP, step_per_stop=STEP_PER_STOP)
+        step_per_ramp=STEP_PER_RAMP, step_per_stop=STEP_PER_STOP, method=method, bench=plan == "bench",
+        table_i=table_i, table_j=table_j)
 
 
 RESULT_RE = re.compile(r"^RESULT\s+(.*)$")
