@@ -7,7 +7,7 @@ CORNER  ?= tt_025C_1v80
 CELLS   ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand4_1 sky130_fd_sc_hd__a221oi_2
 JOBS    ?= $(shell $(PY) -c 'import os; print(len(os.sched_getaffinity(0)))')
 
-.PHONY: venv tools extract characterize liberty lib bench bench-all baseline test pytest signoff kitcap effort clean
+.PHONY: venv tools extract nominal characterize liberty lib bench bench-all baseline test pytest signoff signoff-built kitcap effort clean
 
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -21,6 +21,10 @@ tools:
 
 extract: venv tools
 	$(YOCIN) extract
+
+# the corner's nominal job (block 0), where its result is missing or stale; characterize and bench read it
+nominal: venv tools
+	$(YOCIN) nominal --corner $(CORNER)
 
 # the sessions, into build/lib/<corner>/ (nothing under lib/ is touched)
 characterize: venv tools
@@ -64,12 +68,23 @@ kitcap: venv
 	$(YOCIN) kitcap --corner $(CORNER) --lib-dir lib
 
 # signoff rebuilds the [[rebuilt]] cells from build/lib, so characterize first; only SIGNOFF PASS passes
+define SIGNOFF_RUN
+signoff run signoff/yocin.toml | tee build/signoff.out
+@tail -n 1 build/signoff.out | grep -q '^SIGNOFF PASS' || { echo "signoff did not end in SIGNOFF PASS" >&2; exit 1; }
+endef
 signoff: characterize
-	signoff run signoff/yocin.toml | tee build/signoff.out
-	@tail -n 1 build/signoff.out | grep -q '^SIGNOFF PASS' || { echo "signoff did not end in SIGNOFF PASS" >&2; exit 1; }
+	$(SIGNOFF_RUN)
 
-# bench before signoff: signoff's bench row takes its tt rerun's stored results (--resume, same fingerprint)
-test: tools pytest kitcap effort bench signoff
+# signoff on what `make test`'s characterisation and bench left in build/ (no characterisation again)
+signoff-built: tools
+	$(SIGNOFF_RUN)
+
+# The characterisation (with effort) and the bench side by side, after the nominal job both read: a221oi_2's
+# session holds one core for most of its run, and the bench's jobs fill the others. Then signoff, whose bench
+# row takes the bench's tt rerun results (--resume, same fingerprint).
+test: tools pytest kitcap nominal
+	$(MAKE) -j2 --output-sync=target effort bench
+	$(MAKE) signoff-built
 
 clean:
 	rm -rf build

@@ -28,6 +28,7 @@ from __future__ import annotations
 import argparse
 import csv
 import datetime
+import functools
 import io
 import math
 import sys
@@ -110,8 +111,13 @@ _CS_KEYS = {"about", "method", "reltol", "points", "expect", "requirement"}
 
 def bench_points() -> list[str]:
     """The bench PVT points of corners.toml, in its order."""
+    return list(_bench_points())
+
+
+@functools.lru_cache(maxsize=1)
+def _bench_points() -> tuple[str, ...]:
     from yocin import kit as kitmod
-    return [c.name for c in kitmod.load_corners().values() if c.bench]
+    return tuple(c.name for c in kitmod.load_corners().values() if c.bench)
 
 
 def load_changesets(path: Path = CHANGESETS) -> dict[str, ChangeSet]:
@@ -158,7 +164,7 @@ def built_cells() -> list[str]:
     """The cells with a Liberty in lib/<LIB_CORNER>, in the cells file's order."""
     from yocin import cells as cellmod
     have = {p.stem for p in (ROOT / "lib" / LIB_CORNER).glob("*.lib")}
-    return [c for c in cellmod.load_cells() if c in have]
+    return [c for c in cellmod.all_cells() if c in have]
 
 
 # --- the figures a bench job makes -------------------------------------------------------------------------
@@ -353,7 +359,7 @@ def read_baseline(path: Path = BASELINE) -> dict[tuple, Row]:
     path = Path(path)
     if not path.is_file():
         raise YocinError(f"bench baseline {path} is missing (yocin bench --write-baseline)")
-    known_cells = cellmod.load_cells()
+    known_cells = cellmod.all_cells()
     points = set(bench_points())
     lines = [(n, ln) for n, ln in enumerate(path.read_text().splitlines(), 1) if ln.strip() and not ln.startswith("#")]
     if not lines or next(csv.reader([lines[0][1]])) != list(COLUMNS):
@@ -393,12 +399,17 @@ def read_baseline(path: Path = BASELINE) -> dict[tuple, Row]:
 
 
 def row_order(key: tuple) -> tuple:
+    """Rows in the order point, cell, pin, figure, edge (corners.toml's, the cells file's, FIGURES'); a name
+    none of them knows sorts last, so an error can name it."""
     from yocin import cells as cellmod
-    cells = list(cellmod.load_cells())
+
+    def at(seq, x) -> int:
+        return seq.index(x) if x in seq else len(seq)
+    cells = cellmod.all_cells()
     cell, pin, edge, fig, point = key
-    c = cellmod.get_cell(cell)
-    return (bench_points().index(point), cells.index(cell), c.inputs.index(pin), FIGURES.index(fig),
-            (G_EDGES if fig == G else IN_EDGES).index(edge))
+    inputs = list(cells[cell].inputs) if cell in cells else []
+    return (at(bench_points(), point), at(list(cells), cell), at(inputs, pin), at(FIGURES, fig),
+            at(G_EDGES if fig == G else IN_EDGES, edge), key)
 
 
 def baseline_text(rows: dict[tuple, Row], header: list[str]) -> str:
@@ -540,7 +551,7 @@ def pin_table(deltas: list[Delta]) -> tuple[list[str], list[list[str]]]:
                 cells.append("")
                 continue
             w = worst(mine)
-            cells.append("-" if w is None else (f"{w.pct:+.3f}" if w.compared else flag_line(w).split("(")[-1][:-1]))
+            cells.append("not written" if w is None else (f"{w.pct:+.3f}" if w.compared else flag_line(w).split("(")[-1][:-1]))
         rows.append([f"{short(cell)}/{pin}", *cells, str(len({d.key[4] for d in ds}))])
     return head, rows
 
@@ -751,6 +762,7 @@ def run(args) -> int:
     cells = _pick(args.cells, built, "cell", built)
     sets = load_changesets()
     n_jobs = args.jobs or jobs.default_jobs()
+    rn = run_name()     # the tree the run starts from: the rows and the report name it
     if args.write_baseline:
         points = _pick(args.points, points_known, "bench point", points_known)
         figures, failed = run_jobs([(BASELINE_SET, "trap", session.REFTOL, p) for p in points], cells, n_jobs,
@@ -759,7 +771,6 @@ def run(args) -> int:
             for msg in failed.values():
                 print(f"yocin bench: {msg}", file=sys.stderr)
             raise YocinError("baseline not written: a bench job failed")
-        rn = run_name()
         new = {k: Row(v, note, rn) for fig in figures.values() for k, (v, note) in fig.items()}
         old = read_baseline() if BASELINE.is_file() else {}
         BASELINE.write_text(baseline_text(merge_baseline(old, new), BASELINE_HEADER))
@@ -794,7 +805,7 @@ def run(args) -> int:
                 o.error = str(e)
         outcomes.append(o)
     _print(outcomes, thr)
-    rn = (f"`yocin bench --changesets {' '.join(names)} --points {' '.join(points)}` at {run_name()}, "
+    rn = (f"`yocin bench --changesets {' '.join(names)} --points {' '.join(points)}` at {rn}, "
           f"{datetime.date.today().isoformat()}, cells {', '.join(short(c) for c in cells)}")
     png = None
     if args.png:
@@ -821,22 +832,22 @@ def run(args) -> int:
     return 1 if problems else 0
 
 
+def text_table(head: list[str], rows: list[list[str]]) -> list[str]:
+    """A fixed-width table, every column as wide as its widest cell (a terminal of any width shows it whole)."""
+    w = [max(len(r[i]) for r in [head, *rows]) for i in range(len(head))]
+    return ["  ".join(c.rjust(w[i]) for i, c in enumerate(r)) for r in [head, *rows]]
+
+
 def _print(outcomes: list[Outcome], thr: Thresholds) -> None:
-    from rich.console import Console
-    from rich.table import Table
-    con = Console()
     for o in outcomes:
         if o.deltas is not None:
             head, rows = pin_table(o.deltas)
-            t = Table(title=f"{o.cs.name}: per pin, the worst delta over {len(o.points)} point(s), % of the basis")
-            for h in head:
-                t.add_column(h, justify="right")
-            for r in rows:
-                t.add_row(*r)
-            con.print(t)
+            print(f"{o.cs.name}: per pin, the worst delta over {len(o.points)} point(s), in % of the basis")
+            print("\n".join(text_table(head, rows)))
             print("\n".join(histogram_text(o.deltas, thr)))
         for ln in summary_lines(o):
             print(ln, file=sys.stdout if o.deltas is not None else sys.stderr)
+        print()
 
 
 def add_parser(sub) -> None:

@@ -356,6 +356,11 @@ def _default_cells() -> dict[str, Cell]:
     return load_cells()
 
 
+def all_cells() -> dict[str, Cell]:
+    """Every cell of the default description file, in its order (read once)."""
+    return _default_cells()
+
+
 def get_cell(name: str) -> Cell:
     cells = _default_cells()
     if name not in cells:

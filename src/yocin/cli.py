@@ -1,4 +1,5 @@
-"""yocin's command line: extract, characterize, liberty, heldout, kitcap, bench, benchmark, libdiff, effort, chain."""
+"""yocin's command line: extract, characterize, liberty, nominal, heldout, kitcap, bench, benchmark, libdiff, effort,
+chain."""
 
 from __future__ import annotations
 
@@ -42,6 +43,16 @@ def cmd_liberty(args) -> int:
     return 0
 
 
+def cmd_nominal(args) -> int:
+    """The corner's nominal job alone, where its result is missing or stale (a make target runs it before
+    jobs that start side by side and would each run it)."""
+    from yocin import nominal
+    res = nominal.obtain(args.corner, run_if_needed=True)
+    print(f"nominal job {args.corner}: slew_nom rise {res['slew_nom_rise'] * 1e12:.2f} ps, fall "
+          f"{res['slew_nom_fall'] * 1e12:.2f} ps, load_nom {res['load_nom'] * 1e15:.3f} fF")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     from yocin import bench, benchmark, chain, effort, jobs, heldout, kitcap, libdiff
     ap = argparse.ArgumentParser(prog="yocin", description=__doc__)
@@ -67,6 +78,9 @@ def main(argv: list[str] | None = None) -> int:
             p.add_argument("--netlists", default=None, help="netlist folder (default netlists/); studies only")
             p.add_argument("--job", default=None, help="job name in build/runs and build/results (studies)")
         p.set_defaults(func=fn)
+    p = sub.add_parser("nominal", help="the corner's nominal job (block 0) where its result is missing or stale")
+    p.add_argument("--corner", default="tt_025C_1v80")
+    p.set_defaults(func=cmd_nominal)
     heldout.add_parser(sub)
     kitcap.add_parser(sub)
     bench.add_parser(sub)
