@@ -363,7 +363,9 @@ def read_baseline(path: Path = BASELINE) -> dict[tuple, Row]:
     points = set(bench_points())
     lines = [(n, ln) for n, ln in enumerate(path.read_text().splitlines(), 1) if ln.strip() and not ln.startswith("#")]
     if not lines or next(csv.reader([lines[0][1]])) != list(COLUMNS):
-        raise YocinError(f"bench baseline {path}: the first line that is not a comment must be {','.join(COLUMNS)}")
+        where = f"line {lines[0][0]}" if lines else "no line"
+        raise YocinError(f"bench baseline {path} {where}: the first line that is not a comment must be "
+                         f"{','.join(COLUMNS)}")
     rows = {}
     for n, ln in lines[1:]:
         where = f"bench baseline {path} line {n}"
