@@ -13,18 +13,18 @@ signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run show
 | O2 | 14 bench points have no kit Liberty; job key lacked vdd | one source header: `test_kit.py::test_six_kit_headers_agree`; (process, vdd, temp) per corner: `test_kit.py::test_corners_table`, `::test_corner_name_mismatch`; the session renders `.temp` and VPWR from the corner, and the run and result paths carry the corner | shown |
 | O3 | ramp tables miss 5 % per stage on a chain | ramp tables kept (the kit's convention; `test_liberty.py::test_render_driver_waveform_is_the_ramp`); the chain bench (signoff spec rows `chain_load_err_ratio` 0.0005 and `chain_path_err_ratio` 0.560, max 1, in `make test`) judges the receiver load and the timed path; its per-stage errors are printed, not gated: on inv_1 -> nand2_1 -> inv_1 at tt, -6.8 to +10.5 % in max analysis, the last output slew -9.1 % (chain report for tt_025C_1v80, signoff sim at 4735425) | shown |
 | O4 / L1 | ebufn_4 A hardly depends on the driver state | `quiet` class for ebufn_4 A with TE_B = 1: `test_cells.py::test_ebufn_4_driver_off_is_not_sensitising`; the Z-swing check and the driver-on fault come with ebufn_4 (order of work, step 5) | partly |
-| O5 / L2 | ramp/50 max step masked reltol | step rule max step = min(ramp/20, stop/2000) in `decks/session.sp.j2` and `benches/heldout.sp.j2`; change sets with `expect` and the reltol_loose flag come with the bench (step 7) | partly |
+| O5 / L2 | ramp/50 max step masked reltol | step rule max step = min(ramp/20, stop/2000) in `decks/session.sp.j2` and `benches/heldout.sp.j2`; change sets carry `expect` (`bench/changesets.toml`) and `yocin bench` fails on a verdict other than expected, either way, unless it stands on `signoff/pending` (`test_bench.py::test_unexpected_verdict_fails_unless_listed`, `::test_listed_row_whose_verdict_is_as_expected_must_go`); reltol_loose does not flag: worst figure +1.50 % of the pin's C at tt, and a study with the stop/2000 term removed or no max step at all moved no inv_1 or nand2_1 figure past 0.82 % (the review's ~4 % not reproduced); A6 stands on `signoff/pending` with these figures | partly |
 | O6 | a shaped edge moved the kit median to 14.5 % | ramp tables; the median under the FO4 edge shape is measured as a study in the kit report for tt_025C_1v80 (its section on the edge shape names the run); the chain report for tt_025C_1v80 times the same chain with FO4-shape tables as a study: paths +7.1 / +4.3 % in max analysis (`chain_path_err_ratio` 1.43 against 0.56 with the ramp), so "shaped within 3 %" does not hold on this chain | shown |
 | L3 | pins the output cannot follow had no state | pin classes switching / quiet / clock in `cells/sky130_fd_sc_hd.toml`: `test_cells.py::test_description_errors`, `::test_ebufn_4_driver_off_is_not_sensitising`; heldout leaves Miller out on quiet pins: `test_heldout.py::test_quiet_pin_has_no_miller_and_no_slow_light_point`; sessions for quiet and clock pins come with ebufn_4 and sdfxtp_1 (steps 5, 6) | partly |
 | L4 | a left-out inv_1 removes chain cells; A2 could pass by deletion | kitcap keeps per-cell medians (`test_kitcap.py::test_cell_medians`) and the kit report keeps a left-out cell's median; the chain is read from `sta/chain.v` and built from the Liberty in `lib/<corner>`, the choice printed, a missing cell named (`test_chain.py::test_chain_v_is_the_first_chain`, `::test_a_cell_missing_from_the_corner_is_named`); the later chain (inv_1 -> nand4_1 -> a221oi_2) is not built: its cells are in lib/tt_025C_1v80, the chain stands on `signoff/pending` as `brief:A3:later-chain` | partly |
 | L5 | Miller of either sign; reversed integ window returns 0; one slew_nom for two edges | C(switching) > 0 and C(held) > 0, sign before absolute value, window order: `test_pincap.py::test_sign_wrong_or_zero_fails`, `::test_window_empty_or_reversed_fails`, `::test_step_caps_miller_signed`; heldout the same on its own deck: `test_heldout.py::test_results_fail_naming_the_item`; slew_nom per edge from block 0: `test_session.py::test_session_runs_inv_1` (rising FO4 slew above falling); Miller judged at the slow-light point by the heldout rows (signoff spec) | shown |
 | B1 | 12,000 forced steps, two instances: sessions of hours | step rule max step = min(ramp/20, stop/2000) under ngspice's error control, in `decks/session.sp.j2` and `benches/heldout.sp.j2`; one instance outside block 1: the session holds X_sw alone, its sources and loads, and no FO4 chain (block 0 is the corner's nominal job): `test_session.py::test_deck_loops_and_one_instance`; block 1's held run is the same instance with RH_<out> stiff, C_held unchanged against the two-instance deck at three nand2_1 points (`test_held_second_simulation.py`); wall time, transients, load and overhead per cell in the benchmark report for tt_025C_1v80, which names its run | shown |
 | B2 | vectors kept: ~35 GB a sdfxtp_1 session | `destroy all` after every step's RESULT line and `save` of the probed vectors only, in both decks; peak ngspice RSS 79 MB over both sessions (benchmark report for tt_025C_1v80, 9737979) | shown |
-| B3 | CI's fixed list cost >= 1,690 CPU-min | Liberty only at the six kit-named corners (`corners.toml`); CI characterises the two built cells at tt only, heldout at 5 points a pin and edge; the bench list comes with step 7 | partly |
+| B3 | CI's fixed list cost >= 1,690 CPU-min | Liberty only at the six kit-named corners (`corners.toml`); CI characterises the built cells at tt only, heldout at 4 points a pin and edge; CI's bench is `make bench`, the four change sets at tt_025C_1v80 (16 short jobs, plan bench), beside the characterisation; the 15 PVT points run in `make bench-all` and `make baseline`, outside CI (77 CPU-min for the baseline); a221oi_2's bench job takes about 4.5 min of ngspice, over the 2-min budget (on `signoff/pending`) | partly |
 | B4 | temperatures inside one session tripled sessions | one session per (cell, corner): temperature and vdd are the job's (`jobs.setup`, run folder build/runs/characterize/<corner>/<cell>); the fingerprint of each result covers deck, netlists, models and ngspice | shown |
 | B5 | step 1 held four issues of work | the order of work re-cut into nine steps; each issue states its flow-run estimate | shown (process) |
 | B-aside | one stimulus for X_sw and X_hold summed both charges | the heldout deck gives each instance its own source and ammeter; the session now holds one instance, so its switching and held charges come from two transients of that instance, each on the pin's own source and ammeter (VS_/VMS_); a factor of 2 in C fails the hand calculation, on the heldout deck (`test_heldout.py::test_inv_1_direct_against_hand_calculation`) and on the session's own measurement (`test_session.py::test_session_pin_capacitance_against_hand_calculation`); signoff arcs' own charge over swing agrees within its bound | shown |
-| O-aside | `make bench` at tt failed on a 15-point baseline | rows compared within the change set's scope: comes with the bench (step 7); `make bench` says no baseline exists yet | later |
+| O-aside | `make bench` at tt failed on a 15-point baseline | rows compared within the change set's scope and the points run: `test_bench.py::test_compare_asks_nothing_of_other_cells_or_points`; a row missing in scope or one the bench does not make is an error (`::test_compare_baseline_row_missing_in_scope_fails_naming_it`, `::test_compare_extra_baseline_row_in_scope_fails_naming_it`); `make bench` at tt runs against the 15-point `bench/baseline.csv` in CI | shown |
 
 ## Second review of the plan (cases read from the plan, none simulated by the reviewer)
 
@@ -32,7 +32,7 @@ signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run show
 |---|---|---|
 | 1 | the locked limits hold no heldout or chain row and one corner, so the project's copy could ease a row | the lock now holds the heldout rows of inv_1 and nand2_1 (copied into `signoff/yocin.limits.toml`, dropped from `signoff/yocin.toml`); `test_signoff_config.py` holds every committed cell to a heldout row of max 1.0 at every corner, in the lock or the project file and not in both, and every `lib/` corner to a locked one; the chain rows and the other corners come with their parts (pending rows brief:A3, brief:corner:*) | fixed for the built cells |
 | 2 | the effort check uses inv_1 only, so a wrong C_in scale on other gates passes | R3 on inv_1, nand2_1, nand4_1 and a221oi_2 with two second simulations, both in `yocin effort` (`make effort`, in CI): the FO4 inv_1 chain (`test_effort.py::test_fo4_check_fails_a_factor_of_two_in_tau`, `::test_fo4_check_fails_a_swapped_edge`) and a221oi_2 A1 driving n = 2 and 6 copies of its own A1 in its slowest sensitising state (`benches/selfload.sp.j2`, `src/yocin/selfload.py`), slope/tau against g within 15 % and intercept/tau against p within 30 %, each on its own: a g halved (C_in taken as inv_1's) and a p halved fail (`test_selfload.py::test_g_halved_fails_on_g_only`, `::test_p_halved_fails_on_p_only`, `::test_simulated_slope_halved_fails_on_g`, `::test_at_each_bound_both_signs`), an edge without tau is never a pass (`::test_edge_without_tau_is_not_compared_never_passed`). Measured (the effort report for tt_025C_1v80): rise g +8.33 %, p -11.69 %; edge mean g +5.19 %, p -7.90 %; the fall edge is not compared (no tau_fall, `brief:R3:sky130_fd_sc_hd__inv_1/A`) | shown |
-| 3 | a resumed run could take an old result as new | results live under build/results/<job>/<corner>/<cell>.json and carry a fingerprint of deck, netlists, model files, cell description and ngspice version; `--resume` takes only a matching one, and `yocin liberty` refuses a result from another deck: `test_jobs.py::test_resume_takes_only_a_matching_result`, `::test_fingerprint_follows_deck_and_netlist`, `::test_models_refuse_a_result_of_another_deck` | fixed (characterisation); the bench's change-set paths come with step 7 |
+| 3 | a resumed run could take an old result as new | results live under build/results/<job>/<corner>/<cell>.json and carry a fingerprint of deck, netlists, model files, cell description and ngspice version; `--resume` takes only a matching one, and `yocin liberty` refuses a result from another deck: `test_jobs.py::test_resume_takes_only_a_matching_result`, `::test_fingerprint_follows_deck_and_netlist`, `::test_models_refuse_a_result_of_another_deck`; bench jobs under build/results/bench/<change set>/<point>/<cell>.json, their fingerprint following the numerics (`test_bench.py::test_bench_job_fingerprint_follows_the_numerics`), and the bench's figures read only a result of their own fingerprint (`::test_result_of_another_fingerprint_is_not_read`) | fixed |
 | 4 | ebufn_4 A->Z and sdfxtp_1 CLK->Q get no g or p | quiet and clock classes bound only capacitance and Miller; g and p of those arcs are on `signoff/pending` as `brief:R3:quiet-clock-arcs` | not built yet |
 
 ## Review at the first landing (inv_1 and nand2_1 at tt_025C_1v80 built)
