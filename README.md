@@ -10,15 +10,63 @@ Built now: all eight netlists (Magic C-only extraction of the kit layouts); inv_
 a221oi_2 at tt_025C_1v80 (pin capacitance rise, fall and Miller in every side-input state, capacitance
 tables, NLDM tables, Liberty, logical effort g, p, tau with two second simulations: the FO4 inv_1 chain and
 a221oi_2 driving copies of its own A1); the held-out capacitance check; the kit capacitance median; the STA
-chain (OpenSTA's report_dcalc and path delays against ngspice on inv_1 -> nand2_1 -> inv_1); three planted
-faults.
+chain (OpenSTA's report_dcalc and path delays against ngspice on inv_1 -> nand2_1 -> inv_1); the bench
+(R5): a baseline of the four cells at the 15 PVT points, four change sets with their verdicts, the drift case;
+four planted faults.
 
 ## The two commands
 
-    make bench    # set-up, characterise inv_1, nand2_1, nand4_1 and a221oi_2 at tt_025C_1v80, print their
-                  # pin table
-    make test     # set-up, pytest, the kit capacitance median, characterise again, logical effort and
-                  # its second simulations, signoff (with the chain bench)
+    make bench    # the main job: set-up, the bench jobs of the built cells at tt_025C_1v80 with the four change
+                  # sets against bench/baseline.csv; a verdict per change set
+    make test     # set-up, pytest, the kit capacitance median, the nominal job, then side by side: characterise
+                  # again with logical effort and its second simulations, and the bench; then signoff (with the
+                  # chain bench and the bench's rerun)
+
+`make bench` watches the input load: it runs a short session per cell and change set (about 4 min of
+ngspice for a221oi_2, under 40 s for the others; 16 jobs side by side on `--jobs` cores), compares each
+figure with its baseline row, and prints per change set a per-pin delta table, a text histogram of the
+deltas and its verdict; the report and a PNG of the histograms go to build/bench/. It exits non-zero when a
+verdict differs from its change set's expectation, unless that miss stands on signoff/pending. Its
+output for one change set, reltol_loose at tt_025C_1v80, from the run the bench-all report names (the
+other change sets print the same block; deltas in % of the threshold's basis):
+
+    reltol_loose: per pin, the worst delta over 1 point(s), in % of the basis
+       cell/pin  C_nom rise  C_nom fall  C_sl rise  C_sl fall  Miller_sl rise  Miller_sl fall  g rise       g fall  g mean  points
+        inv_1/A      +0.033      -0.017     +0.031     -0.061          +0.013          -0.055                                    1
+      nand2_1/A      +0.043      -0.084     +0.016     -0.083          -0.005          -0.077  -0.033  not written  -0.028       1
+      nand2_1/B      +0.006      -0.052     -0.012     -0.042          +0.006          -0.036  -0.041  not written  -0.038       1
+      nand4_1/A      +0.044      -0.107     -0.033     -0.102          -0.056          -0.090  -0.044  not written  -0.045       1
+      nand4_1/B      +0.037      -0.077     -0.028     -0.069          -0.039          -0.065  -0.037  not written  -0.035       1
+      nand4_1/C      -0.006      -0.089     -0.006     -0.052          -0.002          -0.048  -0.067  not written  -0.055       1
+      nand4_1/D      -0.003      -0.089     -0.002     -0.040          -0.009          -0.029  -0.063  not written  -0.040       1
+    a221oi_2/A1      +0.104      -0.100     +0.017     +1.480          +0.020          +1.498  +0.011  not written  +0.006       1
+    a221oi_2/A2      +0.031      -0.113     -0.030     -0.012          +0.003          +0.005  -0.044  not written  -0.046       1
+    a221oi_2/B1      -0.000      -0.008     +0.033     -0.074          +0.033          -0.078  -0.014  not written  -0.008       1
+    a221oi_2/B2      -0.049      -0.030     -0.059     -0.055          -0.031          -0.058  -0.046  not written  -0.046       1
+    a221oi_2/C1      +0.028      -0.018     +0.035     -0.057          +0.036          -0.062  -0.010  not written  -0.011       1
+    deltas in % of the basis (C figures: the pin's C, threshold 2 %; g: its baseline, threshold 3 %); C = C_nom, C_sl, Miller_sl, g = g; 11 not compared (not written)
+         (-inf, -10)     0    0 |
+           [-10, -5)     0    0 |
+            [-5, -3)     0    0 |
+            [-3, -2)     0    0 |
+            [-2, -1)     0    0 |
+          [-1, -0.5)     0    0 |
+        [-0.5, -0.1)     3    0 |C
+         [-0.1, 0.1)    66   22 |CCCCCCCCCCCCCCCCCCCCCCCCCCCCCCgggggggggg
+          [0.1, 0.5)     1    0 |
+            [0.5, 1)     0    0 |
+              [1, 2)     2    0 |C
+              [2, 3)     0    0 |
+              [3, 5)     0    0 |
+             [5, 10)     0    0 |
+           [10, inf)     0    0 |
+    reltol_loose (reltol 1e-2: the design review measured nand2_1 C_fall ~4 % off with the step under error control (A6); tt_025C_1v80): PASS, UNEXPECTED (expected flag), a listed miss (brief:A6 on signoff/pending); 105 figures
+      PASS
+      worst: a221oi_2/A1 fall Miller_sl tt_025C_1v80 +1.498 % (0.749 of its threshold)
+
+`make bench-all` runs every change set over its whole scope (rerun at the 15 PVT points) and writes the
+committed short report reports/bench-all.md; `make baseline` writes bench/baseline.csv anew at the 15 points
+(commit first: each row names the commit of its run). Both run outside CI.
 
 Both make their own Python environment (`.venv`, from `pyproject.toml`) on a fresh clone. yocin runs
 from the tree's own sources (`PYTHONPATH=src python -m yocin`), never from an installed copy, so a
@@ -48,7 +96,11 @@ and ERROR are not). The specification's part of its configuration is locked (`si
     yocin chain --write-deck | --check-deck     A3: render benches/chain.sp (the nominal point of every
                                                 corner in lib/), or check the committed one is fresh
     yocin chain --simulate | --report           the chain by hand on netlists/; the report from a run
-    yocin bench                                 the measured pin figures (the baseline comes later)
+    yocin bench [--changesets ..] [--points ..] R5: bench jobs against bench/baseline.csv, a verdict per change set
+                [--cells ..] [--resume]         (defaults: every change set, tt_025C_1v80, the cells in lib/tt_025C_1v80)
+    yocin bench --write-baseline [--points ..]  the baseline rows of those points and cells, reference numerics
+    yocin bench --drift-case POINT              A5 on the committed baseline: POINT moved past and short of each
+                                                threshold, up and down
     yocin benchmark                             wall, transients, model load and overhead per session (a record)
 
 `make lib` characterises and copies the built models into `lib/<corner>/`, the committed copy;
@@ -89,6 +141,23 @@ report comes from the chain bench's run (`signoff sim signoff/yocin.toml chain -
   min); the receivers' charge must lie in that bracket, the ngspice path in STA's [min, max] path
   bracket, and the max-analysis path within 5 % of ngspice.
 
+- Bench (R5): a bench job is the session deck in plan "bench" for one cell, PVT point and change set: block 2's
+  C_max line, block 1 at the nominal point in the sensitising states and at the slow-light point only, block 2's
+  effort sweep, no block 3; the point's nominal job (reference numerics) gives slew_nom and load_nom, so every
+  change set measures at the same nominal point. Figures per pin: C_nom (rise, fall: Liberty's
+  rise/fall_capacitance), C_sl and Miller_sl (the table state at the slow-light point), g by output edge (rise,
+  fall, mean; "not written" where yocin effort writes none; none for inv_1, the reference). At
+  tt_025C_1v80 with the reference numerics they equal the committed cap.json and the effort report. Change
+  sets (bench/changesets.toml): rerun (all 15 points), gear, reltol_tight (1e-5), reltol_loose (1e-2, expected
+  to flag: A6), each with its scope and expectation. Verdict against the locked bench/thresholds.toml: a C
+  figure is flagged when |delta| > 2 % of the pin's baseline capacitance at its point (the mean of its C_nom
+  rows), a g when |delta| > 3 % of its baseline or when it is written on one side only;
+  `FLAG <cell>/<pin> <edge> <figure> <point> <baseline> -> <value> (<delta in % of that basis>)`.
+  bench/baseline.csv holds one row per cell, pin, edge, figure and point with the commit of its run. A baseline
+  row missing in scope, or one the bench does not make, is an error; a failed job fails its change set, which
+  gets no verdict. Results under build/results/bench/<change set>/<point>/<cell>.json carry the fingerprint of
+  deck (numerics and nominal point included), netlist, models and ngspice; `--resume` takes only a matching one.
+
 ## Layout
 
 `decks/nominal.sp.j2` (block 0, once a corner), `decks/session.sp.j2` (the characterisation session: loops
@@ -96,6 +165,7 @@ of ngspice's control language over pins, edges, side states, arcs and grids, one
 `benches/heldout.sp.j2` (the held-out deck), `benches/fo4chain.sp.j2` (the FO4 chain of the effort check),
 `benches/selfload.sp.j2` (a gate driving copies of its own input, the effort check's second deck),
 `benches/chain.sp.j2` and the generated `benches/chain.sp` with `benches/chain_post.py` (the chain bench),
+`bench/changesets.toml`, `bench/thresholds.toml` (locked) and the generated `bench/baseline.csv` (the bench),
 `sta/chain.v` and `sta/dcalc.tcl` (the chain for OpenSTA),
 `liberty/cell.lib.j2`, `extract/magic_extract.tcl`, `src/yocin/`, `kits/`, `cells/`, `corners.toml`,
 `netlists/`, `lib/`, `reports/`, `signoff/`, `tests/` (with `tests/faults/*.patch`, deliberate test bugs
