@@ -893,3 +893,34 @@ def test_nominal_command_prints_the_nominal_point(capsys, monkeypatch):
     assert cli.main(["nominal", "--corner", "tt_025C_1v80"]) == 0
     out = capsys.readouterr().out
     assert "nominal job tt_025C_1v80: slew_nom rise" in out and "load_nom" in out
+
+
+def _stand_in_jobs(shift_pct: float | None):
+    """run_jobs as a stand-in: the committed baseline's tt rows, every written figure moved by shift_pct of its
+    threshold basis (None: the change set's jobs failed)."""
+    def run_jobs(work, cells, n_jobs, resume):
+        base = bench.read_baseline()
+        thr = bench.load_thresholds()
+        figs, failed = {}, {}
+        for cs, _, _, p in work:
+            if shift_pct is None:
+                failed[(cs, p)] = f"bench job sky130_fd_sc_hd__nand2_1 at {p} ({cs}): stand-in failure"
+                continue
+            moved = bench.drifted(base, p, 1, shift_pct - thr.cap_pct, thr)
+            figs[(cs, p)] = {k: v for k, v in moved.items() if k[4] == p and k[0] in cells}
+        return figs, failed
+    return run_jobs
+
+
+@pytest.mark.parametrize("shift, plain, figure", [(0.0, 0, 0), (2.1, 1, 0), (None, 2, 2)])
+def test_exit_status_plain_and_for_signoff(shift, plain, figure, monkeypatch, capsys):
+    """The main job exits 1 on a verdict other than expected (rerun flagged); with --figure (signoff's [[bench]],
+    whose row judges the printed count) it exits 0 once every verdict is made; a change set with no verdict
+    exits 2 either way."""
+    monkeypatch.setattr(bench, "run_jobs", _stand_in_jobs(shift))
+    argv = ["bench", "--changesets", "rerun", "--points", "tt_025C_1v80"]
+    assert cli.main(argv) == plain
+    out = capsys.readouterr().out
+    if shift is not None:
+        assert f"bench_unexpected_verdicts = {int(shift > 2)}" in out
+    assert cli.main([*argv, "--figure"]) == figure

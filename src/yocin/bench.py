@@ -833,6 +833,9 @@ def run(args) -> int:
         print(f"yocin bench: {msg}", file=sys.stderr)
     if any(o.deltas is None for o in outcomes):
         return 2
+    if args.figure:
+        # signoff's row judges bench_unexpected_verdicts: a run that made every verdict has done its part
+        return 0
     return 1 if problems else 0
 
 
@@ -866,6 +869,9 @@ def add_parser(sub) -> None:
                    help="take a stored bench result whose fingerprint matches its deck, netlist and models")
     p.add_argument("--report", help="write the markdown report here")
     p.add_argument("--png", help="write the histograms as a PNG here")
+    p.add_argument("--figure", action="store_true",
+                   help="for signoff's [[bench]]: its row judges the printed bench_unexpected_verdicts, so exit 0 "
+                        "once every change set has its verdict (non-zero only when one has none)")
     g = p.add_mutually_exclusive_group()
     g.add_argument("--write-baseline", action="store_true",
                    help="run the bench jobs with the reference numerics and write their rows into bench/baseline.csv")
