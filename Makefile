@@ -43,8 +43,9 @@ lib: characterize
 # sets of bench/changesets.toml against bench/baseline.csv; a verdict per change set, non-zero exit when one
 # differs from its expectation. Report and histograms under build/bench/.
 BENCH_OUT ?= build/bench
+BENCH_NICE ?=
 bench: venv tools
-	$(YOCIN) bench --jobs $(JOBS) --report $(BENCH_OUT)/bench-tt_025C_1v80.md --png $(BENCH_OUT)/bench-tt_025C_1v80.png
+	$(BENCH_NICE) $(YOCIN) bench --jobs $(JOBS) --report $(BENCH_OUT)/bench-tt_025C_1v80.md --png $(BENCH_OUT)/bench-tt_025C_1v80.png
 
 # outside CI: every change set over its whole scope (rerun at the 15 PVT points); the committed short report
 bench-all: venv tools
@@ -80,10 +81,11 @@ signoff-built: tools
 	$(SIGNOFF_RUN)
 
 # The characterisation (with effort) and the bench side by side, after the nominal job both read: a221oi_2's
-# session holds one core for most of its run, and the bench's jobs fill the others. Then signoff, whose bench
-# row takes the bench's tt rerun results (--resume, same fingerprint).
+# session holds one core for most of its run, and the bench's jobs fill the others, niced so that they never
+# slow that session, CI's critical path. Then signoff, whose bench row takes the bench's tt rerun results
+# (--resume, same fingerprint).
 test: tools pytest kitcap nominal
-	$(MAKE) -j2 --output-sync=target effort bench
+	$(MAKE) -j2 --output-sync=target effort bench BENCH_NICE="nice -n 10"
 	$(MAKE) signoff-built
 
 clean:
