@@ -49,11 +49,12 @@ signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run show
 ## Planted faults (A4)
 
 Each is a patch under `tests/faults/` that signoff applies to a copy of the project; the copy builds what
-the patch touches and the named item must fail. Figures from `signoff run signoff/yocin.toml` at 28358c8
-(SIGNOFF PASS, faults 3 of 3).
+the patch touches and the named item must fail. Figures of the first three from `signoff run signoff/yocin.toml`
+at 28358c8 (SIGNOFF PASS, faults 3 of 3); of rise_fall_swap as its row says.
 
 | fault | what it plants | caught by | figures |
 |---|---|---|---|
 | miller_held | block 1's switching run made with the outputs held, so Miller = 0 | spec:heldout_nand2_1 | 7.22: A rise Miller at 1075 ps, 0.75 fF, model 0.0000 fF against direct 0.7220 fF |
 | ff_as_pf | pin capacitance in fF numbers under the header's pF | arcs nand2_1/A | capacitance 2133 fF against ngspice's 1.764 to 2.483 fF (B fails too) |
 | nand4_L_doubled | nand4_1's X1, the PMOS of A (the widest device, w = 1 um), at l = 0.3 um; the copy characterises nand4_1 again | spec:heldout_nand4_1 | 5.71 on A: rise C at 22.13 ps, 40.73 fF, model 2.6557 fF against direct 2.0659 fF (+28.6 %); the other pins' worst ratios B 0.147, C 0.043, D 0.128 (limit 1) |
+| rise_fall_swap | the bench's C_nom, C_sl and Miller_sl of a221oi_2 C1 with rise and fall swapped; C1 has the largest rise/fall split at tt (C_nom 4.648 against 3.827 fF, 19.4 % of its C); no build (the copy's bench command takes the stored bench jobs by `--resume`, the figures made anew by the patched code) | spec:bench_unexpected_verdicts | the copy's tt rerun flags a221oi_2/C1 alone: C_nom rise 4.6484 -> 3.8268 (-19.39 %) and fall +19.39 %, Miller_sl rise 1.1659 -> 1.4592 (+6.92 %) and fall -6.92 %; C_sl (split 1.00 %) stays inside 2 %; bench_unexpected_verdicts 1 against max 0 (figures from signoff at c45325d, where the command still exited 1 on the unexpected verdict and signoff took no value; since b17eefd `--figure` exits 0 and the row judges the count: caught, faults 4 of 4, in `signoff run signoff/yocin.toml --only faults` at eef4e3f) |
