@@ -293,8 +293,8 @@ foreach pin $pins
     let kbig = -1
     foreach k {{ states|join(" ") }}
 {%- if bench %}
-     let run = tab_{$pin}[$k]
-     if run
+     let ontab = tab_{$pin}[$k]
+     if ontab
 {%- endif %}
       let sl = slnom_{$edge}
       let ld = $load_nom
