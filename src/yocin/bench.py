@@ -43,7 +43,6 @@ BENCH_DIR = ROOT / "bench"
 BASELINE = BENCH_DIR / "baseline.csv"
 CHANGESETS = BENCH_DIR / "changesets.toml"
 THRESHOLDS = BENCH_DIR / "thresholds.toml"
-OUT = ROOT / "build" / "bench"
 LIB_CORNER = "tt_025C_1v80"           # the built cells: those with a Liberty in lib/<LIB_CORNER>
 BASELINE_SET = "baseline"             # the job name of the baseline's own runs (reference numerics)
 CAP_FIGURES = ("C_nom", "C_sl", "Miller_sl")
@@ -477,6 +476,13 @@ class Delta:
         return math.inf if self.flagged else 0.0
 
 
+def pin_capacitance(baseline: dict[tuple, Row], cell: str, pin: str, point: str) -> float:
+    """The basis of a C figure's threshold: the pin's baseline capacitance at the point, Liberty's
+    capacitance, the mean of its two C_nom rows (fF)."""
+    rise, fall = (baseline[(cell, pin, e, "C_nom", point)].value for e in IN_EDGES)
+    return (rise + fall) / 2
+
+
 def compare(baseline: dict[tuple, Row], measured: dict[tuple, tuple[float | None, str]], cells: list[str],
             points: list[str], thr: Thresholds) -> list[Delta]:
     """Each figure of the cells at the points against its baseline row. The baseline must hold exactly the
@@ -500,8 +506,7 @@ def compare(baseline: dict[tuple, Row], measured: dict[tuple, tuple[float | None
         if fig == G:
             basis, lim = (abs(b.value) if b.value is not None else math.nan), thr.g_pct
         else:
-            rise, fall = (baseline[(cell, pin, e, "C_nom", point)].value for e in IN_EDGES)
-            basis, lim = (rise + fall) / 2, thr.cap_pct
+            basis, lim = pin_capacitance(baseline, cell, pin, point), thr.cap_pct
         if b.value is not None and not basis > 0:
             raise YocinError(f"bench baseline {' '.join(key)}: threshold basis {basis} is not positive")
         out.append(Delta(key, b.value, v, b.note, note, basis, lim))
@@ -709,8 +714,7 @@ def drifted(baseline: dict[tuple, Row], point: str, sign: int, margin_pct: float
             if fig == G:
                 v += sign * (thr.g_pct + margin_pct) / 100 * abs(r.value)
             else:
-                rise, fall = (baseline[(cell, pin, e, "C_nom", p)].value for e in IN_EDGES)
-                v += sign * (thr.cap_pct + margin_pct) / 100 * (rise + fall) / 2
+                v += sign * (thr.cap_pct + margin_pct) / 100 * pin_capacitance(baseline, cell, pin, p)
         out[key] = (v, r.note)
     return out
 
