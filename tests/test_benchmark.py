@@ -75,7 +75,7 @@ def test_transients_nand2_1():
     steps = session.build_steps(cells.get_cell("sky130_fd_sc_hd__nand2_1"), th, 1.8, 1.5e-9)
     assert [sum(s.block == b for s in steps) for b in (1, 2, 3)] == [408, 8 + 24, 260]
     assert sum(s.kind == "effort" for s in steps) == 24
-    assert benchmark.transients(steps) == 1108
+    assert session.transients(steps) == 1108
 
 
 def test_transients_a221oi_2():
@@ -89,7 +89,7 @@ def test_transients_a221oi_2():
     th = Thresholds(20, 80, 20, 80, 50, 50, 50, 50)
     steps = session.build_steps(cells.get_cell("sky130_fd_sc_hd__a221oi_2"), th, 1.8, 1.5e-9)
     assert [sum(s.block == b for s in steps) for b in (1, 2, 3)] == [1160, 84 + 252, 2730]
-    assert benchmark.transients(steps) == 5386
+    assert session.transients(steps) == 5386
 
 
 @pytest.mark.parametrize("cell, minutes", [("sky130_fd_sc_hd__nand4_1", 10), ("sky130_fd_sc_hd__a221oi_2", 20),
@@ -103,3 +103,39 @@ def test_budget_per_cell_just_inside_and_just_past(cell, minutes):
 def test_budget_of_a_cell_without_one_fails():
     with pytest.raises(YocinError, match="sky130_fd_sc_hd__mux2i_1: no wall budget"):
         benchmark.within_budget("sky130_fd_sc_hd__mux2i_1", 1.0, 1.0)
+
+
+# --- pin groups side by side (review F11) ---------------------------------------------------------------
+
+def job(cell, part, wall):
+    return dict(cell=cell, part=part, wall=wall)
+
+
+@pytest.mark.parametrize("walls", [(300.0, 200.0), (200.0, 300.0)])
+def test_critical_path_takes_the_longest_job_and_chain_in_both_orders(walls):
+    a, b = walls
+    parts = [job("c", "line", 90.0), job("c", "A1", a), job("c", "C1", b), job("n", "A", 250.0), job("n", "line", 5.0)]
+    cp = benchmark.critical_path(parts)
+    top = "A1" if a > b else "C1"
+    assert cp["longest"]["part"] == top and cp["longest"]["wall"] == 300.0
+    assert cp["chain"] == 390.0 and [r["part"] for r in cp["chain_jobs"]] == ["line", top]
+
+
+def test_critical_path_chain_beats_a_longer_lone_job():
+    """A cell whose line job and group together outlast another cell's longer job sets the path."""
+    parts = [job("c", "line", 100.0), job("c", "C1", 250.0), job("i", "A", 300.0)]
+    cp = benchmark.critical_path(parts)
+    assert cp["longest"]["cell"] == "i" and cp["chain"] == 350.0 and cp["chain_jobs"][0]["cell"] == "c"
+
+
+def test_group_targets_just_inside_and_just_past():
+    assert benchmark.targets(400.0, 1000.0, 2.99, 100.0)[1:] == (True, True)
+    assert benchmark.targets(400.1, 1000.0, 3.0, 100.0)[1:] == (False, False)
+    with pytest.raises(YocinError, match="must be positive"):
+        benchmark.targets(1.0, 0.0, 1.0, 1.0)
+
+
+def test_records_equal_counts_value_for_value():
+    one = {"0": {"q": 1.0}, "1": {"q": 2.0}, "2": {"q": 3.0}}
+    assert benchmark.records_equal(one, dict(one)) == (3, 3)
+    assert benchmark.records_equal(one, {"0": {"q": 1.0}, "1": {"q": 2.000001}}) == (1, 3)   # one differs, one lost

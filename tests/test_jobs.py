@@ -25,6 +25,8 @@ def su():
 
 def test_paths_carry_job_and_corner():
     assert jobs.result_path(CORNER, INV).parts[-3:] == ("characterize", CORNER, f"{INV}.json")
+    assert jobs.result_path(CORNER, INV, part="A").parts[-4:] == ("characterize", CORNER, INV, "A.json")
+    assert jobs.run_dir(CORNER, INV, part="line").parts[-4:] == ("characterize", CORNER, INV, "line")
     assert jobs.result_path(CORNER, INV, "study-fo4").parts[-3] == "study-fo4"
     assert jobs.run_dir(CORNER, INV, "benchmark").parts[-3:] == ("benchmark", CORNER, INV)
     assert nominal.result_path(CORNER).parts[-2:] == ("nominal", f"{CORNER}.json")
@@ -49,7 +51,7 @@ def test_resume_takes_only_a_matching_result(su, tmp_path, monkeypatch):
     rp.parent.mkdir(parents=True)
     ran = []
 
-    def fake_run(deck, run_dir, steps, cell, progress=None):
+    def fake_run(deck, run_dir, steps, cell, progress=None, usage=None):
         ran.append(cell)
         return {0: {}}, {"cmax": 1.0}
 
@@ -81,21 +83,22 @@ def test_characterize_runs_the_nominal_job_first(tmp_path, monkeypatch):
         nominal.result_path(CORNER).write_text(json.dumps(res))
         return res
 
-    def fake_session(deck, run_dir, steps, cell, progress=None):
+    def fake_session(deck, run_dir, steps, cell, progress=None, usage=None):
         order.append(cell)
         assert "set load_nom = 7.500000e-15" in deck
-        return {}, {"cmax": 1.0}
+        return {s.id: {} for s in steps}, {"cmax": 1.0}
 
     monkeypatch.setattr(nominal, "run", fake_nominal)
     monkeypatch.setattr(session, "run", fake_session)
     jobs.characterize([INV], CORNER, tmp_path / "lib", jobs=1, simulate_only=True)
-    assert order == ["nominal", INV]
+    run = f"{INV}/A"                       # inv_1: one pin, one group, one session
+    assert order == ["nominal", run]
     jobs.characterize([INV], CORNER, tmp_path / "lib", jobs=1, simulate_only=True)
-    assert order == ["nominal", INV, INV]                      # the stored result matches: not run again
+    assert order == ["nominal", run, run]                      # the stored result matches: not run again
     stored = json.loads(nominal.result_path(CORNER).read_text())
     nominal.result_path(CORNER).write_text(json.dumps(dict(stored, fingerprint="0" * 64)))
     jobs.characterize([INV], CORNER, tmp_path / "lib", jobs=1, simulate_only=True)
-    assert order == ["nominal", INV, INV, "nominal", INV]      # stale: run again first
+    assert order == ["nominal", run, run, "nominal", run]      # stale: run again first
 
 
 def test_liberty_without_a_nominal_result_fails(tmp_path, monkeypatch):

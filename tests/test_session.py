@@ -54,7 +54,7 @@ def test_deck_does_not_grow_with_the_grid():
 def test_deck_loops_and_one_instance():
     """Pins, edges, states and grids loop in the control language; one instance, no FO4 chain (review F2)."""
     text = deck(NAND2)
-    for loop in ("foreach pin $pins", "foreach edge rise fall", "foreach k 0 1", "foreach i 0 1 2 3 4 5",
+    for loop in ("foreach pin $group", "foreach edge rise fall", "foreach k 0 1", "foreach i 0 1 2 3 4 5",
                  "foreach j 0 1 2 3 4 5 6 7", "alter @vs_{$pin}[pwl]"):
         assert loop in text, loop
     # one transient statement a block body: block 2 line, block 1 (free and held, nominal and table), block 2

@@ -305,7 +305,8 @@ def run_jobs(work: list[tuple[str, str, float, str]], cells: list[str], n_jobs: 
             for c in need:
                 setups[(cs, p, c)] = jobs.setup(c, p, job=job_name(cs), nominal=nominal[p], plan="bench",
                                                 method=method, reltol=reltol)
-        order = sorted(setups, key=lambda k: -len(setups[k].steps))
+        # longest first, by the jobs' transients (one pool; the pool's threads take them in this order)
+        order = sorted(setups, key=lambda k: -session.transients(setups[k].steps))
         results = {}
         with Progress() as prog:
             task = prog.add_task(f"bench: {len(order)} jobs", total=sum(session.result_lines(setups[k].steps)

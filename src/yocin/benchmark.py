@@ -1,11 +1,13 @@
-"""Benchmark (not a timed test): where a characterisation's time goes, one session at a time, one thread.
+"""Benchmark (not a timed test): where a characterisation's time goes, one thread per ngspice run.
 
-Per cell: wall time, transients, ngspice's own model load time and analysis time (its `rusage` lines), the
-session's overhead (the rest) and peak memory; the corner's nominal job on its own line, run first; and one
-block-3 transient of a cell in its session against the same transient in a lean deck that holds nothing but
-X_sw, its sources and its load. Everything runs afresh under build/benchmark/ (jobs.BUILD points there for
-the run: nominal, session, lean deck and the session's marked copy), so no result a user relies on is
-overwritten and nothing under lib/ is touched. Budgets: architecture section 7.
+Per cell, one session at a time: wall time, transients, ngspice's own model load time and analysis time (its
+`rusage` lines), the session's overhead (the rest) and peak memory; the corner's nominal job on its own line,
+run first; one block-3 transient of a cell in its session against the same transient in a lean deck that
+holds nothing but X_sw, its sources and its load. Then every cell in pin groups side by side (review F11):
+all jobs in one pool, longest first, each job's transients, model load, analysis, CPU and wall, the cells'
+records against their one session's, and CI's critical path (the longest job after the nominal job) before
+and after. Everything runs afresh under build/benchmark/ (jobs.BUILD points there for the run), so no result
+a user relies on is overwritten and nothing under lib/ is touched. Budgets: architecture section 7.
 
 ngspice's times are its own clock: user CPU seconds of its process (getrusage), not wall time.
 """
@@ -24,10 +26,14 @@ import time
 from pathlib import Path
 
 from yocin import ROOT, YocinError
-from yocin import session
+from yocin import cells as cellmod, session
 from yocin.waveform import Edge
 
 JOB = "benchmark"
+JOB_GROUPS = "benchmark-groups"   # the pin-group run's own results, beside the one-session ones
+LONGEST_MAX = 0.40   # target (pin-group issue): the longest job at most 40 % of a221oi_2's one-session wall
+LOAD_MAX = 0.03      # target: model loads under 3 % of the pin-group run's CPU time
+A221 = "sky130_fd_sc_hd__a221oi_2"
 NAND2 = "sky130_fd_sc_hd__nand2_1"
 # wall minutes a Liberty session of one cell at one corner may take: architecture 7 (inv_1, nand2_1; fa_1,
 # sdfxtp_1, the largest) and the nand4_1/a221oi_2 issue (nand4_1, a221oi_2); a cell without one is an error
@@ -94,12 +100,6 @@ def overhead(wall: float, load: float, analysis: float) -> tuple[float, float]:
     set-up, parse and Liberty, ngspice's start, the control language, meas, output), and its share of wall."""
     ov = wall - load - analysis
     return ov, ov / wall
-
-
-def transients(steps: list) -> int:
-    """Transients a session runs: block 1 runs each point twice (free, then with the outputs held), blocks 2
-    and 3 once."""
-    return sum(2 if s.block == 1 else 1 for s in steps)
 
 
 def finished(text: str) -> int:
@@ -247,16 +247,17 @@ def bench(args) -> str:
 
     rows = []
     for cell in args.cells:
-        # one cell at a time, so each session's wall time is its own
+        # one cell at a time, so each session's wall time is its own; all pins in one group: one session
+        pins = tuple(cellmod.get_cell(cell).inputs)
         cpu0, _ = _children()
         t0 = time.monotonic()
-        jobs.characterize([cell], corner, out, jobs=1, job=JOB)
+        jobs.characterize([cell], corner, out, jobs=1, job=JOB, groups={cell: [list(pins)]})
         wall = time.monotonic() - t0
         cpu1, rss = _children()
-        su = jobs.setup(cell, corner, job=JOB, nominal=nom)
+        su = jobs.setup(cell, corner, job=JOB, nominal=nom, group=pins)
         where = f"{cell} session"
-        log = (jobs.run_dir(corner, cell, JOB) / "session.log").read_text()
-        n = transients(su.steps)
+        log = (jobs.run_dir(corner, cell, JOB, su.part) / "session.log").read_text()
+        n = session.transients(su.steps)
         if finished(log) != n:
             raise YocinError(f"{where}: {finished(log)} transients finished in its log, the plan counts {n}")
         t = session_times(log, where)
@@ -264,8 +265,8 @@ def bench(args) -> str:
         rows.append(dict(cell=cell, wall=wall, n=n, cpu=cpu1 - cpu0, rss=rss, ov=ov, share=share, **t))
 
     # block 3: the lean deck, then the session as it ran with rusage lines around block 3
-    su = jobs.setup(args.lean_cell, corner, job=JOB, nominal=nom)
-    run_dir = jobs.run_dir(corner, args.lean_cell, JOB)
+    su = jobs.setup(args.lean_cell, corner, job=JOB, nominal=nom, group=tuple(cellmod.get_cell(args.lean_cell).inputs))
+    run_dir = jobs.run_dir(corner, args.lean_cell, JOB, su.part)
     res = json.loads(jobs.result_path(corner, args.lean_cell, JOB).read_text())
     n3 = sum(s.block == 3 for s in su.steps)
     lean_text, deck = lean_deck(su, res, run_dir), marked((run_dir / "session.sp").read_text())
@@ -280,8 +281,122 @@ def bench(args) -> str:
         if abs(ss["points"] - ln["points"]) > POINTS_TOL * ss["points"]:
             raise YocinError(f"lean deck: {ln['points']:.0f} time points against block 3's {ss['points']:.0f} in "
                              "the session: not the session's transients")
+    grouped = groups_run(args, nom)
     load.append(os.getloadavg()[0])
-    return report(args, nom_wall, rows, leans, sessions, n3, load)
+    return report(args, nom_wall, rows, leans, sessions, n3, load) + groups_report(args, rows, grouped)
+
+
+def groups_run(args, nom: dict) -> dict:
+    """Every cell in its default pin groups, all jobs in one pool of args.jobs, longest first
+    (jobs.characterize); per job its transients, model load and analysis (its log's rusage), CPU and wall
+    (its process's own, wait4); per cell its records against its one-session run's."""
+    from yocin import jobs
+    corner = args.corner
+    cpu0, _ = _children()
+    t0 = time.time()
+    jobs.characterize(args.cells, corner, jobs.BUILD / "lib-groups", jobs=args.jobs, job=JOB_GROUPS)
+    wall = time.time() - t0
+    cpu1, _ = _children()
+    parts, equal = [], {}
+    for cell in args.cells:
+        cp, res = jobs.stored_cell(cell, corner, JOB_GROUPS)
+        for name, su in cp.parts.items():
+            where = f"{cell}/{name}"
+            log = (jobs.run_dir(corner, cell, JOB_GROUPS, name) / "session.log").read_text()
+            n = session.transients(su.steps)
+            if finished(log) != n:
+                raise YocinError(f"{where}: {finished(log)} transients finished in its log, the plan counts {n}")
+            use = res["usage"][name]
+            parts.append(dict(cell=cell, part=name, n=n, cpu=use["cpu_s"], start=use["start"] - t0,
+                              end=use["end"] - t0, wall=use["end"] - use["start"], **session_times(log, where)))
+        one = json.loads(jobs.result_path(corner, cell, JOB).read_text())["steps"]
+        equal[cell] = records_equal(one, res["steps"])
+    return dict(wall=wall, cpu=cpu1 - cpu0, parts=parts, equal=equal)
+
+
+def records_equal(one: dict, grouped: dict) -> tuple[int, int]:
+    """Records of the pin-group run equal to the one session's, digit for digit, and the one session's count;
+    a step that either lacks counts as unequal."""
+    return sum(grouped.get(k) == v for k, v in one.items()), len(one)
+
+
+def critical_path(parts: list[dict]) -> dict:
+    """The pin-group run's longest job, and its longest chain of jobs: a cell's line job then its longest
+    group (a group starts only when its line is done); the larger of the two sets CI's path after the
+    nominal job."""
+    longest = max(parts, key=lambda r: (r["wall"], r["cell"], r["part"]))
+    chains = []
+    for cell in dict.fromkeys(r["cell"] for r in parts):
+        mine = [r for r in parts if r["cell"] == cell]
+        line = [r for r in mine if r["part"] == session.LINE]
+        groups = [r for r in mine if r["part"] != session.LINE]
+        top = max(groups, key=lambda r: (r["wall"], r["part"]))
+        chains.append((sum(r["wall"] for r in line) + top["wall"], cell, [*line, top]))
+    chain = max(chains, key=lambda c: (c[0], c[1]))
+    return dict(longest=longest, chain=chain[0], chain_jobs=chain[2])
+
+
+def targets(longest: float, one_session: float, loads: float, cpu: float) -> tuple[float, bool, bool]:
+    """The pin-group run's targets: its longest job's wall as a share of a221oi_2's one-session wall (at most
+    LONGEST_MAX), and its model loads' share of its CPU time (under LOAD_MAX)."""
+    if not (one_session > 0 and cpu > 0):
+        raise YocinError(f"benchmark: one-session wall {one_session} s and CPU {cpu} s must be positive")
+    share = longest / one_session
+    return share, share <= LONGEST_MAX, loads / cpu < LOAD_MAX
+
+
+def groups_report(args, rows: list[dict], g: dict) -> str:
+    met = lambda ok: "met" if ok else "NOT MET"  # noqa: E731
+    one = {r["cell"]: r for r in rows}
+    parts = g["parts"]
+    cp = critical_path(parts)
+    before = max(rows, key=lambda r: r["wall"])
+    loads = sum(r["load"] for r in parts)
+    cpu = sum(r["cpu"] for r in parts)
+    lines = [
+        "## Pin groups side by side (review F11)",
+        "",
+        f"Every cell in its default pin groups (one pin a group; a cell of one pin runs as one session), all jobs "
+        f"in one pool of {args.jobs} (`--jobs`), the longest ready job first by its transients; a cell's groups "
+        "wait for its line job (block 2's C_max line). Run after the one-session runs above, on the same "
+        f"machine. The pool's wall: {g['wall']:.1f} s; CPU of all its processes: {g['cpu']:.1f} s.",
+        "",
+        "| cell | jobs | one session: wall s | one session: CPU s | in groups: wall s (first start to last end) | "
+        "in groups: CPU s | model loads s | records equal to the one session's |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for cell in args.cells:
+        mine = [r for r in parts if r["cell"] == cell]
+        n_eq, n = g["equal"][cell]
+        lines.append(f"| {cell} | {len(mine)} | {one[cell]['wall']:.1f} | {one[cell]['cpu']:.1f} | "
+                     f"{max(r['end'] for r in mine) - min(r['start'] for r in mine):.1f} | "
+                     f"{sum(r['cpu'] for r in mine):.1f} | {sum(r['load'] for r in mine):.2f} | {n_eq} of {n} |")
+    lines += ["", "| job | transients | model load s | analysis s | CPU s | wall s | start s | end s |",
+              "|---|---|---|---|---|---|---|---|"]
+    for r in sorted(parts, key=lambda r: (r["start"], r["cell"], r["part"])):
+        lines.append(f"| {r['cell']}/{r['part']} | {r['n']} | {r['load']:.2f} | {r['analysis']:.2f} | {r['cpu']:.1f} | "
+                     f"{r['wall']:.1f} | {r['start']:.1f} | {r['end']:.1f} |")
+    lo = cp["longest"]
+    ref = one.get(A221, before)
+    share, share_ok, load_ok = targets(lo["wall"], ref["wall"], loads, cpu)
+    lines += [
+        "",
+        "CI's critical path after the nominal job:",
+        f"- before: the longest one-session job, {before['cell']}, {before['wall']:.1f} s wall.",
+        f"- after: the longest job, {lo['cell']}/{lo['part']}, {lo['wall']:.1f} s wall; the longest chain, "
+        + " then ".join(f"{r['cell']}/{r['part']}" for r in cp["chain_jobs"]) + f", {cp['chain']:.1f} s.",
+        "",
+        f"Targets: the longest job at most {LONGEST_MAX:.0%} of {ref['cell']}'s one-session wall: "
+        f"{share:.1%} ({met(share_ok)}); model loads under {LOAD_MAX:.0%} of the CPU time: "
+        f"{loads:.1f} s of {cpu:.1f} s, {loads / cpu:.1%} ({met(load_ok)}).",
+        "",
+        "- jobs side by side: each job's CPU, start and end are its ngspice process's own (wait4, from the pool's "
+        "start); model load and analysis from its log's rusage lines, as above.",
+        "- records equal: every RESULT record of the merged pin-group result against the one session's, value "
+        "for value as ngspice printed them.",
+        "",
+    ]
+    return "\n".join(lines)
 
 
 def report(args, nom_wall: float, rows: list[dict], leans: list[dict], sessions: list[dict], n3: int,
@@ -293,7 +408,8 @@ def report(args, nom_wall: float, rows: list[dict], leans: list[dict], sessions:
         "",
         f"generated by `yocin benchmark --corner {corner}` (src/yocin/benchmark.py) at commit {_commit()} "
         f"on {datetime.date.today().isoformat()}; {os.cpu_count()} CPUs ({_cpu()}), {platform.machine()}; one "
-        "session at a time, one thread per ngspice run; machine load average (1 min) "
+        "session at a time, then every cell in pin groups side by side (last section); one thread per ngspice "
+        "run; machine load average (1 min) "
         f"{load[0]:.2f} at the start, {load[1]:.2f} at the end. A record, not a timed test. Runs under "
         "build/benchmark/.",
         "",
@@ -436,6 +552,8 @@ def add_parser(sub) -> None:
     p.add_argument("--cells", nargs="+", default=["sky130_fd_sc_hd__inv_1", NAND2])
     p.add_argument("--lean-cell", default=NAND2, help="the cell whose block-3 transient meets the lean deck")
     p.add_argument("--repeat", type=int, default=2, help="lean and marked runs of the block-3 comparison, each")
+    p.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                   help="the pin-group run's pool (default: the CPUs this process may use)")
     p.add_argument("--report", default=None, help="write the table here (reports/benchmark-<corner>.md)")
     p.add_argument("--before", default=None, metavar="COMMIT",
                    help="also the largest change of any Liberty value of lib/<corner> since COMMIT")

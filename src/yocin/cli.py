@@ -27,18 +27,32 @@ def cmd_extract(args) -> int:
 def cmd_characterize(args) -> int:
     from yocin import jobs
     for cp, lp in jobs.characterize(_cells(args), args.corner, Path(args.out), args.jobs, args.resume,
-                                    shape=args.shape, netlist_dir=args.netlists,
-                                    job=args.job):
+                                    shape=args.shape, netlist_dir=args.netlists, job=args.job,
+                                    groups=parse_groups(args.groups)):
         print(f"wrote {lp} and {cp}")
     return 0
+
+
+def parse_groups(specs: list[str] | None) -> dict[str, list[list[str]]]:
+    """--groups CELL=A1+A2,B1+B2,C1: that cell's pin groups, a group's pins joined by '+' (its folder name), the
+    groups by ','. A cell named twice or a spec without '=' fails; the pins are checked against the cell before
+    any run (session.pin_groups)."""
+    out: dict[str, list[list[str]]] = {}
+    for spec in specs or []:
+        cell, eq, rest = spec.partition("=")
+        if not eq or not cell or not rest:
+            raise YocinError(f"--groups {spec!r}: not CELL=PIN+PIN,PIN")
+        if cell in out:
+            raise YocinError(f"--groups names {cell} twice")
+        out[cell] = [g.split("+") if g else [] for g in rest.split(",")]
+    return out
 
 
 def cmd_liberty(args) -> int:
     """Liberty and cap.json again from stored results, with no simulation."""
     from yocin import jobs
     for c in _cells(args):
-        su = jobs.setup(c, args.corner)
-        cp, lp = jobs.write_models(su, jobs.stored_result(su), Path(args.out))
+        cp, lp = jobs.write_models(*jobs.stored_cell(c, args.corner), Path(args.out))
         print(f"wrote {lp} and {cp}")
     return 0
 
@@ -71,7 +85,11 @@ def main(argv: list[str] | None = None) -> int:
         if name == "characterize":
             p.add_argument("--jobs", type=int, default=jobs.default_jobs())
             p.add_argument("--resume", action="store_true",
-                           help="take a stored result whose fingerprint matches this deck, netlist and models")
+                           help="take a part's stored result whose fingerprint matches its deck, netlist and models; "
+                                "run the parts that lack one")
+            p.add_argument("--groups", action="append", metavar="CELL=PIN+PIN,PIN",
+                           help="a cell's pin groups, one job each (default: one pin a group; all pins in one "
+                                "group: one session)")
             p.add_argument("--shape", choices=["fo4"], default=None,
                            help="study only: input edges shaped like the FO4 stage's output, not the ramp; "
                                 "never for lib/")

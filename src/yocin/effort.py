@@ -329,8 +329,8 @@ def run_fo4(corner_name: str, nominal: dict) -> dict:
 def cell_arcs(cell_name: str, corner: str) -> list[dict]:
     """The slowest-state arcs of one cell from its stored session result (fingerprint checked)."""
     from yocin import jobs, pincap
-    su = jobs.setup(cell_name, corner)
-    results = {int(k): v for k, v in jobs.stored_result(su)["steps"].items()}
+    su, res = jobs.stored_cell(cell_name, corner)
+    results = {int(k): v for k, v in res["steps"].items()}
     vdd = su.corner.vdd
     frac = {e: waveform.Edge(e, su.th, vdd).frac for e in EDGES}
     caps = pincap.build(su.cell, su.steps, results, frac, vdd)

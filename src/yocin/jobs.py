@@ -1,20 +1,30 @@
-"""Jobs: one per (cell, corner), one ngspice process and one run folder each (architecture 5.4).
+"""Jobs: one ngspice process and one run folder each (architecture 5.4).
 
-Run folder build/runs/characterize/<corner>/<cell>/, result build/results/characterize/<corner>/<cell>.json,
-written to a temporary name and renamed. The job type is part of both paths, and each result carries a
-fingerprint of its deck, netlists, models, cell description and ngspice version: `--resume` takes a
-result only when that fingerprint matches (second design review, case 3). The corner's nominal job
-(yocin.nominal) runs first when its result is missing or of another fingerprint; each cell's deck holds
-its figures, so a cell's fingerprint follows the nominal result it was run with.
+A cell is characterised in pin groups (review F11), by default one pin a group: first its line job, block 2's
+C_max line alone (it spans every pin's arcs), then one session a group, whose deck takes the line's C_max,
+tra and trb over exactly. A cell of one group runs as one session, the line inside. Every job of every cell
+goes into one pool (`--jobs`), the longest ready job first by its plan's transients; a cell's groups are
+ready once its line job is done. A session's numbers do not depend on which pins share its process, so the
+cell's stored result, the merge of its parts' results, equals that of one session.
+
+Paths: a part's run folder build/runs/<job>/<corner>/<cell>/<part>/ and result
+build/results/<job>/<corner>/<cell>/<part>.json; the cell's merged result build/results/<job>/<corner>/<cell>.json,
+each written to a temporary name and renamed (a bench job, one session: build/runs/<job>/<corner>/<cell>/).
+Each result carries a fingerprint of its deck, netlists, models, cell description and ngspice version, and
+the cell's result one a part: `--resume` takes a part's result only when its fingerprint matches (second
+design review, case 3), and runs the rest. The corner's nominal job (yocin.nominal) runs first when its
+result is missing or of another fingerprint; each deck holds its figures, so a fingerprint follows the
+nominal result (and a group's, the line result) it was run with.
 """
 
 from __future__ import annotations
 
 import json
 import os
-from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable
 
 from yocin import ROOT, YocinError
 from yocin import capmodel, cells as cellmod, kit as kitmod, liberty, nominal as nominalmod, pincap, session, timing
@@ -41,6 +51,8 @@ class Setup:
     nominal: dict                 # the corner's nominal job result the deck was rendered with
     job: str = JOB
     shape: str | None = None
+    part: str = ""                # "" a bench job's one session; session.LINE a cell's line job; else its pin
+                                  # group's name (a cell of one group: one session, the line inside)
 
 
 @dataclass(frozen=True)
@@ -72,73 +84,244 @@ def basis(cell_name: str, corner_name: str) -> Basis:
 
 def setup(cell_name: str, corner_name: str, netlist_dir: Path | None = None, shape: str | None = None,
           job: str = JOB, nominal: dict | None = None, plan: str = "full", method: str = "trap",
-          reltol: float = session.REFTOL) -> Setup:
-    """The session of one cell at one corner. nominal: the corner's nominal result; by default the stored
-    one, which must match the nominal deck as it is now (yocin characterize runs it when it does not).
+          reltol: float = session.REFTOL, group: tuple | None = None, line: dict | None = None) -> Setup:
+    """One job of one cell at one corner. nominal: the corner's nominal result; by default the stored one,
+    which must match the nominal deck as it is now (yocin characterize runs it when it does not).
     plan, method, reltol: session.render's (yocin bench's jobs: plan "bench", a change set's numerics); the
-    deck holds all three, so the fingerprint follows them."""
+    deck holds all three, so the fingerprint follows them. group, line: session.render's; group None is a
+    bench job's one session (its run folder the cell's), a tuple a part of a cell in pin groups: () its line
+    job, every pin with line None one session, else a pin group's session with its line job's figures."""
     netlist_dir = Path(netlist_dir) if netlist_dir else ROOT / "netlists"
     b = basis(cell_name, corner_name)
     if nominal is None:
         nominal = nominalmod.obtain(corner_name, run_if_needed=False)
     if nominal.get("corner") != corner_name:
         raise YocinError(f"{cell_name} at {corner_name}: nominal result is of corner {nominal.get('corner')}")
-    deck = b.deck(nominal, netlist_dir, shape=shape, run_dir=run_dir(corner_name, cell_name, job), plan=plan,
-                  method=method, reltol=reltol)
+    steps = b.steps(plan=plan)
+    part = ""
+    if group is not None:
+        group = tuple(group)
+        part = session.group_name(group) if group else session.LINE
+        if line is not None or not group:
+            steps = session.share(steps, group)
+    deck = b.deck(nominal, netlist_dir, shape=shape, run_dir=run_dir(corner_name, cell_name, job, part), plan=plan,
+                  method=method, reltol=reltol, group=group, line=line)
     nl = netlist_dir / f"{cell_name}.spice"
     fp = session.fingerprint(deck, nl.read_text(), session.tree_hash(b.kit.models.parent), repr(b.cell),
                              session.ngspice_version())
-    return Setup(b.cell, b.corner, b.kit, b.header, b.th, b.steps(plan=plan), deck, fp, nominal, job, shape)
+    return Setup(b.cell, b.corner, b.kit, b.header, b.th, steps, deck, fp, nominal, job, shape, part)
 
 
-def result_path(corner: str, cell: str, job: str = JOB) -> Path:
+def result_path(corner: str, cell: str, job: str = JOB, part: str = "") -> Path:
+    """A cell's result (part ""), or one part's of a cell in pin groups."""
+    if part:
+        return BUILD / "results" / job / corner / cell / f"{part}.json"
     return BUILD / "results" / job / corner / f"{cell}.json"
 
 
-def run_dir(corner: str, cell: str, job: str = JOB) -> Path:
-    return BUILD / "runs" / job / corner / cell
+def run_dir(corner: str, cell: str, job: str = JOB, part: str = "") -> Path:
+    d = BUILD / "runs" / job / corner / cell
+    return d / part if part else d
+
+
+def store(rp: Path, res: dict) -> None:
+    """A result under a temporary name, then renamed: a reader never sees half a file."""
+    rp.parent.mkdir(parents=True, exist_ok=True)
+    tmp = rp.with_suffix(".json.tmp")
+    tmp.write_text(json.dumps(res) + "\n")
+    tmp.replace(rp)
 
 
 def simulate(su: Setup, resume: bool, progress=None) -> dict:
-    """Run the session (or take a matching result when resuming) and store its result."""
-    rp = result_path(su.corner.name, su.cell.name, su.job)
+    """Run the job (or take a matching result when resuming) and store its result."""
+    rp = result_path(su.corner.name, su.cell.name, su.job, su.part)
     if resume and rp.is_file():
         old = json.loads(rp.read_text())
         if old.get("fingerprint") == su.fingerprint:
             if progress:
                 progress(session.result_lines(su.steps))
             return old
-    by_id, line = session.run(su.deck, run_dir(su.corner.name, su.cell.name, su.job), su.steps, su.cell.name,
-                              progress)
+    where = f"{su.cell.name}/{su.part}" if su.part else su.cell.name
+    usage: dict = {}
+    by_id, line = session.run(su.deck, run_dir(su.corner.name, su.cell.name, su.job, su.part), su.steps, where,
+                              progress, usage)
     nom = {k: su.nominal[k] for k in nominalmod.NOM_FIELDS}
-    res = dict(job=su.job, cell=su.cell.name, corner=su.corner.name, fingerprint=su.fingerprint,
-               nominal_fingerprint=su.nominal["fingerprint"], nominal=dict(nom, **line),
+    # usage: the run's own clock and CPU (session.run_ngspice), which the benchmark reads; no figure uses it
+    res = dict(job=su.job, cell=su.cell.name, corner=su.corner.name, part=su.part, fingerprint=su.fingerprint,
+               nominal_fingerprint=su.nominal["fingerprint"], nominal=dict(nom, **line), usage=usage,
                steps={str(k): v for k, v in sorted(by_id.items())})
-    rp.parent.mkdir(parents=True, exist_ok=True)
-    tmp = rp.with_suffix(".json.tmp")
-    tmp.write_text(json.dumps(res) + "\n")
-    tmp.replace(rp)
+    store(rp, res)
     return res
 
 
-def check_fingerprint(su: Setup, res: dict) -> None:
-    """A result is read only by the deck, netlist, models and ngspice that made it."""
-    if res.get("fingerprint") != su.fingerprint:
+@dataclass
+class CellPlan:
+    """A cell's characterisation in pin groups: its parts (session.split), their jobs, and the merge of their
+    results into the cell's one result. Holds what models_from reads of a Setup: steps is the whole plan,
+    fingerprint one hash of the parts' fingerprints (known once every part's deck is, after the line job)."""
+    cell: object
+    corner: object
+    kit: object
+    header: object
+    th: Thresholds
+    steps: list
+    nominal: dict
+    groups: list
+    job: str = JOB
+    shape: str | None = None
+    netlist_dir: Path | None = None
+    parts: dict = field(default_factory=dict)     # part name -> Setup
+    shares: dict = field(default_factory=dict)    # part name -> its steps (session.split)
+
+    @property
+    def one_session(self) -> bool:
+        return len(self.groups) == 1
+
+    def part_setup(self, group: tuple, line: dict | None = None) -> Setup:
+        su = setup(self.cell.name, self.corner.name, netlist_dir=self.netlist_dir, shape=self.shape, job=self.job,
+                   nominal=self.nominal, group=group, line=line)
+        self.parts[su.part] = su
+        return su
+
+    def first(self) -> Setup:
+        """The job that starts the cell: its one session, or its line job."""
+        return self.part_setup(self.groups[0] if self.one_session else ())
+
+    def group_setups(self, line_res: dict) -> list[Setup]:
+        """The pin groups' sessions, their decks holding the line job's figures exactly."""
+        lsu = self.parts[session.LINE]
+        if line_res.get("fingerprint") != lsu.fingerprint:
+            raise YocinError(f"{self.cell.name}/{session.LINE}: result is from another deck, netlist, model or "
+                             "ngspice")
+        exact = line_res["nominal"].get("exact")
+        if not isinstance(exact, dict) or set(exact) != set(session.LINE_FIGURES):
+            raise YocinError(f"{self.cell.name}/{session.LINE}: result holds no exact C_max line figures")
+        line = dict(exact, fingerprint=lsu.fingerprint)
+        return [self.part_setup(g, line) for g in self.groups]
+
+    @property
+    def fingerprint(self) -> str:
+        names = [session.group_name(g) for g in self.groups] + ([] if self.one_session else [session.LINE])
+        if missing := [n for n in names if n not in self.parts]:
+            raise YocinError(f"{self.cell.name}: part {missing[0]} has no deck yet (its line job's result first)")
+        return session.fingerprint(*(f"{n} {self.parts[n].fingerprint}" for n in sorted(names)))
+
+    def merge(self, results: dict[str, dict]) -> dict:
+        """The cell's result from its parts' results. A part whose result is missing, of another fingerprint
+        (foreign) or not its share of the plan, each step once (failed or garbled), fails the cell, naming it."""
+        names = ([] if self.one_session else [session.LINE]) + [session.group_name(g) for g in self.groups]
+        steps: dict[str, dict] = {}
+        for n in names:
+            where = f"{self.cell.name}/{n}"
+            res = results.get(n)
+            if res is None:
+                raise YocinError(f"{where}: no result of its job")
+            if n not in self.parts or res.get("fingerprint") != self.parts[n].fingerprint:
+                raise YocinError(f"{where}: result is from another deck, netlist, model or ngspice")
+            got = res.get("steps")
+            want = {str(s.id) for s in self.parts[n].steps}
+            if not isinstance(got, dict) or set(got) != want:
+                lack = sorted(want - set(got or {}), key=int)
+                raise YocinError(f"{where}: result does not hold its steps, each once"
+                                 + (f" (step {lack[0]} missing)" if lack else ""))
+            steps.update(got)
+        session.check_split(self.cell.name, self.steps, {n: self.parts[n].steps for n in names})
+        line = results[names[0]]
+        return dict(job=self.job, cell=self.cell.name, corner=self.corner.name,
+                    groups=[list(g) for g in self.groups], fingerprint=self.fingerprint,
+                    parts={n: self.parts[n].fingerprint for n in names},
+                    usage={n: results[n].get("usage") for n in names},
+                    nominal_fingerprint=line["nominal_fingerprint"], nominal=line["nominal"],
+                    steps={k: steps[k] for k in sorted(steps, key=int)})
+
+
+def cell_plan(cell_name: str, corner_name: str, groups: list | None = None, nominal: dict | None = None,
+              job: str = JOB, shape: str | None = None, netlist_dir: Path | None = None) -> CellPlan:
+    """A cell's characterisation at a corner in pin groups (session.pin_groups: by default one pin a group; a
+    bad group list fails here, before any run)."""
+    b = basis(cell_name, corner_name)
+    if nominal is None:
+        nominal = nominalmod.obtain(corner_name, run_if_needed=False)
+    grps = session.pin_groups(b.cell, groups)
+    if session.LINE in [session.group_name(g) for g in grps]:
+        raise YocinError(f"{cell_name}: a pin group named {session.LINE} would share the line job's folder")
+    steps = b.steps()
+    cp = CellPlan(b.cell, b.corner, b.kit, b.header, b.th, steps, nominal, grps, job, shape,
+                  Path(netlist_dir) if netlist_dir else None)
+    cp.shares = ({session.group_name(grps[0]): steps} if cp.one_session
+                 else session.split(b.cell, steps, grps))
+    return cp
+
+
+def stored_cell(cell_name: str, corner_name: str, job: str = JOB) -> tuple[CellPlan, dict]:
+    """A cell's stored result (no simulation) with the plan that made it: the pin groups it names, each part's
+    deck rendered again (a group's with the stored line figures) and its fingerprint compared. A missing
+    result, or one of another deck, netlist, model or ngspice, fails."""
+    rp = result_path(corner_name, cell_name, job)
+    if not rp.is_file():
+        raise YocinError(f"{cell_name} at {corner_name}: no stored result {rp}; run yocin characterize")
+    res = json.loads(rp.read_text())
+    cp = cell_plan(cell_name, corner_name, groups=res.get("groups"), job=job)
+    cp.first()
+    stored = res.get("parts") if isinstance(res.get("parts"), dict) else {}
+    if not cp.one_session:
+        # the groups' decks hold the line's figures: the stored ones, if the line's deck is still the same
+        cp.group_setups(dict(fingerprint=stored.get(session.LINE), nominal=res.get("nominal", {})))
+    for n, su in cp.parts.items():
+        if stored.get(n) != su.fingerprint:
+            raise YocinError(f"{cell_name}/{n} at {corner_name}: stored result is from another deck, netlist, model "
+                             "or ngspice; characterize again")
+    check_fingerprint(cp, res)
+    return cp, res
+
+
+@dataclass
+class Task:
+    """A job for the pool: its name (cell/part), its cost (the transients of its plan), and what runs it,
+    which returns the jobs it makes ready."""
+    name: str
+    cost: int
+    run: Callable[[], list]
+
+
+def run_longest_first(tasks: list[Task], workers: int, started: list | None = None) -> dict[str, str]:
+    """Run every task in one pool of `workers` threads (a thread only waits on its ngspice process); each
+    free thread takes the ready task of the most transients (ties by name). A failed task (YocinError) is
+    returned by name with its message, and the rest run on. started: the names in start order."""
+    if workers < 1:
+        raise YocinError(f"--jobs {workers}: at least one")
+    ready, running, errors = list(tasks), {}, {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        while ready or running:
+            ready.sort(key=lambda t: (-t.cost, t.name))
+            while ready and len(running) < workers:
+                t = ready.pop(0)
+                if started is not None:
+                    started.append(t.name)
+                running[pool.submit(t.run)] = t
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for f in done:
+                t = running.pop(f)
+                try:
+                    ready += f.result()
+                except YocinError as e:
+                    errors[t.name] = str(e)
+    return errors
+
+
+def check_fingerprint(su, res: dict) -> None:
+    """A result is read only by the deck, netlist, models and ngspice that made it (a cell in pin groups: by
+    each of its parts')."""
+    try:
+        fp = su.fingerprint
+    except YocinError:
+        fp = None
+    if res.get("fingerprint") != fp:
         raise YocinError(f"{su.cell.name} at {su.corner.name}: stored result is from another deck, netlist, "
                          f"model or ngspice; characterize again")
 
 
-def stored_result(su: Setup) -> dict:
-    """The stored result of a session (no simulation); a missing or foreign one fails."""
-    rp = result_path(su.corner.name, su.cell.name, su.job)
-    if not rp.is_file():
-        raise YocinError(f"{su.cell.name} at {su.corner.name}: no stored result {rp}; run yocin characterize")
-    res = json.loads(rp.read_text())
-    check_fingerprint(su, res)
-    return res
-
-
-def models_from(su: Setup, res: dict) -> tuple[dict, str]:
+def models_from(su, res: dict) -> tuple[dict, str]:
     """cap.json data and Liberty text for one cell from its stored result."""
     check_fingerprint(su, res)
     results = {int(k): v for k, v in res["steps"].items()}
@@ -177,7 +360,7 @@ def cap_edge(e: dict) -> dict:
     return out
 
 
-def write_models(su: Setup, res: dict, out: Path) -> tuple[Path, Path]:
+def write_models(su, res: dict, out: Path) -> tuple[Path, Path]:
     cap, lib = models_from(su, res)
     d = Path(out) / su.corner.name
     cp, lp = d / f"{su.cell.name}.cap.json", d / f"{su.cell.name}.lib"
@@ -188,29 +371,47 @@ def write_models(su: Setup, res: dict, out: Path) -> tuple[Path, Path]:
 
 def characterize(cells: list[str], corner: str, out: Path, jobs: int, resume: bool = False,
                  simulate_only: bool = False, shape: str | None = None, netlist_dir: Path | None = None,
-                 job: str | None = None) -> list[tuple[Path, Path]]:
-    """All cells at one corner. A failed cell fails the command; nothing is written for that cell."""
+                 job: str | None = None, groups: dict[str, list] | None = None) -> list[tuple[Path, Path]]:
+    """All cells at one corner, every job of every cell in one pool (run_longest_first). groups: a cell's pin
+    groups (lists of pins; default one pin a group). A failed part fails its cell, naming it; nothing is
+    written for that cell, and the other cells go on."""
     from rich.progress import Progress
 
     job = job or (JOB if shape is None else f"study-{shape}")
+    groups = groups or {}
+    if foreign := sorted(set(groups) - set(cells)):
+        raise YocinError(f"pin groups for {foreign[0]}, which is not among the cells")
+    for c in cells:
+        # a bad group list fails before any job runs, the nominal job's too
+        session.pin_groups(cellmod.get_cell(c), groups.get(c))
     # the corner's nominal point first: every cell's deck holds its figures
     nom = nominalmod.obtain(corner, run_if_needed=True)
-    setups = [setup(c, corner, netlist_dir=netlist_dir, shape=shape, job=job, nominal=nom) for c in cells]
-    written, errors = [], []
-    with Progress() as prog, ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        # threads only wait on ngspice processes: one process, one thread, per job
-        tasks = {su.cell.name: prog.add_task(su.cell.name, total=session.result_lines(su.steps))
-                 for su in setups}
-        futs = {pool.submit(simulate, su, resume,
-                            lambda n, t=tasks[su.cell.name]: prog.advance(t, n)): su for su in setups}
-        for f in as_completed(futs):
-            su = futs[f]
-            try:
-                res = f.result()
-                if not simulate_only:
-                    written.append(write_models(su, res, out))
-            except YocinError as e:
-                errors.append(str(e))
+    plans = [cell_plan(c, corner, groups=groups.get(c), nominal=nom, job=job, shape=shape, netlist_dir=netlist_dir)
+             for c in cells]
+    results: dict[str, dict] = {cp.cell.name: {} for cp in plans}
+    with Progress() as prog:
+        bars = {cp.cell.name: prog.add_task(cp.cell.name, total=sum(session.result_lines(s)
+                                                                    for s in cp.shares.values())) for cp in plans}
+
+        def task(cp: CellPlan, su: Setup) -> Task:
+            def run() -> list[Task]:
+                res = simulate(su, resume, lambda n: prog.advance(bars[cp.cell.name], n))
+                results[cp.cell.name][su.part] = res
+                return [task(cp, g) for g in cp.group_setups(res)] if su.part == session.LINE else []
+            return Task(f"{cp.cell.name}/{su.part}", session.transients(su.steps), run)
+
+        failed = run_longest_first([task(cp, cp.first()) for cp in plans], jobs)
+    written, errors = [], [f"{n}: {e}" if not e.startswith(n) else e for n, e in failed.items()]
+    for cp in plans:
+        if any(n.split("/")[0] == cp.cell.name for n in failed):
+            continue
+        try:
+            res = cp.merge(results[cp.cell.name])
+            store(result_path(corner, cp.cell.name, job), res)
+            if not simulate_only:
+                written.append(write_models(cp, res, out))
+        except YocinError as e:
+            errors.append(str(e))
     if errors:
         raise YocinError("; ".join(errors))
     return written

@@ -1,11 +1,13 @@
 """A characterisation session: the plan of its measured points, the rendered deck, the ngspice run and its
 RESULT lines.
 
-One session is one ngspice process for one (cell, corner) (architecture 5.4). The deck is
+One session is one ngspice process for one (cell, corner, pin group) (architecture 5.4). The deck is
 decks/session.sp.j2: its grids, pins, edges, side states and arcs are loops of ngspice's control language,
 and every measured point prints one line `RESULT block=B pin=P [out=O] edge=E state=K i=I j=J key=value ...`.
 build_steps lists the same points in Python, keyed by (block, pin, out, edge, state, i, j); the parser maps
-each line to its point. A missing, repeated, unknown or short line, an empty or non-numeric value, an
+each line to its point. A cell runs in one session, or in pin groups (review F11): its line job first (block
+2's C_max line, which spans the pins), then a session a group that takes the line's figures over exactly
+(split, the plan's share of each). A missing, repeated, unknown or short line, an empty or non-numeric value, an
 ngspice `Error` line or a non-zero exit fails the session, naming cell, pin, edge, state, slew and load.
 The corner's nominal point comes from its nominal job (yocin.nominal); the session never measures it.
 """
@@ -19,6 +21,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -61,6 +64,12 @@ PLANS = ("full", "bench")
 
 
 TABLE_STATE = "pick"     # plan key of a block-1 table point: the deck picks its state (the largest C)
+LINE = "line"            # the part of a cell in pin groups that runs block 2's C_max line alone
+# the line's figures that a pin group's deck takes over: the line job prints them with `print` at ngspice's
+# numdgt 17, 18 significant digits, which a double survives (echo's $& gives 6)
+LINE_FIGURES = ("cmax", "tra", "trb")
+EXACT_RE = re.compile(r"^(cmax|tra|trb) = (\S+)$")
+EXACT_TOL = 1e-5         # an exact figure and its 6-digit RESULT value agree this closely, or the print is garbled
 
 
 @dataclass
@@ -158,6 +167,84 @@ def table_points(cap_points: int, plan: str) -> tuple[list[int], list[int]]:
     if plan == "bench":
         return [cap_points - 1], [0]
     return list(range(cap_points)), list(range(cap_points))
+
+
+def exact(x: float, where: str) -> str:
+    """A double as the deck writes it exactly: an integer times a power of two, which ngspice reads without
+    rounding (a long decimal it reads a few units of the last place off)."""
+    if not (isinstance(x, float) and math.isfinite(x)):
+        raise YocinError(f"{where}: {x!r} is not a finite number")
+    if x == 0:
+        return "0"
+    m, e = math.frexp(abs(x))
+    mant, exp = int(m * 2 ** 53), e - 53
+    if mant * 2.0 ** exp != abs(x):
+        # a subnormal: its power of two underflows
+        raise YocinError(f"{where}: {x!r} is not a normal double")
+    return f"{'-' if x < 0 else ''}{mant} * 2^({exp})"
+
+
+def group_name(group) -> str:
+    """A pin group's name, its run folder and result file: the pins joined by '+'."""
+    return "+".join(group)
+
+
+def pin_groups(cell, spec: list[list[str]] | None = None) -> list[tuple[str, ...]]:
+    """The cell's pin groups: spec (lists of pin names), by default one pin a group. A pin the cell lacks, a
+    pin left out or named twice, or an empty group fails, naming it."""
+    if spec is None:
+        return [(p,) for p in cell.inputs]
+    seen: dict[str, int] = {}
+    for n, grp in enumerate(spec):
+        if not grp:
+            raise YocinError(f"{cell.name}: pin group {n + 1} is empty")
+        for p in grp:
+            if p not in cell.inputs:
+                raise YocinError(f"{cell.name}: pin group {group_name(grp)} names {p}, which the cell lacks "
+                                 f"(inputs {' '.join(cell.inputs)})")
+            if p in seen:
+                raise YocinError(f"{cell.name}: pin {p} is in more than one pin group")
+            seen[p] = n
+    if left := [p for p in cell.inputs if p not in seen]:
+        raise YocinError(f"{cell.name}: pin groups leave out {' '.join(left)}")
+    return [tuple(p for p in cell.inputs if p in grp) for grp in spec]
+
+
+def split(cell, steps: list[Step], groups: list[tuple[str, ...]]) -> dict[str, list[Step]]:
+    """The plan of a cell in pin groups: LINE, block 2's C_max line (it spans every pin), then each group's
+    share (its pins' block 1, and blocks 2 and 3 of the arcs they drive), each in plan order, ids kept."""
+    parts = {LINE: share(steps, ())} | {group_name(grp): share(steps, grp) for grp in groups}
+    check_split(cell.name, steps, parts)
+    return parts
+
+
+def share(steps: list[Step], group: tuple) -> list[Step]:
+    """A part's steps: group () the line job's (block 2's C_max line), else the group's pins' (block 1 and the
+    effort sweep and block 3 of the arcs they drive, whose related pin each step names)."""
+    if not group:
+        return [s for s in steps if s.kind == "line"]
+    return [s for s in steps if s.kind != "line" and s.pin in group]
+
+
+def check_split(cell: str, steps: list[Step], parts: dict[str, list[Step]]) -> None:
+    """Every step of the plan in exactly one part: a step dropped, doubled or unknown fails, naming it."""
+    plan = {s.id: s for s in steps}
+    seen: dict[int, str] = {}
+    for name, ss in parts.items():
+        for s in ss:
+            if s.id not in plan:
+                raise YocinError(f"{cell}: part {name} holds step {s.id}, which the plan lacks")
+            if s.id in seen:
+                raise YocinError(f"{cell}: {plan[s.id].where()} is in part {seen[s.id]} and in part {name}")
+            seen[s.id] = name
+    if lost := [s for s in steps if s.id not in seen]:
+        raise YocinError(f"{cell}: {lost[0].where()} is in no part ({len(lost)} steps in none)")
+
+
+def transients(steps: list[Step]) -> int:
+    """Transients a plan runs: block 1 runs each point twice (free, then with the outputs held), blocks 2
+    and 3 once. The scheduler's cost of a job, and the benchmark's count."""
+    return sum(2 if s.block == 1 else 1 for s in steps)
 
 
 def build_steps(cell, th: "waveform.Thresholds", vdd: float, max_transition: float,
@@ -271,8 +358,10 @@ def step_rule(sl: float, ld: float, frac: float, tra: float, trb: float) -> dict
 
 
 def result_lines(steps: list[Step]) -> int:
-    """RESULT lines the session prints: one a point, one a C_max line (two points each), C_max, the end."""
-    return len(steps) + sum(s.kind == "line" for s in steps) // len(LINE_LOADS) + 2
+    """RESULT lines the session prints: one a point, one a C_max line (two points each), C_max where it runs
+    the line, the end."""
+    n_line = sum(s.kind == "line" for s in steps)
+    return len(steps) + n_line // len(LINE_LOADS) + (2 if n_line else 1)
 
 
 def instance(name: str, ports: list[str], subckt: str, nets: dict[str, str], supplies: dict[str, str]) -> str:
@@ -340,11 +429,14 @@ def edge_shape(nominal: dict, edge: str, vdd: float, pcts) -> dict:
 def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, models: Path,
            netlist_dir: Path, supplies: dict[str, str], reltol: float = REFTOL, shape: str | None = None,
            run_dir: Path | None = None, nldm_points: int = NLDM_POINTS, cap_points: int = CAP_POINTS,
-           method: str = "trap", plan: str = "full") -> str:
+           method: str = "trap", plan: str = "full", group: tuple | None = None, line: dict | None = None) -> str:
     """The deck text. nominal: the corner's nominal job result (slew_nom_rise, slew_nom_fall, load_nom,
     fingerprint; the FO4 edge samples for shape "fo4"). shape None: every input edge is the library's ramp
     (architecture 5.5); "fo4": a study only, the FO4 stage's measured edge shape, never for lib/. method,
-    reltol: the numerics (reference: trap, REFTOL). plan: "full" or "bench" (build_steps)."""
+    reltol: the numerics (reference: trap, REFTOL). plan: "full" or "bench" (build_steps).
+    group, line: which job of the cell. group None, line None: one session of the whole cell. group () and
+    line None: the cell's line job. group a tuple of pins and line the line job's figures (LINE_FIGURES as
+    floats, and its fingerprint): that pin group's session."""
     from yocin import cells as cellmod
     from yocin.nominal import SHAPE_PCTS
 
@@ -355,6 +447,14 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
     if not (isinstance(reltol, float) and 0 < reltol < 1):
         raise YocinError(f"reltol {reltol!r} is not a number between 0 and 1")
     table_i, table_j = table_points(cap_points, plan)
+    group = tuple(cell.inputs) if group is None else tuple(group)
+    if line is None and group and group != tuple(cell.inputs):
+        raise YocinError(f"{cell.name}: pin group {group_name(group)} needs its line job's figures")
+    if line is not None:
+        if not group:
+            raise YocinError(f"{cell.name}: the line job takes no line figures")
+        line = dict(fingerprint=str(line["fingerprint"]), **{k: exact(line[k], f"{cell.name} line {k}")
+                                                              for k in LINE_FIGURES})
     if min(nldm_points, cap_points) < 2:
         raise YocinError(f"grids of {cap_points} and {nldm_points} points: at least 2 a table axis")
     lay = layout(cell)
@@ -374,8 +474,11 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
         pre[lp] = {o.lower(): {e: [cellmod.output_level(cell, o, dict(st, **{p: 0 if e == "rise" else 1}))
                                    for st in states[p]] for e in EDGES} for o in cell.outputs}
         tab[lp] = [int(k in lay.tables[p]) for k in range(len(states[p]))]
+    # the arcs the deck loops over: every arc where it runs the line, else its group's pins' arcs
+    in_deck = tuple(cell.inputs) if line is None else group
     arc_rows = [dict(pin=a.related_pin.lower(), out=a.output.lower(), neg=int(a.timing_sense == "negative_unate"),
-                     states=[int(k in ks) for k in range(len(states[a.related_pin]))]) for a, ks in lay.arcs]
+                     states=[int(k in ks) for k in range(len(states[a.related_pin]))])
+                for a, ks in lay.arcs if a.related_pin in in_deck]
     edges = []
     for e in EDGES:
         ed = waveform.Edge(e, th, vdd)
@@ -402,7 +505,8 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
         smallest=f"{th.min_slew:.4e}", max_transition=f"{max_transition:.6e}", settle=SETTLE,
         line_stop=LINE_STOP, effort_h=[g(h) for h in EFFORT_H], r_held=f"{R_HELD:g}", r_free=f"{R_FREE:g}", shape=shp,
         step_per_ramp=STEP_PER_RAMP, step_per_stop=STEP_PER_STOP, method=method, bench=plan == "bench",
-        table_i=table_i, table_j=table_j)
+        table_i=table_i, table_j=table_j, group=[p.lower() for p in group], group_label=group_name(group),
+        line=line)
 
 
 RESULT_RE = re.compile(r"^RESULT\s+(.*)$")
@@ -558,10 +662,43 @@ def parse(text: str, steps: list[Step], cell: str) -> tuple[dict[int, dict], dic
     if set(lines) != want:
         lack = sorted(want - set(lines)) or sorted(set(lines) - want)
         raise YocinError(f"{cell}: C_max lines do not match the line steps (first: {' '.join(lack[0])})")
+    figures = exact_figures(text, cell)
+    if not want:
+        # a pin group's session: the line's figures are its line job's
+        if extra or figures:
+            raise YocinError(f"{cell}: a session without the C_max line printed C_max")
+        return by_id, {}
     if not extra:
         raise YocinError(f"{cell}: the session printed no C_max")
+    if set(figures) != set(LINE_FIGURES):
+        raise YocinError(f"{cell}: the session printed {', '.join(sorted(figures)) or 'none'} of "
+                         f"{', '.join(LINE_FIGURES)} at 17 digits")
+    for k in LINE_FIGURES:
+        if abs(figures[k] - extra[k]) > EXACT_TOL * max(abs(extra[k]), 1e-30):
+            raise YocinError(f"{cell}: {k} printed at 17 digits ({figures[k]!r}) is not its RESULT value "
+                             f"{extra[k]:g}")
+    extra["exact"] = figures
     extra["lines"] = [dict(pin=k[0], out=k[1], edge=k[2], state=k[3], **v) for k, v in lines.items()]
     return by_id, extra
+
+
+def exact_figures(text: str, cell: str) -> dict[str, float]:
+    """The line's figures as `print` wrote them at 17 digits (`cmax = 1.23...e-14`); one line each, a number."""
+    out: dict[str, float] = {}
+    for raw in text.splitlines():
+        m = EXACT_RE.match(raw.strip())
+        if not m:
+            continue
+        if m.group(1) in out:
+            raise YocinError(f"{cell}: {m.group(1)} printed twice at 17 digits")
+        try:
+            x = float(m.group(2))
+        except ValueError:
+            raise YocinError(f"{cell}: {m.group(1)} = {m.group(2)!r} is not a number") from None
+        if not math.isfinite(x):
+            raise YocinError(f"{cell}: {m.group(1)} is {m.group(2)}")
+        out[m.group(1)] = x
+    return out
 
 
 def ngspice() -> str:
@@ -571,15 +708,17 @@ def ngspice() -> str:
     return exe
 
 
-def run_ngspice(deck_text: str, run_dir: Path, name: str, where: str, progress=None) -> str:
+def run_ngspice(deck_text: str, run_dir: Path, name: str, where: str, progress=None, usage: dict | None = None) -> str:
     """Write <name>.sp into run_dir, run ngspice -b on it there (one thread), and return its output;
-    the output goes to <name>.log too. A non-zero exit fails."""
+    the output goes to <name>.log too. A non-zero exit fails. usage, if given, receives the process's own
+    start and end (epoch s), CPU seconds (user + system) and peak RSS (MB), from wait4."""
     run_dir.mkdir(parents=True, exist_ok=True)
     deck = run_dir / f"{name}.sp"
     deck.write_text(deck_text)
     log = run_dir / f"{name}.log"
     env = dict(os.environ, OMP_NUM_THREADS="1")
     lines = []
+    t0 = time.time()
     with open(log, "w") as lf:
         p = subprocess.Popen([ngspice(), "-b", deck.name], cwd=run_dir, stdout=subprocess.PIPE,
                              stderr=subprocess.STDOUT, text=True, env=env)
@@ -589,15 +728,20 @@ def run_ngspice(deck_text: str, run_dir: Path, name: str, where: str, progress=N
             lines.append(line)
             if progress is not None and line.startswith("RESULT"):
                 progress(1)
-        rc = p.wait()
+        # wait4, not wait: the process's own resource use, whatever else runs beside it
+        _, status, ru = os.wait4(p.pid, 0)
+        rc = p.returncode = os.waitstatus_to_exitcode(status)
+    if usage is not None:
+        usage.update(start=t0, end=time.time(), cpu_s=ru.ru_utime + ru.ru_stime, rss_mb=ru.ru_maxrss / 1024.0)
     if rc != 0:
         raise YocinError(f"{where}: ngspice exited {rc}; log {log}")
     return "".join(lines)
 
 
-def run(deck_text: str, run_dir: Path, steps: list[Step], cell: str, progress=None) -> tuple[dict, dict]:
-    """Run the session in run_dir and return the parsed results."""
-    return parse(run_ngspice(deck_text, run_dir, "session", cell, progress), steps, cell)
+def run(deck_text: str, run_dir: Path, steps: list[Step], cell: str, progress=None,
+        usage: dict | None = None) -> tuple[dict, dict]:
+    """Run the session in run_dir and return the parsed results (usage: run_ngspice's)."""
+    return parse(run_ngspice(deck_text, run_dir, "session", cell, progress, usage), steps, cell)
 
 
 @functools.lru_cache(maxsize=None)

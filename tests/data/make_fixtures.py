@@ -3,8 +3,9 @@
     PYTHONPATH=src python tests/data/make_fixtures.py
 
 nominal_tt_025C_1v80.txt: the RESULT lines of the nominal job at tt_025C_1v80.
-session_inv_1_2x2.txt: the RESULT lines of an inv_1 session at tt_025C_1v80 with nldm_points=2, cap_points=2,
-rendered with that nominal result (its figures are in the file's header).
+session_inv_1_2x2.txt: the RESULT lines (and the C_max line's three figures at 17 digits) of an inv_1 session at
+tt_025C_1v80 with nldm_points=2, cap_points=2, rendered with that nominal result (its figures are in the file's
+header).
 bench_<cell>_tt_025C_1v80.txt: the RESULT lines of the bench job (plan "bench", reference numerics) of inv_1
 and of nand2_1 at tt_025C_1v80, rendered with that nominal result.
 Each file starts with comment lines naming this generator; the runs go to a temporary folder.
@@ -23,7 +24,8 @@ DATA = Path(__file__).parent
 
 
 def result_lines(text: str) -> list[str]:
-    return [ln.strip() for ln in text.splitlines() if ln.startswith("RESULT")]
+    """The RESULT lines, and the C_max line's figures that `print` writes at 17 digits (session.EXACT_RE)."""
+    return [ln.strip() for ln in text.splitlines() if ln.startswith("RESULT") or session.EXACT_RE.match(ln.strip())]
 
 
 def main() -> int:

@@ -84,8 +84,9 @@ and ERROR are not). The specification's part of its configuration is locked (`si
 ## Commands
 
     yocin extract [CELL ...]                    netlists/<cell>.spice from the kit layouts (Magic, C only)
-    yocin characterize --corner C --cells ...   the corner's nominal job when its result is missing or stale, then one
-                                                ngspice session per cell: build/lib/<corner>/<cell>.lib, .cap.json
+    yocin characterize --corner C --cells ...   the corner's nominal job when its result is missing or stale, then each
+                [--jobs N] [--resume]           cell in pin groups, every job of every cell in one pool, longest
+                [--groups CELL=A1+A2,B1,..]     first: build/lib/<corner>/<cell>.lib, .cap.json (see Jobs below)
     yocin liberty --corner C --cells ...        Liberty and cap.json again from stored results
     yocin heldout --cell CELL                   A1: direct runs at points the capacitance model never saw
     yocin kitcap --corner C                     A2: capacitance median against the kit's Liberty (at most 10 %)
@@ -101,7 +102,9 @@ and ERROR are not). The specification's part of its configuration is locked (`si
     yocin bench --write-baseline [--points ..]  the baseline rows of those points and cells, reference numerics
     yocin bench --drift-case POINT              A5 on the committed baseline: POINT moved past and short of each
                                                 threshold, up and down
-    yocin benchmark                             wall, transients, model load and overhead per session (a record)
+    yocin benchmark [--cells ..] [--jobs N]     wall, transients, model load and overhead per session, one at a
+                                                time; then the cells in pin groups side by side, per job and
+                                                the critical path before and after (a record)
 
 `make lib` characterises and copies the built models into `lib/<corner>/`, the committed copy;
 `make effort EFFORT_REPORT=reports/effort-<corner>.md` writes the committed effort report. The chain
@@ -141,6 +144,22 @@ report comes from the chain bench's run (`signoff sim signoff/yocin.toml chain -
   min); the receivers' charge must lie in that bracket, the ngspice path in STA's [min, max] path
   bracket, and the max-analysis path within 5 % of ngspice.
 
+- Jobs and pin groups (review F11): a cell is characterised in pin groups, by default one pin a group
+  (`--groups CELL=A1+A2,B1+B2,C1` gives others; a pin the cell lacks, or one left out or named twice, fails
+  before any run). Block 2's C_max line spans every pin's arcs (C_max the least load over them, tra and trb
+  the largest, which set every later load grid and settle time), so it runs as a first small job, the cell's
+  line job; its deck prints the three at 17 digits, and each group's deck takes them over exactly, as an
+  integer times a power of two. Each group's session is then complete on its own: block 1 of its pins (each
+  pin sums its own C_in), block 2's effort sweep and block 3 of the arcs those pins drive. A cell of one group
+  runs as one session with the line inside, the form of a bench job. A job's cost is its plan's transient
+  count (block 1 twice); `--jobs` threads (default: the CPUs the process may use) each take the longest
+  ready job, and a cell's groups are ready once its line job is done. A transient's records do not depend on
+  what ran before it in its process, so the merged result equals one session's record for record (shown by
+  the [[rebuilt]] rows, a test on nand2_1 and the benchmark report). Results: per part
+  build/results/characterize/<corner>/<cell>/<part>.json, each with its deck's fingerprint; the cell's merge
+  build/results/characterize/<corner>/<cell>.json, with its groups and one fingerprint a part; a part whose
+  result is missing, foreign or garbled fails the cell, naming it; `--resume` reruns only the parts without a
+  matching result.
 - Bench (R5): a bench job is the session deck in plan "bench" for one cell, PVT point and change set: block 2's
   C_max line, block 1 at the nominal point in the sensitising states and at the slow-light point only, block 2's
   effort sweep, no block 3; the point's nominal job (reference numerics) gives slew_nom and load_nom, so every
