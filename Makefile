@@ -26,7 +26,8 @@ extract: venv tools
 nominal: venv tools
 	$(YOCIN) nominal --corner $(CORNER)
 
-# the sessions, into build/lib/<corner>/ (nothing under lib/ is touched)
+# the sessions, each cell in pin groups (one pin a group), every job in one pool of $(JOBS), longest first,
+# into build/lib/<corner>/ (nothing under lib/ is touched)
 characterize: venv tools
 	$(YOCIN) characterize --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS) --out build/lib
 
@@ -80,10 +81,10 @@ signoff: characterize
 signoff-built: tools
 	$(SIGNOFF_RUN)
 
-# The characterisation (with effort) and the bench side by side, after the nominal job both read: a221oi_2's
-# session holds one core for most of its run, and the bench's jobs fill the others, niced so that they never
-# slow that session, CI's critical path. Then signoff, whose bench row takes the bench's tt rerun results
-# (--resume, same fingerprint).
+# The characterisation (with effort) and the bench side by side, after the nominal job both read: the
+# characterisation's pin-group jobs hold the cores, the longest (a221oi_2's C1 group, after its line job) CI's
+# critical path, and the bench's jobs take what they leave, niced so that they never slow them. Then signoff,
+# whose bench row takes the bench's tt rerun results (--resume, same fingerprint).
 test: tools pytest kitcap nominal
 	$(MAKE) -j2 --output-sync=target effort bench BENCH_NICE="nice -n 10"
 	$(MAKE) signoff-built

@@ -139,3 +139,28 @@ def test_records_equal_counts_value_for_value():
     one = {"0": {"q": 1.0}, "1": {"q": 2.0}, "2": {"q": 3.0}}
     assert benchmark.records_equal(one, dict(one)) == (3, 3)
     assert benchmark.records_equal(one, {"0": {"q": 1.0}, "1": {"q": 2.000001}}) == (1, 3)   # one differs, one lost
+
+
+def test_groups_report_from_a_run():
+    """The pin-group section from a made-up run: per cell jobs, span, CPU, loads, records and budget in groups;
+    the critical path before and after; both targets, one met and one not."""
+    import argparse
+    cells = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__a221oi_2"]
+    args = argparse.Namespace(cells=cells, jobs=8)
+    rows = [dict(cell=cells[0], wall=50.0, cpu=49.0, rss=77.0), dict(cell=cells[1], wall=2000.0, cpu=1990.0, rss=77.0)]
+
+    def part(cell, name, start, wall, load, cpu):
+        return dict(cell=cell, part=name, n=100, cpu=cpu, rss=77.0, start=start, end=start + wall, wall=wall,
+                    load=load, analysis=cpu - load)
+
+    parts = [part(cells[0], "A", 0.0, 60.0, 10.0, 59.0), part(cells[1], "line", 0.0, 100.0, 10.0, 99.0),
+             part(cells[1], "A1", 100.0, 700.0, 10.0, 690.0), part(cells[1], "C1", 100.0, 1300.0, 10.0, 1290.0)]
+    g = dict(wall=1400.0, cpu=2200.0, parts=parts, equal={cells[0]: (348, 348), cells[1]: (4225, 4226)})
+    text = benchmark.groups_report(args, rows, g)
+    assert "| sky130_fd_sc_hd__a221oi_2 | 3 | 2000.0 | 1990.0 | 1400.0 | 2079.0 | 30.00 | 4225 of 4226 | 20 | OVER |" \
+        in text
+    assert "| sky130_fd_sc_hd__inv_1 | 1 | 50.0 | 49.0 | 60.0 | 59.0 | 10.00 | 348 of 348 | 5 | within |" in text
+    assert "before: the longest one-session job, sky130_fd_sc_hd__a221oi_2, 2000.0 s wall" in text
+    assert "after: the longest job, sky130_fd_sc_hd__a221oi_2/C1, 1300.0 s wall; the longest chain, " \
+           "sky130_fd_sc_hd__a221oi_2/line then sky130_fd_sc_hd__a221oi_2/C1, 1400.0 s" in text
+    assert "65.0% (NOT MET)" in text and "40.0 s of 2138.0 s, 1.9% (met)" in text

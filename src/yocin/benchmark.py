@@ -307,7 +307,7 @@ def groups_run(args, nom: dict) -> dict:
             if finished(log) != n:
                 raise YocinError(f"{where}: {finished(log)} transients finished in its log, the plan counts {n}")
             use = res["usage"][name]
-            parts.append(dict(cell=cell, part=name, n=n, cpu=use["cpu_s"], start=use["start"] - t0,
+            parts.append(dict(cell=cell, part=name, n=n, cpu=use["cpu_s"], rss=use["rss_mb"], start=use["start"] - t0,
                               end=use["end"] - t0, wall=use["end"] - use["start"], **session_times(log, where)))
         one = json.loads(jobs.result_path(corner, cell, JOB).read_text())["steps"]
         equal[cell] = records_equal(one, res["steps"])
@@ -354,6 +354,7 @@ def groups_report(args, rows: list[dict], g: dict) -> str:
     loads = sum(r["load"] for r in parts)
     cpu = sum(r["cpu"] for r in parts)
     lines = [
+        "",
         "## Pin groups side by side (review F11)",
         "",
         f"Every cell in its default pin groups (one pin a group; a cell of one pin runs as one session), all jobs "
@@ -361,16 +362,20 @@ def groups_report(args, rows: list[dict], g: dict) -> str:
         "wait for its line job (block 2's C_max line). Run after the one-session runs above, on the same "
         f"machine. The pool's wall: {g['wall']:.1f} s; CPU of all its processes: {g['cpu']:.1f} s.",
         "",
+        "The budget (the cell's wall minutes, as in the first table) judges the cell as it now runs, in groups.",
+        "",
         "| cell | jobs | one session: wall s | one session: CPU s | in groups: wall s (first start to last end) | "
-        "in groups: CPU s | model loads s | records equal to the one session's |",
-        "|---|---|---|---|---|---|---|---|",
+        "in groups: CPU s | model loads s | records equal to the one session's | budget min | budget |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for cell in args.cells:
         mine = [r for r in parts if r["cell"] == cell]
         n_eq, n = g["equal"][cell]
-        lines.append(f"| {cell} | {len(mine)} | {one[cell]['wall']:.1f} | {one[cell]['cpu']:.1f} | "
-                     f"{max(r['end'] for r in mine) - min(r['start'] for r in mine):.1f} | "
-                     f"{sum(r['cpu'] for r in mine):.1f} | {sum(r['load'] for r in mine):.2f} | {n_eq} of {n} |")
+        span = max(r["end"] for r in mine) - min(r["start"] for r in mine)
+        ok = within_budget(cell, span, max(r["rss"] for r in mine))
+        lines.append(f"| {cell} | {len(mine)} | {one[cell]['wall']:.1f} | {one[cell]['cpu']:.1f} | {span:.1f} | "
+                     f"{sum(r['cpu'] for r in mine):.1f} | {sum(r['load'] for r in mine):.2f} | {n_eq} of {n} | "
+                     f"{BUDGET_MIN[cell]:.0f} | {'within' if ok else 'OVER'} |")
     lines += ["", "| job | transients | model load s | analysis s | CPU s | wall s | start s | end s |",
               "|---|---|---|---|---|---|---|---|"]
     for r in sorted(parts, key=lambda r: (r["start"], r["cell"], r["part"])):

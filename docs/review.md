@@ -1,7 +1,8 @@
 # yocin review table
 
 One row per finding of the design review of 2026-12-19 (findings O1-O6, L1-L5, B1-B5 and the two
-asides), of the second review of the plan (cases 1-4) and of the review at the first landing (F1-F5),
+asides), of the second review of the plan (cases 1-4), of the review at the first landing (F1-F5) and, as
+their issues land, of the review at the third landing (F6-F11; F11 so far),
 with the test or run that shows its fix, or the step of the order of work (architecture
 section 9) that will. Tests are pytest functions under `tests/`; "signoff" is `signoff run
 signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run shows the fix), **partly**
@@ -21,7 +22,7 @@ signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run show
 | B1 | 12,000 forced steps, two instances: sessions of hours | step rule max step = min(ramp/20, stop/2000) under ngspice's error control, in `decks/session.sp.j2` and `benches/heldout.sp.j2`; one instance outside block 1: the session holds X_sw alone, its sources and loads, and no FO4 chain (block 0 is the corner's nominal job): `test_session.py::test_deck_loops_and_one_instance`; block 1's held run is the same instance with RH_<out> stiff, C_held unchanged against the two-instance deck at three nand2_1 points (`test_held_second_simulation.py`); wall time, transients, load and overhead per cell in the benchmark report for tt_025C_1v80, which names its run | shown |
 | B2 | vectors kept: ~35 GB a sdfxtp_1 session | `destroy all` after every step's RESULT line and `save` of the probed vectors only, in both decks; peak ngspice RSS 79 MB over both sessions (benchmark report for tt_025C_1v80, 9737979) | shown |
 | B3 | CI's fixed list cost >= 1,690 CPU-min | Liberty only at the six kit-named corners (`corners.toml`); CI characterises the built cells at tt only, heldout at 4 points a pin and edge; CI's bench is `make bench`, the four change sets at tt_025C_1v80 (16 short jobs, plan bench), beside the characterisation; the 15 PVT points run in `make bench-all` and `make baseline`, outside CI (77 CPU-min for the baseline); a221oi_2's bench job takes about 4.5 min of ngspice, over the 2-min budget (on `signoff/pending`) | partly |
-| B4 | temperatures inside one session tripled sessions | one session per (cell, corner): temperature and vdd are the job's (`jobs.setup`, run folder build/runs/characterize/<corner>/<cell>); the fingerprint of each result covers deck, netlists, models and ngspice | shown |
+| B4 | temperatures inside one session tripled sessions | one job per (cell, corner, pin group): temperature and vdd are the job's (`jobs.setup`, run folder build/runs/characterize/<corner>/<cell>/<part>); the fingerprint of each result covers deck, netlists, models and ngspice | shown |
 | B5 | step 1 held four issues of work | the order of work re-cut into nine steps; each issue states its flow-run estimate | shown (process) |
 | B-aside | one stimulus for X_sw and X_hold summed both charges | the heldout deck gives each instance its own source and ammeter; the session now holds one instance, so its switching and held charges come from two transients of that instance, each on the pin's own source and ammeter (VS_/VMS_); a factor of 2 in C fails the hand calculation, on the heldout deck (`test_heldout.py::test_inv_1_direct_against_hand_calculation`) and on the session's own measurement (`test_session.py::test_session_pin_capacitance_against_hand_calculation`); signoff arcs' own charge over swing agrees within its bound | shown |
 | O-aside | `make bench` at tt failed on a 15-point baseline | rows compared within the change set's scope and the points run: `test_bench.py::test_compare_asks_nothing_of_other_cells_or_points`; a row missing in scope or one the bench does not make is an error (`::test_compare_baseline_row_missing_in_scope_fails_naming_it`, `::test_compare_extra_baseline_row_in_scope_fails_naming_it`); `make bench` at tt runs against the 15-point `bench/baseline.csv` in CI | shown |
@@ -32,7 +33,7 @@ signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run show
 |---|---|---|
 | 1 | the locked limits hold no heldout or chain row and one corner, so the project's copy could ease a row | the lock now holds the heldout rows of inv_1 and nand2_1 (copied into `signoff/yocin.limits.toml`, dropped from `signoff/yocin.toml`); `test_signoff_config.py` holds every committed cell to a heldout row of max 1.0 at every corner, in the lock or the project file and not in both, and every `lib/` corner to a locked one; the chain rows and the other corners come with their parts (pending rows brief:A3, brief:corner:*) | fixed for the built cells |
 | 2 | the effort check uses inv_1 only, so a wrong C_in scale on other gates passes | R3 on inv_1, nand2_1, nand4_1 and a221oi_2 with two second simulations, both in `yocin effort` (`make effort`, in CI): the FO4 inv_1 chain (`test_effort.py::test_fo4_check_fails_a_factor_of_two_in_tau`, `::test_fo4_check_fails_a_swapped_edge`) and a221oi_2 A1 driving n = 2 and 6 copies of its own A1 in its slowest sensitising state (`benches/selfload.sp.j2`, `src/yocin/selfload.py`), slope/tau against g within 15 % and intercept/tau against p within 30 %, each on its own: a g halved (C_in taken as inv_1's) and a p halved fail (`test_selfload.py::test_g_halved_fails_on_g_only`, `::test_p_halved_fails_on_p_only`, `::test_simulated_slope_halved_fails_on_g`, `::test_at_each_bound_both_signs`), an edge without tau is never a pass (`::test_edge_without_tau_is_not_compared_never_passed`). Measured (the effort report for tt_025C_1v80): rise g +8.33 %, p -11.69 %; edge mean g +5.19 %, p -7.90 %; the fall edge is not compared (no tau_fall, `brief:R3:sky130_fd_sc_hd__inv_1/A`) | shown |
-| 3 | a resumed run could take an old result as new | results live under build/results/<job>/<corner>/<cell>.json and carry a fingerprint of deck, netlists, model files, cell description and ngspice version; `--resume` takes only a matching one, and `yocin liberty` refuses a result from another deck: `test_jobs.py::test_resume_takes_only_a_matching_result`, `::test_fingerprint_follows_deck_and_netlist`, `::test_models_refuse_a_result_of_another_deck`; bench jobs under build/results/bench/<change set>/<point>/<cell>.json, their fingerprint following the numerics (`test_bench.py::test_bench_job_fingerprint_follows_the_numerics`), and the bench's figures read only a result of their own fingerprint (`::test_result_of_another_fingerprint_is_not_read`) | fixed |
+| 3 | a resumed run could take an old result as new | results live under build/results/<job>/<corner>/<cell>/<part>.json and carry a fingerprint of deck, netlists, model files, cell description and ngspice version; `--resume` takes only a matching one and runs the other parts (`test_groups.py::test_resume_reruns_only_the_parts_without_a_matching_result`); the cell's merge, build/results/<job>/<corner>/<cell>.json, holds one fingerprint a part, each checked against its deck rendered again, and `yocin liberty` refuses a result from another deck: `test_jobs.py::test_resume_takes_only_a_matching_result`, `::test_fingerprint_follows_deck_and_netlist`, `::test_models_refuse_a_result_of_another_deck`; bench jobs under build/results/bench/<change set>/<point>/<cell>.json, their fingerprint following the numerics (`test_bench.py::test_bench_job_fingerprint_follows_the_numerics`), and the bench's figures read only a result of their own fingerprint (`::test_result_of_another_fingerprint_is_not_read`) | fixed |
 | 4 | ebufn_4 A->Z and sdfxtp_1 CLK->Q get no g or p | quiet and clock classes bound only capacitance and Miller; g and p of those arcs are on `signoff/pending` as `brief:R3:quiet-clock-arcs` | not built yet |
 
 ## Review at the first landing (inv_1 and nand2_1 at tt_025C_1v80 built)
@@ -45,6 +46,14 @@ signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run show
 | F4 | the locked limits held no heldout row | the lock holds heldout_inv_1 and heldout_nand2_1; signoff `lock` compares the copy; `test_signoff_config.py` keeps each row in one place | shown |
 | F5 | per-cell kit medians above 10 % for inv_1 and nand4_1 predicted | no change to the method: per-cell and pooled medians in the kit report for tt_025C_1v80 (four cells, signoff at 28358c8): pooled 7.39 % (PASS), inv_1 9.85 %, nand2_1 9.45 %, nand4_1 12.74 %, a221oi_2 4.89 %; inv_1, nand2_1 and nand4_1 alone would pool to 11.69 %. nand4_1's gap is on falling outputs, and the kit's own nand4_1 tables are 13-16 % faster than ngspice there (signoff arcs on the kit's tables); yocin's pass arcs 108 of 108. NLDM in the slowest side state at every grid point (`test_timing.py::test_build_per_point_slowest_where_states_cross`, `::test_build_slowest_state_at_every_point`, `::test_build_per_point_tie_keeps_the_nominal_pick`); signoff arcs judge each delay against the slowest side state and pass on nand4_1 and a221oi_2 | shown |
 
+
+## Review at the third landing (four cells at tt_025C_1v80 built)
+
+F6-F10 come with the state-dependent-arc and effort issues; their rows follow them.
+
+| id | finding (short) | fix shown by | state |
+|---|---|---|---|
+| F11 | one ngspice process a cell: a221oi_2's session set CI's critical path (37 min on the reviewer's clean clone), the other cells done within 9 min | a job is a session over a pin group (`decks/session.sp.j2`, `jobs.py`); block 2's C_max line spans the pins, so it runs as the cell's first small job, the line job, whose three figures each group's deck takes over exactly (`test_groups.py::test_groups_decks_hold_the_line_figures_exactly`, `::test_exact_is_an_integer_times_a_power_of_two`, `::test_parse_garbled_exact_figures_fail`); the plan's split holds every step once, a dropped, doubled or unknown step fails (`::test_split_holds_every_step_once`, `::test_split_step_dropped_doubled_or_unknown_fails`); every job of every cell in one pool, longest first by transients (`::test_longest_first_in_both_orders`, `::test_a_line_job_makes_its_groups_ready_and_they_take_their_place_by_length`); a missing, foreign or garbled group result fails naming it (`::test_merge_fails_naming_the_group`), `--resume` reruns only the parts without a matching result (`::test_resume_reruns_only_the_parts_without_a_matching_result`), a bad group list fails before any run (`::test_bad_group_list_fails_naming_the_pin`, `::test_bad_group_list_fails_before_any_run`); one group and two groups give the same records on real nand2_1 runs (`::test_one_group_and_two_groups_give_the_same_records`), and the four cells' merged pin-group results equal their one sessions' record for record (4226 of 4226 for a221oi_2) in the benchmark report for tt_025C_1v80 (at 4f08fab, 2.0 GHz Xeon, 8 CPUs): the critical path after the nominal job from a221oi_2's one session, 2652 s, to its C1 group, 856 s (32 % of it; target 40 %), 989 s with its line job before it; model loads 5.4 % of the CPU time against a 3 % target, on `signoff/pending` (`brief:benchmark:model-loads`); the [[rebuilt]] rows compare the grouped run's Liberty with lib/ in every CI run | shown |
 
 ## Planted faults (A4)
 
