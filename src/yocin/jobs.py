@@ -39,13 +39,20 @@ def default_jobs() -> int:
 
 
 @dataclass
-class Setup:
+class CellAt:
+    """What a job of a cell at a corner, and the merge of a cell's jobs, read: the cell, the corner, the kit, its
+    header, the header's thresholds and the plan's steps (a job's share, or the cell's whole plan)."""
     cell: object
     corner: object
     kit: object
     header: object
     th: Thresholds
     steps: list
+
+
+@dataclass
+class Setup(CellAt):
+    """One job: its deck and the fingerprint of what its result depends on."""
     deck: str
     fingerprint: str
     nominal: dict                 # the corner's nominal job result the deck was rendered with
@@ -155,16 +162,10 @@ def simulate(su: Setup, resume: bool, progress=None) -> dict:
 
 
 @dataclass
-class CellPlan:
+class CellPlan(CellAt):
     """A cell's characterisation in pin groups: its parts (session.split), their jobs, and the merge of their
-    results into the cell's one result. Holds what models_from reads of a Setup: steps is the whole plan,
-    fingerprint one hash of the parts' fingerprints (known once every part's deck is, after the line job)."""
-    cell: object
-    corner: object
-    kit: object
-    header: object
-    th: Thresholds
-    steps: list
+    results into the cell's one result. steps is the whole plan; fingerprint one hash of the parts'
+    fingerprints (known once every part's deck is, after the line job)."""
     nominal: dict
     groups: list
     job: str = JOB

@@ -12,7 +12,8 @@ tables, NLDM tables, Liberty, logical effort g, p, tau with two second simulatio
 a221oi_2 driving copies of its own A1); the held-out capacitance check; the kit capacitance median; the STA
 chain (OpenSTA's report_dcalc and path delays against ngspice on inv_1 -> nand2_1 -> inv_1); the bench
 (R5): a baseline of the four cells at the 15 PVT points, four change sets with their verdicts, the drift case;
-four planted faults.
+four planted faults; each cell characterised in pin groups side by side, longest job first (a221oi_2's
+critical path from 44 min in one session to 14 min in its C1 group on the benchmark's 2.0 GHz machine).
 
 ## The two commands
 
