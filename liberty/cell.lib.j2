@@ -100,9 +100,14 @@ library ("{{ library }}") {
             max_transition : {{ h.default_max_transition }};
 {%- for t in o.timing %}
             timing () {
+                /* {{ t.source }} */
                 related_pin : "{{ t.related_pin }}";
                 timing_sense : "{{ t.timing_sense }}";
                 timing_type : "{{ t.timing_type }}";
+{%- if t.when %}
+                when : "{{ t.when }}";
+                sdf_cond : "{{ t.sdf_cond }}";
+{%- endif %}
 {%- for tab in t.tables %}
                 {{ tab.name }} ("{{ template }}") {
                     index_1 ("{{ tab.index_1 }}");

@@ -1,13 +1,13 @@
-# OpenSTA on the A3 chain (architecture 5.12): report_dcalc for each stage arc and edge, and the
+# OpenSTA on an A3 chain (architecture 5.12): report_dcalc for each stage arc and edge, and the
 # unconstrained path delay in -> out per input edge, each in max and in min analysis.
 # OpenSTA takes a pin's load from rise/fall_capacitance_range where the Liberty has them: the top in max
 # analysis, the bottom in min (design review F1); a rising net takes the rise range.
 #
-# Run by the chain bench's post script (yocin.chain), from the project root:
+# Run by yocin.sta.run_dcalc (the chain bench's post script, once a chain), from the project root:
 #   sta -no_init -no_splash -exit sta/dcalc.tcl
 # with, in the environment (values in the Liberty's time and capacitance units):
 #   CHAIN_LIB_DIR     the corner's Liberty folder; every *.lib in it is read
-#   CHAIN_VERILOG     the chain (sta/chain.v), top module CHAIN_TOP, ports CHAIN_IN and CHAIN_OUT
+#   CHAIN_VERILOG     the chain (sta/chains/<name>.v), top module CHAIN_TOP, ports CHAIN_IN and CHAIN_OUT
 #   CHAIN_ARCS        stage arcs in path order, as pin pairs: "u1/A u1/Y u2/A u2/Y ..."
 #   CHAIN_SLEW_RISE   input transition of a rising input (the library's slew thresholds)
 #   CHAIN_SLEW_FALL   input transition of a falling input
@@ -43,7 +43,8 @@ set_input_transition -rise $::env(CHAIN_SLEW_RISE) $in
 set_input_transition -fall $::env(CHAIN_SLEW_FALL) $in
 set_load $::env(CHAIN_LOAD) [get_ports $::env(CHAIN_OUT)]
 
-# report_dcalc prints both edges of an arc; the lookup's total_output_net_capacitance is the net's load
+# report_dcalc prints both edges of an arc, one arc set per timing group (a cell with `when` groups: several);
+# the lookup's total_output_net_capacitance is the net's load
 foreach {from to} $::env(CHAIN_ARCS) {
   foreach analysis {max min} {
     puts "chain: dcalc $from $to $analysis"

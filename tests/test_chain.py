@@ -1,56 +1,216 @@
-"""A3, the STA chain: the chain netlist, the generated deck, the run.log and OpenSTA readers, the two ratios and
-their pairing of edges, the failures of the post script, and one real ngspice run of the committed deck against
-the committed capacitance model of its first receiver."""
+"""A3, the STA chains: the chain files and the states they tie, the generated deck, the run.log reader and the stop
+time, the figures taken from OpenSTA's path report, the two ratios per chain and the worst over chains, the
+failures of the post script, and real ngspice runs: the committed deck against the capacitance model of its first
+receiver and through the report, and a chain whose stop time and last measure coincided under the old rule."""
 
 import json
-import os
 import re
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from yocin import ROOT, YocinError, capmodel
+from yocin import ROOT, YocinError, capmodel, cells, sta
 from yocin import chain as ch
 
 DATA = Path(__file__).parent / "data"
-CAPTURE = DATA / "sta_dcalc_tt_025C_1v80.txt"      # tests/data/make_sta_capture.py
 CORNER = "tt_025C_1v80"
 LIBDIR = ROOT / "lib" / CORNER
+A221 = "sky130_fd_sc_hd__a221oi_2"
+NAMES = ["first", "later"]                     # the bench's chains, sta/chains/
+TIED = ["a1_b1h_b2l", "a1_b1l_b2h", "a1_b1l_b2l", "c1_fastest", "c1_slowest"]   # sta/tied/, by hand
+UNITS = {"time_s": 1e-9, "cap_f": 1e-12}
 
 
-def capture() -> str:
-    """The captured OpenSTA output without the generator's "#" header lines."""
-    return "".join(line for line in CAPTURE.read_text().splitlines(keepends=True) if not line.startswith("#"))
+def capture(name: str) -> str:
+    """A captured OpenSTA output (tests/data/make_sta_capture.py) without the generator's "#" header lines."""
+    path = DATA / f"sta_dcalc_{name}_{CORNER}.txt"
+    return "".join(line for line in path.read_text().splitlines(keepends=True) if not line.startswith("#"))
 
 
-def chain():
-    return ch.load_chain()
+def chain(name: str = "first") -> ch.Chain:
+    return ch.load_chain((ch.TIED if name in TIED else ch.CHAINS) / f"{name}.v")
 
 
-# ------------------------------------------------------------------------------------------ chain.v
+def nominal() -> ch.Nominal:
+    return ch.nominal_point(CORNER, ch.chain_cells(ch.load_chains()))
 
-def test_chain_v_is_the_first_chain():
+
+def u3_ties(c: ch.Chain) -> dict[str, int]:
+    return dict(c.stages[-1].ties)
+
+
+# ------------------------------------------------------------------------------------------ chains
+
+def test_chains_are_the_files_of_sta_chains():
+    chains = ch.load_chains()
+    assert [c.name for c in chains] == NAMES
+    for c in chains:
+        assert c.path == ch.CHAINS / f"{c.name}.v" and c.source == f"sta/chains/{c.name}.v"
+        assert c.about.startswith(f"A3 chain `{c.name}` (architecture 5.12): ")
+        assert "design review F6" in c.about if A221 in c.cells else "design review F1" in c.about
+        assert all(s.cell.split("__")[1] in c.about for s in c.stages)
+        assert c.nets == ["in", "n1", "n2", "out"] and len(c.stages) == 3
+    later = {c.name: c for c in chains}["later"]
+    assert later.describe() == ("inv_1 -> nand4_1 (D; A high, B high, C high) -> "
+                                "a221oi_2 (B1; A1 high, A2 low, B2 high, C1 low)")
+
+
+def test_first_chain():
     c = chain()
     assert c.describe() == "inv_1 -> nand2_1 (A; B high) -> inv_1"
-    assert c.nets == ["in", "n1", "n2", "out"]
     assert [s.from_pin for s in c.stages] == ["u1/A", "u2/A", "u3/A"]
     assert [c.net_edge(n, "rise") for n in c.nets] == ["rise", "fall", "rise", "fall"]
     assert [c.net_edge(n, "fall") for n in c.nets] == ["fall", "rise", "fall", "rise"]
 
 
+def test_every_chain_cell_is_in_signoffs_library():
+    """signoff prepends the netlists of its [library] cells to a deck bench: every chain cell must be one."""
+    lib = tomllib.loads((ROOT / "signoff" / "yocin.toml").read_text())["library"]["cells"]
+    assert set(ch.chain_cells(ch.load_chains() + ch.load_chains(ch.TIED))) <= set(lib)
+
+
+def test_a1_chains_tie_each_sensitising_state_of_a1_once():
+    states = cells.sensitising_states(cells.get_cell(A221), "A1", "Y")
+    want = sorted(tuple(sorted(s.side.items())) for s in states)
+    got = sorted(tuple(sorted(u3_ties(c).items())) for c in ch.load_chains(ch.TIED) if c.name.startswith("a1_"))
+    assert got == want and len(set(got)) == len(got) == 3
+    assert [c.name for c in ch.load_chains(ch.TIED)] == TIED
+    for c in ch.load_chains(ch.TIED):
+        if c.name.startswith("a1_"):
+            assert c.stages[-1].cell == A221 and c.stages[-1].pin == "A1"
+
+
+def _groups(text: str, head: str) -> list[str]:
+    """The bodies of every `head {` group of a Liberty text, by brace matching."""
+    out = []
+    for m in re.finditer(re.escape(head) + r"\s*\{", text):
+        depth, k = 1, m.end()
+        while depth:
+            k = min(x for x in (text.find("{", k), text.find("}", k)) if x >= 0)
+            depth += 1 if text[k] == "{" else -1
+            k += 1
+        out.append(text[m.end():k - 1])
+    return out
+
+
+def _numbers(s: str) -> list[float]:
+    return [float(x) for x in re.findall(r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?", s)]
+
+
+def _table(group: str, name: str) -> tuple[list[float], list[float], list[list[float]]]:
+    (body,) = _groups(group, f'{name} ("yocin_8x8")')
+    i1 = _numbers(re.search(r'index_1 \("([^"]*)"\)', body).group(1))
+    i2 = _numbers(re.search(r'index_2 \("([^"]*)"\)', body).group(1))
+    rows = [_numbers(r) for r in re.findall(r'"([^"]*)"', body[body.index("values"):])]
+    assert len(rows) == len(i1) and all(len(r) == len(i2) for r in rows)
+    return i1, i2, rows
+
+
+def _bilinear(i1, i2, rows, x, y) -> float:
+    """Linear in each axis between the grid lines around (x, y), as OpenSTA reads a table inside its grid."""
+    assert i1[0] <= x <= i1[-1] and i2[0] <= y <= i2[-1]
+    a = max(k for k in range(len(i1) - 1) if i1[k] <= x)
+    b = max(k for k in range(len(i2) - 1) if i2[k] <= y)
+    u, v = (x - i1[a]) / (i1[a + 1] - i1[a]), (y - i2[b]) / (i2[b + 1] - i2[b])
+    return ((1 - u) * (1 - v) * rows[a][b] + u * (1 - v) * rows[a + 1][b] + (1 - u) * v * rows[a][b + 1]
+            + u * v * rows[a + 1][b + 1])
+
+
+def test_bilinear_off_grid_and_in_the_last_interval():
+    i1, i2, rows = [1.0, 2.0, 4.0], [10.0, 20.0], [[1.0, 2.0], [3.0, 5.0], [7.0, 11.0]]
+    assert _bilinear(i1, i2, rows, 1.5, 15.0) == pytest.approx((1 + 2 + 3 + 5) / 4)
+    assert _bilinear(i1, i2, rows, 3.0, 20.0) == pytest.approx((5 + 11) / 2)
+    assert _bilinear(i1, i2, rows, 4.0, 12.5) == pytest.approx(7 + 4 * 0.25)
+
+
+def _when_delays(pin: str) -> dict[tuple, dict[str, float]]:
+    """Per `when` state of a221oi_2's arc from pin: cell_fall at slew_rise_ps and cell_rise at slew_fall_ps (the
+    arc is negative_unate), load load_ff, the cap.json nominal point, from lib/<corner>."""
+    text = (LIBDIR / f"{A221}.lib").read_text()
+    (template,) = _groups(text, 'lu_table_template ("yocin_8x8")')
+    assert re.search(r'variable_1 : "input_net_transition";\s*variable_2 : "total_output_net_capacitance";', template)
+    nom = capmodel.load(LIBDIR / f"{A221}.cap.json")["nominal"]
+    out = {}
+    for g in _groups(text, "timing ()"):
+        if f'related_pin : "{pin}";' not in g or "when :" not in g:
+            continue
+        assert 'timing_sense : "negative_unate";' in g
+        when = re.search(r'when : "([^"]*)";', g).group(1)
+        state = tuple(sorted((t.lstrip("!"), 0 if t.startswith("!") else 1) for t in when.split("&")))
+        load_pf = nom["load_ff"] / 1e3
+        out[state] = {"cell_fall": _bilinear(*_table(g, "cell_fall"), nom["slew_rise_ps"] / 1e3, load_pf),
+                      "cell_rise": _bilinear(*_table(g, "cell_rise"), nom["slew_fall_ps"] / 1e3, load_pf)}
+    # a `when` group per sensitising state, or the state stands in the file's head as left out (its model missed a
+    # signoff gate; the signoff/pending row named there)
+    cell = cells.get_cell(A221)
+    states = {tuple(sorted(s.side.items())) for s in cells.sensitising_states(cell, pin, "Y")}
+    assert set(out) <= states
+    for st in states - set(out):
+        when = "&".join(("" if dict(st)[p] else "!") + p for p in cell.inputs if p in dict(st))
+        assert f"left out: the state group {pin}-Y@{when} " in text, when
+    return out
+
+
+def _extreme(delays: dict, pick) -> tuple:
+    """The state that pick (min or max) chooses on both cell_fall and cell_rise; each must be unique."""
+    found = set()
+    for table in ("cell_fall", "cell_rise"):
+        best = pick(d[table] for d in delays.values())
+        states = [s for s, d in delays.items() if d[table] == best]
+        assert len(states) == 1, table
+        found.add(states[0])
+    assert len(found) == 1, f"cell_fall and cell_rise pick different states: {found}"
+    return found.pop()
+
+
+def test_c1_chains_tie_the_fastest_and_the_slowest_c1_state():
+    delays = _when_delays("C1")
+    assert len(delays) >= 8                                  # of C1's 9 states, one left out at tt_025C_1v80
+    chains = {c.name: c for c in ch.load_chains(ch.TIED)}
+    for name, pick in (("c1_fastest", min), ("c1_slowest", max)):
+        c = chains[name]
+        assert c.stages[-1].cell == A221 and c.stages[-1].pin == "C1"
+        assert tuple(sorted(u3_ties(c).items())) == _extreme(delays, pick), name
+
+
+def test_later_chain_ties_b1s_slowest_state():
+    c = chain("later")
+    assert c.stages[-1].pin == "B1"
+    assert tuple(sorted(u3_ties(c).items())) == _extreme(_when_delays("B1"), max)
+
+
 @pytest.mark.parametrize("old, new, msg", [
     (".B(1'b1)", ".B(n1)", "takes net n1 on 2 pins"),
-    (".B(1'b1)", ".B(1'b0)", "does not follow A"),                  # nand2 with B low is stuck high
     ("sky130_fd_sc_hd__nand2_1 u2", "sky130_fd_sc_hd__nand9_1 u2", "unknown cell"),
     ("wire n1, n2;", "wire n1, n2;\n  assign n2 = n1;", "unparsed statement"),
     (".Y(out)", ".Y(n3)", "net n3 is not declared"),
+    ("wire n1, n2;", "wire N1, n2;", "net N1 is not a lowercase name"),
 ])
-def test_chain_v_garbled(old, new, msg):
-    text = ch.CHAIN_V.read_text()
+def test_chain_file_garbled(old, new, msg):
+    text = (ch.CHAINS / "first.v").read_text()
     assert old in text
     with pytest.raises(YocinError, match=msg):
         ch.parse_verilog(text.replace(old, new, 1))
+
+
+def test_ties_that_do_not_sensitise_fail_before_any_run_naming_file_and_instance(tmp_path):
+    """a221oi_2 A1 with A2 low: Y never follows A1. Loading the folder, the first thing every command does, fails."""
+    (tmp_path / "first.v").write_text((ch.CHAINS / "first.v").read_text())
+    text = (ch.TIED / "a1_b1l_b2l.v").read_text().replace(".A2(1'b1)", ".A2(1'b0)")
+    (tmp_path / "a1_b1l_b2l.v").write_text(text)
+    with pytest.raises(YocinError, match=rf"{re.escape(str(tmp_path))}/a1_b1l_b2l.v: instance u3 "
+                                         rf"\({A221}\): output Y does not follow A1 .* do not sensitise the path"):
+        ch.load_chains(tmp_path)
+
+
+def test_module_named_otherwise_than_its_file_fails(tmp_path):
+    (tmp_path / "second.v").write_text((ch.CHAINS / "first.v").read_text())
+    with pytest.raises(YocinError, match=r"second.v: module first; a chain's module is named as its file"):
+        ch.load_chains(tmp_path)
+    with pytest.raises(YocinError, match="no chain in"):
+        ch.load_chains(tmp_path / "none")
 
 
 def test_a_cell_missing_from_the_corner_is_named(tmp_path):
@@ -58,7 +218,7 @@ def test_a_cell_missing_from_the_corner_is_named(tmp_path):
         if "nand2_1" not in p.name:
             (tmp_path / p.name).write_text(p.read_text())
     with pytest.raises(YocinError, match="chain cell sky130_fd_sc_hd__nand2_1 is not in"):
-        ch.liberty_files(chain(), tmp_path)
+        ch.liberty_files(ch.load_chains(), tmp_path)
 
 
 # --------------------------------------------------------------------------------------------- deck
@@ -69,44 +229,89 @@ def test_committed_deck_is_a_fresh_rendering():
     assert any("GENERATED by `yocin chain --write-deck`" in line for line in head)
 
 
-def test_deck_holds_every_corner_and_prints_every_name():
+def test_deck_holds_every_corner_every_chain_and_prints_every_name():
     text = ch.DECK.read_text()
     corners = ch.lib_corners()
     n = len(re.search(r"^compose nom_vdd values(.*)$", text, re.M).group(1).split())
     assert n == len(corners) >= 1
-    for name in ch.deck_names(chain()):
-        if name.startswith("chain_"):
+    chains = ch.load_chains()
+    assert re.search(r"^foreach c (.*)$", text, re.M).group(1).split() == NAMES
+    for c in chains:
+        assert re.search(rf"^Vin_{c.name} {c.name}_in 0 ", text, re.M)
+        assert re.search(rf"^Cload_{c.name} {c.name}_out 0 ", text, re.M)
+        for s in c.stages:
+            assert re.search(rf"^X{c.name}_{s.inst} .* {s.cell}$", text, re.M)
+    names = ch.deck_names(chains)
+    assert len(names) == len(set(names))
+    for name in names:
+        if name in ch.COMMON:
             assert f"print {name}" in text
         else:
             assert re.search(rf"^meas tran {name} ", text, re.M), name
+    # every chain instance is measured: each receiver's charge and each stage's output crossing
+    for c in chains:
+        for s in c.stages:
+            assert c.charge(s, "rise") in names and c.figure(s.out_net, "fall", "tout") in names
+
+
+def test_deck_runs_one_step_past_its_last_measure():
+    """F7: every `at=` is a tend_* time; tmeas_last is the latest of them and the run stops tmax after it."""
+    text = ch.DECK.read_text()
+    assert set(re.findall(r"\bat=\$&(\w+)", text)) == {"tend_rise", "tend_fall"}
+    assert "let tmeas_last = tend_fall\nif tend_rise > tmeas_last\n  let tmeas_last = tend_rise\nend" in text
+    assert "let tstop = tmeas_last + tmax" in text
+    assert re.findall(r"^tran .*$", text, re.M) == ["tran $&tmax $&tstop 0 $&tmax"]
+    assert "$&t1_fall 0 $&tstop 0 ]" in text                                 # the input is defined to the stop
+
+
+def test_render_takes_an_explicit_chain_list_and_nominal_list():
+    c = chain("later")
+    k, header = ch._kit()
+    nom = replace(nominal(), slew_rise_ps=150.0, slew_fall_ps=150.0, load_ff=10.0)
+    text = ch.render_deck([c], [nom], header, dict(k.supplies), ch.cell_ports(c.cells))
+    assert re.search(r"^foreach c later$", text, re.M) and "first_" not in text
+    assert "compose nom_slew_rise values (150e-12)" in text and "compose nom_load values (10e-15)" in text
 
 
 def test_two_corners_at_one_vdd_and_temperature_are_refused():
     c = chain()
-    nom = ch.nominal_point(CORNER, c)
+    nom = nominal()
     _, header = ch._kit()
     with pytest.raises(YocinError, match="share vdd"):
-        ch.render_deck(c, [nom, replace(nom, corner="other")], header, {}, {})
+        ch.render_deck([c], [nom, replace(nom, corner="other")], header, {}, {})
+
+
+def test_a_chain_twice_is_refused():
+    c = chain()
+    k, header = ch._kit()
+    with pytest.raises(YocinError, match="named once each"):
+        ch.render_deck([c, c], [nominal()], header, dict(k.supplies), ch.cell_ports(c.cells))
+    with pytest.raises(YocinError, match="twice"):
+        ch.deck_names([c, c])
 
 
 # ------------------------------------------------------------------------------------------ run.log
 
-def fake_figures(c, load_ff=8.75776, q_scale=1.0):
-    """Deck figures of a made-up clean run: 10 ps stage delays, 20 ps slews, 2 fF receivers."""
-    nom = ch.nominal_point(CORNER, c)
+def fake_figures(chains, load_ff=8.75776, q_scale=1.0):
+    """Deck figures of a made-up clean run: 10 ps stage delays, 20 ps slews, 2 fF receivers; the run stops one
+    1 ps step after its last measure at 9 ns."""
+    nom = nominal()
     f = {"chain_vdd": 1.8, "chain_temp": 25.0, "chain_slew_rise": nom.slew_rise_ps * 1e-12,
-         "chain_slew_fall": nom.slew_fall_ps * 1e-12, "chain_load": load_ff * 1e-15}
-    for e, t0 in (("rise", 1e-9), ("fall", 5e-9)):
-        for k, net in enumerate(c.nets):
-            ne = c.net_edge(net, e)
-            slew = nom.slew_ps(e) * 1e-12 if k == 0 else 20e-12
-            mid = t0 + k * 10e-12
-            f[f"{net}_{e}_t1"], f[f"{net}_{e}_t2"] = mid - slew / 2, mid + slew / 2
-            f[f"{net}_{e}_tin"] = f[f"{net}_{e}_tout"] = mid
-            f[f"{net}_{e}_vend"] = 1.8 if ne == "rise" else 0.0
-            for s in c.receivers(net):
-                f[f"q_{s.receiver}_{e}"] = (1 if ne == "rise" else -1) * 2e-15 * 0.6 * 1.8 * q_scale
-    return {k: v for k, v in f.items() if k in ch.deck_names(c)}
+         "chain_slew_fall": nom.slew_fall_ps * 1e-12, "chain_load": load_ff * 1e-15,
+         "chain_tmax": 1e-12, "chain_tstop": 9.001e-9, "chain_tmeas_last": 9e-9}
+    for c in chains:
+        for e, t0 in (("rise", 1e-9), ("fall", 5e-9)):
+            for k, net in enumerate(c.nets):
+                ne = c.net_edge(net, e)
+                slew = nom.slew_ps(e) * 1e-12 if k == 0 else 20e-12
+                mid = t0 + k * 10e-12
+                f[c.figure(net, e, "t1")], f[c.figure(net, e, "t2")] = mid - slew / 2, mid + slew / 2
+                f[c.figure(net, e, "tin")] = f[c.figure(net, e, "tout")] = mid
+                f[c.figure(net, e, "vend")] = 1.8 if ne == "rise" else 0.0
+                for s in c.receivers(net):
+                    f[c.charge(s, e)] = (1 if ne == "rise" else -1) * 2e-15 * 0.6 * 1.8 * q_scale
+    names = ch.deck_names(chains)
+    return {k: v for k, v in f.items() if k in names}
 
 
 def log_of(figs: dict) -> str:
@@ -115,91 +320,82 @@ def log_of(figs: dict) -> str:
 
 
 def test_run_log_reads_meas_and_print_lines():
-    c = chain()
-    figs = fake_figures(c)
+    chains = ch.load_chains()
+    figs = fake_figures(chains)
     got = ch.read_run_log("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n" + log_of(figs),
-                          ch.deck_names(c))
+                          ch.deck_names(chains))
     assert got == pytest.approx(figs, rel=1e-9)
 
 
 @pytest.mark.parametrize("edit, msg", [
-    (lambda t: t.replace("n2_fall_tout", "n2_fall_tcut"), "lacks figure n2_fall_tout"),
-    (lambda t: t + " meas tran n1_rise_t1 when v(n1)=1.44 fall=1 failed!\n", "failed"),
-    (lambda t: t + "Error: measure  n1_rise_t1  when(WHEN) : out of interval\n", "Error"),
+    (lambda t: t.replace("later_n2_fall_tout", "later_n2_fall_tcut"), "lacks figure later_n2_fall_tout"),
+    (lambda t: t.replace("chain_tstop", "chain_tstep"), "lacks figure chain_tstop"),
+    (lambda t: t + " meas tran first_n1_rise_t1 when v(first_n1)=1.44 fall=1 failed!\n", "failed"),
+    (lambda t: t + "Error: measure  first_in_fall_vend  find(AT) : out of interval\n", "Error"),
     (lambda t: t + "chain_load = 1e-15\n", "chain_load printed twice"),
 ])
 def test_run_log_failures(edit, msg):
-    c = chain()
+    chains = ch.load_chains()
     with pytest.raises(YocinError, match=msg):
-        ch.read_run_log(edit(log_of(fake_figures(c))), ch.deck_names(c))
+        ch.read_run_log(edit(log_of(fake_figures(chains))), ch.deck_names(chains))
+
+
+def test_stop_one_step_past_the_last_measure_just_inside_and_just_past():
+    """tstop - tmeas_last >= tmax, read from 7-digit prints: exactly one step passes; one step less a part in 100
+    (10 fs, past the prints' rounding of 9 fs here) fails; a run ending at its last measure fails."""
+    ok = {"chain_tmax": 1e-12, "chain_tmeas_last": 4.5e-9, "chain_tstop": 4.501e-9}
+    assert ch.check_stop(ok) == pytest.approx(1.0)
+    assert ch.check_stop(dict(ok, chain_tstop=4.502e-9)) == pytest.approx(2.0)
+    for tstop in (4.50099e-9, 4.5e-9):
+        with pytest.raises(YocinError, match="less than one maximum step"):
+            ch.check_stop(dict(ok, chain_tstop=tstop))
+    with pytest.raises(YocinError, match="no maximum step"):
+        ch.check_stop(dict(ok, chain_tmax=0.0))
+    with pytest.raises(KeyError):
+        ch.check_stop({k: v for k, v in ok.items() if k != "chain_tmeas_last"})
 
 
 def test_measured_definitions_and_sign():
     c = chain()
     _, header = ch._kit()
-    figs = fake_figures(c)
+    figs = fake_figures(ch.load_chains())
     m = ch.measured(c, figs, header)
     assert m.delay_ps[("u2", "rise")] == pytest.approx(10.0)
     assert m.path_ps["fall"] == pytest.approx(30.0)
     assert m.slew_ps[("u3", "fall")] == pytest.approx(20.0)
     assert m.load_ff[("n1", "fall")] == pytest.approx(2.0)
     assert m.load_ff[("out", "rise")] == pytest.approx(8.75776)          # the fixed load alone
-    bad = dict(figs, q_u2_a_rise=-figs["q_u2_a_rise"])                    # n1 falls under a rising input
-    with pytest.raises(YocinError, match="charge .* into the pin; a falling net draws charge out of it"):
+    bad = dict(figs, q_first_u2_a_rise=-figs["q_first_u2_a_rise"])        # n1 falls under a rising input
+    with pytest.raises(YocinError, match="first: .* charge .* into the pin; a falling net draws charge out of it"):
         ch.measured(c, bad, header)
-    bad = dict(figs, n2_fall_t1=figs["n2_fall_t2"] + 1e-12)
+    bad = dict(figs, first_n2_fall_t1=figs["first_n2_fall_t2"] + 1e-12)
     with pytest.raises(YocinError, match="reversed window"):
         ch.measured(c, bad, header)
-    bad = dict(figs, out_rise_vend=0.05)                                   # out falls: must end near 0
-    ch.measured(c, dict(figs, out_rise_vend=0.017), header)
+    ch.measured(c, dict(figs, first_out_rise_vend=0.017), header)
     with pytest.raises(YocinError, match="not within 1% of vdd"):
-        ch.measured(c, bad, header)
+        ch.measured(c, dict(figs, first_out_rise_vend=0.05), header)         # out falls: must end near 0
+    # another chain's figures are its own
+    assert ch.measured(chain("later"), dict(figs, first_out_rise_vend=0.05), header).path_ps["rise"] == pytest.approx(30.0)
 
 
 def test_a_stale_deck_fails():
     """A deck rendered for another nominal point (a stale generated deck) fails against cap.json."""
     c = chain()
     _, header = ch._kit()
-    nom = ch.nominal_point(CORNER, c)
-    ch.check_point(ch.measured(c, fake_figures(c), header), nom, 1.8, 25)
+    nom = nominal()
+    chains = ch.load_chains()
+    ch.check_point(ch.measured(c, fake_figures(chains), header), nom, 1.8, 25)
     with pytest.raises(YocinError, match="load_ff .* render benches/chain.sp again"):
-        ch.check_point(ch.measured(c, fake_figures(c, load_ff=8.8), header), nom)
-    figs = fake_figures(c)
+        ch.check_point(ch.measured(c, fake_figures(chains, load_ff=8.8), header), nom)
+    figs = fake_figures(chains)
     figs["chain_slew_fall"] *= 1.01
     with pytest.raises(YocinError, match="slew_fall_ps"):
         ch.check_point(ch.measured(c, figs, header), nom)
     with pytest.raises(YocinError, match="temperature"):
-        ch.check_point(ch.measured(c, fake_figures(c), header), nom, 1.8, 100)
+        ch.check_point(ch.measured(c, fake_figures(chains), header), nom, 1.8, 100)
 
 
 # ------------------------------------------------------------------------------------------- OpenSTA
-
-def test_capture_parses_every_line():
-    rep = ch.parse_sta(capture())
-    assert sorted(Path(x).name for x in rep.libraries) == sorted(p.name for p in LIBDIR.glob("*.lib"))
-    assert rep.units["time"] == "ns" and rep.units["capacitance"] == "pF"
-    assert len(rep.arcs) == 3 * 2 * 2 and len(rep.paths) == 4
-    assert rep.paths[("rise", "max")].arrival == pytest.approx(0.159007, abs=1e-9)
-
-
-@pytest.mark.parametrize("garble", [
-    lambda lines, k: lines.insert(k, "Warning 198: chain.v line 6, module sky130_fd_sc_hd__nand2_1 not found."),
-    lambda lines, k: lines.__setitem__(k, lines[k].replace("Delay = ", "Delay: ")),
-    lambda lines, k: lines.__setitem__(k, lines[k].replace("0.", "O.", 1)),
-])
-def test_garbled_capture_fails_naming_the_line(garble):
-    lines = capture().splitlines()
-    k = next(i for i, line in enumerate(lines) if line.startswith("Delay = "))
-    garble(lines, k)
-    with pytest.raises(YocinError, match=rf"line {k + 1}: unparsed line: '"):
-        ch.parse_sta("\n".join(lines))
-
-
-def test_truncated_capture_fails():
-    text = capture()
-    with pytest.raises(YocinError, match="no end marker"):
-        ch.parse_sta(text[: text.index("chain: path fall min")])
-
 
 def _liberty_range(cell: str, pin: str, edge: str) -> tuple[float, float]:
     """rise/fall_capacitance_range of a pin, read straight from the committed Liberty (pF)."""
@@ -209,15 +405,16 @@ def _liberty_range(cell: str, pin: str, edge: str) -> tuple[float, float]:
     return float(m.group(1)), float(m.group(2))
 
 
-def test_sta_load_is_the_receiver_range_of_the_net_edge():
-    """STA's load per net, edge and analysis (report_dcalc's total_output_net_capacitance, and the port's Cap)
-    is the receiver's rise range on a rising net and its fall range on a falling one: the top in max analysis, the
-    bottom in min; on out it is set_load. Each value also differs from the other edge's by more than the print
-    resolution, so a swapped edge would fail here."""
-    c = chain()
-    nom = ch.nominal_point(CORNER, c)
-    units = {"time_s": 1e-9, "cap_f": 1e-12}
-    v = ch.sta_view(c, ch.parse_sta(capture()), units, nom)
+@pytest.mark.parametrize("name", ["first", "a1_b1l_b2l"])
+def test_sta_load_is_the_receiver_range_of_the_net_edge(name):
+    """STA's load per net, edge and analysis (the path report's Cap, equal to report_dcalc's
+    total_output_net_capacitance) is the receiver's rise range on a rising net and its fall range on a falling one:
+    the top in max analysis, the bottom in min; on out it is set_load. Each value also differs from the other edge's
+    by more than the print resolution (all on the first chain), so a swapped edge would fail here."""
+    c = chain(name)
+    nom = nominal()
+    v = ch.sta_view(c, sta.parse(capture(name)), UNITS, nom)
+    apart = []
     for net in c.nets:
         for edge in ch.EDGES:
             for a, idx in (("min", 0), ("max", 1)):
@@ -229,40 +426,51 @@ def test_sta_load_is_the_receiver_range_of_the_net_edge():
                 want = _liberty_range(s.cell, s.pin, edge)[idx]
                 swapped = _liberty_range(s.cell, s.pin, ch.other(edge))[idx]
                 assert got == pytest.approx(want, abs=6e-7), (net, edge, a)
-                assert abs(want - swapped) > 2e-6, (net, edge, a)
+                apart.append(abs(want - swapped) > 2e-6)
+    # on the first chain every range differs from the other edge's; nand4_1 A's max-analysis tops lie within 1 aF
+    assert all(apart) if name == "first" else sum(apart) >= len(apart) - 2
 
 
-def test_sta_reports_that_disagree_fail():
-    """The path report's load at a driver must be report_dcalc's: a doctored one fails."""
-    c = chain()
-    text = capture().replace("   0.002755    0.035313    0.048054    0.048054 v u1/Y",
-                             "   0.002700    0.035313    0.048054    0.048054 v u1/Y")
-    with pytest.raises(YocinError, match="u1/Y load 0.0027, report_dcalc 0.002755"):
-        ch.sta_view(c, ch.parse_sta(text), {"time_s": 1e-9, "cap_f": 1e-12}, ch.nominal_point(CORNER, c))
+def test_stage_delay_and_slew_come_from_the_path_report():
+    """a221oi_2 with `when` groups: report_dcalc prints four arc sets, and the path's delay and slew at u3/Y are
+    what the chain takes, whichever set report_dcalc prints first."""
+    c = chain("a1_b1l_b2l")
+    rep = sta.parse(capture("a1_b1l_b2l"))
+    v = ch.sta_view(c, rep, UNITS, nominal())
+    firsts_differ = 0
+    for a in ch.ANALYSES:
+        for e in ch.EDGES:
+            (pt,) = [p for p in rep.paths[(e, a)].points if p.pin == "u3/Y"]
+            assert v.delay_ps[(a, "u3", e)] == pytest.approx(pt.delay * 1e3, abs=1e-9)
+            assert v.slew_ps[(a, "u3", e)] == pytest.approx(pt.slew * 1e3, abs=1e-9)
+            ie = c.net_edge("n2", e)
+            firsts_differ += abs(rep.arcs[(a, "u3/A1", ie)][0].delay - pt.delay) > 1e-6
+    assert firsts_differ >= 1
 
 
-def test_units_are_checked():
-    rep = ch.parse_sta(capture())
-    ch.check_units(rep, {"time_s": 1e-9, "cap_f": 1e-12})
-    with pytest.raises(YocinError, match="capacitance unit is 1pF, the Liberty's is 1e-15 F"):
-        ch.check_units(rep, {"time_s": 1e-9, "cap_f": 1e-15})
+@pytest.mark.parametrize("name, old, new, msg", [
+    ("first", "   0.002755    0.035313    0.048054    0.048054 v u1/Y",
+     "   0.002700    0.035313    0.048054    0.048054 v u1/Y", "u1/Y load 0.0027, report_dcalc 0.002755"),
+    ("a1_b1l_b2l", "|       total_output_net_capacitance = 0.008758", "|       total_output_net_capacitance = 0.008700",
+     "u3/Y load 0.008758, report_dcalc 0.0087"),
+])
+def test_sta_loads_that_disagree_fail(name, old, new, msg):
+    """The path report's load at a driver must be every report_dcalc arc set's: a doctored one fails."""
+    text = capture(name)
+    assert old in text
+    k = text.rindex(old)                                             # the last arc set printed
+    text = text[:k] + new + text[k + len(old):]
+    if name == "a1_b1l_b2l":                                        # both tables of an arc set print the axis
+        k = text.rindex(old)
+        text = text[:k] + new + text[k + len(old):]
+    with pytest.raises(YocinError, match=msg):
+        ch.sta_view(chain(name), sta.parse(text), UNITS, nominal())
 
 
-def test_sta_missing_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(tmp_path))
-    c = chain()
-    with pytest.raises(YocinError, match=r"sta \(OpenSTA\) is not on PATH"):
-        ch.run_sta(c, LIBDIR, ch.nominal_point(CORNER, c), {"time_s": 1e-9, "cap_f": 1e-12}, tmp_path / "sta.log")
-
-
-def test_sta_crash_fails(tmp_path, monkeypatch):
-    fake = tmp_path / "sta"
-    fake.write_text("#!/bin/sh\necho 'Error: dcalc.tcl, 1 boom'\nexit 1\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
-    c = chain()
-    with pytest.raises(YocinError, match="sta exited with 1"):
-        ch.run_sta(c, LIBDIR, ch.nominal_point(CORNER, c), {"time_s": 1e-9, "cap_f": 1e-12}, tmp_path / "sta.log")
+def test_a_stage_missing_from_the_path_fails():
+    text = capture("first").replace(" v u1/Y (sky130_fd_sc_hd__inv_1)", " v u1/Z (sky130_fd_sc_hd__inv_1)", 1)
+    with pytest.raises(YocinError, match="lacks u1/Y fall with its load"):
+        ch.sta_view(chain(), sta.parse(text), UNITS, nominal())
 
 
 # ------------------------------------------------------------------------------------------- ratios
@@ -321,18 +529,18 @@ def test_rising_net_takes_the_rise_bracket(rise, fall):
     bracket (a rising net judged against the fall range) gives a different, failing answer."""
     c = chain()
     _, header = ch._kit()
-    figs = fake_figures(c, load_ff=5.0)
+    figs = fake_figures([c], load_ff=5.0)
     for e in ch.EDGES:
         for net in c.nets:
             ne = c.net_edge(net, e)
             c_ff = sum(rise if ne == "rise" else fall) / 2
             for s in c.receivers(net):
-                figs[f"q_{s.receiver}_{e}"] = (1 if ne == "rise" else -1) * c_ff * 1e-15 * 0.6 * 1.8
+                figs[c.charge(s, e)] = (1 if ne == "rise" else -1) * c_ff * 1e-15 * 0.6 * 1.8
     m = ch.measured(c, figs, header)
     right = ch.figures(c, m, _view(c, rise, fall, path=(29.0, 30.5), out=(5.0, 5.0)))
-    assert right["printed"]["chain_load_err_ratio"] == pytest.approx(0, abs=1e-9)
+    assert right["ratios"]["chain_load_err_ratio"] == pytest.approx(0, abs=1e-9)
     blind = ch.figures(c, m, _view(c, fall, rise, path=(29.0, 30.5), out=(5.0, 5.0)))
-    assert blind["printed"]["chain_load_err_ratio"] > 1
+    assert blind["ratios"]["chain_load_err_ratio"] > 1
     # both edges of every receiving net are off, not one
     assert {(r["edge"], r["ratio"] > 1) for r in blind["loads"] if r["net"] != c.output} == {("rise", True),
                                                                                              ("fall", True)}
@@ -341,14 +549,41 @@ def test_rising_net_takes_the_rise_bracket(rise, fall):
 def test_figures_worst_and_swapped_analyses():
     c = chain()
     _, header = ch._kit()
-    m = ch.measured(c, fake_figures(c), header)                            # 2 fF receivers, 30 ps paths
+    m = ch.measured(c, fake_figures([c]), header)                          # 2 fF receivers, 30 ps paths
     f = ch.figures(c, m, _view(c, (1.9, 2.1), (1.95, 2.2), path=(28.0, 30.9)))
-    assert f["printed"]["chain_path_err_ratio"] == pytest.approx(0.9 / 1.5)
-    assert f["printed"]["chain_path_min_err_pct_in_rise"] == pytest.approx(-20 / 3)
+    assert f["ratios"]["chain_path_err_ratio"] == pytest.approx(0.9 / 1.5)
+    assert f["printed"]["chain_first_path_min_err_pct_in_rise"] == pytest.approx(-20 / 3)
+    assert all(k.startswith("chain_first_") for k in f["printed"])
     with pytest.raises(YocinError, match="min-analysis path"):
         ch.figures(c, m, _view(c, (1.9, 2.1), (1.95, 2.2), path=(30.9, 28.0)))
     with pytest.raises(YocinError, match="min-analysis load"):
         ch.figures(c, m, _view(c, (2.1, 1.9), (1.95, 2.2), path=(28.0, 30.9)))
+
+
+def _per_chain(load: dict, path: dict) -> dict:
+    return {n: {"ratios": {"chain_load_err_ratio": load[n], "chain_path_err_ratio": path[n]},
+                "printed": {f"chain_{n}_x": 1.0}} for n in load}
+
+
+@pytest.mark.parametrize("order", [["a", "b", "c"], ["c", "b", "a"]])
+def test_worst_over_chains_with_the_worst_first_and_last(order):
+    """The worst chain first in name order, then last; the two ratios' worst chains differ."""
+    load = dict(zip(order, (1.2, 0.5, 0.3)))
+    path = dict(zip(order, (0.1, 0.2, 0.9)))
+    w = ch.worst_over_chains(_per_chain(load, path))
+    assert w["chain_load_err_ratio"] == {"chain": order[0], "ratio": 1.2}
+    assert w["chain_path_err_ratio"] == {"chain": order[-1], "ratio": 0.9}
+    printed = ch.printed_figures(_per_chain(load, path))
+    assert list(printed)[-2:] == ["chain_load_err_ratio", "chain_path_err_ratio"]
+    assert printed["chain_load_err_ratio"] == 1.2 and printed["chain_path_err_ratio"] == 0.9
+    assert printed[f"chain_path_err_ratio_{order[-1]}"] == 0.9 and printed["chain_b_x"] == 1.0
+
+
+def test_worst_over_chains_tie_and_none():
+    w = ch.worst_over_chains(_per_chain({"b": 0.5, "a": 0.5}, {"b": 0.1, "a": 0.1}))
+    assert w["chain_load_err_ratio"]["chain"] == "a"
+    with pytest.raises(YocinError):
+        ch.worst_over_chains({})
 
 
 # --------------------------------------------------------------------------------------- post script
@@ -363,14 +598,24 @@ def test_post_missing_run_log(tmp_path):
 
 
 def test_post_missing_figure_fails_and_exits_nonzero(tmp_path, monkeypatch, capsys):
-    c = chain()
-    figs = fake_figures(c)
-    del figs["q_u3_a_fall"]
+    figs = fake_figures(ch.load_chains())
+    del figs["q_later_u3_b1_fall"]
     (tmp_path / "run.log").write_text(log_of(figs))
     for k, v in _env(tmp_path).items():
         monkeypatch.setenv(k, v)
     assert ch.post_main() == 1
-    assert "lacks figure q_u3_a_fall" in capsys.readouterr().err
+    assert "lacks figure q_later_u3_b1_fall" in capsys.readouterr().err
+    assert not (tmp_path / ch.RESULT_JSON).exists()
+
+
+def test_post_with_a_short_stop_fails(tmp_path, monkeypatch, capsys):
+    figs = fake_figures(ch.load_chains())
+    figs["chain_tstop"] = figs["chain_tmeas_last"]
+    (tmp_path / "run.log").write_text(log_of(figs))
+    for k, v in _env(tmp_path).items():
+        monkeypatch.setenv(k, v)
+    assert ch.post_main() == 1
+    assert "less than one maximum step" in capsys.readouterr().err
     assert not (tmp_path / ch.RESULT_JSON).exists()
 
 
@@ -380,25 +625,26 @@ def test_post_outside_signoff_fails(monkeypatch):
         ch.post()
 
 
-# ------------------------------------------------------------------------------- one real ngspice run
+# --------------------------------------------------------------------------------- real ngspice runs
 
 @pytest.fixture(scope="module")
 def real_run(tmp_path_factory):
-    """The committed deck run by hand with ngspice (one process), then the post script with OpenSTA."""
+    """The committed deck run by hand with ngspice (one process, every chain, ~20 s), then the post script with
+    OpenSTA on each chain."""
     work = tmp_path_factory.mktemp("chain")
     ch.simulate(CORNER, work)
-    env = {"SIGNOFF_DIR": str(work), "SIGNOFF_CORNER": CORNER, "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25"}
-    return work, ch.post(env)
+    return work, ch.post(_env(work), netlists="netlists/ (the tests' run by hand)")
 
 
 def test_real_run_receiver_charge_against_the_capacitance_model(real_run):
-    """Runs ngspice. The chain's first receiver, inv_1 A on `in`, is driven by the ideal ramp at slew_nom, as
+    """Runs ngspice. The first chain's first receiver, inv_1 A on `in`, is driven by the ideal ramp at slew_nom, as
     in characterisation, and loaded by nand2_1 A. Its charge over swing must match lib/<corner>/inv_1.cap.json's
     C_switching of the same edge, interpolated at (slew_nom, the load measured on n1), within 3 %: the two edges'
     C differ by 10 to 15 % there, so a swapped edge fails, and so does a factor of 2."""
     work, result = real_run
     model = capmodel.load(LIBDIR / "sky130_fd_sc_hd__inv_1.cap.json")
-    loads = {(r["net"], r["edge"]): r["c_ff"] for r in result["loads"]}
+    (first,) = [f for f in result["chains"] if f["chain"] == "first"]
+    loads = {(r["net"], r["edge"]): r["c_ff"] for r in first["loads"]}
     nom = result["nominal"]
     for edge in ch.EDGES:
         n1_edge = ch.other(edge)
@@ -411,9 +657,83 @@ def test_real_run_receiver_charge_against_the_capacitance_model(real_run):
         got = loads[("in", edge)]
         assert got == pytest.approx(model_c(edge), rel=0.03), edge
         assert abs(got / model_c(n1_edge) - 1) > 0.03, edge                 # the swapped edge would fail
+
+
+def test_real_run_holds_every_chain_and_the_worst(real_run):
+    work, result = real_run
     saved = json.loads((work / ch.RESULT_JSON).read_text())
-    assert saved["printed"]["chain_load_err_ratio"] == result["printed"]["chain_load_err_ratio"]
-    assert (work / ch.STA_LOG).is_file()
+    assert saved["schema"] == "yocin-chain-2" and [f["chain"] for f in saved["chains"]] == NAMES
+    for key in ("chain_load_err_ratio", "chain_path_err_ratio"):
+        per = {f["chain"]: f["ratios"][key] for f in saved["chains"]}
+        assert saved["printed"][key] == max(per.values()) == saved["worst"][key]["ratio"]
+        assert all(saved["printed"][f"{key}_{n}"] == v for n, v in per.items())
+    assert all((work / f"sta_{n}.log").is_file() for n in NAMES)
+    assert ch.check_stop(saved["deck_figures"]) >= 1 - 1e-3
+
+
+def test_real_run_report_before_and_after(real_run, tmp_path):
+    """The report: OpenSTA on the Liberty without its `when` groups against the same figures; the first chain's
+    cells have none, so its figures are equal before and after; a221oi_2's groups were removed. A Liberty changed
+    since the run fails."""
+    work, result = real_run
+    out = ch.report(work, CORNER, "yocin chain --simulate (tests)", tmp_path / "chain.md")
+    text = out.read_text()
+    for n in NAMES:
+        assert f"## Chain `{n}`" in text
+    removed = ch.before_lib(LIBDIR, tmp_path / "before")
+    assert removed[f"{A221}.lib"] > 0 and removed["sky130_fd_sc_hd__inv_1.lib"] == 0
+    assert f"timing groups removed: {A221}.lib {removed[f'{A221}.lib']}" in text
+    assert "merged over every `when` group" in text
+    bad = dict(result, lib_sha256=dict(result["lib_sha256"], **{f"{A221}.lib": "0" * 64}))
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / ch.RESULT_JSON).write_text(json.dumps(bad))
+    with pytest.raises(YocinError, match="differs from the Liberty the run read"):
+        ch.report(tmp_path / "run", CORNER, "x", tmp_path / "bad.md")
+
+
+def test_real_run_ends_one_step_past_its_last_measure(tmp_path):
+    """Runs ngspice twice (~6 s each). Design review F7's chain, a221oi_2 (A1; A2 high, B1, B2, C1 low) -> nand4_1 (C; A, B,
+    D high) -> inv_1 at slew 150 ps on both edges and 10 fF, where the run once stopped at its last measure and
+    failed "out of interval": rendered from a chain file of its own, every figure is read and the run stops at
+    least one maximum step past the last measured time; stopped at the last measure, the run fails as it did."""
+    (tmp_path / "f7.v").write_text(
+        "module f7 (in, out);\n  input in;\n  output out;\n  wire n1, n2;\n"
+        "  sky130_fd_sc_hd__a221oi_2 u1 (.A1(in), .A2(1'b1), .B1(1'b0), .B2(1'b0), .C1(1'b0), .Y(n1));\n"
+        "  sky130_fd_sc_hd__nand4_1 u2 (.A(1'b1), .B(1'b1), .C(n1), .D(1'b1), .Y(n2));\n"
+        "  sky130_fd_sc_hd__inv_1 u3 (.A(n2), .Y(out));\nendmodule\n")
+    c = ch.load_chain(tmp_path / "f7.v")
+    k, header = ch._kit()
+    nom = ch.Nominal(CORNER, "tt", 1.8, 25.0, 150.0, 150.0, 10.0)
+    deck = ch.render_deck([c], [nom], header, dict(k.supplies), ch.cell_ports(c.cells))
+    ch.run_deck(deck, c.cells, CORNER, tmp_path / "run")
+    fig = ch.read_run_log((tmp_path / "run" / "run.log").read_text(), ch.deck_names([c]))
+    assert fig["chain_tmeas_last"] < fig["chain_tstop"]
+    assert fig["chain_tstop"] - fig["chain_tmeas_last"] >= fig["chain_tmax"] * (1 - 1e-3)
+    assert ch.check_stop(fig) == pytest.approx(1.0, rel=1e-3)
+    m = ch.measured(c, fig, header)
+    ch.check_point(m, nom, 1.8, 25.0, c.name)
+    assert m.slew_in_ps["fall"] == pytest.approx(150.0, rel=1e-3)
+    # the same deck stopped at its last measure, the old rule, fails as at review: this chain is the case
+    old = deck.replace("tran $&tmax $&tstop 0 $&tmax", "tran $&tmax $&tmeas_last 0 $&tmax")
+    assert old != deck
+    ch.run_deck(old, c.cells, CORNER, tmp_path / "old")
+    with pytest.raises(YocinError, match=r"f7_in_fall_vend +find\(AT\) : out of interval"):
+        ch.read_run_log((tmp_path / "old" / "run.log").read_text(), ch.deck_names([c]))
+
+
+def test_real_run_with_a_load_not_held_stops(tmp_path):
+    """Runs ngspice (it stops before the transient). The deck's guard after each chain's alter: a load capacitor
+    that does not hold the load stops the run, naming it (here the guard's tolerance is made negative)."""
+    c = chain()
+    k, header = ch._kit()
+    deck = ch.render_deck([c], [nominal()], header, dict(k.supplies), ch.cell_ports(c.cells))
+    guard = "if abs(held - load) > 1e-6 * load"
+    assert deck.count(guard) == 1
+    with pytest.raises(YocinError, match="ngspice exited 1"):
+        ch.run_deck(deck.replace(guard, "if abs(held - load) > -1"), c.cells, CORNER, tmp_path)
+    log = (tmp_path / "run.log").read_text()
+    assert re.search(r"chain: cload_first holds 8.75776e-15 F after its alter and not the load", log, re.I)
+    assert not re.search(r"^\s*\w+\s*=\s*[-+0-9.]", log, re.M)
 
 
 def test_real_run_at_a_corner_the_deck_does_not_hold(tmp_path):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from yocin import cells, kit, liberty, pincap, session, timing
+from yocin import YocinError, cells, kit, liberty, pincap, session, timing
 from yocin.waveform import Edge, Thresholds
 
 from common import near, DATA, LOG, INV, step
@@ -110,7 +110,7 @@ def synthetic_groups():
     tab = lambda k: dict(slews=slews, loads=loads, delay=[[k * 1e-12, k * 2e-12], [k * 3e-12, k * 4e-12]],  # noqa: E731
                          transition=[[k * 5e-12, k * 6e-12], [k * 7e-12, k * 8e-12]])
     return [dict(related_pin="A", output="Y", timing_sense="negative_unate", timing_type="combinational",
-                 tables={"rise": tab(1), "fall": tab(10)}, states={})]
+                 tables={"rise": tab(1), "fall": tab(10)}, states={"rise": {}, "fall": {}})]
 
 
 def test_render_each_edge_in_its_place():
@@ -128,3 +128,146 @@ def test_render_each_edge_in_its_place():
     assert values(text, "fall_transition") == near([[0.05, 0.06], [0.07, 0.08]])
     assert attr(text, "max_capacitance") == near(0.1)
     assert attr(text, "area") == near(AREA)
+
+
+# ----------------------------------------------------------------------------- when groups (review F6)
+
+A221 = "sky130_fd_sc_hd__a221oi_2"
+
+
+def tables_of(k):
+    """Both output edges' tables, every value distinct per k, on a 2 x 2 grid."""
+    slews, loads = [10e-12, 1.5e-9], [0.5e-15, 100e-15]
+    tab = lambda m: dict(slews=slews, loads=loads,  # noqa: E731
+                         delay=[[m * 1e-12, m * 2e-12], [m * 3e-12, m * 4e-12]],
+                         transition=[[m * 5e-12, m * 6e-12], [m * 7e-12, m * 8e-12]])
+    return {"rise": tab(k), "fall": tab(k + 100)}
+
+
+STATES_A1 = [{"A2": 1, "B1": 0, "B2": 0, "C1": 0}, {"A2": 1, "B1": 0, "B2": 1, "C1": 0},
+             {"A2": 1, "B1": 1, "B2": 0, "C1": 0}]
+
+
+def a221_groups(states=STATES_A1):
+    """A1->Y: a default group and one `when` group a state, as timing.build returns them."""
+    base = dict(related_pin="A1", output="Y", timing_sense="negative_unate", timing_type="combinational")
+    out = [dict(base, when=None, tables=tables_of(3), states={"rise": states[2], "fall": states[0]}, per_point={})]
+    out += [dict(base, when=st, tables=tables_of(n), states={"rise": st, "fall": st}) for n, st in enumerate(states)]
+    return out
+
+
+def a221_caps():
+    c = {"liberty": dict(mean=2.0e-15, range=(1.8e-15, 2.5e-15))}
+    return {p: {"rise": c, "fall": c} for p in cells.get_cell(A221).inputs}
+
+
+def render_a221(groups):
+    k = kit.load_kit()
+    return liberty.render(cells.get_cell(A221), kit.corner(CORNER), k.header(), AREA, k.supplies, a221_caps(),
+                          groups, 0.1e-12, "test")
+
+
+def timing_groups(text):
+    """Each timing group's text, in file order."""
+    return re.findall(r"^ *timing \(\) \{\n(.*?)^ {12}\}\n", text, re.S | re.M)
+
+
+@pytest.mark.parametrize("state, when, sdf", [
+    ({"A2": 1, "B1": 0, "B2": 0, "C1": 0}, "A2&!B1&!B2&!C1", "A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b0 && C1 == 1'b0"),
+    # given in another order: the cell's port order
+    ({"C1": 0, "B2": 1, "A2": 1, "B1": 0}, "A2&!B1&B2&!C1", "A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b1 && C1 == 1'b0"),
+    ({"A1": 0, "A2": 0, "B1": 0, "B2": 0}, "!A1&!A2&!B1&!B2", "A1 == 1'b0 && A2 == 1'b0 && B1 == 1'b0 && B2 == 1'b0")])
+def test_when_and_sdf_cond_are_the_state_literals(state, when, sdf):
+    cell = cells.get_cell(A221)
+    assert liberty.when_text(cell, state) == when
+    assert liberty.sdf_cond_text(cell, state) == sdf
+
+
+def test_render_when_groups_each_its_state_and_tables():
+    text = render_a221(a221_groups())
+    groups = timing_groups(text)
+    assert len(groups) == 4
+    assert "when :" not in groups[0] and "default group" in groups[0]
+    for body, st, n in zip(groups[1:], STATES_A1, range(3)):
+        assert re.findall(r'when : "([^"]*)";', body) == [liberty.when_text(cells.get_cell(A221), st)]
+        assert re.findall(r'sdf_cond : "([^"]*)";', body) == [liberty.sdf_cond_text(cells.get_cell(A221), st)]
+        assert "block 3 of the session in side state " + " ".join(f"{k}={v}" for k, v in st.items()) in body
+        # negative_unate: cell_rise from the rise tables, in ns
+        assert values(body, "cell_rise") == near([[n * 1e-3, n * 2e-3], [n * 3e-3, n * 4e-3]])
+        assert values(body, "fall_transition") == near([[(n + 100) * 5e-3, (n + 100) * 6e-3],
+                                                       [(n + 100) * 7e-3, (n + 100) * 8e-3]])
+    assert values(groups[0], "cell_rise") == near([[3e-3, 6e-3], [9e-3, 12e-3]])
+
+
+@pytest.mark.parametrize("state, why", [
+    ({"A2": 0, "B1": 0, "B2": 0, "C1": 0}, "does not sensitise the arc"),      # A2 low holds A1&A2 at 0
+    ({"A2": 1, "B1": 1, "B2": 1, "C1": 0}, "does not sensitise the arc"),      # B1&B2 holds Y low
+    ({"A2": 1, "B1": 0, "B2": 0}, "does not give each side input"),            # C1 missing
+    ({"A2": 1, "B1": 0, "B2": 0, "C1": 0, "A1": 1}, "does not give each side input"),
+    ({"A2": 1, "B1": 0, "B2": 0, "C1": 2}, "does not give each side input")])
+def test_render_when_state_that_does_not_sensitise_fails_naming_both(state, why):
+    groups = a221_groups()
+    groups[2] = dict(groups[2], when=state)
+    with pytest.raises(YocinError, match=rf"{A221}: A1->Y negative_unate: when state .*{why}"):
+        render_a221(groups)
+
+
+def test_render_when_state_of_the_other_sense_fails():
+    """C1 = 0 and A2 = 1 sensitise A1 negative_unate; a group claiming positive_unate there fails."""
+    groups = a221_groups()
+    groups[1] = dict(groups[1], timing_sense="positive_unate")
+    with pytest.raises(YocinError, match="A1->Y positive_unate: when state A2&!B1&!B2&!C1 does not sensitise"):
+        render_a221(groups)
+
+
+def test_without_when_is_the_library_of_the_default_groups():
+    """Removing the `when` groups from the text gives, byte for byte, the library rendered without them."""
+    groups = a221_groups()
+    full = render_a221(groups)
+    assert liberty.without_when(full) == render_a221([g for g in groups if g["when"] is None])
+    assert liberty.without_when(render_a221(groups[:1])) == render_a221(groups[:1])
+
+
+def test_without_when_unclosed_group_fails():
+    text = render_a221(a221_groups())
+    cut = text[:text.rindex("sdf_cond")]
+    with pytest.raises(YocinError, match="a timing group is not closed"):
+        liberty.without_when(cut)
+
+
+# ------------------------------------------------------------------ left out (architecture 5.10)
+
+def test_left_out_reads_only_this_cell_and_corner():
+    keys = {"brief:left-out:sky130_fd_sc_hd__a221oi_2/tt_025C_1v80/A1-Y@A2&!B1&B2&!C1",
+            "brief:left-out:sky130_fd_sc_hd__a221oi_2/ss_100C_1v60/A1-Y@A2&!B1&!B2&!C1",
+            "brief:left-out:sky130_fd_sc_hd__nand4_1/tt_025C_1v80/A-Y@B&C&D", "brief:A6", "yocin:arcs:x"}
+    assert liberty.left_out(A221, CORNER, keys) == {"A1-Y@A2&!B1&B2&!C1"}
+
+
+@pytest.mark.parametrize("key", ["brief:left-out:sky130_fd_sc_hd__a221oi_2/tt_025C_1v80/A1-Y",
+                                 "brief:left-out:sky130_fd_sc_hd__a221oi_2/A1-Y@A2&!B1&B2&!C1",
+                                 "brief:left-out:sky130_fd_sc_hd__a221oi_2//A1-Y@A2"])
+def test_left_out_garbled_key_fails(key):
+    with pytest.raises(YocinError, match="is not brief:left-out:CELL/CORNER/PIN-OUT@WHEN"):
+        liberty.left_out(A221, CORNER, {key})
+
+
+def test_render_leaves_out_the_named_state_group_and_says_so():
+    text = render_a221(a221_groups())
+    left = {"A1-Y@A2&!B1&B2&!C1"}
+    k = kit.load_kit()
+    out = liberty.render(cells.get_cell(A221), kit.corner(CORNER), k.header(), AREA, k.supplies, a221_caps(),
+                         a221_groups(), 0.1e-12, "test", left)
+    whens = re.findall(r'when : "([^"]*)";', out)
+    assert whens == ["A2&!B1&!B2&!C1", "A2&B1&!B2&!C1"]
+    assert len(timing_groups(out)) == len(timing_groups(text)) - 1
+    assert ("/* left out: the state group A1-Y@A2&!B1&B2&!C1 (its model missed a signoff gate: signoff/pending row "
+            f"brief:left-out:{A221}/{CORNER}/A1-Y@A2&!B1&B2&!C1)") in out
+
+
+@pytest.mark.parametrize("name", ["A1-Y@A2&!B1&B2&C1", "A1-Y", "A2-Y@A1&!B1&B2&!C1"])
+def test_render_left_out_name_of_no_state_group_fails(name):
+    k = kit.load_kit()
+    with pytest.raises(YocinError, match=rf"leaves out brief:left-out:{A221}/{CORNER}/{re.escape(name)}, which is not"):
+        liberty.render(cells.get_cell(A221), kit.corner(CORNER), k.header(), AREA, k.supplies, a221_caps(),
+                       a221_groups(), 0.1e-12, "test", {name})

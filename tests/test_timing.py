@@ -1,11 +1,10 @@
 """NLDM measurement: delay and transition of one step, the slowest state, and the tables (architecture 5.9)."""
 
-from types import SimpleNamespace
-
 import numpy as np
 import pytest
 
 from yocin import YocinError, timing
+from yocin.cells import Cell, Output
 from yocin.session import Step
 
 from common import near
@@ -61,11 +60,14 @@ SLEWS, LOADS = [10e-12, 1.5e-9], [0.5e-15, 100e-15]
 T_IN = 1e-9
 
 
-def synthetic(d_nom, grids):
+# Y = !A whatever B: both side states B = 1 and B = 0 sensitise A->Y, negative_unate
+TWO_STATES = Cell("cell", ["A", "B"], {"A": "switching", "B": "switching"}, {"Y": Output("Y", "!A")})
+
+
+def synthetic(d_nom, grids, cell=TWO_STATES, states=(S1, S2)):
     """Block-3 steps of arc A->Y negative_unate, two side states, a 2x2 grid each.
     d_nom: {input edge: (delay of S1, of S2)} at the nominal point; grids: {input edge: (S1 grid, S2 grid)}."""
     steps, results = [], {}
-    cell = SimpleNamespace(name="cell")
 
     def add(edge, state, kind, d, i=-1, j=-1, sl=60e-12, ld=8e-15):
         out_edge = "fall" if edge == "rise" else "rise"
@@ -76,7 +78,7 @@ def synthetic(d_nom, grids):
         steps.append(s)
 
     for edge in ("rise", "fall"):
-        for k, st in enumerate((S1, S2)):
+        for k, st in enumerate(states):
             add(edge, st, "nominal", d_nom[edge][k])
             for i in range(2):
                 for j in range(2):
@@ -96,7 +98,7 @@ def test_build_slowest_state_at_every_point(d1, d2, state):
     where the pick is S1, all four points are listed as taken from another state."""
     cell, steps, results = synthetic({"rise": (d1, d2), "fall": (d1, d2)}, {"rise": (G1, G2), "fall": (G1, G2)})
     groups = timing.build(cell, steps, results, VDD)
-    assert len(groups) == 1
+    assert len(groups) == 3                      # the default group, then one a state (tested below)
     g = groups[0]
     assert (g["related_pin"], g["output"], g["timing_sense"], g["timing_type"]) == \
         ("A", "Y", "negative_unate", "combinational")
@@ -182,3 +184,79 @@ def test_build_missing_output_edge_fails():
                                      {"rise": (G1, G2), "fall": (G1, G2)})
     with pytest.raises(YocinError, match="A->Y lacks a rise table"):
         timing.build(cell, [s for s in steps if s.edge == "rise"], results, VDD)
+
+
+# ----------------------------------------------------------------------------------- state groups (review F6)
+
+def by_when(groups):
+    return {None if g["when"] is None else tuple(sorted(g["when"].items())): g for g in groups}
+
+
+@pytest.mark.parametrize("states", [(S1, S2), (S2, S1)])
+@pytest.mark.parametrize("d1, d2", [(60e-12, 50e-12), (50e-12, 60e-12)])
+def test_build_each_state_its_own_group_where_states_cross(d1, d2, states):
+    """GX is slower than G2 at (1, 1) only: the default group takes the slower state per point, and each state
+    keeps its own whole table in its `when` group; in both orders of the nominal pick and of the steps."""
+    first, second = (GX, G2) if states == (S1, S2) else (G2, GX)
+    cell, steps, results = synthetic({"rise": (d1, d2), "fall": (d1, d2)},
+                                     {"rise": (first, second), "fall": (first, second)}, states=states)
+    groups = timing.build(cell, steps, results, VDD)
+    assert [g["when"] for g in groups] == [None, S2, S1]       # default first, then the function's state order
+    g = by_when(groups)
+    want = [[15e-12, 50e-12], [30e-12, 95e-12]]
+    for out_edge in ("rise", "fall"):
+        assert g[None]["tables"][out_edge]["delay"] == near(want, rel=1e-9)
+        assert g[(("B", 1),)]["tables"][out_edge]["delay"] == near(GX, rel=1e-9)
+        assert g[(("B", 1),)]["tables"][out_edge]["transition"] == near([[2 * x for x in r] for r in GX], rel=1e-9)
+        assert g[(("B", 0),)]["tables"][out_edge]["delay"] == near(G2, rel=1e-9)
+        assert g[(("B", 0),)]["tables"][out_edge]["transition"] == near([[2 * x for x in r] for r in G2], rel=1e-9)
+        for st in (S1, S2):
+            w = g[tuple(st.items())]
+            assert w["states"][out_edge] == st and "per_point" not in w
+            assert (w["related_pin"], w["output"], w["timing_sense"]) == ("A", "Y", "negative_unate")
+
+
+def test_build_one_sensitising_state_no_when_group():
+    """Y = !(A&B): only B = 1 sensitises A; the arc has its default group alone."""
+    nand = Cell("cell", ["A", "B"], {"A": "switching", "B": "switching"}, {"Y": Output("Y", "!(A&B)")})
+    cell, steps, results = synthetic({"rise": (50e-12,), "fall": (50e-12,)}, {"rise": (G1,), "fall": (G1,)},
+                                     cell=nand, states=(S1,))
+    groups = timing.build(cell, steps, results, VDD)
+    assert [g["when"] for g in groups] == [None]
+    assert groups[0]["tables"]["rise"]["delay"] == near(G1, rel=1e-9)
+
+
+def test_build_state_missing_from_stored_result_names_cell_arc_state():
+    cell, steps, results = synthetic({"rise": (50e-12, 60e-12), "fall": (50e-12, 60e-12)},
+                                     {"rise": (G1, G2), "fall": (G1, G2)})
+    gone = next(s for s in steps if s.state == S2 and s.kind == "nominal" and s.edge == "fall")
+    del results[gone.id]
+    with pytest.raises(YocinError, match=r"cell: A->Y negative_unate input fall: the stored result lacks state B=0"):
+        timing.build(cell, steps, results, VDD)
+
+
+def test_build_state_missing_from_the_steps_names_cell_arc_state():
+    cell, steps, results = synthetic({"rise": (50e-12, 60e-12), "fall": (50e-12, 60e-12)},
+                                     {"rise": (G1, G2), "fall": (G1, G2)})
+    with pytest.raises(YocinError, match=r"cell: A->Y negative_unate output (rise|fall): the stored result lacks "
+                                         r"sensitising state B=0"):
+        timing.build(cell, [s for s in steps if s.state != S2], results, VDD)
+
+
+def test_build_state_that_does_not_sensitise_fails():
+    """Y = !(A&B): B = 0 holds Y high; a result in that state is not one of the arc's."""
+    nand = Cell("cell", ["A", "B"], {"A": "switching", "B": "switching"}, {"Y": Output("Y", "!(A&B)")})
+    cell, steps, results = synthetic({"rise": (50e-12, 60e-12), "fall": (50e-12, 60e-12)},
+                                     {"rise": (G1, G2), "fall": (G1, G2)}, cell=nand)
+    with pytest.raises(YocinError, match=r"A->Y negative_unate output (rise|fall): state B=0 is not a sensitising "
+                                         r"state of the arc"):
+        timing.build(cell, steps, results, VDD)
+
+
+def test_build_state_table_not_rising_with_load_fails():
+    """A state's own table is checked as the default one is: here the slower state hides the flat one."""
+    flat = [[15e-12, 15e-12], [30e-12, 60e-12]]
+    cell, steps, results = synthetic({"rise": (50e-12, 60e-12), "fall": (50e-12, 60e-12)},
+                                     {"rise": (flat, G2), "fall": (G1, G2)})
+    with pytest.raises(YocinError, match=r"A->Y negative_unate output fall state B=1: delay not rising with load"):
+        timing.build(cell, steps, results, VDD)

@@ -10,6 +10,16 @@ class YocinError(Exception):
     """A failure that names what is wrong; the command stops and writes nothing for that item."""
 
 
+PENDING = ROOT / "signoff" / "pending"   # the one list of unmet figures and unbuilt items
+
+
+def pending_keys(path: Path = PENDING) -> set[str]:
+    """The keys (first words) of signoff/pending's rows."""
+    if not path.is_file():
+        raise YocinError(f"{path} is missing")
+    return {ln.split()[0] for ln in path.read_text().splitlines() if ln.strip() and not ln.startswith("#")}
+
+
 def first_largest(candidates: list[tuple], where: str):
     """The item of the (item, value) pair with the largest value; ties keep the first in list order.
 

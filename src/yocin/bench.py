@@ -815,7 +815,7 @@ def run(args) -> int:
             except YocinError as e:
                 o.error = str(e)
         outcomes.append(o)
-    from yocin.effort import pending_keys
+    from yocin import pending_keys
     listed = pending_keys()
     _print(outcomes, thr, listed)
     resumed = " --resume` (stored results of matching fingerprint taken)" if args.resume else "`"

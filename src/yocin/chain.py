@@ -1,54 +1,63 @@
-"""A3: OpenSTA on a three-cell chain built from the written Liberty, against ngspice on the same chain.
+"""A3: OpenSTA on chains of cells built from the written Liberty, against ngspice on the same chains.
 
-Architecture 5.12 (design review O3, O6, F1). The chain is sta/chain.v, its one definition. Three parts:
+Architecture 5.12 (design review O3, O6, F1, F6, F7). Each chain is one file sta/chains/<name>.v, its one
+definition: one module, named as the file. Three parts:
 
-- the deck: benches/chain.sp, rendered from benches/chain.sp.j2 by `yocin chain --write-deck`; a signoff
-  deck bench holding the nominal point (cap.json "nominal") of every corner in lib/; it measures threshold
-  crossings and receiver charges (names in the template's header);
-- the post script (benches/chain_post.py -> post_main): reads the deck's run.log, runs OpenSTA with
-  sta/dcalc.tcl on lib/<corner>, parses every line of its output, and prints, as ratios to their bounds,
+- the deck: benches/chain.sp, rendered from benches/chain.sp.j2 by `yocin chain --write-deck`; a signoff deck
+  bench holding every chain of sta/chains/ (sorted by name, each one's instances, nets and sources prefixed by its
+  name) in one transient, and the nominal point (cap.json "nominal") of every corner in lib/; it measures
+  threshold crossings and receiver charges (names in the template's header), and runs one maximum step past
+  its last measured time (design review F7);
+- the post script (benches/chain_post.py -> post_main): reads the deck's run.log; for each chain runs OpenSTA
+  (yocin.sta: sta/dcalc.tcl on lib/<corner> and the chain's file), parses every line of its output, and prints
+  the chain's tables and, as ratios to their bounds,
 
-    chain_load_err_ratio = max over nets and edges of  outside(C, [STA min load, STA max load]) / max(5 % C, 0.1 fF)
-    chain_path_err_ratio = max over input edges of    max(outside(t, [STA min path, STA max path]),
-                                                          |STA max path - t|) / (5 % t)
+    chain_load_err_ratio_<chain> = max over nets and edges of  outside(C, [STA min load, STA max load]) / max(5 % C, 0.1 fF)
+    chain_path_err_ratio_<chain> = max over input edges of    max(outside(t, [STA min path, STA max path]),
+                                                                  |STA max path - t|) / (5 % t)
 
-  where C is the charge the net's receiver pins draw over the net's slew window, over the swing between the
-  slew thresholds (plus the fixed load on the output), and t the ngspice path delay. OpenSTA takes a pin's
-  load from rise/fall_capacitance_range (top in max analysis, bottom in min; review F1): a rising net is
-  judged against the rise ranges. With min <= max, which is checked, the second term of the path ratio
-  bounds the first; both are computed as 5.12 states them.
-- the report: `yocin chain --report` writes reports/chain-<corner>.md from a named run's chain.json.
+  then the worst over chains as chain_load_err_ratio and chain_path_err_ratio (the spec rows). C is the charge the
+  net's receiver pins draw over the net's slew window, over the swing between the slew thresholds (plus the fixed
+  load on the output), and t the ngspice path delay. OpenSTA takes a pin's load from rise/fall_capacitance_range
+  (top in max analysis, bottom in min; review F1): a rising net is judged against the rise ranges. With min <= max,
+  which is checked, the second term of the path ratio bounds the first; both are computed as 5.12 states them.
+- the report: `yocin chain --report` writes reports/chain-<corner>.md from a named run's chain.json, with OpenSTA
+  on the Liberty without its `when` groups ("before") beside the Liberty itself ("after").
 """
 
 from __future__ import annotations
 
 import argparse
 import datetime
+import hashlib
 import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import jinja2
 
-from yocin import ROOT, YocinError, git_state, session
+from yocin import ROOT, YocinError, first_largest, git_state, session, sta
+from yocin.sta import NUM, STA_AGREE, StaReport
+from yocin.sta import shown as _show
 from yocin.waveform import Edge, Thresholds
 
-CHAIN_V = ROOT / "sta" / "chain.v"
-DCALC = ROOT / "sta" / "dcalc.tcl"
+CHAINS = ROOT / "sta" / "chains"
+# a221oi_2 tied in each sensitising state of A1 and in C1's fastest and slowest (review F6): built, run by hand
+# (`--chains sta/tied`), not in the bench: their max-analysis paths miss 5 % through the capacitance-range tops
+# (the chain report for tied chains), a conflict the state-dependent-arc issue stands blocked on
+TIED = ROOT / "sta" / "tied"
 TEMPLATE = ROOT / "benches" / "chain.sp.j2"
 DECK = ROOT / "benches" / "chain.sp"
 LIB = ROOT / "lib"
 REPORTS = ROOT / "reports"
 GENERATOR = "yocin chain --write-deck"
 RESULT_JSON = "chain.json"
-STA_LOG = "sta.log"
-SCHEMA = "yocin-chain-1"
+SCHEMA = "yocin-chain-2"
+BEFORE = "before"                      # the report's folder in the run folder: the Liberty without `when` groups
 
 EDGES = ("rise", "fall")
 ANALYSES = ("max", "min")
@@ -58,13 +67,15 @@ SETTLE_RAMPS = 10                      # settle time after each input edge, in t
 SETTLE_TOL = 0.01                      # a net has settled within 1 % of vdd of its rail
 NOMINAL_REL = 1e-6                     # the deck's point against cap.json (ngspice prints 7 digits)
 SLEW_MATCH = 1e-3                      # the measured input slew against the point's slew
-STA_DIGITS = 6                         # digits OpenSTA prints (dcalc.tcl); agreement within 1e-6 unit
-STA_AGREE = 1.5e-6
+PRINT_REL = 1e-6                       # a 7-digit print of ngspice is within 5e-7 of the value it prints
 
 ENV = {"dir": "SIGNOFF_DIR", "corner": "SIGNOFF_CORNER", "vdd": "SIGNOFF_VDD", "temp": "SIGNOFF_TEMP"}
 TIE = {"1'b1": 1, "1'b0": 0}
 THRESHOLDS = tuple(f"{kind}_threshold_pct_{edge}" for kind in ("slew_lower", "slew_upper", "input", "output")
                    for edge in ("rise", "fall"))
+# the figures every chain shares: the run's point, and the transient's stop against its last measured time
+COMMON = ("chain_vdd", "chain_temp", "chain_slew_rise", "chain_slew_fall", "chain_load",
+          "chain_tmax", "chain_tstop", "chain_tmeas_last")
 
 
 def other(edge: str) -> str:
@@ -94,16 +105,22 @@ class Stage:
 
     @property
     def receiver(self) -> str:
-        """The name of the receiver pin in the deck's figures (q_<receiver>_<edge>): u2_a."""
+        """The receiver pin in the deck's names: u2_a."""
         return f"{self.inst}_{self.pin}".lower()
 
 
 @dataclass(frozen=True)
 class Chain:
-    top: str
+    top: str                  # the module, named as its file: the chain's name
     input: str
     output: str
     stages: tuple[Stage, ...]
+    path: Path | None = field(default=None, compare=False)
+    about: str = field(default="", compare=False)     # the file's head comment
+
+    @property
+    def name(self) -> str:
+        return self.top
 
     @property
     def nets(self) -> list[str]:
@@ -112,6 +129,10 @@ class Chain:
     @property
     def cells(self) -> list[str]:
         return sorted({s.cell for s in self.stages})
+
+    @property
+    def source(self) -> str:
+        return _show(self.path) if self.path else "(no file)"
 
     def driver(self, net: str) -> Stage | None:
         return next((s for s in self.stages if s.out_net == net), None)
@@ -130,7 +151,25 @@ class Chain:
                 return edge
         if net == self.input:
             return in_edge
-        raise YocinError(f"chain: {net} is not a net of the chain")
+        raise YocinError(f"chain {self.top}: {net} is not a net of the chain")
+
+    # the deck's names, one definition: the template, the run.log reader and the figures use them
+    def node(self, net: str) -> str:
+        return f"{self.top}_{net}"
+
+    def pin_node(self, s: Stage) -> str:
+        return f"{self.top}_{s.receiver}"
+
+    def figure(self, net: str, edge: str, what: str) -> str:
+        """<chain>_<net>_<input edge>_<t1|t2|tin|tout|vend>"""
+        return f"{self.top}_{net}_{edge}_{what}"
+
+    def charge(self, s: Stage, edge: str) -> str:
+        """q_<chain>_<inst>_<pin>_<input edge>"""
+        return f"q_{self.top}_{s.receiver}_{edge}"
+
+    def ammeter(self, s: Stage) -> str:
+        return f"vq_{self.top}_{s.receiver}"
 
     def describe(self) -> str:
         """inv_1 -> nand2_1 (A; B high) -> inv_1"""
@@ -149,11 +188,13 @@ _MODULE = re.compile(r"module\s+(\w+)\s*\(([^()]*)\)")
 _DECL = re.compile(r"(input|output|wire)\s+(\w+(?:\s*,\s*\w+)*)")
 _INST = re.compile(r"(\w+)\s+(\w+)\s*\((.*)\)", re.S)
 _CONN = re.compile(r"\.(\w+)\s*\(\s*(\w+|1'b[01])\s*\)")
+_NAME = re.compile(r"[a-z][a-z0-9_]*")      # ngspice prints every name in lowercase: the deck's names are
 
 
-def parse_verilog(text: str, where: str = "sta/chain.v") -> Chain:
+def parse_verilog(text: str, where: str = "sta/chains/first.v") -> Chain:
     """The chain from structural Verilog: one module, scalar ports in and out, instances with named
-    connections; a side input may be tied to 1'b1 or 1'b0. Anything else is an error naming it."""
+    connections; a side input may be tied to 1'b1 or 1'b0, and the ties must sensitise the path pin of
+    every stage. Anything else is an error naming the file and the instance."""
     from yocin import cells
 
     body = _VCOMMENT.sub(" ", text)
@@ -185,6 +226,10 @@ def parse_verilog(text: str, where: str = "sta/chain.v") -> Chain:
     if len(inputs) != 1 or len(outputs) != 1 or sorted(ports) != sorted(inputs + outputs):
         raise YocinError(f"{where}: the chain needs one input and one output port, both in the port list "
                          f"(ports {ports}, inputs {inputs}, outputs {outputs})")
+    for kind, names in (("module", [top]), ("net", inputs + outputs + wires), ("instance", [x[0] for x in insts])):
+        for n in names:
+            if not _NAME.fullmatch(n):
+                raise YocinError(f"{where}: {kind} {n} is not a lowercase name (ngspice prints names in lowercase)")
     known = set(inputs) | set(outputs) | set(wires)
     stages, net, seen = [], inputs[0], set()
     pending = {name: (cell, conns) for name, cell, conns in insts}
@@ -219,7 +264,8 @@ def parse_verilog(text: str, where: str = "sta/chain.v") -> Chain:
         low = cells.output_level(cell, out, {**side, pin: 0})
         high = cells.output_level(cell, out, {**side, pin: 1})
         if low == high:
-            raise YocinError(f"{where}: {name} ({cell_name}) output {out} does not follow {pin} with {side}")
+            raise YocinError(f"{where}: instance {name} ({cell_name}): output {out} does not follow {pin} with "
+                             f"{side}: its ties do not sensitise the path")
         out_net = conns[out]
         for n in (net, out_net):
             if n not in known:
@@ -236,24 +282,46 @@ def parse_verilog(text: str, where: str = "sta/chain.v") -> Chain:
     return Chain(top, inputs[0], outputs[0], tuple(stages))
 
 
-def load_chain(path: Path = CHAIN_V) -> Chain:
+def head_comment(text: str) -> str:
+    """The `//` lines before the module, joined."""
+    lines = []
+    for line in text.splitlines():
+        if not line.startswith("//"):
+            break
+        lines.append(line[2:].strip())
+    return " ".join(lines)
+
+
+def load_chain(path: Path) -> Chain:
+    """One chain file; its module is named as the file."""
     path = Path(path)
     if not path.is_file():
-        raise YocinError(f"chain netlist {path} is missing")
-    return parse_verilog(path.read_text(), _show(path))
+        raise YocinError(f"chain netlist {_show(path)} is missing")
+    text = path.read_text()
+    c = parse_verilog(text, _show(path))
+    if c.top != path.stem:
+        raise YocinError(f"{_show(path)}: module {c.top}; a chain's module is named as its file ({path.stem})")
+    return Chain(c.top, c.input, c.output, c.stages, path, head_comment(text))
 
 
-def _show(path: Path) -> str:
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+def load_chains(folder: Path = CHAINS) -> list[Chain]:
+    """Every chain of the folder, sorted by name; each must parse and sensitise its path before anything runs."""
+    files = sorted(Path(folder).glob("*.v"))
+    if not files:
+        raise YocinError(f"no chain in {_show(folder)}")
+    return [load_chain(p) for p in files]
 
 
-def liberty_files(chain: Chain, lib_dir: Path) -> list[Path]:
+def chain_cells(chains: list[Chain]) -> list[str]:
+    return sorted({cell for c in chains for cell in c.cells})
+
+
+def liberty_files(chains: list[Chain], lib_dir: Path) -> list[Path]:
     """Every *.lib of the corner (OpenSTA reads them all); each chain cell must have its own."""
     lib_dir = Path(lib_dir)
     if not lib_dir.is_dir():
         raise YocinError(f"Liberty folder {_show(lib_dir)} is missing")
-    for cell in chain.cells:
+    for cell in chain_cells(chains):
         if not (lib_dir / f"{cell}.lib").is_file():
             raise YocinError(f"chain cell {cell} is not in {_show(lib_dir)}: no {cell}.lib")
     return sorted(lib_dir.glob("*.lib"))
@@ -276,11 +344,11 @@ class Nominal:
         return self.slew_rise_ps if edge == "rise" else self.slew_fall_ps
 
 
-def nominal_point(corner: str, chain: Chain, lib: Path = LIB) -> Nominal:
+def nominal_point(corner: str, cells: list[str], lib: Path = LIB) -> Nominal:
     """The nominal point from the cap.json of each chain cell at the corner; they must agree."""
     from yocin import capmodel
     points = {}
-    for cell in chain.cells:
+    for cell in cells:
         path = Path(lib) / corner / f"{cell}.cap.json"
         if not path.is_file():
             raise YocinError(f"chain cell {cell} has no capacitance model {_show(path)}")
@@ -295,10 +363,12 @@ def nominal_point(corner: str, chain: Chain, lib: Path = LIB) -> Nominal:
                                    float(nom["slew_rise_ps"]), float(nom["slew_fall_ps"]), float(nom["load_ff"]))
         except (KeyError, TypeError, ValueError) as e:
             raise YocinError(f"{_show(path)}: no usable nominal point ({e})") from None
+    if not points:
+        raise YocinError(f"no chain cell at {corner}")
     first, *rest = points.values()
     for cell, p in points.items():
         if p != first:
-            raise YocinError(f"nominal points differ at {corner}: {chain.cells[0]} {first}, {cell} {p}")
+            raise YocinError(f"nominal points differ at {corner}: {cells[0]} {first}, {cell} {p}")
         if not (p.slew_rise_ps > 0 and p.slew_fall_ps > 0 and p.load_ff > 0 and p.vdd > 0):
             raise YocinError(f"nominal point at {corner} is not positive: {p}")
     return first
@@ -317,41 +387,47 @@ def _kit():
     return k, k.header()
 
 
-def deck_names(chain: Chain) -> list[str]:
-    """Every figure the deck prints, in one place: the template and the run.log reader both use it."""
-    names = ["chain_vdd", "chain_temp", "chain_slew_rise", "chain_slew_fall", "chain_load"]
-    for case in _cases(chain):
-        for n in case["nets"]:
-            names += [f"{n['net']}_{case['edge']}_{x}" for x in ("t1", "t2") + (("tin",) if n["tin"] else ())
-                      + (("tout",) if n["tout"] else ()) + ("vend",)]
-            names += [f"q_{r}_{case['edge']}" for r in n["receivers"]]
-    return names
-
-
 def _cases(chain: Chain) -> list[dict]:
-    """Per input edge: each net's edge, its slew thresholds in the order the edge meets them, and which
-    threshold crossings it needs (tin: it feeds a stage; tout: a stage drives it)."""
+    """Per input edge: each net's edge, its slew thresholds in the order the edge meets them, and its figures:
+    t1, t2, vend always; tin where it feeds a stage, tout where a stage drives it; the charge of each receiver."""
     cases = []
     for e in EDGES:
         nets = []
         for net in chain.nets:
             ne = chain.net_edge(net, e)
             first, second = (f"vsl_{ne}", f"vsu_{ne}") if ne == "rise" else (f"vsu_{ne}", f"vsl_{ne}")
-            nets.append({"net": net, "edge": ne, "first": first, "second": second,
-                         "tin": bool(chain.receivers(net)), "tout": chain.driver(net) is not None,
-                         "receivers": [s.receiver for s in chain.receivers(net)]})
+            fig = {x: chain.figure(net, e, x) for x in ("t1", "t2", "vend")}
+            fig["tin"] = chain.figure(net, e, "tin") if chain.receivers(net) else None
+            fig["tout"] = chain.figure(net, e, "tout") if chain.driver(net) is not None else None
+            nets.append({"net": net, "node": chain.node(net), "edge": ne, "first": first, "second": second, **fig,
+                         "receivers": [{"q": chain.charge(s, e), "ammeter": chain.ammeter(s)}
+                                       for s in chain.receivers(net)]})
         cases.append({"edge": e, "nets": nets})
     return cases
+
+
+def deck_names(chains: list[Chain]) -> list[str]:
+    """Every figure the deck prints, in one place: the template and the run.log reader both use it."""
+    names = list(COMMON)
+    for chain in chains:
+        for case in _cases(chain):
+            for n in case["nets"]:
+                names += [n[x] for x in ("t1", "t2", "tin", "tout", "vend") if n[x]]
+                names += [r["q"] for r in n["receivers"]]
+    doubled = sorted({n for n in names if names.count(n) > 1})
+    if doubled:
+        raise YocinError(f"chains print figure {doubled[0]} twice: rename a chain or a net")
+    return names
 
 
 def _num(x: float) -> str:
     return f"{x:.9g}"
 
 
-def render_deck(chain: Chain, nominals: list[Nominal], header, supplies: dict[str, str],
+def render_deck(chains: list[Chain], nominals: list[Nominal], header, supplies: dict[str, str],
                 ports: dict[str, list[str]]) -> str:
-    """The deck's text: the chain's instances with an ammeter before each receiver pin, the nominal
-    points as control-language vectors, and the measurements of _cases."""
+    """The deck's text: every chain's instances with an ammeter before each receiver pin, the nominal points as
+    control-language vectors, and the measurements of _cases."""
     pairs = {}
     for n in nominals:
         key = (round(n.vdd, 6), round(n.temp, 6))
@@ -359,25 +435,38 @@ def render_deck(chain: Chain, nominals: list[Nominal], header, supplies: dict[st
             raise YocinError(f"corners {pairs[key]} and {n.corner} share vdd {n.vdd} V and {n.temp} C: "
                              "the deck picks a corner by these two")
         pairs[key] = n.corner
+    names = [c.name for c in chains]
+    if len(set(names)) != len(names) or not chains:
+        raise YocinError(f"the deck's chains must be named once each: {names}")
+    deck_names(chains)
     level = {"power": "vpwr", "nwell": "vpwr", "ground": "0", "pwell": "0"}
-    stages = []
-    for s in chain.stages:
-        pin_node = f"{s.inst}_{s.pin}".lower()
-        nodes = []
-        for port in ports[s.cell]:
-            if port in supplies:
-                nodes.append(level[supplies[port]])
-            elif port == s.pin:
-                nodes.append(pin_node)
-            elif port == s.output:
-                nodes.append(s.out_net)
-            elif port in dict(s.ties):
-                nodes.append("vpwr" if dict(s.ties)[port] else "0")
-            else:
-                raise YocinError(f"{s.cell}: port {port} is neither a supply, a chain pin nor tied")
-        ties = ", ".join(f"{p} tied {'high' if v else 'low'}" for p, v in s.ties)
-        stages.append({"inst": s.inst, "cell": s.cell, "pin": s.pin, "in_net": s.in_net,
-                       "pin_node": pin_node, "nodes": nodes, "ties": ties})
+    rendered, nodes_seen = [], set()
+    for c in chains:
+        stages = []
+        for s in c.stages:
+            nodes = []
+            for port in ports[s.cell]:
+                if port in supplies:
+                    nodes.append(level[supplies[port]])
+                elif port == s.pin:
+                    nodes.append(c.pin_node(s))
+                elif port == s.output:
+                    nodes.append(c.node(s.out_net))
+                elif port in dict(s.ties):
+                    nodes.append("vpwr" if dict(s.ties)[port] else "0")
+                else:
+                    raise YocinError(f"{c.source}: {s.cell}: port {port} is neither a supply, a chain pin nor tied")
+            ties = ", ".join(f"{p} tied {'high' if v else 'low'}" for p, v in s.ties)
+            stages.append({"inst": s.inst, "cell": s.cell, "pin": s.pin, "in_node": c.node(s.in_net),
+                           "pin_node": c.pin_node(s), "ammeter": c.ammeter(s), "nodes": nodes, "ties": ties})
+        here = [c.node(n) for n in c.nets] + [c.pin_node(s) for s in c.stages]
+        clash = (set(here) & nodes_seen) | {n for n in here if here.count(n) > 1}
+        if clash:
+            raise YocinError(f"deck node {sorted(clash)[0]} belongs to two places; rename a chain or a net")
+        nodes_seen |= set(here)
+        rendered.append({"name": c.name, "source": c.source, "description": c.describe(),
+                         "input": c.node(c.input), "output": c.node(c.output), "stages": stages,
+                         "nodes": [c.node(n) for n in c.nets], "cases": _cases(c)})
     # the header's thresholds as shares of vdd (the deck scales them by the run's vdd), and the share of the
     # swing between the slew thresholds: yocin.waveform's definitions
     ed = {e: Edge(e, Thresholds.from_header(header), 1.0) for e in EDGES}
@@ -389,33 +478,34 @@ def render_deck(chain: Chain, nominals: list[Nominal], header, supplies: dict[st
                 "load": f"{_num(n.load_ff)}e-15"} for n in nominals]
     sup = ", ".join(f"{p} = {'vdd' if level[r] == 'vpwr' else '0'}" for p, r in supplies.items())
     env = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    text = env.from_string(TEMPLATE.read_text()).render(
-        description=chain.describe(), generator=GENERATOR, input=chain.input, output=chain.output,
-        supplies=sup.replace(" = ", " at "), stages=stages, corners=corners, edges=edges, swing=swing,
-        settle=SETTLE_RAMPS, nets=chain.nets, cases=_cases(chain),
-        step_per_ramp=session.STEP_PER_RAMP, step_per_stop=session.STEP_PER_STOP)
-    return text
+    return env.from_string(TEMPLATE.read_text()).render(
+        generator=GENERATOR, supplies=sup.replace(" = ", " at "), chains=rendered, corners=corners, edges=edges,
+        swing=swing, settle=SETTLE_RAMPS, step_per_ramp=session.STEP_PER_RAMP, step_per_stop=session.STEP_PER_STOP)
 
 
-def fresh_deck(lib: Path = LIB) -> str:
-    """The deck as `yocin chain --write-deck` renders it now."""
+def cell_ports(cells: list[str]) -> dict[str, list[str]]:
+    """Each cell's subcircuit ports, in order, from netlists/."""
     from yocin.heldout import subckt_ports
-    chain = load_chain()
+    return {cell: subckt_ports(ROOT / "netlists" / f"{cell}.spice", cell) for cell in cells}
+
+
+def fresh_deck(lib: Path = LIB, folder: Path = CHAINS) -> str:
+    """The deck as `yocin chain --write-deck` renders it now: every chain of sta/chains/ (or folder), every corner
+    of lib/."""
+    chains = load_chains(folder)
     k, header = _kit()
     corners = lib_corners(lib)
     if not corners:
         raise YocinError(f"no corner in {_show(lib)}")
     nominals = []
     for c in corners:
-        liberty_files(chain, Path(lib) / c)
-        nominals.append(nominal_point(c, chain, lib))
-    ports = {cell: subckt_ports(ROOT / "netlists" / f"{cell}.spice", cell) for cell in chain.cells}
-    return render_deck(chain, nominals, header, dict(k.supplies), ports)
+        liberty_files(chains, Path(lib) / c)
+        nominals.append(nominal_point(c, chain_cells(chains), lib))
+    return render_deck(chains, nominals, header, dict(k.supplies), cell_ports(chain_cells(chains)))
 
 
 # ----------------------------------------------------------------------------------------- run.log
 
-NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _FIGURE = re.compile(rf"\s*([A-Za-z_]\w*)\s*=\s*({NUM})(?:\s+(?:targ|trig|from|to)=.*)?\s*")
 _FAILED = re.compile(r"\bfailed\b|^\s*Error\b", re.I)
 
@@ -440,246 +530,18 @@ def read_run_log(text: str, names: list[str], where: str = "run.log") -> dict[st
     return found
 
 
-# ---------------------------------------------------------------------------------------------- sta
-
-@dataclass(frozen=True)
-class Arc:
-    """One report_dcalc arc, in the Liberty's units."""
-    analysis: str
-    from_pin: str
-    to_pin: str
-    in_edge: str
-    out_edge: str
-    in_slew: float
-    load: float          # total_output_net_capacitance, the axis value of the lookup
-    delay: float
-    slew: float
-
-
-@dataclass(frozen=True)
-class PathPoint:
-    pin: str             # "in", "u1/A", "u1/Y", ...
-    edge: str
-    cap: float | None
-    slew: float | None
-    delay: float
-    time: float
-
-
-@dataclass(frozen=True)
-class StaPath:
-    edge: str            # of the input port
-    analysis: str
-    points: tuple[PathPoint, ...]
-    arrival: float
-
-
-@dataclass(frozen=True)
-class StaReport:
-    libraries: tuple[str, ...]
-    units: dict
-    arcs: dict           # (analysis, from_pin, in_edge) -> Arc
-    paths: dict          # (edge, analysis) -> StaPath
-
-
-_EDGE = {"^": "rise", "v": "fall"}
-_STA_FORMS = {
-    "marker_lib": re.compile(r"chain: read_liberty (\S+)"),
-    "marker_units": re.compile(r"chain: units"),
-    "marker_dcalc": re.compile(r"chain: dcalc (\S+) (\S+) (max|min)"),
-    "marker_path": re.compile(r"chain: path (rise|fall) (max|min)"),
-    "marker_end": re.compile(r"chain: end"),
-    "unit": re.compile(r" (\w+) 1(\w+)"),
-    "library": re.compile(r"Library: (\S+)"),
-    "cell": re.compile(r"Cell: (\S+)"),
-    "sense": re.compile(r"Arc sense: (\w+)"),
-    "type": re.compile(r"Arc type: (\w+)"),
-    "arc": re.compile(r"(\S+) ([\^v]) -> (\S+) ([\^v])"),
-    "pvt": re.compile(rf"P = {NUM} V = {NUM} T = {NUM}"),
-    "axis1": re.compile(rf"-+ (\w+) = ({NUM})"),
-    "axis2": re.compile(rf"\|\s+(\w+) = ({NUM})"),
-    "index2": re.compile(rf"\|(?:\s+{NUM})+"),
-    "rule": re.compile(r"v\s+-+"),
-    "row": re.compile(rf"{NUM} \|(?:\s+{NUM})+"),
-    "table": re.compile(rf"Table value = {NUM}"),
-    "scale": re.compile(rf"PVT scale factor = {NUM}"),
-    "delay": re.compile(rf"Delay = ({NUM})"),
-    "slew": re.compile(rf"Slew = ({NUM})"),
-    "driver": re.compile(rf"Driver waveform slew = {NUM}"),
-    "dots": re.compile(r"\.{3,}"),
-    "start": re.compile(r"Startpoint: (\S+) \(input port\)"),
-    "end": re.compile(r"Endpoint: (\S+) \(output port\)"),
-    "group": re.compile(r"Path Group: unconstrained"),
-    "ptype": re.compile(r"Path Type: (max|min)"),
-    "columns": re.compile(r"\s*Cap\s+Slew\s+Delay\s+Time\s+Description"),
-    "dashes": re.compile(r"-{10,}"),
-    # a path point: [cap] [slew] delay time edge pin (cell) -- the fields asked for are slew and cap:
-    # 4 numbers: cap slew delay time (a driver or a port with load); 3: slew delay time; 2: the external delay
-    "point": re.compile(rf"\s*((?:{NUM}\s+){{1,3}}{NUM}) ([\^v]) (.+)"),
-    "arrival": re.compile(rf"\s*({NUM})\s+data arrival time"),
-    "unconstrained": re.compile(r"\(Path is unconstrained\)"),
-}
-_SECTION_FORMS = {
-    None: (),
-    "units": ("unit",),
-    "dcalc": ("library", "cell", "sense", "type", "arc", "pvt", "axis1", "axis2", "index2", "rule", "row",
-              "table", "scale", "delay", "slew", "driver", "dots"),
-    "path": ("start", "end", "group", "ptype", "columns", "dashes", "point", "arrival", "unconstrained"),
-    "end": (),
-}
-
-
-def parse_sta(text: str, where: str = "sta output") -> StaReport:
-    """Every line of dcalc.tcl's output against a known form; an unknown line fails, naming it."""
-    libraries, units, arcs, paths = [], {}, {}, {}
-    section, ctx, cur, path = None, None, None, None
-
-    def fail(k: int, line: str, why: str = "unparsed line") -> YocinError:
-        return YocinError(f"{where} line {k}: {why}: {line!r}")
-
-    def close_arc(k: int, line: str):
-        nonlocal cur
-        if cur is None:
-            return
-        need = ("in_slew", "load", "delay", "slew")
-        if any(x not in cur for x in need):
-            raise fail(k, line, f"arc {cur['from_pin']} {cur['in_edge']} lacks {[x for x in need if x not in cur]}")
-        key = (cur["analysis"], cur["from_pin"], cur["in_edge"])
-        if key in arcs:
-            raise fail(k, line, f"arc {key} reported twice")
-        arcs[key] = Arc(**cur)
-        cur = None
-
-    def close_path(k: int, line: str):
-        nonlocal path
-        if path is None:
-            return
-        if "arrival" not in path or not path["points"]:
-            raise fail(k, line, f"path {path['edge']} {path['analysis']} has no arrival time")
-        paths[(path["edge"], path["analysis"])] = StaPath(path["edge"], path["analysis"], tuple(path["points"]),
-                                                        path["arrival"])
-        path = None
-
-    for k, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        marker = None
-        for name in ("marker_lib", "marker_units", "marker_dcalc", "marker_path", "marker_end"):
-            if m := _STA_FORMS[name].fullmatch(line):
-                marker = name
-                break
-        if marker:
-            close_arc(k, line)
-            close_path(k, line)
-            if section == "end":
-                raise fail(k, line, "output after the end marker")
-            if marker == "marker_lib":
-                section = None
-                libraries.append(m.group(1))
-            elif marker == "marker_units":
-                section = "units"
-            elif marker == "marker_dcalc":
-                section, ctx = "dcalc", (m.group(1), m.group(2), m.group(3))
-            elif marker == "marker_path":
-                section = "path"
-                path = {"edge": m.group(1), "analysis": m.group(2), "points": []}
-            else:
-                section = "end"
-            continue
-        form = next((f for f in _SECTION_FORMS[section] if _STA_FORMS[f].fullmatch(line)), None)
-        if form is None:
-            raise fail(k, line)
-        m = _STA_FORMS[form].fullmatch(line)
-        if section == "units":
-            units[m.group(1)] = m.group(2)
-        elif section == "dcalc":
-            if form == "library":
-                close_arc(k, line)
-            elif form == "arc":
-                close_arc(k, line)
-                frm, to, analysis = ctx
-                if m.group(1) != frm.split("/")[-1] or m.group(3) != to.split("/")[-1]:
-                    raise fail(k, line, f"arc is not {frm} -> {to}")
-                cur = {"analysis": analysis, "from_pin": frm, "to_pin": to, "in_edge": _EDGE[m.group(2)],
-                       "out_edge": _EDGE[m.group(4)]}
-            elif form in ("axis1", "axis2"):
-                if cur is None:
-                    raise fail(k, line, "table outside an arc")
-                key = {"input_net_transition": "in_slew", "total_output_net_capacitance": "load"}.get(m.group(1))
-                if key is None:
-                    raise fail(k, line, f"table axis {m.group(1)} is not input_net_transition or "
-                                        "total_output_net_capacitance")
-                v = float(m.group(2))
-                if key in cur and abs(cur[key] - v) > STA_AGREE:
-                    raise fail(k, line, f"{m.group(1)} differs between the arc's delay and slew tables")
-                cur[key] = v
-            elif form in ("delay", "slew"):
-                if cur is None or form in cur:
-                    raise fail(k, line, f"{form} outside an arc or twice")
-                cur[form] = float(m.group(1))
-        elif section == "path":
-            if form == "ptype" and m.group(1) != path["analysis"]:
-                raise fail(k, line, f"path type is not {path['analysis']}")
-            elif form == "point":
-                nums = [float(x) for x in m.group(1).split()]
-                desc = m.group(3).strip()
-                if len(nums) == 2:
-                    if desc != "input external delay":
-                        raise fail(k, line, "a point with two numbers that is not the input external delay")
-                    continue
-                pin = desc.split(" (")[0]
-                cap, slew = (nums[0], nums[1]) if len(nums) == 4 else (None, nums[0])
-                path["points"].append(PathPoint(pin, _EDGE[m.group(2)], cap, slew, nums[-2], nums[-1]))
-            elif form == "arrival":
-                if "arrival" in path:
-                    raise fail(k, line, "two arrival times")
-                path["arrival"] = float(m.group(1))
-    if section != "end":
-        raise YocinError(f"{where}: no end marker: OpenSTA stopped before the end of sta/dcalc.tcl")
-    return StaReport(tuple(libraries), units, arcs, paths)
-
-
-def sta_units(header) -> dict:
-    """The units dcalc.tcl's values are in: the Liberty's time and capacitance units, as report_units names them."""
-    from yocin import kit
-    t = kit.unit_scale(header.time_unit, "s", "time_unit", header.path)
-    c = header.cap_scale
-    return {"time_s": t, "cap_f": c}
-
-
-def check_units(report: StaReport, units: dict) -> None:
-    """report_units must name the Liberty's units: the values passed in and read back are in them."""
-    from yocin import kit
-    for name, base, scale in (("time", "s", units["time_s"]), ("capacitance", "F", units["cap_f"])):
-        text = report.units.get(name)
-        if text is None:
-            raise YocinError(f"sta: report_units gives no {name} unit")
-        got = kit.unit_scale("1" + text, base, name, "report_units")
-        if abs(got / scale - 1) > 1e-9:
-            raise YocinError(f"sta: {name} unit is 1{text}, the Liberty's is {scale:g} {base}")
-
-
-def run_sta(chain: Chain, lib_dir: Path, nominal: Nominal, units: dict, log: Path) -> str:
-    """OpenSTA with sta/dcalc.tcl; its whole output goes to log and is returned. Values in the Liberty's units."""
-    sta = shutil.which("sta")
-    if not sta:
-        raise YocinError("sta (OpenSTA) is not on PATH")
-    if not DCALC.is_file():
-        raise YocinError(f"{_show(DCALC)} is missing")
-    arcs = " ".join(f"{s.from_pin} {s.to_pin}" for s in chain.stages)
-    env = dict(os.environ, CHAIN_LIB_DIR=str(lib_dir), CHAIN_VERILOG=str(CHAIN_V), CHAIN_TOP=chain.top,
-               CHAIN_IN=chain.input, CHAIN_OUT=chain.output, CHAIN_ARCS=arcs,
-               CHAIN_SLEW_RISE=_num(nominal.slew_rise_ps * 1e-12 / units["time_s"]),
-               CHAIN_SLEW_FALL=_num(nominal.slew_fall_ps * 1e-12 / units["time_s"]),
-               CHAIN_LOAD=_num(nominal.load_ff * 1e-15 / units["cap_f"]),
-               CHAIN_DIGITS=str(STA_DIGITS))
-    done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(DCALC)], env=env, cwd=ROOT,
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    text = done.stdout + done.stderr
-    Path(log).write_text(text)
-    if done.returncode != 0:
-        raise YocinError(f"sta exited with {done.returncode}; see {log}")
-    return text
+def check_stop(fig: dict[str, float]) -> float:
+    """The transient runs at least one maximum step past its last measured time (design review F7: a `find ... at=`
+    at the run's very end failed "out of interval"): chain_tstop - chain_tmeas_last >= chain_tmax, the three as
+    run.log prints them (7 digits, so within their print's rounding). Returns the margin in steps."""
+    tmax, tstop, last = fig["chain_tmax"], fig["chain_tstop"], fig["chain_tmeas_last"]
+    if not tmax > 0:
+        raise YocinError(f"chain_tmax is {tmax:g} s: no maximum step")
+    margin = tstop - last
+    if margin < tmax - PRINT_REL * (abs(tstop) + abs(last) + tmax):
+        raise YocinError(f"the transient stops at {tstop:.7g} s, {margin:.4g} s after its last measured time "
+                         f"{last:.7g} s: less than one maximum step ({tmax:.4g} s)")
+    return margin / tmax
 
 
 # ------------------------------------------------------------------------------------------ figures
@@ -701,13 +563,13 @@ def path_err_ratio(t_ps: float, lo_ps: float, hi_ps: float) -> float:
     return max(outside, abs(hi_ps - t_ps)) / (PATH_REL * t_ps)
 
 
-def pct(sta: float, ref: float) -> float:
-    return (sta - ref) / ref * 100
+def pct(sta_value: float, ref: float) -> float:
+    return (sta_value - ref) / ref * 100
 
 
 @dataclass(frozen=True)
 class Measured:
-    """ngspice figures of the chain, in ps, fF and V."""
+    """ngspice figures of one chain, in ps, fF and V."""
     vdd: float
     temp: float
     slew_in_ps: dict         # input edge -> measured 20-80 slew of the chain's input
@@ -719,36 +581,38 @@ class Measured:
 
 
 def measured(chain: Chain, fig: dict[str, float], header) -> Measured:
-    """From the deck's figures. Delay: tout of the stage's output net - tin of its input net (input and output
-    thresholds); slew: t2 - t1 of a net (its slew thresholds, in the order its edge meets them); C = Q /
-    ((upper - lower)/100 vdd), Q over [t1, t2] of the receiver's net, the sign checked before any absolute
+    """From the deck's figures of the chain. Delay: tout of the stage's output net - tin of its input net (input
+    and output thresholds); slew: t2 - t1 of a net (its slew thresholds, in the order its edge meets them);
+    C = Q / ((upper - lower)/100 vdd), Q over [t1, t2] of the receiver's net, the sign checked before any absolute
     value: charge flows into the pin on a rising net and out of it on a falling one."""
     vdd = fig["chain_vdd"]
     if not vdd > 0:
         raise YocinError(f"chain_vdd is {vdd}")
     slew_in, delay, slew, path, load = {}, {}, {}, {}, {}
     for e in EDGES:
-        t = lambda net, x: fig[f"{net}_{e}_{x}"]   # noqa: E731
+        t = lambda net, x: fig[chain.figure(net, e, x)]   # noqa: E731
         window = {}
         for net in chain.nets:
             ne = chain.net_edge(net, e)
+            where = f"{chain.name}: {net} {ne} (input {e})"
             t1, t2 = t(net, "t1"), t(net, "t2")
             if not t1 < t2:
-                raise YocinError(f"{net} {ne} (input {e}): reversed window, t1 {t1:.6g} s not before t2 {t2:.6g} s")
+                raise YocinError(f"{where}: reversed window, t1 {t1:.6g} s not before t2 {t2:.6g} s")
             window[net] = (t2 - t1) * 1e12
             rail = vdd if ne == "rise" else 0.0
             vend = t(net, "vend")
             if abs(vend - rail) > SETTLE_TOL * vdd:
-                raise YocinError(f"{net} {ne} (input {e}): {vend:.4g} V at the end of the settle time, not within "
+                raise YocinError(f"{where}: {vend:.4g} V at the end of the settle time, not within "
                                  f"{SETTLE_TOL:.0%} of vdd of {rail:g} V")
             swing = Edge(ne, Thresholds.from_header(header), vdd).frac * vdd
             c = 0.0
             for s in chain.receivers(net):
-                q = fig[f"q_{s.receiver}_{e}"]
+                q = fig[chain.charge(s, e)]
                 if not (q > 0 if ne == "rise" else q < 0):
                     way = "into" if ne == "rise" else "out of"
-                    raise YocinError(f"{s.from_pin} on {net} {ne} (input {e}): charge {q * 1e15:+.4g} fC into the pin; "
-                                     f"a {ne.replace('rise', 'rising').replace('fall', 'falling')} net draws charge {way} it")
+                    raise YocinError(f"{chain.name}: {s.from_pin} on {net} {ne} (input {e}): charge {q * 1e15:+.4g} fC "
+                                     f"into the pin; a {ne.replace('rise', 'rising').replace('fall', 'falling')} net "
+                                     f"draws charge {way} it")
                 c += abs(q) / swing * 1e15
             if net == chain.output:
                 c += fig["chain_load"] * 1e15
@@ -763,7 +627,8 @@ def measured(chain: Chain, fig: dict[str, float], header) -> Measured:
     return Measured(vdd, fig["chain_temp"], slew_in, delay, slew, path, load, point)
 
 
-def check_point(m: Measured, nominal: Nominal, vdd: float | None = None, temp: float | None = None) -> None:
+def check_point(m: Measured, nominal: Nominal, vdd: float | None = None, temp: float | None = None,
+                chain: str = "") -> None:
     """The deck ran at cap.json's nominal point (a stale generated deck fails) and at the run's corner."""
     want = {"slew_rise_ps": nominal.slew_rise_ps, "slew_fall_ps": nominal.slew_fall_ps, "load_ff": nominal.load_ff}
     for k, v in want.items():
@@ -772,7 +637,7 @@ def check_point(m: Measured, nominal: Nominal, vdd: float | None = None, temp: f
                              f"is {v:.7g}: render benches/chain.sp again ({GENERATOR})")
     for e in EDGES:
         if abs(m.slew_in_ps[e] / nominal.slew_ps(e) - 1) > SLEW_MATCH:
-            raise YocinError(f"the input's measured {e} slew {m.slew_in_ps[e]:.5g} ps is not the nominal "
+            raise YocinError(f"{chain}: the input's measured {e} slew {m.slew_in_ps[e]:.5g} ps is not the nominal "
                              f"{nominal.slew_ps(e):.5g} ps")
     for name, got, want in (("vdd", m.vdd, nominal.vdd), ("temperature", m.temp, nominal.temp),
                             ("vdd", m.vdd, vdd), ("temperature", m.temp, temp)):
@@ -782,7 +647,7 @@ def check_point(m: Measured, nominal: Nominal, vdd: float | None = None, temp: f
 
 @dataclass(frozen=True)
 class StaView:
-    """STA's figures per net, stage and path, in ps and fF."""
+    """STA's figures per net, stage and path of one chain, in ps and fF."""
     load_ff: dict            # (analysis, net, net edge)
     delay_ps: dict           # (analysis, inst, input edge)
     slew_ps: dict            # (analysis, inst, input edge)
@@ -790,47 +655,51 @@ class StaView:
 
 
 def sta_view(chain: Chain, rep: StaReport, units: dict, nominal: Nominal) -> StaView:
-    """STA's loads, stage delays and slews, and paths, per analysis. A driven net's load is report_dcalc's
-    total_output_net_capacitance; the input port's is the Cap column of its path point. The path report
-    must agree with report_dcalc at every driver (load, delay, slew), which is what shows the dcalc figure
-    is the net's whole load."""
+    """STA's loads, stage delays and slews, and paths, per analysis, all from the path report (report_checks),
+    which is the analysis itself: a stage's delay and output slew are its driver point's Delay and Slew, a net's
+    load the Cap of its driver (of the port, for the input). Not from report_dcalc: on a Liberty with `when` groups
+    OpenSTA as installed prints in report_dcalc every group of the arc, among them ones the path did not take,
+    while the path takes the tied state's group for the delay but carries an output slew merged over all the
+    arc's groups whatever the ties (max analysis the largest, min the smallest): tests/test_sta_when.py shows
+    both. report_dcalc stays for the load: the total_output_net_capacitance of every arc set it prints for the
+    stage must be the path's Cap at the driver, which shows the Cap is the net's whole load."""
     ps, ff = units["time_s"] / 1e-12, units["cap_f"] / 1e-15
     load, delay, slew, path = {}, {}, {}, {}
     for a in ANALYSES:
         for e in EDGES:
             p = rep.paths.get((e, a))
             if p is None:
-                raise YocinError(f"sta: no {a}-analysis path for input {e}")
+                raise YocinError(f"sta: {chain.name}: no {a}-analysis path for input {e}")
             pts = {pt.pin: pt for pt in p.points}
             port = pts.get(chain.input)
             if port is None or port.cap is None or port.edge != e:
-                raise YocinError(f"sta: the {a} path for input {e} has no {chain.input} point with its load")
+                raise YocinError(f"sta: {chain.name}: the {a} path for input {e} has no {chain.input} point with its load")
             if abs(port.slew * units["time_s"] - nominal.slew_ps(e) * 1e-12) > STA_AGREE * units["time_s"]:
-                raise YocinError(f"sta: input slew {port.slew} is not the nominal {nominal.slew_ps(e)} ps")
+                raise YocinError(f"sta: {chain.name}: input slew {port.slew} is not the nominal {nominal.slew_ps(e)} ps")
             load[(a, chain.input, e)] = port.cap * ff
             for s in chain.stages:
                 ie = chain.net_edge(s.in_net, e)
                 ne = chain.net_edge(s.out_net, e)
-                arc = rep.arcs.get((a, s.from_pin, ie))
-                if arc is None or arc.out_edge != ne or arc.to_pin != s.to_pin:
-                    raise YocinError(f"sta: no {a}-analysis arc {s.from_pin} {ie} -> {s.to_pin} {ne}")
                 drv = pts.get(s.to_pin)
-                if drv is None or drv.cap is None or drv.edge != ne:
-                    raise YocinError(f"sta: the {a} path for input {e} lacks {s.to_pin} {ne} with its load")
-                for what, x, y in (("load", drv.cap, arc.load), ("delay", drv.delay, arc.delay),
-                                   ("slew", drv.slew, arc.slew)):
-                    if abs(x - y) > STA_AGREE:
-                        raise YocinError(f"sta: {a} path for input {e} gives {s.to_pin} {what} {x}, "
-                                         f"report_dcalc {y}")
-                load[(a, s.out_net, ne)] = arc.load * ff
-                delay[(a, s.inst, e)] = arc.delay * ps
-                slew[(a, s.inst, e)] = arc.slew * ps
+                if drv is None or drv.cap is None or drv.slew is None or drv.edge != ne:
+                    raise YocinError(f"sta: {chain.name}: the {a} path for input {e} lacks {s.to_pin} {ne} with its load")
+                arcs = rep.arcs.get((a, s.from_pin, ie), ())
+                if not arcs or any(x.out_edge != ne or x.to_pin != s.to_pin for x in arcs):
+                    raise YocinError(f"sta: {chain.name}: no {a}-analysis arc {s.from_pin} {ie} -> {s.to_pin} {ne}")
+                for x in arcs:
+                    if abs(drv.cap - x.load) > STA_AGREE:
+                        raise YocinError(f"sta: {chain.name}: {a} path for input {e} gives {s.to_pin} load {drv.cap}, "
+                                         f"report_dcalc {x.load}")
+                load[(a, s.out_net, ne)] = drv.cap * ff
+                delay[(a, s.inst, e)] = drv.delay * ps
+                slew[(a, s.inst, e)] = drv.slew * ps
             path[(a, e)] = p.arrival * ps
     return StaView(load, delay, slew, path)
 
 
 def figures(chain: Chain, m: Measured, v: StaView) -> dict:
-    """Every figure of the bench: the two gated ratios first, then the printed ones (not gated)."""
+    """Every figure of one chain: its two ratios first, then the printed ones (not gated), prefixed by its name."""
+    name = chain.name
     loads, paths, stages = [], [], []
     for net in chain.nets:
         for ne in EDGES:
@@ -855,28 +724,63 @@ def figures(chain: Chain, m: Measured, v: StaView) -> dict:
             stages.append(row)
     worst_load = max(loads, key=lambda r: r["ratio"])
     worst_path = max(paths, key=lambda r: r["ratio"])
-    printed = {"chain_load_err_ratio": worst_load["ratio"], "chain_path_err_ratio": worst_path["ratio"]}
+    ratios = {"chain_load_err_ratio": worst_load["ratio"], "chain_path_err_ratio": worst_path["ratio"]}
+    printed = {}
     for p in paths:
-        printed[f"chain_path_min_err_pct_in_{p['edge']}"] = p["min_err_pct"]
-        printed[f"chain_path_max_err_pct_in_{p['edge']}"] = p["max_err_pct"]
+        printed[f"chain_{name}_path_min_err_pct_in_{p['edge']}"] = p["min_err_pct"]
+        printed[f"chain_{name}_path_max_err_pct_in_{p['edge']}"] = p["max_err_pct"]
     for r in stages:
         for a in ANALYSES:
-            printed[f"chain_delay_err_pct_{a}_{r['inst']}_in_{r['input_edge']}"] = r[f"{a}_delay_err_pct"]
-            printed[f"chain_slew_err_pct_{a}_{r['inst']}_in_{r['input_edge']}"] = r[f"{a}_slew_err_pct"]
+            printed[f"chain_{name}_delay_err_pct_{a}_{r['inst']}_in_{r['input_edge']}"] = r[f"{a}_delay_err_pct"]
+            printed[f"chain_{name}_slew_err_pct_{a}_{r['inst']}_in_{r['input_edge']}"] = r[f"{a}_slew_err_pct"]
     last = chain.stages[-1].inst
     for r in stages:
         if r["inst"] == last:
             for a in ANALYSES:
-                printed[f"chain_last_slew_err_pct_{a}_{chain.output}_{r['out_edge']}"] = r[f"{a}_slew_err_pct"]
+                printed[f"chain_{name}_last_slew_err_pct_{a}_{chain.output}_{r['out_edge']}"] = r[f"{a}_slew_err_pct"]
     for r in loads:
-        printed[f"chain_load_top_above_pct_{r['net']}_{r['edge']}"] = r["top_above_pct"]
-    return {"printed": printed, "loads": loads, "paths": paths, "stages": stages,
+        printed[f"chain_{name}_load_top_above_pct_{r['net']}_{r['edge']}"] = r["top_above_pct"]
+    return {"chain": name, "description": chain.describe(), "verilog": chain.source, "ratios": ratios,
+            "printed": printed, "loads": loads, "paths": paths, "stages": stages,
             "worst_load": worst_load, "worst_path": worst_path}
 
 
+def worst_over_chains(per_chain: dict[str, dict]) -> dict[str, dict]:
+    """Per ratio, the chain with the largest (the first in name order on a tie) and its value."""
+    out = {}
+    for key in ("chain_load_err_ratio", "chain_path_err_ratio"):
+        pairs = [(name, f["ratios"][key]) for name, f in sorted(per_chain.items())]
+        name = first_largest(pairs, key)
+        out[key] = {"chain": name, "ratio": per_chain[name]["ratios"][key]}
+    return out
+
+
+def printed_figures(per_chain: dict[str, dict]) -> dict[str, float]:
+    """What the post script prints as `name = value`, in order: each chain's not-gated figures, each chain's two
+    ratios, the worst two over chains (the spec rows)."""
+    out = {}
+    for name, f in sorted(per_chain.items()):
+        out.update(f["printed"])
+    for name, f in sorted(per_chain.items()):
+        for key, value in f["ratios"].items():
+            out[f"{key}_{name}"] = value
+    for key, w in worst_over_chains(per_chain).items():
+        out[key] = w["ratio"]
+    return out
+
+
+ARROW = {"rise": "^", "fall": "v"}
+
+
+def _arc(chain: Chain, r: dict) -> str:
+    s = next(x for x in chain.stages if x.inst == r["inst"])
+    return f"{s.from_pin} {ARROW[r['pin_edge']]} -> {s.output} {ARROW[r['out_edge']]}"
+
+
 def table_lines(chain: Chain, f: dict) -> list[str]:
-    """The bench's tables; no line has the form `name = number`, which signoff would read as a figure."""
-    out = ["net load: receiver charge over swing (+ fixed load) against STA's [min, max] (rise/fall_capacitance_range)",
+    """One chain's tables; no line has the form `name = number`, which signoff would read as a figure."""
+    out = [f"chain {chain.name}: {chain.describe()} ({chain.source})",
+           "net load: receiver charge over swing (+ fixed load) against STA's [min, max] (rise/fall_capacitance_range)",
            f"  {'net':<5} {'edge':<4} {'charge/swing fF':>15} {'sta min fF':>10} {'sta max fF':>10} {'top above %':>11} {'ratio':>6}"]
     out += [f"  {r['net']:<5} {r['edge']:<4} {r['c_ff']:15.4f} {r['sta_min_ff']:10.4f} {r['sta_max_ff']:10.4f} "
             f"{r['top_above_pct']:11.2f} {r['ratio']:6.3f}" for r in f["loads"]]
@@ -884,14 +788,11 @@ def table_lines(chain: Chain, f: dict) -> list[str]:
             f"  {'edge':<4} {'ngspice ps':>10} {'sta min ps':>10} {'sta max ps':>10} {'min err %':>9} {'max err %':>9} {'ratio':>6}"]
     out += [f"  {r['edge']:<4} {r['ngspice_ps']:10.3f} {r['sta_min_ps']:10.3f} {r['sta_max_ps']:10.3f} "
             f"{r['min_err_pct']:9.2f} {r['max_err_pct']:9.2f} {r['ratio']:6.3f}" for r in f["paths"]]
-    out += ["stages (not gated): delay and output slew, ngspice against STA max and min analysis",
+    out += ["stages (not gated): delay and output slew, ngspice against STA max and min analysis (path report)",
             f"  {'arc':<22} {'delay ps':>8} {'max %':>7} {'min %':>7} {'slew ps':>8} {'max %':>7} {'min %':>7}"]
-    arrow = {"rise": "^", "fall": "v"}
-    for r in f["stages"]:
-        s = next(x for x in chain.stages if x.inst == r["inst"])
-        arc = f"{s.from_pin} {arrow[r['pin_edge']]} -> {s.output} {arrow[r['out_edge']]}"
-        out.append(f"  {arc:<22} {r['ngspice_delay_ps']:8.3f} {r['max_delay_err_pct']:7.2f} {r['min_delay_err_pct']:7.2f} "
-                   f"{r['ngspice_slew_ps']:8.3f} {r['max_slew_err_pct']:7.2f} {r['min_slew_err_pct']:7.2f}")
+    out += [f"  {_arc(chain, r):<22} {r['ngspice_delay_ps']:8.3f} {r['max_delay_err_pct']:7.2f} "
+            f"{r['min_delay_err_pct']:7.2f} {r['ngspice_slew_ps']:8.3f} {r['max_slew_err_pct']:7.2f} "
+            f"{r['min_slew_err_pct']:7.2f}" for r in f["stages"]]
     wl, wp = f["worst_load"], f["worst_path"]
     out.append(f"worst load: {wl['net']} {wl['edge']}: charge/swing {wl['c_ff']:.4f} fF, STA [{wl['sta_min_ff']:.4f}, "
                f"{wl['sta_max_ff']:.4f}] fF")
@@ -919,25 +820,50 @@ def _header_of(libs: list[Path]):
     return heads[0]
 
 
-def evaluate(chain: Chain, corner: str, raw: dict[str, float], lib_dir: Path, work: Path,
-             vdd: float | None = None, temp: float | None = None) -> tuple[dict, Nominal, StaReport]:
-    """The deck's figures (raw) and OpenSTA on lib_dir -> every figure. The STA log goes to work."""
-    libs = liberty_files(chain, lib_dir)
-    nominal = nominal_point(corner, chain)
+def sta_log(chain: Chain) -> str:
+    return f"sta_{chain.name}.log"
+
+
+def run_sta(chain: Chain, lib_dir: Path, nominal: Nominal, units: dict, log: Path) -> StaReport:
+    """OpenSTA on the chain's file at the nominal point (in the Liberty's units), parsed."""
+    text = sta.run_dcalc(lib_dir, chain.path, chain.top, chain.input, chain.output,
+                         [(s.from_pin, s.to_pin) for s in chain.stages],
+                         nominal.slew_rise_ps * 1e-12 / units["time_s"], nominal.slew_fall_ps * 1e-12 / units["time_s"],
+                         nominal.load_ff * 1e-15 / units["cap_f"], log)
+    rep = sta.parse(text, Path(log).name)
+    sta.check_units(rep, units)
+    return rep
+
+
+def evaluate(chains: list[Chain], corner: str, raw: dict[str, float], lib_dir: Path, work: Path,
+             vdd: float | None = None, temp: float | None = None) -> dict:
+    """The deck's figures (raw) and OpenSTA on lib_dir -> every chain's figures. The STA logs go to work."""
+    libs = liberty_files(chains, lib_dir)
+    nominal = nominal_point(corner, chain_cells(chains))
     header = _header_of(libs)
-    m = measured(chain, raw, header)
-    check_point(m, nominal, vdd, temp)
-    units = sta_units(header)
-    rep = parse_sta(run_sta(chain, lib_dir, nominal, units, Path(work) / STA_LOG), STA_LOG)
-    check_units(rep, units)
-    read = sorted(Path(x).name for x in rep.libraries)
-    if read != sorted(p.name for p in libs):
-        raise YocinError(f"sta read {read}, the folder holds {[p.name for p in libs]}")
-    return figures(chain, m, sta_view(chain, rep, units, nominal)), nominal, rep
+    check_stop(raw)
+    units = sta.sta_units(header)
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    per_chain = {}
+    for chain in chains:
+        m = measured(chain, raw, header)
+        check_point(m, nominal, vdd, temp, chain.name)
+        rep = run_sta(chain, lib_dir, nominal, units, work / sta_log(chain))
+        read = sorted(Path(x).name for x in rep.libraries)
+        if read != sorted(p.name for p in libs):
+            raise YocinError(f"sta read {read}, the folder holds {[p.name for p in libs]}")
+        per_chain[chain.name] = figures(chain, m, sta_view(chain, rep, units, nominal))
+    return {"nominal": nominal, "libraries": [p.name for p in libs], "chains": per_chain}
 
 
-def post(env=os.environ) -> dict:
-    """The signoff post script: run.log in SIGNOFF_DIR and OpenSTA -> printed figures and chain.json."""
+def lib_digests(lib_dir: Path) -> dict[str, str]:
+    return {p.name: hashlib.sha256(p.read_bytes()).hexdigest() for p in sorted(Path(lib_dir).glob("*.lib"))}
+
+
+def post(env=os.environ, netlists: str = "signoff's extraction of the kit layout", folder: Path = CHAINS) -> dict:
+    """The signoff post script: run.log in SIGNOFF_DIR and OpenSTA -> printed figures and chain.json. folder: the
+    chains the deck holds (sta/chains/, the bench's; another only by hand, `--chains`)."""
     for key in ("dir", "corner", "vdd", "temp"):
         if not env.get(ENV[key]):
             raise YocinError(f"{ENV[key]} is not set: not a signoff run?")
@@ -946,25 +872,39 @@ def post(env=os.environ) -> dict:
         vdd, temp = float(env[ENV["vdd"]]), float(env[ENV["temp"]])
     except ValueError:
         raise YocinError(f"{ENV['vdd']}={env[ENV['vdd']]!r} or {ENV['temp']}={env[ENV['temp']]!r} is not a number") from None
-    chain = load_chain()
+    chains = load_chains(folder)
     lib_dir = LIB / corner
-    liberty_files(chain, lib_dir)
-    print(f"chain: {chain.describe()} from lib/{corner}")
+    liberty_files(chains, lib_dir)
+    print(f"chains: {', '.join(c.name for c in chains)} ({_show(folder)}), from lib/{corner}")
     log = work / "run.log"
     if not log.is_file():
         raise YocinError(f"the deck's log {log} is missing")
-    raw = read_run_log(log.read_text(errors="replace"), deck_names(chain), str(log))
-    f, nominal, rep = evaluate(chain, corner, raw, lib_dir, work, vdd, temp)
+    raw = read_run_log(log.read_text(errors="replace"), deck_names(chains), str(log))
+    ev = evaluate(chains, corner, raw, lib_dir, work, vdd, temp)
+    nominal = ev["nominal"]
     print(f"nominal point (cap.json): slew {nominal.slew_rise_ps:g} ps rising, {nominal.slew_fall_ps:g} ps falling, "
           f"load {nominal.load_ff:g} fF; {corner} ({nominal.process}, {vdd:g} V, {temp:g} C)")
-    print("\n".join(table_lines(chain, f)))
-    for name, value in f["printed"].items():
-        print(f"{name} = {value:.6g}")
+    print(f"transient: stops at {raw['chain_tstop'] * 1e9:.6g} ns, {check_stop(raw):.4f} maximum step "
+          f"({raw['chain_tmax'] * 1e12:.4g} ps) after its last measured time {raw['chain_tmeas_last'] * 1e9:.6g} ns")
+    per_chain = ev["chains"]
+    printed = printed_figures(per_chain)
+    for c in chains:                                   # each chain's tables and its figures that are not gated
+        print("\n".join(table_lines(c, per_chain[c.name])))
+        for name in per_chain[c.name]["printed"]:
+            print(f"{name} = {printed[name]:.6g}")
+    for c in chains:                                   # each chain's two ratios
+        for key in per_chain[c.name]["ratios"]:
+            print(f"{key}_{c.name} = {printed[f'{key}_{c.name}']:.6g}")
+    worst = worst_over_chains(per_chain)
+    for key in worst:                                  # the worst over chains: the spec rows
+        print(f"{key} = {printed[key]:.6g}")
+    print("worst over chains: " + "; ".join(f"{k} {w['chain']}" for k, w in worst.items()))
     result = {"schema": SCHEMA, "generator": "benches/chain_post.py (yocin.chain.post)",
-              "corner": corner, "chain": chain.describe(), "lib_dir": f"lib/{corner}",
-              "libraries": sorted(Path(x).name for x in rep.libraries), "run_dir": _show(work),
+              "corner": corner, "chains_dir": _show(folder), "lib_dir": f"lib/{corner}", "libraries": ev["libraries"],
+              "lib_sha256": lib_digests(lib_dir), "netlists": netlists, "run_dir": _show(work),
               **git_state(), "date": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
-              "nominal": asdict(nominal), "deck_figures": raw, **f}
+              "nominal": asdict(nominal), "deck_figures": raw, "printed": printed, "worst": worst,
+              "chains": [per_chain[c.name] for c in chains]}
     tmp = work / (RESULT_JSON + ".tmp")
     tmp.write_text(json.dumps(result, indent=1, sort_keys=False) + "\n")
     tmp.rename(work / RESULT_JSON)
@@ -982,21 +922,18 @@ def post_main() -> int:
 
 # ---------------------------------------------------------------------------------- run by hand
 
-def simulate(corner: str, work: Path) -> Path:
-    """The committed deck by hand, as signoff runs it: the title line, then models, .temp, .param vdd and the
-    chain cells' netlists (netlists/), then the deck. Output in work/run.log; ngspice exits 0 or fails."""
+def run_deck(deck: str, cells: list[str], corner: str, work: Path) -> Path:
+    """A chain deck by hand, as signoff runs it: the title line, then models, .temp, .param vdd and the cells'
+    netlists (netlists/), then the deck. Output in work/run.log; ngspice exits 0 or fails."""
     from yocin import kit
-    chain = load_chain()
     c = kit.corner(corner)
     k, _ = _kit()
     if c.process not in k.sections:
         raise YocinError(f"process {c.process} is not a section of {k.models}")
-    if not DECK.is_file():
-        raise YocinError(f"{_show(DECK)} is missing: {GENERATOR}")
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    title, _, body = DECK.read_text().partition("\n")
-    nets = [os.path.relpath(ROOT / "netlists" / f"{cell}.spice", work.resolve()) for cell in chain.cells]
+    title, _, body = deck.partition("\n")
+    nets = [os.path.relpath(ROOT / "netlists" / f"{cell}.spice", work.resolve()) for cell in cells]
     lines = [title, f"* run by hand: `yocin chain --simulate --corner {corner}`; signoff writes its own header",
              f'.lib "{k.models}" {c.process}', f".temp {c.temp:g}", f".param vdd={c.vdd:g}"]
     lines += [f'.include "{n}"' for n in nets]
@@ -1005,15 +942,40 @@ def simulate(corner: str, work: Path) -> Path:
     return work
 
 
+def simulate(corner: str, work: Path, folder: Path = CHAINS) -> Path:
+    """The committed deck by hand on netlists/ (every chain cell's); for another folder of chains, a deck rendered
+    for them now (written as run.sp in the run folder, not committed)."""
+    chains = load_chains(folder)
+    if Path(folder).resolve() != CHAINS.resolve():
+        return run_deck(fresh_deck(folder=folder), chain_cells(chains), corner, work)
+    if not DECK.is_file():
+        raise YocinError(f"{_show(DECK)} is missing: {GENERATOR}")
+    return run_deck(DECK.read_text(), chain_cells(chains), corner, work)
+
+
 # -------------------------------------------------------------------------------------------- report
 
-def study(result: dict, lib_dir: Path, work: Path) -> dict:
-    """The same ngspice chain figures against OpenSTA on another Liberty (the FO4 edge-shape study)."""
-    chain = load_chain()
-    work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
-    f, _, _ = evaluate(chain, result["corner"], result["deck_figures"], lib_dir, work)
-    return f
+_TIMING = re.compile(r"^\s*timing \(\) \{", re.M)
+
+
+def before_lib(lib_dir: Path, out: Path) -> dict[str, int]:
+    """The corner's Liberty without its `when` groups (liberty.without_when), written into out: the library as it
+    was before the state groups. Per file, the timing groups removed."""
+    from yocin import liberty
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    removed = {}
+    for p in sorted(Path(lib_dir).glob("*.lib")):
+        text = p.read_text()
+        new = liberty.without_when(text)
+        removed[p.name] = len(_TIMING.findall(text)) - len(_TIMING.findall(new))
+        (out / p.name).write_text(new)
+    return removed
+
+
+def study(result: dict, chains: list[Chain], lib_dir: Path, work: Path) -> dict:
+    """The run's ngspice figures against OpenSTA on another Liberty folder of the corner: per chain figures."""
+    return evaluate(chains, result["corner"], result["deck_figures"], lib_dir, work)["chains"]
 
 
 ING = {"rise": "rising", "fall": "falling"}
@@ -1035,110 +997,173 @@ def _made(git: dict) -> str:
     return f"commit {git['commit']}" + (" with uncommitted changes in the work tree" if git.get("dirty") else "")
 
 
-def report_markdown(result: dict, run_cmd: str, report_cmd: str, study_f: dict | None, study_cmd: str | None,
-                    study_lib: str | None) -> str:
-    chain = load_chain()
+def _stage_table(chain: Chain, cols: list[tuple[str, dict]]) -> list[str]:
+    """Per stage and input edge: ngspice delay and slew, and each column's max- and min-analysis errors."""
+    heads = [f"{a} {what} err % {label}" for what in ("delay", "slew") for a in ANALYSES for label, _ in cols]
+    out = ["| arc | input edge | ngspice delay ps | ngspice slew ps | " + " | ".join(heads) + " |",
+           "|---|---|---:|---:|" + "---:|" * len(heads)]
+    rows = {label: f["stages"] for label, f in cols}
+    for k, r in enumerate(cols[0][1]["stages"]):
+        cells = [_fmt(rows[label][k][f"{a}_{what}_err_pct"]) for what in ("delay", "slew") for a in ANALYSES
+                 for label, _ in cols]
+        out.append(f"| {_arc(chain, r)} | {r['input_edge']} | {r['ngspice_delay_ps']:.2f} | {r['ngspice_slew_ps']:.2f} | "
+                   + " | ".join(cells) + " |")
+    return out
+
+
+def _ratio_table(chain: Chain, cols: list[tuple[str, dict]]) -> list[str]:
+    out = ["| figure | " + " | ".join(label for label, _ in cols) + " |", "|---|" + "---:|" * len(cols)]
+    for key in ("chain_load_err_ratio", "chain_path_err_ratio"):
+        out.append(f"| {key}_{chain.name} | " + " | ".join(f"{f['ratios'][key]:.3f}" for _, f in cols) + " |")
+    for k, p in enumerate(cols[0][1]["paths"]):
+        out.append(f"| path ngspice ps, input {p['edge']} | " + " | ".join(f"{f['paths'][k]['ngspice_ps']:.2f}"
+                                                                           for _, f in cols) + " |")
+        for a in ANALYSES:
+            out.append(f"| path {a}-analysis ps (error %), input {p['edge']} | "
+                       + " | ".join(f"{f['paths'][k][f'sta_{a}_ps']:.2f} ({_fmt(f['paths'][k][f'{a}_err_pct'])})"
+                                    for _, f in cols) + " |")
+    return out
+
+
+def _has_when(lib_dir: Path, cell: str, pin: str) -> bool:
+    """Whether the cell's Liberty in lib_dir holds a `when` group on the arc from pin."""
+    from yocin import liberty
+    text = (Path(lib_dir) / f"{cell}.lib").read_text()
+    kept = liberty.without_when(text)
+    rel = re.compile(rf'related_pin : "{re.escape(pin)}";')
+    return len(rel.findall(text)) > len(rel.findall(kept))
+
+
+def report_markdown(result: dict, chains: list[Chain], run_cmd: str, report_cmd: str, before: dict,
+                    removed: dict[str, int], study_f: dict | None = None, study_cmd: str | None = None,
+                    study_lib: str | None = None) -> str:
     corner = result["corner"]
-    made = _made(result)
     nom = result["nominal"]
-    arrow = {"rise": "^", "fall": "v"}
-    L = [f"# A3 chain, {corner}: OpenSTA against ngspice", "",
+    after = {f["chain"]: f for f in result["chains"]}
+    lib_dir = ROOT / result["lib_dir"]
+    worst_after = result["worst"]
+    worst_before = worst_over_chains(before)
+    gone = ", ".join(f"{n} {k}" for n, k in removed.items() if k) or "none: no file holds a `when` group"
+    folder = result.get("chains_dir", "sta/chains")
+    bench = folder == "sta/chains"
+    deck = "benches/chain.sp" if bench else f"a deck rendered for {folder}/ from benches/chain.sp.j2"
+    L = [f"# A3 chains, {corner}: OpenSTA against ngspice, before and after the `when` groups", "",
          f"Generated by `{report_cmd}` (src/yocin/chain.py) from the post script's `chain.json` of run "
-         f"`{result['run_dir']}`. That run: `{run_cmd}`, at {made}, {result['date']}. Every number below comes "
-         f"from that run" + (" and from the study run named in its section." if study_f else ".")
+         f"`{result['run_dir']}`. That run: `{run_cmd}`, at {_made(result)}, {result['date']}. Every number below comes "
+         f"from that run" + (" and from the study Liberty named in its section." if study_f else ".")
          + f" Report written at {_made(git_state())}, {datetime.date.today().isoformat()}.", "",
-         f"Chain: {result['chain']} (sta/chain.v), Liberty `{result['lib_dir']}` ({', '.join(result['libraries'])}). "
+         f"After: OpenSTA on `{result['lib_dir']}` ({', '.join(result['libraries'])}) as that run read it (the files' "
+         f"digests in chain.json equal the folder's now). Before: OpenSTA on a copy of it with every timing group that "
+         f"holds a `when` removed (`{result['run_dir']}/{BEFORE}/lib/{corner}`; timing groups removed: {gone}): the "
+         "library as it was with one default group per arc, each point's slowest side state (design review F6). "
+         "Both against the same ngspice figures.", "",
          f"Input: the library's ramp at the nominal point of cap.json, slew {nom['slew_rise_ps']:g} ps rising and "
-         f"{nom['slew_fall_ps']:g} ps falling; load on `{chain.output}` {nom['load_ff']:g} fF (4 x C(inv_1 A)). "
-         "ngspice: benches/chain.sp on signoff's extraction of the kit layout. OpenSTA: sta/dcalc.tcl. "
-         "Errors are (STA - ngspice) / ngspice.", "",
-         "## Gated ratios (spec rows, max 1)", "",
-         "| figure | value | definition |", "|---|---:|---|",
-         f"| chain_load_err_ratio | {result['printed']['chain_load_err_ratio']:.3f} | worst over nets and edges: how far "
-         "the receivers' charge over swing (+ the fixed load on the output) lies outside STA's [min-analysis, "
-         "max-analysis] load, over max(5 % of it, 0.1 fF) |",
-         f"| chain_path_err_ratio | {result['printed']['chain_path_err_ratio']:.3f} | worst over input edges: the larger "
-         "of how far the ngspice path lies outside STA's [min, max] path and abs(max-analysis path - ngspice), over "
-         "5 % of the ngspice path |", "",
-         "Cause: OpenSTA takes a pin's load from rise/fall_capacitance_range, the top in max analysis and the bottom in "
-         "min (architecture 5.12; design review F1), so the load is judged as a bracket and the path by its "
-         "max analysis; per-stage errors are NLDM's edge-shape limit and are reported, not gated (architecture 5.5).", "",
-         "## Path delay in -> out", "",
-         "| input edge | ngspice ps | STA max ps | STA min ps | max error % | min error % | ratio |",
-         "|---|---:|---:|---:|---:|---:|---:|"]
-    L += [f"| {p['edge']} | {p['ngspice_ps']:.2f} | {p['sta_max_ps']:.2f} | {p['sta_min_ps']:.2f} | "
-          f"{_fmt(p['max_err_pct'])} | {_fmt(p['min_err_pct'])} | {p['ratio']:.3f} |" for p in result["paths"]]
-    L += ["", "Min-analysis path error (printed, not gated). Cause: min analysis loads each pin with its range "
-          "bottom, the smallest C over every side state at the nominal point and the table's grid points "
-          "(architecture 5.7): for nand2_1 A the non-sensitising state B = 0, for inv_1 A a fast edge or a heavy load, where Miller is least; both lie "
-          "below what the chain's receivers draw. And NLDM is characterised with a straight ramp, which is not the "
-          "driving stage's real edge, so STA is fast even with exact loads (design review F1: -6.8 % rising, "
-          "-6.3 % falling on this chain at review, and 3.9 % fast with exact loads). The max-analysis path lands "
-          "nearer because the range tops' extra load slows each stage it loads, which offsets much of that edge "
-          "error: compare, in the stage rows below, the stages loaded by a range top with the last one, whose "
-          "load is the fixed one.", "",
-          "## Net loads", "",
-          "| net | edge | charge / swing fF | STA min fF | STA max fF | top above charge % | ratio |",
-          "|---|---|---:|---:|---:|---:|---:|"]
-    L += [f"| {r['net']} | {r['edge']} | {r['c_ff']:.4f} | {r['sta_min_ff']:.4f} | {r['sta_max_ff']:.4f} | "
-          f"{_fmt(r['top_above_pct'])} | {r['ratio']:.3f} |" for r in result["loads"]]
-    L += ["", "How far each bracket top sits above the charge. Cause: a range top is the largest C over every side "
-          "state at the nominal point and the grid points of the pin's table (architecture 5.7), found where Miller is largest, a slow edge "
-          "into a light load, while the chain's receiver sees one slew (its driver's) and one load (architecture "
-          "5.5, 5.6; design review O3, O6, F1). "
-          f"The `{chain.output}` net holds only the fixed load; STA prints it to 1 aF.", "",
-          "## Stages: delay and output slew under both analyses", "",
-          "| arc | input edge | ngspice delay ps | STA max | err % | STA min | err % | ngspice slew ps | STA max | err % | STA min | err % |",
-          "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
-
-    def stage_rows(f: dict) -> list[str]:
-        rows = []
-        for r in f["stages"]:
-            s = next(x for x in chain.stages if x.inst == r["inst"])
-            arc = f"{s.from_pin} {arrow[r['pin_edge']]} -> {s.output} {arrow[r['out_edge']]}"
-            rows.append(f"| {arc} | {r['input_edge']} | {r['ngspice_delay_ps']:.2f} | {r['sta_max_delay_ps']:.2f} | "
-                        f"{_fmt(r['max_delay_err_pct'])} | {r['sta_min_delay_ps']:.2f} | {_fmt(r['min_delay_err_pct'])} | "
-                        f"{r['ngspice_slew_ps']:.2f} | {r['sta_max_slew_ps']:.2f} | {_fmt(r['max_slew_err_pct'])} | "
-                        f"{r['sta_min_slew_ps']:.2f} | {_fmt(r['min_slew_err_pct'])} |")
-        return rows
-
-    L += stage_rows(result)
-    last = [r for r in result["stages"] if r["inst"] == chain.stages[-1].inst]
-    L += ["", "Cause: NLDM carries no edge shape; each table was characterised with a straight ramp, while in the chain "
-          "each stage is driven by the previous stage's curved edge (architecture 5.5; design review O3).", "",
-          "## Last output slew", ""]
-    L += [f"- `{chain.output}` {ING[r['out_edge']]} (input {r['input_edge']}): ngspice {r['ngspice_slew_ps']:.2f} ps, "
-          f"STA max {r['sta_max_slew_ps']:.2f} ps ({_fmt(r['max_slew_err_pct'])} %), STA min "
-          f"{r['sta_min_slew_ps']:.2f} ps ({_fmt(r['min_slew_err_pct'])} %)" for r in last]
-    L += ["", "Cause: as for the stages, a table characterised with a straight ramp read for a curved edge, at the "
-          "input slew STA itself carried from the stage before. Design review F1 reported -9.0 % \"rising\" at "
-          "review; on this chain that is the output falling under a rising input.", ""]
-    if study_f:
-        L += ["## Study: the three arcs characterised under the FO4 edge shape", "",
-              f"Liberty from `{study_cmd}` (`{study_lib}`, not written to lib/; its files written "
-              f"{_written(ROOT / study_lib)}), read by the same sta/dcalc.tcl at the "
-              "same nominal point, against the same ngspice figures of the run above. A study only: shaped tables "
-              "moved the kit timing median past signoff's 10 % (architecture 5.5; design review O6). The first "
-              "stage is driven by the ideal ramp in the chain, so shaped tables misstate it by construction; the "
-              "later stages are driven by real edges, which is what the shape models.", "",
-              "| figure | ramp Liberty (lib/) | FO4-shape Liberty |", "|---|---:|---:|"]
-        for k in ("chain_load_err_ratio", "chain_path_err_ratio"):
-            L.append(f"| {k} | {result['printed'][k]:.3f} | {study_f['printed'][k]:.3f} |")
-        for p, q in zip(result["paths"], study_f["paths"]):
-            L.append(f"| path max error %, input {p['edge']} | {_fmt(p['max_err_pct'])} | {_fmt(q['max_err_pct'])} |")
-            L.append(f"| path min error %, input {p['edge']} | {_fmt(p['min_err_pct'])} | {_fmt(q['min_err_pct'])} |")
-        L += ["", "Per stage under the FO4-shape Liberty:", "",
-              "| arc | input edge | ngspice delay ps | STA max | err % | STA min | err % | ngspice slew ps | STA max | err % | STA min | err % |",
-              "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
-        L += stage_rows(study_f)
+         f"{nom['slew_fall_ps']:g} ps falling; load on each chain's output {nom['load_ff']:g} fF (4 x C(inv_1 A)). "
+         f"ngspice: {deck}, every chain in one transient, on {result['netlists']}. OpenSTA: sta/dcalc.tcl; "
+         "each stage's delay and slew from the path report (report_checks), the analysis itself. Errors are "
+         "(STA - ngspice) / ngspice.", ""]
+    if not bench:
+        L += [f"These chains ({folder}/) are not the chain bench's (sta/chains/): they are not gated, and the ratios "
+              "below are those the spec rows define, computed the same way, for comparison.", ""]
+    L += [("## Gated ratios (spec rows, max 1): the worst over chains" if bench else
+           "## Ratios as the spec rows define them (not gated): the worst over these chains"), "",
+         "| figure | before | after | worst chain after | definition |", "|---|---:|---:|---|---|",
+         f"| chain_load_err_ratio | {worst_before['chain_load_err_ratio']['ratio']:.3f} | "
+         f"{worst_after['chain_load_err_ratio']['ratio']:.3f} | {worst_after['chain_load_err_ratio']['chain']} | per "
+         "chain, worst over nets and edges: how far the receivers' charge over swing (+ the fixed load on the output) "
+         "lies outside STA's [min-analysis, max-analysis] load, over max(5 % of it, 0.1 fF) |",
+         f"| chain_path_err_ratio | {worst_before['chain_path_err_ratio']['ratio']:.3f} | "
+         f"{worst_after['chain_path_err_ratio']['ratio']:.3f} | {worst_after['chain_path_err_ratio']['chain']} | per "
+         "chain, worst over input edges: the larger of how far the ngspice path lies outside STA's [min, max] path and "
+         "abs(max-analysis path - ngspice), over 5 % of the ngspice path |", "",
+         "| chain | stages | load ratio before | after | path ratio before | after |",
+         "|---|---|---:|---:|---:|---:|"]
+    for c in chains:
+        b, a = before[c.name]["ratios"], after[c.name]["ratios"]
+        L.append(f"| {c.name} | {c.describe()} | {b['chain_load_err_ratio']:.3f} | {a['chain_load_err_ratio']:.3f} | "
+                 f"{b['chain_path_err_ratio']:.3f} | {a['chain_path_err_ratio']:.3f} |")
+    L += ["", "Causes, common to the chains. OpenSTA takes a pin's load from rise/fall_capacitance_range, the top in "
+          "max analysis and the bottom in min (architecture 5.12; design review F1), so the load is judged as a "
+          "bracket and the path by its max analysis. A range bottom is the smallest C over every side state at the "
+          "nominal point and the table's grid points (architecture 5.7), below what the chain's receivers draw, so "
+          "min analysis is fast; and NLDM is characterised with a straight ramp, not the driving stage's real edge "
+          "(architecture 5.5; design review O3): per-stage errors are that limit and are reported, not gated. A "
+          "multi-state cell's default group holds each point's slowest side state: a chain tied in a faster state "
+          "is timed slow by it, in min analysis too (design review F6); its `when` group is the tied state's own.", ""]
+    for c in chains:
+        b, a = before[c.name], after[c.name]
+        if b["loads"] != a["loads"]:
+            raise YocinError(f"{c.name}: STA's loads differ before and after; `when` groups carry no pin capacitance")
+        L += [f"## Chain `{c.name}`: {c.describe()}", "", f"{c.about}", "",
+              *_ratio_table(c, [("before", b), ("after", a)]), "",
+              "Stage delay and output slew errors, % ((STA - ngspice) / ngspice), before and after:", "",
+              *_stage_table(c, [("before", b), ("after", a)]), ""]
+        merged = [s for s in c.stages if _has_when(lib_dir, s.cell, s.pin)]
+        for s in merged:
+            if s is c.stages[-1]:
+                L += [f"Slew at `{s.to_pin}` ({s.cell.split('__', 1)[-1]}): OpenSTA as installed carries, whatever "
+                      "the ties, an output slew merged over every `when` group of the arc (max analysis the largest "
+                      "of any state, min the smallest; tests/test_sta_when.py), while its delay is the tied "
+                      "state's. This stage is the chain's last, so the merged slew reaches only the fixed load: "
+                      "its slew error is printed, not gated; it would reach the next stage's delay, and the path "
+                      "ratio, if the cell drove one.", ""]
+            else:
+                L += [f"Slew at `{s.to_pin}` ({s.cell.split('__', 1)[-1]}): OpenSTA carries an output slew merged "
+                      "over every `when` group of the arc, whatever the ties (tests/test_sta_when.py), into the next "
+                      "stage's delay: the path ratio carries it.", ""]
+        L += ["Net loads (the same before and after: `when` groups carry no pin capacitance):", "",
+              "| net | edge | charge / swing fF | STA min fF | STA max fF | top above charge % | ratio |",
+              "|---|---|---:|---:|---:|---:|---:|"]
+        L += [f"| {r['net']} | {r['edge']} | {r['c_ff']:.4f} | {r['sta_min_ff']:.4f} | {r['sta_max_ff']:.4f} | "
+              f"{_fmt(r['top_above_pct'])} | {r['ratio']:.3f} |" for r in a["loads"]]
         L.append("")
+    if study_f:
+        L += ["## Study: the arcs characterised under the FO4 edge shape", "",
+              f"Liberty from `{study_cmd}` (`{study_lib}`, not written to lib/; its files written "
+              f"{_written(ROOT / study_lib)}), read by the same sta/dcalc.tcl at the same nominal point, against the "
+              "same ngspice figures of the run above. A study only: shaped tables moved the kit timing median past "
+              "signoff's 10 % (architecture 5.5; design review O6). Each chain's first stage is driven by the ideal "
+              "ramp, so shaped tables misstate it by construction; the later stages are driven by real edges, which "
+              "is what the shape models.", ""]
+        for c in chains:
+            L += [f"### `{c.name}`", "", *_ratio_table(c, [("ramp Liberty (lib/)", after[c.name]),
+                                                            ("FO4-shape Liberty", study_f[c.name])]), "",
+                  *_stage_table(c, [("FO4 shape", study_f[c.name])]), ""]
     return "\n".join(L)
 
 
 # --------------------------------------------------------------------------------------------- CLI
 
-def _rel(p: Path) -> str:
-    return _show(Path(p))
+def report(run: Path, corner: str, run_cmd: str, out: Path | None = None, study_lib: Path | None = None,
+           study_cmd: str | None = None) -> Path:
+    """reports/chain-<corner>.md (or out) from run/chain.json: OpenSTA again on the Liberty without its `when`
+    groups, written into run/before, against the run's ngspice figures."""
+    run = Path(run)
+    path = run / RESULT_JSON
+    if not path.is_file():
+        raise YocinError(f"{_show(path)} is missing: run the chain bench first")
+    result = json.loads(path.read_text())
+    if result.get("schema") != SCHEMA or result.get("corner") != corner:
+        raise YocinError(f"{_show(path)} is not a {SCHEMA} result at {corner}")
+    folder = ROOT / result.get("chains_dir", "sta/chains")
+    chains = load_chains(folder)
+    names = [f["chain"] for f in result["chains"]]
+    if names != [c.name for c in chains]:
+        raise YocinError(f"the run holds chains {names}, {_show(folder)} holds {[c.name for c in chains]}: run it again")
+    lib_dir = ROOT / result["lib_dir"]
+    if lib_digests(lib_dir) != result["lib_sha256"]:
+        raise YocinError(f"{result['lib_dir']} differs from the Liberty the run read (chain.json's lib_sha256): "
+                         "the before copy would not be the run's library; run the bench again")
+    removed = before_lib(lib_dir, run / BEFORE / "lib" / corner)
+    before = evaluate(chains, corner, result["deck_figures"], run / BEFORE / "lib" / corner, run / BEFORE)["chains"]
+    study_f = study(result, chains, study_lib, run / "study") if study_lib else None
+    report_cmd = (f"yocin chain --report --corner {corner} --run {_show(run)}"
+                  + (f" --study-lib {_show(study_lib)}" if study_lib else ""))
+    text = report_markdown(result, chains, run_cmd, report_cmd, before, removed, study_f, study_cmd,
+                           _show(study_lib) if study_lib else None)
+    out = Path(out) if out else REPORTS / f"chain-{corner}.md"
+    out.write_text(text)
+    return out
 
 
 def run(args) -> int:
@@ -1155,29 +1180,18 @@ def run(args) -> int:
             return 0
         if args.simulate:
             work = Path(args.work) if args.work else ROOT / "build" / "chain" / args.corner
-            simulate(args.corner, work)
+            folder = Path(args.chains) if args.chains else CHAINS
+            simulate(args.corner, work, folder)
             from yocin import kit
             c = kit.corner(args.corner)
-            post({ENV["dir"]: str(work), ENV["corner"]: args.corner, ENV["vdd"]: repr(c.vdd), ENV["temp"]: repr(c.temp)})
+            post({ENV["dir"]: str(work), ENV["corner"]: args.corner, ENV["vdd"]: repr(c.vdd), ENV["temp"]: repr(c.temp)},
+                 netlists="netlists/ (a run by hand, `yocin chain --simulate`)", folder=folder)
             return 0
         if args.report:
             if not args.run:
                 raise YocinError("--report needs --run: the run folder whose chain.json it reports")
-            path = Path(args.run) / RESULT_JSON
-            if not path.is_file():
-                raise YocinError(f"{path} is missing: run the chain bench first")
-            result = json.loads(path.read_text())
-            if result.get("schema") != SCHEMA or result.get("corner") != args.corner:
-                raise YocinError(f"{path} is not a {SCHEMA} result at {args.corner}")
-            study_f = None
-            if args.study_lib:
-                study_f = study(result, Path(args.study_lib), Path(args.run) / "study")
-            report_cmd = (f"yocin chain --report --corner {args.corner} --run {_rel(args.run)}"
-                          + (f" --study-lib {_rel(args.study_lib)}" if args.study_lib else ""))
-            text = report_markdown(result, args.run_command, report_cmd, study_f, args.study_command,
-                                   _rel(args.study_lib) if args.study_lib else None)
-            out = Path(args.out) if args.out else REPORTS / f"chain-{args.corner}.md"
-            out.write_text(text)
+            out = report(Path(args.run), args.corner, args.run_command, args.out,
+                         Path(args.study_lib) if args.study_lib else None, args.study_command)
             print(f"wrote {_show(out)}")
             return 0
         raise YocinError("say what to do: --write-deck, --check-deck, --simulate or --report")
@@ -1187,7 +1201,7 @@ def run(args) -> int:
 
 
 def add_parser(subparsers) -> argparse.ArgumentParser:
-    p = subparsers.add_parser("chain", help="A3: the STA chain's deck, a run by hand, and its report",
+    p = subparsers.add_parser("chain", help="A3: the STA chains' deck, a run by hand, and its report",
                               description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     g = p.add_mutually_exclusive_group()
     g.add_argument("--write-deck", action="store_true", help=f"render {_show(DECK)} from its template")
@@ -1196,6 +1210,8 @@ def add_parser(subparsers) -> argparse.ArgumentParser:
     g.add_argument("--report", action="store_true", help="write reports/chain-<corner>.md from a run's chain.json")
     p.add_argument("--corner", default="tt_025C_1v80")
     p.add_argument("--work", help="run folder of --simulate (default build/chain/<corner>)")
+    p.add_argument("--chains", help="--simulate: another folder of chains than sta/chains/ (a deck rendered for them "
+                                    "in the run folder); --report takes the run's own")
     p.add_argument("--run", help="run folder holding chain.json (--report)")
     p.add_argument("--run-command", default="signoff sim signoff/yocin.toml chain --corner tt_025C_1v80",
                    help="the command that made the run, as the report names it")

@@ -27,7 +27,7 @@ from pathlib import Path
 
 import jinja2
 
-from yocin import ROOT, YocinError, git_state
+from yocin import ROOT, YocinError, git_state, pending_keys
 from yocin import session, timing, waveform
 
 INV = "sky130_fd_sc_hd__inv_1"
@@ -43,7 +43,6 @@ FO4_MEASURED = 3        # the middle stage: driven and loaded by chain stages, n
 FO4_SETTLE = 2e-9       # time between the chain's rising and falling input, and after the fall
 EDGES = ("rise", "fall")
 SELFLOAD = ("sky130_fd_sc_hd__a221oi_2", "A1")    # the gate whose own effort a second simulation checks
-PENDING = ROOT / "signoff" / "pending"
 REPORT_DIR = ROOT / "reports"
 
 
@@ -340,12 +339,6 @@ def cell_arcs(cell_name: str, corner: str) -> list[dict]:
         st = stacks(ROOT / "netlists" / f"{cell_name}.spice", cell_name, a["output"], su.kit.supplies)
         a["stack"] = st.get(a["pin"], {})
     return out
-
-
-def pending_keys(path: Path = PENDING) -> set[str]:
-    if not path.is_file():
-        raise YocinError(f"{path} is missing")
-    return {ln.split()[0] for ln in path.read_text().splitlines() if ln.strip() and not ln.startswith("#")}
 
 
 def pending_key(a: dict) -> str:

@@ -26,7 +26,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from yocin import ROOT, YocinError
+from yocin import ROOT, YocinError, pending_keys
 from yocin import capmodel, cells as cellmod, kit as kitmod, liberty, nominal as nominalmod, pincap, session, timing
 from yocin.waveform import Edge, Thresholds
 
@@ -347,8 +347,9 @@ def models_from(su, res: dict) -> tuple[dict, str]:
                             load_ff=float(nom["load_nom"]) * 1e15, cmax_ff=cmax * 1e15),
                pins={p: {"class": su.cell.pin_class[p],
                          "edges": {e: cap_edge(caps[p][e]) for e in ("rise", "fall")}} for p in su.cell.inputs})
+    left = liberty.left_out(su.cell.name, su.corner.name, pending_keys())
     lib = liberty.render(su.cell, su.corner, su.header, su.kit.cell_area(su.cell.name), su.kit.supplies,
-                         caps, groups, cmax, gen)
+                         caps, groups, cmax, gen, left)
     return cap, lib
 
 

@@ -6,6 +6,7 @@ units in `to_unit`, the one place where that happens.
 
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import jinja2
@@ -34,9 +35,75 @@ def table(values) -> str:
     return ", \\\n                        ".join(f'"{row(r)}"' for r in values)
 
 
+def when_text(cell, state: dict[str, int]) -> str:
+    """Liberty `when` of a side state: its literals in the cell's port order, A2&!B1&!B2&!C1."""
+    return "&".join(("" if state[p] else "!") + p for p in cell.inputs if p in state)
+
+
+def sdf_cond_text(cell, state: dict[str, int]) -> str:
+    """`sdf_cond` of the same state in SDF's condition syntax (OVI SDF), A2 == 1'b1 && B1 == 1'b0 && ..."""
+    return " && ".join(f"{p} == 1'b{state[p]}" for p in cell.inputs if p in state)
+
+
+def check_when(cell, g: dict) -> None:
+    """A `when` group's state must be a full side state that sensitises its arc with its timing_sense, by the
+    cell's function; anything else fails, naming the state and the arc."""
+    from yocin import cells as cellmod
+    st, pin, out = g["when"], g["related_pin"], g["output"]
+    arc = f"{cell.name}: {pin}->{out} {g['timing_sense']}"
+    side = [p for p in cell.inputs if p != pin]
+    if sorted(st) != sorted(side) or any(v not in (0, 1) for v in st.values()):
+        raise YocinError(f"{arc}: when state {st} does not give each side input ({', '.join(side)}) a level")
+    low, high = (cellmod.output_level(cell, out, {**st, pin: b}) for b in (0, 1))
+    sense = None if low == high else ("negative_unate" if high < low else "positive_unate")
+    if sense != g["timing_sense"]:
+        raise YocinError(f"{arc}: when state {when_text(cell, st)} does not sensitise the arc "
+                         f"({out} = {low} for {pin} = 0 and {high} for {pin} = 1)")
+
+
+LEFT_OUT = "brief:left-out:"   # signoff/pending key of a left-out group: brief:left-out:CELL/CORNER/PIN-OUT@WHEN
+
+
+def group_name(cell, g: dict) -> str:
+    """A timing group as signoff names it: PIN-OUT, and @WHEN for a state group (A1-Y@A2&!B1&!B2&!C1)."""
+    name = f"{g['related_pin']}-{g['output']}"
+    return name if g.get("when") is None else f"{name}@{when_text(cell, g['when'])}"
+
+
+def left_out(cell: str, corner: str, keys: set[str]) -> set[str]:
+    """The state groups of the cell at the corner that signoff/pending leaves out of lib/ (architecture 5.10: a
+    part whose model misses a gate stands there by name with its error): their names, as group_name gives them.
+    Only a `when` group can be left out this way; a default group is the arc's cover for every state."""
+    out = set()
+    for key in keys:
+        if not key.startswith(LEFT_OUT):
+            continue
+        parts = key[len(LEFT_OUT):].split("/")
+        if len(parts) != 3 or not all(parts) or "@" not in parts[2]:
+            raise YocinError(f"signoff/pending: {key} is not {LEFT_OUT}CELL/CORNER/PIN-OUT@WHEN")
+        if parts[0] == cell and parts[1] == corner:
+            out.add(parts[2])
+    return out
+
+
+def source_note(g: dict) -> str:
+    """Where a timing group's tables come from, for its Liberty comment."""
+    st = lambda d: " ".join(f"{k}={v}" for k, v in d.items()) or "no side input"  # noqa: E731
+    if g.get("when") is not None:
+        return f"block 3 of the session in side state {st(g['when'])}, every grid point"
+    return (f"default group: per grid point the slowest sensitising side state of block 3 (at the nominal "
+            f"point: cell_rise {st(g['states']['rise'])}; cell_fall {st(g['states']['fall'])})")
+
+
 def render(cell, corner, header, area: float, supplies: dict[str, str], caps: dict, groups: list[dict],
-           cmax: float, generated: str) -> str:
-    """The Liberty text of one cell; caps from pincap.build, groups from timing.build (SI units)."""
+           cmax: float, generated: str, left: set[str] = frozenset()) -> str:
+    """The Liberty text of one cell; caps from pincap.build, groups from timing.build (SI units). left: the state
+    groups left out (left_out); each must name one of the groups, and the header's comment lists them."""
+    names = {group_name(cell, g) for g in groups if g.get("when") is not None}
+    if stale := sorted(set(left) - names):
+        raise YocinError(f"{cell.name}: signoff/pending leaves out {LEFT_OUT}{cell.name}/{corner.name}/{stale[0]}, "
+                         "which is not a state group of the cell: drop the row")
+    groups = [g for g in groups if g.get("when") is None or group_name(cell, g) not in left]
     ts, cs = header.time_scale, header.cap_scale
     t = lambda x: to_unit(x, ts)  # noqa: E731
     c = lambda x: to_unit(x, cs)  # noqa: E731
@@ -84,8 +151,13 @@ def render(cell, corner, header, area: float, supplies: dict[str, str], caps: di
                 tabs.append(dict(name=f"{out_edge}_transition", index_1=i1, index_2=i2,
                                  vals=table([[t(x) for x in r] for r in tb["transition"]])))
             tabs.sort(key=lambda x: x["name"])
+            when = g.get("when")
+            if when is not None:
+                check_when(cell, g)
             timing.append(dict(related_pin=g["related_pin"], timing_sense=g["timing_sense"],
-                               timing_type=g["timing_type"], tables=tabs))
+                               timing_type=g["timing_type"], tables=tabs, source=source_note(g),
+                               when=None if when is None else when_text(cell, when),
+                               sdf_cond=None if when is None else sdf_cond_text(cell, when)))
         outputs.append(dict(name=o, function=out.function, max_capacitance=fmt(c(cmax)), timing=timing))
     if slews is None:
         raise YocinError(f"{cell.name}: no timing table")
@@ -100,13 +172,47 @@ def render(cell, corner, header, area: float, supplies: dict[str, str], caps: di
     env = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
                              loader=jinja2.FileSystemLoader(str(TEMPLATE.parent)))
     from yocin.timing import per_point_notes
+    notes = per_point_notes(groups) + [
+        f"left out: the state group {n} (its model missed a signoff gate: signoff/pending row "
+        f"{LEFT_OUT}{cell.name}/{corner.name}/{n}); its arc's default group covers that state" for n in sorted(left)]
     return env.get_template(TEMPLATE.name).render(
-        generated=generated, notes=per_point_notes(groups), library=f"yocin_{corner.name}_{cell.name}", h=header, corner=corner,
+        generated=generated, notes=notes, library=f"yocin_{corner.name}_{cell.name}", h=header, corner=corner,
         cap_unit=(fmt(header.capacitive_load_unit[0]), header.capacitive_load_unit[1]),
         voltage_map=voltage_map, template=f"yocin_{len(slews)}x{len(loads)}",
         template_index_1=row(t(x) for x in slews), template_index_2=row(c(x) for x in loads),
         waveform=waveform, cell=cell.name, area=fmt(area), pg_pins=pg_pins, inputs=inputs, outputs=outputs,
         power=power, ground=ground)
+
+
+_TIMING_HEAD = re.compile(r"^[ \t]*timing \(\) \{[ \t]*\n", re.M)
+_WHEN = re.compile(r"^[ \t]*when : ", re.M)
+
+
+def without_when(text: str) -> str:
+    """The Liberty text with every timing group that holds a `when` removed: the library as it was before the
+    state groups (review F6), for the chain report's before-and-after comparison. Our own files only: a
+    timing group is `timing () {` on its own line, its body closed by the matching brace."""
+    out, pos = [], 0
+    for m in _TIMING_HEAD.finditer(text):
+        if m.start() < pos:
+            continue
+        depth, k = 1, m.end()
+        while depth:
+            k = min((x for x in (text.find("{", k), text.find("}", k)) if x >= 0), default=-1)
+            if k < 0:
+                raise YocinError("Liberty text: a timing group is not closed")
+            depth += 1 if text[k] == "{" else -1
+            k += 1
+        end = text.find("\n", k)
+        end = len(text) if end < 0 else end + 1
+        body = text[m.end():k]
+        # the group's own attributes: its text outside the nested table groups
+        own = re.sub(r"\{[^{}]*\}", "", body)
+        if _WHEN.search(own):
+            out.append(text[pos:m.start()])
+            pos = end
+    out.append(text[pos:])
+    return "".join(out)
 
 
 def write(path: Path, text: str) -> None:

@@ -7,11 +7,16 @@ state at the nominal point (slew_nom of the input edge, load_nom): the largest d
 `when` must hold the slowest side state at every point (signoff's arcs judge it so): where another state is
 slower at a grid point, that point's delay and transition are taken from the slowest state there, and the
 group lists those points (`per_point`) for the Liberty header's comment.
+
+State-dependent arcs (review F6): an arc with more than one sensitising side state also gets one group per
+state (`when` = that state), holding the state's own block-3 tables, after its default group. The states are
+the cell function's (cells.sensitising_states); a state the stored result lacks fails, naming cell, arc and
+state.
 """
 
 from __future__ import annotations
 
-from yocin import YocinError, first_largest
+from yocin import YocinError, cells as cellmod, first_largest
 from yocin.waveform import RAIL, output_edge
 
 
@@ -44,8 +49,23 @@ def grid_table(pts: list[tuple], where: str) -> tuple[list, list, list, list]:
     return slews, loads, delay, trans
 
 
+def _state(st: dict) -> str:
+    return ", ".join(f"{k}={v}" for k, v in st.items()) or "none"
+
+
+def _rising_with_load(delay: list, slews: list, loads: list, where: str) -> None:
+    for i in range(len(slews)):
+        for j in range(1, len(loads)):
+            if delay[i][j] <= delay[i][j - 1]:
+                raise YocinError(f"{where}: delay not rising with load at slew "
+                                 f"{slews[i]:.4e}: loads {loads[j - 1]:.4e} -> {loads[j]:.4e} give "
+                                 f"{delay[i][j - 1]:.4e} -> {delay[i][j]:.4e}")
+
+
 def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
-    """Timing groups: one per (related pin, output, timing_sense), each with its two delay tables.
+    """Timing groups: per (related pin, output, timing_sense) a default group with its two delay tables
+    (`when` None), then, where the arc has more than one sensitising side state, one group per state with
+    `when` = that state (side pin -> level) and the state's own tables.
 
     Tables are in seconds, index slews (s) and loads (F); [slew index][load index].
     """
@@ -55,7 +75,10 @@ def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
         if s.block != 3:
             continue
         out_edge = output_edge(s.edge, s.sense)
-        rec = results[s.id]
+        rec = results.get(s.id)
+        if rec is None:
+            raise YocinError(f"{cell.name}: {s.pin}->{s.output} {s.sense} input {s.edge}: the stored result lacks "
+                             f"state {_state(s.state)} ({s.kind} step {s.id})")
         where = (f"{cell.name}: {s.pin}->{s.output} {s.sense} input {s.edge} state {s.state} "
                  f"slew {rec['sl']:.4e} load {rec['ld']:.4e}")
         d, t = measure(rec, out_edge, vdd, where)
@@ -68,6 +91,15 @@ def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
     groups: dict = {}
     for (arc, out_edge), cands in nominal.items():
         where = f"{cell.name}: {arc[0]}->{arc[1]} {arc[2]} output {out_edge}"
+        # the function's sensitising states of this arc, each measured: none missing, none extra
+        want = [st.side for st in cellmod.sensitising_states(cell, arc[0], arc[1]) if st.sense == arc[2]]
+        have = [st for st, _ in cands]
+        for st in want:
+            if st not in have:
+                raise YocinError(f"{where}: the stored result lacks sensitising state {_state(st)}")
+        for st in have:
+            if st not in want:
+                raise YocinError(f"{where}: state {_state(st)} is not a sensitising state of the arc")
         state = slowest(cands, where)
         # the nominal pick first: a tie at a grid point keeps it
         order = [state] + [s for s, _ in cands if s != state]
@@ -96,21 +128,35 @@ def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
                 if best:
                     per_point.append(dict(i=i, j=j, state=tabs[best][0], delay=delay[i][j],
                                           nominal_pick=tabs[0][1][2][i][j]))
-        for i in range(ni):
-            for j in range(1, nj):
-                if delay[i][j] <= delay[i][j - 1]:
-                    raise YocinError(f"{where} (slowest state per point): delay not rising with load at slew "
-                                     f"{slews[i]:.4e}: loads {loads[j - 1]:.4e} -> {loads[j]:.4e} give "
-                                     f"{delay[i][j - 1]:.4e} -> {delay[i][j]:.4e}")
+        _rising_with_load(delay, slews, loads, f"{where} (slowest state per point)")
         g = groups.setdefault(arc, dict(related_pin=arc[0], output=arc[1], timing_sense=arc[2],
-                                        timing_type="combinational", tables={}, states={}))
+                                        timing_type="combinational", when=None, tables={}, states={},
+                                        when_groups={}))
         g["tables"][out_edge] = dict(slews=slews, loads=loads, delay=delay, transition=trans)
         g["states"][out_edge] = state
         g.setdefault("per_point", {})[out_edge] = per_point
+        if len(want) > 1:
+            by_state = {tuple(sorted(st.items())): tb for st, tb in tabs}
+            for st in want:
+                _, _, d, t = by_state[tuple(sorted(st.items()))]
+                _rising_with_load(d, slews, loads, f"{where} state {_state(st)}")
+                w = g["when_groups"].setdefault(tuple(st.items()), dict(
+                    related_pin=arc[0], output=arc[1], timing_sense=arc[2], timing_type="combinational",
+                    when=dict(st), tables={}, states={}))
+                w["tables"][out_edge] = dict(slews=slews, loads=loads, delay=d, transition=t)
+                w["states"][out_edge] = dict(st)
+    out = []
     for arc, g in groups.items():
         if set(g["tables"]) != {"rise", "fall"}:
             raise YocinError(f"{cell.name}: {arc[0]}->{arc[1]} lacks a {'rise' if 'rise' not in g['tables'] else 'fall'} table")
-    return list(groups.values())
+        states = list(g.pop("when_groups").values())
+        for w in states:
+            if set(w["tables"]) != {"rise", "fall"}:
+                raise YocinError(f"{cell.name}: {arc[0]}->{arc[1]} state {_state(w['when'])} lacks a "
+                                 f"{'rise' if 'rise' not in w['tables'] else 'fall'} table")
+        out.append(g)
+        out.extend(states)
+    return out
 
 
 def per_point_notes(groups: list[dict]) -> list[str]:

@@ -1,0 +1,131 @@
+"""yocin.sta, the OpenSTA runner and parser every STA comparison uses: the captured outputs of sta/dcalc.tcl parse
+line by line (one group per arc, and a221oi_2's `when` groups), a garbled, truncated or doubled output fails, the
+units are checked, and the runner sets dcalc.tcl's environment and fails without sta, without dcalc.tcl or on a
+non-zero exit."""
+
+import os
+from pathlib import Path
+
+import pytest
+
+from yocin import ROOT, YocinError, sta
+
+DATA = Path(__file__).parent / "data"
+CORNER = "tt_025C_1v80"
+LIBDIR = ROOT / "lib" / CORNER
+
+
+def capture(name: str) -> str:
+    """A captured OpenSTA output (tests/data/make_sta_capture.py) without the generator's "#" header lines."""
+    path = DATA / f"sta_dcalc_{name}_{CORNER}.txt"
+    return "".join(line for line in path.read_text().splitlines(keepends=True) if not line.startswith("#"))
+
+
+def test_first_capture_parses_every_line():
+    rep = sta.parse(capture("first"))
+    assert sorted(Path(x).name for x in rep.libraries) == sorted(p.name for p in LIBDIR.glob("*.lib"))
+    assert rep.units["time"] == "ns" and rep.units["capacitance"] == "pF"
+    assert len(rep.arcs) == 3 * 2 * 2 and len(rep.paths) == 4
+    assert all(len(sets) == 1 for sets in rep.arcs.values())            # one group per arc: one arc set
+    assert rep.paths[("rise", "max")].arrival == pytest.approx(0.159007, abs=1e-9)
+
+
+def test_when_groups_give_one_arc_set_each():
+    """a221oi_2 A1 has its default group and three `when` groups: report_dcalc prints four arc sets per analysis
+    and edge, kept in order; they share the load (one net) and differ in delay."""
+    rep = sta.parse(capture("a1_b1l_b2l"))
+    for a in ("max", "min"):
+        for e in ("rise", "fall"):
+            sets = rep.arcs[(a, "u3/A1", e)]
+            assert len(sets) == 4, (a, e)
+            assert len({x.load for x in sets}) == 1
+            assert len({x.delay for x in sets}) > 1
+    assert [len(rep.arcs[(a, "u2/A", e)]) for a in ("max", "min") for e in ("rise", "fall")] == [1, 1, 1, 1]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda lines, k: lines.insert(k, "Warning 198: first.v line 6, module sky130_fd_sc_hd__nand2_1 not found."),
+    lambda lines, k: lines.__setitem__(k, lines[k].replace("Delay = ", "Delay: ")),
+    lambda lines, k: lines.__setitem__(k, lines[k].replace("0.", "O.", 1)),
+])
+def test_garbled_capture_fails_naming_the_line(garble):
+    lines = capture("first").splitlines()
+    k = next(i for i, line in enumerate(lines) if line.startswith("Delay = "))
+    garble(lines, k)
+    with pytest.raises(YocinError, match=rf"line {k + 1}: unparsed line: '"):
+        sta.parse("\n".join(lines))
+
+
+def test_truncated_capture_fails():
+    text = capture("first")
+    with pytest.raises(YocinError, match="no end marker"):
+        sta.parse(text[: text.index("chain: path fall min")])
+
+
+def test_a_path_reported_twice_fails():
+    text = capture("first")
+    a, b = text.index("chain: path rise max"), text.index("chain: path rise min")
+    with pytest.raises(YocinError, match=r"path \('rise', 'max'\) reported twice"):
+        sta.parse(text[:b] + text[a:b] + text[b:])
+
+
+def test_units_are_checked():
+    rep = sta.parse(capture("first"))
+    sta.check_units(rep, {"time_s": 1e-9, "cap_f": 1e-12})
+    with pytest.raises(YocinError, match="capacitance unit is 1pF, the Liberty's is 1e-15 F"):
+        sta.check_units(rep, {"time_s": 1e-9, "cap_f": 1e-15})
+    with pytest.raises(YocinError, match="report_units gives no time unit"):
+        sta.check_units(sta.StaReport((), {"capacitance": "pF"}, {}, {}), {"time_s": 1e-9, "cap_f": 1e-12})
+
+
+# ------------------------------------------------------------------------------------------- runner
+
+ARGS = dict(lib_dir=LIBDIR, verilog=ROOT / "sta" / "chains" / "first.v", top="first", inp="in", out="out",
+            arcs=[("u1/A", "u1/Y"), ("u2/A", "u2/Y")], slew_rise=0.114659, slew_fall=0.065712, load=0.00875776)
+
+
+def _fake_sta(folder: Path, body: str) -> None:
+    fake = folder / "sta"
+    fake.write_text("#!/bin/sh\n" + body)
+    fake.chmod(0o755)
+
+
+def test_runner_sets_dcalc_environment_and_logs_the_whole_output(tmp_path, monkeypatch):
+    _fake_sta(tmp_path, 'echo "$PWD|$*|$CHAIN_LIB_DIR|$CHAIN_VERILOG|$CHAIN_TOP|$CHAIN_IN|$CHAIN_OUT|$CHAIN_ARCS|'
+                        '$CHAIN_SLEW_RISE|$CHAIN_SLEW_FALL|$CHAIN_LOAD|$CHAIN_DIGITS"\necho warn >&2\n')
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    text = sta.run_dcalc(**ARGS, log=tmp_path / "sta.log")
+    assert (tmp_path / "sta.log").read_text() == text
+    fields = text.splitlines()[0].split("|")
+    assert fields == [str(ROOT), "-no_init -no_splash -exit sta/dcalc.tcl", str(LIBDIR), str(ARGS["verilog"]), "first",
+                      "in", "out", "u1/A u1/Y u2/A u2/Y", "0.114659", "0.065712", "0.00875776", str(sta.STA_DIGITS)]
+    assert text.splitlines()[1] == "warn"
+
+
+def test_sta_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(YocinError, match=r"sta \(OpenSTA\) is not on PATH"):
+        sta.run_dcalc(**ARGS, log=tmp_path / "sta.log")
+
+
+def test_dcalc_missing_fails(tmp_path, monkeypatch):
+    _fake_sta(tmp_path, "exit 0\n")
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(sta, "DCALC", tmp_path / "dcalc.tcl")
+    with pytest.raises(YocinError, match="dcalc.tcl is missing"):
+        sta.run_dcalc(**ARGS, log=tmp_path / "sta.log")
+
+
+def test_sta_crash_fails(tmp_path, monkeypatch):
+    _fake_sta(tmp_path, "echo 'Error: dcalc.tcl, 1 boom'\nexit 1\n")
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(YocinError, match="sta exited with 1"):
+        sta.run_dcalc(**ARGS, log=tmp_path / "sta.log")
+    assert "boom" in (tmp_path / "sta.log").read_text()
+
+
+def test_real_sta_on_the_first_chain_gives_the_capture(tmp_path):
+    """Runs OpenSTA (well under a second): the committed capture is what dcalc.tcl prints now."""
+    text = sta.run_dcalc(**dict(ARGS, arcs=[("u1/A", "u1/Y"), ("u2/A", "u2/Y"), ("u3/A", "u3/Y")]),
+                         log=tmp_path / "sta.log")
+    assert text == capture("first"), "regenerate it: tests/data/make_sta_capture.py"

@@ -10,7 +10,9 @@ Built now: all eight netlists (Magic C-only extraction of the kit layouts); inv_
 a221oi_2 at tt_025C_1v80 (pin capacitance rise, fall and Miller in every side-input state, capacitance
 tables, NLDM tables, Liberty, logical effort g, p, tau with two second simulations: the FO4 inv_1 chain and
 a221oi_2 driving copies of its own A1); the held-out capacitance check; the kit capacitance median; the STA
-chain (OpenSTA's report_dcalc and path delays against ngspice on inv_1 -> nand2_1 -> inv_1); the bench
+chains (OpenSTA's path delays and loads against ngspice on inv_1 -> nand2_1 -> inv_1 and inv_1 -> nand4_1 ->
+a221oi_2, and, by hand, not gated, five chains with a221oi_2 tied in each state of A1 and C1's fastest and
+slowest); state-dependent timing groups (`when`, `sdf_cond`) for a221oi_2's arcs; the bench
 (R5): a baseline of the four cells at the 15 PVT points, four change sets with their verdicts, the drift case;
 four planted faults; each cell characterised in pin groups side by side, longest job first (a221oi_2's
 critical path from 44 min in one session to 14 min in its C1 group on the benchmark's 2.0 GHz machine).
@@ -97,7 +99,10 @@ and ERROR are not). The specification's part of its configuration is locked (`si
                                                 signoff/pending does not list
     yocin chain --write-deck | --check-deck     A3: render benches/chain.sp (the nominal point of every
                                                 corner in lib/), or check the committed one is fresh
-    yocin chain --simulate | --report           the chain by hand on netlists/; the report from a run
+    yocin chain --simulate | --report           the chains by hand on netlists/ (`--chains DIR` another
+                                                folder of chains, sta/tied); the report from a run
+    yocin kitmedian --csv F [--csv G] [--groups] signoff's reference csv: median error against the kit
+                                                per cell, group kind (default, when), table and group
     yocin bench [--changesets ..] [--points ..] R5: bench jobs against bench/baseline.csv, a verdict per change set
                 [--cells ..] [--resume]         (defaults: every change set, tt_025C_1v80, the cells in lib/tt_025C_1v80)
     yocin bench --write-baseline [--points ..]  the baseline rows of those points and cells, reference numerics
@@ -129,10 +134,17 @@ report comes from the chain bench's run (`signoff sim signoff/yocin.toml chain -
   point, picked inside the deck and checked against the nominal points' charges by yocin.
 - Liberty: rise/fall_capacitance = mean over sensitising states at the nominal point; capacitance =
   their mean; *_capacitance_range = (min, max) over every state at the nominal point and the table's grid
-  points. NLDM tables (no `when`) in the slowest sensitising side state at every grid point: the block-3
-  grid runs in every sensitising state, and a point where the nominal point's pick is not the slowest takes
-  the slowest state there, listed in the Liberty header's comment; delay by the input/output thresholds
-  (50 %).
+  points. NLDM tables: the default group (no `when`) in the slowest sensitising side state at every grid
+  point: the block-3 grid runs in every sensitising state, and a point where the nominal point's pick is not
+  the slowest takes the slowest state there, listed in the Liberty header's comment; delay by the
+  input/output thresholds (50 %). An arc with more than one sensitising state also has one group per state
+  (review F6), its own block-3 tables, with `when` (its side inputs' literals in port order,
+  `A2&!B1&!B2&!C1`) and `sdf_cond` (`A2 == 1'b1 && B1 == 1'b0 && ...`); a comment in each timing group names
+  its source. OpenSTA as installed takes the tied state's group for the delay, else the slowest in max and
+  the fastest in min analysis, but merges the output slew over all the arc's groups
+  (`tests/test_sta_when.py`). A state group whose model misses a signoff gate is left out of lib/ by its
+  `brief:left-out:CELL/CORNER/PIN-OUT@WHEN` row on signoff/pending (architecture 5.10); the default group
+  covers that state.
 - Logical effort: block 2 of the session sweeps loads h x C_in (h = 1, 2, 3, 4, 6, 8; C_in = the pin's
   `capacitance`) at slew_nom, in every sensitising state; d(h) = a + b h by least squares per output edge
   and on the edge mean, in the state of largest mean slope; tau = b(inv_1), g = b / tau, p = a / tau.
@@ -143,7 +155,14 @@ report comes from the chain bench's run (`signoff sim signoff/yocin.toml chain -
   within 30 %, each on its own, per output edge with a tau and on the edge mean.
 - Chain (A3): OpenSTA loads a pin by its rise/fall_capacitance_range (top in max analysis, bottom in
   min); the receivers' charge must lie in that bracket, the ngspice path in STA's [min, max] path
-  bracket, and the max-analysis path within 5 % of ngspice.
+  bracket, and the max-analysis path within 5 % of ngspice. Each chain is one Verilog file: the bench's in
+  `sta/chains/` (first, later), every one in one transient of `benches/chain.sp`, each chain's two ratios
+  printed and the worst over chains gated; STA's stage delays and slews come from the path report
+  (report_dcalc prints every timing group of an arc). The transient runs one maximum step past its last
+  measured time (review F7). `sta/tied/` holds a221oi_2 tied in each state of A1 and in C1's fastest and
+  slowest (review F6), run by hand (`yocin chain --simulate --chains sta/tied`): their max-analysis paths
+  miss 5 % through the range tops that load the first two stages, so they are not in the bench
+  (`signoff/pending`, the chain report for the tied chains).
 
 - Jobs and pin groups (review F11): a cell is characterised in pin groups, by default one pin a group
   (`--groups CELL=A1+A2,B1+B2,C1` gives others; a pin the cell lacks, or one left out or named twice, fails
@@ -186,7 +205,8 @@ of ngspice's control language over pins, edges, side states, arcs and grids, one
 `benches/selfload.sp.j2` (a gate driving copies of its own input, the effort check's second deck),
 `benches/chain.sp.j2` and the generated `benches/chain.sp` with `benches/chain_post.py` (the chain bench),
 `bench/changesets.toml`, `bench/thresholds.toml` (locked) and the generated `bench/baseline.csv` (the bench),
-`sta/chain.v` and `sta/dcalc.tcl` (the chain for OpenSTA),
+`sta/chains/*.v`, `sta/tied/*.v` and `sta/dcalc.tcl` (the chains for OpenSTA; `src/yocin/sta.py` runs and
+parses it),
 `liberty/cell.lib.j2`, `extract/magic_extract.tcl`, `src/yocin/`, `kits/`, `cells/`, `corners.toml`,
 `netlists/`, `lib/`, `reports/`, `signoff/`, `tests/` (with `tests/faults/*.patch`, deliberate test bugs
 that signoff plants in copies), `docs/review.md` (each design-review finding and what shows its fix).

@@ -17,7 +17,7 @@ signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run show
 | O5 / L2 | ramp/50 max step masked reltol | step rule max step = min(ramp/20, stop/2000) in `decks/session.sp.j2` and `benches/heldout.sp.j2`; change sets carry `expect` (`bench/changesets.toml`) and `yocin bench` fails on a verdict other than expected, either way, unless it stands on `signoff/pending` (`test_bench.py::test_unexpected_verdict_fails_unless_listed`, `::test_listed_row_whose_verdict_is_as_expected_must_go`); reltol_loose does not flag: worst figure +1.50 % of the pin's C at tt, and a study with the stop/2000 term removed or no max step at all moved no inv_1 or nand2_1 figure past 0.82 % (the review's ~4 % not reproduced); A6 stands on `signoff/pending` with these figures | partly |
 | O6 | a shaped edge moved the kit median to 14.5 % | ramp tables; the median under the FO4 edge shape is measured as a study in the kit report for tt_025C_1v80 (its section on the edge shape names the run); the chain report for tt_025C_1v80 times the same chain with FO4-shape tables as a study: paths +7.1 / +4.3 % in max analysis (`chain_path_err_ratio` 1.43 against 0.56 with the ramp), so "shaped within 3 %" does not hold on this chain | shown |
 | L3 | pins the output cannot follow had no state | pin classes switching / quiet / clock in `cells/sky130_fd_sc_hd.toml`: `test_cells.py::test_description_errors`, `::test_ebufn_4_driver_off_is_not_sensitising`; heldout leaves Miller out on quiet pins: `test_heldout.py::test_quiet_pin_has_no_miller_and_no_slow_light_point`; sessions for quiet and clock pins come with ebufn_4 and sdfxtp_1 (steps 5, 6) | partly |
-| L4 | a left-out inv_1 removes chain cells; A2 could pass by deletion | kitcap keeps per-cell medians (`test_kitcap.py::test_cell_medians`) and the kit report keeps a left-out cell's median; the chain is read from `sta/chain.v` and built from the Liberty in `lib/<corner>`, the choice printed, a missing cell named (`test_chain.py::test_chain_v_is_the_first_chain`, `::test_a_cell_missing_from_the_corner_is_named`); the later chain (inv_1 -> nand4_1 -> a221oi_2) is not built: its cells are in lib/tt_025C_1v80, the chain stands on `signoff/pending` as `brief:A3:later-chain` | partly |
+| L4 | a left-out inv_1 removes chain cells; A2 could pass by deletion | kitcap keeps per-cell medians (`test_kitcap.py::test_cell_medians`) and the kit report keeps a left-out cell's median; the chains are read from `sta/chains/*.v` and built from the Liberty in `lib/<corner>`, the choice printed, a missing cell named (`test_chain.py::test_chains_are_the_files_of_sta_chains`, `::test_a_cell_missing_from_the_corner_is_named`); the later chain (inv_1 -> nand4_1 (D) -> a221oi_2 (B1)) is in the bench beside the first | shown |
 | L5 | Miller of either sign; reversed integ window returns 0; one slew_nom for two edges | C(switching) > 0 and C(held) > 0, sign before absolute value, window order: `test_pincap.py::test_sign_wrong_or_zero_fails`, `::test_window_empty_or_reversed_fails`, `::test_step_caps_miller_signed`; heldout the same on its own deck: `test_heldout.py::test_results_fail_naming_the_item`; slew_nom per edge from block 0: `test_session.py::test_session_runs_inv_1` (rising FO4 slew above falling); Miller judged at the slow-light point by the heldout rows (signoff spec) | shown |
 | B1 | 12,000 forced steps, two instances: sessions of hours | step rule max step = min(ramp/20, stop/2000) under ngspice's error control, in `decks/session.sp.j2` and `benches/heldout.sp.j2`; one instance outside block 1: the session holds X_sw alone, its sources and loads, and no FO4 chain (block 0 is the corner's nominal job): `test_session.py::test_deck_loops_and_one_instance`; block 1's held run is the same instance with RH_<out> stiff, C_held unchanged against the two-instance deck at three nand2_1 points (`test_held_second_simulation.py`); wall time, transients, load and overhead per cell in the benchmark report for tt_025C_1v80, which names its run | shown |
 | B2 | vectors kept: ~35 GB a sdfxtp_1 session | `destroy all` after every step's RESULT line and `save` of the probed vectors only, in both decks; peak ngspice RSS 79 MB over both sessions (benchmark report for tt_025C_1v80, 9737979) | shown |
@@ -49,10 +49,15 @@ signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run show
 
 ## Review at the third landing (four cells at tt_025C_1v80 built)
 
-F6-F10 come with the state-dependent-arc and effort issues; their rows follow them.
+F8 and the second half of F10 come with the effort issue; F9 is a score, recorded.
 
 | id | finding (short) | fix shown by | state |
 |---|---|---|---|
+| F6 | one table per arc (each point's slowest side state) is 24-36 % slow for a chain tied in a faster state; STA's min analysis slower than the circuit | each arc with more than one sensitising state keeps its default group and gets one group per state with `when` and `sdf_cond`, its own block-3 tables, no new simulation (`timing.build`, `liberty.render`): a state slowest at some points and not at others gets its own table while the default takes the slowest per point, in both orders (`test_timing.py::test_build_each_state_its_own_group_where_states_cross`); a state missing from a stored result fails naming cell, arc and state (`::test_build_state_missing_from_stored_result_names_cell_arc_state`, `::test_build_state_missing_from_the_steps_names_cell_arc_state`); `when` text = the state's literals (`test_liberty.py::test_when_and_sdf_cond_are_the_state_literals`); a state that does not sensitise fails the writer naming both (`::test_render_when_state_that_does_not_sensitise_fails_naming_both`). OpenSTA as installed (`test_sta_when.py`, three `when` groups): tied side inputs give that group's delay in max and min, free ones the slowest in max and the fastest in min; the output slew is merged over every group of the arc whatever the ties, a listed miss (`::test_tied_output_slew_is_that_states`, xfail). a221oi_2 has 20 state groups in lib/tt_025C_1v80; signoff's arcs judge each in its own state; C1-Y@A1&!A2&!B1&!B2 missed between grid points (-5.1 %) and is left out by its `brief:left-out:` row on `signoff/pending` (`::test_render_leaves_out_the_named_state_group_and_says_so`). Kit median 7.39 -> 8.27 % (kit report for tt_025C_1v80). Chains tied in each state: a221oi_2's stage within -7 to +3.5 % in max analysis (from up to +66 %), but their paths miss the 5 % max-analysis bound through the capacitance-range tops of the stages before it, with or without the groups (1.09 to 1.41): not in the bench, on `signoff/pending` as `brief:A3:tied-chains`; the issue stands blocked on it (chain report for the tied chains) | partly |
+| F7 | the chain deck measured at the transient's very end ("out of interval" at 150 ps) | the transient stops one maximum step past its last measured time, printed and checked by the post script (`test_chain.py::test_deck_runs_one_step_past_its_last_measure`, `::test_stop_one_step_past_the_last_measure_just_inside_and_just_past`, `::test_post_with_a_short_stop_fails`); the review's chain at 150 ps and 10 fF runs in ngspice and every figure reads, while the same deck stopped at its last measure fails (`::test_real_run_ends_one_step_past_its_last_measure`) | shown |
+| F8 | the effort sweep drives every h with one slew: inv_1's falling-output fit concave, no tau_fall | the effort issue (FO-h chains in the nominal job) | open |
+| F9 | held-out score with new seeds 0.93 (a221oi_2 B1 rise Miller at the knee) | recorded; no change; re-drawn at each review | recorded |
+| F10 | import cycle jobs -> session -> nominal -> jobs; chain.py 1,206 lines | first half: the OpenSTA runner and its parser are `src/yocin/sta.py`, used by the chain and the tests (`test_sta.py`, `test_sta_when.py`); chain.py holds deck, figures and report (still about 1,200 lines with several chains and the before/after report); second half (run-folder paths below session) with the effort issue | partly |
 | F11 | one ngspice process a cell: a221oi_2's session set CI's critical path (37 min on the reviewer's clean clone), the other cells done within 9 min | a job is a session over a pin group (`decks/session.sp.j2`, `jobs.py`); block 2's C_max line spans the pins, so it runs as the cell's first small job, the line job, whose three figures each group's deck takes over exactly (`test_groups.py::test_groups_decks_hold_the_line_figures_exactly`, `::test_exact_is_an_integer_times_a_power_of_two`, `::test_parse_garbled_exact_figures_fail`); the plan's split holds every step once, a dropped, doubled or unknown step fails (`::test_split_holds_every_step_once`, `::test_split_step_dropped_doubled_or_unknown_fails`); every job of every cell in one pool, longest first by transients (`::test_longest_first_in_both_orders`, `::test_a_line_job_makes_its_groups_ready_and_they_take_their_place_by_length`); a missing, foreign or garbled group result fails naming it (`::test_merge_fails_naming_the_group`), `--resume` reruns only the parts without a matching result (`::test_resume_reruns_only_the_parts_without_a_matching_result`), a bad group list fails before any run (`::test_bad_group_list_fails_naming_the_pin`, `::test_bad_group_list_fails_before_any_run`); one group and two groups give the same records on real nand2_1 runs (`::test_one_group_and_two_groups_give_the_same_records`), and the four cells' merged pin-group results equal their one sessions' record for record (4226 of 4226 for a221oi_2) in the benchmark report for tt_025C_1v80 (at 4f08fab, 2.0 GHz Xeon, 8 CPUs): the critical path after the nominal job from a221oi_2's one session, 2652 s, to its C1 group, 856 s (32 % of it; target 40 %), 989 s with its line job before it; model loads 5.4 % of the CPU time against a 3 % target, on `signoff/pending` (`brief:benchmark:model-loads`); the [[rebuilt]] rows compare the grouped run's Liberty with lib/ in every CI run | shown |
 
 ## Planted faults (A4)
