@@ -115,7 +115,9 @@ and ERROR are not). The specification's part of its configuration is locked (`si
 `make lib` characterises and copies the built models into `lib/<corner>/`, the committed copy;
 `make effort EFFORT_REPORT=reports/effort-<corner>.md` writes the committed effort report. The chain
 report comes from the chain bench's run (`signoff sim signoff/yocin.toml chain --corner C`, then
-`yocin chain --report --run build/signoff/yocin.sim.chain/spec/chain/C`).
+`yocin chain --report --run build/signoff/yocin.sim.chain/spec/chain/C`); the tied chains' report from a run by
+hand (`yocin chain --simulate --chains sta/tied --work W`, then `yocin chain --report --run W --out
+reports/chain-tied-C.md`).
 
 ## Definitions
 

@@ -14,7 +14,7 @@ group, `when` ones included, with the kit's one table per arc. Runs (`yocin` is
 | run | command | gives |
 |---|---|---|
 | K4 (before) | `.ci/run` on a clean clone at 4f37c8c (its `build/signoff/yocin/models/reference.tt_025C_1v80.csv`) | default groups only |
-| K5 (after) | `signoff run signoff/yocin.toml --only liberty,arcs,reference` at COMMIT_K5 (its csv) | with the 20 state groups |
+| K5 (after) | `signoff run signoff/yocin.toml --only liberty,arcs,reference` at b6547a0 (its csv) | with the 20 state groups |
 | K6 | `yocin kitmedian --csv <K4 csv> --csv <K5 csv> --label before --label after --groups` | the sets below |
 
 error = (ours - kit) / kit per csv entry (8 x 8 grid, 64 a table); the median of |error| is signoff's
@@ -34,7 +34,7 @@ as signoff keeps them.
 
 The pooled median with the state groups is 8.27 %: under signoff's 10 % (PASS), 0.88 points above the
 default groups alone. The review's estimate with all 21 groups was 8.37 %; signoff on the 21 groups, before
-C1-Y@A1&!A2&!B1&!B2 was left out, printed 8.3724 % (a run at the same commit's work tree, not kept). Per
+C1-Y@A1&!A2&!B1&!B2 was left out, printed 8.3724 % (a run on the uncommitted work tree before b6547a0; its output is not committed). Per
 group (K6, after), median |error|: A1 6.6 to 13.5 %, A2 2.5 to 8.9 %, B1 7.5 to 21.1 %, B2 2.6 to 16.8 %,
 C1 4.1 to 28.5 %. For B1, B2 and C1 the slowest state's group has its default group's median (the same
 tables); A1's and A2's defaults take cell_rise from one state and cell_fall from another (A1 default 4.9 %,
