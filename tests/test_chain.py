@@ -745,3 +745,10 @@ def test_real_run_at_a_corner_the_deck_does_not_hold(tmp_path):
     log = (tmp_path / "run.log").read_text()
     assert "this deck holds no nominal point at vdd 1.8 V and -40 C" in log
     assert not re.search(r"^\s*\w+\s*=\s*[-+0-9.]", log, re.M)
+
+
+def test_a_deck_names_the_folder_of_its_chains():
+    assert ch.fresh_deck().splitlines()[0].startswith("* yocin A3 chains: every chain of sta/chains/,")
+    tied = ch.fresh_deck(folder=ch.TIED).splitlines()
+    assert tied[0].startswith("* yocin A3 chains: every chain of sta/tied/,") and "sta/tied/*.v" in tied[1]
+    assert [ln.split()[:2] for ln in tied if ln.startswith("Vin_")] == [[f"Vin_{n}", f"{n}_in"] for n in TIED]

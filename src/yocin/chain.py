@@ -478,9 +478,12 @@ def render_deck(chains: list[Chain], nominals: list[Nominal], header, supplies: 
                 "load": f"{_num(n.load_ff)}e-15"} for n in nominals]
     sup = ", ".join(f"{p} = {'vdd' if level[r] == 'vpwr' else '0'}" for p, r in supplies.items())
     env = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    # the folders the chains come from, as the deck's head names them (sta/chains for the bench's deck)
+    folders = " and ".join(sorted({str(Path(c.source).parent) for c in chains}))
     return env.from_string(TEMPLATE.read_text()).render(
-        generator=GENERATOR, supplies=sup.replace(" = ", " at "), chains=rendered, corners=corners, edges=edges,
-        swing=swing, settle=SETTLE_RAMPS, step_per_ramp=session.STEP_PER_RAMP, step_per_stop=session.STEP_PER_STOP)
+        generator=GENERATOR, folders=folders, supplies=sup.replace(" = ", " at "), chains=rendered, corners=corners,
+        edges=edges, swing=swing, settle=SETTLE_RAMPS, step_per_ramp=session.STEP_PER_RAMP,
+        step_per_stop=session.STEP_PER_STOP)
 
 
 def cell_ports(cells: list[str]) -> dict[str, list[str]]:
