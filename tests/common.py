@@ -1,5 +1,5 @@
-"""Helpers shared by the tests: a comparison with no absolute floor, the committed session fixtures, and a
-step looked up by what it measures."""
+"""Helpers shared by the tests: a comparison with no absolute floor, the committed session fixtures, a
+step looked up by what it measures, and a table read between its grid lines as OpenSTA reads it."""
 
 from pathlib import Path
 
@@ -29,3 +29,13 @@ def nominal_result():
     """The nominal job the fixture session was rendered with, as nominal.obtain returns it."""
     from yocin import nominal
     return dict(nominal.parse(NOMINAL_LOG.read_text(), "fixture"), corner="tt_025C_1v80", fingerprint="f" * 64)
+
+
+def bilinear(i1, i2, rows, x, y) -> float:
+    """Linear in each axis between the grid lines around (x, y), as OpenSTA reads a table inside its grid."""
+    assert i1[0] <= x <= i1[-1] and i2[0] <= y <= i2[-1]
+    a = max(k for k in range(len(i1) - 1) if i1[k] <= x)
+    b = max(k for k in range(len(i2) - 1) if i2[k] <= y)
+    u, v = (x - i1[a]) / (i1[a + 1] - i1[a]), (y - i2[b]) / (i2[b + 1] - i2[b])
+    return ((1 - u) * (1 - v) * rows[a][b] + u * (1 - v) * rows[a + 1][b] + (1 - u) * v * rows[a][b + 1]
+            + u * v * rows[a + 1][b + 1])

@@ -11,8 +11,10 @@ from pathlib import Path
 
 import pytest
 
-from yocin import ROOT, YocinError, capmodel, cells, sta
+from yocin import ROOT, YocinError, capmodel, cells, liberty, sta
 from yocin import chain as ch
+
+from common import bilinear
 
 DATA = Path(__file__).parent / "data"
 CORNER = "tt_025C_1v80"
@@ -108,21 +110,11 @@ def _table(group: str, name: str) -> tuple[list[float], list[float], list[list[f
     return i1, i2, rows
 
 
-def _bilinear(i1, i2, rows, x, y) -> float:
-    """Linear in each axis between the grid lines around (x, y), as OpenSTA reads a table inside its grid."""
-    assert i1[0] <= x <= i1[-1] and i2[0] <= y <= i2[-1]
-    a = max(k for k in range(len(i1) - 1) if i1[k] <= x)
-    b = max(k for k in range(len(i2) - 1) if i2[k] <= y)
-    u, v = (x - i1[a]) / (i1[a + 1] - i1[a]), (y - i2[b]) / (i2[b + 1] - i2[b])
-    return ((1 - u) * (1 - v) * rows[a][b] + u * (1 - v) * rows[a + 1][b] + (1 - u) * v * rows[a][b + 1]
-            + u * v * rows[a + 1][b + 1])
-
-
 def test_bilinear_off_grid_and_in_the_last_interval():
     i1, i2, rows = [1.0, 2.0, 4.0], [10.0, 20.0], [[1.0, 2.0], [3.0, 5.0], [7.0, 11.0]]
-    assert _bilinear(i1, i2, rows, 1.5, 15.0) == pytest.approx((1 + 2 + 3 + 5) / 4)
-    assert _bilinear(i1, i2, rows, 3.0, 20.0) == pytest.approx((5 + 11) / 2)
-    assert _bilinear(i1, i2, rows, 4.0, 12.5) == pytest.approx(7 + 4 * 0.25)
+    assert bilinear(i1, i2, rows, 1.5, 15.0) == pytest.approx((1 + 2 + 3 + 5) / 4)
+    assert bilinear(i1, i2, rows, 3.0, 20.0) == pytest.approx((5 + 11) / 2)
+    assert bilinear(i1, i2, rows, 4.0, 12.5) == pytest.approx(7 + 4 * 0.25)
 
 
 def _when_delays(pin: str) -> dict[tuple, dict[str, float]]:
@@ -140,15 +132,15 @@ def _when_delays(pin: str) -> dict[tuple, dict[str, float]]:
         when = re.search(r'when : "([^"]*)";', g).group(1)
         state = tuple(sorted((t.lstrip("!"), 0 if t.startswith("!") else 1) for t in when.split("&")))
         load_pf = nom["load_ff"] / 1e3
-        out[state] = {"cell_fall": _bilinear(*_table(g, "cell_fall"), nom["slew_rise_ps"] / 1e3, load_pf),
-                      "cell_rise": _bilinear(*_table(g, "cell_rise"), nom["slew_fall_ps"] / 1e3, load_pf)}
+        out[state] = {"cell_fall": bilinear(*_table(g, "cell_fall"), nom["slew_rise_ps"] / 1e3, load_pf),
+                      "cell_rise": bilinear(*_table(g, "cell_rise"), nom["slew_fall_ps"] / 1e3, load_pf)}
     # a `when` group per sensitising state, or the state stands in the file's head as left out (its model missed a
     # signoff gate; the signoff/pending row named there)
     cell = cells.get_cell(A221)
     states = {tuple(sorted(s.side.items())) for s in cells.sensitising_states(cell, pin, "Y")}
     assert set(out) <= states
     for st in states - set(out):
-        when = "&".join(("" if dict(st)[p] else "!") + p for p in cell.inputs if p in dict(st))
+        when = liberty.when_text(cell, dict(st))
         assert f"left out: the state group {pin}-Y@{when} " in text, when
     return out
 

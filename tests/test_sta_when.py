@@ -18,7 +18,7 @@ import pytest
 
 from yocin import cells, kit, liberty, sta
 
-from common import near
+from common import bilinear, near
 
 A221 = "sky130_fd_sc_hd__a221oi_2"
 CORNER = "tt_025C_1v80"
@@ -38,17 +38,10 @@ def tables(k: float, fall_extra: float = 1.5) -> dict:
     return {"rise": tab(k), "fall": tab(k * fall_extra)}
 
 
-def bilinear(table, slew_s: float, load_f: float) -> float:
-    tx = (slew_s - SLEWS[0]) / (SLEWS[1] - SLEWS[0])
-    ty = (load_f - LOADS[0]) / (LOADS[1] - LOADS[0])
-    (a, b), (c, d) = table
-    return (1 - tx) * (1 - ty) * a + (1 - tx) * ty * b + tx * (1 - ty) * c + tx * ty * d
-
-
 def expect_ns(k: float, out_edge: str, what: str) -> float:
     base = DELAY if what == "delay" else TRANS
     m = k * (1.5 if out_edge == "fall" else 1.0)
-    return bilinear([[m * x for x in r] for r in base], SLEW_NS * 1e-9, LOAD_PF * 1e-12) * 1e9
+    return bilinear(SLEWS, LOADS, [[m * x for x in r] for r in base], SLEW_NS * 1e-9, LOAD_PF * 1e-12) * 1e9
 
 
 @pytest.fixture(scope="module")

@@ -42,6 +42,7 @@ import jinja2
 
 from yocin import ROOT, YocinError, first_largest, git_state, session, sta
 from yocin.sta import NUM, STA_AGREE, StaReport
+from yocin.sta import num as _num
 from yocin.sta import shown as _show
 from yocin.waveform import Edge, Thresholds
 
@@ -418,10 +419,6 @@ def deck_names(chains: list[Chain]) -> list[str]:
     if doubled:
         raise YocinError(f"chains print figure {doubled[0]} twice: rename a chain or a net")
     return names
-
-
-def _num(x: float) -> str:
-    return f"{x:.9g}"
 
 
 def render_deck(chains: list[Chain], nominals: list[Nominal], header, supplies: dict[str, str],
@@ -958,9 +955,6 @@ def simulate(corner: str, work: Path, folder: Path = CHAINS) -> Path:
 
 # -------------------------------------------------------------------------------------------- report
 
-_TIMING = re.compile(r"^\s*timing \(\) \{", re.M)
-
-
 def before_lib(lib_dir: Path, out: Path) -> dict[str, int]:
     """The corner's Liberty without its `when` groups (liberty.without_when), written into out: the library as it
     was before the state groups. Per file, the timing groups removed."""
@@ -971,7 +965,7 @@ def before_lib(lib_dir: Path, out: Path) -> dict[str, int]:
     for p in sorted(Path(lib_dir).glob("*.lib")):
         text = p.read_text()
         new = liberty.without_when(text)
-        removed[p.name] = len(_TIMING.findall(text)) - len(_TIMING.findall(new))
+        removed[p.name] = len(liberty.TIMING_HEAD.findall(text)) - len(liberty.TIMING_HEAD.findall(new))
         (out / p.name).write_text(new)
     return removed
 

@@ -184,7 +184,7 @@ def render(cell, corner, header, area: float, supplies: dict[str, str], caps: di
         power=power, ground=ground)
 
 
-_TIMING_HEAD = re.compile(r"^[ \t]*timing \(\) \{[ \t]*\n", re.M)
+TIMING_HEAD = re.compile(r"^[ \t]*timing \(\) \{[ \t]*\n", re.M)
 _WHEN = re.compile(r"^[ \t]*when : ", re.M)
 
 
@@ -193,7 +193,7 @@ def without_when(text: str) -> str:
     state groups (review F6), for the chain report's before-and-after comparison. Our own files only: a
     timing group is `timing () {` on its own line, its body closed by the matching brace."""
     out, pos = [], 0
-    for m in _TIMING_HEAD.finditer(text):
+    for m in TIMING_HEAD.finditer(text):
         if m.start() < pos:
             continue
         depth, k = 1, m.end()

@@ -23,7 +23,8 @@ STA_AGREE = 1.5e-6                     # two of its prints of one value agree wi
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def _num(x: float) -> str:
+def num(x: float) -> str:
+    """A value as dcalc.tcl's environment and the chain deck take it: 9 significant digits."""
     return f"{x:.9g}"
 
 
@@ -271,7 +272,7 @@ def run_dcalc(lib_dir: Path, verilog: Path, top: str, inp: str, out: str, arcs: 
         raise YocinError(f"{shown(DCALC)} is missing")
     env = dict(os.environ, CHAIN_LIB_DIR=str(Path(lib_dir).resolve()), CHAIN_VERILOG=str(Path(verilog).resolve()),
                CHAIN_TOP=top, CHAIN_IN=inp, CHAIN_OUT=out, CHAIN_ARCS=" ".join(f"{a} {b}" for a, b in arcs),
-               CHAIN_SLEW_RISE=_num(slew_rise), CHAIN_SLEW_FALL=_num(slew_fall), CHAIN_LOAD=_num(load),
+               CHAIN_SLEW_RISE=num(slew_rise), CHAIN_SLEW_FALL=num(slew_fall), CHAIN_LOAD=num(load),
                CHAIN_DIGITS=str(digits))
     done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", shown(DCALC)], env=env, cwd=ROOT,
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
