@@ -1,14 +1,11 @@
-"""Pin groups (review F11, architecture 5.4): a cell's plan split into its line job and one session a group, every
-step exactly once; the pool's longest-first order; the merge of the parts' results and what fails it; --resume
-per part; a bad group list fails before any run; and, on real ngspice runs, one group and two groups give the
-same records."""
+"""Pin groups."""
 
 import json
 import math
 
 import pytest
 
-from yocin import YocinError, cells, jobs, nominal, session
+from yocin import YocinError, cells, folders, jobs, nominal, session
 
 from common import INV, LOG, NOMINAL_LOG, nominal_result
 
@@ -97,7 +94,7 @@ def test_group_lists_default_and_given():
 
 
 def test_bad_group_list_fails_before_any_run(tmp_path, monkeypatch):
-    monkeypatch.setattr(jobs, "BUILD", tmp_path)
+    monkeypatch.setattr(folders, "BUILD", tmp_path)
     ran = []
     monkeypatch.setattr(nominal, "run", lambda su: ran.append("nominal"))
     monkeypatch.setattr(session, "run", lambda *a, **k: ran.append("session"))
@@ -229,9 +226,9 @@ def test_groups_decks_hold_the_line_figures_exactly(nand2_parts):
 
 
 def test_resume_reruns_only_the_parts_without_a_matching_result(tmp_path, monkeypatch):
-    monkeypatch.setattr(jobs, "BUILD", tmp_path)
-    nominal.result_path(CORNER).parent.mkdir(parents=True)
-    nominal.result_path(CORNER).write_text(json.dumps(nom(fingerprint=nominal.setup(CORNER).fingerprint)))
+    monkeypatch.setattr(folders, "BUILD", tmp_path)
+    folders.nominal_result_path(CORNER).parent.mkdir(parents=True)
+    folders.nominal_result_path(CORNER).write_text(json.dumps(nom(fingerprint=nominal.setup(CORNER).fingerprint)))
     ran = []
 
     def fake_run(deck, run_dir, steps, cell, progress=None, usage=None):
@@ -243,13 +240,13 @@ def test_resume_reruns_only_the_parts_without_a_matching_result(tmp_path, monkey
                                      simulate_only=True)
     char()
     assert ran == [f"{NAND2}/line", f"{NAND2}/A", f"{NAND2}/B"]
-    whole = json.loads(jobs.result_path(CORNER, NAND2).read_text())
+    whole = json.loads(folders.result_path(CORNER, NAND2).read_text())
     assert whole["steps"] == {str(k): v for k, v in fake_records(plan(NAND2)).items()}
-    jobs.result_path(CORNER, NAND2, part="B").unlink()
+    folders.result_path(CORNER, NAND2, part="B").unlink()
     char()
     assert ran[3:] == [f"{NAND2}/B"]
     # a garbled group result with its fingerprint: resume takes it, the merge names it
-    pa = jobs.result_path(CORNER, NAND2, part="A")
+    pa = folders.result_path(CORNER, NAND2, part="A")
     ra = json.loads(pa.read_text())
     ra["steps"].pop(next(iter(ra["steps"])))
     pa.write_text(json.dumps(ra))
@@ -260,15 +257,15 @@ def test_resume_reruns_only_the_parts_without_a_matching_result(tmp_path, monkey
     cp, res = jobs.stored_cell(NAND2, CORNER)
     assert res["fingerprint"] == cp.fingerprint and cp.steps == plan(NAND2)
     res["parts"]["A"] = "0" * 64
-    jobs.result_path(CORNER, NAND2).write_text(json.dumps(res))
+    folders.result_path(CORNER, NAND2).write_text(json.dumps(res))
     with pytest.raises(YocinError, match="nand2_1/A at tt_025C_1v80: stored result is from another deck"):
         jobs.stored_cell(NAND2, CORNER)
 
 
 def test_a_failed_part_fails_its_cell_only(tmp_path, monkeypatch):
-    monkeypatch.setattr(jobs, "BUILD", tmp_path)
-    nominal.result_path(CORNER).parent.mkdir(parents=True)
-    nominal.result_path(CORNER).write_text(json.dumps(nom(fingerprint=nominal.setup(CORNER).fingerprint)))
+    monkeypatch.setattr(folders, "BUILD", tmp_path)
+    folders.nominal_result_path(CORNER).parent.mkdir(parents=True)
+    folders.nominal_result_path(CORNER).write_text(json.dumps(nom(fingerprint=nominal.setup(CORNER).fingerprint)))
 
     def fake_run(deck, run_dir, steps, cell, progress=None, usage=None):
         if cell == f"{NAND2}/B":
@@ -278,7 +275,7 @@ def test_a_failed_part_fails_its_cell_only(tmp_path, monkeypatch):
     monkeypatch.setattr(session, "run", fake_run)
     with pytest.raises(YocinError, match=f"^{NAND2}/B: block 1 pin B edge rise: no RESULT line$"):
         jobs.characterize([INV, NAND2], CORNER, tmp_path / "lib", jobs=2, simulate_only=True)
-    assert jobs.result_path(CORNER, INV).is_file() and not jobs.result_path(CORNER, NAND2).is_file()
+    assert folders.result_path(CORNER, INV).is_file() and not folders.result_path(CORNER, NAND2).is_file()
 
 
 # --- the deck's forms and the exact figures ----------------------------------------------------------------

@@ -1,34 +1,30 @@
-"""C_held of the one-instance session against a second simulation: the two-instance deck it replaced.
-
-The session's block 1 now holds one instance, X_sw, and runs each point twice: free (RH_<out> open) and
-held (RH_<out> stiff, the output at its pre-edge level through VOH_<out>). Before, a second instance X_hold
-had its outputs tied by an ideal source to that level, with its own input sources and ammeters, in the
-same transient as X_sw. This test rebuilds that two-instance deck as plain ngspice for three block-1 points
-of nand2_1 at tt_025C_1v80 and requires C_held of both within 0.2 % (the issue's limit). C is
-pincap.step_caps's, for both decks.
-
-The three points (pins A, B and A; edges rise, fall, fall; held output high, high, low):
-- A rising in B=1 at the nominal point: the sensitising state, the output would fall, so the hold works
-  against the whole of the output's swing.
-- B falling in A=0 at the nominal point: a non-sensitising state, the output stays high either way; the
-  falling window (upper threshold first) and the other pin, and a held output that the free run barely
-  moves.
-- A falling in B=1, table point at the largest slew and the smallest load: the slowest edge and the
-  lightest load give the largest Miller share, so C_switching and C_held are far apart here and the held
-  run has the most to undo; the output held low.
-"""
+"""C_held of the session against the two-instance deck."""
 
 import os
 import subprocess
 
 import pytest
 
-from yocin import ROOT, jobs, nominal, pincap, session
+from yocin import ROOT, folders, jobs, nominal, pincap, session
 from yocin.waveform import Edge
+
+# The session's block 1 holds one instance, X_sw, and runs each point twice: free (RH_<out> open) and held
+# (RH_<out> stiff, the output at its pre-edge level through VOH_<out>). The deck it replaced had a second
+# instance X_hold, its outputs tied by an ideal source to that level, with its own input sources and ammeters,
+# in the same transient as X_sw. C is pincap.step_caps's, for both decks.
+# The three points (pins A, B and A; edges rise, fall, fall; held output high, high, low):
+# - A rising in B=1 at the nominal point: the sensitising state, the output would fall, so the hold works
+#   against the whole of the output's swing.
+# - B falling in A=0 at the nominal point: a non-sensitising state, the output stays high either way; the
+#   falling window (upper threshold first) and the other pin, and a held output that the free run barely
+#   moves.
+# - A falling in B=1, table point at the largest slew and the smallest load: the slowest edge and the lightest
+#   load give the largest Miller share, so C_switching and C_held are far apart here and the held run has the
+#   most to undo; the output held low.
 
 CELL = "sky130_fd_sc_hd__nand2_1"
 CORNER = "tt_025C_1v80"
-LIMIT = 0.002          # the issue's bound on |C_held(new) - C_held(two-instance)| / C_held(two-instance)
+LIMIT = 0.002          # bound on |C_held(new) - C_held(two-instance)| / C_held(two-instance)
 CAP_POINTS = 2         # table: smallest and largest slew, smallest load and C_max
 # (pin, edge, side state, kind, i, j): i = CAP_POINTS - 1 is the largest slew, j = 0 the smallest load
 POINTS = (("A", "rise", {"B": 1}, "nominal", -1, -1),
@@ -39,7 +35,7 @@ FIELDS = ("w_a", "w_b", "q_sw", "wh_a", "wh_b", "q_hold")
 
 
 def agrees(c, ref):
-    """The issue's criterion: c within LIMIT of ref, relative to ref."""
+    """c within LIMIT of ref, relative to ref."""
     return abs(c - ref) <= LIMIT * ref
 
 
@@ -129,8 +125,8 @@ def pairs(tmp_path_factory):
     k, corner, cell, th = b.kit, b.corner, b.cell, b.th
     vdd = corner.vdd
     with pytest.MonkeyPatch.context() as mp:
-        # the nominal job stores its result under jobs.BUILD: here, not in the project's build/
-        mp.setattr(jobs, "BUILD", tmp / "build")
+        # store the nominal job's result here, not in the project's build/
+        mp.setattr(folders, "BUILD", tmp / "build")
         nom = nominal.obtain(CORNER, run_if_needed=True)
     assert (tmp / "build" / "results" / "nominal" / f"{CORNER}.json").is_file()
     steps = b.steps(nldm_points=2, cap_points=CAP_POINTS)

@@ -1,13 +1,11 @@
-"""Jobs: run and result paths carry job and corner; a result is taken only with a matching fingerprint
-(second review of the plan, case 3: a resumed run must not take an old result as new); the corner's nominal
-job runs first when its result is missing or stale, and its figures are part of each cell's fingerprint."""
+"""Jobs: their results, fingerprints and order."""
 
 import json
 import shutil
 
 import pytest
 
-from yocin import YocinError, jobs, nominal, session
+from yocin import YocinError, folders, jobs, nominal, session
 
 from common import INV, NOMINAL_LOG
 
@@ -24,13 +22,29 @@ def su():
 
 
 def test_paths_carry_job_and_corner():
-    assert jobs.result_path(CORNER, INV).parts[-3:] == ("characterize", CORNER, f"{INV}.json")
-    assert jobs.result_path(CORNER, INV, part="A").parts[-4:] == ("characterize", CORNER, INV, "A.json")
-    assert jobs.run_dir(CORNER, INV, part="line").parts[-4:] == ("characterize", CORNER, INV, "line")
-    assert jobs.result_path(CORNER, INV, "study-fo4").parts[-3] == "study-fo4"
-    assert jobs.run_dir(CORNER, INV, "benchmark").parts[-3:] == ("benchmark", CORNER, INV)
-    assert nominal.result_path(CORNER).parts[-2:] == ("nominal", f"{CORNER}.json")
-    assert nominal.run_dir(CORNER).parts[-2:] == ("nominal", CORNER)
+    assert folders.result_path(CORNER, INV).parts[-3:] == ("characterize", CORNER, f"{INV}.json")
+    assert folders.result_path(CORNER, INV, part="A").parts[-4:] == ("characterize", CORNER, INV, "A.json")
+    assert folders.run_dir(CORNER, INV, part="line").parts[-4:] == ("characterize", CORNER, INV, "line")
+    assert folders.result_path(CORNER, INV, "study-fo4").parts[-3] == "study-fo4"
+    assert folders.run_dir(CORNER, INV, "benchmark").parts[-3:] == ("benchmark", CORNER, INV)
+    assert folders.nominal_result_path(CORNER).parts[-2:] == ("nominal", f"{CORNER}.json")
+    assert folders.nominal_run_dir(CORNER).parts[-2:] == ("nominal", CORNER)
+    assert folders.fo4_run_dir(CORNER).parts[-3:] == ("effort", CORNER, "fo4chain")
+    assert folders.selfload_run_dir(CORNER, INV, "A").parts[-3:] == ("effort", CORNER, f"selfload_{INV}_A")
+
+
+def test_paths_follow_build_when_it_is_repointed(tmp_path, monkeypatch):
+    """The benchmark and the tests point folders.BUILD elsewhere; every path must follow at call time."""
+    def paths():
+        return [folders.result_path(CORNER, INV), folders.run_dir(CORNER, INV, part="A"),
+                folders.nominal_result_path(CORNER), folders.nominal_run_dir(CORNER), folders.fo4_run_dir(CORNER),
+                folders.selfload_run_dir(CORNER, INV, "A")]
+
+    assert all(p.is_relative_to(jobs.ROOT / "build") for p in paths())
+    monkeypatch.setattr(folders, "BUILD", tmp_path)
+    moved = paths()
+    print("repointed:", *(p.relative_to(tmp_path) for p in moved), sep="\n  ")
+    assert all(p.is_relative_to(tmp_path) for p in moved)
 
 
 def test_fingerprint_follows_deck_netlist_and_nominal(su, tmp_path):
@@ -46,8 +60,8 @@ def test_fingerprint_follows_deck_netlist_and_nominal(su, tmp_path):
 
 
 def test_resume_takes_only_a_matching_result(su, tmp_path, monkeypatch):
-    monkeypatch.setattr(jobs, "BUILD", tmp_path)
-    rp = jobs.result_path(CORNER, INV)
+    monkeypatch.setattr(folders, "BUILD", tmp_path)
+    rp = folders.result_path(CORNER, INV)
     rp.parent.mkdir(parents=True)
     ran = []
 
@@ -71,16 +85,16 @@ def test_models_refuse_a_result_of_another_deck(su):
 
 
 def test_characterize_runs_the_nominal_job_first(tmp_path, monkeypatch):
-    """Bad input of the session issue: no nominal result, or a stale one, makes characterize run the
-    nominal job before any cell; a stored matching one is taken; the cell's deck holds its figures."""
-    monkeypatch.setattr(jobs, "BUILD", tmp_path)
+    """No nominal result, or a stale one, makes characterize run the nominal job before any cell; a stored
+    matching one is taken; the cell's deck holds its figures."""
+    monkeypatch.setattr(folders, "BUILD", tmp_path)
     order = []
 
     def fake_nominal(su):
         order.append("nominal")
         res = nom(fingerprint=su.fingerprint, load_nom=7.5e-15)
-        nominal.result_path(CORNER).parent.mkdir(parents=True, exist_ok=True)
-        nominal.result_path(CORNER).write_text(json.dumps(res))
+        folders.nominal_result_path(CORNER).parent.mkdir(parents=True, exist_ok=True)
+        folders.nominal_result_path(CORNER).write_text(json.dumps(res))
         return res
 
     def fake_session(deck, run_dir, steps, cell, progress=None, usage=None):
@@ -95,13 +109,13 @@ def test_characterize_runs_the_nominal_job_first(tmp_path, monkeypatch):
     assert order == ["nominal", run]
     jobs.characterize([INV], CORNER, tmp_path / "lib", jobs=1, simulate_only=True)
     assert order == ["nominal", run, run]                      # the stored result matches: not run again
-    stored = json.loads(nominal.result_path(CORNER).read_text())
-    nominal.result_path(CORNER).write_text(json.dumps(dict(stored, fingerprint="0" * 64)))
+    stored = json.loads(folders.nominal_result_path(CORNER).read_text())
+    folders.nominal_result_path(CORNER).write_text(json.dumps(dict(stored, fingerprint="0" * 64)))
     jobs.characterize([INV], CORNER, tmp_path / "lib", jobs=1, simulate_only=True)
     assert order == ["nominal", run, run, "nominal", run]      # stale: run again first
 
 
 def test_liberty_without_a_nominal_result_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(jobs, "BUILD", tmp_path)
+    monkeypatch.setattr(folders, "BUILD", tmp_path)
     with pytest.raises(YocinError, match="no nominal result"):
         jobs.setup(INV, CORNER)

@@ -1,12 +1,11 @@
-"""The corner's nominal job (architecture 5.5, 5.6; review F2): its RESULT parser on a real log and garbled
-variants, the convergence bound of its receiver-load iterations, and which stored result a session takes."""
+"""The corner's nominal job."""
 
 import json
 import re
 
 import pytest
 
-from yocin import YocinError, jobs, nominal
+from yocin import YocinError, folders, jobs, nominal, waveform
 
 from common import NOMINAL_LOG, INV
 
@@ -19,7 +18,7 @@ def test_parse_real_log():
     assert [it["cr"] for it in r["iterations"]] == [1e-18, 9.82337e-15, 8.71635e-15]
     # the FO4 inv_1 stage rises slower than it falls; its shape samples rise in time
     assert r["slew_nom_rise"] > r["slew_nom_fall"] > 0
-    assert [r[f"sr{p}"] for p in nominal.SHAPE_PCTS] == sorted(r[f"sr{p}"] for p in nominal.SHAPE_PCTS)
+    assert [r[f"sr{p}"] for p in waveform.SHAPE_PCTS] == sorted(r[f"sr{p}"] for p in waveform.SHAPE_PCTS)
     # slew_nom is the last iteration's 20-80 % time, as the deck defines it
     last = r["iterations"][-1]
     assert r["slew_nom_rise"] == pytest.approx(last["r_hi"] - last["r_lo"], rel=1e-4)
@@ -79,7 +78,7 @@ def test_iterations_must_settle(share, fails):
 @pytest.fixture
 def build(tmp_path, monkeypatch):
     """Results under tmp_path; nominal.run replaced by a counter (no ngspice)."""
-    monkeypatch.setattr(jobs, "BUILD", tmp_path)
+    monkeypatch.setattr(folders, "BUILD", tmp_path)
     ran = []
 
     def fake_run(su):
@@ -91,7 +90,7 @@ def build(tmp_path, monkeypatch):
 
 
 def store(res):
-    p = nominal.result_path(CORNER)
+    p = folders.nominal_result_path(CORNER)
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(res if isinstance(res, str) else json.dumps(res))
 

@@ -1,16 +1,4 @@
-"""Benchmark (not a timed test): where a characterisation's time goes, one thread per ngspice run.
-
-Per cell, one session at a time: wall time, transients, ngspice's own model load time and analysis time (its
-`rusage` lines), the session's overhead (the rest) and peak memory; the corner's nominal job on its own line,
-run first; one block-3 transient of a cell in its session against the same transient in a lean deck that
-holds nothing but X_sw, its sources and its load. Then every cell in pin groups side by side (review F11):
-all jobs in one pool, longest first, each job's transients, model load, analysis, CPU and wall, the cells'
-records against their one session's, and CI's critical path (the longest job after the nominal job) before
-and after. Everything runs afresh under build/benchmark/ (jobs.BUILD points there for the run), so no result
-a user relies on is overwritten and nothing under lib/ is touched. Budgets: architecture section 7.
-
-ngspice's times are its own clock: user CPU seconds of its process (getrusage), not wall time.
-"""
+"""Benchmark: where a characterisation's time goes."""
 
 from __future__ import annotations
 
@@ -26,17 +14,17 @@ import time
 from pathlib import Path
 
 from yocin import ROOT, YocinError
-from yocin import cells as cellmod, session
+from yocin import cells as cellmod, folders, session
 from yocin.waveform import Edge
 
 JOB = "benchmark"
 JOB_GROUPS = "benchmark-groups"   # the pin-group run's own results, beside the one-session ones
-LONGEST_MAX = 0.40   # target (pin-group issue): the longest job at most 40 % of a221oi_2's one-session wall
+LONGEST_MAX = 0.40   # target: the longest job at most 40 % of a221oi_2's one-session wall
 LOAD_MAX = 0.03      # target: model loads under 3 % of the pin-group run's CPU time
 A221 = "sky130_fd_sc_hd__a221oi_2"
 NAND2 = "sky130_fd_sc_hd__nand2_1"
-# wall minutes a Liberty session of one cell at one corner may take: architecture 7 (inv_1, nand2_1; fa_1,
-# sdfxtp_1, the largest) and the nand4_1/a221oi_2 issue (nand4_1, a221oi_2); a cell without one is an error
+# wall minutes a Liberty session of one cell at one corner may take: architecture 7 for inv_1, nand2_1, fa_1 and
+# sdfxtp_1 (the largest), and their own for nand4_1 and a221oi_2; a cell without one is an error
 BUDGET_MIN = {"sky130_fd_sc_hd__inv_1": 5.0, NAND2: 5.0, "sky130_fd_sc_hd__nand4_1": 10.0,
               "sky130_fd_sc_hd__a221oi_2": 20.0, "sky130_fd_sc_hd__fa_1": 30.0, "sky130_fd_sc_hd__sdfxtp_1": 30.0}
 BUDGET_MB = 300.0     # architecture 7: ngspice memory a process
@@ -223,7 +211,7 @@ def marked_run(deck: str, run_dir: Path, su, cell: str) -> dict:
 def within_budget(cell: str, wall_s: float, rss_mb: float) -> bool:
     """A session within its cell's wall budget (BUDGET_MIN) and BUDGET_MB; a cell without a budget fails."""
     if cell not in BUDGET_MIN:
-        raise YocinError(f"{cell}: no wall budget in architecture 7 or its issue (benchmark.BUDGET_MIN)")
+        raise YocinError(f"{cell}: no wall budget (benchmark.BUDGET_MIN)")
     return wall_s <= BUDGET_MIN[cell] * 60 and rss_mb <= BUDGET_MB
 
 
@@ -237,7 +225,7 @@ def bench(args) -> str:
         raise YocinError(f"the lean-deck comparison needs {args.lean_cell} among --cells")
     if args.repeat < 1:
         raise YocinError("--repeat: at least one lean and one marked run")
-    out = jobs.BUILD / "lib"
+    out = folders.BUILD / "lib"
     load = [os.getloadavg()[0]]
 
     # the corner's nominal job first, on its own clock: sessions take its result and never run it
@@ -256,7 +244,7 @@ def bench(args) -> str:
         cpu1, rss = _children()
         su = jobs.setup(cell, corner, job=JOB, nominal=nom, group=pins)
         where = f"{cell} session"
-        log = (jobs.run_dir(corner, cell, JOB, su.part) / "session.log").read_text()
+        log = (folders.run_dir(corner, cell, JOB, su.part) / "session.log").read_text()
         n = session.transients(su.steps)
         if finished(log) != n:
             raise YocinError(f"{where}: {finished(log)} transients finished in its log, the plan counts {n}")
@@ -266,8 +254,8 @@ def bench(args) -> str:
 
     # block 3: the lean deck, then the session as it ran with rusage lines around block 3
     su = jobs.setup(args.lean_cell, corner, job=JOB, nominal=nom, group=tuple(cellmod.get_cell(args.lean_cell).inputs))
-    run_dir = jobs.run_dir(corner, args.lean_cell, JOB, su.part)
-    res = json.loads(jobs.result_path(corner, args.lean_cell, JOB).read_text())
+    run_dir = folders.run_dir(corner, args.lean_cell, JOB, su.part)
+    res = json.loads(folders.result_path(corner, args.lean_cell, JOB).read_text())
     n3 = sum(s.block == 3 for s in su.steps)
     lean_text, deck = lean_deck(su, res, run_dir), marked((run_dir / "session.sp").read_text())
     leans, sessions = [], []
@@ -294,7 +282,7 @@ def groups_run(args, nom: dict) -> dict:
     corner = args.corner
     cpu0, _ = _children()
     t0 = time.time()
-    jobs.characterize(args.cells, corner, jobs.BUILD / "lib-groups", jobs=args.jobs, job=JOB_GROUPS)
+    jobs.characterize(args.cells, corner, folders.BUILD / "lib-groups", jobs=args.jobs, job=JOB_GROUPS)
     wall = time.time() - t0
     cpu1, _ = _children()
     parts, equal = [], {}
@@ -302,14 +290,14 @@ def groups_run(args, nom: dict) -> dict:
         cp, res = jobs.stored_cell(cell, corner, JOB_GROUPS)
         for name, su in cp.parts.items():
             where = f"{cell}/{name}"
-            log = (jobs.run_dir(corner, cell, JOB_GROUPS, name) / "session.log").read_text()
+            log = (folders.run_dir(corner, cell, JOB_GROUPS, name) / "session.log").read_text()
             n = session.transients(su.steps)
             if finished(log) != n:
                 raise YocinError(f"{where}: {finished(log)} transients finished in its log, the plan counts {n}")
             use = res["usage"][name]
             parts.append(dict(cell=cell, part=name, n=n, cpu=use["cpu_s"], rss=use["rss_mb"], start=use["start"] - t0,
                               end=use["end"] - t0, wall=use["end"] - use["start"], **session_times(log, where)))
-        one = json.loads(jobs.result_path(corner, cell, JOB).read_text())["steps"]
+        one = json.loads(folders.result_path(corner, cell, JOB).read_text())["steps"]
         equal[cell] = records_equal(one, res["steps"])
     return dict(wall=wall, cpu=cpu1 - cpu0, parts=parts, equal=equal)
 
@@ -537,14 +525,13 @@ def liberty_changes(commit: str, corner: str, cells: list[str]) -> list[str]:
 
 
 def run(args) -> int:
-    from yocin import jobs
-    build = jobs.BUILD
-    # the benchmark's own tree: its nominal run must not replace the result a user's sessions take
-    jobs.BUILD = ROOT / "build" / "benchmark"
+    build = folders.BUILD
+    # run in the benchmark's own tree: its nominal run must not replace the result a user's sessions take
+    folders.BUILD = ROOT / "build" / "benchmark"
     try:
         text = bench(args)
     finally:
-        jobs.BUILD = build
+        folders.BUILD = build
     print(text)
     if args.report:
         Path(args.report).write_text(text)

@@ -1,20 +1,4 @@
-"""Logical effort from the session's block 2 effort sweep (architecture 5.8, R3).
-
-Sweep: per arc, sensitising side state and input edge, input at slew_nom of that edge, loads
-CL = h x C_in for h in session.EFFORT_H, C_in = the related pin's capacitance (Liberty's capacitance: the
-mean over both edges and the sensitising states at the nominal point, from block 1). Delay: the input's
-crossing of its input threshold to the output's crossing of its output threshold (the header's), keyed by
-the OUTPUT edge as Liberty's cell_rise / cell_fall are.
-Fit: least squares d(h) = a + b h per output edge and on the edge mean d_mean(h) = (d_rise + d_fall) / 2;
-residual = max over the sweep of |d - (a + b h)| / d. A fit of fewer than MIN_POINTS points or with a
-residual above MAX_RESIDUAL writes no figure: the input stands on signoff/pending with it.
-Slowest sensitising state: the one whose edge-mean fit has the largest slope b (the weakest drive per unit
-of load, the largest g); ties keep the first in side-state order.
-Figures: tau = b(inv_1), per edge and on the mean; g = b(gate) / tau; p = a(gate) / tau; p_inv = a(inv_1) / tau.
-Second simulations: the FO4 delay of inv_1's middle stage in a five-stage FO4 inv_1 chain
-(benches/fo4chain.sp.j2), per output edge, against tau (4 + p_inv) of the same edge, within FO4_BOUND; and
-SELFLOAD's input driving copies of its own pin (yocin.selfload), slope and intercept against its g and p.
-"""
+"""Logical effort from the effort sweep."""
 
 from __future__ import annotations
 
@@ -28,7 +12,7 @@ from pathlib import Path
 import jinja2
 
 from yocin import ROOT, YocinError, git_state, pending_keys
-from yocin import session, timing, waveform
+from yocin import folders, session, timing, waveform
 
 INV = "sky130_fd_sc_hd__inv_1"
 MIN_POINTS = 4          # a line through fewer points is no fit (architecture 8)
@@ -110,7 +94,9 @@ def c_in(caps: dict, pin: str) -> float:
 
 def sweeps(cell, steps, results: dict[int, dict], caps: dict, nominal: dict, vdd: float) -> list[Sweep]:
     """The effort sweeps of one session, one per arc and sensitising state. Each point's load must be
-    h x C_in and its slew slew_nom of its input edge, as the deck was to compute them."""
+    h x C_in and its slew slew_nom of its input edge, as the deck was to compute them. A delay runs from the
+    input's input threshold to the output's output threshold, keyed by the output edge as Liberty's cell_rise
+    and cell_fall are."""
     pts: dict = {}
     for s in steps:
         if s.kind != "effort":
@@ -145,7 +131,8 @@ def sweeps(cell, steps, results: dict[int, dict], caps: dict, nominal: dict, vdd
 
 
 def slowest(cands: list[tuple[Sweep, dict[str, Fit]]], where: str) -> tuple[Sweep, dict[str, Fit]]:
-    """The sweep whose edge-mean fit has the largest slope b; ties keep the first in side-state order."""
+    """The sweep whose edge-mean fit has the largest slope b (the weakest drive per unit of load, the largest
+    g); ties keep the first in side-state order."""
     if not cands:
         raise YocinError(f"{where}: no effort sweep")
     cands = sorted(cands, key=lambda c: c[0].k)
@@ -312,11 +299,11 @@ def fo4_check(fo4: dict, tp: dict) -> dict:
 
 
 def run_fo4(corner_name: str, nominal: dict) -> dict:
-    from yocin import jobs, kit as kitmod
+    from yocin import kit as kitmod
     kit = kitmod.load_kit()
     corner = kitmod.corner(corner_name)
     th = waveform.Thresholds.from_header(kit.header())
-    rd = jobs.BUILD / "runs" / "effort" / corner_name / "fo4chain"
+    rd = folders.fo4_run_dir(corner_name)
     deck = fo4_render(corner, th, nominal, kit.models, ROOT / "netlists" / f"{INV}.spice", kit.supplies,
                       run_dir=rd)
     where = f"FO4 chain at {corner_name}"

@@ -1,21 +1,4 @@
-"""Jobs: one ngspice process and one run folder each (architecture 5.4).
-
-A cell is characterised in pin groups (review F11), by default one pin a group: first its line job, block 2's
-C_max line alone (it spans every pin's arcs), then one session a group, whose deck takes the line's C_max,
-tra and trb over exactly. A cell of one group runs as one session, the line inside. Every job of every cell
-goes into one pool (`--jobs`), the longest ready job first by its plan's transients; a cell's groups are
-ready once its line job is done. A session's numbers do not depend on which pins share its process, so the
-cell's stored result, the merge of its parts' results, equals that of one session.
-
-Paths: a part's run folder build/runs/<job>/<corner>/<cell>/<part>/ and result
-build/results/<job>/<corner>/<cell>/<part>.json; the cell's merged result build/results/<job>/<corner>/<cell>.json,
-each written to a temporary name and renamed (a bench job, one session: build/runs/<job>/<corner>/<cell>/).
-Each result carries a fingerprint of its deck, netlists, models, cell description and ngspice version, and
-the cell's result one a part: `--resume` takes a part's result only when its fingerprint matches (second
-design review, case 3), and runs the rest. The corner's nominal job (yocin.nominal) runs first when its
-result is missing or of another fingerprint; each deck holds its figures, so a fingerprint follows the
-nominal result (and a group's, the line result) it was run with.
-"""
+"""Cell jobs and their pool."""
 
 from __future__ import annotations
 
@@ -27,11 +10,10 @@ from pathlib import Path
 from typing import Callable
 
 from yocin import ROOT, YocinError, pending_keys
-from yocin import capmodel, cells as cellmod, kit as kitmod, liberty, nominal as nominalmod, pincap, session, timing
+from yocin import capmodel, cells as cellmod, folders, kit as kitmod, liberty, nominal as nominalmod, pincap
+from yocin import session, timing
+from yocin.folders import JOB
 from yocin.waveform import Edge, Thresholds
-
-BUILD = ROOT / "build"
-JOB = "characterize"
 
 
 def default_jobs() -> int:
@@ -111,24 +93,12 @@ def setup(cell_name: str, corner_name: str, netlist_dir: Path | None = None, sha
         part = session.group_name(group) if group else session.LINE
         if line is not None or not group:
             steps = session.share(steps, group)
-    deck = b.deck(nominal, netlist_dir, shape=shape, run_dir=run_dir(corner_name, cell_name, job, part), plan=plan,
-                  method=method, reltol=reltol, group=group, line=line)
+    deck = b.deck(nominal, netlist_dir, shape=shape, run_dir=folders.run_dir(corner_name, cell_name, job, part),
+                  plan=plan, method=method, reltol=reltol, group=group, line=line)
     nl = netlist_dir / f"{cell_name}.spice"
     fp = session.fingerprint(deck, nl.read_text(), session.tree_hash(b.kit.models.parent), repr(b.cell),
                              session.ngspice_version())
     return Setup(b.cell, b.corner, b.kit, b.header, b.th, steps, deck, fp, nominal, job, shape, part)
-
-
-def result_path(corner: str, cell: str, job: str = JOB, part: str = "") -> Path:
-    """A cell's result (part ""), or one part's of a cell in pin groups."""
-    if part:
-        return BUILD / "results" / job / corner / cell / f"{part}.json"
-    return BUILD / "results" / job / corner / f"{cell}.json"
-
-
-def run_dir(corner: str, cell: str, job: str = JOB, part: str = "") -> Path:
-    d = BUILD / "runs" / job / corner / cell
-    return d / part if part else d
 
 
 def store(rp: Path, res: dict) -> None:
@@ -141,7 +111,7 @@ def store(rp: Path, res: dict) -> None:
 
 def simulate(su: Setup, resume: bool, progress=None) -> dict:
     """Run the job (or take a matching result when resuming) and store its result."""
-    rp = result_path(su.corner.name, su.cell.name, su.job, su.part)
+    rp = folders.result_path(su.corner.name, su.cell.name, su.job, su.part)
     if resume and rp.is_file():
         old = json.loads(rp.read_text())
         if old.get("fingerprint") == su.fingerprint:
@@ -150,8 +120,8 @@ def simulate(su: Setup, resume: bool, progress=None) -> dict:
             return old
     where = f"{su.cell.name}/{su.part}" if su.part else su.cell.name
     usage: dict = {}
-    by_id, line = session.run(su.deck, run_dir(su.corner.name, su.cell.name, su.job, su.part), su.steps, where,
-                              progress, usage)
+    by_id, line = session.run(su.deck, folders.run_dir(su.corner.name, su.cell.name, su.job, su.part), su.steps,
+                              where, progress, usage)
     nom = {k: su.nominal[k] for k in nominalmod.NOM_FIELDS}
     # usage: the run's own clock and CPU (session.run_ngspice), which the benchmark reads; no figure uses it
     res = dict(job=su.job, cell=su.cell.name, corner=su.corner.name, part=su.part, fingerprint=su.fingerprint,
@@ -209,7 +179,9 @@ class CellPlan(CellAt):
 
     def merge(self, results: dict[str, dict]) -> dict:
         """The cell's result from its parts' results. A part whose result is missing, of another fingerprint
-        (foreign) or not its share of the plan, each step once (failed or garbled), fails the cell, naming it."""
+        (foreign) or not its share of the plan, each step once (failed or garbled), fails the cell, naming it.
+        A session's numbers do not depend on which pins share its process, so the merge equals one session's
+        result."""
         names = ([] if self.one_session else [session.LINE]) + [session.group_name(g) for g in self.groups]
         steps: dict[str, dict] = {}
         for n in names:
@@ -258,7 +230,7 @@ def stored_cell(cell_name: str, corner_name: str, job: str = JOB) -> tuple[CellP
     """A cell's stored result (no simulation) with the plan that made it: the pin groups it names, each part's
     deck rendered again (a group's with the stored line figures) and its fingerprint compared. A missing
     result, or one of another deck, netlist, model or ngspice, fails."""
-    rp = result_path(corner_name, cell_name, job)
+    rp = folders.result_path(corner_name, cell_name, job)
     if not rp.is_file():
         raise YocinError(f"{cell_name} at {corner_name}: no stored result {rp}; run yocin characterize")
     res = json.loads(rp.read_text())
@@ -409,7 +381,7 @@ def characterize(cells: list[str], corner: str, out: Path, jobs: int, resume: bo
             continue
         try:
             res = cp.merge(results[cp.cell.name])
-            store(result_path(corner, cp.cell.name, job), res)
+            store(folders.result_path(corner, cp.cell.name, job), res)
             if not simulate_only:
                 written.append(write_models(cp, res, out))
         except YocinError as e:

@@ -1,13 +1,4 @@
-"""The corner's nominal job: block 0, FO4 inv_1, once a corner (architecture 5.5, 5.6; review F2).
-
-slew_nom_rise / slew_nom_fall = the FO4 inv_1 stage's output transitions between the header's slew
-thresholds; load_nom = 4 x C(inv_1 A), the four receivers' charge over swing, mean of both edges; and the
-stage's edge shape at 10 % steps, for the edge-shape study. The receivers' load is iterated a fixed number
-of times; the last iteration must have run with a load within FO4_CONVERGED of the load_nom it gave.
-Run folder build/runs/nominal/<corner>/, result build/results/nominal/<corner>.json with a fingerprint of
-its deck, the inv_1 netlist, the models and ngspice. A cell session reads this result and never measures
-block 0 itself; it takes a result only of its own corner and of the fingerprint the deck has now.
-"""
+"""The corner's nominal job."""
 
 from __future__ import annotations
 
@@ -18,17 +9,17 @@ from pathlib import Path
 import jinja2
 
 from yocin import ROOT, YocinError
-from yocin import session, waveform
+from yocin import folders, session, waveform
 
 DECK = ROOT / "decks" / "nominal.sp.j2"
-JOB = "nominal"
 INV = "sky130_fd_sc_hd__inv_1"
 FO4_SLEW = 100e-12          # slew of the ramp into the FO4 shaping stage; the measured stage sees XF1's edge
 FO4_ITERATIONS = 3          # receiver load iterations (a limit by count)
 FO4_CONVERGED = 0.02        # the last iteration's load within 2 % of the load_nom it gives
-SHAPE_PCTS = (10, 20, 30, 40, 50, 60, 70, 80, 90)
 ITER_FIELDS = ("cr", "r_lo", "r_hi", "q_r", "f_hi", "f_lo", "q_f") + tuple(
-    f"s{e}{p}" for p in SHAPE_PCTS for e in "rf")
+    f"s{e}{p}" for p in waveform.SHAPE_PCTS for e in "rf")
+# slew_nom: the FO4 inv_1 stage's output transitions between the slew thresholds; load_nom: 4 x C(inv_1 A),
+# the four receivers' charge over the swing, mean of both edges
 NOM_FIELDS = ("slew_nom_rise", "slew_nom_fall", "load_nom")
 
 
@@ -37,16 +28,6 @@ class Setup:
     corner: object
     deck: str
     fingerprint: str
-
-
-def result_path(corner: str) -> Path:
-    from yocin import jobs
-    return jobs.BUILD / "results" / JOB / f"{corner}.json"
-
-
-def run_dir(corner: str) -> Path:
-    from yocin import jobs
-    return jobs.BUILD / "runs" / JOB / corner
 
 
 def render(corner, th, models: Path, netlist: Path, supplies: dict[str, str], run_dir: Path | None = None,
@@ -67,8 +48,8 @@ def render(corner, th, models: Path, netlist: Path, supplies: dict[str, str], ru
     return env.get_template(DECK.name).render(
         corner=corner, models=str(models), include=session.include_path(netlist, run_dir), reltol=reltol,
         inst=inst, vdd=g(vdd), v=v, t_start=session.T_START, fo4_ramp=FO4_SLEW / rise.frac,
-        iterations=FO4_ITERATIONS, shape_pcts=SHAPE_PCTS,
-        level={p: g(vdd * p / 100) for p in SHAPE_PCTS})
+        iterations=FO4_ITERATIONS, shape_pcts=waveform.SHAPE_PCTS,
+        level={p: g(vdd * p / 100) for p in waveform.SHAPE_PCTS})
 
 
 def setup(corner_name: str) -> Setup:
@@ -77,7 +58,7 @@ def setup(corner_name: str) -> Setup:
     corner = kitmod.corner(corner_name)
     th = waveform.Thresholds.from_header(kit.header())
     netlist = ROOT / "netlists" / f"{INV}.spice"
-    deck = render(corner, th, kit.models, netlist, kit.supplies, run_dir=run_dir(corner_name))
+    deck = render(corner, th, kit.models, netlist, kit.supplies, run_dir=folders.nominal_run_dir(corner_name))
     fp = session.fingerprint(deck, netlist.read_text(), session.tree_hash(kit.models.parent),
                              session.ngspice_version())
     return Setup(corner, deck, fp)
@@ -122,9 +103,9 @@ def parse(text: str, where: str) -> dict:
 def run(su: Setup) -> dict:
     """Run the nominal job and store its result (temporary name, then rename)."""
     name = su.corner.name
-    text = session.run_ngspice(su.deck, run_dir(name), "nominal", f"nominal job {name}")
-    res = dict(job=JOB, corner=name, fingerprint=su.fingerprint, **parse(text, f"nominal job {name}"))
-    rp = result_path(name)
+    text = session.run_ngspice(su.deck, folders.nominal_run_dir(name), "nominal", f"nominal job {name}")
+    res = dict(job=folders.NOMINAL, corner=name, fingerprint=su.fingerprint, **parse(text, f"nominal job {name}"))
+    rp = folders.nominal_result_path(name)
     rp.parent.mkdir(parents=True, exist_ok=True)
     tmp = rp.with_suffix(".json.tmp")
     tmp.write_text(json.dumps(res) + "\n")
@@ -134,7 +115,7 @@ def run(su: Setup) -> dict:
 
 def stored(su: Setup) -> dict | None:
     """The stored result when it is of this corner and this fingerprint, else None."""
-    rp = result_path(su.corner.name)
+    rp = folders.nominal_result_path(su.corner.name)
     if not rp.is_file():
         return None
     try:
@@ -154,5 +135,5 @@ def obtain(corner: str, run_if_needed: bool) -> dict:
         return res
     if not run_if_needed:
         raise YocinError(f"{corner}: no nominal result of this deck, netlist, models and ngspice "
-                         f"({result_path(corner)}); run yocin characterize")
+                         f"({folders.nominal_result_path(corner)}); run yocin characterize")
     return run(su)

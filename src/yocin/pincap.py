@@ -1,24 +1,19 @@
-"""Pin capacitance from the session's block 1 (architecture 5.6).
-
-Definition: C = Q / ((upper - lower)/100 * vdd), Q = the integral of the pin's own source current over
-[t_a, t_b], the input's crossings of the header's slew thresholds in the order the edge meets them
-(rise: lower then upper; fall: upper then lower). Edge rise = input rising (rise_capacitance).
-Charge flows into the pin on a rising input and out of it on a falling one: the sign is checked before
-any absolute value, and so is t_a < t_b (a reversed integ window gives 0 in ngspice, with no error).
-Miller = C(switching) - C(held), signed: X_sw drives its load, X_hold has its outputs tied to their
-pre-edge level.
-"""
+"""Pin capacitance from block 1."""
 
 from __future__ import annotations
 
-from yocin import YocinError, first_largest
+from yocin import YocinError, first_largest, session
 from yocin.waveform import RAIL
 
 
 def capacitance(q: float, t_a: float, t_b: float, edge: str, frac: float, vdd: float, where: str) -> float:
-    """C in farads from the charge over the window; fails on a reversed window or a wrong sign."""
+    """C = |Q| / ((upper - lower) / 100 x vdd) in farads, Q the pin's own source charge over [t_a, t_b], the
+    input's crossings of the slew thresholds in the order the edge meets them; fails on a reversed window or a
+    wrong sign."""
+    # check the window first: a reversed integ window gives 0 in ngspice, with no error
     if not t_a < t_b:
         raise YocinError(f"{where}: window reversed or empty (t_a {t_a:.4e} s >= t_b {t_b:.4e} s)")
+    # check the sign before any absolute value: charge flows into the pin on a rising input, out on a falling one
     if edge == "rise" and not q > 0:
         raise YocinError(f"{where}: rising input drew charge {q:.4e} C, not into the pin")
     if edge == "fall" and not q < 0:
@@ -32,9 +27,10 @@ def capacitance(q: float, t_a: float, t_b: float, edge: str, frac: float, vdd: f
 
 
 def step_caps(rec: dict, edge: str, frac: float, vdd: float, where: str) -> tuple[float, float, float]:
-    """(C_switching, C_held, Miller) in farads for one block-1 step record. The held run ties each output to
-    its level before the edge, so the free run must find every output there (v_pre, the largest distance,
-    within RAIL of vdd): a state that leaves an output floating or between the rails fails the step."""
+    """(C_switching, C_held, Miller = C_switching - C_held, signed) in farads for one block-1 step record. X_sw
+    drives its load, X_hold ties each output to its level before the edge, so the free run must find every
+    output there (v_pre, the largest distance, within RAIL of vdd): a state that leaves an output floating or
+    between the rails fails the step."""
     if not rec["v_pre"] <= RAIL * vdd:
         raise YocinError(f"{where}: an output sits {rec['v_pre']:.3f} V from its pre-edge rail before the edge "
                          f"(more than {RAIL:.0%} of vdd): floating or between the rails, so the held run "
@@ -63,7 +59,6 @@ def build(cell, steps, results: dict[int, dict], frac: dict[str, float], vdd: fl
 
     Returns {pin: {edge: {...}}, with figures in farads and seconds; the caller converts units.
     """
-    from yocin import session
     F = 1e15
     out: dict = {}
     tables: dict = {}

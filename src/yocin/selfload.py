@@ -1,20 +1,4 @@
-"""Second simulation of logical effort on a gate (second design review, case 2): one input of one cell
-drives n copies of its own input pin.
-
-Driver: one instance of the cell, its input pin ramped by the library's ramp at slew_nom of the input edge
-(rising at session.T_START, falling SETTLE after the rise's end), its other inputs at DC in the arc's
-slowest sensitising side state (the effort row's `state`). Receivers: n copies of the cell, the driver's
-output on their same pin, their other inputs at the same side state, so that their outputs switch as in
-the session's pin capacitance (whose C_in holds the Miller part of a switching output); each receiver's
-output is loaded by the corner's load_nom. One deck per n (benches/selfload.sp.j2) holds only the
-instances it measures. Delay: the input's crossing of its input threshold to the driver output's crossing
-of its output threshold, keyed by the OUTPUT edge as Liberty and yocin.effort key it; output transition
-between the slew thresholds.
-Figures per output edge and on the edge mean d_mean = (d_rise + d_fall) / 2, with (lo, hi) = FANOUTS:
-slope = (d(hi) - d(lo)) / (hi - lo), intercept = d(lo) - lo x slope; g2 = slope / tau, p2 = intercept / tau
-with the same edge's tau (effort.taus). Check: g2 against the effort row's g within G_BOUND and p2 against
-its p within P_BOUND, each on its own; an edge without tau or without the row's figure is not compared.
-"""
+"""A gate driving copies of its own input."""
 
 from __future__ import annotations
 
@@ -24,7 +8,7 @@ import jinja2
 
 from yocin import ROOT, YocinError
 from yocin import cells as cellmod
-from yocin import session, waveform
+from yocin import folders, session, waveform
 
 DECK = ROOT / "benches" / "selfload.sp.j2"
 FANOUTS = (2, 6)        # receivers per deck: the slope's two points
@@ -53,7 +37,9 @@ def arc_state(cell, row: dict) -> cellmod.State:
 
 def render(corner, th, nominal: dict, models: Path, netlist: Path, supplies: dict[str, str], cell_name: str,
            row: dict, n: int, run_dir: Path | None = None, reltol: float = session.REFTOL) -> str:
-    """The deck of one fan-out n: the driver and n receivers, nothing idle."""
+    """The deck of one fan-out n: the driver and n receivers, nothing idle. The receivers' other inputs stand
+    at the row's side state, so that their outputs switch as in the session, whose C_in holds the Miller part
+    of a switching output; each receiver's output carries load_nom."""
     if n not in FANOUTS:
         raise YocinError(f"selfload: fan-out {n} is none of {FANOUTS}")
     cell = cellmod.get_cell(cell_name)
@@ -154,21 +140,16 @@ def check(sim: dict, row: dict, tp: dict) -> dict:
     return out
 
 
-def run_dir(corner_name: str, cell_name: str, pin: str) -> Path:
-    from yocin import jobs
-    return jobs.BUILD / "runs" / "effort" / corner_name / f"selfload_{cell_name}_{pin}"
-
-
 def run(corner_name: str, cell_name: str, row: dict, nominal: dict, rd: Path | None = None) -> dict:
-    """Render and run the deck of each fan-out in rd (default run_dir()), one ngspice process at a time;
-    {n: parse()}."""
+    """Render and run the deck of each fan-out in rd (default folders.selfload_run_dir), one ngspice process at
+    a time; {n: parse()}."""
     from yocin import kit as kitmod
     if row["cell"] != cell_name:
         raise YocinError(f"selfload: the row is of {row['cell']}, not {cell_name}")
     kit = kitmod.load_kit()
     corner = kitmod.corner(corner_name)
     th = waveform.Thresholds.from_header(kit.header())
-    rd = rd or run_dir(corner_name, cell_name, row["pin"])
+    rd = rd or folders.selfload_run_dir(corner_name, cell_name, row["pin"])
     netlist = ROOT / "netlists" / f"{cell_name}.spice"
     sim = {}
     for n in FANOUTS:

@@ -1,16 +1,4 @@
-"""A characterisation session: the plan of its measured points, the rendered deck, the ngspice run and its
-RESULT lines.
-
-One session is one ngspice process for one (cell, corner, pin group) (architecture 5.4). The deck is
-decks/session.sp.j2: its grids, pins, edges, side states and arcs are loops of ngspice's control language,
-and every measured point prints one line `RESULT block=B pin=P [out=O] edge=E state=K i=I j=J key=value ...`.
-build_steps lists the same points in Python, keyed by (block, pin, out, edge, state, i, j); the parser maps
-each line to its point. A cell runs in one session, or in pin groups (review F11): its line job first (block
-2's C_max line, which spans the pins), then a session a group that takes the line's figures over exactly
-(split, the plan's share of each). A missing, repeated, unknown or short line, an empty or non-numeric value, an
-ngspice `Error` line or a non-zero exit fails the session, naming cell, pin, edge, state, slew and load.
-The corner's nominal point comes from its nominal job (yocin.nominal); the session never measures it.
-"""
+"""A characterisation session."""
 
 from __future__ import annotations
 
@@ -72,6 +60,8 @@ EXACT_RE = re.compile(r"^(cmax|tra|trb) = (\S+)$")
 EXACT_TOL = 1e-5         # an exact figure and its 6-digit RESULT value agree this closely, or the print is garbled
 
 
+# The deck prints one line a measured point, `RESULT block=B pin=P [out=O] edge=E state=K i=I j=J key=value ...`.
+# build_steps lists the same points in deck order, and parse maps each line to its point.
 @dataclass
 class Step:
     """One measured point of the session, as its RESULT line names it."""
@@ -438,7 +428,6 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
     line None: the cell's line job. group a tuple of pins and line the line job's figures (LINE_FIGURES as
     floats, and its fingerprint): that pin group's session."""
     from yocin import cells as cellmod
-    from yocin.nominal import SHAPE_PCTS
 
     if shape not in (None, "fo4"):
         raise YocinError(f"edge shape {shape!r} is neither the ramp (None) nor fo4")
@@ -487,7 +476,7 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
                           vout=g(ed.v_threshold_out)))
     shp = None
     if shape == "fo4":
-        shp = {e: edge_shape(nominal, e, vdd, SHAPE_PCTS) for e in EDGES}
+        shp = {e: edge_shape(nominal, e, vdd, waveform.SHAPE_PCTS) for e in EDGES}
         shp["last"] = shp["rise"]["last"]
     env = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
                              loader=jinja2.FileSystemLoader(str(DECK.parent)))
@@ -619,7 +608,8 @@ def one_record(text: str, where: str, what: str, block: str, names: tuple) -> di
 
 
 def parse(text: str, steps: list[Step], cell: str) -> tuple[dict[int, dict], dict]:
-    """Measured values by step id, and the session's C_max line figures. Fails on anything amiss."""
+    """Measured values by step id, and the session's C_max line figures. A missing, repeated, unknown or short
+    line, an empty or non-numeric value or an ngspice Error line fails, naming the point."""
     plan = {s.key(): s for s in steps}
     if len(plan) != len(steps):
         raise YocinError(f"{cell}: the plan names a point twice")

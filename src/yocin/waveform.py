@@ -1,9 +1,4 @@
-"""Input edges: the library's driver waveform, a straight ramp (architecture 5.5).
-
-The kit header declares normalized_driver_waveform "ramp": the input goes linearly from one rail to
-the other, and its slew is the time between the slew thresholds, so the full swing takes
-slew / ((upper - lower) / 100). yocin's Liberty declares the same ramp.
-"""
+"""Input edges and their thresholds."""
 
 from __future__ import annotations
 
@@ -12,6 +7,9 @@ from dataclasses import dataclass
 # an output is at a rail when within RAIL of vdd of it (signoff's logic check reads levels so): a held run's
 # pre-edge level and a step's settled end
 RAIL = 0.10
+
+# sample the FO4 stage's edge shape at these percent of the swing (the nominal job and the fo4 shape study)
+SHAPE_PCTS = (10, 20, 30, 40, 50, 60, 70, 80, 90)
 
 
 @dataclass(frozen=True)
@@ -35,6 +33,8 @@ class Thresholds:
                    h.output_threshold_pct_rise, h.output_threshold_pct_fall)
 
 
+# The kit header declares normalized_driver_waveform "ramp": an input goes linearly from rail to rail, its
+# slew the time between the slew thresholds. yocin's Liberty declares the same ramp.
 class Edge:
     """One edge of a signal: levels, thresholds in volts, and its window in crossing order."""
 

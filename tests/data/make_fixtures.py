@@ -1,21 +1,10 @@
-"""Generator of the session fixtures in tests/data (run by hand after a deck change; not part of the tests):
-
-    PYTHONPATH=src python tests/data/make_fixtures.py
-
-nominal_tt_025C_1v80.txt: the RESULT lines of the nominal job at tt_025C_1v80.
-session_inv_1_2x2.txt: the RESULT lines (and the C_max line's three figures at 17 digits) of an inv_1 session at
-tt_025C_1v80 with nldm_points=2, cap_points=2, rendered with that nominal result (its figures are in the file's
-header).
-bench_<cell>_tt_025C_1v80.txt: the RESULT lines of the bench job (plan "bench", reference numerics) of inv_1
-and of nand2_1 at tt_025C_1v80, rendered with that nominal result.
-Each file starts with comment lines naming this generator; the runs go to a temporary folder.
-"""
+"""Session fixtures for the tests."""
 
 import sys
 import tempfile
 from pathlib import Path
 
-from yocin import jobs, nominal, session
+from yocin import folders, jobs, nominal, session
 
 CORNER = "tt_025C_1v80"
 INV = "sky130_fd_sc_hd__inv_1"
@@ -28,9 +17,14 @@ def result_lines(text: str) -> list[str]:
     return [ln.strip() for ln in text.splitlines() if ln.startswith("RESULT") or session.EXACT_RE.match(ln.strip())]
 
 
+# Run by hand after a deck change, from the project root: PYTHONPATH=src python tests/data/make_fixtures.py.
+# It writes nominal_tt_025C_1v80.txt (the nominal job), session_inv_1_2x2.txt (an inv_1 session with
+# nldm_points=2, cap_points=2, rendered with that nominal result) and bench_<cell>_tt_025C_1v80.txt (the bench
+# job of inv_1 and nand2_1), each starting with comment lines naming this generator. The runs go to a
+# temporary folder.
 def main() -> int:
     with tempfile.TemporaryDirectory() as tmp:
-        jobs.BUILD = Path(tmp)
+        folders.BUILD = Path(tmp)
         su = nominal.setup(CORNER)
         text = session.run_ngspice(su.deck, Path(tmp) / "nominal", "nominal", "fixture")
         nom = dict(nominal.parse(text, "fixture"), corner=CORNER, fingerprint=su.fingerprint)
