@@ -257,8 +257,12 @@ compose nldmslew values {{ nldm_slews|join(" ") }}
 compose lineload values {{ line_loads|join(" ") }}
 let lmin = {{ lmin }}
 * block 2 effort sweep: electrical efforts h; its loads are h x C_in, C_in = the pin's capacitance (mean
-* over both edges and the sensitising states at the nominal point, Liberty's capacitance), summed in block 1
+* over both edges and the sensitising states at the nominal point, Liberty's capacitance), summed in block 1;
+* its input slews per edge at each h are the stage slews of inv_1 chains whose stages drive h inputs
 compose effh values {{ effort_h|join(" ") }}
+{%- for e in edges %}
+compose effslew_{{ e.name }} values {{ effort_slew[e.name]|join(" ") }}
+{%- endfor %}
 {%- for p in group %}
 let cin_{{ p }} = 0
 let nin_{{ p }} = 0
@@ -356,11 +360,11 @@ foreach pin $group
   end
 end
 
-* block 2 effort sweep (architecture 5.8): every arc, sensitising state and edge, input at the edge's
-* slew_nom, loads h x C_in of the arc's related pin; yocin effort fits d(h) = a + b h and takes the slowest state
+* block 2 effort sweep: every arc, sensitising state and edge, loads h x C_in of the arc's related pin, the
+* input at the FO-h stage slew of its edge; yocin effort fits d(h) = a + b h and takes the slowest state
 {{ arcloop() }}
         foreach j {{ range(effort_h|length)|join(" ") }}
-          let sl = slnom_{$edge}
+          let sl = effslew_{$edge}[$j]
           let ld = effh[$j] * cin_{$pin} / nin_{$pin}
           {{ arcstep(settle, 2, "nom", "$j")|indent(10) }}
           destroy all

@@ -9,6 +9,7 @@ import pytest
 DATA = Path(__file__).parent / "data"
 LOG = DATA / "session_inv_1_2x2.txt"          # a real session of the current deck, nldm_points=2, cap_points=2
 NOMINAL_LOG = DATA / "nominal_tt_025C_1v80.txt"   # the nominal job that session was rendered with
+FANOUT_LOG = DATA / "fanout_tt_025C_1v80.txt"     # that job's FO-h chains
 INV = "sky130_fd_sc_hd__inv_1"
 
 
@@ -28,7 +29,9 @@ def step(steps, **attrs):
 def nominal_result():
     """The nominal job the fixture session was rendered with, as nominal.obtain returns it."""
     from yocin import nominal
-    return dict(nominal.parse(NOMINAL_LOG.read_text(), "fixture"), corner="tt_025C_1v80", fingerprint="f" * 64)
+    nom = nominal.parse(NOMINAL_LOG.read_text(), "fixture")
+    chains = nominal.parse_fanout(FANOUT_LOG.read_text(), "fixture")
+    return dict(nom, effort_slew=nominal.effort_slews(nom, chains), corner="tt_025C_1v80", fingerprint="f" * 64)
 
 
 def bilinear(i1, i2, rows, x, y) -> float:

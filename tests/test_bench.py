@@ -707,22 +707,21 @@ def test_real_bench_c_figures_equal_the_characterisation(real, cell):
 
 
 def test_real_bench_g_equals_the_effort_report(real):
-    """g and g_rise of nand2_1 A and B as the effort report for tt_025C_1v80 gives them; g fall not written."""
+    """g on each output edge and on the mean of nand2_1 A and B as the effort report for tt_025C_1v80 gives them."""
     _, _, figs = real
-    for pin, mean, rise in (("A", 1.129, 0.988), ("B", 1.169, 1.029)):
+    for pin, mean, rise, fall in (("A", 1.102, 0.987, 1.262), ("B", 1.100, 1.022, 1.208)):
         assert figs[(NAND2, pin, "mean", "g")] == (near(mean, rel=5e-4), "")
         assert figs[(NAND2, pin, "rise", "g")] == (near(rise, rel=5e-4), "")
-        v, note = figs[(NAND2, pin, "fall", "g")]
-        assert v is None and note.startswith("not written: ") and "inv_1 fall fit" in note
+        assert figs[(NAND2, pin, "fall", "g")] == (near(fall, rel=5e-4), "")
 
 
 def test_real_bench_figures_against_themselves_pass(real):
-    """The fixture's figures as baseline and rerun: PASS, g fall not compared."""
+    """The fixture's figures as baseline and rerun: PASS, every figure compared."""
     _, _, figs = real
     base = {(*k, PT): bench.Row(v, note, "fixture") for k, (v, note) in figs.items()}
     ds = compare(base, {(*k, PT): x for k, x in figs.items()})
     assert bench.verdict(ds) == ["PASS"]
-    assert sorted(d.key[1] for d in ds if not d.compared) == ["A", "B"]
+    assert all(d.compared for d in ds)
 
 
 def test_result_of_another_fingerprint_is_not_read(real):

@@ -1,5 +1,4 @@
-"""Logical effort (yocin.effort): the fit, its bounds, the slowest state, the sweep's own checks, the
-figures and what a missed fit holds back, and the FO4 second simulation's comparison and deck."""
+"""Logical effort."""
 
 import math
 import re
@@ -106,14 +105,21 @@ def inv_sweep_records(c_in: float, nominal: dict, d_of=lambda e, h: (40 + 12 * h
         h = session.EFFORT_H[s.j]
         oe = "fall" if s.edge == "rise" else "rise"
         d = d_of(oe, h)
-        results[s.id] = dict(sl=nominal[f"slew_nom_{s.edge}"], ld=h * c_in, w_a=1e-10, w_b=2e-10,
+        results[s.id] = dict(sl=nominal["effort_slew"][s.edge][s.j], ld=h * c_in, w_a=1e-10, w_b=2e-10,
                              t_in=1.5e-10, t_out=1.5e-10 + d, o_a=1.6e-10, o_b=1.6e-10 + 2 * d,
                              v_end=VDD if oe == "rise" else 0.0)
     caps = {"A": {"rise": {"liberty": {"mean": c_in * 1.1}}, "fall": {"liberty": {"mean": c_in * 0.9}}}}
     return cell, steps, results, caps
 
 
-NOM = {"slew_nom_rise": 114.659e-12, "slew_nom_fall": 65.712e-12}
+# the nominal job at tt_025C_1v80: slew_nom and the effort sweep's input slew at each h (tests/data)
+NOM = {"slew_nom_rise": 114.659e-12, "slew_nom_fall": 65.712e-12,
+       "effort_slew": {"rise": [40.402e-12, 65.403e-12, 90.391e-12, 114.659e-12, 165.365e-12, 215.351e-12],
+                       "fall": [21.5857e-12, 35.4244e-12, 49.4119e-12, 65.712e-12, 91.5542e-12, 119.705e-12]}}
+
+
+def test_nom_holds_the_nominal_fixture_slews():
+    assert NOM["effort_slew"] == nominal_result()["effort_slew"]
 
 
 def test_sweeps_take_output_edges_and_efforts():
@@ -128,7 +134,7 @@ def test_sweeps_take_output_edges_and_efforts():
 @pytest.mark.parametrize("field, factor, msg", [
     ("ld", 1 + 2 * effort.LOAD_MATCH, "load is not h x C_in"),
     ("ld", 2.0, "load is not h x C_in"),
-    ("sl", 1 + 2 * effort.SLEW_MATCH, "slew is not slew_nom_"),
+    ("sl", 1 + 2 * effort.SLEW_MATCH, "slew is not the FO-4 stage slew of a fall edge"),
 ])
 def test_sweep_point_off_its_load_or_slew_fails(field, factor, msg):
     cell, steps, results, caps = inv_sweep_records(2.2e-15, NOM)
@@ -136,6 +142,31 @@ def test_sweep_point_off_its_load_or_slew_fails(field, factor, msg):
     results[sid][field] *= factor
     with pytest.raises(YocinError, match=f"input fall .*h=4 .*{msg}"):
         effort.sweeps(cell, steps, results, caps, NOM, VDD)
+
+
+@pytest.mark.parametrize("j", range(len(HS)))
+def test_sweep_point_at_another_h_slew_fails(j):
+    """Each h's input slew is its own: the slew of the next h (the previous at the last) fails."""
+    cell, steps, results, caps = inv_sweep_records(2.2e-15, NOM)
+    sid = next(s.id for s in steps if s.kind == "effort" and s.j == j and s.edge == "rise")
+    results[sid]["sl"] = NOM["effort_slew"]["rise"][j + 1 if j + 1 < len(HS) else j - 1]
+    with pytest.raises(YocinError, match=f"input rise .*h={HS[j]} .*slew is not the FO-{HS[j]} stage slew"):
+        effort.sweeps(cell, steps, results, caps, NOM, VDD)
+
+
+def test_sweep_point_with_the_other_edges_slew_fails():
+    cell, steps, results, caps = inv_sweep_records(2.2e-15, NOM)
+    sid = next(s.id for s in steps if s.kind == "effort" and s.j == 0 and s.edge == "fall")
+    results[sid]["sl"] = NOM["effort_slew"]["rise"][0]
+    with pytest.raises(YocinError, match="input fall .*h=1 .*slew is not the FO-1 stage slew of a fall edge"):
+        effort.sweeps(cell, steps, results, caps, NOM, VDD)
+
+
+def test_sweep_keeps_the_input_slew_of_each_h():
+    cell, steps, results, caps = inv_sweep_records(2.2e-15, NOM)
+    (sw,) = effort.sweeps(cell, steps, results, caps, NOM, VDD)
+    # an inverter's output fall follows its rising input
+    assert sw.slew["fall"] == NOM["effort_slew"]["rise"] and sw.slew["rise"] == NOM["effort_slew"]["fall"]
 
 
 def test_sweep_point_just_inside_its_load_passes():
@@ -188,6 +219,29 @@ def test_a_missed_fit_writes_no_figure_and_names_its_input():
     assert f["missing"]["rise"][1] == "brief:R3:sky130_fd_sc_hd__nand2_1/A"
 
 
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("residual, written", [(effort.MAX_RESIDUAL - 1e-4, True), (effort.MAX_RESIDUAL + 1e-4, False)])
+def test_an_edge_fit_just_past_the_bound_writes_nothing_of_that_edge(edge, residual, written):
+    """The gate's fit of one edge just inside and just past 5 %: that edge's g and p, and nothing else, go."""
+    other = "fall" if edge == "rise" else "rise"
+    gate = dict(fits=fits(60, 14), cell="sky130_fd_sc_hd__nand2_1", pin="A")
+    gate["fits"][edge] = effort.fit(HS, bent(residual), "bent")
+    f = effort.figures(fits(30, 10), gate)
+    assert (f"g_{edge}" in f, f"p_{edge}" in f) == (written, written)
+    assert f[f"g_{other}"] == near(1.4) and f["g"] == near(1.4)
+    assert f["ok"] is written
+    if not written:
+        assert f["missing"][edge][1] == "brief:R3:sky130_fd_sc_hd__nand2_1/A"
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_inv_fit_just_past_the_bound_writes_no_tau_of_that_edge(edge):
+    inv = fits(30, 10)
+    inv[edge] = effort.fit(HS, bent(effort.MAX_RESIDUAL + 1e-4), "bent")
+    tp = effort.taus(inv)
+    assert tp[edge] is None and tp["rise" if edge == "fall" else "fall"]["tau"] == near(10 * ps)
+
+
 def test_pending_rows_follow_the_missed_fits():
     pend = {f"brief:R3:{INV}/A": ["inv_1/A g_fall, p_fall (fall fit: residual 8.83% over 5%)"]}
     assert effort.pending_problems(pend, {f"brief:R3:{INV}/A", "brief:R3:quiet-clock-arcs"}) == []
@@ -200,14 +254,15 @@ def test_pending_rows_follow_the_missed_fits():
 # --- second simulation: FO4 inv_1 chain ---------------------------------------------------------------
 
 # measured at tt_025C_1v80 (the effort report for tt_025C_1v80): inv_1 fits and the FO4 chain's delays
-TP = {"rise": dict(tau=16.248 * ps, p_inv=46.45 / 16.248), "fall": dict(tau=8.811 * ps, p_inv=40.51 / 8.811)}
+TP = {"rise": dict(tau=22.599 * ps, p_inv=20.33 / 22.599), "fall": dict(tau=16.157 * ps, p_inv=14.11 / 16.157)}
 FO4 = {"rise": 116.92 * ps, "fall": 77.77 * ps}
 
 
 def test_fo4_check_passes_on_the_measured_figures():
     chk = effort.fo4_check(FO4, TP)
     assert chk["rise"]["ok"] and chk["fall"]["ok"]
-    assert chk["rise"]["predicted"] == near(111.442 * ps, rel=1e-4)
+    assert chk["rise"]["predicted"] == near(110.726 * ps, rel=1e-4)
+    assert chk["fall"]["predicted"] == near(78.738 * ps, rel=1e-4)
 
 
 def test_fo4_check_fails_a_factor_of_two_in_tau():
@@ -226,10 +281,20 @@ def test_fo4_check_fails_a_swapped_edge():
 
 
 @pytest.mark.parametrize("ratio, ok", [(1.1499, True), (1.1501, False), (0.8501, True), (0.8499, False)])
-def test_fo4_check_at_its_bound(ratio, ok):
-    meas = TP["rise"]["tau"] * (4 + TP["rise"]["p_inv"]) / ratio
-    chk = effort.fo4_check({"rise": meas, "fall": FO4["fall"]}, TP)
-    assert chk["rise"]["ok"] is ok
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_fo4_check_at_its_bound(ratio, ok, edge):
+    meas = TP[edge]["tau"] * (4 + TP[edge]["p_inv"]) / ratio
+    chk = effort.fo4_check(dict(FO4, **{edge: meas}), TP)
+    assert chk[edge]["ok"] is ok
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_fo4_check_fails_a_factor_of_two_in_one_edges_tau(edge):
+    """tau of one edge doubled, a(inv_1) as measured: that edge fails and the other still passes."""
+    other = "fall" if edge == "rise" else "rise"
+    tp = dict(TP, **{edge: dict(tau=2 * TP[edge]["tau"], p_inv=TP[edge]["p_inv"] / 2)})
+    chk = effort.fo4_check(FO4, tp)
+    assert chk[edge]["ok"] is False and chk[other]["ok"] is True
 
 
 def test_fo4_edge_without_tau_is_not_compared_and_stands_pending():
@@ -357,3 +422,38 @@ def test_selfload_edges_not_compared_stand_pending():
     assert pend[effort.inv_key()] == ["a221oi_2/A1 self-load second simulation, output fall (why)"]
     assert pend["brief:R3:sky130_fd_sc_hd__a221oi_2/A1"] == ["a221oi_2/A1 self-load second simulation, edge mean (why)"]
     assert len(pend) == 2
+
+
+# --- the report ------------------------------------------------------------------------------------------
+
+def report_rows():
+    """inv_1 and nand2_1 A rows on straight lines, each edge its own, as effort.evaluate gives them."""
+    def row(cell, pin, lines):
+        d = {e: [(a + b * h) * ps for h in HS] for e, (a, b) in lines.items()}
+        sw = effort.Sweep(pin, "Y", "negative_unate", {}, 0, tuple(HS), d, {e: [50 * ps] * len(HS) for e in d},
+                          {e: NOM["effort_slew"]["fall" if e == "rise" else "rise"] for e in d})
+        return dict(cell=cell, pin=pin, output="Y", sense="negative_unate", state={}, states=1, c_in=2.2e-15,
+                    sweep=sw, fits=sw.fits(cell), stack={"n": {(2, 1)}, "p": {(1, 1)}})
+    inv = row(INV, "A", {"rise": (20, 22), "fall": (14, 16)})
+    nand = row("sky130_fd_sc_hd__nand2_1", "A", {"rise": (24, 22), "fall": (22, 20)})
+    return effort.evaluate({INV: [inv], "sky130_fd_sc_hd__nand2_1": [nand]})
+
+
+def test_report_shows_both_edges_and_the_slew_at_each_h():
+    inv_fits, tp, rows = report_rows()
+    chk = effort.fo4_check(FO4, tp)
+    fo4 = dict(FO4, slew_in={"rise": 114.71 * ps, "fall": 62.94 * ps})
+    text = effort.report("tt_025C_1v80", inv_fits, tp, rows, fo4, chk, {}, "a test", nominal=NOM)
+    print(text)
+
+    # check the input slews per edge and h, named by the input edge
+    assert "| rise | 40.40 | 65.40 | 90.39 | 114.66 | 165.37 | 215.35 |" in text
+    assert "| fall | 21.59 | 35.42 | 49.41 | 65.71 | 91.55 | 119.70 |" in text
+
+    # check tau and p_inv of each edge: rise 22 ps, 20/22; fall 16 ps, 14/16
+    assert "| output rise | 22.00 | 0.909 |" in text and "| output fall | 16.00 | 0.875 |" in text
+
+    # check nand2_1 per edge against (n + 2)/3 and n: g 22/22, 20/16, 21/19 and p 24/22, 22/16, 23/19
+    assert "| A | 1.000 | 1.250 | 1.105 | 1.333 | 1.091 | 1.375 | 1.211 | 2 |" in text
+    assert "fall 62.94 ps against 65.71 ps (-4.22%)" in text
+    assert "not written" not in text

@@ -7,7 +7,7 @@ import pytest
 
 from yocin import YocinError, cells, folders, jobs, nominal, session
 
-from common import INV, LOG, NOMINAL_LOG, nominal_result
+from common import INV, LOG, nominal_result
 
 NAND2 = "sky130_fd_sc_hd__nand2_1"
 A221 = "sky130_fd_sc_hd__a221oi_2"
@@ -18,7 +18,7 @@ LINE_EXTRA = dict(cmax=1.40391e-13, tra=2.67257e-11, trb=10494.1, lines=[],
 
 
 def nom(**change):
-    return dict(nominal.parse(NOMINAL_LOG.read_text(), "fixture"), corner=CORNER, fingerprint="f" * 64) | change
+    return nominal_result() | change
 
 
 def plan(cell):

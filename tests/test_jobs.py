@@ -7,13 +7,13 @@ import pytest
 
 from yocin import YocinError, folders, jobs, nominal, session
 
-from common import INV, NOMINAL_LOG
+from common import INV, nominal_result
 
 CORNER = "tt_025C_1v80"
 
 
 def nom(**change):
-    return dict(nominal.parse(NOMINAL_LOG.read_text(), "fixture"), corner=CORNER, fingerprint="f" * 64) | change
+    return nominal_result() | change
 
 
 @pytest.fixture(scope="module")

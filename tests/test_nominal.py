@@ -1,4 +1,4 @@
-"""The corner's nominal job."""
+"""The nominal job."""
 
 import json
 import re
@@ -7,7 +7,7 @@ import pytest
 
 from yocin import YocinError, folders, jobs, nominal, waveform
 
-from common import NOMINAL_LOG, INV
+from common import FANOUT_LOG, INV, NOMINAL_LOG, nominal_result
 
 CORNER = "tt_025C_1v80"
 
@@ -124,6 +124,117 @@ def test_fingerprint_follows_the_deck(build, monkeypatch):
 
 
 def test_a_cell_session_takes_no_nominal_result_of_another_corner():
-    res = dict(nominal.parse(NOMINAL_LOG.read_text(), "fixture"), corner="ss_100C_1v60", fingerprint="f" * 64)
+    res = dict(nominal_result(), corner="ss_100C_1v60")
     with pytest.raises(YocinError, match="nominal result is of corner ss_100C_1v60"):
         jobs.setup(INV, CORNER, nominal=res)
+
+
+# --- FO-h chains ----------------------------------------------------------------------------------------
+
+FANOUT = "RESULT block=fanout h=8 "
+
+
+def test_fanout_parse_real_log():
+    chains = nominal.parse_fanout(FANOUT_LOG.read_text(), "fixture")
+    assert sorted(chains) == list(nominal.FANOUT_H) == [1, 2, 3, 6, 8]
+    assert chains[8]["rise_in"] == 2.15351e-10 and chains[1]["fall_in"] == 2.15857e-11
+
+    # check the stage slews grow with the fanout, rise slower than fall
+    for edge in ("rise", "fall"):
+        slews = [chains[h][f"{edge}_in"] for h in nominal.FANOUT_H]
+        assert slews == sorted(slews)
+    assert all(c["rise_in"] > c["fall_in"] for c in chains.values())
+
+
+def test_effort_slews_take_slew_nom_at_fo4_and_each_chain_elsewhere():
+    r = nominal_result()
+    chains = nominal.parse_fanout(FANOUT_LOG.read_text(), "fixture")
+    slews = nominal.effort_slews(r, chains)
+    assert [h for h in nominal.session.EFFORT_H if h not in nominal.FANOUT_H] == [nominal.FO4_H]
+    for edge in ("rise", "fall"):
+        for h, s in zip(nominal.session.EFFORT_H, slews[edge]):
+            assert s == (r[f"slew_nom_{edge}"] if h == nominal.FO4_H else chains[h][f"{edge}_in"])
+
+    # check the edges are not swapped: an input's rise is the slower at every h
+    assert all(r > f for r, f in zip(slews["rise"], slews["fall"]))
+
+
+GARBLED_FANOUT = {
+    "middle stage does not switch": (
+        lambda t: "Error: measure  fall_upper_3_8  when(WHEN) : out of interval\n" + t,
+        r"FO-8 chain, fall edge: stage 3 did not switch"),
+    "other ngspice error": (lambda t: "Error: no such vector tmax\n" + t, r"ngspice: Error"),
+    "chain missing": (lambda t: t.replace(line(t, FANOUT) + "\n", ""), r"FO-8 chain: no RESULT line"),
+    "chain twice": (lambda t: t.replace(line(t, FANOUT), line(t, FANOUT) + "\n" + line(t, FANOUT)),
+                    r"FO-8 chain printed twice"),
+    "chain unknown": (lambda t: sub(t, FANOUT, r"h=8", "h=4"), r"chain '4' the deck does not have"),
+    "unknown key": (lambda t: sub(t, FANOUT, r"rise_in=", "x=1 rise_in="), r"unknown key x"),
+    "missing key": (lambda t: sub(t, FANOUT, r" fall_out=\S+", ""), r"lacks fall_out"),
+    "failed measure": (lambda t: sub(t, FANOUT, r"rise_in=\S+", "rise_in="), r"FO-8 chain: rise_in = '' is not"),
+    "not positive": (lambda t: sub(t, FANOUT, r"fall_in=\S+", "fall_in=-1.19705E-10"), r"fall_in .* not positive"),
+    "unknown block": (lambda t: sub(t, FANOUT, r"block=fanout", "block=0"), r"unknown or missing block '0'"),
+    "no end": (lambda t: t.replace("RESULT end\n", ""), r"did not reach its end"),
+}
+
+
+@pytest.mark.parametrize("case", list(GARBLED_FANOUT))
+def test_fanout_parse_garbled_fails(case):
+    garble, message = GARBLED_FANOUT[case]
+    text = garble(FANOUT_LOG.read_text())
+    assert text != FANOUT_LOG.read_text()
+    with pytest.raises(YocinError, match=f"^fixture: .*{message}"):
+        nominal.parse_fanout(text, "fixture")
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("share, fails", [(0.0099, False), (0.0101, True), (-0.0099, False), (-0.0101, True)])
+def test_fanout_stage_slews_must_agree(edge, share, fails):
+    """Stage 3's slew against stage 2's, just inside and just past 1 % on either side, on each edge."""
+    chains = nominal.parse_fanout(FANOUT_LOG.read_text(), "fixture")
+    out = chains[8][f"{edge}_in"] * (1 + share)
+    text = sub(FANOUT_LOG.read_text(), FANOUT, rf"{edge}_out=\S+", f"{edge}_out={out:.6E}")
+    if fails:
+        with pytest.raises(YocinError, match=f"FO-8 chain, {edge} edge: stage 2 slew .* not settled"):
+            nominal.parse_fanout(text, "fixture")
+    else:
+        nominal.parse_fanout(text, "fixture")
+
+
+def test_fanout_deck_holds_h_inputs_on_every_stage():
+    su = nominal.setup(CORNER)
+    deck = nominal.render_fanout(su.corner, su.th, nominal_result(), su.models, su.netlist, su.supplies)
+    for h in nominal.FANOUT_H:
+        for k in range(nominal.FANOUT_STAGES + 1):
+            receivers = [ln for ln in deck.splitlines() if ln.startswith("X") and ln.split()[1] == f"c{h}_{k}"]
+            assert len(receivers) == h, (h, k)
+
+        # check each side copy carries h receivers' load, h x load_nom / 4
+        caps = [float(ln.split()[3]) for ln in deck.splitlines() if ln.startswith(f"CD{h}_")]
+        assert caps and caps == pytest.approx([h * 8.75776e-15 / 4] * len(caps), rel=1e-4)
+
+
+def test_fanout_chain_whose_middle_stage_does_not_switch_fails(tmp_path, monkeypatch):
+    """A real run of the FO-2 chain alone; the test's copy of the deck ties stage 3's input to ground."""
+    nom = nominal_result()
+    monkeypatch.setattr(nominal, "FANOUT_H", (2,))
+    su = nominal.setup(CORNER)
+    deck = nominal.render_fanout(su.corner, su.th, nom, su.models, su.netlist, su.supplies,
+                                 run_dir=tmp_path)
+    print("running the FO-2 chain as rendered")
+    chains = nominal.parse_fanout(nominal.session.run_ngspice(deck, tmp_path, "good", "good"), "good")
+    assert chains[2]["rise_in"] == pytest.approx(6.5403e-11, rel=0.01)
+
+    # deliberate test bug: stage 3's input on ground, so it never switches
+    stage = next(ln for ln in deck.splitlines() if ln.startswith("X2_3 "))
+    broken = deck.replace(stage, stage.replace(" c2_2 ", " vgnd ", 1))
+    assert broken != deck
+    print("running the FO-2 chain with stage 3 held")
+    text = nominal.session.run_ngspice(broken, tmp_path, "broken", "broken")
+    with pytest.raises(YocinError, match=r"^broken: FO-2 chain, rise edge: stage 3 did not switch"):
+        nominal.parse_fanout(text, "broken")
+
+
+def test_fingerprint_follows_the_chains(build, monkeypatch):
+    before = nominal.setup(CORNER).fingerprint
+    monkeypatch.setattr(nominal, "FANOUT_STAGES", 6)
+    assert nominal.setup(CORNER).fingerprint != before

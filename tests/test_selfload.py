@@ -14,8 +14,8 @@ TH = Thresholds(20, 80, 20, 80, 50, 50, 50, 50)     # the kit header's (tt_025C_
 ps = 1e-12
 LO, HI = selfload.FANOUTS
 # inv_1 at tt_025C_1v80 (the effort report for tt_025C_1v80); the mean's slope is the edges' mean
-TP = {"rise": dict(tau=16.248 * ps, p_inv=2.859), "fall": dict(tau=8.811 * ps, p_inv=4.598),
-      "mean": dict(tau=12.530 * ps, p_inv=3.470)}
+TP = {"rise": dict(tau=22.599 * ps, p_inv=0.899), "fall": dict(tau=16.157 * ps, p_inv=0.873),
+      "mean": dict(tau=19.378 * ps, p_inv=0.888)}
 # a gate's lines d(n) = a + b n (ps) per output edge, as the self-loaded driver would show them
 A = {"rise": 50.0, "fall": 52.0}
 B = {"rise": 16.0, "fall": 12.0}
@@ -197,21 +197,32 @@ def test_deck_refuses_a_state_that_does_not_sensitise_and_other_fan_outs():
 
 # nand2_1 A at tt_025C_1v80 (the effort report for tt_025C_1v80): the row's figures, fixed here
 NAND_ROW = dict(cell="sky130_fd_sc_hd__nand2_1", pin="A", output="Y", sense="negative_unate", state={"B": 1},
-                g_rise=0.988, p_rise=3.064, g=1.129, p=4.055,
-                missing={"fall": ("no tau_fall: inv_1 fall fit residual 8.83% over 5%", "")})
+                g_rise=0.987, p_rise=1.071, g_fall=1.262, p_fall=1.294, g=1.102, p=1.164, missing={})
 
 
 def test_nand2_a_runs_and_agrees(tmp_path):
-    """Both decks of nand2_1 A (~7 s): the self-loaded slope and intercept agree with the fixed row on the
-    rise and the edge mean; the fall, without tau, is not compared."""
+    """Both decks of nand2_1 A (~7 s): the self-loaded slope and intercept agree with the fixed row on both
+    output edges and the edge mean."""
     sim = selfload.run("tt_025C_1v80", NAND_ROW["cell"], NAND_ROW, nominal_result(), rd=tmp_path)
     assert sorted(p.name for p in tmp_path.glob("*.sp")) == ["selfload_n2.sp", "selfload_n6.sp"]
     for n in selfload.FANOUTS:
         assert sim[n]["rise"] > 0 and sim[n]["fall"] > 0
         assert sim[HI]["rise"] > sim[LO]["rise"] and sim[HI]["fall"] > sim[LO]["fall"]
-    chk = selfload.check(sim, NAND_ROW, dict(TP, fall=None))
-    assert chk["rise"]["g_ok"] and chk["rise"]["p_ok"] and chk["mean"]["g_ok"] and chk["mean"]["p_ok"]
-    assert chk["fall"]["g_ok"] is None
+    chk = selfload.check(sim, NAND_ROW, TP)
+    for e in selfload.FITS:
+        print(f"{e}: g2 {chk[e]['g2']:.3f} against {chk[e]['g']:.3f}, p2 {chk[e]['p2']:.3f} against {chk[e]['p']:.3f}")
+        assert chk[e]["g_ok"] and chk[e]["p_ok"], e
+
+
+def test_deck_drives_each_fan_out_at_its_effort_slew():
+    """n = 2 and n = 6 take the sweep's input at h = 2 and h = 6, each edge its own."""
+    nom = nominal_result()
+    for n in selfload.FANOUTS:
+        text = deck(NAND_ROW, n)
+        j = session.EFFORT_H.index(n)
+        ramp_rise = nom["effort_slew"]["rise"][j] / 0.6
+        ramp_fall = nom["effort_slew"]["fall"][j] / 0.6
+        assert f"let trr = {ramp_rise:.4e}" in text and f"let trf = {ramp_fall:.4e}" in text, n
 
 
 def test_unsettled_output_fails(tmp_path, monkeypatch):

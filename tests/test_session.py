@@ -75,6 +75,30 @@ def test_deck_takes_the_nominal_figures():
     assert f"set slew_nom_rise = {nom['slew_nom_rise']:.6e}" in text
 
 
+def test_deck_drives_each_h_at_its_effort_slew():
+    text = deck(NAND2)
+    nom = nominal_result()
+    for e in ("rise", "fall"):
+        assert f"compose effslew_{e} values {' '.join(f'{x:.6e}' for x in nom['effort_slew'][e])}\n" in text
+    assert "let sl = effslew_{$edge}[$j]" in text
+
+
+@pytest.mark.parametrize("garble, msg", [
+    (lambda n: n.pop("effort_slew"), "holds no effort slews per edge"),
+    (lambda n: n["effort_slew"].pop("fall"), "holds no effort slews per edge"),
+    (lambda n: n["effort_slew"]["rise"].pop(), "effort slews of the rise edge are not 6 positive numbers"),
+    (lambda n: n["effort_slew"]["fall"].__setitem__(2, -1e-11), "effort slews of the fall edge are not 6"),
+    (lambda n: n["effort_slew"]["fall"].__setitem__(0, "x"), "effort slews of the fall edge are not 6"),
+    (lambda n: n["effort_slew"]["rise"].__setitem__(5, float("nan")), "effort slews of the rise edge are not 6"),
+])
+def test_nominal_result_with_missing_or_garbled_effort_slews_fails(garble, msg):
+    nom = nominal_result()
+    garble(nom)
+    b = jobs.basis(INV, CORNER)
+    with pytest.raises(YocinError, match=f"inv_1 at {CORNER}: the nominal result.*{msg}"):
+        session.render(b.cell, b.corner, nom, TH, VDD, MAX_TR, b.kit.models, ROOT / "netlists", b.kit.supplies)
+
+
 def test_pins_that_differ_only_in_case_fail():
     """ngspice reads every name in lower case, so A and a would be one source."""
     two = cells.Cell("twin", ["A", "a"], {"A": "switching", "a": "switching"},

@@ -12,15 +12,15 @@ from pathlib import Path
 import jinja2
 
 from yocin import ROOT, YocinError, git_state, pending_keys
-from yocin import folders, session, timing, waveform
+from yocin import folders, nominal as nominalmod, session, timing, waveform
 
 INV = "sky130_fd_sc_hd__inv_1"
-MIN_POINTS = 4          # a line through fewer points is no fit (architecture 8)
-MAX_RESIDUAL = 0.05     # max |residual| / d of a fit (architecture 5.8)
+MIN_POINTS = 4          # a line through fewer points is no fit
+MAX_RESIDUAL = 0.05     # max |residual| / d of a fit
 LOAD_MATCH = 1e-4       # a sweep point's load must be h x C_in within this share (the deck prints 6 digits)
-SLEW_MATCH = 1e-4       # and its slew slew_nom of the input edge
+SLEW_MATCH = 1e-4       # and its slew the FO-h stage slew of its input edge
 FO4_BOUND = 0.15        # second simulation: |tau (4 + p_inv) / FO4 delay - 1| at most this, per edge
-FO4_H = 4
+FO4_H = nominalmod.FO4_H
 FO4_DECK = ROOT / "benches" / "fo4chain.sp.j2"
 FO4_STAGES = 5
 FO4_MEASURED = 3        # the middle stage: driven and loaded by chain stages, not by the ramp or the end
@@ -78,7 +78,7 @@ class Sweep:
     hs: tuple
     d: dict                     # output edge -> [delay per h]
     tr: dict                    # output edge -> [output transition per h] (for the report)
-    slew: dict                  # output edge -> the input's slew (slew_nom of the input edge)
+    slew: dict                  # output edge -> [the input's slew per h]
 
     def fits(self, where: str) -> dict[str, Fit]:
         mean = [(r + f) / 2 for r, f in zip(self.d["rise"], self.d["fall"])]
@@ -94,9 +94,10 @@ def c_in(caps: dict, pin: str) -> float:
 
 def sweeps(cell, steps, results: dict[int, dict], caps: dict, nominal: dict, vdd: float) -> list[Sweep]:
     """The effort sweeps of one session, one per arc and sensitising state. Each point's load must be
-    h x C_in and its slew slew_nom of its input edge, as the deck was to compute them. A delay runs from the
-    input's input threshold to the output's output threshold, keyed by the output edge as Liberty's cell_rise
-    and cell_fall are."""
+    h x C_in and its slew the FO-h stage slew of its input edge, as the deck was to compute them. A delay runs
+    from the input's input threshold to the output's output threshold, keyed by the output edge as Liberty's
+    cell_rise and cell_fall are."""
+    slews = session.effort_slews(nominal, cell.name)
     pts: dict = {}
     for s in steps:
         if s.kind != "effort":
@@ -109,9 +110,9 @@ def sweeps(cell, steps, results: dict[int, dict], caps: dict, nominal: dict, vdd
         want_ld = h * c_in(caps, s.pin)
         if abs(rec["ld"] - want_ld) > LOAD_MATCH * want_ld:
             raise YocinError(f"{where}: load is not h x C_in = {want_ld:.5e} F")
-        want_sl = float(nominal[f"slew_nom_{s.edge}"])
+        want_sl = slews[s.edge][s.j]
         if abs(rec["sl"] - want_sl) > SLEW_MATCH * want_sl:
-            raise YocinError(f"{where}: slew is not slew_nom_{s.edge} = {want_sl:.5e} s")
+            raise YocinError(f"{where}: slew is not the FO-{h:g} stage slew of a {s.edge} edge, {want_sl:.5e} s")
         d, tr = timing.measure(rec, out_edge, vdd, where)
         pts.setdefault((s.pin, s.output, s.sense, s.k), (s.state, {}))[1].setdefault(out_edge, {})[s.j] = \
             (d, tr, rec["sl"])
@@ -126,7 +127,7 @@ def sweeps(cell, steps, results: dict[int, dict], caps: dict, nominal: dict, vdd
         out.append(Sweep(pin, o, sense, state, k, tuple(session.EFFORT_H[j] for j in js),
                          {e: [by_edge[e][j][0] for j in js] for e in EDGES},
                          {e: [by_edge[e][j][1] for j in js] for e in EDGES},
-                         {e: by_edge[e][js[0]][2] for e in EDGES}))
+                         {e: [by_edge[e][j][2] for j in js] for e in EDGES}))
     return out
 
 
@@ -252,7 +253,7 @@ def fo4_render(corner, th, nominal: dict, models: Path, netlist: Path, supplies:
                run_dir: Path | None = None, reltol: float = session.REFTOL) -> str:
     ports = session.subckt_ports(netlist, INV)
     vdd = corner.vdd
-    io = session.rise_then_fall(th, vdd, nominal, FO4_SETTLE)
+    io = session.rise_then_fall(th, vdd, session.slew_nom(nominal), FO4_SETTLE)
     rise, fall = io["rise"], io["fall"]
     g, e = session.g, (lambda x: f"{x:.4e}")
     env = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
@@ -366,7 +367,7 @@ def _short(cell: str) -> str:
 
 
 def report(corner: str, inv_fits: dict[str, Fit], tp: dict, rows: list[dict], fo4: dict, chk: dict,
-           pend: dict[str, list[str]], run: str, self_lines: list[str] = ()) -> str:
+           pend: dict[str, list[str]], run: str, self_lines: list[str] = (), nominal: dict | None = None) -> str:
     ps = 1e12
     hs = ", ".join(f"{h:g}" for h in session.EFFORT_H)
 
@@ -375,15 +376,18 @@ def report(corner: str, inv_fits: dict[str, Fit], tp: dict, rows: list[dict], fo
     L = [f"# Logical effort at {corner}", "",
          f"Run: {run}. Generated by `yocin effort --corner {corner} --report`; do not edit.", "",
          "Definitions (architecture 5.8): block 2 of each cell's session sweeps loads h x C_in, "
-         f"h in {{{hs}}}, C_in = the pin's capacitance (Liberty's `capacitance`, from block 1), input at "
-         "slew_nom of its edge, in every sensitising side state; delay from the input's to the output's "
+         f"h in {{{hs}}}, C_in = the pin's capacitance (Liberty's `capacitance`, from block 1), the input the "
+         "library's ramp at the FO-h stage slew of its edge (the table below), in every sensitising side state; "
+         "delay from the input's to the output's "
          "crossing of the header's thresholds, named by the output edge (as cell_rise / cell_fall). "
          "Least-squares d(h) = a + b h per output edge and on the edge mean; the slowest state is the one "
          "whose edge-mean slope b is largest. tau = b(inv_1), g = b/tau, p = a/tau, p_inv = a(inv_1)/tau, "
          "each with the same edge's tau; residual = max |d - (a + b h)| / d over the sweep, the worst of "
          f"the three fits in the table. A fit over {MAX_RESIDUAL:.0%} or of fewer than {MIN_POINTS} points "
-         "writes no figure, nor any figure that needs its tau; each such input stands on signoff/pending.", "",
-         "| inv_1 fit | tau (ps) | p_inv | residual |", "|---|---|---|---|"]
+         "writes no figure, nor any figure that needs its tau; each such input stands on signoff/pending.", ""]
+    if nominal is not None:
+        L += slew_lines(nominal)
+    L += ["| inv_1 fit | tau (ps) | p_inv | residual |", "|---|---|---|---|"]
     for e, name in (("rise", "output rise"), ("fall", "output fall"), ("mean", "edge mean")):
         f = inv_fits[e]
         if tp[e] is None:
@@ -413,10 +417,13 @@ def report(corner: str, inv_fits: dict[str, Fit], tp: dict, rows: list[dict], fo
         if nand:
             # the lecture's n-input NAND: g = (n + 2) / 3, p = n (in units of p_inv)
             gb = f"{(n + 2) / 3:.3f}"
-            L += ["", f"{short} beside the lecture's {n}-input NAND (g = (n + 2)/3 = {gb}, p = n = {n}), compared "
-                  "only, not a pass mark; the stack each input sits in (1 = next to the output):",
-                  "", f"| input | g | (n + 2)/3 | p | n | stack |", "|---|---|---|---|---|---|"]
-            L += [f"| {r['pin']} | {num(r, 'g')} | {gb} | {num(r, 'p')} | {n} | {stack_words(r['stack'])} |"
+            L += ["", f"{short} beside the lecture's {n}-input NAND (g = (n + 2)/3 = {gb}, p = n = {n}), per output "
+                  "edge and on the edge mean, compared only, not a pass mark; the stack each input sits in (1 = next "
+                  "to the output):", "",
+                  "| input | g_rise | g_fall | g | (n + 2)/3 | p_rise | p_fall | p | n | stack |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
+            L += [f"| {r['pin']} | {num(r, 'g_rise')} | {num(r, 'g_fall')} | {num(r, 'g')} | {gb} | "
+                  f"{num(r, 'p_rise')} | {num(r, 'p_fall')} | {num(r, 'p')} | {n} | {stack_words(r['stack'])} |"
                   for r in nand]
     aoi = [r for r in rows if _short(r["cell"]) == "a221oi_2"]
     if aoi:
@@ -444,6 +451,15 @@ def report(corner: str, inv_fits: dict[str, Fit], tp: dict, rows: list[dict], fo
         else:
             L.append(f"| {e} | {c['predicted'] * ps:.2f} | {c['measured'] * ps:.2f} | {c['error']:+.2%} | {sl} | "
                      f"{'within bound' if c['ok'] else 'OUTSIDE bound'} |")
+    if nominal is not None:
+        # the sweep's h = 4 input against the FO4 chain's own stage edge
+        nom = session.slew_nom(nominal)
+        diff = ", ".join(f"{e} {fo4['slew_in'][e] * ps:.2f} ps against {nom[e] * ps:.2f} ps "
+                         f"({fo4['slew_in'][e] / nom[e] - 1:+.2%})" for e in EDGES)
+        L += ["", f"The chain's own stage input slews against slew_nom, the sweep's input at h = {FO4_H}: {diff}. "
+              "slew_nom is the output edge of the nominal job's FO4 stage, two stages from a ramp with the first "
+              "stage's side copies unloaded. Where the two differ, the sweep's h = 4 input is off the FO-h "
+              "family's edges, and the fits of the output edge it drives show their largest residual there."]
     if self_lines:
         L += ["", *self_lines]
     L += ["", "## Not written (each on signoff/pending under its key)", ""]
@@ -455,10 +471,28 @@ def report(corner: str, inv_fits: dict[str, Fit], tp: dict, rows: list[dict], fo
     for r, e in missed:
         sw = r["sweep"]
         inc = [(d1 - d0) / (h1 - h0) for (h0, d0), (h1, d1) in zip(zip(sw.hs, sw.d[e]), list(zip(sw.hs, sw.d[e]))[1:])]
-        L.append(f"- {_short(r['cell'])}/{r['pin']} output {e}: input slew {sw.slew[e] * ps:.2f} ps; output "
+        L.append(f"- {_short(r['cell'])}/{r['pin']} output {e}: input slew {sw.slew[e][0] * ps:.2f} ps at "
+                 f"h = {sw.hs[0]:g} to {sw.slew[e][-1] * ps:.2f} ps at h = {sw.hs[-1]:g}; output "
                  f"transition {sw.tr[e][0] * ps:.2f} ps at h = {sw.hs[0]:g} to {sw.tr[e][-1] * ps:.2f} ps at "
                  f"h = {sw.hs[-1]:g}; increments {', '.join(f'{x * ps:.2f}' for x in inc)} ps per unit h")
     return "\n".join(L) + "\n"
+
+
+def slew_lines(nominal: dict) -> list[str]:
+    """The report's table of the effort sweep's input slew at each h, with the nominal run that made it."""
+    ps = 1e12
+    slews = session.effort_slews(nominal, f"nominal job {nominal.get('corner')}")
+    fanout = nominal.get("fanout", {})
+    L = [f"Input slew at each h (ps), between the slew thresholds: the nominal job's inv_1 chains whose stages "
+         f"each drive h inv_1 inputs, the middle stage's input (the chains deck {fanout.get('deck', 'unknown')}, "
+         f"fingerprint {str(fanout.get('fingerprint', 'unknown'))[:12]}); at h = {FO4_H} the FO4 stage's "
+         f"slew_nom (nominal job fingerprint {str(nominal.get('fingerprint', 'unknown'))[:12]}). The input "
+         "edge is named by the input, so an inverter's output fall follows the rising input's slew.", "",
+         "| input edge | " + " | ".join(f"h = {h:g}" for h in session.EFFORT_H) + " |",
+         "|---|" + "---|" * len(session.EFFORT_H)]
+    for e in EDGES:
+        L.append(f"| {e} | " + " | ".join(f"{x * ps:.2f}" for x in slews[e]) + " |")
+    return L + [""]
 
 
 def git_head() -> str:
@@ -469,7 +503,6 @@ def git_head() -> str:
 
 
 def run(args) -> int:
-    from yocin import nominal as nominalmod
     cells = args.cells or [INV, "sky130_fd_sc_hd__nand2_1"]
     if INV not in cells:
         cells = [INV, *cells]
@@ -481,7 +514,7 @@ def run(args) -> int:
     pend = causes(rows, chk, inv_fits, self_chk)
     run_name = (f"`yocin effort --corner {args.corner}` at {git_head()}, {datetime.date.today().isoformat()}, "
                 f"on the stored sessions of {', '.join(_short(c) for c in cells)}")
-    text = report(args.corner, inv_fits, tp, rows, fo4, chk, pend, run_name, self_lines)
+    text = report(args.corner, inv_fits, tp, rows, fo4, chk, pend, run_name, self_lines, nominal)
     print(text)
     if args.report:
         out = Path(args.report) if args.report != "-" else REPORT_DIR / f"effort-{args.corner}.md"

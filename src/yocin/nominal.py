@@ -1,8 +1,9 @@
-"""The corner's nominal job."""
+"""A corner's nominal job."""
 
 from __future__ import annotations
 
 import json
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,10 +13,22 @@ from yocin import ROOT, YocinError
 from yocin import folders, session, waveform
 
 DECK = ROOT / "decks" / "nominal.sp.j2"
+FANOUT_DECK = ROOT / "decks" / "fanout.sp.j2"
 INV = "sky130_fd_sc_hd__inv_1"
 FO4_SLEW = 100e-12          # slew of the ramp into the FO4 shaping stage; the measured stage sees XF1's edge
 FO4_ITERATIONS = 3          # receiver load iterations (a limit by count)
 FO4_CONVERGED = 0.02        # the last iteration's load within 2 % of the load_nom it gives
+FO4_H = 4
+
+# FO-h chains: the effort sweep's input edge at each h other than FO4's
+FANOUT_H = tuple(h for h in session.EFFORT_H if h != FO4_H)
+FANOUT_STAGES = 5
+FANOUT_MIDDLE = 3
+FANOUT_SETTLED = 0.01       # stage slews of the middle stage's input and output agree this closely
+FANOUT_SETTLE_SLEWS = 16    # time after each input edge, in FO4 stage slews
+FANOUT_STEP_SHARE = 3       # an FO-1 stage's fastest edge against the FO4 stage's
+FANOUT_FIELDS = ("h", "rise_in", "fall_in", "rise_out", "fall_out")
+FANOUT_MEASURE = re.compile(r"measure\s+(rise|fall)_(lower|upper)_(\d+)_(\d+)\b")
 ITER_FIELDS = ("cr", "r_lo", "r_hi", "q_r", "f_hi", "f_lo", "q_f") + tuple(
     f"s{e}{p}" for p in waveform.SHAPE_PCTS for e in "rf")
 # slew_nom: the FO4 inv_1 stage's output transitions between the slew thresholds; load_nom: 4 x C(inv_1 A),
@@ -28,6 +41,10 @@ class Setup:
     corner: object
     deck: str
     fingerprint: str
+    th: object = None
+    models: Path | None = None
+    netlist: Path | None = None
+    supplies: dict | None = None
 
 
 def render(corner, th, models: Path, netlist: Path, supplies: dict[str, str], run_dir: Path | None = None,
@@ -52,6 +69,29 @@ def render(corner, th, models: Path, netlist: Path, supplies: dict[str, str], ru
         level={p: g(vdd * p / 100) for p in waveform.SHAPE_PCTS})
 
 
+def render_fanout(corner, th, nom: dict, models: Path, netlist: Path, supplies: dict[str, str],
+                  run_dir: Path | None = None, reltol: float = session.REFTOL) -> str:
+    """The FO-h chains deck, at the FO4 deck's slew_nom and load_nom."""
+    ports = session.subckt_ports(netlist, INV)
+    vdd = corner.vdd
+    slew = max(float(nom["slew_nom_rise"]), float(nom["slew_nom_fall"]))
+    io = session.rise_then_fall(th, vdd, session.slew_nom(nom), FANOUT_SETTLE_SLEWS * slew)
+    rise, fall = io["rise"], io["fall"]
+    step = min(io["ramp_rise"], io["ramp_fall"]) / (FANOUT_STEP_SHARE * session.STEP_PER_RAMP)
+    g, e = session.g, (lambda x: f"{x:.4e}")
+    env = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
+                             loader=jinja2.FileSystemLoader(str(FANOUT_DECK.parent)))
+    return env.get_template(FANOUT_DECK.name).render(
+        corner=corner, models=str(models), include=session.include_path(netlist, run_dir), reltol=reltol,
+        inst=lambda name, nets: session.instance(name, ports, INV, nets, supplies),
+        fanouts=FANOUT_H, stages=FANOUT_STAGES, middle=FANOUT_MIDDLE,
+        side_load={h: e(h * float(nom["load_nom"]) / FO4_H) for h in FANOUT_H}, vdd=g(vdd),
+        t_start=e(session.T_START), ramp_rise=e(io["ramp_rise"]), ramp_fall=e(io["ramp_fall"]),
+        t_fall=e(io["t_fall"]), t_stop=e(io["t_stop"]), t_max=e(step),
+        slew_lower_rise=g(rise.v_lower), slew_upper_rise=g(rise.v_upper),
+        slew_lower_fall=g(fall.v_lower), slew_upper_fall=g(fall.v_upper))
+
+
 def setup(corner_name: str) -> Setup:
     from yocin import kit as kitmod
     kit = kitmod.load_kit()
@@ -59,9 +99,13 @@ def setup(corner_name: str) -> Setup:
     th = waveform.Thresholds.from_header(kit.header())
     netlist = ROOT / "netlists" / f"{INV}.spice"
     deck = render(corner, th, kit.models, netlist, kit.supplies, run_dir=folders.nominal_run_dir(corner_name))
-    fp = session.fingerprint(deck, netlist.read_text(), session.tree_hash(kit.models.parent),
+
+    # the chains deck follows from the FO4 deck's figures, its template and its constants
+    chains = f"{FANOUT_DECK.read_text()} {FANOUT_H} {FANOUT_STAGES} {FANOUT_MIDDLE} {FANOUT_SETTLED} " \
+             f"{FANOUT_SETTLE_SLEWS} {FANOUT_STEP_SHARE}"
+    fp = session.fingerprint(deck, chains, netlist.read_text(), session.tree_hash(kit.models.parent),
                              session.ngspice_version())
-    return Setup(corner, deck, fp)
+    return Setup(corner, deck, fp, th, kit.models, netlist, dict(kit.supplies))
 
 
 def parse(text: str, where: str) -> dict:
@@ -100,11 +144,71 @@ def parse(text: str, where: str) -> dict:
     return dict(nom, **shape, iterations=[iters[n] for n in range(FO4_ITERATIONS)])
 
 
+def parse_fanout(text: str, where: str) -> dict[int, dict]:
+    """Each FO-h chain's stage slews (s) by fanout: the middle stage's input and output, per edge."""
+
+    # name the chain and edge of a failed measure
+    for line in text.splitlines():
+        found = FANOUT_MEASURE.search(line)
+        if found and line.lstrip().startswith("Error"):
+            edge, _, stage, h = found.groups()
+            raise YocinError(f"{where}: FO-{h} chain, {edge} edge: stage {stage} did not switch "
+                             f"(ngspice: {line.strip()})")
+
+    # read one line a chain
+    chains: dict[int, dict] = {}
+    for line, block, fields in session.result_records(text, where, "FO-h chains"):
+        if block != "fanout":
+            raise YocinError(f"{where}: RESULT line with unknown or missing block {block!r}: {line}")
+        session.check_keys(fields, FANOUT_FIELDS, where, line)
+        h = fields.pop("h")
+        if not h.isdigit() or int(h) not in FANOUT_H:
+            raise YocinError(f"{where}: RESULT line of a chain {h!r} the deck does not have: {line}")
+        if int(h) in chains:
+            raise YocinError(f"{where}: FO-{h} chain printed twice")
+        figures = session.numbers(fields, FANOUT_FIELDS[1:], f"{where}: FO-{h} chain")
+        for k, v in figures.items():
+            if not v > 0:
+                raise YocinError(f"{where}: FO-{h} chain: {k} = {v:.4e} is not positive")
+        chains[int(h)] = figures
+    if missing := [h for h in FANOUT_H if h not in chains]:
+        raise YocinError(f"{where}: FO-{missing[0]} chain: no RESULT line")
+
+    # check the edge has settled to the chain's own shape
+    for h in FANOUT_H:
+        for edge in session.EDGES:
+            a, b = chains[h][f"{edge}_in"], chains[h][f"{edge}_out"]
+            if abs(b - a) > FANOUT_SETTLED * a:
+                raise YocinError(
+                    f"{where}: FO-{h} chain, {edge} edge: stage {FANOUT_MIDDLE - 1} slew {a * 1e12:.3f} ps and "
+                    f"stage {FANOUT_MIDDLE} slew {b * 1e12:.3f} ps differ by {(b - a) / a:+.2%}, more than "
+                    f"{FANOUT_SETTLED:.0%}: the edge has not settled to the chain's own shape")
+    return chains
+
+
+def effort_slews(nom: dict, chains: dict[int, dict]) -> dict[str, list[float]]:
+    """The effort sweep's input slew per edge at each h: slew_nom at FO4's, the FO-h chain's elsewhere."""
+    return {e: [float(nom[f"slew_nom_{e}"]) if h == FO4_H else chains[h][f"{e}_in"] for h in session.EFFORT_H]
+            for e in session.EDGES}
+
+
 def run(su: Setup) -> dict:
     """Run the nominal job and store its result (temporary name, then rename)."""
     name = su.corner.name
-    text = session.run_ngspice(su.deck, folders.nominal_run_dir(name), "nominal", f"nominal job {name}")
-    res = dict(job=folders.NOMINAL, corner=name, fingerprint=su.fingerprint, **parse(text, f"nominal job {name}"))
+
+    # run the FO4 deck
+    folder = folders.nominal_run_dir(name)
+    text = session.run_ngspice(su.deck, folder, "nominal", f"nominal job {name}")
+    nom = parse(text, f"nominal job {name}")
+
+    # run the FO-h chains at its figures
+    where = f"nominal job {name}, FO-h chains"
+    deck = render_fanout(su.corner, su.th, nom, su.models, su.netlist, su.supplies, run_dir=folder)
+    chains = parse_fanout(session.run_ngspice(deck, folder, "fanout", where), where)
+    fanout = dict(deck=f"runs/{folders.NOMINAL}/{name}/fanout.sp", fingerprint=session.fingerprint(deck),
+                  chains={str(h): c for h, c in chains.items()})
+    res = dict(job=folders.NOMINAL, corner=name, fingerprint=su.fingerprint, **nom,
+               effort_slew=effort_slews(nom, chains), fanout=fanout)
     rp = folders.nominal_result_path(name)
     rp.parent.mkdir(parents=True, exist_ok=True)
     tmp = rp.with_suffix(".json.tmp")

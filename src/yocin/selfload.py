@@ -56,7 +56,9 @@ def render(corner, th, nominal: dict, models: Path, netlist: Path, supplies: dic
                          f"against the row's {row['sense']}")
     on_fall = "fall" if on_rise == "rise" else "rise"
     vdd = corner.vdd
-    io = session.rise_then_fall(th, vdd, nominal, SETTLE)
+    # the driver's input at the FO-n stage slew of its edge, as the effort sweep drives h = n
+    slews = session.effort_slews(nominal, f"selfload {cell_name} at {corner.name}")
+    io = session.rise_then_fall(th, vdd, {e: slews[e][session.EFFORT_H.index(n)] for e in EDGES}, SETTLE)
     rise, fall = io["rise"], io["fall"]
     g, e = session.g, (lambda x: f"{x:.4e}")
     side_nets = {p: f"s_{p.lower()}" for p in row["state"]}
@@ -181,7 +183,7 @@ def report_lines(chk: dict, row: dict) -> list[str]:
     def pct(x):
         return "-" if x is None else f"{x:+.2%}"
     L = [f"## Second simulation: {cell} {pin} driving n copies of its own {pin}", "",
-         f"{cell}'s {pin} ramps at slew_nom of its edge, its other inputs at {st} (the arc's slowest sensitising "
+         f"{cell}'s {pin} ramps at the FO-n stage slew of its edge (the effort sweep's input at h = n), its other inputs at {st} (the arc's slowest sensitising "
          f"state); its {row['output']} drives {pin} of n = {lo} and n = {hi} copies of {cell} "
          "(benches/selfload.sp.j2, one deck per n), whose other inputs stand at the same state so that their "
          "outputs switch (C_in with its Miller part, as in the session), each output loaded by load_nom. "

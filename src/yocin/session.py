@@ -416,6 +416,23 @@ def edge_shape(nominal: dict, edge: str, vdd: float, pcts) -> dict:
     return dict(base=base, scale=scale, last=len(scale) - 2)
 
 
+def effort_slews(nominal: dict, where: str) -> dict[str, list[float]]:
+    """The effort sweep's input slew per edge at each h of EFFORT_H, from the corner's nominal result."""
+    slews = nominal.get("effort_slew")
+    if not isinstance(slews, dict) or set(slews) != set(EDGES):
+        raise YocinError(f"{where}: the nominal result holds no effort slews per edge (FO-h chains); run the "
+                         f"corner's nominal job again")
+    out = {}
+    for e in EDGES:
+        xs = slews[e]
+        if not (isinstance(xs, list) and len(xs) == len(EFFORT_H)
+                and all(isinstance(x, (int, float)) and math.isfinite(x) and x > 0 for x in xs)):
+            raise YocinError(f"{where}: the nominal result's effort slews of the {e} edge are not "
+                             f"{len(EFFORT_H)} positive numbers, one an h of {EFFORT_H}: {xs!r}")
+        out[e] = [float(x) for x in xs]
+    return out
+
+
 def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, models: Path,
            netlist_dir: Path, supplies: dict[str, str], reltol: float = REFTOL, shape: str | None = None,
            run_dir: Path | None = None, nldm_points: int = NLDM_POINTS, cap_points: int = CAP_POINTS,
@@ -474,6 +491,7 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
         edges.append(dict(name=e, up=int(e == "rise"), v0=g(ed.v0), v1=g(ed.v1), frac=g(ed.frac),
                           wa=g(ed.window[0]), wb=g(ed.window[1]), vin=g(ed.v_threshold_in),
                           vout=g(ed.v_threshold_out)))
+    slews = effort_slews(nominal, f"{cell.name} at {corner.name}")
     shp = None
     if shape == "fo4":
         shp = {e: edge_shape(nominal, e, vdd, waveform.SHAPE_PCTS) for e in EDGES}
@@ -492,7 +510,8 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
         nldm_slews=f4(slew_grid(th.min_slew, max_transition, nldm_points)),
         cap_points=cap_points, nldm_points=nldm_points, line_loads=f4(LINE_LOADS), lmin=f"{TABLE_MIN_LOAD:.4e}",
         smallest=f"{th.min_slew:.4e}", max_transition=f"{max_transition:.6e}", settle=SETTLE,
-        line_stop=LINE_STOP, effort_h=[g(h) for h in EFFORT_H], r_held=f"{R_HELD:g}", r_free=f"{R_FREE:g}", shape=shp,
+        line_stop=LINE_STOP, effort_h=[g(h) for h in EFFORT_H],
+        effort_slew={e: [f"{x:.6e}" for x in slews[e]] for e in EDGES}, r_held=f"{R_HELD:g}", r_free=f"{R_FREE:g}", shape=shp,
         step_per_ramp=STEP_PER_RAMP, step_per_stop=STEP_PER_STOP, method=method, bench=plan == "bench",
         table_i=table_i, table_j=table_j, group=[p.lower() for p in group], group_label=group_name(group),
         line=line)
@@ -576,12 +595,17 @@ def result_records(text: str, where: str, what: str) -> list[tuple[str, str | No
     return records
 
 
-def rise_then_fall(th, vdd: float, nominal: dict, settle: float) -> dict:
-    """A second simulation's input: the library's ramp at slew_nom of each edge, rising from T_START, falling
-    `settle` after the rise ends, the run stopping `settle` after the fall ends (s); with both Edges."""
+def slew_nom(nominal: dict) -> dict[str, float]:
+    """The nominal point's slew per input edge."""
+    return {e: float(nominal[f"slew_nom_{e}"]) for e in EDGES}
+
+
+def rise_then_fall(th, vdd: float, slews: dict[str, float], settle: float) -> dict:
+    """A second simulation's input: the library's ramp at the given slew of each edge, rising from T_START,
+    falling `settle` after the rise ends, the run stopping `settle` after the fall ends (s); with both Edges."""
     rise, fall = waveform.Edge("rise", th, vdd), waveform.Edge("fall", th, vdd)
-    ramp_r = rise.full_swing(float(nominal["slew_nom_rise"]))
-    ramp_f = fall.full_swing(float(nominal["slew_nom_fall"]))
+    ramp_r = rise.full_swing(float(slews["rise"]))
+    ramp_f = fall.full_swing(float(slews["fall"]))
     t_fall = T_START + ramp_r + settle
     return dict(rise=rise, fall=fall, ramp_rise=ramp_r, ramp_fall=ramp_f, t_fall=t_fall,
                 t_stop=t_fall + ramp_f + settle)
