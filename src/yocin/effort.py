@@ -9,8 +9,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
 from yocin import ROOT, YocinError, git_state, pending_keys
 from yocin import folders, nominal as nominalmod, session, timing, waveform
 
@@ -256,9 +254,7 @@ def fo4_render(corner, th, nominal: dict, models: Path, netlist: Path, supplies:
     io = session.rise_then_fall(th, vdd, session.slew_nom(nominal), FO4_SETTLE)
     rise, fall = io["rise"], io["fall"]
     g, e = session.g, (lambda x: f"{x:.4e}")
-    env = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-                             loader=jinja2.FileSystemLoader(str(FO4_DECK.parent)))
-    return env.get_template(FO4_DECK.name).render(
+    return session.template(FO4_DECK).render(
         corner=corner, models=str(models), include=session.include_path(netlist, run_dir), reltol=reltol,
         inst=lambda name, nets: session.instance(name, ports, INV, nets, supplies),
         stages=FO4_STAGES, measured=FO4_MEASURED, side_copies=lambda k: 3 if k < FO4_STAGES else 4,
@@ -266,9 +262,7 @@ def fo4_render(corner, th, nominal: dict, models: Path, netlist: Path, supplies:
         ramp_fall=e(io["ramp_fall"]), t_fall=e(io["t_fall"]), t_stop=e(io["t_stop"]),
         step_per_ramp=session.STEP_PER_RAMP, step_per_stop=session.STEP_PER_STOP,
         vin_rise=g(rise.v_threshold_in), vin_fall=g(fall.v_threshold_in),
-        vout_rise=g(rise.v_threshold_out), vout_fall=g(fall.v_threshold_out),
-        slew_lower_rise=g(rise.v_lower), slew_upper_rise=g(rise.v_upper),
-        slew_lower_fall=g(fall.v_lower), slew_upper_fall=g(fall.v_upper))
+        vout_rise=g(rise.v_threshold_out), vout_fall=g(fall.v_threshold_out), **session.slew_levels(rise, fall))
 
 
 FO4_FIELDS = ("d_rise", "d_fall", "s_in_rise", "s_in_fall")

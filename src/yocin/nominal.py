@@ -7,8 +7,6 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
 from yocin import ROOT, YocinError
 from yocin import folders, session, waveform
 
@@ -57,12 +55,8 @@ def render(corner, th, models: Path, netlist: Path, supplies: dict[str, str], ru
     vdd = corner.vdd
     rise, fall = waveform.Edge("rise", th, vdd), waveform.Edge("fall", th, vdd)
     g = session.g
-    v = dict(slew_lower_rise=g(rise.v_lower), slew_upper_rise=g(rise.v_upper),
-             slew_lower_fall=g(fall.v_lower), slew_upper_fall=g(fall.v_upper),
-             swing_rise=g(rise.frac * vdd), swing_fall=g(fall.frac * vdd))
-    env = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-                             loader=jinja2.FileSystemLoader(str(DECK.parent)))
-    return env.get_template(DECK.name).render(
+    v = dict(session.slew_levels(rise, fall), swing_rise=g(rise.frac * vdd), swing_fall=g(fall.frac * vdd))
+    return session.template(DECK).render(
         corner=corner, models=str(models), include=session.include_path(netlist, run_dir), reltol=reltol,
         inst=inst, vdd=g(vdd), v=v, t_start=session.T_START, fo4_ramp=FO4_SLEW / rise.frac,
         iterations=FO4_ITERATIONS, shape_pcts=waveform.SHAPE_PCTS,
@@ -76,20 +70,15 @@ def render_fanout(corner, th, nom: dict, models: Path, netlist: Path, supplies: 
     vdd = corner.vdd
     slew = max(float(nom["slew_nom_rise"]), float(nom["slew_nom_fall"]))
     io = session.rise_then_fall(th, vdd, session.slew_nom(nom), FANOUT_SETTLE_SLEWS * slew)
-    rise, fall = io["rise"], io["fall"]
     step = min(io["ramp_rise"], io["ramp_fall"]) / (FANOUT_STEP_SHARE * session.STEP_PER_RAMP)
     g, e = session.g, (lambda x: f"{x:.4e}")
-    env = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-                             loader=jinja2.FileSystemLoader(str(FANOUT_DECK.parent)))
-    return env.get_template(FANOUT_DECK.name).render(
+    return session.template(FANOUT_DECK).render(
         corner=corner, models=str(models), include=session.include_path(netlist, run_dir), reltol=reltol,
         inst=lambda name, nets: session.instance(name, ports, INV, nets, supplies),
         fanouts=FANOUT_H, stages=FANOUT_STAGES, middle=FANOUT_MIDDLE,
         side_load={h: e(h * float(nom["load_nom"]) / FO4_H) for h in FANOUT_H}, vdd=g(vdd),
         t_start=e(session.T_START), ramp_rise=e(io["ramp_rise"]), ramp_fall=e(io["ramp_fall"]),
-        t_fall=e(io["t_fall"]), t_stop=e(io["t_stop"]), t_max=e(step),
-        slew_lower_rise=g(rise.v_lower), slew_upper_rise=g(rise.v_upper),
-        slew_lower_fall=g(fall.v_lower), slew_upper_fall=g(fall.v_upper))
+        t_fall=e(io["t_fall"]), t_stop=e(io["t_stop"]), t_max=e(step), **session.slew_levels(io["rise"], io["fall"]))
 
 
 def setup(corner_name: str) -> Setup:

@@ -4,8 +4,6 @@ from __future__ import annotations
 
 from pathlib import Path
 
-import jinja2
-
 from yocin import ROOT, YocinError
 from yocin import cells as cellmod
 from yocin import folders, session, waveform
@@ -66,9 +64,7 @@ def render(corner, th, nominal: dict, models: Path, netlist: Path, supplies: dic
     def level(x: int) -> str:     # the cell's output in this state for input level x, in volts
         return g(vdd * (st.high if x else st.low))
     y_mid, y_end = st.high, st.low          # y after the rising input, and after the falling one
-    env = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-                             loader=jinja2.FileSystemLoader(str(DECK.parent)))
-    return env.get_template(DECK.name).render(
+    return session.template(DECK).render(
         corner=corner, models=str(models), include=session.include_path(netlist, run_dir), reltol=reltol,
         cell=cell_name, pin=pin, output=out, sense=row["sense"], n=n,
         state_text=", ".join(f"{p}={v}" for p, v in row["state"].items()) or "none",
@@ -81,9 +77,7 @@ def render(corner, th, nominal: dict, models: Path, netlist: Path, supplies: dic
         out_on_rise=on_rise, out_on_fall=on_fall,
         vin_rise=g(rise.v_threshold_in), vin_fall=g(fall.v_threshold_in),
         vout_on_rise=g((rise if on_rise == "rise" else fall).v_threshold_out),
-        vout_on_fall=g((rise if on_fall == "rise" else fall).v_threshold_out),
-        slew_lower_rise=g(rise.v_lower), slew_upper_rise=g(rise.v_upper),
-        slew_lower_fall=g(fall.v_lower), slew_upper_fall=g(fall.v_upper))
+        vout_on_fall=g((rise if on_fall == "rise" else fall).v_threshold_out), **session.slew_levels(rise, fall))
 
 
 def parse(text: str, where: str) -> dict:

@@ -595,6 +595,19 @@ def result_records(text: str, where: str, what: str) -> list[tuple[str, str | No
     return records
 
 
+def template(path: Path) -> jinja2.Template:
+    """A deck template, strict about undefined names."""
+    env = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
+                             loader=jinja2.FileSystemLoader(str(path.parent)))
+    return env.get_template(path.name)
+
+
+def slew_levels(rise, fall) -> dict[str, str]:
+    """The slew thresholds of both edges in volts, as the decks name them."""
+    return dict(slew_lower_rise=g(rise.v_lower), slew_upper_rise=g(rise.v_upper),
+                slew_lower_fall=g(fall.v_lower), slew_upper_fall=g(fall.v_upper))
+
+
 def slew_nom(nominal: dict) -> dict[str, float]:
     """The nominal point's slew per input edge."""
     return {e: float(nominal[f"slew_nom_{e}"]) for e in EDGES}
