@@ -1,37 +1,72 @@
 # yocin
 
-A regression bench for input-pin capacitance on extracted sky130_fd_sc_hd cells. It measures the load
-each input pin presents, per edge and per side-input state, with its Miller part; writes Liberty that
-OpenSTA and Yosys read; and, as it grows, derives logical effort (g, p, tau) and flags when a model drop,
-an ngspice option or a corner moves the load. The plan is the project's architecture; its section 9 is
-the order of work, and `signoff/pending` lists what is not built or not met yet.
+yocin is a regression bench for the input-pin capacitance of extracted sky130_fd_sc_hd cells. It measures the
+load each input pin presents, per edge and per side-input state, with its Miller part. It writes Liberty that
+OpenSTA and Yosys read. As it grows, it derives logical effort (g, p, tau) and flags when a model drop, an
+ngspice option or a corner moves the load. The project's plan is its architecture, and section 9 of the
+architecture is the order of work. `signoff/pending` lists what is not built or not met yet.
 
-Built now: all eight netlists (Magic C-only extraction of the kit layouts); inv_1, nand2_1, nand4_1 and
-a221oi_2 at tt_025C_1v80 (pin capacitance rise, fall and Miller in every side-input state, capacitance
-tables, NLDM tables, Liberty, logical effort g, p, tau with two second simulations: the FO4 inv_1 chain and
-a221oi_2 driving copies of its own A1); the held-out capacitance check; the kit capacitance median; the STA
-chains (OpenSTA's path delays and loads against ngspice on inv_1 -> nand2_1 -> inv_1 and inv_1 -> nand4_1 ->
-a221oi_2, and, by hand, not gated, five chains with a221oi_2 tied in each state of A1 and C1's fastest and
-slowest); state-dependent timing groups (`when`, `sdf_cond`) for a221oi_2's arcs; the bench
-(R5): a baseline of the four cells at the 15 PVT points, four change sets with their verdicts, the drift case;
-four planted faults; each cell characterised in pin groups side by side, longest job first (a221oi_2's
-critical path from 44 min in one session to 14 min in its C1 group on the benchmark's 2.0 GHz machine).
+## The design
 
-## The two commands
+Magic extracts each cell from the kit's layout, capacitance only, into `netlists/<cell>.spice`. Every ngspice
+run after that is a deck rendered from a template, which you can read and run by hand.
 
-    make bench    # the main job: set-up, the bench jobs of the built cells at tt_025C_1v80 with the four change
-                  # sets against bench/baseline.csv; a verdict per change set
-    make test     # set-up, pytest, the kit capacitance median, the nominal job, then side by side: characterise
-                  # again with logical effort and its second simulations, and the bench; then signoff (with the
-                  # chain bench and the bench's rerun)
+A corner begins with its nominal job (block 0). Its two inv_1 decks fix the nominal point and the input slews
+of the effort sweep, and every later run of the corner reads its result. A cell is then characterised in
+sessions. A session is one instance of the cell in a deck that loops in ngspice's control language over pins,
+edges, side states, arcs and grids. Block 1 measures pin capacitance and Miller at the nominal point, and the
+capacitance table. Block 2 finds the cell's C_max line and sweeps loads for logical effort. Block 3 runs the
+NLDM tables. A cell's pins are split into pin groups, one session each, and every session of every cell runs in
+one pool, longest first.
 
-`make bench` watches the input load: it runs a short session per cell and change set (about 4 min of
-ngspice for a221oi_2, under 40 s for the others; 16 jobs side by side on `--jobs` cores), compares each
-figure with its baseline row, and prints per change set a per-pin delta table, a text histogram of the
-deltas and its verdict; the report and a PNG of the histograms go to build/bench/. It exits non-zero when a
-verdict differs from its change set's expectation, unless that miss stands on signoff/pending. Its
-output for one change set, reltol_loose at tt_025C_1v80, from the run the bench-all report names (the
-other change sets print the same block; deltas in % of the threshold's basis):
+The Liberty writer merges a cell's sessions into its Liberty and its capacitance model (cap.json). `yocin
+effort` derives g, p and tau from the stored sessions and checks them with two second simulations. The bench
+runs a short session per cell, PVT point and change set, compares each figure with its row in the committed
+baseline, and gives each change set a verdict. signoff, the project's sign-off, re-simulates the written
+Liberty and judges it.
+
+## What is built
+
+- All eight netlists, by Magic's C-only extraction of the kit layouts.
+- inv_1, nand2_1, nand4_1 and a221oi_2 at tt_025C_1v80, with pin capacitance rise, fall and Miller in every
+  side-input state, capacitance tables, NLDM tables, Liberty, and logical effort g, p and tau with its two
+  second simulations (the FO4 inv_1 chain, and a221oi_2 driving copies of its own A1).
+- The held-out capacitance check and the kit capacitance median.
+- The STA chains, OpenSTA's path delays and loads against ngspice on inv_1 -> nand2_1 -> inv_1 and inv_1 ->
+  nand4_1 -> a221oi_2. Five more chains, with a221oi_2 tied in each state of A1 and in C1's fastest and
+  slowest, run by hand and are not gated.
+- State-dependent timing groups (`when`, `sdf_cond`) for a221oi_2's arcs.
+- The bench (R5), with a baseline of the four cells at the 15 PVT points, four change sets with their verdicts,
+  and the drift case.
+- Four planted faults.
+- Pin groups, side by side, longest job first. On the benchmark's 2.0 GHz machine they cut a221oi_2's critical
+  path from 44 min in one session to 14 min in its C1 group.
+
+## Tools you need
+
+You need ngspice, Magic 8.3, OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT`, and **`signoff`**.
+You run signoff as `signoff run signoff/yocin.toml`. Its last line is the verdict, and only a last line
+**SIGNOFF PASS** is signed off. OPEN, PARTIAL, FAIL and ERROR are
+not. The specification's part of its configuration is locked (`signoff/yocin.limits.toml`,
+`bench/thresholds.toml`), and `signoff run` compares the project's copies with the lock.
+
+## Running the bench and the tests
+
+You need two commands. Each does its own set-up.
+
+| Command | What it runs |
+|---|---|
+| `make bench` | The main job. Set-up, then the bench jobs of the built cells at tt_025C_1v80 with the four change sets against bench/baseline.csv. A verdict per change set. |
+| `make test` | Set-up, pytest, the kit capacitance median and the nominal job. Then, side by side, the characterisation again with logical effort and its second simulations, and the bench. Then signoff, with the chain bench and the bench's rerun. |
+
+`make bench` watches the input load. It runs a short session per cell and change set, about 4 min of ngspice
+for a221oi_2 and under 40 s for each of the others, with 16 jobs side by side on `--jobs` cores. It compares
+each figure with its baseline row and prints per change set a per-pin delta table, a text histogram of the
+deltas and its verdict. It exits non-zero when a verdict differs from its change set's expectation, unless that
+miss stands on signoff/pending.
+
+The block below is one change set's output, reltol_loose at tt_025C_1v80, from the run the bench-all report
+names.
 
     reltol_loose: per pin, the worst delta over 1 point(s), in % of the basis
        cell/pin  C_nom rise  C_nom fall  C_sl rise  C_sl fall  Miller_sl rise  Miller_sl fall  g rise       g fall  g mean  points
@@ -67,148 +102,269 @@ other change sets print the same block; deltas in % of the threshold's basis):
       PASS
       worst: a221oi_2/A1 fall Miller_sl tt_025C_1v80 +1.498 % (0.749 of its threshold)
 
-`make bench-all` runs every change set over its whole scope (rerun at the 15 PVT points) and writes the
-committed short report reports/bench-all.md; `make baseline` writes bench/baseline.csv anew at the 15 points
-(commit first: each row names the commit of its run). Both run outside CI.
+The other change sets print the same block. Its deltas are in % of the threshold's basis.
 
-Both make their own Python environment (`.venv`, from `pyproject.toml`) on a fresh clone. yocin runs
-from the tree's own sources (`PYTHONPATH=src python -m yocin`), never from an installed copy, so a
-fault planted in a copy of the project runs the copy's code. CI is `.ci/run`: it installs what it uses,
-runs `make test`, prints `signoff/pending`, and fails when that list holds a row on an accuracy check.
+In `make test` the characterisation's pin-group jobs hold the cores, and the bench's jobs, niced, take what
+they leave. Each of the two prints its output whole when it ends. signoff then judges what they left in build/,
+and its bench row takes the bench's tt rerun results. `make test` ends with signoff's output and fails unless
+its last line is SIGNOFF PASS.
 
-## Tools the project needs
+Both commands make their own Python environment (`.venv`, from `pyproject.toml`) on a fresh clone. yocin runs
+from the tree's own sources (`PYTHONPATH=src python -m yocin`), never from an installed copy, so a fault
+planted in a copy of the project runs the copy's code. CI is `.ci/run`. It installs what it uses, runs `make
+test` and prints `signoff/pending`. It fails when that list holds a row on an accuracy check.
 
-ngspice, Magic 8.3, OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT`, and **`signoff`**, the
-project's sign-off. `signoff run signoff/yocin.toml` re-simulates the written Liberty and judges it;
-its last line is the verdict, and only a last line **SIGNOFF PASS** is signed off (OPEN, PARTIAL, FAIL
-and ERROR are not). The specification's part of its configuration is locked (`signoff/yocin.limits.toml`,
-`bench/thresholds.toml`); `signoff run` compares the project's copies with the lock.
+Your results go to build/.
 
-## Commands
+| Path | Holds |
+|---|---|
+| build/bench/ | The bench's report and a PNG of its histograms. |
+| build/lib/<corner>/ | Each cell's Liberty (.lib) and capacitance model (.cap.json). |
+| build/reports/effort-<corner>.md | The effort report. |
+| build/signoff.out | signoff's output. |
+| build/runs/nominal/<corner>/ | The nominal job's run folder. |
+| build/results/nominal/<corner>.json | The nominal job's result. |
+| build/results/characterize/<corner>/<cell>/<part>.json | One part of a cell, with its deck's fingerprint. |
+| build/results/characterize/<corner>/<cell>.json | The cell's merge, with its groups and one fingerprint a part. |
+| build/results/bench/<change set>/<point>/<cell>.json | One bench job, with the fingerprint of its deck (numerics and nominal point included), netlist, models and ngspice. |
 
-    yocin extract [CELL ...]                    netlists/<cell>.spice from the kit layouts (Magic, C only)
-    yocin characterize --corner C --cells ...   the corner's nominal job when its result is missing or stale, then each
-                [--jobs N] [--resume]           cell in pin groups, every job of every cell in one pool, longest
-                [--groups CELL=A1+A2,B1,..]     first: build/lib/<corner>/<cell>.lib, .cap.json (see Jobs below)
-    yocin liberty --corner C --cells ...        Liberty and cap.json again from stored results
-    yocin heldout --cell CELL                   A1: direct runs at points the capacitance model never saw
-    yocin kitcap --corner C                     A2: capacitance median against the kit's Liberty (at most 10 %)
-    yocin effort --corner C [--report [PATH]]   R3: g, p, tau from the stored sessions and two second
-                                                simulations (FO4 inv_1 chain; a221oi_2 A1 driving copies of
-                                                its own A1); fails on a miss, or on a missed fit that
-                                                signoff/pending does not list
-    yocin chain --write-deck | --check-deck     A3: render benches/chain.sp (the nominal point of every
-                                                corner in lib/), or check the committed one is fresh
-    yocin chain --simulate | --report           the chains by hand on netlists/ (`--chains DIR` another
-                                                folder of chains, sta/tied); the report from a run
-    yocin kitmedian --csv F [--csv G] [--groups] signoff's reference csv: median error against the kit
-                                                per cell, group kind (default, when), table and group
-    yocin bench [--changesets ..] [--points ..] R5: bench jobs against bench/baseline.csv, a verdict per change set
-                [--cells ..] [--resume]         (defaults: every change set, tt_025C_1v80, the cells in lib/tt_025C_1v80)
-    yocin bench --write-baseline [--points ..]  the baseline rows of those points and cells, reference numerics
-    yocin bench --drift-case POINT              A5 on the committed baseline: POINT moved past and short of each
-                                                threshold, up and down
-    yocin benchmark [--cells ..] [--jobs N]     wall, transients, model load and overhead per session, one at a
-                                                time; then the cells in pin groups side by side, per job and
-                                                the critical path before and after (a record)
+## Other commands
 
-`make lib` characterises and copies the built models into `lib/<corner>/`, the committed copy;
-`make effort EFFORT_REPORT=reports/effort-<corner>.md` writes the committed effort report. The chain
-report comes from the chain bench's run (`signoff sim signoff/yocin.toml chain --corner C`, then
-`yocin chain --report --run build/signoff/yocin.sim.chain/spec/chain/C`); the tied chains' report from a run by
-hand (`yocin chain --simulate --chains sta/tied --work W`, then `yocin chain --report --run W --out
-reports/chain-tied-C.md`).
+| Command | What it does |
+|---|---|
+| `make bench-all` | Runs every change set over its whole scope (rerun at the 15 PVT points) and writes the committed short report reports/bench-all.md. Runs outside CI. |
+| `make baseline` | Writes bench/baseline.csv anew at the 15 points. Runs outside CI. Commit first, since each row names the commit of its run. |
+| `make lib` | Characterises and copies the built models into `lib/<corner>/`, the committed copy. |
+| `make effort EFFORT_REPORT=reports/effort-<corner>.md` | Writes the committed effort report. |
+
+| Command | Options | Item | What it does |
+|---|---|---|---|
+| `yocin extract [CELL ...]` | | | netlists/<cell>.spice from the kit layouts (Magic, C only). |
+| `yocin nominal --corner C` | | | The corner's nominal job, where its result is missing or stale. |
+| `yocin characterize --corner C --cells ...` | `--jobs N`, `--resume`, `--groups CELL=A1+A2,B1,..` | | The nominal job where needed, then each cell in pin groups, every job in one pool, longest first. Writes build/lib/<corner>/<cell>.lib and .cap.json. |
+| `yocin liberty --corner C --cells ...` | | | Liberty and cap.json again from stored results. |
+| `yocin heldout --cell CELL` | | A1 | Direct runs at points the capacitance model never saw. |
+| `yocin kitcap --corner C` | | A2 | The capacitance median against the kit's Liberty, at most 10 %. |
+| `yocin effort --corner C` | `--report [PATH]` | R3 | g, p and tau from the stored sessions and two second simulations. Fails on a miss, or on a missed fit that signoff/pending does not list. |
+| `yocin chain --write-deck`, `--check-deck` | | A3 | Renders benches/chain.sp (the nominal point of every corner in lib/), or checks that the committed one is fresh. |
+| `yocin chain --simulate`, `--report` | `--chains DIR`, `--work W`, `--run W`, `--out F` | A3 | Runs the chains by hand on netlists/ (`--chains` another folder of chains, such as sta/tied), or writes the report from a run (default reports/chain-<corner>.md). |
+| `yocin kitmedian --csv F` | `--csv G`, `--groups` | | signoff's reference csv. The median error against the kit per cell, group kind (default, when), table and group. |
+| `yocin bench` | `--changesets ..`, `--points ..`, `--cells ..`, `--resume` | R5 | Bench jobs against bench/baseline.csv, a verdict per change set. The defaults are every change set, tt_025C_1v80 and the cells in lib/tt_025C_1v80. |
+| `yocin bench --write-baseline` | `--points ..` | R5 | The baseline rows of those points and cells, with the reference numerics. |
+| `yocin bench --drift-case POINT` | | A5 | On the committed baseline, POINT moved past and short of each threshold, up and down. |
+| `yocin benchmark` | `--cells ..`, `--jobs N` | | Wall, transients, model load and overhead per session, one at a time. Then the cells in pin groups side by side, per job, with the critical path before and after. A record. |
+
+## Special cases
+
+### Pin groups
+
+By default each pin is a group of its own. `--groups CELL=A1+A2,B1+B2,C1` gives others. A pin the cell lacks,
+or one left out or named twice, fails before any run.
+
+Block 2's C_max line spans every pin's arcs. C_max is the least load over them, and tra and trb the largest.
+These three set every later load grid and settle time, so the line runs first as a small job of its own, the
+cell's line job. Its deck prints the three at 17 digits, and each group's deck takes them over exactly, as an
+integer times a power of two. Each group's session is then complete on its own. It runs block 1 of its pins
+(each pin sums its own C_in), block 2's effort sweep and block 3 of the arcs those pins drive. A cell of one
+group runs as one session with the line inside, the form of a bench job.
+
+A job's cost is its plan's transient count, with block 1 counted twice. `--jobs` threads (by default the CPUs
+the process may use) each take the longest ready job. A cell's groups are ready once its line job is done. A
+transient's records do not depend on what ran before it in its process, so the merged result equals one
+session's record for record. The [[rebuilt]] rows, a test on nand2_1 and the benchmark report show this. A
+part whose result is missing, foreign or garbled fails the cell, naming it.
+
+### Resuming
+
+`yocin characterize --resume` reruns only the parts without a matching result. `yocin bench --resume` takes
+only a result with a matching fingerprint.
+
+### The chain reports
+
+The chain report comes from the chain bench's run.
+
+    signoff sim signoff/yocin.toml chain --corner C
+    yocin chain --report --run build/signoff/yocin.sim.chain/spec/chain/C
+
+The tied chains' report comes from a run by hand.
+
+    yocin chain --simulate --chains sta/tied --work W
+    yocin chain --report --run W --out reports/chain-tied-C.md
+
+### The tied chains
+
+`sta/tied/` holds a221oi_2 tied in each state of A1 and in C1's fastest and slowest. You run them by hand
+(`yocin chain --simulate --chains sta/tied`). Their max-analysis paths miss 5 % through the range tops that
+load the first two stages, so they are not in the bench. They stand on `signoff/pending`, and the chain report
+for the tied chains gives their figures.
+
+### State groups left out of lib/
+
+A state group whose model misses a signoff gate is left out of lib/ by its
+`brief:left-out:CELL/CORNER/PIN-OUT@WHEN` row on signoff/pending. The default group covers that state.
 
 ## Definitions
 
-- Input edge: the library's driver waveform, a straight ramp; slew = time between the kit header's slew
-  thresholds (20/80 %), full swing = slew / 0.6.
-- Pin capacitance: C = Q / ((upper - lower)/100 x vdd), Q the pin's own source charge between the input's
-  slew-threshold crossings; rise = input rising. Miller = C(output switching) - C(output held), signed.
-- Nominal point per edge: slew_nom = the FO4 inv_1 output transition of that edge, load_nom = 4 x C(inv_1 A),
-  both measured once a corner by its nominal job (block 0); each cell session reads them as `set` variables.
-  Slow-light point: the largest slew and smallest load of the grid.
-- Miller's held run: the same instance, its outputs tied to their pre-edge level through RH (1 mOhm; open,
-  1 TOhm, in every other run). In the free run before it, RH's source sits at the other rail, so an output
-  that the side state leaves floating drifts; every output must sit within 10 % of vdd of its pre-edge
-  rail before the edge (v_pre), or the step fails naming pin, edge and state.
-- Capacitance table: 10 x 10 (slew x load), in the sensitising state with the largest C at the nominal
-  point, picked inside the deck and checked against the nominal points' charges by yocin.
-- Liberty: rise/fall_capacitance = mean over sensitising states at the nominal point; capacitance =
-  their mean; *_capacitance_range = (min, max) over every state at the nominal point and the table's grid
-  points. NLDM tables: the default group (no `when`) in the slowest sensitising side state at every grid
-  point: the block-3 grid runs in every sensitising state, and a point where the nominal point's pick is not
-  the slowest takes the slowest state there, listed in the Liberty header's comment; delay by the
-  input/output thresholds (50 %). An arc with more than one sensitising state also has one group per state
-  (review F6), its own block-3 tables, with `when` (its side inputs' literals in port order,
-  `A2&!B1&!B2&!C1`) and `sdf_cond` (`A2 == 1'b1 && B1 == 1'b0 && ...`); a comment in each timing group names
-  its source. OpenSTA as installed takes the tied state's group for the delay, else the slowest in max and
-  the fastest in min analysis, but merges the output slew over all the arc's groups
-  (`tests/test_sta_when.py`). A state group whose model misses a signoff gate is left out of lib/ by its
-  `brief:left-out:CELL/CORNER/PIN-OUT@WHEN` row on signoff/pending (architecture 5.10); the default group
-  covers that state.
-- Logical effort: block 2 of the session sweeps loads h x C_in (h = 1, 2, 3, 4, 6, 8; C_in = the pin's
-  `capacitance`) at slew_nom, in every sensitising state; d(h) = a + b h by least squares per output edge
-  and on the edge mean, in the state of largest mean slope; tau = b(inv_1), g = b / tau, p = a / tau.
-  A fit over 5 % residual or of fewer than 4 points writes no figure and stands on signoff/pending.
-  Second simulations: the FO4 delay of a five-stage inv_1 chain's middle stage against tau (4 + p_inv),
-  within 15 %; a221oi_2 A1, in its slowest sensitising state, driving n = 2 and 6 copies of its own A1 (same
-  side state, outputs at load_nom): slope over n / tau against g within 15 %, intercept / tau against p
-  within 30 %, each on its own, per output edge with a tau and on the edge mean.
-- Chain (A3): OpenSTA loads a pin by its rise/fall_capacitance_range (top in max analysis, bottom in
-  min); the receivers' charge must lie in that bracket, the ngspice path in STA's [min, max] path
-  bracket, and the max-analysis path within 5 % of ngspice. Each chain is one Verilog file: the bench's in
-  `sta/chains/` (first, later), every one in one transient of `benches/chain.sp`, each chain's two ratios
-  printed and the worst over chains gated; STA's stage delays and slews come from the path report
-  (report_dcalc prints every timing group of an arc). The transient runs one maximum step past its last
-  measured time (review F7). `sta/tied/` holds a221oi_2 tied in each state of A1 and in C1's fastest and
-  slowest (review F6), run by hand (`yocin chain --simulate --chains sta/tied`): their max-analysis paths
-  miss 5 % through the range tops that load the first two stages, so they are not in the bench
-  (`signoff/pending`, the chain report for the tied chains).
+### Input edge and pin capacitance
 
-- Jobs and pin groups (review F11): a cell is characterised in pin groups, by default one pin a group
-  (`--groups CELL=A1+A2,B1+B2,C1` gives others; a pin the cell lacks, or one left out or named twice, fails
-  before any run). Block 2's C_max line spans every pin's arcs (C_max the least load over them, tra and trb
-  the largest, which set every later load grid and settle time), so it runs as a first small job, the cell's
-  line job; its deck prints the three at 17 digits, and each group's deck takes them over exactly, as an
-  integer times a power of two. Each group's session is then complete on its own: block 1 of its pins (each
-  pin sums its own C_in), block 2's effort sweep and block 3 of the arcs those pins drive. A cell of one group
-  runs as one session with the line inside, the form of a bench job. A job's cost is its plan's transient
-  count (block 1 twice); `--jobs` threads (default: the CPUs the process may use) each take the longest
-  ready job, and a cell's groups are ready once its line job is done. A transient's records do not depend on
-  what ran before it in its process, so the merged result equals one session's record for record (shown by
-  the [[rebuilt]] rows, a test on nand2_1 and the benchmark report). Results: per part
-  build/results/characterize/<corner>/<cell>/<part>.json, each with its deck's fingerprint; the cell's merge
-  build/results/characterize/<corner>/<cell>.json, with its groups and one fingerprint a part; a part whose
-  result is missing, foreign or garbled fails the cell, naming it; `--resume` reruns only the parts without a
-  matching result.
-- Bench (R5): a bench job is the session deck in plan "bench" for one cell, PVT point and change set: block 2's
-  C_max line, block 1 at the nominal point in the sensitising states and at the slow-light point only, block 2's
-  effort sweep, no block 3; the point's nominal job (reference numerics) gives slew_nom and load_nom, so every
-  change set measures at the same nominal point. Figures per pin: C_nom (rise, fall: Liberty's
-  rise/fall_capacitance), C_sl and Miller_sl (the table state at the slow-light point), g by output edge (rise,
-  fall, mean; "not written" where yocin effort writes none; none for inv_1, the reference). At
-  tt_025C_1v80 with the reference numerics they equal the committed cap.json and the effort report. Change
-  sets (bench/changesets.toml): rerun (all 15 points), gear, reltol_tight (1e-5), reltol_loose (1e-2, expected
-  to flag: A6), each with its scope and expectation. Verdict against the locked bench/thresholds.toml: a C
-  figure is flagged when |delta| > 2 % of the pin's baseline capacitance at its point (the mean of its C_nom
-  rows), a g when |delta| > 3 % of its baseline or when it is written on one side only;
-  `FLAG <cell>/<pin> <edge> <figure> <point> <baseline> -> <value> (<delta in % of that basis>)`.
-  bench/baseline.csv holds one row per cell, pin, edge, figure and point with the commit of its run. A baseline
-  row missing in scope, or one the bench does not make, is an error; a failed job fails its change set, which
-  gets no verdict. Results under build/results/bench/<change set>/<point>/<cell>.json carry the fingerprint of
-  deck (numerics and nominal point included), netlist, models and ngspice; `--resume` takes only a matching one.
+The input edge is the library's driver waveform, a straight ramp. Its slew is the time between the kit
+header's slew thresholds (20/80 %), and its full swing takes slew / 0.6.
+
+Pin capacitance is C = Q / ((upper - lower)/100 x vdd), with Q the pin's own source charge between the
+input's slew-threshold crossings. Rise means the input rising. Miller = C(output switching) - C(output held),
+signed.
+
+### The nominal job
+
+A corner's nominal job runs two decks, one after the other, in its run folder build/runs/nominal/<corner>/.
+
+| Deck | What it gives |
+|---|---|
+| `decks/nominal.sp.j2` | The FO4 inv_1 stage, iterated three times. It gives slew_nom per edge (the stage's output transition) and load_nom = 4 x C(inv_1 A). |
+| `decks/fanout.sp.j2` | The FO-h inv_1 chains for h = 1, 2, 3, 6 and 8. They give the effort sweep's input slew per edge at each h. |
+
+Each FO-h chain is a ramp at slew_nom into a shaping stage and then five inv_1 stages. Each stage drives h
+inv_1 inputs, the next stage's and those of h - 1 side copies. Each side copy's output is loaded by h x load_nom
+/ 4. All five chains run in one transient, with a maximum step of a sixtieth of the faster input ramp. An FO-1
+stage's fastest edge is about a third of the FO4 stage's, and a coarser step leaves its crossings about 1 %
+off. From each chain the job keeps the middle stage's input slew per edge, which is stage 2's output. Stage
+3's slew must agree with stage 2's within 1 %, or the job fails naming h and edge. A stage that does not
+switch also fails the job, naming h and edge.
+
+The result build/results/nominal/<corner>.json holds slew_nom, load_nom and effort_slew per edge at each h,
+with h = 4 taken from slew_nom. It carries the chains deck's fingerprint. Each cell session reads slew_nom and
+load_nom as `set` variables. At tt_025C_1v80 the nominal job took 30.5 s on the benchmark's 2.0 GHz machine
+(`make nominal` at 3a25c8f's decks, timed by hand), 8 s for the FO4 deck and 22 s for the chains (each deck
+run alone with `ngspice -b`).
+
+The nominal point of each edge is slew_nom and load_nom. The slow-light point is the largest slew and the
+smallest load of the grid.
+
+### Miller's held run
+
+The held run uses the same instance, with its outputs tied to their pre-edge level through RH (1 mOhm). RH is
+open (1 TOhm) in every other run. In the free run before it, RH's source sits at the other rail, so an output
+that the side state leaves floating drifts. Every output must sit within 10 % of vdd of its pre-edge rail
+before the edge (v_pre), or the step fails naming pin, edge and state.
+
+### Capacitance table and Liberty
+
+The capacitance table is 10 x 10 (slew x load), in the sensitising state with the largest C at the nominal
+point. The deck picks that state, and yocin checks the pick against the nominal points' charges.
+
+| Liberty figure | Value |
+|---|---|
+| rise_capacitance, fall_capacitance | The mean over sensitising states at the nominal point. |
+| capacitance | Their mean. |
+| rise_capacitance_range, fall_capacitance_range | (min, max) over every state at the nominal point and the table's grid points. |
+| NLDM tables of the default group (no `when`) | The slowest sensitising side state at every grid point. Delay by the input/output thresholds (50 %). |
+| NLDM tables of a state group | An arc with more than one sensitising state also has one group per state, with its own block-3 tables. |
+
+The block-3 grid runs in every sensitising state. Where the nominal point's pick is not the slowest state at a
+grid point, the default group takes the slowest state there, and the Liberty header's comment lists the point.
+A state group carries `when` (its side inputs' literals in port order, `A2&!B1&!B2&!C1`) and `sdf_cond`
+(`A2 == 1'b1 && B1 == 1'b0 && ...`). A comment in each timing group names its source.
+
+OpenSTA as installed takes the tied state's group for the delay, else the slowest in max and the fastest in
+min analysis. It merges the output slew over all the arc's groups, though (`tests/test_sta_when.py`).
+
+### Logical effort
+
+Block 2 of each session sweeps loads h x C_in, for h = 1, 2, 3, 4, 6 and 8, in every sensitising state. C_in
+is the pin's `capacitance`. The input is the library's ramp at the FO-h stage slew of its edge, so g is a ratio
+of slopes at matched input edges. yocin fits d(h) = a + b h by least squares per output edge and on the edge
+mean, in the state of largest mean slope.
+
+| Figure | Definition |
+|---|---|
+| tau | b(inv_1) |
+| g | b / tau |
+| p | a / tau |
+| p_inv | a(inv_1) / tau |
+
+Each edge's figures use that edge's tau. A fit over 5 % residual or of fewer than 4 points writes no figure
+and stands on signoff/pending. In the effort report for tt_025C_1v80 (its run at 3a25c8f) every fit lands
+within 5 %, the worst at 2.14 %. yocin effort thus writes tau_rise, tau_fall and p_inv per edge, and g_rise,
+g_fall, p_rise and p_fall of every input of the four cells.
+
+| Second simulation | Input edge | Compared | Bound |
+|---|---|---|---|
+| FO4 inv_1 chain | slew_nom | The FO4 delay of a five-stage inv_1 chain's middle stage against tau (4 + p_inv) | 15 % |
+| a221oi_2 A1 self-load, slope | FO-n stage slew | Slope over n / tau against g | 15 % |
+| a221oi_2 A1 self-load, intercept | FO-n stage slew | Intercept / tau against p | 30 % |
+
+In the self-load run, a221oi_2 A1 in its slowest sensitising state drives n = 2 and 6 copies of its own A1,
+with the same side state and their outputs at load_nom. Each self-load bound holds on its own, per output edge
+with a tau and on the edge mean.
+
+The effort report prints the input slew used at each h. It prints nand2_1 and nand4_1 beside the lecture's
+(n + 2)/3 and n, per edge and on the mean, compared only. It prints the FO4 chain's own stage input slew
+against slew_nom.
+
+### Chains (A3)
+
+OpenSTA loads a pin by its rise/fall_capacitance_range, the top in max analysis and the bottom in min.
+
+| Chain check | Passes when |
+|---|---|
+| Loads | The receivers' charge lies in the capacitance-range bracket. |
+| Path bracket | The ngspice path lies in STA's [min, max] path bracket. |
+| Max path | The max-analysis path lies within 5 % of ngspice. |
+
+Each chain is one Verilog file. The bench's chains are in `sta/chains/` (first.v and later.v). Every one runs
+in one transient of `benches/chain.sp`, each chain's two ratios are printed, and the worst over chains is
+gated. STA's stage delays and slews come from the path report, since report_dcalc prints every timing group of
+an arc. The transient runs one maximum step past its last measured time, so that no measure sits at the run's
+very end.
+
+### Bench (R5)
+
+A bench job is the session deck in plan "bench" for one cell, PVT point and change set. It runs block 2's
+C_max line, block 1 at the nominal point in the sensitising states and at the slow-light point only, and block
+2's effort sweep, with no block 3. The point's nominal job (reference numerics) gives slew_nom and load_nom, so
+every change set measures at the same nominal point.
+
+| Figure per pin | Edges | Value |
+|---|---|---|
+| C_nom | rise, fall | Liberty's rise/fall_capacitance. |
+| C_sl | rise, fall | C in the table state at the slow-light point. |
+| Miller_sl | rise, fall | Miller in the table state at the slow-light point. |
+| g | output rise, fall, mean | A value on every output edge for every switching pin except inv_1, the reference. "not written" only where yocin effort writes no figure. |
+
+At tt_025C_1v80 with the reference numerics the figures equal the committed cap.json and the effort report.
+
+| Change set (bench/changesets.toml) | Numerics | Scope | Expectation |
+|---|---|---|---|
+| rerun | the reference numerics (trap, reltol 1e-4) | all 15 points | pass |
+| gear | ngspice's gear integration | tt_025C_1v80 | pass |
+| reltol_tight | reltol 1e-5 | tt_025C_1v80 | pass |
+| reltol_loose | reltol 1e-2 | tt_025C_1v80 | flag (A6) |
+
+The verdict is taken against the locked bench/thresholds.toml. A C figure is flagged when |delta| > 2 % of the
+pin's baseline capacitance at its point, the mean of its C_nom rows. A g is flagged when |delta| > 3 % of its
+baseline, or when it is written on one side only. Each flag prints one line.
+
+    FLAG <cell>/<pin> <edge> <figure> <point> <baseline> -> <value> (<delta in % of that basis>)
+
+bench/baseline.csv holds one row per cell, pin, edge, figure and point, with the commit of its run. A baseline
+row missing in scope, or one the bench does not make, is an error. A failed job fails its change set, which
+gets no verdict.
 
 ## Layout
 
-`decks/nominal.sp.j2` (block 0, once a corner), `decks/session.sp.j2` (the characterisation session: loops
-of ngspice's control language over pins, edges, side states, arcs and grids, one instance),
-`benches/heldout.sp.j2` (the held-out deck), `benches/fo4chain.sp.j2` (the FO4 chain of the effort check),
-`benches/selfload.sp.j2` (a gate driving copies of its own input, the effort check's second deck),
-`benches/chain.sp.j2` and the generated `benches/chain.sp` with `benches/chain_post.py` (the chain bench),
-`bench/changesets.toml`, `bench/thresholds.toml` (locked) and the generated `bench/baseline.csv` (the bench),
-`sta/chains/*.v`, `sta/tied/*.v` and `sta/dcalc.tcl` (the chains for OpenSTA; `src/yocin/sta.py` runs and
-parses it),
-`liberty/cell.lib.j2`, `extract/magic_extract.tcl`, `src/yocin/`, `kits/`, `cells/`, `corners.toml`,
-`netlists/`, `lib/`, `reports/`, `signoff/`, `tests/` (with `tests/faults/*.patch`, deliberate test bugs
-that signoff plants in copies), `docs/review.md` (each design-review finding and what shows its fix).
+| Path | Holds |
+|---|---|
+| `decks/nominal.sp.j2` | The FO4 deck of the nominal job (block 0, once a corner). |
+| `decks/fanout.sp.j2` | The FO-h chains of the nominal job. |
+| `decks/session.sp.j2` | The characterisation session. |
+| `benches/heldout.sp.j2` | The held-out deck. |
+| `benches/fo4chain.sp.j2` | The FO4 chain of the effort check. |
+| `benches/selfload.sp.j2` | A gate driving copies of its own input, the effort check's second deck. |
+| `benches/chain.sp.j2`, `benches/chain.sp` (generated), `benches/chain_post.py` | The chain bench. |
+| `bench/changesets.toml`, `bench/thresholds.toml` (locked), `bench/baseline.csv` (generated) | The bench. |
+| `sta/chains/*.v`, `sta/tied/*.v`, `sta/dcalc.tcl` | The chains for OpenSTA. `src/yocin/sta.py` runs and parses it. |
+| `src/yocin/` | The package. `src/yocin/folders.py` holds the run folders and result paths, one module below session. |
+| `liberty/cell.lib.j2`, `extract/magic_extract.tcl` | The Liberty template and the Magic extraction. |
+| `kits/`, `cells/`, `corners.toml`, `netlists/`, `lib/`, `reports/`, `signoff/` | The kit, cell and corner settings, the netlists, the committed models and reports, and signoff's files. |
+| `tests/` | The tests, with `tests/faults/*.patch` (deliberate test bugs that signoff plants in copies) and `tests/test_imports.py` (the package's import graph, checked for cycles). |
+| `docs/review.md` | Each design-review finding and what shows its fix. |

@@ -2,7 +2,7 @@
 
 One row per finding of the design review of 2026-12-19 (findings O1-O6, L1-L5, B1-B5 and the two
 asides), of the second review of the plan (cases 1-4), of the review at the first landing (F1-F5) and, as
-their issues land, of the review at the third landing (F6-F11; F11 so far),
+their issues land, of the review at the third landing (F6-F11),
 with the test or run that shows its fix, or the step of the order of work (architecture
 section 9) that will. Tests are pytest functions under `tests/`; "signoff" is `signoff run
 signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run shows the fix), **partly**
@@ -32,7 +32,7 @@ signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run show
 | case | what held | state |
 |---|---|---|
 | 1 | the locked limits hold no heldout or chain row and one corner, so the project's copy could ease a row | the lock now holds the heldout rows of inv_1 and nand2_1 (copied into `signoff/yocin.limits.toml`, dropped from `signoff/yocin.toml`); `test_signoff_config.py` holds every committed cell to a heldout row of max 1.0 at every corner, in the lock or the project file and not in both, and every `lib/` corner to a locked one; the chain rows and the other corners come with their parts (pending rows brief:A3, brief:corner:*) | fixed for the built cells |
-| 2 | the effort check uses inv_1 only, so a wrong C_in scale on other gates passes | R3 on inv_1, nand2_1, nand4_1 and a221oi_2 with two second simulations, both in `yocin effort` (`make effort`, in CI): the FO4 inv_1 chain (`test_effort.py::test_fo4_check_fails_a_factor_of_two_in_tau`, `::test_fo4_check_fails_a_swapped_edge`) and a221oi_2 A1 driving n = 2 and 6 copies of its own A1 in its slowest sensitising state (`benches/selfload.sp.j2`, `src/yocin/selfload.py`), slope/tau against g within 15 % and intercept/tau against p within 30 %, each on its own: a g halved (C_in taken as inv_1's) and a p halved fail (`test_selfload.py::test_g_halved_fails_on_g_only`, `::test_p_halved_fails_on_p_only`, `::test_simulated_slope_halved_fails_on_g`, `::test_at_each_bound_both_signs`), an edge without tau is never a pass (`::test_edge_without_tau_is_not_compared_never_passed`). Measured (the effort report for tt_025C_1v80): rise g +8.33 %, p -11.69 %; edge mean g +5.19 %, p -7.90 %; the fall edge is not compared (no tau_fall, `brief:R3:sky130_fd_sc_hd__inv_1/A`) | shown |
+| 2 | the effort check uses inv_1 only, so a wrong C_in scale on other gates passes | R3 on inv_1, nand2_1, nand4_1 and a221oi_2 with two second simulations, both in `yocin effort` (`make effort`, in CI): the FO4 inv_1 chain (`test_effort.py::test_fo4_check_fails_a_factor_of_two_in_tau`, `::test_fo4_check_fails_a_swapped_edge`) and a221oi_2 A1 driving n = 2 and 6 copies of its own A1 in its slowest sensitising state (`benches/selfload.sp.j2`, `src/yocin/selfload.py`), slope/tau against g within 15 % and intercept/tau against p within 30 %, each on its own: a g halved (C_in taken as inv_1's) and a p halved fail (`test_selfload.py::test_g_halved_fails_on_g_only`, `::test_p_halved_fails_on_p_only`, `::test_simulated_slope_halved_fails_on_g`, `::test_at_each_bound_both_signs`), an edge without tau is never a pass (`::test_edge_without_tau_is_not_compared_never_passed`). Measured (the effort report for tt_025C_1v80, at 3a25c8f, each h driven at its FO-h stage slew): rise g +7.11 %, p -13.20 %; fall g -3.44 %, p -0.92 %; edge mean g +4.12 %, p -10.79 % | shown |
 | 3 | a resumed run could take an old result as new | results live under build/results/<job>/<corner>/<cell>/<part>.json and carry a fingerprint of deck, netlists, model files, cell description and ngspice version; `--resume` takes only a matching one and runs the other parts (`test_groups.py::test_resume_reruns_only_the_parts_without_a_matching_result`); the cell's merge, build/results/<job>/<corner>/<cell>.json, holds one fingerprint a part, each checked against its deck rendered again, and `yocin liberty` refuses a result from another deck: `test_jobs.py::test_resume_takes_only_a_matching_result`, `::test_fingerprint_follows_deck_and_netlist`, `::test_models_refuse_a_result_of_another_deck`; bench jobs under build/results/bench/<change set>/<point>/<cell>.json, their fingerprint following the numerics (`test_bench.py::test_bench_job_fingerprint_follows_the_numerics`), and the bench's figures read only a result of their own fingerprint (`::test_result_of_another_fingerprint_is_not_read`) | fixed |
 | 4 | ebufn_4 A->Z and sdfxtp_1 CLK->Q get no g or p | quiet and clock classes bound only capacitance and Miller; g and p of those arcs are on `signoff/pending` as `brief:R3:quiet-clock-arcs` | not built yet |
 
@@ -49,15 +49,15 @@ signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run show
 
 ## Review at the third landing (four cells at tt_025C_1v80 built)
 
-F8 and the second half of F10 come with the effort issue; F9 is a score, recorded.
+F9 is a score, recorded.
 
 | id | finding (short) | fix shown by | state |
 |---|---|---|---|
 | F6 | one table per arc (each point's slowest side state) is 24-36 % slow for a chain tied in a faster state; STA's min analysis slower than the circuit | each arc with more than one sensitising state keeps its default group and gets one group per state with `when` and `sdf_cond`, its own block-3 tables, no new simulation (`timing.build`, `liberty.render`): a state slowest at some points and not at others gets its own table while the default takes the slowest per point, in both orders (`test_timing.py::test_build_each_state_its_own_group_where_states_cross`); a state missing from a stored result fails naming cell, arc and state (`::test_build_state_missing_from_stored_result_names_cell_arc_state`, `::test_build_state_missing_from_the_steps_names_cell_arc_state`); `when` text = the state's literals (`test_liberty.py::test_when_and_sdf_cond_are_the_state_literals`); a state that does not sensitise fails the writer naming both (`::test_render_when_state_that_does_not_sensitise_fails_naming_both`). OpenSTA as installed (`test_sta_when.py`, three `when` groups): tied side inputs give that group's delay in max and min, free ones the slowest in max and the fastest in min; the output slew is merged over every group of the arc whatever the ties, a listed miss (`::test_tied_output_slew_is_that_states`, xfail). a221oi_2 has 20 state groups in lib/tt_025C_1v80; signoff's arcs judge each in its own state; C1-Y@A1&!A2&!B1&!B2 missed between grid points (-5.1 %) and is left out by its `brief:left-out:` row on `signoff/pending` (`::test_render_leaves_out_the_named_state_group_and_says_so`). Kit median 7.39 -> 8.27 % (kit report for tt_025C_1v80). Chains tied in each state: a221oi_2's stage within -7 to +3.5 % in max analysis (from up to +66 %), but their paths miss the 5 % max-analysis bound through the capacitance-range tops of the stages before it, with or without the groups (1.09 to 1.41): not in the bench, on `signoff/pending` as `brief:A3:tied-chains`; the issue stands blocked on it (chain report for the tied chains) | partly |
 | F7 | the chain deck measured at the transient's very end ("out of interval" at 150 ps) | the transient stops one maximum step past its last measured time, printed and checked by the post script (`test_chain.py::test_deck_runs_one_step_past_its_last_measure`, `::test_stop_one_step_past_the_last_measure_just_inside_and_just_past`, `::test_post_with_a_short_stop_fails`); the review's chain at 150 ps and 10 fF runs in ngspice and every figure reads, while the same deck stopped at its last measure fails (`::test_real_run_ends_one_step_past_its_last_measure`) | shown |
-| F8 | the effort sweep drives every h with one slew: inv_1's falling-output fit concave, no tau_fall | the effort issue (FO-h chains in the nominal job) | open |
+| F8 | the effort sweep drives every h with one slew: inv_1's falling-output fit concave, no tau_fall | the nominal job runs inv_1 chains whose stages each drive h inputs, h = 1, 2, 3, 6 and 8 (`decks/fanout.sp.j2`), and stores the middle stage's input slew per edge with the deck's fingerprint; block 2 and the self-load decks drive each h at that slew, slew_nom at h = 4 (`test_nominal.py::test_fanout_parse_real_log`, `::test_effort_slews_take_slew_nom_at_fo4_and_each_chain_elsewhere`, `test_session.py::test_deck_drives_each_h_at_its_effort_slew`, `test_selfload.py::test_deck_drives_each_fan_out_at_its_effort_slew`); a sweep point at another h's or the other edge's slew fails (`test_effort.py::test_sweep_point_at_another_h_slew_fails`, `::test_sweep_point_with_the_other_edges_slew_fails`); a chain whose middle stage does not switch fails naming h and edge, on a real run with stage 3 held (`test_nominal.py::test_fanout_chain_whose_middle_stage_does_not_switch_fails`), and so does one whose stage slews differ by more than 1 %, just inside and just past on both edges and signs (`::test_fanout_stage_slews_must_agree`); a fit just past 5 % on either edge writes nothing of that edge (`test_effort.py::test_an_edge_fit_just_past_the_bound_writes_nothing_of_that_edge`); a factor of 2 in one edge's tau fails that edge of the FO4 check (`::test_fo4_check_fails_a_factor_of_two_in_one_edges_tau`). Measured (the effort report for tt_025C_1v80, at 3a25c8f): inv_1's output-fall residual 8.83 -> 0.19 %, a221oi_2 C1's 6.85 -> 0.45 %, every fit within 2.14 %; tau_rise 22.60 ps, tau_fall 16.16 ps; g and p on both edges for every input of the four cells; FO4 check -5.30 % rise, +1.24 % fall; a221oi_2 A1 self-load g -3.44 %, p -0.92 % on the fall. The FO4 chain's own falling stage edge (62.94 ps) is 4.22 % faster than slew_nom_fall (65.71 ps), the sweep's fall input at h = 4, and the output-rise fits show their largest residual there (+0.6 to +1.2 ps) | shown |
 | F9 | held-out score with new seeds 0.93 (a221oi_2 B1 rise Miller at the knee) | recorded; no change; re-drawn at each review | recorded |
-| F10 | import cycle jobs -> session -> nominal -> jobs; chain.py 1,206 lines | first half: the OpenSTA runner and its parser are `src/yocin/sta.py`, used by the chain and the tests (`test_sta.py`, `test_sta_when.py`); chain.py holds deck, figures and report (still about 1,200 lines with several chains and the before/after report); second half (run-folder paths below session) with the effort issue | partly |
+| F10 | import cycle jobs -> session -> nominal -> jobs; chain.py 1,206 lines | first half: the OpenSTA runner and its parser are `src/yocin/sta.py`, used by the chain and the tests (`test_sta.py`, `test_sta_when.py`); chain.py holds deck, figures and report (still about 1,200 lines with several chains and the before/after report); second half: the run folders and result paths are one module below session (`src/yocin/folders.py`), the edge-shape levels live in `waveform`, and session no longer imports nominal nor nominal jobs; `tests/test_imports.py` reads every module's imports from its source, inside functions too, prints the graph and finds no cycle (`::test_package_has_no_import_cycle`, `::test_folders_and_session_sit_below_jobs_and_nominal`), its cycle finder fails a made-up cycle naming it, in both orders, and a garbled module (`::test_cycle_fails_naming_its_modules`, `::test_two_module_cycle_found_in_either_order`, `::test_garbled_module_fails_loudly`), and every module imports with its importers first (`::test_every_module_imports_with_its_importers_first`) | shown |
 | F11 | one ngspice process a cell: a221oi_2's session set CI's critical path (37 min on the reviewer's clean clone), the other cells done within 9 min | a job is a session over a pin group (`decks/session.sp.j2`, `jobs.py`); block 2's C_max line spans the pins, so it runs as the cell's first small job, the line job, whose three figures each group's deck takes over exactly (`test_groups.py::test_groups_decks_hold_the_line_figures_exactly`, `::test_exact_is_an_integer_times_a_power_of_two`, `::test_parse_garbled_exact_figures_fail`); the plan's split holds every step once, a dropped, doubled or unknown step fails (`::test_split_holds_every_step_once`, `::test_split_step_dropped_doubled_or_unknown_fails`); every job of every cell in one pool, longest first by transients (`::test_longest_first_in_both_orders`, `::test_a_line_job_makes_its_groups_ready_and_they_take_their_place_by_length`); a missing, foreign or garbled group result fails naming it (`::test_merge_fails_naming_the_group`), `--resume` reruns only the parts without a matching result (`::test_resume_reruns_only_the_parts_without_a_matching_result`), a bad group list fails before any run (`::test_bad_group_list_fails_naming_the_pin`, `::test_bad_group_list_fails_before_any_run`); one group and two groups give the same records on real nand2_1 runs (`::test_one_group_and_two_groups_give_the_same_records`), and the four cells' merged pin-group results equal their one sessions' record for record (4226 of 4226 for a221oi_2) in the benchmark report for tt_025C_1v80 (at 4f08fab, 2.0 GHz Xeon, 8 CPUs): the critical path after the nominal job from a221oi_2's one session, 2652 s, to its C1 group, 856 s (32 % of it; target 40 %), 989 s with its line job before it; model loads 5.4 % of the CPU time against a 3 % target, on `signoff/pending` (`brief:benchmark:model-loads`); the [[rebuilt]] rows compare the grouped run's Liberty with lib/ in every CI run | shown |
 
 ## Planted faults (A4)
