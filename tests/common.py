@@ -31,7 +31,8 @@ def nominal_result():
     from yocin import nominal
     nom = nominal.parse(NOMINAL_LOG.read_text(), "fixture")
     chains = nominal.parse_fanout(FANOUT_LOG.read_text(), "fixture")
-    return dict(nom, effort_slew=nominal.effort_slews(nom, chains), corner="tt_025C_1v80", fingerprint="f" * 64)
+    slews = nominal.build_effort_slews(nom, chains)
+    return dict(nom, effort_slew=slews, corner="tt_025C_1v80", fingerprint="f" * 64)
 
 
 def bilinear(i1, i2, rows, x, y) -> float:

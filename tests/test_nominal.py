@@ -149,7 +149,7 @@ def test_fanout_parse_real_log():
 def test_effort_slews_take_slew_nom_at_fo4_and_each_chain_elsewhere():
     r = nominal_result()
     chains = nominal.parse_fanout(FANOUT_LOG.read_text(), "fixture")
-    slews = nominal.effort_slews(r, chains)
+    slews = nominal.build_effort_slews(r, chains)
     assert [h for h in nominal.session.EFFORT_H if h not in nominal.FANOUT_H] == [nominal.FO4_H]
     for edge in ("rise", "fall"):
         for h, s in zip(nominal.session.EFFORT_H, slews[edge]):

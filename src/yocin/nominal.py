@@ -175,7 +175,7 @@ def parse_fanout(text: str, where: str) -> dict[int, dict]:
     return chains
 
 
-def effort_slews(nom: dict, chains: dict[int, dict]) -> dict[str, list[float]]:
+def build_effort_slews(nom: dict, chains: dict[int, dict]) -> dict[str, list[float]]:
     """The effort sweep's input slew per edge at each h: slew_nom at FO4's, the FO-h chain's elsewhere."""
     return {e: [float(nom[f"slew_nom_{e}"]) if h == FO4_H else chains[h][f"{e}_in"] for h in session.EFFORT_H]
             for e in session.EDGES}
@@ -197,7 +197,7 @@ def run(su: Setup) -> dict:
     fanout = dict(deck=f"runs/{folders.NOMINAL}/{name}/fanout.sp", fingerprint=session.fingerprint(deck),
                   chains={str(h): c for h, c in chains.items()})
     res = dict(job=folders.NOMINAL, corner=name, fingerprint=su.fingerprint, **nom,
-               effort_slew=effort_slews(nom, chains), fanout=fanout)
+               effort_slew=build_effort_slews(nom, chains), fanout=fanout)
     rp = folders.nominal_result_path(name)
     rp.parent.mkdir(parents=True, exist_ok=True)
     tmp = rp.with_suffix(".json.tmp")

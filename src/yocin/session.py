@@ -511,7 +511,8 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
         cap_points=cap_points, nldm_points=nldm_points, line_loads=f4(LINE_LOADS), lmin=f"{TABLE_MIN_LOAD:.4e}",
         smallest=f"{th.min_slew:.4e}", max_transition=f"{max_transition:.6e}", settle=SETTLE,
         line_stop=LINE_STOP, effort_h=[g(h) for h in EFFORT_H],
-        effort_slew={e: [f"{x:.6e}" for x in slews[e]] for e in EDGES}, r_held=f"{R_HELD:g}", r_free=f"{R_FREE:g}", shape=shp,
+        effort_slew={e: [f"{x:.6e}" for x in slews[e]] for e in EDGES},
+        r_held=f"{R_HELD:g}", r_free=f"{R_FREE:g}", shape=shp,
         step_per_ramp=STEP_PER_RAMP, step_per_stop=STEP_PER_STOP, method=method, bench=plan == "bench",
         table_i=table_i, table_j=table_j, group=[p.lower() for p in group], group_label=group_name(group),
         line=line)
