@@ -307,6 +307,55 @@ def test_fo4_edge_without_tau_is_not_compared_and_stands_pending():
     assert list(pend) == [f"brief:R3:{INV}/A"] and "FO4 second simulation, output fall" in pend[f"brief:R3:{INV}/A"][0]
 
 
+# the FO4 chain's own stage input slews at tt_025C_1v80 (its RESULT line below), named by the input edge
+FO4_SLEW_IN = {"rise": 114.713e-12, "fall": 62.941e-12}
+
+
+def test_fanout_check_against_a_hand_calculation():
+    """h = 4 between h = 3 and 6: rise 90.391 + (165.365 - 90.391) / 3 = 115.382 ps against 114.713 ps."""
+    chk = effort.fanout_check(dict(FO4, slew_in=FO4_SLEW_IN), NOM["effort_slew"])
+    assert chk["rise"]["chains"] == near(115.3823e-12, rel=1e-5) and chk["rise"]["error"] == near(0.005834, rel=1e-3)
+    assert chk["fall"]["chains"] == near(63.4593e-12, rel=1e-5) and chk["fall"]["error"] == near(0.008234, rel=1e-3)
+    assert chk["rise"]["ok"] and chk["fall"]["ok"] and (chk["rise"]["low"], chk["rise"]["high"]) == (3, 6)
+
+
+def test_fanout_check_reads_only_the_neighbours_of_fo4():
+    """Every h's slew differs; those at h = 1, 2, 4 and 8 moved leave the check alone, h = 3 or 6 moved do not."""
+    base = effort.fanout_check(dict(FO4, slew_in=FO4_SLEW_IN), NOM["effort_slew"])
+    for j, h in enumerate(HS):
+        moved = {e: list(v) for e, v in NOM["effort_slew"].items()}
+        moved["rise"][j] *= 1.5
+        chk = effort.fanout_check(dict(FO4, slew_in=FO4_SLEW_IN), moved)
+        assert (chk["rise"]["chains"] == base["rise"]["chains"]) == (h not in (3, 6)), h
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_fanout_check_fails_a_factor_of_two_on_one_edge(edge):
+    other = "fall" if edge == "rise" else "rise"
+    slews = dict(NOM["effort_slew"], **{edge: [2 * x for x in NOM["effort_slew"][edge]]})
+    chk = effort.fanout_check(dict(FO4, slew_in=FO4_SLEW_IN), slews)
+    assert chk[edge]["ok"] is False and chk[other]["ok"] is True
+
+
+def test_fanout_check_fails_swapped_edges():
+    slews = {"rise": NOM["effort_slew"]["fall"], "fall": NOM["effort_slew"]["rise"]}
+    chk = effort.fanout_check(dict(FO4, slew_in=FO4_SLEW_IN), slews)
+    assert chk["rise"]["ok"] is False and chk["fall"]["ok"] is False
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("ratio, ok", [(1.0499, True), (1.0501, False), (0.9501, True), (0.9499, False)])
+def test_fanout_check_at_its_bound(edge, ratio, ok):
+    at4 = effort.fanout_check(dict(FO4, slew_in=FO4_SLEW_IN), NOM["effort_slew"])[edge]["chains"]
+    chk = effort.fanout_check(dict(FO4, slew_in=dict(FO4_SLEW_IN, **{edge: at4 / ratio})), NOM["effort_slew"])
+    assert chk[edge]["ok"] is ok
+
+
+def test_fanout_check_refuses_a_slew_not_above_zero():
+    with pytest.raises(YocinError, match="FO-h chains fall: .* must be positive"):
+        effort.fanout_check(dict(FO4, slew_in=dict(FO4_SLEW_IN, fall=0.0)), NOM["effort_slew"])
+
+
 FO4_LOG = ("RESULT block=fo4 d_rise=1.16921E-10 d_fall=7.77696E-11 s_in_rise=1.14713E-10 s_in_fall=6.2941E-11\n"
            "RESULT end\n")
 
@@ -443,7 +492,8 @@ def test_report_shows_both_edges_and_the_slew_at_each_h():
     inv_fits, tp, rows = report_rows()
     chk = effort.fo4_check(FO4, tp)
     fo4 = dict(FO4, slew_in={"rise": 114.71 * ps, "fall": 62.94 * ps})
-    text = effort.report("tt_025C_1v80", inv_fits, tp, rows, fo4, chk, {}, "a test", nominal=NOM)
+    fan = effort.fanout_check(fo4, NOM["effort_slew"])
+    text = effort.report("tt_025C_1v80", inv_fits, tp, rows, fo4, chk, {}, "a test", nominal=NOM, fan=fan)
     print(text)
 
     # check the input slews per edge and h, named by the input edge
@@ -456,4 +506,5 @@ def test_report_shows_both_edges_and_the_slew_at_each_h():
     # check nand2_1 per edge against (n + 2)/3 and n: g 22/22, 20/16, 21/19 and p 24/22, 22/16, 23/19
     assert "| A | 1.000 | 1.250 | 1.105 | 1.333 | 1.091 | 1.375 | 1.211 | 2 |" in text
     assert "fall 62.94 ps against 65.71 ps (-4.22%)" in text
+    assert "| fall | 63.46 | 62.94 | +0.83% | within bound |" in text
     assert "not written" not in text

@@ -18,6 +18,7 @@ MAX_RESIDUAL = 0.05     # max |residual| / d of a fit
 LOAD_MATCH = 1e-4       # a sweep point's load must be h x C_in within this share (the deck prints 6 digits)
 SLEW_MATCH = 1e-4       # and its slew the FO-h stage slew of its input edge
 FO4_BOUND = 0.15        # second simulation: |tau (4 + p_inv) / FO4 delay - 1| at most this, per edge
+FANOUT_BOUND = 0.05     # the FO-h chains' slew at h = 4 against the FO4 chain's own stage edge, per edge
 FO4_H = nominalmod.FO4_H
 FO4_DECK = ROOT / "benches" / "fo4chain.sp.j2"
 FO4_STAGES = 5
@@ -275,6 +276,25 @@ def fo4_parse(text: str, where: str) -> dict:
             "slew_in": {"rise": out["s_in_rise"], "fall": out["s_in_fall"]}}
 
 
+def fanout_check(fo4: dict, slews: dict[str, list[float]]) -> dict:
+    """Per input edge: the FO-h chains' stage slew at FO4_H, linear in h between the chains on either side,
+    against the FO4 chain's own stage input slew, their ratio and whether it lies within FANOUT_BOUND. slews:
+    session.effort_slews(); fo4: fo4_parse()."""
+    hs = list(session.EFFORT_H)
+    lo = max(h for h in nominalmod.FANOUT_H if h < FO4_H)
+    hi = min(h for h in nominalmod.FANOUT_H if h > FO4_H)
+    out = {}
+    for e in EDGES:
+        s_lo, s_hi, meas = slews[e][hs.index(lo)], slews[e][hs.index(hi)], fo4["slew_in"][e]
+        if not (s_lo > 0 and s_hi > 0 and meas > 0):
+            raise YocinError(f"FO-h chains {e}: slews {s_lo:.4e}, {s_hi:.4e} s and the FO4 chain's {meas:.4e} s "
+                             f"must be positive")
+        chains = s_lo + (s_hi - s_lo) * (FO4_H - lo) / (hi - lo)
+        err = chains / meas - 1
+        out[e] = dict(low=lo, high=hi, chains=chains, measured=meas, error=err, ok=abs(err) <= FANOUT_BOUND)
+    return out
+
+
 def fo4_check(fo4: dict, tp: dict) -> dict:
     """Per output edge: predicted tau (FO4_H + p_inv), the FO4 chain's delay, their ratio and whether it
     lies within FO4_BOUND. tp: taus() of inv_1 (None for an edge whose fit missed: that edge is not
@@ -361,7 +381,8 @@ def _short(cell: str) -> str:
 
 
 def report(corner: str, inv_fits: dict[str, Fit], tp: dict, rows: list[dict], fo4: dict, chk: dict,
-           pend: dict[str, list[str]], run: str, self_lines: list[str] = (), nominal: dict | None = None) -> str:
+           pend: dict[str, list[str]], run: str, self_lines: list[str] = (), nominal: dict | None = None,
+           fan: dict | None = None) -> str:
     ps = 1e12
     hs = ", ".join(f"{h:g}" for h in session.EFFORT_H)
 
@@ -445,6 +466,15 @@ def report(corner: str, inv_fits: dict[str, Fit], tp: dict, rows: list[dict], fo
         else:
             L.append(f"| {e} | {c['predicted'] * ps:.2f} | {c['measured'] * ps:.2f} | {c['error']:+.2%} | {sl} | "
                      f"{'within bound' if c['ok'] else 'OUTSIDE bound'} |")
+    if fan is not None:
+        lo, hi = fan["rise"]["low"], fan["rise"]["high"]
+        L += ["", f"The same chain's stage input slew against the nominal job's FO-h chains at h = {FO4_H}, linear "
+              f"in h between h = {lo} and h = {hi} (bound {FANOUT_BOUND:.0%}), a second simulation of "
+              "the chains' input edges from a deck of its own.", "",
+              f"| input edge | FO-h chains at h = {FO4_H} (ps) | FO4 chain (ps) | error | verdict |",
+              "|---|---|---|---|---|"]
+        L += [f"| {e} | {fan[e]['chains'] * ps:.2f} | {fan[e]['measured'] * ps:.2f} | {fan[e]['error']:+.2%} | "
+              f"{'within bound' if fan[e]['ok'] else 'OUTSIDE bound'} |" for e in EDGES]
     if nominal is not None:
         # the sweep's h = 4 input against the FO4 chain's own stage edge
         nom = session.slew_nom(nominal)
@@ -504,11 +534,12 @@ def run(args) -> int:
     nominal = nominalmod.obtain(args.corner, run_if_needed=False)
     fo4 = run_fo4(args.corner, nominal)
     chk = fo4_check(fo4, tp)
+    fan = fanout_check(fo4, session.effort_slews(nominal, f"nominal job {args.corner}"))
     self_chk, self_lines = selfload_check(args.corner, rows, tp, nominal)
     pend = causes(rows, chk, inv_fits, self_chk)
     run_name = (f"`yocin effort --corner {args.corner}` at {git_head()}, {datetime.date.today().isoformat()}, "
                 f"on the stored sessions of {', '.join(_short(c) for c in cells)}")
-    text = report(args.corner, inv_fits, tp, rows, fo4, chk, pend, run_name, self_lines, nominal)
+    text = report(args.corner, inv_fits, tp, rows, fo4, chk, pend, run_name, self_lines, nominal, fan)
     print(text)
     if args.report:
         out = Path(args.report) if args.report != "-" else REPORT_DIR / f"effort-{args.corner}.md"
@@ -522,6 +553,12 @@ def run(args) -> int:
             print(f"yocin effort: FO4 output {e}: tau (4 + p_inv) {c['predicted'] * 1e12:.2f} ps against the "
                   f"chain's {c['measured'] * 1e12:.2f} ps ({c['error']:+.2%}), outside {FO4_BOUND:.0%}",
                   file=sys.stderr)
+            status = 1
+    for e, c in fan.items():
+        if not c["ok"]:
+            print(f"yocin effort: FO-h chains, {e} edge: {c['chains'] * 1e12:.2f} ps at h = {FO4_H} against the FO4 "
+                  f"chain's stage input slew {c['measured'] * 1e12:.2f} ps ({c['error']:+.2%}), outside "
+                  f"{FANOUT_BOUND:.0%}", file=sys.stderr)
             status = 1
     for e, c in self_chk.items():
         for k in ("g", "p"):
