@@ -66,23 +66,23 @@ deltas and its verdict. It exits non-zero when a verdict differs from its change
 miss stands on signoff/pending.
 
 The block below is one change set's output, reltol_loose at tt_025C_1v80, from the run the bench-all report
-names.
+names (`make bench-all` at 45b06ea).
 
     reltol_loose: per pin, the worst delta over 1 point(s), in % of the basis
-       cell/pin  C_nom rise  C_nom fall  C_sl rise  C_sl fall  Miller_sl rise  Miller_sl fall  g rise       g fall  g mean  points
-        inv_1/A      +0.033      -0.017     +0.031     -0.061          +0.013          -0.055                                    1
-      nand2_1/A      +0.043      -0.084     +0.016     -0.083          -0.005          -0.077  -0.033  not written  -0.028       1
-      nand2_1/B      +0.006      -0.052     -0.012     -0.042          +0.006          -0.036  -0.041  not written  -0.038       1
-      nand4_1/A      +0.044      -0.107     -0.033     -0.102          -0.056          -0.090  -0.044  not written  -0.045       1
-      nand4_1/B      +0.037      -0.077     -0.028     -0.069          -0.039          -0.065  -0.037  not written  -0.035       1
-      nand4_1/C      -0.006      -0.089     -0.006     -0.052          -0.002          -0.048  -0.067  not written  -0.055       1
-      nand4_1/D      -0.003      -0.089     -0.002     -0.040          -0.009          -0.029  -0.063  not written  -0.040       1
-    a221oi_2/A1      +0.104      -0.100     +0.017     +1.480          +0.020          +1.498  +0.011  not written  +0.006       1
-    a221oi_2/A2      +0.031      -0.113     -0.030     -0.012          +0.003          +0.005  -0.044  not written  -0.046       1
-    a221oi_2/B1      -0.000      -0.008     +0.033     -0.074          +0.033          -0.078  -0.014  not written  -0.008       1
-    a221oi_2/B2      -0.049      -0.030     -0.059     -0.055          -0.031          -0.058  -0.046  not written  -0.046       1
-    a221oi_2/C1      +0.028      -0.018     +0.035     -0.057          +0.036          -0.062  -0.010  not written  -0.011       1
-    deltas in % of the basis (C figures: the pin's C, threshold 2 %; g: its baseline, threshold 3 %); C = C_nom, C_sl, Miller_sl, g = g; 11 not compared (not written)
+       cell/pin  C_nom rise  C_nom fall  C_sl rise  C_sl fall  Miller_sl rise  Miller_sl fall  g rise  g fall  g mean  points
+        inv_1/A      +0.033      -0.017     +0.031     -0.061          +0.013          -0.055                               1
+      nand2_1/A      +0.043      -0.084     +0.016     -0.083          -0.005          -0.077  -0.018  -0.017  -0.017       1
+      nand2_1/B      +0.006      -0.052     -0.012     -0.042          +0.006          -0.036  -0.022  -0.021  -0.021       1
+      nand4_1/A      +0.044      -0.107     -0.033     -0.102          -0.056          -0.090  -0.023  -0.033  -0.028       1
+      nand4_1/B      +0.037      -0.077     -0.028     -0.069          -0.039          -0.065  -0.019  -0.027  -0.023       1
+      nand4_1/C      -0.006      -0.089     -0.006     -0.052          -0.002          -0.048  -0.034  -0.047  -0.041       1
+      nand4_1/D      -0.003      -0.089     -0.002     -0.040          -0.009          -0.029  -0.031  -0.042  -0.037       1
+    a221oi_2/A1      +0.104      -0.100     +0.017     +1.480          +0.020          +1.498  +0.000  -0.005  -0.002       1
+    a221oi_2/A2      +0.031      -0.113     -0.030     -0.012          +0.003          +0.005  -0.041  -0.033  -0.039       1
+    a221oi_2/B1      -0.000      -0.008     +0.033     -0.074          +0.033          -0.078  -0.003  -0.016  -0.007       1
+    a221oi_2/B2      -0.049      -0.030     -0.059     -0.055          -0.031          -0.058  -0.027  -0.040  -0.031       1
+    a221oi_2/C1      +0.028      -0.018     +0.035     -0.057          +0.036          -0.062  +0.001  -0.007  -0.002       1
+    deltas in % of the basis (C figures: the pin's C, threshold 2 %; g: its baseline, threshold 3 %); C = C_nom, C_sl, Miller_sl, g = g; 0 not compared (not written)
          (-inf, -10)     0    0 |
            [-10, -5)     0    0 |
             [-5, -3)     0    0 |
@@ -90,7 +90,7 @@ names.
             [-2, -1)     0    0 |
           [-1, -0.5)     0    0 |
         [-0.5, -0.1)     3    0 |C
-         [-0.1, 0.1)    66   22 |CCCCCCCCCCCCCCCCCCCCCCCCCCCCCCgggggggggg
+         [-0.1, 0.1)    66   33 |CCCCCCCCCCCCCCCCCCCCCCCCCCCggggggggggggg
           [0.1, 0.5)     1    0 |
             [0.5, 1)     0    0 |
               [1, 2)     2    0 |C
@@ -292,6 +292,7 @@ g_fall, p_rise and p_fall of every input of the four cells.
 | FO4 inv_1 chain | slew_nom | The FO4 delay of a five-stage inv_1 chain's middle stage against tau (4 + p_inv) | 15 % |
 | a221oi_2 A1 self-load, slope | FO-n stage slew | Slope over n / tau against g | 15 % |
 | a221oi_2 A1 self-load, intercept | FO-n stage slew | Intercept / tau against p | 30 % |
+| FO-h chains' input edges | slew_nom | The FO4 chain's stage input slew against the FO-h chains' slew at h = 4, linear in h between h = 3 and h = 6, per input edge | 5 % |
 
 In the self-load run, a221oi_2 A1 in its slowest sensitising state drives n = 2 and 6 copies of its own A1,
 with the same side state and their outputs at load_nom. Each self-load bound holds on its own, per output edge
