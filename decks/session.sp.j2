@@ -1,8 +1,8 @@
 {#- yocin characterisation session: one ngspice process for one (cell, corner, pin group) (architecture 5.4).
     A job is one of three forms of this deck. One session (`line` none, every pin in `group`): the whole cell
     in one process, as the bench's jobs run it. A cell in pin groups: first its line job (`line` none, `group`
-    empty), block 2's C_max line alone, which spans every pin's arcs (C_max the least load over them, tra and
-    trb the largest) and prints its three figures at 17 digits too; then one session a group (`line` the line
+    empty), block 2's C_max line alone, which spans every pin's arcs (C_max the least load over them, tra, trb,
+    tda and tdb the largest) and prints its five figures at 17 digits too; then one session a group (`line` the line
     job's figures), which takes them over exactly and runs blocks 1, 2 (effort) and 3 for its pins and the arcs
     they drive. A pin's block 1 sums its own C_in for its effort sweep, so a group's session needs nothing of
     another group.
@@ -268,14 +268,48 @@ let cin_{{ p }} = 0
 let nin_{{ p }} = 0
 {%- endfor %}
 
+
+* side-state levels: every output in every side state of each pin, the pin at its level before each edge,
+* against the function (want); a level more than {{ rail }} of vdd off it stops the session here
+let lvbad = 0
+foreach pin {{ (group or pins)|join(" ") }}
+  foreach k {{ states|join(" ") }}
+    foreach q $inputs
+      let lv = vdd * lv_{$pin}_{$q}[$k]
+      alter @vs_{$q}[pwl] = [ 0 $&lv 1 $&lv ]
+    end
+    foreach edge rise fall
+      let v0 = v0_{$edge}
+      let pl = 1 - up_{$edge}
+      alter @vs_{$pin}[pwl] = [ 0 $&v0 1 $&v0 ]
+      op
+      foreach o $outputs
+        let vo = v(so_{$o})
+        let want = pre_{$pin}_{$o}_{$edge}[$k]
+        echo "RESULT block=lv pin=$pin state=$k level=$&pl out=$o want=$&want v=$&vo"
+        if abs(vo - vdd * want) > {{ rail }} * vdd
+          let lvbad = 1
+        end
+      end
+      destroy all
+    end
+  end
+end
+if lvbad > 0
+  echo "RESULT end"
+  quit
+end
 {%- if line is none %}
 
-* block 2 line: output transition = a + b load at the smallest slew, from two loads, per arc, sensitising
-* state and edge; C_max is the least load at which it reaches default_max_transition (architecture 5.9);
-* the largest a and b set the settle time of blocks 1 and 3
+* block 2 line: output transition = a + b load and delay = da + db load at the smallest slew, from two loads,
+* per arc, sensitising state and edge; C_max is the least load at which the transition reaches
+* default_max_transition (architecture 5.9). The largest of each set the settle time of blocks 1 to 3: a cell
+* with inner stages (fa_1) starts its output edge only after their delay
 let cmax = 1
 let tra = 0
 let trb = 0
+let tda = 0
+let tdb = 0
 {{ arcloop() }}
         foreach j 0 1
           let sl = {{ smallest }}
@@ -283,12 +317,16 @@ let trb = 0
           {{ arcstep(line_stop, 2, 0, "$j")|indent(10) }}
           let ot = o_b - o_a
           set ot{$j} = "$&ot"
+          let dt = t_out - t_in
+          set dt{$j} = "$&dt"
           destroy all
         end
         let lb = ($ot1 - $ot0) / (lineload[1] - lineload[0])
         let la = $ot0 - lb * lineload[0]
         let lc = ({{ max_transition }} - la) / lb
-        echo "RESULT block=2l pin=$pin out=$out edge=$edge state=$k a=$&la b=$&lb cmax=$&lc"
+        let ldb = ($dt1 - $dt0) / (lineload[1] - lineload[0])
+        let lda = $dt0 - ldb * lineload[0]
+        echo "RESULT block=2l pin=$pin out=$out edge=$edge state=$k a=$&la b=$&lb da=$&lda db=$&ldb cmax=$&lc"
         if lc < cmax
           let cmax = lc
         end
@@ -298,21 +336,29 @@ let trb = 0
         if lb > trb
           let trb = lb
         end
+        if lda > tda
+          let tda = lda
+        end
+        if ldb > tdb
+          let tdb = ldb
+        end
       end
     end
   end
 end
-echo "RESULT block=cmax cmax=$&cmax tra=$&tra trb=$&trb"
-* the same three at 17 digits (echo's $& gives 6), which a pin group's session takes over exactly
+echo "RESULT block=cmax cmax=$&cmax tra=$&tra trb=$&trb tda=$&tda tdb=$&tdb"
+* the same five at 17 digits (echo's $& gives 6), which a pin group's session takes over exactly
 set numdgt=17
-print cmax tra trb
+print cmax tra trb tda tdb
 {%- else %}
 
-* block 2 line, from the cell's line job (fingerprint {{ line.fingerprint[:12] }}): C_max, tra, trb exactly, each as
-* an integer times a power of two (ngspice reads a 17-digit decimal a few units of the last place off)
+* block 2 line, from the cell's line job (fingerprint {{ line.fingerprint[:12] }}): C_max, tra, trb, tda, tdb exactly,
+* each as an integer times a power of two (ngspice reads a 17-digit decimal a few units of the last place off)
 let cmax = {{ line.cmax }}
 let tra = {{ line.tra }}
 let trb = {{ line.trb }}
+let tda = {{ line.tda }}
+let tdb = {{ line.tdb }}
 {%- endif %}
 {%- if group %}
 

@@ -671,12 +671,16 @@ def real():
 
 
 def test_fixture_holds_one_result_line_a_point():
-    """Each fixture prints what its plan does: one RESULT line a point, a C_max line a line pair, C_max, end."""
+    """Each fixture prints what its plan does: one RESULT line a point, a C_max line a line pair, C_max, end;
+    and before them a level line for every output at every side state of each pin at 0 and at 1."""
     for c, f in FIXTURE.items():
         su = jobs.setup(c, PT, nominal=nominal_result(), plan="bench", job="bench/rerun")
         assert su.steps == plan(c)
-        n = sum(ln.startswith("RESULT ") for ln in f.read_text().splitlines())
-        assert n == session.result_lines(su.steps), c
+        lines = f.read_text().splitlines()
+        levels = sum(ln.startswith(f"RESULT block={session.LEVELS} ") for ln in lines)
+        assert levels == 2 * len(su.cell.outputs) * sum(len(cells.side_states(su.cell, p)) for p in su.cell.inputs)
+        session.check_levels(su.cell, f.read_text(), su.corner.vdd, list(su.cell.inputs))
+        assert sum(ln.startswith("RESULT ") for ln in lines) - levels == session.result_lines(su.steps), c
 
 
 def test_real_bench_figures_are_the_plans(real):

@@ -231,7 +231,7 @@ def test_resume_reruns_only_the_parts_without_a_matching_result(tmp_path, monkey
     folders.nominal_result_path(CORNER).write_text(json.dumps(nom(fingerprint=nominal.setup(CORNER).fingerprint)))
     ran = []
 
-    def fake_run(deck, run_dir, steps, cell, progress=None, usage=None):
+    def fake_run(deck, run_dir, steps, cell, progress=None, usage=None, levels=None):
         ran.append(cell)
         return fake_records(steps), (LINE_EXTRA if any(s.kind == "line" for s in steps) else {})
 
@@ -267,7 +267,7 @@ def test_a_failed_part_fails_its_cell_only(tmp_path, monkeypatch):
     folders.nominal_result_path(CORNER).parent.mkdir(parents=True)
     folders.nominal_result_path(CORNER).write_text(json.dumps(nom(fingerprint=nominal.setup(CORNER).fingerprint)))
 
-    def fake_run(deck, run_dir, steps, cell, progress=None, usage=None):
+    def fake_run(deck, run_dir, steps, cell, progress=None, usage=None, levels=None):
         if cell == f"{NAND2}/B":
             raise YocinError(f"{cell}: block 1 pin B edge rise: no RESULT line")
         return fake_records(steps), (LINE_EXTRA if any(s.kind == "line" for s in steps) else {})

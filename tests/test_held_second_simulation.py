@@ -39,14 +39,14 @@ def agrees(c, ref):
     return abs(c - ref) <= LIMIT * ref
 
 
-def two_instance_deck(models, process, temp, vdd, netlist, x_sw, x_hold, cell, step, rec, tra, trb, edge):
+def two_instance_deck(models, process, temp, vdd, netlist, x_sw, x_hold, cell, step, rec, settle, edge):
     """The block-1 point as the session ran it before the change: X_sw loaded, X_hold with its outputs
     tied to their pre-edge level, each with its own input sources and ammeters, in one transient."""
     p = step.pin
     sl, ld = rec["sl"], rec["ld"]
     # the session's ramp from tstart, its stop time and max step: session.step_rule, as the deck renders it
     tstart = session.T_START
-    t = session.step_rule(sl, ld, edge.frac, tra, trb)
+    t = session.step_rule(sl, ld, edge.frac, *settle)
     t1, tstop, tmax = t["t1"], t["stop"], t["tmax"]
     ramp = f"pwl(0 {edge.v0:g} {tstart:.6e} {edge.v0:g} {t1:.6e} {edge.v1:g})"
     src = []
@@ -151,7 +151,7 @@ def pairs(tmp_path_factory):
         where = f"{CELL}: {s.where()} slew {rec['sl']:.4e} load {rec['ld']:.4e}"
         c_sw, c_held, _ = pincap.step_caps(rec, s.edge, edge.frac, vdd, where + " (session)")
         two = two_instance_deck(k.models, corner.process, corner.temp, vdd, netlist.resolve(), x_sw, x_hold,
-                                cell, s, rec, line["tra"], line["trb"], edge)
+                                cell, s, rec, [line[k] for k in ("tra", "trb", "tda", "tdb")], edge)
         rec2 = run_two_instance(two, tmp / f"point{n}", where + " (two-instance)")
         c_sw2, c_held2, _ = pincap.step_caps(dict(rec2, sl=rec["sl"], ld=rec["ld"], v_pre=rec["v_pre"]), s.edge, edge.frac, vdd,
                                              where + " (two-instance)")

@@ -65,7 +65,7 @@ def test_resume_takes_only_a_matching_result(su, tmp_path, monkeypatch):
     rp.parent.mkdir(parents=True)
     ran = []
 
-    def fake_run(deck, run_dir, steps, cell, progress=None, usage=None):
+    def fake_run(deck, run_dir, steps, cell, progress=None, usage=None, levels=None):
         ran.append(cell)
         return {0: {}}, {"cmax": 1.0}
 
@@ -97,7 +97,7 @@ def test_characterize_runs_the_nominal_job_first(tmp_path, monkeypatch):
         folders.nominal_result_path(CORNER).write_text(json.dumps(res))
         return res
 
-    def fake_session(deck, run_dir, steps, cell, progress=None, usage=None):
+    def fake_session(deck, run_dir, steps, cell, progress=None, usage=None, levels=None):
         order.append(cell)
         assert "set load_nom = 7.500000e-15" in deck
         return {s.id: {} for s in steps}, {"cmax": 1.0}

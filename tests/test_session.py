@@ -264,12 +264,12 @@ def test_session_pin_capacitance_against_hand_calculation():
 
 def test_step_rule_by_hand_and_in_the_deck():
     """session.step_rule at one point by hand: 60 ps slew (ramp 100 ps from 100 ps), 10 fF, tra 20 ps,
-    trb 1e4 s/F: settle 3 x (20 + 100) + 50 = 410 ps, stop 610 ps, max step min(100/20, 610/2000) = 0.305 ps;
-    and the deck renders the same rule."""
-    t = session.step_rule(60e-12, 10e-15, 0.6, 20e-12, 1e4)
-    assert t == pytest.approx(dict(t1=200e-12, stop=610e-12, tmax=0.305e-12), rel=1e-12)
+    trb 1e4 s/F, tda 30 ps, tdb 5e3 s/F: settle 30 + 50 + 3 x (20 + 100) + 50 = 490 ps, stop 690 ps, max step
+    min(100/20, 690/2000) = 0.345 ps; and the deck renders the same rule."""
+    t = session.step_rule(60e-12, 10e-15, 0.6, 20e-12, 1e4, 30e-12, 5e3)
+    assert t == pytest.approx(dict(t1=200e-12, stop=690e-12, tmax=0.345e-12), rel=1e-12)
     text = deck(NAND2)
-    for line in ("let tstop = t1 + 3*(tra + trb*ld) + 50p", "let tmax = tr/20", "if tmax > tstop/2000",
+    for line in ("let tstop = t1 + tda + tdb*ld + 3*(tra + trb*ld) + 50p", "let tmax = tr/20", "if tmax > tstop/2000",
                  "let tmax = tstop/2000"):
         assert line in text, line
 
@@ -305,10 +305,10 @@ def test_cells_entry_unlike_subckt_ports_fails_in_render(tmp_path):
                        b.kit.supplies, nldm_points=2, cap_points=2)
 
 
-def test_session_output_between_rails_fails_the_held_step(tmp_path):
-    """A real 2 x 2 session (~6 s) of inv_1 with an 8 kOhm pull-up added on Y in a copy of its netlist: the
-    output still switches (block 2 runs), but with A high it sits more than 10 % of vdd above ground, off
-    its rail, so block 1's first falling-input step fails naming pin, edge and state."""
+def test_session_output_between_rails_stops_at_the_level_check(tmp_path):
+    """A real 2 x 2 session (~6 s) of inv_1 with an 8 kOhm pull-up added on Y in a copy of its netlist: with A high
+    Y sits more than 10 % of vdd above ground, off the rail the function gives, so the deck stops after its
+    level lines and the check names pin, state, output and both levels (block 1's v_pre check would be next)."""
     nl_dir = tmp_path / "netlists"
     nl_dir.mkdir()
     text = (ROOT / "netlists" / f"{INV}.spice").read_text()
@@ -318,13 +318,11 @@ def test_session_output_between_rails_fails_the_held_step(tmp_path):
     b = jobs.basis(INV, CORNER)
     steps = b.steps(nldm_points=2, cap_points=2)
     deck_text = b.deck(nominal_result(), nl_dir, nldm_points=2, cap_points=2, run_dir=tmp_path / "run")
-    by_id, _ = session.run(deck_text, tmp_path / "run", steps, INV)
-    first = next(s for s in steps if s.block == 1 and s.edge == "fall")
-    assert 0.1 * VDD < by_id[first.id]["v_pre"] < 0.5 * VDD
-    frac = {e: Edge(e, b.th, VDD).frac for e in ("rise", "fall")}
-    with pytest.raises(YocinError, match=r"block 1 pin A edge fall state - nominal .* an output sits 0\.\d+ V "
-                                         r"from its pre-edge rail"):
-        pincap.build(b.cell, steps, by_id, frac, VDD)
+    with pytest.raises(YocinError, match=rf"^{INV}/A: in side state no side input with A = 1, output Y sits at "
+                                         r"0\.\d+ V, but the function !A gives 0 \(0 V\)"):
+        session.run(deck_text, tmp_path / "run", steps, INV,
+                    levels=lambda log: session.check_levels(b.cell, log, VDD, list(b.cell.inputs)))
+    assert "RESULT block=2" not in (tmp_path / "run" / "session.log").read_text()
 
 
 # --- block 1's table state: the deck's pick, checked against the nominal charges -------------------------
@@ -434,3 +432,102 @@ def test_one_record_reads_its_line():
 def test_one_record_garbled_fails(garble, msg):
     with pytest.raises(YocinError, match=msg):
         session.one_record(garble(ONE), "w", "deck", "b", ("x", "y"))
+
+
+# --- side-state levels against the function ---------------------------------------------------------------
+
+def level_text(cell, vdd=1.8, change=None):
+    """The level lines a deck prints for every pin of cell, each output at the function's rail; change maps
+    (pin, state, level, out) to another measured voltage."""
+    lines = []
+    for pin in cell.inputs:
+        for k, side in enumerate(cells.side_states(cell, pin)):
+            for level in (0, 1):
+                for out in cell.outputs:
+                    want = cells.output_level(cell, out, {**side, pin: level})
+                    v = (change or {}).get((pin, k, level, out), want * vdd)
+                    lines.append(f"RESULT block=lv pin={pin.lower()} state={k} level={level} out={out.lower()} "
+                                 f"want={want} v={v}")
+    return "\n".join(lines) + "\n"
+
+
+def check(cell, text):
+    session.check_levels(cell, text, 1.8, list(cell.inputs))
+
+
+@pytest.mark.parametrize("want, v, ok", [(1, 1.8 - 0.179, True), (1, 1.8 - 0.181, False),
+                                         (0, 0.179, True), (0, 0.181, False)])
+def test_levels_just_inside_and_just_past_the_rail(want, v, ok):
+    """nand2_1, A = 1 in state B = 1 gives Y = 0, A = 0 gives 1: 10 % of 1.8 V is 0.18 V."""
+    nand = cells.get_cell(NAND2)
+    level = 0 if want else 1
+    text = level_text(nand, change={("A", 1, level, "Y"): v})
+    if ok:
+        check(nand, text)
+    else:
+        with pytest.raises(YocinError, match=rf"{NAND2}/A: in side state B=1 with A = {level}, output Y sits at "
+                                             rf"{v:.3f} V, but the function !\(A&B\) gives {want}"):
+            check(nand, text)
+
+
+LEVEL_GARBLED = {
+    "line missing": (lambda t: "\n".join(x for x in t.splitlines() if not x.startswith("RESULT block=lv pin=b state=0 "
+                                                                                         "level=1")),
+                     r"no level line for Y at B = 1 in state A=0"),
+    "line twice": (lambda t: t + t.splitlines()[0] + "\n", r"level of Y at A = 0 in state 0 printed twice"),
+    "value garbled": (lambda t: t.replace("v=1.8", "v=abc", 1), r"v = 'abc' is not a number"),
+    "unknown pin": (lambda t: t.replace("pin=b ", "pin=c ", 1), r"level line for a point the deck does not have"),
+    "state past the last": (lambda t: t.replace("state=1 ", "state=2 ", 1),
+                            r"level line for a point the deck does not have"),
+    "key missing": (lambda t: t.replace(" want=1", "", 1), r"RESULT line lacks want"),
+    "another function": (lambda t: t.replace("want=1 v=1.8", "want=0 v=1.8", 1),
+                         r"the deck's level of Y at A = 0 in state 0 is 0, the function's 1"),
+    "no line at all": (lambda t: "", r"no level line for Y at A = 0 in state B=0"),
+}
+
+
+@pytest.mark.parametrize("case", list(LEVEL_GARBLED))
+def test_levels_missing_or_garbled_fails(case):
+    nand = cells.get_cell(NAND2)
+    garble, message = LEVEL_GARBLED[case]
+    text = garble(level_text(nand))
+    with pytest.raises(YocinError, match=message):
+        check(nand, text)
+
+
+def test_levels_of_two_outputs_name_the_one_that_disagrees():
+    """fa_1: SUM wrong in one state, COUT right; the message names SUM, the state and both levels."""
+    fa = cells.get_cell("sky130_fd_sc_hd__fa_1")
+    check(fa, level_text(fa))
+    with pytest.raises(YocinError, match=r"fa_1/CIN: in side state A=1 B=0 with CIN = 1, output SUM sits at 1.800 V, "
+                                         r"but the function A\^B\^CIN gives 0"):
+        check(fa, level_text(fa, change={("CIN", 2, 1, "SUM"): 1.8}))
+
+
+def test_levels_only_the_jobs_pins():
+    """A pin group's deck checks its own pins; a line job and a bench job's one session every pin."""
+    a221 = cells.get_cell("sky130_fd_sc_hd__a221oi_2")
+    assert session.level_pins(a221, "B1+C1") == ["B1", "C1"]
+    assert session.level_pins(a221, session.LINE) == a221.inputs == session.level_pins(a221, "")
+
+
+def test_levels_real_run_stops_at_a_function_the_netlist_contradicts(tmp_path):
+    """Two real line jobs of nand2_1 (~7 s each): described as nand2 its levels pass; described as nor2 the deck
+    stops after its level lines, before block 2, and the check names pin, state, output and both levels."""
+    import dataclasses
+    b = jobs.basis(NAND2, CORNER)
+    nor = cells.Cell(b.cell.name, b.cell.inputs, b.cell.pin_class, {"Y": cells.Output("Y", "!(A|B)")})
+    for cell, ok, name in ((b.cell, True, "nand"), (nor, False, "nor")):
+        text = dataclasses.replace(b, cell=cell).deck(nominal_result(), group=())
+        log = session.run_ngspice(text, tmp_path / name, "session", NAND2)
+        pins = session.level_pins(cell, session.LINE)
+        assert log.count("RESULT block=lv ") == 8
+        if ok:
+            session.check_levels(cell, log, b.corner.vdd, pins)
+            assert "RESULT block=2l" in log
+            continue
+        assert "RESULT block=2l" not in log and "RESULT end" in log
+        with pytest.raises(YocinError, match=rf"{NAND2}/A: in side state B=0 with A = 1, output Y sits at 1.800 V, "
+                                             r"but the function !\(A\|B\) gives 0 \(0 V\): the cells file and the "
+                                             r"netlist disagree"):
+            session.check_levels(cell, log, b.corner.vdd, pins)

@@ -260,3 +260,92 @@ def test_build_state_table_not_rising_with_load_fails():
                                      {"rise": (flat, G2), "fall": (G1, G2)})
     with pytest.raises(YocinError, match=r"A->Y negative_unate output fall state B=1: delay not rising with load"):
         timing.build(cell, steps, results, VDD)
+
+
+# ----------------------------------------------------------------------------------- non-unate arcs
+
+# Y = A^B^C: A's side states B, C = 00 and 11 make Y follow A, 01 and 10 make it follow !A
+XOR3 = Cell("xor3", ["A", "B", "C"], {p: "switching" for p in "ABC"}, {"Y": Output("Y", "A^B^C")})
+POS = ({"B": 0, "C": 0}, {"B": 1, "C": 1})
+NEG = ({"B": 0, "C": 1}, {"B": 1, "C": 0})
+
+
+def non_unate(d_nom, grids, cell=XOR3, states=POS + NEG):
+    """Block-3 steps of A->Y in every sensitising state, each with its own sense, a 2x2 grid each.
+    d_nom: {state index: nominal delay}; grids: {state index: grid}, the same for both input edges."""
+    from yocin.cells import sensitising_states
+    sense = {tuple(sorted(st.side.items())): st.sense for st in sensitising_states(cell, "A", "Y")}
+    steps, results = [], {}
+    for edge in ("rise", "fall"):
+        for k, st in enumerate(states):
+            sn = sense[tuple(sorted(st.items()))]
+            out_edge = edge if sn == "positive_unate" else ("fall" if edge == "rise" else "rise")
+            pts = [("nominal", -1, -1, d_nom[k], 60e-12, 8e-15)]
+            pts += [("grid", i, j, grids[k][i][j], SLEWS[i], LOADS[j]) for i in range(2) for j in range(2)]
+            for kind, i, j, d, sl, ld in pts:
+                s = Step(id=len(steps), block=3, pin="A", edge=edge, state=dict(st), k=k, sensitising=True,
+                         output="Y", sense=sn, kind=kind, i=i, j=j)
+                results[s.id] = dict(sl=sl, ld=ld, t_in=T_IN, t_out=T_IN + d, o_a=T_IN, o_b=T_IN + 2 * d,
+                                     v_end=VDD if out_edge == "rise" else 0.0)
+                steps.append(s)
+    return steps, results
+
+
+def scaled(grid, f):
+    return [[f * x for x in r] for r in grid]
+
+
+@pytest.mark.parametrize("slower", ["positive_unate", "negative_unate"])
+def test_build_non_unate_each_sense_its_default_group_from_its_own_states(slower):
+    """A^B^C: a default group per sense, each holding per point the slowest state of its own sense, never the
+    other sense's, whichever sense is the slower; GX and G2 cross inside each sense."""
+    f_pos, f_neg = (3.0, 1.0) if slower == "positive_unate" else (1.0, 3.0)
+    grids = {0: scaled(GX, f_pos), 1: scaled(G2, f_pos), 2: scaled(G2, f_neg), 3: scaled(GX, f_neg)}
+    d_nom = {0: 60e-12 * f_pos, 1: 50e-12 * f_pos, 2: 60e-12 * f_neg, 3: 50e-12 * f_neg}
+    steps, results = non_unate(d_nom, grids)
+    groups = timing.build(XOR3, steps, results, VDD)
+    default = {g["timing_sense"]: g for g in groups if g["when"] is None}
+    assert sorted(default) == ["negative_unate", "positive_unate"]
+    want = [[15e-12, 50e-12], [30e-12, 95e-12]]
+    for sense, f, pick in (("positive_unate", f_pos, POS[0]), ("negative_unate", f_neg, NEG[0])):
+        g = default[sense]
+        for out_edge in ("rise", "fall"):
+            assert g["tables"][out_edge]["delay"] == near(scaled(want, f), rel=1e-9)
+            assert g["states"][out_edge] == pick
+            # the pick's partner of the same sense is slower at the three points where G2 beats GX (positive,
+            # GX picked) or at (1, 1) alone (negative, G2 picked); the other sense's states never enter
+            other = POS[1] if sense == "positive_unate" else NEG[1]
+            cells = {(0, 0), (0, 1), (1, 0)} if sense == "positive_unate" else {(1, 1)}
+            assert {(p["i"], p["j"]) for p in g["per_point"][out_edge]} == cells
+            assert all(p["state"] == other for p in g["per_point"][out_edge])
+
+
+def test_build_non_unate_each_state_group_has_its_states_sense():
+    """Every sensitising state of A gets its `when` group, with the timing_sense of that state, its own
+    tables, and a `when` the Liberty writer takes."""
+    from yocin import liberty
+    grids = {0: GX, 1: G2, 2: G1, 3: scaled(G1, 2.0)}
+    steps, results = non_unate({0: 60e-12, 1: 50e-12, 2: 40e-12, 3: 45e-12}, grids)
+    groups = timing.build(XOR3, steps, results, VDD)
+    whens = {tuple(sorted(g["when"].items())): g for g in groups if g["when"] is not None}
+    assert len(whens) == 4
+    for k, st in enumerate(POS + NEG):
+        g = whens[tuple(sorted(st.items()))]
+        assert g["timing_sense"] == ("positive_unate" if st in POS else "negative_unate")
+        assert g["tables"]["rise"]["delay"] == near(grids[k], rel=1e-9)
+        liberty.check_when(XOR3, g)
+        with pytest.raises(YocinError, match="does not sensitise the arc"):
+            liberty.check_when(XOR3, dict(g, timing_sense="negative_unate" if st in POS else "positive_unate"))
+
+
+def test_build_non_unate_one_state_a_sense_still_gets_state_groups():
+    """Y = A^B (a select pin's shape): one state of each sense, so each default group holds one state, and the
+    pin's two states still get their `when` groups, each with its own sense."""
+    xor2 = Cell("xor2", ["A", "B"], {"A": "switching", "B": "switching"}, {"Y": Output("Y", "A^B")})
+    steps, results = non_unate({0: 60e-12, 1: 50e-12}, {0: G2, 1: G1}, cell=xor2, states=({"B": 0}, {"B": 1}))
+    groups = timing.build(xor2, steps, results, VDD)
+    assert [(g["timing_sense"], g["when"]) for g in groups] == [
+        ("positive_unate", None), ("positive_unate", {"B": 0}),
+        ("negative_unate", None), ("negative_unate", {"B": 1})]
+    assert groups[0]["tables"]["rise"]["delay"] == near(G2, rel=1e-9)
+    assert groups[2]["tables"]["rise"]["delay"] == near(G1, rel=1e-9)

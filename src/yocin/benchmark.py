@@ -96,13 +96,13 @@ def finished(text: str) -> int:
 
 
 def lean_deck(su, res: dict, run_dir: Path) -> str:
-    """Block 3's transients of a session (its result gives each point's sl and ld, its nominal dict tra and
-    trb) in a deck of X_sw, its input sources and its output load alone; plain ngspice, runnable by hand."""
+    """Block 3's transients of a session (its result gives each point's sl and ld, its nominal dict the C_max
+    line's settle figures) in a deck of X_sw, its input sources and its output load alone; plain ngspice, runnable by hand."""
     cell, corner, vdd = su.cell, su.corner, su.corner.vdd
     netlist = ROOT / "netlists" / f"{cell.name}.spice"
     nets = {p: f"s_{p}" for p in cell.inputs} | {o: f"so_{o}" for o in cell.outputs}
     x_sw = session.instance("X_sw", session.subckt_ports(netlist, cell.name), cell.name, nets, su.kit.supplies)
-    tra, trb = float(res["nominal"]["tra"]), float(res["nominal"]["trb"])
+    settle = [float(res["nominal"][k]) for k in ("tra", "trb", "tda", "tdb")]
     e = lambda x: f"{x:.9e}"  # noqa: E731
     lines = [
         f"* yocin lean deck: block 3 of {cell.name} at {corner.name} ({corner.process}, {vdd} V, {corner.temp} C)",
@@ -134,7 +134,7 @@ def lean_deck(su, res: dict, run_dir: Path) -> str:
                       *[f"alter @vs_{q.lower()}[pwl] = [ 0 {vdd * v:g} 1 {vdd * v:g} ]" for q, v in s.state.items()],
                       *[f"alter cl_{o.lower()} = 1e-18" for o in cell.outputs],
                       "delete all", f"save v(s_{s.pin.lower()}) v(so_{s.output.lower()})"]
-        t = session.step_rule(r["sl"], r["ld"], edge.frac, tra, trb)
+        t = session.step_rule(r["sl"], r["ld"], edge.frac, *settle)
         ij = "nom" if s.kind == "nominal" else f"i={s.i} j={s.j}"
         lines += [f"* {ij}: sl={r['sl']:g} ld={r['ld']:g}",
                   f"alter @vs_{s.pin.lower()}[pwl] = [ 0 {edge.v0:g} {e(session.T_START)} {edge.v0:g} "
@@ -483,7 +483,7 @@ def report(args, nom_wall: float, rows: list[dict], leans: list[dict], sessions:
         "- overhead: wall - model load - analysis; everything else, Python's share included.",
         "- CPU s: user + system CPU of the job's child processes (getrusage of the children).",
         f"- lean deck: block 3's {n3} transients of the {lc} session (each point's slew and load from the "
-        "session's result, tra and trb from its C_max line, stop time and max step by session.step_rule, the "
+        "session's result, tra, trb, tda and tdb from its C_max line, stop time and max step by session.step_rule, the "
         "rule the session deck renders), "
         "in a deck of X_sw, its input sources (a PWL ramp on the pin, flat levels on the side inputs) and its "
         "load alone, saving the two vectors the session saves; analysis from `rusage trantime` at its end.",

@@ -120,8 +120,10 @@ def simulate(su: Setup, resume: bool, progress=None) -> dict:
             return old
     where = f"{su.cell.name}/{su.part}" if su.part else su.cell.name
     usage: dict = {}
+    pins = session.level_pins(su.cell, su.part)
     by_id, line = session.run(su.deck, folders.run_dir(su.corner.name, su.cell.name, su.job, su.part), su.steps,
-                              where, progress, usage)
+                              where, progress, usage,
+                              levels=lambda text: session.check_levels(su.cell, text, su.corner.vdd, pins))
     nom = {k: su.nominal[k] for k in nominalmod.NOM_FIELDS}
     # usage: the run's own clock and CPU (session.run_ngspice), which the benchmark reads; no figure uses it
     res = dict(job=su.job, cell=su.cell.name, corner=su.corner.name, part=su.part, fingerprint=su.fingerprint,

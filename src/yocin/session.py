@@ -29,15 +29,15 @@ TABLE_MIN_LOAD = 0.5e-15        # smallest load of every grid (architecture 5.9)
 NLDM_POINTS = 8                 # at least 8 x 8 (architecture 5.9)
 CAP_POINTS = 10                 # at least 5 x 5 (architecture 5.6); 10: a221oi_2 B1 rise Miller turns at a knee
                                 # between grid slews that 6 points missed by 0.145 fF (heldout 1.45 at d000676)
-# step rule (architecture 5.4): stop = the input ramp's end + settle, settle = SETTLE_TRANSITIONS expected output
-# transitions (block 2's line: tra + trb * load) + SETTLE_MARGIN; max step = min(ramp / STEP_PER_RAMP,
+# step rule (architecture 5.4): stop = the input ramp's end + settle, settle = the expected delay (block 2's line:
+# tda + tdb * load) + SETTLE_TRANSITIONS expected output transitions (tra + trb * load) + SETTLE_MARGIN; max step = min(ramp / STEP_PER_RAMP,
 # stop / STEP_PER_STOP), the accuracy within that cap left to ngspice's error control. The deck renders it
 # from these; step_rule() is the same rule for decks written in Python (benchmark, second simulations).
 SETTLE_TRANSITIONS = 3
 SETTLE_MARGIN = 50e-12
 STEP_PER_RAMP = 20
 STEP_PER_STOP = 2000
-SETTLE = f"{SETTLE_TRANSITIONS}*(tra + trb*ld) + {SETTLE_MARGIN * 1e12:g}p"
+SETTLE = f"tda + tdb*ld + {SETTLE_TRANSITIONS}*(tra + trb*ld) + {SETTLE_MARGIN * 1e12:g}p"
 # RH_<out> between the output and its pre-edge source: stiff in block 1's held run (1 mOhm: at the
 # cell's ~100 uA the output moves by ~0.1 uV), open otherwise (1 TOhm: ~2 pA at full swing)
 R_HELD = 1e-3
@@ -55,8 +55,8 @@ TABLE_STATE = "pick"     # plan key of a block-1 table point: the deck picks its
 LINE = "line"            # the part of a cell in pin groups that runs block 2's C_max line alone
 # the line's figures that a pin group's deck takes over: the line job prints them with `print` at ngspice's
 # numdgt 17, 18 significant digits, which a double survives (echo's $& gives 6)
-LINE_FIGURES = ("cmax", "tra", "trb")
-EXACT_RE = re.compile(r"^(cmax|tra|trb) = (\S+)$")
+LINE_FIGURES = ("cmax", "tra", "trb", "tda", "tdb")
+EXACT_RE = re.compile(r"^(cmax|tra|trb|tda|tdb) = (\S+)$")
 EXACT_TOL = 1e-5         # an exact figure and its 6-digit RESULT value agree this closely, or the print is garbled
 
 
@@ -338,12 +338,12 @@ def resolve_tables(cell, steps: list[Step], results: dict[int, dict]) -> list[St
     return out
 
 
-def step_rule(sl: float, ld: float, frac: float, tra: float, trb: float) -> dict[str, float]:
+def step_rule(sl: float, ld: float, frac: float, tra: float, trb: float, tda: float, tdb: float) -> dict[str, float]:
     """A block-1 or block-3 transient as the deck times it: the ramp sl / frac from T_START to t1, stop time,
     max step (the rule above SETTLE)."""
     tr = sl / frac
     t1 = T_START + tr
-    stop = t1 + SETTLE_TRANSITIONS * (tra + trb * ld) + SETTLE_MARGIN
+    stop = t1 + tda + tdb * ld + SETTLE_TRANSITIONS * (tra + trb * ld) + SETTLE_MARGIN
     return dict(t1=t1, stop=stop, tmax=min(tr / STEP_PER_RAMP, stop / STEP_PER_STOP))
 
 
@@ -512,7 +512,7 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
         smallest=f"{th.min_slew:.4e}", max_transition=f"{max_transition:.6e}", settle=SETTLE,
         line_stop=LINE_STOP, effort_h=[g(h) for h in EFFORT_H],
         effort_slew={e: [f"{x:.6e}" for x in slews[e]] for e in EDGES},
-        r_held=f"{R_HELD:g}", r_free=f"{R_FREE:g}", shape=shp,
+        r_held=f"{R_HELD:g}", r_free=f"{R_FREE:g}", shape=shp, rail=g(waveform.RAIL),
         step_per_ramp=STEP_PER_RAMP, step_per_stop=STEP_PER_STOP, method=method, bench=plan == "bench",
         table_i=table_i, table_j=table_j, group=[p.lower() for p in group], group_label=group_name(group),
         line=line)
@@ -528,8 +528,65 @@ POINT_KEYS = {"1": ("pin", "edge", "state", "i", "j"),
 VALUES = {"1": ("sl", "ld", "w_a", "w_b", "q_sw", "v_pre", "wh_a", "wh_b", "q_hold"),
           "2": ("sl", "ld", "w_a", "w_b", "t_in", "t_out", "o_a", "o_b", "v_end"),
           "3": ("sl", "ld", "w_a", "w_b", "t_in", "t_out", "o_a", "o_b", "v_end"),
-          "2l": ("a", "b", "cmax"),
-          "cmax": ("cmax", "tra", "trb")}
+          "2l": ("a", "b", "da", "db", "cmax"),
+          "cmax": ("cmax", "tra", "trb", "tda", "tdb")}
+
+
+LEVELS = "lv"     # the block of the side-state level lines, read by check_levels alone
+LEVEL_KEYS = ("pin", "state", "level", "out", "want", "v")
+
+
+def level_pins(cell, part: str) -> list[str]:
+    """The pins whose side-state levels a job's deck checks: its pin group's, or every input for a line job
+    (session.LINE) and a bench job's one session ("")."""
+    return list(cell.inputs) if part in ("", LINE) else [p for p in cell.inputs if p in part.split("+")]
+
+
+def check_levels(cell, text: str, vdd: float, pins: list[str]) -> None:
+    """Every output in every side state of each pin, with the pin at 0 and at 1, must sit within RAIL of vdd of
+    the level the cells file's function gives: a state where the netlist disagrees fails, naming pin, state,
+    output and both levels. Read before anything else of the run, since later steps of such a deck fail too.
+    A missing, repeated or garbled level line fails."""
+    from yocin import cells as cellmod
+    states = {p: cellmod.side_states(cell, p) for p in pins}
+    outs = {o.lower(): o for o in cell.outputs}
+    names = {p.lower(): p for p in pins}
+    seen: dict = {}
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line.startswith(f"RESULT block={LEVELS} "):
+            continue
+        f = result_fields(line, cell.name)
+        f.pop("block")
+        check_keys(f, LEVEL_KEYS, cell.name, line)
+        x = numbers(f, ("level", "want", "v", "state"), f"{cell.name}: level line {line}")
+        pin, out, k, level = names.get(f["pin"]), outs.get(f["out"]), int(x["state"]), int(x["level"])
+        if pin is None or out is None or not 0 <= k < len(states[pin]) or level not in (0, 1) \
+                or k != x["state"] or level != x["level"]:
+            raise YocinError(f"{cell.name}: level line for a point the deck does not have: {line}")
+        key = (pin, k, level, out)
+        if key in seen:
+            raise YocinError(f"{cell.name}: level of {out} at {pin} = {level} in state {k} printed twice")
+        side = states[pin][k]
+        want = cellmod.output_level(cell, out, {**side, pin: level})
+        if x["want"] != want:
+            raise YocinError(f"{cell.name}: the deck's level of {out} at {pin} = {level} in state {k} is "
+                             f"{x['want']:g}, the function's {want}: the deck was rendered from another function")
+        seen[key] = (side, want, x["v"])
+    lits = lambda side: " ".join(f"{q}={v}" for q, v in side.items()) or "no side input"  # noqa: E731
+    for pin in pins:
+        for k in range(len(states[pin])):
+            for level in (0, 1):
+                for out in cell.outputs:
+                    if (pin, k, level, out) not in seen:
+                        raise YocinError(f"{cell.name}: no level line for {out} at {pin} = {level} in state "
+                                         f"{lits(states[pin][k])}")
+                    side, want, v = seen[(pin, k, level, out)]
+                    if abs(v - want * vdd) > waveform.RAIL * vdd:
+                        raise YocinError(
+                            f"{cell.name}/{pin}: in side state {lits(side)} with {pin} = {level}, output {out} "
+                            f"sits at {v:.3f} V, but the function {cell.outputs[out].function} gives {want} "
+                            f"({want * vdd:g} V): the cells file and the netlist disagree")
 
 
 def result_fields(line: str, where: str) -> dict[str, str]:
@@ -655,6 +712,8 @@ def parse(text: str, steps: list[Step], cell: str) -> tuple[dict[int, dict], dic
     lines: dict[tuple, dict] = {}
     extra: dict = {}
     for line, block, fields in result_records(text, cell, "session"):
+        if block == LEVELS:
+            continue
         if block not in POINT_KEYS:
             raise YocinError(f"{cell}: RESULT line with unknown or missing block {block!r}: {line}")
         check_keys(fields, POINT_KEYS[block] + VALUES[block], cell, line)
@@ -754,7 +813,7 @@ def run_ngspice(deck_text: str, run_dir: Path, name: str, where: str, progress=N
         for line in p.stdout:
             lf.write(line)
             lines.append(line)
-            if progress is not None and line.startswith("RESULT"):
+            if progress is not None and line.startswith("RESULT") and not line.startswith(f"RESULT block={LEVELS} "):
                 progress(1)
         # wait4, not wait: the process's own resource use, whatever else runs beside it
         _, status, ru = os.wait4(p.pid, 0)
@@ -767,9 +826,13 @@ def run_ngspice(deck_text: str, run_dir: Path, name: str, where: str, progress=N
 
 
 def run(deck_text: str, run_dir: Path, steps: list[Step], cell: str, progress=None,
-        usage: dict | None = None) -> tuple[dict, dict]:
-    """Run the session in run_dir and return the parsed results (usage: run_ngspice's)."""
-    return parse(run_ngspice(deck_text, run_dir, "session", cell, progress, usage), steps, cell)
+        usage: dict | None = None, levels=None) -> tuple[dict, dict]:
+    """Run the session in run_dir and return the parsed results (usage: run_ngspice's). levels, if given, is
+    called with the output first (check_levels)."""
+    text = run_ngspice(deck_text, run_dir, "session", cell, progress, usage)
+    if levels is not None:
+        levels(text)
+    return parse(text, steps, cell)
 
 
 @functools.lru_cache(maxsize=None)

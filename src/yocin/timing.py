@@ -1,18 +1,4 @@
-"""NLDM tables from the session's block 3 (architecture 5.9).
-
-Delay: the input's crossing of input_threshold_pct_<edge> to the output's crossing of
-output_threshold_pct_<out edge>. Transition: the time between the output's slew thresholds, in the
-order its edge meets them. Per arc and output edge, the table comes from the slowest sensitising side
-state at the nominal point (slew_nom of the input edge, load_nom): the largest delay there. A table without
-`when` must hold the slowest side state at every point (signoff's arcs judge it so): where another state is
-slower at a grid point, that point's delay and transition are taken from the slowest state there, and the
-group lists those points (`per_point`) for the Liberty header's comment.
-
-State-dependent arcs (review F6): an arc with more than one sensitising side state also gets one group per
-state (`when` = that state), holding the state's own block-3 tables, after its default group. The states are
-the cell function's (cells.sensitising_states); a state the stored result lacks fails, naming cell, arc and
-state.
-"""
+"""NLDM tables from block 3."""
 
 from __future__ import annotations
 
@@ -64,10 +50,16 @@ def _rising_with_load(delay: list, slews: list, loads: list, where: str) -> None
 
 def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
     """Timing groups: per (related pin, output, timing_sense) a default group with its two delay tables
-    (`when` None), then, where the arc has more than one sensitising side state, one group per state with
-    `when` = that state (side pin -> level) and the state's own tables.
+    (`when` None), then, where the related pin has more than one sensitising side state for the output (of
+    either sense), one group per state of the arc's sense with `when` = that state (side pin -> level) and the
+    state's own tables.
 
-    Tables are in seconds, index slews (s) and loads (F); [slew index][load index].
+    A default group starts from the slowest state at the nominal point, and where another state of its sense is
+    slower at a grid point that point takes the slower state's delay and transition (signoff's arcs judge a
+    table without `when` against the slowest state); `per_point` lists those points for the Liberty comment.
+    Delay runs from the input's input threshold to the output's output threshold; transition is the time
+    between the output's slew thresholds. Tables are in seconds, index slews (s) and loads (F); [slew index]
+    [load index].
     """
     nominal: dict = {}
     grids: dict = {}
@@ -92,7 +84,8 @@ def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
     for (arc, out_edge), cands in nominal.items():
         where = f"{cell.name}: {arc[0]}->{arc[1]} {arc[2]} output {out_edge}"
         # the function's sensitising states of this arc, each measured: none missing, none extra
-        want = [st.side for st in cellmod.sensitising_states(cell, arc[0], arc[1]) if st.sense == arc[2]]
+        every = cellmod.sensitising_states(cell, arc[0], arc[1])
+        want = [st.side for st in every if st.sense == arc[2]]
         have = [st for st, _ in cands]
         for st in want:
             if st not in have:
@@ -135,7 +128,9 @@ def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
         g["tables"][out_edge] = dict(slews=slews, loads=loads, delay=delay, transition=trans)
         g["states"][out_edge] = state
         g.setdefault("per_point", {})[out_edge] = per_point
-        if len(want) > 1:
+        # a state group where the pin has more than one sensitising state for this output, whatever their
+        # senses: a non-unate arc's single state of one sense gets its group too
+        if len(every) > 1:
             by_state = {tuple(sorted(st.items())): tb for st, tb in tabs}
             for st in want:
                 _, _, d, t = by_state[tuple(sorted(st.items()))]
