@@ -13,8 +13,9 @@ NAND2 = "sky130_fd_sc_hd__nand2_1"
 A221 = "sky130_fd_sc_hd__a221oi_2"
 BUILT = [INV, NAND2, "sky130_fd_sc_hd__nand4_1", A221]
 CORNER = "tt_025C_1v80"
-LINE_EXTRA = dict(cmax=1.40391e-13, tra=2.67257e-11, trb=10494.1, lines=[],
-                  exact=dict(cmax=1.40390504520787043e-13, tra=2.67256666666666413e-11, trb=1.04941166666666686e+04))
+LINE_EXTRA = dict(cmax=1.40391e-13, tra=2.67257e-11, trb=10494.1, tda=2.3597e-11, tdb=7363.1, lines=[],
+                  exact=dict(cmax=1.40390504520787043e-13, tra=2.67256666666666413e-11, trb=1.04941166666666686e+04,
+                             tda=2.35970000000000013e-11, tdb=7.36310000000000036e+03))
 
 
 def nom(**change):
@@ -315,13 +316,13 @@ def fixture_steps():
 
 def test_parse_reads_the_exact_figures():
     by_id, extra = session.parse(LOG.read_text(), fixture_steps(), INV)
-    assert set(extra["exact"]) == {"cmax", "tra", "trb"}
+    assert set(extra["exact"]) == {"cmax", "tra", "trb", "tda", "tdb"}
     for k, x in extra["exact"].items():
         assert x == pytest.approx(extra[k], rel=session.EXACT_TOL, abs=0)
 
 
 @pytest.mark.parametrize("garble, msg", [
-    (lambda t: "\n".join(ln for ln in t.splitlines() if not ln.startswith("tra = ")), "printed cmax, trb of"),
+    (lambda t: "\n".join(ln for ln in t.splitlines() if not ln.startswith("tra = ")), "printed cmax, tda, tdb, trb of"),
     (lambda t: t.replace("\ncmax = ", "\ncmax = 1.2e-13\ncmax = ", 1), "cmax printed twice at 17 digits"),
     (lambda t: "\n".join(("trb = 1.2.3" if ln.startswith("trb = ") else ln) for ln in t.splitlines()),
      "trb = '1.2.3' is not a number"),
@@ -344,7 +345,7 @@ def test_a_group_session_that_prints_c_max_fails():
     own = "\n".join(ln for ln in text if ln not in line_job)
     by_id, extra = session.parse(own, share, INV)
     assert set(by_id) == {s.id for s in share} and extra == {}
-    assert len(line_job) == 2 * 2 + 2 + 1 + 3          # 4 line points, 2 lines, C_max, 3 figures
+    assert len(line_job) == 2 * 2 + 2 + 1 + 5          # 4 line points, 2 lines, C_max, 5 figures
     figures = "\n".join(ln for ln in line_job if session.EXACT_RE.match(ln))
     with pytest.raises(YocinError, match="printed C_max"):
         session.parse(own + "\n" + figures, share, INV)
