@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from yocin import ROOT, YocinError, cells, effort, session
+from yocin import ROOT, YocinError, cells, effort, session, waveform
 from yocin.waveform import Thresholds
 
 from common import near, nominal_result
@@ -95,21 +95,28 @@ def test_slowest_state_tie_keeps_the_first_side_state():
 
 # --- the sweep's own checks ---------------------------------------------------------------------------
 
-def inv_sweep_records(c_in: float, nominal: dict, d_of=lambda e, h: (40 + 12 * h) * ps):
-    cell = cells.get_cell(INV)
+def sweep_records(name: str, c_in: float, nominal: dict, d_of):
+    """A cell's plan with a record for each effort point: the load h x C_in, the FO-h slew of its input
+    edge and the delay d_of(step, output edge, h)."""
+    cell = cells.get_cell(name)
     steps = session.build_steps(cell, TH, VDD, 1.5e-9, nldm_points=2, cap_points=2)
     results = {}
     for s in steps:
         if s.kind != "effort":
             continue
         h = session.EFFORT_H[s.j]
-        oe = "fall" if s.edge == "rise" else "rise"
-        d = d_of(oe, h)
+        oe = waveform.output_edge(s.edge, s.sense)
+        d = d_of(s, oe, h)
         results[s.id] = dict(sl=nominal["effort_slew"][s.edge][s.j], ld=h * c_in, w_a=1e-10, w_b=2e-10,
                              t_in=1.5e-10, t_out=1.5e-10 + d, o_a=1.6e-10, o_b=1.6e-10 + 2 * d,
                              v_end=VDD if oe == "rise" else 0.0)
-    caps = {"A": {"rise": {"liberty": {"mean": c_in * 1.1}}, "fall": {"liberty": {"mean": c_in * 0.9}}}}
+    caps = {p: {"rise": {"liberty": {"mean": c_in * 1.1}}, "fall": {"liberty": {"mean": c_in * 0.9}}}
+            for p in cell.inputs}
     return cell, steps, results, caps
+
+
+def inv_sweep_records(c_in: float, nominal: dict, d_of=lambda e, h: (40 + 12 * h) * ps):
+    return sweep_records(INV, c_in, nominal, lambda s, e, h: d_of(e, h))
 
 
 # the nominal job at tt_025C_1v80: slew_nom and the effort sweep's input slew at each h (tests/data)
@@ -182,6 +189,53 @@ def test_sweep_point_whose_output_did_not_settle_fails():
     results[sid]["v_end"] = 0.9
     with pytest.raises(YocinError, match="output ends at 0.900 V"):
         effort.sweeps(cell, steps, results, caps, NOM, VDD)
+
+
+# --- a non-unate input: a row per sense ------------------------------------------------------------------
+
+FA = "sky130_fd_sc_hd__fa_1"
+MUX = "sky130_fd_sc_hd__mux2i_1"
+
+
+@pytest.mark.parametrize("slopes", [
+    {"positive_unate": (10.0, 16.0), "negative_unate": (13.0, 12.0)},
+    {"positive_unate": (13.0, 12.0), "negative_unate": (10.0, 16.0)},
+])
+def test_slowest_state_is_chosen_within_each_sense(slopes):
+    """fa_1 A -> SUM is non-unate with two sensitising states a sense. Whichever sense holds the pin's largest
+    slope, each sense gives one row, from the largest slope among its own states."""
+    # rank each sense's states in side-state order
+    steps = session.build_steps(cells.get_cell(FA), TH, VDD, 1.5e-9, nldm_points=2, cap_points=2)
+    ks = {sense: sorted({s.k for s in steps
+                         if s.kind == "effort" and (s.pin, s.output, s.sense) == ("A", "SUM", sense)})
+          for sense in slopes}
+    assert [len(v) for v in ks.values()] == [2, 2]
+
+    def d_of(s, e, h):
+        if (s.pin, s.output) != ("A", "SUM"):
+            return (40 + 12 * h) * ps
+        return (40 + slopes[s.sense][ks[s.sense].index(s.k)] * h) * ps
+
+    cell, steps, results, caps = sweep_records(FA, 2.2e-15, NOM, d_of)
+    print(f"fa_1 A -> SUM slopes by sense and state: {slopes}")
+    rows = [r for r in effort.arcs(FA, effort.sweeps(cell, steps, results, caps, NOM, VDD))
+            if (r["pin"], r["output"]) == ("A", "SUM")]
+    assert sorted(r["sense"] for r in rows) == ["negative_unate", "positive_unate"]
+    for r in rows:
+        want = max(slopes[r["sense"]])
+        k = ks[r["sense"]][slopes[r["sense"]].index(want)]
+        assert r["fits"]["mean"].b == near(want * ps) and r["states"] == 2
+        assert r["sweep"].k == k and r["sweep"].sense == r["sense"]
+        assert r["state"] == next(s.state for s in steps if s.kind == "effort" and s.pin == "A" and s.k == k)
+
+
+def test_a_non_unate_input_of_one_state_a_sense_gives_two_rows():
+    """mux2i_1 S -> Y: one state a sense, each its own row; A0 and A1 one negative_unate row each."""
+    cell, steps, results, caps = sweep_records(MUX, 2.2e-15, NOM, lambda s, e, h: (40 + 12 * h) * ps)
+    rows = effort.arcs(MUX, effort.sweeps(cell, steps, results, caps, NOM, VDD))
+    got = sorted((r["pin"], r["sense"], r["states"]) for r in rows)
+    assert got == [("A0", "negative_unate", 2), ("A1", "negative_unate", 2), ("S", "negative_unate", 1),
+                   ("S", "positive_unate", 1)]
 
 
 # --- figures and what a missed fit holds back ---------------------------------------------------------
@@ -475,17 +529,22 @@ def test_selfload_edges_not_compared_stand_pending():
 
 # --- the report ------------------------------------------------------------------------------------------
 
-def report_rows():
-    """inv_1 and nand2_1 A rows on straight lines, each edge its own, as effort.evaluate gives them."""
-    def row(cell, pin, lines):
+def report_rows(mux: bool = False):
+    """inv_1 and nand2_1 A rows on straight lines, each edge its own, as effort.evaluate gives them; with mux,
+    mux2i_1 S -> Y in both senses, the positive one through its inner inverter."""
+    def row(cell, pin, lines, sense="negative_unate", path=None):
         d = {e: [(a + b * h) * ps for h in HS] for e, (a, b) in lines.items()}
-        sw = effort.Sweep(pin, "Y", "negative_unate", {}, 0, tuple(HS), d, {e: [50 * ps] * len(HS) for e in d},
+        sw = effort.Sweep(pin, "Y", sense, {}, 0, tuple(HS), d, {e: [50 * ps] * len(HS) for e in d},
                           {e: NOM["effort_slew"]["fall" if e == "rise" else "rise"] for e in d})
-        return dict(cell=cell, pin=pin, output="Y", sense="negative_unate", state={}, states=1, c_in=2.2e-15,
-                    sweep=sw, fits=sw.fits(cell), stack={"n": {(2, 1)}, "p": {(1, 1)}})
+        return dict(cell=cell, pin=pin, output="Y", sense=sense, state={}, states=1, c_in=2.2e-15,
+                    sweep=sw, fits=sw.fits(cell), stack={"n": {(2, 1)}, "p": {(1, 1)}}, stages=path or (pin, "Y"))
     inv = row(INV, "A", {"rise": (20, 22), "fall": (14, 16)})
     nand = row("sky130_fd_sc_hd__nand2_1", "A", {"rise": (24, 22), "fall": (22, 20)})
-    return effort.evaluate({INV: [inv], "sky130_fd_sc_hd__nand2_1": [nand]})
+    by_cell = {INV: [inv], "sky130_fd_sc_hd__nand2_1": [nand]}
+    if mux:
+        by_cell[MUX] = [row(MUX, "S", {"rise": (60, 30), "fall": (50, 20)}, "positive_unate", ("S", "a_283_205#", "Y")),
+                        row(MUX, "S", {"rise": (30, 25), "fall": (28, 18)})]
+    return effort.evaluate(by_cell)
 
 
 def test_report_shows_both_edges_and_the_slew_at_each_h():
@@ -508,3 +567,147 @@ def test_report_shows_both_edges_and_the_slew_at_each_h():
     assert "fall 62.94 ps against 65.71 ps (-4.22%)" in text
     assert "| fall | 63.46 | 62.94 | +0.83% | within bound |" in text
     assert "not written" not in text
+
+
+def test_report_names_each_rows_sense_and_stages():
+    """mux2i_1 S -> Y: a row per sense, each naming it; the positive one multi-stage through its inner node,
+    with the sentence that says what its g and p are. Its g from its own sense's line: 30/22, 20/16."""
+    inv_fits, tp, rows = report_rows(mux=True)
+    fo4 = dict(FO4, slew_in={"rise": 114.71 * ps, "fall": 62.94 * ps})
+    text = effort.report("tt_025C_1v80", inv_fits, tp, rows, fo4, effort.fo4_check(FO4, tp), {}, "a test")
+    print(text)
+    assert "| mux2i_1 | S -> Y | positive_unate | multi-stage, 2 via `a_283_205#` | none (of 1) | 2.200 | 1.364 | " \
+           "1.250 |" in text
+    assert "| mux2i_1 | S -> Y | negative_unate | 1 | none (of 1) | 2.200 | 1.136 | 1.125 |" in text
+    assert "| nand2_1 | A -> Y | negative_unate | 1 |" in text
+    assert "names the inner nodes of a multi-stage row, whose g and p fit the same line" in text
+    assert "| mux2i_1 | S -> Y | positive_unate | rise | 60.00 | 30.000 |" in text
+
+    # the nand2_1 comparison keeps its columns
+    assert "| A | 1.000 | 1.250 | 1.105 | 1.333 | 1.091 | 1.375 | 1.211 | 2 |" in text
+
+
+def test_missed_fit_of_a_non_unate_row_names_its_sense():
+    inv_fits, tp, rows = report_rows(mux=True)
+    (r,) = [r for r in rows if r["cell"] == MUX and r["sense"] == "positive_unate"]
+    r["missing"] = {"fall": ("fall fit: residual 6.00% over 5%", effort.pending_key(r))}
+    pend = effort.causes(rows, {e: dict(ok=True) for e in effort.EDGES}, inv_fits)
+    assert pend == {f"brief:R3:{MUX}/S": ["mux2i_1/S -> Y positive_unate g_fall, p_fall (fall fit: residual 6.00% "
+                                          "over 5%)"]}
+
+
+# --- the stages from an input to an output ---------------------------------------------------------------
+
+def subckt(tmp_path, name: str, ports: str, lines: list[str]):
+    nl = tmp_path / f"{name}.spice"
+    nl.write_text(f".subckt {name} {ports} VGND VNB VPB VPWR\n" + "\n".join(lines) + "\n.ends\n")
+    return nl
+
+
+def inv(n: int, a: str, y: str) -> list[str]:
+    return [f"X{n} {y} {a} VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+            f"X{n + 1} {y} {a} VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15"]
+
+
+def nand2(n: int, a: str, b: str, y: str, mid: str) -> list[str]:
+    return [f"X{n} {y} {a} {mid} VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+            f"X{n + 1} {mid} {b} VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+            f"X{n + 2} {y} {a} VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15",
+            f"X{n + 3} {y} {b} VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15"]
+
+
+def test_stages_of_a_made_up_two_stage_and(tmp_path):
+    """X = A & B as a nand2 into an inverter: neither input sits on X's paths, each reaches it through n in
+    two stages, positive_unate only."""
+    nl = subckt(tmp_path, "and2", "A B X", nand2(0, "A", "B", "n", "m") + inv(4, "n", "X"))
+    assert set(effort.stacks(nl, "and2", "X", SUPPLIES)) == {"n"}
+    st = effort.stages(nl, "and2", "X", ["A", "B"], SUPPLIES)
+    assert st == {"A": {"positive_unate": ("A", "n", "X")}, "B": {"positive_unate": ("B", "n", "X")}}
+    assert effort.stage_words(st["A"]["positive_unate"]) == "multi-stage, 2 via `n`"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_stages_take_the_fewest_of_unequal_paths_in_either_order(tmp_path, reverse):
+    """Y = !(A & q), q = A through two inverters: A reaches Y negative_unate in one stage and in three; the
+    one is taken whichever order the netlist lists them in. No even path, so no positive_unate."""
+    lines = nand2(0, "A", "q", "Y", "m") + inv(4, "A", "p") + inv(6, "p", "q")
+    nl = subckt(tmp_path, "x", "A Y", lines[::-1] if reverse else lines)
+    st = effort.stages(nl, "x", "Y", ["A"], SUPPLIES)
+    assert st == {"A": {"negative_unate": ("A", "Y")}}
+    assert effort.stage_words(st["A"]["negative_unate"]) == "1"
+
+
+def test_stages_of_the_committed_netlists():
+    """fa_1: every input reaches COUT through a_76_199# (two stages), SUM through a_995_47# (two, positive)
+    and through a_76_199# then a_995_47# (three, negative). mux2i_1: A0 and A1 on Y's own paths; S on them
+    too, negative_unate, and positive_unate through its inverter's output a_283_205#, which sits on Y's other
+    two paths."""
+    fa = ROOT / "netlists" / f"{FA}.spice"
+    ins = ["A", "B", "CIN"]
+    cout = effort.stages(fa, FA, "COUT", ins, SUPPLIES)
+    s = effort.stages(fa, FA, "SUM", ins, SUPPLIES)
+    for p in ins:
+        assert cout[p] == {"positive_unate": (p, "a_76_199#", "COUT")}
+        assert s[p] == {"positive_unate": (p, "a_995_47#", "SUM"),
+                        "negative_unate": (p, "a_76_199#", "a_995_47#", "SUM")}
+    assert set(effort.stacks(fa, FA, "COUT", SUPPLIES)) == {"a_76_199#"}
+    mux = ROOT / "netlists" / f"{MUX}.spice"
+    y = effort.stages(mux, MUX, "Y", ["A0", "A1", "S"], SUPPLIES)
+    assert y == {"A0": {"negative_unate": ("A0", "Y")}, "A1": {"negative_unate": ("A1", "Y")},
+                 "S": {"negative_unate": ("S", "Y"), "positive_unate": ("S", "a_283_205#", "Y")}}
+    assert effort.stacks(mux, MUX, "Y", SUPPLIES)["a_283_205#"] == {"n": {(2, 2)}, "p": {(2, 2)}}
+
+
+def test_stages_of_every_arc_of_the_six_cells_agree_with_its_sense():
+    """Each arc of the cells file finds its path: one stage for the four single-gate cells and mux2i_1 but
+    S positive_unate, two or three for fa_1."""
+    names = [INV, "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nand4_1", "sky130_fd_sc_hd__a221oi_2", MUX, FA]
+    got = {}
+    for name in names:
+        cell = cells.get_cell(name)
+        for a in cells.arcs(cell):
+            path = effort.arc_stages(ROOT / "netlists" / f"{name}.spice", name,
+                                     dict(pin=a.related_pin, output=a.output, sense=a.timing_sense), cell.inputs,
+                                     SUPPLIES)
+            got[(name, a.related_pin, a.output, a.timing_sense)] = len(path) - 1
+    multi = {k: n for k, n in got.items() if n > 1}
+    assert multi == {(MUX, "S", "Y", "positive_unate"): 2,
+                     **{(FA, p, "COUT", "positive_unate"): 2 for p in ("A", "B", "CIN")},
+                     **{(FA, p, "SUM", "positive_unate"): 2 for p in ("A", "B", "CIN")},
+                     **{(FA, p, "SUM", "negative_unate"): 3 for p in ("A", "B", "CIN")}}
+    assert len(got) == 1 + 2 + 4 + 5 + 4 + 9
+
+
+def test_arc_stages_of_a_sense_the_netlist_cannot_give_fails():
+    with pytest.raises(YocinError, match="no positive_unate path of stages from A to Y"):
+        effort.arc_stages(ROOT / "netlists" / f"{INV}.spice", INV, dict(pin="A", output="Y", sense="positive_unate"),
+                          ["A"], SUPPLIES)
+
+
+def test_arc_stages_of_an_input_off_every_path_fails(tmp_path):
+    nl = subckt(tmp_path, "x", "A B Y", inv(0, "A", "Y"))
+    with pytest.raises(YocinError, match="no negative_unate path of stages from B to Y"):
+        effort.arc_stages(nl, "x", dict(pin="B", output="Y", sense="negative_unate"), ["A", "B"], SUPPLIES)
+
+
+@pytest.mark.parametrize("lines, cell, msg", [
+    (inv(0, "A", "n") + ["X2 Y n VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+                         "X3 Y q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15"], "x",
+     "no transistor path from q to a rail"),
+    (inv(0, "A", "Y"), "other", "no transistor path from Y to a rail in .subckt other"),
+])
+def test_stages_of_a_garbled_netlist_fail(tmp_path, lines, cell, msg):
+    """An inner node that no stage drives (q), or a subckt not in the file: an error, never a short path."""
+    nl = subckt(tmp_path, "x", "A Y", lines)
+    with pytest.raises(YocinError, match=re.escape(msg)):
+        effort.stages(nl, cell, "Y", ["A"], SUPPLIES)
+
+
+def test_stages_of_a_missing_netlist_fail(tmp_path):
+    with pytest.raises(YocinError, match="no such netlist"):
+        effort.stages(tmp_path / "none.spice", "x", "Y", ["A"], SUPPLIES)
+
+
+def test_stage_words_of_a_path_without_a_stage_fail():
+    with pytest.raises(YocinError, match="has no stage"):
+        effort.stage_words(("Y",))

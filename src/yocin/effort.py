@@ -194,13 +194,11 @@ def taus(inv_fits: dict[str, Fit]) -> dict:
 
 # --- the stack each input sits in, from the netlist ----------------------------------------------------------
 
-def stacks(netlist: Path, cell: str, output: str, supplies: dict[str, str]) -> dict[str, dict[str, set]]:
-    """Per input (gate net) and device type ("n", "p"): the (height, position) of every series path from the
-    output to its rail (NMOS to ground, PMOS to power) through one of its devices; position 1 is next to
-    the output. Parallel fingers between the same nets are one step of the path. Read from the subckt's
-    transistor lines (X<n> drain gate source bulk model ...)."""
-    rail = {"n": next(p for p, r in supplies.items() if r == "ground"),
-            "p": next(p for p, r in supplies.items() if r == "power")}
+def devices(netlist: Path, cell: str) -> dict[str, set]:
+    """The subckt's transistors by type ("n", "p") as (lower, higher channel net, gate net), from its
+    transistor lines (X<n> drain gate source bulk model ...). Parallel fingers between the same nets are one."""
+    if not Path(netlist).is_file():
+        raise YocinError(f"{netlist}: no such netlist")
     devs: dict[str, set] = {"n": set(), "p": set()}
     inside = False
     for line in Path(netlist).read_text().splitlines():
@@ -219,6 +217,18 @@ def stacks(netlist: Path, cell: str, output: str, supplies: dict[str, str]) -> d
             if kind:
                 d, g, s = f[1], f[2], f[3]
                 devs[kind].add((min(d, s), max(d, s), g))
+    return devs
+
+
+def stacks(netlist: Path, cell: str, output: str, supplies: dict[str, str],
+           devs: dict[str, set] | None = None) -> dict[str, dict[str, set]]:
+    """Per gate net and device type ("n", "p"): the (height, position) of every series path from the
+    output to its rail (NMOS to ground, PMOS to power) through one of its devices; position 1 is next to
+    the output. devs: devices() of the subckt, read here when not given."""
+    rail = {"n": next(p for p, r in supplies.items() if r == "ground"),
+            "p": next(p for p, r in supplies.items() if r == "power")}
+    if devs is None:
+        devs = devices(netlist, cell)
     out: dict[str, dict[str, set]] = {}
     for kind, ds in devs.items():
         def walk(node, seen, path):
@@ -235,6 +245,51 @@ def stacks(netlist: Path, cell: str, output: str, supplies: dict[str, str]) -> d
     if not out:
         raise YocinError(f"{netlist}: no transistor path from {output} to a rail in .subckt {cell}")
     return out
+
+
+SENSES = ("positive_unate", "negative_unate")     # by the parity of a path's stage count
+
+
+def stages(netlist: Path, cell: str, output: str, inputs: list[str],
+           supplies: dict[str, str]) -> dict[str, dict[str, tuple]]:
+    """Per input and timing_sense: the nets from the input to the output, one a stage, on the fewest stages
+    whose count agrees with the sense. A stage is a net's series paths to the rails (stacks()); a gate net on
+    them that is neither an input nor a supply is an inner node, the output of a stage of its own.
+    Each stage inverts, since a device that its gate turns on pulls its channel toward the rail away from the
+    gate's new level. So an odd count is negative_unate, an even one positive_unate, and an input whose own
+    devices sit on the output's paths still reaches it positive_unate only through an inner node. A sense
+    missing from an input's entry has no such path; an inner node that no path drives fails."""
+    devs = devices(netlist, cell)
+    gates: dict[str, list[str]] = {}
+    out: dict[str, dict[str, tuple]] = {}
+    level, seen = [(output,)], {(output, 0)}
+
+    # walk back from the output one stage a level, so the first path found to an input is the shortest
+    while level:
+        nxt = []
+        for chain in level:
+            net = chain[0]
+            if net not in gates:
+                gates[net] = sorted(stacks(netlist, cell, net, supplies, devs))
+            for g in gates[net]:
+                if g in supplies:
+                    continue
+                path, n = (g, *chain), len(chain)
+                if g in inputs:
+                    out.setdefault(g, {}).setdefault(SENSES[n % 2], path)
+                elif (g, n % 2) not in seen:
+                    seen.add((g, n % 2))
+                    nxt.append(path)
+        level = nxt
+    return out
+
+
+def stage_words(path: tuple) -> str:
+    """'1', or 'multi-stage, 2 via `a_283_205#`': the stage count and the inner nodes of a path from stages()."""
+    n = len(path) - 1
+    if n < 1:
+        raise YocinError(f"stage path {path} has no stage")
+    return f"{n}" if n == 1 else f"multi-stage, {n} via " + ", ".join(f"`{x}`" for x in path[1:-1])
 
 
 def stack_words(st: dict[str, set]) -> str:
@@ -336,11 +391,22 @@ def cell_arcs(cell_name: str, corner: str) -> list[dict]:
     frac = {e: waveform.Edge(e, su.th, vdd).frac for e in EDGES}
     caps = pincap.build(su.cell, su.steps, results, frac, vdd)
     out = arcs(cell_name, sweeps(su.cell, su.steps, results, caps, su.nominal, vdd))
+    netlist = ROOT / "netlists" / f"{cell_name}.spice"
     for a in out:
         a["c_in"] = c_in(caps, a["pin"])
-        st = stacks(ROOT / "netlists" / f"{cell_name}.spice", cell_name, a["output"], su.kit.supplies)
+        st = stacks(netlist, cell_name, a["output"], su.kit.supplies)
         a["stack"] = st.get(a["pin"], {})
+        a["stages"] = arc_stages(netlist, cell_name, a, su.cell.inputs, su.kit.supplies)
     return out
+
+
+def arc_stages(netlist: Path, cell_name: str, a: dict, inputs: list[str], supplies: dict[str, str]) -> tuple:
+    """The path of stages() for one arc's input, output and timing_sense; a sense the netlist can't give fails."""
+    path = stages(netlist, cell_name, a["output"], inputs, supplies).get(a["pin"], {}).get(a["sense"])
+    if path is None:
+        raise YocinError(f"{cell_name}: the netlist has no {a['sense']} path of stages from {a['pin']} to "
+                         f"{a['output']}")
+    return path
 
 
 def pending_key(a: dict) -> str:
@@ -362,7 +428,7 @@ def causes(rows: list[dict], chk: dict, inv_fits: dict[str, Fit], self_chk: dict
     out: dict[str, list[str]] = {}
     for r in rows:
         for e, (why, key) in r["missing"].items():
-            out.setdefault(key, []).append(f"{r['cell'].removeprefix('sky130_fd_sc_hd__')}/{r['pin']} "
+            out.setdefault(key, []).append(f"{_short(r['cell'])}/{r['pin']} -> {r['output']} {r['sense']} "
                                            f"{'g, p' if e == 'mean' else f'g_{e}, p_{e}'} ({why})")
     for e in EDGES:
         if chk[e]["ok"] is None:
@@ -395,8 +461,10 @@ def report(corner: str, inv_fits: dict[str, Fit], tp: dict, rows: list[dict], fo
          "library's ramp at the FO-h stage slew of its edge (the table below), in every sensitising side state; "
          "delay from the input's to the output's "
          "crossing of the header's thresholds, named by the output edge (as cell_rise / cell_fall). "
-         "Least-squares d(h) = a + b h per output edge and on the edge mean; the slowest state is the one "
-         "whose edge-mean slope b is largest. tau = b(inv_1), g = b/tau, p = a/tau, p_inv = a(inv_1)/tau, "
+         "Least-squares d(h) = a + b h per output edge and on the edge mean. A row is an arc, its input, output "
+         "and timing_sense, so a non-unate input has a row per sense, and its slowest state is the one of the "
+         "row's own sense whose edge-mean slope b is largest. "
+         "tau = b(inv_1), g = b/tau, p = a/tau, p_inv = a(inv_1)/tau, "
          "each with the same edge's tau; residual = max |d - (a + b h)| / d over the sweep, the worst of "
          f"the three fits in the table. A fit over {MAX_RESIDUAL:.0%} or of fewer than {MIN_POINTS} points "
          "writes no figure, nor any figure that needs its tau; each such input stands on signoff/pending.", ""]
@@ -409,22 +477,26 @@ def report(corner: str, inv_fits: dict[str, Fit], tp: dict, rows: list[dict], fo
             L.append(f"| {name} | not written | not written | {f.residual:.2%} ({f.why()}) |")
         else:
             L.append(f"| {name} | {tp[e]['tau'] * ps:.2f} | {tp[e]['p_inv']:.3f} | {f.residual:.2%} |")
-    L += ["", "| cell | input -> output | slowest sensitising state | C_in (fF) | g_rise | g_fall | g | p_rise "
-          "| p_fall | p | residual |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    L += ["", "| cell | input -> output | timing_sense | stages | slowest sensitising state | C_in (fF) | g_rise "
+          "| g_fall | g | p_rise | p_fall | p | residual |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         st = ", ".join(f"{k}={v}" for k, v in r["state"].items()) or "none"
-        L.append(f"| {_short(r['cell'])} | {r['pin']} -> {r['output']} | {st} (of {r['states']}) | "
+        L.append(f"| {_short(r['cell'])} | {r['pin']} -> {r['output']} | {r['sense']} | {stage_words(r['stages'])} | "
+                 f"{st} (of {r['states']}) | "
                  f"{r['c_in'] * 1e15:.3f} | {num(r, 'g_rise')} | {num(r, 'g_fall')} | {num(r, 'g')} | "
                  f"{num(r, 'p_rise')} | {num(r, 'p_fall')} | {num(r, 'p')} | {r['residual']:.2%} |")
+    L += ["", "stages counts the cell's inverting stages from the input to the output on the netlist's shortest path "
+          "of the row's timing_sense and names the inner nodes of a multi-stage row, whose g and p fit the same line "
+          "d(h) = a + b h but are the whole path's, not a single gate's."]
     L += ["", f"Fits of the slowest state (a, b of d(h) = a + b h; delays at h = {hs}):", "",
-          "| cell | input -> output | fit | a (ps) | b (ps) | residual | delays (ps) | d - (a + b h) (ps) |",
-          "|---|---|---|---|---|---|---|---|"]
+          "| cell | input -> output | timing_sense | fit | a (ps) | b (ps) | residual | delays (ps) "
+          "| d - (a + b h) (ps) |", "|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         sw = r["sweep"]
         for e in FITS:
             f = r["fits"][e]
             ds = sw.d[e] if e != "mean" else [(x + y) / 2 for x, y in zip(sw.d["rise"], sw.d["fall"])]
-            L.append(f"| {_short(r['cell'])} | {r['pin']} -> {r['output']} | {e} | {f.a * ps:.2f} | "
+            L.append(f"| {_short(r['cell'])} | {r['pin']} -> {r['output']} | {r['sense']} | {e} | {f.a * ps:.2f} | "
                      f"{f.b * ps:.3f} | {f.residual:.2%} | {', '.join(f'{x * ps:.2f}' for x in ds)} | "
                      f"{', '.join(f'{(d - f.a - f.b * h) * ps:+.2f}' for h, d in zip(sw.hs, ds))} |")
     for short, n in (("nand2_1", 2), ("nand4_1", 4)):
@@ -495,7 +567,8 @@ def report(corner: str, inv_fits: dict[str, Fit], tp: dict, rows: list[dict], fo
     for r, e in missed:
         sw = r["sweep"]
         inc = [(d1 - d0) / (h1 - h0) for (h0, d0), (h1, d1) in zip(zip(sw.hs, sw.d[e]), list(zip(sw.hs, sw.d[e]))[1:])]
-        L.append(f"- {_short(r['cell'])}/{r['pin']} output {e}: input slew {sw.slew[e][0] * ps:.2f} ps at "
+        L.append(f"- {_short(r['cell'])}/{r['pin']} -> {r['output']} {r['sense']}, output {e}: input slew "
+                 f"{sw.slew[e][0] * ps:.2f} ps at "
                  f"h = {sw.hs[0]:g} to {sw.slew[e][-1] * ps:.2f} ps at h = {sw.hs[-1]:g}; output "
                  f"transition {sw.tr[e][0] * ps:.2f} ps at h = {sw.hs[0]:g} to {sw.tr[e][-1] * ps:.2f} ps at "
                  f"h = {sw.hs[-1]:g}; increments {', '.join(f'{x * ps:.2f}' for x in inc)} ps per unit h")

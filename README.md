@@ -273,7 +273,9 @@ min analysis. It merges the output slew over all the arc's groups, though (`test
 Block 2 of each session sweeps loads h x C_in, for h = 1, 2, 3, 4, 6 and 8, in every sensitising state. C_in
 is the pin's `capacitance`. The input is the library's ramp at the FO-h stage slew of its edge, so g is a ratio
 of slopes at matched input edges. yocin fits d(h) = a + b h by least squares per output edge and on the edge
-mean, in the state of largest mean slope.
+mean. A row of the effort report is one arc, its input, output and timing_sense. A non-unate input, such as
+mux2i_1 S or an input of fa_1 to SUM, has a row per sense. Each row takes the state of largest mean slope among
+its own sense's states.
 
 | Figure | Definition |
 |---|---|
@@ -301,6 +303,26 @@ with a tau and on the edge mean.
 The effort report prints the input slew used at each h. It prints nand2_1 and nand4_1 beside the lecture's
 (n + 2)/3 and n, per edge and on the mean, compared only. It prints the FO4 chain's own stage input slew
 against slew_nom.
+
+Each row also names its stages, read from the cell's netlist. A stage is a net's series transistor paths to the
+rails. A gate net on them that is not an input is an inner node, the output of a stage of its own. Each stage
+inverts, so yocin counts the fewest stages from the input to the output whose count agrees with the row's
+sense. A row of more than one stage is marked multi-stage and names its inner nodes. Its g and p fit the same
+line as a gate's, but they are the whole path's.
+
+| Cell | Arc | Stages |
+|---|---|---|
+| inv_1, nand2_1, nand4_1, a221oi_2 | every input to Y | 1 |
+| mux2i_1 | A0, A1 to Y | 1 |
+| mux2i_1 | S to Y, negative_unate | 1 |
+| mux2i_1 | S to Y, positive_unate | 2, through `a_283_205#` |
+| fa_1 | A, B, CIN to COUT | 2, through `a_76_199#` |
+| fa_1 | A, B, CIN to SUM, positive_unate | 2, through `a_995_47#` |
+| fa_1 | A, B, CIN to SUM, negative_unate | 3, through `a_76_199#` and `a_995_47#` |
+
+mux2i_1 is two tristate inverters on Y. A0's is enabled by `a_283_205#`, S inverted, and A1's by S itself.
+S's own transistors sit on Y's paths, but a rising S can only pull Y down. Y follows S only through the
+inverter.
 
 ### Chains (A3)
 
