@@ -320,9 +320,9 @@ line as a gate's, but they are the whole path's.
 | fa_1 | A, B, CIN to SUM, positive_unate | 2, through `a_995_47#` |
 | fa_1 | A, B, CIN to SUM, negative_unate | 3, through `a_76_199#` and `a_995_47#` |
 
-mux2i_1 is two tristate inverters on Y. A0's is enabled by `a_283_205#`, S inverted, and A1's by S itself.
-S's own transistors sit on Y's paths, but a rising S can only pull Y down. Y follows S only through the
-inverter.
+mux2i_1 is two tristate inverters on Y, A0's enabled while S is low and A1's while S is high. Each has S on one
+of its enabling transistors and `a_283_205#`, S inverted, on the other. S's own transistors thus sit on Y's
+paths, but a rising S can only pull Y down. Y follows S only through the inverter.
 
 ### Chains (A3)
 
