@@ -93,7 +93,8 @@ def test_transients_a221oi_2():
 
 
 @pytest.mark.parametrize("cell, minutes", [("sky130_fd_sc_hd__nand4_1", 10), ("sky130_fd_sc_hd__a221oi_2", 20),
-                                           ("sky130_fd_sc_hd__inv_1", 5)])
+                                           ("sky130_fd_sc_hd__inv_1", 5), ("sky130_fd_sc_hd__mux2i_1", 10),
+                                           ("sky130_fd_sc_hd__fa_1", 30)])
 def test_budget_per_cell_just_inside_and_just_past(cell, minutes):
     assert benchmark.within_budget(cell, minutes * 60 - 0.1, 100)
     assert not benchmark.within_budget(cell, minutes * 60 + 0.1, 100)
@@ -101,8 +102,8 @@ def test_budget_per_cell_just_inside_and_just_past(cell, minutes):
 
 
 def test_budget_of_a_cell_without_one_fails():
-    with pytest.raises(YocinError, match="sky130_fd_sc_hd__mux2i_1: no wall budget"):
-        benchmark.within_budget("sky130_fd_sc_hd__mux2i_1", 1.0, 1.0)
+    with pytest.raises(YocinError, match="sky130_fd_sc_hd__ebufn_4: no wall budget"):
+        benchmark.within_budget("sky130_fd_sc_hd__ebufn_4", 1.0, 1.0)
 
 
 # --- pin groups side by side (review F11) ---------------------------------------------------------------

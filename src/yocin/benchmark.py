@@ -24,9 +24,10 @@ LOAD_MAX = 0.03      # target: model loads under 3 % of the pin-group run's CPU 
 A221 = "sky130_fd_sc_hd__a221oi_2"
 NAND2 = "sky130_fd_sc_hd__nand2_1"
 # wall minutes a Liberty session of one cell at one corner may take: architecture 7 for inv_1, nand2_1, fa_1 and
-# sdfxtp_1 (the largest), and their own for nand4_1 and a221oi_2; a cell without one is an error
+# sdfxtp_1 (the largest), and their own for nand4_1, a221oi_2 and mux2i_1; a cell without one is an error
 BUDGET_MIN = {"sky130_fd_sc_hd__inv_1": 5.0, NAND2: 5.0, "sky130_fd_sc_hd__nand4_1": 10.0,
-              "sky130_fd_sc_hd__a221oi_2": 20.0, "sky130_fd_sc_hd__fa_1": 30.0, "sky130_fd_sc_hd__sdfxtp_1": 30.0}
+              "sky130_fd_sc_hd__a221oi_2": 20.0, "sky130_fd_sc_hd__mux2i_1": 10.0, "sky130_fd_sc_hd__fa_1": 30.0,
+              "sky130_fd_sc_hd__sdfxtp_1": 30.0}
 BUDGET_MB = 300.0     # architecture 7: ngspice memory a process
 OVERHEAD_MAX = 0.10   # target: the session's overhead under 10 % of its wall time
 LEAN_MAX = 1.2        # target: a block-3 transient in the session within 1.2x of the lean deck's
