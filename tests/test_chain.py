@@ -20,7 +20,8 @@ DATA = Path(__file__).parent / "data"
 CORNER = "tt_025C_1v80"
 LIBDIR = ROOT / "lib" / CORNER
 A221 = "sky130_fd_sc_hd__a221oi_2"
-NAMES = ["first", "later"]                     # the bench's chains, sta/chains/
+MUX = "sky130_fd_sc_hd__mux2i_1"
+NAMES = ["first", "later", "mux_s_negative", "mux_s_positive"]      # the bench's chains, sta/chains/
 TIED = ["a1_b1h_b2l", "a1_b1l_b2h", "a1_b1l_b2l", "c1_fastest", "c1_slowest"]   # sta/tied/, by hand
 UNITS = {"time_s": 1e-9, "cap_f": 1e-12}
 
@@ -50,8 +51,7 @@ def test_chains_are_the_files_of_sta_chains():
     assert [c.name for c in chains] == NAMES
     for c in chains:
         assert c.path == ch.CHAINS / f"{c.name}.v" and c.source == f"sta/chains/{c.name}.v"
-        assert c.about.startswith(f"A3 chain `{c.name}` (architecture 5.12): ")
-        assert "design review F6" in c.about if A221 in c.cells else "design review F1" in c.about
+        assert c.about.startswith(f"Chain {c.name}: ")
         assert all(s.cell.split("__")[1] in c.about for s in c.stages)
         assert c.nets == ["in", "n1", "n2", "out"] and len(c.stages) == 3
     later = {c.name: c for c in chains}["later"]
@@ -65,6 +65,53 @@ def test_first_chain():
     assert [s.from_pin for s in c.stages] == ["u1/A", "u2/A", "u3/A"]
     assert [c.net_edge(n, "rise") for n in c.nets] == ["rise", "fall", "rise", "fall"]
     assert [c.net_edge(n, "fall") for n in c.nets] == ["fall", "rise", "fall", "rise"]
+
+
+# mux2i_1 S -> Y is non_unate: each chain takes its stage's sense from its ties
+MUX_SENSE = {"mux_s_negative": ({"A0": 0, "A1": 1}, True), "mux_s_positive": ({"A0": 1, "A1": 0}, False)}
+
+
+@pytest.mark.parametrize("name", sorted(MUX_SENSE))
+def test_mux_chain_takes_its_sense_from_its_ties(name):
+    c = chain(name)
+    ties, inverting = MUX_SENSE[name]
+    u2 = c.stages[1]
+    assert (u2.cell, u2.pin, dict(u2.ties), u2.inverting) == (MUX, "S", ties, inverting)
+    assert cells.timing_sense(cells.get_cell(MUX), "S", "Y") == "non_unate"
+    (state,) = [s for s in cells.sensitising_states(cells.get_cell(MUX), "S", "Y") if s.side == ties]
+    assert state.sense == ("negative_unate" if inverting else "positive_unate")
+    n2 = ["rise", "fall"] if inverting else ["fall", "rise"]
+    assert [c.net_edge(n, "rise") for n in c.nets] == ["rise", "fall", n2[0], n2[1]]
+    assert [c.net_edge(n, "fall") for n in c.nets] == ["fall", "rise", n2[1], n2[0]]
+
+
+def test_mux_chains_tie_each_sensitising_state_of_s_once():
+    states = cells.sensitising_states(cells.get_cell(MUX), "S", "Y")
+    got = sorted(tuple(sorted(dict(chain(n).stages[1].ties).items())) for n in MUX_SENSE)
+    assert got == sorted(tuple(sorted(s.side.items())) for s in states) and len(got) == 2
+    assert {s.sense for s in states} == {"negative_unate", "positive_unate"}
+
+
+def _mux_text(a0: str, a1: str) -> str:
+    text = (ch.CHAINS / "mux_s_negative.v").read_text()
+    assert ".A0(1'b0), .A1(1'b1)" in text
+    return text.replace(".A0(1'b0), .A1(1'b1)", f".A0(1'b{a0}), .A1(1'b{a1})")
+
+
+@pytest.mark.parametrize("a0, a1, inverting", [("0", "1", True), ("1", "0", False)])
+def test_a_tie_of_each_sense_in_both_orders(a0, a1, inverting):
+    """The same file tied A0 = 0, A1 = 1 and the other way round: the sense follows the ties, not the pin."""
+    c = ch.parse_verilog(_mux_text(a0, a1), "sta/chains/mux_s_negative.v")
+    assert [s.inverting for s in c.stages] == [True, inverting, True]
+
+
+@pytest.mark.parametrize("level", ["0", "1"])
+def test_a_tie_that_does_not_sensitise_s_fails_naming_it(tmp_path, level):
+    """A0 = A1: Y is !A0 whatever S does. Loading the folder fails, naming the file, the instance and the ties."""
+    (tmp_path / "mux_s_negative.v").write_text(_mux_text(level, level))
+    with pytest.raises(YocinError, match=rf"mux_s_negative.v: instance u2 \({MUX}\): output Y does not follow S "
+                                         rf"with \{{'A0': {level}, 'A1': {level}\}}: its ties do not sensitise"):
+        ch.load_chains(tmp_path)
 
 
 def test_every_chain_cell_is_in_signoffs_library():
@@ -244,6 +291,25 @@ def test_deck_holds_every_corner_every_chain_and_prints_every_name():
     for c in chains:
         for s in c.stages:
             assert c.charge(s, "rise") in names and c.figure(s.out_net, "fall", "tout") in names
+
+
+@pytest.mark.parametrize("name", sorted(MUX_SENSE))
+def test_deck_edges_of_a_mux_chain_follow_its_ties(name):
+    """n2 rises under a rising input where mux2i_1 is tied negative and falls where it is tied positive; every
+    measure of n2 and out, and the receiver charge on n2, uses that edge."""
+    text = ch.DECK.read_text()
+    _, inverting = MUX_SENSE[name]
+    for e in ch.EDGES:
+        n2 = e if inverting else ch.other(e)
+        out = ch.other(n2)
+        assert f"* Chain {name}, input {e}: in {e}, n1 {ch.other(e)}, n2 {n2}, out {out}\n" in text
+        for net, edge in (("n2", n2), ("out", out)):
+            first, second = ("vsl", "vsu") if edge == "rise" else ("vsu", "vsl")
+            for x, level in (("t1", first), ("t2", second), ("tout", "vth_out")):
+                assert re.search(rf"^meas tran {name}_{net}_{e}_{x} when v\({name}_{net}\)=\$&{level}_{edge} {edge}=1 ",
+                                 text, re.M), (net, e, x)
+        assert (f"meas tran q_{name}_u3_a_{e} integ i(vq_{name}_u3_a) from=$&{name}_n2_{e}_t1 "
+                f"to=$&{name}_n2_{e}_t2\n") in text
 
 
 def test_deck_runs_one_step_past_its_last_measure():
@@ -463,6 +529,82 @@ def test_a_stage_missing_from_the_path_fails():
     text = capture("first").replace(" v u1/Y (sky130_fd_sc_hd__inv_1)", " v u1/Z (sky130_fd_sc_hd__inv_1)", 1)
     with pytest.raises(YocinError, match="lacks u1/Y fall with its load"):
         ch.sta_view(chain(), sta.parse(text), UNITS, nominal())
+
+
+def _s_group(when: str, table: str) -> tuple[list[float], list[float], list[list[float]]]:
+    """One table of mux2i_1's S -> Y timing group with this `when`, from lib/<corner> (ns and pF)."""
+    text = (LIBDIR / f"{MUX}.lib").read_text()
+    found = [g for g in _groups(text, "timing ()") if 'related_pin : "S";' in g and f'when : "{when}";' in g]
+    assert len(found) == 1, when
+    return _table(found[0], table)
+
+
+@pytest.mark.parametrize("name", sorted(MUX_SENSE))
+def test_mux_stage_takes_the_tied_states_group(name):
+    """report_dcalc prints S's arc sets of both senses; the path takes the tied state's `when` group: its delay at
+    u2/Y is that group's table at the path's slew on S and load on Y, and not the other state's group's. The
+    output slew is merged over the groups of both senses that end in Y's edge (largest in max analysis, smallest
+    in min), what OpenSTA as installed does on a non_unate pin."""
+    c = chain(name)
+    ties, inverting = MUX_SENSE[name]
+    cell = cells.get_cell(MUX)
+    tied = liberty.when_text(cell, ties)
+    (untied,) = [liberty.when_text(cell, s.side) for s in cells.sensitising_states(cell, "S", "Y") if s.side != ties]
+    rep = sta.parse(capture(name))
+    v = ch.sta_view(c, rep, UNITS, nominal())
+    for a in ch.ANALYSES:
+        for e in ch.EDGES:
+            pts = {p.pin: p for p in rep.paths[(e, a)].points}
+            s_edge, y_edge = c.net_edge("n1", e), c.net_edge("n2", e)
+            assert pts["u2/Y"].edge == y_edge and (y_edge == s_edge) is not inverting
+            printed = rep.arcs[(a, "u2/S", s_edge)]
+            assert {x.out_edge for x in printed} == {"rise", "fall"}, "report_dcalc prints both senses"
+            table = f"cell_{y_edge}"
+            at = (pts["u1/Y"].slew, pts["u2/Y"].cap)
+            want = bilinear(*_s_group(tied, table), *at)
+            # the load prints to 1e-6 pF and the delay moves up to 16 ns/pF here: within 10 fs
+            assert pts["u2/Y"].delay == pytest.approx(want, abs=1e-5), (a, e)
+            assert abs(bilinear(*_s_group(untied, table), *at) / want - 1) > 0.01, (a, e)
+            assert v.delay_ps[(a, "u2", e)] == pytest.approx(pts["u2/Y"].delay * 1e3, abs=1e-9)
+            into = [x.slew for s in ch.EDGES for x in rep.arcs[(a, "u2/S", s)] if x.out_edge == y_edge]
+            assert len(into) >= 2 and pts["u2/Y"].slew == pytest.approx((max if a == "max" else min)(into), abs=2e-6)
+
+
+def _path_line(text: str, name: str, pin: str, edge: str, analysis: str) -> str:
+    """The line of pin in the path report for one input edge and analysis."""
+    block = text[text.index(f"chain: path {edge} {analysis}\n"):]
+    block = block[:block.index("chain: ", 1)]
+    (line,) = [ln for ln in block.splitlines() if f" {pin} (" in ln]
+    return line
+
+
+@pytest.mark.parametrize("name", sorted(MUX_SENSE))
+def test_a_mux_path_through_the_other_sense_fails(name):
+    """Doctored captures: u2/Y on the other edge, or its delay that of the other sense's arc set from the same S
+    edge, fail, naming the stage."""
+    c = chain(name)
+    text = capture(name)
+    line = _path_line(text, name, "u2/Y", "rise", "max")
+    flipped = line.replace(" ^ u2/Y", " v u2/Y") if " ^ u2/Y" in line else line.replace(" v u2/Y", " ^ u2/Y")
+    with pytest.raises(YocinError, match="lacks u2/Y"):
+        ch.sta_view(c, sta.parse(text.replace(line, flipped)), UNITS, nominal())
+    rep = sta.parse(text)
+    y_edge = c.net_edge("n2", "rise")
+    other_sense = next(x for x in rep.arcs[("max", "u2/S", c.net_edge("n1", "rise"))] if x.out_edge != y_edge)
+    delay = line.split()[2]
+    assert abs(float(delay) - other_sense.delay) > 1e-3
+    doctored = line.replace(f" {delay} ", f" {other_sense.delay:.6f} ", 1)
+    with pytest.raises(YocinError, match=r"gives u2/S \w+ -> u2/Y \w+ delay .* did not take a timing group of "
+                                         r"the tied state's sense"):
+        ch.sta_view(c, sta.parse(text.replace(line, doctored)), UNITS, nominal())
+    # report_dcalc without the tied edge's arc sets, or naming another output pin
+    key = ("max", "u2/S", c.net_edge("n1", "rise"))
+    arcs = rep.arcs | {key: tuple(x for x in rep.arcs[key] if x.out_edge != y_edge)}
+    with pytest.raises(YocinError, match=rf"no max-analysis arc u2/S \w+ -> u2/Y {y_edge}"):
+        ch.sta_view(c, replace(rep, arcs=arcs), UNITS, nominal())
+    arcs = rep.arcs | {key: tuple(replace(x, to_pin="u2/Z") for x in rep.arcs[key])}
+    with pytest.raises(YocinError, match="report_dcalc of u2/S names another output pin"):
+        ch.sta_view(c, replace(rep, arcs=arcs), UNITS, nominal())
 
 
 # ------------------------------------------------------------------------------------------- ratios

@@ -262,6 +262,7 @@ def parse_verilog(text: str, where: str = "sta/chains/first.v") -> Chain:
                 raise YocinError(f"{where}: {name}.{p} is on net {conns[p]}; side inputs are tied (1'b1, 1'b0)")
             ties.append((p, TIE[conns[p]]))
         side = dict(ties)
+        # take the stage's sense from its ties: a non_unate pin has a sense per state
         low = cells.output_level(cell, out, {**side, pin: 0})
         high = cells.output_level(cell, out, {**side, pin: 1})
         if low == high:
@@ -661,8 +662,10 @@ def sta_view(chain: Chain, rep: StaReport, units: dict, nominal: Nominal) -> Sta
     OpenSTA as installed prints in report_dcalc every group of the arc, among them ones the path did not take,
     while the path takes the tied state's group for the delay but carries an output slew merged over all the
     arc's groups whatever the ties (max analysis the largest, min the smallest): tests/test_sta_when.py shows
-    both. report_dcalc stays for the load: the total_output_net_capacitance of every arc set it prints for the
-    stage must be the path's Cap at the driver, which shows the Cap is the net's whole load."""
+    both; on a non_unate pin the merge takes in the other sense's groups too. report_dcalc stays for two checks on
+    the arc sets whose output edge is the one the stage's ties give. Their total_output_net_capacitance must be
+    the path's Cap at the driver, which shows the Cap is the net's whole load. One of them must give the path's
+    delay, which shows the path took a group of the tied sense and not the other sense's of a non_unate pin."""
     ps, ff = units["time_s"] / 1e-12, units["cap_f"] / 1e-15
     load, delay, slew, path = {}, {}, {}, {}
     for a in ANALYSES:
@@ -683,13 +686,25 @@ def sta_view(chain: Chain, rep: StaReport, units: dict, nominal: Nominal) -> Sta
                 drv = pts.get(s.to_pin)
                 if drv is None or drv.cap is None or drv.slew is None or drv.edge != ne:
                     raise YocinError(f"sta: {chain.name}: the {a} path for input {e} lacks {s.to_pin} {ne} with its load")
-                arcs = rep.arcs.get((a, s.from_pin, ie), ())
-                if not arcs or any(x.out_edge != ne or x.to_pin != s.to_pin for x in arcs):
+                printed = rep.arcs.get((a, s.from_pin, ie), ())
+                if any(x.to_pin != s.to_pin for x in printed):
+                    raise YocinError(f"sta: {chain.name}: report_dcalc of {s.from_pin} names another output pin")
+
+                # keep the arc sets of the tie's sense: a non_unate pin prints the other sense's groups as well
+                arcs = [x for x in printed if x.out_edge == ne]
+                if not arcs:
                     raise YocinError(f"sta: {chain.name}: no {a}-analysis arc {s.from_pin} {ie} -> {s.to_pin} {ne}")
                 for x in arcs:
                     if abs(drv.cap - x.load) > STA_AGREE:
                         raise YocinError(f"sta: {chain.name}: {a} path for input {e} gives {s.to_pin} load {drv.cap}, "
                                          f"report_dcalc {x.load}")
+
+                # check that the path took a group of the tie's sense
+                if not any(abs(drv.delay - x.delay) <= STA_AGREE for x in arcs):
+                    got = ", ".join(f"{x.delay:g}" for x in arcs)
+                    raise YocinError(f"sta: {chain.name}: the {a} path for input {e} gives {s.from_pin} {ie} -> "
+                                     f"{s.to_pin} {ne} delay {drv.delay:g}, none of report_dcalc's arc sets of that "
+                                     f"edge ({got}): the path did not take a timing group of the tied state's sense")
                 load[(a, s.out_net, ne)] = drv.cap * ff
                 delay[(a, s.inst, e)] = drv.delay * ps
                 slew[(a, s.inst, e)] = drv.slew * ps
@@ -1022,6 +1037,12 @@ def _ratio_table(chain: Chain, cols: list[tuple[str, dict]]) -> list[str]:
     return out
 
 
+def _non_unate(s: Stage) -> bool:
+    """Whether the stage's path pin is non_unate over all its states, whatever its ties."""
+    from yocin import cells
+    return cells.timing_sense(cells.get_cell(s.cell), s.pin, s.output) == "non_unate"
+
+
 def _has_when(lib_dir: Path, cell: str, pin: str) -> bool:
     """Whether the cell's Liberty in lib_dir holds a `when` group on the arc from pin."""
     from yocin import liberty
@@ -1095,7 +1116,7 @@ def report_markdown(result: dict, chains: list[Chain], run_cmd: str, report_cmd:
               *_ratio_table(c, [("before", b), ("after", a)]), "",
               "Stage delay and output slew errors, % ((STA - ngspice) / ngspice), before and after:", "",
               *_stage_table(c, [("before", b), ("after", a)]), ""]
-        merged = [s for s in c.stages if _has_when(lib_dir, s.cell, s.pin)]
+        merged = [s for s in c.stages if _has_when(lib_dir, s.cell, s.pin) or _non_unate(s)]
         for s in merged:
             if s is c.stages[-1]:
                 L += [f"Slew at `{s.to_pin}` ({s.cell.split('__', 1)[-1]}): OpenSTA as installed carries, whatever "
@@ -1104,6 +1125,12 @@ def report_markdown(result: dict, chains: list[Chain], run_cmd: str, report_cmd:
                       "state's. This stage is the chain's last, so the merged slew reaches only the fixed load: "
                       "its slew error is printed, not gated; it would reach the next stage's delay, and the path "
                       "ratio, if the cell drove one.", ""]
+            elif _non_unate(s):
+                L += [f"Slew at `{s.to_pin}` ({s.cell.split('__', 1)[-1]}): {s.pin} is non_unate. The ties select "
+                      "one sense and OpenSTA times the delay by that sense's groups only, but it carries an output "
+                      "slew merged over every timing group that ends in the output's edge, the other sense's "
+                      "included, whatever the ties. That slew reaches the next stage's delay, so the path ratio "
+                      "carries it.", ""]
             else:
                 L += [f"Slew at `{s.to_pin}` ({s.cell.split('__', 1)[-1]}): OpenSTA carries an output slew merged "
                       "over every `when` group of the arc, whatever the ties (tests/test_sta_when.py), into the next "

@@ -1,7 +1,6 @@
-// A3 chain `first` (architecture 5.12): inv_1 -> nand2_1 (A; B tied high) -> inv_1, the chain of the first cells,
-// judged since they landed (design review F1). nand2_1 has one sensitising state on A, so STA has one group to take.
-// One definition of the chain: yocin.chain reads it for the deck (benches/chain.sp.j2) and for OpenSTA
-// (sta/dcalc.tcl). Stages in path order; a tied side input is 1'b1 or 1'b0.
+// Chain first: inv_1 -> nand2_1 (A; B high) -> inv_1.
+// nand2_1 has one sensitising state on A, so STA has one timing group to take.
+// Stages in path order; a tied side input is 1'b1 or 1'b0.
 module first (in, out);
   input in;
   output out;

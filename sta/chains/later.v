@@ -1,8 +1,7 @@
-// A3 chain `later` (architecture 5.12): inv_1 -> nand4_1 (D; A, B, C tied high) -> a221oi_2 (B1; A1 high, A2 low,
-// B2 high, C1 low), the chain of the later cells. a221oi_2 is tied in B1's slowest side state at the nominal point
-// on both edges, so the `when` group STA must take (design review F6) holds what the default group picks there.
-// One definition of the chain: yocin.chain reads it for the deck (benches/chain.sp.j2) and for OpenSTA
-// (sta/dcalc.tcl). Stages in path order; a tied side input is 1'b1 or 1'b0.
+// Chain later: inv_1 -> nand4_1 (D; A, B, C high) -> a221oi_2 (B1; A1 high, A2 low, B2 high, C1 low).
+// a221oi_2 is tied in B1's slowest side state at the nominal point on both edges, so the `when` group STA must
+// take holds what the default group picks there.
+// Stages in path order; a tied side input is 1'b1 or 1'b0.
 module later (in, out);
   input in;
   output out;

@@ -32,9 +32,9 @@ Liberty and judges it.
   side-input state, capacitance tables, NLDM tables, Liberty, and logical effort g, p and tau with its two
   second simulations (the FO4 inv_1 chain, and a221oi_2 driving copies of its own A1).
 - The held-out capacitance check and the kit capacitance median.
-- The STA chains, OpenSTA's path delays and loads against ngspice on inv_1 -> nand2_1 -> inv_1 and inv_1 ->
-  nand4_1 -> a221oi_2. Five more chains, with a221oi_2 tied in each state of A1 and in C1's fastest and
-  slowest, run by hand and are not gated.
+- The STA chains, OpenSTA's path delays and loads against ngspice on inv_1 -> nand2_1 -> inv_1, inv_1 ->
+  nand4_1 -> a221oi_2, and inv_1 -> mux2i_1 (S) -> inv_1 tied in a state of each sense. Five more chains, with
+  a221oi_2 tied in each state of A1 and in C1's fastest and slowest, run by hand and are not gated.
 - State-dependent timing groups (`when`, `sdf_cond`) for a221oi_2's arcs.
 - The bench (R5), with a baseline of the four cells at the 15 PVT points, four change sets with their verdicts,
   and the drift case.
@@ -312,11 +312,26 @@ OpenSTA loads a pin by its rise/fall_capacitance_range, the top in max analysis 
 | Path bracket | The ngspice path lies in STA's [min, max] path bracket. |
 | Max path | The max-analysis path lies within 5 % of ngspice. |
 
-Each chain is one Verilog file. The bench's chains are in `sta/chains/` (first.v and later.v). Every one runs
-in one transient of `benches/chain.sp`, each chain's two ratios are printed, and the worst over chains is
-gated. STA's stage delays and slews come from the path report, since report_dcalc prints every timing group of
-an arc. The transient runs one maximum step past its last measured time, so that no measure sits at the run's
-very end.
+Each chain is one Verilog file. The bench's chains are in `sta/chains/`.
+
+| Chain | Stages |
+|---|---|
+| first | inv_1 -> nand2_1 (A; B high) -> inv_1 |
+| later | inv_1 -> nand4_1 (D; A, B, C high) -> a221oi_2 (B1; A1 high, A2 low, B2 high, C1 low) |
+| mux_s_negative | inv_1 -> mux2i_1 (S; A0 low, A1 high) -> inv_1 |
+| mux_s_positive | inv_1 -> mux2i_1 (S; A0 high, A1 low) -> inv_1 |
+
+Every one runs in one transient of `benches/chain.sp`, each chain's two ratios are printed, and the worst over
+chains is gated. STA's stage delays and slews come from the path report, since report_dcalc prints every timing
+group of an arc. The transient runs one maximum step past its last measured time, so that no measure sits at
+the run's very end.
+
+A stage takes its sense from its ties, not from the pin. mux2i_1 S is non_unate: tied A0 = 0 and A1 = 1, Y
+falls as S rises, and tied the other way Y rises with S. The deck measures each net on the edge the ties give.
+The post script checks that each stage's delay in the path report is one of report_dcalc's arc sets of that
+edge, so a path timed through the other sense fails, naming the stage. OpenSTA takes the tied sense's delay,
+but it merges the output slew over every timing group that ends in the output's edge, the other sense's
+included, whatever the ties.
 
 ### Bench (R5)
 
