@@ -3,12 +3,12 @@
 * A plain deck of its own, rendered from benches/heldout.sp.j2 by yocin.heldout; it shares no code with the
 * characterisation session. Run by hand from its folder: ngspice -b heldout.sp
 *
-* Definition (architecture 5.6): C = Q / ((upper - lower)/100 * vdd), Q = the charge into the pin between the
-* input's crossings of the slew thresholds, t1 < t2 in time order (a falling input crosses upper first).
+* C = Q / ((upper - lower)/100 * vdd), Q = the charge into the pin between the input's crossings of the slew
+* thresholds, t1 < t2 in time order (a falling input crosses upper first).
 * Q = -integ i(V) over [t1, t2]: ngspice counts a source's current positive from + through the source, so
 * charge flowing out of the source into the pin is negative. Rising input: Q > 0; falling input: Q < 0.
 * X_sw has every output loaded by CL, X_hold every output tied to its level before the edge; Miller = C_sw - C_hold.
-* Each instance has its own source with the same waveform: one source would sum both charges (review B-aside).
+* Each instance has its own source with the same waveform: one source would sum both charges.
 
 .include "{{ header }}"
 .include "{{ netlist }}"
@@ -33,7 +33,8 @@ X_hold {{ hold_nodes | join(' ') }} {{ cell }}
 set num_threads=1
 {% for s in steps %}
 * step {{ s.index }}: {{ s.pin }} {{ s.edge }}, {{ s.kind }} point, slew {{ s.slew }} ps, load {{ s.load }};
-*   full swing {{ s.ramp }} from {{ s.t0 }}; window: crossings of {{ s.v1 }} V then {{ s.v2 }} V; side inputs {{ s.state }}
+*   full swing {{ s.ramp }} from {{ s.t0 }}; window: crossings of {{ s.v1 }} V then {{ s.v2 }} V; side inputs {{ s.state }},
+*   for the arcs to {{ s.outputs }}
 echo STEP {{ s.index }} {{ s.pin }} {{ s.edge }} slew {{ s.slew }} ps load {{ s.load }}
 {% for src, pwl in s.pwl.items() -%}
 alter @{{ src }}[pwl] = [ {{ pwl }} ]
@@ -44,7 +45,7 @@ alter {{ o.held }} dc = {{ s.held[o.held] }}
 {% endfor -%}
 delete all
 save v({{ s.node }}) i({{ s.src_sw }}) i({{ s.src_hold }})
-* max step = min(ramp/20, stop/2000) (architecture 5.4)
+* max step = min(ramp/20, stop/2000)
 tran {{ s.tmax }} {{ s.tstop }} 0 {{ s.tmax }}
 meas tran t1 when v({{ s.node }})={{ s.v1 }} {{ s.cross }}=1
 meas tran t2 when v({{ s.node }})={{ s.v2 }} {{ s.cross }}=1

@@ -1,5 +1,4 @@
-"""Capacitance model: bilinear interpolation in (ln slew, ln load), no extrapolation, and the cap.json
-reader (architecture 5.7)."""
+"""Capacitance model tests."""
 
 import json
 import math
@@ -82,12 +81,22 @@ def test_interpolate_shape_mismatch_fails():
 
 def edge():
     return dict(slew_ps=[s * 1e12 for s in SLEWS], load_ff=[c * 1e15 for c in LOADS], c_switching=T,
-                c_held=T, miller=[[0.0] * 4 for _ in range(3)], state={"B": 1}, output="Y",
-                outputs_before={"Y": 1})
+                miller=[[0.0] * 4 for _ in range(3)], state={"B": 1}, outputs_before={"Y": 1, "Z": 0},
+                switching_outputs=["Y"],
+                largest_by_output={"Y": dict(state={"B": 1}, outputs_before={"Y": 1, "Z": 0}, c_switching=2.0),
+                                   "Z": dict(state={"B": 0}, outputs_before={"Y": 1, "Z": 1}, c_switching=1.9)},
+                nominal_states=[dict(state={"B": 0}, sensitising=True, c_switching=1.9, miller=0.0),
+                                dict(state={"B": 1}, sensitising=True, c_switching=2.0, miller=0.0)])
 
 
 def model():
-    return {"cell": "c", "pins": {"A": {"class": "switching", "edges": {"rise": edge(), "fall": edge()}}}}
+    return {"generator": "test", "cell": "c", "corner": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25.0,
+            "units": {"capacitance": "fF", "time": "ps"},
+            "thresholds": {"slew_lower_rise": 20.0, "slew_upper_rise": 80.0, "slew_lower_fall": 20.0,
+                           "slew_upper_fall": 80.0},
+            "nominal": {"slew_rise_ps": 100.0, "slew_fall_ps": 50.0, "load_ff": 8.0, "cmax_ff": 40.0},
+            "block_1": {"switching_run_loads": ["Y", "Z"], "held_run_holds": ["Y", "Z"]},
+            "pins": {"A": {"class": "switching", "edges": {"rise": edge(), "fall": edge()}}}}
 
 
 def test_save_load_round_trip(tmp_path):
@@ -97,6 +106,7 @@ def test_save_load_round_trip(tmp_path):
     assert got["schema"] == capmodel.SCHEMA
     # written to capmodel.DIGITS significant digits
     assert got["pins"]["A"]["edges"]["fall"]["c_switching"] == [[float(f"{x:.7g}") for x in r] for r in T]
+    assert got["pins"]["A"]["edges"]["rise"]["largest_by_output"]["Z"]["state"] == {"B": 0}
 
 
 def test_load_missing_file(tmp_path):
@@ -106,12 +116,12 @@ def test_load_missing_file(tmp_path):
 
 def test_load_not_json(tmp_path):
     p = tmp_path / "c.cap.json"
-    p.write_text('{"schema": "yocin-cap-2", "pins": ')
+    p.write_text('{"schema": "yocin-cap-3", "pins": ')
     with pytest.raises(YocinError, match="c.cap.json is not JSON"):
         capmodel.load(p)
 
 
-@pytest.mark.parametrize("text", ['{"schema": "yocin-cap-0", "pins": {}}', '{"pins": {}}', "[1, 2]"])
+@pytest.mark.parametrize("text", ['{"schema": "yocin-cap-2", "pins": {}}', '{"pins": {}}', "[1, 2]"])
 def test_load_wrong_schema(tmp_path, text):
     p = tmp_path / "c.cap.json"
     p.write_text(text)
@@ -119,44 +129,99 @@ def test_load_wrong_schema(tmp_path, text):
         capmodel.load(p)
 
 
-def test_load_pin_without_edge(tmp_path):
+def test_load_model_of_the_previous_schema_fails(tmp_path):
+    """A cap.json written before the outputs' records (schema 2) is refused by name, never read half."""
+    d = dict(model(), schema="yocin-cap-2")
+    p = tmp_path / "c.cap.json"
+    p.write_text(json.dumps(d))
+    with pytest.raises(YocinError, match="schema is 'yocin-cap-2', not 'yocin-cap-3'"):
+        capmodel.load(p)
+
+
+def _at(d, path):
+    for k in path:
+        d = d[k]
+    return d
+
+
+# every level of the file: (path to the object, one of its keys, how the error names the object)
+LEVELS = [((), "nominal", "the model"), ((), "block_1", "the model"), (("units",), "time", "units"),
+          (("thresholds",), "slew_upper_fall", "thresholds"), (("nominal",), "cmax_ff", "nominal"),
+          (("block_1",), "held_run_holds", "block_1"), (("pins", "A"), "class", "pin A"),
+          (("pins", "A", "edges"), "fall", "pin A edges"),
+          (("pins", "A", "edges", "rise"), "miller", "A rise"),
+          (("pins", "A", "edges", "rise"), "outputs_before", "A rise"),
+          (("pins", "A", "edges", "fall"), "switching_outputs", "A fall"),
+          (("pins", "A", "edges", "fall"), "largest_by_output", "A fall"),
+          (("pins", "A", "edges", "rise", "nominal_states", 1), "sensitising", "A rise nominal state 1"),
+          (("pins", "A", "edges", "fall", "largest_by_output", "Z"), "outputs_before", "A fall largest_by_output Z")]
+
+
+@pytest.mark.parametrize("path, key, where", LEVELS)
+def test_load_key_missing_fails(tmp_path, path, key, where):
     d = model()
-    del d["pins"]["A"]["edges"]["fall"]
+    del _at(d, path)[key]
     p = tmp_path / "c.cap.json"
-    capmodel.save(p, d)
-    with pytest.raises(YocinError, match="pin A has no fall edge"):
+    p.write_text(json.dumps(dict(d, schema=capmodel.SCHEMA)))
+    with pytest.raises(YocinError, match=f"c.cap.json: {where} lacks {key}$"):
         capmodel.load(p)
 
 
-@pytest.mark.parametrize("key", ["miller", "load_ff", "outputs_before"])
-def test_load_edge_without_key(tmp_path, key):
+@pytest.mark.parametrize("path, key, where", LEVELS)
+def test_load_key_unknown_fails(tmp_path, path, key, where):
     d = model()
-    del d["pins"]["A"]["edges"]["rise"][key]
+    _at(d, path)["c_held"] = 1.0
     p = tmp_path / "c.cap.json"
-    capmodel.save(p, d)
-    with pytest.raises(YocinError, match=f"A rise lacks {key}"):
+    p.write_text(json.dumps(dict(d, schema=capmodel.SCHEMA)))
+    with pytest.raises(YocinError, match=f"c.cap.json: {where} has an unknown key c_held$"):
         capmodel.load(p)
 
 
-def test_load_no_pins(tmp_path):
+def test_load_old_output_key_fails(tmp_path):
+    d = model()
+    d["pins"]["A"]["edges"]["rise"]["output"] = "Y"
     p = tmp_path / "c.cap.json"
-    p.write_text(json.dumps({"schema": capmodel.SCHEMA, "pins": {}}))
-    with pytest.raises(YocinError, match="no pins"):
+    p.write_text(json.dumps(dict(d, schema=capmodel.SCHEMA)))
+    with pytest.raises(YocinError, match="A rise has an unknown key output"):
         capmodel.load(p)
+
+
+@pytest.mark.parametrize("garble, says", [
+    (lambda d: d["pins"]["A"]["edges"].update(rise=[1]), "A rise is not an object"),
+    (lambda d: d["pins"]["A"]["edges"]["fall"].update(nominal_states={}), "A fall nominal_states is not a list"),
+    (lambda d: d["pins"]["A"]["edges"]["fall"].update(largest_by_output=[]),
+     "A fall largest_by_output is not an object"),
+    (lambda d: d.update(pins={}), "the model has no pins"),
+])
+def test_load_garbled_level_fails(tmp_path, garble, says):
+    d = model()
+    garble(d)
+    p = tmp_path / "c.cap.json"
+    p.write_text(json.dumps(dict(d, schema=capmodel.SCHEMA)))
+    with pytest.raises(YocinError, match=says):
+        capmodel.load(p)
+
+
+def test_save_refuses_what_load_would(tmp_path):
+    d = model()
+    del d["block_1"]
+    p = tmp_path / "c.cap.json"
+    with pytest.raises(YocinError, match="c.cap.json not written: the model lacks block_1"):
+        capmodel.save(p, d)
+    assert not p.exists() and not list(tmp_path.iterdir())
 
 
 def test_save_writes_rows_on_a_line_and_seven_digits(tmp_path):
     """A table row a line, every float to 7 significant digits, and load() reads it back within that."""
-    data = {"cell": "x", "nominal": {"load_ff": 8.757760000000001, "n": 3},
-            "pins": {"A": {"edges": {e: {"slew_ps": [10.0, 1500.0], "load_ff": [0.5, 109.57400000000001],
-                                         "c_switching": [[2.0517314814814813, 2.06], [2.1, 2.2]],
-                                         "c_held": [[1.0, 1.0], [1.0, 1.0]], "miller": [[0.0, 0.1], [0.2, 0.3]],
-                                         "state": {"B": 1}, "output": "Y", "outputs_before": {"Y": 1}}
-                                     for e in ("rise", "fall")}}}}
+    data = model()
+    data["nominal"] = {"slew_rise_ps": 100.0, "slew_fall_ps": 50.0, "load_ff": 8.757760000000001, "cmax_ff": 109.574}
+    for e in data["pins"]["A"]["edges"].values():
+        e.update(slew_ps=[10.0, 1500.0], load_ff=[0.5, 109.57400000000001],
+                 c_switching=[[2.0517314814814813, 2.06], [2.1, 2.2]], miller=[[0.0, 0.1], [0.2, 0.3]])
     p = tmp_path / "x.cap.json"
     capmodel.save(p, data)
     text = p.read_text()
-    assert '"nominal": {"load_ff": 8.75776, "n": 3}' in text
+    assert '"nominal": {"slew_rise_ps": 100.0, "slew_fall_ps": 50.0, "load_ff": 8.75776, "cmax_ff": 109.574}' in text
     assert "[2.051731, 2.06]," in text and "109.574]" in text
     back = capmodel.load(p)
     assert back["pins"]["A"]["edges"]["rise"]["c_switching"][0][0] == pytest.approx(2.0517314814814813, rel=5e-7)

@@ -1,5 +1,4 @@
-"""Held-out check A1: the ratio, the worst, the points, the model's and ngspice's failures, and one real
-ngspice run against a hand calculation of inv_1's input capacitance."""
+"""Held-out check tests."""
 
 import json
 import os
@@ -14,12 +13,46 @@ from yocin import heldout as h
 
 DATA = Path(__file__).parent / "data"
 NAND2 = DATA / "heldout_nand2_1.cap.json"      # made-up smooth tables, corners all different
+NAND2_CELL = "sky130_fd_sc_hd__nand2_1"
 INV = "sky130_fd_sc_hd__inv_1"
 INV_NETLIST = ROOT / "netlists" / f"{INV}.spice"
 
 
 def nand2():
     return json.loads(NAND2.read_text())
+
+
+def two_outputs(z_state: dict | None = None, y_state: dict | None = None, switching: list | None = None) -> dict:
+    """The fixture as a cell of two outputs, Y and Z. A fall: Z's own largest-C state is z_state, Y's y_state
+    (default the table's state B=1); the outputs that switch in the table's state are those whose own state it
+    is, or switching where given."""
+    d = nand2()
+    d["block_1"] = {"switching_run_loads": ["Y", "Z"], "held_run_holds": ["Y", "Z"]}
+    for pin, p in d["pins"].items():
+        for e in p["edges"].values():
+            e["outputs_before"] = dict(e["outputs_before"], Z=0)
+            e["switching_outputs"] = ["Y", "Z"]
+            y = e["largest_by_output"]["Y"]
+            y["outputs_before"] = e["outputs_before"]
+            e["largest_by_output"]["Z"] = dict(y)
+    e = d["pins"]["A"]["edges"]["fall"]
+    for o, state in (("Z", z_state), ("Y", y_state)):
+        if state is not None and state != e["state"]:
+            e["largest_by_output"][o] = dict(state=state, outputs_before={"Y": 1, "Z": 1}, c_switching=2.0)
+            e["switching_outputs"].remove(o)
+    if switching is not None:
+        e["switching_outputs"] = switching
+    return d
+
+
+def save(tmp_path, data, name="m") -> Path:
+    path = tmp_path / f"{name}.cap.json"
+    capmodel.save(path, data)
+    return path
+
+
+def point(pin="A", edge="rise", kind="off-grid", slew=100.0, load=5.0, state=(), before=(("Y", 1),), outputs=("Y",)):
+    return h.Point(pin, edge, kind, slew, load, state, before, outputs)
 
 
 # ------------------------------------------------------------------------------------------ ratio
@@ -35,14 +68,24 @@ def test_err_ratio_just_past_and_below_the_limit(direct, bound):
 
 
 def test_worst_in_both_orders():
-    a = h.Row("c", "A", "rise", "C", "off-grid", 100, 5, 2.1, 2.0)        # ratio 1.0
-    b = h.Row("c", "B", "fall", "Miller", "slow-light", 900, 0.5, 0.9, 0.7)  # ratio 2.0
+    a = h.Row("c", "A", "rise", "C", "off-grid", 100, 5, 2.1, 2.0, ("SUM",), "B&CIN")              # ratio 1.0
+    b = h.Row("c", "A", "rise", "Miller", "slow-light", 900, 0.5, 0.9, 0.7, ("COUT",), "B&!CIN")   # ratio 2.0
     assert h.worst([a, b]) is b and h.worst([b, a]) is b
     assert a.ratio == pytest.approx(1.0) and b.ratio == pytest.approx(2.0)
-    line = h.worst_line(b)
-    assert line.startswith("worst: c/B fall Miller at slew 900 ps load 0.5 fF: model 0.9000 fF -> direct 0.7000 fF")
+    assert h.worst_line(b) == ("worst: c/A rise Miller for COUT in state B&!CIN at slew 900 ps load 0.5 fF: "
+                               "model 0.9000 fF -> direct 0.7000 fF")
+    assert h.worst_line(h.worst([h.Row("c", "A", "rise", "C", "off-grid", 100, 5, 3.0, 2.0, ("COUT", "SUM"),
+                                       "!B&CIN"), a])).startswith("worst: c/A rise C for COUT/SUM in state !B&CIN ")
+    no_side = h.Row("i", "A", "fall", "C", "off-grid", 100, 5, 2.0, 2.0, ("Y",), "")
+    assert h.worst_line(no_side).startswith("worst: i/A fall C for Y with no side input at slew 100 ps")
     with pytest.raises(YocinError, match="no figure"):
         h.worst([])
+
+
+def test_state_text_is_liberty_when_without_equals():
+    assert h.state_text({"B": 1, "CIN": 0}) == "B&!CIN"
+    assert h.state_text((("A0", 0), ("A1", 1))) == "!A0&A1"
+    assert h.state_text({}) == ""
 
 
 # ----------------------------------------------------------------------------------------- points
@@ -70,6 +113,85 @@ def test_points_fixed_seed_off_grid_inside_and_two_in_each_last_interval():
             assert sum(_interval(c, p.load_ff) == len(c) - 2 for p in drawn) >= 2
             (slow,) = [p for p in ours if p.kind == "slow-light"]
             assert (slow.slew_ps, slow.load_ff) == (s[-1], c[0])
+            assert {(p.state, p.outputs_before, p.outputs) for p in ours} == {
+                (tuple(e["state"].items()), tuple(sorted(e["outputs_before"].items())), ("Y",))}
+
+
+def _states(points, pin="A", edge="fall"):
+    """The (state, outputs) a pin edge was driven in, in order, with the points of each."""
+    out: dict = {}
+    for p in points:
+        if (p.pin, p.edge) == (pin, edge):
+            out.setdefault((p.state, p.outputs), []).append(p)
+    return out
+
+
+def test_outputs_whose_states_differ_draw_both(tmp_path):
+    """A fall: table state B=1 switches Y; Z's own largest-C state is B=0. Four off-grid points and the
+    slow-light point in each, each state with its own draw, off the grid, two in each last interval; the table
+    state's points are those of the cell of one output (the draw there does not move)."""
+    model = h.load_model(save(tmp_path, two_outputs(z_state={"B": 0})), NAND2_CELL)
+    points = h.plan_points(model, 7)
+    assert points == h.plan_points(model, 7)
+    states = _states(points)
+    assert list(states) == [((("B", 1),), ("Y",)), ((("B", 0),), ("Z",))]
+    e = model["pins"]["A"]["edges"]["fall"]
+    s, c = e["slew_ps"], e["load_ff"]
+    table, other = states.values()
+    assert [p.kind for p in other] == ["off-grid"] * 4 + ["slow-light"]
+    assert other[0].outputs_before == (("Y", 1), ("Z", 1))
+    drawn = [p for p in other if p.kind == "off-grid"]
+    for p in drawn:
+        assert not h.on_grid_line(s, p.slew_ps) and not h.on_grid_line(c, p.load_ff)
+    assert sum(_interval(s, p.slew_ps) == len(s) - 2 for p in drawn) >= 2
+    assert sum(_interval(c, p.load_ff) == len(c) - 2 for p in drawn) >= 2
+    assert {(p.slew_ps, p.load_ff) for p in drawn}.isdisjoint({(p.slew_ps, p.load_ff) for p in table})
+    one = [(p.slew_ps, p.load_ff) for p in h.plan_points(h.load_model(NAND2, "sky130_fd_sc_hd__nand2_1"), 7)
+           if (p.pin, p.edge) == ("A", "fall")]
+    assert [(p.slew_ps, p.load_ff) for p in table] == one
+    # the other pin edges are driven in their table state alone
+    assert len(_states(points, "A", "rise")) == 1 and len(_states(points, "B", "fall")) == 1
+
+
+def test_outputs_whose_states_coincide_draw_once(tmp_path):
+    model = h.load_model(save(tmp_path, two_outputs()), NAND2_CELL)
+    states = _states(h.plan_points(model, 7))
+    assert list(states) == [((("B", 1),), ("Y", "Z"))]
+    assert len(states[((("B", 1),), ("Y", "Z"))]) == 5
+
+
+def test_two_outputs_in_one_other_state_draw_it_once_naming_both(tmp_path):
+    """Y and Z switch in the table's state B=1, and both have their own largest C at B=0 (a tie at B=1)."""
+    d = two_outputs(z_state={"B": 0}, y_state={"B": 0}, switching=["Y", "Z"])
+    states = _states(h.plan_points(h.load_model(save(tmp_path, d), NAND2_CELL), 7))
+    assert list(states) == [((("B", 1),), ("Y", "Z")), ((("B", 0),), ("Y", "Z"))]
+
+
+def test_records_in_either_order_draw_the_same_points(tmp_path):
+    d = two_outputs(z_state={"B": 0})
+    e = d["pins"]["A"]["edges"]["fall"]
+    flipped = json.loads(json.dumps(d))
+    flipped["pins"]["A"]["edges"]["fall"]["largest_by_output"] = dict(reversed(list(e["largest_by_output"].items())))
+    assert h.plan_points(h.load_model(save(tmp_path, d), NAND2_CELL), 3) == \
+        h.plan_points(h.load_model(save(tmp_path, flipped, "f"), NAND2_CELL), 3)
+
+
+def test_one_state_with_two_output_levels_fails(tmp_path):
+    d = two_outputs(z_state={"B": 0}, y_state={"B": 0}, switching=["Y"])
+    d["pins"]["A"]["edges"]["fall"]["largest_by_output"]["Y"]["outputs_before"] = {"Y": 0, "Z": 1}
+    with pytest.raises(YocinError, match="nand2_1/A fall: state !B has two sets of output levels"):
+        h.plan_points(h.load_model(save(tmp_path, d), NAND2_CELL), 3)
+
+
+def test_state_lines_name_the_output_and_both_states():
+    d = two_outputs(z_state={"B": 0})
+    d["pins"]["A"]["edges"]["fall"]["nominal_states"] = [
+        dict(state={"B": 0}, sensitising=True, c_switching=2.0, miller=0.0),
+        dict(state={"B": 1}, sensitising=True, c_switching=2.25, miller=0.0)]
+    (line,) = h.state_lines(d)
+    assert line == ("A fall: also driven in Z's own largest-C state !B (2 fF at the nominal point), beside the "
+                    "table's state B, 2.25 fF")
+    assert h.state_lines(two_outputs()) == []
 
 
 def test_on_grid_line_margin():
@@ -100,7 +222,8 @@ def test_missing_model_fails(tmp_path):
 @pytest.mark.parametrize("garble, says", [
     (lambda t, d: t[:len(t) // 2], "is not JSON"),
     (lambda t, d: "[1, 2]", "garbled"),
-    (lambda t, d: d["pins"]["A"].pop("class") and json.dumps(d), "pin A has class None"),
+    (lambda t, d: d["pins"]["A"].pop("class") and json.dumps(d), "pin A lacks class"),
+    (lambda t, d: d["pins"]["A"].update({"class": "clocked"}) or json.dumps(d), "pin A has class 'clocked'"),
     (lambda t, d: d["pins"]["B"]["edges"]["fall"]["miller"].pop() and json.dumps(d), "B fall miller is not a 6 x 6"),
     (lambda t, d: d["thresholds"].update(slew_upper_fall=10) or json.dumps(d), "fall edge"),
     (lambda t, d: d["pins"]["A"]["edges"]["rise"].update(outputs_before={"Y": 2}) or json.dumps(d), "A rise outputs_before"),
@@ -111,6 +234,50 @@ def test_garbled_model_fails(tmp_path, garble, says):
     with pytest.raises(YocinError, match=re.escape(str(path))) as e:
         h.load_model(path, "sky130_fd_sc_hd__nand2_1")
     assert says in str(e.value)
+
+
+def _fall(d):
+    return d["pins"]["A"]["edges"]["fall"]
+
+
+@pytest.mark.parametrize("garble, says", [
+    (lambda d: d["block_1"].update(held_run_holds=["Y"]), "block 1 loaded the outputs ['Y', 'Z'] and held ['Y']"),
+    (lambda d: d["block_1"].update(switching_run_loads=[]), "block_1 switching_run_loads [] is not a list"),
+    (lambda d: d["block_1"].update(switching_run_loads=["Y", "Y"], held_run_holds=["Y", "Y"]),
+     "is not a list of distinct output names"),
+    (lambda d: _fall(d).update(switching_outputs=[]), "A fall switching_outputs [] is not outputs of the cell"),
+    (lambda d: _fall(d).update(switching_outputs=["Y", "W"]), "A fall switching_outputs ['Y', 'W'] is not outputs"),
+    (lambda d: _fall(d).update(outputs_before={"Y": 0}), "A fall outputs_before {'Y': 0} is not the outputs ['Y', 'Z']"),
+    (lambda d: _fall(d)["largest_by_output"].pop("Y"), "A fall: Y switches in the table's state but has no "
+                                                        "largest_by_output record"),
+    (lambda d: _fall(d)["largest_by_output"].update(W=_fall(d)["largest_by_output"]["Z"]),
+     "A fall largest_by_output names ['W'], not outputs"),
+    (lambda d: _fall(d)["largest_by_output"]["Z"].update(state={"B": 0, "C": 1}),
+     "A fall largest_by_output Z state {'B': 0, 'C': 1} is not the side inputs ['B']"),
+    (lambda d: _fall(d)["largest_by_output"]["Z"].update(state={"B": 2}), "largest_by_output Z state {'B': 2}"),
+    (lambda d: _fall(d)["largest_by_output"]["Z"].update(outputs_before={"Y": 1}),
+     "A fall largest_by_output Z outputs_before {'Y': 1} is not the outputs"),
+    (lambda d: _fall(d)["largest_by_output"]["Z"].update(c_switching=0), "Z c_switching 0 is not a positive number"),
+    (lambda d: _fall(d)["largest_by_output"]["Z"].update(c_switching="2"), "Z c_switching '2' is not a positive"),
+])
+def test_garbled_outputs_fail(tmp_path, garble, says):
+    d = two_outputs(z_state={"B": 0})
+    garble(d)
+    path = tmp_path / "g.cap.json"
+    path.write_text(json.dumps(dict(d, schema=capmodel.SCHEMA)))
+    with pytest.raises(YocinError, match=re.escape(str(path))) as e:
+        h.load_model(path, NAND2_CELL)
+    assert says in str(e.value)
+
+
+def test_quiet_pin_switches_no_output(tmp_path):
+    d = nand2()
+    d["pins"]["B"]["class"] = "quiet"
+    with pytest.raises(YocinError, match=r"B rise switching_outputs \['Y'\] is not empty, as no output follows"):
+        h.load_model(save(tmp_path, d), NAND2_CELL)
+    for e in d["pins"]["B"]["edges"].values():
+        e.update(switching_outputs=[], largest_by_output={})
+    h.load_model(save(tmp_path, d), NAND2_CELL)
 
 
 def test_model_of_another_corner_fails(tmp_path):
@@ -143,8 +310,8 @@ def test_signoff_environment_incomplete_or_mixed_with_hand_flags_fails(tmp_path)
 # ---------------------------------------------------------------------------------------- results
 
 def _steps():
-    return [h.Step(0, h.Point("A", "rise", "off-grid", 100.0, 5.0), 20, 80),
-            h.Step(1, h.Point("B", "fall", "off-grid", 50.0, 2.0), 20, 80)]
+    return [h.Step(0, point("A", "rise", slew=100.0, load=5.0, state=(("B", 1),)), 20, 80),
+            h.Step(1, point("B", "fall", slew=50.0, load=2.0, state=(("A", 1),), before=(("Y", 0),)), 20, 80)]
 
 
 GOOD = ("STEP 0 A rise\nRESULT step=0 t1=1e-10 t2=2e-10 q_sw=-2.4e-15 q_hold=-2.2e-15\n"
@@ -198,9 +365,11 @@ def test_inv_1_direct_against_hand_calculation(tmp_path):
     assert 2.7 < hand < 2.9
     model = {"thresholds": {"slew_lower_rise": 20, "slew_upper_rise": 80, "slew_lower_fall": 20,
                             "slew_upper_fall": 80},
+             "block_1": {"switching_run_loads": ["Y"], "held_run_holds": ["Y"]},
              "pins": {"A": {"class": "switching", "edges": {
                  "rise": {"state": {}, "outputs_before": {"Y": 1}}, "fall": {"state": {}, "outputs_before": {"Y": 0}}}}}}
-    points = [h.Point("A", "rise", "test", 10.0, 50.0), h.Point("A", "fall", "test", 10.0, 50.0)]
+    points = [point("A", "rise", "test", 10.0, 50.0, before=(("Y", 1),)),
+              point("A", "fall", "test", 10.0, 50.0, before=(("Y", 0),))]
     models, _ = h._kit_models()
     (tmp_path / "header.spice").write_text(f'.lib "{models}" tt\n.temp 25\n.param vdd=1.8\n')
     text, steps = h.render_deck(INV, h.subckt_ports(INV_NETLIST, INV), model, points, 1.8, corner="tt_025C_1v80",
@@ -221,7 +390,7 @@ def test_run_under_signoff_environment(tmp_path, monkeypatch, capsys):
     data["cell"] = INV
     data["pins"] = {"A": data["pins"]["A"]}
     for e in data["pins"]["A"]["edges"].values():
-        e["state"] = {}
+        e["state"] = e["largest_by_output"]["Y"]["state"] = {}
     model = tmp_path / "inv.cap.json"
     model.write_text(json.dumps(data))
     models, _ = h._kit_models()
@@ -237,9 +406,43 @@ def test_run_under_signoff_environment(tmp_path, monkeypatch, capsys):
     assert len(figures) == 1 and figures[0].startswith("cap_err_ratio = ")
     rows = [line.split() for line in out if line.startswith("A ")]
     assert len(rows) == 2 * (4 + 1) * 2                     # edges x (4 drawn + slow-light) x (C, Miller)
-    assert float(figures[0].split()[-1]) == pytest.approx(max(float(r[-1]) for r in rows), abs=1e-3)
-    assert out[-1].startswith(f"worst: {INV}/A ")
+    assert all(r[-2:] == ["Y", "-"] for r in rows)
+    assert float(figures[0].split()[-1]) == pytest.approx(max(float(r[8]) for r in rows), abs=1e-3)
+    assert out[0] == f"heldout {INV} at tt_025C_1v80: 10 points in one ngspice deck"
+    assert out[-1].startswith(f"worst: {INV}/A ") and " for Y with no side input at slew " in out[-1]
     assert '.include "header.spice"' in (tmp_path / "heldout.sp").read_text()
 
     assert h.main(["--cell", INV, "--model", str(tmp_path / "none.cap.json")]) == 1
     assert "none.cap.json is missing" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------------------- deck
+
+TWO_PORTS = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y", "Z"]
+
+
+def _render(model, points, ports=TWO_PORTS):
+    return h.render_deck(NAND2_CELL, ports, model, points, 1.8, corner="tt_025C_1v80", process="tt", temp=25,
+                         seed=7, header="header.spice", netlist="cells.spice")
+
+
+def test_deck_drives_each_point_in_its_own_state():
+    """A fall in the table's state B=1 (Y and Z held at 0) and in Z's own state B=0 (Y and Z held at 1)."""
+    model = two_outputs(z_state={"B": 0})
+    points = [p for p in h.plan_points(model, 7) if (p.pin, p.edge) == ("A", "fall")]
+    text, steps = _render(model, points)
+    blocks = text.split("\necho STEP ")[1:]
+    assert len(blocks) == len(steps) == 10
+    for p, block in zip(points, blocks):
+        b = dict(p.state)["B"] * 1.8
+        assert f"alter @vsw_b[pwl] = [ 0 {b:.7g} " in block and f"alter @vhold_b[pwl] = [ 0 {b:.7g} " in block
+        for o, level in {"B": {"Y": 0, "Z": 0}, "!B": {"Y": 1, "Z": 1}}[h.state_text(p.state)].items():
+            assert f"alter vh_{o.lower()} dc = {level * 1.8:.7g}\n" in block
+    assert "side inputs B=0,\n*   for the arcs to Z" in text and "side inputs B=1,\n*   for the arcs to Y" in text
+
+
+def test_deck_of_a_model_loaded_otherwise_fails():
+    """A model whose block 1 loaded other outputs than the netlist has is not what this deck measures."""
+    model = two_outputs()
+    with pytest.raises(YocinError, match="block 1 loaded the outputs Y Z, the netlist's outputs are Y$"):
+        _render(model, h.plan_points(model, 7), ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"])

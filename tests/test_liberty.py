@@ -271,3 +271,23 @@ def test_render_left_out_name_of_no_state_group_fails(name):
     with pytest.raises(YocinError, match=rf"leaves out brief:left-out:{A221}/{CORNER}/{re.escape(name)}, which is not"):
         liberty.render(cells.get_cell(A221), kit.corner(CORNER), k.header(), AREA, k.supplies, a221_caps(),
                        a221_groups(), 0.1e-12, "test", {name})
+
+
+def test_capacitance_notes_of_a_cell_of_two_outputs():
+    """fa_1: block 1's runs name both outputs; per pin and edge the outputs that switch in the table's state."""
+    cell = cells.get_cell("sky130_fd_sc_hd__fa_1")
+    caps = {p: {"rise": {"state": {}, "switching_outputs": ["COUT", "SUM"]},
+                "fall": {"state": {}, "switching_outputs": ["SUM"]}} for p in cell.inputs}
+    caps["A"]["fall"]["state"] = {"B": 1, "CIN": 1}
+    caps["A"]["rise"]["state"] = {"B": 0, "CIN": 1}
+    notes = liberty.capacitance_notes(cell, caps)
+    assert len(notes) == 1 + 3 * 2
+    assert notes[0] == ("pin capacitance (block 1 of the session): the switching run loads every output (COUT, SUM) "
+                        "with the same load, and the held run holds every output (COUT, SUM) at its level before "
+                        "the edge")
+    assert "pin A rise: the capacitance table's side state is B=0 CIN=1, where COUT and SUM switch" in notes
+    assert "pin A fall: the capacitance table's side state is B=1 CIN=1, where SUM switches and COUT does not" in notes
+
+
+def test_capacitance_notes_of_a_cell_of_one_output_are_none():
+    assert liberty.capacitance_notes(cells.get_cell(INV), {}) == []

@@ -1,11 +1,11 @@
-"""Pin capacitance: sign and window checks, the worst state, and the per-pin figures (architecture 5.6, 5.7)."""
+"""Pin capacitance tests."""
 
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from yocin import YocinError, pincap
+from yocin import YocinError, cells, pincap
 from yocin.session import Step
 
 from common import near
@@ -193,3 +193,76 @@ def test_build_without_any_table_fails():
     steps = [s for s in steps if not (s.edge == "fall" and s.kind == "table")]
     with pytest.raises(YocinError, match="cell/A fall: no table in any sensitising state"):
         pincap.build(cell, steps, results, {"rise": FRAC, "fall": FRAC}, VDD)
+
+
+# ------------------------------------------------------------------------------------------ by_output
+
+FA = "sky130_fd_sc_hd__fa_1"
+SIDES = [{"B": b, "CIN": c} for b in (0, 1) for c in (0, 1)]
+
+
+def fa_caps(rise: list, fall: list, table: dict) -> dict:
+    """fa_1 pin A with C (fF) at the nominal point in the side states B, CIN = 00, 01, 10, 11, and the tables'
+    states; B and CIN left out."""
+    def edge(cs, name):
+        before = lambda st: {"COUT": int(st["B"] + st["CIN"] >= 2 - (name == "fall")),   # noqa: E731
+                             "SUM": (st["B"] + st["CIN"] + (name == "fall")) % 2}
+        return dict(state=table[name], nominal_states=[
+            dict(state=st, sensitising=True, outputs_before=before(st), c_switching=c) for st, c in zip(SIDES, cs)])
+    return {"A": {"rise": edge(rise, "rise"), "fall": edge(fall, "fall")}}
+
+
+def test_by_output_fa_1_a_as_measured():
+    """The tt run of 17:39: A fall's table state B=1 CIN=1 switches SUM alone; COUT's own largest C is at B=1
+    CIN=0. A rise's table state B=0 CIN=1 is both outputs' own largest."""
+    cell = cells.get_cell(FA)
+    caps = fa_caps([7.16, 7.23, 7.21, 7.13], [6.81, 6.83, 6.84, 6.87],
+                   {"rise": {"B": 0, "CIN": 1}, "fall": {"B": 1, "CIN": 1}})
+    out = pincap.by_output(cell, caps)["A"]
+    assert out["fall"]["switching_outputs"] == ["SUM"]
+    assert out["fall"]["largest_by_output"] == {
+        "COUT": dict(state={"B": 1, "CIN": 0}, outputs_before={"COUT": 1, "SUM": 0}, c_switching=6.84),
+        "SUM": dict(state={"B": 1, "CIN": 1}, outputs_before={"COUT": 1, "SUM": 1}, c_switching=6.87)}
+    assert out["rise"]["switching_outputs"] == ["COUT", "SUM"]
+    assert {o: r["state"] for o, r in out["rise"]["largest_by_output"].items()} == {
+        "COUT": {"B": 0, "CIN": 1}, "SUM": {"B": 0, "CIN": 1}}
+    # the table's own entries pass through
+    assert out["fall"]["nominal_states"] == caps["A"]["fall"]["nominal_states"]
+
+
+@pytest.mark.parametrize("c01, c10, state", [(7.23, 7.21, {"B": 0, "CIN": 1}), (7.21, 7.23, {"B": 1, "CIN": 0}),
+                                             (7.22, 7.22, {"B": 0, "CIN": 1})])
+def test_by_output_largest_in_both_orders(c01, c10, state):
+    """COUT rise follows A only where B != CIN: the larger of the two, the first on a tie; 00 and 11 never count,
+    however large."""
+    cell = cells.get_cell(FA)
+    caps = fa_caps([9.0, c01, c10, 9.5], [6.81, 6.83, 6.84, 6.87], {"rise": state, "fall": {"B": 1, "CIN": 1}})
+    rec = pincap.by_output(cell, caps)["A"]["rise"]["largest_by_output"]
+    assert rec["COUT"]["state"] == state and rec["COUT"]["c_switching"] == max(c01, c10)
+    assert rec["SUM"]["state"] == {"B": 1, "CIN": 1}
+
+
+def test_by_output_missing_nominal_point_fails():
+    cell = cells.get_cell(FA)
+    caps = fa_caps([7.16, 7.23, 7.21, 7.13], [6.81, 6.83, 6.84, 6.87],
+                   {"rise": {"B": 0, "CIN": 1}, "fall": {"B": 1, "CIN": 1}})
+    del caps["A"]["fall"]["nominal_states"][2]
+    with pytest.raises(YocinError, match="fa_1/A fall: 1 nominal points in the 2 states that sensitise COUT"):
+        pincap.by_output(cell, caps)
+
+
+def test_by_output_table_state_switching_nothing_fails():
+    """A table in a state where no output follows the pin (S3 of a nand-like pin) is refused."""
+    cell = cells.get_cell("sky130_fd_sc_hd__nand2_1")
+    caps = {"A": {e: dict(state={"B": 0}, nominal_states=[
+        dict(state={"B": b}, sensitising=bool(b), outputs_before={"Y": 1}, c_switching=2.0) for b in (0, 1)])
+        for e in ("rise", "fall")}}
+    with pytest.raises(YocinError, match="nand2_1/A rise: no output switches in the table's state"):
+        pincap.by_output(cell, caps)
+
+
+def test_by_output_quiet_pin_has_none():
+    cell = cells.get_cell("sky130_fd_sc_hd__ebufn_4")
+    caps = {"A": {e: dict(state={"TE_B": 1}, nominal_states=[]) for e in ("rise", "fall")}}
+    out = pincap.by_output(cell, caps)["A"]
+    assert all(out[e]["switching_outputs"] == [] and out[e]["largest_by_output"] == {} for e in ("rise", "fall"))

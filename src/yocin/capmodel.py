@@ -1,9 +1,4 @@
-"""Capacitance model: C and Miller tables C(slew, load) per pin and edge, and their interpolation.
-
-The table is bilinear in (ln slew, ln load); a point outside the grid is an error, never an
-extrapolation. The committed form is lib/<corner>/<cell>.cap.json (architecture 5.7); the held-out
-check reads only that file.
-"""
+"""Capacitance model."""
 
 from __future__ import annotations
 
@@ -15,7 +10,23 @@ import numpy as np
 
 from yocin import YocinError
 
-SCHEMA = "yocin-cap-2"   # 2: no c_held (C_switching - Miller), nominal states without outputs_before
+# 3: the outputs block 1 loads and holds, the outputs that switch in the table's state, and each output's own
+# largest-C sensitising state; no "output"
+SCHEMA = "yocin-cap-3"
+
+# Keys of each level of a cap.json: every one is required and no other is allowed.
+TOP_KEYS = ("schema", "generator", "cell", "corner", "process", "vdd", "temp", "units", "thresholds", "nominal",
+            "block_1", "pins")
+UNIT_KEYS = ("capacitance", "time")
+THRESHOLD_KEYS = ("slew_lower_rise", "slew_upper_rise", "slew_lower_fall", "slew_upper_fall")
+NOMINAL_KEYS = ("slew_rise_ps", "slew_fall_ps", "load_ff", "cmax_ff")
+BLOCK_1_KEYS = ("switching_run_loads", "held_run_holds")
+PIN_KEYS = ("class", "edges")
+EDGE_NAMES = ("rise", "fall")
+EDGE_KEYS = ("slew_ps", "load_ff", "c_switching", "miller", "state", "outputs_before", "switching_outputs",
+             "largest_by_output", "nominal_states")
+NOMINAL_STATE_KEYS = ("state", "sensitising", "c_switching", "miller")
+LARGEST_KEYS = ("state", "outputs_before", "c_switching")
 
 
 def _bracket(axis: np.ndarray, x: float, name: str) -> tuple[int, float]:
@@ -31,7 +42,8 @@ def _bracket(axis: np.ndarray, x: float, name: str) -> tuple[int, float]:
 
 
 def interpolate(slews, loads, table, slew: float, load: float) -> float:
-    """Bilinear interpolation in (ln slew, ln load); table[i][j] is at (slews[i], loads[j])."""
+    """Bilinear interpolation in (ln slew, ln load); table[i][j] is at (slews[i], loads[j]). A point outside the
+    grid is an error, never an extrapolation."""
     s = np.asarray(slews, dtype=float)
     c = np.asarray(loads, dtype=float)
     t = np.asarray(table, dtype=float)
@@ -45,8 +57,45 @@ def interpolate(slews, loads, table, slew: float, load: float) -> float:
                  + (1 - u) * v * t[i, j + 1] + u * v * t[i + 1, j + 1])
 
 
+def _keys(obj, want: tuple, where: str) -> None:
+    """Fail unless obj is an object with exactly the keys in want."""
+    if not isinstance(obj, dict):
+        raise YocinError(f"{where} is not an object")
+    if missing := [k for k in want if k not in obj]:
+        raise YocinError(f"{where} lacks {missing[0]}")
+    if unknown := sorted(set(obj) - set(want)):
+        raise YocinError(f"{where} has an unknown key {unknown[0]}")
+
+
+def check_keys(data: dict) -> None:
+    """Every level of a cap.json holds exactly its keys; the first key missing or unknown fails, naming where."""
+    _keys(data, TOP_KEYS, "the model")
+    for name, want in (("units", UNIT_KEYS), ("thresholds", THRESHOLD_KEYS), ("nominal", NOMINAL_KEYS),
+                       ("block_1", BLOCK_1_KEYS)):
+        _keys(data[name], want, name)
+    pins = data["pins"]
+    if not isinstance(pins, dict) or not pins:
+        raise YocinError("the model has no pins")
+    for pin, p in pins.items():
+        _keys(p, PIN_KEYS, f"pin {pin}")
+        _keys(p["edges"], EDGE_NAMES, f"pin {pin} edges")
+        for edge in EDGE_NAMES:
+            where = f"{pin} {edge}"
+            e = p["edges"][edge]
+            _keys(e, EDGE_KEYS, where)
+            if not isinstance(e["nominal_states"], list):
+                raise YocinError(f"{where} nominal_states is not a list")
+            for n, s in enumerate(e["nominal_states"]):
+                _keys(s, NOMINAL_STATE_KEYS, f"{where} nominal state {n}")
+            if not isinstance(e["largest_by_output"], dict):
+                raise YocinError(f"{where} largest_by_output is not an object")
+            for out, rec in e["largest_by_output"].items():
+                _keys(rec, LARGEST_KEYS, f"{where} largest_by_output {out}")
+
+
 def load(path: Path) -> dict:
-    """Read a cap.json; a missing or garbled file is an error naming it."""
+    """Read a cap.json; a missing or garbled file, another schema, or a key missing or unknown at any level is an
+    error naming the file."""
     path = Path(path)
     if not path.is_file():
         raise YocinError(f"capacitance model {path} is missing")
@@ -58,19 +107,10 @@ def load(path: Path) -> dict:
         raise YocinError(f"capacitance model {path} is not a JSON object")
     if data.get("schema") != SCHEMA:
         raise YocinError(f"capacitance model {path}: schema is {data.get('schema')!r}, not {SCHEMA!r}")
-    pins = data.get("pins")
-    if not isinstance(pins, dict) or not pins:
-        raise YocinError(f"capacitance model {path} has no pins")
-    for pin, p in pins.items():
-        if not isinstance(p, dict) or not isinstance(p.get("edges"), dict):
-            raise YocinError(f"capacitance model {path}: pin {pin} has no edges")
-        for edge in ("rise", "fall"):
-            e = p["edges"].get(edge)
-            if not isinstance(e, dict):
-                raise YocinError(f"capacitance model {path}: pin {pin} has no {edge} edge")
-            for key in ("slew_ps", "load_ff", "c_switching", "miller", "state", "output", "outputs_before"):
-                if key not in e:
-                    raise YocinError(f"capacitance model {path}: {pin} {edge} lacks {key}")
+    try:
+        check_keys(data)
+    except YocinError as e:
+        raise YocinError(f"capacitance model {path}: {e}") from None
     return data
 
 
@@ -101,8 +141,13 @@ def dumps(x, depth: int = 0) -> str:
 
 
 def save(path: Path, data: dict) -> None:
+    """Write a cap.json; a model the loader would refuse is an error, and nothing is written."""
     data = dict(data, schema=SCHEMA)
     path = Path(path)
+    try:
+        check_keys(data)
+    except YocinError as e:
+        raise YocinError(f"capacitance model {path} not written: {e}") from None
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(path.suffix + ".tmp")
     tmp.write_text(dumps(data) + "\n")

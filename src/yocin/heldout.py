@@ -1,22 +1,4 @@
-"""Held-out check A1: the committed capacitance model against direct transistor-level runs.
-
-A signoff [[bench]] command, one per cell (architecture 5.6, 5.7, 6.1; review O1, L5, B-aside). It reads
-lib/<corner>/<cell>.cap.json, draws points the model never saw, renders its own plain ngspice deck
-(benches/heldout.sp.j2) on signoff's header and netlist, integrates the pin charge in that deck, and prints
-
-    cap_err_ratio = max over points and figures of |model - direct| / max(5 % |direct|, 0.1 fF)
-
-Figures: C (the edge's C_switching) for every pin; Miller (C_switching - C_held, signed) for `switching`
-pins only. It shares no code with the characterisation (pincap, session): it imports only yocin.capmodel
-(loader, interpolation) and the kit descriptor yocin.kit (the header's slew thresholds, the supply roles
-and, for runs by hand, the model file's path).
-
-Points per pin and edge: 4 drawn uniformly in (ln slew, ln load) inside the grid, each at least OFF_GRID of
-its log interval away from every grid line: point 0 in the corner cell (last slew and last load interval),
-point 1 in the last slew interval and any other load interval, point 2 in the last load interval and any
-other slew interval, point 3 anywhere; so two points lie in the last interval of each axis. Switching pins
-add the slow-light point (largest slew, smallest load of the grid), where Miller is largest (review L5).
-"""
+"""Held-out capacitance check."""
 
 from __future__ import annotations
 
@@ -34,6 +16,9 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
+# The check must stay independent of what it judges: it imports only the model's loader and interpolation
+# (capmodel) and the kit descriptor (kit), never the session or pincap, so a patch to the characterisation
+# cannot move both sides.
 from yocin import ROOT, YocinError, capmodel
 
 # What signoff hands a command bench (signoff help spec): the one place these names are read.
@@ -57,6 +42,8 @@ def supply_level() -> dict[str, int]:
     """Supply pin -> share of vdd, from the kit descriptor's roles (one place for the supplies)."""
     from yocin import kit
     return {pin: ROLE_LEVEL[role] for pin, role in kit.load_kit().supplies.items()}
+
+
 CLASSES = ("switching", "quiet", "clock")
 EDGES = ("rise", "fall")
 
@@ -66,6 +53,12 @@ EDGES = ("rise", "fall")
 def err_ratio(model_ff: float, direct_ff: float) -> float:
     """A1's error as a share of its bound: |model - direct| / max(5 % |direct|, 0.1 fF); 1 is the limit."""
     return abs(model_ff - direct_ff) / max(REL_BOUND * abs(direct_ff), FLOOR_FF)
+
+
+def state_text(state) -> str:
+    """Side inputs as Liberty's `when` writes them, B&!CIN; empty for a pin with no side input. No '=', which
+    signoff would read as a figure."""
+    return "&".join(("" if level else "!") + name for name, level in dict(state).items())
 
 
 @dataclass(frozen=True)
@@ -80,6 +73,8 @@ class Row:
     load_ff: float
     model_ff: float
     direct_ff: float
+    outputs: tuple       # the outputs whose arcs the point's state stands for
+    state: str           # the point's side state, as state_text writes it
 
     @property
     def ratio(self) -> float:
@@ -95,8 +90,9 @@ def worst(rows: list[Row]) -> Row:
 
 def worst_line(r: Row) -> str:
     # "worst:" rather than "worst =": signoff reads every "name = value" line as a figure.
-    return (f"worst: {r.cell}/{r.pin} {r.edge} {r.figure} at slew {r.slew_ps:.4g} ps load {r.load_ff:.4g} fF: "
-            f"model {r.model_ff:.4f} fF -> direct {r.direct_ff:.4f} fF")
+    where = f"in state {r.state}" if r.state else "with no side input"
+    return (f"worst: {r.cell}/{r.pin} {r.edge} {r.figure} for {'/'.join(r.outputs) or 'no output'} {where} at slew "
+            f"{r.slew_ps:.4g} ps load {r.load_ff:.4g} fF: model {r.model_ff:.4f} fF -> direct {r.direct_ff:.4f} fF")
 
 
 # ------------------------------------------------------------------------------------------- model
@@ -114,16 +110,11 @@ def load_model(path: Path, cell: str) -> dict:
     def bad(what: str) -> YocinError:
         return YocinError(f"capacitance model {path}: {what}")
 
-    if data.get("cell") != cell:
-        raise bad(f"cell is {data.get('cell')!r}, not {cell}")
-    if data.get("units") != {"capacitance": "fF", "time": "ps"}:
-        raise bad(f"units are {data.get('units')!r}, not fF and ps")
-    for key in ("process", "vdd", "temp"):
-        if key not in data:
-            raise bad(f"lacks {key}")
-    th = data.get("thresholds")
-    if not isinstance(th, dict):
-        raise bad("lacks thresholds")
+    if data["cell"] != cell:
+        raise bad(f"cell is {data['cell']!r}, not {cell}")
+    if data["units"] != {"capacitance": "fF", "time": "ps"}:
+        raise bad(f"units are {data['units']!r}, not fF and ps")
+    th = data["thresholds"]
     for edge in EDGES:
         lo, hi = th.get(f"slew_lower_{edge}"), th.get(f"slew_upper_{edge}")
         if not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in (lo, hi)) or not 0 < lo < hi < 100:
@@ -133,6 +124,17 @@ def load_model(path: Path, cell: str) -> dict:
         kit_hi = getattr(kit_header(), f"slew_upper_threshold_pct_{edge}")
         if (lo, hi) != (kit_lo, kit_hi):
             raise bad(f"slew thresholds of the {edge} edge are {lo}/{hi} %, the kit header's {kit_lo}/{kit_hi} %")
+
+    # check block 1's outputs: this deck loads and holds every output, so the model must have done the same
+    loaded, held = data["block_1"]["switching_run_loads"], data["block_1"]["held_run_holds"]
+    for name, names in (("switching_run_loads", loaded), ("held_run_holds", held)):
+        if (not isinstance(names, list) or not names or not all(isinstance(o, str) for o in names)
+                or len(set(names)) != len(names)):
+            raise bad(f"block_1 {name} {names!r} is not a list of distinct output names")
+    if set(loaded) != set(held):
+        raise bad(f"block 1 loaded the outputs {loaded} and held {held}: not every output in both runs")
+    outputs = set(loaded)
+
     for pin, p in data["pins"].items():
         if not isinstance(p, dict) or p.get("class") not in CLASSES:
             raise bad(f"pin {pin} has class {p.get('class') if isinstance(p, dict) else p!r}, not one of {CLASSES}")
@@ -152,10 +154,37 @@ def load_model(path: Path, cell: str) -> dict:
                     raise bad(f"{where} {table} is not a {len(e['slew_ps'])} x {len(e['load_ff'])} table of numbers")
             if not isinstance(e["state"], dict) or pin in e["state"] or any(v not in (0, 1) for v in e["state"].values()):
                 raise bad(f"{where} state {e['state']!r} is not side inputs at 0 or 1")
-            ob = e["outputs_before"]
-            if not isinstance(ob, dict) or not ob or any(v not in (0, 1) for v in ob.values()):
-                raise bad(f"{where} outputs_before {ob!r} is not outputs at 0 or 1")
+            _check_levels(e["state"], e["outputs_before"], e["state"], outputs, where, bad)
+            _check_outputs(p["class"], e, outputs, where, bad)
     return data
+
+
+def _check_levels(state, before, table_state, outputs: set, where: str, bad) -> None:
+    """A side state over the table state's side inputs, and every output's level before the edge."""
+    if (not isinstance(state, dict) or set(state) != set(table_state)
+            or any(v not in (0, 1) or isinstance(v, bool) for v in state.values())):
+        raise bad(f"{where} state {state!r} is not the side inputs {sorted(table_state)} at 0 or 1")
+    if (not isinstance(before, dict) or set(before) != outputs
+            or any(v not in (0, 1) or isinstance(v, bool) for v in before.values())):
+        raise bad(f"{where} outputs_before {before!r} is not the outputs {sorted(outputs)} at 0 or 1")
+
+
+def _check_outputs(pin_class: str, e: dict, outputs: set, where: str, bad) -> None:
+    """The outputs that switch in the table's state, and each output's own largest-C state: a switching pin
+    switches some output in its table's state, and each such output has its own record."""
+    switching, largest = e["switching_outputs"], e["largest_by_output"]
+    if (not isinstance(switching, list) or not set(switching) <= outputs or len(set(switching)) != len(switching)
+            or (pin_class == "switching") != bool(switching)):
+        what = "outputs of the cell" if pin_class == "switching" else "empty, as no output follows the pin"
+        raise bad(f"{where} switching_outputs {switching!r} is not {what}")
+    if not set(largest) <= outputs:
+        raise bad(f"{where} largest_by_output names {sorted(set(largest) - outputs)}, not outputs of the cell")
+    if lacking := [o for o in switching if o not in largest]:
+        raise bad(f"{where}: {lacking[0]} switches in the table's state but has no largest_by_output record")
+    for o, rec in largest.items():
+        _check_levels(rec["state"], rec["outputs_before"], e["state"], outputs, f"{where} largest_by_output {o}", bad)
+        if not (_is_number(rec["c_switching"]) and rec["c_switching"] > 0):
+            raise bad(f"{where} largest_by_output {o} c_switching {rec['c_switching']!r} is not a positive number")
 
 
 def _is_number(x) -> bool:
@@ -182,6 +211,9 @@ class Point:
     kind: str            # "off-grid" or "slow-light"
     slew_ps: float
     load_ff: float
+    state: tuple         # side inputs as (name, level) pairs
+    outputs_before: tuple    # every output's level before the edge, (name, level) pairs
+    outputs: tuple       # the outputs whose arcs the state stands for
 
 
 def on_grid_line(axis, x: float) -> bool:
@@ -196,7 +228,10 @@ def on_grid_line(axis, x: float) -> bool:
 
 
 def draw_points(slews, loads, rng: np.random.Generator) -> list[tuple[float, float]]:
-    """POINTS_PER_EDGE (slew, load) points, uniform in log inside the grid and off its lines (plan: module doc)."""
+    """POINTS_PER_EDGE (slew, load) points, uniform in (ln slew, ln load) inside the grid, each at least OFF_GRID
+    of its log interval away from every grid line. Point 0 lies in the corner cell (last slew and last load
+    interval), point 1 in the last slew interval and any other load interval, point 2 in the last load interval
+    and any other slew interval, point 3 anywhere: two points in the last interval of each axis."""
     ls, ll = np.log(np.asarray(slews, dtype=float)), np.log(np.asarray(loads, dtype=float))
     last_s, last_l = (ls[-2], ls[-1]), (ll[-2], ll[-1])
     rest_s, rest_l = (ls[0], ls[-2]), (ll[0], ll[-2])
@@ -214,22 +249,51 @@ def draw_points(slews, loads, rng: np.random.Generator) -> list[tuple[float, flo
     return points
 
 
+def drive_states(e: dict) -> list[tuple[dict, dict, tuple]]:
+    """The side states a pin edge is driven in, each with the outputs' levels before the edge and the outputs it
+    stands for: the table's state for the outputs that switch there, then each other state that is some
+    output's own largest-C state, for the outputs whose state it is (outputs in name order, each state once)."""
+    others: dict[tuple, tuple[dict, dict, tuple]] = {}
+    for o in sorted(e["largest_by_output"]):
+        rec = e["largest_by_output"][o]
+        if rec["state"] == e["state"]:
+            continue
+        key = tuple(sorted(rec["state"].items()))
+        if key in others and others[key][1] != rec["outputs_before"]:
+            raise YocinError(f"state {state_text(rec['state'])} has two sets of output levels before the edge: "
+                             f"{others[key][1]} and {rec['outputs_before']} ({o})")
+        outputs = others[key][2] if key in others else ()
+        others[key] = (rec["state"], rec["outputs_before"], outputs + (o,))
+    return [(e["state"], e["outputs_before"], tuple(e["switching_outputs"])), *others.values()]
+
+
 def plan_points(model: dict, seed: int) -> list[Point]:
-    """Every point of the cell: per pin and edge its own generator, from (seed, pin/edge), so that
-    adding a pin moves no other pin's points."""
+    """Every point of the cell. Each pin, edge and state has its own generator, from (seed, pin/edge) in the
+    table's state and (seed, pin/edge/state) in another, so that adding a pin or a state moves no other
+    point. Switching pins add the slow-light point (largest slew, smallest load of the grid), where Miller is
+    largest."""
     points = []
     for pin in sorted(model["pins"]):
         p = model["pins"][pin]
         for edge in EDGES:
             e = p["edges"][edge]
-            rng = np.random.default_rng([seed, zlib.crc32(f"{pin}/{edge}".encode())])
             try:
-                drawn = draw_points(e["slew_ps"], e["load_ff"], rng)
+                points += _edge_points(p["class"], pin, edge, e, seed)
             except YocinError as err:
                 raise YocinError(f"{model['cell']}/{pin} {edge}: {err}") from err
-            points += [Point(pin, edge, "off-grid", s, c) for s, c in drawn]
-            if p["class"] == "switching":
-                points.append(Point(pin, edge, "slow-light", float(e["slew_ps"][-1]), float(e["load_ff"][0])))
+    return points
+
+
+def _edge_points(pin_class: str, pin: str, edge: str, e: dict, seed: int) -> list[Point]:
+    points = []
+    for k, (state, before, outputs) in enumerate(drive_states(e)):
+        # seed the table's state as before states were added, so its points stay where they were
+        key = f"{pin}/{edge}" if k == 0 else f"{pin}/{edge}/{state_text(state)}"
+        rng = np.random.default_rng([seed, zlib.crc32(key.encode())])
+        at = dict(state=tuple(state.items()), outputs_before=tuple(sorted(before.items())), outputs=outputs)
+        points += [Point(pin, edge, "off-grid", s, c, **at) for s, c in draw_points(e["slew_ps"], e["load_ff"], rng)]
+        if pin_class == "switching":
+            points.append(Point(pin, edge, "slow-light", float(e["slew_ps"][-1]), float(e["load_ff"][0]), **at))
     return points
 
 
@@ -300,6 +364,10 @@ def render_deck(cell: str, ports: list[str], model: dict, points: list[Point], v
     outputs = [p for p in ports if p not in pins and p not in levels]
     if not outputs:
         raise YocinError(f"{cell}: the netlist's ports {' '.join(ports)} leave no output")
+    loaded = model["block_1"]["switching_run_loads"]
+    if set(loaded) != set(outputs):
+        raise YocinError(f"{cell}: the model's block 1 loaded the outputs {' '.join(loaded)}, the netlist's outputs "
+                         f"are {' '.join(outputs)}")
     inputs = [p for p in ports if p in pins]
 
     def port_node(prefix: str, port: str) -> str:
@@ -314,14 +382,14 @@ def render_deck(cell: str, ports: list[str], model: dict, points: list[Point], v
 
     steps, views = [], []
     for k, pt in enumerate(points):
-        e = pins[pt.pin]["edges"][pt.edge]
+        state, before = dict(pt.state), dict(pt.outputs_before)
         item = f"{cell}/{pt.pin} {pt.edge}"
         side = [i for i in inputs if i != pt.pin]
-        missing = [i for i in side if i not in e["state"]]
-        if missing or set(e["state"]) - set(side):
-            raise YocinError(f"{item}: state {e['state']} does not set exactly the side inputs {side}")
-        if set(e["outputs_before"]) != set(outputs):
-            raise YocinError(f"{item}: outputs_before {e['outputs_before']} does not give every output {outputs}")
+        missing = [i for i in side if i not in state]
+        if missing or set(state) - set(side):
+            raise YocinError(f"{item}: state {state} does not set exactly the side inputs {side}")
+        if set(before) != set(outputs):
+            raise YocinError(f"{item}: outputs_before {before} does not give every output {outputs}")
         lower, upper = float(th[f"slew_lower_{pt.edge}"]), float(th[f"slew_upper_{pt.edge}"])
         ramp = pt.slew_ps / ((upper - lower) / 100)
         t0 = ramp / 10
@@ -334,7 +402,7 @@ def render_deck(cell: str, ports: list[str], model: dict, points: list[Point], v
             if i["pin"] == pt.pin:
                 wave = f"0 {_v(start)} {_ps(t0)} {_v(start)} {_ps(t0 + ramp)} {_v(end)} {_ps(tstop)} {_v(end)}"
             else:
-                level = _v(e["state"][i["pin"]] * vdd)
+                level = _v(state[i["pin"]] * vdd)
                 wave = f"0 {level} {_ps(t0)} {level} {_ps(t0 + ramp)} {level} {_ps(tstop)} {level}"
             pwl[i["src_sw"]] = pwl[i["src_hold"]] = wave
         driven = next(i for i in ins if i["pin"] == pt.pin)
@@ -344,8 +412,9 @@ def render_deck(cell: str, ports: list[str], model: dict, points: list[Point], v
             "load": _ff(pt.load_ff), "ramp": _ps(ramp), "t0": _ps(t0), "tstop": _ps(tstop), "tmax": _ps(tmax),
             "v1": _v(v_lo if pt.edge == "rise" else v_hi), "v2": _v(v_hi if pt.edge == "rise" else v_lo),
             "cross": pt.edge, "node": driven["sw"], "src_sw": driven["src_sw"], "src_hold": driven["src_hold"],
-            "state": " ".join(f"{s}={v}" for s, v in sorted(e["state"].items())) or "none",
-            "pwl": pwl, "held": {o["held"]: _v(e["outputs_before"][o["name"]] * vdd) for o in outs}})
+            "state": " ".join(f"{s}={v}" for s, v in sorted(state.items())) or "none",
+            "outputs": " ".join(pt.outputs) or "none",
+            "pwl": pwl, "held": {o["held"]: _v(before[o["name"]] * vdd) for o in outs}})
     if not steps:
         raise YocinError(f"{cell}: no point to simulate")
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATE.parent), undefined=jinja2.StrictUndefined,
@@ -571,17 +640,36 @@ def compare(model: dict, points: list[Point], direct: list[Direct]) -> list[Row]
     for p, d in zip(points, direct, strict=True):
         figures = model_figures(model, p.pin, p.edge, p.slew_ps, p.load_ff)
         measured = {"C": d.c_sw_ff, "Miller": d.miller_ff}
-        rows += [Row(model["cell"], p.pin, p.edge, f, p.kind, p.slew_ps, p.load_ff, v, measured[f])
-                 for f, v in figures.items()]
+        rows += [Row(model["cell"], p.pin, p.edge, f, p.kind, p.slew_ps, p.load_ff, v, measured[f], p.outputs,
+                     state_text(p.state)) for f, v in figures.items()]
     return rows
 
 
 def table(rows: list[Row]) -> list[str]:
     """The per-point table; no line has the form `name = value`, which signoff would read as a figure."""
     lines = [f"{'pin':<6} {'edge':<4} {'figure':<6} {'point':<10} {'slew_ps':>8} {'load_ff':>8} "
-             f"{'model_fF':>9} {'direct_fF':>9} {'ratio':>6}"]
+             f"{'model_fF':>9} {'direct_fF':>9} {'ratio':>6}  {'outputs':<10} state"]
     lines += [f"{r.pin:<6} {r.edge:<4} {r.figure:<6} {r.kind:<10} {r.slew_ps:8.4g} {r.load_ff:8.4g} "
-              f"{r.model_ff:9.4f} {r.direct_ff:9.4f} {r.ratio:6.3f}" for r in rows]
+              f"{r.model_ff:9.4f} {r.direct_ff:9.4f} {r.ratio:6.3f}  {'/'.join(r.outputs) or '-':<10} "
+              f"{r.state or '-'}" for r in rows]
+    return lines
+
+
+def state_lines(model: dict) -> list[str]:
+    """A line for each pin edge driven in a state besides its table's: the output, its own largest-C state and
+    C at the nominal point, against the table's state and C there."""
+    lines = []
+    for pin in sorted(model["pins"]):
+        for edge in EDGES:
+            e = model["pins"][pin]["edges"][edge]
+            table_c = [s["c_switching"] for s in e["nominal_states"] if s["state"] == e["state"]]
+            at_table = f", {table_c[0]:.4g} fF" if table_c else ""
+            for o in sorted(e["largest_by_output"]):
+                rec = e["largest_by_output"][o]
+                if rec["state"] != e["state"]:
+                    lines.append(f"{pin} {edge}: also driven in {o}'s own largest-C state "
+                                 f"{state_text(rec['state']) or '-'} ({rec['c_switching']:.4g} fF at the nominal "
+                                 f"point), beside the table's state {state_text(e['state']) or '-'}{at_table}")
     return lines
 
 
@@ -591,6 +679,9 @@ def run(args) -> int:
         model = load_model(s.model, s.cell)
         s = _conditions(s, model)
         points = plan_points(model, s.seed)
+        print(f"heldout {s.cell} at {s.corner}: {len(points)} points in one ngspice deck", flush=True)
+        for line in state_lines(model):
+            print(line, flush=True)
         direct, deck = measure(s, model, points)
         rows = compare(model, points, direct)
         w = worst(rows)
@@ -619,16 +710,28 @@ def _add_arguments(p: argparse.ArgumentParser) -> None:
     g.add_argument("--work", help="run folder (default build/heldout/<corner>/<cell>)")
 
 
+DESCRIPTION = """Held-out check A1: the committed capacitance model lib/<corner>/<cell>.cap.json against direct
+runs of its own plain deck (benches/heldout.sp.j2) on signoff's header and netlist, at points the model never
+saw. It prints
+
+    cap_err_ratio = max over points and figures of |model - direct| / max(5 % |direct|, 0.1 fF)
+
+over C (C_switching of the edge) for every pin and Miller (C_switching - C_held) for switching pins, and the
+worst figure with its output and side state. Each pin and edge is driven in its table's state and in each
+other state that is some output's own largest-C state, four points a state off the grid and, for switching
+pins, the slow-light point."""
+
+
 def add_parser(subparsers) -> argparse.ArgumentParser:
     p = subparsers.add_parser("heldout", help="A1: the capacitance model against direct runs at off-grid points",
-                              description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+                              description=DESCRIPTION, formatter_class=argparse.RawDescriptionHelpFormatter)
     _add_arguments(p)
     p.set_defaults(func=run)
     return p
 
 
 def main(argv=None) -> int:
-    p = argparse.ArgumentParser(prog="python -m yocin.heldout", description=__doc__,
+    p = argparse.ArgumentParser(prog="python -m yocin.heldout", description=DESCRIPTION,
                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     _add_arguments(p)
     return run(p.parse_args(argv))

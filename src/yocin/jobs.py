@@ -302,7 +302,7 @@ def models_from(su, res: dict) -> tuple[dict, str]:
     results = {int(k): v for k, v in res["steps"].items()}
     vdd = su.corner.vdd
     frac = {e: Edge(e, su.th, vdd).frac for e in ("rise", "fall")}
-    caps = pincap.build(su.cell, su.steps, results, frac, vdd)
+    caps = pincap.by_output(su.cell, pincap.build(su.cell, su.steps, results, frac, vdd))
     groups = timing.build(su.cell, su.steps, results, vdd)
     nom = res["nominal"]
     cmax = float(nom["cmax"])
@@ -319,6 +319,7 @@ def models_from(su, res: dict) -> tuple[dict, str]:
                nominal=dict(slew_rise_ps=float(nom["slew_nom_rise"]) * 1e12,
                             slew_fall_ps=float(nom["slew_nom_fall"]) * 1e12,
                             load_ff=float(nom["load_nom"]) * 1e15, cmax_ff=cmax * 1e15),
+               block_1=dict(switching_run_loads=list(su.cell.outputs), held_run_holds=list(su.cell.outputs)),
                pins={p: {"class": su.cell.pin_class[p],
                          "edges": {e: cap_edge(caps[p][e]) for e in ("rise", "fall")}} for p in su.cell.inputs})
     left = liberty.left_out(su.cell.name, su.corner.name, pending_keys())
@@ -329,8 +330,9 @@ def models_from(su, res: dict) -> tuple[dict, str]:
 
 def cap_edge(e: dict) -> dict:
     """One pin edge as cap.json holds it: no Liberty figures, and nothing another entry gives (C_held =
-    C_switching - Miller; a nominal state's outputs before the edge follow from the cell's function)."""
-    out = {k: v for k, v in e.items() if k not in ("liberty", "c_held")}
+    C_switching - Miller; a nominal state's outputs before the edge follow from the cell's function; the
+    output the table serves is the first of switching_outputs)."""
+    out = {k: v for k, v in e.items() if k not in ("liberty", "c_held", "output")}
     out["nominal_states"] = [{k: v for k, v in s.items() if k not in ("c_held", "outputs_before")}
                              for s in e["nominal_states"]]
     return out

@@ -95,6 +95,27 @@ def source_note(g: dict) -> str:
             f"point: cell_rise {st(g['states']['rise'])}; cell_fall {st(g['states']['fall'])})")
 
 
+def capacitance_notes(cell, caps: dict) -> list[str]:
+    """For a cell of several outputs, what block 1 did with them, and per pin and edge the outputs that switch in
+    the capacitance table's state (caps from pincap.by_output). None for a cell of one output."""
+    if len(cell.outputs) < 2:
+        return []
+    names = ", ".join(cell.outputs)
+    notes = [f"pin capacitance (block 1 of the session): the switching run loads every output ({names}) with the "
+             f"same load, and the held run holds every output ({names}) at its level before the edge"]
+    for pin in cell.inputs:
+        for edge in ("rise", "fall"):
+            e = caps[pin][edge]
+            state = " ".join(f"{k}={v}" for k, v in e["state"].items()) or "no side input"
+            switching = e["switching_outputs"]
+            still = [o for o in cell.outputs if o not in switching]
+            text = f"{' and '.join(switching)} {'switch' if len(switching) > 1 else 'switches'}"
+            if still:
+                text += f" and {' and '.join(still)} {'do' if len(still) > 1 else 'does'} not"
+            notes.append(f"pin {pin} {edge}: the capacitance table's side state is {state}, where {text}")
+    return notes
+
+
 def render(cell, corner, header, area: float, supplies: dict[str, str], caps: dict, groups: list[dict],
            cmax: float, generated: str, left: set[str] = frozenset()) -> str:
     """The Liberty text of one cell; caps from pincap.build, groups from timing.build (SI units). left: the state
@@ -172,7 +193,7 @@ def render(cell, corner, header, area: float, supplies: dict[str, str], caps: di
     env = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
                              loader=jinja2.FileSystemLoader(str(TEMPLATE.parent)))
     from yocin.timing import per_point_notes
-    notes = per_point_notes(groups) + [
+    notes = per_point_notes(groups) + capacitance_notes(cell, caps) + [
         f"left out: the state group {n} (its model missed a signoff gate: signoff/pending row "
         f"{LEFT_OUT}{cell.name}/{corner.name}/{n}); its arc's default group covers that state" for n in sorted(left)]
     return env.get_template(TEMPLATE.name).render(

@@ -122,3 +122,36 @@ def build(cell, steps, results: dict[int, dict], frac: dict[str, float], vdd: fl
                              range=(min(everything), max(everything))),
             )
     return result
+
+
+def by_output(cell, caps: dict) -> dict:
+    """Each pin edge of caps (from build) with what a cell of several outputs needs said: switching_outputs, the
+    outputs that switch in the table's state, and largest_by_output, per output the pin sensitises, its own
+    largest-C sensitising state at the nominal point with the outputs' levels before the edge and C (fF) there.
+    A pin that no output follows (quiet, clock) has neither."""
+    from yocin import cells as cellmod
+    out = {}
+    for pin, edges in caps.items():
+        following = cell.pin_class[pin] == "switching"
+        sides = {o: [st.side for st in cellmod.sensitising_states(cell, pin, o)] for o in cell.outputs} \
+            if following else {}
+        out[pin] = {}
+        for edge, e in edges.items():
+            where = f"{cell.name}/{pin} {edge}"
+            largest_by_output = {}
+            for o, ss in sides.items():
+                if not ss:
+                    continue
+                # the nominal points of the output's own sensitising states, in side-state order
+                mine = [x for x in e["nominal_states"] if x["state"] in ss]
+                if len(mine) != len(ss):
+                    raise YocinError(f"{where}: {len(mine)} nominal points in the {len(ss)} states that "
+                                     f"sensitise {o}")
+                best = first_largest([(x, x["c_switching"]) for x in mine], f"{where} -> {o}")
+                largest_by_output[o] = dict(state=best["state"], outputs_before=best["outputs_before"],
+                                            c_switching=best["c_switching"])
+            switching = [o for o, ss in sides.items() if e["state"] in ss]
+            if following and not switching:
+                raise YocinError(f"{where}: no output switches in the table's state {e['state']}")
+            out[pin][edge] = dict(e, switching_outputs=switching, largest_by_output=largest_by_output)
+    return out

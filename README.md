@@ -198,6 +198,30 @@ The tied chains' report comes from a run by hand.
 load the first two stages, so they are not in the bench. They stand on `signoff/pending`, and the chain report
 for the tied chains gives their figures.
 
+### Cells of more than one output
+
+fa_1 drives COUT and SUM. Block 1's switching run loads every output with the same load, and its held run holds
+every output at its level before the edge. A pin's capacitance table is in the sensitising state with the
+largest C at the nominal point, whichever output that state sensitises. So the table's state may be one where
+only some outputs switch. For fa_1 A falling it is B=1 CIN=1, where SUM switches and COUT does not.
+
+The cap.json records this for every cell, and the Liberty header's comment says it in words for a cell of more
+than one output.
+
+| cap.json key | Holds |
+|---|---|
+| `block_1` | The outputs that block 1's switching run loads and its held run holds. |
+| `switching_outputs` (per pin and edge) | The outputs that switch in the table's state. |
+| `largest_by_output` (per pin and edge) | For each output that the pin sensitises, its own largest-C sensitising state at the nominal point, every output's level before the edge there, and C there. |
+
+The held-out check drives each pin and edge in its table's state. It also drives every other state that is some
+output's own largest-C state, with four points of its own draw and the slow-light point, and compares those
+runs with the pin's one table. Its worst line names the output and the state, written as Liberty's `when`
+writes it (`B&!CIN`).
+
+The loader reads only files of its own schema and refuses a key missing or unknown at any level. A cap.json
+written before these keys fails to load, so you write it again from the stored results with `yocin liberty`.
+
 ### State groups left out of lib/
 
 A state group whose model misses a signoff gate is left out of lib/ by its
