@@ -287,7 +287,7 @@ def plan_points(model: dict, seed: int) -> list[Point]:
 def _edge_points(pin_class: str, pin: str, edge: str, e: dict, seed: int) -> list[Point]:
     points = []
     for k, (state, before, outputs) in enumerate(drive_states(e)):
-        # seed the table's state as before states were added, so its points stay where they were
+        # key the table's state by pin and edge alone, so it draws the points it drew before other states
         key = f"{pin}/{edge}" if k == 0 else f"{pin}/{edge}/{state_text(state)}"
         rng = np.random.default_rng([seed, zlib.crc32(key.encode())])
         at = dict(state=tuple(state.items()), outputs_before=tuple(sorted(before.items())), outputs=outputs)
