@@ -506,10 +506,14 @@ def test_levels_of_two_outputs_name_the_one_that_disagrees():
 
 
 def test_levels_only_the_jobs_pins():
-    """A pin group's deck checks its own pins; a line job and a bench job's one session every pin."""
+    """A pin group's deck checks its own pins; a line job and a bench job's one session every pin; each pin
+    runs an operating point a side state and pin level."""
     a221 = cells.get_cell("sky130_fd_sc_hd__a221oi_2")
     assert session.level_pins(a221, "B1+C1") == ["B1", "C1"]
     assert session.level_pins(a221, session.LINE) == a221.inputs == session.level_pins(a221, "")
+    assert session.level_ops(a221, "B1+C1") == 2 * 16 * 2
+    assert session.level_ops(a221, session.LINE) == 5 * 16 * 2
+    assert session.level_ops(cells.get_cell(NAND2), "") == 8
 
 
 def test_levels_real_run_stops_at_a_function_the_netlist_contradicts(tmp_path):

@@ -92,7 +92,7 @@ def overhead(wall: float, load: float, analysis: float) -> tuple[float, float]:
 
 
 def finished(text: str) -> int:
-    """Transients an ngspice log shows finished (one data-rows line each)."""
+    """Analyses an ngspice log shows finished: one data-rows line a transient, and one an operating point."""
     return sum(line.startswith(DONE) for line in text.splitlines())
 
 
@@ -247,8 +247,10 @@ def bench(args) -> str:
         where = f"{cell} session"
         log = (folders.run_dir(corner, cell, JOB, su.part) / "session.log").read_text()
         n = session.transients(su.steps)
-        if finished(log) != n:
-            raise YocinError(f"{where}: {finished(log)} transients finished in its log, the plan counts {n}")
+        # the level check's operating points print the same line as a transient
+        if finished(log) != n + session.level_ops(su.cell, su.part):
+            raise YocinError(f"{where}: {finished(log) - session.level_ops(su.cell, su.part)} transients finished "
+                             f"in its log, the plan counts {n}")
         t = session_times(log, where)
         ov, share = overhead(wall, t["load"], t["analysis"])
         rows.append(dict(cell=cell, wall=wall, n=n, cpu=cpu1 - cpu0, rss=rss, ov=ov, share=share, **t))
@@ -293,8 +295,9 @@ def groups_run(args, nom: dict) -> dict:
             where = f"{cell}/{name}"
             log = (folders.run_dir(corner, cell, JOB_GROUPS, name) / "session.log").read_text()
             n = session.transients(su.steps)
-            if finished(log) != n:
-                raise YocinError(f"{where}: {finished(log)} transients finished in its log, the plan counts {n}")
+            ops = session.level_ops(su.cell, name)
+            if finished(log) != n + ops:
+                raise YocinError(f"{where}: {finished(log) - ops} transients finished in its log, the plan counts {n}")
             use = res["usage"][name]
             parts.append(dict(cell=cell, part=name, n=n, cpu=use["cpu_s"], rss=use["rss_mb"], start=use["start"] - t0,
                               end=use["end"] - t0, wall=use["end"] - use["start"], **session_times(log, where)))

@@ -542,6 +542,12 @@ def level_pins(cell, part: str) -> list[str]:
     return list(cell.inputs) if part in ("", LINE) else [p for p in cell.inputs if p in part.split("+")]
 
 
+def level_ops(cell, part: str) -> int:
+    """The operating points a job's level check runs: one a pin of its scope, side state and pin level."""
+    from yocin import cells as cellmod
+    return sum(2 * len(cellmod.side_states(cell, p)) for p in level_pins(cell, part))
+
+
 def check_levels(cell, text: str, vdd: float, pins: list[str]) -> None:
     """Every output in every side state of each pin, with the pin at 0 and at 1, must sit within RAIL of vdd of
     the level the cells file's function gives: a state where the netlist disagrees fails, naming pin, state,
