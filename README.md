@@ -28,15 +28,20 @@ Liberty and judges it.
 ## What is built
 
 - All eight netlists, by Magic's C-only extraction of the kit layouts.
-- inv_1, nand2_1, nand4_1 and a221oi_2 at tt_025C_1v80, with pin capacitance rise, fall and Miller in every
-  side-input state, capacitance tables, NLDM tables, Liberty, and logical effort g, p and tau with its two
-  second simulations (the FO4 inv_1 chain, and a221oi_2 driving copies of its own A1).
+- inv_1, nand2_1, nand4_1, a221oi_2, mux2i_1 and fa_1 at tt_025C_1v80, with pin capacitance rise, fall and
+  Miller in every side-input state, capacitance tables, NLDM tables, Liberty, and logical effort g, p and tau
+  with its two second simulations (the FO4 inv_1 chain, and a221oi_2 driving copies of its own A1). The arc
+  types are combinational positive_unate and negative_unate, and the non-unate pair of mux2i_1's select pin S
+  and of fa_1's SUM from every input. fa_1 is the first cell with two outputs and inner stages.
 - The held-out capacitance check and the kit capacitance median.
 - The STA chains, OpenSTA's path delays and loads against ngspice on inv_1 -> nand2_1 -> inv_1, inv_1 ->
   nand4_1 -> a221oi_2, and inv_1 -> mux2i_1 (S) -> inv_1 tied in a state of each sense. Five more chains, with
   a221oi_2 tied in each state of A1 and in C1's fastest and slowest, run by hand and are not gated.
-- State-dependent timing groups (`when`, `sdf_cond`) for a221oi_2's arcs.
-- The bench (R5), with a baseline of the four cells at the 15 PVT points, four change sets with their verdicts,
+- State-dependent timing groups (`when`, `sdf_cond`) for every arc whose pin has more than one sensitising
+  state for its output, in a221oi_2, mux2i_1 and fa_1.
+- A check at the start of every session that each output sits at the level the cells file's function gives, in
+  every side state of each pin.
+- The bench (R5), with a baseline of the six cells at the 15 PVT points, four change sets with their verdicts,
   and the drift case.
 - Four planted faults.
 - Pin groups, side by side, longest job first. On the benchmark's 2.0 GHz machine they cut a221oi_2's critical
