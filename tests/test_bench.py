@@ -1,6 +1,4 @@
-"""Bench mode (architecture 5.11): the verdict and its thresholds, the worst delta, the baseline's scope and
-file, the change sets, the command line's refusals, the drift case (A5), the bench plan and deck, the figures
-of a real bench job (committed fixtures), the histogram and the count of unexpected verdicts."""
+"""Bench mode."""
 
 import csv
 import math
@@ -15,6 +13,9 @@ from yocin.waveform import Thresholds as EdgeThresholds
 from common import DATA, INV, near, nominal_result
 
 NAND2 = "sky130_fd_sc_hd__nand2_1"
+MUX = "sky130_fd_sc_hd__mux2i_1"
+FA = "sky130_fd_sc_hd__fa_1"
+A221 = "sky130_fd_sc_hd__a221oi_2"
 PT = "tt_025C_1v80"
 SS = "ss_025C_1v80"            # a process corner among the bench points
 COLD = "tt_n40C_1v80"          # a temperature among the bench points
@@ -32,7 +33,7 @@ FIG = {("C_nom", "rise"): 3.0, ("C_nom", "fall"): 3.25, ("C_sl", "rise"): 3.5, (
        ("Miller_sl", "rise"): 0.5, ("Miller_sl", "fall"): 0.625,
        ("g", "rise"): 1.0, ("g", "fall"): None, ("g", "mean"): 1.5625}
 # pins and points scaled by powers of two: unequal figures, the same exact arithmetic
-SCALE = {"A": 1.0, "B": 2.0}
+SCALE = {"A": 1.0, "B": 2.0, "A0": 4.0, "A1": 0.5, "S": 8.0, "CIN": 0.25}
 PSCALE = {PT: 1.0, SS: 2.0, COLD: 0.5}
 
 
@@ -42,7 +43,7 @@ def baseline(cell_names=(INV, NAND2), points=(PT,)) -> dict:
     for c in cell_names:
         for pin, edge, fig in bench.figure_keys(cells.get_cell(c)):
             for p in points:
-                v = FIG[(fig, edge)]
+                v = FIG[("g" if bench.is_g(fig) else fig, edge)]
                 rows[(c, pin, edge, fig, p)] = (bench.Row(None, NOTE, "test") if v is None
                                                 else bench.Row(v * SCALE[pin] * PSCALE[p], "", "test"))
     return rows
@@ -64,8 +65,8 @@ def moved(base: dict, moves: dict) -> dict:
 def basis(key) -> float:
     """The synthetic pin's C (mean of its C_nom rows) or |g|: what a delta is a share of."""
     cell, pin, edge, fig, p = key
-    if fig == "g":
-        return abs(FIG[(fig, edge)]) * SCALE[pin] * PSCALE[p]
+    if bench.is_g(fig):
+        return abs(FIG[("g", edge)]) * SCALE[pin] * PSCALE[p]
     return (FIG[("C_nom", "rise")] + FIG[("C_nom", "fall")]) / 2 * SCALE[pin] * PSCALE[p]
 
 
@@ -927,3 +928,300 @@ def test_exit_status_plain_and_for_signoff(shift, plain, figure, monkeypatch, ca
     if shift is not None:
         assert f"bench_unexpected_verdicts = {int(shift > 2)}" in out
     assert cli.main([*argv, "--figure"]) == figure
+
+
+# --- g rows per arc ----------------------------------------------------------------------------------------
+
+ARCS = (INV, NAND2, MUX, FA)   # inv_1, a pin with one arc, a pin with two (mux2i_1 S), pins with three (fa_1)
+FA_G = ("g@COUT/positive_unate", "g@SUM/positive_unate", "g@SUM/negative_unate")
+MUX_G = ("g@Y/positive_unate", "g@Y/negative_unate")
+
+
+def g_rows(cell) -> list[tuple[str, str, str]]:
+    return [k for k in bench.figure_keys(cells.get_cell(cell)) if bench.is_g(k[2])]
+
+
+@pytest.mark.parametrize("cell", [NAND2, "sky130_fd_sc_hd__nand4_1", A221])
+def test_a_pin_with_one_arc_keeps_the_figure_g(cell):
+    """The four cells' pins each have one arc: their g rows keep the name g, three a pin (rise, fall, mean)."""
+    c = cells.get_cell(cell)
+    assert g_rows(cell) == [(p, e, "g") for p in c.inputs for e in bench.G_EDGES]
+
+
+def test_mux2i_1_s_has_a_g_row_per_arc():
+    """mux2i_1: A0 and A1 keep g; S, non-unate, gets g@Y/positive_unate and g@Y/negative_unate, each on three edges."""
+    assert g_rows(MUX) == [("A0", e, "g") for e in bench.G_EDGES] + [("A1", e, "g") for e in bench.G_EDGES] + \
+           [("S", e, f) for f in MUX_G for e in bench.G_EDGES]
+
+
+def test_fa_1_pin_with_three_arcs_gives_three_rows_per_output_edge():
+    """fa_1: every input drives COUT (positive) and SUM (both senses), so three g figures a pin on each output
+    edge and no plain g; the C figures as for any switching pin."""
+    keys = bench.figure_keys(cells.get_cell(FA))
+    for pin in ("A", "B", "CIN"):
+        mine = [k for k in keys if k[0] == pin]
+        assert mine[:6] == [(pin, e, f) for f in bench.CAP_FIGURES for e in bench.IN_EDGES]
+        assert mine[6:] == [(pin, e, f) for f in FA_G for e in bench.G_EDGES]
+        for e in bench.G_EDGES:
+            assert [k[2] for k in mine if k[1] == e and bench.is_g(k[2])] == list(FA_G)
+    assert not [k for k in keys if k[2] == "g"]
+
+
+@pytest.mark.parametrize("name, want", [("g", True), ("g@SUM/negative_unate", True), ("C_nom", False),
+                                        ("Miller_sl", False), ("gain", False), ("G@SUM/negative_unate", False)])
+def test_is_g(name, want):
+    assert bench.is_g(name) is want
+
+
+def fits(b_rise, b_fall, residual=0.01):
+    from yocin.effort import Fit
+    return {"rise": Fit(2e-12, b_rise, residual, 6), "fall": Fit(3e-12, b_fall, 0.01, 6),
+            "mean": Fit(2.5e-12, (b_rise + b_fall) / 2, 0.01, 6)}
+
+
+INV_FITS = fits(4e-12, 2e-12)
+
+
+def effort_arcs(cell, skip=(), extra=(), residual=None):
+    """Synthetic effort arcs of a cell, one per (pin, output, sense), each arc's slopes its own: the n-th arc's
+    b is (n + 1) x tau on output rise and (n + 2) x tau on fall. residual: (arc, residual of its rise fit)."""
+    arcs = [(a.related_pin, a.output, a.timing_sense) for a in cells.arcs(cells.get_cell(cell))]
+    out = []
+    for n, (p, o, s) in enumerate([a for a in arcs if a not in skip] + list(extra)):
+        r = residual[1] if residual and residual[0] == (p, o, s) else 0.01
+        out.append(dict(cell=cell, pin=p, output=o, sense=s, fits=fits((n + 1) * 4e-12, (n + 2) * 2e-12, r)))
+    return out
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_g_figures_name_each_arc_and_take_its_own_fit(order):
+    """fa_1 and mux2i_1 arcs in either order: each arc's g under its own name, b(arc) / b(inv_1) per edge."""
+    arcs = {INV: [dict(cell=INV, pin="A", output="Y", sense="negative_unate", fits=INV_FITS)],
+            FA: effort_arcs(FA)[::order], MUX: effort_arcs(MUX)[::order], NAND2: effort_arcs(NAND2)[::order]}
+    g = bench.g_figures(arcs)
+    assert {k[:4] for k in g} == {(c, *k) for c in (FA, MUX, NAND2) for k in g_rows(c)}
+    for cell in (FA, MUX, NAND2):
+        for a in arcs[cell]:
+            name = bench.g_names(cells.get_cell(cell))[(a["pin"], a["output"], a["sense"])]
+            f = a["fits"]
+            assert g[(cell, a["pin"], "rise", name)] == (near(f["rise"].b / 4e-12), "")
+            assert g[(cell, a["pin"], "fall", name)] == (near(f["fall"].b / 2e-12), "")
+            assert g[(cell, a["pin"], "mean", name)] == (near(f["mean"].b / 3e-12), "")
+    assert g[(FA, "A", "rise", "g@SUM/negative_unate")] == (near(5.0), "")     # fa_1's fifth arc
+    assert g[(MUX, "S", "fall", "g@Y/negative_unate")] == (near(5.0), "")      # mux2i_1's fourth arc
+
+
+def test_g_of_one_arc_not_written_leaves_the_pins_other_arcs():
+    """fa_1 A->SUM negative_unate's rise fit over 5 %: that figure's rise alone is not written, with effort's
+    reason; the same pin's other arcs, and the arc's own fall and mean, are."""
+    arcs = {INV: [dict(cell=INV, pin="A", output="Y", sense="negative_unate", fits=INV_FITS)],
+            FA: effort_arcs(FA, residual=(("A", "SUM", "negative_unate"), 0.06))}
+    g = bench.g_figures(arcs)
+    missing = {k for k, (v, _) in g.items() if v is None}
+    assert missing == {(FA, "A", "rise", "g@SUM/negative_unate")}
+    assert g[(FA, "A", "rise", "g@SUM/negative_unate")][1] == "not written: rise fit: residual 6.00% over 5%"
+
+
+@pytest.mark.parametrize("skip, extra, at", [
+    ((("A", "SUM", "negative_unate"),), (), "A->SUM negative_unate"),
+    ((), (("CIN", "COUT", "negative_unate"),), "CIN->COUT negative_unate"),
+    ((("B", "SUM", "positive_unate"),), (("B", "SUM", "non_unate"),), "B->SUM non_unate"),
+])
+def test_g_figures_effort_arcs_other_than_the_cells_fail(skip, extra, at):
+    """An effort arc missing, one the cell lacks, or one under another sense: an error naming it."""
+    arcs = {INV: [dict(cell=INV, pin="A", output="Y", sense="negative_unate", fits=INV_FITS)],
+            FA: effort_arcs(FA, skip, extra)}
+    with pytest.raises(YocinError, match=re.escape(f"{FA}: the effort arcs differ from the cell's at {at}")):
+        bench.g_figures(arcs)
+
+
+def test_baseline_of_arcs_round_trips_in_row_order(tmp_path):
+    """Rows of the four cells in either insertion order: the same text, fa_1 A's g figures in arc order after its C
+    figures, each on rise, fall, mean; read back equal."""
+    rows = baseline(cell_names=ARCS, points=(PT, SS))
+    text = bench.baseline_text(rows, HEADER)
+    assert bench.baseline_text(dict(reversed(list(rows.items()))), HEADER) == text
+    assert bench.read_baseline(write(tmp_path, text.splitlines())) == rows
+    fa_a = [ln.split(",")[2:4] for ln in text.splitlines() if ln.startswith(f"{FA},A,") and ln.split(",")[4] == PT]
+    assert fa_a == [[e, f] for f in bench.CAP_FIGURES for e in bench.IN_EDGES] + \
+           [[e, f] for f in FA_G for e in bench.G_EDGES]
+    pins = [ln.split(",")[1] for ln in text.splitlines() if ln.startswith(f"{FA},") and ln.split(",")[4] == PT]
+    assert list(dict.fromkeys(pins)) == ["A", "B", "CIN"]
+    assert f"{FA},A,fall,g@SUM/negative_unate,{PT},,{NOTE},test" in text.splitlines()
+
+
+ARC_GARBLED = {
+    "g on a pin with three arcs": ((FA, "A", "rise", "g@SUM/negative_unate"), "g", FA),
+    "g on a pin with two arcs": ((MUX, "S", "mean", "g@Y/positive_unate"), "g", MUX),
+    "an arc name on a pin with one arc": ((NAND2, "A", "rise", "g"), "g@Y/negative_unate", NAND2),
+    "an arc name on mux2i_1 A0": ((MUX, "A0", "rise", "g"), "g@Y/negative_unate", MUX),
+    "a sense the arc lacks": ((FA, "A", "rise", "g@COUT/positive_unate"), "g@COUT/negative_unate", FA),
+    "non_unate": ((FA, "B", "mean", "g@SUM/positive_unate"), "g@SUM/non_unate", FA),
+    "an output the cell lacks": ((FA, "A", "rise", "g@SUM/positive_unate"), "g@Y/positive_unate", FA),
+    "no sense": ((FA, "CIN", "rise", "g@SUM/positive_unate"), "g@SUM", FA),
+    "capital G": ((FA, "A", "rise", "g@SUM/negative_unate"), "G@SUM/negative_unate", FA),
+    "a trailing space": ((FA, "A", "rise", "g@SUM/negative_unate"), "g@SUM/negative_unate ", FA),
+    "output in lower case": ((FA, "A", "rise", "g@SUM/negative_unate"), "g@sum/negative_unate", FA),
+    "a C figure per arc": ((FA, "A", "rise", "C_sl"), "C_sl@SUM/negative_unate", FA),
+}
+
+
+@pytest.mark.parametrize("case", list(ARC_GARBLED))
+def test_read_baseline_unknown_figure_name_fails(tmp_path, case):
+    """A row whose figure name is not one the cell's pin makes fails, naming the line, the row and the cell."""
+    key, name, cell = ARC_GARBLED[case]
+    lines = bench.baseline_text(baseline(cell_names=ARCS), HEADER).splitlines()
+    n = edit(key, figure=name)(lines)
+    msg = f"line {n}: {key[1]} {key[2]} {name} is not a bench figure of {cell}"
+    with pytest.raises(YocinError, match=re.escape(msg)):
+        bench.read_baseline(write(tmp_path, lines))
+
+
+@pytest.mark.parametrize("field, msg", [
+    (dict(note="fit missed"), "no value, and not a g that effort does not write"),
+    (dict(value="1.0"), f"value '1.0' with note '{NOTE}'"),
+])
+def test_read_baseline_arc_g_empty_rule_is_gs(tmp_path, field, msg):
+    """An empty g@ row reads only with effort's not-written note; a value with that note fails, as for g."""
+    key = (FA, "B", "fall", "g@SUM/positive_unate")
+    lines = bench.baseline_text(baseline(cell_names=ARCS), HEADER).splitlines()
+    n = edit(key, **field)(lines)
+    with pytest.raises(YocinError, match=re.escape(f"line {n}: {msg}")):
+        bench.read_baseline(write(tmp_path, lines))
+
+
+ARC_CASES = [(FA, "CIN", "mean", "g@SUM/negative_unate"), (FA, "A", "rise", "g@COUT/positive_unate"),
+             (MUX, "S", "mean", "g@Y/positive_unate"), (MUX, "A0", "rise", "g")]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("factor, flagged", [(1.001, True), (0.999, False)])
+@pytest.mark.parametrize("key4", ARC_CASES, ids=lambda k: " ".join(k[1:]) + " " + bench.short(k[0]))
+def test_arc_g_just_past_the_g_threshold_flags_just_inside_passes(key4, factor, flagged, sign):
+    """A g@ figure moved 3.003 % or 2.997 % of its |g|, up and down: the g threshold, the FLAG line names the arc."""
+    key = (*key4, PT)
+    base = baseline(cell_names=ARCS)
+    ds = by_key(compare(base, moved(base, {key: sign * factor * THR.g_pct / 100 * basis(key)}), cell_names=ARCS))
+    d = ds[key]
+    assert d.limit_pct == THR.g_pct and d.basis == near(basis(key))
+    assert d.pct == near(sign * factor * THR.g_pct)
+    assert [k for k, x in ds.items() if x.flagged] == ([key] if flagged else [])
+    want = [f"FLAG {bench.short(key[0])}/{key[1]} {key[2]} {key[3]} {PT} "] if flagged else ["PASS"]
+    assert [ln[:len(want[0])] for ln in bench.verdict(list(ds.values()))] == want
+
+
+def test_flag_line_of_an_arc():
+    """fa_1 A's SUM negative_unate g on the edge mean, 1.5625 -> 1.625: +4.00 % of its |g|."""
+    key = (FA, "A", "mean", "g@SUM/negative_unate", PT)
+    base = baseline(cell_names=ARCS)
+    (d,) = [d for d in compare(base, moved(base, {key: 0.0625}), cell_names=ARCS) if d.flagged]
+    assert bench.flag_line(d) == "FLAG fa_1/A mean g@SUM/negative_unate tt_025C_1v80 1.5625 -> 1.6250 (+4.00 %)"
+
+
+SUM_P = (FA, "A", "mean", "g@SUM/positive_unate", PT)
+SUM_N = (FA, "A", "mean", "g@SUM/negative_unate", PT)
+
+
+@pytest.mark.parametrize("moves, want", [({SUM_P: 2.0, SUM_N: 2.5}, SUM_N), ({SUM_P: 2.5, SUM_N: 2.0}, SUM_P)])
+def test_worst_of_two_arcs_of_one_pin_in_either_order(moves, want):
+    """Two arcs of fa_1 A moved unequally, the larger first or last: the larger is the worst, given in row order
+    and reversed."""
+    base = baseline(cell_names=ARCS)
+    ds = compare(base, moved(base, {k: pct / 100 * basis(k) for k, pct in moves.items()}), cell_names=ARCS)
+    assert bench.worst(ds).key == want and bench.worst(ds[::-1]).key == want
+
+
+@pytest.mark.parametrize("moves, want", [((1.0, -2.5), "-2.500"), ((-2.5, 1.0), "-2.500"), ((2.5, -1.0), "+2.500")])
+def test_pin_table_has_a_row_per_arc_with_its_worst_over_the_points(moves, want):
+    """fa_1 A: a row of its C figures, then a row per arc labelled with its figure; fa_1 A->SUM negative_unate
+    moved at two points, the larger |delta| first or last: its row's g mean is that delta, signed."""
+    pts = (PT, SS)
+    base = baseline(cell_names=ARCS, points=pts)
+    keys = [(FA, "A", "mean", "g@SUM/negative_unate", p) for p in pts]
+    ds = compare(base, moved(base, {k: m / 100 * basis(k) for k, m in zip(keys, moves)}), cell_names=ARCS,
+                 points=pts)
+    head, rows = bench.pin_table(ds)
+    labels = [r[0] for r in rows]
+    assert labels[labels.index("fa_1/A"):labels.index("fa_1/B")] == \
+           ["fa_1/A", *(f"fa_1/A {f}" for f in FA_G)]
+    assert labels[labels.index("mux2i_1/A0"):labels.index("fa_1/A")] == \
+           ["mux2i_1/A0", "mux2i_1/A1", "mux2i_1/S", *(f"mux2i_1/S {f}" for f in MUX_G)]
+    row = {r[0]: dict(zip(head, r)) for r in rows}
+    assert row["fa_1/A g@SUM/negative_unate"]["g mean"] == want
+    assert row["fa_1/A g@SUM/negative_unate"]["C_nom rise"] == ""
+    assert row["fa_1/A g@SUM/negative_unate"]["points"] == "2"
+    assert row["fa_1/A g@SUM/positive_unate"]["g mean"] == "+0.000"
+    assert row["fa_1/A"]["C_sl fall"] == "+0.000" and row["fa_1/A"]["g mean"] == ""
+    assert row["mux2i_1/A0"]["g mean"] == "+0.000" and row["mux2i_1/A0"]["C_nom rise"] == "+0.000"
+
+
+def test_histogram_counts_arc_g_as_g():
+    """A g@ delta lands in the g column, a C delta in the C column, the plain g too."""
+    ds = [pct_delta(0.2, fig="g@SUM/negative_unate", edge="mean"), pct_delta(0.2, fig="g", edge="rise"),
+          pct_delta(0.2, fig="C_sl")]
+    (row,) = [h for h in bench.histogram(ds) if h[0] == "[0.1, 0.5)"]
+    assert row[1:] == (1, 2)
+    assert "g = g and g@<output>/<sense>" in bench.histogram_text(ds, THR)[0]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_moves_arc_g_by_the_g_threshold(sign):
+    """The drift case moves every written g@ figure by 3.1 % of its |g|, so each is flagged; short of it, none."""
+    base = baseline(cell_names=ARCS, points=(PT, SS))
+    ds = compare(base, bench.drifted(base, SS, sign, bench.DRIFT_STEP_PCT, THR), cell_names=ARCS, points=(PT, SS))
+    arc = [d for d in ds if d.key[4] == SS and d.key[3].startswith("g@") and d.compared]
+    assert len(arc) == 2 * (3 * 3 + 2)            # rise and mean written; fa_1 3 pins x 3 arcs, mux2i_1 S 2 arcs
+    assert all(d.flagged and d.pct == near(sign * (THR.g_pct + bench.DRIFT_STEP_PCT)) for d in arc)
+    assert bench.drift_case(base, SS, THR) == AS_EXPECTED(SS)
+
+
+def test_report_names_arc_figures():
+    """The report's definitions name g@<output>/<sense>; a flagged arc's FLAG line and worst line name it."""
+    key = (FA, "B", "mean", "g@COUT/positive_unate", PT)
+    base = baseline(cell_names=ARCS)
+    cs = bench.ChangeSet("rerun", "a test", "trap", 1e-4, (PT,), "pass")
+    o = bench.Outcome(cs, [PT], compare(base, moved(base, {key: 0.05 * basis(key)}), cell_names=ARCS))
+    text = bench.report([o], THR, "test", None)
+    assert "g@<output>/<sense>, one per arc, on a pin with more than one arc" in text
+    assert "FLAG fa_1/B mean g@COUT/positive_unate tt_025C_1v80 " in text
+    assert "worst: fa_1/B mean g@COUT/positive_unate tt_025C_1v80 +5.000 %" in text
+    assert "| fa_1/B g@COUT/positive_unate |" in text
+
+
+# --- the rise_fall_swap fault -------------------------------------------------------------------------------
+
+def test_rise_fall_swap_flags_a221oi_2_c1_on_the_committed_baseline():
+    """The fault's rerun: the committed tt rows with a221oi_2 C1's C_nom, C_sl and Miller_sl swapped between rise
+    and fall, as the fault's patch swaps them. Both C_nom rows (a split of 19 % of the pin's C) are flagged, and nothing
+    outside C1's C figures, so the rerun's verdict (expected pass) differs and bench_unexpected_verdicts is 1."""
+    base = bench.read_baseline()
+    cells_ = sorted({k[0] for k in base if k[4] == PT})
+    rerun = {k: (r.value, r.note) for k, r in base.items() if k[4] == PT}
+    for f in bench.CAP_FIGURES:
+        rise, fall = (A221, "C1", "rise", f, PT), (A221, "C1", "fall", f, PT)
+        rerun[rise], rerun[fall] = rerun[fall], rerun[rise]
+    ds = bench.compare(base, rerun, cells_, [PT], bench.load_thresholds())
+    flagged = {d.key for d in ds if d.flagged}
+    assert {(A221, "C1", e, "C_nom", PT) for e in bench.IN_EDGES} <= flagged
+    assert flagged <= {(A221, "C1", e, f, PT) for f in bench.CAP_FIGURES for e in bench.IN_EDGES}
+    cs = bench.load_changesets()["rerun"]
+    assert bench.unexpected([bench.Outcome(cs, [PT], ds)]) == 1
+
+
+def test_rise_fall_swap_patch_lands_in_cap_figures(tmp_path):
+    """The patch applies to the tree's bench.py without fuzz, and its swap sits in cap_figures before the return."""
+    import ast
+    import shutil
+    import subprocess
+    from yocin import ROOT
+    (tmp_path / "src" / "yocin").mkdir(parents=True)
+    shutil.copy(ROOT / "src" / "yocin" / "bench.py", tmp_path / "src" / "yocin" / "bench.py")
+    patch = ROOT / "tests" / "faults" / "rise_fall_swap.patch"
+    r = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert r.returncode == 0 and "fuzz" not in r.stdout and "FAILED" not in r.stdout, r.stdout + r.stderr
+    tree = ast.parse((tmp_path / "src" / "yocin" / "bench.py").read_text())
+    (fn,) = [n for n in tree.body if isinstance(n, ast.FunctionDef) and n.name == "cap_figures"]
+    body = [ast.unparse(s) for s in fn.body]
+    (at,) = [i for i, s in enumerate(body) if s.startswith(f"if su.cell.name == '{A221}'")]
+    assert at == len(body) - 2 and body[-1] == "return out"
+    assert "out['C1', 'rise', f], out['C1', 'fall', f] = (out['C1', 'fall', f], out['C1', 'rise', f])" in body[at]

@@ -1,27 +1,4 @@
-"""Bench mode (architecture 5.11, R5): the input load watched across PVT points, change sets and model drops.
-
-A bench job is a short session of one cell at one PVT point with one change set's numerics: the session
-deck (decks/session.sp.j2) in plan "bench", reading the point's nominal job (made with the reference
-numerics, so every change set measures at the same nominal point). Run folder
-build/runs/bench/<change set>/<point>/<cell>/, result build/results/bench/<change set>/<point>/<cell>.json
-with the fingerprint of its deck (numerics and nominal point included), netlist, models and ngspice:
-`--resume` takes a stored result only when that matches, so no change set or model drop takes another's.
-
-Figures, per cell, pin and PVT point (one row each in bench/baseline.csv):
-- C_nom, by input edge: C at the nominal point (slew_nom of the edge, load_nom), the mean of C(switching)
-  over the sensitising side states (pincap.nominal_mean; Liberty's rise/fall_capacitance);
-- C_sl and Miller_sl, by input edge, switching pins: C(switching) and C(switching) - C(held) at the
-  slow-light point, the capacitance grid's largest slew and smallest load, in the sensitising state of the
-  largest C at the nominal point (the table's state);
-- g, by output edge (rise, fall, mean; effort's g_rise, g_fall, g), switching pins: b(gate) / b(inv_1) of
-  the slowest sensitising state's sweep (yocin.effort), inv_1 from its bench job of the same change set and
-  point; "not written", with effort's reason, where effort writes no figure (a fit over 5 % or of too few
-  points, the gate's or inv_1's). inv_1 has no g row: it is the reference, g = 1 by definition.
-C figures in fF, g without unit. Verdict (bench/thresholds.toml, locked): a C_nom, C_sl or Miller_sl figure
-is flagged when |value - baseline| > cap_pct % of the pin's baseline capacitance at that point (Liberty's
-capacitance: the mean of its two C_nom rows); a g when |value - baseline| > g_pct % of |baseline g|, or
-when one side is written and the other is not. The delta in a FLAG line is in percent of that basis.
-"""
+"""Bench jobs, baseline and verdicts."""
 
 from __future__ import annotations
 
@@ -46,8 +23,7 @@ THRESHOLDS = BENCH_DIR / "thresholds.toml"
 LIB_CORNER = "tt_025C_1v80"           # the built cells: those with a Liberty in lib/<LIB_CORNER>
 BASELINE_SET = "baseline"             # the job name of the baseline's own runs (reference numerics)
 CAP_FIGURES = ("C_nom", "C_sl", "Miller_sl")
-G = "g"
-FIGURES = (*CAP_FIGURES, G)
+G = "g"                               # a pin with one arc; each arc of a pin with more: g@<output>/<sense>
 IN_EDGES = ("rise", "fall")           # C figures: the input edge (rise_capacitance: input rising)
 G_EDGES = ("rise", "fall", "mean")    # g: the output edge, as effort's g_rise, g_fall and g
 COLUMNS = ("cell", "pin", "edge", "figure", "point", "value", "note", "run")
@@ -168,17 +144,44 @@ def built_cells() -> list[str]:
 
 # --- the figures a bench job makes -------------------------------------------------------------------------
 
+def is_g(figure: str) -> bool:
+    return figure == G or figure.startswith(f"{G}@")
+
+
+def g_names(cell) -> dict[tuple[str, str, str], str]:
+    """The g figure of each combinational arc (pin, output, timing_sense) of a switching pin, in the cells
+    file's arc order: g where the pin has one arc, g@<output>/<sense> where it has more. inv_1 has none."""
+    from yocin import cells as cellmod
+    from yocin.effort import INV
+    if cell.name == INV:
+        return {}
+    arcs = [(a.related_pin, a.output, a.timing_sense) for a in cellmod.arcs(cell)
+            if a.timing_type == "combinational" and cell.pin_class[a.related_pin] == "switching"]
+    # name each arc by the count of its pin's arcs
+    per_pin = {p: sum(1 for a in arcs if a[0] == p) for p, _, _ in arcs}
+    return {(p, o, s): G if per_pin[p] == 1 else f"{G}@{o}/{s}" for p, o, s in arcs}
+
+
 def figure_keys(cell) -> list[tuple[str, str, str]]:
     """(pin, edge, figure) of every figure the bench makes of a cell, in row order."""
-    from yocin.effort import INV
+    g = g_names(cell)
     out = []
     for pin in cell.inputs:
         switching = cell.pin_class[pin] == "switching"
-        for f in FIGURES:
-            if f != "C_nom" and not switching or f == G and cell.name == INV:
-                continue
-            out += [(pin, e, f) for e in (G_EDGES if f == G else IN_EDGES)]
+        for f in CAP_FIGURES:
+            if f == "C_nom" or switching:
+                out += [(pin, e, f) for e in IN_EDGES]
+        for (p, _, _), f in g.items():
+            if p == pin:
+                out += [(pin, e, f) for e in G_EDGES]
     return out
+
+
+@functools.lru_cache(maxsize=None)
+def _planned(cell_name: str) -> tuple[tuple[str, str, str], ...]:
+    """figure_keys of a cell of the cells file, by name (the baseline's reader and its row order ask per row)."""
+    from yocin import cells as cellmod
+    return tuple(figure_keys(cellmod.get_cell(cell_name)))
 
 
 def cap_figures(su, res: dict) -> dict[tuple[str, str, str], float]:
@@ -226,9 +229,10 @@ def effort_arcs(su, res: dict, caps: dict[tuple[str, str, str], float]) -> list[
 
 
 def g_figures(arcs_by_cell: dict[str, list[dict]]) -> dict[tuple[str, str, str, str], tuple[float | None, str]]:
-    """g by (cell, pin, output edge, "g"): (value, "") or (None, why it is not written), as yocin effort
-    writes it, with tau from inv_1's arc."""
-    from yocin import effort
+    """g by (cell, pin, output edge, figure): (value, "") or (None, why it is not written), as yocin effort
+    writes it, with tau from inv_1's arc. The figure is g_names' for the effort arc; an effort arc the cell's
+    arcs lack, or the reverse, fails."""
+    from yocin import cells as cellmod, effort
     if effort.INV not in arcs_by_cell:
         raise YocinError(f"g needs the bench job of {effort.INV} (tau) at the same point and change set")
     (inv,) = arcs_by_cell[effort.INV]
@@ -236,16 +240,20 @@ def g_figures(arcs_by_cell: dict[str, list[dict]]) -> dict[tuple[str, str, str, 
     for cell, arcs in arcs_by_cell.items():
         if cell == effort.INV:
             continue
-        by_pin: dict = {}
+        # check the effort arcs against the cell's
+        names = g_names(cellmod.get_cell(cell))
+        have = {(a["pin"], a["output"], a["sense"]) for a in arcs}
+        if have != set(names):
+            odd = sorted(have ^ set(names))
+            raise YocinError(f"{cell}: the effort arcs differ from the cell's at {'->'.join(odd[0][:2])} "
+                             f"{odd[0][2]}")
         for a in arcs:
-            by_pin.setdefault(a["pin"], []).append(a)
-        for pin, pa in by_pin.items():
-            if len(pa) != 1:
-                raise YocinError(f"{cell}/{pin}: {len(pa)} arcs; a g row per arc is not built yet")
-            fig = effort.figures(inv["fits"], pa[0])
+            fig = effort.figures(inv["fits"], a)
+            name = names[(a["pin"], a["output"], a["sense"])]
             for e in G_EDGES:
                 k = G if e == "mean" else f"g_{e}"
-                out[(cell, pin, e, G)] = (fig[k], "") if k in fig else (None, f"{NOT_WRITTEN}: {fig['missing'][e][0]}")
+                out[(cell, a["pin"], e, name)] = (fig[k], "") if k in fig else \
+                    (None, f"{NOT_WRITTEN}: {fig['missing'][e][0]}")
     return out
 
 
@@ -257,7 +265,7 @@ def point_figures(setups: dict[str, object], results: dict[str, dict]) -> dict[t
     for cell, su in setups.items():
         caps = cap_figures(su, results[cell])
         out.update({(cell, *k): (v, "") for k, v in caps.items()})
-        if any(f == G for _, _, f in figure_keys(su.cell)) or cell == effort.INV:
+        if g_names(su.cell) or cell == effort.INV:
             arcs[cell] = effort_arcs(su, results[cell], caps)
     if arcs:
         out.update(g_figures(arcs))
@@ -378,12 +386,12 @@ def read_baseline(path: Path = BASELINE) -> dict[tuple, Row]:
             raise YocinError(f"{where}: unknown cell {r['cell']!r}")
         if r["point"] not in points:
             raise YocinError(f"{where}: {r['point']!r} is not a bench point")
-        if (r["pin"], r["edge"], r["figure"]) not in figure_keys(cell):
+        if (r["pin"], r["edge"], r["figure"]) not in _planned(cell.name):
             raise YocinError(f"{where}: {r['pin']} {r['edge']} {r['figure']} is not a bench figure of {r['cell']}")
         if not r["run"]:
             raise YocinError(f"{where}: no run")
         if r["value"] == "":
-            if r["figure"] != G or not r["note"].startswith(NOT_WRITTEN):
+            if not is_g(r["figure"]) or not r["note"].startswith(NOT_WRITTEN):
                 raise YocinError(f"{where}: no value, and not a g that effort does not write: {ln}")
             value = None
         else:
@@ -401,8 +409,8 @@ def read_baseline(path: Path = BASELINE) -> dict[tuple, Row]:
 
 
 def row_order(key: tuple) -> tuple:
-    """Rows in the order point, cell, pin, figure, edge (corners.toml's, the cells file's, FIGURES'); a name
-    none of them knows sorts last, so an error can name it."""
+    """Rows in the order point, cell, pin, figure, edge (corners.toml's, the cells file's, figure_keys'); a
+    name none of them knows sorts last, so an error can name it."""
     from yocin import cells as cellmod
 
     def at(seq, x) -> int:
@@ -410,8 +418,9 @@ def row_order(key: tuple) -> tuple:
     cells = cellmod.all_cells()
     cell, pin, edge, fig, point = key
     inputs = list(cells[cell].inputs) if cell in cells else []
-    return (at(bench_points(), point), at(list(cells), cell), at(inputs, pin), at(FIGURES, fig),
-            at(G_EDGES if fig == G else IN_EDGES, edge), key)
+    figures = list(dict.fromkeys(f for p, _, f in _planned(cell) if p == pin)) if cell in cells else []
+    return (at(bench_points(), point), at(list(cells), cell), at(inputs, pin), at(figures, fig),
+            at(G_EDGES if is_g(fig) else IN_EDGES, edge), key)
 
 
 def baseline_text(rows: dict[tuple, Row], header: list[str]) -> str:
@@ -434,11 +443,12 @@ def merge_baseline(old: dict[tuple, Row], new: dict[tuple, Row]) -> dict[tuple, 
 
 
 BASELINE_HEADER = [
-    "bench/baseline.csv: yocin's bench baseline (architecture 5.11); generated by `yocin bench --write-baseline`",
-    "(bench jobs with the reference numerics, trap and reltol 1e-4, at the rows' PVT points); do not edit.",
-    "One row per cell, pin, edge, figure and PVT point. C_nom, C_sl, Miller_sl in fF by input edge; g by output",
-    "edge (rise, fall, mean), no unit, empty with a note where yocin effort writes no figure. run: the commit",
-    "of the run that made the row (+uncommitted: with changes not committed then). Definitions: src/yocin/bench.py.",
+    "yocin's bench baseline, written by `yocin bench --write-baseline` with the reference numerics (trap, reltol",
+    "1e-4) at the rows' PVT points. Do not edit. One row per cell, pin, edge, figure and PVT point.",
+    "C_nom, C_sl and Miller_sl are in fF by input edge. g has no unit and goes by output edge (rise, fall, mean).",
+    "A pin with more than one arc has a figure g@<output>/<sense> per arc in place of g.",
+    "A g that yocin effort does not write is empty, with a note. run is the commit of the run that made the row",
+    "(+uncommitted when the tree had changes not committed). yocin's guide defines the figures (Definitions, Bench).",
 ]
 
 
@@ -504,7 +514,7 @@ def compare(baseline: dict[tuple, Row], measured: dict[tuple, tuple[float | None
         cell, pin, edge, fig, point = key
         b = baseline[key]
         v, note = measured[key]
-        if fig == G:
+        if is_g(fig):
             basis, lim = (abs(b.value) if b.value is not None else math.nan), thr.g_pct
         else:
             basis, lim = pin_capacitance(baseline, cell, pin, point), thr.cap_pct
@@ -545,22 +555,25 @@ HIST_EDGES = (-10.0, -5.0, -3.0, -2.0, -1.0, -0.5, -0.1, 0.1, 0.5, 1.0, 2.0, 3.0
 
 
 def pin_table(deltas: list[Delta]) -> tuple[list[str], list[list[str]]]:
-    """Per cell and pin, each figure's delta in % of its basis, the worst over the points (largest |delta|)."""
+    """Per cell and pin, each figure's delta in % of its basis, the worst over the points (largest |delta|).
+    A pin with more than one arc has its g figures in a row per arc, labelled with the figure's name."""
     head = ["cell/pin", *(f"{f} {e}" for f, e in COLS), "points"]
-    by_pin: dict = {}
+    by_row: dict = {}
     for d in deltas:
-        by_pin.setdefault((d.key[0], d.key[1]), []).append(d)
+        own = d.key[3] if is_g(d.key[3]) and d.key[3] != G else ""
+        by_row.setdefault((d.key[0], d.key[1], own), []).append(d)
     rows = []
-    for (cell, pin), ds in by_pin.items():
+    for (cell, pin, own), ds in by_row.items():
         cells = []
         for f, e in COLS:
-            mine = [d for d in ds if d.key[3] == f and d.key[2] == e]
+            mine = [d for d in ds if (is_g(d.key[3]) if f == G else d.key[3] == f) and d.key[2] == e]
             if not mine:
                 cells.append("")
                 continue
             w = worst(mine)
             cells.append("not written" if w is None else (f"{w.pct:+.3f}" if w.compared else flag_line(w).split("(")[-1][:-1]))
-        rows.append([f"{short(cell)}/{pin}", *cells, str(len({d.key[4] for d in ds}))])
+        label = f"{short(cell)}/{pin}" + (f" {own}" if own else "")
+        rows.append([label, *cells, str(len({d.key[4] for d in ds}))])
     return head, rows
 
 
@@ -571,8 +584,8 @@ def histogram(deltas: list[Delta]) -> list[tuple[str, int, int]]:
     out = []
     for lo, hi in zip(edges, edges[1:]):
         label = f"[{lo:g}, {hi:g})" if math.isfinite(lo) else f"(-inf, {hi:g})"
-        n = [sum(1 for d in deltas if d.compared and (d.key[3] == G) == is_g and lo <= d.pct < hi)
-             for is_g in (False, True)]
+        n = [sum(1 for d in deltas if d.compared and is_g(d.key[3]) == g and lo <= d.pct < hi)
+             for g in (False, True)]
         out.append((label, *n))
     return out
 
@@ -582,7 +595,7 @@ def histogram_text(deltas: list[Delta], thr: Thresholds) -> list[str]:
     top = max([c + g for _, c, g in hist] + [1])
     width = 40
     L = [f"deltas in % of the basis (C figures: the pin's C, threshold {thr.cap_pct:g} %; g: its baseline, "
-         f"threshold {thr.g_pct:g} %); C = C_nom, C_sl, Miller_sl, g = g; "
+         f"threshold {thr.g_pct:g} %); C = C_nom, C_sl, Miller_sl, g = g and g@<output>/<sense>; "
          f"{sum(1 for d in deltas if not d.compared)} not compared (not written)"]
     for label, c, g in hist:
         bar = "C" * round(width * c / top) + "g" * round(width * g / top)
@@ -602,7 +615,7 @@ def histogram_png(by_set: dict[str, list[Delta]], thr: Thresholds, path: Path) -
         c = [h[1] for h in hist]
         g = [h[2] for h in hist]
         ax.bar(xs, c, label="C_nom, C_sl, Miller_sl")
-        ax.bar(xs, g, bottom=c, label="g")
+        ax.bar(xs, g, bottom=c, label="g, g@<output>/<sense>")
         ax.set_xticks(list(xs), [h[0] for h in hist], rotation=45, fontsize=7)
         ax.set_title(f"{name}: deltas in % of their basis (C threshold {thr.cap_pct:g} %, g {thr.g_pct:g} %)",
                      fontsize=9)
@@ -663,7 +676,8 @@ def report(outcomes: list[Outcome], thr: Thresholds, run: str, png: Path | None,
            listed: set[str] = frozenset()) -> str:
     L = ["# yocin bench", "", f"Run: {run}. Generated by `yocin bench`; do not edit.", "",
          "Figures and thresholds as the README defines them (Definitions, Bench): C_nom, "
-         "C_sl, Miller_sl by input edge, g by output edge; a C figure is flagged past "
+         "C_sl, Miller_sl by input edge, g by output edge (g@<output>/<sense>, one per arc, on a pin with more "
+         "than one arc); a C figure is flagged past "
          f"{thr.cap_pct:g} % of the pin's baseline capacitance at its point, a g past {thr.g_pct:g} % of its "
          "baseline. Deltas below are in percent of that basis.", ""]
     for o in outcomes:
@@ -712,7 +726,7 @@ def drifted(baseline: dict[tuple, Row], point: str, sign: int, margin_pct: float
         cell, pin, edge, fig, p = key
         v = r.value
         if p == point and v is not None:
-            if fig == G:
+            if is_g(fig):
                 v += sign * (thr.g_pct + margin_pct) / 100 * abs(r.value)
             else:
                 v += sign * (thr.cap_pct + margin_pct) / 100 * pin_capacitance(baseline, cell, pin, p)

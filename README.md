@@ -131,6 +131,7 @@ Your results go to build/.
 | build/results/nominal/<corner>.json | The nominal job's result. |
 | build/results/characterize/<corner>/<cell>/<part>.json | One part of a cell, with its deck's fingerprint. |
 | build/results/characterize/<corner>/<cell>.json | The cell's merge, with its groups and one fingerprint a part. |
+| build/runs/bench/<change set>/<point>/<cell>/ | One bench job's deck (session.sp) and its log. |
 | build/results/bench/<change set>/<point>/<cell>.json | One bench job, with the fingerprint of its deck (numerics and nominal point included), netlist, models and ngspice. |
 
 ## Other commands
@@ -396,7 +397,13 @@ every change set measures at the same nominal point.
 | C_nom | rise, fall | Liberty's rise/fall_capacitance. |
 | C_sl | rise, fall | C in the table state at the slow-light point. |
 | Miller_sl | rise, fall | Miller in the table state at the slow-light point. |
-| g | output rise, fall, mean | A value on every output edge for every switching pin except inv_1, the reference. "not written" only where yocin effort writes no figure. |
+| g | output rise, fall, mean | b(gate) / tau in the slowest sensitising state, tau from inv_1's bench job of the same change set and point. A value on every output edge for every switching pin except inv_1, the reference. "not written" only where yocin effort writes no figure. |
+| g@<output>/<sense> | output rise, fall, mean | The g of one arc, in the slowest state of its own sense. It stands in place of g on a pin with more than one arc. |
+
+A pin with one arc keeps the figure g. mux2i_1 S is non-unate, so it has two figures, g@Y/positive_unate and
+g@Y/negative_unate. Each input of fa_1 drives COUT and both senses of SUM, so it has three,
+g@COUT/positive_unate, g@SUM/positive_unate and g@SUM/negative_unate, each on three output edges. The delta
+table gives such a pin a row of its C figures and then a row per arc, named by its figure.
 
 At tt_025C_1v80 with the reference numerics the figures equal the committed cap.json and the effort report.
 
@@ -409,7 +416,8 @@ At tt_025C_1v80 with the reference numerics the figures equal the committed cap.
 
 The verdict is taken against the locked bench/thresholds.toml. A C figure is flagged when |delta| > 2 % of the
 pin's baseline capacitance at its point, the mean of its C_nom rows. A g is flagged when |delta| > 3 % of its
-baseline, or when it is written on one side only. Each flag prints one line.
+baseline, or when it is written on one side only. The same holds for every g@ figure. Each flag prints one
+line.
 
     FLAG <cell>/<pin> <edge> <figure> <point> <baseline> -> <value> (<delta in % of that basis>)
 
