@@ -656,7 +656,7 @@ def test_bench_job_fingerprint_follows_the_numerics():
 
 # --- a real bench job: the committed fixtures -----------------------------------------------------------------
 
-FIXTURE = {c: DATA / f"bench_{bench.short(c)}_{PT}.txt" for c in (INV, NAND2)}
+FIXTURE = {c: DATA / f"bench_{bench.short(c)}_{PT}.txt" for c in (INV, NAND2, MUX, FA)}
 
 
 @pytest.fixture(scope="module")
@@ -1225,3 +1225,55 @@ def test_rise_fall_swap_patch_lands_in_cap_figures(tmp_path):
     (at,) = [i for i, s in enumerate(body) if s.startswith(f"if su.cell.name == '{A221}'")]
     assert at == len(body) - 2 and body[-1] == "return out"
     assert "out['C1', 'rise', f], out['C1', 'fall', f] = (out['C1', 'fall', f], out['C1', 'rise', f])" in body[at]
+
+
+# --- real bench jobs of pins with more than one arc: the committed fixtures ------------------------------------
+
+@pytest.fixture(scope="module")
+def real_arcs():
+    """Figures of the bench jobs of inv_1, mux2i_1 and fa_1 at tt_025C_1v80."""
+    setups, results = {}, {}
+    for c in (INV, MUX, FA):
+        su = jobs.setup(c, PT, nominal=nominal_result(), plan="bench", job="bench/rerun")
+        by_id, _ = session.parse(FIXTURE[c].read_text(), su.steps, c)
+        setups[c] = su
+        results[c] = {"fingerprint": su.fingerprint, "steps": {str(k): v for k, v in by_id.items()}}
+    return bench.point_figures(setups, results)
+
+
+def test_real_arc_figures_are_the_plans(real_arcs):
+    """Every figure figure_keys names for mux2i_1 and fa_1, nothing more: S two g figures, each fa_1 input three,
+    on every output edge."""
+    want = {(c, *k) for c in (INV, MUX, FA) for k in bench.figure_keys(cells.get_cell(c))}
+    assert set(real_arcs) == want
+    for pin in ("A", "B", "CIN"):
+        for e in bench.G_EDGES:
+            assert sorted(k[3] for k in real_arcs if k[:3] == (FA, pin, e) and bench.is_g(k[3])) == sorted(FA_G)
+    assert sorted(k[3] for k in real_arcs if k[:3] == (MUX, "S", "mean") and bench.is_g(k[3])) == sorted(MUX_G)
+
+
+def test_real_arc_g_lies_between_its_own_edges(real_arcs):
+    """Each written g figure is positive, and its edge mean lies between its own rise and fall (b and tau on the
+    mean are the edges' means, so g on the mean is their mediant): a figure that took another arc's edge shows."""
+    figs = {k: v for k, (v, _) in real_arcs.items() if bench.is_g(k[3])}
+    names = {k[:2] + k[3:] for k in figs}
+    assert len(names) == 2 + 2 + 9
+    for cell, pin, name in names:
+        r, f, m = (figs[(cell, pin, e, name)] for e in bench.G_EDGES)
+        assert None not in (r, f, m), (cell, pin, name)
+        assert r > 0 and f > 0 and min(r, f) <= m <= max(r, f), (cell, pin, name, r, f, m)
+
+
+def test_real_mux2i_1_s_arcs_differ(real_arcs):
+    """mux2i_1 S's positive_unate and negative_unate arcs are different paths: their g differ on every edge."""
+    for e in bench.G_EDGES:
+        pos, neg = (real_arcs[(MUX, "S", e, f)][0] for f in MUX_G)
+        assert abs(pos / neg - 1) > 1e-3, e
+
+
+def test_real_arc_figures_against_themselves_pass(real_arcs):
+    """The fixtures' figures as baseline and rerun: PASS, every figure compared, one row per figure in the text."""
+    base = {(*k, PT): bench.Row(v, note, "fixture") for k, (v, note) in real_arcs.items()}
+    ds = bench.compare(base, {(*k, PT): x for k, x in real_arcs.items()}, [INV, MUX, FA], [PT], THR)
+    assert bench.verdict(ds) == ["PASS"] and all(d.compared for d in ds)
+    assert len(bench.baseline_text(base, HEADER).splitlines()) == len(HEADER) + 1 + len(base)
