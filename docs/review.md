@@ -53,7 +53,7 @@ F9 is a score, recorded.
 
 | id | finding (short) | fix shown by | state |
 |---|---|---|---|
-| F6 | one table per arc (each point's slowest side state) is 24-36 % slow for a chain tied in a faster state; STA's min analysis slower than the circuit | each arc with more than one sensitising state keeps its default group and gets one group per state with `when` and `sdf_cond`, its own block-3 tables, no new simulation (`timing.build`, `liberty.render`): a state slowest at some points and not at others gets its own table while the default takes the slowest per point, in both orders (`test_timing.py::test_build_each_state_its_own_group_where_states_cross`); a state missing from a stored result fails naming cell, arc and state (`::test_build_state_missing_from_stored_result_names_cell_arc_state`, `::test_build_state_missing_from_the_steps_names_cell_arc_state`); `when` text = the state's literals (`test_liberty.py::test_when_and_sdf_cond_are_the_state_literals`); a state that does not sensitise fails the writer naming both (`::test_render_when_state_that_does_not_sensitise_fails_naming_both`). OpenSTA as installed (`test_sta_when.py`, three `when` groups): tied side inputs give that group's delay in max and min, free ones the slowest in max and the fastest in min; the output slew is merged over every group of the arc whatever the ties, a listed miss (`::test_tied_output_slew_is_that_states`, xfail). a221oi_2 has 20 state groups in lib/tt_025C_1v80; signoff's arcs judge each in its own state; C1-Y@A1&!A2&!B1&!B2 missed between grid points (-5.1 %) and is left out by its `brief:left-out:` row on `signoff/pending` (`::test_render_leaves_out_the_named_state_group_and_says_so`). Kit median 7.39 -> 8.27 % (kit report for tt_025C_1v80). Chains tied in each state: a221oi_2's stage within -7 to +3.5 % in max analysis (from up to +66 %), but their paths miss the 5 % max-analysis bound through the capacitance-range tops of the stages before it, with or without the groups (1.09 to 1.41): not in the bench, on `signoff/pending` as `brief:A3:tied-chains`; the issue stands blocked on it (chain report for the tied chains) | partly |
+| F6 | one table per arc (each point's slowest side state) is 24-36 % slow for a chain tied in a faster state; STA's min analysis slower than the circuit | each arc with more than one sensitising state keeps its default group and gets one group per state with `when` and `sdf_cond`, its own block-3 tables, no new simulation (`timing.build`, `liberty.render`): a state slowest at some points and not at others gets its own table while the default takes the slowest per point, in both orders (`test_timing.py::test_build_each_state_its_own_group_where_states_cross`); a state missing from a stored result fails naming cell, arc and state (`::test_build_state_missing_from_stored_result_names_cell_arc_state`, `::test_build_state_missing_from_the_steps_names_cell_arc_state`); `when` text = the state's literals (`test_liberty.py::test_when_and_sdf_cond_are_the_state_literals`); a state that does not sensitise fails the writer naming both (`::test_render_when_state_that_does_not_sensitise_fails_naming_both`). OpenSTA as installed (`test_sta_when.py`, three `when` groups): tied side inputs give that group's delay in max and min, free ones the slowest in max and the fastest in min; the output slew is merged over every group of the arc whatever the ties, a listed miss (`::test_tied_output_slew_is_that_states`, xfail). a221oi_2 has 20 state groups in lib/tt_025C_1v80; signoff's arcs judge each in its own state; C1-Y@A1&!A2&!B1&!B2 missed between grid points (-5.1 %) and is left out by its `brief:left-out:` row on `signoff/pending` (`::test_render_leaves_out_the_named_state_group_and_says_so`). Kit median 7.39 -> 8.27 % (kit report for tt_025C_1v80). A non-unate pin (mux2i_1 S, fa_1's inputs to SUM) has a default group per sense, each from its own sense's slowest state per point, and a `when` group per sensitising state with that state's sense, also where each sense has one state (`test_timing.py::test_build_non_unate_each_sense_its_default_group_from_its_own_states`, `::test_build_non_unate_each_state_group_has_its_states_sense`, `::test_build_non_unate_one_state_a_sense_still_gets_state_groups`); chains through mux2i_1 S tied in a state of each sense are in the gated bench, OpenSTA taking the tied state's group for the delay (`test_chain.py`; chain report for tt_025C_1v80 at 1716a36: path ratios 0.807 and 0.953); six cells pool to a kit median of 7.83 % (kit report for tt_025C_1v80, K8). Chains tied in each state: a221oi_2's stage within -7 to +3.5 % in max analysis (from up to +66 %), but their paths miss the 5 % max-analysis bound through the capacitance-range tops of the stages before it, with or without the groups (1.09 to 1.41): not in the bench, on `signoff/pending` as `brief:A3:tied-chains`; the issue stands blocked on it (chain report for the tied chains) | partly |
 | F7 | the chain deck measured at the transient's very end ("out of interval" at 150 ps) | the transient stops one maximum step past its last measured time, printed and checked by the post script (`test_chain.py::test_deck_runs_one_step_past_its_last_measure`, `::test_stop_one_step_past_the_last_measure_just_inside_and_just_past`, `::test_post_with_a_short_stop_fails`); the review's chain at 150 ps and 10 fF runs in ngspice and every figure reads, while the same deck stopped at its last measure fails (`::test_real_run_ends_one_step_past_its_last_measure`) | shown |
 | F8 | the effort sweep drives every h with one slew: inv_1's falling-output fit concave, no tau_fall | the nominal job runs inv_1 chains whose stages each drive h inputs, h = 1, 2, 3, 6 and 8 (`decks/fanout.sp.j2`), and stores the middle stage's input slew per edge with the deck's fingerprint; block 2 and the self-load decks drive each h at that slew, slew_nom at h = 4 (`test_nominal.py::test_fanout_parse_real_log`, `::test_effort_slews_take_slew_nom_at_fo4_and_each_chain_elsewhere`, `test_session.py::test_deck_drives_each_h_at_its_effort_slew`, `test_selfload.py::test_deck_drives_each_fan_out_at_its_effort_slew`); a sweep point at another h's or the other edge's slew fails (`test_effort.py::test_sweep_point_at_another_h_slew_fails`, `::test_sweep_point_with_the_other_edges_slew_fails`); a chain whose middle stage does not switch fails naming h and edge, on a real run with stage 3 held (`test_nominal.py::test_fanout_chain_whose_middle_stage_does_not_switch_fails`), and so does one whose stage slews differ by more than 1 %, just inside and just past on both edges and signs (`::test_fanout_stage_slews_must_agree`); a fit just past 5 % on either edge writes nothing of that edge (`test_effort.py::test_an_edge_fit_just_past_the_bound_writes_nothing_of_that_edge`); a factor of 2 in one edge's tau fails that edge of the FO4 check (`::test_fo4_check_fails_a_factor_of_two_in_one_edges_tau`). The chains' input edges have a second simulation of their own in `yocin effort`: the FO4 chain's stage input slew against the chains at h = 4, linear between h = 3 and 6, within 5 % per edge, where a factor of 2 on one edge and swapped edges fail (`::test_fanout_check_fails_a_factor_of_two_on_one_edge`, `::test_fanout_check_fails_swapped_edges`, `::test_fanout_check_against_a_hand_calculation`); at tt +0.58 % rise, +0.82 % fall (the effort report at 6e7606b). Measured (the effort report for tt_025C_1v80, at 3a25c8f): inv_1's output-fall residual 8.83 -> 0.19 %, a221oi_2 C1's 6.85 -> 0.45 %, every fit within 2.14 %; tau_rise 22.60 ps, tau_fall 16.16 ps; g and p on both edges for every input of the four cells; FO4 check -5.30 % rise, +1.24 % fall; a221oi_2 A1 self-load g -3.44 %, p -0.92 % on the fall. The FO4 chain's own falling stage edge (62.94 ps) is 4.22 % faster than slew_nom_fall (65.71 ps), the sweep's fall input at h = 4, and the output-rise fits show their largest residual there (+0.6 to +1.2 ps) | shown |
 | F9 | held-out score with new seeds 0.93 (a221oi_2 B1 rise Miller at the knee) | recorded; no change; re-drawn at each review | recorded |
