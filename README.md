@@ -64,8 +64,9 @@ You need two commands. Each does its own set-up.
 | `make bench` | The main job. Set-up, then the bench jobs of the built cells at tt_025C_1v80 with the four change sets against bench/baseline.csv. A verdict per change set. |
 | `make test` | Set-up, pytest, the kit capacitance median and the nominal job. Then, side by side, the characterisation again with logical effort and its second simulations, and the bench. Then signoff, with the chain bench and the bench's rerun. |
 
-`make bench` watches the input load. It runs a short session per cell and change set, about 4 min of ngspice
-for a221oi_2 and under 40 s for each of the others, with 16 jobs side by side on `--jobs` cores. It compares
+`make bench` watches the input load. It runs a short session per cell and change set, with 24 jobs side by side
+on `--jobs` cores. One job alone takes about 5 min of ngspice for fa_1, 3.3 min for a221oi_2 and under 40 s for
+each of the others. It compares
 each figure with its baseline row and prints per change set a per-pin delta table, a text histogram of the
 deltas and its verdict. It exits non-zero when a verdict differs from its change set's expectation, unless that
 miss stands on signoff/pending.
