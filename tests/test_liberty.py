@@ -291,3 +291,27 @@ def test_capacitance_notes_of_a_cell_of_two_outputs():
 
 def test_capacitance_notes_of_a_cell_of_one_output_are_none():
     assert liberty.capacitance_notes(cells.get_cell(INV), {}) == []
+
+
+@pytest.mark.parametrize("cell, pin, output, want", [
+    ("sky130_fd_sc_hd__mux2i_1", "S", "Y", [("positive_unate", None), ("positive_unate", "A0&!A1"),
+                                            ("negative_unate", None), ("negative_unate", "!A0&A1")]),
+    ("sky130_fd_sc_hd__fa_1", "A", "SUM", [("positive_unate", None), ("positive_unate", "!B&!CIN"),
+                                           ("positive_unate", "B&CIN"), ("negative_unate", None),
+                                           ("negative_unate", "!B&CIN"), ("negative_unate", "B&!CIN")]),
+    ("sky130_fd_sc_hd__fa_1", "A", "COUT", [("positive_unate", None), ("positive_unate", "!B&CIN"),
+                                            ("positive_unate", "B&!CIN")]),
+])
+def test_committed_non_unate_and_two_output_arcs(cell, pin, output, want):
+    """The committed Liberty of mux2i_1 and fa_1: a non-unate pin has a default group per sense and a `when`
+    group per sensitising state with its state's sense; each group sits in its own output's pin group."""
+    text = (Path(__file__).parents[1] / "lib" / CORNER / f"{cell}.lib").read_text()
+    out = re.search(rf'^ {{8}}pin \("{output}"\) \{{\n(.*?)^ {{8}}\}}\n', text, re.S | re.M)
+    assert out, output
+    got = []
+    for g in timing_groups(out.group(1)):
+        if re.search(rf'related_pin : "{pin}";', g):
+            sense = re.search(r'timing_sense : "(\w+)";', g).group(1)
+            when = re.search(r'when : "([^"]*)";', g)
+            got.append((sense, when.group(1) if when else None))
+    assert got == want
