@@ -536,3 +536,16 @@ def test_levels_real_run_stops_at_a_function_the_netlist_contradicts(tmp_path):
                                              r"but the function !\(A\|B\) gives 0 \(0 V\): the cells file and the "
                                              r"netlist disagree"):
             session.check_levels(cell, log, b.corner.vdd, pins)
+
+
+def test_ngspice_runs_line_buffered(monkeypatch):
+    """Both of ngspice's streams go line-buffered into one pipe, so a model warning on stderr never lands inside
+    a RESULT line (a fa_1 bench job at ss_125C_1v80 printed 4464 of them and had a level line cut by them); a
+    machine without stdbuf fails, naming it."""
+    cmd = session.line_buffered()
+    assert cmd[1:3] == ["-oL", "-eL"] and cmd[0].endswith("stdbuf") and cmd[3].endswith("ngspice")
+    import shutil
+    real = shutil.which
+    monkeypatch.setattr(shutil, "which", lambda name: None if name == "stdbuf" else real(name))
+    with pytest.raises(YocinError, match="stdbuf is not on PATH"):
+        session.line_buffered()

@@ -801,6 +801,16 @@ def ngspice() -> str:
     return exe
 
 
+def line_buffered() -> list[str]:
+    """The command that runs ngspice with both streams line-buffered. Into one pipe, a block-buffered stdout
+    is cut at its buffer's edge, and a model warning on stderr (thousands a session at ss_125C_1v80) then
+    lands inside a RESULT line."""
+    exe = shutil.which("stdbuf")
+    if exe is None:
+        raise YocinError("stdbuf is not on PATH (it keeps ngspice's RESULT lines whole between its warnings)")
+    return [exe, "-oL", "-eL", ngspice()]
+
+
 def run_ngspice(deck_text: str, run_dir: Path, name: str, where: str, progress=None, usage: dict | None = None) -> str:
     """Write <name>.sp into run_dir, run ngspice -b on it there (one thread), and return its output;
     the output goes to <name>.log too. A non-zero exit fails. usage, if given, receives the process's own
@@ -813,7 +823,7 @@ def run_ngspice(deck_text: str, run_dir: Path, name: str, where: str, progress=N
     lines = []
     t0 = time.time()
     with open(log, "w") as lf:
-        p = subprocess.Popen([ngspice(), "-b", deck.name], cwd=run_dir, stdout=subprocess.PIPE,
+        p = subprocess.Popen([*line_buffered(), "-b", deck.name], cwd=run_dir, stdout=subprocess.PIPE,
                              stderr=subprocess.STDOUT, text=True, env=env)
         assert p.stdout is not None
         for line in p.stdout:
