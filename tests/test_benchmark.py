@@ -165,3 +165,21 @@ def test_groups_report_from_a_run():
     assert "after: the longest job, sky130_fd_sc_hd__a221oi_2/C1, 1300.0 s wall; the longest chain, " \
            "sky130_fd_sc_hd__a221oi_2/line then sky130_fd_sc_hd__a221oi_2/C1, 1400.0 s" in text
     assert "65.0% (NOT MET)" in text and "40.0 s of 2138.0 s, 1.9% (met)" in text
+
+
+def test_marked_deck_marks_block_3_and_the_closing_end_only():
+    """A real nand2_1 session deck: the rusage lines go before block 3 and before the closing end line, not before
+    the level check's early end inside its `if`; a deck without block 3 fails."""
+    from common import nominal_result
+    from yocin import jobs
+    b = jobs.basis(benchmark.NAND2, "tt_025C_1v80")
+    deck = b.deck(nominal_result())
+    assert deck.count(benchmark.END_MARK) == 2
+    lines = benchmark.marked(deck).splitlines()
+    n3 = next(n for n, ln in enumerate(lines) if ln.startswith(benchmark.BLOCK3_MARK))
+    assert lines[n3 - 1] == "rusage trantime tranpoints"
+    end = [n for n, ln in enumerate(lines) if ln == benchmark.END_MARK]
+    assert len(end) == 1 and lines[end[0] - 1] == "rusage tranpoints"
+    assert lines.count("rusage tranpoints") == 1
+    with pytest.raises(YocinError, match="0 '\\* block 3:'"):
+        benchmark.marked(deck.replace(benchmark.BLOCK3_MARK, "* the last block:"))

@@ -153,7 +153,8 @@ def marked(deck: str) -> str:
     difference, the block running where it runs in the session."""
     lines = deck.splitlines()
     at3 = [n for n, ln in enumerate(lines) if ln.startswith(BLOCK3_MARK)]
-    end = [n for n, ln in enumerate(lines) if ln.strip() == END_MARK]
+    # the closing end line stands at the margin; the level check's early one is indented
+    end = [n for n, ln in enumerate(lines) if ln == END_MARK]
     if len(at3) != 1 or len(end) != 1:
         raise YocinError(f"session deck: {len(at3)} '{BLOCK3_MARK}' and {len(end)} '{END_MARK}' lines, not one each")
     lines.insert(end[0], "rusage tranpoints")
