@@ -168,9 +168,9 @@ Your results go to build/.
 By default each pin is a group of its own. `--groups CELL=A1+A2,B1+B2,C1` gives others. A pin the cell lacks,
 or one left out or named twice, fails before any run.
 
-Block 2's C_max line spans every pin's arcs. C_max is the least load over them, and tra and trb the largest.
-These three set every later load grid and settle time, so the line runs first as a small job of its own, the
-cell's line job. Its deck prints the three at 17 digits, and each group's deck takes them over exactly, as an
+Block 2's C_max line spans every pin's arcs. C_max is the least load over them, and the transition line's tra
+and trb and the delay line's tda and tdb the largest. These five set every later load grid and settle time, so
+the line runs first as a small job of its own, the cell's line job. Its deck prints the five at 17 digits, and each group's deck takes them over exactly, as an
 integer times a power of two. Each group's session is then complete on its own. It runs block 1 of its pins
 (each pin sums its own C_in), block 2's effort sweep and block 3 of the arcs those pins drive. A cell of one
 group runs as one session with the line inside, the form of a bench job.
@@ -271,7 +271,20 @@ run alone with `ngspice -b`).
 The nominal point of each edge is slew_nom and load_nom. The slow-light point is the largest slew and the
 smallest load of the grid.
 
+### Step rule
+
+A transient of blocks 1 to 3 stops at the input ramp's end plus a settle time. The settle time is the expected
+delay tda + tdb x load, three expected output transitions tra + trb x load, and 50 ps. The four figures come
+from block 2's C_max line, the largest over the cell's arcs at the smallest slew. The maximum step is the
+smaller of a twentieth of the ramp and a two-thousandth of the stop time. The delay is in the settle time because
+fa_1's outputs start only after its inner stages, about 0.5 ns after the input at a light load.
+
 ### Miller's held run
+
+Before any of it, each session checks its pins' side states. For every side state of each pin, with the pin
+at 0 and at 1, an operating point must put every output within 10 % of vdd of the level the cells file's
+function gives. Where the netlist disagrees, the deck stops there, and the job fails naming pin, state, output,
+the function's level and the level measured.
 
 The held run uses the same instance, with its outputs tied to their pre-edge level through RH (1 mOhm). RH is
 open (1 TOhm) in every other run. In the free run before it, RH's source sits at the other rail, so an output
@@ -316,9 +329,9 @@ its own sense's states.
 | p_inv | a(inv_1) / tau |
 
 Each edge's figures use that edge's tau. A fit over 5 % residual or of fewer than 4 points writes no figure
-and stands on signoff/pending. In the effort report for tt_025C_1v80 (its run at 3a25c8f) every fit lands
-within 5 %, the worst at 2.14 %. yocin effort thus writes tau_rise, tau_fall and p_inv per edge, and g_rise,
-g_fall, p_rise and p_fall of every input of the four cells.
+and stands on signoff/pending. In the effort report for tt_025C_1v80 (its run at 1a1ff77) every fit lands
+within 5 %, the worst at 3.14 % (fa_1 B to COUT). yocin effort thus writes tau_rise, tau_fall and p_inv per
+edge, and g_rise, g_fall, p_rise and p_fall of every arc of the six cells.
 
 | Second simulation | Input edge | Compared | Bound |
 |---|---|---|---|
