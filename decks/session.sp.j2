@@ -303,7 +303,7 @@ end
 
 * block 2 line: output transition = a + b load and delay = da + db load at the smallest slew, from two loads,
 * per arc, sensitising state and edge; C_max is the least load at which the transition reaches
-* default_max_transition (architecture 5.9). The largest of each set the settle time of blocks 1 to 3: a cell
+* default_max_transition. The largest of each set the settle time of blocks 1 to 3: a cell
 * with inner stages (fa_1) starts its output edge only after their delay
 let cmax = 1
 let tra = 0

@@ -180,9 +180,16 @@ group runs as one session with the line inside, the form of a bench job.
 
 A job's cost is its plan's transient count, with block 1 counted twice. `--jobs` threads (by default the CPUs
 the process may use) each take the longest ready job. A cell's groups are ready once its line job is done. A
-transient's records do not depend on what ran before it in its process, so the merged result equals one
-session's record for record. The [[rebuilt]] rows, a test on nand2_1 and the benchmark report show this. A
 part whose result is missing, foreign or garbled fails the cell, naming it.
+
+The merged result of inv_1, nand2_1, nand4_1 and a221oi_2 equals one session's record for record (the
+benchmark report for tt_025C_1v80 at 4f08fab, and a test on nand2_1). That of mux2i_1 and fa_1 does not quite.
+1203 of mux2i_1's 1500 records and 2966 of fa_1's 3252 are equal, and the others differ in the last printed
+digit of an output crossing (at most 7.6e-6 of it) or in a settled output's few nanovolts (the benchmark report
+for mux2i_1 and fa_1 at cef73c0). The likely cause, not measured, is that each operating point starts from the
+solution the process last held, and that these cells' inner nodes converge to slightly different points from
+different starts. A run in pin groups gave the same records in CI as in the committed lib/, so the [[rebuilt]]
+rows compare like with like.
 
 ### Resuming
 
