@@ -24,8 +24,7 @@
     stiff value; blocks 2 and 3 run it free. Order: block 2's C_max line (it sets the loads and settle
     times of the rest), block 1, block 2's effort sweep (its loads need block 1's C_in), block 3. -#}
 {%- macro drive() -%}
-* side inputs at the state's levels; the pin's own source ramps from v0 to v1 (the library's ramp:
-* full swing = slew / frac, frac = share of the swing between the slew thresholds)
+* side inputs at the state's levels; the pin's own ramp from v0 to v1 takes slew / frac (full swing)
 foreach q $inputs
   let lv = vdd * lv_{$pin}_{$q}[$k]
   alter @vs_{$q}[pwl] = [ 0 $&lv 1 $&lv ]
@@ -45,7 +44,7 @@ alter @vs_{$pin}[pwl] = [ 0 $&v0 $&tstart $&v0 $&t1 $&v1 ]
 {%- endif %}
 {%- endmacro %}
 {%- macro steprule(settle) -%}
-* step rule (architecture 5.4): stop = edge + settle; max step = min(ramp/{{ step_per_ramp }}, stop/{{ step_per_stop }})
+* step rule: stop = edge + settle; max step = min(ramp/{{ step_per_ramp }}, stop/{{ step_per_stop }})
 let tstop = t1 + {{ settle }}
 let tmax = tr/{{ step_per_ramp }}
 if tmax > tstop/{{ step_per_stop }}
@@ -82,8 +81,7 @@ tran $&tmax $&tstop 0 $&tmax
 {{ window("w") }}
 * pin charge: the pin's own ammeter over its window
 meas tran q_sw integ i(vms_{$pin}) from=w_a to=w_b
-* v_pre: the largest distance of an output from its pre-edge level at tpre, before the edge (the held run
-* ties each output there, so the state must drive it to that rail)
+* v_pre: the largest distance of an output from the pre-edge level where the held run ties it
 let v_pre = 0
 foreach o $outputs
   meas tran vp_{$o} find v(so_{$o}) at=$&tpre
@@ -120,8 +118,7 @@ delete all
 save v(s_{$pin}) v(so_{$out})
 tran $&tmax $&tstop 0 $&tmax
 {{ window("w") }}
-* delay: input at its input threshold to output at its output threshold; transition: the output's
-* slew thresholds in the order its edge meets them; v_end: the output must have settled
+* delay and transition by the header's thresholds, in the order each edge meets them; v_end: settled
 let vi = vin_{$edge}
 let vo = vout_{$oedge}
 let oa = wa_{$oedge}

@@ -44,12 +44,12 @@ def line_of(text, prefix):
 
 def test_deck_does_not_grow_with_the_grid():
     """The grids are foreach loops: the same cell with 5 x 5 and 8 x 8 grids renders as many lines, and
-    the nand2_1 session (10 x 10 capacitance tables, 8 x 8 NLDM) stays under 650 lines: 605 with the level
-    check's 30 lines, where the deck unrolled over its grid points held 13,895."""
+    the nand2_1 session (10 x 10 capacitance tables, 8 x 8 NLDM) stays under 600 lines, where the deck unrolled
+    over its grid points held 13,895."""
     five, eight = deck(NAND2, 5), deck(NAND2, 8)
     assert five != eight
     assert len(five.splitlines()) == len(eight.splitlines())
-    assert len(deck(NAND2).splitlines()) < 650
+    assert len(deck(NAND2).splitlines()) < 600
 
 
 def test_deck_loops_and_one_instance():

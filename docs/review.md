@@ -42,7 +42,7 @@ signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run show
 |---|---|---|---|
 | F1 | OpenSTA loads a pin by its capacitance range, so A3's load check as first written could never pass | the chain bench (`benches/chain.sp`, post script `benches/chain_post.py`, OpenSTA on `sta/dcalc.tcl`) judges each net's receiver charge against STA's [min, max] load bracket of the net's own edge and the ngspice path against STA's [min, max] path bracket and the max-analysis path: spec rows `chain_load_err_ratio` 0.0005 and `chain_path_err_ratio` 0.560 (max 1) at tt; STA's load equals the receiver's rise or fall range read from the Liberty (`test_chain.py::test_sta_load_is_the_receiver_range_of_the_net_edge`); an edge-blind bracket fails (`::test_rising_net_takes_the_rise_bracket`); min and max swapped fail (`::test_min_above_max_is_an_error`, `::test_figures_worst_and_swapped_analyses`); the receiver charge of inv_1 A on the chain against its cap.json within 3 % (`::test_real_run_receiver_charge_against_the_capacitance_model`). Measured (chain report for tt_025C_1v80, signoff sim at 4735425): paths max +2.80 / +1.21 %, min -6.78 / -6.35 %, range tops 7-31 % above the charge, every net inside its bracket, as at review | shown |
 | F2 | idle instances (FO4 chain, X_hold) cost as much per step as switching ones: 4.7x per transient on nand2_1 | block 0 is the corner's nominal job (`decks/nominal.sp.j2`, `src/yocin/nominal.py`, result build/results/nominal/<corner>.json with its fingerprint; `test_nominal.py`); `yocin characterize` runs it first when its result is missing or stale and a session takes no result of another corner or fingerprint (`test_jobs.py::test_characterize_runs_the_nominal_job_first`, `test_nominal.py::test_a_result_that_does_not_match_runs_again_or_fails`, `::test_a_cell_session_takes_no_nominal_result_of_another_corner`); the session holds X_sw alone (`test_session.py::test_deck_loops_and_one_instance`); block-3 transient against a lean deck and whole-session times in the benchmark report for tt_025C_1v80 | shown |
-| F3 | the template unrolled every step: 13,895 lines for nand2_1, no loop | pins, edges, side states, arcs and grids are `foreach` loops of the control language with `alter` on sources, loads and RH (`decks/session.sp.j2`); each RESULT line names block, pin, output, edge, state, i, j, and the parser fails on a missing, repeated, unknown or short line naming it (`test_session.py::test_parse_garbled_fails`); the same cell with 5 x 5 and 8 x 8 grids renders as many lines, and nand2_1's session is under 650 lines, 605 with its level check (`test_session.py::test_deck_does_not_grow_with_the_grid`) | shown |
+| F3 | the template unrolled every step: 13,895 lines for nand2_1, no loop | pins, edges, side states, arcs and grids are `foreach` loops of the control language with `alter` on sources, loads and RH (`decks/session.sp.j2`); each RESULT line names block, pin, output, edge, state, i, j, and the parser fails on a missing, repeated, unknown or short line naming it (`test_session.py::test_parse_garbled_fails`); the same cell with 5 x 5 and 8 x 8 grids renders as many lines, and nand2_1's session is under 600 lines, 593 with its level check (`test_session.py::test_deck_does_not_grow_with_the_grid`) | shown |
 | F4 | the locked limits held no heldout row | the lock holds heldout_inv_1 and heldout_nand2_1; signoff `lock` compares the copy; `test_signoff_config.py` keeps each row in one place | shown |
 | F5 | per-cell kit medians above 10 % for inv_1 and nand4_1 predicted | no change to the method: per-cell and pooled medians in the kit report for tt_025C_1v80 (four cells, signoff at 28358c8): pooled 7.39 % (PASS), inv_1 9.85 %, nand2_1 9.45 %, nand4_1 12.74 %, a221oi_2 4.89 %; inv_1, nand2_1 and nand4_1 alone would pool to 11.69 %. nand4_1's gap is on falling outputs, and the kit's own nand4_1 tables are 13-16 % faster than ngspice there (signoff arcs on the kit's tables); yocin's pass arcs 108 of 108. NLDM in the slowest side state at every grid point (`test_timing.py::test_build_per_point_slowest_where_states_cross`, `::test_build_slowest_state_at_every_point`, `::test_build_per_point_tie_keeps_the_nominal_pick`); signoff arcs judge each delay against the slowest side state and pass on nand4_1 and a221oi_2 | shown |
 
