@@ -188,8 +188,8 @@ benchmark report for tt_025C_1v80 at 4f08fab, and a test on nand2_1). That of mu
 digit of an output crossing (at most 7.6e-6 of it) or in a settled output's few nanovolts (the benchmark report
 for mux2i_1 and fa_1 at cef73c0). The likely cause, not measured, is that each operating point starts from the
 solution the process last held, and that these cells' inner nodes converge to slightly different points from
-different starts. A run in pin groups gave the same records in CI as in the committed lib/, so the [[rebuilt]]
-rows compare like with like.
+different starts. CI's run in pin groups wrote the same Liberty as the committed lib/, which was made in pin
+groups too, so the [[rebuilt]] rows compare like with like (6 of 6 at b89d6ac).
 
 ### Resuming
 
