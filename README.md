@@ -115,8 +115,9 @@ they leave. Each of the two prints its output whole when it ends. signoff then j
 and its bench row takes the bench's tt rerun results. `make test` ends with signoff's output and fails unless
 its last line is SIGNOFF PASS.
 
-On a clean clone with 8 CPUs (2.0 GHz Xeon), `.ci/run` took 25.6 min at b89d6ac. Its critical path is fa_1's
-characterisation, 16 min after the nominal job, with the bench's jobs beside it.
+On a clean clone with 8 CPUs (2.0 GHz Xeon), `.ci/run` took 25.6 min at b89d6ac and 29.1 min at aa462c8. Its
+critical path is fa_1's characterisation, 16 min after the nominal job at b89d6ac, with the bench's jobs beside
+it.
 
 Both commands make their own Python environment (`.venv`, from `pyproject.toml`) on a fresh clone. yocin runs
 from the tree's own sources (`PYTHONPATH=src python -m yocin`), never from an installed copy, so a fault
