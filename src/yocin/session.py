@@ -29,9 +29,9 @@ TABLE_MIN_LOAD = 0.5e-15        # smallest load of every grid (architecture 5.9)
 NLDM_POINTS = 8                 # at least 8 x 8 (architecture 5.9)
 CAP_POINTS = 10                 # at least 5 x 5 (architecture 5.6); 10: a221oi_2 B1 rise Miller turns at a knee
                                 # between grid slews that 6 points missed by 0.145 fF (heldout 1.45 at d000676)
-# step rule: stop = the input ramp's end + settle, settle = the expected delay (block 2's line:
-# tda + tdb * load) + SETTLE_TRANSITIONS expected output transitions (tra + trb * load) + SETTLE_MARGIN; max step = min(ramp / STEP_PER_RAMP,
-# stop / STEP_PER_STOP), the accuracy within that cap left to ngspice's error control. The deck renders it
+# step rule: stop = the input ramp's end + settle, settle = the expected delay (block 2's line: tda + tdb * load)
+# + SETTLE_TRANSITIONS expected output transitions (tra + trb * load) + SETTLE_MARGIN; max step = min(ramp /
+# STEP_PER_RAMP, stop / STEP_PER_STOP), the accuracy within that cap left to ngspice's error control. The deck renders it
 # from these; step_rule() is the same rule for decks written in Python (benchmark, second simulations).
 SETTLE_TRANSITIONS = 3
 SETTLE_MARGIN = 50e-12
