@@ -31,8 +31,8 @@ CAP_POINTS = 10                 # at least 5 x 5 (architecture 5.6); 10: a221oi_
                                 # between grid slews that 6 points missed by 0.145 fF (heldout 1.45 at d000676)
 # step rule: stop = the input ramp's end + settle, settle = the expected delay (block 2's line: tda + tdb * load)
 # + SETTLE_TRANSITIONS expected output transitions (tra + trb * load) + SETTLE_MARGIN; max step = min(ramp /
-# STEP_PER_RAMP, stop / STEP_PER_STOP), the accuracy within that cap left to ngspice's error control. The deck renders it
-# from these; step_rule() is the same rule for decks written in Python (benchmark, second simulations).
+# STEP_PER_RAMP, stop / STEP_PER_STOP), the accuracy within that cap left to ngspice's error control. The deck
+# renders it from these; step_rule() is the same rule for decks written in Python (benchmark, second simulations).
 SETTLE_TRANSITIONS = 3
 SETTLE_MARGIN = 50e-12
 STEP_PER_RAMP = 20
