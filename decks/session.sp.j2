@@ -247,8 +247,8 @@ set arc_neg = ( {{ arcs|map(attribute="neg")|join(" ") }} )
 compose arcst_{{ loop.index }} values {{ a.states|vec }}
 {%- endfor %}
 
-* grids: slews (s) of the capacitance tables and of the NLDM tables; loads are geometric from lmin to
-* C_max, which block 2 finds
+* grids: slews (s) of the capacitance tables and of the NLDM tables (geometric, the NLDM index with the
+* middle of its last interval too); loads are geometric from lmin to C_max, which block 2 finds
 compose capslew values {{ cap_slews|join(" ") }}
 compose nldmslew values {{ nldm_slews|join(" ") }}
 compose lineload values {{ line_loads|join(" ") }}
@@ -425,7 +425,7 @@ end
         let ld = $load_nom
         {{ arcstep(settle, 3, "nom", "nom")|indent(8) }}
         destroy all
-        foreach i {{ range(nldm_points)|join(" ") }}
+        foreach i {{ range(nldm_slews|length)|join(" ") }}
           foreach j {{ range(nldm_points)|join(" ") }}
             let sl = nldmslew[$i]
             let ld = lmin * (cmax / lmin)^($j / {{ nldm_points - 1 }})

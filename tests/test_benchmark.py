@@ -67,15 +67,16 @@ def test_transients_nand2_1():
     block 1 (pin capacitance):  2 pins x 2 edges x (2 states at the nominal point
                                 + the table in the deck's pick, CAP_POINTS^2 = 100) = 408 points x 2 = 816 runs
     block 2 (effort sweep):     2 arcs x 1 state x 2 edges x 6 efforts h                     =  24 runs
-    block 3 (NLDM):             2 arcs x 1 state x 2 edges x (1 nominal + NLDM_POINTS^2 = 64)  = 260 runs
-    total 1108."""
+    block 3 (NLDM):             2 arcs x 1 state x 2 edges x (1 nominal + (NLDM_POINTS + 1) x NLDM_POINTS = 72)
+                                                                                             = 292 runs
+    total 1140."""
     assert (session.CAP_POINTS, session.NLDM_POINTS, session.LINE_LOADS) == (10, 8, (20e-15, 80e-15))
     assert session.EFFORT_H == (1, 2, 3, 4, 6, 8)
     th = Thresholds(20, 80, 20, 80, 50, 50, 50, 50)    # the kit header's (tt_025C_1v80)
     steps = session.build_steps(cells.get_cell("sky130_fd_sc_hd__nand2_1"), th, 1.8, 1.5e-9)
-    assert [sum(s.block == b for s in steps) for b in (1, 2, 3)] == [408, 8 + 24, 260]
+    assert [sum(s.block == b for s in steps) for b in (1, 2, 3)] == [408, 8 + 24, 292]
     assert sum(s.kind == "effort" for s in steps) == 24
-    assert session.transients(steps) == 1108
+    assert session.transients(steps) == 1140
 
 
 def test_transients_a221oi_2():
@@ -84,12 +85,12 @@ def test_transients_a221oi_2():
     block 2 (C_max line):       21 states x 2 edges x 2 line loads                            =   84 runs
     block 1 (pin capacitance):  5 pins x 2 edges x (16 nominal + one table of 100) = 1160 points x 2 = 2320 runs
     block 2 (effort sweep):     21 states x 2 edges x 6 efforts                                =  252 runs
-    block 3 (NLDM):             21 states x 2 edges x 65                                       = 2730 runs
-    total 5386."""
+    block 3 (NLDM):             21 states x 2 edges x 73                                       = 3066 runs
+    total 5722."""
     th = Thresholds(20, 80, 20, 80, 50, 50, 50, 50)
     steps = session.build_steps(cells.get_cell("sky130_fd_sc_hd__a221oi_2"), th, 1.8, 1.5e-9)
-    assert [sum(s.block == b for s in steps) for b in (1, 2, 3)] == [1160, 84 + 252, 2730]
-    assert session.transients(steps) == 5386
+    assert [sum(s.block == b for s in steps) for b in (1, 2, 3)] == [1160, 84 + 252, 3066]
+    assert session.transients(steps) == 5722
 
 
 @pytest.mark.parametrize("cell, minutes", [("sky130_fd_sc_hd__nand4_1", 10), ("sky130_fd_sc_hd__a221oi_2", 20),

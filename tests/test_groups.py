@@ -50,8 +50,8 @@ def test_split_a221oi_2_shares():
     steps = plan(A221)
     parts = session.split(c, steps, session.pin_groups(c))
     n = {k: session.transients(v) for k, v in parts.items()}
-    assert n == {"line": 84, "A1": 890, "A2": 890, "B1": 890, "B2": 890, "C1": 1742}
-    assert sum(n.values()) == session.transients(steps) == 5386
+    assert n == {"line": 84, "A1": 938, "A2": 938, "B1": 938, "B2": 938, "C1": 1886}
+    assert sum(n.values()) == session.transients(steps) == 5722
 
 
 @pytest.mark.parametrize("fault", ["dropped", "doubled", "unknown"])
@@ -261,6 +261,45 @@ def test_resume_reruns_only_the_parts_without_a_matching_result(tmp_path, monkey
     folders.result_path(CORNER, NAND2).write_text(json.dumps(res))
     with pytest.raises(YocinError, match="nand2_1/A at tt_025C_1v80: stored result is from another deck"):
         jobs.stored_cell(NAND2, CORNER)
+
+
+@pytest.mark.parametrize("costs, want", [
+    ({"small": (99, [40, 59]), "large": (300, [100, 100, 100])}, ["small"]),
+    ({"large": (300, [100, 100, 100]), "small": (99, [40, 59])}, ["small"]),
+    ({"small": (100, [40, 60]), "large": (300, [100, 100, 100])}, []),
+    ({"small": (99, [40, 59]), "one": (50, [50]), "large": (300, [100, 99])}, ["small"]),
+])
+def test_a_cell_in_one_session_only_below_the_longest_job(costs, want):
+    """One session costing 99 against a longest job of 100 is short, 100 is not; the longest is found whichever
+    cell holds it; a cell already in one session is left as it is."""
+    assert jobs.short_cells(costs) == want
+
+
+def test_characterize_runs_a_short_cell_in_one_session(tmp_path, monkeypatch):
+    """nand2_1's whole session (1140 transients x 4 transistors) costs less than one of nand4_1's pin groups
+    (590 x 8), so beside nand4_1 it runs as one session; named groups are kept."""
+    monkeypatch.setattr(folders, "BUILD", tmp_path)
+    folders.nominal_result_path(CORNER).parent.mkdir(parents=True)
+    folders.nominal_result_path(CORNER).write_text(json.dumps(nom(fingerprint=nominal.setup(CORNER).fingerprint)))
+    ran = []
+
+    def fake_run(deck, run_dir, steps, cell, progress=None, usage=None, levels=None):
+        ran.append(cell)
+        return fake_records(steps), (LINE_EXTRA if any(s.kind == "line" for s in steps) else {})
+
+    monkeypatch.setattr(session, "run", fake_run)
+    nand4 = "sky130_fd_sc_hd__nand4_1"
+    assert jobs.job_cost(plan(NAND2), jobs.transistors(NAND2)) == 1140 * 4
+    jobs.characterize([NAND2, nand4], CORNER, tmp_path / "lib", jobs=1, simulate_only=True)
+    assert sorted(ran) == sorted([f"{NAND2}/A+B", f"{nand4}/line"] + [f"{nand4}/{p}" for p in "ABCD"])
+    ran.clear()
+    jobs.characterize([NAND2, nand4], CORNER, tmp_path / "lib", jobs=1, simulate_only=True,
+                      groups={NAND2: [["A"], ["B"]]})
+    assert sorted(ran) == sorted([f"{NAND2}/line", f"{NAND2}/A", f"{NAND2}/B", f"{nand4}/line"]
+                                 + [f"{nand4}/{p}" for p in "ABCD"])
+    ran.clear()
+    jobs.characterize([NAND2], CORNER, tmp_path / "lib", jobs=1, simulate_only=True)
+    assert ran == [f"{NAND2}/line", f"{NAND2}/A", f"{NAND2}/B"]
 
 
 def test_a_failed_part_fails_its_cell_only(tmp_path, monkeypatch):

@@ -44,7 +44,7 @@ def line_of(text, prefix):
 
 def test_deck_does_not_grow_with_the_grid():
     """The grids are foreach loops: the same cell with 5 x 5 and 8 x 8 grids renders as many lines, and
-    the nand2_1 session (10 x 10 capacitance tables, 8 x 8 NLDM) stays under 600 lines, where the deck unrolled
+    the nand2_1 session (10 x 10 capacitance tables, 9 x 8 NLDM) stays under 600 lines, where the deck unrolled
     over its grid points held 13,895."""
     five, eight = deck(NAND2, 5), deck(NAND2, 8)
     assert five != eight
@@ -108,6 +108,23 @@ def test_pins_that_differ_only_in_case_fail():
         session.build_steps(two, TH, VDD, MAX_TR)
 
 
+def test_nldm_slew_index_adds_the_middle_of_its_last_interval():
+    """10 ps to 1.5 ns in 8 geometric points, and sqrt(0.7332 ns x 1.5 ns) = 1.0487 ns between the last two: 9
+    slews, the deck's loop and the plan's grid points alike."""
+    slews = session.nldm_slew_grid(10e-12, 1.5e-9, 8)
+    assert len(slews) == 9 and slews[0] == 10e-12 and slews[-1] == near(1.5e-9)
+    assert slews[6] == near(10e-12 * 150 ** (6 / 7)) and slews[6] == near(0.7332e-9, rel=1e-4)
+    assert slews[7] == near(1.0487e-9, rel=1e-4)
+    assert slews == sorted(slews)
+    steps = session.build_steps(cells.get_cell(INV), TH, VDD, MAX_TR)
+    grid = {(s.i, s.j) for s in steps if s.block == 3 and s.kind == "grid"}
+    assert grid == {(i, j) for i in range(9) for j in range(8)}
+    text = deck(INV)
+    assert "foreach i 0 1 2 3 4 5 6 7 8\n" in text and "foreach j 0 1 2 3 4 5 6 7\n" in text
+    (line,) = [ln for ln in text.splitlines() if ln.startswith("compose nldmslew values")]
+    assert [float(x) for x in line.split()[3:]] == near(slews, rel=1e-4)
+
+
 def test_deck_refuses_a_grid_of_one_point():
     with pytest.raises(YocinError, match="at least 2"):
         deck(NAND2, 1)
@@ -118,7 +135,7 @@ def test_deck_refuses_a_grid_of_one_point():
 def test_parse_real_log():
     steps = steps_2x2()
     by_id, extra = parse(LOG.read_text())
-    assert sorted(by_id) == [s.id for s in steps] and len(steps) == 24 + 12
+    assert sorted(by_id) == [s.id for s in steps] and len(steps) == 24 + 16
     assert extra["cmax"] == 1.41589e-13 and extra["tra"] == 1.49747e-11 and extra["trb"] == 10488.3
     assert sorted(x["cmax"] for x in extra["lines"]) == [1.41589e-13, 3.53697e-13]
     nom_rise = step(steps, block=1, edge="rise", kind="nominal")

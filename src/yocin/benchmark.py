@@ -350,8 +350,9 @@ def groups_report(args, rows: list[dict], g: dict) -> str:
         "",
         "## Pin groups side by side (review F11)",
         "",
-        f"Every cell in its default pin groups (one pin a group; a cell of one pin runs as one session), all jobs "
-        f"in one pool of {args.jobs} (`--jobs`), the longest ready job first by its transients; a cell's groups "
+        f"Every cell in its default pin groups (one pin a group, or one session where the cell's whole session "
+        f"costs less than the run's longest job, a job's cost its transients times its cell's transistors), all "
+        f"jobs in one pool of {args.jobs} (`--jobs`), the ready job of the largest cost first; a cell's groups "
         "wait for its line job (block 2's C_max line). Run after the one-session runs above, on the same "
         f"machine. The pool's wall: {g['wall']:.1f} s; CPU of all its processes: {g['cpu']:.1f} s.",
         "",

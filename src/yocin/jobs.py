@@ -145,6 +145,7 @@ class CellPlan(CellAt):
     netlist_dir: Path | None = None
     parts: dict = field(default_factory=dict)     # part name -> Setup
     shares: dict = field(default_factory=dict)    # part name -> its steps (session.split)
+    weight: int = 1                               # transistors, a transient's weight (job_cost)
 
     @property
     def one_session(self) -> bool:
@@ -210,6 +211,37 @@ class CellPlan(CellAt):
                     steps={k: steps[k] for k in sorted(steps, key=int)})
 
 
+def transistors(cell_name: str, netlist_dir: Path | None = None) -> int:
+    """The cell's transistors, the weight of one of its transients in a job's cost."""
+    from yocin import extract
+    return len(extract.netlist_devices((Path(netlist_dir) if netlist_dir else ROOT / "netlists") / f"{cell_name}.spice"))
+
+
+def job_cost(steps: list, weight: int) -> int:
+    """A job's cost for the pool: its transients times its cell's transistors. A transient's time grows with
+    the devices it solves (inv_1 about 0.1 s, a221oi_2 0.5 s, fa_1 0.7 s), so transients alone would rank a
+    small cell's job above a larger cell's that takes longer."""
+    return session.transients(steps) * weight
+
+
+def short_cells(costs: dict[str, tuple[int, list[int]]]) -> list[str]:
+    """The cells, of those in pin groups, whose one session (the first cost of each) costs less than the
+    run's longest job (the largest of every cell's job costs, the second)."""
+    longest = max(c for _, jobs_ in costs.values() for c in jobs_)
+    return [name for name, (whole, jobs_) in costs.items() if len(jobs_) > 1 and whole < longest]
+
+
+def one_group_where_short(plans: list["CellPlan"], fixed: set[str]) -> list["CellPlan"]:
+    """The plans with each short cell (short_cells) in one session: its loads of the models fall away and the
+    run's critical path stays. Cells in `fixed` keep their groups."""
+    costs = {cp.cell.name: (job_cost(cp.steps, cp.weight), [job_cost(share, cp.weight) for share in cp.shares.values()])
+             for cp in plans}
+    short = set(short_cells(costs)) - fixed
+    return [cell_plan(cp.cell.name, cp.corner.name, groups=[list(cp.cell.inputs)], nominal=cp.nominal, job=cp.job,
+                      shape=cp.shape, netlist_dir=cp.netlist_dir) if cp.cell.name in short else cp
+            for cp in plans]
+
+
 def cell_plan(cell_name: str, corner_name: str, groups: list | None = None, nominal: dict | None = None,
               job: str = JOB, shape: str | None = None, netlist_dir: Path | None = None) -> CellPlan:
     """A cell's characterisation at a corner in pin groups (session.pin_groups: by default one pin a group; a
@@ -225,6 +257,7 @@ def cell_plan(cell_name: str, corner_name: str, groups: list | None = None, nomi
                   Path(netlist_dir) if netlist_dir else None)
     cp.shares = ({session.group_name(grps[0]): steps} if cp.one_session
                  else session.split(b.cell, steps, grps))
+    cp.weight = transistors(cell_name, netlist_dir)
     return cp
 
 
@@ -252,8 +285,8 @@ def stored_cell(cell_name: str, corner_name: str, job: str = JOB) -> tuple[CellP
 
 @dataclass
 class Task:
-    """A job for the pool: its name (cell/part), its cost (the transients of its plan), and what runs it,
-    which returns the jobs it makes ready."""
+    """A job for the pool: its name (cell/part), its cost (job_cost), and what runs it, which returns the jobs
+    it makes ready."""
     name: str
     cost: int
     run: Callable[[], list]
@@ -261,7 +294,7 @@ class Task:
 
 def run_longest_first(tasks: list[Task], workers: int, started: list | None = None) -> dict[str, str]:
     """Run every task in one pool of `workers` threads (a thread only waits on its ngspice process); each
-    free thread takes the ready task of the most transients (ties by name). A failed task (YocinError) is
+    free thread takes the ready task of the largest cost (ties by name). A failed task (YocinError) is
     returned by name with its message, and the rest run on. started: the names in start order."""
     if workers < 1:
         raise YocinError(f"--jobs {workers}: at least one")
@@ -351,8 +384,9 @@ def characterize(cells: list[str], corner: str, out: Path, jobs: int, resume: bo
                  simulate_only: bool = False, shape: str | None = None, netlist_dir: Path | None = None,
                  job: str | None = None, groups: dict[str, list] | None = None) -> list[tuple[Path, Path]]:
     """All cells at one corner, every job of every cell in one pool (run_longest_first). groups: a cell's pin
-    groups (lists of pins; default one pin a group). A failed part fails its cell, naming it; nothing is
-    written for that cell, and the other cells go on."""
+    groups (lists of pins); by default one pin a group, or one session where that costs less than the run's
+    longest job (one_group_where_short). A failed part fails its cell, naming it; nothing is written for that
+    cell, and the other cells go on."""
     from rich.progress import Progress
 
     job = job or (JOB if shape is None else f"study-{shape}")
@@ -366,6 +400,7 @@ def characterize(cells: list[str], corner: str, out: Path, jobs: int, resume: bo
     nom = nominalmod.obtain(corner, run_if_needed=True)
     plans = [cell_plan(c, corner, groups=groups.get(c), nominal=nom, job=job, shape=shape, netlist_dir=netlist_dir)
              for c in cells]
+    plans = one_group_where_short(plans, set(groups))
     results: dict[str, dict] = {cp.cell.name: {} for cp in plans}
     with Progress() as prog:
         bars = {cp.cell.name: prog.add_task(cp.cell.name, total=sum(session.result_lines(s)
@@ -376,7 +411,7 @@ def characterize(cells: list[str], corner: str, out: Path, jobs: int, resume: bo
                 res = simulate(su, resume, lambda n: prog.advance(bars[cp.cell.name], n))
                 results[cp.cell.name][su.part] = res
                 return [task(cp, g) for g in cp.group_setups(res)] if su.part == session.LINE else []
-            return Task(f"{cp.cell.name}/{su.part}", session.transients(su.steps), run)
+            return Task(f"{cp.cell.name}/{su.part}", job_cost(su.steps, cp.weight), run)
 
         failed = run_longest_first([task(cp, cp.first()) for cp in plans], jobs)
     written, errors = [], [f"{n}: {e}" if not e.startswith(n) else e for n, e in failed.items()]

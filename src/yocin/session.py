@@ -26,7 +26,7 @@ LINE_LOADS = (20e-15, 80e-15)   # block 2 line: two loads at the smallest slew
 LINE_STOP = "4n"                # settle of the line steps, before any transition is known
 EFFORT_H = (1, 2, 3, 4, 6, 8)   # block 2 effort sweep: loads h x C_in (architecture 5.8)
 TABLE_MIN_LOAD = 0.5e-15        # smallest load of every grid (architecture 5.9)
-NLDM_POINTS = 8                 # at least 8 x 8 (architecture 5.9)
+NLDM_POINTS = 8                 # at least 8 x 8 (architecture 5.9); the slew index adds one (nldm_slew_grid)
 CAP_POINTS = 10                 # at least 5 x 5 (architecture 5.6); 10: a221oi_2 B1 rise Miller turns at a knee
                                 # between grid slews that 6 points missed by 0.145 fF (heldout 1.45 at d000676)
 # step rule: stop = the input ramp's end + settle, settle = the expected delay (block 2's line: tda + tdb * load)
@@ -102,6 +102,14 @@ def g(x: float) -> str:
 def slew_grid(lo: float, hi: float, n: int) -> list[float]:
     """Geometric grid from lo to hi, n points."""
     return [float(x) for x in np.geomspace(lo, hi, n)]
+
+
+def nldm_slew_grid(lo: float, hi: float, n: int) -> list[float]:
+    """The NLDM tables' slew index: the geometric grid of n points and the middle (in log slew) of its last
+    interval. That interval is the widest, and a stacked cell's delay bends most in it: with 8 points
+    a221oi_2's C1 state group read 5.1 % fast at 1.12 ns, between 0.73 and 1.5 ns."""
+    base = slew_grid(lo, hi, n)
+    return base[:-1] + [float(np.sqrt(base[-2] * base[-1])), base[-1]]
 
 
 @dataclass
@@ -245,6 +253,7 @@ def build_steps(cell, th: "waveform.Thresholds", vdd: float, max_transition: flo
     from yocin import cells as cellmod
 
     table_i, table_j = table_points(cap_points, plan)
+    nldm_slews = nldm_slew_grid(th.min_slew, max_transition, nldm_points)
     lay = layout(cell)
     states = lay.states
     steps: list[Step] = []
@@ -286,7 +295,7 @@ def build_steps(cell, th: "waveform.Thresholds", vdd: float, max_transition: flo
             for edge in EDGES:
                 kw = dict(output=arc.output, sense=arc.timing_sense, block=3)
                 add(arc.related_pin, edge, states[arc.related_pin][k], k, True, "nominal", **kw)
-                for i in range(nldm_points):
+                for i in range(len(nldm_slews)):
                     for j in range(nldm_points):
                         add(arc.related_pin, edge, states[arc.related_pin][k], k, True, "grid", i=i, j=j, **kw)
     return steps
@@ -507,7 +516,7 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
         dut_inst=dut_inst, nominal=nominal, vdd=g(vdd), t_start=T_START, pins=pins, outs=outs, edges=edges,
         lv=lv, pre=pre, tab=tab, arcs=arc_rows, states=range(len(states[cell.inputs[0]])),
         cap_slews=f4(slew_grid(th.min_slew, max_transition, cap_points)),
-        nldm_slews=f4(slew_grid(th.min_slew, max_transition, nldm_points)),
+        nldm_slews=f4(nldm_slew_grid(th.min_slew, max_transition, nldm_points)),
         cap_points=cap_points, nldm_points=nldm_points, line_loads=f4(LINE_LOADS), lmin=f"{TABLE_MIN_LOAD:.4e}",
         smallest=f"{th.min_slew:.4e}", max_transition=f"{max_transition:.6e}", settle=SETTLE,
         line_stop=LINE_STOP, effort_h=[g(h) for h in EFFORT_H],
