@@ -1,7 +1,4 @@
-"""yocin.sta, the OpenSTA runner and parser every STA comparison uses: the captured outputs of sta/dcalc.tcl parse
-line by line (one group per arc, and a221oi_2's `when` groups), a garbled, truncated or doubled output fails, the
-units are checked, and the runner sets dcalc.tcl's environment and fails without sta, without dcalc.tcl or on a
-non-zero exit."""
+"""OpenSTA runner and parser."""
 
 import os
 from pathlib import Path
@@ -100,6 +97,54 @@ def test_runner_sets_dcalc_environment_and_logs_the_whole_output(tmp_path, monke
     assert fields == [str(ROOT), "-no_init -no_splash -exit sta/dcalc.tcl", str(LIBDIR), str(ARGS["verilog"]), "first",
                       "in", "out", "u1/A u1/Y u2/A u2/Y", "0.114659", "0.065712", "0.00875776", str(sta.STA_DIGITS)]
     assert text.splitlines()[1] == "warn"
+
+
+def test_runner_passes_case_and_variables_and_clears_inherited_ones(tmp_path, monkeypatch):
+    _fake_sta(tmp_path, 'echo "$CHAIN_CASE|$CHAIN_VARIABLES"\n')
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("CHAIN_CASE", "in 1")
+    monkeypatch.setenv("CHAIN_VARIABLES", "sta_cond_default_arcs_enabled 0")
+    assert sta.run_dcalc(**ARGS, log=tmp_path / "sta.log") == "|\n"
+    text = sta.run_dcalc(**ARGS, log=tmp_path / "sta.log", case={"u2/B": 1, "in": 0},
+                         variables={"sta_cond_default_arcs_enabled": 0})
+    assert text == "u2/B 1 in 0|sta_cond_default_arcs_enabled 0\n"
+
+
+@pytest.mark.parametrize("case, variables", [({"u2/B": ""}, None), ({"u2/B u2/A": 1}, None),
+                                             (None, {"": 0}), (None, {"sta_cond_default_arcs_enabled": "0 1"})])
+def test_an_empty_or_spaced_name_or_value_fails(tmp_path, case, variables):
+    with pytest.raises(YocinError, match="takes no empty name or value nor one with a space"):
+        sta.run_dcalc(**ARGS, log=tmp_path / "sta.log", case=case, variables=variables)
+
+
+def test_real_sta_takes_case_and_variables(tmp_path):
+    """Runs OpenSTA: with a case on a tied pin and a variable set, its output parses as usual."""
+    text = sta.run_dcalc(**ARGS, log=tmp_path / "sta.log", case={"u2/B": 1},
+                         variables={"sta_cond_default_arcs_enabled": 0})
+    assert len(sta.parse(text).paths) == 4
+
+
+@pytest.mark.parametrize("case, variables, message", [
+    ({"nosuch": 1}, None, "CHAIN_CASE names no port or pin nosuch"),
+    ({"u2/Q": 0}, None, "CHAIN_CASE names no port or pin u2/Q"),
+    ({"u2/B": 2}, None, "CHAIN_CASE sets u2/B to 2, not 0 or 1"),
+    (None, {"sta_nosuch_enabled": 0}, "CHAIN_VARIABLES names no OpenSTA variable sta_nosuch_enabled"),
+    (None, {"digits": 3}, "CHAIN_VARIABLES names no OpenSTA variable digits"),
+    (None, {"sta_cond_default_arcs_enabled": 2}, "sta_cond_default_arcs_enabled value must be 0 or 1"),
+], ids=["no_port", "no_pin", "case_value", "no_variable", "script_variable", "variable_value"])
+def test_real_sta_fails_on_a_bad_case_or_variable(tmp_path, case, variables, message):
+    """Runs OpenSTA: a name that is no port, pin or OpenSTA variable, or a value out of range, stops it."""
+    with pytest.raises(YocinError, match="sta exited with 1"):
+        sta.run_dcalc(**ARGS, log=tmp_path / "sta.log", case=case, variables=variables)
+    assert message in (tmp_path / "sta.log").read_text()
+
+
+def test_real_sta_fails_on_a_list_not_in_pairs(tmp_path, monkeypatch):
+    """Runs OpenSTA: a list set by hand with a name and no value stops it."""
+    monkeypatch.setattr(sta, "words", lambda name, pairs: "u2/B" if name == "case" else "")
+    with pytest.raises(YocinError, match="sta exited with 1"):
+        sta.run_dcalc(**ARGS, log=tmp_path / "sta.log")
+    assert "CHAIN_CASE is not name and value pairs: u2/B" in (tmp_path / "sta.log").read_text()
 
 
 def test_sta_missing_fails(tmp_path, monkeypatch):

@@ -1,9 +1,4 @@
-"""OpenSTA: the runner of sta/dcalc.tcl and the parser of its whole output (architecture 5.12; design review F10).
-
-One module every STA comparison uses: the chain bench (yocin.chain) and the tests. run_dcalc runs OpenSTA on a
-corner's Liberty folder and a structural Verilog file with the CHAIN_* environment dcalc.tcl reads; parse reads
-every line of the output against a known form, and an unknown line fails, naming it.
-"""
+"""OpenSTA runner and report parser."""
 
 from __future__ import annotations
 
@@ -260,20 +255,38 @@ def check_units(report: StaReport, units: dict) -> None:
 
 # ------------------------------------------------------------------------------------------ runner
 
+def words(name: str, pairs: dict | None) -> str:
+    """Name-value pairs as one of dcalc.tcl's list variables; a name or value that is empty or holds a space fails."""
+    out = []
+    for k, v in (pairs or {}).items():
+        for w in (str(k), str(v)):
+            if not w or w.split() != [w]:
+                raise YocinError(f"sta: {name} takes no empty name or value nor one with a space: {k!r} {v!r}")
+        out += [str(k), str(v)]
+    return " ".join(out)
+
+
 def run_dcalc(lib_dir: Path, verilog: Path, top: str, inp: str, out: str, arcs: list[tuple[str, str]],
-              slew_rise: float, slew_fall: float, load: float, log: Path, digits: int = STA_DIGITS) -> str:
+              slew_rise: float, slew_fall: float, load: float, log: Path, digits: int = STA_DIGITS,
+              case: dict[str, int] | None = None, variables: dict[str, int | str] | None = None) -> str:
     """OpenSTA with sta/dcalc.tcl, run from the project root: every *.lib of lib_dir, the Verilog's module top,
-    input port inp, output port out, report_dcalc of each (from, to) arc; values in the Liberty's units. Its
-    whole output goes to log and is returned; sta missing, dcalc.tcl missing or a non-zero exit fails."""
+    input port inp, output port out, report_dcalc of each (from, to) arc; values in the Liberty's units. case sets
+    case analysis on ports or pins ({"a2": 1, "u1/B1": 0}), variables sets OpenSTA variables
+    ({"sta_cond_default_arcs_enabled": 0}), both after link_design; neither is set by default, and a name that
+    is no port, pin or variable, or a value OpenSTA refuses, fails the run. Its whole output goes to log and is
+    returned; sta missing, dcalc.tcl missing or a non-zero exit fails."""
     sta = shutil.which("sta")
     if not sta:
         raise YocinError("sta (OpenSTA) is not on PATH")
     if not DCALC.is_file():
         raise YocinError(f"{shown(DCALC)} is missing")
+
+    # set both lists even when empty, so that none comes in from the caller's environment
     env = dict(os.environ, CHAIN_LIB_DIR=str(Path(lib_dir).resolve()), CHAIN_VERILOG=str(Path(verilog).resolve()),
                CHAIN_TOP=top, CHAIN_IN=inp, CHAIN_OUT=out, CHAIN_ARCS=" ".join(f"{a} {b}" for a, b in arcs),
                CHAIN_SLEW_RISE=num(slew_rise), CHAIN_SLEW_FALL=num(slew_fall), CHAIN_LOAD=num(load),
-               CHAIN_DIGITS=str(digits))
+               CHAIN_DIGITS=str(digits), CHAIN_CASE=words("case", case),
+               CHAIN_VARIABLES=words("variables", variables))
     done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", shown(DCALC)], env=env, cwd=ROOT,
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
     text = done.stdout + done.stderr

@@ -410,6 +410,12 @@ edge, so a path timed through the other sense fails, naming the stage. OpenSTA t
 but it merges the output slew over every timing group that ends in the output's edge, the other sense's
 included, whatever the ties.
 
+You can give `yocin.sta.run_dcalc` case analysis on ports or pins and OpenSTA variables, each as names and
+values. `sta/dcalc.tcl` sets them after linking, and the chain bench sets neither. A name that is no port, pin
+or OpenSTA variable stops the run, and so does a value that OpenSTA refuses. Under case analysis OpenSTA loads a
+pin by its capacitance range as it does under tied inputs. With `sta_cond_default_arcs_enabled` at 0 it leaves
+the default timing groups out of the merged output slew, but it still merges the slew over every `when` group.
+
 ### Bench (R5)
 
 A bench job is the session deck in plan "bench" for one cell, PVT point and change set. It runs block 2's
