@@ -1,16 +1,4 @@
-"""OpenSTA as installed on state-dependent timing groups (review F6; architecture 5.9, 5.12): what the chains rely on.
-
-A small Liberty, written by yocin.liberty.render: a221oi_2 with its A1->Y arc as a default group and three `when`
-groups, one a sensitising state, each a whole table of its own size (x2, x1, x3 of one table), the default the slowest
-per point (x3), as timing.build makes it. OpenSTA (sta/dcalc.tcl through yocin.sta) times `in` -> u1/A1 -> u1/Y ->
-`out` on three netlists tied in each state (1'b1 / 1'b0) and on one whose side inputs are free ports.
-
-Found here: the delay follows the tied state's group in max and min analysis, and with free side inputs the slowest
-group in max and the fastest in min; the output slew does not: OpenSTA merges it over every group of the arc,
-the ties notwithstanding (the largest in max analysis, the smallest in min); and report_dcalc prints every arc set
-of the arc (the default and each `when` group), not the one the path takes. The slew case is kept as a listed miss (xfail, strict: it fails CI once OpenSTA
-changes); the chains take stage delays and slews from the path report and have a221oi_2 as their last stage.
-"""
+"""OpenSTA on state-dependent timing groups."""
 
 import re
 
@@ -44,12 +32,11 @@ def expect_ns(k: float, out_edge: str, what: str) -> float:
     return bilinear(SLEWS, LOADS, [[m * x for x in r] for r in base], SLEW_NS * 1e-9, LOAD_PF * 1e-12) * 1e9
 
 
-@pytest.fixture(scope="module")
-def lib_dir(tmp_path_factory):
-    d = tmp_path_factory.mktemp("when_lib")
+def write_lib(d, default_k: float):
+    """a221oi_2 with its A1 -> Y arc as a default group of size default_k and the three states' `when` groups."""
     cell = cells.get_cell(A221)
     base = dict(related_pin="A1", output="Y", timing_sense="negative_unate", timing_type="combinational")
-    groups = [dict(base, when=None, tables=tables(3.0), states={"rise": STATES[2][0], "fall": STATES[2][0]},
+    groups = [dict(base, when=None, tables=tables(default_k), states={"rise": STATES[2][0], "fall": STATES[2][0]},
                    per_point={})]
     groups += [dict(base, when=st, tables=tables(k), states={"rise": st, "fall": st}) for st, k in STATES]
     c = {"liberty": dict(mean=2.0e-15, range=(1.8e-15, 2.5e-15))}
@@ -61,9 +48,21 @@ def lib_dir(tmp_path_factory):
     return d
 
 
-def run(lib_dir, tmp_path, ties: dict | None):
-    """The path in -> out through u1/A1, side inputs tied (ties) or free ports (None): u1/Y's point per
-    (input edge, analysis)."""
+@pytest.fixture(scope="module")
+def lib_dir(tmp_path_factory):
+    """The default group the slowest state's table (x3), as timing.build makes it."""
+    return write_lib(tmp_path_factory.mktemp("when_lib"), 3.0)
+
+
+@pytest.fixture(scope="module")
+def lib_dir_slow_default(tmp_path_factory):
+    """The default group slower than every state (x4), so that a slew taken from it shows."""
+    return write_lib(tmp_path_factory.mktemp("when_lib_x4"), 4.0)
+
+
+def run(lib_dir, tmp_path, ties: dict | None, variables: dict | None = None):
+    """The path in -> out through u1/A1, side inputs tied (ties) or free ports (None), OpenSTA's variables set
+    (variables): u1/Y's point per (input edge, analysis)."""
     if ties is None:
         ports, conns = "in, a2, b1, b2, c1, out", ".A2(a2), .B1(b1), .B2(b2), .C1(c1)"
         decl = "  input in, a2, b1, b2, c1;\n"
@@ -74,7 +73,7 @@ def run(lib_dir, tmp_path, ties: dict | None):
     v.write_text(f"module t ({ports});\n{decl}  output out;\n"
                  f"  {A221} u1 (.A1(in), {conns}, .Y(out));\nendmodule\n")
     text = sta.run_dcalc(lib_dir, v, "t", "in", "out", [("u1/A1", "u1/Y")], SLEW_NS, SLEW_NS, LOAD_PF,
-                         tmp_path / "sta.log")
+                         tmp_path / "sta.log", variables=variables)
     rep = sta.parse(text, "sta.log")
     out = {}
     for (edge, analysis), p in rep.paths.items():
@@ -130,3 +129,38 @@ def test_report_dcalc_prints_every_arc_set_of_the_arc(lib_dir, tmp_path):
         want = sorted(expect_ns(k, "fall", "delay") for k in (3.0, 2.0, 1.0, 3.0))
         assert printed == near(want, rel=2e-5)
     assert pts[("rise", "max")].delay == near(expect_ns(2.0, "fall", "delay"), rel=2e-5)
+
+
+COND_DEFAULT_OFF = {"sta_cond_default_arcs_enabled": 0}
+
+
+@pytest.mark.xfail(strict=True, reason="OpenSTA as installed merges the output slew over every `when` group of the "
+                                       "arc with sta_cond_default_arcs_enabled 0 too, whatever the tied side inputs "
+                                       "(test_default_arcs_off_merge_the_slew_over_the_state_groups)")
+def test_tied_output_slew_is_that_states_with_default_arcs_off(lib_dir, tmp_path):
+    """A listed miss: the slew a tied state's group gives, the default groups disabled."""
+    pts, _ = run(lib_dir, tmp_path, STATES[0][0], COND_DEFAULT_OFF)
+    for (edge, analysis), pt in pts.items():
+        assert pt.slew == near(expect_ns(STATES[0][1], OUT_EDGE[edge], "slew"), rel=2e-5), (edge, analysis)
+
+
+@pytest.mark.parametrize("fixture", ["lib_dir", "lib_dir_slow_default"])
+def test_default_arcs_off_merge_the_slew_over_the_state_groups(request, tmp_path, fixture):
+    """What OpenSTA does with sta_cond_default_arcs_enabled 0, tied in the x2 state: the delay is that state's,
+    and the slew the largest state group's (x3) in max analysis and the smallest's (x1) in min. The default
+    group leaves the merge, so a default slower than every state (x4) no longer shows."""
+    pts, _ = run(request.getfixturevalue(fixture), tmp_path, STATES[0][0], COND_DEFAULT_OFF)
+    for (edge, analysis), pt in pts.items():
+        k = 3.0 if analysis == "max" else 1.0
+        assert pt.delay == near(expect_ns(STATES[0][1], OUT_EDGE[edge], "delay"), rel=2e-5), (edge, analysis)
+        assert pt.slew == near(expect_ns(k, OUT_EDGE[edge], "slew"), rel=2e-5), (edge, analysis)
+
+
+def test_slow_default_group_sets_the_max_slew(lib_dir_slow_default, tmp_path):
+    """The contrast: with the default groups enabled, as OpenSTA starts, the x4 default gives the max analysis's
+    slew, tied in the x2 state."""
+    pts, _ = run(lib_dir_slow_default, tmp_path, STATES[0][0])
+    for (edge, analysis), pt in pts.items():
+        k = 4.0 if analysis == "max" else 1.0
+        assert pt.delay == near(expect_ns(STATES[0][1], OUT_EDGE[edge], "delay"), rel=2e-5), (edge, analysis)
+        assert pt.slew == near(expect_ns(k, OUT_EDGE[edge], "slew"), rel=2e-5), (edge, analysis)
