@@ -1,7 +1,4 @@
-"""A3, the STA chains: the chain files and the states they tie, the generated deck, the run.log reader and the stop
-time, the figures taken from OpenSTA's path report, the two ratios per chain and the worst over chains, the
-failures of the post script, and real ngspice runs: the committed deck against the capacitance model of its first
-receiver and through the report, and a chain whose stop time and last measure coincided under the old rule."""
+"""A3 chains: the chain files, the deck, its reader, the figures and real runs."""
 
 import json
 import re
@@ -11,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from yocin import ROOT, YocinError, capmodel, cells, liberty, sta
+from yocin import ROOT, YocinError, capmodel, cells, chainreport, liberty, sta
 from yocin import chain as ch
 
 from common import bilinear
@@ -22,7 +19,8 @@ LIBDIR = ROOT / "lib" / CORNER
 A221 = "sky130_fd_sc_hd__a221oi_2"
 MUX = "sky130_fd_sc_hd__mux2i_1"
 NAMES = ["first", "later", "mux_s_negative", "mux_s_positive"]      # the bench's chains, sta/chains/
-TIED = ["a1_b1h_b2l", "a1_b1l_b2h", "a1_b1l_b2l", "c1_fastest", "c1_slowest"]   # sta/tied/, by hand
+TIED = ["a1_b1h_b2l", "a1_b1l_b2h", "a1_b1l_b2l", "c1_fastest", "c1_slowest",
+        "leading_a1_b1h_b2l", "leading_a1_b1l_b2h", "leading_a1_b1l_b2l"]   # sta/tied/, by hand
 UNITS = {"time_s": 1e-9, "cap_f": 1e-12}
 
 
@@ -129,6 +127,18 @@ def test_a1_chains_tie_each_sensitising_state_of_a1_once():
     for c in ch.load_chains(ch.TIED):
         if c.name.startswith("a1_"):
             assert c.stages[-1].cell == A221 and c.stages[-1].pin == "A1"
+
+
+def test_leading_chains_tie_each_sensitising_state_of_a1_once_ahead_of_nand4_1_c():
+    states = cells.sensitising_states(cells.get_cell(A221), "A1", "Y")
+    want = sorted(tuple(sorted(s.side.items())) for s in states)
+    leading = [c for c in ch.load_chains(ch.TIED) if c.name.startswith("leading_a1_")]
+    got = sorted(tuple(sorted(dict(c.stages[0].ties).items())) for c in leading)
+    assert got == want and len(set(got)) == len(got) == 3
+    for c in leading:
+        assert [(s.cell, s.pin) for s in c.stages] == [(A221, "A1"), ("sky130_fd_sc_hd__nand4_1", "C"),
+                                                        ("sky130_fd_sc_hd__inv_1", "A")]
+        assert dict(c.stages[1].ties) == {"A": 1, "B": 1, "D": 1} and c.about.startswith(f"Tied chain {c.name}: ")
 
 
 def _groups(text: str, head: str) -> list[str]:
@@ -806,23 +816,40 @@ def test_real_run_holds_every_chain_and_the_worst(real_run):
 
 
 def test_real_run_report_before_and_after(real_run, tmp_path):
-    """The report: OpenSTA on the Liberty without its `when` groups against the same figures; the first chain's
-    cells have none, so its figures are equal before and after; a221oi_2's groups were removed. A Liberty changed
-    since the run fails."""
+    """The report: OpenSTA on the Liberty without its `when` groups and on the one without its ranges against the
+    same figures; the first chain's cells have no `when` group, and a221oi_2's were removed; each chain's error is
+    split. A Liberty changed since the run fails."""
     work, result = real_run
-    out = ch.report(work, CORNER, "yocin chain --simulate (tests)", tmp_path / "chain.md")
+    out = chainreport.report(work, CORNER, "yocin chain --simulate (tests)", tmp_path / "chain.md")
     text = out.read_text()
     for n in NAMES:
         assert f"## Chain `{n}`" in text
-    removed = ch.before_lib(LIBDIR, tmp_path / "before")
+    removed = chainreport.before_lib(LIBDIR, tmp_path / "before")
     assert removed[f"{A221}.lib"] > 0 and removed["sky130_fd_sc_hd__inv_1.lib"] == 0
     assert f"timing groups removed: {A221}.lib {removed[f'{A221}.lib']}" in text
-    assert "merged over every `when` group" in text
+    assert f"ranges removed: {A221}.lib 10" in text and "## The max-analysis path error in its parts" in text
+    assert text.count("| path, % of ngspice's | rise |") == len(NAMES)
     bad = dict(result, lib_sha256=dict(result["lib_sha256"], **{f"{A221}.lib": "0" * 64}))
     (tmp_path / "run").mkdir()
     (tmp_path / "run" / ch.RESULT_JSON).write_text(json.dumps(bad))
     with pytest.raises(YocinError, match="differs from the Liberty the run read"):
-        ch.report(tmp_path / "run", CORNER, "x", tmp_path / "bad.md")
+        chainreport.report(tmp_path / "run", CORNER, "x", tmp_path / "bad.md")
+
+
+def test_real_run_report_fails_before_opensta_reads_a_copy_with_a_range(real_run, tmp_path, monkeypatch):
+    work, _ = real_run
+    read = []
+    real_evaluate = chainreport.evaluate
+
+    def evaluate(chains, corner, figures, lib_dir, run):
+        read.append(Path(lib_dir))
+        return real_evaluate(chains, corner, figures, lib_dir, run)
+
+    monkeypatch.setattr(chainreport, "evaluate", evaluate)
+    monkeypatch.setattr(liberty, "without_ranges", lambda text: text)
+    with pytest.raises(YocinError, match="the study copy without ranges still holds"):
+        chainreport.report(work, CORNER, "x", tmp_path / "chain.md")
+    assert read and not any(chainreport.SCALARS in p.parts for p in read)
 
 
 def test_real_run_ends_one_step_past_its_last_measure(tmp_path):

@@ -1,29 +1,4 @@
-"""A3: OpenSTA on chains of cells built from the written Liberty, against ngspice on the same chains.
-
-Architecture 5.12 (design review O3, O6, F1, F6, F7). Each chain is one file sta/chains/<name>.v, its one
-definition: one module, named as the file. Three parts:
-
-- the deck: benches/chain.sp, rendered from benches/chain.sp.j2 by `yocin chain --write-deck`; a signoff deck
-  bench holding every chain of sta/chains/ (sorted by name, each one's instances, nets and sources prefixed by its
-  name) in one transient, and the nominal point (cap.json "nominal") of every corner in lib/; it measures
-  threshold crossings and receiver charges (names in the template's header), and runs one maximum step past
-  its last measured time (design review F7);
-- the post script (benches/chain_post.py -> post_main): reads the deck's run.log; for each chain runs OpenSTA
-  (yocin.sta: sta/dcalc.tcl on lib/<corner> and the chain's file), parses every line of its output, and prints
-  the chain's tables and, as ratios to their bounds,
-
-    chain_load_err_ratio_<chain> = max over nets and edges of  outside(C, [STA min load, STA max load]) / max(5 % C, 0.1 fF)
-    chain_path_err_ratio_<chain> = max over input edges of    max(outside(t, [STA min path, STA max path]),
-                                                                  |STA max path - t|) / (5 % t)
-
-  then the worst over chains as chain_load_err_ratio and chain_path_err_ratio (the spec rows). C is the charge the
-  net's receiver pins draw over the net's slew window, over the swing between the slew thresholds (plus the fixed
-  load on the output), and t the ngspice path delay. OpenSTA takes a pin's load from rise/fall_capacitance_range
-  (top in max analysis, bottom in min; review F1): a rising net is judged against the rise ranges. With min <= max,
-  which is checked, the second term of the path ratio bounds the first; both are computed as 5.12 states them.
-- the report: `yocin chain --report` writes reports/chain-<corner>.md from a named run's chain.json, with OpenSTA
-  on the Liberty without its `when` groups ("before") beside the Liberty itself ("after").
-"""
+"""A3 chains: OpenSTA against ngspice."""
 
 from __future__ import annotations
 
@@ -47,9 +22,8 @@ from yocin.sta import shown as _show
 from yocin.waveform import Edge, Thresholds
 
 CHAINS = ROOT / "sta" / "chains"
-# a221oi_2 tied in each sensitising state of A1 and in C1's fastest and slowest (review F6): built, run by hand
-# (`--chains sta/tied`), not in the bench: their max-analysis paths miss 5 % through the capacitance-range tops
-# (the chain report for tied chains), a conflict the state-dependent-arc issue stands blocked on
+# chains tied in single states of a221oi_2, run by hand (`--chains sta/tied`) and kept out of the gated bench:
+# OpenSTA's state- and slew-blind receiver load and its merged output slew put their max-analysis paths past 5 %
 TIED = ROOT / "sta" / "tied"
 TEMPLATE = ROOT / "benches" / "chain.sp.j2"
 DECK = ROOT / "benches" / "chain.sp"
@@ -968,227 +942,7 @@ def simulate(corner: str, work: Path, folder: Path = CHAINS) -> Path:
     return run_deck(DECK.read_text(), chain_cells(chains), corner, work)
 
 
-# -------------------------------------------------------------------------------------------- report
-
-def before_lib(lib_dir: Path, out: Path) -> dict[str, int]:
-    """The corner's Liberty without its `when` groups (liberty.without_when), written into out: the library as it
-    was before the state groups. Per file, the timing groups removed."""
-    from yocin import liberty
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    removed = {}
-    for p in sorted(Path(lib_dir).glob("*.lib")):
-        text = p.read_text()
-        new = liberty.without_when(text)
-        removed[p.name] = len(liberty.TIMING_HEAD.findall(text)) - len(liberty.TIMING_HEAD.findall(new))
-        (out / p.name).write_text(new)
-    return removed
-
-
-def study(result: dict, chains: list[Chain], lib_dir: Path, work: Path) -> dict:
-    """The run's ngspice figures against OpenSTA on another Liberty folder of the corner: per chain figures."""
-    return evaluate(chains, result["corner"], result["deck_figures"], lib_dir, work)["chains"]
-
-
-ING = {"rise": "rising", "fall": "falling"}
-
-
-def _fmt(x: float, d: int = 2) -> str:
-    return f"{x:+.{d}f}" if abs(x) >= 0.005 else f"{x:.{d}f}"
-
-
-def _written(folder: Path) -> str:
-    """When a folder's Liberty files were last written, UTC."""
-    t = max(p.stat().st_mtime for p in Path(folder).glob("*.lib"))
-    return datetime.datetime.fromtimestamp(t, datetime.timezone.utc).isoformat(timespec="seconds")
-
-
-def _made(git: dict) -> str:
-    if not git.get("commit"):
-        return "no git commit (outside a git work tree)"
-    return f"commit {git['commit']}" + (" with uncommitted changes in the work tree" if git.get("dirty") else "")
-
-
-def _stage_table(chain: Chain, cols: list[tuple[str, dict]]) -> list[str]:
-    """Per stage and input edge: ngspice delay and slew, and each column's max- and min-analysis errors."""
-    heads = [f"{a} {what} err % {label}" for what in ("delay", "slew") for a in ANALYSES for label, _ in cols]
-    out = ["| arc | input edge | ngspice delay ps | ngspice slew ps | " + " | ".join(heads) + " |",
-           "|---|---|---:|---:|" + "---:|" * len(heads)]
-    rows = {label: f["stages"] for label, f in cols}
-    for k, r in enumerate(cols[0][1]["stages"]):
-        cells = [_fmt(rows[label][k][f"{a}_{what}_err_pct"]) for what in ("delay", "slew") for a in ANALYSES
-                 for label, _ in cols]
-        out.append(f"| {_arc(chain, r)} | {r['input_edge']} | {r['ngspice_delay_ps']:.2f} | {r['ngspice_slew_ps']:.2f} | "
-                   + " | ".join(cells) + " |")
-    return out
-
-
-def _ratio_table(chain: Chain, cols: list[tuple[str, dict]]) -> list[str]:
-    out = ["| figure | " + " | ".join(label for label, _ in cols) + " |", "|---|" + "---:|" * len(cols)]
-    for key in ("chain_load_err_ratio", "chain_path_err_ratio"):
-        out.append(f"| {key}_{chain.name} | " + " | ".join(f"{f['ratios'][key]:.3f}" for _, f in cols) + " |")
-    for k, p in enumerate(cols[0][1]["paths"]):
-        out.append(f"| path ngspice ps, input {p['edge']} | " + " | ".join(f"{f['paths'][k]['ngspice_ps']:.2f}"
-                                                                           for _, f in cols) + " |")
-        for a in ANALYSES:
-            out.append(f"| path {a}-analysis ps (error %), input {p['edge']} | "
-                       + " | ".join(f"{f['paths'][k][f'sta_{a}_ps']:.2f} ({_fmt(f['paths'][k][f'{a}_err_pct'])})"
-                                    for _, f in cols) + " |")
-    return out
-
-
-def _non_unate(s: Stage) -> bool:
-    """Whether the stage's path pin is non_unate over all its states, whatever its ties."""
-    from yocin import cells
-    return cells.timing_sense(cells.get_cell(s.cell), s.pin, s.output) == "non_unate"
-
-
-def _has_when(lib_dir: Path, cell: str, pin: str) -> bool:
-    """Whether the cell's Liberty in lib_dir holds a `when` group on the arc from pin."""
-    from yocin import liberty
-    text = (Path(lib_dir) / f"{cell}.lib").read_text()
-    kept = liberty.without_when(text)
-    rel = re.compile(rf'related_pin : "{re.escape(pin)}";')
-    return len(rel.findall(text)) > len(rel.findall(kept))
-
-
-def report_markdown(result: dict, chains: list[Chain], run_cmd: str, report_cmd: str, before: dict,
-                    removed: dict[str, int], study_f: dict | None = None, study_cmd: str | None = None,
-                    study_lib: str | None = None) -> str:
-    corner = result["corner"]
-    nom = result["nominal"]
-    after = {f["chain"]: f for f in result["chains"]}
-    lib_dir = ROOT / result["lib_dir"]
-    worst_after = result["worst"]
-    worst_before = worst_over_chains(before)
-    gone = ", ".join(f"{n} {k}" for n, k in removed.items() if k) or "none: no file holds a `when` group"
-    folder = result.get("chains_dir", "sta/chains")
-    bench = folder == "sta/chains"
-    deck = "benches/chain.sp" if bench else f"a deck rendered for {folder}/ from benches/chain.sp.j2"
-    L = [f"# A3 chains, {corner}: OpenSTA against ngspice, before and after the `when` groups", "",
-         f"Generated by `{report_cmd}` (src/yocin/chain.py) from the post script's `chain.json` of run "
-         f"`{result['run_dir']}`. That run: `{run_cmd}`, at {_made(result)}, {result['date']}. Every number below comes "
-         f"from that run" + (" and from the study Liberty named in its section." if study_f else ".")
-         + f" Report written at {_made(git_state())}, {datetime.date.today().isoformat()}.", "",
-         f"After: OpenSTA on `{result['lib_dir']}` ({', '.join(result['libraries'])}) as that run read it (the files' "
-         f"digests in chain.json equal the folder's now). Before: OpenSTA on a copy of it with every timing group that "
-         f"holds a `when` removed (`{result['run_dir']}/{BEFORE}/lib/{corner}`; timing groups removed: {gone}): the "
-         "library as it was with one default group per arc, each point's slowest side state (design review F6). "
-         "Both against the same ngspice figures.", "",
-         f"Input: the library's ramp at the nominal point of cap.json, slew {nom['slew_rise_ps']:g} ps rising and "
-         f"{nom['slew_fall_ps']:g} ps falling; load on each chain's output {nom['load_ff']:g} fF (4 x C(inv_1 A)). "
-         f"ngspice: {deck}, every chain in one transient, on {result['netlists']}. OpenSTA: sta/dcalc.tcl; "
-         "each stage's delay and slew from the path report (report_checks), the analysis itself. Errors are "
-         "(STA - ngspice) / ngspice.", ""]
-    if not bench:
-        L += [f"These chains ({folder}/) are not the chain bench's (sta/chains/): they are not gated, and the ratios "
-              "below are those the spec rows define, computed the same way, for comparison.", ""]
-    L += [("## Gated ratios (spec rows, max 1): the worst over chains" if bench else
-           "## Ratios as the spec rows define them (not gated): the worst over these chains"), "",
-         "| figure | before | after | worst chain after | definition |", "|---|---:|---:|---|---|",
-         f"| chain_load_err_ratio | {worst_before['chain_load_err_ratio']['ratio']:.3f} | "
-         f"{worst_after['chain_load_err_ratio']['ratio']:.3f} | {worst_after['chain_load_err_ratio']['chain']} | per "
-         "chain, worst over nets and edges: how far the receivers' charge over swing (+ the fixed load on the output) "
-         "lies outside STA's [min-analysis, max-analysis] load, over max(5 % of it, 0.1 fF) |",
-         f"| chain_path_err_ratio | {worst_before['chain_path_err_ratio']['ratio']:.3f} | "
-         f"{worst_after['chain_path_err_ratio']['ratio']:.3f} | {worst_after['chain_path_err_ratio']['chain']} | per "
-         "chain, worst over input edges: the larger of how far the ngspice path lies outside STA's [min, max] path and "
-         "abs(max-analysis path - ngspice), over 5 % of the ngspice path |", "",
-         "| chain | stages | load ratio before | after | path ratio before | after |",
-         "|---|---|---:|---:|---:|---:|"]
-    for c in chains:
-        b, a = before[c.name]["ratios"], after[c.name]["ratios"]
-        L.append(f"| {c.name} | {c.describe()} | {b['chain_load_err_ratio']:.3f} | {a['chain_load_err_ratio']:.3f} | "
-                 f"{b['chain_path_err_ratio']:.3f} | {a['chain_path_err_ratio']:.3f} |")
-    L += ["", "Causes, common to the chains. OpenSTA takes a pin's load from rise/fall_capacitance_range, the top in "
-          "max analysis and the bottom in min (architecture 5.12; design review F1), so the load is judged as a "
-          "bracket and the path by its max analysis. A range bottom is the smallest C over every side state at the "
-          "nominal point and the table's grid points (architecture 5.7), below what the chain's receivers draw, so "
-          "min analysis is fast; and NLDM is characterised with a straight ramp, not the driving stage's real edge "
-          "(architecture 5.5; design review O3): per-stage errors are that limit and are reported, not gated. A "
-          "multi-state cell's default group holds each point's slowest side state: a chain tied in a faster state "
-          "is timed slow by it, in min analysis too (design review F6); its `when` group is the tied state's own.", ""]
-    for c in chains:
-        b, a = before[c.name], after[c.name]
-        if b["loads"] != a["loads"]:
-            raise YocinError(f"{c.name}: STA's loads differ before and after; `when` groups carry no pin capacitance")
-        L += [f"## Chain `{c.name}`: {c.describe()}", "", f"{c.about}", "",
-              *_ratio_table(c, [("before", b), ("after", a)]), "",
-              "Stage delay and output slew errors, % ((STA - ngspice) / ngspice), before and after:", "",
-              *_stage_table(c, [("before", b), ("after", a)]), ""]
-        merged = [s for s in c.stages if _has_when(lib_dir, s.cell, s.pin) or _non_unate(s)]
-        for s in merged:
-            if s is c.stages[-1]:
-                L += [f"Slew at `{s.to_pin}` ({s.cell.split('__', 1)[-1]}): OpenSTA as installed carries, whatever "
-                      "the ties, an output slew merged over every `when` group of the arc (max analysis the largest "
-                      "of any state, min the smallest; tests/test_sta_when.py), while its delay is the tied "
-                      "state's. This stage is the chain's last, so the merged slew reaches only the fixed load: "
-                      "its slew error is printed, not gated; it would reach the next stage's delay, and the path "
-                      "ratio, if the cell drove one.", ""]
-            elif _non_unate(s):
-                L += [f"Slew at `{s.to_pin}` ({s.cell.split('__', 1)[-1]}): {s.pin} is non_unate. The ties select "
-                      "one sense and OpenSTA times the delay by that sense's groups only, but it carries an output "
-                      "slew merged over every timing group that ends in the output's edge, the other sense's "
-                      "included, whatever the ties. That slew reaches the next stage's delay, so the path ratio "
-                      "carries it.", ""]
-            else:
-                L += [f"Slew at `{s.to_pin}` ({s.cell.split('__', 1)[-1]}): OpenSTA carries an output slew merged "
-                      "over every `when` group of the arc, whatever the ties (tests/test_sta_when.py), into the next "
-                      "stage's delay: the path ratio carries it.", ""]
-        L += ["Net loads (the same before and after: `when` groups carry no pin capacitance):", "",
-              "| net | edge | charge / swing fF | STA min fF | STA max fF | top above charge % | ratio |",
-              "|---|---|---:|---:|---:|---:|---:|"]
-        L += [f"| {r['net']} | {r['edge']} | {r['c_ff']:.4f} | {r['sta_min_ff']:.4f} | {r['sta_max_ff']:.4f} | "
-              f"{_fmt(r['top_above_pct'])} | {r['ratio']:.3f} |" for r in a["loads"]]
-        L.append("")
-    if study_f:
-        L += ["## Study: the arcs characterised under the FO4 edge shape", "",
-              f"Liberty from `{study_cmd}` (`{study_lib}`, not written to lib/; its files written "
-              f"{_written(ROOT / study_lib)}), read by the same sta/dcalc.tcl at the same nominal point, against the "
-              "same ngspice figures of the run above. A study only: shaped tables moved the kit timing median past "
-              "signoff's 10 % (architecture 5.5; design review O6). Each chain's first stage is driven by the ideal "
-              "ramp, so shaped tables misstate it by construction; the later stages are driven by real edges, which "
-              "is what the shape models.", ""]
-        for c in chains:
-            L += [f"### `{c.name}`", "", *_ratio_table(c, [("ramp Liberty (lib/)", after[c.name]),
-                                                            ("FO4-shape Liberty", study_f[c.name])]), "",
-                  *_stage_table(c, [("FO4 shape", study_f[c.name])]), ""]
-    return "\n".join(L)
-
-
 # --------------------------------------------------------------------------------------------- CLI
-
-def report(run: Path, corner: str, run_cmd: str, out: Path | None = None, study_lib: Path | None = None,
-           study_cmd: str | None = None) -> Path:
-    """reports/chain-<corner>.md (or out) from run/chain.json: OpenSTA again on the Liberty without its `when`
-    groups, written into run/before, against the run's ngspice figures."""
-    run = Path(run)
-    path = run / RESULT_JSON
-    if not path.is_file():
-        raise YocinError(f"{_show(path)} is missing: run the chain bench first")
-    result = json.loads(path.read_text())
-    if result.get("schema") != SCHEMA or result.get("corner") != corner:
-        raise YocinError(f"{_show(path)} is not a {SCHEMA} result at {corner}")
-    folder = ROOT / result.get("chains_dir", "sta/chains")
-    chains = load_chains(folder)
-    names = [f["chain"] for f in result["chains"]]
-    if names != [c.name for c in chains]:
-        raise YocinError(f"the run holds chains {names}, {_show(folder)} holds {[c.name for c in chains]}: run it again")
-    lib_dir = ROOT / result["lib_dir"]
-    if lib_digests(lib_dir) != result["lib_sha256"]:
-        raise YocinError(f"{result['lib_dir']} differs from the Liberty the run read (chain.json's lib_sha256): "
-                         "the before copy would not be the run's library; run the bench again")
-    removed = before_lib(lib_dir, run / BEFORE / "lib" / corner)
-    before = evaluate(chains, corner, result["deck_figures"], run / BEFORE / "lib" / corner, run / BEFORE)["chains"]
-    study_f = study(result, chains, study_lib, run / "study") if study_lib else None
-    report_cmd = (f"yocin chain --report --corner {corner} --run {_show(run)}"
-                  + (f" --study-lib {_show(study_lib)}" if study_lib else ""))
-    text = report_markdown(result, chains, run_cmd, report_cmd, before, removed, study_f, study_cmd,
-                           _show(study_lib) if study_lib else None)
-    out = Path(out) if out else REPORTS / f"chain-{corner}.md"
-    out.write_text(text)
-    return out
-
 
 def run(args) -> int:
     try:
@@ -1214,8 +968,9 @@ def run(args) -> int:
         if args.report:
             if not args.run:
                 raise YocinError("--report needs --run: the run folder whose chain.json it reports")
-            out = report(Path(args.run), args.corner, args.run_command, args.out,
-                         Path(args.study_lib) if args.study_lib else None, args.study_command)
+            from yocin import chainreport
+            out = chainreport.report(Path(args.run), args.corner, args.run_command, args.out,
+                                     Path(args.study_lib) if args.study_lib else None, args.study_command)
             print(f"wrote {_show(out)}")
             return 0
         raise YocinError("say what to do: --write-deck, --check-deck, --simulate or --report")

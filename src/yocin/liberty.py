@@ -209,6 +209,13 @@ TIMING_HEAD = re.compile(r"^[ \t]*timing \(\) \{[ \t]*\n", re.M)
 _WHEN = re.compile(r"^[ \t]*when : ", re.M)
 
 
+def without_ranges(text: str) -> str:
+    """The Liberty text with every rise_capacitance_range and fall_capacitance_range line removed, for the chain
+    report's study of what the ranges add. Our own files only: each range is one line."""
+    return "".join(line for line in text.splitlines(keepends=True)
+                   if not re.match(r"\s*(rise|fall)_capacitance_range\s*\(", line))
+
+
 def without_when(text: str) -> str:
     """The Liberty text with every timing group that holds a `when` removed: the library as it was before the
     state groups (review F6), for the chain report's before-and-after comparison. Our own files only: a
