@@ -159,7 +159,7 @@ def _numbers(s: str) -> list[float]:
 
 
 def _table(group: str, name: str) -> tuple[list[float], list[float], list[list[float]]]:
-    (body,) = _groups(group, f'{name} ("yocin_8x8")')
+    (body,) = _groups(group, f'{name} ("yocin_9x8")')
     i1 = _numbers(re.search(r'index_1 \("([^"]*)"\)', body).group(1))
     i2 = _numbers(re.search(r'index_2 \("([^"]*)"\)', body).group(1))
     rows = [_numbers(r) for r in re.findall(r'"([^"]*)"', body[body.index("values"):])]
@@ -178,7 +178,7 @@ def _when_delays(pin: str) -> dict[tuple, dict[str, float]]:
     """Per `when` state of a221oi_2's arc from pin: cell_fall at slew_rise_ps and cell_rise at slew_fall_ps (the
     arc is negative_unate), load load_ff, the cap.json nominal point, from lib/<corner>."""
     text = (LIBDIR / f"{A221}.lib").read_text()
-    (template,) = _groups(text, 'lu_table_template ("yocin_8x8")')
+    (template,) = _groups(text, 'lu_table_template ("yocin_9x8")')
     assert re.search(r'variable_1 : "input_net_transition";\s*variable_2 : "total_output_net_capacitance";', template)
     nom = capmodel.load(LIBDIR / f"{A221}.cap.json")["nominal"]
     out = {}
@@ -216,7 +216,7 @@ def _extreme(delays: dict, pick) -> tuple:
 
 def test_c1_chains_tie_the_fastest_and_the_slowest_c1_state():
     delays = _when_delays("C1")
-    assert len(delays) >= 8                                  # of C1's 9 states, one left out at tt_025C_1v80
+    assert len(delays) == 9                                  # C1's 9 states
     chains = {c.name: c for c in ch.load_chains(ch.TIED)}
     for name, pick in (("c1_fastest", min), ("c1_slowest", max)):
         c = chains[name]

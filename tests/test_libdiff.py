@@ -88,11 +88,11 @@ def test_missing_garbled_or_other_cell_fails(tmp_path):
 
 
 def test_committed_library_reads_whole():
-    """The committed nand2_1: two arcs, four 8 x 8 tables each, two input pins with C and ranges."""
+    """The committed nand2_1: two arcs, four 9 x 8 tables each, two input pins with C and ranges."""
     from yocin import ROOT
     cell = "sky130_fd_sc_hd__nand2_1"
     v = libdiff.values(ROOT / "lib" / "tt_025C_1v80" / f"{cell}.lib", cell)
     kinds = [libdiff.kind(k) for k in v]
-    assert kinds.count("delay") == 2 * 2 * 64 and kinds.count("slew") == 2 * 2 * 64
+    assert kinds.count("delay") == 2 * 2 * 72 and kinds.count("slew") == 2 * 2 * 72
     assert kinds.count("C") == 2 * 3 and kinds.count("range") == 2 * 2 * 2
     assert libdiff.compare(v, v, cell)["delay"][0] == 0

@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import argparse
 import datetime
 import hashlib
 import json
@@ -940,62 +939,3 @@ def simulate(corner: str, work: Path, folder: Path = CHAINS) -> Path:
     if not DECK.is_file():
         raise YocinError(f"{_show(DECK)} is missing: {GENERATOR}")
     return run_deck(DECK.read_text(), chain_cells(chains), corner, work)
-
-
-# --------------------------------------------------------------------------------------------- CLI
-
-def run(args) -> int:
-    try:
-        if args.write_deck or args.check_deck:
-            text = fresh_deck()
-            if args.check_deck:
-                if not DECK.is_file() or DECK.read_text() != text:
-                    raise YocinError(f"{_show(DECK)} is not the fresh rendering: {GENERATOR}")
-                print(f"{_show(DECK)} equals a fresh rendering")
-            else:
-                DECK.write_text(text)
-                print(f"wrote {_show(DECK)}")
-            return 0
-        if args.simulate:
-            work = Path(args.work) if args.work else ROOT / "build" / "chain" / args.corner
-            folder = Path(args.chains) if args.chains else CHAINS
-            simulate(args.corner, work, folder)
-            from yocin import kit
-            c = kit.corner(args.corner)
-            post({ENV["dir"]: str(work), ENV["corner"]: args.corner, ENV["vdd"]: repr(c.vdd), ENV["temp"]: repr(c.temp)},
-                 netlists="netlists/ (a run by hand, `yocin chain --simulate`)", folder=folder)
-            return 0
-        if args.report:
-            if not args.run:
-                raise YocinError("--report needs --run: the run folder whose chain.json it reports")
-            from yocin import chainreport
-            out = chainreport.report(Path(args.run), args.corner, args.run_command, args.out,
-                                     Path(args.study_lib) if args.study_lib else None, args.study_command)
-            print(f"wrote {_show(out)}")
-            return 0
-        raise YocinError("say what to do: --write-deck, --check-deck, --simulate or --report")
-    except YocinError as e:
-        print(f"chain: error: {e}", file=sys.stderr)
-        return 2
-
-
-def add_parser(subparsers) -> argparse.ArgumentParser:
-    p = subparsers.add_parser("chain", help="A3: the STA chains' deck, a run by hand, and its report",
-                              description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    g = p.add_mutually_exclusive_group()
-    g.add_argument("--write-deck", action="store_true", help=f"render {_show(DECK)} from its template")
-    g.add_argument("--check-deck", action="store_true", help="fail unless the committed deck is a fresh rendering")
-    g.add_argument("--simulate", action="store_true", help="run the deck by hand on netlists/, then the post script")
-    g.add_argument("--report", action="store_true", help="write reports/chain-<corner>.md from a run's chain.json")
-    p.add_argument("--corner", default="tt_025C_1v80")
-    p.add_argument("--work", help="run folder of --simulate (default build/chain/<corner>)")
-    p.add_argument("--chains", help="--simulate: another folder of chains than sta/chains/ (a deck rendered for them "
-                                    "in the run folder); --report takes the run's own")
-    p.add_argument("--run", help="run folder holding chain.json (--report)")
-    p.add_argument("--run-command", default="signoff sim signoff/yocin.toml chain --corner tt_025C_1v80",
-                   help="the command that made the run, as the report names it")
-    p.add_argument("--study-lib", help="a study Liberty folder (the corner's), read by OpenSTA against the run's figures")
-    p.add_argument("--study-command", help="the command that made the study Liberty, as the report names it")
-    p.add_argument("--out", help="report file (default reports/chain-<corner>.md)")
-    p.set_defaults(func=run)
-    return p

@@ -1,13 +1,16 @@
-"""Chain report."""
+"""Chain report and the chain command."""
 
 from __future__ import annotations
 
+import argparse
 import datetime
 import json
 import re
+import sys
 from pathlib import Path
 
-from yocin import ROOT, YocinError, cells, git_state, liberty, lookup
+from yocin import ROOT, YocinError, cells, git_state, kit, liberty, lookup
+from yocin import chain
 from yocin.chain import (ANALYSES, BEFORE, EDGES, REPORTS, RESULT_JSON, SCHEMA, Chain, Stage, _arc, evaluate,
                          lib_digests, load_chains, pct, worst_over_chains)
 from yocin.sta import shown as _show
@@ -421,3 +424,58 @@ def report(run: Path, corner: str, run_cmd: str, out: Path | None = None, study_
     return out
 
 
+# --------------------------------------------------------------------------------------------- CLI
+
+def run(args) -> int:
+    try:
+        if args.write_deck or args.check_deck:
+            text = chain.fresh_deck()
+            if args.check_deck:
+                if not chain.DECK.is_file() or chain.DECK.read_text() != text:
+                    raise YocinError(f"{_show(chain.DECK)} is not the fresh rendering: {chain.GENERATOR}")
+                print(f"{_show(chain.DECK)} equals a fresh rendering")
+            else:
+                chain.DECK.write_text(text)
+                print(f"wrote {_show(chain.DECK)}")
+            return 0
+        if args.simulate:
+            work = Path(args.work) if args.work else ROOT / "build" / "chain" / args.corner
+            folder = Path(args.chains) if args.chains else chain.CHAINS
+            chain.simulate(args.corner, work, folder)
+            c = kit.corner(args.corner)
+            env = chain.ENV
+            chain.post({env["dir"]: str(work), env["corner"]: args.corner, env["vdd"]: repr(c.vdd), env["temp"]: repr(c.temp)},
+                       netlists="netlists/ (a run by hand, `yocin chain --simulate`)", folder=folder)
+            return 0
+        if args.report:
+            if not args.run:
+                raise YocinError("--report needs --run: the run folder whose chain.json it reports")
+            out = report(Path(args.run), args.corner, args.run_command, args.out,
+                         Path(args.study_lib) if args.study_lib else None, args.study_command)
+            print(f"wrote {_show(out)}")
+            return 0
+        raise YocinError("say what to do: --write-deck, --check-deck, --simulate or --report")
+    except YocinError as e:
+        print(f"chain: error: {e}", file=sys.stderr)
+        return 2
+
+
+def add_parser(subparsers) -> argparse.ArgumentParser:
+    p = subparsers.add_parser("chain", help="A3: the STA chains' deck, a run by hand, and its report")
+    g = p.add_mutually_exclusive_group()
+    g.add_argument("--write-deck", action="store_true", help=f"render {_show(chain.DECK)} from its template")
+    g.add_argument("--check-deck", action="store_true", help="fail unless the committed deck is a fresh rendering")
+    g.add_argument("--simulate", action="store_true", help="run the deck by hand on netlists/, then the post script")
+    g.add_argument("--report", action="store_true", help="write reports/chain-<corner>.md from a run's chain.json")
+    p.add_argument("--corner", default="tt_025C_1v80")
+    p.add_argument("--work", help="run folder of --simulate (default build/chain/<corner>)")
+    p.add_argument("--chains", help="--simulate: another folder of chains than sta/chains/ (a deck rendered for them "
+                                    "in the run folder); --report takes the run's own")
+    p.add_argument("--run", help="run folder holding chain.json (--report)")
+    p.add_argument("--run-command", default="signoff sim signoff/yocin.toml chain --corner tt_025C_1v80",
+                   help="the command that made the run, as the report names it")
+    p.add_argument("--study-lib", help="a study Liberty folder (the corner's), read by OpenSTA against the run's figures")
+    p.add_argument("--study-command", help="the command that made the study Liberty, as the report names it")
+    p.add_argument("--out", help="report file (default reports/chain-<corner>.md)")
+    p.set_defaults(func=run)
+    return p

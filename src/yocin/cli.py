@@ -68,7 +68,7 @@ def cmd_nominal(args) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
-    from yocin import bench, benchmark, chain, effort, jobs, heldout, kitcap, kitmedian, libdiff
+    from yocin import bench, benchmark, chainreport, effort, jobs, heldout, kitcap, kitmedian, libdiff
     ap = argparse.ArgumentParser(prog="yocin", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("extract", help="Magic C-only extraction of the kit layouts into netlists/")
@@ -104,7 +104,7 @@ def main(argv: list[str] | None = None) -> int:
     bench.add_parser(sub)
     benchmark.add_parser(sub)
     libdiff.add_parser(sub)
-    chain.add_parser(sub)
+    chainreport.add_parser(sub)
     effort.add_parser(sub)
     kitmedian.add_parser(sub)
     args = ap.parse_args(argv)

@@ -35,8 +35,10 @@ Liberty and judges it.
   and of fa_1's SUM from every input. fa_1 is the first cell with two outputs and inner stages.
 - The held-out capacitance check and the kit capacitance median.
 - The STA chains, OpenSTA's path delays and loads against ngspice on inv_1 -> nand2_1 -> inv_1, inv_1 ->
-  nand4_1 -> a221oi_2, and inv_1 -> mux2i_1 (S) -> inv_1 tied in a state of each sense. Five more chains, with
-  a221oi_2 tied in each state of A1 and in C1's fastest and slowest, run by hand and are not gated.
+  nand4_1 -> a221oi_2, and inv_1 -> mux2i_1 (S) -> inv_1 tied in a state of each sense. Eight more chains, with
+  a221oi_2 tied in each state of A1 (last, and leading nand4_1 and inv_1) and in C1's fastest and slowest, run
+  by hand and are not gated. The chain report splits each stage's error into the tables' own and what OpenSTA's
+  use of them adds.
 - State-dependent timing groups (`when`, `sdf_cond`) for every arc whose pin has more than one sensitising
   state for its output, in a221oi_2, mux2i_1 and fa_1.
 - A check at the start of every session that each output sits at the level the cells file's function gives, in
@@ -169,8 +171,12 @@ Your results go to build/.
 
 ### Pin groups
 
-By default each pin is a group of its own. `--groups CELL=A1+A2,B1+B2,C1` gives others. A pin the cell lacks,
-or one left out or named twice, fails before any run.
+By default each pin is a group of its own, but a cell whose whole session costs less than the run's longest job
+runs as one session. It then loads the models once, and the run's critical path stays where it was. With all six
+cells, inv_1, nand2_1, nand4_1 and mux2i_1 each run as one session beside the pin groups of a221oi_2 and fa_1. A
+cell alone, or beside cells of its own size, keeps one pin a group. `--groups CELL=A1+A2,B1+B2,C1` gives other
+groups, and a cell named there keeps them. A pin the cell lacks, or one left out or named twice, fails before
+any run.
 
 Block 2's C_max line spans every pin's arcs. C_max is the least load over them, and the transition line's tra
 and trb and the delay line's tda and tdb the largest. These five set every later load grid and settle time, so
@@ -179,8 +185,9 @@ integer times a power of two. Each group's session is then complete on its own. 
 (each pin sums its own C_in), block 2's effort sweep and block 3 of the arcs those pins drive. A cell of one
 group runs as one session with the line inside, the form of a bench job.
 
-A job's cost is its plan's transient count, with block 1 counted twice. `--jobs` threads (by default the CPUs
-the process may use) each take the longest ready job. A cell's groups are ready once its line job is done. A
+A job's cost is its plan's transient count, with block 1 counted twice, times its cell's transistors, since a
+transient takes longer the more devices it solves (about 0.1 s for inv_1, 0.5 s for a221oi_2 and 0.7 s for fa_1).
+`--jobs` threads (by default the CPUs the process may use) each take the ready job of the largest cost. A cell's groups are ready once its line job is done. A
 part whose result is missing, foreign or garbled fails the cell, naming it.
 
 The merged result of inv_1, nand2_1, nand4_1 and a221oi_2 equals one session's record for record (the
@@ -211,10 +218,33 @@ The tied chains' report comes from a run by hand.
 
 ### The tied chains
 
-`sta/tied/` holds a221oi_2 tied in each state of A1 and in C1's fastest and slowest. You run them by hand
-(`yocin chain --simulate --chains sta/tied`). Their max-analysis paths miss 5 % through the range tops that
-load the first two stages, so they are not in the bench. They stand on `signoff/pending`, and the chain report
-for the tied chains gives their figures.
+`sta/tied/` holds a221oi_2 tied in single states. Five chains end in it, tied in each state of A1 and in C1's
+fastest and slowest. Three more start with it, tied in each state of A1 and driving nand4_1 (C) and inv_1, so
+that the output slew OpenSTA carries from a tied arc reaches a stage's delay. You run them by hand
+(`yocin chain --simulate --chains sta/tied`). Seven of the eight miss the 5 % max-analysis bound, so they are not
+in the bench. They stand on `signoff/pending`, and the chain report for the tied chains gives their figures.
+
+### The split of a stage's error
+
+The chain report splits each stage's max-analysis delay error into four parts that add up to it.
+
+| part | what it compares |
+|---|---|
+| tables' own | The stage's timing group (the tied state's `when` group where the arc has one) looked up at the circuit's own input slew and receiver charge, as ngspice measured them, against ngspice's delay. |
+| OpenSTA's input slew | The same tables at the input slew OpenSTA carries, from a run on a copy of the Liberty without ranges. |
+| scalar load | OpenSTA's delay in that run against the same tables at the charge. |
+| range tops | OpenSTA's max analysis on the Liberty as written against the run without ranges. |
+
+`yocin.lookup` reads a timing group's tables from a Liberty and interpolates as OpenSTA does, bilinear inside
+the grid. A slew or load outside the grid fails, naming chain, stage and value. A study copy that still holds a
+range fails before OpenSTA reads it, and a delay of the run without ranges that the lookup does not give again
+within 0.01 ps fails, since it would mean another group than OpenSTA's.
+
+Two OpenSTA 3.1.0 behaviours carry the tied chains' misses, each a test on a small generated Liberty. A receiver
+pin's load is its range top in max analysis and its bottom in min, whatever its side inputs are tied to and
+under set_case_analysis too (`tests/test_sta_load.py`). A tied `when` arc's delay is the tied state's, but its
+output slew is merged over every timing group of the arc, with `sta_cond_default_arcs_enabled` at 0 too
+(`tests/test_sta_when.py`, two listed misses).
 
 ### Cells of more than one output
 
@@ -313,6 +343,7 @@ point. The deck picks that state, and yocin checks the pick against the nominal 
 | capacitance | Their mean. |
 | rise_capacitance_range, fall_capacitance_range | (min, max) over every state at the nominal point and the table's grid points. |
 | NLDM tables of the default group (no `when`) | The slowest sensitising side state at every grid point. Delay by the input/output thresholds (50 %). |
+| NLDM index | 9 slews (8 geometric from 10 ps to default_max_transition, and the middle in log slew of the last interval) by 8 loads (geometric from 0.5 fF to C_max). |
 | NLDM tables of a state group | An arc with more than one sensitising state also has one group per state, with its own block-3 tables. |
 
 The block-3 grid runs in every sensitising state. Where the nominal point's pick is not the slowest state at a
@@ -468,7 +499,7 @@ gets no verdict.
 | `benches/selfload.sp.j2` | A gate driving copies of its own input, the effort check's second deck. |
 | `benches/chain.sp.j2`, `benches/chain.sp` (generated), `benches/chain_post.py` | The chain bench. |
 | `bench/changesets.toml`, `bench/thresholds.toml` (locked), `bench/baseline.csv` (generated) | The bench. |
-| `sta/chains/*.v`, `sta/tied/*.v`, `sta/dcalc.tcl` | The chains for OpenSTA. `src/yocin/sta.py` runs and parses it. |
+| `sta/chains/*.v`, `sta/tied/*.v`, `sta/dcalc.tcl` | The chains for OpenSTA. `src/yocin/sta.py` runs and parses it. `src/yocin/chain.py` holds the chain files, the deck and the figures, `src/yocin/chainreport.py` the chain report, and `src/yocin/lookup.py` the table lookup. |
 | `src/yocin/` | The package. `src/yocin/folders.py` holds the run folders and result paths, one module below session. |
 | `liberty/cell.lib.j2`, `extract/magic_extract.tcl` | The Liberty template and the Magic extraction. |
 | `kits/`, `cells/`, `corners.toml`, `netlists/`, `lib/`, `reports/`, `signoff/` | The kit, cell and corner settings, the netlists, the committed models and reports, and signoff's files. |

@@ -2,7 +2,7 @@
 
 One row per finding of the design review of 2026-12-19 (findings O1-O6, L1-L5, B1-B5 and the two
 asides), of the second review of the plan (cases 1-4), of the review at the first landing (F1-F5) and, as
-their issues land, of the review at the third landing (F6-F11),
+their issues land, of the reviews at the third landing (F6-F11) and at the sixth landing (F12, F13),
 with the test or run that shows its fix, or the step of the order of work (architecture
 section 9) that will. Tests are pytest functions under `tests/`; "signoff" is `signoff run
 signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run shows the fix), **partly**
@@ -53,12 +53,19 @@ F9 is a score, recorded.
 
 | id | finding (short) | fix shown by | state |
 |---|---|---|---|
-| F6 | one table per arc (each point's slowest side state) is 24-36 % slow for a chain tied in a faster state; STA's min analysis slower than the circuit | each arc with more than one sensitising state keeps its default group and gets one group per state with `when` and `sdf_cond`, its own block-3 tables, no new simulation (`timing.build`, `liberty.render`): a state slowest at some points and not at others gets its own table while the default takes the slowest per point, in both orders (`test_timing.py::test_build_each_state_its_own_group_where_states_cross`); a state missing from a stored result fails naming cell, arc and state (`::test_build_state_missing_from_stored_result_names_cell_arc_state`, `::test_build_state_missing_from_the_steps_names_cell_arc_state`); `when` text = the state's literals (`test_liberty.py::test_when_and_sdf_cond_are_the_state_literals`); a state that does not sensitise fails the writer naming both (`::test_render_when_state_that_does_not_sensitise_fails_naming_both`). OpenSTA as installed (`test_sta_when.py`, three `when` groups): tied side inputs give that group's delay in max and min, free ones the slowest in max and the fastest in min; the output slew is merged over every group of the arc whatever the ties, a listed miss (`::test_tied_output_slew_is_that_states`, xfail). a221oi_2 has 20 state groups in lib/tt_025C_1v80; signoff's arcs judge each in its own state; C1-Y@A1&!A2&!B1&!B2 missed between grid points (-5.1 %) and is left out by its `brief:left-out:` row on `signoff/pending` (`::test_render_leaves_out_the_named_state_group_and_says_so`). Kit median 7.39 -> 8.27 % (kit report for tt_025C_1v80). A non-unate pin (mux2i_1 S, fa_1's inputs to SUM) has a default group per sense, each from its own sense's slowest state per point, and a `when` group per sensitising state with that state's sense, also where each sense has one state (`test_timing.py::test_build_non_unate_each_sense_its_default_group_from_its_own_states`, `::test_build_non_unate_each_state_group_has_its_states_sense`, `::test_build_non_unate_one_state_a_sense_still_gets_state_groups`); chains through mux2i_1 S tied in a state of each sense are in the gated bench, OpenSTA taking the tied state's group for the delay (`test_chain.py`; chain report for tt_025C_1v80 at 1716a36: path ratios 0.807 and 0.953); six cells pool to a kit median of 7.83 % (kit report for tt_025C_1v80, K8). Chains tied in each state: a221oi_2's stage within -7 to +3.5 % in max analysis (from up to +66 %), but their paths miss the 5 % max-analysis bound through the capacitance-range tops of the stages before it, with or without the groups (1.09 to 1.41): not in the bench, on `signoff/pending` as `brief:A3:tied-chains`; the issue stands blocked on it (chain report for the tied chains) | partly |
+| F6 | one table per arc (each point's slowest side state) is 24-36 % slow for a chain tied in a faster state; STA's min analysis slower than the circuit | each arc with more than one sensitising state keeps its default group and gets one group per state with `when` and `sdf_cond`, its own block-3 tables, no new simulation (`timing.build`, `liberty.render`): a state slowest at some points and not at others gets its own table while the default takes the slowest per point, in both orders (`test_timing.py::test_build_each_state_its_own_group_where_states_cross`); a state missing from a stored result fails naming cell, arc and state (`::test_build_state_missing_from_stored_result_names_cell_arc_state`, `::test_build_state_missing_from_the_steps_names_cell_arc_state`); `when` text = the state's literals (`test_liberty.py::test_when_and_sdf_cond_are_the_state_literals`); a state that does not sensitise fails the writer naming both (`::test_render_when_state_that_does_not_sensitise_fails_naming_both`). OpenSTA as installed (`test_sta_when.py`, three `when` groups): tied side inputs give that group's delay in max and min, free ones the slowest in max and the fastest in min; the output slew is merged over every group of the arc whatever the ties, a listed miss (`::test_tied_output_slew_is_that_states`, xfail). a221oi_2 has 20 state groups in lib/tt_025C_1v80; signoff's arcs judge each in its own state; C1-Y@A1&!A2&!B1&!B2 missed between grid points (-5.1 %) and is left out by its `brief:left-out:` row on `signoff/pending` (`::test_render_leaves_out_the_named_state_group_and_says_so`). Kit median 7.39 -> 8.27 % (kit report for tt_025C_1v80). A non-unate pin (mux2i_1 S, fa_1's inputs to SUM) has a default group per sense, each from its own sense's slowest state per point, and a `when` group per sensitising state with that state's sense, also where each sense has one state (`test_timing.py::test_build_non_unate_each_sense_its_default_group_from_its_own_states`, `::test_build_non_unate_each_state_group_has_its_states_sense`, `::test_build_non_unate_one_state_a_sense_still_gets_state_groups`); chains through mux2i_1 S tied in a state of each sense are in the gated bench, OpenSTA taking the tied state's group for the delay (`test_chain.py`; chain report for tt_025C_1v80 at 1716a36: path ratios 0.807 and 0.953); six cells pool to a kit median of 7.83 % (kit report for tt_025C_1v80, K8). Chains tied in each state: a221oi_2's stage within -7 to +3.5 % in max analysis (from up to +66 %), but their paths miss the 5 % max-analysis bound through the capacitance-range tops of the stages before it, with or without the groups (1.09 to 1.41): not in the bench, on `signoff/pending` as `brief:A3:tied-chains`, kept cases with their causes measured (F12) | partly |
 | F7 | the chain deck measured at the transient's very end ("out of interval" at 150 ps) | the transient stops one maximum step past its last measured time, printed and checked by the post script (`test_chain.py::test_deck_runs_one_step_past_its_last_measure`, `::test_stop_one_step_past_the_last_measure_just_inside_and_just_past`, `::test_post_with_a_short_stop_fails`); the review's chain at 150 ps and 10 fF runs in ngspice and every figure reads, while the same deck stopped at its last measure fails (`::test_real_run_ends_one_step_past_its_last_measure`) | shown |
 | F8 | the effort sweep drives every h with one slew: inv_1's falling-output fit concave, no tau_fall | the nominal job runs inv_1 chains whose stages each drive h inputs, h = 1, 2, 3, 6 and 8 (`decks/fanout.sp.j2`), and stores the middle stage's input slew per edge with the deck's fingerprint; block 2 and the self-load decks drive each h at that slew, slew_nom at h = 4 (`test_nominal.py::test_fanout_parse_real_log`, `::test_effort_slews_take_slew_nom_at_fo4_and_each_chain_elsewhere`, `test_session.py::test_deck_drives_each_h_at_its_effort_slew`, `test_selfload.py::test_deck_drives_each_fan_out_at_its_effort_slew`); a sweep point at another h's or the other edge's slew fails (`test_effort.py::test_sweep_point_at_another_h_slew_fails`, `::test_sweep_point_with_the_other_edges_slew_fails`); a chain whose middle stage does not switch fails naming h and edge, on a real run with stage 3 held (`test_nominal.py::test_fanout_chain_whose_middle_stage_does_not_switch_fails`), and so does one whose stage slews differ by more than 1 %, just inside and just past on both edges and signs (`::test_fanout_stage_slews_must_agree`); a fit just past 5 % on either edge writes nothing of that edge (`test_effort.py::test_an_edge_fit_just_past_the_bound_writes_nothing_of_that_edge`); a factor of 2 in one edge's tau fails that edge of the FO4 check (`::test_fo4_check_fails_a_factor_of_two_in_one_edges_tau`). The chains' input edges have a second simulation of their own in `yocin effort`: the FO4 chain's stage input slew against the chains at h = 4, linear between h = 3 and 6, within 5 % per edge, where a factor of 2 on one edge and swapped edges fail (`::test_fanout_check_fails_a_factor_of_two_on_one_edge`, `::test_fanout_check_fails_swapped_edges`, `::test_fanout_check_against_a_hand_calculation`); at tt +0.58 % rise, +0.82 % fall (the effort report at 6e7606b). Measured (the effort report for tt_025C_1v80, at 3a25c8f): inv_1's output-fall residual 8.83 -> 0.19 %, a221oi_2 C1's 6.85 -> 0.45 %, every fit within 2.14 %; tau_rise 22.60 ps, tau_fall 16.16 ps; g and p on both edges for every input of the four cells; FO4 check -5.30 % rise, +1.24 % fall; a221oi_2 A1 self-load g -3.44 %, p -0.92 % on the fall. The FO4 chain's own falling stage edge (62.94 ps) is 4.22 % faster than slew_nom_fall (65.71 ps), the sweep's fall input at h = 4, and the output-rise fits show their largest residual there (+0.6 to +1.2 ps) | shown |
 | F9 | held-out score with new seeds 0.93 (a221oi_2 B1 rise Miller at the knee) | recorded; no change; re-drawn at each review | recorded |
 | F10 | import cycle jobs -> session -> nominal -> jobs; chain.py 1,206 lines | first half: the OpenSTA runner and its parser are `src/yocin/sta.py`, used by the chain and the tests (`test_sta.py`, `test_sta_when.py`); chain.py holds deck, figures and report (still about 1,200 lines with several chains and the before/after report); second half: the run folders and result paths are one module below session (`src/yocin/folders.py`), the edge-shape levels live in `waveform`, and session no longer imports nominal nor nominal jobs; `tests/test_imports.py` reads every module's imports from its source, inside functions too, prints the graph and finds no cycle (`::test_package_has_no_import_cycle`, `::test_folders_and_session_sit_below_jobs_and_nominal`), its cycle finder fails a made-up cycle naming it, in both orders, and a garbled module (`::test_cycle_fails_naming_its_modules`, `::test_two_module_cycle_found_in_either_order`, `::test_garbled_module_fails_loudly`), and every module imports with its importers first (`::test_every_module_imports_with_its_importers_first`) | shown |
 | F11 | one ngspice process a cell: a221oi_2's session set CI's critical path (37 min on the reviewer's clean clone), the other cells done within 9 min | a job is a session over a pin group (`decks/session.sp.j2`, `jobs.py`); block 2's C_max line spans the pins, so it runs as the cell's first small job, the line job, whose three figures each group's deck takes over exactly (`test_groups.py::test_groups_decks_hold_the_line_figures_exactly`, `::test_exact_is_an_integer_times_a_power_of_two`, `::test_parse_garbled_exact_figures_fail`); the plan's split holds every step once, a dropped, doubled or unknown step fails (`::test_split_holds_every_step_once`, `::test_split_step_dropped_doubled_or_unknown_fails`); every job of every cell in one pool, longest first by transients (`::test_longest_first_in_both_orders`, `::test_a_line_job_makes_its_groups_ready_and_they_take_their_place_by_length`); a missing, foreign or garbled group result fails naming it (`::test_merge_fails_naming_the_group`), `--resume` reruns only the parts without a matching result (`::test_resume_reruns_only_the_parts_without_a_matching_result`), a bad group list fails before any run (`::test_bad_group_list_fails_naming_the_pin`, `::test_bad_group_list_fails_before_any_run`); one group and two groups give the same records on real nand2_1 runs (`::test_one_group_and_two_groups_give_the_same_records`), and the four cells' merged pin-group results equal their one sessions' record for record (4226 of 4226 for a221oi_2) in the benchmark report for tt_025C_1v80 (at 4f08fab, 2.0 GHz Xeon, 8 CPUs): the critical path after the nominal job from a221oi_2's one session, 2652 s, to its C1 group, 856 s (32 % of it; target 40 %), 989 s with its line job before it; model loads 5.4 % of the CPU time against a 3 % target, on `signoff/pending` (`brief:benchmark:model-loads`); the [[rebuilt]] rows compare the grouped run's Liberty with lib/ in every CI run. With six cells (`.ci/run` on a clean clone at b89d6ac, 8 CPUs, 25.6 min in all) the critical path is fa_1's: its line job 140 s, then its B group 801 s, the cell done 959 s after the nominal job; a221oi_2's C1 group ends at 766 s | shown |
+
+## Review at the sixth landing (bench, pin groups, state-dependent arcs landed)
+
+| id | finding (short) | fix shown by | state |
+|---|---|---|---|
+| F12 | chains tied in a fast state miss the max-analysis path bound whatever the timing groups hold: OpenSTA loads a receiver by its range top in max analysis whatever its ties, and carries a tied arc's output slew merged over every group | the range stays a bound over every state and grid point, and the tied chains stay kept cases, run by hand and reported (`sta/tied/`, now eight: the five and a221oi_2 leading nand4_1 (C) -> inv_1 in each state of A1, `test_chain.py::test_leading_chains_tie_each_sensitising_state_of_a1_once_ahead_of_nand4_1_c`). The chain report splits each stage's max-analysis delay error into the tables' own (the stage's group looked up as OpenSTA interpolates at ngspice's input slew and receiver charge), OpenSTA's input slew, the scalar load and the range tops, which add up to it (`src/yocin/chainreport.py`; `test_chainreport.py::test_split_parts_are_the_hand_lookups_and_add_up`, a lookup off the grid fails naming chain, stage and value `::test_a_lookup_off_the_grid_fails_naming_chain_stage_and_value`, a scalar run the lookup does not give again fails `::test_a_scalar_run_the_lookup_does_not_give_again_fails`, a study copy that still holds a range fails before OpenSTA reads it `test_chain.py::test_real_run_report_fails_before_opensta_reads_a_copy_with_a_range`). The lookup (`src/yocin/lookup.py`) is tested off the grid in both axes and in the last interval on a table whose corners all differ, and against OpenSTA's report_dcalc on nand2_1 within its printed digits (`test_lookup.py`). The two OpenSTA behaviours are tests on a small generated Liberty: `test_sta_load.py::test_load_is_the_range_top_in_max_and_bottom_in_min_per_net_edge` (tied in each state and under set_case_analysis), `test_sta_when.py::test_default_arcs_off_merge_the_slew_over_the_state_groups` and the strict xfails `::test_tied_output_slew_is_that_states`, `::test_tied_output_slew_is_that_states_with_default_arcs_off` (listed misses). Measured (the chain report for the tied chains, run at 009728f): path ratios 0.926 to 1.414; in % of the ngspice path, range tops +3.0 to +9.8, tables' own -6.9 to +1.6, OpenSTA's input slew -0.7 to +2.0, scalar load -0.2 to +0.3; on `signoff/pending` as `brief:A3:tied-chains`. The gated chains' split is in the chain report for tt_025C_1v80 (range tops +4.1 to +6.7 %). The last slew interval, which a221oi_2's C1-Y@A1&!A2&!B1&!B2 group missed by -5.1 % between grid points, now has its log middle in the index (`test_session.py::test_nldm_slew_index_adds_the_middle_of_its_last_interval`); the group is back in lib/ and signoff's arcs pass 578 of 578, the old failing point (1117 ps, 7.071 fF) reading 91.43 ps against ngspice's 92.95 ps (-1.63 %) | shown |
+| F13 | ebufn_4's Z has no capacitance in the plan | built with ebufn_4 (order of work, step 5); `brief:cell:sky130_fd_sc_hd__ebufn_4` on `signoff/pending` | later |
 
 ## Planted faults (A4)
 
