@@ -226,7 +226,8 @@ def test_groups_decks_hold_the_line_figures_exactly(nand2_parts):
         cp.group_setups({"fingerprint": cp.parts["line"].fingerprint, "nominal": {"cmax": 1e-13}})
 
 
-def test_resume_reruns_only_the_parts_without_a_matching_result(tmp_path, monkeypatch):
+def fake_sessions(tmp_path, monkeypatch) -> list[str]:
+    """A build folder with a nominal result, and sessions that give made-up records: the jobs run, in order."""
     monkeypatch.setattr(folders, "BUILD", tmp_path)
     folders.nominal_result_path(CORNER).parent.mkdir(parents=True)
     folders.nominal_result_path(CORNER).write_text(json.dumps(nom(fingerprint=nominal.setup(CORNER).fingerprint)))
@@ -237,6 +238,11 @@ def test_resume_reruns_only_the_parts_without_a_matching_result(tmp_path, monkey
         return fake_records(steps), (LINE_EXTRA if any(s.kind == "line" for s in steps) else {})
 
     monkeypatch.setattr(session, "run", fake_run)
+    return ran
+
+
+def test_resume_reruns_only_the_parts_without_a_matching_result(tmp_path, monkeypatch):
+    ran = fake_sessions(tmp_path, monkeypatch)
     char = lambda: jobs.characterize([NAND2], CORNER, tmp_path / "lib", jobs=1, resume=True,  # noqa: E731
                                      simulate_only=True)
     char()
@@ -278,16 +284,7 @@ def test_a_cell_in_one_session_only_below_the_longest_job(costs, want):
 def test_characterize_runs_a_short_cell_in_one_session(tmp_path, monkeypatch):
     """nand2_1's whole session (1140 transients x 4 transistors) costs less than one of nand4_1's pin groups
     (590 x 8), so beside nand4_1 it runs as one session; named groups are kept."""
-    monkeypatch.setattr(folders, "BUILD", tmp_path)
-    folders.nominal_result_path(CORNER).parent.mkdir(parents=True)
-    folders.nominal_result_path(CORNER).write_text(json.dumps(nom(fingerprint=nominal.setup(CORNER).fingerprint)))
-    ran = []
-
-    def fake_run(deck, run_dir, steps, cell, progress=None, usage=None, levels=None):
-        ran.append(cell)
-        return fake_records(steps), (LINE_EXTRA if any(s.kind == "line" for s in steps) else {})
-
-    monkeypatch.setattr(session, "run", fake_run)
+    ran = fake_sessions(tmp_path, monkeypatch)
     nand4 = "sky130_fd_sc_hd__nand4_1"
     assert jobs.job_cost(plan(NAND2), jobs.transistors(NAND2)) == 1140 * 4
     jobs.characterize([NAND2, nand4], CORNER, tmp_path / "lib", jobs=1, simulate_only=True)

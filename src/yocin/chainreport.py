@@ -21,32 +21,31 @@ PATH_AGREE_PS = 0.01    # the path's arrival against the sum of its stages' dela
 _RANGE = re.compile(r"\b(rise|fall)_capacitance_range\b")
 
 
-def before_lib(lib_dir: Path, out: Path) -> dict[str, int]:
-    """The corner's Liberty without its `when` groups (liberty.without_when), written into out: the library as it
-    was before the state groups. Per file, the timing groups removed."""
+def _study_copy(lib_dir: Path, out: Path, edit, counted: re.Pattern) -> dict[str, int]:
+    """Each Liberty file of lib_dir edited, written into out. Per file, the matches of counted that the edit
+    removed."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     removed = {}
     for p in sorted(Path(lib_dir).glob("*.lib")):
         text = p.read_text()
-        new = liberty.without_when(text)
-        removed[p.name] = len(liberty.TIMING_HEAD.findall(text)) - len(liberty.TIMING_HEAD.findall(new))
+        new = edit(text)
+        removed[p.name] = len(counted.findall(text)) - len(counted.findall(new))
         (out / p.name).write_text(new)
     return removed
+
+
+def before_lib(lib_dir: Path, out: Path) -> dict[str, int]:
+    """The corner's Liberty without its `when` groups (liberty.without_when), written into out: the library as it
+    was before the state groups. Per file, the timing groups removed."""
+    return _study_copy(lib_dir, out, liberty.without_when, liberty.TIMING_HEAD)
 
 
 def scalar_lib(lib_dir: Path, out: Path) -> dict[str, int]:
     """The corner's Liberty without its capacitance ranges (liberty.without_ranges), written into out: OpenSTA
     then loads a net with rise_capacitance and fall_capacitance in both analyses. Per file, the ranges removed;
     the copy is checked (check_no_range)."""
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    removed = {}
-    for p in sorted(Path(lib_dir).glob("*.lib")):
-        text = p.read_text()
-        new = liberty.without_ranges(text)
-        removed[p.name] = len(_RANGE.findall(text)) - len(_RANGE.findall(new))
-        (out / p.name).write_text(new)
+    removed = _study_copy(lib_dir, out, liberty.without_ranges, _RANGE)
     check_no_range(out)
     return removed
 
