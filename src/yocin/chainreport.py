@@ -443,7 +443,8 @@ def run(args) -> int:
             chain.simulate(args.corner, work, folder)
             c = kit.corner(args.corner)
             env = chain.ENV
-            chain.post({env["dir"]: str(work), env["corner"]: args.corner, env["vdd"]: repr(c.vdd), env["temp"]: repr(c.temp)},
+            chain.post({env["dir"]: str(work), env["corner"]: args.corner, env["vdd"]: repr(c.vdd),
+                        env["temp"]: repr(c.temp)},
                        netlists="netlists/ (a run by hand, `yocin chain --simulate`)", folder=folder)
             return 0
         if args.report:

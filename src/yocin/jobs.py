@@ -214,7 +214,8 @@ class CellPlan(CellAt):
 def transistors(cell_name: str, netlist_dir: Path | None = None) -> int:
     """The cell's transistors, the weight of one of its transients in a job's cost."""
     from yocin import extract
-    return len(extract.netlist_devices((Path(netlist_dir) if netlist_dir else ROOT / "netlists") / f"{cell_name}.spice"))
+    folder = Path(netlist_dir) if netlist_dir else ROOT / "netlists"
+    return len(extract.netlist_devices(folder / f"{cell_name}.spice"))
 
 
 def job_cost(steps: list, weight: int) -> int:
@@ -234,7 +235,7 @@ def short_cells(costs: dict[str, tuple[int, list[int]]]) -> list[str]:
 def one_group_where_short(plans: list["CellPlan"], fixed: set[str]) -> list["CellPlan"]:
     """The plans with each short cell (short_cells) in one session: its loads of the models fall away and the
     run's critical path stays. Cells in `fixed` keep their groups."""
-    costs = {cp.cell.name: (job_cost(cp.steps, cp.weight), [job_cost(share, cp.weight) for share in cp.shares.values()])
+    costs = {cp.cell.name: (job_cost(cp.steps, cp.weight), [job_cost(part, cp.weight) for part in cp.shares.values()])
              for cp in plans}
     short = set(short_cells(costs)) - fixed
     return [cell_plan(cp.cell.name, cp.corner.name, groups=[list(cp.cell.inputs)], nominal=cp.nominal, job=cp.job,
