@@ -109,8 +109,8 @@ def test_budget_of_a_cell_without_one_fails():
 
 # --- pin groups side by side (review F11) ---------------------------------------------------------------
 
-def job(cell, part, wall):
-    return dict(cell=cell, part=part, wall=wall)
+def job(cell, part, wall, start=0.0):
+    return dict(cell=cell, part=part, wall=wall, start=start, end=start + wall)
 
 
 @pytest.mark.parametrize("walls", [(300.0, 200.0), (200.0, 300.0)])
@@ -121,6 +121,17 @@ def test_critical_path_takes_the_longest_job_and_chain_in_both_orders(walls):
     top = "A1" if a > b else "C1"
     assert cp["longest"]["part"] == top and cp["longest"]["wall"] == 300.0
     assert cp["chain"] == 390.0 and [r["part"] for r in cp["chain_jobs"]] == ["line", top]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_critical_path_as_run_is_the_last_end_with_its_wait(order):
+    """Cell c's line ends at 90 s and its C1 group waits for a thread until 300 s: the run ends at 500 s, past the
+    longest chain (n's lone 300 s job); in either order of the parts."""
+    parts = [job("c", "line", 90.0), job("c", "A1", 150.0, 90.0), job("c", "C1", 200.0, 300.0), job("n", "A", 300.0)]
+    cp = benchmark.critical_path(parts[::order])
+    assert (cp["last"]["part"], cp["last"]["end"], cp["waited"]) == ("C1", 500.0, 210.0) and cp["chain"] == 300.0
+    one = benchmark.critical_path([job("c", "A", 50.0, 0.5), job("n", "A", 600.0, 0.8)])
+    assert (one["last"]["cell"], one["waited"]) == ("n", 0.8)
 
 
 def test_critical_path_chain_beats_a_longer_lone_job():
@@ -165,6 +176,8 @@ def test_groups_report_from_a_run():
     assert "before: the longest one-session job, sky130_fd_sc_hd__a221oi_2, 2000.0 s wall" in text
     assert "after: the longest job, sky130_fd_sc_hd__a221oi_2/C1, 1300.0 s wall; the longest chain, " \
            "sky130_fd_sc_hd__a221oi_2/line then sky130_fd_sc_hd__a221oi_2/C1, 1400.0 s" in text
+    assert "as run: the last job, sky130_fd_sc_hd__a221oi_2/C1, ends 1400.0 s after the pool's start, having " \
+           "waited 0.0 s for a thread" in text
     assert "65.0% (NOT MET)" in text and "40.0 s of 2138.0 s, 1.9% (met)" in text
 
 

@@ -149,6 +149,67 @@ def test_a_line_job_makes_its_groups_ready_and_they_take_their_place_by_length()
     assert started == ["small/A", "big/line", "big/C1", "big/A1", "tiny/A"]
 
 
+def _task(name: str, cost: int, after: tuple = ()) -> "jobs.Task":
+    return jobs.Task(name, cost, lambda: [], after)
+
+
+@pytest.mark.parametrize("free, want", [(3, True), (2, False)])
+def test_a_free_thread_is_left_for_each_costlier_job_about_to_be_ready(free, want):
+    """A line job (cost 5) will make ready two groups of 100: a task of 50 may start only while more threads are
+    free than those two, 3 just past the limit, 2 at it."""
+    running = [_task("fa/line", 5, (100, 100))] + [_task(f"busy{k}", 1000) for k in range(5 - free)]
+    assert jobs.may_start(_task("a221/A1", 50), running, 6) is want
+
+
+@pytest.mark.parametrize("cost, want", [(4, True), (5, True), (6, False), (99, False), (100, True), (101, True)])
+def test_only_a_task_between_the_line_job_and_its_groups_waits(cost, want):
+    """One free thread, held for a group of 100 behind a line job of 5: a task that costs no more than the line job
+    (likely done first) or no less than the group (it goes first anyway) takes it; one between waits."""
+    running = [_task("fa/line", 5, (100,)), _task("busy", 1000)]
+    assert jobs.may_start(_task("x", cost), running, 3) is want
+
+
+def test_a_held_thread_waits_for_the_line_jobs_groups(tmp_path):
+    """Three threads: a long job, a line job that will make a group of 100 ready, and one more line job whose two
+    groups of 50 are ready at once. The first group of 50 must wait for the group of 100, though a thread is
+    free, and take its thread after it."""
+    import threading
+    line_done, end = threading.Event(), threading.Event()
+    started = []
+
+    def long_job():
+        end.wait(30)
+        return []
+
+    def line():
+        line_done.wait(30)
+        return [jobs.Task("fa/A", 100, lambda: [])]
+
+    def other_line():
+        return [jobs.Task("a221/A1", 50, lambda: []), jobs.Task("a221/A2", 50, lambda: [])]
+
+    tasks = [jobs.Task("long", 1000, long_job), jobs.Task("fa/line", 5, line, (100,)),
+             jobs.Task("a221/line", 6, other_line, (50, 50))]
+    pool = threading.Thread(target=jobs.run_longest_first, args=(tasks, 3, started))
+    pool.start()
+    for _ in range(200):
+        if "a221/line" in started and len(started) >= 3:
+            break
+        threading.Event().wait(0.01)
+    threading.Event().wait(0.2)
+    print("started before the line job ends:", started)
+    assert "a221/A1" not in started
+    line_done.set()
+    for _ in range(200):
+        if "fa/A" in started:
+            break
+        threading.Event().wait(0.01)
+    end.set()
+    pool.join(30)
+    print("started:", started)
+    assert started[:4] == ["long", "a221/line", "fa/line", "fa/A"] and set(started[4:]) == {"a221/A1", "a221/A2"}
+
+
 def test_a_failed_job_is_named_and_the_rest_run_on():
     costs = {"a/line": 3, "a/A": 2, "b/A": 1}
     log = []

@@ -314,9 +314,10 @@ def records_equal(one: dict, grouped: dict) -> tuple[int, int]:
 
 
 def critical_path(parts: list[dict]) -> dict:
-    """The pin-group run's longest job, and its longest chain of jobs: a cell's line job then its longest
-    group (a group starts only when its line is done); the larger of the two sets CI's path after the
-    nominal job."""
+    """The pin-group run's longest job, its longest chain of jobs (a cell's line job then its longest group: a
+    group starts only when its line is done), and the job that ends last, with the time it waited for a thread
+    after its line job (after the pool's start, where it has none). The chain is the path with no waiting; the
+    last end is the path the run took."""
     longest = max(parts, key=lambda r: (r["wall"], r["cell"], r["part"]))
     chains = []
     for cell in dict.fromkeys(r["cell"] for r in parts):
@@ -326,7 +327,10 @@ def critical_path(parts: list[dict]) -> dict:
         top = max(groups, key=lambda r: (r["wall"], r["part"]))
         chains.append((sum(r["wall"] for r in line) + top["wall"], cell, [*line, top]))
     chain = max(chains, key=lambda c: (c[0], c[1]))
-    return dict(longest=longest, chain=chain[0], chain_jobs=chain[2])
+    last = max(parts, key=lambda r: (r["end"], r["cell"], r["part"]))
+    line = [r for r in parts if r["cell"] == last["cell"] and r["part"] == session.LINE]
+    ready = line[0]["end"] if line and last["part"] != session.LINE else 0.0
+    return dict(longest=longest, chain=chain[0], chain_jobs=chain[2], last=last, waited=last["start"] - ready)
 
 
 def targets(longest: float, one_session: float, loads: float, cpu: float) -> tuple[float, bool, bool]:
@@ -384,6 +388,8 @@ def groups_report(args, rows: list[dict], g: dict) -> str:
         f"- before: the longest one-session job, {before['cell']}, {before['wall']:.1f} s wall.",
         f"- after: the longest job, {lo['cell']}/{lo['part']}, {lo['wall']:.1f} s wall; the longest chain, "
         + " then ".join(f"{r['cell']}/{r['part']}" for r in cp["chain_jobs"]) + f", {cp['chain']:.1f} s.",
+        f"- as run: the last job, {cp['last']['cell']}/{cp['last']['part']}, ends {cp['last']['end']:.1f} s after "
+        f"the pool's start, having waited {cp['waited']:.1f} s for a thread.",
         "",
         f"Targets: the longest job at most {LONGEST_MAX:.0%} of {ref['cell']}'s one-session wall: "
         f"{share:.1%} ({met(share_ok)}); model loads under {LOAD_MAX:.0%} of the CPU time: "

@@ -286,24 +286,35 @@ def stored_cell(cell_name: str, corner_name: str, job: str = JOB) -> tuple[CellP
 
 @dataclass
 class Task:
-    """A job for the pool: its name (cell/part), its cost (job_cost), and what runs it, which returns the jobs
-    it makes ready."""
+    """A job for the pool: its name (cell/part), its cost (job_cost), what runs it, which returns the jobs it
+    makes ready, and the costs of those jobs where known before it runs (a line job's pin groups)."""
     name: str
     cost: int
     run: Callable[[], list]
+    next_costs: tuple = ()
+
+
+def may_start(task: Task, running: list[Task], workers: int) -> bool:
+    """Whether a free thread may take the task. It leaves a thread for each job that a running job will make
+    ready and that costs more than the task, unless the task costs no more than that running job and so is
+    likely done before the costlier job is ready. Without this a cell's cheap groups, ready a minute early,
+    take the threads that a costlier cell's groups need when its line job ends, and that cell waits for them."""
+    held = sum(1 for r in running for c in r.next_costs if c > task.cost > r.cost)
+    return workers - len(running) > held
 
 
 def run_longest_first(tasks: list[Task], workers: int, started: list | None = None) -> dict[str, str]:
     """Run every task in one pool of `workers` threads (a thread only waits on its ngspice process); each
-    free thread takes the ready task of the largest cost (ties by name). A failed task (YocinError) is
-    returned by name with its message, and the rest run on. started: the names in start order."""
+    free thread takes the ready task of the largest cost (ties by name), as far as may_start lets it. A failed
+    task (YocinError) is returned by name with its message, and the rest run on. started: the names in start
+    order."""
     if workers < 1:
         raise YocinError(f"--jobs {workers}: at least one")
     ready, running, errors = list(tasks), {}, {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         while ready or running:
             ready.sort(key=lambda t: (-t.cost, t.name))
-            while ready and len(running) < workers:
+            while ready and len(running) < workers and may_start(ready[0], list(running.values()), workers):
                 t = ready.pop(0)
                 if started is not None:
                     started.append(t.name)
@@ -412,7 +423,9 @@ def characterize(cells: list[str], corner: str, out: Path, jobs: int, resume: bo
                 res = simulate(su, resume, lambda n: prog.advance(bars[cp.cell.name], n))
                 results[cp.cell.name][su.part] = res
                 return [task(cp, g) for g in cp.group_setups(res)] if su.part == session.LINE else []
-            return Task(f"{cp.cell.name}/{su.part}", job_cost(su.steps, cp.weight), run)
+            after = (tuple(job_cost(part, cp.weight) for name, part in cp.shares.items() if name != session.LINE)
+                     if su.part == session.LINE else ())
+            return Task(f"{cp.cell.name}/{su.part}", job_cost(su.steps, cp.weight), run, after)
 
         failed = run_longest_first([task(cp, cp.first()) for cp in plans], jobs)
     written, errors = [], [f"{n}: {e}" if not e.startswith(n) else e for n, e in failed.items()]

@@ -187,7 +187,11 @@ group runs as one session with the line inside, the form of a bench job.
 
 A job's cost is its plan's transient count, with block 1 counted twice, times its cell's transistors, since a
 transient takes longer the more devices it solves (about 0.1 s for inv_1, 0.5 s for a221oi_2 and 0.7 s for fa_1).
-`--jobs` threads (by default the CPUs the process may use) each take the ready job of the largest cost. A cell's groups are ready once its line job is done. A
+`--jobs` threads (by default the CPUs the process may use) each take the ready job of the largest cost. A
+free thread is held for each job that a running line job will make ready and that costs more than the ready
+one, unless the ready job costs no more than that line job. Without the hold, a221oi_2's groups, ready a few
+seconds before fa_1's, took the threads, and fa_1's CIN group waited 337 s for one (the benchmark report for
+tt_025C_1v80, at 6a80c51, whose run ended at 1188.8 s against the 884.4 s of fa_1's line job and B group). A cell's groups are ready once its line job is done. A
 part whose result is missing, foreign or garbled fails the cell, naming it.
 
 The merged result of inv_1, nand2_1, nand4_1 and a221oi_2 equals one session's record for record (the
