@@ -94,7 +94,9 @@ def test_render_driver_waveform_is_the_ramp():
     text, _, _, _ = from_log()
     m = re.search(r"normalized_driver_waveform .*?index_1 \(\"([^\"]*)\"\)", text, re.S)
     slews = [float(x) for x in m.group(1).split(",")]
-    assert slews == near([0.01, (0.01 * 1.5) ** 0.5, 1.5], rel=1e-4)      # the NLDM slew index, 5 digits
+    # the NLDM slew index: its ends, and the middle of its last interval as printed (5 digits)
+    assert [slews[0], slews[-1]] == near([0.01, 1.5]) and len(slews) == 3
+    assert slews[1] == near((0.01 * 1.5) ** 0.5, rel=5e-5)
     assert values(text, "normalized_driver_waveform") == near([[0, s / 1.2, s / 0.6] for s in slews],
                                                                        rel=1e-6)
 

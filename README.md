@@ -117,9 +117,10 @@ they leave. Each of the two prints its output whole when it ends. signoff then j
 and its bench row takes the bench's tt rerun results. `make test` ends with signoff's output and fails unless
 its last line is SIGNOFF PASS.
 
-On a clean clone with 8 CPUs (2.0 GHz Xeon), `.ci/run` took 25.6 min at b89d6ac and 29.1 min at aa462c8. Its
-critical path is fa_1's characterisation, 16 min after the nominal job at b89d6ac, with the bench's jobs beside
-it.
+On a clean clone with 8 CPUs (2.0 GHz Xeon), `.ci/run` took 25.6 min at b89d6ac, 29.1 min at aa462c8 and
+32.6 min at 2f17e8a, the first with nine slews in the NLDM index. Its critical path is fa_1's characterisation,
+with the bench's jobs beside it. At 2f17e8a that was 20 min after the nominal job, its line job 119 s and then its
+three groups side by side, none waiting for a thread.
 
 Both commands make their own Python environment (`.venv`, from `pyproject.toml`) on a fresh clone. yocin runs
 from the tree's own sources (`PYTHONPATH=src python -m yocin`), never from an installed copy, so a fault
@@ -194,14 +195,14 @@ seconds before fa_1's, took the threads, and fa_1's CIN group waited 337 s for o
 tt_025C_1v80, at 6a80c51, whose run ended at 1188.8 s against the 884.4 s of fa_1's line job and B group). A cell's groups are ready once its line job is done. A
 part whose result is missing, foreign or garbled fails the cell, naming it.
 
-The merged result of inv_1, nand2_1, nand4_1 and a221oi_2 equals one session's record for record (the
-benchmark report for tt_025C_1v80 at 4f08fab, and a test on nand2_1). That of mux2i_1 and fa_1 does not quite.
-1203 of mux2i_1's 1500 records and 2966 of fa_1's 3252 are equal, and the others differ in the last printed
-digit of an output crossing (at most 7.6e-6 of it) or in a settled output's few nanovolts (the benchmark report
-for mux2i_1 and fa_1 at cef73c0). The likely cause, not measured, is that each operating point starts from the
-solution the process last held, and that these cells' inner nodes converge to slightly different points from
-different starts. CI's run in pin groups wrote the same Liberty as the committed lib/, which was made in pin
-groups too, so the [[rebuilt]] rows compare like with like (6 of 6 at b89d6ac).
+The merged result of inv_1, nand2_1, nand4_1, a221oi_2 and mux2i_1 equals one session's record for record (the
+benchmark report for tt_025C_1v80 at 6a80c51, and a test on nand2_1). There mux2i_1 runs as one session both
+times. fa_1's does not quite. 3222 of its 3540 records are equal, and the others differ in the last printed digit
+of an output crossing or in a settled output's few nanovolts (measured at cef73c0, the benchmark report for
+mux2i_1 and fa_1). The likely cause, not measured, is that each operating point starts from the solution the
+process last held, and that fa_1's inner nodes converge to slightly different points from different starts. CI's
+run wrote the same Liberty as the committed lib/, which was made with the same groups, so the [[rebuilt]] rows
+compare like with like (6 of 6 at 2f17e8a).
 
 ### Resuming
 

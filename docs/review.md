@@ -58,7 +58,7 @@ F9 is a score, recorded.
 | F8 | the effort sweep drives every h with one slew: inv_1's falling-output fit concave, no tau_fall | the nominal job runs inv_1 chains whose stages each drive h inputs, h = 1, 2, 3, 6 and 8 (`decks/fanout.sp.j2`), and stores the middle stage's input slew per edge with the deck's fingerprint; block 2 and the self-load decks drive each h at that slew, slew_nom at h = 4 (`test_nominal.py::test_fanout_parse_real_log`, `::test_effort_slews_take_slew_nom_at_fo4_and_each_chain_elsewhere`, `test_session.py::test_deck_drives_each_h_at_its_effort_slew`, `test_selfload.py::test_deck_drives_each_fan_out_at_its_effort_slew`); a sweep point at another h's or the other edge's slew fails (`test_effort.py::test_sweep_point_at_another_h_slew_fails`, `::test_sweep_point_with_the_other_edges_slew_fails`); a chain whose middle stage does not switch fails naming h and edge, on a real run with stage 3 held (`test_nominal.py::test_fanout_chain_whose_middle_stage_does_not_switch_fails`), and so does one whose stage slews differ by more than 1 %, just inside and just past on both edges and signs (`::test_fanout_stage_slews_must_agree`); a fit just past 5 % on either edge writes nothing of that edge (`test_effort.py::test_an_edge_fit_just_past_the_bound_writes_nothing_of_that_edge`); a factor of 2 in one edge's tau fails that edge of the FO4 check (`::test_fo4_check_fails_a_factor_of_two_in_one_edges_tau`). The chains' input edges have a second simulation of their own in `yocin effort`: the FO4 chain's stage input slew against the chains at h = 4, linear between h = 3 and 6, within 5 % per edge, where a factor of 2 on one edge and swapped edges fail (`::test_fanout_check_fails_a_factor_of_two_on_one_edge`, `::test_fanout_check_fails_swapped_edges`, `::test_fanout_check_against_a_hand_calculation`); at tt +0.58 % rise, +0.82 % fall (the effort report at 6e7606b). Measured (the effort report for tt_025C_1v80, at 3a25c8f): inv_1's output-fall residual 8.83 -> 0.19 %, a221oi_2 C1's 6.85 -> 0.45 %, every fit within 2.14 %; tau_rise 22.60 ps, tau_fall 16.16 ps; g and p on both edges for every input of the four cells; FO4 check -5.30 % rise, +1.24 % fall; a221oi_2 A1 self-load g -3.44 %, p -0.92 % on the fall. The FO4 chain's own falling stage edge (62.94 ps) is 4.22 % faster than slew_nom_fall (65.71 ps), the sweep's fall input at h = 4, and the output-rise fits show their largest residual there (+0.6 to +1.2 ps) | shown |
 | F9 | held-out score with new seeds 0.93 (a221oi_2 B1 rise Miller at the knee) | recorded; no change; re-drawn at each review | recorded |
 | F10 | import cycle jobs -> session -> nominal -> jobs; chain.py 1,206 lines | first half: the OpenSTA runner and its parser are `src/yocin/sta.py`, used by the chain and the tests (`test_sta.py`, `test_sta_when.py`); chain.py holds deck, figures and report (still about 1,200 lines with several chains and the before/after report); second half: the run folders and result paths are one module below session (`src/yocin/folders.py`), the edge-shape levels live in `waveform`, and session no longer imports nominal nor nominal jobs; `tests/test_imports.py` reads every module's imports from its source, inside functions too, prints the graph and finds no cycle (`::test_package_has_no_import_cycle`, `::test_folders_and_session_sit_below_jobs_and_nominal`), its cycle finder fails a made-up cycle naming it, in both orders, and a garbled module (`::test_cycle_fails_naming_its_modules`, `::test_two_module_cycle_found_in_either_order`, `::test_garbled_module_fails_loudly`), and every module imports with its importers first (`::test_every_module_imports_with_its_importers_first`) | shown |
-| F11 | one ngspice process a cell: a221oi_2's session set CI's critical path (37 min on the reviewer's clean clone), the other cells done within 9 min | a job is a session over a pin group (`decks/session.sp.j2`, `jobs.py`); block 2's C_max line spans the pins, so it runs as the cell's first small job, the line job, whose three figures each group's deck takes over exactly (`test_groups.py::test_groups_decks_hold_the_line_figures_exactly`, `::test_exact_is_an_integer_times_a_power_of_two`, `::test_parse_garbled_exact_figures_fail`); the plan's split holds every step once, a dropped, doubled or unknown step fails (`::test_split_holds_every_step_once`, `::test_split_step_dropped_doubled_or_unknown_fails`); every job of every cell in one pool, longest first by transients (`::test_longest_first_in_both_orders`, `::test_a_line_job_makes_its_groups_ready_and_they_take_their_place_by_length`); a missing, foreign or garbled group result fails naming it (`::test_merge_fails_naming_the_group`), `--resume` reruns only the parts without a matching result (`::test_resume_reruns_only_the_parts_without_a_matching_result`), a bad group list fails before any run (`::test_bad_group_list_fails_naming_the_pin`, `::test_bad_group_list_fails_before_any_run`); one group and two groups give the same records on real nand2_1 runs (`::test_one_group_and_two_groups_give_the_same_records`), and the four cells' merged pin-group results equal their one sessions' record for record (4226 of 4226 for a221oi_2) in the benchmark report for tt_025C_1v80 (at 4f08fab, 2.0 GHz Xeon, 8 CPUs): the critical path after the nominal job from a221oi_2's one session, 2652 s, to its C1 group, 856 s (32 % of it; target 40 %), 989 s with its line job before it; model loads 5.4 % of the CPU time against a 3 % target, on `signoff/pending` (`brief:benchmark:model-loads`); the [[rebuilt]] rows compare the grouped run's Liberty with lib/ in every CI run. With six cells (`.ci/run` on a clean clone at b89d6ac, 8 CPUs, 25.6 min in all) the critical path is fa_1's: its line job 140 s, then its B group 801 s, the cell done 959 s after the nominal job; a221oi_2's C1 group ends at 766 s. A cell whose one session costs less than the run's longest job now runs as one session, a job's cost being its transients times its cell's transistors (`test_groups.py::test_a_cell_in_one_session_only_below_the_longest_job`, `::test_characterize_runs_a_short_cell_in_one_session`): with six cells model loads fell to 1.8 % of the CPU time (102.0 of 5730.2 s; the benchmark report for tt_025C_1v80 at 6a80c51, which drops `brief:benchmark:model-loads`). That run also showed fa_1's CIN group waiting 337 s for a thread taken by a221oi_2's groups, ready a few seconds earlier, so the pool ran 1188.8 s against fa_1's 884.4 s chain; a free thread is now held for each costlier job a running line job will make ready (`::test_a_free_thread_is_left_for_each_costlier_job_about_to_be_ready`, `::test_only_a_task_between_the_line_job_and_its_groups_waits`, `::test_a_held_thread_waits_for_the_line_jobs_groups`), and the benchmark prints the job that ends last with its wait (`test_benchmark.py::test_critical_path_as_run_is_the_last_end_with_its_wait`) | shown |
+| F11 | one ngspice process a cell: a221oi_2's session set CI's critical path (37 min on the reviewer's clean clone), the other cells done within 9 min | a job is a session over a pin group (`decks/session.sp.j2`, `jobs.py`); block 2's C_max line spans the pins, so it runs as the cell's first small job, the line job, whose three figures each group's deck takes over exactly (`test_groups.py::test_groups_decks_hold_the_line_figures_exactly`, `::test_exact_is_an_integer_times_a_power_of_two`, `::test_parse_garbled_exact_figures_fail`); the plan's split holds every step once, a dropped, doubled or unknown step fails (`::test_split_holds_every_step_once`, `::test_split_step_dropped_doubled_or_unknown_fails`); every job of every cell in one pool, longest first by transients (`::test_longest_first_in_both_orders`, `::test_a_line_job_makes_its_groups_ready_and_they_take_their_place_by_length`); a missing, foreign or garbled group result fails naming it (`::test_merge_fails_naming_the_group`), `--resume` reruns only the parts without a matching result (`::test_resume_reruns_only_the_parts_without_a_matching_result`), a bad group list fails before any run (`::test_bad_group_list_fails_naming_the_pin`, `::test_bad_group_list_fails_before_any_run`); one group and two groups give the same records on real nand2_1 runs (`::test_one_group_and_two_groups_give_the_same_records`), and the four cells' merged pin-group results equal their one sessions' record for record (4226 of 4226 for a221oi_2) in the benchmark report for tt_025C_1v80 (at 4f08fab, 2.0 GHz Xeon, 8 CPUs): the critical path after the nominal job from a221oi_2's one session, 2652 s, to its C1 group, 856 s (32 % of it; target 40 %), 989 s with its line job before it; model loads 5.4 % of the CPU time against a 3 % target, on `signoff/pending` (`brief:benchmark:model-loads`); the [[rebuilt]] rows compare the grouped run's Liberty with lib/ in every CI run. With six cells (`.ci/run` on a clean clone at b89d6ac, 8 CPUs, 25.6 min in all) the critical path is fa_1's: its line job 140 s, then its B group 801 s, the cell done 959 s after the nominal job; a221oi_2's C1 group ends at 766 s. A cell whose one session costs less than the run's longest job now runs as one session, a job's cost being its transients times its cell's transistors (`test_groups.py::test_a_cell_in_one_session_only_below_the_longest_job`, `::test_characterize_runs_a_short_cell_in_one_session`): with six cells model loads fell to 1.8 % of the CPU time (102.0 of 5730.2 s; the benchmark report for tt_025C_1v80 at 6a80c51, which drops `brief:benchmark:model-loads`). That run also showed fa_1's CIN group waiting 337 s for a thread taken by a221oi_2's groups, ready a few seconds earlier, so the pool ran 1188.8 s against fa_1's 884.4 s chain; a free thread is now held for each costlier job a running line job will make ready (`::test_a_free_thread_is_left_for_each_costlier_job_about_to_be_ready`, `::test_only_a_task_between_the_line_job_and_its_groups_waits`, `::test_a_held_thread_waits_for_the_line_jobs_groups`), and the benchmark prints the job that ends last with its wait (`test_benchmark.py::test_critical_path_as_run_is_the_last_end_with_its_wait`). In CI on a clean clone at 2f17e8a (32.6 min in all) fa_1's three groups started as its line job ended, 119 s into the pool, and ended by 1214 s, the bench's jobs beside them | shown |
 
 ## Review at the sixth landing (bench, pin groups, state-dependent arcs landed)
 
