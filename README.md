@@ -117,10 +117,11 @@ they leave. Each of the two prints its output whole when it ends. signoff then j
 and its bench row takes the bench's tt rerun results. `make test` ends with signoff's output and fails unless
 its last line is SIGNOFF PASS.
 
-On a clean clone with 8 CPUs (2.0 GHz Xeon), `.ci/run` took 25.6 min at b89d6ac, 29.1 min at aa462c8 and
-32.6 min at 2f17e8a, the first with nine slews in the NLDM index. Its critical path is fa_1's characterisation,
-with the bench's jobs beside it. At 2f17e8a that was 20 min after the nominal job, its line job 119 s and then its
-three groups side by side, none waiting for a thread.
+On a clean clone with 8 CPUs (2.0 GHz Xeon), `.ci/run` took 25.6 min at b89d6ac, 29.1 min at aa462c8, 32.6 min
+at 2f17e8a, the first with nine slews in the NLDM index, and 43.3 min at 99353cc, where every job ran about 1.45
+times as long as at 2f17e8a on the same machine. Its critical path is fa_1's characterisation, with the bench's
+jobs beside it. At 2f17e8a that was 20 min after the nominal job, its line job 119 s and then its three groups side
+by side, none waiting for a thread (29 min at 99353cc, again with no wait).
 
 Both commands make their own Python environment (`.venv`, from `pyproject.toml`) on a fresh clone. yocin runs
 from the tree's own sources (`PYTHONPATH=src python -m yocin`), never from an installed copy, so a fault
