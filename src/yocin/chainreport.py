@@ -18,7 +18,6 @@ from yocin.sta import shown as _show
 SCALARS = "scalars"      # the report's folder in the run folder: the Liberty without its capacitance ranges
 LOOKUP_AGREE_PS = 0.01  # OpenSTA prints 1 fs; its input slew's rounding moves a lookup by less than that
 PATH_AGREE_PS = 0.01    # the path's arrival against the sum of its stages' delays, each printed to 1 fs
-_RANGE = re.compile(r"\b(rise|fall)_capacitance_range\b")
 
 
 def _study_copy(lib_dir: Path, out: Path, edit, counted: re.Pattern) -> dict[str, int]:
@@ -45,7 +44,7 @@ def scalar_lib(lib_dir: Path, out: Path) -> dict[str, int]:
     """The corner's Liberty without its capacitance ranges (liberty.without_ranges), written into out: OpenSTA
     then loads a net with rise_capacitance and fall_capacitance in both analyses. Per file, the ranges removed;
     the copy is checked (check_no_range)."""
-    removed = _study_copy(lib_dir, out, liberty.without_ranges, _RANGE)
+    removed = _study_copy(lib_dir, out, liberty.without_ranges, liberty.RANGE)
     check_no_range(out)
     return removed
 
@@ -58,7 +57,7 @@ def check_no_range(folder: Path) -> None:
         raise YocinError(f"{_show(folder)}: no Liberty file in the study copy")
     for p in libs:
         for n, line in enumerate(p.read_text().splitlines(), 1):
-            if _RANGE.search(line):
+            if liberty.RANGE.search(line):
                 raise YocinError(f"{_show(p)}:{n}: the study copy without ranges still holds {line.strip()}")
 
 

@@ -209,11 +209,13 @@ TIMING_HEAD = re.compile(r"^[ \t]*timing \(\) \{[ \t]*\n", re.M)
 _WHEN = re.compile(r"^[ \t]*when : ", re.M)
 
 
+RANGE = re.compile(r"\b(rise|fall)_capacitance_range\b")
+
+
 def without_ranges(text: str) -> str:
-    """The Liberty text with every rise_capacitance_range and fall_capacitance_range line removed, for the chain
-    report's study of what the ranges add. Our own files only: each range is one line."""
-    return "".join(line for line in text.splitlines(keepends=True)
-                   if not re.match(r"\s*(rise|fall)_capacitance_range\s*\(", line))
+    """The Liberty text with every line that names rise_capacitance_range or fall_capacitance_range removed, for
+    the chain report's study of what the ranges add. Our own files only: each range is one line."""
+    return "".join(line for line in text.splitlines(keepends=True) if not RANGE.search(line))
 
 
 def without_when(text: str) -> str:
