@@ -118,8 +118,8 @@ and its bench row takes the bench's tt rerun results. `make test` ends with sign
 its last line is SIGNOFF PASS.
 
 On a clean clone with 8 CPUs (2.0 GHz Xeon), `.ci/run` took 25.6 min at b89d6ac, 29.1 min at aa462c8, 32.6 min
-at 2f17e8a, the first with nine slews in the NLDM index, and 43.3 min at 99353cc, where every job ran about 1.45
-times as long as at 2f17e8a on the same machine. Its critical path is fa_1's characterisation, with the bench's
+at 2f17e8a, the first with nine slews in the NLDM index, 43.3 min at 99353cc, where every job ran about 1.45
+times as long as at 2f17e8a on the same machine, and 40.2 min at 771dd60. Its critical path is fa_1's characterisation, with the bench's
 jobs beside it. At 2f17e8a that was 20 min after the nominal job, its line job 119 s and then its three groups side
 by side, none waiting for a thread (29 min at 99353cc, again with no wait).
 
