@@ -64,8 +64,19 @@ meas tran {{ prefix }}_b when v(s_{$pin})=$&wb {$edge}=1
 * every output loaded by ld; VOH_ at the other rail for the free run, where RH_ is open: a driven output
 * stays at its level, a floating one drifts off it (v_pre below)
 foreach o $outputs
+{%- if three_state %}
+  * an output off before the edge sits on the keeper at its level before the edge
+  let pr = pre_{$pin}_{$o}_{$edge}[$k]
+  let zoff = hz_{$pin}_{$o}_{$edge}[$k]
+  let vh = vdd * (1 - pr)
+  if zoff
+    let vh = vdd * pr
+  end
+  alter @voh_{$o}[pwl] = [ 0 $&vh 1 $&vh ]
+{%- else %}
   let vh = vdd * (1 - pre_{$pin}_{$o}_{$edge}[$k])
   alter @voh_{$o}[dc] = $&vh
+{%- endif %}
   alter cl_{$o} = $&ld
 end
 delete all
@@ -75,7 +86,16 @@ foreach o $outputs
 end
 * free run: RH open, the outputs follow the pin
 foreach o $outputs
+{%- if three_state %}
+  let zoff = hz_{$pin}_{$o}_{$edge}[$k]
+  if zoff
+    alter rh_{$o} = {{ r_keep }}
+  else
+    alter rh_{$o} = {{ r_free }}
+  end
+{%- else %}
   alter rh_{$o} = {{ r_free }}
+{%- endif %}
 end
 tran $&tmax $&tstop 0 $&tmax
 {{ window("w") }}
@@ -90,13 +110,31 @@ foreach o $outputs
     let v_pre = dv
   end
 end
+{%- if three_state %}
+* swing: the outputs' largest peak-to-peak excursion over the free run
+let swing = 0
+foreach o $outputs
+  meas tran zhi_{$o} max v(so_{$o})
+  meas tran zlo_{$o} min v(so_{$o})
+  let zpp = zhi_{$o} - zlo_{$o}
+  if zpp > swing
+    let swing = zpp
+  end
+end
+set r_sw = "w_a=$&w_a w_b=$&w_b q_sw=$&q_sw v_pre=$&v_pre swing=$&swing"
+{%- else %}
 set r_sw = "w_a=$&w_a w_b=$&w_b q_sw=$&q_sw v_pre=$&v_pre"
+{%- endif %}
 set qsw = "$&q_sw"
 destroy all
 * held run: RH stiff, the outputs stay at their pre-edge level through VOH_
 foreach o $outputs
   let vh = vdd * pre_{$pin}_{$o}_{$edge}[$k]
+{%- if three_state %}
+  alter @voh_{$o}[pwl] = [ 0 $&vh 1 $&vh ]
+{%- else %}
   alter @voh_{$o}[dc] = $&vh
+{%- endif %}
   alter rh_{$o} = {{ r_held }}
 end
 tran $&tmax $&tstop 0 $&tmax
@@ -114,6 +152,14 @@ foreach o $outputs
   alter cl_{$o} = 1e-18
 end
 alter cl_{$out} = $&ld
+{%- if three_state %}
+* an enable step: the output starts off, on the keeper at the rail opposite to its driven level
+if kind > 0.5
+  let vh = vdd * (1 - oup)
+  alter @voh_{$out}[pwl] = [ 0 $&vh 1 $&vh ]
+  alter rh_{$out} = {{ r_keep }}
+end
+{%- endif %}
 delete all
 save v(s_{$pin}) v(so_{$out})
 tran $&tmax $&tstop 0 $&tmax
@@ -131,11 +177,25 @@ let t_end = tstop - 2*tmax
 meas tran v_end find v(so_{$out}) at=$&t_end
 echo "RESULT block={{ block }} pin=$pin out=$out edge=$edge state=$k i={{ i }} j={{ j }} sl=$&sl ld=$&ld w_a=$&w_a w_b=$&w_b t_in=$&t_in t_out=$&t_out o_a=$&o_a o_b=$&o_b v_end=$&v_end"
 {%- endmacro %}
-{%- macro arcloop() -%}
+{%- macro arcloop(upto=0) -%}
 foreach n {{ range(1, arcs|length + 1)|join(" ") }}
   set pin = $arc_pin[$n]
   set out = $arc_out[$n]
   let neg = $arc_neg[$n]
+{%- if three_state %}
+  let kind = $arc_kind[$n]
+  foreach k {{ states|join(" ") }}
+    foreach edge rise fall
+      * the edges each state times, of the arc kinds up to {{ upto }} (0 combinational, 1 enable, 2 disable)
+      let on = arcon_{$n}_{$edge}[$k] * (kind lt {{ upto + 0.5 }})
+      if on
+        let oup = arcup_{$n}_{$edge}[$k]
+        if oup > 0.5
+          set oedge = rise
+        else
+          set oedge = fall
+        end
+{%- else %}
   foreach k {{ states|join(" ") }}
     let on = arcst_{$n}[$k]
     if on
@@ -147,6 +207,73 @@ foreach n {{ range(1, arcs|length + 1)|join(" ") }}
         else
           set oedge = fall
         end
+{%- endif %}
+{%- endmacro %}
+{%- macro disablestep(settle, i, j) -%}
+{{ drive() }}
+{{ steprule(settle) }}
+* the released output moves with the pull's time constant on the load and the output's own capacitance, and
+* passes the far slew threshold within two of them
+let tstop = tstop + 2 * {{ pull }} * (ld + 3 * czmax)
+let tmax = tr/{{ step_per_ramp }}
+if tmax > tstop/{{ step_per_stop }}
+  let tmax = tstop/{{ step_per_stop }}
+end
+foreach o $outputs
+  alter rh_{$o} = {{ r_free }}
+  alter cl_{$o} = 1e-18
+end
+alter cl_{$out} = $&ld
+* the pull toward the rail the output moves to; z0: the output's level before the edge
+let vh = vdd * oup
+alter @voh_{$out}[pwl] = [ 0 $&vh 1 $&vh ]
+alter rh_{$out} = {{ pull }}
+delete all
+save v(s_{$pin}) v(so_{$out})
+tran $&tmax $&tstop 0 $&tmax
+{{ window("w") }}
+let vi = vin_{$edge}
+meas tran t_in when v(s_{$pin})=$&vi {$edge}=1
+meas tran z0 find v(so_{$out}) at=$&tpre
+let zt = z0 + (2*oup - 1) * {{ move }} * vdd
+meas tran t_mv when v(so_{$out})=$&zt {$oedge}=1
+* the released output's transition under the pull, by the slew thresholds
+let oa = wa_{$oedge}
+let ob = wb_{$oedge}
+meas tran o_a when v(so_{$out})=$&oa {$oedge}=1
+meas tran o_b when v(so_{$out})=$&ob {$oedge}=1
+echo "RESULT block=3z pin=$pin out=$out edge=$edge state=$k i={{ i }} j={{ j }} sl=$&sl ld=$&ld w_a=$&w_a w_b=$&w_b t_in=$&t_in z0=$&z0 t_mv=$&t_mv o_a=$&o_a o_b=$&o_b"
+destroy all
+{%- endmacro %}
+{%- macro zstep(i) -%}
+* the output's own ramp from VOH_ through RH_, stiff
+let v0 = v0_{$edge}
+let v1 = v1_{$edge}
+let tr = sl / frac_{$edge}
+let t1 = tstart + tr
+alter @voh_{$o}[pwl] = [ 0 $&v0 $&tstart $&v0 $&t1 $&v1 ]
+* step rule with nothing to settle: the window closes inside the ramp
+let tstop = t1 + {{ margin }}
+let tmax = tr/{{ step_per_ramp }}
+if tmax > tstop/{{ step_per_stop }}
+  let tmax = tstop/{{ step_per_stop }}
+end
+delete all
+save v(so_{$o}) i(voh_{$o})
+tran $&tmax $&tstop 0 $&tmax
+let wa = wa_{$edge}
+let wb = wb_{$edge}
+meas tran w_a when v(so_{$o})=$&wa {$edge}=1
+meas tran w_b when v(so_{$o})=$&wb {$edge}=1
+* the charge into the output: a source's current counts positive into its + node
+meas tran q_src integ i(voh_{$o}) from=w_a to=w_b
+let q = -q_src
+let cz = abs(q) / (frac_{$edge} * vdd)
+if cz > czmax
+  let czmax = cz
+end
+echo "RESULT block=4 pin=$o edge=$edge state=$k i={{ i }} j=nom sl=$&sl w_a=$&w_a w_b=$&w_b q=$&q"
+destroy all
 {%- endmacro %}
 * yocin session: {{ cell.name }} at {{ corner.name }} ({{ corner.process }}, {{ corner.vdd }} V, {{ corner.temp }} C)
 * generated by {{ "yocin bench from decks/session.sp.j2, plan bench" if bench else "yocin characterize from decks/session.sp.j2" }}; run by hand: ngspice -b session.sp
@@ -176,7 +303,11 @@ VMS_{{ p }} ss_{{ p }} s_{{ p }} 0
 {%- for o in cell.outputs %}
 CL_{{ o }} so_{{ o }} 0 1f
 RH_{{ o }} so_{{ o }} ho_{{ o }} {{ r_free }}
+{%- if three_state %}
+VOH_{{ o }} ho_{{ o }} 0 pwl(0 0 1 0)
+{%- else %}
 VOH_{{ o }} ho_{{ o }} 0 0
+{%- endif %}
 {%- endfor %}
 
 .control
@@ -237,7 +368,24 @@ compose pre_{{ p }}_{{ o }}_{{ e.name }} values {{ pre[p][o][e.name]|vec }}
 {%- endfor %}
 {%- endfor %}
 compose tab_{{ p }} values {{ tab[p]|vec }}
+{%- if three_state %}
+{%- for o in outs %}
+{%- for e in edges %}
+compose hz_{{ p }}_{{ o }}_{{ e.name }} values {{ hz[p][o][e.name]|vec }}
 {%- endfor %}
+{%- endfor %}
+{%- endif %}
+{%- if quiet %}
+compose nom_{{ p }} values {{ nom[p]|vec }}
+{%- endif %}
+{%- endfor %}
+{%- if quiet %}
+* nom_<pin>[k] = 1 where block 1 measures state k at the nominal point: a quiet pin only in its listed states
+{%- endif %}
+{%- if three_state %}
+* hz_<pin>_<out>_<edge>[k] = 1 where the output is off before the edge: pre_ is then its level on the keeper,
+* the rail opposite to its driven level where the edge turns it on
+{%- endif %}
 
 * timing arcs: related pin, output, negative_unate (1) or positive_unate (0), sensitising states
 set arc_pin = ( {{ arcs|map(attribute="pin")|join(" ") }} )
@@ -246,6 +394,26 @@ set arc_neg = ( {{ arcs|map(attribute="neg")|join(" ") }} )
 {%- for a in arcs %}
 compose arcst_{{ loop.index }} values {{ a.states|vec }}
 {%- endfor %}
+{%- if three_state %}
+* arc kinds (0 combinational, 1 three_state_enable, 2 three_state_disable); arcon_<n>_<edge>[k] = 1 where the
+* arc times that input edge in state k, arcup_<n>_<edge>[k] = 1 where its output then rises
+set arc_kind = ( {{ arcs|map(attribute="kind")|join(" ") }} )
+{%- for a in arcs %}
+{%- set n = loop.index %}
+{%- for e in edges %}
+compose arcon_{{ n }}_{{ e.name }} values {{ a.on[e.name]|vec }}
+compose arcup_{{ n }}_{{ e.name }} values {{ a.up[e.name]|vec }}
+{%- endfor %}
+{%- endfor %}
+* block 4's largest capacitance, which lengthens the three_state_disable steps
+let czmax = 0
+{%- for o in zouts %}
+* zlv_{{ o }}_<input>[k]: that input's level in the k-th input state that turns {{ o }} off (block 4)
+{%- for q in pins %}
+compose zlv_{{ o }}_{{ q }} values {{ zlv[o][q]|vec }}
+{%- endfor %}
+{%- endfor %}
+{%- endif %}
 
 * grids: slews (s) of the capacitance tables and of the NLDM tables (geometric, the NLDM index with the
 * middle of its last interval too); loads are geometric from lmin to C_max, which block 2 finds
@@ -284,9 +452,19 @@ foreach pin {{ (group or pins)|join(" ") }}
         let vo = v(so_{$o})
         let want = pre_{$pin}_{$o}_{$edge}[$k]
         echo "RESULT block=lv pin=$pin state=$k level=$&pl out=$o want=$&want v=$&vo"
+{%- if three_state %}
+        * an output off here has no level to check
+        let zoff = hz_{$pin}_{$o}_{$edge}[$k]
+        if abs(vo - vdd * want) > {{ rail }} * vdd
+          if zoff < 0.5
+            let lvbad = 1
+          end
+        end
+{%- else %}
         if abs(vo - vdd * want) > {{ rail }} * vdd
           let lvbad = 1
         end
+{%- endif %}
       end
       destroy all
     end
@@ -307,7 +485,7 @@ let tra = 0
 let trb = 0
 let tda = 0
 let tdb = 0
-{{ arcloop() }}
+{{ arcloop(1) }}
         foreach j 0 1
           let sl = {{ smallest }}
           let ld = lineload[$j]
@@ -372,6 +550,9 @@ foreach pin $group
 {%- if bench %}
      let ontab = tab_{$pin}[$k]
      if ontab
+{%- elif quiet %}
+     let ontab = nom_{$pin}[$k]
+     if ontab
 {%- endif %}
       let sl = slnom_{$edge}
       let ld = $load_nom
@@ -388,7 +569,7 @@ foreach pin $group
           let kbig = $k
         end
       end
-{%- if bench %}
+{%- if bench or quiet %}
      end
 {%- endif %}
     end
@@ -403,9 +584,39 @@ foreach pin $group
   end
 end
 
+{%- if zouts %}
+
+* block 4: each three-state output's own capacitance with the driver off, in every input state that turns it
+* off: a ramp on the output at the nominal slew{{ "" if bench else " and over the capacitance tables' slews" }}, every load off
+set zouts = ( {{ zouts|join(" ") }} )
+foreach o $zouts
+  foreach p $outputs
+    alter rh_{$p} = {{ r_free }}
+    alter cl_{$p} = 1e-18
+  end
+  alter rh_{$o} = {{ r_held }}
+  foreach edge rise fall
+    foreach k {{ zstates|join(" ") }}
+      foreach q $inputs
+        let lv = vdd * zlv_{$o}_{$q}[$k]
+        alter @vs_{$q}[pwl] = [ 0 $&lv 1 $&lv ]
+      end
+      let sl = slnom_{$edge}
+      {{ zstep("nom")|indent(6) }}
+{%- if not bench %}
+      foreach i {{ range(cap_points)|join(" ") }}
+        let sl = capslew[$i]
+        {{ zstep("$i")|indent(8) }}
+      end
+{%- endif %}
+    end
+  end
+end
+{%- endif %}
+
 * block 2 effort sweep: every arc, sensitising state and edge, loads h x C_in of the arc's related pin, the
 * input at the FO-h stage slew of its edge; yocin effort fits d(h) = a + b h and takes the slowest state
-{{ arcloop() }}
+{{ arcloop(0) }}
         foreach j {{ range(effort_h|length)|join(" ") }}
           let sl = effslew_{$edge}[$j]
           let ld = effh[$j] * cin_{$pin} / nin_{$pin}
@@ -420,17 +631,35 @@ end
 {%- if not bench %}
 
 * block 3: NLDM, every arc, sensitising state and edge, at the nominal point and on the grid
-{{ arcloop() }}
+{{ arcloop(2) }}
         let sl = slnom_{$edge}
         let ld = $load_nom
+{%- if three_state %}
+        if kind > 1.5
+          {{ disablestep(settle, "nom", "nom")|indent(10) }}
+        else
+          {{ arcstep(settle, 3, "nom", "nom")|indent(10) }}
+          destroy all
+        end
+{%- else %}
         {{ arcstep(settle, 3, "nom", "nom")|indent(8) }}
         destroy all
+{%- endif %}
         foreach i {{ range(nldm_slews|length)|join(" ") }}
           foreach j {{ range(nldm_points)|join(" ") }}
             let sl = nldmslew[$i]
             let ld = lmin * (cmax / lmin)^($j / {{ nldm_points - 1 }})
+{%- if three_state %}
+            if kind > 1.5
+              {{ disablestep(settle, "$i", "$j")|indent(14) }}
+            else
+              {{ arcstep(settle, 3, "$i", "$j")|indent(14) }}
+              destroy all
+            end
+{%- else %}
             {{ arcstep(settle, 3, "$i", "$j")|indent(12) }}
             destroy all
+{%- endif %}
           end
         end
       end

@@ -94,6 +94,12 @@ library ("{{ library }}") {
         pin ("{{ o.name }}") {
             direction : "output";
             function : "{{ o.function }}";
+{%- if o.three_state %}
+            three_state : "{{ o.three_state }}";
+            capacitance : {{ o.capacitance }};
+            rise_capacitance : {{ o.rise_capacitance }};
+            fall_capacitance : {{ o.fall_capacitance }};
+{%- endif %}
             related_power_pin : "{{ power }}";
             related_ground_pin : "{{ ground }}";
             max_capacitance : {{ o.max_capacitance }};
@@ -101,6 +107,9 @@ library ("{{ library }}") {
 {%- for t in o.timing %}
             timing () {
                 /* {{ t.source }} */
+{%- if t.method %}
+                /* {{ t.method }} */
+{%- endif %}
                 related_pin : "{{ t.related_pin }}";
                 timing_sense : "{{ t.timing_sense }}";
                 timing_type : "{{ t.timing_type }}";

@@ -8,8 +8,9 @@ from pathlib import Path
 import pytest
 
 from yocin import YocinError
-from yocin.cells import (DEFAULT, arcs, evaluate, get_cell, load_cells, output_level, side_states,
-                         sensitising_states, timing_sense)
+from yocin.cells import (DEFAULT, arc_edges, arcs, before_level, evaluate, get_cell, load_cells,
+                         measured_states, output_level, side_states, sensitising_states, three_state,
+                         timing_sense)
 
 HD = "sky130_fd_sc_hd__"
 
@@ -147,3 +148,173 @@ def test_functions_agree_with_kit_liberty():
             v = dict(zip(names, bits))
             for key in ours:
                 assert evaluate(ours[key], v) == evaluate(kitf[key], v), (name, key, v)
+
+
+# --- three-state cells -----------------------------------------------------------------------------
+
+# A buffer whose enable is active high: Z = A while EN = 1, high impedance while EN = 0.
+TRI_HIGH = """
+[tri_high]
+inputs = ["A", "EN"]
+pin_class = { A = "quiet", EN = "switching" }
+outputs.Z = { function = "A", three_state = "!EN" }
+quiet_states.A = [{ EN = 0 }]
+"""
+
+# A gated three-state buffer, A measured off in both B states; {order} holds the listed states.
+TRI_AND = """
+[tri_and]
+inputs = ["A", "B", "TE_B"]
+pin_class = {{ A = "quiet", B = "switching", TE_B = "switching" }}
+outputs.Z = {{ function = "A&B", three_state = "TE_B" }}
+quiet_states.A = [{order}]
+"""
+
+
+def _written(tmp_path, text):
+    p = tmp_path / "cells.toml"
+    p.write_text(text)
+    return p
+
+
+def test_three_state_outputs():
+    assert three_state(get_cell(HD + "ebufn_4")) == ["Z"]
+    assert three_state(get_cell(HD + "nand2_1")) == []
+
+
+# (pin, side, edge): (level before the edge, high impedance before it), from Z = A, off while TE_B = 1
+EBUFN_BEFORE = {
+    ("A", (("TE_B", 0),), "rise"): (0, False),    # driven: the function's level
+    ("A", (("TE_B", 0),), "fall"): (1, False),
+    ("A", (("TE_B", 1),), "rise"): (0, True),     # off through the edge: the function's level
+    ("A", (("TE_B", 1),), "fall"): (1, True),
+    ("TE_B", (("A", 0),), "rise"): (0, False),    # driven until the edge turns it off
+    ("TE_B", (("A", 0),), "fall"): (1, True),     # turned on to 0: starts at the opposite rail
+    ("TE_B", (("A", 1),), "rise"): (1, False),
+    ("TE_B", (("A", 1),), "fall"): (0, True),     # turned on to 1: starts at 0
+}
+
+
+def test_before_level_ebufn_4():
+    cell = get_cell(HD + "ebufn_4")
+
+    # Cover every pin, side state and edge
+    cases = {(pin, tuple(side.items()), edge) for pin in cell.inputs for side in side_states(cell, pin)
+             for edge in ("rise", "fall")}
+    assert cases == set(EBUFN_BEFORE)
+
+    # Compare with the hand table
+    for (pin, side, edge), want in EBUFN_BEFORE.items():
+        got = before_level(cell, pin, "Z", dict(side), edge)
+        print(f"ebufn_4 {pin} {edge} in {dict(side)}: Z before {got}")
+        assert got == want, (pin, side, edge)
+
+
+def test_before_level_without_three_state():
+    cell = get_cell(HD + "nand2_1")
+
+    # Match output_level, never high impedance
+    for pin in cell.inputs:
+        for side in side_states(cell, pin):
+            for edge, start in (("rise", 0), ("fall", 1)):
+                want = output_level(cell, "Y", {**side, pin: start})
+                assert before_level(cell, pin, "Y", side, edge) == (want, False), (pin, side, edge)
+
+    # Reject an unknown edge
+    with pytest.raises(YocinError, match="'up'"):
+        before_level(cell, "A", "Y", {"B": 1}, "up")
+
+
+def test_measured_states_ebufn_4():
+    cell = get_cell(HD + "ebufn_4")
+    assert measured_states(cell, "A") == [{"TE_B": 1}]              # quiet: driver off only
+    assert measured_states(cell, "TE_B") == [{"A": 0}, {"A": 1}]    # turns Z on or off in both
+
+
+@pytest.mark.parametrize("name", ["nand2_1", "a221oi_2"])
+def test_measured_states_are_sensitising(name):
+    cell = get_cell(HD + name)
+    for pin in cell.inputs:
+        want = [s.side for s in sensitising_states(cell, pin, "Y")]
+        print(f"{name} {pin}: {want}")
+        assert measured_states(cell, pin) == want, pin
+
+
+@pytest.mark.parametrize("order", [
+    "{ B = 0, TE_B = 1 }, { B = 1, TE_B = 1 }",
+    "{ B = 1, TE_B = 1 }, { B = 0, TE_B = 1 }",
+])
+def test_measured_states_quiet_listed(tmp_path, order):
+    cell = load_cells(_written(tmp_path, TRI_AND.format(order=order)))["tri_and"]
+
+    # Return side-state order whatever the listed order
+    assert measured_states(cell, "A") == [{"B": 0, "TE_B": 1}, {"B": 1, "TE_B": 1}]
+
+    # Drop a listed state that is no side state
+    cell.quiet_states["A"] = [{"A": 0, "B": 0, "TE_B": 1}, {"B": 1}, {"B": 1, "TE_B": 1}]
+    assert measured_states(cell, "A") == [{"B": 1, "TE_B": 1}]
+
+
+def test_quiet_state_naming_its_pin_fails(tmp_path):
+    # Refuse at load what measured_states would drop
+    text = TRI_AND.format(order="{ A = 0, B = 0, TE_B = 1 }")
+    with pytest.raises(YocinError, match=r"tri_and\.quiet_states\.A.*'A'"):
+        load_cells(_written(tmp_path, text))
+
+
+def _edges_by_side(arc):
+    return {tuple(s.side.items()): arc_edges(arc, s) for s in arc.states}
+
+
+def test_arc_edges_ebufn_4():
+    cell = get_cell(HD + "ebufn_4")
+    got = {(a.related_pin, a.timing_type): _edges_by_side(a) for a in arcs(cell)}
+    print("ebufn_4 arcs:", got)
+    assert got == {
+        ("A", "combinational"): {(("TE_B", 0),): [("rise", "rise"), ("fall", "fall")]},
+        ("TE_B", "three_state_enable"): {(("A", 0),): [("fall", "fall")], (("A", 1),): [("fall", "rise")]},
+        # Liberty's 0 to Z is cell_rise, 1 to Z cell_fall
+        ("TE_B", "three_state_disable"): {(("A", 0),): [("rise", "rise")], (("A", 1),): [("rise", "fall")]},
+    }
+
+
+def test_arc_edges_agree_with_before_level():
+    # Start each output edge at the opposite level
+    cell = get_cell(HD + "ebufn_4")
+    for arc in arcs(cell):
+        for state in arc.states:
+            for in_edge, out_edge in arc_edges(arc, state):
+                level, _ = before_level(cell, arc.related_pin, arc.output, state.side, in_edge)
+                assert level == (0 if out_edge == "rise" else 1), (arc.timing_type, state.side, in_edge)
+
+
+def test_arc_edges_negative_unate():
+    (arc,) = [a for a in arcs(get_cell(HD + "nand2_1")) if a.related_pin == "A"]
+    assert arc.timing_sense == "negative_unate"
+    assert _edges_by_side(arc) == {(("B", 1),): [("rise", "fall"), ("fall", "rise")]}
+
+
+def test_arc_edges_rising_edge_fails():
+    (arc,) = arcs(get_cell(HD + "sdfxtp_1"))
+    assert arc.timing_type == "rising_edge"
+    with pytest.raises(YocinError, match="rising_edge arc CLK->Q"):
+        arc_edges(arc, arc.states[0])
+
+
+def test_inverted_enable(tmp_path):
+    cell = load_cells(_written(tmp_path, TRI_HIGH))["tri_high"]
+    got = {a.timing_type: (a.timing_sense, _edges_by_side(a)) for a in arcs(cell) if a.related_pin == "EN"}
+    print("tri_high EN arcs:", got)
+    assert got == {
+        "three_state_enable": ("positive_unate", {(("A", 0),): [("rise", "fall")],
+                                                  (("A", 1),): [("rise", "rise")]}),
+        "three_state_disable": ("negative_unate", {(("A", 0),): [("fall", "rise")],
+                                                   (("A", 1),): [("fall", "fall")]}),
+    }
+    assert measured_states(cell, "A") == [{"EN": 0}]
+    assert before_level(cell, "EN", "Z", {"A": 1}, "rise") == (0, True)
+
+
+def test_three_state_unknown_pin_fails(tmp_path):
+    with pytest.raises(YocinError, match=r"ebufn_4 output Z three_state.*'EN'"):
+        load_cells(_edited(tmp_path, 'three_state = "TE_B"', 'three_state = "EN"'))

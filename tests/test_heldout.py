@@ -203,6 +203,8 @@ def test_on_grid_line_margin():
 def test_quiet_pin_has_no_miller_and_no_slow_light_point():
     model = nand2()
     model["pins"]["B"]["class"] = "quiet"
+    for e in model["pins"]["B"]["edges"].values():
+        e["miller"] = capmodel.MILLER_NA
     points = h.plan_points(model, 1)
     assert not [p for p in points if p.pin == "B" and p.kind == "slow-light"]
     assert set(h.model_figures(model, "B", "rise", 100, 5)) == {"C"}
@@ -273,6 +275,8 @@ def test_garbled_outputs_fail(tmp_path, garble, says):
 def test_quiet_pin_switches_no_output(tmp_path):
     d = nand2()
     d["pins"]["B"]["class"] = "quiet"
+    for e in d["pins"]["B"]["edges"].values():
+        e["miller"] = capmodel.MILLER_NA
     with pytest.raises(YocinError, match=r"B rise switching_outputs \['Y'\] is not empty, as no output follows"):
         h.load_model(save(tmp_path, d), NAND2_CELL)
     for e in d["pins"]["B"]["edges"].values():
@@ -446,3 +450,21 @@ def test_deck_of_a_model_loaded_otherwise_fails():
     model = two_outputs()
     with pytest.raises(YocinError, match="block 1 loaded the outputs Y Z, the netlist's outputs are Y$"):
         _render(model, h.plan_points(model, 7), ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"])
+
+
+@pytest.mark.parametrize("miller, ok", [(capmodel.MILLER_NA, True), ("table", False)])
+def test_quiet_pin_model_holds_no_miller_table(tmp_path, miller, ok):
+    """A quiet pin's Miller is written as not applicable; a table there is a model from another method."""
+    model = nand2()
+    model["pins"]["B"]["class"] = "quiet"
+    model["pins"]["B"]["edges"]["fall"]["switching_outputs"] = []
+    model["pins"]["B"]["edges"]["rise"]["switching_outputs"] = []
+    for e in model["pins"]["B"]["edges"].values():
+        e["miller"] = capmodel.MILLER_NA if miller == capmodel.MILLER_NA else e["miller"]
+    path = tmp_path / "model.cap.json"
+    path.write_text(json.dumps(model))
+    if ok:
+        h.load_model(path, "sky130_fd_sc_hd__nand2_1")
+        return
+    with pytest.raises(YocinError, match="a quiet pin has no Miller part"):
+        h.load_model(path, "sky130_fd_sc_hd__nand2_1")

@@ -185,7 +185,7 @@ GARBLED = {
     "missing key": (lambda t: sub(t, B1_FALL_00, r" edge=fall", ""), r"RESULT line lacks edge"),
     "missing value": (lambda t: sub(t, B1_FALL_00, r" wh_b=\S+", ""), r"RESULT line lacks wh_b"),
     "key twice": (lambda t: sub(t, B1_FALL_00, r" j=0 ", " j=0 j=0 "), r"RESULT field j twice"),
-    "unknown block": (lambda t: sub(t, B1_FALL_00, r"block=1", "block=4"), r"unknown or missing block '4'"),
+    "unknown block": (lambda t: sub(t, B1_FALL_00, r"block=1", "block=9"), r"unknown or missing block '9'"),
     "no block": (lambda t: sub(t, B1_FALL_00, r"block=1 ", ""), r"unknown or missing block None"),
     "no end": (lambda t: drop(t, "RESULT end"), r"did not reach its end"),
     "line after the end": (lambda t: t + B1_FALL_00 + "sl=1\n", r"RESULT line after the end line"),

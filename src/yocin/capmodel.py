@@ -14,9 +14,14 @@ from yocin import YocinError
 # largest-C sensitising state; no "output"
 SCHEMA = "yocin-cap-3"
 
-# Keys of each level of a cap.json: every one is required and no other is allowed.
+# Keys of each level of a cap.json: every one is required and no other is allowed, but for "outputs", which a
+# cell with a three-state output has and no other.
 TOP_KEYS = ("schema", "generator", "cell", "corner", "process", "vdd", "temp", "units", "thresholds", "nominal",
             "block_1", "pins")
+OUTPUT_KEYS = ("class", "edges")
+OUTPUT_EDGE_KEYS = ("slew_ps", "states")
+OUTPUT_STATE_KEYS = ("state", "c_nominal", "c")
+MILLER_NA = "n/a: output does not follow the pin"     # a quiet or clock pin's Miller table
 UNIT_KEYS = ("capacitance", "time")
 THRESHOLD_KEYS = ("slew_lower_rise", "slew_upper_rise", "slew_lower_fall", "slew_upper_fall")
 NOMINAL_KEYS = ("slew_rise_ps", "slew_fall_ps", "load_ff", "cmax_ff")
@@ -69,7 +74,17 @@ def _keys(obj, want: tuple, where: str) -> None:
 
 def check_keys(data: dict) -> None:
     """Every level of a cap.json holds exactly its keys; the first key missing or unknown fails, naming where."""
-    _keys(data, TOP_KEYS, "the model")
+    _keys({k: v for k, v in data.items() if k != "outputs"}, TOP_KEYS, "the model")
+    for out, o in data.get("outputs", {}).items():
+        _keys(o, OUTPUT_KEYS, f"output {out}")
+        _keys(o["edges"], EDGE_NAMES, f"output {out} edges")
+        for edge in EDGE_NAMES:
+            e = o["edges"][edge]
+            _keys(e, OUTPUT_EDGE_KEYS, f"output {out} {edge}")
+            if not isinstance(e["states"], list) or not e["states"]:
+                raise YocinError(f"output {out} {edge} states is not a non-empty list")
+            for n, st in enumerate(e["states"]):
+                _keys(st, OUTPUT_STATE_KEYS, f"output {out} {edge} state {n}")
     for name, want in (("units", UNIT_KEYS), ("thresholds", THRESHOLD_KEYS), ("nominal", NOMINAL_KEYS),
                        ("block_1", BLOCK_1_KEYS)):
         _keys(data[name], want, name)

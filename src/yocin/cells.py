@@ -496,6 +496,65 @@ def arcs(cell: Cell) -> list[Arc]:
     return result
 
 
+def three_state(cell: Cell) -> list[str]:
+    """The cell's three-state outputs, in the cells file's order."""
+    return [o for o, out in cell.outputs.items() if out.three_state]
+
+
+def before_level(cell: Cell, pin: str, output: str, side: dict[str, int], edge: str) -> tuple[int, bool]:
+    """The output's level before an input edge of `pin` in a side state, and whether it is then high impedance.
+    A driven output sits at its function's level. A three-state output that the edge enables starts at the rail
+    opposite to the level it is driven to after the edge, the convention signoff simulates. One that stays off
+    through the edge sits at its function's level, held there only weakly."""
+    if edge not in EDGES:
+        raise YocinError(f"edge {edge!r} is not rise or fall")
+    before = {**side, pin: 0 if edge == "rise" else 1}
+    after = {**side, pin: 1 if edge == "rise" else 0}
+    if not high_impedance(cell, output, before):
+        return output_level(cell, output, before), False
+    if not high_impedance(cell, output, after):
+        return 1 - output_level(cell, output, after), True
+    return output_level(cell, output, before), True
+
+
+def measured_states(cell: Cell, pin: str) -> list[dict[str, int]]:
+    """The side states in which block 1 takes a pin's C_in and its table: for a switching pin the states where
+    some output follows it or where it turns a three-state output on or off; for a quiet or clock pin its listed
+    states. In side-state order."""
+    cls = cell.pin_class[cell.input(pin)]
+    if cls != "switching":
+        # a clock pin's states also set the stored value, which no side input carries
+        listed = [{k: v for k, v in q.items() if k in cell.inputs} for q in cell.quiet_states[pin]]
+        return [s for s in side_states(cell, pin) if s in listed]
+    out = []
+    for side in side_states(cell, pin):
+        lv = [{**side, pin: b} for b in (0, 1)]
+        follows = any(st.side == side for o in cell.outputs for st in sensitising_states(cell, pin, o))
+        toggles = any(high_impedance(cell, o, lv[0]) != high_impedance(cell, o, lv[1]) for o in three_state(cell))
+        if follows or toggles:
+            out.append(side)
+    return out
+
+
+def arc_edges(arc: Arc, state: State) -> list[tuple[str, str]]:
+    """(input edge, output edge) pairs that an arc times in one of its states. A combinational arc: both input
+    edges, the output's edge from the state's sense. three_state_enable: the edge that drives the output, which
+    moves to its driven level. three_state_disable: the edge that releases it, the output then moving from its
+    driven level toward the other rail under a pull resistor (Liberty's 0 to Z is cell_rise, 1 to Z cell_fall)."""
+    if arc.timing_type == "combinational":
+        sense = state.sense
+        return [(e, e if sense == "positive_unate" else ("fall" if e == "rise" else "rise")) for e in EDGES]
+    if arc.timing_type not in ("three_state_enable", "three_state_disable"):
+        raise YocinError(f"{arc.timing_type} arc {arc.related_pin}->{arc.output}: no edges modelled")
+    driven_at_low = state.high is None       # the output is driven at pin = 0
+    level = state.low if driven_at_low else state.high
+    if arc.timing_type == "three_state_enable":
+        edge = "fall" if driven_at_low else "rise"
+        return [(edge, "rise" if level else "fall")]
+    edge = "rise" if driven_at_low else "fall"
+    return [(edge, "fall" if level else "rise")]
+
+
 def _three_state_arcs(cell: Cell, pin: str, output: str) -> list[Arc]:
     states = []
     for side in side_states(cell, pin):

@@ -68,7 +68,7 @@ def cmd_nominal(args) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
-    from yocin import bench, benchmark, chainreport, effort, jobs, heldout, kitcap, kitmedian, libdiff
+    from yocin import bench, benchmark, chainreport, disablecheck, effort, jobs, heldout, kitcap, kitmedian, libdiff
     ap = argparse.ArgumentParser(prog="yocin", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("extract", help="Magic C-only extraction of the kit layouts into netlists/")
@@ -100,6 +100,7 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--corner", default="tt_025C_1v80")
     p.set_defaults(func=cmd_nominal)
     heldout.add_parser(sub)
+    disablecheck.add_parser(sub)
     kitcap.add_parser(sub)
     bench.add_parser(sub)
     benchmark.add_parser(sub)

@@ -146,7 +146,12 @@ def load_model(path: Path, cell: str) -> dict:
                 if (not isinstance(a, list) or len(a) < 3 or not all(_is_number(x) and x > 0 for x in a)
                         or any(y <= x for x, y in zip(a, a[1:]))):
                     raise bad(f"{where} {axis} is not a rising list of at least 3 positive numbers: {a!r}")
-            for table in ("c_switching", "miller"):
+            # a pin that no output follows has no Miller part
+            tables = ("c_switching", "miller") if p["class"] == "switching" else ("c_switching",)
+            if p["class"] != "switching" and e["miller"] != capmodel.MILLER_NA:
+                raise bad(f"{where} miller is {str(e['miller'])[:40]!r}, not {capmodel.MILLER_NA!r}: a {p['class']} "
+                          "pin has no Miller part")
+            for table in tables:
                 t = e[table]
                 if (not isinstance(t, list) or len(t) != len(e["slew_ps"])
                         or not all(isinstance(r, list) and len(r) == len(e["load_ff"]) and all(map(_is_number, r))

@@ -124,6 +124,7 @@ def simulate(su: Setup, resume: bool, progress=None) -> dict:
     by_id, line = session.run(su.deck, folders.run_dir(su.corner.name, su.cell.name, su.job, su.part), su.steps,
                               where, progress, usage,
                               levels=lambda text: session.check_levels(su.cell, text, su.corner.vdd, pins))
+    pincap.check_swing(su.cell, su.steps, by_id, su.corner.vdd)
     nom = {k: su.nominal[k] for k in nominalmod.NOM_FIELDS}
     # usage: the run's own clock and CPU (session.run_ngspice), which the benchmark reads; no figure uses it
     res = dict(job=su.job, cell=su.cell.name, corner=su.corner.name, part=su.part, fingerprint=su.fingerprint,
@@ -348,6 +349,7 @@ def models_from(su, res: dict) -> tuple[dict, str]:
     vdd = su.corner.vdd
     frac = {e: Edge(e, su.th, vdd).frac for e in ("rise", "fall")}
     caps = pincap.by_output(su.cell, pincap.build(su.cell, su.steps, results, frac, vdd))
+    out_caps = pincap.output_caps(su.cell, su.steps, results, frac, vdd)
     groups = timing.build(su.cell, su.steps, results, vdd)
     nom = res["nominal"]
     cmax = float(nom["cmax"])
@@ -366,21 +368,38 @@ def models_from(su, res: dict) -> tuple[dict, str]:
                             load_ff=float(nom["load_nom"]) * 1e15, cmax_ff=cmax * 1e15),
                block_1=dict(switching_run_loads=list(su.cell.outputs), held_run_holds=list(su.cell.outputs)),
                pins={p: {"class": su.cell.pin_class[p],
-                         "edges": {e: cap_edge(caps[p][e]) for e in ("rise", "fall")}} for p in su.cell.inputs})
+                         "edges": {e: cap_edge(caps[p][e], su.cell.pin_class[p]) for e in ("rise", "fall")}}
+                     for p in su.cell.inputs})
+    if out_caps:
+        cap["outputs"] = {o: {"class": "three_state", "edges": {e: output_edge(out_caps[o][e]) for e in ("rise", "fall")}}
+                          for o in out_caps}
     left = liberty.left_out(su.cell.name, su.corner.name, pending_keys())
     lib = liberty.render(su.cell, su.corner, su.header, su.kit.cell_area(su.cell.name), su.kit.supplies,
-                         caps, groups, cmax, gen, left)
+                         caps, groups, cmax, gen, left, out_caps)
     return cap, lib
 
 
-def cap_edge(e: dict) -> dict:
+def cap_edge(e: dict, pin_class: str = "switching") -> dict:
     """One pin edge as cap.json holds it: no Liberty figures, and nothing another entry gives (C_held =
     C_switching - Miller; a nominal state's outputs before the edge follow from the cell's function; the
-    output the table serves is the first of switching_outputs)."""
+    output the table serves is the first of switching_outputs). A pin that no output follows has no Miller
+    part."""
     out = {k: v for k, v in e.items() if k not in ("liberty", "c_held", "output")}
     out["nominal_states"] = [{k: v for k, v in s.items() if k not in ("c_held", "outputs_before")}
                              for s in e["nominal_states"]]
+    if pin_class != "switching":
+        out["miller"] = capmodel.MILLER_NA
+        for s in out["nominal_states"]:
+            s["miller"] = capmodel.MILLER_NA
     return out
+
+
+def output_edge(e: dict) -> dict:
+    """One three-state output edge as cap.json holds it (fF, ps): its slews, and per off state C at the nominal
+    slew and over the slews."""
+    return dict(slew_ps=[x * 1e12 for x in e["slews"] or []],
+                states=[dict(state=x["state"], c_nominal=x["c_nominal"] * 1e15, c=[y * 1e15 for y in x["c"]])
+                        for x in e["states"]])
 
 
 def write_models(su, res: dict, out: Path) -> tuple[Path, Path]:

@@ -54,6 +54,14 @@ def check_when(cell, g: dict) -> None:
     side = [p for p in cell.inputs if p != pin]
     if sorted(st) != sorted(side) or any(v not in (0, 1) for v in st.values()):
         raise YocinError(f"{arc}: when state {st} does not give each side input ({', '.join(side)}) a level")
+    if g["timing_type"] != "combinational":
+        # a three-state arc's state: one in which the pin turns the output on or off
+        states = [a.states for a in cellmod.arcs(cell) if (a.related_pin, a.output, a.timing_type)
+                  == (pin, out, g["timing_type"])]
+        if not states or st not in [x.side for x in states[0]]:
+            raise YocinError(f"{arc} {g['timing_type']}: when state {when_text(cell, st)} does not turn {out} on "
+                             f"or off")
+        return
     low, high = (cellmod.output_level(cell, out, {**st, pin: b}) for b in (0, 1))
     sense = None if low == high else ("negative_unate" if high < low else "positive_unate")
     if sense != g["timing_sense"]:
@@ -91,8 +99,18 @@ def source_note(g: dict) -> str:
     st = lambda d: " ".join(f"{k}={v}" for k, v in d.items()) or "no side input"  # noqa: E731
     if g.get("when") is not None:
         return f"block 3 of the session in side state {st(g['when'])}, every grid point"
+    edges = "; ".join(f"cell_{e} {st(g['states'][e])}" for e in ("rise", "fall") if e in g["states"])
     return (f"default group: per grid point the slowest sensitising side state of block 3 (at the nominal "
-            f"point: cell_rise {st(g['states']['rise'])}; cell_fall {st(g['states']['fall'])})")
+            f"point: {edges})")
+
+
+def disable_note() -> str:
+    """How a three_state_disable group's delays are measured, for its Liberty comment; the disable check reads
+    the pull's resistance back from it."""
+    from yocin.session import DISABLE_MOVE, DISABLE_PULL
+    return (f"three_state_disable: delay to a {DISABLE_MOVE:.0%} move of the output under a "
+            f"{DISABLE_PULL / 1e3:g} kOhm pull resistor toward the other rail; transition the released output's "
+            f"under the same pull").replace("%", " %")
 
 
 def capacitance_notes(cell, caps: dict) -> list[str]:
@@ -117,9 +135,14 @@ def capacitance_notes(cell, caps: dict) -> list[str]:
 
 
 def render(cell, corner, header, area: float, supplies: dict[str, str], caps: dict, groups: list[dict],
-           cmax: float, generated: str, left: set[str] = frozenset()) -> str:
-    """The Liberty text of one cell; caps from pincap.build, groups from timing.build (SI units). left: the state
-    groups left out (left_out); each must name one of the groups, and the header's comment lists them."""
+           cmax: float, generated: str, left: set[str] = frozenset(), out_caps: dict | None = None) -> str:
+    """The Liberty text of one cell; caps from pincap.build, groups from timing.build, out_caps (each three-state
+    output's own capacitance) from pincap.output_caps (SI units). left: the state groups left out (left_out); each
+    must name one of the groups, and the header's comment lists them."""
+    from yocin import cells as cellmod
+    out_caps = out_caps or {}
+    if missing := [o for o in cellmod.three_state(cell) if o not in out_caps]:
+        raise YocinError(f"{cell.name}: three-state output {missing[0]} has no capacitance of its own")
     names = {group_name(cell, g) for g in groups if g.get("when") is not None}
     if stale := sorted(set(left) - names):
         raise YocinError(f"{cell.name}: signoff/pending leaves out {LEFT_OUT}{cell.name}/{corner.name}/{stale[0]}, "
@@ -161,6 +184,9 @@ def render(cell, corner, header, area: float, supplies: dict[str, str], caps: di
                 continue
             tabs = []
             for out_edge in ("rise", "fall"):
+                # a three-state arc's state group times one output edge
+                if out_edge not in g["tables"]:
+                    continue
                 tb = g["tables"][out_edge]
                 if slews is None:
                     slews, loads = tb["slews"], tb["loads"]
@@ -178,8 +204,15 @@ def render(cell, corner, header, area: float, supplies: dict[str, str], caps: di
             timing.append(dict(related_pin=g["related_pin"], timing_sense=g["timing_sense"],
                                timing_type=g["timing_type"], tables=tabs, source=source_note(g),
                                when=None if when is None else when_text(cell, when),
-                               sdf_cond=None if when is None else sdf_cond_text(cell, when)))
-        outputs.append(dict(name=o, function=out.function, max_capacitance=fmt(c(cmax)), timing=timing))
+                               sdf_cond=None if when is None else sdf_cond_text(cell, when),
+                               method=disable_note() if g["timing_type"] == "three_state_disable" else None))
+        own = {}
+        if out.three_state:
+            # a three-state output's own capacitance, measured with the driver off
+            r, f = out_caps[o]["rise"]["liberty"]["mean"], out_caps[o]["fall"]["liberty"]["mean"]
+            own = dict(capacitance=fmt(c((r + f) / 2)), rise_capacitance=fmt(c(r)), fall_capacitance=fmt(c(f)))
+        outputs.append(dict(name=o, function=out.function, three_state=out.three_state,
+                            max_capacitance=fmt(c(cmax)), timing=timing, **own))
     if slews is None:
         raise YocinError(f"{cell.name}: no timing table")
     th = Thresholds.from_header(header)

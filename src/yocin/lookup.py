@@ -10,7 +10,7 @@ from pathlib import Path
 
 from yocin import YocinError
 from yocin.kit import CAP_UNITS, _cap_unit, unit_scale
-from yocin.kitref import _children, _names
+from yocin.kitref import _COMMENT, _children, _names
 from yocin.libdiff import _numbers
 from yocin.sta import shown
 
@@ -65,6 +65,7 @@ class TimingGroup:
     when: str | None                          # as written, None for the default group
     tables: dict[str, Table]
     source: str
+    comments: tuple[str, ...] = ()           # the text of each /* */ comment in the group, in file order
 
     def table(self, name: str) -> Table:
         if name not in self.tables:
@@ -253,9 +254,10 @@ def _read_group(text: str, cell: str, output: str, b0: int, b1: int, templates: 
         if name in tables:
             raise YocinError(f"{source}: {name} is given twice")
         tables[name] = _read_table(text, name, args, t0, t1, templates, time, cap, source)
+    comments = tuple(c[2:-2].strip() for c in _COMMENT.findall(text, b0, b1))
     return TimingGroup(cell=cell, output=output, related_pin=attrs["related_pin"],
                        timing_sense=attrs.get("timing_sense"), timing_type=attrs.get("timing_type"),
-                       when=when, tables=tables, source=source)
+                       when=when, tables=tables, source=source, comments=comments)
 
 
 def find_group(groups: list[TimingGroup], related_pin: str, output: str, when: str | None) -> TimingGroup:

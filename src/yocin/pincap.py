@@ -26,6 +26,25 @@ def capacitance(q: float, t_a: float, t_b: float, edge: str, frac: float, vdd: f
     return c
 
 
+SWING_LIMIT = 0.10   # share of vdd: the most a driver-off output may move while a quiet pin switches
+
+
+def check_swing(cell, steps, results: dict[int, dict], vdd: float) -> None:
+    """Every block-1 step of a quiet pin in a cell with a three-state output: the outputs' largest peak-to-peak
+    swing in the free run must stay within SWING_LIMIT of vdd, or the driver is not off. The first step past it
+    fails, naming cell, pin, the step and the swing. A quiet step without a swing figure fails too."""
+    for s in steps:
+        if s.block != 1 or cell.pin_class[s.pin] != "quiet" or not s.swing:
+            continue
+        rec = results[s.id]
+        where = f"{cell.name}/{s.pin}: {s.where()} slew {rec['sl']:.4e} load {rec['ld']:.4e}"
+        if "swing" not in rec:
+            raise YocinError(f"{where}: no swing of the outputs in the record")
+        if not rec["swing"] <= SWING_LIMIT * vdd:
+            raise YocinError(f"{where}: the outputs swing {rec['swing']:.3f} V peak to peak with the driver off, more "
+                             f"than {SWING_LIMIT * 100:g} % of vdd ({SWING_LIMIT * vdd:.3f} V): the driver is not off")
+
+
 def step_caps(rec: dict, edge: str, frac: float, vdd: float, where: str) -> tuple[float, float, float]:
     """(C_switching, C_held, Miller = C_switching - C_held, signed) in farads for one block-1 step record. X_sw
     drives its load, X_hold ties each output to its level before the edge, so the free run must find every
@@ -135,6 +154,10 @@ def by_output(cell, caps: dict) -> dict:
         following = cell.pin_class[pin] == "switching"
         sides = {o: [st.side for st in cellmod.sensitising_states(cell, pin, o)] for o in cell.outputs} \
             if following else {}
+        # a pin that turns a three-state output on or off switches it through its enable arcs
+        for a in cellmod.arcs(cell) if following else []:
+            if a.related_pin == pin and a.timing_type == "three_state_enable":
+                sides[a.output] += [st.side for st in a.states if st.side not in sides[a.output]]
         out[pin] = {}
         for edge, e in edges.items():
             where = f"{cell.name}/{pin} {edge}"
@@ -155,3 +178,53 @@ def by_output(cell, caps: dict) -> dict:
                 raise YocinError(f"{where}: no output switches in the table's state {e['state']}")
             out[pin][edge] = dict(e, switching_outputs=switching, largest_by_output=largest_by_output)
     return out
+
+
+def output_caps(cell, steps, results: dict[int, dict], frac: dict[str, float], vdd: float) -> dict:
+    """Per three-state output and edge, its own capacitance with the driver off (block 4): C at the nominal slew
+    in each input state that turns it off, its table over the capacitance grid's slews in each such state, and
+    Liberty's figure, the mean over those states at the nominal slew. Figures in farads and seconds. A state or
+    slew missing, doubled or out of order fails, naming it."""
+    out: dict = {}
+    for s in steps:
+        if s.block != 4:
+            continue
+        rec = results[s.id]
+        where = f"{cell.name}: {s.where()} slew {rec['sl']:.4e}"
+        c = capacitance(rec["q"], rec["w_a"], rec["w_b"], s.edge, frac[s.edge], vdd, where)
+        e = out.setdefault(s.pin, {}).setdefault(s.edge, {"nominal": {}, "grid": {}})
+        key = tuple(sorted(s.state.items()))
+        if s.kind == "nominal":
+            if key in e["nominal"]:
+                raise YocinError(f"{where}: nominal point twice")
+            e["nominal"][key] = (s.state, c)
+        else:
+            pts = e["grid"].setdefault(key, {})
+            if s.i in pts:
+                raise YocinError(f"{where}: slew point {s.i} twice")
+            pts[s.i] = (rec["sl"], c)
+    result = {}
+    for o, edges in out.items():
+        result[o] = {}
+        for edge, e in edges.items():
+            where = f"{cell.name}/{o} {edge}"
+            # a bench plan runs the nominal slew alone
+            if e["grid"] and set(e["grid"]) != set(e["nominal"]):
+                raise YocinError(f"{where}: the slew table's states differ from the nominal point's")
+            slews = None
+            states = []
+            for key, (state, c_nom) in e["nominal"].items():
+                pts = e["grid"].get(key, {})
+                if sorted(pts) != list(range(len(pts))):
+                    raise YocinError(f"{where} state {state}: slew points {sorted(pts)} are not 0 to {len(pts) - 1}")
+                sl = [pts[i][0] for i in range(len(pts))]
+                if slews is None:
+                    slews = sl
+                elif sl != slews:
+                    raise YocinError(f"{where} state {state}: another slew axis than the first state's")
+                if any(b <= a for a, b in zip(sl, sl[1:])):
+                    raise YocinError(f"{where} state {state}: slews do not rise: {sl}")
+                states.append(dict(state=state, c_nominal=c_nom, c=[pts[i][1] for i in range(len(pts))]))
+            result[o][edge] = dict(slews=slews, states=states,
+                                   liberty=dict(mean=nominal_mean([x["c_nominal"] for x in states], where)))
+    return result

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import functools
 import hashlib
+import itertools
 import math
 import os
 import re
@@ -42,6 +43,16 @@ SETTLE = f"tda + tdb*ld + {SETTLE_TRANSITIONS}*(tra + trb*ld) + {SETTLE_MARGIN *
 # cell's ~100 uA the output moves by ~0.1 uV), open otherwise (1 TOhm: ~2 pA at full swing)
 R_HELD = 1e-3
 R_FREE = 1e12
+# a three-state output that no driver holds sits on this keeper to its level before the edge: the off driver's
+# leakage (about 1 pA) left it 1.2 V off its rail on R_FREE; on 1 GOhm it is 18 mV off, and over a 1 ns step the
+# keeper moves about 2 aC against the load's 16 fC
+R_KEEP = 1e9
+# three_state_disable: the delay to a DISABLE_MOVE of vdd from the output's level before the edge, under
+# DISABLE_PULL to the other rail. The delay is the pull's as much as the driver's: on ebufn_4 at load_nom it
+# grows about 3.2 ps a kOhm. A weaker pull disturbs the driven output less: ebufn_4's pull-up stack holds Z 21 %
+# of vdd off its rail against 10 kOhm, 5 % against 40 kOhm
+DISABLE_MOVE = 0.10
+DISABLE_PULL = 40e3
 EDGES = ("rise", "fall")
 REPICK_TOL = 2e-5    # the deck picks the table state on unrounded charges, yocin reads 6 printed digits
 METHODS = ("trap", "gear")   # ngspice's integration methods; trap is the reference (architecture 5.11)
@@ -79,18 +90,29 @@ class Step:
     i: int = -1                   # slew index; -1 at the nominal point
     j: int = -1                   # load index; -1 at the nominal point
     held: dict = field(default_factory=dict)     # output levels before the edge (0/1)
+    timing_type: str = "combinational"           # blocks 2, 3: the arc's Liberty timing_type
+    out_edge: str = ""                           # blocks 2, 3: the output's edge
+    runs_with: str = ""                          # block 4: the input whose pin group runs the step
+    swing: bool = False                          # block 1 of a cell with a three-state output: the free run
+                                                 # prints the outputs' largest peak-to-peak swing
+
+    @property
+    def tag(self) -> str:
+        """The RESULT line's block: 3z for a three_state_disable point, else the block's number."""
+        return "3z" if self.timing_type == "three_state_disable" else str(self.block)
 
     def key(self) -> tuple[str, ...]:
         """The point as its RESULT line names it (ngspice prints names in lower case); a block-1 table
         point's state is the deck's pick, TABLE_STATE in the plan."""
         ij = ("nom" if self.i < 0 else str(self.i), "nom" if self.j < 0 else str(self.j))
         out = self.output.lower() if self.block in (2, 3) else ""
-        return (str(self.block), self.pin.lower(), out, self.edge, TABLE_STATE if self.k < 0 else str(self.k), *ij)
+        return (self.tag, self.pin.lower(), out, self.edge, TABLE_STATE if self.k < 0 else str(self.k), *ij)
 
     def where(self) -> str:
         st = ",".join(f"{k}={v}" for k, v in self.state.items()) or "-"
         out = f"->{self.output}" if self.block in (2, 3) else ""
-        return (f"block {self.block} pin {self.pin}{out} edge {self.edge} state {st} {self.kind} "
+        arc = "" if self.timing_type == "combinational" else f" {self.timing_type}"
+        return (f"block {self.block} pin {self.pin}{out}{arc} edge {self.edge} state {st} {self.kind} "
                 f"i={self.i} j={self.j}")
 
 
@@ -114,12 +136,24 @@ def nldm_slew_grid(lo: float, hi: float, n: int) -> list[float]:
 
 @dataclass
 class Layout:
-    """What the plan and the deck both loop over: each pin's side states (cells.side_states order), per pin
-    the sensitising states by index with the first output each sensitises (block 1's tables), and the
-    combinational arcs with their sensitising state indices (blocks 2 and 3)."""
+    """What the plan and the deck both loop over: each pin's side states (cells.side_states order); per pin the
+    states block 1 measures at the nominal point; per pin its measured states (cells.measured_states) by index
+    with the first output each serves (block 1's C_in and table); the arcs with their sensitising state indices
+    (blocks 2 and 3); and each three-state output's off states, every input assignment that turns it off
+    (block 4)."""
     states: dict[str, list[dict]]
     tables: dict[str, dict[int, str]]
     arcs: list[tuple]                  # (cells.Arc, sorted state indices)
+    nominal: dict[str, list[int]] = field(default_factory=dict)
+    off: dict[str, list[dict]] = field(default_factory=dict)
+
+    @property
+    def quiet(self) -> bool:
+        """Whether some pin is measured in only part of its side states."""
+        return any(len(ks) != len(self.states[p]) for p, ks in self.nominal.items())
+
+
+ARC_TYPES = ("combinational", "three_state_enable", "three_state_disable")
 
 
 def layout(cell) -> Layout:
@@ -129,7 +163,7 @@ def layout(cell) -> Layout:
         # ngspice reads names in lower case: two pins that differ only in case would be one source
         raise YocinError(f"{cell.name}: pin names that differ only in case: {cell.inputs + list(cell.outputs)}")
     for pin in cell.inputs:
-        if cell.pin_class[pin] != "switching":
+        if cell.pin_class[pin] == "clock":
             raise YocinError(f"{cell.name}/{pin}: class {cell.pin_class[pin]} is not built yet")
     states = {p: cellmod.side_states(cell, p) for p in cell.inputs}
     # the deck loops over one list of state indices, so every pin has as many
@@ -142,19 +176,54 @@ def layout(cell) -> Layout:
                 return k
         raise YocinError(f"{cell.name}/{pin}: state {side} is not a side state")
 
-    tables = {}
+    tables, nominal = {}, {}
     for pin in cell.inputs:
         tables[pin] = {}
-        for o in cell.outputs:
-            for st in cellmod.sensitising_states(cell, pin, o):
-                tables[pin].setdefault(index(pin, st.side), o)
+        if cell.pin_class[pin] == "switching":
+            for o in cell.outputs:
+                for st in cellmod.sensitising_states(cell, pin, o):
+                    tables[pin].setdefault(index(pin, st.side), o)
+        for side in cellmod.measured_states(cell, pin):
+            # a state that turns a three-state output on or off serves that output
+            tables[pin].setdefault(index(pin, side), next(
+                (o for o in cellmod.three_state(cell) if cellmod.high_impedance(cell, o, {**side, pin: 0})
+                 != cellmod.high_impedance(cell, o, {**side, pin: 1})), next(iter(cell.outputs))))
+        tables[pin] = dict(sorted(tables[pin].items()))
+        quiet = cell.pin_class[pin] != "switching"
+        nominal[pin] = sorted(tables[pin]) if quiet else list(range(len(states[pin])))
     arcs = cellmod.arcs(cell)
     for a in arcs:
-        if a.timing_type != "combinational":
+        if a.timing_type not in ARC_TYPES:
             raise YocinError(f"{cell.name}: {a.timing_type} arc {a.related_pin}->{a.output} is not built yet")
-    if not arcs:
+    if not any(a.timing_type == "combinational" for a in arcs):
         raise YocinError(f"{cell.name}: no combinational arc, so no C_max line")
-    return Layout(states, tables, [(a, sorted(index(a.related_pin, st.side) for st in a.states)) for a in arcs])
+    off = {}
+    for o in cellmod.three_state(cell):
+        every = [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
+        off[o] = [v for v in every if cellmod.high_impedance(cell, o, v)]
+        if not off[o]:
+            raise YocinError(f"{cell.name}: no input state turns {o} off")
+    if len({len(v) for v in off.values()}) > 1:
+        # block 4 loops over one list of off-state indices
+        raise YocinError(f"{cell.name}: three-state outputs with different numbers of off states")
+    return Layout(states, tables, [(a, sorted(index(a.related_pin, st.side) for st in a.states)) for a in arcs],
+                  nominal, off)
+
+
+def arc_points(lay: Layout, kinds: tuple[str, ...]) -> list[tuple]:
+    """(arc, state index, side state, input edge, output edge) of the arcs of the given timing types, in deck
+    order: arc, state, input edge."""
+    from yocin import cells as cellmod
+    out = []
+    for arc, ks in lay.arcs:
+        if arc.timing_type not in kinds:
+            continue
+        by_side = {tuple(sorted(st.side.items())): st for st in arc.states}
+        for k in ks:
+            side = lay.states[arc.related_pin][k]
+            for edge, out_edge in cellmod.arc_edges(arc, by_side[tuple(sorted(side.items()))]):
+                out.append((arc, k, side, edge, out_edge))
+    return out
 
 
 def table_points(cap_points: int, plan: str) -> tuple[list[int], list[int]]:
@@ -221,7 +290,7 @@ def share(steps: list[Step], group: tuple) -> list[Step]:
     effort sweep and block 3 of the arcs they drive, whose related pin each step names)."""
     if not group:
         return [s for s in steps if s.kind == "line"]
-    return [s for s in steps if s.kind != "line" and s.pin in group]
+    return [s for s in steps if s.kind != "line" and (s.runs_with or s.pin) in group]
 
 
 def check_split(cell: str, steps: list[Step], parts: dict[str, list[Step]]) -> None:
@@ -240,64 +309,70 @@ def check_split(cell: str, steps: list[Step], parts: dict[str, list[Step]]) -> N
 
 
 def transients(steps: list[Step]) -> int:
-    """Transients a plan runs: block 1 runs each point twice (free, then with the outputs held), blocks 2
-    and 3 once. The scheduler's cost of a job, and the benchmark's count."""
+    """Transients a plan runs: block 1 runs each point twice (free, then with the outputs held), the rest once.
+    The scheduler's cost of a job, and the benchmark's count."""
     return sum(2 if s.block == 1 else 1 for s in steps)
 
 
 def build_steps(cell, th: "waveform.Thresholds", vdd: float, max_transition: float,
                 nldm_points: int = NLDM_POINTS, cap_points: int = CAP_POINTS, plan: str = "full") -> list[Step]:
-    """Every measured point of the session, in deck order: block 2 line, block 1, block 2 effort sweep,
-    block 3 (plan "full"); plan "bench" runs block 1's nominal point in the sensitising states only, its table
-    at the slow-light point only, and no block 3."""
+    """Every measured point of the session, in deck order: block 2 line, block 1, block 4 (the three-state
+    outputs' own capacitance), block 2 effort sweep, block 3 (plan "full"); plan "bench" runs block 1's nominal
+    point in the measured states only, its table at the slow-light point only, block 4 at the nominal slew only,
+    and no block 3."""
     from yocin import cells as cellmod
 
     table_i, table_j = table_points(cap_points, plan)
     nldm_slews = nldm_slew_grid(th.min_slew, max_transition, nldm_points)
     lay = layout(cell)
     states = lay.states
+    swing = bool(lay.off)
     steps: list[Step] = []
 
-    def add(pin, edge, side, k, sensitising, kind, output="", sense="", i=-1, j=-1, block=1) -> None:
-        before = dict(side, **{pin: 0 if edge == "rise" else 1})
-        held = {o: cellmod.output_level(cell, o, before) for o in cell.outputs}
-        steps.append(Step(len(steps), block, pin, edge, dict(side), k, sensitising, kind, output, sense, i, j, held))
+    def add(pin, edge, side, k, sensitising, kind, output="", sense="", i=-1, j=-1, block=1, **kw) -> None:
+        held = {o: cellmod.before_level(cell, pin, o, side, edge)[0] for o in cell.outputs}
+        steps.append(Step(len(steps), block, pin, edge, dict(side), k, sensitising, kind, output, sense, i, j, held,
+                          **kw))
 
-    for arc, ks in lay.arcs:
-        for k in ks:
-            for edge in EDGES:
-                for j in range(len(LINE_LOADS)):
-                    add(arc.related_pin, edge, states[arc.related_pin][k], k, True, "line", arc.output,
-                        arc.timing_sense, 0, j, block=2)
+    def arc_kw(arc, out_edge, block) -> dict:
+        return dict(output=arc.output, sense=arc.timing_sense, block=block, timing_type=arc.timing_type,
+                    out_edge=out_edge)
+
+    for arc, k, side, edge, out_edge in arc_points(lay, ARC_TYPES[:2]):
+        for j in range(len(LINE_LOADS)):
+            add(arc.related_pin, edge, side, k, True, "line", i=0, j=j, **arc_kw(arc, out_edge, 2))
     for pin in cell.inputs:
         sens = lay.tables[pin]
         for edge in EDGES:
-            for k, side in enumerate(states[pin]):
+            for k in lay.nominal[pin]:
                 if plan == "bench" and k not in sens:
                     continue
                 o = sens.get(k, next(iter(cell.outputs)))
-                add(pin, edge, side, k, k in sens, "nominal", o)
+                add(pin, edge, states[pin][k], k, k in sens, "nominal", o, swing=swing)
             # the table, in the state the deck picks (largest C at the nominal point): filled in from its
             # RESULT lines (resolve_tables)
             for i in table_i:
                 for j in table_j:
-                    steps.append(Step(len(steps), 1, pin, edge, {}, -1, True, "table", i=i, j=j))
-    for arc, ks in lay.arcs:
-        for k in ks:
-            for edge in EDGES:
-                for j in range(len(EFFORT_H)):
-                    add(arc.related_pin, edge, states[arc.related_pin][k], k, True, "effort", arc.output,
-                        arc.timing_sense, j=j, block=2)
+                    steps.append(Step(len(steps), 1, pin, edge, {}, -1, True, "table", i=i, j=j, swing=swing))
+    for o, offs in lay.off.items():
+        # the pin group of the first input that turns the output off runs its block 4
+        owner = next(p for p in cell.inputs if p in cellmod.variables(cell.outputs[o].three_state))
+        for edge in EDGES:
+            for k, levels in enumerate(offs):
+                for i in [-1] + ([] if plan == "bench" else list(range(cap_points))):
+                    steps.append(Step(len(steps), 4, o, edge, dict(levels), k, False, "nominal" if i < 0 else "grid",
+                                      o, i=i, held={}, runs_with=owner))
+    for arc, k, side, edge, out_edge in arc_points(lay, ARC_TYPES[:1]):
+        for j in range(len(EFFORT_H)):
+            add(arc.related_pin, edge, side, k, True, "effort", j=j, **arc_kw(arc, out_edge, 2))
     if plan == "bench":
         return steps
-    for arc, ks in lay.arcs:
-        for k in ks:
-            for edge in EDGES:
-                kw = dict(output=arc.output, sense=arc.timing_sense, block=3)
-                add(arc.related_pin, edge, states[arc.related_pin][k], k, True, "nominal", **kw)
-                for i in range(len(nldm_slews)):
-                    for j in range(nldm_points):
-                        add(arc.related_pin, edge, states[arc.related_pin][k], k, True, "grid", i=i, j=j, **kw)
+    for arc, k, side, edge, out_edge in arc_points(lay, ARC_TYPES):
+        kw = arc_kw(arc, out_edge, 3)
+        add(arc.related_pin, edge, side, k, True, "nominal", **kw)
+        for i in range(len(nldm_slews)):
+            for j in range(nldm_points):
+                add(arc.related_pin, edge, side, k, True, "grid", i=i, j=j, **kw)
     return steps
 
 
@@ -331,8 +406,7 @@ def resolve_tables(cell, steps: list[Step], results: dict[int, dict]) -> list[St
         if k not in sens:
             raise YocinError(f"{where}: the deck's table state {k} does not sensitise {s.pin}")
         side = lay.states[s.pin][k]
-        before = dict(side, **{s.pin: 0 if s.edge == "rise" else 1})
-        held = {o: cellmod.output_level(cell, o, before) for o in cell.outputs}
+        held = {o: cellmod.before_level(cell, s.pin, o, side, s.edge)[0] for o in cell.outputs}
         out.append(replace(s, state=dict(side), k=k, output=sens[k], held=held))
     # the pick against the nominal points' charges
     for (pin, edge), (k,) in picks.items():
@@ -482,18 +556,40 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
 
     pins = [p.lower() for p in cell.inputs]
     outs = [o.lower() for o in cell.outputs]
-    lv, pre, tab = {}, {}, {}
+    lv, pre, hz, tab, nom = {}, {}, {}, {}, {}
     for p in cell.inputs:
         lp = p.lower()
         lv[lp] = {q.lower(): [st.get(q, 0) for st in states[p]] for q in cell.inputs}
-        pre[lp] = {o.lower(): {e: [cellmod.output_level(cell, o, dict(st, **{p: 0 if e == "rise" else 1}))
-                                   for st in states[p]] for e in EDGES} for o in cell.outputs}
+        before = {o: {e: [cellmod.before_level(cell, p, o, st, e) for st in states[p]] for e in EDGES}
+                  for o in cell.outputs}
+        pre[lp] = {o.lower(): {e: [x[0] for x in before[o][e]] for e in EDGES} for o in cell.outputs}
+        hz[lp] = {o.lower(): {e: [int(x[1]) for x in before[o][e]] for e in EDGES} for o in cell.outputs}
         tab[lp] = [int(k in lay.tables[p]) for k in range(len(states[p]))]
+        nom[lp] = [int(k in lay.nominal[p]) for k in range(len(states[p]))]
     # the arcs the deck loops over: every arc where it runs the line, else its group's pins' arcs
     in_deck = tuple(cell.inputs) if line is None else group
-    arc_rows = [dict(pin=a.related_pin.lower(), out=a.output.lower(), neg=int(a.timing_sense == "negative_unate"),
-                     states=[int(k in ks) for k in range(len(states[a.related_pin]))])
-                for a, ks in lay.arcs if a.related_pin in in_deck]
+    arc_rows = []
+    for a, ks in lay.arcs:
+        if a.related_pin not in in_deck:
+            continue
+        row = dict(pin=a.related_pin.lower(), out=a.output.lower(), neg=int(a.timing_sense == "negative_unate"),
+                   states=[int(k in ks) for k in range(len(states[a.related_pin]))],
+                   kind=ARC_TYPES.index(a.timing_type), on={e: [0] * len(states[a.related_pin]) for e in EDGES},
+                   up={e: [0] * len(states[a.related_pin]) for e in EDGES})
+        by_side = {tuple(sorted(st.side.items())): st for st in a.states}
+        for k in ks:
+            for edge, out_edge in cellmod.arc_edges(a, by_side[tuple(sorted(states[a.related_pin][k].items()))]):
+                row["on"][edge][k] = 1
+                row["up"][edge][k] = int(out_edge == "rise")
+        arc_rows.append(row)
+    # block 4: the three-state outputs whose owner pin this deck runs, with the inputs' levels in each off state
+    zouts, zlv = [], {}
+    for o, offs in lay.off.items():
+        owner = next(p for p in cell.inputs if p in cellmod.variables(cell.outputs[o].three_state))
+        if owner in (group or cell.inputs) and (line is not None or group == tuple(cell.inputs)):
+            zouts.append(o.lower())
+            zlv[o.lower()] = {q.lower(): [v[q] for v in offs] for q in cell.inputs}
+    zstates = range(len(next(iter(lay.off.values())))) if lay.off else range(0)
     edges = []
     for e in EDGES:
         ed = waveform.Edge(e, th, vdd)
@@ -524,7 +620,8 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
         r_held=f"{R_HELD:g}", r_free=f"{R_FREE:g}", shape=shp, rail=g(waveform.RAIL),
         step_per_ramp=STEP_PER_RAMP, step_per_stop=STEP_PER_STOP, method=method, bench=plan == "bench",
         table_i=table_i, table_j=table_j, group=[p.lower() for p in group], group_label=group_name(group),
-        line=line)
+        line=line, three_state=bool(lay.off), quiet=lay.quiet, hz=hz, nom=nom, zouts=zouts, zlv=zlv,
+        zstates=zstates, margin=f"{SETTLE_MARGIN:g}", r_keep=f"{R_KEEP:g}", pull=f"{DISABLE_PULL:g}", move=g(DISABLE_MOVE))
 
 
 RESULT_RE = re.compile(r"^RESULT\s+(.*)$")
@@ -532,11 +629,15 @@ RESULT_RE = re.compile(r"^RESULT\s+(.*)$")
 POINT_KEYS = {"1": ("pin", "edge", "state", "i", "j"),
               "2": ("pin", "out", "edge", "state", "i", "j"),
               "3": ("pin", "out", "edge", "state", "i", "j"),
+              "3z": ("pin", "out", "edge", "state", "i", "j"),
+              "4": ("pin", "edge", "state", "i", "j"),
               "2l": ("pin", "out", "edge", "state"),
               "cmax": ()}
 VALUES = {"1": ("sl", "ld", "w_a", "w_b", "q_sw", "v_pre", "wh_a", "wh_b", "q_hold"),
           "2": ("sl", "ld", "w_a", "w_b", "t_in", "t_out", "o_a", "o_b", "v_end"),
           "3": ("sl", "ld", "w_a", "w_b", "t_in", "t_out", "o_a", "o_b", "v_end"),
+          "3z": ("sl", "ld", "w_a", "w_b", "t_in", "z0", "t_mv", "o_a", "o_b"),
+          "4": ("sl", "w_a", "w_b", "q"),
           "2l": ("a", "b", "da", "db", "cmax"),
           "cmax": ("cmax", "tra", "trb", "tda", "tdb")}
 
@@ -559,8 +660,8 @@ def level_ops(cell, part: str) -> int:
 
 def check_levels(cell, text: str, vdd: float, pins: list[str]) -> None:
     """Every output in every side state of each pin, with the pin at 0 and at 1, must sit within RAIL of vdd of
-    the level the cells file's function gives: a state where the netlist disagrees fails, naming pin, state,
-    output and both levels. Read before anything else of the run, since later steps of such a deck fail too.
+    the level the cells file's function gives, unless its three_state condition turns it off there: a state
+    where the netlist disagrees fails, naming pin, state, output and both levels. Read before anything else of the run, since later steps of such a deck fail too.
     A missing, repeated or garbled level line fails."""
     from yocin import cells as cellmod
     states = {p: cellmod.side_states(cell, p) for p in pins}
@@ -583,11 +684,12 @@ def check_levels(cell, text: str, vdd: float, pins: list[str]) -> None:
         if key in seen:
             raise YocinError(f"{cell.name}: level of {out} at {pin} = {level} in state {k} printed twice")
         side = states[pin][k]
-        want = cellmod.output_level(cell, out, {**side, pin: level})
+        # the pin at its level before an edge: 0 before a rise; an output off there has no level to check
+        want, off = cellmod.before_level(cell, pin, out, side, "rise" if level == 0 else "fall")
         if x["want"] != want:
             raise YocinError(f"{cell.name}: the deck's level of {out} at {pin} = {level} in state {k} is "
                              f"{x['want']:g}, the function's {want}: the deck was rendered from another function")
-        seen[key] = (side, want, x["v"])
+        seen[key] = (side, want, x["v"], off)
     lits = lambda side: " ".join(f"{q}={v}" for q, v in side.items()) or "no side input"  # noqa: E731
     for pin in pins:
         for k in range(len(states[pin])):
@@ -596,8 +698,8 @@ def check_levels(cell, text: str, vdd: float, pins: list[str]) -> None:
                     if (pin, k, level, out) not in seen:
                         raise YocinError(f"{cell.name}: no level line for {out} at {pin} = {level} in state "
                                          f"{lits(states[pin][k])}")
-                    side, want, v = seen[(pin, k, level, out)]
-                    if abs(v - want * vdd) > waveform.RAIL * vdd:
+                    side, want, v, off = seen[(pin, k, level, out)]
+                    if not off and abs(v - want * vdd) > waveform.RAIL * vdd:
                         raise YocinError(
                             f"{cell.name}/{pin}: in side state {lits(side)} with {pin} = {level}, output {out} "
                             f"sits at {v:.3f} V, but the function {cell.outputs[out].function} gives {want} "
@@ -731,10 +833,12 @@ def parse(text: str, steps: list[Step], cell: str) -> tuple[dict[int, dict], dic
             continue
         if block not in POINT_KEYS:
             raise YocinError(f"{cell}: RESULT line with unknown or missing block {block!r}: {line}")
-        check_keys(fields, POINT_KEYS[block] + VALUES[block], cell, line)
+        # a cell with a three-state output prints the free run's swing on each block-1 line
+        swing = ("swing",) if block == "1" and "swing" in fields else ()
+        check_keys(fields, POINT_KEYS[block] + VALUES[block] + swing, cell, line)
         key = tuple(fields[k] for k in POINT_KEYS[block])
-        if block in ("1", "2", "3"):
-            pkey = (block, key[0], "" if block == "1" else key[1], *key[-4:])
+        if block in ("1", "2", "3", "3z", "4"):
+            pkey = (block, key[0], "" if block in ("1", "4") else key[1], *key[-4:])
             table = block == "1" and pkey[-2] != "nom"
             if table:
                 # a table point: the plan keys it by TABLE_STATE, the line names the deck's pick
@@ -744,7 +848,12 @@ def parse(text: str, steps: list[Step], cell: str) -> tuple[dict[int, dict], dic
                 raise YocinError(f"{cell}: RESULT line for a point the session does not have: {line}")
             if s.id in by_id:
                 raise YocinError(f"{cell}: {s.where()}: printed twice")
-            by_id[s.id] = numbers(fields, VALUES[block], f"{cell}: {s.where()}")
+            if s.swing and not swing:
+                raise YocinError(f"{cell}: {s.where()}: the swing of the outputs is missing from its line: {line}")
+            if swing and not s.swing:
+                raise YocinError(f"{cell}: {s.where()}: a swing of the outputs on its line, but the cell has no "
+                                 f"three-state output: {line}")
+            by_id[s.id] = numbers(fields, VALUES[block] + swing, f"{cell}: {s.where()}")
             if table:
                 if not re.fullmatch(r"\d+", key[-3]):
                     raise YocinError(f"{cell}: {s.where()}: table state {key[-3]!r} is not a state index: {line}")

@@ -16,6 +16,29 @@ def measure(rec: dict, out_edge: str, vdd: float, where: str) -> tuple[float, fl
     return rec["t_out"] - rec["t_in"], rec["o_b"] - rec["o_a"]
 
 
+def disable_measure(rec: dict, out_edge: str, before: int, vdd: float, where: str) -> tuple[float, float]:
+    """A three_state_disable point's (delay, transition) in seconds: the delay from the input's threshold to the
+    output's move of session.DISABLE_MOVE of vdd under the pull, the transition the released output's between the
+    slew thresholds under the same pull. The driven output must sit within RAIL of its rail before the edge (a
+    pull that fights the driver harder would move it off), the move must go the output edge's way, and it must
+    come after the input's edge starts."""
+    rail = before * vdd
+    if abs(rec["z0"] - rail) > RAIL * vdd:
+        raise YocinError(f"{where}: the driven output sits at {rec['z0']:.3f} V before the edge, more than {RAIL:.0%} "
+                         f"of vdd off its rail {rail:g} V: the pull holds it off")
+    if (out_edge == "rise") != (before == 0):
+        raise YocinError(f"{where}: a {out_edge} move from the {'low' if before == 0 else 'high'} rail")
+    # a slow input weakens the driver before its threshold, so the move may come first and the delay be
+    # negative; it may not come before the input starts to move
+    from yocin.session import T_START
+    if not rec["t_mv"] > T_START:
+        raise YocinError(f"{where}: the output moved at {rec['t_mv']:.4e} s, before the input's edge starts "
+                         f"({T_START:.4e} s)")
+    if not rec["o_a"] < rec["o_b"]:
+        raise YocinError(f"{where}: output window reversed (o_a {rec['o_a']:.4e} >= o_b {rec['o_b']:.4e})")
+    return rec["t_mv"] - rec["t_in"], rec["o_b"] - rec["o_a"]
+
+
 def slowest(candidates: list[tuple[dict, float]], where: str) -> dict:
     """The state whose nominal delay is largest; ties keep the first in side-state order."""
     return first_largest(candidates, where)
@@ -66,26 +89,37 @@ def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
     for s in steps:
         if s.block != 3:
             continue
-        out_edge = output_edge(s.edge, s.sense)
+        out_edge = s.out_edge or output_edge(s.edge, s.sense)
         rec = results.get(s.id)
         if rec is None:
             raise YocinError(f"{cell.name}: {s.pin}->{s.output} {s.sense} input {s.edge}: the stored result lacks "
                              f"state {_state(s.state)} ({s.kind} step {s.id})")
         where = (f"{cell.name}: {s.pin}->{s.output} {s.sense} input {s.edge} state {s.state} "
                  f"slew {rec['sl']:.4e} load {rec['ld']:.4e}")
-        d, t = measure(rec, out_edge, vdd, where)
-        arc = (s.pin, s.output, s.sense)
+        if s.timing_type == "three_state_disable":
+            d, t = disable_measure(rec, out_edge, s.held[s.output], vdd, where)
+        else:
+            d, t = measure(rec, out_edge, vdd, where)
+        arc = (s.pin, s.output, s.sense, s.timing_type)
         key = tuple(sorted(s.state.items()))
         if s.kind == "nominal":
             nominal.setdefault((arc, out_edge), []).append((s.state, d))
         else:
             grids.setdefault((arc, out_edge, key), []).append((s.i, s.j, rec["sl"], rec["ld"], d, t))
     groups: dict = {}
+    by_key = {(a.related_pin, a.output, a.timing_sense, a.timing_type): a for a in cellmod.arcs(cell)}
     for (arc, out_edge), cands in nominal.items():
-        where = f"{cell.name}: {arc[0]}->{arc[1]} {arc[2]} output {out_edge}"
+        where = f"{cell.name}: {arc[0]}->{arc[1]} {arc[2]} {arc[3]} output {out_edge}".replace(" combinational", "")
         # the function's sensitising states of this arc, each measured: none missing, none extra
-        every = cellmod.sensitising_states(cell, arc[0], arc[1])
-        want = [st.side for st in every if st.sense == arc[2]]
+        if arc[3] == "combinational":
+            every = cellmod.sensitising_states(cell, arc[0], arc[1])
+            want = [st.side for st in every if st.sense == arc[2]]
+        else:
+            # a three-state arc: its states that time this output edge
+            if arc not in by_key:
+                raise YocinError(f"{where}: the cell has no such arc")
+            every = by_key[arc].states
+            want = [st.side for st in every if out_edge in [o for _, o in cellmod.arc_edges(by_key[arc], st)]]
         have = [st for st, _ in cands]
         for st in want:
             if st not in have:
@@ -123,7 +157,7 @@ def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
                                           nominal_pick=tabs[0][1][2][i][j]))
         _rising_with_load(delay, slews, loads, f"{where} (slowest state per point)")
         g = groups.setdefault(arc, dict(related_pin=arc[0], output=arc[1], timing_sense=arc[2],
-                                        timing_type="combinational", when=None, tables={}, states={},
+                                        timing_type=arc[3], when=None, tables={}, states={},
                                         when_groups={}))
         g["tables"][out_edge] = dict(slews=slews, loads=loads, delay=delay, transition=trans)
         g["states"][out_edge] = state
@@ -136,7 +170,7 @@ def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
                 _, _, d, t = by_state[tuple(sorted(st.items()))]
                 _rising_with_load(d, slews, loads, f"{where} state {_state(st)}")
                 w = g["when_groups"].setdefault(tuple(st.items()), dict(
-                    related_pin=arc[0], output=arc[1], timing_sense=arc[2], timing_type="combinational",
+                    related_pin=arc[0], output=arc[1], timing_sense=arc[2], timing_type=arc[3],
                     when=dict(st), tables={}, states={}))
                 w["tables"][out_edge] = dict(slews=slews, loads=loads, delay=d, transition=t)
                 w["states"][out_edge] = dict(st)
@@ -146,6 +180,9 @@ def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
             raise YocinError(f"{cell.name}: {arc[0]}->{arc[1]} lacks a {'rise' if 'rise' not in g['tables'] else 'fall'} table")
         states = list(g.pop("when_groups").values())
         for w in states:
+            # a three-state arc's state times one output edge
+            if arc[3] != "combinational" and len(w["tables"]) == 1:
+                continue
             if set(w["tables"]) != {"rise", "fall"}:
                 raise YocinError(f"{cell.name}: {arc[0]}->{arc[1]} state {_state(w['when'])} lacks a "
                                  f"{'rise' if 'rise' not in w['tables'] else 'fall'} table")

@@ -45,6 +45,11 @@ Liberty and judges it.
   every side state of each pin.
 - The bench (R5), with a baseline of the six cells at the 15 PVT points, four change sets with their verdicts,
   and the drift case.
+- The session for three-state cells (ebufn_4). It measures a quiet pin with the driver off and checks the output's
+  swing on every step, a pin that turns the output on or off through its enable arcs, the output's own capacitance
+  with the driver off (block 4), and the three_state_enable and three_state_disable arcs. The Liberty writer gives
+  the output its `three_state` and capacitance, and the arcs their timing groups. ebufn_4 itself is left out of
+  lib/, since its driver-off steps fail the swing check (see Three-state cells below).
 - Four planted faults.
 - Pin groups, side by side, longest job first. On the benchmark's 2.0 GHz machine they cut a221oi_2's critical
   path from 44 min in one session to 14 min in its C1 group.
@@ -275,6 +280,31 @@ writes it (`B&!CIN`).
 
 The loader reads only files of its own schema and refuses a key missing or unknown at any level. A cap.json
 written before these keys fails to load, so you write it again from the stored results with `yocin liberty`.
+
+### Three-state cells
+
+A three-state output such as ebufn_4's Z changes block 1 and adds a block and two arc types.
+
+| Part | What the session does |
+|---|---|
+| Quiet pin (ebufn_4 A) | Block 1 measures the pin in its listed states only, with the driver off (TE_B = 1). Z sits on a 1 GOhm keeper at its level before the edge. Every step prints Z's peak-to-peak swing, and a swing above 10 % of vdd fails the step, naming the pin, the step and the swing. Its Liberty figures are the mean over the listed states, and its Miller part is written as not applicable. |
+| Enable pin (ebufn_4 TE_B) | Block 1 measures the pin in every state where it turns Z on or off. On the edge that turns Z on, Z starts on the keeper at the rail opposite to its driven level, and the held run holds it there. |
+| Z's own capacitance (block 4) | With TE_B = 1 and A at 0 and at 1, a ramp from Z's source drives Z, and C is the charge over the slew window. It runs at the nominal slew and over the capacitance tables' slews. Liberty's figures are the mean over the two A states at the nominal slew. |
+| three_state_enable | Only the edge that turns Z on, with Z starting at the other rail. cell_rise and rise_transition come from A = 1, cell_fall and fall_transition from A = 0, and each state has its `when` group. |
+| three_state_disable | Only the edge that turns Z off. A 40 kOhm resistor pulls Z toward the other rail. The delay runs from the input's threshold to a 10 % move of Z, and the transition is Z's under the same pull. A timing group comment states the pull. |
+
+The disable delay is the pull's as much as the driver's. On ebufn_4 at load_nom it grows about 3.2 ps a kOhm,
+and with a slow input the driver weakens before the input's threshold, so a delay can be negative. A stronger
+pull fights the driver. ebufn_4's pull-up stack holds Z 21 % of vdd off its rail against 10 kOhm. signoff does
+not simulate disable arcs, so `yocin disablecheck` compares one point with a second simulation of its own. It
+runs 80 and 160 kOhm pulls, takes the delay as linear in the pull, and predicts it at the table's pull within
+15 %.
+
+ebufn_4 stays out of lib/. With the driver off, A's edge couples through the output stage into the floating Z.
+At the nominal point Z swings 0.309 V on the rising edge and 0.301 V on the falling one, 17 % of vdd. At 0.5 fF
+it swings 0.47 to 0.55 V, and only at loads of 67 fF and above does it stay within 10 %. With the driver on,
+Z moves the whole rail. The bound is not eased, so the cell waits on signoff/pending until the check's
+criterion is restated.
 
 ### State groups left out of lib/
 

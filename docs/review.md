@@ -13,10 +13,10 @@ signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run show
 | O1 | heldout read a model that lived only in build/ | `lib/<corner>/<cell>.cap.json` committed; heldout reads only it: `test_heldout.py::test_missing_model_fails`, `::test_garbled_model_fails`; every committed Liberty has its cap.json: `test_signoff_config.py::test_committed_libraries_have_their_rows`; signoff spec rows heldout_inv_1, heldout_nand2_1 read the committed files | shown |
 | O2 | 14 bench points have no kit Liberty; job key lacked vdd | one source header: `test_kit.py::test_six_kit_headers_agree`; (process, vdd, temp) per corner: `test_kit.py::test_corners_table`, `::test_corner_name_mismatch`; the session renders `.temp` and VPWR from the corner, and the run and result paths carry the corner | shown |
 | O3 | ramp tables miss 5 % per stage on a chain | ramp tables kept (the kit's convention; `test_liberty.py::test_render_driver_waveform_is_the_ramp`); the chain bench (signoff spec rows `chain_load_err_ratio` 0.0005 and `chain_path_err_ratio` 0.560, max 1, in `make test`) judges the receiver load and the timed path; its per-stage errors are printed, not gated: on inv_1 -> nand2_1 -> inv_1 at tt, -6.8 to +10.5 % in max analysis, the last output slew -9.1 % (chain report for tt_025C_1v80, signoff sim at 4735425) | shown |
-| O4 / L1 | ebufn_4 A hardly depends on the driver state | `quiet` class for ebufn_4 A with TE_B = 1: `test_cells.py::test_ebufn_4_driver_off_is_not_sensitising`; the Z-swing check and the driver-on fault come with ebufn_4 (order of work, step 5) | partly |
+| O4 / L1 | ebufn_4 A hardly depends on the driver state | `quiet` class for ebufn_4 A with TE_B = 1 (`test_cells.py::test_ebufn_4_driver_off_is_not_sensitising`); block 1 measures A in TE_B = 1 alone, with Z on a 1 GOhm keeper (`test_three_state.py::test_plan_measures_a_only_with_the_driver_off`), prints Z's peak-to-peak swing on every step, and a swing above 10 % of vdd fails the step naming cell, pin, step and swing, just inside and just past the bound (`::test_swing_just_inside_and_just_past_ten_percent`); a switching pin's swing is not judged (`::test_swing_of_a_switching_pin_is_not_judged`). The check cannot serve as planned: with the driver off A's edge moves the floating Z 0.309 / 0.301 V at the nominal point (17 % of vdd) and up to 0.55 V at 0.5 fF, through the output stage's coupling, on ebufn_4's real bench job (`::test_driver_off_a_steps_stay_within_ten_percent`, a listed miss) and on its characterisation; the driver-on fault is not built (`brief:A4:ebufn_driver_on`), since a clean copy fails the same check | partly |
 | O5 / L2 | ramp/50 max step masked reltol | step rule max step = min(ramp/20, stop/2000) in `decks/session.sp.j2` and `benches/heldout.sp.j2`; change sets carry `expect` (`bench/changesets.toml`) and `yocin bench` fails on a verdict other than expected, either way, unless it stands on `signoff/pending` (`test_bench.py::test_unexpected_verdict_fails_unless_listed`, `::test_listed_row_whose_verdict_is_as_expected_must_go`); reltol_loose does not flag: worst figure +1.50 % of the pin's C at tt, and a study with the stop/2000 term removed or no max step at all moved no inv_1 or nand2_1 figure past 0.82 % (the review's ~4 % not reproduced); A6 stands on `signoff/pending` with these figures | partly |
 | O6 | a shaped edge moved the kit median to 14.5 % | ramp tables; the median under the FO4 edge shape is measured as a study in the kit report for tt_025C_1v80 (its section on the edge shape names the run); the chain report for tt_025C_1v80 times the same chain with FO4-shape tables as a study: paths +7.1 / +4.3 % in max analysis (`chain_path_err_ratio` 1.43 against 0.56 with the ramp), so "shaped within 3 %" does not hold on this chain | shown |
-| L3 | pins the output cannot follow had no state | pin classes switching / quiet / clock in `cells/sky130_fd_sc_hd.toml`: `test_cells.py::test_description_errors`, `::test_ebufn_4_driver_off_is_not_sensitising`; heldout leaves Miller out on quiet pins: `test_heldout.py::test_quiet_pin_has_no_miller_and_no_slow_light_point`; sessions for quiet and clock pins come with ebufn_4 and sdfxtp_1 (steps 5, 6) | partly |
+| L3 | pins the output cannot follow had no state | pin classes switching / quiet / clock in `cells/sky130_fd_sc_hd.toml`: `test_cells.py::test_description_errors`, `::test_ebufn_4_driver_off_is_not_sensitising`; a quiet pin's session measures it in its listed states only, its scalars the mean over them, and cap.json writes its Miller part as not applicable (`test_three_state.py::test_plan_measures_a_only_with_the_driver_off`, `::test_quiet_pin_miller_is_not_written`); heldout leaves Miller out on quiet pins and refuses a Miller table there (`test_heldout.py::test_quiet_pin_has_no_miller_and_no_slow_light_point`, `::test_quiet_pin_model_holds_no_miller_table`); clock pins come with sdfxtp_1 (step 6) | partly |
 | L4 | a left-out inv_1 removes chain cells; A2 could pass by deletion | kitcap keeps per-cell medians (`test_kitcap.py::test_cell_medians`) and the kit report keeps a left-out cell's median; the chains are read from `sta/chains/*.v` and built from the Liberty in `lib/<corner>`, the choice printed, a missing cell named (`test_chain.py::test_chains_are_the_files_of_sta_chains`, `::test_a_cell_missing_from_the_corner_is_named`); the later chain (inv_1 -> nand4_1 (D) -> a221oi_2 (B1)) is in the bench beside the first | shown |
 | L5 | Miller of either sign; reversed integ window returns 0; one slew_nom for two edges | C(switching) > 0 and C(held) > 0, sign before absolute value, window order: `test_pincap.py::test_sign_wrong_or_zero_fails`, `::test_window_empty_or_reversed_fails`, `::test_step_caps_miller_signed`; heldout the same on its own deck: `test_heldout.py::test_results_fail_naming_the_item`; slew_nom per edge from block 0: `test_session.py::test_session_runs_inv_1` (rising FO4 slew above falling); Miller judged at the slow-light point by the heldout rows (signoff spec) | shown |
 | B1 | 12,000 forced steps, two instances: sessions of hours | step rule max step = min(ramp/20, stop/2000) under ngspice's error control, in `decks/session.sp.j2` and `benches/heldout.sp.j2`; one instance outside block 1: the session holds X_sw alone, its sources and loads, and no FO4 chain (block 0 is the corner's nominal job): `test_session.py::test_deck_loops_and_one_instance`; block 1's held run is the same instance with RH_<out> stiff, C_held unchanged against the two-instance deck at three nand2_1 points (`test_held_second_simulation.py`); wall time, transients, load and overhead per cell in the benchmark report for tt_025C_1v80, which names its run | shown |
@@ -65,7 +65,7 @@ F9 is a score, recorded.
 | id | finding (short) | fix shown by | state |
 |---|---|---|---|
 | F12 | chains tied in a fast state miss the max-analysis path bound whatever the timing groups hold: OpenSTA loads a receiver by its range top in max analysis whatever its ties, and carries a tied arc's output slew merged over every group | the range stays a bound over every state and grid point, and the tied chains stay kept cases, run by hand and reported (`sta/tied/`, now eight: the five and a221oi_2 leading nand4_1 (C) -> inv_1 in each state of A1, `test_chain.py::test_leading_chains_tie_each_sensitising_state_of_a1_once_ahead_of_nand4_1_c`). The chain report splits each stage's max-analysis delay error into the tables' own (the stage's group looked up as OpenSTA interpolates at ngspice's input slew and receiver charge), OpenSTA's input slew, the scalar load and the range tops, which add up to it (`src/yocin/chainreport.py`; `test_chainreport.py::test_split_parts_are_the_hand_lookups_and_add_up`, a lookup off the grid fails naming chain, stage and value `::test_a_lookup_off_the_grid_fails_naming_chain_stage_and_value`, a scalar run the lookup does not give again fails `::test_a_scalar_run_the_lookup_does_not_give_again_fails`, a study copy that still holds a range fails before OpenSTA reads it `test_chain.py::test_real_run_report_fails_before_opensta_reads_a_copy_with_a_range`). The lookup (`src/yocin/lookup.py`) is tested off the grid in both axes and in the last interval on a table whose corners all differ, and against OpenSTA's report_dcalc on nand2_1 within its printed digits (`test_lookup.py`). The two OpenSTA behaviours are tests on a small generated Liberty: `test_sta_load.py::test_load_is_the_range_top_in_max_and_bottom_in_min_per_net_edge` (tied in each state and under set_case_analysis), `test_sta_when.py::test_default_arcs_off_merge_the_slew_over_the_state_groups` and the strict xfails `::test_tied_output_slew_is_that_states`, `::test_tied_output_slew_is_that_states_with_default_arcs_off` (listed misses). Measured (the chain report for the tied chains, run at c9b7080): path ratios 0.926 to 1.414; in % of the ngspice path, range tops +3.0 to +9.8, tables' own -6.9 to +1.6, OpenSTA's input slew -0.7 to +2.0, scalar load -0.2 to +0.3; on `signoff/pending` as `brief:A3:tied-chains`. The gated chains' split is in the chain report for tt_025C_1v80 (range tops +4.1 to +6.7 %). The last slew interval, which a221oi_2's C1-Y@A1&!A2&!B1&!B2 group missed by -5.1 % between grid points, now has its log middle in the index (`test_session.py::test_nldm_slew_index_adds_the_middle_of_its_last_interval`); the group is back in lib/ and signoff's arcs pass 578 of 578, the old failing point (1117 ps, 7.071 fF) reading 91.43 ps against ngspice's 92.95 ps (-1.63 %) | shown |
-| F13 | ebufn_4's Z has no capacitance in the plan | built with ebufn_4 (order of work, step 5); `brief:cell:sky130_fd_sc_hd__ebufn_4` on `signoff/pending` | later |
+| F13 | ebufn_4's Z has no capacitance in the plan | block 4 of the session drives Z from a ramp with TE_B = 1 in each A state, at the nominal slew and over the capacitance tables' slews; C is the charge over the slew window, by hand from a real bench job's line (`test_three_state.py::test_real_bench_job_reads_levels_and_figures`), a wrong sign or reversed window fails (`::test_output_capacitance_of_the_wrong_sign_fails`, `::test_output_capacitance_reversed_window_fails`); the Liberty's capacitance, rise_capacitance and fall_capacitance of Z are the mean over the A states, and cap.json holds Z's tables (`::test_liberty_three_state_output_and_its_groups`, `::test_output_capacitance_by_hand`). ebufn_4 itself stays out of lib/ (`brief:cell:sky130_fd_sc_hd__ebufn_4`) | partly |
 
 ## Planted faults (A4)
 
