@@ -9,7 +9,12 @@
 * charge flowing out of the source into the pin is negative. Rising input: Q > 0; falling input: Q < 0.
 * X_sw has every output loaded by CL, X_hold every output tied to its level before the edge; Miller = C_sw - C_hold.
 * Each instance has its own source with the same waveform: one source would sum both charges.
-
+{% if owns -%}
+* X_own has each three-state output on a ramp source of its own, straight on the output with no load, and every
+* input at the level of a state that turns the output off: C = |Q| / ((upper - lower)/100 * vdd) is the output's
+* own capacitance with its driver off, Q = -integ i(vz_<output>) between the output's own threshold crossings.
+* Rising output: Q > 0; falling output: Q < 0. X_own idles in the other steps, X_sw and X_hold in its steps.
+{% endif %}
 .include "{{ header }}"
 .include "{{ netlist }}"
 
@@ -29,9 +34,40 @@ X_hold {{ hold_nodes | join(' ') }} {{ cell }}
 {{ i.src_sw }} {{ i.sw }} 0 pwl({{ first.pwl[i.src_sw] }})
 {{ i.src_hold }} {{ i.hold }} 0 pwl({{ first.pwl[i.src_hold] }})
 {% endfor %}
+{% if owns -%}
+* Three-state outputs: X_own, its output ramps and its inputs (values of step 0).
+X_own {{ own_nodes | join(' ') }} {{ cell }}
+{% for o in owns -%}
+{{ o.src }} {{ o.node }} 0 pwl({{ first.pwl[o.src] }})
+{% endfor -%}
+{% for i in own_inputs -%}
+{{ i.src }} {{ i.node }} 0 pwl({{ first.pwl[i.src] }})
+{% endfor %}
+{% endif -%}
 .control
 set num_threads=1
 {% for s in steps %}
+{% if s.own -%}
+* step {{ s.index }}: {{ s.pin }} {{ s.edge }}, its own capacitance with the driver off, {{ s.kind }} point, slew {{ s.slew }} ps;
+*   full swing {{ s.ramp }} from {{ s.t0 }} on {{ s.src }}; window: crossings of {{ s.v1 }} V then {{ s.v2 }} V; inputs {{ s.state }}
+echo STEP {{ s.index }} {{ s.pin }} {{ s.edge }} own slew {{ s.slew }} ps
+{% for src, pwl in s.pwl.items() -%}
+alter @{{ src }}[pwl] = [ {{ pwl }} ]
+{% endfor -%}
+{% for o in outputs -%}
+alter {{ o.cap }} = {{ s.load }}
+alter {{ o.held }} dc = {{ s.held[o.held] }}
+{% endfor -%}
+delete all
+save v({{ s.node }}) i({{ s.src }})
+* max step = min(ramp/20, stop/2000)
+tran {{ s.tmax }} {{ s.tstop }} 0 {{ s.tmax }}
+meas tran t1 when v({{ s.node }})={{ s.v1 }} {{ s.cross }}=1
+meas tran t2 when v({{ s.node }})={{ s.v2 }} {{ s.cross }}=1
+meas tran q_own integ i({{ s.src }}) from=$&t1 to=$&t2
+echo RESULT step={{ s.index }} t1=$&t1 t2=$&t2 q_own=$&q_own
+destroy all
+{% else -%}
 * step {{ s.index }}: {{ s.pin }} {{ s.edge }}, {{ s.kind }} point, slew {{ s.slew }} ps, load {{ s.load }};
 *   full swing {{ s.ramp }} from {{ s.t0 }}; window: crossings of {{ s.v1 }} V then {{ s.v2 }} V; side inputs {{ s.state }},
 *   for the arcs to {{ s.outputs }}
@@ -53,6 +89,7 @@ meas tran q_sw integ i({{ s.src_sw }}) from=$&t1 to=$&t2
 meas tran q_hold integ i({{ s.src_hold }}) from=$&t1 to=$&t2
 echo RESULT step={{ s.index }} t1=$&t1 t2=$&t2 q_sw=$&q_sw q_hold=$&q_hold
 destroy all
+{% endif -%}
 {% endfor %}
 .endc
 .end

@@ -468,3 +468,160 @@ def test_quiet_pin_model_holds_no_miller_table(tmp_path, miller, ok):
         return
     with pytest.raises(YocinError, match="a quiet pin has no Miller part"):
         h.load_model(path, "sky130_fd_sc_hd__nand2_1")
+
+
+# ------------------------------------------------------------------------- three-state output's own C
+
+EBUFN = DATA / "heldout_ebufn_4.cap.json"      # made-up smooth tables; Z's own C in two off states an edge
+EBUFN_CELL = "sky130_fd_sc_hd__ebufn_4"
+EBUFN_PORTS = ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]
+
+
+def ebufn():
+    return json.loads(EBUFN.read_text())
+
+
+def test_interpolate_1d_off_grid_in_the_last_interval_on_the_ends_and_outside():
+    """Values all differ and do not rise in step with the axis, so a wrong interval or weight shows."""
+    axis, values = [10, 30, 80, 200], [1.0, 2.5, 2.0, 4.0]
+    # by hand: 20 ps lies ln(20/10)/ln(30/10) = 0.6309 of the way from 10 to 30 ps
+    assert capmodel.interpolate_1d(axis, values, 20) == pytest.approx(1.0 + 0.630930 * 1.5, rel=1e-6)
+    # last interval: ln(150/80)/ln(200/80) = 0.6860 of the way from 80 to 200 ps
+    assert capmodel.interpolate_1d(axis, values, 150) == pytest.approx(2.0 + 0.686036 * 2.0, rel=1e-6)
+    assert capmodel.interpolate_1d(axis, values, 10) == 1.0
+    assert capmodel.interpolate_1d(axis, values, 200) == 4.0
+    for x in (9.9, 201):
+        with pytest.raises(YocinError, match="outside the table .*no extrapolation"):
+            capmodel.interpolate_1d(axis, values, x)
+    with pytest.raises(YocinError, match="3 values do not match an axis of 4"):
+        capmodel.interpolate_1d(axis, values[:3], 20)
+
+
+def test_output_points_four_an_edge_and_state_off_grid_two_in_the_last_interval():
+    print("planning ebufn_4's points", flush=True)
+    model = h.load_model(EBUFN, EBUFN_CELL)
+    points = h.plan_points(model, 7)
+    assert points == h.plan_points(model, 7)
+    for edge in h.EDGES:
+        e = model["outputs"]["Z"]["edges"][edge]
+        s = e["slew_ps"]
+        for st in e["states"]:
+            ours = [p for p in points if (p.pin, p.edge, dict(p.state)) == ("Z", edge, st["state"])]
+            assert len(ours) == 4 and all(p.own and p.load_ff == 0 and p.kind == "off-grid" for p in ours)
+            assert all(s[0] < p.slew_ps < s[-1] and not h.on_grid_line(s, p.slew_ps) for p in ours)
+            assert sum(_interval(s, p.slew_ps) == len(s) - 2 for p in ours) >= 2
+    # check that the outputs entry moves no input pin's point
+    without = ebufn()
+    del without["outputs"]
+    assert [p for p in points if not p.own] == h.plan_points(without, 7)
+    assert [p.pin for p in points[-16:]] == ["Z"] * 16
+
+
+@pytest.mark.parametrize("garble, says", [
+    (lambda z: z["rise"]["states"][1]["state"].pop("A"), "output Z rise state 1 {'TE_B': 1} is not the inputs"),
+    (lambda z: z["fall"]["states"][0]["state"].update(A=2), "output Z fall state 0 {'A': 2, 'TE_B': 1} is not"),
+    (lambda z: z["rise"]["states"][1]["c"].pop(), "output Z rise state A&TE_B c is not a list of 6 numbers"),
+    (lambda z: z["fall"]["states"][1].update(c_nominal=0), "output Z fall state A&TE_B c_nominal 0 is not a positive"),
+    (lambda z: z["fall"]["states"].append(z["fall"]["states"][0]), "output Z fall state !A&TE_B: given twice"),
+    (lambda z: z["rise"].update(slew_ps=[10, 30]), "output Z rise slew_ps is not a rising list"),
+])
+def test_garbled_output_entry_fails_naming_output_edge_and_state(tmp_path, garble, says):
+    d = ebufn()
+    garble(d["outputs"]["Z"]["edges"])
+    path = tmp_path / "g.cap.json"
+    path.write_text(json.dumps(d))
+    with pytest.raises(YocinError, match=re.escape(str(path))) as e:
+        h.load_model(path, EBUFN_CELL)
+    assert says in str(e.value)
+
+
+def _own_steps():
+    state = (("A", 1), ("TE_B", 1))
+    return [h.Step(0, h.Point("Z", "rise", "off-grid", 100.0, 0.0, state, (), (), own=True), 20, 80),
+            h.Step(1, h.Point("Z", "fall", "off-grid", 50.0, 0.0, state, (), (), own=True), 20, 80)]
+
+
+OWN_GOOD = ("STEP 0 Z rise own\nRESULT step=0 t1=1e-10 t2=2e-10 q_own=-8.64e-15\n"
+            "STEP 1 Z fall own\nRESULT step=1 t1=1e-10 t2=1.5e-10 q_own=9.72e-15\n")
+
+
+def test_output_results_read():
+    rise, fall = h.read_results(OWN_GOOD, _own_steps(), 1.8, "ebufn")
+    assert rise.c_sw_ff == pytest.approx(8.64 / 1.08) and fall.c_sw_ff == pytest.approx(9.72 / 1.08)
+    assert rise.c_held_ff is None and rise.miller_ff is None
+
+
+@pytest.mark.parametrize("broken, says", [
+    (OWN_GOOD.replace("q_own=9.72e-15", "q_own=-9.72e-15"), "wrong charge sign on Z: +9.72 fC into the output"),
+    (OWN_GOOD.replace("t1=1e-10 t2=1.5e-10", "t1=1.5e-10 t2=1e-10"), "reversed window"),
+    (OWN_GOOD.replace("t2=1.5e-10", "t2=1.6e-10"), "is not the point's slew"),
+    (OWN_GOOD.replace(" q_own=9.72e-15", ""), "RESULT lacks q_own"),
+])
+def test_output_results_fail_naming_the_output(broken, says):
+    with pytest.raises(YocinError) as e:
+        h.read_results(broken, _own_steps(), 1.8, "ebufn")
+    assert says in str(e.value) and "ebufn/Z fall with the driver off in state A&TE_B at slew 50 ps" in str(e.value)
+
+
+def test_deck_without_outputs_has_no_own_instance():
+    model = nand2()
+    text, _ = h.render_deck(NAND2_CELL, ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], model,
+                            h.plan_points(model, 7), 1.8, corner="tt_025C_1v80", process="tt", temp=25, seed=7,
+                            header="header.spice", netlist="cells.spice")
+    assert "vz_" not in text and "X_own" not in text and "vown_" not in text
+
+
+def test_deck_drives_the_output_straight_in_its_state():
+    """A Z step ramps vz_z on X_own's Z with the inputs at the state's levels; the pins' steps leave X_own idle
+    and their own circuit as in a cell without the outputs entry."""
+    model = ebufn()
+    points = h.plan_points(model, 7)
+    text, steps = h.render_deck(EBUFN_CELL, EBUFN_PORTS, model, points, 1.8, corner="tt_025C_1v80", process="tt",
+                                temp=25, seed=7, header="header.spice", netlist="cells.spice")
+    assert "X_own own_a own_te_b 0 0 vpwr vpwr own_z sky130_fd_sc_hd__ebufn_4\n" in text
+    blocks = text.split("\necho STEP ")[1:]
+    assert len(blocks) == len(steps) == len(points)
+    for p, block in zip(points, blocks):
+        ramp = next(line for line in block.splitlines() if line.startswith("alter @vz_z[pwl]"))
+        if not p.own:
+            assert ramp.startswith("alter @vz_z[pwl] = [ 0 0 ") and ramp.endswith(" 0 ]")
+            continue
+        start, end = ("0", "1.8") if p.edge == "rise" else ("1.8", "0")
+        assert ramp.startswith(f"alter @vz_z[pwl] = [ 0 {start} ") and ramp.endswith(f" {end} ]")
+        a = dict(p.state)["A"] * 1.8
+        assert f"alter @vown_a[pwl] = [ 0 {a:.7g} " in block and "alter @vown_te_b[pwl] = [ 0 1.8 " in block
+        assert "alter cl_z = 1e-18\n" in block and "q_own integ i(vz_z)" in block and "v(own_z)" in block
+
+
+def test_output_rows_compare_table_and_worst_line():
+    model = h.load_model(EBUFN, EBUFN_CELL)
+    (p,) = [p for p in h.plan_points(model, 7) if p.own][:1]
+    e = model["outputs"]["Z"]["edges"]["rise"]
+    c = e["states"][0]["c"]
+    (row,) = h.compare(model, [p], [h.Direct(9.0, None)])
+    assert row.own and (row.pin, row.figure, row.load_ff) == ("Z", "C", 0.0)
+    assert row.model_ff == capmodel.interpolate_1d(e["slew_ps"], c, p.slew_ps)
+    assert h.table([row])[1].split()[5] == "-"
+    assert h.worst_line(row).startswith(f"worst: {EBUFN_CELL}/Z rise C of the output itself, driver off in state "
+                                        f"!A&TE_B, at slew {p.slew_ps:.4g} ps: model ")
+
+
+def test_output_own_capacitance_direct_on_a_plain_capacitor(tmp_path):
+    """A stand-in cell whose Z is a 5 fF capacitor and whose A is 1 fF: the deck's Z steps must give 5 fF and A's
+    steps 1 fF, each edge (the sign, the window and the swing on a real ngspice run, no device model)."""
+    print("ngspice on a stand-in ebufn_4 of plain capacitors", flush=True)
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt sky130_fd_sc_hd__ebufn_4 A TE_B VGND VNB VPB VPWR Z\n"
+                   "C1 Z VGND 5f\nC2 A VGND 1f\nC3 TE_B VGND 2f\n.ends\n")
+    (tmp_path / "header.spice").write_text(".temp 25\n.param vdd=1.8\n")
+    model = ebufn()
+    state = (("A", 0), ("TE_B", 1))
+    points = [point("A", "rise", "test", 60.0, 5.0, (("TE_B", 1),), (("Z", 0),), ()),
+              h.Point("Z", "rise", "test", 60.0, 0.0, state, (), (), own=True),
+              h.Point("Z", "fall", "test", 300.0, 0.0, state, (), (), own=True)]
+    text, steps = h.render_deck(EBUFN_CELL, EBUFN_PORTS, model, points, 1.8, corner="tt_025C_1v80", process="tt",
+                                temp=25, seed=0, header="header.spice", netlist="cells.spice")
+    (tmp_path / "heldout.sp").write_text(text)
+    a, z_rise, z_fall = h.read_results(h.simulate(tmp_path / "heldout.sp"), steps, 1.8, EBUFN_CELL)
+    assert a.c_sw_ff == pytest.approx(1.0, rel=2e-3) and a.c_held_ff == pytest.approx(1.0, rel=2e-3)
+    assert z_rise.c_sw_ff == pytest.approx(5.0, rel=2e-3) and z_fall.c_sw_ff == pytest.approx(5.0, rel=2e-3)

@@ -138,3 +138,57 @@ def test_cli_exit_and_markdown(tmp_path, capsys, monkeypatch):
     assert main(["kitcap", "--corner", CORNER, "--lib-dir", str(lib)]) == 1
     out = capsys.readouterr().out
     assert "FAIL" in out and "worst c/A capacitance ours 2.3000 fF, kit 2.0000 fF" in out
+
+
+def three_state_lib(z_cap, unit="pf"):
+    """A Liberty of one three-state cell: input A (2 fF) and output Z with three_state and, where given, its own
+    capacitance."""
+    cap = f"      capacitance : {z_cap};\n" if z_cap is not None else ""
+    return (f'library (x) {{\n  capacitive_load_unit (1.0, "{unit}");\n  cell ("tri") {{\n    area : 1.0;\n'
+            f"    pin (A) {{\n      direction : input;\n      capacitance : 0.002;\n"
+            f"      rise_capacitance : 0.002;\n      fall_capacitance : 0.002;\n    }}\n"
+            f'    pin (Z) {{\n      direction : output;\n      function : "A";\n      three_state : "TE_B";\n'
+            f"{cap}    }}\n  }}\n}}\n")
+
+
+def test_three_state_output_is_one_row(tmp_path):
+    """Z's own capacitance against the kit's, the one figure the kit gives a three-state output; unequal values
+    in both orders give the same row with the sign of the error."""
+    folder = tmp_path / "lib" / CORNER
+    folder.mkdir(parents=True)
+    for ours, kit, err in ((0.006, 0.004, 50.0), (0.004, 0.006, -100 / 3)):
+        (folder / "tri.lib").write_text(three_state_lib(ours))
+        (tmp_path / "kit.lib").write_text(three_state_lib(kit))
+        res = kitcap(CORNER, tmp_path / "lib", tmp_path / "kit.lib")
+        z = [r for r in res.rows if r.pin == "Z"]
+        print([(r.pin, r.figure, float(r.error_pct)) for r in res.rows])
+        assert [(r.figure, float(r.error_pct)) for r in z] == [("capacitance", pytest.approx(err))]
+        assert len(res.rows) == 4
+
+
+def test_three_state_output_without_capacitance_fails(tmp_path):
+    p = tmp_path / "k.lib"
+    p.write_text(three_state_lib(None))
+    with pytest.raises(YocinError, match="three-state output Z lacks capacitance"):
+        pin_caps_three_state(p)
+
+
+def test_three_state_output_missing_from_one_side_fails(tmp_path):
+    folder = tmp_path / "lib" / CORNER
+    folder.mkdir(parents=True)
+    (folder / "tri.lib").write_text(three_state_lib(0.006))
+    (tmp_path / "kit.lib").write_text(three_state_lib(0.006).replace('      three_state : "TE_B";\n', ""))
+    with pytest.raises(YocinError, match=r"three-state outputs \['Z'\] in .*, \[\] in"):
+        kitcap(CORNER, tmp_path / "lib", tmp_path / "kit.lib")
+
+
+def test_kit_ebufn_4_z_capacitance():
+    from yocin.kit import load_kit
+    got = pin_caps_three_state(load_kit().liberty(CORNER), "sky130_fd_sc_hd__ebufn_4")
+    print("kit ebufn_4 Z:", got)
+    assert set(got) == {"Z"} and 1 < got["Z"]["capacitance"] < 20
+
+
+def pin_caps_three_state(path, cell="tri"):
+    from yocin.kitref import Library
+    return {p: {f: float(v) for f, v in c.items()} for p, c in Library(path).pin_caps(cell, three_state=True).items()}

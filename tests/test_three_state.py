@@ -363,7 +363,7 @@ BENCH_LOG = DATA / "bench_ebufn_4_tt_025C_1v80.txt"
 
 
 def bench_job():
-    """ebufn_4's bench job as ngspice ran it (tests/data/make_ebufn_fixture.py): its plan, records and text."""
+    """ebufn_4's bench job as ngspice ran it (tests/data/make_fixtures.py): its plan, records and text."""
     b = jobs.basis(EBUFN, CORNER)
     steps = b.steps(plan="bench")
     text = BENCH_LOG.read_text()
@@ -406,3 +406,64 @@ def test_disable_note_is_what_the_disable_check_reads():
     from yocin import disablecheck
     m = disablecheck.NOTE.fullmatch(liberty.disable_note())
     assert m and float(m.group(1)) == session.DISABLE_MOVE * 100 and float(m.group(2)) * 1e3 == session.DISABLE_PULL
+
+
+def test_driver_on_fault_moves_z_the_whole_rail(tmp_path):
+    """The planted fault (tests/faults/ebufn_driver_on.patch, applied to a copy) measures A with the driver on:
+    Z follows A on every A step and the swing check fails it, where the clean bench job's driver-off swings stay
+    under a third of vdd. About 40 s of ngspice."""
+    import shutil
+    import subprocess
+    import sys
+    for part in ("src", "decks", "cells", "kits", "netlists", "tests"):
+        shutil.copytree(ROOT / part, tmp_path / part, ignore=shutil.ignore_patterns("__pycache__", "*.log"))
+    shutil.copy(ROOT / "corners.toml", tmp_path / "corners.toml")
+    patch = ROOT / "tests" / "faults" / "ebufn_driver_on.patch"
+    r = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert r.returncode == 0 and "fuzz" not in r.stdout, r.stdout + r.stderr
+    script = (
+        "import sys\n"
+        "sys.path.insert(0, 'tests')\n"
+        "from pathlib import Path\n"
+        "from common import nominal_result\n"
+        "from yocin import jobs, pincap, session\n"
+        f"b = jobs.basis('{EBUFN}', '{CORNER}')\n"
+        "steps = b.steps(plan='bench')\n"
+        "text = session.run_ngspice(b.deck(nominal_result(), plan='bench'), Path('run'), 'session', 'fault')\n"
+        f"by_id, _ = session.parse(text, steps, '{EBUFN}')\n"
+        "for s in steps:\n"
+        "    if s.block == 1 and s.pin == 'A':\n"
+        "        print('SWING', by_id[s.id]['swing'], flush=True)\n"
+        "pincap.check_swing(b.cell, steps, by_id, b.corner.vdd)\n")
+    print("running the faulted copy's ebufn_4 bench job", flush=True)
+    run = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True,
+                         env={"PYTHONPATH": "src", "PATH": __import__("os").environ["PATH"],
+                              "PDK_ROOT": __import__("os").environ.get("PDK_ROOT", "")})
+    faulted = [float(ln.split()[1]) for ln in run.stdout.splitlines() if ln.startswith("SWING")]
+    _, steps, by_id, _ = bench_job()
+    clean = [by_id[s.id]["swing"] for s in steps if s.block == 1 and s.pin == "A"]
+    print(f"A swings, driver on: {faulted}; driver off: {clean}")
+    assert run.returncode != 0 and "the driver is not off" in run.stderr, run.stderr[-2000:]
+    assert len(faulted) == len(clean) == 4
+    assert min(faulted) > 0.6 * VDD and max(clean) < VDD / 3
+
+
+def test_liberty_indexes_the_outputs_tables_by_the_nets_whole_capacitance():
+    """STA adds Z's own capacitance to its net, so Z's tables index the session's load plus it (8.5 fF here, the
+    mean of the rise and fall figures): the first index is 0.5 + 8.5 fF, and max_capacitance is C_max + 8.5 fF."""
+    text = liberty_text()
+    z = text[text.index('pin ("Z")'):]
+    firsts = {float(m.split(",")[0]) for m in re.findall(r'index_2 \("([^"]+)"\)', z)}
+    print("first load index of Z's tables:", firsts)
+    assert len(firsts) == 1 and firsts.pop() == pytest.approx(0.009, rel=1e-6)
+    assert "max_capacitance : 0.2585;" in z
+    assert "indexed by the net's whole capacitance, Z's own (0.0085 pf) included" in text
+
+
+def test_liberty_of_a_cell_without_three_state_output_is_not_shifted():
+    """A driven output's tables index the session's load as it is."""
+    from yocin.lookup import read_groups
+    lib = ROOT / "lib" / CORNER / f"{NAND2}.lib"
+    groups = read_groups(lib, NAND2)
+    print(f"{len(groups)} groups of nand2_1")
+    assert all(g.tables["cell_rise"].loads[0] == pytest.approx(0.5e-15, rel=1e-6) for g in groups)

@@ -62,6 +62,19 @@ def interpolate(slews, loads, table, slew: float, load: float) -> float:
                  + (1 - u) * v * t[i, j + 1] + u * v * t[i + 1, j + 1])
 
 
+def interpolate_1d(axis, values, x: float) -> float:
+    """Linear interpolation in ln(axis); values[i] is at axis[i]. A point outside the axis is an error, never an
+    extrapolation."""
+    a = np.asarray(axis, dtype=float)
+    v = np.asarray(values, dtype=float)
+    if v.shape != a.shape:
+        raise YocinError(f"{v.size} values do not match an axis of {a.size}")
+    if not np.all(np.isfinite(v)):
+        raise YocinError("values hold a NaN or an infinite value")
+    i, u = _bracket(a, x, "point")
+    return float((1 - u) * v[i] + u * v[i + 1])
+
+
 def _keys(obj, want: tuple, where: str) -> None:
     """Fail unless obj is an object with exactly the keys in want."""
     if not isinstance(obj, dict):

@@ -397,14 +397,3 @@ def add_parser(subparsers) -> argparse.ArgumentParser:
     _add_arguments(p)
     p.set_defaults(func=run)
     return p
-
-
-def main(argv=None) -> int:
-    p = argparse.ArgumentParser(prog="python -m yocin.disablecheck", description=DESCRIPTION,
-                                formatter_class=argparse.RawDescriptionHelpFormatter)
-    _add_arguments(p)
-    return run(p.parse_args(argv))
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -75,6 +75,7 @@ class Row:
     direct_ff: float
     outputs: tuple       # the outputs whose arcs the point's state stands for
     state: str           # the point's side state, as state_text writes it
+    own: bool = False    # a three-state output's own C with its driver off: pin is the output, no load axis
 
     @property
     def ratio(self) -> float:
@@ -90,6 +91,9 @@ def worst(rows: list[Row]) -> Row:
 
 def worst_line(r: Row) -> str:
     # "worst:" rather than "worst =": signoff reads every "name = value" line as a figure.
+    if r.own:
+        return (f"worst: {r.cell}/{r.pin} {r.edge} C of the output itself, driver off in state {r.state}, at slew "
+                f"{r.slew_ps:.4g} ps: model {r.model_ff:.4f} fF -> direct {r.direct_ff:.4f} fF")
     where = f"in state {r.state}" if r.state else "with no side input"
     return (f"worst: {r.cell}/{r.pin} {r.edge} {r.figure} for {'/'.join(r.outputs) or 'no output'} {where} at slew "
             f"{r.slew_ps:.4g} ps load {r.load_ff:.4g} fF: model {r.model_ff:.4f} fF -> direct {r.direct_ff:.4f} fF")
@@ -142,10 +146,8 @@ def load_model(path: Path, cell: str) -> dict:
             e = p["edges"][edge]
             where = f"{pin} {edge}"
             for axis in ("slew_ps", "load_ff"):
-                a = e[axis]
-                if (not isinstance(a, list) or len(a) < 3 or not all(_is_number(x) and x > 0 for x in a)
-                        or any(y <= x for x, y in zip(a, a[1:]))):
-                    raise bad(f"{where} {axis} is not a rising list of at least 3 positive numbers: {a!r}")
+                if not _is_axis(e[axis]):
+                    raise bad(f"{where} {axis} is not a rising list of at least 3 positive numbers: {e[axis]!r}")
             # a pin that no output follows has no Miller part
             tables = ("c_switching", "miller") if p["class"] == "switching" else ("c_switching",)
             if p["class"] != "switching" and e["miller"] != capmodel.MILLER_NA:
@@ -161,7 +163,44 @@ def load_model(path: Path, cell: str) -> dict:
                 raise bad(f"{where} state {e['state']!r} is not side inputs at 0 or 1")
             _check_levels(e["state"], e["outputs_before"], e["state"], outputs, where, bad)
             _check_outputs(p["class"], e, outputs, where, bad)
+    _check_own(data.get("outputs", {}), set(data["pins"]), outputs, bad)
     return data
+
+
+def _check_own(own: dict, inputs: set, outputs: set, bad) -> None:
+    """Each three-state output's own C: per edge a slew axis, and per state every input at 0 or 1, C at each slew
+    and at the nominal point. Whether the state turns the output off is the cells file's to say, not the model's."""
+    for out, o in own.items():
+        if out not in outputs:
+            raise bad(f"output {out} of the outputs entry is not an output block 1 loaded ({sorted(outputs)})")
+        if o["class"] != "three_state":
+            raise bad(f"output {out} has class {o['class']!r}, not 'three_state'")
+        for edge in EDGES:
+            e = o["edges"][edge]
+            where = f"output {out} {edge}"
+            if not _is_axis(e["slew_ps"]):
+                raise bad(f"{where} slew_ps is not a rising list of at least 3 positive numbers: {e['slew_ps']!r}")
+            seen = []
+            for n, st in enumerate(e["states"]):
+                state = st["state"]
+                if (not isinstance(state, dict) or set(state) != inputs
+                        or any(v not in (0, 1) or isinstance(v, bool) for v in state.values())):
+                    raise bad(f"{where} state {n} {state!r} is not the inputs {sorted(inputs)} at 0 or 1")
+                at = f"{where} state {state_text(state)}"
+                if state in seen:
+                    raise bad(f"{at}: given twice")
+                seen.append(state)
+                c = st["c"]
+                if not isinstance(c, list) or len(c) != len(e["slew_ps"]) or not all(map(_is_number, c)):
+                    raise bad(f"{at} c is not a list of {len(e['slew_ps'])} numbers, one a slew: {str(c)[:60]}")
+                if not (_is_number(st["c_nominal"]) and st["c_nominal"] > 0):
+                    raise bad(f"{at} c_nominal {st['c_nominal']!r} is not a positive number")
+
+
+def _is_axis(a) -> bool:
+    """A rising list of at least 3 positive numbers."""
+    return (isinstance(a, list) and len(a) >= 3 and all(_is_number(x) and x > 0 for x in a)
+            and all(y > x for x, y in zip(a, a[1:])))
 
 
 def _check_levels(state, before, table_state, outputs: set, where: str, bad) -> None:
@@ -207,6 +246,19 @@ def model_figures(model: dict, pin: str, edge: str, slew_ps: float, load_ff: flo
         raise YocinError(f"{model['cell']}/{pin} {edge}: {err}") from err
 
 
+def own_figure(model: dict, output: str, edge: str, state: dict, slew_ps: float) -> float:
+    """The model's own C of a three-state output in a state that turns it off: linear in ln slew."""
+    e = model["outputs"][output]["edges"][edge]
+    found = [st for st in e["states"] if st["state"] == dict(state)]
+    where = f"{model['cell']}/{output} {edge} in state {state_text(state)}"
+    if len(found) != 1:
+        raise YocinError(f"{where}: the model has {len(found)} records of the state, not one")
+    try:
+        return capmodel.interpolate_1d(e["slew_ps"], found[0]["c"], slew_ps)
+    except YocinError as err:
+        raise YocinError(f"{where}: {err}") from err
+
+
 # ------------------------------------------------------------------------------------------- points
 
 @dataclass(frozen=True)
@@ -219,6 +271,7 @@ class Point:
     state: tuple         # side inputs as (name, level) pairs
     outputs_before: tuple    # every output's level before the edge, (name, level) pairs
     outputs: tuple       # the outputs whose arcs the state stands for
+    own: bool = False    # the edge is on pin, a three-state output, in a state (every input) that turns it off
 
 
 def on_grid_line(axis, x: float) -> bool:
@@ -254,6 +307,23 @@ def draw_points(slews, loads, rng: np.random.Generator) -> list[tuple[float, flo
     return points
 
 
+def draw_slews(slews, rng: np.random.Generator) -> list[float]:
+    """POINTS_PER_EDGE slews, uniform in ln slew inside the axis, each at least OFF_GRID of its log interval away
+    from every grid line: points 0 and 1 in the last interval, point 2 in any other, point 3 anywhere."""
+    ls = np.log(np.asarray(slews, dtype=float))
+    plan = [(ls[-2], ls[-1]), (ls[-2], ls[-1]), (ls[0], ls[-2]), (ls[0], ls[-1])]
+    points = []
+    for k, span in enumerate(plan):
+        for _ in range(MAX_DRAWS):
+            s = math.exp(rng.uniform(*span))
+            if not on_grid_line(slews, s):
+                points.append(s)
+                break
+        else:
+            raise YocinError(f"point {k}: {MAX_DRAWS} draws all fell on a grid line")
+    return points
+
+
 def drive_states(e: dict) -> list[tuple[dict, dict, tuple]]:
     """The side states a pin edge is driven in, each with the outputs' levels before the edge and the outputs it
     stands for: the table's state for the outputs that switch there, then each other state that is some
@@ -276,7 +346,7 @@ def plan_points(model: dict, seed: int) -> list[Point]:
     """Every point of the cell. Each pin, edge and state has its own generator, from (seed, pin/edge) in the
     table's state and (seed, pin/edge/state) in another, so that adding a pin or a state moves no other
     point. Switching pins add the slow-light point (largest slew, smallest load of the grid), where Miller is
-    largest."""
+    largest. Each three-state output adds its own points after the pins', from (seed, output/edge/state)."""
     points = []
     for pin in sorted(model["pins"]):
         p = model["pins"][pin]
@@ -286,6 +356,18 @@ def plan_points(model: dict, seed: int) -> list[Point]:
                 points += _edge_points(p["class"], pin, edge, e, seed)
             except YocinError as err:
                 raise YocinError(f"{model['cell']}/{pin} {edge}: {err}") from err
+    for out in sorted(model.get("outputs", {})):
+        for edge in EDGES:
+            e = model["outputs"][out]["edges"][edge]
+            for st in e["states"]:
+                key = f"{out}/{edge}/{state_text(st['state'])}"
+                rng = np.random.default_rng([seed, zlib.crc32(key.encode())])
+                try:
+                    slews = draw_slews(e["slew_ps"], rng)
+                except YocinError as err:
+                    raise YocinError(f"{model['cell']}/{out} {edge} in state {state_text(st['state'])}: {err}") from err
+                points += [Point(out, edge, "off-grid", s, 0.0, tuple(st["state"].items()), (), (), own=True)
+                           for s in slews]
     return points
 
 
@@ -335,6 +417,9 @@ class Step:
     upper: float
 
 
+IDLE_LOAD = "1e-18"      # CL of X_sw in a step on X_own: no load, without a zero capacitor
+
+
 def _ps(x: float) -> str:
     return f"{x:.7g}p"
 
@@ -359,6 +444,10 @@ def render_deck(cell: str, ports: list[str], model: dict, points: list[Point], v
     ramp = slew / ((upper - lower)/100), starting at t0 = ramp/10; the run stops at t0 + 1.1 ramp, as Q is
     integrated inside the input's slew window only. Window [t1, t2]: the first and second threshold
     crossings of the driven input (rise: lower then upper; fall: upper then lower).
+
+    A cell with three-state outputs has a third instance, X_own, for their own capacitance: the ramp drives
+    the output straight from its own source, every input at the point's level, no load. X_sw and X_hold are
+    as in a cell without such outputs, so the input pins' steps see the circuit they always saw.
     """
     th = model["thresholds"]
     pins = model["pins"]
@@ -374,6 +463,9 @@ def render_deck(cell: str, ports: list[str], model: dict, points: list[Point], v
         raise YocinError(f"{cell}: the model's block 1 loaded the outputs {' '.join(loaded)}, the netlist's outputs "
                          f"are {' '.join(outputs)}")
     inputs = [p for p in ports if p in pins]
+    owned = model.get("outputs", {})
+    if stray := [o for o in owned if o not in outputs]:
+        raise YocinError(f"{cell}: three-state outputs {stray} of the model are not outputs of the netlist")
 
     def port_node(prefix: str, port: str) -> str:
         if port in levels:
@@ -384,17 +476,27 @@ def render_deck(cell: str, ports: list[str], model: dict, points: list[Point], v
              "held": f"vh_{o.lower()}"} for o in outputs]
     ins = [{"pin": i, "sw": node("sw", i), "hold": node("hold", i), "src_sw": f"vsw_{i.lower()}",
             "src_hold": f"vhold_{i.lower()}"} for i in inputs]
+    owns = [{"name": o, "node": node("own", o), "src": f"vz_{o.lower()}"} for o in outputs if o in owned]
+    own_ins = [{"pin": i, "node": node("own", i), "src": f"vown_{i.lower()}"} for i in inputs] if owns else []
+    # idle X_own in the first off state of its first output, that output at 0 V
+    idle = owned[owns[0]["name"]]["edges"]["rise"]["states"][0]["state"] if owns else {}
 
     steps, views = [], []
     for k, pt in enumerate(points):
         state, before = dict(pt.state), dict(pt.outputs_before)
         item = f"{cell}/{pt.pin} {pt.edge}"
-        side = [i for i in inputs if i != pt.pin]
-        missing = [i for i in side if i not in state]
-        if missing or set(state) - set(side):
-            raise YocinError(f"{item}: state {state} does not set exactly the side inputs {side}")
-        if set(before) != set(outputs):
-            raise YocinError(f"{item}: outputs_before {before} does not give every output {outputs}")
+        if pt.own:
+            if pt.pin not in [o["name"] for o in owns]:
+                raise YocinError(f"{item}: {pt.pin} is not a three-state output of the model")
+            if set(state) != set(inputs):
+                raise YocinError(f"{item}: state {state} does not set exactly the inputs {inputs}")
+        else:
+            side = [i for i in inputs if i != pt.pin]
+            missing = [i for i in side if i not in state]
+            if missing or set(state) - set(side):
+                raise YocinError(f"{item}: state {state} does not set exactly the side inputs {side}")
+            if set(before) != set(outputs):
+                raise YocinError(f"{item}: outputs_before {before} does not give every output {outputs}")
         lower, upper = float(th[f"slew_lower_{pt.edge}"]), float(th[f"slew_upper_{pt.edge}"])
         ramp = pt.slew_ps / ((upper - lower) / 100)
         t0 = ramp / 10
@@ -402,24 +504,43 @@ def render_deck(cell: str, ports: list[str], model: dict, points: list[Point], v
         tmax = min(ramp / 20, tstop / 2000)
         v_lo, v_hi = lower / 100 * vdd, upper / 100 * vdd
         start, end = (0.0, vdd) if pt.edge == "rise" else (vdd, 0.0)
+        edge_wave = f"0 {_v(start)} {_ps(t0)} {_v(start)} {_ps(t0 + ramp)} {_v(end)} {_ps(tstop)} {_v(end)}"
+
+        def flat(level: float) -> str:
+            return f"0 {_v(level)} {_ps(t0)} {_v(level)} {_ps(t0 + ramp)} {_v(level)} {_ps(tstop)} {_v(level)}"
+
+        # set every source, the driven one to the edge and the others flat
         pwl = {}
         for i in ins:
-            if i["pin"] == pt.pin:
-                wave = f"0 {_v(start)} {_ps(t0)} {_v(start)} {_ps(t0 + ramp)} {_v(end)} {_ps(tstop)} {_v(end)}"
+            if pt.own:
+                wave = flat(0.0)
+            elif i["pin"] == pt.pin:
+                wave = edge_wave
             else:
-                level = _v(state[i["pin"]] * vdd)
-                wave = f"0 {level} {_ps(t0)} {level} {_ps(t0 + ramp)} {level} {_ps(tstop)} {level}"
+                wave = flat(state[i["pin"]] * vdd)
             pwl[i["src_sw"]] = pwl[i["src_hold"]] = wave
-        driven = next(i for i in ins if i["pin"] == pt.pin)
+        for o in owns:
+            pwl[o["src"]] = edge_wave if pt.own and o["name"] == pt.pin else flat(0.0)
+        for i in own_ins:
+            pwl[i["src"]] = flat((state if pt.own else idle)[i["pin"]] * vdd)
+
         steps.append(Step(k, pt, lower, upper))
-        views.append({
-            "index": k, "pin": pt.pin, "edge": pt.edge, "kind": pt.kind, "slew": f"{pt.slew_ps:.6g}",
+        view = {
+            "index": k, "own": pt.own, "pin": pt.pin, "edge": pt.edge, "kind": pt.kind, "slew": f"{pt.slew_ps:.6g}",
             "load": _ff(pt.load_ff), "ramp": _ps(ramp), "t0": _ps(t0), "tstop": _ps(tstop), "tmax": _ps(tmax),
             "v1": _v(v_lo if pt.edge == "rise" else v_hi), "v2": _v(v_hi if pt.edge == "rise" else v_lo),
-            "cross": pt.edge, "node": driven["sw"], "src_sw": driven["src_sw"], "src_hold": driven["src_hold"],
-            "state": " ".join(f"{s}={v}" for s, v in sorted(state.items())) or "none",
-            "outputs": " ".join(pt.outputs) or "none",
-            "pwl": pwl, "held": {o["held"]: _v(before[o["name"]] * vdd) for o in outs}})
+            "cross": pt.edge, "state": " ".join(f"{s}={v}" for s, v in sorted(state.items())) or "none",
+            "outputs": " ".join(pt.outputs) or "none", "pwl": pwl}
+        if pt.own:
+            # idle X_sw and X_hold: inputs at 0, outputs held at 0 and unloaded
+            driven = next(o for o in owns if o["name"] == pt.pin)
+            view |= {"node": driven["node"], "src": driven["src"], "load": IDLE_LOAD,
+                     "held": {o["held"]: _v(0.0) for o in outs}}
+        else:
+            driven = next(i for i in ins if i["pin"] == pt.pin)
+            view |= {"node": driven["sw"], "src_sw": driven["src_sw"], "src_hold": driven["src_hold"],
+                     "held": {o["held"]: _v(before[o["name"]] * vdd) for o in outs}}
+        views.append(view)
     if not steps:
         raise YocinError(f"{cell}: no point to simulate")
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATE.parent), undefined=jinja2.StrictUndefined,
@@ -427,7 +548,8 @@ def render_deck(cell: str, ports: list[str], model: dict, points: list[Point], v
     text = env.get_template(TEMPLATE.name).render(
         cell=cell, corner=corner, process=process, vdd=_v(vdd), temp=f"{temp:g}", seed=seed, header=header,
         netlist=netlist, sw_nodes=[port_node("sw", p) for p in ports], hold_nodes=[port_node("hold", p) for p in ports],
-        outputs=outs, inputs=ins, steps=views, first=views[0])
+        own_nodes=[port_node("own", p) for p in ports], outputs=outs, inputs=ins, owns=owns, own_inputs=own_ins,
+        steps=views, first=views[0])
     return text, steps
 
 
@@ -435,12 +557,12 @@ def render_deck(cell: str, ports: list[str], model: dict, points: list[Point], v
 
 @dataclass(frozen=True)
 class Direct:
-    c_sw_ff: float
-    c_held_ff: float
+    c_sw_ff: float                 # C_switching; for a three-state output, its own C with the driver off
+    c_held_ff: float | None        # None for a three-state output, which has no held run
 
     @property
-    def miller_ff(self) -> float:
-        return self.c_sw_ff - self.c_held_ff
+    def miller_ff(self) -> float | None:
+        return None if self.c_held_ff is None else self.c_sw_ff - self.c_held_ff
 
 
 _ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|\bfailed!|timestep too small|aborted|unable to open|"
@@ -448,21 +570,26 @@ _ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|\bfailed!|timestep too small|
 _STEP = re.compile(r"^STEP (\d+)\b")
 _RESULT = re.compile(r"^RESULT step=(\d+)((?: \w+=\S*)*)\s*$")
 RESULT_KEYS = ("t1", "t2", "q_sw", "q_hold")
+OWN_RESULT_KEYS = ("t1", "t2", "q_own")          # a step on a three-state output's own capacitance
 
 
 def read_results(text: str, steps: list[Step], vdd: float, cell: str) -> list[Direct]:
     """Direct C_sw and C_held of every step from the ngspice log; anything short of a clean result fails,
-    naming cell, pin, edge, slew and load.
+    naming cell, pin, edge, slew and load (a three-state output's state instead of the load).
 
     Checks, in order: no error line; one RESULT line a step with every value a finite number (an empty
     value is a failed meas); t1 < t2 (ngspice integrates a reversed window to 0 with no error); t2 - t1 is
-    the point's slew; the charge sign (into the pin on a rising input, out on a falling one), before any
-    absolute value: C = |Q| / ((upper - lower)/100 * vdd), so C > 0 follows.
+    the point's slew; the charge sign (into the pin on a rising input, out on a falling one; into a
+    three-state output on its rising edge, out on its falling one), before any absolute value:
+    C = |Q| / ((upper - lower)/100 * vdd), so C > 0 follows.
     """
     def name(k: int | None) -> str:
         if k is None or not 0 <= k < len(steps):
             return f"{cell} (deck, before any step)" if k is None else f"{cell} step {k} (not in the deck)"
         p = steps[k].point
+        if p.own:
+            return (f"{cell}/{p.pin} {p.edge} with the driver off in state {state_text(p.state)} "
+                    f"at slew {p.slew_ps:.4g} ps")
         return f"{cell}/{p.pin} {p.edge} at slew {p.slew_ps:.4g} ps load {p.load_ff:.4g} fF"
 
     found: dict[int, dict[str, str]] = {}
@@ -483,8 +610,9 @@ def read_results(text: str, steps: list[Step], vdd: float, cell: str) -> list[Di
     for k, step in enumerate(steps):
         if k not in found:
             raise YocinError(f"{name(k)}: no RESULT line")
+        p = step.point
         values = {}
-        for key in RESULT_KEYS:
+        for key in OWN_RESULT_KEYS if p.own else RESULT_KEYS:
             raw = found[k].get(key)
             if raw is None:
                 raise YocinError(f"{name(k)}: RESULT lacks {key}")
@@ -496,13 +624,20 @@ def read_results(text: str, steps: list[Step], vdd: float, cell: str) -> list[Di
                 raise YocinError(f"{name(k)}: {key}={raw} is not a number") from None
             if not math.isfinite(values[key]):
                 raise YocinError(f"{name(k)}: {key} is {raw}")
-        p = step.point
         t1, t2 = values["t1"], values["t2"]
         if not t1 < t2:
             raise YocinError(f"{name(k)}: reversed window, t1 {t1:.4g} s is not before t2 {t2:.4g} s")
         if abs((t2 - t1) * 1e12 - p.slew_ps) > SLEW_MATCH * p.slew_ps:
             raise YocinError(f"{name(k)}: the window t2 - t1 = {(t2 - t1) * 1e12:.4g} ps is not the point's slew")
         swing = (step.upper - step.lower) / 100 * vdd
+        if p.own:
+            q_in = -values["q_own"]                     # charge into the output, C
+            if not (q_in > 0 if p.edge == "rise" else q_in < 0):
+                way = "into" if p.edge == "rise" else "out of"
+                raise YocinError(f"{name(k)}: wrong charge sign on {p.pin}: {q_in * 1e15:+.4g} fC into the output, "
+                                 f"a {p.edge}ing output must draw charge {way} it (C <= 0)")
+            out.append(Direct(abs(q_in) / swing * 1e15, None))
+            continue
         c = {}
         for inst in ("sw", "hold"):
             q_in = -values[f"q_{inst}"]                 # charge into the pin, C
@@ -643,6 +778,11 @@ def measure(s: Setup, model: dict, points: list[Point]) -> tuple[list[Direct], P
 def compare(model: dict, points: list[Point], direct: list[Direct]) -> list[Row]:
     rows = []
     for p, d in zip(points, direct, strict=True):
+        if p.own:
+            rows.append(Row(model["cell"], p.pin, p.edge, "C", p.kind, p.slew_ps, p.load_ff,
+                            own_figure(model, p.pin, p.edge, dict(p.state), p.slew_ps), d.c_sw_ff, p.outputs,
+                            state_text(p.state), own=True))
+            continue
         figures = model_figures(model, p.pin, p.edge, p.slew_ps, p.load_ff)
         measured = {"C": d.c_sw_ff, "Miller": d.miller_ff}
         rows += [Row(model["cell"], p.pin, p.edge, f, p.kind, p.slew_ps, p.load_ff, v, measured[f], p.outputs,
@@ -654,7 +794,8 @@ def table(rows: list[Row]) -> list[str]:
     """The per-point table; no line has the form `name = value`, which signoff would read as a figure."""
     lines = [f"{'pin':<6} {'edge':<4} {'figure':<6} {'point':<10} {'slew_ps':>8} {'load_ff':>8} "
              f"{'model_fF':>9} {'direct_fF':>9} {'ratio':>6}  {'outputs':<10} state"]
-    lines += [f"{r.pin:<6} {r.edge:<4} {r.figure:<6} {r.kind:<10} {r.slew_ps:8.4g} {r.load_ff:8.4g} "
+    lines += [f"{r.pin:<6} {r.edge:<4} {r.figure:<6} {r.kind:<10} {r.slew_ps:8.4g} "
+              f"{'-' if r.own else format(r.load_ff, '8.4g'):>8} "
               f"{r.model_ff:9.4f} {r.direct_ff:9.4f} {r.ratio:6.3f}  {'/'.join(r.outputs) or '-':<10} "
               f"{r.state or '-'}" for r in rows]
     return lines
@@ -724,7 +865,9 @@ saw. It prints
 over C (C_switching of the edge) for every pin and Miller (C_switching - C_held) for switching pins, and the
 worst figure with its output and side state. Each pin and edge is driven in its table's state and in each
 other state that is some output's own largest-C state, four points a state off the grid and, for switching
-pins, the slow-light point."""
+pins, the slow-light point. A three-state output's own capacitance with its driver off (C, no load axis) is
+checked at four slews off the grid for each edge and each state of the model that turns it off; its rows
+show the output as the pin and "-" for the load."""
 
 
 def add_parser(subparsers) -> argparse.ArgumentParser:

@@ -1,8 +1,9 @@
 """`yocin kitcap`: yocin's input-pin capacitances against the kit Liberty of the same corner.
 
 Architecture, section 6.2; gate A2: the pooled median |error| of capacitance, rise_capacitance and
-fall_capacitance over every input pin of every cell in lib/<corner>/ is at most KITCAP_MEDIAN_PCT.
-error = (ours - kit) / kit, per pin and figure, on the values as written in the two files.
+fall_capacitance over every input pin of every cell in lib/<corner>/, and of each three-state output's
+capacitance, is at most KITCAP_MEDIAN_PCT. error = (ours - kit) / kit, per pin and figure, on the values as
+written in the two files.
 """
 
 from __future__ import annotations
@@ -98,12 +99,19 @@ def kitcap(corner: str, lib_dir: Path = ROOT / "lib", kit_lib: Path | None = Non
         if set(mine) != set(theirs):
             raise YocinError(f"cell {cell}: input pins {sorted(mine)} in {path}, "
                              f"{sorted(theirs)} in {kit.path}")
-        for pin in sorted(mine):
-            for fig in FIGURES:
-                if theirs[pin][fig] <= 0:
-                    raise YocinError(f"cell {cell} pin {pin}: kit {fig} is {theirs[pin][fig]} fF, "
-                                     f"no relative error ({kit.path})")
-                rows.append(Row(cell, pin, fig, mine[pin][fig], theirs[pin][fig]))
+        # a three-state output's own capacitance, the one figure the kit gives it
+        mine_z, theirs_z = Library(path).pin_caps(cell, three_state=True), kit.pin_caps(cell, three_state=True)
+        if set(mine_z) != set(theirs_z):
+            raise YocinError(f"cell {cell}: three-state outputs {sorted(mine_z)} in {path}, "
+                             f"{sorted(theirs_z)} in {kit.path}")
+        for pins, figures in ((mine, FIGURES), (mine_z, FIGURES[:1])):
+            for pin in sorted(pins):
+                for fig in figures:
+                    kit_ff = (theirs if pins is mine else theirs_z)[pin][fig]
+                    if kit_ff <= 0:
+                        raise YocinError(f"cell {cell} pin {pin}: kit {fig} is {kit_ff} fF, "
+                                         f"no relative error ({kit.path})")
+                    rows.append(Row(cell, pin, fig, pins[pin][fig], kit_ff))
     return Result(corner=corner, kit_lib=kit.path, rows=tuple(rows))
 
 

@@ -97,8 +97,10 @@ class Library:
                     return start, m.start()
         raise YocinError(f"cell {cell} in {self.path}: group not closed")
 
-    def pin_caps(self, cell: str) -> dict[str, dict[str, Decimal]]:
-        """Input pins of the cell -> {capacitance, rise_capacitance, fall_capacitance} in fF, exact."""
+    def pin_caps(self, cell: str, three_state: bool = False) -> dict[str, dict[str, Decimal]]:
+        """Input pins of the cell -> {capacitance, rise_capacitance, fall_capacitance} in fF, exact. three_state:
+        instead each three-state output (a pin with a three_state attribute) -> {capacitance}, the one figure the
+        kit gives it."""
         where = f"{self.path}, cell {cell}"
         start, end = self._cell_body(cell)
         groups, _ = _children(self.text, start, end, where)
@@ -110,13 +112,15 @@ class Library:
                 continue   # pg_pin, leakage_power, test_cell, ff, ...
             _, own = _children(self.text, b0, b1, f"{where}, pin {args}")
             attrs = {m.group(1): m.group(2).strip().strip('"') for m in _SIMPLE.finditer(own)}
-            if attrs.get("direction") != "input":
+            if three_state != ("three_state" in attrs) or attrs.get("direction") != ("output" if three_state
+                                                                                    else "input"):
                 continue
             for pin in _names(args):
                 caps = {}
-                for fig in FIGURES:
+                for fig in FIGURES[:1] if three_state else FIGURES:
                     if fig not in attrs:
-                        raise YocinError(f"{where}: input pin {pin} lacks {fig}")
+                        raise YocinError(f"{where}: {'three-state output' if three_state else 'input pin'} {pin} "
+                                         f"lacks {fig}")
                     try:
                         v = Decimal(attrs[fig])
                     except InvalidOperation:

@@ -177,8 +177,15 @@ def render(cell, corner, header, area: float, supplies: dict[str, str], caps: di
 
     slews = loads = None
     outputs = []
+    shifts = {}
     for o, out in cell.outputs.items():
         timing = []
+        # STA adds a three-state output's own capacitance to its net's load, and the session's load is the net's
+        # rest, so the output's tables are indexed by the load plus its own capacitance
+        own_cap = 0.0
+        if out.three_state:
+            own_cap = (out_caps[o]["rise"]["liberty"]["mean"] + out_caps[o]["fall"]["liberty"]["mean"]) / 2
+        shifts[o] = own_cap
         for g in groups:
             if g["output"] != o:
                 continue
@@ -192,7 +199,7 @@ def render(cell, corner, header, area: float, supplies: dict[str, str], caps: di
                     slews, loads = tb["slews"], tb["loads"]
                 elif tb["slews"] != slews or tb["loads"] != loads:
                     raise YocinError(f"{cell.name}: timing tables on different grids")
-                i1, i2 = row(t(x) for x in tb["slews"]), row(c(x) for x in tb["loads"])
+                i1, i2 = row(t(x) for x in tb["slews"]), row(c(x + own_cap) for x in tb["loads"])
                 tabs.append(dict(name=f"cell_{out_edge}", index_1=i1, index_2=i2,
                                  vals=table([[t(x) for x in r] for r in tb["delay"]])))
                 tabs.append(dict(name=f"{out_edge}_transition", index_1=i1, index_2=i2,
@@ -212,7 +219,7 @@ def render(cell, corner, header, area: float, supplies: dict[str, str], caps: di
             r, f = out_caps[o]["rise"]["liberty"]["mean"], out_caps[o]["fall"]["liberty"]["mean"]
             own = dict(capacitance=fmt(c((r + f) / 2)), rise_capacitance=fmt(c(r)), fall_capacitance=fmt(c(f)))
         outputs.append(dict(name=o, function=out.function, three_state=out.three_state,
-                            max_capacitance=fmt(c(cmax)), timing=timing, **own))
+                            max_capacitance=fmt(c(cmax + own_cap)), timing=timing, **own))
     if slews is None:
         raise YocinError(f"{cell.name}: no timing table")
     th = Thresholds.from_header(header)
@@ -227,13 +234,18 @@ def render(cell, corner, header, area: float, supplies: dict[str, str], caps: di
                              loader=jinja2.FileSystemLoader(str(TEMPLATE.parent)))
     from yocin.timing import per_point_notes
     notes = per_point_notes(groups) + capacitance_notes(cell, caps) + [
+        f"the timing tables of {o} are indexed by the net's whole capacitance, {o}'s own "
+        f"({fmt(c(x))} {header.capacitive_load_unit[1]}) included: each load index is the load the session drove "
+        f"plus that" for o, x in shifts.items() if x] + [
         f"left out: the state group {n} (its model missed a signoff gate: signoff/pending row "
         f"{LEFT_OUT}{cell.name}/{corner.name}/{n}); its arc's default group covers that state" for n in sorted(left)]
     return env.get_template(TEMPLATE.name).render(
         generated=generated, notes=notes, library=f"yocin_{corner.name}_{cell.name}", h=header, corner=corner,
         cap_unit=(fmt(header.capacitive_load_unit[0]), header.capacitive_load_unit[1]),
         voltage_map=voltage_map, template=f"yocin_{len(slews)}x{len(loads)}",
-        template_index_1=row(t(x) for x in slews), template_index_2=row(c(x) for x in loads),
+        template_index_1=row(t(x) for x in slews),
+        template_index_2=row(c(x + (next(iter(shifts.values())) if len(set(shifts.values())) == 1 else 0.0))
+                             for x in loads),
         waveform=waveform, cell=cell.name, area=fmt(area), pg_pins=pg_pins, inputs=inputs, outputs=outputs,
         power=power, ground=ground)
 
