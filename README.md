@@ -164,7 +164,8 @@ Your results go to build/.
 | `yocin characterize --corner C --cells ...` | `--jobs N`, `--resume`, `--groups CELL=A1+A2,B1,..` | | The nominal job where needed, then each cell in pin groups, every job in one pool, longest first. Writes build/lib/<corner>/<cell>.lib and .cap.json. |
 | `yocin liberty --corner C --cells ...` | | | Liberty and cap.json again from stored results. |
 | `yocin heldout --cell CELL` | | A1 | Direct runs at points the capacitance model never saw. |
-| `yocin kitcap --corner C` | | A2 | The capacitance median against the kit's Liberty, at most 10 %. |
+| `yocin kitcap --corner C` | | A2 | The capacitance median against the kit's Liberty, at most 10 %, over every input pin and each three-state output's own capacitance. |
+| `yocin disablecheck --corner C --lib F` | `--direct` | | A three_state_disable group's delays at the grid point nearest the nominal point against a second simulation at two other pulls, within 15 %. |
 | `yocin effort --corner C` | `--report [PATH]` | R3 | g, p and tau from the stored sessions and two second simulations. Fails on a miss, or on a missed fit that signoff/pending does not list. |
 | `yocin chain --write-deck`, `--check-deck` | | A3 | Renders benches/chain.sp (the nominal point of every corner in lib/), or checks that the committed one is fresh. |
 | `yocin chain --simulate`, `--report` | `--chains DIR`, `--work W`, `--run W`, `--out F` | A3 | Runs the chains by hand on netlists/ (`--chains` another folder of chains, such as sta/tied), or writes the report from a run (default reports/chain-<corner>.md). |
@@ -289,9 +290,15 @@ A three-state output such as ebufn_4's Z changes block 1 and adds a block and tw
 |---|---|
 | Quiet pin (ebufn_4 A) | Block 1 measures the pin in its listed states only, with the driver off (TE_B = 1). Z sits on a 1 GOhm keeper at its level before the edge. Every step prints Z's peak-to-peak swing, and a swing above 10 % of vdd fails the step, naming the pin, the step and the swing. Its Liberty figures are the mean over the listed states, and its Miller part is written as not applicable. |
 | Enable pin (ebufn_4 TE_B) | Block 1 measures the pin in every state where it turns Z on or off. On the edge that turns Z on, Z starts on the keeper at the rail opposite to its driven level, and the held run holds it there. |
-| Z's own capacitance (block 4) | With TE_B = 1 and A at 0 and at 1, a ramp from Z's source drives Z, and C is the charge over the slew window. It runs at the nominal slew and over the capacitance tables' slews. Liberty's figures are the mean over the two A states at the nominal slew. |
+| Z's own capacitance (block 4) | With TE_B = 1 and A at 0 and at 1, a ramp from Z's source drives Z, and C is the charge over the slew window. It runs at the nominal slew and over the capacitance tables' slews. Liberty's figures are the mean over the two A states at the nominal slew. The held-out check drives Z on an instance of its own at four slews off the grid for each state and edge, and kitcap compares Z's capacitance with the kit's. |
 | three_state_enable | Only the edge that turns Z on, with Z starting at the other rail. cell_rise and rise_transition come from A = 1, cell_fall and fall_transition from A = 0, and each state has its `when` group. |
 | three_state_disable | Only the edge that turns Z off. A 40 kOhm resistor pulls Z toward the other rail. The delay runs from the input's threshold to a 10 % move of Z, and the transition is Z's under the same pull. A timing group comment states the pull. |
+
+STA adds a three-state output's own capacitance to the load of the net it drives, since Liberty's
+total_output_net_capacitance includes it. The session's load is the rest of the net, so the writer indexes
+every timing table of such an output by the session's load plus the output's `capacitance`, and its
+max_capacitance is C_max plus the same. The kit's own ebufn_4 tables are indexed the same way, from 0.5 fF plus
+its Z capacitance of 5.204 fF.
 
 The disable delay is the pull's as much as the driver's. On ebufn_4 at load_nom it grows about 3.2 ps a kOhm,
 and with a slow input the driver weakens before the input's threshold, so a delay can be negative. A stronger
