@@ -146,6 +146,7 @@ class Layout:
     arcs: list[tuple]                  # (cells.Arc, sorted state indices)
     nominal: dict[str, list[int]] = field(default_factory=dict)
     off: dict[str, list[dict]] = field(default_factory=dict)
+    owner: dict[str, str] = field(default_factory=dict)   # per three-state output, the pin group's pin of block 4
 
     @property
     def quiet(self) -> bool:
@@ -206,8 +207,10 @@ def layout(cell) -> Layout:
     if len({len(v) for v in off.values()}) > 1:
         # block 4 loops over one list of off-state indices
         raise YocinError(f"{cell.name}: three-state outputs with different numbers of off states")
+    # the first input that turns an output off: its pin group runs the output's block 4
+    owner = {o: next(p for p in cell.inputs if p in cellmod.variables(cell.outputs[o].three_state)) for o in off}
     return Layout(states, tables, [(a, sorted(index(a.related_pin, st.side) for st in a.states)) for a in arcs],
-                  nominal, off)
+                  nominal, off, owner)
 
 
 def arc_points(lay: Layout, kinds: tuple[str, ...]) -> list[tuple]:
@@ -355,13 +358,11 @@ def build_steps(cell, th: "waveform.Thresholds", vdd: float, max_transition: flo
                 for j in table_j:
                     steps.append(Step(len(steps), 1, pin, edge, {}, -1, True, "table", i=i, j=j, swing=swing))
     for o, offs in lay.off.items():
-        # the pin group of the first input that turns the output off runs its block 4
-        owner = next(p for p in cell.inputs if p in cellmod.variables(cell.outputs[o].three_state))
         for edge in EDGES:
             for k, levels in enumerate(offs):
                 for i in [-1] + ([] if plan == "bench" else list(range(cap_points))):
                     steps.append(Step(len(steps), 4, o, edge, dict(levels), k, False, "nominal" if i < 0 else "grid",
-                                      o, i=i, held={}, runs_with=owner))
+                                      o, i=i, held={}, runs_with=lay.owner[o]))
     for arc, k, side, edge, out_edge in arc_points(lay, ARC_TYPES[:1]):
         for j in range(len(EFFORT_H)):
             add(arc.related_pin, edge, side, k, True, "effort", j=j, **arc_kw(arc, out_edge, 2))
@@ -585,8 +586,7 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
     # block 4: the three-state outputs whose owner pin this deck runs, with the inputs' levels in each off state
     zouts, zlv = [], {}
     for o, offs in lay.off.items():
-        owner = next(p for p in cell.inputs if p in cellmod.variables(cell.outputs[o].three_state))
-        if owner in (group or cell.inputs) and (line is not None or group == tuple(cell.inputs)):
+        if lay.owner[o] in (group or cell.inputs) and (line is not None or group == tuple(cell.inputs)):
             zouts.append(o.lower())
             zlv[o.lower()] = {q.lower(): [v[q] for v in offs] for q in cell.inputs}
     zstates = range(len(next(iter(lay.off.values())))) if lay.off else range(0)
