@@ -309,7 +309,8 @@ runs 80 and 160 kOhm pulls, takes the delay as linear in the pull, and predicts 
 
 ebufn_4 stays out of lib/. With the driver off, A's edge couples through the output stage into the floating Z.
 At the nominal point Z swings 0.309 V on the rising edge and 0.301 V on the falling one, 17 % of vdd. At 0.5 fF
-it swings 0.47 to 0.55 V, and only at loads of 67 fF and above does it stay within 10 %. With the driver on,
+it swings 0.47 to 0.55 V, and only at loads of 33 fF and above does it stay within 10 % (`yocin characterize --cells
+sky130_fd_sc_hd__ebufn_4` at ecc6003, 122 of A's 202 steps past the bound). With the driver on,
 Z moves the whole rail. The bound is not eased, so the cell waits on signoff/pending until the check's
 criterion is restated.
 
