@@ -13,7 +13,7 @@ signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run show
 | O1 | heldout read a model that lived only in build/ | `lib/<corner>/<cell>.cap.json` committed; heldout reads only it: `test_heldout.py::test_missing_model_fails`, `::test_garbled_model_fails`; every committed Liberty has its cap.json: `test_signoff_config.py::test_committed_libraries_have_their_rows`; signoff spec rows heldout_inv_1, heldout_nand2_1 read the committed files | shown |
 | O2 | 14 bench points have no kit Liberty; job key lacked vdd | one source header: `test_kit.py::test_six_kit_headers_agree`; (process, vdd, temp) per corner: `test_kit.py::test_corners_table`, `::test_corner_name_mismatch`; the session renders `.temp` and VPWR from the corner, and the run and result paths carry the corner | shown |
 | O3 | ramp tables miss 5 % per stage on a chain | ramp tables kept (the kit's convention; `test_liberty.py::test_render_driver_waveform_is_the_ramp`); the chain bench (signoff spec rows `chain_load_err_ratio` 0.0005 and `chain_path_err_ratio` 0.560, max 1, in `make test`) judges the receiver load and the timed path; its per-stage errors are printed, not gated: on inv_1 -> nand2_1 -> inv_1 at tt, -6.8 to +10.5 % in max analysis, the last output slew -9.1 % (chain report for tt_025C_1v80, signoff sim at 4735425) | shown |
-| O4 / L1 | ebufn_4 A hardly depends on the driver state | `quiet` class for ebufn_4 A with TE_B = 1 (`test_cells.py::test_ebufn_4_driver_off_is_not_sensitising`); block 1 measures A in TE_B = 1 alone, with Z on a 1 GOhm keeper (`test_three_state.py::test_plan_measures_a_only_with_the_driver_off`), prints Z's peak-to-peak swing on every step, and a swing above 10 % of vdd fails the step naming cell, pin, step and swing, just inside and just past the bound (`::test_swing_just_inside_and_just_past_ten_percent`); a switching pin's swing is not judged (`::test_swing_of_a_switching_pin_is_not_judged`). The check cannot serve as planned: with the driver off A's edge moves the floating Z 0.309 / 0.301 V at the nominal point (17 % of vdd) and up to 0.55 V at 0.5 fF, through the output stage's coupling, on ebufn_4's real bench job (`::test_driver_off_a_steps_stay_within_ten_percent`, a listed miss) and on its characterisation; the driver-on fault is not built (`brief:A4:ebufn_driver_on`), since a clean copy fails the same check | partly |
+| O4 / L1 | ebufn_4 A hardly depends on the driver state | `quiet` class for ebufn_4 A with TE_B = 1 (`test_cells.py::test_ebufn_4_driver_off_is_not_sensitising`); block 1 measures A in TE_B = 1 alone, with Z on a 1 GOhm keeper (`test_three_state.py::test_plan_measures_a_only_with_the_driver_off`), prints Z's peak-to-peak swing on every step, and a swing above 10 % of vdd fails the step naming cell, pin, step and swing, just inside and just past the bound (`::test_swing_just_inside_and_just_past_ten_percent`); a switching pin's swing is not judged (`::test_swing_of_a_switching_pin_is_not_judged`). The check cannot serve as planned: with the driver off A's edge moves the floating Z 0.309 / 0.301 V at the nominal point (17 % of vdd) and up to 0.55 V at 0.5 fF, through the output stage's coupling, on ebufn_4's real bench job (`::test_driver_off_a_steps_stay_within_ten_percent`, a listed miss) and on its characterisation; the driver-on fault is a patch (`tests/faults/ebufn_driver_on.patch`) that moves Z 1.82 to 1.92 V on A's bench steps and fails the check (`::test_driver_on_fault_moves_z_the_whole_rail`), but it is not in signoff's faults (`brief:A4:ebufn_driver_on`), since a clean copy fails the same check | partly |
 | O5 / L2 | ramp/50 max step masked reltol | step rule max step = min(ramp/20, stop/2000) in `decks/session.sp.j2` and `benches/heldout.sp.j2`; change sets carry `expect` (`bench/changesets.toml`) and `yocin bench` fails on a verdict other than expected, either way, unless it stands on `signoff/pending` (`test_bench.py::test_unexpected_verdict_fails_unless_listed`, `::test_listed_row_whose_verdict_is_as_expected_must_go`); reltol_loose does not flag: worst figure +1.50 % of the pin's C at tt, and a study with the stop/2000 term removed or no max step at all moved no inv_1 or nand2_1 figure past 0.82 % (the review's ~4 % not reproduced); A6 stands on `signoff/pending` with these figures | partly |
 | O6 | a shaped edge moved the kit median to 14.5 % | ramp tables; the median under the FO4 edge shape is measured as a study in the kit report for tt_025C_1v80 (its section on the edge shape names the run); the chain report for tt_025C_1v80 times the same chain with FO4-shape tables as a study: paths +7.1 / +4.3 % in max analysis (`chain_path_err_ratio` 1.43 against 0.56 with the ramp), so "shaped within 3 %" does not hold on this chain | shown |
 | L3 | pins the output cannot follow had no state | pin classes switching / quiet / clock in `cells/sky130_fd_sc_hd.toml`: `test_cells.py::test_description_errors`, `::test_ebufn_4_driver_off_is_not_sensitising`; a quiet pin's session measures it in its listed states only, its scalars the mean over them, and cap.json writes its Miller part as not applicable (`test_three_state.py::test_plan_measures_a_only_with_the_driver_off`, `::test_quiet_pin_miller_is_not_written`); heldout leaves Miller out on quiet pins and refuses a Miller table there (`test_heldout.py::test_quiet_pin_has_no_miller_and_no_slow_light_point`, `::test_quiet_pin_model_holds_no_miller_table`); clock pins come with sdfxtp_1 (step 6) | partly |
