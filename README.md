@@ -124,7 +124,8 @@ its last line is SIGNOFF PASS.
 
 On a clean clone with 8 CPUs (2.0 GHz Xeon), `.ci/run` took 25.6 min at b89d6ac, 29.1 min at aa462c8, 32.6 min
 at 2f17e8a, the first with nine slews in the NLDM index, 43.3 min at 99353cc, where every job ran about 1.45
-times as long as at 2f17e8a on the same machine, and 40.2 min at 771dd60. Its critical path is fa_1's characterisation, with the bench's
+times as long as at 2f17e8a on the same machine, 40.2 min at 771dd60, and 34.9 min at ac14dbd, the first with the
+three-state session, ebufn_4 left out (1149 tests passed, 3 listed misses, SIGNOFF PASS). Its critical path is fa_1's characterisation, with the bench's
 jobs beside it. At 2f17e8a that was 20 min after the nominal job, its line job 119 s and then its three groups side
 by side, none waiting for a thread (29 min at 99353cc, again with no wait).
 
