@@ -104,14 +104,13 @@ def kitcap(corner: str, lib_dir: Path = ROOT / "lib", kit_lib: Path | None = Non
         if set(mine_z) != set(theirs_z):
             raise YocinError(f"cell {cell}: three-state outputs {sorted(mine_z)} in {path}, "
                              f"{sorted(theirs_z)} in {kit.path}")
-        for pins, figures in ((mine, FIGURES), (mine_z, FIGURES[:1])):
-            for pin in sorted(pins):
-                for fig in figures:
-                    kit_ff = (theirs if pins is mine else theirs_z)[pin][fig]
+        for ours_pins, kit_pins in ((mine, theirs), (mine_z, theirs_z)):
+            for pin in sorted(ours_pins):
+                for fig, kit_ff in kit_pins[pin].items():
                     if kit_ff <= 0:
                         raise YocinError(f"cell {cell} pin {pin}: kit {fig} is {kit_ff} fF, "
                                          f"no relative error ({kit.path})")
-                    rows.append(Row(cell, pin, fig, pins[pin][fig], kit_ff))
+                    rows.append(Row(cell, pin, fig, ours_pins[pin][fig], kit_ff))
     return Result(corner=corner, kit_lib=kit.path, rows=tuple(rows))
 
 

@@ -108,9 +108,9 @@ def disable_note() -> str:
     """How a three_state_disable group's delays are measured, for its Liberty comment; the disable check reads
     the pull's resistance back from it."""
     from yocin.session import DISABLE_MOVE, DISABLE_PULL
-    return (f"three_state_disable: delay to a {DISABLE_MOVE:.0%} move of the output under a "
+    return (f"three_state_disable: delay to a {DISABLE_MOVE * 100:g} % move of the output under a "
             f"{DISABLE_PULL / 1e3:g} kOhm pull resistor toward the other rail; transition the released output's "
-            f"under the same pull").replace("%", " %")
+            f"under the same pull")
 
 
 def capacitance_notes(cell, caps: dict) -> list[str]:
@@ -182,9 +182,11 @@ def render(cell, corner, header, area: float, supplies: dict[str, str], caps: di
         timing = []
         # STA adds a three-state output's own capacitance to its net's load, and the session's load is the net's
         # rest, so the output's tables are indexed by the load plus its own capacitance
-        own_cap = 0.0
+        own, own_cap = {}, 0.0
         if out.three_state:
-            own_cap = (out_caps[o]["rise"]["liberty"]["mean"] + out_caps[o]["fall"]["liberty"]["mean"]) / 2
+            r, f = out_caps[o]["rise"]["liberty"]["mean"], out_caps[o]["fall"]["liberty"]["mean"]
+            own_cap = (r + f) / 2
+            own = dict(capacitance=fmt(c(own_cap)), rise_capacitance=fmt(c(r)), fall_capacitance=fmt(c(f)))
         shifts[o] = own_cap
         for g in groups:
             if g["output"] != o:
@@ -213,11 +215,6 @@ def render(cell, corner, header, area: float, supplies: dict[str, str], caps: di
                                when=None if when is None else when_text(cell, when),
                                sdf_cond=None if when is None else sdf_cond_text(cell, when),
                                method=disable_note() if g["timing_type"] == "three_state_disable" else None))
-        own = {}
-        if out.three_state:
-            # a three-state output's own capacitance, measured with the driver off
-            r, f = out_caps[o]["rise"]["liberty"]["mean"], out_caps[o]["fall"]["liberty"]["mean"]
-            own = dict(capacitance=fmt(c((r + f) / 2)), rise_capacitance=fmt(c(r)), fall_capacitance=fmt(c(f)))
         outputs.append(dict(name=o, function=out.function, three_state=out.three_state,
                             max_capacitance=fmt(c(cmax + own_cap)), timing=timing, **own))
     if slews is None:
@@ -232,6 +229,8 @@ def render(cell, corner, header, area: float, supplies: dict[str, str], caps: di
                     vals=table([[t(x) for x in r] for r in wf]))
     env = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
                              loader=jinja2.FileSystemLoader(str(TEMPLATE.parent)))
+    # the template's load index: shifted where every output has the same shift
+    shift = next(iter(set(shifts.values()))) if len(set(shifts.values())) == 1 else 0.0
     from yocin.timing import per_point_notes
     notes = per_point_notes(groups) + capacitance_notes(cell, caps) + [
         f"the timing tables of {o} are indexed by the net's whole capacitance, {o}'s own "
@@ -244,8 +243,7 @@ def render(cell, corner, header, area: float, supplies: dict[str, str], caps: di
         cap_unit=(fmt(header.capacitive_load_unit[0]), header.capacitive_load_unit[1]),
         voltage_map=voltage_map, template=f"yocin_{len(slews)}x{len(loads)}",
         template_index_1=row(t(x) for x in slews),
-        template_index_2=row(c(x + (next(iter(shifts.values())) if len(set(shifts.values())) == 1 else 0.0))
-                             for x in loads),
+        template_index_2=row(c(x + shift) for x in loads),
         waveform=waveform, cell=cell.name, area=fmt(area), pg_pins=pg_pins, inputs=inputs, outputs=outputs,
         power=power, ground=ground)
 

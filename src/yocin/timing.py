@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 from yocin import YocinError, cells as cellmod, first_largest
+from yocin.session import T_START
 from yocin.waveform import RAIL, output_edge
 
 
@@ -24,13 +25,12 @@ def disable_measure(rec: dict, out_edge: str, before: int, vdd: float, where: st
     come after the input's edge starts."""
     rail = before * vdd
     if abs(rec["z0"] - rail) > RAIL * vdd:
-        raise YocinError(f"{where}: the driven output sits at {rec['z0']:.3f} V before the edge, more than {RAIL:.0%} "
-                         f"of vdd off its rail {rail:g} V: the pull holds it off")
+        raise YocinError(f"{where}: the driven output sits at {rec['z0']:.3f} V before the edge, more than "
+                         f"{RAIL * 100:g} % of vdd off its rail {rail:g} V: the pull holds it off")
     if (out_edge == "rise") != (before == 0):
         raise YocinError(f"{where}: a {out_edge} move from the {'low' if before == 0 else 'high'} rail")
     # a slow input weakens the driver before its threshold, so the move may come first and the delay be
     # negative; it may not come before the input starts to move
-    from yocin.session import T_START
     if not rec["t_mv"] > T_START:
         raise YocinError(f"{where}: the output moved at {rec['t_mv']:.4e} s, before the input's edge starts "
                          f"({T_START:.4e} s)")
@@ -109,7 +109,8 @@ def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
     groups: dict = {}
     by_key = {(a.related_pin, a.output, a.timing_sense, a.timing_type): a for a in cellmod.arcs(cell)}
     for (arc, out_edge), cands in nominal.items():
-        where = f"{cell.name}: {arc[0]}->{arc[1]} {arc[2]} {arc[3]} output {out_edge}".replace(" combinational", "")
+        kind = "" if arc[3] == "combinational" else f" {arc[3]}"
+        where = f"{cell.name}: {arc[0]}->{arc[1]} {arc[2]}{kind} output {out_edge}"
         # the function's sensitising states of this arc, each measured: none missing, none extra
         if arc[3] == "combinational":
             every = cellmod.sensitising_states(cell, arc[0], arc[1])
