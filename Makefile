@@ -5,7 +5,7 @@ VENV    := .venv
 YOCIN   := env PYTHONPATH=src $(VENV)/bin/python -m yocin
 CORNER  ?= tt_025C_1v80
 CELLS   ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand4_1 sky130_fd_sc_hd__a221oi_2 \
-           sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__fa_1
+           sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__sdfxtp_1
 JOBS    ?= $(shell $(PY) -c 'import os; print(len(os.sched_getaffinity(0)))')
 
 .PHONY: venv tools extract nominal characterize liberty lib bench bench-all baseline test pytest signoff signoff-built kitcap effort clean

@@ -23,7 +23,43 @@
     outputs held at their pre-edge level through RH_<out>, which `alter` switches between an open and a
     stiff value; blocks 2 and 3 run it free. Order: block 2's C_max line (it sets the loads and settle
     times of the rest), block 1, block 2's effort sweep (its loads need block 1's C_in), block 3. -#}
-{%- macro drive() -%}
+{%- macro drive(wait="", arc=False) -%}
+{%- if ff -%}
+* the prologue: the clock's pulse stores the state and falls once the output has settled, the data and the
+* clock move to the step's levels an inner wait later, the measured edge after another; Q is read at the
+* edge's start (tpre)
+let pw = {{ wait }}
+let p1 = tfirst
+let p1e = p1 + prr
+let p2 = p1e + pw
+let p2e = p2 + prf
+let p3 = p2e + {{ inner }}
+let p3e = p3 + prm
+let tstart = p3e + {{ inner }}
+let tpre = tstart
+foreach q $inputs
+  let lv = vdd * lv_{$pin}_{$q}[$k]
+{%- if arc %}
+  * a rising_edge step stores the level opposite to the one its edge captures
+  let pv = vdd * pa_{$pin}_{$q}[$k]
+{%- else %}
+  let pv = lv
+{%- endif %}
+  alter @vs_{$q}[pwl] = [ 0 $&pv $&p3 $&pv $&p3e $&lv ]
+end
+let lc = vdd * lv_{$pin}_{{ clock }}[$k]
+alter @vs_{{ clock }}[pwl] = [ 0 0 $&p1 0 $&p1e $&vdd $&p2 $&vdd $&p2e 0 $&p3 0 $&p3e $&lc ]
+let v0 = v0_{$edge}
+let v1 = v1_{$edge}
+let tr = sl / frac_{$edge}
+let t1 = tstart + tr
+let ck = isclock_{$pin}
+if ck > 0.5
+  alter @vs_{$pin}[pwl] = [ 0 0 $&p1 0 $&p1e $&vdd $&p2 $&vdd $&p2e 0 $&p3 0 $&p3e $&v0 $&tstart $&v0 $&t1 $&v1 ]
+else
+  alter @vs_{$pin}[pwl] = [ 0 $&v0 $&tstart $&v0 $&t1 $&v1 ]
+end
+{%- else -%}
 * side inputs at the state's levels; the pin's own ramp from v0 to v1 takes slew / frac (full swing)
 foreach q $inputs
   let lv = vdd * lv_{$pin}_{$q}[$k]
@@ -42,6 +78,7 @@ let tr = sl / frac_{$edge}
 let t1 = tstart + tr
 alter @vs_{$pin}[pwl] = [ 0 $&v0 $&tstart $&v0 $&t1 $&v1 ]
 {%- endif %}
+{%- endif %}
 {%- endmacro %}
 {%- macro steprule(settle) -%}
 * step rule: stop = edge + settle; max step = min(ramp/{{ step_per_ramp }}, stop/{{ step_per_stop }})
@@ -53,14 +90,22 @@ end
 {%- endmacro %}
 {%- macro window(prefix) -%}
 * input window: the crossings of the slew thresholds, in the order the edge meets them
+{%- if ff %}
+* from the measured edge's start on (td): the prologue crosses the same levels before it
+{%- endif %}
 let wa = wa_{$edge}
 let wb = wb_{$edge}
-meas tran {{ prefix }}_a when v(s_{$pin})=$&wa {$edge}=1
-meas tran {{ prefix }}_b when v(s_{$pin})=$&wb {$edge}=1
+meas tran {{ prefix }}_a when v(s_{$pin})=$&wa {$edge}=1{{ after }}
+meas tran {{ prefix }}_b when v(s_{$pin})=$&wb {$edge}=1{{ after }}
 {%- endmacro %}
 {%- macro pincap(i, j) -%}
-{{ drive() }}
+{{ drive(settle) }}
+{%- if ff %}
+* the stored output stays still through a block-1 edge: the step ends an inner wait after it
+{{ steprule(inner) }}
+{%- else %}
 {{ steprule(settle) }}
+{%- endif %}
 * every output loaded by ld; VOH_ at the other rail for the free run, where RH_ is open: a driven output
 * stays at its level, a floating one drifts off it (v_pre below)
 foreach o $outputs
@@ -143,8 +188,8 @@ meas tran q_hold integ i(vms_{$pin}) from=wh_a to=wh_b
 echo "RESULT block=1 pin=$pin edge=$edge state=$k i={{ i }} j={{ j }} sl=$&sl ld=$&ld $r_sw wh_a=$&wh_a wh_b=$&wh_b q_hold=$&q_hold"
 destroy all
 {%- endmacro %}
-{%- macro arcstep(settle, block, i, j) -%}
-{{ drive() }}
+{%- macro arcstep(settle, block, i, j, wait) -%}
+{{ drive(wait, True) }}
 {{ steprule(settle) }}
 * only the arc's output is loaded; every RH open (block 1's held run leaves them stiff)
 foreach o $outputs
@@ -169,20 +214,26 @@ let vi = vin_{$edge}
 let vo = vout_{$oedge}
 let oa = wa_{$oedge}
 let ob = wb_{$oedge}
-meas tran t_in when v(s_{$pin})=$&vi {$edge}=1
-meas tran t_out when v(so_{$out})=$&vo {$oedge}=1
-meas tran o_a when v(so_{$out})=$&oa {$oedge}=1
-meas tran o_b when v(so_{$out})=$&ob {$oedge}=1
+meas tran t_in when v(s_{$pin})=$&vi {$edge}=1{{ after }}
+meas tran t_out when v(so_{$out})=$&vo {$oedge}=1{{ after }}
+meas tran o_a when v(so_{$out})=$&oa {$oedge}=1{{ after }}
+meas tran o_b when v(so_{$out})=$&ob {$oedge}=1{{ after }}
 let t_end = tstop - 2*tmax
 meas tran v_end find v(so_{$out}) at=$&t_end
+{%- if ff %}
+* q0: the stored output's level at the edge's start
+meas tran q0 find v(so_{$out}) at=$&tpre
+echo "RESULT block={{ block }} pin=$pin out=$out edge=$edge state=$k i={{ i }} j={{ j }} sl=$&sl ld=$&ld w_a=$&w_a w_b=$&w_b t_in=$&t_in t_out=$&t_out o_a=$&o_a o_b=$&o_b v_end=$&v_end q0=$&q0"
+{%- else %}
 echo "RESULT block={{ block }} pin=$pin out=$out edge=$edge state=$k i={{ i }} j={{ j }} sl=$&sl ld=$&ld w_a=$&w_a w_b=$&w_b t_in=$&t_in t_out=$&t_out o_a=$&o_a o_b=$&o_b v_end=$&v_end"
+{%- endif %}
 {%- endmacro %}
 {%- macro arcloop(upto=0) -%}
 foreach n {{ range(1, arcs|length + 1)|join(" ") }}
   set pin = $arc_pin[$n]
   set out = $arc_out[$n]
   let neg = $arc_neg[$n]
-{%- if three_state %}
+{%- if three_state or ff %}
   let kind = $arc_kind[$n]
   foreach k {{ states|join(" ") }}
     foreach edge rise fall
@@ -210,7 +261,7 @@ foreach n {{ range(1, arcs|length + 1)|join(" ") }}
 {%- endif %}
 {%- endmacro %}
 {%- macro disablestep(settle, i, j) -%}
-{{ drive() }}
+{{ drive(settle) }}
 {{ steprule(settle) }}
 * the released output moves with the pull's time constant on the load and the output's own capacitance, and
 * passes the far slew threshold within two of them
@@ -326,6 +377,17 @@ let vdd = {{ vdd }}
 let tstart = {{ "%.4e" % t_start }}
 * outputs are read before the edge at tpre (v_pre of block 1)
 let tpre = tstart / 2
+{%- if ff %}
+* the prologue (each step sets tstart and tpre): it starts at tfirst, its ramps are the nominal slews', full
+* swing, and its moves to the step's levels take the longer one
+let tfirst = tstart
+let prr = {{ "%.6e" % nominal.slew_nom_rise }} / {{ edges[0].frac }}
+let prf = {{ "%.6e" % nominal.slew_nom_fall }} / {{ edges[1].frac }}
+let prm = prr
+if prf > prr
+  let prm = prf
+end
+{%- endif %}
 set inputs = ( {{ pins|join(" ") }} )
 {%- if group %}
 * the pins this session measures (block 1) and whose arcs it runs (blocks 2 and 3)
@@ -382,6 +444,16 @@ compose nom_{{ p }} values {{ nom[p]|vec }}
 {%- if quiet %}
 * nom_<pin>[k] = 1 where block 1 measures state k at the nominal point: a quiet pin only in its listed states
 {%- endif %}
+{%- if ff %}
+* isclock_<pin> = 1 for the clock; pa_{{ clock }}_<input>[k] is the input's level through the prologue of a
+* rising_edge step in state k, whose next state is the level opposite to the one the edge captures
+{%- for p in pins %}
+let isclock_{{ p }} = {{ 1 if p == clock else 0 }}
+{%- endfor %}
+{%- for q in pins %}
+compose pa_{{ clock }}_{{ q }} values {{ pa[q]|vec }}
+{%- endfor %}
+{%- endif %}
 {%- if three_state %}
 * hz_<pin>_<out>_<edge>[k] = 1 where the output is off before the edge: pre_ is then its level on the keeper,
 * the rail opposite to its driven level where the edge turns it on
@@ -394,9 +466,14 @@ set arc_neg = ( {{ arcs|map(attribute="neg")|join(" ") }} )
 {%- for a in arcs %}
 compose arcst_{{ loop.index }} values {{ a.states|vec }}
 {%- endfor %}
-{%- if three_state %}
+{%- if three_state or ff %}
+{%- if ff %}
+* arc kinds (0 combinational or rising_edge, 1 three_state_enable, 2 three_state_disable); arcon_<n>_<edge>[k] = 1
+* where the arc times that input edge in state k, arcup_<n>_<edge>[k] = 1 where its output then rises
+{%- else %}
 * arc kinds (0 combinational, 1 three_state_enable, 2 three_state_disable); arcon_<n>_<edge>[k] = 1 where the
 * arc times that input edge in state k, arcup_<n>_<edge>[k] = 1 where its output then rises
+{%- endif %}
 set arc_kind = ( {{ arcs|map(attribute="kind")|join(" ") }} )
 {%- for a in arcs %}
 {%- set n = loop.index %}
@@ -405,6 +482,8 @@ compose arcon_{{ n }}_{{ e.name }} values {{ a.on[e.name]|vec }}
 compose arcup_{{ n }}_{{ e.name }} values {{ a.up[e.name]|vec }}
 {%- endfor %}
 {%- endfor %}
+{%- endif %}
+{%- if three_state %}
 * block 4's largest capacitance, which lengthens the three_state_disable steps
 let czmax = 0
 {%- for o in zouts %}
@@ -460,6 +539,8 @@ foreach pin {{ (group or pins)|join(" ") }}
             let lvbad = 1
           end
         end
+{%- elif ff %}
+        * a stored output settles either way here: each step stores its level first and reads it
 {%- else %}
         if abs(vo - vdd * want) > {{ rail }} * vdd
           let lvbad = 1
@@ -489,7 +570,7 @@ let tdb = 0
         foreach j 0 1
           let sl = {{ smallest }}
           let ld = lineload[$j]
-          {{ arcstep(line_stop, 2, 0, "$j")|indent(10) }}
+          {{ arcstep(line_stop, 2, 0, "$j", line_wait)|indent(10) }}
           let ot = o_b - o_a
           set ot{$j} = "$&ot"
           let dt = t_out - t_in
@@ -620,7 +701,7 @@ end
         foreach j {{ range(effort_h|length)|join(" ") }}
           let sl = effslew_{$edge}[$j]
           let ld = effh[$j] * cin_{$pin} / nin_{$pin}
-          {{ arcstep(settle, 2, "nom", "$j")|indent(10) }}
+          {{ arcstep(settle, 2, "nom", "$j", settle)|indent(10) }}
           destroy all
         end
       end
@@ -630,6 +711,72 @@ end
 
 {%- if not bench %}
 
+{%- if ff %}
+
+* block 3: NLDM, every arc at the nominal point in each sensitising state, then on the grid in the slowest state
+* there for each output edge; the one table per output edge is a rising_edge arc's, whose states differ only in
+* data levels that the closed master latch ignores
+foreach n {{ range(1, arcs|length + 1)|join(" ") }}
+  set pin = $arc_pin[$n]
+  set out = $arc_out[$n]
+  foreach edge rise fall
+    let krise = -1
+    let kfall = -1
+    let drise = 0
+    let dfall = 0
+    foreach k {{ states|join(" ") }}
+      let on = arcon_{$n}_{$edge}[$k]
+      if on
+        let oup = arcup_{$n}_{$edge}[$k]
+        if oup > 0.5
+          set oedge = rise
+        else
+          set oedge = fall
+        end
+        let sl = slnom_{$edge}
+        let ld = $load_nom
+        {{ arcstep(settle, 3, "nom", "nom", settle)|indent(8) }}
+        * the slowest state for each output edge: the largest delay, the first state on a tie
+        let dd = t_out - t_in
+        if oup > 0.5
+          if dd > drise
+            let drise = dd
+            let krise = $k
+          end
+        else
+          if dd > dfall
+            let dfall = dd
+            let kfall = $k
+          end
+        end
+        destroy all
+      end
+    end
+    foreach oe 1 0
+      let oup = $oe
+      if oup > 0.5
+        set oedge = rise
+        set k = "$&krise"
+      else
+        set oedge = fall
+        set k = "$&kfall"
+      end
+      let kp = $k
+      if kp > -0.5
+        foreach i {{ range(nldm_slews|length)|join(" ") }}
+          foreach j {{ range(nldm_points)|join(" ") }}
+            let sl = nldmslew[$i]
+            let ld = lmin * (cmax / lmin)^($j / {{ nldm_points - 1 }})
+            {{ arcstep(settle, 3, "$i", "$j", settle)|indent(12) }}
+            destroy all
+          end
+        end
+      end
+    end
+  end
+end
+{%- else %}
+
 * block 3: NLDM, every arc, sensitising state and edge, at the nominal point and on the grid
 {{ arcloop(2) }}
         let sl = slnom_{$edge}
@@ -638,11 +785,11 @@ end
         if kind > 1.5
           {{ disablestep(settle, "nom", "nom")|indent(10) }}
         else
-          {{ arcstep(settle, 3, "nom", "nom")|indent(10) }}
+          {{ arcstep(settle, 3, "nom", "nom", settle)|indent(10) }}
           destroy all
         end
 {%- else %}
-        {{ arcstep(settle, 3, "nom", "nom")|indent(8) }}
+        {{ arcstep(settle, 3, "nom", "nom", settle)|indent(8) }}
         destroy all
 {%- endif %}
         foreach i {{ range(nldm_slews|length)|join(" ") }}
@@ -653,11 +800,11 @@ end
             if kind > 1.5
               {{ disablestep(settle, "$i", "$j")|indent(14) }}
             else
-              {{ arcstep(settle, 3, "$i", "$j")|indent(14) }}
+              {{ arcstep(settle, 3, "$i", "$j", settle)|indent(14) }}
               destroy all
             end
 {%- else %}
-            {{ arcstep(settle, 3, "$i", "$j")|indent(12) }}
+            {{ arcstep(settle, 3, "$i", "$j", settle)|indent(12) }}
             destroy all
 {%- endif %}
           end
@@ -666,6 +813,7 @@ end
     end
   end
 end
+{%- endif %}
 {%- endif %}
 {%- endif %}
 rusage trantime

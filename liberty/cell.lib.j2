@@ -1,5 +1,4 @@
-{#- yocin Liberty: one cell at one corner, a whole library (architecture 5.10). Rendered by yocin.liberty;
-    every number comes from the project's own ngspice session, converted to the header's units there. -#}
+{#- Liberty of one cell at one corner. Every number is in the header's units already. -#}
 /* {{ generated }} */
 {%- for n in notes %}
 /* {{ n }} */
@@ -48,6 +47,16 @@ library ("{{ library }}") {
         index_1 ("{{ template_index_1 }}");
         index_2 ("{{ template_index_2 }}");
     }
+{%- for c in check_templates %}
+    lu_table_template ("{{ c.name }}") {
+{%- for v in c.variables %}
+        variable_{{ loop.index }} : "{{ v }}";
+{%- endfor %}
+{%- for x in c.indices %}
+        index_{{ loop.index }} ("{{ x }}");
+{%- endfor %}
+    }
+{%- endfor %}
     lu_table_template ("driver_waveform_template") {
         variable_1 : "input_net_transition";
         variable_2 : "normalized_voltage";
@@ -65,6 +74,12 @@ library ("{{ library }}") {
         area : {{ area }};
         driver_waveform_rise : "{{ h.driver_waveform_name }}";
         driver_waveform_fall : "{{ h.driver_waveform_name }}";
+{%- if ff %}
+        ff ("{{ ff.iq }}", "{{ ff.iqn }}") {
+            clocked_on : "{{ ff.clocked_on }}";
+            next_state : "{{ ff.next_state }}";
+        }
+{%- endif %}
 {%- for pg in pg_pins %}
         pg_pin ("{{ pg.name }}") {
             pg_type : "{{ pg.type }}";
@@ -80,6 +95,9 @@ library ("{{ library }}") {
 {%- for p in inputs %}
         pin ("{{ p.name }}") {
             direction : "input";
+{%- if p.clock %}
+            clock : true;
+{%- endif %}
             related_power_pin : "{{ power }}";
             related_ground_pin : "{{ ground }}";
             capacitance : {{ p.capacitance }};
@@ -88,6 +106,21 @@ library ("{{ library }}") {
             rise_capacitance_range ({{ p.rise_capacitance_range }});
             fall_capacitance_range ({{ p.fall_capacitance_range }});
             max_transition : {{ h.default_max_transition }};
+{%- for t in p.timing %}
+            timing () {
+                related_pin : "{{ t.related_pin }}";
+                timing_type : "{{ t.timing_type }}";
+{%- for tab in t.tables %}
+                {{ tab.name }} ("{{ tab.template }}") {
+                    index_1 ("{{ tab.index_1 }}");
+{%- if tab.index_2 %}
+                    index_2 ("{{ tab.index_2 }}");
+{%- endif %}
+                    values ({{ tab.vals }});
+                }
+{%- endfor %}
+            }
+{%- endfor %}
         }
 {%- endfor %}
 {%- for o in outputs %}

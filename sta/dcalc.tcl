@@ -69,9 +69,22 @@ report_units
 
 # set the input transitions and the output load
 set in [get_ports $::env(CHAIN_IN)]
+set out [get_ports $::env(CHAIN_OUT)]
 set_input_transition -rise $::env(CHAIN_SLEW_RISE) $in
 set_input_transition -fall $::env(CHAIN_SLEW_FALL) $in
-set_load $::env(CHAIN_LOAD) [get_ports $::env(CHAIN_OUT)]
+set_load $::env(CHAIN_LOAD) $out
+
+# clock a chain whose first arc starts at a register's clock pin
+# OpenSTA times a register's clock-to-output arc only from a clock. A propagated clock on the input port keeps
+# the port's transition at the clock pin. The period is any: every path ends at an output port without a
+# required time.
+set first_from [get_pins [lindex $::env(CHAIN_ARCS) 0]]
+set first_to [get_pins [lindex $::env(CHAIN_ARCS) 1]]
+set clocked [get_property $first_from is_register_clock]
+if {$clocked} {
+  create_clock -name $::env(CHAIN_IN) -period 1000 $in
+  set_propagated_clock [get_clocks $::env(CHAIN_IN)]
+}
 
 # report each stage arc in max and min analysis
 # report_dcalc prints both edges and one arc set per timing group, so a cell with `when` groups prints several.
@@ -86,11 +99,18 @@ foreach {from to} $::env(CHAIN_ARCS) {
 }
 
 # report the path per input edge and analysis
+# A clocked chain's path starts at the clock's rise and takes each edge of the register's output in turn. The
+# expanded clock shows the input port with its load.
 foreach edge {rise fall} {
   foreach analysis {max min} {
     puts "chain: path $edge $analysis"
-    report_checks -unconstrained -${edge}_from $in -to [get_ports $::env(CHAIN_OUT)] \
-      -path_delay $analysis -fields {slew cap} -digits $digits
+    if {$clocked} {
+      report_checks -unconstrained -rise_from $first_from -${edge}_through $first_to -to $out \
+        -path_delay $analysis -fields {slew cap} -digits $digits -format full_clock_expanded
+    } else {
+      report_checks -unconstrained -${edge}_from $in -to $out -path_delay $analysis -fields {slew cap} \
+        -digits $digits
+    }
   }
 }
 puts "chain: end"

@@ -33,7 +33,8 @@ FIG = {("C_nom", "rise"): 3.0, ("C_nom", "fall"): 3.25, ("C_sl", "rise"): 3.5, (
        ("Miller_sl", "rise"): 0.5, ("Miller_sl", "fall"): 0.625,
        ("g", "rise"): 1.0, ("g", "fall"): None, ("g", "mean"): 1.5625}
 # pins and points scaled by powers of two: unequal figures, the same exact arithmetic
-SCALE = {"A": 1.0, "B": 2.0, "A0": 4.0, "A1": 0.5, "S": 8.0, "CIN": 0.25}
+SCALE = {"A": 1.0, "B": 2.0, "A0": 4.0, "A1": 0.5, "S": 8.0, "CIN": 0.25, "CLK": 16.0, "D": 0.125, "SCD": 32.0,
+         "SCE": 0.0625}
 PSCALE = {PT: 1.0, SS: 2.0, COLD: 0.5}
 
 
@@ -555,7 +556,7 @@ def what(s):
     return (s.block, s.pin, s.edge, s.k, s.kind, s.output, s.i, s.j)
 
 
-@pytest.mark.parametrize("cell", [NAND2, "sky130_fd_sc_hd__a221oi_2"])
+@pytest.mark.parametrize("cell", [NAND2, "sky130_fd_sc_hd__a221oi_2", "sky130_fd_sc_hd__sdfxtp_1"])
 def test_bench_plan_is_the_full_plan_cut_to_the_bench_figures(cell):
     """Sensitising nominal points, a table point a pin and edge at i = 9, j = 0, block 2 as in full, no block 3."""
     bench_steps, full = plan(cell), plan(cell, "full")
@@ -1277,3 +1278,179 @@ def test_real_arc_figures_against_themselves_pass(real_arcs):
     ds = bench.compare(base, {(*k, PT): x for k, x in real_arcs.items()}, [INV, MUX, FA], [PT], THR)
     assert bench.verdict(ds) == ["PASS"] and all(d.compared for d in ds)
     assert len(bench.baseline_text(base, HEADER).splitlines()) == len(HEADER) + 1 + len(base)
+
+
+# --- sdfxtp_1: quiet and clock pins, a stored output ------------------------------------------------------------
+
+SDF = "sky130_fd_sc_hd__sdfxtp_1"
+SDF_FIXTURE = DATA / f"bench_{bench.short(SDF)}_{PT}.txt"
+
+
+def test_sdfxtp_1_has_c_nom_alone():
+    """Every pin of sdfxtp_1 is quiet or the clock: C_nom on each input edge, no slow-light figure, no g."""
+    c = cells.get_cell(SDF)
+    assert {c.pin_class[p] for p in c.inputs} == {"quiet", "clock"}
+    assert bench.g_names(c) == {}
+    assert bench.figure_keys(c) == [(p, e, "C_nom") for p in ("CLK", "D", "SCD", "SCE") for e in bench.IN_EDGES]
+
+
+def test_bench_plan_of_sdfxtp_1_measures_every_listed_state():
+    """Block 1 at the nominal point in each pin's listed states (four a data pin, stored 0 and 1 for CLK), a
+    slow-light point a pin and edge, CLK -> Q in the line and the effort sweep, no block 3: 100 steps."""
+    c = cells.get_cell(SDF)
+    steps = plan(SDF)
+    nom = [s for s in steps if s.block == 1 and s.kind == "nominal"]
+    for pin in c.inputs:
+        listed = cells.measured_states(c, pin)
+        print(f"{pin}: {len(listed)} listed states")
+        for e in session.EDGES:
+            assert [s.state for s in nom if s.pin == pin and s.edge == e] == listed
+    assert [len(cells.measured_states(c, p)) for p in c.inputs] == [2, 4, 4, 4]
+    assert [(s.pin, s.edge) for s in steps if s.kind == "table"] == [(p, e) for p in c.inputs for e in session.EDGES]
+    assert {(s.pin, s.output, s.timing_type) for s in steps if s.block == 2} == {("CLK", "Q", "rising_edge")}
+    assert all(s.stored for s in steps if s.block == 2)
+    assert not [s for s in steps if s.block == 3]
+    kinds = [s.kind for s in steps]
+    assert (kinds.count("line"), kinds.count("nominal"), kinds.count("table"), kinds.count("effort")) == \
+           (16, 28, 8, 48)
+
+
+@pytest.fixture(scope="module")
+def real_sdf():
+    """Setups, parsed results and figures of the bench jobs of inv_1 and sdfxtp_1 at tt_025C_1v80."""
+    setups, results = {}, {}
+    for c, f in ((INV, FIXTURE[INV]), (SDF, SDF_FIXTURE)):
+        su = jobs.setup(c, PT, nominal=nominal_result(), plan="bench", job="bench/rerun")
+        text = f.read_text()
+        session.check_levels(su.cell, text, su.corner.vdd, list(su.cell.inputs))
+        by_id, _ = session.parse(text, su.steps, c)
+        setups[c] = su
+        results[c] = {"fingerprint": su.fingerprint, "steps": {str(k): v for k, v in by_id.items()}}
+    return setups, results, bench.point_figures(setups, results)
+
+
+def with_record(results, cell, step_id, **fields):
+    """The results with one record's fields changed (None: the field dropped)."""
+    rec = {k: v for k, v in results[cell]["steps"][str(step_id)].items() if k not in fields or fields[k] is not None}
+    rec.update({k: v for k, v in fields.items() if v is not None})
+    steps = dict(results[cell]["steps"], **{str(step_id): rec})
+    return dict(results, **{cell: dict(results[cell], steps=steps)})
+
+
+def test_real_sdfxtp_1_figures_are_the_plans(real_sdf):
+    """Eight C_nom figures of sdfxtp_1 beside inv_1's: the slow-light points of its pins ran and serve none."""
+    setups, _, figs = real_sdf
+    assert set(figs) == {(c, *k) for c in (INV, SDF) for k in bench.figure_keys(cells.get_cell(c))}
+    assert len([k for k in figs if k[0] == SDF]) == 8
+    assert len([s for s in setups[SDF].steps if s.kind == "table"]) == 8
+
+
+def test_real_sdfxtp_1_c_nom_is_the_mean_over_the_listed_states(real_sdf):
+    """Second path: each C_nom is the mean of |q_sw| / (frac x vdd) over the pin's listed states, from the records."""
+    from yocin import waveform
+    setups, results, figs = real_sdf
+    su = setups[SDF]
+    recs = results[SDF]["steps"]
+    for pin in su.cell.inputs:
+        for e in bench.IN_EDGES:
+            frac = waveform.Edge(e, su.th, VDD).frac
+            cs = [abs(recs[str(s.id)]["q_sw"]) / (frac * VDD) * 1e15 for s in su.steps
+                  if s.block == 1 and s.kind == "nominal" and s.pin == pin and s.edge == e]
+            assert len(cs) == len(cells.measured_states(su.cell, pin))
+            value, note = figs[(SDF, pin, e, "C_nom")]
+            print(f"{pin} {e}: C_nom {value:.4f} fF over {len(cs)} states, {min(cs):.4f} to {max(cs):.4f} fF")
+            assert note == "" and value == near(sum(cs) / len(cs), rel=1e-9)
+            assert 0.5 < value < 10
+
+
+def test_real_sdfxtp_1_c_nom_is_liberty_s_capacitance(real_sdf):
+    """Second simulation: each C_nom equals Liberty's rise/fall_capacitance of the full session's own run (the
+    2 x 2 session fixture of sdfxtp_1) within 1e-5."""
+    from yocin import pincap, waveform
+    _, _, figs = real_sdf
+    b = jobs.basis(SDF, PT)
+    steps = b.steps(nldm_points=2, cap_points=2)
+    by_id, _ = session.parse((DATA / "session_sdfxtp_1_2x2.txt").read_text(), steps, SDF)
+    frac = {e: waveform.Edge(e, b.th, VDD).frac for e in bench.IN_EDGES}
+    caps = pincap.build(b.cell, steps, by_id, frac, VDD)
+    for pin in b.cell.inputs:
+        for e in bench.IN_EDGES:
+            assert figs[(SDF, pin, e, "C_nom")] == (near(caps[pin][e]["liberty"]["mean"] * 1e15, rel=1e-5), "")
+
+
+@pytest.mark.parametrize("factor, fails", [(1.001, True), (0.999, False)])
+@pytest.mark.parametrize("level", [0, 1])
+def test_real_sdfxtp_1_block_1_stored_level(real_sdf, level, factor, fails):
+    """A block-1 step whose Q sits just past RAIL from its stored level before the edge fails, naming pin, edge,
+    state, the level seen and the level stored; just inside, it passes."""
+    from yocin.waveform import RAIL
+    setups, results, _ = real_sdf
+    s = next(s for s in setups[SDF].steps if s.block == 1 and s.kind == "nominal" and s.pin == "CLK"
+             and s.edge == "rise" and s.held["Q"] == level)
+    bad = with_record(results, SDF, s.id, v_pre=factor * RAIL * VDD)
+    if not fails:
+        bench.point_figures(setups, bad)
+        return
+    seen = factor * RAIL * VDD if level == 0 else VDD - factor * RAIL * VDD
+    st = ", ".join(f"{k}={v}" for k, v in s.state.items())
+    with pytest.raises(YocinError, match=re.escape(f"{SDF}/CLK rise, state {st}: Q shows {seen:.3f} V before the "
+                                                   f"edge, but the prologue stored {level}")):
+        bench.point_figures(setups, bad)
+
+
+@pytest.mark.parametrize("factor, fails", [(1.001, True), (0.999, False)])
+@pytest.mark.parametrize("kind, want", [("line", 0), ("line", 1), ("effort", 0), ("effort", 1)])
+def test_real_sdfxtp_1_block_2_stored_level(real_sdf, kind, want, factor, fails):
+    """A line or effort step of CLK -> Q whose q0 lies just past RAIL from its stored level, toward the other rail,
+    fails naming the step; just inside, it passes."""
+    from yocin.waveform import RAIL
+    setups, results, _ = real_sdf
+    s = next(s for s in setups[SDF].steps if s.block == 2 and s.kind == kind and s.held["Q"] == want)
+    q0 = abs(want * VDD - factor * RAIL * VDD)
+    bad = with_record(results, SDF, s.id, q0=q0)
+    if not fails:
+        bench.point_figures(setups, bad)
+        return
+    with pytest.raises(YocinError, match=re.escape(f"{SDF}: {s.where()}: the stored output is at {q0:.3f} V before "
+                                                   f"the edge, but the prologue stored {want}")):
+        bench.point_figures(setups, bad)
+
+
+def test_real_sdfxtp_1_missing_stored_level_fails(real_sdf):
+    """A stored result whose effort step lacks q0 fails, naming the step: never read as a pass."""
+    setups, results, _ = real_sdf
+    s = next(s for s in setups[SDF].steps if s.block == 2 and s.kind == "effort")
+    with pytest.raises(YocinError, match=re.escape(f"{SDF}: {s.where()}: no stored level q0 in the record")):
+        bench.point_figures(setups, with_record(results, SDF, s.id, q0=None))
+
+
+def test_real_sdfxtp_1_against_itself_passes(real_sdf):
+    """The fixture's figures as baseline and rerun: PASS, all eight of sdfxtp_1 compared against the pin's C."""
+    _, _, figs = real_sdf
+    base = {(*k, PT): bench.Row(v, note, "fixture") for k, (v, note) in figs.items()}
+    ds = bench.compare(base, {(*k, PT): x for k, x in figs.items()}, [INV, SDF], [PT], THR)
+    assert bench.verdict(ds) == ["PASS"] and all(d.compared for d in ds)
+    assert len([d for d in ds if d.key[0] == SDF]) == 8
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("factor, flagged", [(1.001, True), (0.999, False)])
+@pytest.mark.parametrize("pin", ["CLK", "SCE"])
+def test_sdfxtp_1_c_nom_just_past_the_threshold_flags(pin, factor, flagged, sign):
+    """The clock's and a quiet pin's C_nom moved 2.002 % or 1.998 % of the pin's C, up and down: flagged past it."""
+    key = (SDF, pin, "fall", "C_nom", PT)
+    base = baseline(cell_names=(INV, SDF))
+    ds = by_key(compare(base, moved(base, {key: sign * factor * THR.cap_pct / 100 * basis(key)}),
+                        cell_names=(INV, SDF)))
+    assert ds[key].basis == near(basis(key)) and ds[key].pct == near(sign * factor * THR.cap_pct)
+    assert [k for k, d in ds.items() if d.flagged] == ([key] if flagged else [])
+
+
+@pytest.mark.parametrize("figure", ["C_sl", "Miller_sl", "g", "g@Q/non_unate"])
+def test_read_baseline_sdfxtp_1_row_other_than_c_nom_fails(tmp_path, figure):
+    """A slow-light, Miller or g row of sdfxtp_1 is no bench figure of it: the reader fails, naming the line."""
+    lines = bench.baseline_text(baseline(cell_names=(INV, SDF)), HEADER).splitlines()
+    assert bench.read_baseline(write(tmp_path, lines)) == baseline(cell_names=(INV, SDF))
+    n = edit((SDF, "SCD", "rise", "C_nom"), figure=figure)(lines)
+    with pytest.raises(YocinError, match=re.escape(f"line {n}: SCD rise {figure} is not a bench figure of {SDF}")):
+        bench.read_baseline(write(tmp_path, lines))

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from yocin import YocinError
-from yocin.cells import (DEFAULT, arc_edges, arcs, before_level, evaluate, get_cell, load_cells,
+from yocin.cells import (DEFAULT, arc_edges, arcs, before_level, prologue_levels, evaluate, get_cell, load_cells,
                          measured_states, output_level, side_states, sensitising_states, three_state,
                          timing_sense)
 
@@ -294,11 +294,64 @@ def test_arc_edges_negative_unate():
     assert _edges_by_side(arc) == {(("B", 1),): [("rise", "fall"), ("fall", "rise")]}
 
 
-def test_arc_edges_rising_edge_fails():
-    (arc,) = arcs(get_cell(HD + "sdfxtp_1"))
+def test_arc_edges_rising_edge():
+    cell = get_cell(HD + "sdfxtp_1")
+    (arc,) = arcs(cell)
     assert arc.timing_type == "rising_edge"
-    with pytest.raises(YocinError, match="rising_edge arc CLK->Q"):
-        arc_edges(arc, arc.states[0])
+    got = {tuple(sorted(st.side.items())): arc_edges(arc, st) for st in arc.states}
+    print("sdfxtp_1 CLK->Q edges:", got)
+    # eight data states, each with the stored level opposite to its next state
+    assert len(got) == 8
+    assert got[(("D", 1), ("IQ", 0), ("SCD", 0), ("SCE", 0))] == [("rise", "rise")]
+    assert got[(("D", 1), ("IQ", 1), ("SCD", 0), ("SCE", 1))] == [("rise", "fall")]
+    for st in arc.states:
+        (edge, out_edge), = arc_edges(arc, st)
+        level, off = before_level(cell, "CLK", "Q", st.side, edge)
+        assert (level, off) == (st.side["IQ"], False)
+        assert out_edge == ("rise" if level == 0 else "fall")
+
+
+def test_before_level_stored_output():
+    cell = get_cell(HD + "sdfxtp_1")
+    # without the stored level: the next state of the levels before the edge, which the prologue stores
+    assert before_level(cell, "D", "Q", {"CLK": 1, "SCD": 0, "SCE": 0}, "rise") == (0, False)
+    assert before_level(cell, "D", "Q", {"CLK": 1, "SCD": 0, "SCE": 0}, "fall") == (1, False)
+    assert before_level(cell, "D", "Q", {"CLK": 0, "SCD": 1, "SCE": 1}, "rise") == (1, False)
+    assert before_level(cell, "SCE", "Q", {"CLK": 0, "D": 1, "SCD": 0}, "rise") == (1, False)
+    assert before_level(cell, "SCE", "Q", {"CLK": 0, "D": 1, "SCD": 0}, "fall") == (0, False)
+    # with it: the stored level itself
+    assert before_level(cell, "CLK", "Q", {"D": 1, "SCD": 0, "SCE": 0, "IQ": 0}, "rise") == (0, False)
+
+
+FF_AND = """
+[ff_and]
+inputs = ["CLK", "D", "E"]
+pin_class = { CLK = "clock", D = "quiet", E = "quiet" }
+clock = "CLK"
+ff = { variables = ["IQ", "IQN"], clocked_on = "CLK", next_state = "D&E" }
+outputs.Q = { function = "IQ" }
+quiet_states.D = [{ CLK = 0, E = 1 }]
+quiet_states.E = [{ CLK = 0, D = 1 }]
+quiet_states.CLK = [{ D = 0, E = 0, IQ = 0 }]
+"""
+
+
+def test_prologue_levels(tmp_path):
+    cell = get_cell(HD + "sdfxtp_1")
+    (arc,) = arcs(cell)
+    by_side = {tuple(sorted(st.side.items())): st for st in arc.states}
+    # SCE low: D selects, so D flips; SCE high: SCD selects, D flipped alone stores nothing new, SCD flips
+    st = by_side[(("D", 1), ("IQ", 0), ("SCD", 0), ("SCE", 0))]
+    assert prologue_levels(cell, st) == {"D": 0, "SCD": 0, "SCE": 0}
+    st = by_side[(("D", 0), ("IQ", 0), ("SCD", 1), ("SCE", 1))]
+    assert prologue_levels(cell, st) == {"D": 0, "SCD": 0, "SCE": 1}
+    # a next state that no single flip reaches fails, naming the cell and the state
+    ff = load_cells(_written(tmp_path, FF_AND))["ff_and"]
+    (arc,) = arcs(ff)
+    stuck = [st for st in arc.states if st.side == {"D": 0, "E": 0, "IQ": 1}]
+    assert stuck
+    with pytest.raises(YocinError, match=r"ff_and: no data input flipped alone stores IQ = 1"):
+        prologue_levels(ff, stuck[0])
 
 
 def test_inverted_enable(tmp_path):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from yocin import ROOT, YocinError, capmodel, cells, chainreport, liberty, sta
+from yocin import ROOT, YocinError, capmodel, cells, chainreport, kit, liberty, session, sta
 from yocin import chain as ch
 
 from common import bilinear
@@ -18,7 +18,8 @@ CORNER = "tt_025C_1v80"
 LIBDIR = ROOT / "lib" / CORNER
 A221 = "sky130_fd_sc_hd__a221oi_2"
 MUX = "sky130_fd_sc_hd__mux2i_1"
-NAMES = ["first", "later", "mux_s_negative", "mux_s_positive"]      # the bench's chains, sta/chains/
+NAMES = ["clocked", "first", "later", "mux_s_negative", "mux_s_positive"]      # the bench's chains, sta/chains/
+SDF = "sky130_fd_sc_hd__sdfxtp_1"
 TIED = ["a1_b1h_b2l", "a1_b1l_b2h", "a1_b1l_b2l", "c1_fastest", "c1_slowest",
         "leading_a1_b1h_b2l", "leading_a1_b1l_b2h", "leading_a1_b1l_b2l"]   # sta/tied/, by hand
 UNITS = {"time_s": 1e-9, "cap_f": 1e-12}
@@ -323,10 +324,15 @@ def test_deck_edges_of_a_mux_chain_follow_its_ties(name):
 
 
 def test_deck_runs_one_step_past_its_last_measure():
-    """F7: every `at=` is a tend_* time; tmeas_last is the latest of them and the run stops tmax after it."""
+    """Every `at=` is a window's end, or a clocked window's start before its end; tmeas_last is the latest end and
+    the run stops tmax after it."""
     text = ch.DECK.read_text()
-    assert set(re.findall(r"\bat=\$&(\w+)", text)) == {"tend_rise", "tend_fall"}
+    ends = {"tend_rise", "tend_fall"} | {f"tend_clocked_{e}" for e in ch.EDGES if "Vdata_" in text}
+    starts = {f"t0_clocked_{e}" for e in ch.EDGES if "Vdata_" in text}
+    assert set(re.findall(r"\bat=\$&(\w+)", text)) == ends | starts
     assert "let tmeas_last = tend_fall\nif tend_rise > tmeas_last\n  let tmeas_last = tend_rise\nend" in text
+    for end in ends - {"tend_rise", "tend_fall"}:
+        assert f"if {end} > tmeas_last\n  let tmeas_last = {end}\nend" in text
     assert "let tstop = tmeas_last + tmax" in text
     assert re.findall(r"^tran .*$", text, re.M) == ["tran $&tmax $&tstop 0 $&tmax"]
     assert "$&t1_fall 0 $&tstop 0 ]" in text                                 # the input is defined to the stop
@@ -371,11 +377,12 @@ def fake_figures(chains, load_ff=8.75776, q_scale=1.0):
         for e, t0 in (("rise", 1e-9), ("fall", 5e-9)):
             for k, net in enumerate(c.nets):
                 ne = c.net_edge(net, e)
-                slew = nom.slew_ps(e) * 1e-12 if k == 0 else 20e-12
+                slew = nom.slew_ps(c.input_edge(e)) * 1e-12 if k == 0 else 20e-12
                 mid = t0 + k * 10e-12
                 f[c.figure(net, e, "t1")], f[c.figure(net, e, "t2")] = mid - slew / 2, mid + slew / 2
                 f[c.figure(net, e, "tin")] = f[c.figure(net, e, "tout")] = mid
                 f[c.figure(net, e, "vend")] = 1.8 if ne == "rise" else 0.0
+                f[c.figure(net, e, "vstart")] = 0.0 if ne == "rise" else 1.8
                 for s in c.receivers(net):
                     f[c.charge(s, e)] = (1 if ne == "rise" else -1) * 2e-15 * 0.6 * 1.8 * q_scale
     names = ch.deck_names(chains)
@@ -431,7 +438,7 @@ def test_measured_definitions_and_sign():
     assert m.delay_ps[("u2", "rise")] == pytest.approx(10.0)
     assert m.path_ps["fall"] == pytest.approx(30.0)
     assert m.slew_ps[("u3", "fall")] == pytest.approx(20.0)
-    assert m.load_ff[("n1", "fall")] == pytest.approx(2.0)
+    assert m.load_ff[("n1", "rise")] == pytest.approx(2.0)               # n1 falls as the input rises
     assert m.load_ff[("out", "rise")] == pytest.approx(8.75776)          # the fixed load alone
     bad = dict(figs, q_first_u2_a_rise=-figs["q_first_u2_a_rise"])        # n1 falls under a rising input
     with pytest.raises(YocinError, match="first: .* charge .* into the pin; a falling net draws charge out of it"):
@@ -484,9 +491,10 @@ def test_sta_load_is_the_receiver_range_of_the_net_edge(name):
     v = ch.sta_view(c, sta.parse(capture(name)), UNITS, nom)
     apart = []
     for net in c.nets:
-        for edge in ch.EDGES:
+        for case in ch.EDGES:
+            edge = c.net_edge(net, case)
             for a, idx in (("min", 0), ("max", 1)):
-                got = v.load_ff[(a, net, edge)] / 1e3                           # pF
+                got = v.load_ff[(a, net, case)] / 1e3                           # pF
                 if net == c.output:
                     assert got == pytest.approx(nom.load_ff / 1e3, abs=1e-6)
                     continue
@@ -653,14 +661,15 @@ def test_min_above_max_is_an_error():
 
 
 def _view(c, rise, fall, path=(150.0, 160.0), out=None):
-    """A made-up STA view: every net's min/max load per edge from the ranges given (out: its own bracket, the
-    same on both edges, when given), paths [min, max] in ps."""
+    """A made-up STA view: every net's min/max load per case from the range of the net's edge (out: its own
+    bracket, the same in both cases, when given), paths [min, max] in ps."""
     load = {}
     for net in c.nets:
-        for edge, (lo, hi) in (("rise", rise), ("fall", fall)):
+        for case in ch.EDGES:
+            lo, hi = rise if c.net_edge(net, case) == "rise" else fall
             if net == c.output and out is not None:
                 lo, hi = out
-            load[("min", net, edge)], load[("max", net, edge)] = lo, hi
+            load[("min", net, case)], load[("max", net, case)] = lo, hi
     delay = {(a, s.inst, e): 10.0 for a in ch.ANALYSES for s in c.stages for e in ch.EDGES}
     paths = {("min", e): path[0] for e in ch.EDGES} | {("max", e): path[1] for e in ch.EDGES}
     return ch.StaView(load, delay, dict(delay), paths)
@@ -806,7 +815,7 @@ def test_real_run_receiver_charge_against_the_capacitance_model(real_run):
 def test_real_run_holds_every_chain_and_the_worst(real_run):
     work, result = real_run
     saved = json.loads((work / ch.RESULT_JSON).read_text())
-    assert saved["schema"] == "yocin-chain-2" and [f["chain"] for f in saved["chains"]] == NAMES
+    assert saved["schema"] == "yocin-chain-3" and [f["chain"] for f in saved["chains"]] == NAMES
     for key in ("chain_load_err_ratio", "chain_path_err_ratio"):
         per = {f["chain"]: f["ratios"][key] for f in saved["chains"]}
         assert saved["printed"][key] == max(per.values()) == saved["worst"][key]["ratio"]
@@ -828,7 +837,8 @@ def test_real_run_report_before_and_after(real_run, tmp_path):
     assert removed[f"{A221}.lib"] > 0 and removed["sky130_fd_sc_hd__inv_1.lib"] == 0
     assert f"timing groups removed: {A221}.lib {removed[f'{A221}.lib']}" in text
     assert f"ranges removed: {A221}.lib 10" in text and "## The max-analysis path error in its parts" in text
-    assert text.count("| path, % of ngspice's | rise |") == len(NAMES)
+    rows = [f"| path, % of ngspice's | {c.case_text('rise')} |" for c in ch.load_chains()]
+    assert sum(text.count(row) for row in set(rows)) == len(NAMES)
     bad = dict(result, lib_sha256=dict(result["lib_sha256"], **{f"{A221}.lib": "0" * 64}))
     (tmp_path / "run").mkdir()
     (tmp_path / "run" / ch.RESULT_JSON).write_text(json.dumps(bad))
@@ -853,10 +863,10 @@ def test_real_run_report_fails_before_opensta_reads_a_copy_with_a_range(real_run
 
 
 def test_real_run_ends_one_step_past_its_last_measure(tmp_path):
-    """Runs ngspice twice (~6 s each). Design review F7's chain, a221oi_2 (A1; A2 high, B1, B2, C1 low) -> nand4_1 (C; A, B,
-    D high) -> inv_1 at slew 150 ps on both edges and 10 fF, where the run once stopped at its last measure and
-    failed "out of interval": rendered from a chain file of its own, every figure is read and the run stops at
-    least one maximum step past the last measured time; stopped at the last measure, the run fails as it did."""
+    """Runs ngspice twice (~6 s each). The chain a221oi_2 (A1; A2 high, B1, B2, C1 low) -> nand4_1 (C; A, B, D
+    high) -> inv_1 at slew 150 ps on both edges and 10 fF, where a run that stopped at its last measure failed "out
+    of interval": rendered from a chain file of its own, every figure is read and the run stops at least one
+    maximum step past the last measured time; stopped at the last measure, the run fails as it did."""
     (tmp_path / "f7.v").write_text(
         "module f7 (in, out);\n  input in;\n  output out;\n  wire n1, n2;\n"
         "  sky130_fd_sc_hd__a221oi_2 u1 (.A1(in), .A2(1'b1), .B1(1'b0), .B2(1'b0), .C1(1'b0), .Y(n1));\n"
@@ -874,7 +884,7 @@ def test_real_run_ends_one_step_past_its_last_measure(tmp_path):
     m = ch.measured(c, fig, header)
     ch.check_point(m, nom, 1.8, 25.0, c.name)
     assert m.slew_in_ps["fall"] == pytest.approx(150.0, rel=1e-3)
-    # the same deck stopped at its last measure, the old rule, fails as at review: this chain is the case
+    # stop the same deck at its last measure, the old rule, which fails on this chain
     old = deck.replace("tran $&tmax $&tstop 0 $&tmax", "tran $&tmax $&tmeas_last 0 $&tmax")
     assert old != deck
     ch.run_deck(old, c.cells, CORNER, tmp_path / "old")
@@ -909,7 +919,278 @@ def test_real_run_at_a_corner_the_deck_does_not_hold(tmp_path):
 
 
 def test_a_deck_names_the_folder_of_its_chains():
-    assert ch.fresh_deck().splitlines()[0].startswith("* yocin A3 chains: every chain of sta/chains/,")
+    assert ch.fresh_deck().splitlines()[0] == "* Chain bench: the chains of sta/chains/ at each corner's nominal point"
     tied = ch.fresh_deck(folder=ch.TIED).splitlines()
-    assert tied[0].startswith("* yocin A3 chains: every chain of sta/tied/,") and "sta/tied/*.v" in tied[1]
+    assert tied[0] == "* Chain bench: the chains of sta/tied/ at each corner's nominal point"
+    assert "sta/tied/*.v" in tied[1]
     assert [ln.split()[:2] for ln in tied if ln.startswith("Vin_")] == [[f"Vin_{n}", f"{n}_in"] for n in TIED]
+
+
+# ------------------------------------------------------------------------------------------ clocked chain
+
+# A made-up sdfxtp_1 model for the tests that need no measured one: every value distinct, none a measurement.
+FLOP_SLEWS, FLOP_LOADS = [10e-12, 200e-12, 1.5e-9], [0.5e-15, 100e-15]
+CLK_RANGE = {"rise": (1.6e-15, 2.4e-15), "fall": (1.1e-15, 1.3e-15)}
+
+
+def flop_groups() -> list[dict]:
+    """The rising_edge group, Q's fall twice as slow as its rise."""
+    def table(edge: str) -> dict:
+        m = 1 if edge == "rise" else 2
+        delay = [[m * (300 + 10 * i + j) * 1e-12 for j in range(2)] for i in range(3)]
+        return dict(slews=FLOP_SLEWS, loads=FLOP_LOADS, delay=delay, transition=[[x / 4 for x in r] for r in delay])
+    return [dict(related_pin="CLK", output="Q", timing_sense="non_unate", timing_type="rising_edge", when=None,
+                 tables={e: table(e) for e in ch.EDGES},
+                 states={"rise": {"D": 1, "SCD": 0, "SCE": 0, "IQ": 0}, "fall": {"D": 0, "SCD": 0, "SCE": 0, "IQ": 1}})]
+
+
+def flop_constraints() -> list[dict]:
+    grid = [10e-12, 122.5e-12, 1.5e-9]
+    out = [dict(pin=pin, related_pin="CLK", timing_type=kind, related=grid, constrained=grid,
+                tables={e: [[(50 + 10 * i + j) * 1e-12 * (1 if kind == "setup_rising" else -1) for j in range(3)]
+                            for i in range(3)] for e in ch.EDGES})
+           for pin in ("D", "SCD", "SCE") for kind in ("setup_rising", "hold_rising")]
+    out.append(dict(pin="CLK", related_pin="CLK", timing_type="min_pulse_width", related=grid,
+                    tables={"rise": [200e-12, 210e-12, 230e-12], "fall": [300e-12, 320e-12, 350e-12]}))
+    return out
+
+
+def flop_liberty() -> str:
+    cell = cells.get_cell(SDF)
+    caps = {p: {e: {"liberty": dict(mean=sum(CLK_RANGE[e]) / 2, range=CLK_RANGE[e])} for e in ch.EDGES}
+            for p in cell.inputs}
+    k = kit.load_kit()
+    return liberty.render(cell, kit.corner(CORNER), k.header(), 26.0, k.supplies, caps, flop_groups(), 0.1e-12,
+                          "tests/test_chain.py (made up)", constraints=flop_constraints())
+
+
+def made_up_lib(folder: Path) -> Path:
+    """lib/<corner>'s Liberty files with the made-up sdfxtp_1 beside them (the measured one, if any, replaced)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for p in LIBDIR.glob("*.lib"):
+        if p.name != f"{SDF}.lib":
+            (folder / p.name).write_text(p.read_text())
+    (folder / f"{SDF}.lib").write_text(flop_liberty())
+    return folder
+
+
+def clocked() -> ch.Chain:
+    return ch.load_chain(ch.CHAINS / "clocked.v")
+
+
+CLOCKED_TEXT = (ch.CHAINS / "clocked.v").read_text()
+
+
+def test_clocked_chain_times_both_q_edges_from_clock_rises():
+    c = clocked()
+    u1 = c.stages[0]
+    assert c.clocked and (u1.cell, u1.pin, u1.output, u1.moved) == (SDF, "CLK", "Q", "D")
+    assert dict(u1.ties) == {"D": 1, "SCD": 0, "SCE": 0}
+    assert c.describe() == ("sdfxtp_1 (CLK; D high, SCD low, SCE low; D low for Q falling) -> nand2_1 (A; B high) "
+                            "-> inv_1")
+    assert c.about.startswith(f"Chain clocked: {c.describe()}.")
+    assert [c.input_edge(e) for e in ch.EDGES] == ["rise", "rise"]
+    assert [c.net_edge(n, "rise") for n in c.nets] == ["rise", "rise", "fall", "rise"]
+    assert [c.net_edge(n, "fall") for n in c.nets] == ["rise", "fall", "rise", "fall"]
+    assert [c.case_name(e) for e in ch.EDGES] == ["q_rise", "q_fall"]
+    assert [c.case_text(e) for e in ch.EDGES] == ["rise, Q rise", "rise, Q fall"]
+    assert c.data_levels("rise") == {"D": 1, "SCD": 0, "SCE": 0}
+    assert c.data_levels("fall") == {"D": 0, "SCD": 0, "SCE": 0}
+    # each case's data levels store its Q level at the clock's rise
+    ff = cells.get_cell(SDF).ff
+    assert [cells.evaluate(ff.next_state, c.data_levels(e)) for e in ch.EDGES] == [1, 0]
+    assert not chain("first").clocked and chain("first").case_name("fall") == "in_fall"
+
+
+@pytest.mark.parametrize("old, new, msg", [
+    (".D(1'b1)", ".D(1'b0)", r"the ties \{'D': 0, 'SCD': 0, 'SCE': 0\} store 0 at the clock's rise"),
+    (".CLK(in), .D(1'b1)", ".CLK(1'b0), .D(in)", "takes the chain on D; a flip-flop stage takes it on its clock CLK"),
+    (".SCE(1'b0)", ".SCE(n2)", "SCE is on net n2; side inputs are tied"),
+])
+def test_a_clocked_stage_that_cannot_be_timed_fails_naming_it(old, new, msg):
+    assert old in CLOCKED_TEXT
+    with pytest.raises(YocinError, match=rf"clocked.v: .*{msg}"):
+        ch.parse_verilog(CLOCKED_TEXT.replace(old, new), "sta/chains/clocked.v")
+
+
+def test_a_flop_after_the_first_stage_fails():
+    text = ("module late (in, out);\n  input in;\n  output out;\n  wire n1;\n"
+            "  sky130_fd_sc_hd__inv_1 u1 (.A(in), .Y(n1));\n"
+            f"  {SDF} u2 (.CLK(n1), .D(1'b1), .SCD(1'b0), .SCE(1'b0), .Q(out));\nendmodule\n")
+    with pytest.raises(YocinError, match=r"late.v: instance u2 .*: a flip-flop stage comes first in a chain"):
+        ch.parse_verilog(text, "late.v")
+
+
+def test_scan_ties_move_scd_when_sce_selects_it():
+    """Tied SCE high and SCD high, the scan input stores 1 and is the one flipped for Q's fall: the first data pin
+    in port order whose flip stores 0, D being no longer on the path."""
+    c = ch.parse_verilog(CLOCKED_TEXT.replace(".D(1'b1), .SCD(1'b0), .SCE(1'b0)", ".D(1'b1), .SCD(1'b1), .SCE(1'b1)"),
+                         "clocked.v")
+    assert c.stages[0].moved == "SCD" and c.data_levels("fall") == {"D": 1, "SCD": 0, "SCE": 1}
+
+
+def test_clock_schedule_is_the_session_prologue_twice():
+    """The prologue stores with the fall case's data, and the rise case's clock rise is the fall case's prologue:
+    each window's end is where the clock falls again, and every time rises."""
+    _, header = ch._kit()
+    nom = ch.Nominal(CORNER, "tt", 1.8, 25.0, 114.659, 65.712, 8.75776)
+    got = ch.clock_schedule(nom, header)
+    ramp_rise, ramp_fall = 114.659e-12 / 0.6, 65.712e-12 / 0.6
+    settle = ch.SETTLE_RAMPS * ramp_rise
+    pro = session.prologue_times(ramp_rise, ramp_fall, settle)
+    assert (got["store_rise"], got["store_fall"], got["store_move"], got["t0_clocked_rise"]) == pytest.approx(
+        (pro["rise"], pro["fall"], pro["move"], pro["start"]), rel=1e-12)
+    assert got["release_fall"] == pytest.approx(got["tend_clocked_rise"], rel=1e-12)
+    assert got["tend_clocked_rise"] == pytest.approx(got["t0_clocked_rise"] + ramp_rise + settle, rel=1e-12)
+    assert got["t0_clocked_fall"] - got["release_fall"] == pytest.approx(pro["start"] - pro["fall"], rel=1e-9)
+    order = ["store_rise", "store_fall", "store_move", "t0_clocked_rise", "release_fall", "release_move",
+             "t0_clocked_fall", "tend_clocked_fall"]
+    assert all(got[a] < got[b] for a, b in zip(order, order[1:]))
+
+
+def _clocked_deck(nom=None) -> str:
+    c = clocked()
+    k, header = ch._kit()
+    nom = nom or ch.Nominal(CORNER, "tt", 1.8, 25.0, 114.659, 65.712, 8.75776)
+    first = chain("first")
+    ports = ch.cell_ports(sorted(set(c.cells + first.cells)))
+    return ch.render_deck([c, first], [nom], header, dict(k.supplies), ports)
+
+
+def test_deck_of_a_clocked_chain_pulses_its_clock_and_moves_d():
+    text = _clocked_deck()
+    assert re.search(r"^Vdata_clocked clocked_u1_d 0 pwl", text, re.M)
+    assert re.search(rf"^Xclocked_u1 clocked_u1_clk clocked_u1_d 0 0 0 0 vpwr vpwr clocked_n1 {SDF}$", text, re.M)
+    assert "alter @vdata_clocked[pwl] = [ 0 0 $&store_move 0 $&store_move_end $&vdd $&release_move $&vdd " \
+           "$&release_move_end 0 $&tstop 0 ]" in text
+    assert re.search(r"^alter @vin_clocked\[pwl\] = \[ 0 0 \$&store_rise 0 .* \$&t0_clocked_fall 0 "
+                     r"\$&t1_clocked_fall \$&vdd \$&tstop \$&vdd \]$", text, re.M)
+    assert re.search(r"^foreach c first$", text, re.M) and re.search(r"^foreach c clocked first$", text, re.M)
+    # every measure of the clocked chain sits in its own windows, and the stop covers them
+    for e in ch.EDGES:
+        assert text.count(f"td=$&t0_clocked_{e}") == 14 and text.count(f"at=$&tend_clocked_{e}") == 4
+        assert f"meas tran clocked_n1_{e}_vstart find v(clocked_n1) at=$&t0_clocked_{e}\n" in text
+        assert f"if tend_clocked_{e} > tmeas_last\n  let tmeas_last = tend_clocked_{e}\nend" in text
+    assert "td=$&t0_rise" in text and "clocked_in_fall_t1 when v(clocked_in)=$&vsl_rise rise=1" in text
+    names = ch.deck_names([clocked()])
+    assert all(f"meas tran {n} " in text for n in names if n not in ch.COMMON)
+
+
+def test_deck_without_a_clocked_chain_holds_no_clock_schedule():
+    text = ch.DECK.read_text() if not any(c.clocked for c in ch.load_chains()) else ch.fresh_deck(folder=ch.TIED)
+    assert "store_rise" not in text and "vstart" not in text and "Vdata_" not in text
+
+
+def _clocked_figures(c: ch.Chain, stored: dict | None = None) -> dict:
+    figs = fake_figures([c])
+    for (net, e), v in (stored or {}).items():
+        figs[c.figure(net, e, "vstart")] = v
+    return figs
+
+
+@pytest.mark.parametrize("case, level, bad", [("rise", 0.017, 0.019), ("fall", 1.783, 1.781)])
+def test_a_wrong_stored_state_fails_naming_pin_state_and_levels(case, level, bad):
+    """Q must show the stored level as the clock's ramp starts: within 1 % of vdd passes, just past it fails,
+    naming the pin, the data levels that stored it, and both levels."""
+    c = clocked()
+    _, header = ch._kit()
+    ch.measured(c, _clocked_figures(c, {("n1", case): level}), header)
+    stored = "D=0, SCD=0, SCE=0" if case == "rise" else "D=1, SCD=0, SCE=0"
+    want = "0" if case == "rise" else "1.8"
+    with pytest.raises(YocinError, match=rf"clocked: u1/Q before the clock's rise of case rise, Q {case}: the state "
+                                         rf"stored with {stored} shows {bad:.4g} V, want {want} V"):
+        ch.measured(c, _clocked_figures(c, {("n1", case): bad}), header)
+    with pytest.raises(YocinError, match=r"clocked: n2 before the clock's rise of case .* want"):
+        ch.measured(c, _clocked_figures(c, {("n2", case): 0.9}), header)
+
+
+def test_clocked_chain_measures_both_cases_from_clock_rises():
+    c = clocked()
+    _, header = ch._kit()
+    m = ch.measured(c, fake_figures([c]), header)
+    nom = ch.Nominal(CORNER, "tt", 1.8, 25.0, fake_figures([c])["chain_slew_rise"] * 1e12,
+                     fake_figures([c])["chain_slew_fall"] * 1e12, 8.75776)
+    assert m.input_edges == {"rise": "rise", "fall": "rise"}
+    assert m.slew_in_ps["fall"] == pytest.approx(nom.slew_rise_ps)
+    ch.check_point(m, nom, 1.8, 25.0, c.name)
+    # the fall case's input is a clock rise: its slew at the falling slew fails
+    bad = dict(fake_figures([c]))
+    bad["clocked_in_fall_t2"] = bad["clocked_in_fall_t1"] + nom.slew_fall_ps * 1e-12
+    with pytest.raises(YocinError, match=r"clocked: the input's measured rise slew 65.7.* is not the nominal 114.6"):
+        ch.check_point(ch.measured(c, bad, header), nom, chain=c.name)
+
+
+@pytest.fixture(scope="module")
+def flop_sta(tmp_path_factory):
+    """Runs OpenSTA (under a second) on the clocked chain over the made-up sdfxtp_1 and lib/<corner>'s others."""
+    work = tmp_path_factory.mktemp("flop_sta")
+    lib = made_up_lib(work / "lib")
+    c = clocked()
+    nom = ch.Nominal(CORNER, "tt", 1.8, 25.0, 114.659, 65.712, 8.75776)
+    rep = ch.run_sta(c, lib, nom, UNITS, work / "sta.log")
+    return c, nom, rep, (work / "sta.log").read_text()
+
+
+def test_sta_times_a_clocked_chain_from_the_clock_pin(flop_sta):
+    """The path starts at u1/CLK rising in both cases, Q takes the case's edge, and its delay is the made-up
+    rising_edge table at the port's slew and Q's load; the clock net's load is CLK's rise range."""
+    c, nom, rep, text = flop_sta
+    assert "Startpoint: u1 (rising edge-triggered flip-flop clocked by in)" in text
+    v = ch.sta_view(c, rep, UNITS, nom)
+    for e in ch.EDGES:
+        for a, idx in (("min", 0), ("max", 1)):
+            pts = {p.pin: p for p in rep.paths[(e, a)].points}
+            assert pts["in"].edge == pts["u1/CLK"].edge == "rise" and pts["u1/Q"].edge == e
+            assert v.load_ff[(a, "in", e)] == pytest.approx(CLK_RANGE["rise"][idx] * 1e15, abs=1e-3)
+            (g,) = flop_groups()
+            want = bilinear(FLOP_SLEWS, FLOP_LOADS, g["tables"][e]["delay"], nom.slew_rise_ps * 1e-12,
+                            pts["u1/Q"].cap * 1e-12) * 1e12
+            assert v.delay_ps[(a, "u1", e)] == pytest.approx(want, abs=2e-3), (e, a)
+            assert v.path_ps[(a, e)] == pytest.approx(rep.paths[(e, a)].arrival * 1e3)
+    # the clock arc's report_dcalc prints both Q edges from the one rise
+    assert {x.out_edge for x in rep.arcs[("max", "u1/CLK", "rise")]} == {"rise", "fall"}
+    assert ("max", "u1/CLK", "fall") not in rep.arcs
+
+
+def test_sta_of_a_clocked_path_on_the_wrong_q_edge_fails(flop_sta):
+    c, nom, rep, _ = flop_sta
+    paths = dict(rep.paths)
+    paths[("fall", "max")] = rep.paths[("rise", "max")]
+    with pytest.raises(YocinError, match=r"the max path for input rise, Q fall lacks u1/Q fall with its load"):
+        ch.sta_view(c, replace(rep, paths=paths), UNITS, nom)
+
+
+def test_figures_of_a_clocked_chain_name_their_cases(flop_sta):
+    """Both loads of the clock net are rises, one per case; the printed names carry q_rise and q_fall."""
+    c, nom, rep, _ = flop_sta
+    _, header = ch._kit()
+    figs = fake_figures([c])
+    figs["chain_slew_rise"], figs["chain_slew_fall"] = nom.slew_rise_ps * 1e-12, nom.slew_fall_ps * 1e-12
+    f = ch.figures(c, ch.measured(c, figs, header), ch.sta_view(c, rep, UNITS, nom))
+    assert [(r["net"], r["edge"], r["case"]) for r in f["loads"] if r["net"] == "in"] == [("in", "rise", "rise"),
+                                                                                      ("in", "rise", "fall")]
+    assert [(p["edge"], p["case"]) for p in f["paths"]] == [("rise", "rise"), ("rise", "fall")]
+    for key in ("path_max_err_pct_q_fall", "delay_err_pct_max_u1_q_rise", "load_top_above_pct_in_rise_q_fall",
+                "load_top_above_pct_n1_fall_q_fall", "last_slew_err_pct_min_out_fall"):
+        assert f"chain_clocked_{key}" in f["printed"], key
+    assert not any("_in_fall" in k for k in f["printed"])
+    lines = ch.table_lines(c, f)
+    assert any(line.startswith("  rise, Q fall ") for line in lines)
+
+
+def test_real_run_of_the_clocked_chain_stores_and_times_both_edges(tmp_path):
+    """Runs ngspice (~10 s) on the clocked chain alone: every figure reads, Q shows the stored level before each
+    clock rise, and Q rises and falls after the clock's rises, a few hundred ps later."""
+    c = clocked()
+    k, header = ch._kit()
+    nom = ch.nominal_point(CORNER, ["sky130_fd_sc_hd__inv_1"])
+    deck = ch.render_deck([c], [nom], header, dict(k.supplies), ch.cell_ports(c.cells))
+    ch.run_deck(deck, c.cells, CORNER, tmp_path)
+    fig = ch.read_run_log((tmp_path / "run.log").read_text(), ch.deck_names([c]))
+    m = ch.measured(c, fig, header)
+    ch.check_point(m, nom, 1.8, 25.0, c.name)
+    for e in ch.EDGES:
+        print(f"clock to Q {e}: {m.delay_ps[('u1', e)]:.2f} ps, path {m.path_ps[e]:.2f} ps")
+        assert 50 < m.delay_ps[("u1", e)] < 2000 and m.path_ps[e] > m.delay_ps[("u1", e)]
+        assert fig[f"clocked_n1_{e}_vstart"] == pytest.approx(0.0 if e == "rise" else 1.8, abs=0.018)
+    assert ch.check_stop(fig) == pytest.approx(1.0, rel=1e-3)

@@ -8,6 +8,7 @@ from yocin import ROOT, YocinError, chainreport, liberty, lookup
 from yocin import chain as ch
 
 from common import bilinear, near
+from test_chain import made_up_lib
 
 LIBDIR = ROOT / "lib" / "tt_025C_1v80"
 A221 = "sky130_fd_sc_hd__a221oi_2"
@@ -63,30 +64,31 @@ def _hand(g: lookup.TimingGroup, name: str, slew_ps: float, load_ff: float) -> f
     return bilinear(t.slews, t.loads, t.values, slew_ps * 1e-12, load_ff * 1e-15) * 1e12
 
 
-def made_up(c: ch.Chain, merge_ps: float = MERGE_PS) -> tuple[dict, dict]:
+def made_up(c: ch.Chain, merge_ps: float = MERGE_PS, lib_dir=LIBDIR) -> tuple[dict, dict]:
     """ngspice, OpenSTA without ranges and OpenSTA as written for chain c: ngspice 50 ps a stage and 40 ps of
     slew; OpenSTA the stage's own tables at its carried slew and its load (the scalar, or the range top), its
     max-analysis output slew merge_ps above the table's."""
     after = {"stages": [], "loads": [], "paths": []}
     scalars = {"stages": [], "loads": []}
     for e in ("rise", "fall"):
-        slew_sc = slew_max = NOMINAL[f"slew_{e}_ps"]
+        slew_sc = slew_max = NOMINAL[f"slew_{c.input_edge(e)}_ps"]
         for net in c.nets:
             ne = c.net_edge(net, e)
             inner = net not in (c.input, c.output)
-            after["loads"].append({"net": net, "edge": ne, "c_ff": CHARGE if inner else OUT_LOAD,
+            after["loads"].append({"net": net, "edge": ne, "case": e, "c_ff": CHARGE if inner else OUT_LOAD,
                                    "sta_max_ff": TOP if inner else OUT_LOAD})
-            scalars["loads"].append({"net": net, "edge": ne, "sta_max_ff": SCALAR if inner else OUT_LOAD})
+            scalars["loads"].append({"net": net, "edge": ne, "case": e, "sta_max_ff": SCALAR if inner else OUT_LOAD})
         total_max = 0.0
         for s in c.stages:
-            g, _ = chainreport.stage_group(LIBDIR, s)
+            g, _ = chainreport.stage_group(lib_dir, s)
             out_edge = c.net_edge(s.out_net, e)
             load_sc = SCALAR if s.out_net != c.output else OUT_LOAD
             load_max = TOP if s.out_net != c.output else OUT_LOAD
-            q = {"inst": s.inst, "input_edge": e,
+            q = {"inst": s.inst, "input_edge": c.input_edge(e), "case": e,
                  "sta_max_delay_ps": _hand(g, f"cell_{out_edge}", slew_sc, load_sc),
                  "sta_max_slew_ps": _hand(g, f"{out_edge}_transition", slew_sc, load_sc)}
-            r = {"inst": s.inst, "input_edge": e, "pin_edge": c.net_edge(s.in_net, e), "out_edge": out_edge,
+            r = {"inst": s.inst, "input_edge": c.input_edge(e), "case": e, "pin_edge": c.net_edge(s.in_net, e),
+                 "out_edge": out_edge,
                  "ngspice_delay_ps": 50.0, "ngspice_slew_ps": 40.0,
                  "sta_max_delay_ps": _hand(g, f"cell_{out_edge}", slew_max, load_max),
                  "sta_max_slew_ps": _hand(g, f"{out_edge}_transition", slew_max, load_max) + merge_ps}
@@ -95,7 +97,7 @@ def made_up(c: ch.Chain, merge_ps: float = MERGE_PS) -> tuple[dict, dict]:
             slew_sc, slew_max = q["sta_max_slew_ps"], r["sta_max_slew_ps"]
             total_max += r["sta_max_delay_ps"]
         t = 50.0 * len(c.stages)
-        after["paths"].append({"edge": e, "ngspice_ps": t, "sta_max_ps": total_max,
+        after["paths"].append({"edge": c.input_edge(e), "case": e, "ngspice_ps": t, "sta_max_ps": total_max,
                                "max_err_pct": (total_max - t) / t * 100})
     return after, scalars
 
@@ -108,8 +110,8 @@ def test_split_parts_are_the_hand_lookups_and_add_up():
     for e in ("rise", "fall"):
         slew_ng, slew_sc = NOMINAL[f"slew_{e}_ps"], NOMINAL[f"slew_{e}_ps"]
         for s in c.stages:
-            (r,) = [x for x in rows if x["inst"] == s.inst and x["input_edge"] == e]
-            (q,) = [x for x in scalars["stages"] if x["inst"] == s.inst and x["input_edge"] == e]
+            (r,) = [x for x in rows if x["inst"] == s.inst and x["case"] == e]
+            (q,) = [x for x in scalars["stages"] if x["inst"] == s.inst and x["case"] == e]
             g, _ = chainreport.stage_group(LIBDIR, s)
             charge = CHARGE if s.out_net != c.output else OUT_LOAD
             own = _hand(g, f"cell_{r['out_edge']}", slew_ng, charge)
@@ -134,6 +136,23 @@ def test_split_of_an_untied_chain_takes_default_groups():
     assert {r["group"] for r in rows} == {"default"}
 
 
+def test_split_of_a_clocked_chain_takes_the_rising_edge_group(tmp_path):
+    """On the made-up sdfxtp_1: the clock stage is looked up in its rising_edge group at the clock's rising slew in
+    both cases, Q's fall from the fall table, and the parts add up."""
+    lib = made_up_lib(tmp_path / "lib")
+    c = ch.load_chain(ch.CHAINS / "clocked.v")
+    after, scalars = made_up(c, lib_dir=lib)
+    rows = chainreport.split(c, after, scalars, NOMINAL, lib)
+    g, label = chainreport.stage_group(lib, c.stages[0])
+    assert label == "rising_edge" and g.timing_type == "rising_edge" and g.related_pin == "CLK"
+    for e in ("rise", "fall"):
+        (r,) = [x for x in rows if x["inst"] == "u1" and x["case"] == e]
+        assert (r["group"], r["input_edge"], r["out_edge"]) == ("rising_edge", "rise", e)
+        assert r["own_ps"] == near(_hand(g, f"cell_{e}", NOMINAL["slew_rise_ps"], CHARGE) - 50.0, rel=1e-9)
+    for p in chainreport.path_split(rows, after):
+        assert p["own_pct"] + p["slew_pct"] + p["load_pct"] + p["tops_pct"] == near(p["max_err_pct"], rel=1e-9)
+
+
 def test_a_lookup_off_the_grid_fails_naming_chain_stage_and_value():
     c = ch.load_chain(ch.TIED / "leading_a1_b1l_b2h.v")
     after, scalars = made_up(c)
@@ -155,7 +174,7 @@ def test_a_scalar_run_the_lookup_does_not_give_again_fails(delta):
 
     def moved(by: float) -> dict:
         return dict(scalars, stages=[dict(q, sta_max_delay_ps=q["sta_max_delay_ps"] + by)
-                                     if (q["inst"], q["input_edge"]) == ("u2", "fall") else q
+                                     if (q["inst"], q["case"]) == ("u2", "fall") else q
                                      for q in scalars["stages"]])
 
     with pytest.raises(YocinError, match=r"stage u2 \(nand4_1 C\), input fall: the default group at OpenSTA's slew"):
@@ -168,5 +187,5 @@ def test_a_path_whose_stages_do_not_add_up_fails():
     after, scalars = made_up(c)
     rows = chainreport.split(c, after, scalars, NOMINAL, LIBDIR)
     after["paths"] = [dict(p, sta_max_ps=p["sta_max_ps"] + 0.05) for p in after["paths"]]
-    with pytest.raises(YocinError, match="input rise: the stages' errors add up to"):
+    with pytest.raises(YocinError, match="case rise: the stages' errors add up to"):
         chainreport.path_split(rows, after)

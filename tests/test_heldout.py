@@ -45,6 +45,15 @@ def two_outputs(z_state: dict | None = None, y_state: dict | None = None, switch
     return d
 
 
+def make_quiet(d: dict, pin: str = "B") -> dict:
+    """The fixture with a pin made quiet: no Miller, no output following it, measured in its table's state."""
+    d["pins"][pin]["class"] = "quiet"
+    for e in d["pins"][pin]["edges"].values():
+        e.update(miller=capmodel.MILLER_NA, switching_outputs=[], largest_by_output={},
+                 nominal_states=[dict(state=e["state"], sensitising=True, c_switching=2.0, miller=capmodel.MILLER_NA)])
+    return d
+
+
 def save(tmp_path, data, name="m") -> Path:
     path = tmp_path / f"{name}.cap.json"
     capmodel.save(path, data)
@@ -201,10 +210,7 @@ def test_on_grid_line_margin():
 
 
 def test_quiet_pin_has_no_miller_and_no_slow_light_point():
-    model = nand2()
-    model["pins"]["B"]["class"] = "quiet"
-    for e in model["pins"]["B"]["edges"].values():
-        e["miller"] = capmodel.MILLER_NA
+    model = make_quiet(nand2())
     points = h.plan_points(model, 1)
     assert not [p for p in points if p.pin == "B" and p.kind == "slow-light"]
     assert set(h.model_figures(model, "B", "rise", 100, 5)) == {"C"}
@@ -273,15 +279,11 @@ def test_garbled_outputs_fail(tmp_path, garble, says):
 
 
 def test_quiet_pin_switches_no_output(tmp_path):
-    d = nand2()
-    d["pins"]["B"]["class"] = "quiet"
-    for e in d["pins"]["B"]["edges"].values():
-        e["miller"] = capmodel.MILLER_NA
+    d = make_quiet(nand2())
+    h.load_model(save(tmp_path, d), NAND2_CELL)
+    d["pins"]["B"]["edges"]["rise"]["switching_outputs"] = ["Y"]
     with pytest.raises(YocinError, match=r"B rise switching_outputs \['Y'\] is not empty, as no output follows"):
         h.load_model(save(tmp_path, d), NAND2_CELL)
-    for e in d["pins"]["B"]["edges"].values():
-        e.update(switching_outputs=[], largest_by_output={})
-    h.load_model(save(tmp_path, d), NAND2_CELL)
 
 
 def test_model_of_another_corner_fails(tmp_path):
@@ -455,12 +457,10 @@ def test_deck_of_a_model_loaded_otherwise_fails():
 @pytest.mark.parametrize("miller, ok", [(capmodel.MILLER_NA, True), ("table", False)])
 def test_quiet_pin_model_holds_no_miller_table(tmp_path, miller, ok):
     """A quiet pin's Miller is written as not applicable; a table there is a model from another method."""
-    model = nand2()
-    model["pins"]["B"]["class"] = "quiet"
-    model["pins"]["B"]["edges"]["fall"]["switching_outputs"] = []
-    model["pins"]["B"]["edges"]["rise"]["switching_outputs"] = []
-    for e in model["pins"]["B"]["edges"].values():
-        e["miller"] = capmodel.MILLER_NA if miller == capmodel.MILLER_NA else e["miller"]
+    model = make_quiet(nand2())
+    if miller != capmodel.MILLER_NA:
+        for edge, e in model["pins"]["B"]["edges"].items():
+            e["miller"] = nand2()["pins"]["B"]["edges"][edge]["miller"]
     path = tmp_path / "model.cap.json"
     path.write_text(json.dumps(model))
     if ok:

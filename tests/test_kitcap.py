@@ -3,8 +3,8 @@
 import pytest
 
 from yocin import YocinError
-from yocin.kitcap import KITCAP_MEDIAN_PCT, kitcap, main
-from yocin.kitref import pin_caps
+from yocin.kitcap import KITCAP_MEDIAN_PCT, kitcap, main, text_table
+from yocin.kitref import FIGURES, pin_caps
 
 CORNER = "tt_025C_1v80"
 
@@ -112,7 +112,7 @@ def test_garbled_pin(tmp_path, old, new):
 
 def test_cell_absent_from_kit(tmp_path):
     lib, kit = setup(tmp_path, {"c": {"A": ("0.001",) * 3}}, {"other": {"A": ("0.001",) * 3}})
-    with pytest.raises(YocinError, match="cell c is not in"):
+    with pytest.raises(YocinError, match=r"cell c of .*c\.lib has no entry in the kit Liberty .*kit\.lib: no kit "):
         kitcap(CORNER, lib, kit_lib=kit)
 
 
@@ -192,3 +192,90 @@ def test_kit_ebufn_4_z_capacitance():
 def pin_caps_three_state(path, cell="tri"):
     from yocin.kitref import Library
     return {p: {f: float(v) for f, v in c.items()} for p, c in Library(path).pin_caps(cell, three_state=True).items()}
+
+
+# ---------------------------------------------------------------------------------------- flip-flop
+
+SDF = "sky130_fd_sc_hd__sdfxtp_1"
+
+
+def flop_lib(caps: dict, unit="pf") -> str:
+    """A Liberty of sdfxtp_1 as yocin writes it: an ff group, a clock pin, data pins with setup and hold groups,
+    Q with its rising_edge group. caps: {pin: (capacitance, rise, fall)} in `unit`."""
+    table = ('        rise_constraint (c3) { index_1 ("0.01, 0.1225, 1.5"); index_2 ("0.01, 0.1225, 1.5"); '
+             'values ("0.1, 0.2, 0.3", "0.1, 0.2, 0.3", "0.1, 0.2, 0.3"); }\n')
+    out = [f'library (x) {{\n  capacitive_load_unit (1.0, "{unit}");\n  cell ("{SDF}") {{\n    area : 20.0;',
+           '    ff (IQ, IQN) { clocked_on : "CLK"; next_state : "(D&!SCE) | (SCD&SCE)"; }',
+           "    pg_pin (VPWR) { pg_type : primary_power; }"]
+    for pin, (c, r, f) in caps.items():
+        out.append(f"    pin ({pin}) {{\n      direction : input;\n"
+                   + ("      clock : true;\n" if pin == "CLK" else "")
+                   + f"      capacitance : {c};\n      rise_capacitance : {r};\n      fall_capacitance : {f};")
+        if pin == "CLK":
+            out.append('      timing () { related_pin : "CLK"; timing_type : min_pulse_width;\n'
+                       '        rise_constraint (p3) { index_1 ("0.01, 0.1225, 1.5"); values ("0.2, 0.2, 0.3"); } }')
+        else:
+            for kind in ("setup_rising", "hold_rising"):
+                out.append(f'      timing () {{ related_pin : "CLK"; timing_type : {kind};\n{table}      }}')
+        out.append("    }")
+    out.append('    pin (Q) {\n      direction : output;\n      function : "IQ";\n'
+               '      timing () { related_pin : "CLK"; timing_type : rising_edge; timing_sense : non_unate;\n'
+               '        cell_rise (d2) { index_1 ("0.01, 1.5"); index_2 ("0.5, 100"); values ("0.3, 0.9", "0.4, 1.0"); }'
+               "\n      }\n    }\n  }\n}\n")
+    return "\n".join(out)
+
+
+FLOP = {"CLK": ("0.0018", "0.0019", "0.0017"), "D": ("0.0016", "0.0017", "0.0015"),
+        "SCD": ("0.0017", "0.0018", "0.0016"), "SCE": ("0.0035", "0.0036", "0.0034")}
+
+
+def flop_setup(tmp_path, ours: dict, kit: str) -> tuple:
+    folder = tmp_path / "lib" / CORNER
+    folder.mkdir(parents=True)
+    (folder / f"{SDF}.lib").write_text(flop_lib(ours))
+    (tmp_path / "kit.lib").write_text(kit)
+    return tmp_path / "lib", tmp_path / "kit.lib"
+
+
+def test_flip_flop_clock_and_data_pins_compared(tmp_path):
+    """CLK (a clock pin) and the data pins are rows like any input pin; Q, the ff group and the timing groups are
+    not read. Ours 10 % above the kit on every SCE figure, 5 % below on CLK fall, equal elsewhere."""
+    print("kitcap on a made-up sdfxtp_1 pair", flush=True)
+    kit = dict(FLOP)
+    ours = dict(FLOP, SCE=("0.00385", "0.00396", "0.00374"), CLK=("0.0018", "0.0019", "0.001615"))
+    lib, kit_lib = flop_setup(tmp_path, ours, flop_lib(kit))
+    res = kitcap(CORNER, lib, kit_lib=kit_lib)
+    print(text_table(res))
+    assert [(r.pin, r.figure) for r in res.rows] == [(p, f) for p in ("CLK", "D", "SCD", "SCE") for f in FIGURES]
+    errors = {(r.pin, r.figure): float(r.error_pct) for r in res.rows}
+    assert errors[("CLK", "fall_capacitance")] == pytest.approx(-5.0)
+    assert all(errors[("SCE", f)] == pytest.approx(10.0) for f in FIGURES)
+    assert res.cells == [SDF] and res.passed
+
+
+def test_flip_flop_against_the_kit_file(tmp_path):
+    """Our made-up sdfxtp_1 against the kit's own entry: the same four pins, each figure a row with its error."""
+    from yocin.kit import load_kit
+    kit_path = load_kit().liberty(CORNER)
+    lib, _ = flop_setup(tmp_path, FLOP, "")
+    res = kitcap(CORNER, lib, kit_lib=kit_path)
+    assert {r.pin for r in res.rows} == {"CLK", "D", "SCD", "SCE"} and len(res.rows) == 12
+    for r in res.rows:
+        assert r.kit_ff > 0 and r.error_pct == (r.ours_ff - r.kit_ff) / r.kit_ff * 100
+
+
+@pytest.mark.parametrize("kit, says", [
+    (flop_lib(FLOP).replace(SDF, "sky130_fd_sc_hd__sdfxtp_2"), f"cell {SDF} of "),
+    (flop_lib(FLOP).replace("clock : true;\n      capacitance : 0.0018;\n      rise_capacitance : 0.0019;\n"
+                            "      fall_capacitance : 0.0017;",
+                            "clock : true;\n      capacitance : 0.0018;\n      rise_capacitance : 0.0019;"),
+     "the kit's Liberty: "),
+    (flop_lib({p: v for p, v in FLOP.items() if p != "CLK"}), "input pins ['CLK', 'D', 'SCD', 'SCE'] in "),
+])
+def test_flip_flop_missing_kit_entry_fails(tmp_path, kit, says):
+    lib, kit_lib = flop_setup(tmp_path, FLOP, kit)
+    with pytest.raises(YocinError) as e:
+        kitcap(CORNER, lib, kit_lib=kit_lib)
+    print(e.value)
+    assert says in str(e.value)
+    assert "kit.lib" in str(e.value)

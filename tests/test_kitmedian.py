@@ -107,3 +107,46 @@ def test_groups_each_timing_group_its_own_set(tmp_path):
     assert s["inv_1 A-Y"].n == 3 and s["inv_1 A-Y"].med_abs == pytest.approx(10)
     assert s["nand2_1 A-Y@!B"].n == 1 and s["nand2_1 A-Y@!B"].med == pytest.approx(40)
     assert "inv_1 A-Y" not in kitmedian.sets(kitmedian.read(write(tmp_path, ROWS)))
+
+
+def test_constraint_tables_stand_apart_from_the_delay_sets(tmp_path):
+    """sdfxtp_1's CLK->Q delay joins the delay sets; its setup and hold tables do not move them and have sets of
+    their own: constraints pooled, per cell and per timing_type."""
+    flop = [f"{P}sdfxtp_1,CLK-Q,rising_edge,cell_rise,0 0,130,100",                      # +30 %
+            f"{P}sdfxtp_1,D-CLK,setup_rising,rise_constraint,0 0,150,100",              # +50 %
+            f"{P}sdfxtp_1,D-CLK,hold_rising,fall_constraint,0 0,40,100",                # -60 %
+            f"{P}sdfxtp_1,SCE-CLK,setup_rising,fall_constraint,0 0,120,100"]            # +20 %
+    s = kitmedian.sets(kitmedian.read(write(tmp_path, ROWS + flop)))
+    # delays: inv_1 +10, -20, +5; nand2_1 +40; sdfxtp_1 +30: |e| 5, 10, 20, 30, 40 -> 20
+    assert s["pooled"].n == 5 and s["pooled"].med_abs == pytest.approx(20)
+    assert s["sdfxtp_1"].n == 1 and s["sdfxtp_1"].med == pytest.approx(30) and s["sdfxtp_1 default"].n == 1
+    assert "rise_constraint" not in s and "fall_constraint" not in s
+    assert s["constraints"].n == 3 and s["constraints"].med_abs == pytest.approx(50)
+    assert s["sdfxtp_1 constraints"] == s["constraints"]
+    assert s["setup_rising constraints"].n == 2 and s["setup_rising constraints"].med == pytest.approx(35)
+    assert s["hold_rising constraints"].med == pytest.approx(-60)
+    names = list(s)
+    assert names.index("cell_rise") < names.index("constraints")
+
+
+def test_only_constraints_leave_the_delay_sets_empty(tmp_path):
+    s = kitmedian.sets(kitmedian.read(write(tmp_path, [f"{P}sdfxtp_1,D-CLK,setup_rising,rise_constraint,0 0,110,100"])))
+    assert "pooled" not in s and s["constraints"].med == pytest.approx(10)
+
+
+def test_constraint_tables_stand_apart(tmp_path):
+    """Setup, hold and pulse-width rows leave the delay sets and form their own: pooled, each cell's, each
+    timing_type's."""
+    rows = ROWS + [f"{P}sdfxtp_1,D-D,setup_rising,rise_constraint,0 0,130,100",
+                   f"{P}sdfxtp_1,D-D,hold_rising,fall_constraint,0 0,-90,-100",
+                   f"{P}sdfxtp_1,CLK-CLK,min_pulse_width,rise_constraint,0,150,100"]
+    s = kitmedian.sets(kitmedian.read(write(tmp_path, rows)))
+    print({k: (v.n, v.med) for k, v in s.items()})
+    # the delay sets as without them
+    assert s["pooled"].n == 4 and s["pooled"].med_abs == pytest.approx(15) and "sdfxtp_1" not in s
+    # constraints: +30, -10, +50 %
+    assert s["constraints"].n == 3 and s["constraints"].med == pytest.approx(30)
+    assert s["sdfxtp_1 constraints"].n == 3
+    assert s["setup_rising constraints"].med == pytest.approx(30)
+    assert s["hold_rising constraints"].med == pytest.approx(-10)
+    assert s["min_pulse_width constraints"].n == 1

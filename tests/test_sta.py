@@ -174,3 +174,21 @@ def test_real_sta_on_the_first_chain_gives_the_capture(tmp_path):
     text = sta.run_dcalc(**dict(ARGS, arcs=[("u1/A", "u1/Y"), ("u2/A", "u2/Y"), ("u3/A", "u3/Y")]),
                          log=tmp_path / "sta.log")
     assert text == capture("first"), "regenerate it: tests/data/make_sta_capture.py"
+
+
+def test_real_sta_clocks_a_chain_that_starts_at_a_register_clock(tmp_path):
+    """Runs OpenSTA on the clocked chain over a made-up sdfxtp_1: dcalc.tcl puts a clock on the input port, each
+    path starts at its rise with the port and its load first, and the register arc's report parses."""
+    from test_chain import made_up_lib
+
+    lib = made_up_lib(tmp_path / "lib")
+    args = dict(ARGS, lib_dir=lib, verilog=ROOT / "sta" / "chains" / "clocked.v", top="clocked",
+                arcs=[("u1/CLK", "u1/Q"), ("u2/A", "u2/Y"), ("u3/A", "u3/Y")])
+    text = sta.run_dcalc(**args, log=tmp_path / "sta.log")
+    assert "Arc type: Reg Clk to Q" in text
+    rep = sta.parse(text)
+    for (edge, analysis), path in rep.paths.items():
+        pins = [(p.pin, p.edge) for p in path.points]
+        print(f"{edge} {analysis}: {pins}")
+        assert pins[:3] == [("in", "rise"), ("u1/CLK", "rise"), ("u1/Q", edge)] and path.points[0].cap is not None
+    assert len(rep.paths) == 4 and len(rep.arcs[("max", "u1/CLK", "rise")]) == 2

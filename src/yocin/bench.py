@@ -185,9 +185,8 @@ def _planned(cell_name: str) -> tuple[tuple[str, str, str], ...]:
 
 
 def cap_figures(su, res: dict) -> dict[tuple[str, str, str], float]:
-    """C_nom, C_sl and Miller_sl (fF) by (pin, input edge, figure) from a bench job's stored result."""
-    from yocin import jobs, pincap, waveform
-    jobs.check_fingerprint(su, res)
+    """C_nom, C_sl and Miller_sl (fF) by (pin, input edge, figure) from a bench job's checked result."""
+    from yocin import pincap, waveform
     results = {int(k): v for k, v in res["steps"].items()}
     vdd = su.corner.vdd
     frac = {e: waveform.Edge(e, su.th, vdd).frac for e in IN_EDGES}
@@ -199,6 +198,7 @@ def cap_figures(su, res: dict) -> dict[tuple[str, str, str], float]:
             continue
         rec = results[s.id]
         where = f"{su.cell.name}: {s.where()} slew {rec['sl']:.4e} load {rec['ld']:.4e}"
+        pincap.stored_before(su.cell, s, rec, vdd)
         c_sw, _, miller = pincap.step_caps(rec, s.edge, frac[s.edge], vdd, where)
         if s.kind == "nominal":
             nominal.setdefault((s.pin, s.edge), []).append(c_sw)
@@ -216,6 +216,20 @@ def cap_figures(su, res: dict) -> dict[tuple[str, str, str], float]:
 
 def _max_transition(su) -> float:
     return su.header.default_max_transition * su.header.time_scale
+
+
+def stored_levels(su, res: dict) -> None:
+    """Block 2 of a cell with an ff group: the stored output at its prologue's level before each measured edge.
+    The bench takes no figure from a clock arc's sweep, but the C_max line times every block-1 step."""
+    from yocin import timing
+    for s in su.steps:
+        if s.block != 2 or not s.stored:
+            continue
+        rec = res["steps"][str(s.id)]
+        where = f"{su.cell.name}: {s.where()}"
+        if "q0" not in rec:
+            raise YocinError(f"{where}: no stored level q0 in the record")
+        timing.stored_level(rec, s.held[s.output], su.corner.vdd, where)
 
 
 def effort_arcs(su, res: dict, caps: dict[tuple[str, str, str], float]) -> list[dict]:
@@ -259,12 +273,18 @@ def g_figures(arcs_by_cell: dict[str, list[dict]]) -> dict[tuple[str, str, str, 
 
 def point_figures(setups: dict[str, object], results: dict[str, dict]) -> dict[tuple, tuple[float | None, str]]:
     """Every figure of one change set at one point: (cell, pin, edge, figure) -> (value, note)."""
-    from yocin import effort
+    from yocin import effort, jobs
     out: dict = {}
     arcs = {}
     for cell, su in setups.items():
+        # check the job's deck and stored levels
+        jobs.check_fingerprint(su, results[cell])
+        stored_levels(su, results[cell])
+
+        # keep the planned figures, C_nom alone where no output follows the pin
         caps = cap_figures(su, results[cell])
-        out.update({(cell, *k): (v, "") for k, v in caps.items()})
+        planned = set(figure_keys(su.cell))
+        out.update({(cell, *k): (v, "") for k, v in caps.items() if k in planned})
         if g_names(su.cell) or cell == effort.INV:
             arcs[cell] = effort_arcs(su, results[cell], caps)
     if arcs:
@@ -446,7 +466,8 @@ BASELINE_HEADER = [
     "yocin's bench baseline, written by `yocin bench --write-baseline` with the reference numerics (trap, reltol",
     "1e-4) at the rows' PVT points. Do not edit. One row per cell, pin, edge, figure and PVT point.",
     "C_nom, C_sl and Miller_sl are in fF by input edge. g has no unit and goes by output edge (rise, fall, mean).",
-    "A pin with more than one arc has a figure g@<output>/<sense> per arc in place of g.",
+    "A pin with more than one arc has a figure g@<output>/<sense> per arc in place of g. A pin that no output",
+    "follows (quiet, clock) has C_nom alone, the mean over its listed states.",
     "A g that yocin effort does not write is empty, with a note. run is the commit of the run that made the row",
     "(+uncommitted when the tree had changes not committed). yocin's guide defines the figures (Definitions, Bench).",
 ]

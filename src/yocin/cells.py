@@ -429,8 +429,12 @@ def high_impedance(cell: Cell, output: str, values: dict[str, int]) -> bool:
     return o.three_state is not None and bool(evaluate(o.three_state, _full(cell, values)))
 
 
-def _stored(cell: Cell, output: str) -> bool:
+def stored_output(cell: Cell, output: str) -> bool:
+    """True where the output shows the ff group's stored level."""
     return cell.ff is not None and bool(variables(cell.output(output).function) & {cell.ff.iq, cell.ff.iqn})
+
+
+_stored = stored_output
 
 
 def sensitising_states(cell: Cell, pin: str, output: str) -> list[State]:
@@ -510,6 +514,9 @@ def before_level(cell: Cell, pin: str, output: str, side: dict[str, int], edge: 
         raise YocinError(f"edge {edge!r} is not rise or fall")
     before = {**side, pin: 0 if edge == "rise" else 1}
     after = {**side, pin: 1 if edge == "rise" else 0}
+    if _stored(cell, output) and cell.ff.iq not in side:
+        # a stored output shows what the step's prologue stored: the next state of the levels before the edge
+        before[cell.ff.iq] = evaluate(cell.ff.next_state, before)
     if not high_impedance(cell, output, before):
         return output_level(cell, output, before), False
     if not high_impedance(cell, output, after):
@@ -544,6 +551,9 @@ def arc_edges(arc: Arc, state: State) -> list[tuple[str, str]]:
     if arc.timing_type == "combinational":
         sense = state.sense
         return [(e, e if sense == "positive_unate" else ("fall" if e == "rise" else "rise")) for e in EDGES]
+    if arc.timing_type == "rising_edge":
+        # the clock's rise moves the stored output from its level before the edge (low) to the next state (high)
+        return [("rise", "rise" if state.high > state.low else "fall")]
     if arc.timing_type not in ("three_state_enable", "three_state_disable"):
         raise YocinError(f"{arc.timing_type} arc {arc.related_pin}->{arc.output}: no edges modelled")
     driven_at_low = state.high is None       # the output is driven at pin = 0
@@ -553,6 +563,23 @@ def arc_edges(arc: Arc, state: State) -> list[tuple[str, str]]:
         return [(edge, "rise" if level else "fall")]
     edge = "rise" if driven_at_low else "fall"
     return [(edge, "fall" if level else "rise")]
+
+
+def prologue_levels(cell: Cell, state: State) -> dict[str, int]:
+    """The data inputs' levels through the prologue of a rising_edge step: those of the state with the fewest
+    inputs flipped, first in port order, whose next state is the state's stored level, so that the prologue's
+    clock pulse stores it. A state that no single flip reaches fails."""
+    ff = cell.ff
+    iq = state.side[ff.iq]
+    levels = {p: v for p, v in state.side.items() if p in cell.inputs}
+    for pin in cell.inputs:
+        if pin == cell.clock:
+            continue
+        flipped = {**levels, pin: 1 - levels[pin]}
+        if evaluate(ff.next_state, {**flipped, cell.clock: 0}) == iq:
+            return flipped
+    raise YocinError(f"{cell.name}: no data input flipped alone stores {ff.iq} = {iq} before the state "
+                     f"{state.side}")
 
 
 def _three_state_arcs(cell: Cell, pin: str, output: str) -> list[Arc]:

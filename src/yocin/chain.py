@@ -30,7 +30,7 @@ LIB = ROOT / "lib"
 REPORTS = ROOT / "reports"
 GENERATOR = "yocin chain --write-deck"
 RESULT_JSON = "chain.json"
-SCHEMA = "yocin-chain-2"
+SCHEMA = "yocin-chain-3"
 BEFORE = "before"                      # the report's folder in the run folder: the Liberty without `when` groups
 
 EDGES = ("rise", "fall")
@@ -68,6 +68,8 @@ class Stage:
     in_net: str
     out_net: str
     inverting: bool
+    clocked: bool = False     # a flip-flop driven by its clock: its output's edge is the case's, not the pin's
+    moved: str | None = None  # a clocked stage's data input that the deck flips for the output's fall
 
     @property
     def from_pin(self) -> str:
@@ -108,23 +110,50 @@ class Chain:
     def source(self) -> str:
         return _show(self.path) if self.path else "(no file)"
 
+    @property
+    def clocked(self) -> bool:
+        return self.stages[0].clocked
+
+    # A chain is timed in two cases, rise and fall. A combinational chain's case is its input's edge. A clocked
+    # chain's input, the clock, only rises: its case is the edge of the first stage's output, from two clock rises.
+    def input_edge(self, case: str) -> str:
+        return "rise" if self.clocked else case
+
+    def case_name(self, case: str) -> str:
+        """The case in printed figure names: in_rise, or q_rise on a clocked chain."""
+        return f"{self.stages[0].output.lower()}_{case}" if self.clocked else f"in_{case}"
+
+    def case_text(self, case: str) -> str:
+        """The case in the tables' input edge column: rise, or rise, Q fall on a clocked chain."""
+        return f"rise, {self.stages[0].output} {case}" if self.clocked else case
+
+    def data_levels(self, case: str) -> dict[str, int]:
+        """A clocked chain's data inputs before the case's clock rise: the file's ties for the stored output's
+        rise, the moved pin flipped for its fall. The prologue stores with the fall's levels."""
+        s = self.stages[0]
+        levels = dict(s.ties)
+        if case == "fall":
+            levels[s.moved] = 1 - levels[s.moved]
+        return levels
+
     def driver(self, net: str) -> Stage | None:
         return next((s for s in self.stages if s.out_net == net), None)
 
     def receivers(self, net: str) -> list[Stage]:
         return [s for s in self.stages if s.in_net == net]
 
-    def net_edge(self, net: str, in_edge: str) -> str:
-        """The edge of a net when the chain's input has in_edge: each inverting stage flips it."""
-        edge = in_edge
+    def net_edge(self, net: str, case: str) -> str:
+        """The edge of a net in a case: each inverting stage flips it, and a clocked stage's output takes the
+        case's edge."""
+        edge = self.input_edge(case)
         for s in self.stages:
             if s.in_net == net:
                 return edge
-            edge = other(edge) if s.inverting else edge
+            edge = case if s.clocked else other(edge) if s.inverting else edge
             if s.out_net == net:
                 return edge
         if net == self.input:
-            return in_edge
+            return self.input_edge(case)
         raise YocinError(f"chain {self.top}: {net} is not a net of the chain")
 
     # the deck's names, one definition: the template, the run.log reader and the figures use them
@@ -134,24 +163,31 @@ class Chain:
     def pin_node(self, s: Stage) -> str:
         return f"{self.top}_{s.receiver}"
 
-    def figure(self, net: str, edge: str, what: str) -> str:
-        """<chain>_<net>_<input edge>_<t1|t2|tin|tout|vend>"""
-        return f"{self.top}_{net}_{edge}_{what}"
+    def data_node(self, s: Stage) -> str:
+        return f"{self.top}_{s.inst}_{s.moved}".lower()
 
-    def charge(self, s: Stage, edge: str) -> str:
-        """q_<chain>_<inst>_<pin>_<input edge>"""
-        return f"q_{self.top}_{s.receiver}_{edge}"
+    def figure(self, net: str, case: str, what: str) -> str:
+        """<chain>_<net>_<case>_<t1|t2|tin|tout|vend|vstart>"""
+        return f"{self.top}_{net}_{case}_{what}"
+
+    def charge(self, s: Stage, case: str) -> str:
+        """q_<chain>_<inst>_<pin>_<case>"""
+        return f"q_{self.top}_{s.receiver}_{case}"
 
     def ammeter(self, s: Stage) -> str:
         return f"vq_{self.top}_{s.receiver}"
 
     def describe(self) -> str:
-        """inv_1 -> nand2_1 (A; B high) -> inv_1"""
+        """inv_1 -> nand2_1 (A; B high) -> inv_1, or sdfxtp_1 (CLK; D high, SCD low, SCE low; D low for Q
+        falling) -> ..."""
         parts = []
         for s in self.stages:
             name = s.cell.split("__", 1)[-1]
             if s.ties:
                 ties = ", ".join(f"{p} {'high' if v else 'low'}" for p, v in s.ties)
+                if s.clocked:
+                    flipped = "high" if self.data_levels("fall")[s.moved] else "low"
+                    ties += f"; {s.moved} {flipped} for {s.output} falling"
                 name += f" ({s.pin}; {ties})"
             parts.append(name)
         return " -> ".join(parts)
@@ -235,9 +271,13 @@ def parse_verilog(text: str, where: str = "sta/chains/first.v") -> Chain:
                 raise YocinError(f"{where}: {name}.{p} is on net {conns[p]}; side inputs are tied (1'b1, 1'b0)")
             ties.append((p, TIE[conns[p]]))
         side = dict(ties)
-        # take the stage's sense from its ties: a non_unate pin has a sense per state
-        low = cells.output_level(cell, out, {**side, pin: 0})
-        high = cells.output_level(cell, out, {**side, pin: 1})
+        clocked, moved, low, high = cell.ff is not None, None, 0, 1
+        if clocked:
+            moved = _clocked_stage(cell, name, pin, out, side, first=not stages, where=where)
+        else:
+            # take the stage's sense from its ties: a non_unate pin has a sense per state
+            low = cells.output_level(cell, out, {**side, pin: 0})
+            high = cells.output_level(cell, out, {**side, pin: 1})
         if low == high:
             raise YocinError(f"{where}: instance {name} ({cell_name}): output {out} does not follow {pin} with "
                              f"{side}: its ties do not sensitise the path")
@@ -248,13 +288,35 @@ def parse_verilog(text: str, where: str = "sta/chains/first.v") -> Chain:
         if out_net in seen or out_net == inputs[0]:
             raise YocinError(f"{where}: net {out_net} closes a loop")
         seen.add(out_net)
-        stages.append(Stage(name, cell_name, pin, out, tuple(ties), net, out_net, inverting=high < low))
+        stages.append(Stage(name, cell_name, pin, out, tuple(ties), net, out_net, inverting=high < low,
+                            clocked=clocked, moved=moved))
         net = out_net
     if net != outputs[0]:
         raise YocinError(f"{where}: the chain ends on net {net}, not on the output port {outputs[0]}")
     if not stages:
         raise YocinError(f"{where}: no instance")
     return Chain(top, inputs[0], outputs[0], tuple(stages))
+
+
+def _clocked_stage(cell, name: str, pin: str, out: str, side: dict[str, int], first: bool, where: str) -> str:
+    """Check a flip-flop stage and return the data input the deck flips for its output's fall. The stage is the
+    chain's first, driven by its clock, its output shows the stored level, and its ties store a 1 at the clock's
+    rise. The flipped input is the first in port order whose flip stores a 0."""
+    from yocin import cells
+    here = f"{where}: instance {name} ({cell.name})"
+    if pin != cell.clock:
+        raise YocinError(f"{here}: takes the chain on {pin}; a flip-flop stage takes it on its clock {cell.clock}")
+    if not first:
+        raise YocinError(f"{here}: a flip-flop stage comes first in a chain, driven by the chain's input")
+    if cell.output(out).function != cell.ff.iq:
+        raise YocinError(f"{here}: output {out} is {cell.output(out).function}, not the stored {cell.ff.iq}")
+    if cells.evaluate(cell.ff.next_state, {**side, pin: 0}) != 1:
+        raise YocinError(f"{here}: the ties {side} store 0 at the clock's rise; tie the data inputs so that "
+                         f"{out} rises, and the deck flips one of them for its fall")
+    for p in cell.inputs:
+        if p != pin and cells.evaluate(cell.ff.next_state, {**side, p: 1 - side[p], pin: 0}) == 0:
+            return p
+    raise YocinError(f"{here}: no data input flipped alone stores 0 from the ties {side}")
 
 
 def head_comment(text: str) -> str:
@@ -306,7 +368,7 @@ def liberty_files(chains: list[Chain], lib_dir: Path) -> list[Path]:
 
 @dataclass(frozen=True)
 class Nominal:
-    """A corner's nominal point (cap.json "nominal", architecture 5.6), in ps and fF."""
+    """A corner's nominal point (cap.json "nominal"), in ps and fF."""
     corner: str
     process: str
     vdd: float
@@ -363,8 +425,9 @@ def _kit():
 
 
 def _cases(chain: Chain) -> list[dict]:
-    """Per input edge: each net's edge, its slew thresholds in the order the edge meets them, and its figures:
-    t1, t2, vend always; tin where it feeds a stage, tout where a stage drives it; the charge of each receiver."""
+    """Per case: the deck's start and end times of its window, and each net's edge, its slew thresholds in the
+    order the edge meets them, and its figures: t1, t2, vend always; tin where it feeds a stage, tout where a
+    stage drives it; vstart, its level as the window starts, on a clocked chain; the charge of each receiver."""
     cases = []
     for e in EDGES:
         nets = []
@@ -374,11 +437,17 @@ def _cases(chain: Chain) -> list[dict]:
             fig = {x: chain.figure(net, e, x) for x in ("t1", "t2", "vend")}
             fig["tin"] = chain.figure(net, e, "tin") if chain.receivers(net) else None
             fig["tout"] = chain.figure(net, e, "tout") if chain.driver(net) is not None else None
+            fig["vstart"] = chain.figure(net, e, "vstart") if chain.clocked else None
             nets.append({"net": net, "node": chain.node(net), "edge": ne, "first": first, "second": second, **fig,
                          "receivers": [{"q": chain.charge(s, e), "ammeter": chain.ammeter(s)}
                                        for s in chain.receivers(net)]})
-        cases.append({"edge": e, "nets": nets})
+        window = f"clocked_{e}" if chain.clocked else e
+        cases.append({"edge": e, "text": chain.case_text(e), "t0": f"t0_{window}", "tend": f"tend_{window}",
+                      "nets": nets})
     return cases
+
+
+FIGURES = ("t1", "t2", "tin", "tout", "vend", "vstart")
 
 
 def deck_names(chains: list[Chain]) -> list[str]:
@@ -387,12 +456,31 @@ def deck_names(chains: list[Chain]) -> list[str]:
     for chain in chains:
         for case in _cases(chain):
             for n in case["nets"]:
-                names += [n[x] for x in ("t1", "t2", "tin", "tout", "vend") if n[x]]
+                names += [n[x] for x in FIGURES if n[x]]
                 names += [r["q"] for r in n["receivers"]]
     doubled = sorted({n for n in names if names.count(n) > 1})
     if doubled:
         raise YocinError(f"chains print figure {doubled[0]} twice: rename a chain or a net")
     return names
+
+
+def clock_schedule(nominal: Nominal, header) -> dict[str, float]:
+    """The clocked chains' times (s) at a nominal point. The prologue stores a 0 with the fall case's data
+    levels. The rise case's clock rise stores a 1 and acts as the fall case's prologue: the clock falls at the
+    end of the rise window, the data move to the fall case's levels, and the clock rises again. Each window
+    lasts one ramp and the deck's settle time, which is also the prologue's wait."""
+    ramp = {e: nominal.slew_ps(e) * 1e-12 / Edge(e, Thresholds.from_header(header), 1.0).frac for e in EDGES}
+    settle = SETTLE_RAMPS * max(ramp.values())
+    store = session.prologue_times(ramp["rise"], ramp["fall"], settle)
+
+    # shift the same prologue onto the rise case's clock rise
+    shift = store["start"] - store["rise"]
+    out = {"store_rise": store["rise"], "store_fall": store["fall"], "store_move": store["move"],
+           "t0_clocked_rise": store["start"], "release_fall": store["fall"] + shift,
+           "release_move": store["move"] + shift, "t0_clocked_fall": store["start"] + shift}
+    for e in EDGES:
+        out[f"tend_clocked_{e}"] = out[f"t0_clocked_{e}"] + ramp["rise"] + settle
+    return out
 
 
 def render_deck(chains: list[Chain], nominals: list[Nominal], header, supplies: dict[str, str],
@@ -419,6 +507,8 @@ def render_deck(chains: list[Chain], nominals: list[Nominal], header, supplies: 
             for port in ports[s.cell]:
                 if port in supplies:
                     nodes.append(level[supplies[port]])
+                elif port == s.moved:
+                    nodes.append(c.data_node(s))
                 elif port == s.pin:
                     nodes.append(c.pin_node(s))
                 elif port == s.output:
@@ -427,16 +517,23 @@ def render_deck(chains: list[Chain], nominals: list[Nominal], header, supplies: 
                     nodes.append("vpwr" if dict(s.ties)[port] else "0")
                 else:
                     raise YocinError(f"{c.source}: {s.cell}: port {port} is neither a supply, a chain pin nor tied")
-            ties = ", ".join(f"{p} tied {'high' if v else 'low'}" for p, v in s.ties)
+            ties = ", ".join(f"{p} tied {'high' if v else 'low'}" for p, v in s.ties if p != s.moved)
             stages.append({"inst": s.inst, "cell": s.cell, "pin": s.pin, "in_node": c.node(s.in_net),
                            "pin_node": c.pin_node(s), "ammeter": c.ammeter(s), "nodes": nodes, "ties": ties})
         here = [c.node(n) for n in c.nets] + [c.pin_node(s) for s in c.stages]
+        here += [c.data_node(s) for s in c.stages if s.moved]
         clash = (set(here) & nodes_seen) | {n for n in here if here.count(n) > 1}
         if clash:
             raise YocinError(f"deck node {sorted(clash)[0]} belongs to two places; rename a chain or a net")
         nodes_seen |= set(here)
-        rendered.append({"name": c.name, "source": c.source, "description": c.describe(),
-                         "input": c.node(c.input), "output": c.node(c.output), "stages": stages,
+        data = None
+        if c.clocked:
+            s = c.stages[0]
+            data = {"pin": s.moved, "node": c.data_node(s), "source": f"vdata_{c.name}",
+                    "rise": "$&vdd" if c.data_levels("rise")[s.moved] else "0",
+                    "fall": "$&vdd" if c.data_levels("fall")[s.moved] else "0"}
+        rendered.append({"name": c.name, "source": c.source, "description": c.describe(), "clocked": c.clocked,
+                         "data": data, "input": c.node(c.input), "output": c.node(c.output), "stages": stages,
                          "nodes": [c.node(n) for n in c.nets], "cases": _cases(c)})
     # the header's thresholds as shares of vdd (the deck scales them by the run's vdd), and the share of the
     # swing between the slew thresholds: yocin.waveform's definitions
@@ -446,7 +543,9 @@ def render_deck(chains: list[Chain], nominals: list[Nominal], header, supplies: 
     swing = {e: _num(ed[e].frac) for e in EDGES}
     corners = [{"name": n.corner, "vdd": _num(n.vdd), "temp": _num(n.temp),
                 "slew_rise": f"{_num(n.slew_rise_ps)}e-12", "slew_fall": f"{_num(n.slew_fall_ps)}e-12",
-                "load": f"{_num(n.load_ff)}e-15"} for n in nominals]
+                "load": f"{_num(n.load_ff)}e-15",
+                "clock": {k: _num(v) for k, v in clock_schedule(n, header).items()}} for n in nominals]
+    clocked = [c for c in rendered if c["clocked"]]
     sup = ", ".join(f"{p} = {'vdd' if level[r] == 'vpwr' else '0'}" for p, r in supplies.items())
     env = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     # the folders the chains come from, as the deck's head names them (sta/chains for the bench's deck)
@@ -454,7 +553,8 @@ def render_deck(chains: list[Chain], nominals: list[Nominal], header, supplies: 
     return env.from_string(TEMPLATE.read_text()).render(
         generator=GENERATOR, folders=folders, supplies=sup.replace(" = ", " at "), chains=rendered, corners=corners,
         edges=edges, swing=swing, settle=SETTLE_RAMPS, step_per_ramp=session.STEP_PER_RAMP,
-        step_per_stop=session.STEP_PER_STOP)
+        step_per_stop=session.STEP_PER_STOP, combinational=[c for c in rendered if not c["clocked"]],
+        clocked=clocked, schedule=list(corners[0]["clock"]) if corners else [])
 
 
 def cell_ports(cells: list[str]) -> dict[str, list[str]]:
@@ -505,7 +605,7 @@ def read_run_log(text: str, names: list[str], where: str = "run.log") -> dict[st
 
 
 def check_stop(fig: dict[str, float]) -> float:
-    """The transient runs at least one maximum step past its last measured time (design review F7: a `find ... at=`
+    """The transient runs at least one maximum step past its last measured time (a `find ... at=`
     at the run's very end failed "out of interval"): chain_tstop - chain_tmeas_last >= chain_tmax, the three as
     run.log prints them (7 digits, so within their print's rounding). Returns the margin in steps."""
     tmax, tstop, last = fig["chain_tmax"], fig["chain_tstop"], fig["chain_tmeas_last"]
@@ -543,32 +643,54 @@ def pct(sta_value: float, ref: float) -> float:
 
 @dataclass(frozen=True)
 class Measured:
-    """ngspice figures of one chain, in ps, fF and V."""
+    """ngspice figures of one chain, in ps, fF and V, by case (the input's edge, or a clocked chain's output edge)."""
     vdd: float
     temp: float
-    slew_in_ps: dict         # input edge -> measured 20-80 slew of the chain's input
-    delay_ps: dict           # (inst, input edge) -> stage delay
-    slew_ps: dict            # (inst, input edge) -> stage output slew
-    path_ps: dict            # input edge -> path delay
-    load_ff: dict            # (net, net edge) -> receiver charge over swing (+ the fixed load on the output)
+    slew_in_ps: dict         # case -> measured 20-80 slew of the chain's input
+    delay_ps: dict           # (inst, case) -> stage delay
+    slew_ps: dict            # (inst, case) -> stage output slew
+    path_ps: dict            # case -> path delay
+    load_ff: dict            # (net, case) -> receiver charge over swing (+ the fixed load on the output)
     point: dict              # the deck's point: slew_rise_ps, slew_fall_ps, load_ff
+    input_edges: dict        # case -> the input's edge
+
+
+def check_start(chain: Chain, fig: dict[str, float], case: str, vdd: float) -> None:
+    """On a clocked chain, every net at its level before the case's edge as the clock's ramp starts: the stored
+    output shows the state the prologue or the earlier clock rise stored."""
+    first = chain.stages[0]
+    for net in chain.nets:
+        want = 0.0 if chain.net_edge(net, case) == "rise" else vdd
+        seen = fig[chain.figure(net, case, "vstart")]
+        if abs(seen - want) <= SETTLE_TOL * vdd:
+            continue
+        if net == first.out_net:
+            state = ", ".join(f"{p}={v}" for p, v in chain.data_levels(other(case)).items())
+            raise YocinError(f"{chain.name}: {first.inst}/{first.output} before the clock's rise of case "
+                             f"{chain.case_text(case)}: the state stored with {state} shows {seen:.4g} V, "
+                             f"want {want:g} V")
+        raise YocinError(f"{chain.name}: {net} before the clock's rise of case {chain.case_text(case)} is at "
+                         f"{seen:.4g} V, want {want:g} V")
 
 
 def measured(chain: Chain, fig: dict[str, float], header) -> Measured:
     """From the deck's figures of the chain. Delay: tout of the stage's output net - tin of its input net (input
     and output thresholds); slew: t2 - t1 of a net (its slew thresholds, in the order its edge meets them);
     C = Q / ((upper - lower)/100 vdd), Q over [t1, t2] of the receiver's net, the sign checked before any absolute
-    value: charge flows into the pin on a rising net and out of it on a falling one."""
+    value: charge flows into the pin on a rising net and out of it on a falling one. A clocked chain's nets must
+    show the stored state as each case starts."""
     vdd = fig["chain_vdd"]
     if not vdd > 0:
         raise YocinError(f"chain_vdd is {vdd}")
     slew_in, delay, slew, path, load = {}, {}, {}, {}, {}
     for e in EDGES:
         t = lambda net, x: fig[chain.figure(net, e, x)]   # noqa: E731
+        if chain.clocked:
+            check_start(chain, fig, e, vdd)
         window = {}
         for net in chain.nets:
             ne = chain.net_edge(net, e)
-            where = f"{chain.name}: {net} {ne} (input {e})"
+            where = f"{chain.name}: {net} {ne} (input {chain.case_text(e)})"
             t1, t2 = t(net, "t1"), t(net, "t2")
             if not t1 < t2:
                 raise YocinError(f"{where}: reversed window, t1 {t1:.6g} s not before t2 {t2:.6g} s")
@@ -584,13 +706,14 @@ def measured(chain: Chain, fig: dict[str, float], header) -> Measured:
                 q = fig[chain.charge(s, e)]
                 if not (q > 0 if ne == "rise" else q < 0):
                     way = "into" if ne == "rise" else "out of"
-                    raise YocinError(f"{chain.name}: {s.from_pin} on {net} {ne} (input {e}): charge {q * 1e15:+.4g} fC "
+                    raise YocinError(f"{chain.name}: {s.from_pin} on {net} {ne} (input {chain.case_text(e)}): "
+                                     f"charge {q * 1e15:+.4g} fC "
                                      f"into the pin; a {ne.replace('rise', 'rising').replace('fall', 'falling')} net "
                                      f"draws charge {way} it")
                 c += abs(q) / swing * 1e15
             if net == chain.output:
                 c += fig["chain_load"] * 1e15
-            load[(net, ne)] = c
+            load[(net, e)] = c
         slew_in[e] = window[chain.input]
         for s in chain.stages:
             delay[(s.inst, e)] = (t(s.out_net, "tout") - t(s.in_net, "tin")) * 1e12
@@ -598,7 +721,8 @@ def measured(chain: Chain, fig: dict[str, float], header) -> Measured:
         path[e] = (t(chain.output, "tout") - t(chain.input, "tin")) * 1e12
     point = {"slew_rise_ps": fig["chain_slew_rise"] * 1e12, "slew_fall_ps": fig["chain_slew_fall"] * 1e12,
              "load_ff": fig["chain_load"] * 1e15}
-    return Measured(vdd, fig["chain_temp"], slew_in, delay, slew, path, load, point)
+    return Measured(vdd, fig["chain_temp"], slew_in, delay, slew, path, load, point,
+                    {e: chain.input_edge(e) for e in EDGES})
 
 
 def check_point(m: Measured, nominal: Nominal, vdd: float | None = None, temp: float | None = None,
@@ -609,10 +733,10 @@ def check_point(m: Measured, nominal: Nominal, vdd: float | None = None, temp: f
         if abs(m.point[k] / v - 1) > NOMINAL_REL:
             raise YocinError(f"the deck ran at {k} {m.point[k]:.7g}, cap.json's nominal point at {nominal.corner} "
                              f"is {v:.7g}: render benches/chain.sp again ({GENERATOR})")
-    for e in EDGES:
-        if abs(m.slew_in_ps[e] / nominal.slew_ps(e) - 1) > SLEW_MATCH:
-            raise YocinError(f"{chain}: the input's measured {e} slew {m.slew_in_ps[e]:.5g} ps is not the nominal "
-                             f"{nominal.slew_ps(e):.5g} ps")
+    for e, edge in m.input_edges.items():
+        if abs(m.slew_in_ps[e] / nominal.slew_ps(edge) - 1) > SLEW_MATCH:
+            raise YocinError(f"{chain}: the input's measured {edge} slew {m.slew_in_ps[e]:.5g} ps is not the "
+                             f"nominal {nominal.slew_ps(edge):.5g} ps")
     for name, got, want in (("vdd", m.vdd, nominal.vdd), ("temperature", m.temp, nominal.temp),
                             ("vdd", m.vdd, vdd), ("temperature", m.temp, temp)):
         if want is not None and abs(got - want) > 1e-6 * max(1.0, abs(want)):
@@ -622,10 +746,10 @@ def check_point(m: Measured, nominal: Nominal, vdd: float | None = None, temp: f
 @dataclass(frozen=True)
 class StaView:
     """STA's figures per net, stage and path of one chain, in ps and fF."""
-    load_ff: dict            # (analysis, net, net edge)
-    delay_ps: dict           # (analysis, inst, input edge)
-    slew_ps: dict            # (analysis, inst, input edge)
-    path_ps: dict            # (analysis, input edge)
+    load_ff: dict            # (analysis, net, case)
+    delay_ps: dict           # (analysis, inst, case)
+    slew_ps: dict            # (analysis, inst, case)
+    path_ps: dict            # (analysis, case)
 
 
 def sta_view(chain: Chain, rep: StaReport, units: dict, nominal: Nominal) -> StaView:
@@ -638,27 +762,32 @@ def sta_view(chain: Chain, rep: StaReport, units: dict, nominal: Nominal) -> Sta
     both; on a non_unate pin the merge takes in the other sense's groups too. report_dcalc stays for two checks on
     the arc sets whose output edge is the one the stage's ties give. Their total_output_net_capacitance must be
     the path's Cap at the driver, which shows the Cap is the net's whole load. One of them must give the path's
-    delay, which shows the path took a group of the tied sense and not the other sense's of a non_unate pin."""
+    delay, which shows the path took a group of the tied sense and not the other sense's of a non_unate pin.
+    A clocked chain's paths are keyed by its output's edge, each from a rise of the clock port."""
     ps, ff = units["time_s"] / 1e-12, units["cap_f"] / 1e-15
     load, delay, slew, path = {}, {}, {}, {}
     for a in ANALYSES:
         for e in EDGES:
+            edge, case = chain.input_edge(e), chain.case_text(e)
             p = rep.paths.get((e, a))
             if p is None:
-                raise YocinError(f"sta: {chain.name}: no {a}-analysis path for input {e}")
+                raise YocinError(f"sta: {chain.name}: no {a}-analysis path for input {case}")
             pts = {pt.pin: pt for pt in p.points}
             port = pts.get(chain.input)
-            if port is None or port.cap is None or port.edge != e:
-                raise YocinError(f"sta: {chain.name}: the {a} path for input {e} has no {chain.input} point with its load")
-            if abs(port.slew * units["time_s"] - nominal.slew_ps(e) * 1e-12) > STA_AGREE * units["time_s"]:
-                raise YocinError(f"sta: {chain.name}: input slew {port.slew} is not the nominal {nominal.slew_ps(e)} ps")
+            if port is None or port.cap is None or port.edge != edge:
+                raise YocinError(f"sta: {chain.name}: the {a} path for input {case} has no {chain.input} {edge} "
+                                 "point with its load")
+            if abs(port.slew * units["time_s"] - nominal.slew_ps(edge) * 1e-12) > STA_AGREE * units["time_s"]:
+                raise YocinError(f"sta: {chain.name}: input slew {port.slew} is not the nominal "
+                                 f"{nominal.slew_ps(edge)} ps")
             load[(a, chain.input, e)] = port.cap * ff
             for s in chain.stages:
                 ie = chain.net_edge(s.in_net, e)
                 ne = chain.net_edge(s.out_net, e)
                 drv = pts.get(s.to_pin)
                 if drv is None or drv.cap is None or drv.slew is None or drv.edge != ne:
-                    raise YocinError(f"sta: {chain.name}: the {a} path for input {e} lacks {s.to_pin} {ne} with its load")
+                    raise YocinError(f"sta: {chain.name}: the {a} path for input {case} lacks {s.to_pin} {ne} "
+                                     "with its load")
                 printed = rep.arcs.get((a, s.from_pin, ie), ())
                 if any(x.to_pin != s.to_pin for x in printed):
                     raise YocinError(f"sta: {chain.name}: report_dcalc of {s.from_pin} names another output pin")
@@ -669,16 +798,16 @@ def sta_view(chain: Chain, rep: StaReport, units: dict, nominal: Nominal) -> Sta
                     raise YocinError(f"sta: {chain.name}: no {a}-analysis arc {s.from_pin} {ie} -> {s.to_pin} {ne}")
                 for x in arcs:
                     if abs(drv.cap - x.load) > STA_AGREE:
-                        raise YocinError(f"sta: {chain.name}: {a} path for input {e} gives {s.to_pin} load {drv.cap}, "
-                                         f"report_dcalc {x.load}")
+                        raise YocinError(f"sta: {chain.name}: {a} path for input {case} gives {s.to_pin} load "
+                                         f"{drv.cap}, report_dcalc {x.load}")
 
                 # check that the path took a group of the tie's sense
                 if not any(abs(drv.delay - x.delay) <= STA_AGREE for x in arcs):
                     got = ", ".join(f"{x.delay:g}" for x in arcs)
-                    raise YocinError(f"sta: {chain.name}: the {a} path for input {e} gives {s.from_pin} {ie} -> "
+                    raise YocinError(f"sta: {chain.name}: the {a} path for input {case} gives {s.from_pin} {ie} -> "
                                      f"{s.to_pin} {ne} delay {drv.delay:g}, none of report_dcalc's arc sets of that "
                                      f"edge ({got}): the path did not take a timing group of the tied state's sense")
-                load[(a, s.out_net, ne)] = drv.cap * ff
+                load[(a, s.out_net, e)] = drv.cap * ff
                 delay[(a, s.inst, e)] = drv.delay * ps
                 slew[(a, s.inst, e)] = drv.slew * ps
             path[(a, e)] = p.arrival * ps
@@ -690,18 +819,23 @@ def figures(chain: Chain, m: Measured, v: StaView) -> dict:
     name = chain.name
     loads, paths, stages = [], [], []
     for net in chain.nets:
+        # take each net edge's cases: a combinational chain has one, a clocked chain's clock rises in both
         for ne in EDGES:
-            c = m.load_ff[(net, ne)]
-            lo, hi = v.load_ff[("min", net, ne)], v.load_ff[("max", net, ne)]
-            loads.append({"net": net, "edge": ne, "c_ff": c, "sta_min_ff": lo, "sta_max_ff": hi,
-                          "ratio": load_err_ratio(c, lo, hi), "top_above_pct": pct(hi, c)})
+            for e in EDGES:
+                if chain.net_edge(net, e) != ne:
+                    continue
+                c = m.load_ff[(net, e)]
+                lo, hi = v.load_ff[("min", net, e)], v.load_ff[("max", net, e)]
+                loads.append({"net": net, "edge": ne, "case": e, "c_ff": c, "sta_min_ff": lo, "sta_max_ff": hi,
+                              "ratio": load_err_ratio(c, lo, hi), "top_above_pct": pct(hi, c)})
     for e in EDGES:
         t, lo, hi = m.path_ps[e], v.path_ps[("min", e)], v.path_ps[("max", e)]
-        paths.append({"edge": e, "ngspice_ps": t, "sta_min_ps": lo, "sta_max_ps": hi,
+        paths.append({"edge": chain.input_edge(e), "case": e, "ngspice_ps": t, "sta_min_ps": lo, "sta_max_ps": hi,
                       "ratio": path_err_ratio(t, lo, hi), "min_err_pct": pct(lo, t), "max_err_pct": pct(hi, t)})
     for e in EDGES:
         for s in chain.stages:
-            row = {"inst": s.inst, "cell": s.cell, "input_edge": e, "pin_edge": chain.net_edge(s.in_net, e),
+            row = {"inst": s.inst, "cell": s.cell, "input_edge": chain.input_edge(e), "case": e,
+                   "pin_edge": chain.net_edge(s.in_net, e),
                    "out_edge": chain.net_edge(s.out_net, e), "ngspice_delay_ps": m.delay_ps[(s.inst, e)],
                    "ngspice_slew_ps": m.slew_ps[(s.inst, e)]}
             for a in ANALYSES:
@@ -715,19 +849,21 @@ def figures(chain: Chain, m: Measured, v: StaView) -> dict:
     ratios = {"chain_load_err_ratio": worst_load["ratio"], "chain_path_err_ratio": worst_path["ratio"]}
     printed = {}
     for p in paths:
-        printed[f"chain_{name}_path_min_err_pct_in_{p['edge']}"] = p["min_err_pct"]
-        printed[f"chain_{name}_path_max_err_pct_in_{p['edge']}"] = p["max_err_pct"]
+        printed[f"chain_{name}_path_min_err_pct_{chain.case_name(p['case'])}"] = p["min_err_pct"]
+        printed[f"chain_{name}_path_max_err_pct_{chain.case_name(p['case'])}"] = p["max_err_pct"]
     for r in stages:
         for a in ANALYSES:
-            printed[f"chain_{name}_delay_err_pct_{a}_{r['inst']}_in_{r['input_edge']}"] = r[f"{a}_delay_err_pct"]
-            printed[f"chain_{name}_slew_err_pct_{a}_{r['inst']}_in_{r['input_edge']}"] = r[f"{a}_slew_err_pct"]
+            case = chain.case_name(r["case"])
+            printed[f"chain_{name}_delay_err_pct_{a}_{r['inst']}_{case}"] = r[f"{a}_delay_err_pct"]
+            printed[f"chain_{name}_slew_err_pct_{a}_{r['inst']}_{case}"] = r[f"{a}_slew_err_pct"]
     last = chain.stages[-1].inst
     for r in stages:
         if r["inst"] == last:
             for a in ANALYSES:
                 printed[f"chain_{name}_last_slew_err_pct_{a}_{chain.output}_{r['out_edge']}"] = r[f"{a}_slew_err_pct"]
     for r in loads:
-        printed[f"chain_{name}_load_top_above_pct_{r['net']}_{r['edge']}"] = r["top_above_pct"]
+        label = f"{r['net']}_{r['edge']}" + (f"_{chain.case_name(r['case'])}" if chain.clocked else "")
+        printed[f"chain_{name}_load_top_above_pct_{label}"] = r["top_above_pct"]
     return {"chain": name, "description": chain.describe(), "verilog": chain.source, "ratios": ratios,
             "printed": printed, "loads": loads, "paths": paths, "stages": stages,
             "worst_load": worst_load, "worst_path": worst_path}
@@ -769,13 +905,18 @@ def table_lines(chain: Chain, f: dict) -> list[str]:
     """One chain's tables; no line has the form `name = number`, which signoff would read as a figure."""
     out = [f"chain {chain.name}: {chain.describe()} ({chain.source})",
            "net load: receiver charge over swing (+ fixed load) against STA's [min, max] (rise/fall_capacitance_range)",
-           f"  {'net':<5} {'edge':<4} {'charge/swing fF':>15} {'sta min fF':>10} {'sta max fF':>10} {'top above %':>11} {'ratio':>6}"]
+           f"  {'net':<5} {'edge':<4} {'charge/swing fF':>15} {'sta min fF':>10} {'sta max fF':>10} "
+           f"{'top above %':>11} {'ratio':>6}" + ("  input edge" if chain.clocked else "")]
+    case = lambda r: f"  {chain.case_text(r['case'])}" if chain.clocked else ""  # noqa: E731
     out += [f"  {r['net']:<5} {r['edge']:<4} {r['c_ff']:15.4f} {r['sta_min_ff']:10.4f} {r['sta_max_ff']:10.4f} "
-            f"{r['top_above_pct']:11.2f} {r['ratio']:6.3f}" for r in f["loads"]]
+            f"{r['top_above_pct']:11.2f} {r['ratio']:6.3f}{case(r)}" for r in f["loads"]]
+    width = max(len(chain.case_text(e)) for e in EDGES)
     out += [f"path {chain.input} -> {chain.output}, by input edge",
-            f"  {'edge':<4} {'ngspice ps':>10} {'sta min ps':>10} {'sta max ps':>10} {'min err %':>9} {'max err %':>9} {'ratio':>6}"]
-    out += [f"  {r['edge']:<4} {r['ngspice_ps']:10.3f} {r['sta_min_ps']:10.3f} {r['sta_max_ps']:10.3f} "
-            f"{r['min_err_pct']:9.2f} {r['max_err_pct']:9.2f} {r['ratio']:6.3f}" for r in f["paths"]]
+            f"  {'edge':<{width}} {'ngspice ps':>10} {'sta min ps':>10} {'sta max ps':>10} {'min err %':>9} "
+            f"{'max err %':>9} {'ratio':>6}"]
+    out += [f"  {chain.case_text(r['case']):<{width}} {r['ngspice_ps']:10.3f} {r['sta_min_ps']:10.3f} "
+            f"{r['sta_max_ps']:10.3f} {r['min_err_pct']:9.2f} {r['max_err_pct']:9.2f} {r['ratio']:6.3f}"
+            for r in f["paths"]]
     out += ["stages (not gated): delay and output slew, ngspice against STA max and min analysis (path report)",
             f"  {'arc':<22} {'delay ps':>8} {'max %':>7} {'min %':>7} {'slew ps':>8} {'max %':>7} {'min %':>7}"]
     out += [f"  {_arc(chain, r):<22} {r['ngspice_delay_ps']:8.3f} {r['max_delay_err_pct']:7.2f} "
@@ -784,8 +925,8 @@ def table_lines(chain: Chain, f: dict) -> list[str]:
     wl, wp = f["worst_load"], f["worst_path"]
     out.append(f"worst load: {wl['net']} {wl['edge']}: charge/swing {wl['c_ff']:.4f} fF, STA [{wl['sta_min_ff']:.4f}, "
                f"{wl['sta_max_ff']:.4f}] fF")
-    out.append(f"worst path: input {wp['edge']}: ngspice {wp['ngspice_ps']:.3f} ps, STA [{wp['sta_min_ps']:.3f}, "
-               f"{wp['sta_max_ps']:.3f}] ps")
+    out.append(f"worst path: input {chain.case_text(wp['case'])}: ngspice {wp['ngspice_ps']:.3f} ps, "
+               f"STA [{wp['sta_min_ps']:.3f}, {wp['sta_max_ps']:.3f}] ps")
     return out
 
 

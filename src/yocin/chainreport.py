@@ -67,12 +67,18 @@ def study(result: dict, chains: list[Chain], lib_dir: Path, work: Path) -> dict:
 
 
 def stage_group(lib_dir: Path, s: Stage) -> tuple[lookup.TimingGroup, str]:
-    """The timing group whose delay OpenSTA takes for the stage: the `when` group of its tied side inputs where
-    the arc has one, else the arc's default group of the stage's sense (OpenSTA's too, with no `when` that
-    holds). With the group, its label: the `when` or "default"."""
+    """The timing group whose delay OpenSTA takes for the stage: a clocked stage's rising_edge group, else the
+    `when` group of its tied side inputs where the arc has one, else the arc's default group of the stage's sense
+    (OpenSTA's too, with no `when` that holds). With the group, its label: rising_edge, the `when` or
+    "default"."""
     cell = cells.get_cell(s.cell)
     groups = [g for g in lookup.read_groups(Path(lib_dir) / f"{s.cell}.lib", s.cell)
               if s.pin in g.related_pin.split() and g.output == s.output]
+    if s.clocked:
+        clock = [g for g in groups if g.timing_type == "rising_edge"]
+        if len(clock) != 1:
+            raise YocinError(f"{s.cell}: {len(clock)} rising_edge groups of {s.pin}->{s.output}, one is read")
+        return clock[0], "rising_edge"
     when = liberty.when_text(cell, dict(s.ties))
     if s.ties and any(g.when == when for g in groups):
         return lookup.find_group(groups, s.pin, s.output, when), when
@@ -84,7 +90,7 @@ def stage_group(lib_dir: Path, s: Stage) -> tuple[lookup.TimingGroup, str]:
 
 
 def split(chain: Chain, after: dict, scalars: dict, nominal: dict, lib_dir: Path) -> list[dict]:
-    """Each stage's max-analysis delay error, per input edge, in four parts that add up to it (ps):
+    """Each stage's max-analysis delay error, per case, in four parts that add up to it (ps):
     own, the written tables (the stage's group) at the circuit's own input slew and receiver charge against
     ngspice; slew, the same tables at OpenSTA's input slew instead (the scalar run's, which carries the
     previous stage's slew errors and its merged slew); load, OpenSTA's scalar load instead of the charge; tops,
@@ -92,18 +98,19 @@ def split(chain: Chain, after: dict, scalars: dict, nominal: dict, lib_dir: Path
     Besides, merge: OpenSTA's output slew in max analysis against its group's own at the same input slew and
     load. A lookup off the written grid fails, naming chain, stage and value; so does a scalar-run delay that
     the lookup does not give again, which would mean another group than OpenSTA's."""
-    ng = {(r["inst"], r["input_edge"]): r for r in after["stages"]}
-    sc = {(r["inst"], r["input_edge"]): r for r in scalars["stages"]}
-    top = {(r["net"], r["edge"]): r for r in after["loads"]}
-    flat = {(r["net"], r["edge"]): r for r in scalars["loads"]}
+    ng = {(r["inst"], r["case"]): r for r in after["stages"]}
+    sc = {(r["inst"], r["case"]): r for r in scalars["stages"]}
+    top = {(r["net"], r["case"]): r for r in after["loads"]}
+    flat = {(r["net"], r["case"]): r for r in scalars["loads"]}
     rows = []
     for e in EDGES:
-        slew_ng = slew_sc = slew_max = nominal[f"slew_{e}_ps"]
+        slew_ng = slew_sc = slew_max = nominal[f"slew_{chain.input_edge(e)}_ps"]
         for s in chain.stages:
             r, q = ng[(s.inst, e)], sc[(s.inst, e)]
             g, label = stage_group(lib_dir, s)
             out_edge = r["out_edge"]
-            where = f"chain {chain.name} stage {s.inst} ({s.cell.split('__', 1)[-1]} {s.pin}), input {e}"
+            where = (f"chain {chain.name} stage {s.inst} ({s.cell.split('__', 1)[-1]} {s.pin}), "
+                     f"input {chain.case_text(e)}")
 
             # look up delay and slew in ps at a slew in ps and a load in fF
             def delay(slew_ps: float, load_ff: float) -> float:
@@ -112,9 +119,9 @@ def split(chain: Chain, after: dict, scalars: dict, nominal: dict, lib_dir: Path
             def slew(slew_ps: float, load_ff: float) -> float:
                 return g.transition(out_edge, slew_ps * 1e-12, load_ff * 1e-15, where) * 1e12
 
-            charge = top[(s.out_net, out_edge)]["c_ff"]
-            scalar = flat[(s.out_net, out_edge)]["sta_max_ff"]
-            range_top = top[(s.out_net, out_edge)]["sta_max_ff"]
+            charge = top[(s.out_net, e)]["c_ff"]
+            scalar = flat[(s.out_net, e)]["sta_max_ff"]
+            range_top = top[(s.out_net, e)]["sta_max_ff"]
             own, own_slew = delay(slew_ng, charge), slew(slew_ng, charge)
             at_sta_slew = delay(slew_sc, charge)
 
@@ -125,7 +132,8 @@ def split(chain: Chain, after: dict, scalars: dict, nominal: dict, lib_dir: Path
                                  f"{scalar:.4f} fF gives {again:.4f} ps, OpenSTA {q['sta_max_delay_ps']:.4f} ps")
             d_ng = r["ngspice_delay_ps"]
             rows.append(dict(
-                inst=s.inst, cell=s.cell, input_edge=e, pin_edge=r["pin_edge"], out_edge=out_edge, group=label,
+                inst=s.inst, cell=s.cell, input_edge=r["input_edge"], case=e, pin_edge=r["pin_edge"],
+                out_edge=out_edge, group=label,
                 ngspice_delay_ps=d_ng, ngspice_slew_ps=r["ngspice_slew_ps"], ngspice_in_slew_ps=slew_ng,
                 sta_in_slew_ps=slew_sc, charge_ff=charge, scalar_ff=scalar, top_ff=range_top,
                 own_delay_ps=own, own_slew_ps=own_slew, own_delay_err_pct=pct(own, d_ng),
@@ -140,18 +148,18 @@ def split(chain: Chain, after: dict, scalars: dict, nominal: dict, lib_dir: Path
 
 
 def path_split(rows: list[dict], after: dict) -> list[dict]:
-    """Per input edge, the stages' parts summed over the path, in ps and in % of the ngspice path; the parts add
-    up to the max-analysis path error."""
+    """Per case, the stages' parts summed over the path, in ps and in % of the ngspice path; the parts add up to
+    the max-analysis path error."""
     out = []
     for p in after["paths"]:
-        mine = [r for r in rows if r["input_edge"] == p["edge"]]
+        mine = [r for r in rows if r["case"] == p["case"]]
         t = p["ngspice_ps"]
-        row = {"edge": p["edge"], "ngspice_ps": t, "max_err_pct": p["max_err_pct"]}
+        row = {"edge": p["edge"], "case": p["case"], "ngspice_ps": t, "max_err_pct": p["max_err_pct"]}
         for k in ("own", "slew", "load", "tops", "max_err"):
             row[f"{k}_ps"] = sum(r[f"{k}_ps"] for r in mine)
             row[f"{k}_pct"] = row[f"{k}_ps"] / t * 100
         if abs(row["max_err_ps"] - (p["sta_max_ps"] - t)) > PATH_AGREE_PS:
-            raise YocinError(f"input {p['edge']}: the stages' errors add up to {row['max_err_ps']:.4f} ps, the "
+            raise YocinError(f"case {p['case']}: the stages' errors add up to {row['max_err_ps']:.4f} ps, the "
                              f"max-analysis path's is {p['sta_max_ps'] - t:.4f} ps")
         out.append(row)
     return out
@@ -182,7 +190,8 @@ def _stage_table(chain: Chain, cols: list[tuple[str, dict]]) -> list[str]:
     for k, r in enumerate(cols[0][1]["stages"]):
         cells = [_fmt(rows[label][k][f"{a}_{what}_err_pct"]) for what in ("delay", "slew") for a in ANALYSES
                  for label, _ in cols]
-        out.append(f"| {_arc(chain, r)} | {r['input_edge']} | {r['ngspice_delay_ps']:.2f} | {r['ngspice_slew_ps']:.2f} | "
+        out.append(f"| {_arc(chain, r)} | {chain.case_text(r['case'])} | {r['ngspice_delay_ps']:.2f} | "
+                   f"{r['ngspice_slew_ps']:.2f} | "
                    + " | ".join(cells) + " |")
     return out
 
@@ -192,17 +201,21 @@ def _ratio_table(chain: Chain, cols: list[tuple[str, dict]]) -> list[str]:
     for key in ("chain_load_err_ratio", "chain_path_err_ratio"):
         out.append(f"| {key}_{chain.name} | " + " | ".join(f"{f['ratios'][key]:.3f}" for _, f in cols) + " |")
     for k, p in enumerate(cols[0][1]["paths"]):
-        out.append(f"| path ngspice ps, input {p['edge']} | " + " | ".join(f"{f['paths'][k]['ngspice_ps']:.2f}"
-                                                                           for _, f in cols) + " |")
+        case = chain.case_text(p["case"])
+        out.append(f"| path ngspice ps, input {case} | " + " | ".join(f"{f['paths'][k]['ngspice_ps']:.2f}"
+                                                                      for _, f in cols) + " |")
         for a in ANALYSES:
-            out.append(f"| path {a}-analysis ps (error %), input {p['edge']} | "
+            out.append(f"| path {a}-analysis ps (error %), input {case} | "
                        + " | ".join(f"{f['paths'][k][f'sta_{a}_ps']:.2f} ({_fmt(f['paths'][k][f'{a}_err_pct'])})"
                                     for _, f in cols) + " |")
     return out
 
 
 def _non_unate(s: Stage) -> bool:
-    """Whether the stage's path pin is non_unate over all its states, whatever its ties."""
+    """Whether the stage's path pin is non_unate over all its states, whatever its ties. A clocked stage's one
+    rising_edge group serves both output edges, and merges no slew of another group."""
+    if s.clocked:
+        return False
     return cells.timing_sense(cells.get_cell(s.cell), s.pin, s.output) == "non_unate"
 
 
@@ -220,12 +233,12 @@ def _split_table(chain: Chain, rows: list[dict], paths: list[dict]) -> list[str]
            "range tops ps | max-analysis error ps | output slew merge ps |",
            "|---|---|---|---:|---:|---:|---:|---:|---:|---:|"]
     for r in rows:
-        out.append(f"| {_arc(chain, r)} | {r['input_edge']} | {r['group']} | {r['ngspice_delay_ps']:.2f} | "
-                   f"{_fmt(r['own_ps'])} | {_fmt(r['slew_ps'])} | {_fmt(r['load_ps'])} | {_fmt(r['tops_ps'])} | "
-                   f"{_fmt(r['max_err_ps'])} | {_fmt(r['merge_ps'])} |")
+        out.append(f"| {_arc(chain, r)} | {chain.case_text(r['case'])} | {r['group']} | "
+                   f"{r['ngspice_delay_ps']:.2f} | {_fmt(r['own_ps'])} | {_fmt(r['slew_ps'])} | {_fmt(r['load_ps'])} | "
+                   f"{_fmt(r['tops_ps'])} | {_fmt(r['max_err_ps'])} | {_fmt(r['merge_ps'])} |")
     for p in paths:
-        out.append(f"| path, % of ngspice's | {p['edge']} | | {p['ngspice_ps']:.2f} | {_fmt(p['own_pct'])} | "
-                   f"{_fmt(p['slew_pct'])} | {_fmt(p['load_pct'])} | {_fmt(p['tops_pct'])} | "
+        out.append(f"| path, % of ngspice's | {chain.case_text(p['case'])} | | {p['ngspice_ps']:.2f} | "
+                   f"{_fmt(p['own_pct'])} | {_fmt(p['slew_pct'])} | {_fmt(p['load_pct'])} | {_fmt(p['tops_pct'])} | "
                    f"{_fmt(p['max_err_pct'])} | |")
     return out
 
@@ -236,7 +249,8 @@ def _own_table(chain: Chain, rows: list[dict]) -> list[str]:
            "tables' own delay err % | tables' own slew err % | no-ranges max delay err % | no-ranges max slew err % |",
            "|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|"]
     for r in rows:
-        out.append(f"| {_arc(chain, r)} | {r['input_edge']} | {r['group']} | {r['ngspice_in_slew_ps']:.2f} | "
+        out.append(f"| {_arc(chain, r)} | {chain.case_text(r['case'])} | {r['group']} | "
+                   f"{r['ngspice_in_slew_ps']:.2f} | "
                    f"{r['charge_ff']:.4f} | {r['scalar_ff']:.4f} | {r['top_ff']:.4f} | {_fmt(r['own_delay_err_pct'])} | "
                    f"{_fmt(r['own_slew_err_pct'])} | {_fmt(r['scalar_delay_err_pct'])} | "
                    f"{_fmt(r['scalar_slew_err_pct'])} |")
@@ -319,7 +333,7 @@ def report_markdown(result: dict, chains: list[Chain], run_cmd: str, report_cmd:
     paths = {c.name: path_split(splits[c.name], after[c.name]) for c in chains}
     for c in chains:
         for p in paths[c.name]:
-            L.append(f"| {c.name} | {p['edge']} | {p['ngspice_ps']:.2f} | {_fmt(p['max_err_pct'])} | "
+            L.append(f"| {c.name} | {c.case_text(p['case'])} | {p['ngspice_ps']:.2f} | {_fmt(p['max_err_pct'])} | "
                      f"{_fmt(p['own_pct'])} | {_fmt(p['slew_pct'])} | {_fmt(p['load_pct'])} | {_fmt(p['tops_pct'])} |")
     L += ["", "Causes, common to the chains. OpenSTA 3.1.0 loads a net with its receivers' rise_capacitance_range "
           "or fall_capacitance_range, the top in max analysis and the bottom in min, whatever the receivers' side "
@@ -335,8 +349,15 @@ def report_markdown(result: dict, chains: list[Chain], run_cmd: str, report_cmd:
         b, a, n = before[c.name], after[c.name], scalars[c.name]
         if b["loads"] != a["loads"]:
             raise YocinError(f"{c.name}: STA's loads differ before and after; `when` groups carry no pin capacitance")
-        L += [f"## Chain `{c.name}`: {c.describe()}", "", f"{c.about}", "",
-              *_ratio_table(c, [("before", b), ("after", a), ("no ranges", n)]), "",
+        L += [f"## Chain `{c.name}`: {c.describe()}", "", f"{c.about}", ""]
+        if c.clocked:
+            s = c.stages[0]
+            L += [f"The chain's input is {s.inst}'s clock {s.pin}, which only rises, so the chain has no falling "
+                  f"input. Its rows are the two clock rises: `rise, {s.output} rise` and `rise, {s.output} fall`, "
+                  f"the second in the place of a falling input, and its printed figures name them "
+                  f"{c.case_name('rise')} and {c.case_name('fall')}. OpenSTA's path starts at the clock's rise "
+                  f"and goes through {s.output}'s edge.", ""]
+        L += [*_ratio_table(c, [("before", b), ("after", a), ("no ranges", n)]), "",
               "Stage delay and output slew errors, % ((STA - ngspice) / ngspice), before and after:", "",
               *_stage_table(c, [("before", b), ("after", a)]), "",
               "The tables' own errors and OpenSTA's without ranges, % of ngspice's:", "",
@@ -358,10 +379,10 @@ def report_markdown(result: dict, chains: list[Chain], run_cmd: str, report_cmd:
                 L += [f"Slew at `{s.to_pin}` ({s.cell.split('__', 1)[-1]}): the slew OpenSTA merges over the arc's "
                       "groups reaches the next stage's delay, in its input slew part.", ""]
         L += ["Net loads (the same before and after: `when` groups carry no pin capacitance):", "",
-              "| net | edge | charge / swing fF | STA min fF | STA max fF | top above charge % | ratio |",
-              "|---|---|---:|---:|---:|---:|---:|"]
-        L += [f"| {r['net']} | {r['edge']} | {r['c_ff']:.4f} | {r['sta_min_ff']:.4f} | {r['sta_max_ff']:.4f} | "
-              f"{_fmt(r['top_above_pct'])} | {r['ratio']:.3f} |" for r in a["loads"]]
+              "| net | edge | input edge | charge / swing fF | STA min fF | STA max fF | top above charge % | ratio |",
+              "|---|---|---|---:|---:|---:|---:|---:|"]
+        L += [f"| {r['net']} | {r['edge']} | {c.case_text(r['case'])} | {r['c_ff']:.4f} | {r['sta_min_ff']:.4f} | "
+              f"{r['sta_max_ff']:.4f} | {_fmt(r['top_above_pct'])} | {r['ratio']:.3f} |" for r in a["loads"]]
         L.append("")
     if study_f:
         L += ["## Study: the arcs characterised under the FO4 edge shape", "",

@@ -1,5 +1,5 @@
-"""yocin's command line: extract, characterize, liberty, nominal, heldout, kitcap, bench, benchmark, libdiff, effort,
-chain."""
+"""yocin's command line: extract, characterize, liberty, constraint, nominal, heldout, kitcap, bench, benchmark,
+libdiff, effort, chain."""
 
 from __future__ import annotations
 
@@ -57,6 +57,41 @@ def cmd_liberty(args) -> int:
     return 0
 
 
+def cmd_constraint(args) -> int:
+    """The constraint searches of cells with an ff group alone, one job a pin, each result stored for yocin
+    liberty; prints each point's value and its final bracket's width."""
+    import time
+    from yocin import cells as cellmod, constraint, jobs
+    todo = []
+    for c in args.cells or []:
+        names = constraint.pins(cellmod.get_cell(c))
+        if not names:
+            raise YocinError(f"{c} has no ff group, so no constraint search")
+        for pin in args.pins or names:
+            todo.append(jobs.search_setup(c, args.corner, pin))
+    if not todo:
+        raise YocinError("name the cells whose constraints to search (--cells)")
+    t0 = time.time()
+
+    def task(cj) -> jobs.Task:
+        def run() -> list:
+            print(f"{cj.cell.name}/{cj.part}: {cj.search.transients()} transients at most", flush=True)
+            res = jobs.search(cj, args.resume)
+            for p in res["points"]:
+                print(f"{cj.cell.name}/{cj.pin} {p['constraint']} {p['edge']} state {p['state']} ({p['i']},{p['j']}): "
+                      f"{p['value'] * 1e12:.2f} ps, bracket {constraint.resolution(p) * 1e12:.2f} ps, "
+                      f"{p['steps']} steps", flush=True)
+            print(f"{cj.cell.name}/{cj.part}: done at {time.time() - t0:.0f} s, {res['transients']} transients",
+                  flush=True)
+            return []
+        return jobs.Task(f"{cj.cell.name}/{cj.part}", cj.cost, run)
+
+    failed = jobs.run_longest_first([task(cj) for cj in todo], args.jobs)
+    if failed:
+        raise YocinError("; ".join(failed.values()))
+    return 0
+
+
 def cmd_nominal(args) -> int:
     """The corner's nominal job alone, where its result is missing or stale (a make target runs it before
     jobs that start side by side and would each run it)."""
@@ -68,7 +103,8 @@ def cmd_nominal(args) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
-    from yocin import bench, benchmark, chainreport, disablecheck, effort, jobs, heldout, kitcap, kitmedian, libdiff
+    from yocin import bench, benchmark, chainreport, constraintcheck, disablecheck, effort, jobs, heldout, kitcap
+    from yocin import kitmedian, libdiff
     ap = argparse.ArgumentParser(prog="yocin", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("extract", help="Magic C-only extraction of the kit layouts into netlists/")
@@ -96,11 +132,19 @@ def main(argv: list[str] | None = None) -> int:
             p.add_argument("--netlists", default=None, help="netlist folder (default netlists/); studies only")
             p.add_argument("--job", default=None, help="job name in build/runs and build/results (studies)")
         p.set_defaults(func=fn)
+    p = sub.add_parser("constraint", help="the constraint searches of cells with an ff group, stored for yocin liberty")
+    p.add_argument("--corner", default="tt_025C_1v80")
+    p.add_argument("--cells", nargs="*")
+    p.add_argument("--pins", nargs="*", help="the pins to search (default: every data pin and the clock)")
+    p.add_argument("--jobs", type=int, default=2)
+    p.add_argument("--resume", action="store_true", help="take a search's stored result whose fingerprint matches")
+    p.set_defaults(func=cmd_constraint)
     p = sub.add_parser("nominal", help="the corner's nominal job (block 0) where its result is missing or stale")
     p.add_argument("--corner", default="tt_025C_1v80")
     p.set_defaults(func=cmd_nominal)
     heldout.add_parser(sub)
     disablecheck.add_parser(sub)
+    constraintcheck.add_parser(sub)
     kitcap.add_parser(sub)
     bench.add_parser(sub)
     benchmark.add_parser(sub)

@@ -102,7 +102,7 @@ def sweeps(cell, steps, results: dict[int, dict], caps: dict, nominal: dict, vdd
         if s.kind != "effort":
             continue
         rec = results[s.id]
-        out_edge = waveform.output_edge(s.edge, s.sense)
+        out_edge = s.out_edge or waveform.output_edge(s.edge, s.sense)
         h = session.EFFORT_H[s.j]
         where = (f"{cell.name}: {s.pin}->{s.output} input {s.edge} state {s.state} h={h:g} "
                  f"slew {rec['sl']:.4e} load {rec['ld']:.4e}")
@@ -115,6 +115,7 @@ def sweeps(cell, steps, results: dict[int, dict], caps: dict, nominal: dict, vdd
         d, tr = timing.measure(rec, out_edge, vdd, where)
         pts.setdefault((s.pin, s.output, s.sense, s.k), (s.state, {}))[1].setdefault(out_edge, {})[s.j] = \
             (d, tr, rec["sl"])
+    pts = paired(cell, pts)
     out = []
     for (pin, o, sense, k), (state, by_edge) in pts.items():
         where = f"{cell.name}: {pin}->{o} state {state}"
@@ -127,6 +128,36 @@ def sweeps(cell, steps, results: dict[int, dict], caps: dict, nominal: dict, vdd
                          {e: [by_edge[e][j][0] for j in js] for e in EDGES},
                          {e: [by_edge[e][j][1] for j in js] for e in EDGES},
                          {e: [by_edge[e][j][2] for j in js] for e in EDGES}))
+    return out
+
+
+def paired(cell, pts: dict) -> dict:
+    """A non_unate arc's states each time one output edge (a rising_edge arc's stored level decides it): its one
+    sweep takes, for each output edge, the state of the largest slope b of that edge's fit, the slowest; ties keep
+    the first in side-state order. Its state names both."""
+    out, single = {}, {}
+    for key, (state, by_edge) in pts.items():
+        if key[2] == "non_unate" and len(by_edge) == 1:
+            single.setdefault(key[:3], []).append((key[3], state, by_edge))
+        else:
+            out[key] = (state, by_edge)
+    for (pin, o, sense), runs in single.items():
+        both, names = {}, {}
+        for edge in EDGES:
+            best = None
+            for k, state, by_edge in sorted(runs, key=lambda r: r[0]):
+                if edge not in by_edge:
+                    continue
+                js = sorted(by_edge[edge])
+                f = fit([session.EFFORT_H[j] for j in js], [by_edge[edge][j][0] for j in js],
+                        f"{cell.name}: {pin}->{o} state {state} output {edge}")
+                if best is None or f.b > best[0]:
+                    best = (f.b, state, by_edge[edge])
+            if best is None:
+                raise YocinError(f"{cell.name}: {pin}->{o} {sense}: no state times output {edge}")
+            both[edge], names[edge] = best[2], best[1]
+        state = {f"{o} {e}": " ".join(f"{q}={v}" for q, v in names[e].items()) for e in EDGES}
+        out[(pin, o, sense, -1)] = (state, both)
     return out
 
 
@@ -402,7 +433,13 @@ def cell_arcs(cell_name: str, corner: str) -> list[dict]:
 
 def arc_stages(netlist: Path, cell_name: str, a: dict, inputs: list[str], supplies: dict[str, str]) -> tuple:
     """The path of stages() for one arc's input, output and timing_sense; a sense the netlist can't give fails."""
-    path = stages(netlist, cell_name, a["output"], inputs, supplies).get(a["pin"], {}).get(a["sense"])
+    found = stages(netlist, cell_name, a["output"], inputs, supplies).get(a["pin"], {})
+    if a["sense"] == "non_unate":
+        # a non_unate arc (a clock to a stored output) takes the shorter of its senses' paths
+        paths = [p for p in (found.get("negative_unate"), found.get("positive_unate")) if p]
+        path = min(paths, key=len) if paths else None
+    else:
+        path = found.get(a["sense"])
     if path is None:
         raise YocinError(f"{cell_name}: the netlist has no {a['sense']} path of stages from {a['pin']} to "
                          f"{a['output']}")

@@ -16,10 +16,13 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-# The check must stay independent of what it judges: it imports only the model's loader and interpolation
-# (capmodel) and the kit descriptor (kit), never the session or pincap, so a patch to the characterisation
-# cannot move both sides.
-from yocin import ROOT, YocinError, capmodel
+# The check must stay independent of what it judges: it imports the model's loader and interpolation
+# (capmodel), the kit descriptor (kit), the cell descriptions (cells), the rail margin (waveform) and, for a cell
+# with an ff group, the prologue's times, the one convention its transients share with the session. It imports
+# nothing that measures, so a patch to the characterisation cannot move both sides.
+from yocin import ROOT, YocinError, capmodel, cells
+from yocin.session import prologue_times
+from yocin.waveform import RAIL
 
 # What signoff hands a command bench (signoff help spec): the one place these names are read.
 ENV = {"dir": "SIGNOFF_DIR", "header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST",
@@ -35,6 +38,11 @@ MAX_DRAWS = 1000                # redraws allowed for one point before the grid 
 REL_BOUND = 0.05                # A1: 5 % of |direct| ...
 FLOOR_FF = 0.1                  # ... or 0.1 fF, whichever is larger
 SLEW_MATCH = 0.005              # measured t2 - t1 must be the point's slew within 0.5 %
+# The prologue's wait, the clock's high time after its ramp, at a point's load: WAIT_FLOOR + WAIT_PER_FF * load.
+# sdfxtp_1's Q, rising (its slower edge), comes within 1 % of vdd 0.35 ns + 26.7 ps/fF after the capturing
+# clock's mid-swing (0.5 to 300 fF, tt), so the clock falls after Q has settled.
+WAIT_FLOOR = 0.4e-9
+WAIT_PER_FF = 30e-12
 ROLE_LEVEL = {"power": 1, "nwell": 1, "ground": 0, "pwell": 0}   # share of vdd, by the kit's supply role
 
 
@@ -95,7 +103,8 @@ def worst_line(r: Row) -> str:
         return (f"worst: {r.cell}/{r.pin} {r.edge} C of the output itself, driver off in state {r.state}, at slew "
                 f"{r.slew_ps:.4g} ps: model {r.model_ff:.4f} fF -> direct {r.direct_ff:.4f} fF")
     where = f"in state {r.state}" if r.state else "with no side input"
-    return (f"worst: {r.cell}/{r.pin} {r.edge} {r.figure} for {'/'.join(r.outputs) or 'no output'} {where} at slew "
+    serves = f"for {'/'.join(r.outputs)}" if r.outputs else "(no output follows the pin)"
+    return (f"worst: {r.cell}/{r.pin} {r.edge} {r.figure} {serves} {where} at slew "
             f"{r.slew_ps:.4g} ps load {r.load_ff:.4g} fF: model {r.model_ff:.4f} fF -> direct {r.direct_ff:.4f} fF")
 
 
@@ -159,10 +168,13 @@ def load_model(path: Path, cell: str) -> dict:
                         or not all(isinstance(r, list) and len(r) == len(e["load_ff"]) and all(map(_is_number, r))
                                    for r in t)):
                     raise bad(f"{where} {table} is not a {len(e['slew_ps'])} x {len(e['load_ff'])} table of numbers")
-            if not isinstance(e["state"], dict) or pin in e["state"] or any(v not in (0, 1) for v in e["state"].values()):
-                raise bad(f"{where} state {e['state']!r} is not side inputs at 0 or 1")
+            side = sorted(set(data["pins"]) - {pin})
+            if not _is_state(e["state"], side):
+                raise bad(f"{where} state {e['state']!r} is not the side inputs {side} at 0 or 1")
             _check_levels(e["state"], e["outputs_before"], e["state"], outputs, where, bad)
             _check_outputs(p["class"], e, outputs, where, bad)
+            if p["class"] != "switching":
+                _check_listed(p["class"], e, side, where, bad)
     _check_own(data.get("outputs", {}), set(data["pins"]), outputs, bad)
     return data
 
@@ -195,6 +207,33 @@ def _check_own(own: dict, inputs: set, outputs: set, bad) -> None:
                     raise bad(f"{at} c is not a list of {len(e['slew_ps'])} numbers, one a slew: {str(c)[:60]}")
                 if not (_is_number(st["c_nominal"]) and st["c_nominal"] > 0):
                     raise bad(f"{at} c_nominal {st['c_nominal']!r} is not a positive number")
+
+
+def _is_state(state, names: list[str]) -> bool:
+    """True for a dict of exactly the names, each at 0 or 1."""
+    return (isinstance(state, dict) and sorted(state) == sorted(names)
+            and all(v in (0, 1) and not isinstance(v, bool) for v in state.values()))
+
+
+def _check_listed(pin_class: str, e: dict, side: list[str], where: str, bad) -> None:
+    """A quiet or clock pin's nominal states, the states it is measured in: each the side inputs at 0 or 1, once,
+    with a positive C, and the table's state one of them. A clock pin's state names no stored level: the prologue
+    stores the next state of the levels before the edge."""
+    listed = e["nominal_states"]
+    if not listed:
+        raise bad(f"{where}: no nominal state, though a {pin_class} pin is measured in its listed states")
+    seen = []
+    for n, s in enumerate(listed):
+        if not _is_state(s["state"], side):
+            raise bad(f"{where} nominal state {n} {s['state']!r} is not the side inputs {side} at 0 or 1")
+        at = f"{where} nominal state {state_text(s['state'])}"
+        if s["state"] in seen:
+            raise bad(f"{at}: given twice")
+        seen.append(s["state"])
+        if not (_is_number(s["c_switching"]) and s["c_switching"] > 0):
+            raise bad(f"{at} c_switching {s['c_switching']!r} is not a positive number")
+    if e["state"] not in seen:
+        raise bad(f"{where}: the table's state {state_text(e['state'])} is not one of its nominal states")
 
 
 def _is_axis(a) -> bool:
@@ -415,6 +454,18 @@ class Step:
     point: Point
     lower: float          # slew thresholds of the edge, % of vdd
     upper: float
+    held: bool = True     # the deck has X_hold: some pin of the cell has a Miller part
+    stored: tuple = ()    # a cell with an ff group: each output's stored level before the edge, (name, level) pairs
+    start: float = 0.0    # the measured edge's start (s); the window must lie after it
+
+
+@dataclass(frozen=True)
+class Prologue:
+    """How a step of a cell with an ff group stores its state before the measured edge."""
+    times: dict           # rise, fall, move, start (s), session.prologue_times
+    levels: dict          # the data inputs through the operating point and the clock's pulse
+    clock_high: bool      # the clock rises again at `move`, to be high before the edge
+    stored: dict          # each output's level before the edge
 
 
 IDLE_LOAD = "1e-18"      # CL of X_sw in a step on X_own: no load, without a zero capacitor
@@ -436,14 +487,60 @@ def node(prefix: str, port: str) -> str:
     return f"{prefix}_{port.lower()}"
 
 
+def prologue(description: cells.Cell, pt: Point, ramp_rise: float, ramp_fall: float) -> Prologue:
+    """The prologue of a point on a cell with an ff group. The data inputs sit at their levels before the edge
+    from the operating point on, so the clock's pulse stores the next state of those levels and the output
+    holds it through the edge. The wait, the clock's high time, is this check's bound on the output's settle
+    time at the point's load; the inner waits are the session's."""
+    clock = description.clock
+    state = dict(pt.state)
+    before = {**state, pt.pin: 0 if pt.edge == "rise" else 1}
+    stored = {o: cells.before_level(description, pt.pin, o, state, pt.edge)[0] for o in description.outputs}
+    wait = WAIT_FLOOR + WAIT_PER_FF * pt.load_ff
+    return Prologue(prologue_times(ramp_rise, ramp_fall, wait), {p: v for p, v in before.items() if p != clock},
+                    bool(before[clock]), stored)
+
+
+def _pwl(points: list[tuple[float, float]]) -> str:
+    """PWL text of (s, V) pairs."""
+    return " ".join(f"{_ps(t * 1e12)} {_v(v)}" if t else f"0 {_v(v)}" for t, v in points)
+
+
+def _flop_waves(p: Prologue, pin: str, clock: str, inputs: list[str], vdd: float, ramps: dict, edge: list,
+                stop: float) -> dict[str, str]:
+    """Each input's PWL through the prologue and the measured edge; edge is the driven pin's (s, V) pairs from the
+    edge's start on."""
+    t = p.times
+    waves = {}
+    for name in inputs:
+        if name == clock:
+            wave = [(0.0, 0.0), (t["rise"], 0.0), (t["rise"] + ramps["rise"], vdd), (t["fall"], vdd),
+                    (t["fall"] + ramps["fall"], 0.0)]
+            if p.clock_high:
+                wave += [(t["move"], 0.0), (t["move"] + ramps["rise"], vdd)]
+            level = vdd if p.clock_high else 0.0
+        else:
+            # move the data to the step's levels at `move`: in a capacitance step they are the prologue's
+            level = p.levels[name] * vdd
+            wave = [(0.0, level), (t["move"], level), (t["move"] + max(ramps.values()), level)]
+        wave += edge if name == pin else [(stop, level)]
+        waves[name] = _pwl(wave)
+    return waves
+
+
 def render_deck(cell: str, ports: list[str], model: dict, points: list[Point], vdd: float, *, corner: str,
-                process: str, temp: float, seed: int, header: str, netlist: str) -> tuple[str, list[Step]]:
+                process: str, temp: float, seed: int, header: str, netlist: str,
+                description: cells.Cell | None = None) -> tuple[str, list[Step]]:
     """The deck's text and its steps, one transient per point.
 
     Edge: a straight ramp whose slew (time between the slew thresholds) is the point's slew; full swing
     ramp = slew / ((upper - lower)/100), starting at t0 = ramp/10; the run stops at t0 + 1.1 ramp, as Q is
     integrated inside the input's slew window only. Window [t1, t2]: the first and second threshold
     crossings of the driven input (rise: lower then upper; fall: upper then lower).
+
+    A cell with an ff group (description, by default the cells file's) stores its state first: t0 is the
+    prologue's start, the window is searched from t0 on, past the prologue's clock edges, and each output's
+    level at t0 is read to check the stored state. X_hold is left out where no pin has a Miller part.
 
     A cell with three-state outputs has a third instance, X_own, for their own capacitance: the ramp drives
     the output straight from its own source, every input at the point's level, no load. X_sw and X_hold are
@@ -467,13 +564,29 @@ def render_deck(cell: str, ports: list[str], model: dict, points: list[Point], v
     if stray := [o for o in owned if o not in outputs]:
         raise YocinError(f"{cell}: three-state outputs {stray} of the model are not outputs of the netlist")
 
+    # check the pins' classes against the cells file
+    description = description if description is not None else cells.get_cell(cell)
+    for pin in inputs:
+        want = description.pin_class.get(pin)
+        if pins[pin]["class"] != want:
+            raise YocinError(f"{cell}: pin {pin} is {pins[pin]['class']} in the model, {want} in the cells file")
+    flop = description.ff is not None
+    if flop and (owned or set(description.outputs) != set(outputs)):
+        raise YocinError(f"{cell}: a cell with an ff group is modelled with the outputs {sorted(description.outputs)} "
+                         f"of the cells file and no three-state output; the model and netlist have {outputs}"
+                         + (f" and {sorted(owned)} three-state" if owned else ""))
+    held = any(p["class"] == "switching" for p in pins.values())
+    # take the prologue's full ramps from the nominal slews
+    frac = {e: (float(th[f"slew_upper_{e}"]) - float(th[f"slew_lower_{e}"])) / 100 for e in EDGES}
+    ramps = {e: model["nominal"][f"slew_{e}_ps"] * 1e-12 / frac[e] for e in EDGES} if flop else {}
+
     def port_node(prefix: str, port: str) -> str:
         if port in levels:
             return "vpwr" if levels[port] else "0"
         return node(prefix, port)
 
     outs = [{"name": o, "sw": node("sw", o), "hold": node("hold", o), "cap": f"cl_{o.lower()}",
-             "held": f"vh_{o.lower()}"} for o in outputs]
+             "held": f"vh_{o.lower()}", "level": level_key(o)} for o in outputs]
     ins = [{"pin": i, "sw": node("sw", i), "hold": node("hold", i), "src_sw": f"vsw_{i.lower()}",
             "src_hold": f"vhold_{i.lower()}"} for i in inputs]
     owns = [{"name": o, "node": node("own", o), "src": f"vz_{o.lower()}"} for o in outputs if o in owned]
@@ -500,6 +613,14 @@ def render_deck(cell: str, ports: list[str], model: dict, points: list[Point], v
         lower, upper = float(th[f"slew_lower_{pt.edge}"]), float(th[f"slew_upper_{pt.edge}"])
         ramp = pt.slew_ps / ((upper - lower) / 100)
         t0 = ramp / 10
+        plan = None
+        if flop:
+            plan = prologue(description, pt, ramps["rise"], ramps["fall"])
+            if plan.stored != before:
+                raise YocinError(f"{item} in state {state_text(state)}: the model gives the outputs {before} before "
+                                 f"the edge, the stored levels are {plan.stored} (the cells file's next state of "
+                                 f"the levels before the edge)")
+            t0 = plan.times["start"] * 1e12
         tstop = t0 + 1.1 * ramp
         tmax = min(ramp / 20, tstop / 2000)
         v_lo, v_hi = lower / 100 * vdd, upper / 100 * vdd
@@ -511,26 +632,42 @@ def render_deck(cell: str, ports: list[str], model: dict, points: list[Point], v
 
         # set every source, the driven one to the edge and the others flat
         pwl = {}
-        for i in ins:
-            if pt.own:
-                wave = flat(0.0)
-            elif i["pin"] == pt.pin:
-                wave = edge_wave
-            else:
-                wave = flat(state[i["pin"]] * vdd)
-            pwl[i["src_sw"]] = pwl[i["src_hold"]] = wave
+        sources = ("src_sw", "src_hold") if held else ("src_sw",)
+        if plan:
+            edge_points = [(t0 * 1e-12, start), ((t0 + ramp) * 1e-12, end), (tstop * 1e-12, end)]
+            waves = _flop_waves(plan, pt.pin, description.clock, inputs, vdd, ramps, edge_points, tstop * 1e-12)
+            pwl = {i[src]: waves[i["pin"]] for i in ins for src in sources}
+        else:
+            for i in ins:
+                if pt.own:
+                    wave = flat(0.0)
+                elif i["pin"] == pt.pin:
+                    wave = edge_wave
+                else:
+                    wave = flat(state[i["pin"]] * vdd)
+                pwl |= {i[src]: wave for src in sources}
         for o in owns:
             pwl[o["src"]] = edge_wave if pt.own and o["name"] == pt.pin else flat(0.0)
         for i in own_ins:
             pwl[i["src"]] = flat((state if pt.own else idle)[i["pin"]] * vdd)
 
-        steps.append(Step(k, pt, lower, upper))
+        steps.append(Step(k, pt, lower, upper, held=held and not pt.own,
+                          stored=tuple(sorted(plan.stored.items())) if plan else (),
+                          start=t0 * 1e-12 if plan else 0.0))
         view = {
             "index": k, "own": pt.own, "pin": pt.pin, "edge": pt.edge, "kind": pt.kind, "slew": f"{pt.slew_ps:.6g}",
             "load": _ff(pt.load_ff), "ramp": _ps(ramp), "t0": _ps(t0), "tstop": _ps(tstop), "tmax": _ps(tmax),
             "v1": _v(v_lo if pt.edge == "rise" else v_hi), "v2": _v(v_hi if pt.edge == "rise" else v_lo),
             "cross": pt.edge, "state": " ".join(f"{s}={v}" for s, v in sorted(state.items())) or "none",
-            "outputs": " ".join(pt.outputs) or "none", "pwl": pwl}
+            "outputs": " ".join(pt.outputs) or "none", "pwl": pwl, "prologue": None, "td": ""}
+        if plan:
+            t = plan.times
+            view |= {"td": f" td={_ps(t0)}", "prologue": {
+                "pulse": f"{_ps(t['rise'] * 1e12)} to {_ps(t['fall'] * 1e12)}",
+                "data": " ".join(f"{p}={v}" for p, v in sorted(plan.levels.items())),
+                "stored": " ".join(f"{o}={v}" for o, v in sorted(plan.stored.items())),
+                "clock": f"{description.clock} high from {_ps(t['move'] * 1e12)}" if plan.clock_high
+                         else f"{description.clock} low"}}
         if pt.own:
             # idle X_sw and X_hold: inputs at 0, outputs held at 0 and unloaded
             driven = next(o for o in owns if o["name"] == pt.pin)
@@ -549,7 +686,8 @@ def render_deck(cell: str, ports: list[str], model: dict, points: list[Point], v
         cell=cell, corner=corner, process=process, vdd=_v(vdd), temp=f"{temp:g}", seed=seed, header=header,
         netlist=netlist, sw_nodes=[port_node("sw", p) for p in ports], hold_nodes=[port_node("hold", p) for p in ports],
         own_nodes=[port_node("own", p) for p in ports], outputs=outs, inputs=ins, owns=owns, own_inputs=own_ins,
-        steps=views, first=views[0])
+        steps=views, first=views[0], held=held, flop=flop, clock=description.clock,
+        wait=f"{WAIT_FLOOR * 1e12:g} ps + {WAIT_PER_FF * 1e12:g} ps/fF of load")
     return text, steps
 
 
@@ -558,7 +696,7 @@ def render_deck(cell: str, ports: list[str], model: dict, points: list[Point], v
 @dataclass(frozen=True)
 class Direct:
     c_sw_ff: float                 # C_switching; for a three-state output, its own C with the driver off
-    c_held_ff: float | None        # None for a three-state output, which has no held run
+    c_held_ff: float | None        # None without a held run: a three-state output's own C, a cell with no Miller
 
     @property
     def miller_ff(self) -> float | None:
@@ -569,8 +707,13 @@ _ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|\bfailed!|timestep too small|
                     r"no such (command|vector|variable)|undefined parameter", re.I)
 _STEP = re.compile(r"^STEP (\d+)\b")
 _RESULT = re.compile(r"^RESULT step=(\d+)((?: \w+=\S*)*)\s*$")
-RESULT_KEYS = ("t1", "t2", "q_sw", "q_hold")
+RESULT_KEYS = ("t1", "t2", "q_sw", "q_hold")     # a deck with no held run prints the first three
 OWN_RESULT_KEYS = ("t1", "t2", "q_own")          # a step on a three-state output's own capacitance
+
+
+def level_key(output: str) -> str:
+    """The RESULT key of an output's level at the edge's start, on a cell with an ff group."""
+    return f"v_{output.lower()}"
 
 
 def read_results(text: str, steps: list[Step], vdd: float, cell: str) -> list[Direct]:
@@ -578,10 +721,11 @@ def read_results(text: str, steps: list[Step], vdd: float, cell: str) -> list[Di
     naming cell, pin, edge, slew and load (a three-state output's state instead of the load).
 
     Checks, in order: no error line; one RESULT line a step with every value a finite number (an empty
-    value is a failed meas); t1 < t2 (ngspice integrates a reversed window to 0 with no error); t2 - t1 is
-    the point's slew; the charge sign (into the pin on a rising input, out on a falling one; into a
-    three-state output on its rising edge, out on its falling one), before any absolute value:
-    C = |Q| / ((upper - lower)/100 * vdd), so C > 0 follows.
+    value is a failed meas); on a cell with an ff group, each output at its stored level at the edge's start
+    (within RAIL of vdd of its rail) and the window after that start; t1 < t2 (ngspice integrates a reversed
+    window to 0 with no error); t2 - t1 is the point's slew; the charge sign (into the pin on a rising input,
+    out on a falling one; into a three-state output on its rising edge, out on its falling one), before any
+    absolute value: C = |Q| / ((upper - lower)/100 * vdd), so C > 0 follows.
     """
     def name(k: int | None) -> str:
         if k is None or not 0 <= k < len(steps):
@@ -612,7 +756,8 @@ def read_results(text: str, steps: list[Step], vdd: float, cell: str) -> list[Di
             raise YocinError(f"{name(k)}: no RESULT line")
         p = step.point
         values = {}
-        for key in OWN_RESULT_KEYS if p.own else RESULT_KEYS:
+        keys = OWN_RESULT_KEYS if p.own else RESULT_KEYS if step.held else RESULT_KEYS[:3]
+        for key in keys + tuple(level_key(o) for o, _ in step.stored):
             raw = found[k].get(key)
             if raw is None:
                 raise YocinError(f"{name(k)}: RESULT lacks {key}")
@@ -624,7 +769,18 @@ def read_results(text: str, steps: list[Step], vdd: float, cell: str) -> list[Di
                 raise YocinError(f"{name(k)}: {key}={raw} is not a number") from None
             if not math.isfinite(values[key]):
                 raise YocinError(f"{name(k)}: {key} is {raw}")
+        # check the stored state before anything it would spoil
+        for o, want in step.stored:
+            v = values[level_key(o)]
+            seen = 1 if v >= (1 - RAIL) * vdd else 0 if v <= RAIL * vdd else None
+            if seen != want:
+                shown = "neither level" if seen is None else f"level {seen}"
+                raise YocinError(f"{name(k)} in state {state_text(p.state)}: {o} shows {shown} ({v:.4g} V) at the "
+                                 f"edge's start, the stored level is {want}: the prologue stored another state")
         t1, t2 = values["t1"], values["t2"]
+        if t1 < step.start:
+            raise YocinError(f"{name(k)}: the window starts at {t1:.4g} s, before the measured edge at "
+                             f"{step.start:.4g} s")
         if not t1 < t2:
             raise YocinError(f"{name(k)}: reversed window, t1 {t1:.4g} s is not before t2 {t2:.4g} s")
         if abs((t2 - t1) * 1e12 - p.slew_ps) > SLEW_MATCH * p.slew_ps:
@@ -639,14 +795,14 @@ def read_results(text: str, steps: list[Step], vdd: float, cell: str) -> list[Di
             out.append(Direct(abs(q_in) / swing * 1e15, None))
             continue
         c = {}
-        for inst in ("sw", "hold"):
+        for inst in ("sw", "hold") if step.held else ("sw",):
             q_in = -values[f"q_{inst}"]                 # charge into the pin, C
             if not (q_in > 0 if p.edge == "rise" else q_in < 0):
                 way = "into" if p.edge == "rise" else "out of"
                 raise YocinError(f"{name(k)}: wrong charge sign on X_{inst}: {q_in * 1e15:+.4g} fC into the pin, "
                                  f"a {p.edge}ing input must draw charge {way} it (C_{inst} <= 0)")
             c[inst] = abs(q_in) / swing * 1e15
-        out.append(Direct(c["sw"], c["hold"]))
+        out.append(Direct(c["sw"], c.get("hold")))
     return out
 
 
@@ -867,7 +1023,12 @@ worst figure with its output and side state. Each pin and edge is driven in its 
 other state that is some output's own largest-C state, four points a state off the grid and, for switching
 pins, the slow-light point. A three-state output's own capacitance with its driver off (C, no load axis) is
 checked at four slews off the grid for each edge and each state of the model that turns it off; its rows
-show the output as the pin and "-" for the load."""
+show the output as the pin and "-" for the load.
+
+A cell with an ff group (sdfxtp_1) has clock and quiet pins only: C, no Miller, four points a pin edge in its
+table's state. Every transient first stores the state: the clock pulses with the data at their levels before
+the edge, storing their next state, and rises again where the edge needs it high. A step whose output does
+not show the stored level at the edge's start fails, naming pin, state and both levels."""
 
 
 def add_parser(subparsers) -> argparse.ArgumentParser:

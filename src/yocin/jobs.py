@@ -10,7 +10,8 @@ from pathlib import Path
 from typing import Callable
 
 from yocin import ROOT, YocinError, pending_keys
-from yocin import capmodel, cells as cellmod, folders, kit as kitmod, liberty, nominal as nominalmod, pincap
+from yocin import capmodel, cells as cellmod, constraint, folders, kit as kitmod, liberty, nominal as nominalmod
+from yocin import pincap
 from yocin import session, timing
 from yocin.folders import JOB
 from yocin.waveform import Edge, Thresholds
@@ -330,6 +331,63 @@ def run_longest_first(tasks: list[Task], workers: int, started: list | None = No
     return errors
 
 
+def search_setup(cell_name: str, corner_name: str, pin: str, nominal: dict | None = None,
+                 netlist_dir: Path | None = None, job: str = JOB) -> constraint.Job:
+    """One pin's constraint search of a cell with an ff group. nominal: the corner's nominal result, by default
+    the stored one."""
+    netlist_dir = Path(netlist_dir) if netlist_dir else ROOT / "netlists"
+    b = basis(cell_name, corner_name)
+    if pin not in constraint.pins(b.cell):
+        raise YocinError(f"{cell_name}: no constraint search of pin {pin!r} (pins {constraint.pins(b.cell)})")
+    if nominal is None:
+        nominal = nominalmod.obtain(corner_name, run_if_needed=False)
+    search = constraint.plan(b.cell, pin)
+    run_dir = folders.run_dir(corner_name, cell_name, job, constraint.part_name(pin))
+    deck = constraint.render(b.cell, b.corner, nominal, b.th, b.corner.vdd, b.max_tr, b.kit.models, netlist_dir,
+                             b.kit.supplies, pin, run_dir=run_dir, search=search)
+    nl = netlist_dir / f"{cell_name}.spice"
+    fp = session.fingerprint(deck, nl.read_text(), session.tree_hash(b.kit.models.parent), repr(b.cell),
+                             session.ngspice_version())
+    return constraint.Job(b.cell, b.corner, pin, search, constraint.slews(b.th, b.max_tr), deck, fp, nominal, job)
+
+
+def search(cj: constraint.Job, resume: bool = False, progress=None) -> dict:
+    """Run a constraint search (or take a matching stored result when resuming) and store its result."""
+    rp = folders.result_path(cj.corner.name, cj.cell.name, cj.job, cj.part)
+    if resume and rp.is_file():
+        old = json.loads(rp.read_text())
+        if old.get("fingerprint") == cj.fingerprint:
+            if progress:
+                progress(cj.result_lines())
+            return old
+    where = f"{cj.cell.name}/{cj.part}"
+    usage: dict = {}
+    text = session.run_ngspice(cj.deck, cj.run_dir, cj.part, where, progress, usage)
+    points = constraint.parse(text, cj.cell, cj.search, where)
+    res = dict(job=cj.job, cell=cj.cell.name, corner=cj.corner.name, part=cj.part, pin=cj.pin,
+               fingerprint=cj.fingerprint, nominal_fingerprint=cj.nominal["fingerprint"], usage=usage,
+               transients=sum(line.startswith("SEARCH ") for line in text.splitlines())
+               + len(cj.search.references()),
+               points=[dict(constraint=c, edge=e, state=k, i=i, j=j, **v) for (c, e, k, i, j), v in points.items()],
+               groups=constraint.groups(cj.cell, cj.search, points, cj.related))
+    store(rp, res)
+    return res
+
+
+def stored_constraints(cell_name: str, corner_name: str, job: str = JOB, netlist_dir: Path | None = None) -> list[dict]:
+    """Every constraint group of a cell from its stored search results (no simulation); [] for a cell without
+    an ff group. A missing result, or one of another deck, netlist, model or ngspice, fails."""
+    out = []
+    for pin in constraint.pins(cellmod.get_cell(cell_name)):
+        cj = search_setup(cell_name, corner_name, pin, netlist_dir=netlist_dir, job=job)
+        rp = folders.result_path(corner_name, cell_name, job, cj.part)
+        if not rp.is_file():
+            raise YocinError(f"{cell_name}/{cj.part} at {corner_name}: no stored constraint result {rp}; run yocin "
+                             f"characterize")
+        out += constraint.result_groups(cj, json.loads(rp.read_text()))
+    return out
+
+
 def check_fingerprint(su, res: dict) -> None:
     """A result is read only by the deck, netlist, models and ngspice that made it (a cell in pin groups: by
     each of its parts')."""
@@ -342,9 +400,14 @@ def check_fingerprint(su, res: dict) -> None:
                          f"model or ngspice; characterize again")
 
 
-def models_from(su, res: dict) -> tuple[dict, str]:
-    """cap.json data and Liberty text for one cell from its stored result."""
+def models_from(su, res: dict, constraints: list | None = None) -> tuple[dict, str]:
+    """cap.json data and Liberty text for one cell from its stored result. constraints: the cell's setup, hold
+    and pulse-width groups (constraint.groups); by default its stored search results, which must match their
+    decks as they are now ([] for a cell without an ff group)."""
     check_fingerprint(su, res)
+    if constraints is None:
+        constraints = (stored_constraints(su.cell.name, su.corner.name, su.job, getattr(su, "netlist_dir", None))
+                       if su.cell.ff else [])
     results = {int(k): v for k, v in res["steps"].items()}
     vdd = su.corner.vdd
     frac = {e: Edge(e, su.th, vdd).frac for e in ("rise", "fall")}
@@ -357,7 +420,8 @@ def models_from(su, res: dict) -> tuple[dict, str]:
         raise YocinError(f"{su.cell.name}: C_max {cmax:.4e} F is not above the grid's smallest load")
     edges = "shaped like the FO4 stage output, not the declared ramp" if su.shape == "fo4" else "the ramp"
     study = "" if su.job == JOB else f" (study job {su.job}: not for lib/; input edges {edges})"
-    gen = (f"generated by yocin characterize --corner {su.corner.name}{study} from decks/session.sp.j2 and "
+    decks = "decks/session.sp.j2, decks/constraint.sp.j2" if su.cell.ff else "decks/session.sp.j2"
+    gen = (f"generated by yocin characterize --corner {su.corner.name}{study} from {decks} and "
            f"liberty/cell.lib.j2; do not edit")
     cap = dict(generator=gen, cell=su.cell.name, corner=su.corner.name, process=su.corner.process,
                vdd=vdd, temp=su.corner.temp, units=dict(capacitance="fF", time="ps"),
@@ -375,7 +439,7 @@ def models_from(su, res: dict) -> tuple[dict, str]:
                           for o in out_caps}
     left = liberty.left_out(su.cell.name, su.corner.name, pending_keys())
     lib = liberty.render(su.cell, su.corner, su.header, su.kit.cell_area(su.cell.name), su.kit.supplies,
-                         caps, groups, cmax, gen, left, out_caps)
+                         caps, groups, cmax, gen, left, out_caps, constraints=constraints)
     return cap, lib
 
 
@@ -402,8 +466,8 @@ def output_edge(e: dict) -> dict:
                         for x in e["states"]])
 
 
-def write_models(su, res: dict, out: Path) -> tuple[Path, Path]:
-    cap, lib = models_from(su, res)
+def write_models(su, res: dict, out: Path, constraints: list | None = None) -> tuple[Path, Path]:
+    cap, lib = models_from(su, res, constraints)
     d = Path(out) / su.corner.name
     cp, lp = d / f"{su.cell.name}.cap.json", d / f"{su.cell.name}.lib"
     capmodel.save(cp, cap)
@@ -416,8 +480,9 @@ def characterize(cells: list[str], corner: str, out: Path, jobs: int, resume: bo
                  job: str | None = None, groups: dict[str, list] | None = None) -> list[tuple[Path, Path]]:
     """All cells at one corner, every job of every cell in one pool (run_longest_first). groups: a cell's pin
     groups (lists of pins); by default one pin a group, or one session where that costs less than the run's
-    longest job (one_group_where_short). A failed part fails its cell, naming it; nothing is written for that
-    cell, and the other cells go on."""
+    longest job (one_group_where_short). A cell with an ff group runs a constraint search a pin beside its
+    sessions. A failed part fails its cell, naming it; nothing is written for that cell, and the other cells
+    go on."""
     from rich.progress import Progress
 
     job = job or (JOB if shape is None else f"study-{shape}")
@@ -433,9 +498,13 @@ def characterize(cells: list[str], corner: str, out: Path, jobs: int, resume: bo
              for c in cells]
     plans = one_group_where_short(plans, set(groups))
     results: dict[str, dict] = {cp.cell.name: {} for cp in plans}
+    searches = {cp.cell.name: [search_setup(cp.cell.name, corner, pin, nominal=nom, netlist_dir=netlist_dir, job=job)
+                               for pin in constraint.pins(cp.cell)] for cp in plans}
+    found: dict[str, dict] = {cp.cell.name: {} for cp in plans}
     with Progress() as prog:
-        bars = {cp.cell.name: prog.add_task(cp.cell.name, total=sum(session.result_lines(s)
-                                                                    for s in cp.shares.values())) for cp in plans}
+        bars = {cp.cell.name: prog.add_task(cp.cell.name, total=sum(session.result_lines(s) for s in cp.shares.values())
+                                            + sum(cj.result_lines() for cj in searches[cp.cell.name]))
+                for cp in plans}
 
         def task(cp: CellPlan, su: Setup) -> Task:
             def run() -> list[Task]:
@@ -446,7 +515,18 @@ def characterize(cells: list[str], corner: str, out: Path, jobs: int, resume: bo
                      if su.part == session.LINE else ())
             return Task(f"{cp.cell.name}/{su.part}", job_cost(su.steps, cp.weight), run, after)
 
-        failed = run_longest_first([task(cp, cp.first()) for cp in plans], jobs)
+        def search_task(cp: CellPlan, cj: constraint.Job) -> Task:
+            def run() -> list[Task]:
+                res = search(cj, resume, lambda n: prog.advance(bars[cp.cell.name], n))
+                found[cp.cell.name][cj.pin] = res["groups"]
+                return []
+            # a search's transient runs the same prologue as a session's, at no finer a step (about 0.7 s on
+            # sdfxtp_1 at tt), so it weighs the same
+            return Task(f"{cp.cell.name}/{cj.part}", cj.cost * cp.weight, run)
+
+        first = [task(cp, cp.first()) for cp in plans]
+        failed = run_longest_first(first + [search_task(cp, cj) for cp in plans for cj in searches[cp.cell.name]],
+                                   jobs)
     written, errors = [], [f"{n}: {e}" if not e.startswith(n) else e for n, e in failed.items()]
     for cp in plans:
         if any(n.split("/")[0] == cp.cell.name for n in failed):
@@ -455,7 +535,8 @@ def characterize(cells: list[str], corner: str, out: Path, jobs: int, resume: bo
             res = cp.merge(results[cp.cell.name])
             store(folders.result_path(corner, cp.cell.name, job), res)
             if not simulate_only:
-                written.append(write_models(cp, res, out))
+                bounds = [g for cj in searches[cp.cell.name] for g in found[cp.cell.name][cj.pin]]
+                written.append(write_models(cp, res, out, constraints=bounds))
         except YocinError as e:
             errors.append(str(e))
     if errors:

@@ -1,10 +1,4 @@
-"""`yocin kitcap`: yocin's input-pin capacitances against the kit Liberty of the same corner.
-
-Architecture, section 6.2; gate A2: the pooled median |error| of capacitance, rise_capacitance and
-fall_capacitance over every input pin of every cell in lib/<corner>/, and of each three-state output's
-capacitance, is at most KITCAP_MEDIAN_PCT. error = (ours - kit) / kit, per pin and figure, on the values as
-written in the two files.
-"""
+"""Kit pin capacitance comparison."""
 
 from __future__ import annotations
 
@@ -22,7 +16,10 @@ from yocin.kit import corner as get_corner
 from yocin.kit import load_kit
 from yocin.kitref import FIGURES, Library
 
-KITCAP_MEDIAN_PCT = 10.0   # architecture A2: median error against the kit's pin capacitances
+# Gate A2: the pooled median |error| of capacitance, rise_capacitance and fall_capacitance over every input pin of
+# every cell in lib/<corner>/, and of each three-state output's capacitance, is at most this. error = (ours - kit)
+# / kit, per pin and figure, on the values as written in the two files.
+KITCAP_MEDIAN_PCT = 10.0
 
 
 @dataclass(frozen=True)
@@ -76,7 +73,8 @@ class Result:
 
 
 def kitcap(corner: str, lib_dir: Path = ROOT / "lib", kit_lib: Path | None = None) -> Result:
-    """Compare every input pin of lib_dir/<corner>/*.lib with the kit Liberty of the corner.
+    """Compare every input pin of lib_dir/<corner>/*.lib with the kit Liberty of the corner; a flip-flop's clock
+    and data pins are input pins like any other. A cell the kit Liberty lacks fails.
 
     kit_lib overrides the kit file (tests); the corner must still be a corner of corners.toml.
     """
@@ -92,15 +90,19 @@ def kitcap(corner: str, lib_dir: Path = ROOT / "lib", kit_lib: Path | None = Non
     rows = []
     for path in ours:
         cell = path.stem
-        mine = Library(path).pin_caps(cell)
-        theirs = kit.pin_caps(cell)
+        if not kit.has_cell(cell):
+            raise YocinError(f"cell {cell} of {path} has no entry in the kit Liberty {kit.path}: "
+                             "no kit figure to compare with")
+        own = Library(path)
+        mine = _read(own, cell, "yocin's")
+        theirs = _read(kit, cell, "the kit's")
         if not mine:
             raise YocinError(f"cell {cell} in {path} has no input pin")
         if set(mine) != set(theirs):
             raise YocinError(f"cell {cell}: input pins {sorted(mine)} in {path}, "
                              f"{sorted(theirs)} in {kit.path}")
         # a three-state output's own capacitance, the one figure the kit gives it
-        mine_z, theirs_z = Library(path).pin_caps(cell, three_state=True), kit.pin_caps(cell, three_state=True)
+        mine_z, theirs_z = _read(own, cell, "yocin's", True), _read(kit, cell, "the kit's", True)
         if set(mine_z) != set(theirs_z):
             raise YocinError(f"cell {cell}: three-state outputs {sorted(mine_z)} in {path}, "
                              f"{sorted(theirs_z)} in {kit.path}")
@@ -112,6 +114,15 @@ def kitcap(corner: str, lib_dir: Path = ROOT / "lib", kit_lib: Path | None = Non
                                          f"no relative error ({kit.path})")
                     rows.append(Row(cell, pin, fig, ours_pins[pin][fig], kit_ff))
     return Result(corner=corner, kit_lib=kit.path, rows=tuple(rows))
+
+
+def _read(lib: Library, cell: str, whose: str, three_state: bool = False) -> dict:
+    """A cell's pin capacitances from one of the two files; an entry missing or garbled there names whose file
+    it is."""
+    try:
+        return lib.pin_caps(cell, three_state)
+    except YocinError as e:
+        raise YocinError(f"{whose} Liberty: {e}") from None
 
 
 # ---------------------------------------------------------------------------------------- reporting

@@ -7,7 +7,10 @@ range (min .. max signed); entries with |error| above 10 %. Median: statistics.m
 mean of the middle two).
 Sets: pooled; each cell; each timing group kind (default: arc PIN-OUT; when: arc PIN-OUT@COND, a group with a
 `when` condition, COND everything after the first '@'); each cell x kind the cell has; each table (cell_rise,
-cell_fall, rise_transition, fall_transition) pooled over cells.
+cell_fall, rise_transition, fall_transition) pooled over cells. These hold the delay and slew tables only, as
+sign-off's reference figure does. The constraint tables (rise_constraint, fall_constraint: setup, hold, pulse
+width) stand apart, as sign-off's kit_median_error_<corner>_constraints_pct does: constraints pooled, each cell's
+constraints, each timing_type's.
 """
 
 from __future__ import annotations
@@ -38,6 +41,12 @@ class Entry:
     table: str
     err: float  # signed error, %
     arc: str = ""   # the csv's arc text, PIN-OUT[@COND]
+    timing_type: str = ""
+
+    @property
+    def constraint(self) -> bool:
+        """True for a setup, hold or pulse-width entry, which sign-off's reference figure leaves out."""
+        return self.table.endswith("_constraint")
 
 
 @dataclass(frozen=True)
@@ -72,7 +81,7 @@ def read(path: Path) -> list[Entry]:
         where = f"{path}:{reader.line_num}"
         if len(row) != len(HEADER):
             raise YocinError(f"{where}: {len(row)} fields, expected {len(HEADER)}")
-        cell, arc, _, table, _, own_s, kit_s = row
+        cell, arc, timing_type, table, _, own_s, kit_s = row
         m = _ARC.match(arc)
         if not m:
             raise YocinError(f"{where}: arc {arc!r} is not PIN-OUT or PIN-OUT@COND")
@@ -87,7 +96,7 @@ def read(path: Path) -> list[Entry]:
         if kit == 0:
             raise YocinError(f"{where}: kit_ps {kit_s!r} is zero: no relative error")
         out.append(Entry(cell.removeprefix(PREFIX), "when" if m.group(3) else "default", table,
-                         (own - kit) / kit * 100.0, arc))
+                         (own - kit) / kit * 100.0, arc, timing_type))
     if not out:
         raise YocinError(f"{path}:1: header and no entries")
     return out
@@ -100,7 +109,10 @@ def figures(errs: list[float]) -> Figures:
 
 def sets(entries: list[Entry], groups: bool = False) -> dict[str, Figures]:
     """Set name -> figures, in the docstring's order; a set is only named where it holds entries. groups: each
-    timing group (cell and arc text) a set of its own too, last."""
+    timing group (cell and arc text) a set of its own too, after the delay sets."""
+    # keep the constraint tables out of the delay sets
+    apart = [e for e in entries if e.constraint]
+    entries = [e for e in entries if not e.constraint]
     cells = sorted({e.cell for e in entries})
     tables = [t for t in TABLES if any(e.table == t for e in entries)]
     tables += sorted({e.table for e in entries} - set(TABLES))
@@ -113,11 +125,16 @@ def sets(entries: list[Entry], groups: bool = False) -> dict[str, Figures]:
     if groups:
         keys += [(f"{c} {a}", lambda e, c=c, a=a: e.cell == c and e.arc == a)
                  for c, a in sorted({(e.cell, e.arc) for e in entries})]
+    constraints = [("constraints", lambda e: True)]
+    constraints += [(f"{c} constraints", lambda e, c=c: e.cell == c) for c in sorted({e.cell for e in apart})]
+    constraints += [(f"{k} constraints", lambda e, k=k: e.timing_type == k)
+                    for k in sorted({e.timing_type for e in apart})]
     out = {}
-    for name, keep in keys:
-        errs = [e.err for e in entries if keep(e)]
-        if errs:
-            out[name] = figures(errs)
+    for pool, named in ((entries, keys), (apart, constraints)):
+        for name, keep in named:
+            errs = [e.err for e in pool if keep(e)]
+            if errs:
+                out[name] = figures(errs)
     return out
 
 
@@ -125,8 +142,9 @@ def markdown(runs: list[tuple[str, Path, dict[str, Figures]]]) -> str:
     """One column block a run (label, csv, sets); a set one run lacks shows '-'."""
     names = list(dict.fromkeys(n for _, _, s in runs for n in s))
     cols = ["entries", "med abs %", "med %", "range %", f"> {LIMIT_PCT:g} %"]
-    lines = [f"Kit reference: error = (own - kit) / kit; sign-off figure: pooled median |error|, "
-             f"limit {LIMIT_PCT:g} %.", ""]
+    lines = [f"Kit reference: error = (own - kit) / kit; sign-off figure: pooled median |error| of the delay and "
+             f"slew tables, limit {LIMIT_PCT:g} %. The constraint tables stand apart, as sign-off's own constraints "
+             "figure does.", ""]
     lines += [f"- {label}: {path}" for label, path, _ in runs]
     lines += ["", "| set | " + " | ".join(f"{label} {c}" for label, _, _ in runs for c in cols) + " |",
               "|---|" + "---:|" * (len(cols) * len(runs))]

@@ -1,9 +1,4 @@
-"""Input-pin capacitances read from a Liberty file, the kit's or yocin's, for comparison only.
-
-Never a source of model numbers (architecture, section 2). The kit files are 10-20 MB: the text is
-searched for the cell's group head, and only that group is parsed, brace by brace. Values are read as
-written (decimal) in the file's capacitive_load_unit and returned in fF.
-"""
+"""Liberty pin capacitances for comparison."""
 
 from __future__ import annotations
 
@@ -58,7 +53,11 @@ def _names(args: str) -> list[str]:
 
 
 class Library:
-    """A Liberty file held in memory for pin lookups (one read for many cells)."""
+    """A Liberty file held in memory for pin lookups (one read for many cells), the kit's or yocin's, never a
+    source of model numbers. The kit files are 10-20 MB: the text is searched for the cell's group head, and only
+    that group is parsed, brace by brace. Values are read as written (decimal) in the file's
+    capacitive_load_unit and returned in fF. A flip-flop's clock pin is an input pin like its data pins; its ff
+    group and its timing groups are not read."""
 
     def __init__(self, path: Path):
         self.path = Path(path)
@@ -78,6 +77,10 @@ class Library:
                 if not line.strip():   # not test_cell, not inside a value
                     self._heads.setdefault(m.group(1), []).append(m.end())
         return self._heads
+
+    def has_cell(self, cell: str) -> bool:
+        """True where the file has a group for the cell."""
+        return cell in self._cell_heads()
 
     def _cell_body(self, cell: str) -> tuple[int, int]:
         found = self._cell_heads().get(cell, [])

@@ -1,11 +1,8 @@
-"""Liberty writer (architecture 5.10): lib/<corner>/<cell>.lib from the session's results.
-
-Header units and thresholds come from the kit's source header; SI values are converted to the header's
-units in `to_unit`, the one place where that happens.
-"""
+"""Liberty writer."""
 
 from __future__ import annotations
 
+import math
 import re
 from pathlib import Path
 
@@ -16,6 +13,7 @@ from yocin.waveform import Edge, Thresholds, driver_waveform
 
 TEMPLATE = ROOT / "liberty" / "cell.lib.j2"
 PG_TYPE = {"power": "primary_power", "ground": "primary_ground", "nwell": "nwell", "pwell": "pwell"}
+CONSTRAINTS = ("setup_rising", "hold_rising", "min_pulse_width")
 
 
 def to_unit(value: float, scale: float) -> float:
@@ -79,8 +77,8 @@ def group_name(cell, g: dict) -> str:
 
 
 def left_out(cell: str, corner: str, keys: set[str]) -> set[str]:
-    """The state groups of the cell at the corner that signoff/pending leaves out of lib/ (architecture 5.10: a
-    part whose model misses a gate stands there by name with its error): their names, as group_name gives them.
+    """The state groups of the cell at the corner that signoff/pending leaves out of lib/ (a part whose model
+    misses a gate stands there by name with its error): their names, as group_name gives them.
     Only a `when` group can be left out this way; a default group is the arc's cover for every state."""
     out = set()
     for key in keys:
@@ -99,9 +97,134 @@ def source_note(g: dict) -> str:
     st = lambda d: " ".join(f"{k}={v}" for k, v in d.items()) or "no side input"  # noqa: E731
     if g.get("when") is not None:
         return f"block 3 of the session in side state {st(g['when'])}, every grid point"
-    edges = "; ".join(f"cell_{e} {st(g['states'][e])}" for e in ("rise", "fall") if e in g["states"])
+    edges = "; ".join(f"cell_{e} {st(g['states'][e])}" for e in ("rise", "fall") if e in g.get("states", {}))
+    if g["timing_type"] == "rising_edge":
+        return f"rising_edge group: per grid point the slowest stored state of block 3 (at the nominal point: {edges})"
     return (f"default group: per grid point the slowest sensitising side state of block 3 (at the nominal "
             f"point: {edges})")
+
+
+def check_clock_group(cell, g: dict) -> None:
+    """A rising_edge group runs from the cell's clock, non_unate, and covers every state: no `when`."""
+    where = f"{cell.name}: {g['related_pin']}->{g['output']} rising_edge"
+    if cell.ff is None or g["related_pin"] != cell.clock:
+        raise YocinError(f"{where}: {g['related_pin']} is not the cell's clock")
+    if g["timing_sense"] != "non_unate":
+        raise YocinError(f"{where}: timing_sense {g['timing_sense']}, not non_unate")
+    if g.get("when") is not None:
+        raise YocinError(f"{where}: a when state ({g['when']}) on a clock group, which is written without one")
+
+
+def check_index(values, where: str) -> list[float]:
+    """A constraint table's index: finite positive transitions (s), rising."""
+    if (not isinstance(values, (list, tuple)) or not values
+            or not all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x) and x > 0
+                       for x in values)
+            or any(b <= a for a, b in zip(values, values[1:]))):
+        raise YocinError(f"{where}: the index {values!r} is not a list of rising positive transitions")
+    return list(values)
+
+
+def shape_text(values) -> str:
+    """A table's shape as a message names it: 3 x 3, 3, 2 x ragged, or the type of what is not a list."""
+    if not isinstance(values, (list, tuple)):
+        return type(values).__name__
+    dims = [str(len(values))]
+    if values and all(isinstance(r, (list, tuple)) for r in values):
+        lengths = {len(r) for r in values}
+        dims.append(str(lengths.pop()) if len(lengths) == 1 else "ragged")
+    return " x ".join(dims)
+
+
+def check_table(values, rows: int, columns: int | None, where: str) -> list:
+    """A constraint table of rows x columns numbers, [related index][constrained index], or of `rows` numbers
+    where columns is None."""
+    want = f"{rows}" if columns is None else f"{rows} x {columns}"
+    if shape_text(values) != want:
+        raise YocinError(f"{where}: the table is {shape_text(values)}, not {want} "
+                         f"({'related' if columns is None else 'related x constrained'} transitions)")
+    flat = values if columns is None else [x for r in values for x in r]
+    if bad := [x for x in flat if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x)]:
+        raise YocinError(f"{where}: the table holds {bad[0]!r}, not a finite number")
+    return [list(r) for r in values] if columns is not None else list(values)
+
+
+def constraint_groups(cell, constraints: list, t) -> tuple[dict[str, list], list[dict]]:
+    """Each input pin's setup, hold and pulse-width groups with their tables in the header's time unit (t), and
+    the two lu_table_templates they use. A cell with an ff group takes setup_rising and hold_rising on every
+    pin of its next_state and min_pulse_width on its clock, each once; a cell without one takes none."""
+    from yocin import cells as cellmod
+
+    # check the groups against the cell's ff group
+    if cell.ff is None:
+        if constraints:
+            raise YocinError(f"{cell.name}: constraint groups for a cell with no ff group")
+        return {}, []
+    if not constraints:
+        raise YocinError(f"{cell.name}: an ff group and no constraint groups (setup_rising, hold_rising, "
+                         "min_pulse_width)")
+    data = [p for p in cell.inputs if p in cellmod.variables(cell.ff.next_state)]
+    want = [(p, k) for p in data for k in CONSTRAINTS[:2]] + [(cell.clock, "min_pulse_width")]
+
+    # read each group
+    found, grids = {}, {}
+    for g in constraints:
+        pin, kind = g.get("pin"), g.get("timing_type")
+        where = f"{cell.name}: {pin} {kind}"
+        if kind not in CONSTRAINTS:
+            raise YocinError(f"{where}: timing_type is not one of {', '.join(CONSTRAINTS)}")
+        if pin not in cell.inputs:
+            raise YocinError(f"{where}: the cell has no input pin {pin}")
+        if g.get("related_pin") != cell.clock:
+            raise YocinError(f"{where}: related_pin {g.get('related_pin')!r} is not the clock {cell.clock}")
+        if (pin, kind) not in want:
+            raise YocinError(f"{where}: not a constraint of the cell, whose are "
+                             f"{', '.join(f'{p} {k}' for p, k in want)}")
+        if (pin, kind) in found:
+            raise YocinError(f"{where}: given twice")
+        pulse = kind == "min_pulse_width"
+        related = check_index(g.get("related"), f"{where} related_pin_transition")
+        constrained = None if pulse else check_index(g.get("constrained"), f"{where} constrained_pin_transition")
+        tables = g.get("tables")
+        if not isinstance(tables, dict) or sorted(tables) != ["fall", "rise"]:
+            raise YocinError(f"{where}: tables {sorted(tables) if isinstance(tables, dict) else tables!r}, "
+                             "not rise and fall")
+
+        # check the grid is shared
+        grid = (tuple(related), None if pulse else tuple(constrained))
+        if grids.setdefault(pulse, grid) != grid:
+            other = "min_pulse_width" if pulse else "setup and hold"
+            raise YocinError(f"{where}: its transitions differ from the other {other} groups'")
+
+        # convert each table, fall_constraint first as the file orders its groups
+        tabs = []
+        for edge in ("fall", "rise"):
+            name = f"{edge}_constraint"
+            vals = check_table(tables[edge], len(related), None if pulse else len(constrained), f"{where} {name}")
+            if pulse and min(vals) <= 0:
+                raise YocinError(f"{where} {name}: a pulse width of {min(vals)!r} s, not positive")
+            index_2 = None if pulse else row(t(x) for x in constrained)
+            text = f'"{row(t(x) for x in vals)}"' if pulse else table([[t(x) for x in r] for r in vals])
+            tabs.append(dict(name=name, index_1=row(t(x) for x in related), index_2=index_2, vals=text))
+        found[(pin, kind)] = dict(related_pin=cell.clock, timing_type=kind, tables=tabs)
+
+    # check every constraint is there
+    if missing := [w for w in want if w not in found]:
+        raise YocinError(f"{cell.name}: no {missing[0][1]} group for pin {missing[0][0]}")
+
+    # name the templates from their sizes
+    related, constrained = grids[False]
+    pulse_related = grids[True][0]
+    templates = [dict(name=f"yocin_constraint_{len(related)}x{len(constrained)}",
+                      variables=["related_pin_transition", "constrained_pin_transition"],
+                      indices=[row(t(x) for x in related), row(t(x) for x in constrained)]),
+                 dict(name=f"yocin_constraint_{len(pulse_related)}", variables=["related_pin_transition"],
+                      indices=[row(t(x) for x in pulse_related)])]
+    for (pin, kind), g in found.items():
+        for tab in g["tables"]:
+            tab["template"] = templates[kind == "min_pulse_width"]["name"]
+    by_pin = {p: [found[(p, k)] for k in CONSTRAINTS if (p, k) in found] for p in cell.inputs}
+    return by_pin, templates
 
 
 def disable_note() -> str:
@@ -135,9 +258,11 @@ def capacitance_notes(cell, caps: dict) -> list[str]:
 
 
 def render(cell, corner, header, area: float, supplies: dict[str, str], caps: dict, groups: list[dict],
-           cmax: float, generated: str, left: set[str] = frozenset(), out_caps: dict | None = None) -> str:
+           cmax: float, generated: str, left: set[str] = frozenset(), out_caps: dict | None = None,
+           constraints: list | None = None) -> str:
     """The Liberty text of one cell; caps from pincap.build, groups from timing.build, out_caps (each three-state
-    output's own capacitance) from pincap.output_caps (SI units). left: the state groups left out (left_out); each
+    output's own capacitance) from pincap.output_caps, constraints (setup, hold and pulse-width groups of a cell
+    with an ff group) from the constraint search (SI units). left: the state groups left out (left_out); each
     must name one of the groups, and the header's comment lists them."""
     from yocin import cells as cellmod
     out_caps = out_caps or {}
@@ -168,9 +293,11 @@ def render(cell, corner, header, area: float, supplies: dict[str, str], caps: di
     voltage_map = sorted((name, volts[role]) for name, role in supplies.items())
 
     inputs = []
+    checks, check_templates = constraint_groups(cell, constraints or [], t)
     for pin in cell.inputs:
         r, f = caps[pin]["rise"]["liberty"], caps[pin]["fall"]["liberty"]
-        inputs.append(dict(name=pin, rise_capacitance=fmt(c(r["mean"])), fall_capacitance=fmt(c(f["mean"])),
+        inputs.append(dict(name=pin, clock=pin == cell.clock, timing=checks.get(pin, []),
+                           rise_capacitance=fmt(c(r["mean"])), fall_capacitance=fmt(c(f["mean"])),
                            capacitance=fmt(c((r["mean"] + f["mean"]) / 2)),
                            rise_capacitance_range=f"{fmt(c(r['range'][0]))}, {fmt(c(r['range'][1]))}",
                            fall_capacitance_range=f"{fmt(c(f['range'][0]))}, {fmt(c(f['range'][1]))}"))
@@ -208,7 +335,9 @@ def render(cell, corner, header, area: float, supplies: dict[str, str], caps: di
                                  vals=table([[t(x) for x in r] for r in tb["transition"]])))
             tabs.sort(key=lambda x: x["name"])
             when = g.get("when")
-            if when is not None:
+            if g["timing_type"] == "rising_edge":
+                check_clock_group(cell, g)
+            elif when is not None:
                 check_when(cell, g)
             timing.append(dict(related_pin=g["related_pin"], timing_sense=g["timing_sense"],
                                timing_type=g["timing_type"], tables=tabs, source=source_note(g),
@@ -244,8 +373,8 @@ def render(cell, corner, header, area: float, supplies: dict[str, str], caps: di
         voltage_map=voltage_map, template=f"yocin_{len(slews)}x{len(loads)}",
         template_index_1=row(t(x) for x in slews),
         template_index_2=row(c(x + shift) for x in loads),
-        waveform=waveform, cell=cell.name, area=fmt(area), pg_pins=pg_pins, inputs=inputs, outputs=outputs,
-        power=power, ground=ground)
+        check_templates=check_templates, waveform=waveform, cell=cell.name, area=fmt(area), ff=cell.ff,
+        pg_pins=pg_pins, inputs=inputs, outputs=outputs, power=power, ground=ground)
 
 
 TIMING_HEAD = re.compile(r"^[ \t]*timing \(\) \{[ \t]*\n", re.M)
@@ -263,7 +392,7 @@ def without_ranges(text: str) -> str:
 
 def without_when(text: str) -> str:
     """The Liberty text with every timing group that holds a `when` removed: the library as it was before the
-    state groups (review F6), for the chain report's before-and-after comparison. Our own files only: a
+    state groups, for the chain report's before-and-after comparison. Our own files only: a
     timing group is `timing () {` on its own line, its body closed by the matching brace."""
     out, pos = [], 0
     for m in TIMING_HEAD.finditer(text):

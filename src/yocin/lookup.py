@@ -277,3 +277,172 @@ def timing_group(path: Path, cell: str, related_pin: str, output: str, when: str
     if not groups:
         raise YocinError(f"{shown(Path(path))}: cell {cell} has no timing group")
     return find_group(groups, related_pin, output, when)
+
+
+# ------------------------------------------------------------------------------------------- constraints
+
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+RELATED, CONSTRAINED = "related_pin_transition", "constrained_pin_transition"
+
+
+@dataclass(frozen=True)
+class ConstraintTable:
+    """One constraint table in s, its rows along the related pin's transition whatever the template's order."""
+    name: str                                 # rise_constraint or fall_constraint
+    related: tuple[float, ...]                # related_pin_transition, s
+    constrained: tuple[float, ...]            # constrained_pin_transition, s; empty in a table of one variable
+    values: tuple[tuple[float, ...], ...]     # s, values[related][constrained]; one column in a table of one variable
+    source: str
+
+    def point(self, i: int, j: int) -> float:
+        """The value at related index i and constrained index j, as written."""
+        if not (0 <= i < len(self.values) and 0 <= j < len(self.values[i])):
+            raise YocinError(f"{self.source}, {self.name}: no grid point ({i}, {j}) in a table of "
+                             f"{len(self.values)} x {len(self.values[0])}")
+        return self.values[i][j]
+
+
+@dataclass(frozen=True, eq=False)
+class ConstraintGroup:
+    """One timing group of an input pin, its constraint tables in s."""
+    cell: str
+    pin: str                                  # the constrained pin
+    related_pin: str                          # as written
+    timing_type: str | None
+    when: str | None                          # as written, None for the default group
+    tables: dict[str, ConstraintTable]
+    source: str
+
+    def table(self, name: str) -> ConstraintTable:
+        if name not in self.tables:
+            raise YocinError(f"{self.source}: no {name} table")
+        return self.tables[name]
+
+
+def _read_constraint_table(text: str, name: str, args: str, b0: int, b1: int, templates: dict, time: Decimal,
+                           source: str) -> ConstraintTable:
+    """One constraint table, its axes put in (related, constrained) order by its template's variables."""
+    where = f"{source}, {name}"
+    label = ", ".join(_names(args))
+    if label not in templates:
+        raise YocinError(f"{where}: template ({label}) is not an lu_table_template of the library")
+    variables = templates[label]["variables"]
+    if sorted(variables) not in (sorted((RELATED, CONSTRAINED)), [RELATED]):
+        raise YocinError(f"{where}: its template {label} has variables {', '.join(variables) or 'none'}, and a "
+                         f"table of {RELATED} and {CONSTRAINED}, or of {RELATED} alone, is read")
+    _, own = _children(text, b0, b1, where)
+    attrs = _attributes(own, ("index_1", "index_2", "index_3", "values"), where)
+    if f"index_{len(variables) + 1}" in attrs:
+        raise YocinError(f"{where}: index_{len(variables) + 1} in a table of {len(variables)} variables")
+
+    # take each index from the table, else from its template
+    indices = []
+    for k in range(1, len(variables) + 1):
+        written = attrs.get(f"index_{k}", templates[label]["index"].get(f"index_{k}"))
+        if written is None:
+            raise YocinError(f"{where}: no index_{k}, neither in the table nor in its template")
+        indices.append(_index(written, time, f"{where} index_{k}"))
+    if "values" not in attrs:
+        raise YocinError(f"{where}: no values")
+
+    # put the rows along the related pin's transition
+    if len(variables) == 1:
+        row = _one_row(attrs["values"], len(indices[0]), time, where)
+        return ConstraintTable(name=name, related=indices[0], constrained=(), values=tuple((x,) for x in row),
+                               source=source)
+    rows = _values(attrs["values"], len(indices[0]), len(indices[1]), time, where)
+    if variables[0] == CONSTRAINED:
+        rows = tuple(zip(*rows))
+        indices.reverse()
+    return ConstraintTable(name=name, related=indices[0], constrained=indices[1], values=rows, source=source)
+
+
+def _one_row(args: str, points: int, scale: Decimal, where: str) -> tuple[float, ...]:
+    """The values of a table of one variable: one quoted row of as many numbers as index_1 has points."""
+    text = _QUOTED.findall(args)
+    if len(text) != 1 or re.sub(r'[\s,\\]+', "", _QUOTED.sub("", args)):
+        raise YocinError(f"{where}: values of a table of one variable are not one quoted row")
+    nums = _numbers(text[0])
+    if nums is None:
+        raise YocinError(f"{where}: values are not a list of numbers: \"{text[0]}\"")
+    if len(nums) != points:
+        raise YocinError(f"{where}: values has {len(nums)} numbers, index_1 has {points} points")
+    return tuple(_si(x, scale, where) for x in nums)
+
+
+def read_constraints(path: Path, cell: str) -> list[ConstraintGroup]:
+    """Every timing group of the cell's input pins in the Liberty file, with its constraint tables in s."""
+    path = Path(path)
+    if not path.is_file():
+        raise YocinError(f"Liberty {shown(path)} is missing")
+    text = path.read_text()
+    where = shown(path)
+    top, _ = _children(text, 0, len(text), where)
+    if len(top) != 1 or top[0][0] != "library":
+        raise YocinError(f"{where}: not one library group")
+    groups, own = _children(text, top[0][2], top[0][3], where)
+
+    # convert with the library's own time unit
+    units = _attributes(own, ("time_unit",), where)
+    if "time_unit" not in units:
+        raise YocinError(f"{where}: no time_unit")
+    time = Decimal(repr(unit_scale(units["time_unit"], "s", "time_unit", where)))
+
+    # find the one cell group
+    templates = _templates(text, groups, where)
+    cells = [g for g in groups if g[0] == "cell" and _names(g[1]) == [cell]]
+    if len(cells) != 1:
+        raise YocinError(f"{where}: {len(cells)} cell groups named {cell}, one is read")
+
+    # read the timing groups of each input pin
+    out = []
+    for name, args, b0, b1 in _children(text, cells[0][2], cells[0][3], where)[0]:
+        here = f"{where}, cell {cell}, {name} ({args})"
+        if name in ("bus", "bundle"):
+            raise YocinError(f"{here}: {name} groups are not read by yocin")
+        if name != "pin":
+            continue
+        pin_groups, pin_own = _children(text, b0, b1, here)
+        if _attributes(pin_own, ("direction",), here).get("direction") != "input":
+            continue
+        for pin in _names(args):
+            for g_name, _, g0, g1 in pin_groups:
+                if g_name == "timing":
+                    out.append(_read_constraint_group(text, cell, pin, g0, g1, templates, time, where))
+    return out
+
+
+def _read_constraint_group(text: str, cell: str, pin: str, b0: int, b1: int, templates: dict, time: Decimal,
+                           where: str) -> ConstraintGroup:
+    """One timing group of an input pin: its attributes as written and its constraint tables, those it has."""
+    here = f"{where}, cell {cell}, pin {pin}, timing group"
+    table_groups, own = _children(text, b0, b1, here)
+    attrs = _attributes(own, ("related_pin", "timing_type", "when"), here)
+    if "related_pin" not in attrs:
+        raise YocinError(f"{here}: no related_pin")
+    when = attrs.get("when")
+    kind = attrs.get("timing_type", "no timing_type")
+    source = f"{where}, {cell} {pin} {kind} related to {attrs['related_pin']}, " + \
+             ("default group" if when is None else f"when {when}")
+    tables: dict[str, ConstraintTable] = {}
+    for name, args, t0, t1 in table_groups:
+        if name not in CONSTRAINT_TABLES:
+            continue
+        if name in tables:
+            raise YocinError(f"{source}: {name} is given twice")
+        tables[name] = _read_constraint_table(text, name, args, t0, t1, templates, time, source)
+    return ConstraintGroup(cell=cell, pin=pin, related_pin=attrs["related_pin"], timing_type=attrs.get("timing_type"),
+                           when=when, tables=tables, source=source)
+
+
+def find_constraint(groups: list[ConstraintGroup], pin: str, related_pin: str, timing_type: str,
+                    where: str | None = None) -> ConstraintGroup:
+    """The one default group of `pin` with this timing_type related to `related_pin`. A message names `where`,
+    else the cell."""
+    found = [g for g in groups if g.pin == pin and related_pin in g.related_pin.split()
+             and g.timing_type == timing_type and g.when is None]
+    if len(found) != 1:
+        where = where or (f"cell {groups[0].cell}" if groups else "the cell")
+        raise YocinError(f"{where} has {len(found)} default {timing_type} groups of {pin} related to {related_pin}, "
+                         f"one is read")
+    return found[0]

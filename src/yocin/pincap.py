@@ -52,11 +52,27 @@ def step_caps(rec: dict, edge: str, frac: float, vdd: float, where: str) -> tupl
     between the rails fails the step."""
     if not rec["v_pre"] <= RAIL * vdd:
         raise YocinError(f"{where}: an output sits {rec['v_pre']:.3f} V from its pre-edge rail before the edge "
-                         f"(more than {RAIL:.0%} of vdd): floating or between the rails, so the held run "
-                         f"would force it")
+                         f"(more than {RAIL:.0%} of vdd): floating, between the rails or, for a stored output, "
+                         f"not the level its prologue stored, so the held run would force it")
     c_sw = capacitance(rec["q_sw"], rec["w_a"], rec["w_b"], edge, frac, vdd, where + " X_sw")
     c_hold = capacitance(rec["q_hold"], rec["wh_a"], rec["wh_b"], edge, frac, vdd, where + " X_hold")
     return c_sw, c_hold, c_sw - c_hold
+
+
+def stored_before(cell, s, rec: dict, vdd: float) -> None:
+    """A block-1 step of a cell with an ff group: its output must show the level the prologue stored before the
+    edge. v_pre is its distance from that level, so the level seen is that far from the rail toward the other."""
+    from yocin import cells as cellmod
+    if getattr(cell, "ff", None) is None:
+        return
+    for o in cell.outputs:
+        if not cellmod.stored_output(cell, o) or rec["v_pre"] <= RAIL * vdd:
+            continue
+        want = s.held[o]
+        seen = rec["v_pre"] if want == 0 else vdd - rec["v_pre"]
+        st = ", ".join(f"{k}={v}" for k, v in s.state.items())
+        raise YocinError(f"{cell.name}/{s.pin} {s.edge}, state {st}: {o} shows {seen:.3f} V before the edge, but the "
+                         f"prologue stored {want} ({want * vdd:g} V)")
 
 
 def nominal_mean(c_switching: list[float], where: str) -> float:
@@ -85,6 +101,7 @@ def build(cell, steps, results: dict[int, dict], frac: dict[str, float], vdd: fl
         if s.block != 1:
             continue
         rec = results[s.id]
+        stored_before(cell, s, rec, vdd)
         c_sw, c_hold, miller = step_caps(rec, s.edge, frac[s.edge], vdd, f"{cell.name}: {s.where()} "
                                          f"slew {rec['sl']:.4e} load {rec['ld']:.4e}")
         e = out.setdefault(s.pin, {}).setdefault(s.edge, {"nominal_states": [], "grid": []})

@@ -54,6 +54,16 @@ R_KEEP = 1e9
 DISABLE_MOVE = 0.10
 DISABLE_PULL = 40e3
 EDGES = ("rise", "fall")
+# A cell with an ff group stores its state in every transient before the measured edge, since its latches may
+# settle either way at the operating point. The clock is low and the data at the step's prologue levels through
+# the operating point; the clock rises at T_START, a pulse that captures them, and falls once the stored output has
+# settled (the step's settle time at its load, SETTLE); the data and the clock move to the step's levels one inner
+# wait later; the measured edge starts after another. The pulse's ramps take the nominal slews, the moves the
+# longer of the two. Block 2's line runs before the settle time is known and waits PROLOGUE_LINE_WAIT instead.
+# The inner wait covers the master latch after a data move (about 0.2 ns at the nominal slews on sdfxtp_1) and
+# a second clock rise that stores the same level again, which leaves the output still.
+PROLOGUE_LINE_WAIT = 3e-9
+PROLOGUE_INNER_WAIT = 0.5e-9
 REPICK_TOL = 2e-5    # the deck picks the table state on unrounded charges, yocin reads 6 printed digits
 METHODS = ("trap", "gear")   # ngspice's integration methods; trap is the reference (architecture 5.11)
 # what a session measures: "full" every block (yocin characterize); "bench" the bench figures only
@@ -95,6 +105,8 @@ class Step:
     runs_with: str = ""                          # block 4: the input whose pin group runs the step
     swing: bool = False                          # block 1 of a cell with a three-state output: the free run
                                                  # prints the outputs' largest peak-to-peak swing
+    stored: bool = False                         # blocks 2 and 3 of a cell with an ff group: the line prints q0,
+                                                 # the stored output's level at the edge's start
 
     @property
     def tag(self) -> str:
@@ -106,7 +118,8 @@ class Step:
         point's state is the deck's pick, TABLE_STATE in the plan."""
         ij = ("nom" if self.i < 0 else str(self.i), "nom" if self.j < 0 else str(self.j))
         out = self.output.lower() if self.block in (2, 3) else ""
-        return (self.tag, self.pin.lower(), out, self.edge, TABLE_STATE if self.k < 0 else str(self.k), *ij)
+        state = str(self.k) if self.k >= 0 else TABLE_STATE if self.block == 1 else f"{TABLE_STATE}-{self.out_edge}"
+        return (self.tag, self.pin.lower(), out, self.edge, state, *ij)
 
     def where(self) -> str:
         st = ",".join(f"{k}={v}" for k, v in self.state.items()) or "-"
@@ -154,7 +167,11 @@ class Layout:
         return any(len(ks) != len(self.states[p]) for p, ks in self.nominal.items())
 
 
-ARC_TYPES = ("combinational", "three_state_enable", "three_state_disable")
+ARC_TYPES = ("combinational", "three_state_enable", "three_state_disable", "rising_edge")
+# the arcs that block 2's C_max line and its effort sweep time; a rising_edge arc runs as a combinational one
+# after its prologue
+LINE_ARCS = ("combinational", "three_state_enable", "rising_edge")
+EFFORT_ARCS = ("combinational", "rising_edge")
 
 
 def layout(cell) -> Layout:
@@ -163,9 +180,6 @@ def layout(cell) -> Layout:
     if len(set(names)) != len(names):
         # ngspice reads names in lower case: two pins that differ only in case would be one source
         raise YocinError(f"{cell.name}: pin names that differ only in case: {cell.inputs + list(cell.outputs)}")
-    for pin in cell.inputs:
-        if cell.pin_class[pin] == "clock":
-            raise YocinError(f"{cell.name}/{pin}: class {cell.pin_class[pin]} is not built yet")
     states = {p: cellmod.side_states(cell, p) for p in cell.inputs}
     # the deck loops over one list of state indices, so every pin has as many
     if len({len(st) for st in states.values()}) != 1:
@@ -196,8 +210,8 @@ def layout(cell) -> Layout:
     for a in arcs:
         if a.timing_type not in ARC_TYPES:
             raise YocinError(f"{cell.name}: {a.timing_type} arc {a.related_pin}->{a.output} is not built yet")
-    if not any(a.timing_type == "combinational" for a in arcs):
-        raise YocinError(f"{cell.name}: no combinational arc, so no C_max line")
+    if not any(a.timing_type in ("combinational", "rising_edge") for a in arcs):
+        raise YocinError(f"{cell.name}: no combinational or rising_edge arc, so no C_max line")
     off = {}
     for o in cellmod.three_state(cell):
         every = [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
@@ -209,23 +223,30 @@ def layout(cell) -> Layout:
         raise YocinError(f"{cell.name}: three-state outputs with different numbers of off states")
     # the first input that turns an output off: its pin group runs the output's block 4
     owner = {o: next(p for p in cell.inputs if p in cellmod.variables(cell.outputs[o].three_state)) for o in off}
-    return Layout(states, tables, [(a, sorted(index(a.related_pin, st.side) for st in a.states)) for a in arcs],
-                  nominal, off, owner)
+    return Layout(states, tables, [(a, sorted(index(a.related_pin, inputs_of(cell, st.side)) for st in a.states))
+                                   for a in arcs], nominal, off, owner)
+
+
+def inputs_of(cell, side: dict) -> dict:
+    """A state's input levels: a rising_edge state names the stored level too, which no side input carries."""
+    return {p: v for p, v in side.items() if p in cell.inputs}
 
 
 def arc_points(lay: Layout, kinds: tuple[str, ...]) -> list[tuple]:
-    """(arc, state index, side state, input edge, output edge) of the arcs of the given timing types, in deck
-    order: arc, state, input edge."""
+    """(arc, state index, side state, input edge, output edge, arc state) of the arcs of the given timing types,
+    in deck order: arc, state, input edge."""
     from yocin import cells as cellmod
     out = []
     for arc, ks in lay.arcs:
         if arc.timing_type not in kinds:
             continue
-        by_side = {tuple(sorted(st.side.items())): st for st in arc.states}
+        names = set(lay.states[arc.related_pin][0]) if lay.states[arc.related_pin] else set()
+        by_side = {tuple(sorted((p, v) for p, v in st.side.items() if p in names)): st for st in arc.states}
         for k in ks:
             side = lay.states[arc.related_pin][k]
-            for edge, out_edge in cellmod.arc_edges(arc, by_side[tuple(sorted(side.items()))]):
-                out.append((arc, k, side, edge, out_edge))
+            st = by_side[tuple(sorted(side.items()))]
+            for edge, out_edge in cellmod.arc_edges(arc, st):
+                out.append((arc, k, side, edge, out_edge, st))
     return out
 
 
@@ -332,18 +353,20 @@ def build_steps(cell, th: "waveform.Thresholds", vdd: float, max_transition: flo
     swing = bool(lay.off)
     steps: list[Step] = []
 
-    def add(pin, edge, side, k, sensitising, kind, output="", sense="", i=-1, j=-1, block=1, **kw) -> None:
-        held = {o: cellmod.before_level(cell, pin, o, side, edge)[0] for o in cell.outputs}
+    def add(pin, edge, side, k, sensitising, kind, output="", sense="", i=-1, j=-1, block=1, levels=None,
+            **kw) -> None:
+        # levels: the arc state's own, where it names the stored level too
+        held = {o: cellmod.before_level(cell, pin, o, levels or side, edge)[0] for o in cell.outputs}
         steps.append(Step(len(steps), block, pin, edge, dict(side), k, sensitising, kind, output, sense, i, j, held,
                           **kw))
 
     def arc_kw(arc, out_edge, block) -> dict:
         return dict(output=arc.output, sense=arc.timing_sense, block=block, timing_type=arc.timing_type,
-                    out_edge=out_edge)
+                    out_edge=out_edge, stored=cell.ff is not None)
 
-    for arc, k, side, edge, out_edge in arc_points(lay, ARC_TYPES[:2]):
+    for arc, k, side, edge, out_edge, st in arc_points(lay, LINE_ARCS):
         for j in range(len(LINE_LOADS)):
-            add(arc.related_pin, edge, side, k, True, "line", i=0, j=j, **arc_kw(arc, out_edge, 2))
+            add(arc.related_pin, edge, side, k, True, "line", i=0, j=j, levels=st.side, **arc_kw(arc, out_edge, 2))
     for pin in cell.inputs:
         sens = lay.tables[pin]
         for edge in EDGES:
@@ -363,17 +386,32 @@ def build_steps(cell, th: "waveform.Thresholds", vdd: float, max_transition: flo
                 for i in [-1] + ([] if plan == "bench" else list(range(cap_points))):
                     steps.append(Step(len(steps), 4, o, edge, dict(levels), k, False, "nominal" if i < 0 else "grid",
                                       o, i=i, held={}, runs_with=lay.owner[o]))
-    for arc, k, side, edge, out_edge in arc_points(lay, ARC_TYPES[:1]):
+    for arc, k, side, edge, out_edge, st in arc_points(lay, EFFORT_ARCS):
         for j in range(len(EFFORT_H)):
-            add(arc.related_pin, edge, side, k, True, "effort", j=j, **arc_kw(arc, out_edge, 2))
+            add(arc.related_pin, edge, side, k, True, "effort", j=j, levels=st.side, **arc_kw(arc, out_edge, 2))
     if plan == "bench":
         return steps
-    for arc, k, side, edge, out_edge in arc_points(lay, ARC_TYPES):
+    if cell.ff:
+        # a rising_edge arc: every state at the nominal point, the grid in the slowest for each output edge, which
+        # the deck picks (resolve_picks fills it in)
+        for arc, ks in lay.arcs:
+            points = arc_points(Layout(states, lay.tables, [(arc, ks)]), ARC_TYPES)
+            for _, k, side, edge, out_edge, st in points:
+                add(arc.related_pin, edge, side, k, True, "nominal", levels=st.side, **arc_kw(arc, out_edge, 3))
+            for edge in EDGES:
+                for out_edge in [e for e in EDGES if any(p[3] == edge and p[4] == e for p in points)]:
+                    for i in range(len(nldm_slews)):
+                        for j in range(nldm_points):
+                            steps.append(Step(len(steps), 3, arc.related_pin, edge, {}, -1, True, "grid", arc.output,
+                                              arc.timing_sense, i, j, {}, timing_type=arc.timing_type,
+                                              out_edge=out_edge, stored=True))
+        return steps
+    for arc, k, side, edge, out_edge, st in arc_points(lay, ARC_TYPES):
         kw = arc_kw(arc, out_edge, 3)
-        add(arc.related_pin, edge, side, k, True, "nominal", **kw)
+        add(arc.related_pin, edge, side, k, True, "nominal", levels=st.side, **kw)
         for i in range(len(nldm_slews)):
             for j in range(nldm_points):
-                add(arc.related_pin, edge, side, k, True, "grid", i=i, j=j, **kw)
+                add(arc.related_pin, edge, side, k, True, "grid", i=i, j=j, levels=st.side, **kw)
     return steps
 
 
@@ -419,6 +457,60 @@ def resolve_tables(cell, steps: list[Step], results: dict[int, dict]) -> list[St
             big = max(qs, key=qs.get)
             raise YocinError(f"{cell.name}/{pin} {edge}: the deck's table state {k} (charge {qs[k]:.5e} C) is not "
                              f"the largest C at the nominal point (state {big}, {qs[big]:.5e} C)")
+    return out
+
+
+def prologue_times(ramp_rise: float, ramp_fall: float, wait: float, inner: float = PROLOGUE_INNER_WAIT) -> dict:
+    """The prologue of a cell with an ff group (s): the clock's capturing pulse from `rise` to `fall`, the data and
+    the clock to the step's levels at `move`, the measured edge's start `start`. ramp_rise, ramp_fall: the full
+    ramps of the nominal slews; wait: the stored output's settle time; inner: the inner wait."""
+    rise = T_START
+    fall = rise + ramp_rise + wait
+    move = fall + ramp_fall + inner
+    return dict(rise=rise, fall=fall, move=move, start=move + max(ramp_rise, ramp_fall) + inner)
+
+
+def resolve_picks(cell, steps: list[Step], results: dict[int, dict]) -> list[Step]:
+    """The plan with each block-3 grid point of a rising_edge arc in the state its record names (the deck's pick,
+    `k`): state and the output's level before the edge filled in. One state per arc, input edge and output edge,
+    and the slowest at the nominal point (within the printed digits: 6 of each time): anything else fails."""
+    from dataclasses import replace
+    from yocin import cells as cellmod
+    picks: dict = {}
+    for s in steps:
+        if s.block == 3 and s.k < 0:
+            if "k" not in results[s.id]:
+                raise YocinError(f"{cell.name}: {s.where()}: the record names no grid state")
+            picks.setdefault((s.pin, s.output, s.edge, s.out_edge), set()).add(int(results[s.id]["k"]))
+    if not picks:
+        return steps
+    nominal = {}
+    for s in steps:
+        if s.block == 3 and s.kind == "nominal" and s.k >= 0:
+            rec = results[s.id]
+            nominal.setdefault((s.pin, s.output, s.edge, s.out_edge), {})[s.k] = (
+                rec["t_out"] - rec["t_in"], 1e-5 * (abs(rec["t_out"]) + abs(rec["t_in"])), s)
+    chosen = {}
+    for key, ks in picks.items():
+        where = f"{cell.name}/{key[0]}->{key[1]} input {key[2]} output {key[3]}"
+        if len(ks) != 1:
+            raise YocinError(f"{where}: grid points in states {sorted(ks)}, not one")
+        (k,) = ks
+        nom = nominal.get(key, {})
+        if k not in nom:
+            raise YocinError(f"{where}: the deck's grid state {k} has no nominal point of this output edge")
+        slow = max(nom, key=lambda x: nom[x][0])
+        if nom[k][0] < nom[slow][0] - nom[k][1] - nom[slow][1]:
+            raise YocinError(f"{where}: the deck's grid state {k} (delay {nom[k][0]:.5e} s) is not the slowest at "
+                             f"the nominal point (state {slow}, {nom[slow][0]:.5e} s)")
+        chosen[key] = nom[k][2]
+    out = []
+    for s in steps:
+        if s.block == 3 and s.k < 0:
+            n = chosen[(s.pin, s.output, s.edge, s.out_edge)]
+            out.append(replace(s, state=dict(n.state), k=n.k, held=dict(n.held)))
+        else:
+            out.append(s)
     return out
 
 
@@ -575,14 +667,25 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
             continue
         row = dict(pin=a.related_pin.lower(), out=a.output.lower(), neg=int(a.timing_sense == "negative_unate"),
                    states=[int(k in ks) for k in range(len(states[a.related_pin]))],
-                   kind=ARC_TYPES.index(a.timing_type), on={e: [0] * len(states[a.related_pin]) for e in EDGES},
+                   kind=0 if a.timing_type == "rising_edge" else ARC_TYPES.index(a.timing_type),
+                   on={e: [0] * len(states[a.related_pin]) for e in EDGES},
                    up={e: [0] * len(states[a.related_pin]) for e in EDGES})
-        by_side = {tuple(sorted(st.side.items())): st for st in a.states}
+        by_side = {tuple(sorted(inputs_of(cell, st.side).items())): st for st in a.states}
         for k in ks:
             for edge, out_edge in cellmod.arc_edges(a, by_side[tuple(sorted(states[a.related_pin][k].items()))]):
                 row["on"][edge][k] = 1
                 row["up"][edge][k] = int(out_edge == "rise")
         arc_rows.append(row)
+    # a cell with an ff group: each rising_edge state's data levels through its prologue
+    pa = {}
+    if cell.ff:
+        clock_states = {tuple(sorted(inputs_of(cell, st.side).items())): st
+                        for a, _ in lay.arcs if a.timing_type == "rising_edge" for st in a.states}
+        rows = []
+        for side in states[cell.clock]:
+            st = clock_states.get(tuple(sorted(side.items())))
+            rows.append(cellmod.prologue_levels(cell, st) if st else side)
+        pa = {q.lower(): [r.get(q, 0) for r in rows] for q in cell.inputs}
     # block 4: the three-state outputs whose owner pin this deck runs, with the inputs' levels in each off state
     zouts, zlv = [], {}
     for o, offs in lay.off.items():
@@ -621,7 +724,9 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
         step_per_ramp=STEP_PER_RAMP, step_per_stop=STEP_PER_STOP, method=method, bench=plan == "bench",
         table_i=table_i, table_j=table_j, group=[p.lower() for p in group], group_label=group_name(group),
         line=line, three_state=bool(lay.off), quiet=lay.quiet, hz=hz, nom=nom, zouts=zouts, zlv=zlv,
-        zstates=zstates, margin=f"{SETTLE_MARGIN:g}", r_keep=f"{R_KEEP:g}", pull=f"{DISABLE_PULL:g}", move=g(DISABLE_MOVE))
+        zstates=zstates, margin=f"{SETTLE_MARGIN:g}", r_keep=f"{R_KEEP:g}", pull=f"{DISABLE_PULL:g}", move=g(DISABLE_MOVE),
+        ff=cell.ff is not None, clock=(cell.clock or "").lower(), pa=pa, line_wait=g(PROLOGUE_LINE_WAIT), inner=g(PROLOGUE_INNER_WAIT),
+        after=" td=$&tpre" if cell.ff else "")
 
 
 RESULT_RE = re.compile(r"^RESULT\s+(.*)$")
@@ -699,7 +804,8 @@ def check_levels(cell, text: str, vdd: float, pins: list[str]) -> None:
                         raise YocinError(f"{cell.name}: no level line for {out} at {pin} = {level} in state "
                                          f"{lits(states[pin][k])}")
                     side, want, v, off = seen[(pin, k, level, out)]
-                    if not off and abs(v - want * vdd) > waveform.RAIL * vdd:
+                    # a stored output settles either way at the operating point: each step stores it and reads it
+                    if not off and not cellmod.stored_output(cell, out) and abs(v - want * vdd) > waveform.RAIL * vdd:
                         raise YocinError(
                             f"{cell.name}/{pin}: in side state {lits(side)} with {pin} = {level}, output {out} "
                             f"sits at {v:.3f} V, but the function {cell.outputs[out].function} gives {want} "
@@ -828,13 +934,18 @@ def parse(text: str, steps: list[Step], cell: str) -> tuple[dict[int, dict], dic
     by_id: dict[int, dict] = {}
     lines: dict[tuple, dict] = {}
     extra: dict = {}
+    # a rising_edge arc's nominal states with their output edges, which name its grid's picks
+    pick_edge = {s.key()[1:5]: s.out_edge for s in steps if s.block == 3 and s.kind == "nominal"
+                 and s.timing_type == "rising_edge"}
     for line, block, fields in result_records(text, cell, "session"):
         if block == LEVELS:
             continue
         if block not in POINT_KEYS:
             raise YocinError(f"{cell}: RESULT line with unknown or missing block {block!r}: {line}")
-        # a cell with a three-state output prints the free run's swing on each block-1 line
+        # a cell with a three-state output prints the free run's swing on each block-1 line, one with an ff group
+        # the stored level q0 on each block-2 and block-3 line
         swing = ("swing",) if block == "1" and "swing" in fields else ()
+        swing += ("q0",) if block in ("2", "3") and "q0" in fields else ()
         check_keys(fields, POINT_KEYS[block] + VALUES[block] + swing, cell, line)
         key = tuple(fields[k] for k in POINT_KEYS[block])
         if block in ("1", "2", "3", "3z", "4"):
@@ -843,6 +954,10 @@ def parse(text: str, steps: list[Step], cell: str) -> tuple[dict[int, dict], dic
             if table:
                 # a table point: the plan keys it by TABLE_STATE, the line names the deck's pick
                 pkey = (*pkey[:4], TABLE_STATE, *pkey[5:])
+            picked = block == "3" and pkey[-2] != "nom" and pkey not in plan and pkey[1:5] in pick_edge
+            if picked:
+                # a rising_edge grid point: the plan keys it by its output edge's pick, the line names the state
+                pkey = (*pkey[:4], f"{TABLE_STATE}-{pick_edge[pkey[1:5]]}", *pkey[5:])
             s = plan.get(pkey)
             if s is None:
                 raise YocinError(f"{cell}: RESULT line for a point the session does not have: {line}")
@@ -850,10 +965,15 @@ def parse(text: str, steps: list[Step], cell: str) -> tuple[dict[int, dict], dic
                 raise YocinError(f"{cell}: {s.where()}: printed twice")
             if s.swing and not swing:
                 raise YocinError(f"{cell}: {s.where()}: the swing of the outputs is missing from its line: {line}")
-            if swing and not s.swing:
+            if block == "1" and swing and not s.swing:
                 raise YocinError(f"{cell}: {s.where()}: a swing of the outputs on its line, but the cell has no "
                                  f"three-state output: {line}")
+            if block in ("2", "3") and s.stored != bool(swing):
+                raise YocinError(f"{cell}: {s.where()}: the stored level q0 " + ("is missing from its line" if s.stored
+                                 else "on its line, but the cell has no ff group") + f": {line}")
             by_id[s.id] = numbers(fields, VALUES[block] + swing, f"{cell}: {s.where()}")
+            if picked:
+                by_id[s.id]["k"] = int(key[-3])
             if table:
                 if not re.fullmatch(r"\d+", key[-3]):
                     raise YocinError(f"{cell}: {s.where()}: table state {key[-3]!r} is not a state index: {line}")

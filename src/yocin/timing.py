@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 from yocin import YocinError, cells as cellmod, first_largest
-from yocin.session import T_START
+from yocin.session import T_START, resolve_picks
 from yocin.waveform import RAIL, output_edge
 
 
@@ -37,6 +37,14 @@ def disable_measure(rec: dict, out_edge: str, before: int, vdd: float, where: st
     if not rec["o_a"] < rec["o_b"]:
         raise YocinError(f"{where}: output window reversed (o_a {rec['o_a']:.4e} >= o_b {rec['o_b']:.4e})")
     return rec["t_mv"] - rec["t_in"], rec["o_b"] - rec["o_a"]
+
+
+def stored_level(rec: dict, want: int, vdd: float, where: str) -> None:
+    """A step of a cell with an ff group: the stored output's level at the measured edge's start (q0) must be the
+    level its prologue stored, within RAIL of vdd."""
+    if abs(rec["q0"] - want * vdd) > RAIL * vdd:
+        raise YocinError(f"{where}: the stored output is at {rec['q0']:.3f} V before the edge, but the prologue "
+                         f"stored {want} ({want * vdd:g} V)")
 
 
 def slowest(candidates: list[tuple[dict, float]], where: str) -> dict:
@@ -86,7 +94,7 @@ def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
     """
     nominal: dict = {}
     grids: dict = {}
-    for s in steps:
+    for s in resolve_picks(cell, steps, results):
         if s.block != 3:
             continue
         out_edge = s.out_edge or output_edge(s.edge, s.sense)
@@ -96,6 +104,8 @@ def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
                              f"state {_state(s.state)} ({s.kind} step {s.id})")
         where = (f"{cell.name}: {s.pin}->{s.output} {s.sense} input {s.edge} state {s.state} "
                  f"slew {rec['sl']:.4e} load {rec['ld']:.4e}")
+        if s.stored:
+            stored_level(rec, s.held[s.output], vdd, f"{cell.name}/{s.pin} state {_state(s.state)}")
         if s.timing_type == "three_state_disable":
             d, t = disable_measure(rec, out_edge, s.held[s.output], vdd, where)
         else:
@@ -120,7 +130,9 @@ def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
             if arc not in by_key:
                 raise YocinError(f"{where}: the cell has no such arc")
             every = by_key[arc].states
-            want = [st.side for st in every if out_edge in [o for _, o in cellmod.arc_edges(by_key[arc], st)]]
+            # a rising_edge state names the stored level too, which the steps' side states leave out
+            want = [{p: v for p, v in st.side.items() if p in cell.inputs} for st in every
+                    if out_edge in [o for _, o in cellmod.arc_edges(by_key[arc], st)]]
         have = [st for st, _ in cands]
         for st in want:
             if st not in have:
@@ -134,6 +146,9 @@ def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
         tabs = []
         for st in order:
             pts = grids.get((arc, out_edge, tuple(sorted(st.items()))))
+            if not pts and arc[3] == "rising_edge" and st != state:
+                # a rising_edge arc's grid runs in its slowest nominal state alone
+                continue
             if not pts:
                 raise YocinError(f"{where}: no grid in state {st}")
             tabs.append((st, grid_table(pts, f"{where} state {st}")))
@@ -165,7 +180,8 @@ def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
         g.setdefault("per_point", {})[out_edge] = per_point
         # a state group where the pin has more than one sensitising state for this output, whatever their
         # senses: a non-unate arc's single state of one sense gets its group too
-        if len(every) > 1:
+        # a rising_edge arc's states differ in data levels that its closed master ignores: no state groups
+        if len(every) > 1 and arc[3] != "rising_edge":
             by_state = {tuple(sorted(st.items())): tb for st, tb in tabs}
             for st in want:
                 _, _, d, t = by_state[tuple(sorted(st.items()))]

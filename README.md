@@ -43,13 +43,16 @@ Liberty and judges it.
   state for its output, in a221oi_2, mux2i_1 and fa_1.
 - A check at the start of every session that each output sits at the level the cells file's function gives, in
   every side state of each pin.
-- The bench (R5), with a baseline of the six cells at the 15 PVT points, four change sets with their verdicts,
+- The bench (R5), with a baseline of the cells at the 15 PVT points, four change sets with their verdicts,
   and the drift case.
 - The session for three-state cells (ebufn_4). It measures a quiet pin with the driver off and checks the output's
   swing on every step, a pin that turns the output on or off through its enable arcs, the output's own capacitance
   with the driver off (block 4), and the three_state_enable and three_state_disable arcs. The Liberty writer gives
   the output its `three_state` and capacitance, and the arcs their timing groups. ebufn_4 itself is left out of
   lib/, since its driver-off steps fail the swing check (see Three-state cells below).
+- sdfxtp_1 at tt_025C_1v80, the first sequential cell: its clock pin with stored 0 and 1, its quiet data pins,
+  CLK -> Q (rising_edge), setup_rising and hold_rising of D, SCD and SCE on a 3 x 3 grid, min_pulse_width high
+  and low, and the `ff` group (see Flip-flops below). A clocked chain starts at its clock.
 - Four planted faults.
 - Pin groups, side by side, longest job first. On the benchmark's 2.0 GHz machine they cut a221oi_2's critical
   path from 44 min in one session to 14 min in its C1 group.
@@ -315,6 +318,45 @@ sky130_fd_sc_hd__ebufn_4` at ecc6003, 122 of A's 202 steps past the bound). With
 Z moves the whole rail. The bound is not eased, so the cell waits on signoff/pending until the check's
 criterion is restated.
 
+### Flip-flops
+
+A cell with an `ff` group, such as sdfxtp_1, stores a level, and its latches may settle either way at the
+operating point. So every transient of its session starts with a prologue that stores the level first.
+
+| Time | What the deck does |
+|---|---|
+| Operating point | CLK is low and the data inputs sit at the step's prologue levels. |
+| T_START | CLK rises at the nominal slew, which stores next_state of those levels. |
+| After Q settles at the step's load | CLK falls. |
+| One inner wait (0.5 ns) later | The data inputs move to the step's levels, and CLK rises again where the step needs it high. |
+| One more inner wait later | The measured edge starts, and the deck reads Q there. |
+
+A step whose Q does not show the stored level at the edge's start fails, naming the pin, the state and both
+levels. The measurements start at the measured edge, since the prologue crosses the same levels before it.
+
+| Part | What the session does |
+|---|---|
+| Data pins (D, SCD, SCE, quiet) | Block 1 measures them with CLK low and high and each SCE, as the cells file lists. Q holds the next state of the levels before the edge. Their Liberty figures are the mean over the listed states, and Miller, g and p are not applicable. |
+| Clock pin (CLK) | Block 1 measures it with stored 0 and stored 1, the data at the stored level, so Q holds through both edges. |
+| CLK -> Q, rising_edge | The prologue stores the level opposite to the one the edge captures. Block 3 runs every data state at the nominal point, then the grid in the slowest state for each output edge. The states differ only in data levels that the closed master latch ignores, so the arc has one timing group and no `when` groups. |
+| setup_rising, hold_rising | A search of its own deck (decks/constraint.sp.j2) for D, SCD and SCE on a 3 x 3 grid of CLK and pin transitions. |
+| min_pulse_width | The same search on the width of a high and a low CLK pulse, at the three CLK transitions. |
+
+Each constraint point is a bisection of at most 8 steps from a bracket. The value is the data-to-clock time at
+which clock-to-Q is 10 % longer than with the data long settled, or the capture fails, and the written value is
+the passing end of the final bracket. A bracket whose relaxed end does not capture cleanly, or whose tight end
+does, fails the point. SCE is searched with D and SCD apart, in both assignments, and the larger value is
+written.
+
+`yocin constraintcheck` checks D's setup and hold values at the middle of the grid with a plain deck of its own.
+At each value plus 5 % Q must capture with clock-to-Q at most 10 % over the reference, and at the value minus
+5 % it must not.
+
+tests/test_yosys_map.py maps a registered AND onto lib/tt_025C_1v80 with Yosys. dfflibmap cannot take sdfxtp_1,
+whose next state is the scan mux, and stops with "D flip-flops are not supported". So a techmap puts the
+flip-flop on sdfxtp_1 with SCD and SCE low. ABC takes the Liberty files as one library and maps with `map`,
+since its default script stops on a library with no buffer.
+
 ### State groups left out of lib/
 
 A state group whose model misses a signoff gate is left out of lib/ by its
@@ -473,6 +515,11 @@ Each chain is one Verilog file. The bench's chains are in `sta/chains/`.
 | later | inv_1 -> nand4_1 (D; A, B, C high) -> a221oi_2 (B1; A1 high, A2 low, B2 high, C1 low) |
 | mux_s_negative | inv_1 -> mux2i_1 (S; A0 low, A1 high) -> inv_1 |
 | mux_s_positive | inv_1 -> mux2i_1 (S; A0 high, A1 low) -> inv_1 |
+| clocked | sdfxtp_1 (CLK; D high, SCD low, SCE low; D low for Q falling) -> nand2_1 (A; B high) -> inv_1 |
+
+A chain whose first stage is a flip-flop driven by its clock has no falling input. Its two rows are the clock's
+rise with Q rising and with Q falling, from two clock rises after a prologue that stores Q low. OpenSTA times it
+from a propagated clock on the input port, from the flip-flop's CLK through Q.
 
 Every one runs in one transient of `benches/chain.sp`, each chain's two ratios are printed, and the worst over
 chains is gated. STA's stage delays and slews come from the path report, since report_dcalc prints every timing

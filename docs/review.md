@@ -16,7 +16,7 @@ signoff/yocin.toml` as `make test` runs it. State: **shown** (a test or run show
 | O4 / L1 | ebufn_4 A hardly depends on the driver state | `quiet` class for ebufn_4 A with TE_B = 1 (`test_cells.py::test_ebufn_4_driver_off_is_not_sensitising`); block 1 measures A in TE_B = 1 alone, with Z on a 1 GOhm keeper (`test_three_state.py::test_plan_measures_a_only_with_the_driver_off`), prints Z's peak-to-peak swing on every step, and a swing above 10 % of vdd fails the step naming cell, pin, step and swing, just inside and just past the bound (`::test_swing_just_inside_and_just_past_ten_percent`); a switching pin's swing is not judged (`::test_swing_of_a_switching_pin_is_not_judged`). The check cannot serve as planned: with the driver off A's edge moves the floating Z 0.309 / 0.301 V at the nominal point (17 % of vdd) and up to 0.55 V at 0.5 fF, through the output stage's coupling, on ebufn_4's real bench job (`::test_driver_off_a_steps_stay_within_ten_percent`, a listed miss) and on its characterisation; the driver-on fault is a patch (`tests/faults/ebufn_driver_on.patch`) that moves Z 1.82 to 1.92 V on A's bench steps and fails the check (`::test_driver_on_fault_moves_z_the_whole_rail`), but it is not in signoff's faults (`brief:A4:ebufn_driver_on`), since a clean copy fails the same check | partly |
 | O5 / L2 | ramp/50 max step masked reltol | step rule max step = min(ramp/20, stop/2000) in `decks/session.sp.j2` and `benches/heldout.sp.j2`; change sets carry `expect` (`bench/changesets.toml`) and `yocin bench` fails on a verdict other than expected, either way, unless it stands on `signoff/pending` (`test_bench.py::test_unexpected_verdict_fails_unless_listed`, `::test_listed_row_whose_verdict_is_as_expected_must_go`); reltol_loose does not flag: worst figure +1.50 % of the pin's C at tt, and a study with the stop/2000 term removed or no max step at all moved no inv_1 or nand2_1 figure past 0.82 % (the review's ~4 % not reproduced); A6 stands on `signoff/pending` with these figures | partly |
 | O6 | a shaped edge moved the kit median to 14.5 % | ramp tables; the median under the FO4 edge shape is measured as a study in the kit report for tt_025C_1v80 (its section on the edge shape names the run); the chain report for tt_025C_1v80 times the same chain with FO4-shape tables as a study: paths +7.1 / +4.3 % in max analysis (`chain_path_err_ratio` 1.43 against 0.56 with the ramp), so "shaped within 3 %" does not hold on this chain | shown |
-| L3 | pins the output cannot follow had no state | pin classes switching / quiet / clock in `cells/sky130_fd_sc_hd.toml`: `test_cells.py::test_description_errors`, `::test_ebufn_4_driver_off_is_not_sensitising`; a quiet pin's session measures it in its listed states only, its scalars the mean over them, and cap.json writes its Miller part as not applicable (`test_three_state.py::test_plan_measures_a_only_with_the_driver_off`, `::test_quiet_pin_miller_is_not_written`); heldout leaves Miller out on quiet pins and refuses a Miller table there (`test_heldout.py::test_quiet_pin_has_no_miller_and_no_slow_light_point`, `::test_quiet_pin_model_holds_no_miller_table`); clock pins come with sdfxtp_1 (step 6) | partly |
+| L3 | pins the output cannot follow had no state | pin classes switching / quiet / clock in `cells/sky130_fd_sc_hd.toml`: `test_cells.py::test_description_errors`, `::test_ebufn_4_driver_off_is_not_sensitising`; a quiet pin's session measures it in its listed states only, its scalars the mean over them, and cap.json writes its Miller part as not applicable (`test_three_state.py::test_plan_measures_a_only_with_the_driver_off`, `::test_quiet_pin_miller_is_not_written`); heldout leaves Miller out on quiet pins and refuses a Miller table there (`test_heldout.py::test_quiet_pin_has_no_miller_and_no_slow_light_point`, `::test_quiet_pin_model_holds_no_miller_table`); sdfxtp_1's quiet data pins and its clock pin, each transient storing Q's level first and a wrong stored level failing the step with pin, state and both levels (`test_sequential.py::test_plan_counts`, `::test_wrong_stored_level_in_block_1_fails_naming_pin_state_and_levels`, `::test_wrong_stored_level_on_an_arc_fails_naming_pin_state_and_levels`; `test_heldout_sequential.py`); sdfxtp_1 in lib/tt_025C_1v80 with signoff's arcs 604 of 604 (`signoff run signoff/yocin.toml --only logic,liberty,arcs,reference` on the working tree before the sdfxtp_1 commit) | shown |
 | L4 | a left-out inv_1 removes chain cells; A2 could pass by deletion | kitcap keeps per-cell medians (`test_kitcap.py::test_cell_medians`) and the kit report keeps a left-out cell's median; the chains are read from `sta/chains/*.v` and built from the Liberty in `lib/<corner>`, the choice printed, a missing cell named (`test_chain.py::test_chains_are_the_files_of_sta_chains`, `::test_a_cell_missing_from_the_corner_is_named`); the later chain (inv_1 -> nand4_1 (D) -> a221oi_2 (B1)) is in the bench beside the first | shown |
 | L5 | Miller of either sign; reversed integ window returns 0; one slew_nom for two edges | C(switching) > 0 and C(held) > 0, sign before absolute value, window order: `test_pincap.py::test_sign_wrong_or_zero_fails`, `::test_window_empty_or_reversed_fails`, `::test_step_caps_miller_signed`; heldout the same on its own deck: `test_heldout.py::test_results_fail_naming_the_item`; slew_nom per edge from block 0: `test_session.py::test_session_runs_inv_1` (rising FO4 slew above falling); Miller judged at the slow-light point by the heldout rows (signoff spec) | shown |
 | B1 | 12,000 forced steps, two instances: sessions of hours | step rule max step = min(ramp/20, stop/2000) under ngspice's error control, in `decks/session.sp.j2` and `benches/heldout.sp.j2`; one instance outside block 1: the session holds X_sw alone, its sources and loads, and no FO4 chain (block 0 is the corner's nominal job): `test_session.py::test_deck_loops_and_one_instance`; block 1's held run is the same instance with RH_<out> stiff, C_held unchanged against the two-instance deck at three nand2_1 points (`test_held_second_simulation.py`); wall time, transients, load and overhead per cell in the benchmark report for tt_025C_1v80, which names its run | shown |
