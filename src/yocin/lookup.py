@@ -192,8 +192,9 @@ def _templates(text: str, groups: list, where: str) -> dict[str, dict]:
     return out
 
 
-def read_groups(path: Path, cell: str) -> list[TimingGroup]:
-    """Every timing group of the cell's output pins in the Liberty file, tables in s and F."""
+def _pin_timings(path: Path, cell: str, direction: str, cap_unit: bool) -> tuple:
+    """The Liberty file's text and name, its templates, its time unit (s a unit) and, where asked, its capacitance
+    unit (F a unit; else None), and (pin, start, end) of every timing group of the cell's pins of `direction`."""
     path = Path(path)
     if not path.is_file():
         raise YocinError(f"Liberty {shown(path)} is missing")
@@ -209,8 +210,10 @@ def read_groups(path: Path, cell: str) -> list[TimingGroup]:
     if "time_unit" not in units:
         raise YocinError(f"{where}: no time_unit")
     time = Decimal(repr(unit_scale(units["time_unit"], "s", "time_unit", where)))
-    value, unit = _cap_unit(units, where)
-    cap = value * CAP_UNITS[unit]
+    cap = None
+    if cap_unit:
+        value, unit = _cap_unit(units, where)
+        cap = value * CAP_UNITS[unit]
 
     # find the one cell group
     templates = _templates(text, groups, where)
@@ -218,8 +221,8 @@ def read_groups(path: Path, cell: str) -> list[TimingGroup]:
     if len(cells) != 1:
         raise YocinError(f"{where}: {len(cells)} cell groups named {cell}, one is read")
 
-    # read the timing groups of each output pin
-    out = []
+    # the timing groups of each pin of that direction
+    found = []
     for name, args, b0, b1 in _children(text, cells[0][2], cells[0][3], where)[0]:
         here = f"{where}, cell {cell}, {name} ({args})"
         if name in ("bus", "bundle"):
@@ -227,13 +230,17 @@ def read_groups(path: Path, cell: str) -> list[TimingGroup]:
         if name != "pin":
             continue
         pin_groups, pin_own = _children(text, b0, b1, here)
-        if _attributes(pin_own, ("direction",), here).get("direction") != "output":
+        if _attributes(pin_own, ("direction",), here).get("direction") != direction:
             continue
-        for output in _names(args):
-            for g_name, _, g0, g1 in pin_groups:
-                if g_name == "timing":
-                    out.append(_read_group(text, cell, output, g0, g1, templates, time, cap, where))
-    return out
+        for pin in _names(args):
+            found += [(pin, g0, g1) for g_name, _, g0, g1 in pin_groups if g_name == "timing"]
+    return text, where, templates, time, cap, found
+
+
+def read_groups(path: Path, cell: str) -> list[TimingGroup]:
+    """Every timing group of the cell's output pins in the Liberty file, tables in s and F."""
+    text, where, templates, time, cap, found = _pin_timings(path, cell, "output", True)
+    return [_read_group(text, cell, output, g0, g1, templates, time, cap, where) for output, g0, g1 in found]
 
 
 def _read_group(text: str, cell: str, output: str, b0: int, b1: int, templates: dict, time: Decimal, cap: Decimal,
@@ -372,44 +379,8 @@ def _one_row(args: str, points: int, scale: Decimal, where: str) -> tuple[float,
 
 def read_constraints(path: Path, cell: str) -> list[ConstraintGroup]:
     """Every timing group of the cell's input pins in the Liberty file, with its constraint tables in s."""
-    path = Path(path)
-    if not path.is_file():
-        raise YocinError(f"Liberty {shown(path)} is missing")
-    text = path.read_text()
-    where = shown(path)
-    top, _ = _children(text, 0, len(text), where)
-    if len(top) != 1 or top[0][0] != "library":
-        raise YocinError(f"{where}: not one library group")
-    groups, own = _children(text, top[0][2], top[0][3], where)
-
-    # convert with the library's own time unit
-    units = _attributes(own, ("time_unit",), where)
-    if "time_unit" not in units:
-        raise YocinError(f"{where}: no time_unit")
-    time = Decimal(repr(unit_scale(units["time_unit"], "s", "time_unit", where)))
-
-    # find the one cell group
-    templates = _templates(text, groups, where)
-    cells = [g for g in groups if g[0] == "cell" and _names(g[1]) == [cell]]
-    if len(cells) != 1:
-        raise YocinError(f"{where}: {len(cells)} cell groups named {cell}, one is read")
-
-    # read the timing groups of each input pin
-    out = []
-    for name, args, b0, b1 in _children(text, cells[0][2], cells[0][3], where)[0]:
-        here = f"{where}, cell {cell}, {name} ({args})"
-        if name in ("bus", "bundle"):
-            raise YocinError(f"{here}: {name} groups are not read by yocin")
-        if name != "pin":
-            continue
-        pin_groups, pin_own = _children(text, b0, b1, here)
-        if _attributes(pin_own, ("direction",), here).get("direction") != "input":
-            continue
-        for pin in _names(args):
-            for g_name, _, g0, g1 in pin_groups:
-                if g_name == "timing":
-                    out.append(_read_constraint_group(text, cell, pin, g0, g1, templates, time, where))
-    return out
+    text, where, templates, time, _, found = _pin_timings(path, cell, "input", False)
+    return [_read_constraint_group(text, cell, pin, g0, g1, templates, time, where) for pin, g0, g1 in found]
 
 
 def _read_constraint_group(text: str, cell: str, pin: str, b0: int, b1: int, templates: dict, time: Decimal,
