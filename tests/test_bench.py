@@ -1454,3 +1454,12 @@ def test_read_baseline_sdfxtp_1_row_other_than_c_nom_fails(tmp_path, figure):
     n = edit((SDF, "SCD", "rise", "C_nom"), figure=figure)(lines)
     with pytest.raises(YocinError, match=re.escape(f"line {n}: SCD rise {figure} is not a bench figure of {SDF}")):
         bench.read_baseline(write(tmp_path, lines))
+
+
+def test_committed_baseline_holds_sdfxtp_1_at_every_bench_point():
+    """sdfxtp_1's eight C_nom rows at each of the 15 bench points, each with a value and a clean commit."""
+    rows = {k: r for k, r in bench.read_baseline().items() if k[0] == SDF}
+    want = {(SDF, *k, p) for k in bench.figure_keys(cells.get_cell(SDF)) for p in bench.bench_points()}
+    print(f"sdfxtp_1 baseline rows: {len(rows)}")
+    assert set(rows) == want and len(rows) == 8 * 15
+    assert all(r.value is not None and r.run and not r.run.endswith("+uncommitted") for r in rows.values())
