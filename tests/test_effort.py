@@ -8,7 +8,7 @@ import pytest
 from yocin import ROOT, YocinError, cells, effort, session, waveform
 from yocin.waveform import Thresholds
 
-from common import near, nominal_result
+from common import DATA, near, nominal_result
 
 TH = Thresholds(20, 80, 20, 80, 50, 50, 50, 50)     # the kit header's (tt_025C_1v80)
 VDD = 1.8
@@ -711,3 +711,52 @@ def test_stages_of_a_missing_netlist_fail(tmp_path):
 def test_stage_words_of_a_path_without_a_stage_fail():
     with pytest.raises(YocinError, match="has no stage"):
         effort.stage_words(("Y",))
+
+
+@pytest.mark.parametrize("slopes, pick", [((1e-11, 2e-11), 1), ((2e-11, 1e-11), 0)])
+def test_paired_takes_the_slowest_state_per_output_edge(slopes, pick):
+    """A rising_edge arc's states each time one output edge: its one sweep takes, per edge, the state of the
+    larger slope, in both orders."""
+    from types import SimpleNamespace
+    hs = session.EFFORT_H
+    pts = {}
+    for k, b in enumerate(slopes):
+        for edge in ("rise", "fall"):
+            st = {"D": k, "E": int(edge == "rise")}
+            pts[("CLK", "Q", "non_unate", 2 * k + (edge == "rise"))] = (st, {edge: {j: (3e-10 + b * h, 5e-11, 1e-10)
+                                                                                  for j, h in enumerate(hs)}})
+    out = effort.paired(SimpleNamespace(name="ff"), pts)
+    (key,) = out
+    state, both = out[key]
+    print("paired:", key, state)
+    assert key == ("CLK", "Q", "non_unate", -1)
+    assert state == {"Q rise": f"D={pick} E=1", "Q fall": f"D={pick} E=0"}
+    assert both["rise"][5][0] == pytest.approx(3e-10 + slopes[pick] * hs[5])
+
+
+def test_paired_fixture_gives_one_clock_to_q_sweep():
+    """The sdfxtp_1 fixture's effort sweep: one CLK -> Q sweep with both output edges."""
+    from yocin import jobs, pincap
+    from yocin.waveform import Edge
+    b = jobs.basis("sky130_fd_sc_hd__sdfxtp_1", "tt_025C_1v80")
+    steps = b.steps(nldm_points=2, cap_points=2)
+    text = (DATA / "session_sdfxtp_1_2x2.txt").read_text()
+    res, _ = session.parse(text, steps, b.cell.name)
+    frac = {e: Edge(e, b.th, 1.8).frac for e in ("rise", "fall")}
+    caps = pincap.build(b.cell, steps, res, frac, 1.8)
+    sw = effort.sweeps(b.cell, steps, res, caps, nominal_result(), 1.8)
+    assert [(s.pin, s.output, s.sense) for s in sw] == [("CLK", "Q", "non_unate")]
+    assert set(sw[0].d) == {"rise", "fall"} and all(len(v) == len(session.EFFORT_H) for v in sw[0].d.values())
+
+
+def test_clock_to_q_stages_take_the_shorter_sense():
+    """sdfxtp_1's CLK -> Q is non_unate: its stages are the shorter of its two senses' paths on the netlist."""
+    from yocin import kit as kitmod
+    cell = "sky130_fd_sc_hd__sdfxtp_1"
+    netlist = ROOT / "netlists" / f"{cell}.spice"
+    supplies = kitmod.load_kit().supplies
+    inputs = cells.get_cell(cell).inputs
+    found = effort.stages(netlist, cell, "Q", inputs, supplies)["CLK"]
+    path = effort.arc_stages(netlist, cell, dict(pin="CLK", output="Q", sense="non_unate"), inputs, supplies)
+    print("CLK -> Q:", effort.stage_words(path), "of", {k: len(v) - 1 for k, v in found.items()})
+    assert path == min(found.values(), key=len) and path[0] == "CLK" and path[-1] == "Q"
