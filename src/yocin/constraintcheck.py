@@ -13,7 +13,7 @@ from pathlib import Path
 # it stores Q as every other deck of the cell does.
 from yocin import ROOT, YocinError, folders, heldout, lookup, session
 from yocin.sta import shown
-from yocin.waveform import RAIL, Edge, Thresholds
+from yocin.waveform import RAIL, Edge
 
 TEMPLATE = ROOT / "benches" / "constraint.sp.j2"
 JOB = "constraintcheck"
@@ -152,30 +152,15 @@ def plan(points: list[Point]) -> list[Run]:
 # ------------------------------------------------------------------------------------------------ deck
 
 @dataclass(frozen=True)
-class Setup:
-    """What the deck is rendered from."""
-    cell: str
-    corner: str
-    process: str
-    vdd: float
-    temp: float
-    thresholds: Thresholds
-    models: Path
-    netlist: Path
-    levels: dict               # supply pin -> share of vdd
+class Setup(heldout.Plain):
+    """What the deck is rendered from: a plain deck's setup and the nominal point."""
     slew_nominal: dict         # edge -> the nominal slew (s), which the prologue's ramps take
     load: float                # F
 
 
 def setup(corner_name: str, nominal: dict) -> Setup:
     """The corner's conditions, the kit's models and thresholds, the cell's netlist, the nominal point."""
-    from yocin import kit
-    descriptor = kit.load_kit()
-    corner = kit.corner(corner_name)
-    cell = cell_name()
-    return Setup(cell=cell, corner=corner.name, process=corner.process, vdd=corner.vdd, temp=corner.temp,
-                 thresholds=Thresholds.from_header(descriptor.header()), models=Path(descriptor.models),
-                 netlist=ROOT / "netlists" / f"{cell}.spice", levels=heldout.supply_level(),
+    return Setup(**heldout.plain(cell_name(), corner_name),
                  slew_nominal={e: float(nominal[f"slew_nom_{e}"]) for e in EDGES}, load=float(nominal["load_nom"]))
 
 

@@ -17,7 +17,7 @@ import jinja2
 # places the grid point it looks at.
 from yocin import ROOT, YocinError, folders, heldout, lookup
 from yocin.sta import shown
-from yocin.waveform import RAIL, Edge, Thresholds
+from yocin.waveform import RAIL, Edge
 
 TEMPLATE = ROOT / "benches" / "disable.sp.j2"
 JOB = "disablecheck"
@@ -142,29 +142,12 @@ def nominal_point(corner: str) -> tuple[float, float]:
 
 # ------------------------------------------------------------------------------------------------ deck
 
-@dataclass(frozen=True)
-class Setup:
-    """What the deck is rendered from."""
-    cell: str
-    corner: str
-    process: str
-    vdd: float
-    temp: float
-    thresholds: Thresholds
-    models: Path
-    netlist: Path
-    levels: dict               # supply pin -> share of vdd
+Setup = heldout.Plain
 
 
 def setup(corner_name: str) -> Setup:
     """The corner's conditions, the kit's models and thresholds, the cell's netlist."""
-    from yocin import kit
-    descriptor = kit.load_kit()
-    corner = kit.corner(corner_name)
-    cell = cell_name()
-    return Setup(cell=cell, corner=corner.name, process=corner.process, vdd=corner.vdd, temp=corner.temp,
-                 thresholds=Thresholds.from_header(descriptor.header()), models=Path(descriptor.models),
-                 netlist=ROOT / "netlists" / f"{cell}.spice", levels=heldout.supply_level())
+    return Setup(**heldout.plain(cell_name(), corner_name))
 
 
 def _ps(x: float) -> str:

@@ -22,7 +22,7 @@ import numpy as np
 # nothing that measures, so a patch to the characterisation cannot move both sides.
 from yocin import ROOT, YocinError, capmodel, cells
 from yocin.session import prologue_times
-from yocin.waveform import RAIL
+from yocin.waveform import RAIL, Thresholds
 
 # What signoff hands a command bench (signoff help spec): the one place these names are read.
 ENV = {"dir": "SIGNOFF_DIR", "header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST",
@@ -50,6 +50,31 @@ def supply_level() -> dict[str, int]:
     """Supply pin -> share of vdd, from the kit descriptor's roles (one place for the supplies)."""
     from yocin import kit
     return {pin: ROLE_LEVEL[role] for pin, role in kit.load_kit().supplies.items()}
+
+
+@dataclass(frozen=True)
+class Plain:
+    """What a plain deck of one cell at one corner is rendered from: the corner's conditions, the kit's models
+    and thresholds, the cell's netlist and its supplies' levels (share of vdd)."""
+    cell: str
+    corner: str
+    process: str
+    vdd: float
+    temp: float
+    thresholds: Thresholds
+    models: Path
+    netlist: Path
+    levels: dict
+
+
+def plain(cell: str, corner_name: str) -> dict:
+    """Plain's fields for a cell at a corner, for a check's own setup to extend."""
+    from yocin import kit
+    descriptor = kit.load_kit()
+    corner = kit.corner(corner_name)
+    return dict(cell=cell, corner=corner.name, process=corner.process, vdd=corner.vdd, temp=corner.temp,
+                thresholds=Thresholds.from_header(descriptor.header()), models=Path(descriptor.models),
+                netlist=ROOT / "netlists" / f"{cell}.spice", levels=supply_level())
 
 
 CLASSES = ("switching", "quiet", "clock")
