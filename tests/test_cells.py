@@ -105,6 +105,10 @@ def _edited(tmp_path, old, new):
     ("quiet_states.A = [{ TE_B = 1 }]", "quiet_states.A = [{ TE_B = 0 }]", "follows A"),  # driver on
     ("{ D = 1, SCD = 0, SCE = 0, IQ = 1 }", "{ D = 0, SCD = 0, SCE = 0, IQ = 1 }", "follow the clock"),
     ('B = "switching" }', 'B = "fast" }', "class 'fast'"),
+    # an ff whose next_state names a pin the cell lacks, or whose clock is no input: the cell and the name
+    ('next_state = "(D&!SCE) | (SCD&SCE)"', 'next_state = "(D&!SCE) | (SCX&SCE)"',
+     r"sdfxtp_1\.ff next_state: .*unknown variable 'SCX'"),
+    ('clock = "CLK"', 'clock = "Q"', r"sdfxtp_1: clock 'Q' must be an input"),
 ])
 def test_description_errors(tmp_path, old, new, named):
     with pytest.raises(YocinError, match=named):
