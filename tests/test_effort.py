@@ -725,8 +725,9 @@ def test_paired_takes_the_slowest_state_per_output_edge(slopes, pick):
             st = {"D": k, "E": int(edge == "rise")}
             pts[("CLK", "Q", "non_unate", 2 * k + (edge == "rise"))] = (st, {edge: {j: (3e-10 + b * h, 5e-11, 1e-10)
                                                                                   for j, h in enumerate(hs)}})
-    out = effort.paired(SimpleNamespace(name="ff"), pts)
+    out, picked_from = effort.paired(SimpleNamespace(name="ff"), pts)
     (key,) = out
+    assert picked_from == {key: 4}
     state, both = out[key]
     print("paired:", key, state)
     assert key == ("CLK", "Q", "non_unate", -1)
@@ -747,6 +748,7 @@ def test_paired_fixture_gives_one_clock_to_q_sweep():
     sw = effort.sweeps(b.cell, steps, res, caps, nominal_result(), 1.8)
     assert [(s.pin, s.output, s.sense) for s in sw] == [("CLK", "Q", "non_unate")]
     assert set(sw[0].d) == {"rise", "fall"} and all(len(v) == len(session.EFFORT_H) for v in sw[0].d.values())
+    assert sw[0].of == 8 and effort.arcs(b.cell.name, sw)[0]["states"] == 8
 
 
 def test_clock_to_q_stages_take_the_shorter_sense():

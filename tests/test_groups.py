@@ -171,8 +171,9 @@ def test_only_a_task_between_the_line_job_and_its_groups_waits(cost, want):
 
 def test_a_held_thread_waits_for_the_line_jobs_groups(tmp_path):
     """Three threads: a long job, a line job that will make a group of 100 ready, and one more line job whose two
-    groups of 50 are ready at once. The first group of 50 must wait for the group of 100, though a thread is
-    free, and take its thread after it."""
+    groups of 50 are ready at once. The line job of the costlier group ranks first; the other line job, costlier
+    than the running line job and cheaper than its group, waits for the held thread, and so do its groups of 50,
+    though a thread is free, until the group of 100 has taken it."""
     import threading
     line_done, end = threading.Event(), threading.Event()
     started = []
@@ -193,7 +194,7 @@ def test_a_held_thread_waits_for_the_line_jobs_groups(tmp_path):
     pool = threading.Thread(target=jobs.run_longest_first, args=(tasks, 3, started))
     pool.start()
     for _ in range(200):
-        if "a221/line" in started and len(started) >= 3:
+        if len(started) >= 2:
             break
         threading.Event().wait(0.01)
     threading.Event().wait(0.2)
@@ -207,7 +208,7 @@ def test_a_held_thread_waits_for_the_line_jobs_groups(tmp_path):
     end.set()
     pool.join(30)
     print("started:", started)
-    assert started[:4] == ["long", "a221/line", "fa/line", "fa/A"] and set(started[4:]) == {"a221/A1", "a221/A2"}
+    assert started[:4] == ["long", "fa/line", "fa/A", "a221/line"] and set(started[4:]) == {"a221/A1", "a221/A2"}
 
 
 def test_a_failed_job_is_named_and_the_rest_run_on():
@@ -466,3 +467,16 @@ def test_one_group_and_two_groups_give_the_same_records(tmp_path):
         assert extra == {} and set(recs) == {s.id for s in parts[grp]}
         merged.update(recs)
     assert merged == one
+
+
+def test_a_cheap_line_job_ranks_by_the_group_it_makes_ready():
+    """A line job ranks by its cost plus its costliest group: one of 5 before a group of 100 goes ahead of a
+    job of 80, and one with no group after it (sdfxtp_1's line job ran after every other cell's jobs by its own
+    cost)."""
+    started = []
+    tasks = [jobs.Task("mid", 80, lambda: []), jobs.Task("sdf/line", 5, lambda: [], (100,)),
+             jobs.Task("lone", 4, lambda: [])]
+    jobs.run_longest_first(tasks, 1, started)
+    print("started:", started)
+    assert started == ["sdf/line", "mid", "lone"]
+    assert [t.rank for t in tasks] == [80, 105, 4]

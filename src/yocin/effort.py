@@ -78,6 +78,7 @@ class Sweep:
     d: dict                     # output edge -> [delay per h]
     tr: dict                    # output edge -> [output transition per h] (for the report)
     slew: dict                  # output edge -> [the input's slew per h]
+    of: int = 0                 # the states a paired sweep's two were picked from (paired); 0: a state's own
 
     def fits(self, where: str) -> dict[str, Fit]:
         mean = [(r + f) / 2 for r, f in zip(self.d["rise"], self.d["fall"])]
@@ -115,7 +116,7 @@ def sweeps(cell, steps, results: dict[int, dict], caps: dict, nominal: dict, vdd
         d, tr = timing.measure(rec, out_edge, vdd, where)
         pts.setdefault((s.pin, s.output, s.sense, s.k), (s.state, {}))[1].setdefault(out_edge, {})[s.j] = \
             (d, tr, rec["sl"])
-    pts = paired(cell, pts)
+    pts, picked_from = paired(cell, pts)
     out = []
     for (pin, o, sense, k), (state, by_edge) in pts.items():
         where = f"{cell.name}: {pin}->{o} state {state}"
@@ -127,15 +128,16 @@ def sweeps(cell, steps, results: dict[int, dict], caps: dict, nominal: dict, vdd
         out.append(Sweep(pin, o, sense, state, k, tuple(session.EFFORT_H[j] for j in js),
                          {e: [by_edge[e][j][0] for j in js] for e in EDGES},
                          {e: [by_edge[e][j][1] for j in js] for e in EDGES},
-                         {e: [by_edge[e][j][2] for j in js] for e in EDGES}))
+                         {e: [by_edge[e][j][2] for j in js] for e in EDGES}, picked_from.get((pin, o, sense, k), 0)))
     return out
 
 
-def paired(cell, pts: dict) -> dict:
+def paired(cell, pts: dict) -> tuple[dict, dict]:
     """A non_unate arc's states each time one output edge (a rising_edge arc's stored level decides it): its one
     sweep takes, for each output edge, the state of the largest slope b of that edge's fit, the slowest; ties keep
-    the first in side-state order. Its state names both."""
-    out, single = {}, {}
+    the first in side-state order. Its state names both. Returns the points by sweep, and per paired sweep the
+    number of states it was picked from."""
+    out, single, picked_from = {}, {}, {}
     for key, (state, by_edge) in pts.items():
         if key[2] == "non_unate" and len(by_edge) == 1:
             single.setdefault(key[:3], []).append((key[3], state, by_edge))
@@ -158,7 +160,8 @@ def paired(cell, pts: dict) -> dict:
             both[edge], names[edge] = best[2], best[1]
         state = {f"{o} {e}": " ".join(f"{q}={v}" for q, v in names[e].items()) for e in EDGES}
         out[(pin, o, sense, -1)] = (state, both)
-    return out
+        picked_from[(pin, o, sense, -1)] = len(runs)
+    return out, picked_from
 
 
 def slowest(cands: list[tuple[Sweep, dict[str, Fit]]], where: str) -> tuple[Sweep, dict[str, Fit]]:
@@ -184,7 +187,7 @@ def arcs(cell_name: str, sw: list[Sweep]) -> list[dict]:
     for (pin, o, sense), cands in by_arc.items():
         s, f = slowest(cands, f"{cell_name}: {pin}->{o} {sense}")
         out.append(dict(cell=cell_name, pin=pin, output=o, sense=sense, state=s.state, sweep=s, fits=f,
-                        states=len(cands)))
+                        states=s.of or len(cands)))
     return out
 
 

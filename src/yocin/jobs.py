@@ -295,6 +295,13 @@ class Task:
     run: Callable[[], list]
     next_costs: tuple = ()
 
+    @property
+    def rank(self) -> int:
+        """Its place in the pool's order: its cost and the costliest job it makes ready, which waits for it. A
+        line job costs little but holds its cell's groups back: sdfxtp_1's ranked last by its own cost, and its
+        groups started after every other cell's jobs."""
+        return self.cost + max(self.next_costs, default=0)
+
 
 def may_start(task: Task, running: list[Task], workers: int) -> bool:
     """Whether a free thread may take the task. It leaves a thread for each job that a running job will make
@@ -307,7 +314,7 @@ def may_start(task: Task, running: list[Task], workers: int) -> bool:
 
 def run_longest_first(tasks: list[Task], workers: int, started: list | None = None) -> dict[str, str]:
     """Run every task in one pool of `workers` threads (a thread only waits on its ngspice process); each
-    free thread takes the ready task of the largest cost (ties by name), as far as may_start lets it. A failed
+    free thread takes the ready task of the largest rank (ties by name), as far as may_start lets it. A failed
     task (YocinError) is returned by name with its message, and the rest run on. started: the names in start
     order."""
     if workers < 1:
@@ -315,7 +322,7 @@ def run_longest_first(tasks: list[Task], workers: int, started: list | None = No
     ready, running, errors = list(tasks), {}, {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         while ready or running:
-            ready.sort(key=lambda t: (-t.cost, t.name))
+            ready.sort(key=lambda t: (-t.rank, t.name))
             while ready and len(running) < workers and may_start(ready[0], list(running.values()), workers):
                 t = ready.pop(0)
                 if started is not None:
