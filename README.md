@@ -127,10 +127,15 @@ its last line is SIGNOFF PASS.
 
 On a clean clone with 8 CPUs (2.0 GHz Xeon), `.ci/run` took 25.6 min at b89d6ac, 29.1 min at aa462c8, 32.6 min
 at 2f17e8a, the first with nine slews in the NLDM index, 43.3 min at 99353cc, where every job ran about 1.45
-times as long as at 2f17e8a on the same machine, 40.2 min at 771dd60, and 34.9 min at ac14dbd, the first with the
-three-state session, ebufn_4 left out (1149 tests passed, 3 listed misses, SIGNOFF PASS). Its critical path is fa_1's characterisation, with the bench's
-jobs beside it. At 2f17e8a that was 20 min after the nominal job, its line job 119 s and then its three groups side
-by side, none waiting for a thread (29 min at 99353cc, again with no wait).
+times as long as at 2f17e8a on the same machine, 40.2 min at 771dd60, 34.9 min at ac14dbd, the first with the
+three-state session, ebufn_4 left out (1149 tests passed, 3 listed misses, SIGNOFF PASS), and 41.8 min at
+2f43573, the first with sdfxtp_1 (1391 tests passed, 3 listed misses, SIGNOFF PASS). Its critical path is the
+characterisation, with the bench's jobs beside it. At 2f17e8a that was fa_1's, 20 min after the nominal job, its
+line job 119 s and then its three groups side by side, none waiting for a thread (29 min at 99353cc, again with
+no wait). At 2f43573 it took 26 min with every core busy, sdfxtp_1's last groups and constraint searches ending
+it, 5 min after a221oi_2's and fa_1's. At 8ede304 (44.3 min, with other test runs on the same cores) sdfxtp_1's
+line job, which costs little, ranked last by its own cost, and its groups ended the characterisation 11 min
+after fa_1's. A job now ranks by its cost plus the costliest job it makes ready.
 
 Both commands make their own Python environment (`.venv`, from `pyproject.toml`) on a fresh clone. yocin runs
 from the tree's own sources (`PYTHONPATH=src python -m yocin`), never from an installed copy, so a fault
