@@ -134,8 +134,8 @@ characterisation, with the bench's jobs beside it. At 2f17e8a that was fa_1's, 2
 line job 119 s and then its three groups side by side, none waiting for a thread (29 min at 99353cc, again with
 no wait). At 2f43573 it took 26 min with every core busy, sdfxtp_1's last groups and constraint searches ending
 it, 5 min after a221oi_2's and fa_1's. At 8ede304 (44.3 min, with other test runs on the same cores) sdfxtp_1's
-line job, which costs little, ranked last by its own cost, and its groups ended the characterisation 11 min
-after fa_1's. A job now ranks by its cost plus the costliest job it makes ready.
+line job, which costs little, ranked last by its own cost and started 16 min into the characterisation. A job
+now ranks by its cost plus the costliest job it makes ready, and at 2f43573 that line job ran first.
 
 Both commands make their own Python environment (`.venv`, from `pyproject.toml`) on a fresh clone. yocin runs
 from the tree's own sources (`PYTHONPATH=src python -m yocin`), never from an installed copy, so a fault
