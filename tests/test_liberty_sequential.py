@@ -180,7 +180,7 @@ def test_rising_edge_group_in_q(text):
     assert 'related_pin : "CLK";' in body
     assert 'timing_sense : "non_unate";' in body and 'timing_type : "rising_edge";' in body
     assert "when :" not in text and "sdf_cond :" not in text
-    assert "rising_edge group: per grid point the slowest stored state of block 3" in body
+    assert "rising_edge group: block 3's grid in the slowest state at the nominal point for each output edge" in body
     for edge in ("rise", "fall"):
         _, i1, i2, rows = table(body, f"cell_{edge}")
         assert i1 == near(ns(SLEWS)) and i2 == near([x * 1e12 for x in LOADS])

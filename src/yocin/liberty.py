@@ -99,7 +99,8 @@ def source_note(g: dict) -> str:
         return f"block 3 of the session in side state {st(g['when'])}, every grid point"
     edges = "; ".join(f"cell_{e} {st(g['states'][e])}" for e in ("rise", "fall") if e in g.get("states", {}))
     if g["timing_type"] == "rising_edge":
-        return f"rising_edge group: per grid point the slowest stored state of block 3 (at the nominal point: {edges})"
+        return (f"rising_edge group: block 3's grid in the slowest state at the nominal point for each output edge "
+                f"({edges})")
     return (f"default group: per grid point the slowest sensitising side state of block 3 (at the nominal "
             f"point: {edges})")
 
