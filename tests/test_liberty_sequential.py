@@ -241,12 +241,17 @@ def test_the_project_lookup_reads_every_table_back_in_si(lib_file):
     assert [list(r) for r in q.tables["cell_fall"].values] == near(clock_to_q("fall"))
 
 
+def inv_groups() -> list[dict]:
+    """inv_1's one made-up combinational group, for the writer's checks on a cell with no ff group."""
+    return [dict(related_pin="A", output="Y", timing_sense="negative_unate", timing_type="combinational",
+                 when=None, tables={e: dict(slews=SLEWS, loads=LOADS, delay=clock_to_q(e), transition=clock_to_q(e))
+                                    for e in ("rise", "fall")}, states={"rise": {}, "fall": {}})]
+
+
 def test_a_combinational_cell_is_unchanged_by_an_empty_list():
     k = kit.load_kit()
     cell = cells.get_cell(INV)
-    groups = [dict(related_pin="A", output="Y", timing_sense="negative_unate", timing_type="combinational",
-                   when=None, tables={e: dict(slews=SLEWS, loads=LOADS, delay=clock_to_q(e), transition=clock_to_q(e))
-                                      for e in ("rise", "fall")}, states={"rise": {}, "fall": {}})]
+    groups = inv_groups()
     caps = {"A": model_caps(cells.get_cell(SDF))["D"]}
     args = (cell, kit.corner(CORNER), k.header(), 1.0, k.supplies, caps, groups, 0.1e-12, "test")
     text = liberty.render(*args)
@@ -473,9 +478,7 @@ def test_limits_just_inside_pass():
 def test_constraints_on_a_combinational_cell_fail():
     k = kit.load_kit()
     cell = cells.get_cell(INV)
-    groups = [dict(related_pin="A", output="Y", timing_sense="negative_unate", timing_type="combinational",
-                   when=None, tables={e: dict(slews=SLEWS, loads=LOADS, delay=clock_to_q(e), transition=clock_to_q(e))
-                                      for e in ("rise", "fall")}, states={"rise": {}, "fall": {}})]
+    groups = inv_groups()
     with pytest.raises(YocinError, match=f"{INV}: constraint groups for a cell with no ff group"):
         liberty.render(cell, kit.corner(CORNER), k.header(), 1.0, k.supplies,
                        {"A": model_caps(cells.get_cell(SDF))["D"]}, groups, 0.1e-12, "test",

@@ -237,6 +237,19 @@ def _pin_timings(path: Path, cell: str, direction: str, cap_unit: bool) -> tuple
     return text, where, templates, time, cap, found
 
 
+def _tables_of(table_groups: list, names, read, source: str) -> dict:
+    """A timing group's tables of the given names, each read by read(name, args, start, end); one given twice
+    fails."""
+    tables = {}
+    for name, args, t0, t1 in table_groups:
+        if name not in names:
+            continue
+        if name in tables:
+            raise YocinError(f"{source}: {name} is given twice")
+        tables[name] = read(name, args, t0, t1)
+    return tables
+
+
 def read_groups(path: Path, cell: str) -> list[TimingGroup]:
     """Every timing group of the cell's output pins in the Liberty file, tables in s and F."""
     text, where, templates, time, cap, found = _pin_timings(path, cell, "output", True)
@@ -254,13 +267,9 @@ def _read_group(text: str, cell: str, output: str, b0: int, b1: int, templates: 
     when = attrs.get("when")
     arc = f"{cell} {attrs['related_pin']}->{output}"
     source = f"{where}, {arc} " + ("default group" if when is None else f"when {when}")
-    tables: dict[str, Table] = {}
-    for name, args, t0, t1 in table_groups:
-        if name not in TABLES:
-            continue
-        if name in tables:
-            raise YocinError(f"{source}: {name} is given twice")
-        tables[name] = _read_table(text, name, args, t0, t1, templates, time, cap, source)
+    tables: dict[str, Table] = _tables_of(
+        table_groups, TABLES, lambda name, args, t0, t1: _read_table(text, name, args, t0, t1, templates, time, cap,
+                                                                     source), source)
     comments = tuple(c[2:-2].strip() for c in _COMMENT.findall(text, b0, b1))
     return TimingGroup(cell=cell, output=output, related_pin=attrs["related_pin"],
                        timing_sense=attrs.get("timing_sense"), timing_type=attrs.get("timing_type"),
@@ -395,13 +404,9 @@ def _read_constraint_group(text: str, cell: str, pin: str, b0: int, b1: int, tem
     kind = attrs.get("timing_type", "no timing_type")
     source = f"{where}, {cell} {pin} {kind} related to {attrs['related_pin']}, " + \
              ("default group" if when is None else f"when {when}")
-    tables: dict[str, ConstraintTable] = {}
-    for name, args, t0, t1 in table_groups:
-        if name not in CONSTRAINT_TABLES:
-            continue
-        if name in tables:
-            raise YocinError(f"{source}: {name} is given twice")
-        tables[name] = _read_constraint_table(text, name, args, t0, t1, templates, time, source)
+    tables: dict[str, ConstraintTable] = _tables_of(
+        table_groups, CONSTRAINT_TABLES, lambda name, args, t0, t1: _read_constraint_table(
+            text, name, args, t0, t1, templates, time, source), source)
     return ConstraintGroup(cell=cell, pin=pin, related_pin=attrs["related_pin"], timing_type=attrs.get("timing_type"),
                            when=when, tables=tables, source=source)
 
