@@ -7,31 +7,62 @@
     deck and the tests' closed-form deck (`curve`) share that macro and differ only in the trial body.
     Macros are written from column 0; each call site indents them. -#}
 {%- macro search(keys) -%}
-* search: the bracket's ends first, then halvings; the passing end of the last bracket is written
-let x_pass = relaxed
-let x_fail = tight
+* search: the bracket's ends first, then halvings; the passing end of the last bracket is written. A seeded point
+* tries the seed's ends first. A seed's end that does not hold becomes the bracket's other end, and the full
+* bracket's end is tried in its place.
 {%- if curve %}
 * closed-form curve (tests): it passes on the relaxed side of a threshold at share `at` of the bracket from
 * its tight end, moved by `shift` of it a state
-let threshold = x_fail + ({{ curve.at }} + {{ curve.shift }} * $k) * (x_pass - x_fail)
+let threshold = tight + ({{ curve.at }} + {{ curve.shift }} * $k) * (relaxed - tight)
 let toward = 1
-if x_pass < x_fail
+if relaxed < tight
   let toward = -1
 end
 {%- if curve.reverse %}
-let x_pass = tight
-let x_fail = relaxed
+let swap = relaxed
+let relaxed = tight
+let tight = swap
 let toward = -toward
 {%- endif %}
 {%- endif %}
+let x_pass = relaxed
+let x_fail = tight
+let try_pass = relaxed
+let try_fail = tight
+let full_pass = 1
+let full_fail = 1
+if seeded > 0.5
+  let try_pass = seed_pass
+  let try_fail = seed_fail
+  let full_pass = 0
+  let full_fail = 0
+
+  * keep the seed inside the full bracket
+  if (try_pass - relaxed) * (relaxed - tight) >= 0
+    let try_pass = relaxed
+    let full_pass = 1
+  end
+  if (try_pass - tight) * (relaxed - tight) <= 0
+    let try_pass = tight
+  end
+  if (try_fail - tight) * (relaxed - tight) <= 0
+    let try_fail = tight
+    let full_fail = 1
+  end
+  if (try_fail - relaxed) * (relaxed - tight) >= 0
+    let try_fail = relaxed
+  end
+end
+let known_fail = 0
 let n = -2
 let bad = 0
-while (n < {{ steps }}) & (bad < 0.5)
+let width = 1
+while (n < {{ steps }}) & (bad < 0.5) & (width > resolution)
   if n < -1.5
-    let x = x_pass
+    let x = try_pass
   else
     if n < -0.5
-      let x = x_fail
+      let x = try_fail
     else
       let x = (x_pass + x_fail) / 2
     end
@@ -66,18 +97,37 @@ while (n < {{ steps }}) & (bad < 0.5)
   end
   echo "SEARCH {{ keys }} n=$&n x=$&x q_pre=$&q_pre q_end=$&q_end cq=$&cq ok=$&ok"
 
-  * narrow the bracket, or stop where its ends do not hold
+  * narrow the bracket, or stop where the full bracket's ends do not hold
   if stored_bad > 0.5
     let bad = 3
   else
     if n < -1.5
-      if ok < 0.5
-        let bad = 1
+      if ok > 0.5
+        let x_pass = x
+        let n = n + 1 + known_fail
+      else
+        if full_pass > 0.5
+          let bad = 1
+        else
+          let x_fail = x
+          let known_fail = 1
+          let try_pass = relaxed
+          let full_pass = 1
+        end
       end
     else
       if n < -0.5
-        if ok > 0.5
-          let bad = 2
+        if ok < 0.5
+          let x_fail = x
+          let n = n + 1
+        else
+          if full_fail > 0.5
+            let bad = 2
+          else
+            let x_pass = x
+            let try_fail = tight
+            let full_fail = 1
+          end
         end
       else
         if ok > 0.5
@@ -85,10 +135,19 @@ while (n < {{ steps }}) & (bad < 0.5)
         else
           let x_fail = x
         end
+        let n = n + 1
       end
     end
   end
-  let n = n + 1
+
+  * stop once the bracket is as narrow as the point needs, by count at the latest
+  if n > -0.5
+    let width = abs(x_pass - x_fail)
+    let resolution = resolution_abs
+    if resolution_rel * abs(x_pass) > resolution
+      let resolution = resolution_rel * abs(x_pass)
+    end
+  end
 end
 
 * print the point, or why it failed
@@ -132,6 +191,66 @@ if captured > 0.5
 else
   set q_edge = fall
   let v_q = vout_fall
+end
+{%- endmacro -%}
+{%- macro seed(j) -%}
+* the seed: the point's value predicted from the two points before it along the pin's axis, else along the
+* clock's, each step scaled by its transition step; none where those points were not searched
+let ii = $i
+let jj = {{ j }}
+let here = ii * n_data + jj
+let seeded = 0
+{%- if given %}
+let predicted = given_center[here]
+let half = given_half[here]
+let seeded = 1
+{%- else %}
+let v1 = 0
+let v2 = 0
+let scale = 0
+if jj > 1.5
+  if (done[here - 1] > 0.5) & (done[here - 2] > 0.5)
+    let v1 = found[here - 1]
+    let v2 = found[here - 2]
+    let scale = (data_slews[jj] - data_slews[jj - 1]) / (data_slews[jj - 1] - data_slews[jj - 2])
+    let seeded = 1
+  end
+end
+if (seeded < 0.5) & (ii > 1.5)
+  if (done[here - n_data] > 0.5) & (done[here - 2 * n_data] > 0.5)
+    let v1 = found[here - n_data]
+    let v2 = found[here - 2 * n_data]
+    let scale = (clock_slews[ii] - clock_slews[ii - 1]) / (clock_slews[ii - 1] - clock_slews[ii - 2])
+    let seeded = 1
+  end
+end
+let predicted = v1 + (v1 - v2) * scale
+let half = seed_share * abs(v1 - v2) * scale
+{%- endif %}
+
+* the seed's ends, at least seed_floor resolutions from the predicted value on each side
+let floor = resolution_abs
+if resolution_rel * abs(predicted) > floor
+  let floor = resolution_rel * abs(predicted)
+end
+if half < seed_floor * floor
+  let half = seed_floor * floor
+end
+let toward_relaxed = 1
+if relaxed < tight
+  let toward_relaxed = -1
+end
+let seed_pass = predicted + half * toward_relaxed
+let seed_fail = predicted - half * toward_relaxed
+if half <= 0
+  let seeded = 0
+end
+{%- endmacro -%}
+{%- macro record() -%}
+* keep the point's value for the seeds after it
+if bad < 0.5
+  let found[here] = x_pass
+  let done[here] = 1
 end
 {%- endmacro -%}
 {%- macro reference(line) -%}
@@ -195,7 +314,21 @@ let before_rise = vin_rise / vdd
 let before_fall = (vdd - vin_fall) / vdd
 
 * the grid's transitions, index i for the clock and j for the pin
-compose slews values {{ slews }}
+compose clock_slews values {{ clock_slews }}
+compose data_slews values {{ data_slews }}
+let n_data = {{ n_data }}
+
+* each point's value by i * n_data + j, and whether it was searched, for the seeds
+compose found values {{ zeros_grid }}
+compose done values {{ zeros_grid }}
+{%- if given %}
+compose given_center values {{ given.center }}
+compose given_half values {{ given.half }}
+{%- endif %}
+
+* the seed's half width: a share of the predicted step, at least seed_floor resolutions
+let seed_share = {{ seed_share }}
+let seed_floor = {{ seed_floor }}
 
 * the prologue: the clock's pulse stores Q, the inputs move to the step's levels, the measured edges start
 let ramp_rise = {{ ramp_rise }}
@@ -207,9 +340,14 @@ let p_start = {{ prologue.start }}
 let p_rise_end = p_rise + ramp_rise
 let p_fall_end = p_fall + ramp_fall
 let wait = {{ wait }}
+let inner = {{ inner }}
 
 * bracket margin: the master latch's settle after its input's last edge
 let latch = {{ latch }}
+
+* the final bracket's width: the larger of an absolute and a relative resolution
+let resolution_abs = {{ resolution_abs }}
+let resolution_rel = {{ resolution_rel }}
 
 * step rule: stop where the point's latest edge ends, plus a wait; max step stop/{{ step_per_stop }}. Every PWL
 * corner is a breakpoint, so a ramp is exact at any step; at the 10 ps transition the session's ramp/20
@@ -219,8 +357,29 @@ let t_max = 1
 
 * the state of each search and transient, made here so that it outlives each transient's `destroy all`
 let x = 0
+let width = 0
+let resolution = 0
 let x_pass = 0
 let x_fail = 0
+let try_pass = 0
+let try_fail = 0
+let full_pass = 0
+let full_fail = 0
+let known_fail = 0
+let swap = 0
+let ii = 0
+let jj = 0
+let here = 0
+let seeded = 0
+let v1 = 0
+let v2 = 0
+let scale = 0
+let predicted = 0
+let half = 0
+let floor = 0
+let toward_relaxed = 1
+let seed_pass = 0
+let seed_fail = 0
 let relaxed = 0
 let tight = 0
 let threshold = 0
@@ -243,12 +402,13 @@ let t_clock = 0
 let clock_start = 0
 {%- if clock %}
 {%- set pulse -%}
-* data: the old levels store Q; the high pulse's data move while the clock is low, the low pulse's while it is
-* high, half a wait after the clock's second rise
+* data: the old levels store Q. The high pulse's data move while the clock is low, the low pulse's an inner wait
+* after the clock's second rise. The pulse starts as long after the data move as the prologue's edge does.
 let move_at = p_move
 if high < 0.5
-  let move_at = p_move + ramp_rise + wait / 2
+  let move_at = p_move + ramp_rise + inner
 end
+let pulse_start = move_at + p_start - p_move
 foreach q {{ data_inputs|join(" ") }}
   let level = vdd * level_{$q}[$k]
   let new = vdd * level_{$q}[1 - $k]
@@ -259,43 +419,43 @@ foreach q {{ data_inputs|join(" ") }}
   alter @vs_{$q}[pwl] = [ 0 $&level $&move_at $&level $&move_end $&new ]
 end
 
-* the pulse from p_start, its crossings x apart; a triangle where its ramps meet short of the far rail
-let t_pre = p_start
+* the pulse from pulse_start, its crossings x apart; a triangle where its ramps meet short of the far rail
+let t_pre = pulse_start
 if high > 0.5
-  let first = p_start + ramp_up * before_rise
+  let first = pulse_start + ramp_up * before_rise
   let second = first + x
-  let t_peak = (vin_fall + slope_down * second + slope_up * p_start) / (slope_up + slope_down)
-  let v_peak = slope_up * (t_peak - p_start)
+  let t_peak = (vin_fall + slope_down * second + slope_up * pulse_start) / (slope_up + slope_down)
+  let v_peak = slope_up * (t_peak - pulse_start)
   let t_clock = first
   if v_peak < vdd
     let t_end = second + vin_fall / slope_down
-    alter @vs_{{ clock_name }}[pwl] = [ 0 0 $&p_rise 0 $&p_rise_end $&vdd $&p_fall $&vdd $&p_fall_end 0 $&p_start 0 $&t_peak $&v_peak $&t_end 0 ]
+    alter @vs_{{ clock_name }}[pwl] = [ 0 0 $&p_rise 0 $&p_rise_end $&vdd $&p_fall $&vdd $&p_fall_end 0 $&pulse_start 0 $&t_peak $&v_peak $&t_end 0 ]
   else
     let t_flat = second - (vdd - vin_fall) / slope_down
     let t_end = t_flat + ramp_down
-    let t_peak = p_start + ramp_up
-    alter @vs_{{ clock_name }}[pwl] = [ 0 0 $&p_rise 0 $&p_rise_end $&vdd $&p_fall $&vdd $&p_fall_end 0 $&p_start 0 $&t_peak $&vdd $&t_flat $&vdd $&t_end 0 ]
+    let t_peak = pulse_start + ramp_up
+    alter @vs_{{ clock_name }}[pwl] = [ 0 0 $&p_rise 0 $&p_rise_end $&vdd $&p_fall $&vdd $&p_fall_end 0 $&pulse_start 0 $&t_peak $&vdd $&t_flat $&vdd $&t_end 0 ]
   end
 else
-  let first = p_start + ramp_down * before_fall
+  let first = pulse_start + ramp_down * before_fall
   let second = first + x
-  let t_peak = (vdd - vin_rise + slope_down * p_start + slope_up * second) / (slope_up + slope_down)
-  let v_peak = vdd - slope_down * (t_peak - p_start)
+  let t_peak = (vdd - vin_rise + slope_down * pulse_start + slope_up * second) / (slope_up + slope_down)
+  let v_peak = vdd - slope_down * (t_peak - pulse_start)
   let t_clock = second
   let move_end = p_move + ramp_rise
   if v_peak > 0
     let t_end = second + (vdd - vin_rise) / slope_up
-    alter @vs_{{ clock_name }}[pwl] = [ 0 0 $&p_rise 0 $&p_rise_end $&vdd $&p_fall $&vdd $&p_fall_end 0 $&p_move 0 $&move_end $&vdd $&p_start $&vdd $&t_peak $&v_peak $&t_end $&vdd ]
+    alter @vs_{{ clock_name }}[pwl] = [ 0 0 $&p_rise 0 $&p_rise_end $&vdd $&p_fall $&vdd $&p_fall_end 0 $&p_move 0 $&move_end $&vdd $&pulse_start $&vdd $&t_peak $&v_peak $&t_end $&vdd ]
   else
     let t_flat = second - vin_rise / slope_up
     let t_end = t_flat + ramp_up
-    let t_peak = p_start + ramp_down
-    alter @vs_{{ clock_name }}[pwl] = [ 0 0 $&p_rise 0 $&p_rise_end $&vdd $&p_fall $&vdd $&p_fall_end 0 $&p_move 0 $&move_end $&vdd $&p_start $&vdd $&t_peak 0 $&t_flat 0 $&t_end $&vdd ]
+    let t_peak = pulse_start + ramp_down
+    alter @vs_{{ clock_name }}[pwl] = [ 0 0 $&p_rise 0 $&p_rise_end $&vdd $&p_fall $&vdd $&p_fall_end 0 $&p_move 0 $&move_end $&vdd $&pulse_start $&vdd $&t_peak 0 $&t_flat 0 $&t_end $&vdd ]
   end
 end
 
 * one stop for every width up to `widest`
-let t_stop = p_start + ramp_up + ramp_down + widest + wait
+let t_stop = pulse_start + ramp_up + ramp_down + widest + wait
 let t_max = t_stop / {{ step_per_stop }}
 {{ transient() }}
 {%- endset %}
@@ -321,6 +481,7 @@ let t_flat = 0
 let widest = 0
 let move_at = 0
 let move_end = 0
+let pulse_start = 0
 
 * references per pulse, state and clock transition
 {%- for e in ("rise", "fall") %}
@@ -334,10 +495,12 @@ foreach edge {{ edges|join(" ") }}
   let high = up_{$edge}
   foreach k {{ states|join(" ") }}
     let captured = after[$k]
+    let found = found * 0
+    let done = done * 0
 {{ q_edge()|indent(4, first=True) }}
     foreach i {{ points_i|join(" ") }}
-      let ramp_up = slews[$i] / frac_rise
-      let ramp_down = slews[$i] / frac_fall
+      let ramp_up = clock_slews[$i] / frac_rise
+      let ramp_down = clock_slews[$i] / frac_fall
       let slope_up = vdd / ramp_up
       let slope_down = vdd / ramp_down
 
@@ -362,7 +525,9 @@ let reference = cq
       let widest = relaxed
       if reference > 0
 {%- filter indent(8) %}
+{{ seed("0") }}
 {% call search("pin=" ~ pin ~ " constraint=pulse edge=$edge state=$k i=$i") %}{{ pulse }}{% endcall %}
+{{ record() }}
 {%- endfilter %}
       end
     end
@@ -421,7 +586,7 @@ foreach k {{ states|join(" ") }}
     foreach i {{ points_i|join(" ") }}
 {%- filter indent(6) %}
 {% call reference('echo "RESULT block=cref pin=' ~ pin ~ ' state=$k q_edge=$q_edge i=$i cq=$&cq ok=$&ok want=$&want q_pre=$&q_pre q_end=$&q_end"') -%}
-let ramp_clock = slews[$i] / frac_rise
+let ramp_clock = clock_slews[$i] / frac_rise
 let move_end = p_move + ramp_rise * new + ramp_fall * old
 let level = vdd * old
 let data = vdd * new
@@ -454,6 +619,8 @@ end
       let old = 1 - new
       let data = new * (1 - is_hold) + old * is_hold
       let captured = follows[$k] * data + (1 - follows[$k]) * (1 - data)
+      let found = found * 0
+      let done = done * 0
 {{ q_edge()|indent(6, first=True) }}
       foreach i {{ points_i|join(" ") }}
         if captured > 0.5
@@ -462,8 +629,8 @@ end
           let reference = reference_fall_{$k}[$i]
         end
         foreach j {{ points_j|join(" ") }}
-          let ramp_clock = slews[$i] / frac_rise
-          let ramp_data = slews[$j] / frac_{$edge}
+          let ramp_clock = clock_slews[$i] / frac_rise
+          let ramp_data = data_slews[$j] / frac_{$edge}
           let before_data = before_{$edge}
 
           * brackets from the ramps. Setup relaxed: the pin's ramp ends a latch settle before the clock's
@@ -503,6 +670,7 @@ end
           * the point's search
           if reference > 0
 {%- filter indent(12) %}
+{{ seed("$j") }}
 {% call search("pin=" ~ pin ~ " constraint=$constraint edge=$edge state=$k i=$i j=$j") -%}
 * the pin: stored by the prologue at `new` for hold (`old` for setup), at `old` from p_move, then its edge
 let level = vdd * (new * is_hold + old * (1 - is_hold))
@@ -515,6 +683,7 @@ alter @vs_{{ pin }}[pwl] = [ 0 $&level $&p_move $&level $&move_end $&data $&data
 alter @vs_{{ clock_name }}[pwl] = [ 0 0 $&p_rise 0 $&p_rise_end $&vdd $&p_fall $&vdd $&p_fall_end 0 $&clock_start 0 $&crossing $&vdd ]
 {{ transient() }}
 {%- endcall %}
+{{ record() }}
 {%- endfilter %}
           end
         end

@@ -152,11 +152,12 @@ def test_liberty_without_fall_constraint_fails_naming_it(tmp_path):
         cc.read_points(written(tmp_path, text), CELL)
 
 
-def test_grid_of_two_points_fails(tmp_path):
+def test_tables_whose_middle_points_differ_fail(tmp_path):
+    print("one table of 2 x 3 among 3 x 3 ones: its middle point lies at another CLK transition")
     both = 'index_1 ("0.01, 0.1225, 1.5");\n                    index_2 ("0.02, 0.2, 1.1")'
     text = liberty().replace(both, both.replace("0.01, 0.1225, 1.5", "0.01, 1.5"), 1)
     text = text.replace('"0.101, 0.102, 0.103", \\\n                        ', "", 1)
-    with pytest.raises(YocinError, match="a grid of 2 x 3, the check reads the middle of a 3 x 3 grid"):
+    with pytest.raises(YocinError, match=r"the grid's middle point lies at 2 CLK transitions \(122.5, 1500 ps\)"):
         cc.read_points(written(tmp_path, text), CELL)
 
 

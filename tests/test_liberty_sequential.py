@@ -456,7 +456,7 @@ TRANSPOSED = [list(col) for col in zip(*constraint("D", "setup_rising", "rise"))
     (changed("SCD", "hold_rising", constrained=[1.5e-9, 10e-12]),
      "SCD hold_rising constrained_pin_transition: the index .* is not a list of rising positive transitions"),
     (changed("SCE", "setup_rising", related=[10e-12, 120e-12, 1.5e-9]),
-     "SCE setup_rising: its transitions differ from the other setup and hold groups'"),
+     "SCE hold_rising: its transitions differ from the pin's other groups'"),
 ], ids=["none", "empty", "missing_hold", "missing_pulse", "twice", "no_pin", "output_pin", "timing_type",
         "related_pin", "setup_on_clock", "pulse_on_data", "transposed", "ragged", "one_dimensional",
         "pulse_short", "pulse_two_dimensional", "nan", "pulse_zero", "one_edge", "index_flat", "index_zero",
@@ -494,3 +494,25 @@ def test_bad_rising_edge_group_fails_naming_it(change, message):
     groups = [dict(model_groups()[0], **change)]
     with pytest.raises(YocinError, match=f"{SDF}: {message}"):
         render(groups=groups)
+
+
+def test_a_pin_on_its_own_grid_gets_a_template_of_its_own(tmp_path):
+    print("SCE's groups on a grid of their own, of the same size: a second template with a suffix, read back")
+    # made-up transitions: SCE's clock axis with a point added where its states would cross
+    own = [10e-12, 900e-12, 1.5e-9]
+    groups = copy.deepcopy(model_constraints())
+    for g in groups:
+        if g["pin"] == "SCE":
+            g["related"] = list(own)
+    body = render(constraints=groups)
+    assert 'lu_table_template ("yocin_constraint_3x2")' in body
+    assert 'lu_table_template ("yocin_constraint_3x2_2")' in body
+    sce = pin_group(body, "SCE")
+    assert 'rise_constraint ("yocin_constraint_3x2_2")' in sce and "yocin_constraint_3x2\"" not in sce
+    path = tmp_path / f"{SDF}.lib"
+    path.write_text(body)
+    read = lookup.read_constraints(path, SDF)
+    for pin, want in (("SCE", own), ("D", RELATED)):
+        tab = lookup.find_constraint(read, pin, "CLK", "hold_rising").table("fall_constraint")
+        assert tab.related == near(want)
+        assert [list(r) for r in tab.values] == near(constraint(pin, "hold_rising", "fall"))

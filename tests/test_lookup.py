@@ -280,3 +280,161 @@ def test_a221oi_when_groups_found_by_their_when_strings():
         assert (g.when, g.related_pin, g.timing_sense) == (when, "A1", "negative_unate")
         assert sorted(g.tables) == sorted(lookup.TABLES)
         assert any(g.table(name).values != default.table(name).values for name in lookup.TABLES), when
+
+
+# ---------------------------------------------------------------------------------------------- constraints
+
+FLOP = "made_up_dff"
+RELATED_NS = ["0.01", "0.1", "1.5"]
+CONSTRAINED_NS = ["0.02", "0.08", "0.3", "1.2"]
+# made up: D's setup_rising rise_constraint, 3 x 4, every entry differs; CLK's min_pulse_width rise_constraint
+SETUP_NS = [["0.101", "0.117", "0.163", "0.412"], ["0.089", "0.108", "0.151", "0.397"],
+            ["0.052", "0.074", "0.129", "0.356"]]
+PULSE_NS = ["0.21", "0.26", "0.47"]
+
+
+def constraint_library(transposed: bool = False) -> str:
+    """A made-up flip-flop: D's setup_rising related to CLK, in the related-first template or its transpose in the
+    constrained-first one, and CLK's min_pulse_width of one variable."""
+    i1, i2, table = RELATED_NS, CONSTRAINED_NS, SETUP_NS
+    if transposed:
+        i1, i2, table = CONSTRAINED_NS, RELATED_NS, [list(r) for r in zip(*SETUP_NS)]
+    return f"""library ("made_up") {{
+    time_unit : "1ns";
+    capacitive_load_unit (1, "pf");
+    lu_table_template ("related_first") {{
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3, 4");
+    }}
+    lu_table_template ("constrained_first") {{
+        variable_1 : "constrained_pin_transition";
+        variable_2 : "related_pin_transition";
+        index_1 ("1, 2, 3, 4");
+        index_2 ("1, 2, 3");
+    }}
+    lu_table_template ("pulse") {{
+        variable_1 : "related_pin_transition";
+        index_1 ("1, 2, 3");
+    }}
+    cell ("{FLOP}") {{
+        pin ("CLK") {{
+            direction : "input";
+            clock : "true";
+            timing () {{
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                rise_constraint ("pulse") {{
+                    index_1 ("{', '.join(RELATED_NS)}");
+                    values ("{', '.join(PULSE_NS)}");
+                }}
+            }}
+        }}
+        pin ("D") {{
+            direction : "input";
+            timing () {{
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("{'constrained_first' if transposed else 'related_first'}") {{
+                    index_1 ("{', '.join(i1)}");
+                    index_2 ("{', '.join(i2)}");
+                    values ({rows(table)});
+                }}
+            }}
+        }}
+        pin ("Q") {{
+            direction : "output";
+            function : "IQ";
+        }}
+    }}
+}}
+"""
+
+
+def constraint_table(tmp_path, pin: str, timing_type: str, transposed: bool = False) -> lookup.ConstraintTable:
+    path = tmp_path / ("turned.lib" if transposed else "plain.lib")
+    path.write_text(constraint_library(transposed))
+    groups = lookup.read_constraints(path, FLOP)
+    return lookup.find_constraint(groups, pin, "CLK", timing_type).table("rise_constraint")
+
+
+def setup_hand(related: float, constrained: float) -> float:
+    """The oracle: the written setup table in s, read between its grid lines (tests/common.py)."""
+    return bilinear(si(RELATED_NS, "1e-9"), si(CONSTRAINED_NS, "1e-9"), [si(r, "1e-9") for r in SETUP_NS],
+                    related, constrained)
+
+
+CONSTRAINT_POINTS = {
+    "off the grid in both axes": (0.05e-9, 0.15e-9),
+    "in the last interval of both axes": (0.8e-9, 0.9e-9),
+    "in the first related and the middle constrained interval": (0.03e-9, 0.1e-9),
+}
+
+
+@pytest.mark.parametrize("point", CONSTRAINT_POINTS.values(), ids=CONSTRAINT_POINTS.keys())
+def test_constraint_table_matches_the_hand_calculation(tmp_path, point):
+    print(f"setup_rising at CLK {point[0]:.3g} s, D {point[1]:.3g} s against the hand bilinear value", flush=True)
+    t = constraint_table(tmp_path, "D", "setup_rising")
+    assert t.at(*point, "test") == near(setup_hand(*point), rel=1e-12)
+
+
+def test_constraint_table_by_hand_in_the_last_intervals(tmp_path):
+    """Written out: CLK 0.8 ns lies (0.8 - 0.1) / 1.4 = 1/2 along its last interval, D 0.9 ns (0.9 - 0.3) / 0.9 =
+    2/3 along its own; the four corners are 0.151, 0.397, 0.129 and 0.356 ns."""
+    print("setup_rising in the last interval of both axes, written out", flush=True)
+    t = constraint_table(tmp_path, "D", "setup_rising")
+    want = (0.5 * (1 / 3) * 0.151 + 0.5 * (2 / 3) * 0.397 + 0.5 * (1 / 3) * 0.129 + 0.5 * (2 / 3) * 0.356) * 1e-9
+    assert t.at(0.8e-9, 0.9e-9, "test") == near(want, rel=1e-12)
+
+
+def test_constraint_template_with_constrained_first_gives_the_same_values(tmp_path):
+    print("setup_rising in the constrained-first template reads as the related-first one", flush=True)
+    plain = constraint_table(tmp_path, "D", "setup_rising")
+    turned = constraint_table(tmp_path, "D", "setup_rising", transposed=True)
+    assert (turned.related, turned.constrained) == (plain.related, plain.constrained)
+    for point in CONSTRAINT_POINTS.values():
+        assert turned.at(*point, "test") == near(plain.at(*point, "test"), rel=1e-15)
+
+
+OUTSIDE = {
+    "related below": ((0.00999e-9, 0.1e-9), r"related_pin_transition 9\.99e-12 s is outside rise_constraint's index "
+                                            r"1e-11 \.\. 1\.5e-09 s"),
+    "related above": ((1.5001e-9, 0.1e-9), r"related_pin_transition 1\.5001e-09 s is outside"),
+    "constrained below": ((0.1e-9, 0.01999e-9), r"constrained_pin_transition 1\.999e-11 s is outside rise_constraint's "
+                                                r"index 2e-11 \.\. 1\.2e-09 s"),
+    "constrained above": ((0.1e-9, 1.2001e-9), r"constrained_pin_transition 1\.2001e-09 s is outside"),
+}
+
+
+@pytest.mark.parametrize("point, message", OUTSIDE.values(), ids=OUTSIDE.keys())
+def test_constraint_point_just_outside_an_index_fails_naming_the_axis(tmp_path, point, message):
+    print(f"setup_rising at CLK {point[0]:.5g} s, D {point[1]:.5g} s fails", flush=True)
+    t = constraint_table(tmp_path, "D", "setup_rising")
+    with pytest.raises(YocinError, match=r"^D setup at \(1, 1\): " + message):
+        t.at(*point, "D setup at (1, 1)")
+
+
+def test_pulse_table_of_one_variable_is_linear_in_related(tmp_path):
+    """Written out: CLK 0.05 ns lies 4/9 along the first interval, 0.8 ns 1/2 along the last."""
+    print("min_pulse_width of one variable, linear along CLK's transition", flush=True)
+    t = constraint_table(tmp_path, "CLK", "min_pulse_width")
+    assert t.at(0.05e-9, None, "test") == near((0.21 + 4 / 9 * (0.26 - 0.21)) * 1e-9, rel=1e-12)
+    assert t.at(0.8e-9, None, "test") == near((0.26 + 0.5 * (0.47 - 0.26)) * 1e-9, rel=1e-12)
+    assert t.at(1.5e-9, None, "test") == near(0.47e-9, rel=1e-15)
+    with pytest.raises(YocinError, match="related_pin_transition 1.5001e-09 s is outside"):
+        t.at(1.5001e-9, None, "test")
+
+
+def test_pulse_table_given_a_constrained_value_fails(tmp_path):
+    print("min_pulse_width of one variable given a constrained transition fails", flush=True)
+    t = constraint_table(tmp_path, "CLK", "min_pulse_width")
+    with pytest.raises(YocinError, match="^pulse: rise_constraint has no constrained_pin_transition axis"):
+        t.at(0.05e-9, 0.1e-9, "pulse")
+
+
+def test_two_variable_table_without_constrained_value_fails(tmp_path):
+    print("setup_rising of two variables given no constrained transition fails", flush=True)
+    t = constraint_table(tmp_path, "D", "setup_rising")
+    with pytest.raises(YocinError, match="^setup: rise_constraint needs a constrained_pin_transition"):
+        t.at(0.05e-9, None, "setup")

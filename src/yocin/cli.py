@@ -58,7 +58,7 @@ def cmd_liberty(args) -> int:
 
 
 def cmd_constraint(args) -> int:
-    """The constraint searches of cells with an ff group alone, one job a pin, each result stored for yocin
+    """The constraint searches of cells with an ff group alone, one job a part, each result stored for yocin
     liberty; prints each point's value and its final bracket's width."""
     import time
     from yocin import cells as cellmod, constraint, jobs
@@ -67,8 +67,7 @@ def cmd_constraint(args) -> int:
         names = constraint.pins(cellmod.get_cell(c))
         if not names:
             raise YocinError(f"{c} has no ff group, so no constraint search")
-        for pin in args.pins or names:
-            todo.append(jobs.search_setup(c, args.corner, pin))
+        todo += jobs.search_setups(c, args.corner, args.pins or None)
     if not todo:
         raise YocinError("name the cells whose constraints to search (--cells)")
     t0 = time.time()
@@ -103,8 +102,8 @@ def cmd_nominal(args) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
-    from yocin import bench, benchmark, chainreport, constraintcheck, disablecheck, effort, jobs, heldout, kitcap
-    from yocin import kitmedian, libdiff
+    from yocin import bench, benchmark, chainreport, constraintbetween, constraintcheck, disablecheck, effort, jobs
+    from yocin import heldout, kitcap, kitmedian, libdiff
     ap = argparse.ArgumentParser(prog="yocin", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("extract", help="Magic C-only extraction of the kit layouts into netlists/")
@@ -145,6 +144,7 @@ def main(argv: list[str] | None = None) -> int:
     heldout.add_parser(sub)
     disablecheck.add_parser(sub)
     constraintcheck.add_parser(sub)
+    constraintbetween.add_parser(sub)
     kitcap.add_parser(sub)
     bench.add_parser(sub)
     benchmark.add_parser(sub)

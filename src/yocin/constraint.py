@@ -2,7 +2,8 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from yocin import ROOT, YocinError
@@ -11,8 +12,33 @@ from yocin.folders import JOB
 from yocin.waveform import RAIL, Edge
 
 DECK = ROOT / "decks" / "constraint.sp.j2"
-POINTS = 3                 # transitions of each grid axis
-STEPS = 8                  # halvings of a point's bracket
+# The grid's transitions: lo + (hi - lo) (k / (n - 1))^2, so that an interval grows by about as much as the one
+# before it. A hold value near zero, whose bound is 2 ps, bends along the clock's transition up to 1.5 ns. SCE's
+# hold at slow clocks, near 50 ps, bends along the pin's transition between 50 and 200 ps.
+CLOCK_POINTS = 10          # related_pin_transition
+DATA_POINTS = 9            # constrained_pin_transition
+POWER = 2
+# A point's search halves its bracket until it is RESOLUTION wide or RESOLUTION_SHARE of the passing end, whichever
+# is wider, and at most STEPS times.
+RESOLUTION = 0.5e-12
+RESOLUTION_SHARE = 0.01
+STEPS = 14
+# A point whose two neighbours before it were searched starts from their extrapolation, half a step wide on each
+# side and at least SEED_FLOOR resolutions.
+SEED_SHARE = 0.5
+SEED_FLOOR = 4
+# The bound between grid points (5 % or 2 ps, whichever is larger). Where a pin's states trade places, the
+# table, their largest, reads above them between grid points; past REFINE of the bound a second round splits the
+# grid cell. Lines closer than MERGE of their interval to a grid point, or to each other, are one line.
+BOUND_SHARE = 0.05
+BOUND_FLOOR = 2e-12
+REFINE = 0.5
+MERGE = 0.15
+# The transient's step rule: max step stop/STEP_PER_STOP. At 1000 the values equal those at the session's 2000
+# within the resolution (0.37 ps at most, 18 points of D at tt) in 60 % of the time; at 500 they moved 2.75 ps.
+STEP_PER_STOP = 1000
+# The halvings a point takes on average at tt, for the pool's order only: 5.8 over sdfxtp_1's parts.
+TYPICAL_STEPS = 6
 PUSH = 1.10                # clock-to-Q this much over the reference is a miss
 # Q's settle at load_nom: the prologue's wait, and the time a run goes on after its last edge ends. At tt
 # the reference clock-to-Q is at most 0.56 ns on this grid.
@@ -38,13 +64,14 @@ CLOCK_REFERENCE_KEYS = ("pin", "constraint", "edge", "state", "i")
 REFERENCE_VALUES = ("cq", "ok", "want", "q_pre", "q_end")
 
 
-def slews(th, max_transition: float) -> list[float]:
-    """The grid's transitions (s): geometric from the header's smallest slew to default_max_transition."""
-    return session.slew_grid(th.min_slew, max_transition, POINTS)
+def axis(lo: float, hi: float, n: int) -> list[float]:
+    """n transitions from lo to hi (s), an interval growing by about as much as the one before it."""
+    return [lo + (hi - lo) * (k / (n - 1)) ** POWER for k in range(n)]
 
 
-def part_name(pin: str) -> str:
-    return f"{PART}-{pin}"
+def grids(th, max_transition: float) -> tuple[list[float], list[float]]:
+    """The clock's and the data pin's transitions (s), from the header's smallest slew to default_max_transition."""
+    return (axis(th.min_slew, max_transition, CLOCK_POINTS), axis(th.min_slew, max_transition, DATA_POINTS))
 
 
 def pins(cell) -> list[str]:
@@ -100,6 +127,7 @@ class Plan:
     edges: tuple[str, ...]
     points_i: tuple[int, ...]
     points_j: tuple[int, ...]
+    label: str = ""           # a refinement round's part: rows or columns
 
     def points(self) -> list[tuple]:
         """The keys of the points, as parse returns them."""
@@ -117,15 +145,116 @@ class Plan:
         """Transients of the deck when every point runs its whole search."""
         return len(self.references()) + len(self.points()) * (2 + STEPS)
 
+    def typical(self) -> int:
+        """Transients of the deck when every point takes the typical halvings."""
+        return len(self.references()) + len(self.points()) * (2 + TYPICAL_STEPS)
 
-def plan(cell, pin: str, constraints=None, edges=None, points_i=None, points_j=None) -> Plan:
-    """A pin's whole search, or part of it (tests and hand runs)."""
+    @property
+    def name(self) -> str:
+        """The job's part: constraint-D-setup-rise, constraint-CLK-fall, constraint-SCE-hold-rise-rows."""
+        return "-".join([PART, self.pin, *([] if self.clock else self.constraints), *self.edges,
+                         *([self.label] if self.label else [])])
+
+
+def plan(cell, pin: str, constraints=None, edges=None, points_i=None, points_j=None,
+         sizes: tuple[int, int] = (CLOCK_POINTS, DATA_POINTS)) -> Plan:
+    """A pin's whole search on a grid of sizes (clock, data) transitions, or part of it."""
     clock = pin == cell.clock
     n = len(clock_states(cell)) if clock else len(data_states(cell, pin))
-    full = tuple(range(POINTS))
     return Plan(pin, clock, tuple(range(n)), (PULSE,) if clock else tuple(constraints or CONSTRAINTS),
-                tuple(edges or EDGES), tuple(full if points_i is None else points_i),
-                (0,) if clock else tuple(full if points_j is None else points_j))
+                tuple(edges or EDGES), tuple(range(sizes[0]) if points_i is None else points_i),
+                (0,) if clock else tuple(range(sizes[1]) if points_j is None else points_j))
+
+
+def parts(cell, pin: str, sizes: tuple[int, int] = (CLOCK_POINTS, DATA_POINTS)) -> list[Plan]:
+    """A pin's search split into jobs: one a constraint and edge of a data pin, one a pulse of the clock."""
+    whole = plan(cell, pin, sizes=sizes)
+    return [plan(cell, pin, constraints=[c], edges=[e], sizes=sizes) for c in whole.constraints for e in whole.edges]
+
+
+def crossings(search: Plan, points: dict[tuple, dict], axes: tuple[list, list]) -> tuple[list, list]:
+    """The grid lines a pin's part needs where its states trade places: the log-middle of each interval, clock's
+    and data pin's, of a grid cell where the table, the largest over the states, read bilinearly at the cell's
+    log-middle lies more than REFINE of the bound above the largest of the states each read so. The largest state
+    must change along that axis in the cell."""
+    found: list[list[float]] = [[], []]
+    if len(search.states) < 2:
+        return [], []
+    for c in search.constraints:
+        for e in search.edges:
+            for i in search.points_i:
+                for j in search.points_j:
+                    corners = [(i, j), (i + 1, j)] + ([] if search.clock else [(i, j + 1), (i + 1, j + 1)])
+                    if any((c, e, search.states[0], a, b) not in points for a, b in corners):
+                        continue
+                    values = {n: [points[(c, e, k, *n)]["value"] for k in search.states] for n in corners}
+                    largest = {n: v.index(max(v)) for n, v in values.items()}
+
+                    # weigh the cell's corners at its log-middle
+                    x0, x1 = axes[0][i], axes[0][i + 1]
+                    wx = (math.sqrt(x0 * x1) - x0) / (x1 - x0)
+                    wy = 0.0
+                    if not search.clock:
+                        y0, y1 = axes[1][j], axes[1][j + 1]
+                        wy = (math.sqrt(y0 * y1) - y0) / (y1 - y0)
+                    weight = {(i, j): (1 - wx) * (1 - wy), (i + 1, j): wx * (1 - wy), (i, j + 1): (1 - wx) * wy,
+                              (i + 1, j + 1): wx * wy}
+                    table = sum(weight[n] * max(v) for n, v in values.items())
+                    state = max(sum(weight[n] * v[k] for n, v in values.items()) for k in range(len(search.states)))
+                    if table - state <= REFINE * max(BOUND_SHARE * abs(state), BOUND_FLOOR):
+                        continue
+
+                    # split the cell along each axis where the largest state changes
+                    if any(largest[(i, b)] != largest[(i + 1, b)] for _, b in corners if (i + 1, b) in largest):
+                        found[0].append(math.sqrt(x0 * x1))
+                    if not search.clock and any(largest[(a, j)] != largest[(a, j + 1)] for a in (i, i + 1)):
+                        found[1].append(math.sqrt(y0 * y1))
+    return found[0], found[1]
+
+
+def merged(axis: list[float], extra: list[float]) -> list[float]:
+    """The extra transitions that lie at least MERGE of their interval from the axis's points, those closer to
+    each other than that joined at their mean."""
+    def interval(x: float) -> float:
+        k = max(n for n in range(len(axis) - 1) if axis[n] <= x) if x < axis[-1] else len(axis) - 2
+        return axis[k + 1] - axis[k]
+    out: list[list[float]] = []
+    for x in sorted(extra):
+        if min(abs(x - a) for a in axis) < MERGE * interval(x):
+            continue
+        if out and x - out[-1][-1] < MERGE * interval(x):
+            out[-1].append(x)
+        else:
+            out.append([x])
+    return [sum(g) / len(g) for g in out]
+
+
+def refined(axes: tuple[list, list], extra: tuple[list, list]) -> tuple[list, list]:
+    """The axes with the extra transitions among them."""
+    return sorted(axes[0] + list(extra[0])), sorted(axes[1] + list(extra[1]))
+
+
+def refinement(cell, base: Plan, axes: tuple[list, list], extra: tuple[list, list]) -> list[Plan]:
+    """A base part's second round on the refined axes: its new rows over every data point, and its old rows over
+    the new columns (none where nothing was added)."""
+    full = refined(axes, extra)
+    rows = [full[0].index(x) for x in extra[0]]
+    old_rows = [full[0].index(x) for x in axes[0]]
+    columns = [full[1].index(x) for x in extra[1]]
+    sizes = (len(full[0]), len(full[1]))
+    kw = dict(constraints=list(base.constraints), edges=list(base.edges), sizes=sizes)
+    out = []
+    if rows:
+        out.append(replace(plan(cell, base.pin, points_i=rows, **kw), label="rows"))
+    if columns and not base.clock:
+        out.append(replace(plan(cell, base.pin, points_i=old_rows, points_j=columns, **kw), label="columns"))
+    return out
+
+
+def reindexed(points: dict[tuple, dict], axes: tuple[list, list], full: tuple[list, list]) -> dict[tuple, dict]:
+    """Base points keyed by their indices on the refined axes."""
+    return {(c, e, k, full[0].index(axes[0][i]), full[1].index(axes[1][j])): v
+            for (c, e, k, i, j), v in points.items()}
 
 
 def where(cell: str, key: tuple) -> str:
@@ -138,12 +267,24 @@ def where(cell: str, key: tuple) -> str:
 
 def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, models: Path, netlist_dir: Path,
            supplies: dict[str, str], pin: str, run_dir: Path | None = None, search: Plan | None = None,
-           curve: dict | None = None, steps: int = STEPS) -> str:
+           curve: dict | None = None, steps: int = STEPS, axes: tuple[list, list] | None = None,
+           resolution: tuple[float, float] = (RESOLUTION, RESOLUTION_SHARE), given: dict | None = None) -> str:
     """The deck text of one pin's search. search: the part of it (default the whole). curve: the tests'
     closed-form stand-in for each transient (at: the threshold's share of the bracket from its tight end, shift:
-    its move a state, scale, reference, reverse, stored_wrong). steps: the halvings (tests run fewer)."""
+    its move a state, scale, reference, reverse, stored_wrong). steps: the most halvings. axes: the clock's and
+    the data pin's transitions (default the Liberty grid). resolution: the final bracket's width, absolute and
+    relative. given: each point's seed, (i, j) -> (value, half width), for a search of one constraint and edge;
+    by default a point is seeded from the points before it."""
     from yocin import cells as cellmod
-    search = search or plan(cell, pin)
+    clock_axis, data_axis = grids(th, max_transition) if axes is None else (list(axes[0]), list(axes[1]))
+    search = search or plan(cell, pin, sizes=(len(clock_axis), len(data_axis)))
+    n_data = 1 if search.clock else len(data_axis)
+    seeds = None
+    if given is not None:
+        if len(search.constraints) != 1 or len(search.edges) != 1:
+            raise YocinError(f"{cell.name}/{pin}: given seeds serve a search of one constraint and edge")
+        at = [given.get((i, j), (0.0, 0.0)) for i in range(len(clock_axis)) for j in range(n_data)]
+        seeds = dict(center=vector(f"{c:.6e}" for c, _ in at), half=vector(f"{h:.6e}" for _, h in at))
     dut_nl = Path(netlist_dir) / f"{cell.name}.spice"
     ports = session.subckt_ports(dut_nl, cell.name)
     session.check_ports(cell, ports, supplies, dut_nl)
@@ -157,15 +298,18 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
     g = session.g
     kw = dict(
         cell=cell.name, corner=corner, pin=pin.lower(), clock=search.clock, clock_name=cell.clock.lower(),
-        name=part_name(pin), models=str(models), include=session.include_path(dut_nl, run_dir), reltol=session.REFTOL,
+        name=search.name, models=str(models), include=session.include_path(dut_nl, run_dir), reltol=session.REFTOL,
         inputs=[p.lower() for p in cell.inputs], dut=session.instance("X_dut", ports, cell.name, nets, supplies),
         load=f"{float(nominal['load_nom']):.6e}", curve=curve, vdd=g(vdd), rail=g(RAIL), push=g(PUSH),
         vin_rise=g(rise.v_threshold_in), vin_fall=g(fall.v_threshold_in), vout_rise=g(rise.v_threshold_out),
         vout_fall=g(fall.v_threshold_out), frac_rise=g(rise.frac), frac_fall=g(fall.frac),
-        slews=vector(f"{x:.6e}" for x in slews(th, max_transition)), zeros=vector([0] * POINTS),
+        clock_slews=vector(f"{x:.6e}" for x in clock_axis), data_slews=vector(f"{x:.6e}" for x in data_axis),
+        n_data=n_data, zeros=vector([0] * len(clock_axis)), zeros_grid=vector([0] * (len(clock_axis) * n_data)),
+        given=seeds, seed_share=g(SEED_SHARE), seed_floor=g(SEED_FLOOR),
         ramp_rise=f"{ramp_rise:.6e}", ramp_fall=f"{ramp_fall:.6e}",
         prologue={k: f"{v:.6e}" for k, v in session.prologue_times(ramp_rise, ramp_fall, WAIT).items()},
-        wait=f"{WAIT:.6e}", latch=f"{LATCH:.6e}", steps=steps, step_per_stop=session.STEP_PER_STOP,
+        wait=f"{WAIT:.6e}", inner=f"{session.PROLOGUE_INNER_WAIT:.6e}", latch=f"{LATCH:.6e}", steps=steps,
+        resolution_abs=g(resolution[0]), resolution_rel=g(resolution[1]), step_per_stop=STEP_PER_STOP,
         states=list(search.states), constraints=list(search.constraints), edges=list(search.edges),
         points_i=list(search.points_i), points_j=list(search.points_j))
     if search.clock:
@@ -185,8 +329,8 @@ def render(cell, corner, nominal: dict, th, vdd: float, max_transition: float, m
 
 def vector(xs) -> str:
     """Values as `compose` takes them. ngspice cannot index a vector of length one, so such a list gets a spare 0
-    after it."""
-    xs = [str(x) for x in xs]
+    after it. A negative value is put in parentheses, since `compose` reads "1 -2" as one value, 1 - 2."""
+    xs = [f"( {x} )" if str(x).startswith("-") else str(x) for x in xs]
     return " ".join(xs + ["0"] if len(xs) == 1 else xs)
 
 
@@ -278,18 +422,20 @@ def failure(name: str, fields: dict[str, str], line: str) -> str:
     return f"{name}: failed: {line}"
 
 
-def groups(cell, search: Plan, points: dict[tuple, dict], related: list[float]) -> list[dict]:
-    """The Liberty groups of a pin's whole search (SI units). Each table value is the largest over the pin's
-    states: the more restrictive, for setup, hold and pulse width alike."""
+def groups(cell, search: Plan, points: dict[tuple, dict], axes: tuple[list, list]) -> list[dict]:
+    """The Liberty groups of a pin's search (SI units), from the points of all its parts, on the clock's and the
+    data pin's transitions. Each table value is the largest over the pin's states: the more restrictive, for
+    setup, hold and pulse width alike."""
     if set(points) != set(search.points()):
         raise YocinError(f"{cell.name}/{search.pin}: the search results do not cover its points")
     worst = lambda c, e, i, j: max(points[(c, e, k, i, j)]["value"] for k in search.states)  # noqa: E731
-    n = range(len(related))
+    related, constrained = list(axes[0]), list(axes[1])
     if search.clock:
-        return [dict(pin=search.pin, related_pin=cell.clock, timing_type=TIMING_TYPES[PULSE], related=list(related),
-                     tables={e: [worst(PULSE, e, i, 0) for i in n] for e in EDGES})]
-    return [dict(pin=search.pin, related_pin=cell.clock, timing_type=TIMING_TYPES[c], related=list(related),
-                 constrained=list(related), tables={e: [[worst(c, e, i, j) for j in n] for i in n] for e in EDGES})
+        return [dict(pin=search.pin, related_pin=cell.clock, timing_type=TIMING_TYPES[PULSE], related=related,
+                     tables={e: [worst(PULSE, e, i, 0) for i in range(len(related))] for e in EDGES})]
+    return [dict(pin=search.pin, related_pin=cell.clock, timing_type=TIMING_TYPES[c], related=related,
+                 constrained=constrained, tables={e: [[worst(c, e, i, j) for j in range(len(constrained))]
+                                                      for i in range(len(related))] for e in EDGES})
             for c in search.constraints]
 
 
@@ -297,12 +443,12 @@ def groups(cell, search: Plan, points: dict[tuple, dict], related: list[float]) 
 
 @dataclass
 class Job:
-    """One pin's search of a cell at a corner: its deck and the fingerprint of what its result depends on."""
+    """One part of a pin's search of a cell at a corner: its deck and the fingerprint of what its result depends on."""
     cell: object
     corner: object
     pin: str
     search: Plan
-    related: list
+    axes: tuple
     deck: str
     fingerprint: str
     nominal: dict
@@ -310,7 +456,7 @@ class Job:
 
     @property
     def part(self) -> str:
-        return part_name(self.pin)
+        return self.search.name
 
     @property
     def run_dir(self) -> Path:
@@ -318,21 +464,26 @@ class Job:
 
     @property
     def cost(self) -> int:
-        return self.search.transients()
+        return self.search.typical()
 
     def result_lines(self) -> int:
         """The RESULT lines a whole run prints, its end line too (the progress bar's share)."""
         return len(self.search.points()) + len(self.search.references()) + 1
 
 
-def result_groups(cj: Job, res: dict) -> list[dict]:
-    """A stored result's groups, if it is this job's (its deck, netlist, models and ngspice)."""
+def result_points(cj: Job, res: dict) -> dict[tuple, dict]:
+    """A stored result's points by key, if it is this job's (its deck, netlist, models and ngspice) and holds
+    each of its points once."""
+    where = f"{cj.cell.name}/{cj.part} at {cj.corner.name}"
     if res.get("fingerprint") != cj.fingerprint:
-        raise YocinError(f"{cj.cell.name}/{cj.part} at {cj.corner.name}: stored constraint result is from another "
-                         f"deck, netlist, model or ngspice; characterize again")
-    got = res.get("groups")
-    if not isinstance(got, list) or not got:
-        raise YocinError(f"{cj.cell.name}/{cj.part} at {cj.corner.name}: stored constraint result holds no groups")
+        raise YocinError(f"{where}: stored constraint result is from another deck, netlist, model or ngspice; "
+                         f"characterize again")
+    try:
+        got = {(p["constraint"], p["edge"], p["state"], p["i"], p["j"]): p for p in res["points"]}
+    except (KeyError, TypeError):
+        raise YocinError(f"{where}: stored constraint result holds no readable points") from None
+    if len(got) != len(res["points"]) or set(got) != set(cj.search.points()):
+        raise YocinError(f"{where}: stored constraint result does not hold its points once each")
     return got
 
 

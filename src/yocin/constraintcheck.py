@@ -26,9 +26,6 @@ CELL = "sdfxtp_1"             # after the kit's library prefix
 DATA, CLOCK, OUTPUT = "D", "CLK", "Q"
 STATE = "!SCD&!SCE"           # SCD and SCE held low, so that D reaches Q
 
-# judge the middle point of the 3 x 3 grid
-GRID = 3
-POINT = (1, 1)                # (related index, constrained index)
 CONSTRAINTS = ("setup_rising", "hold_rising")
 EDGES = ("rise", "fall")
 TABLES = {"rise": "rise_constraint", "fall": "fall_constraint"}
@@ -74,8 +71,9 @@ class Point:
 
 
 def read_points(path: Path, cell: str) -> list[Point]:
-    """The four written values of D at POINT: setup_rising and hold_rising, rise_constraint and fall_constraint.
-    A missing group or table, a grid that is not 3 x 3, or a point at another CLK transition than the others fails."""
+    """The four written values of D at the grid's middle point (index n // 2 of each axis): setup_rising and
+    hold_rising, rise_constraint and fall_constraint. A missing group or table, or a point at another CLK
+    transition than the others, fails."""
     path = Path(path)
     groups = lookup.read_constraints(path, cell)
     points = []
@@ -84,17 +82,14 @@ def read_points(path: Path, cell: str) -> list[Point]:
         group = lookup.find_constraint(groups, DATA, CLOCK, constraint, f"{shown(path)}: cell {cell}")
         for edge in EDGES:
             table = group.table(TABLES[edge])
-            if (len(table.related), len(table.constrained)) != (GRID, GRID):
-                raise YocinError(f"{table.source}, {table.name}: a grid of {len(table.related)} x "
-                                 f"{len(table.constrained)}, the check reads the middle of a {GRID} x {GRID} grid")
-            i, j = POINT
+            i, j = len(table.related) // 2, len(table.constrained) // 2
             points.append(Point(constraint=constraint, edge=edge, value=table.point(i, j), related=table.related[i],
                                 constrained=table.constrained[j], source=f"{table.source}, {table.name}"))
 
     # check that one reference serves all four
     clocks = {p.related for p in points}
     if len(clocks) != 1:
-        raise YocinError(f"{shown(path)}: the grid point {POINT} lies at {len(clocks)} CLK transitions "
+        raise YocinError(f"{shown(path)}: the grid's middle point lies at {len(clocks)} CLK transitions "
                          f"({', '.join(f'{c * 1e12:.5g}' for c in sorted(clocks))} ps) across the four tables")
     return points
 
@@ -481,7 +476,7 @@ def check(corner: str, lib: Path, folder: Path | None = None) -> list[Row]:
     # read the four values
     points = read_points(lib, bench.cell)
     p = points[0]
-    print(f"point: grid point {POINT}, the middle of the {GRID} x {GRID} grid: {CLOCK} transition "
+    print(f"point: the middle of the grid: {CLOCK} transition "
           f"{p.related * 1e12:.5g} ps, {DATA} transition {p.constrained * 1e12:.5g} ps", flush=True)
     print(f"Q on the nominal load {bench.load * 1e15:.6g} fF with {STATE}; each value relaxed and tightened by "
           f"{MARGIN * 100:g} % of its magnitude against a clock-to-Q {PUSH:g} times the reference", flush=True)
@@ -512,7 +507,7 @@ def run(args) -> int:
 
 
 DESCRIPTION = """Setup and hold check: D's setup_rising and hold_rising values of the sdfxtp_1 Liberty, rise_constraint
-and fall_constraint, at the middle point (1, 1) of the 3 x 3 grid, against a plain deck of its own
+and fall_constraint, at the grid point of index n // 2 on each axis, against a plain deck of its own
 (benches/constraint.sp.j2). Each value is run relaxed by 5 % of its magnitude, where Q must capture with a
 clock-to-Q at most 10 % over the reference (D long settled), and tightened by 5 %, where it must not. It prints
 

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import json
 import os
+import threading
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -338,28 +339,54 @@ def run_longest_first(tasks: list[Task], workers: int, started: list | None = No
     return errors
 
 
-def search_setup(cell_name: str, corner_name: str, pin: str, nominal: dict | None = None,
-                 netlist_dir: Path | None = None, job: str = JOB) -> constraint.Job:
-    """One pin's constraint search of a cell with an ff group. nominal: the corner's nominal result, by default
-    the stored one."""
-    netlist_dir = Path(netlist_dir) if netlist_dir else ROOT / "netlists"
+def search_setups(cell_name: str, corner_name: str, pins: list[str] | None = None, nominal: dict | None = None,
+                  netlist_dir: Path | None = None, job: str = JOB) -> list[constraint.Job]:
+    """The constraint search jobs of a cell with an ff group on its base grid, the parts of each of `pins` (default
+    all); none for another cell. nominal: the corner's nominal result, by default the stored one."""
     b = basis(cell_name, corner_name)
-    if pin not in constraint.pins(b.cell):
-        raise YocinError(f"{cell_name}: no constraint search of pin {pin!r} (pins {constraint.pins(b.cell)})")
+    names = constraint.pins(b.cell)
+    if foreign := [p for p in pins or [] if p not in names]:
+        raise YocinError(f"{cell_name}: no constraint search of pin {foreign[0]!r} (pins {names})")
+    if not names:
+        return []
+    axes = constraint.grids(b.th, b.max_tr)
+    return [search_job(b, pin, part, axes, nominal, netlist_dir, job)
+            for pin in pins or names for part in constraint.parts(b.cell, pin)]
+
+
+def search_job(b, pin: str, search: constraint.Plan, axes: tuple, nominal: dict | None, netlist_dir: Path | None,
+               job: str) -> constraint.Job:
+    """One part's job: its deck on these axes and its fingerprint."""
+    netlist_dir = Path(netlist_dir) if netlist_dir else ROOT / "netlists"
     if nominal is None:
-        nominal = nominalmod.obtain(corner_name, run_if_needed=False)
-    search = constraint.plan(b.cell, pin)
-    run_dir = folders.run_dir(corner_name, cell_name, job, constraint.part_name(pin))
+        nominal = nominalmod.obtain(b.corner.name, run_if_needed=False)
+    run_dir = folders.run_dir(b.corner.name, b.cell.name, job, search.name)
     deck = constraint.render(b.cell, b.corner, nominal, b.th, b.corner.vdd, b.max_tr, b.kit.models, netlist_dir,
-                             b.kit.supplies, pin, run_dir=run_dir, search=search)
-    nl = netlist_dir / f"{cell_name}.spice"
-    fp = session.fingerprint(deck, nl.read_text(), session.tree_hash(b.kit.models.parent), repr(b.cell),
-                             session.ngspice_version())
-    return constraint.Job(b.cell, b.corner, pin, search, constraint.slews(b.th, b.max_tr), deck, fp, nominal, job)
+                             b.kit.supplies, pin, run_dir=run_dir, search=search, axes=axes)
+    fp = session.fingerprint(deck, (netlist_dir / f"{b.cell.name}.spice").read_text(),
+                             session.tree_hash(b.kit.models.parent), repr(b.cell), session.ngspice_version())
+    return constraint.Job(b.cell, b.corner, pin, search, axes, deck, fp, nominal, job)
+
+
+def refinement_jobs(base: list[constraint.Job], results: dict[str, dict], netlist_dir: Path | None = None
+                    ) -> tuple[tuple, list[constraint.Job]]:
+    """A pin's extra grid lines, where its largest state changes, from its base parts' results, and the jobs that
+    search them on the refined axes (none where nothing is added)."""
+    first = base[0]
+    raw: tuple[list, list] = ([], [])
+    for cj in base:
+        found = constraint.crossings(cj.search, constraint.result_points(cj, results[cj.part]), cj.axes)
+        raw[0].extend(found[0])
+        raw[1].extend(found[1])
+    extra = (constraint.merged(first.axes[0], raw[0]), constraint.merged(first.axes[1], raw[1]))
+    b = basis(first.cell.name, first.corner.name)
+    full = constraint.refined(first.axes, extra)
+    return extra, [search_job(b, cj.pin, plan, full, cj.nominal, netlist_dir, cj.job)
+                   for cj in base for plan in constraint.refinement(first.cell, cj.search, cj.axes, extra)]
 
 
 def search(cj: constraint.Job, resume: bool = False, progress=None) -> dict:
-    """Run a constraint search (or take a matching stored result when resuming) and store its result."""
+    """Run a constraint search part (or take a matching stored result when resuming) and store its result."""
     rp = folders.result_path(cj.corner.name, cj.cell.name, cj.job, cj.part)
     if resume and rp.is_file():
         old = json.loads(rp.read_text())
@@ -375,24 +402,49 @@ def search(cj: constraint.Job, resume: bool = False, progress=None) -> dict:
                fingerprint=cj.fingerprint, nominal_fingerprint=cj.nominal["fingerprint"], usage=usage,
                transients=sum(line.startswith("SEARCH ") for line in text.splitlines())
                + len(cj.search.references()),
-               points=[dict(constraint=c, edge=e, state=k, i=i, j=j, **v) for (c, e, k, i, j), v in points.items()],
-               groups=constraint.groups(cj.cell, cj.search, points, cj.related))
+               points=[dict(constraint=c, edge=e, state=k, i=i, j=j, **v) for (c, e, k, i, j), v in points.items()])
     store(rp, res)
     return res
+
+
+def constraint_groups(searches: list[constraint.Job], results: dict[str, dict], netlist_dir: Path | None = None
+                      ) -> list[dict]:
+    """A cell's setup, hold and pulse-width groups from its parts' results (by part, the refinement rounds' too),
+    pin by pin, each on its refined axes."""
+    out = []
+    for pin in dict.fromkeys(cj.pin for cj in searches):
+        base = [cj for cj in searches if cj.pin == pin]
+        extra, more = refinement_jobs(base, results, netlist_dir)
+        full = constraint.refined(base[0].axes, extra)
+        points = {k: v for cj in base
+                  for k, v in constraint.reindexed(constraint.result_points(cj, results[cj.part]), cj.axes,
+                                                   full).items()}
+        for cj in more:
+            if cj.part not in results:
+                raise YocinError(f"{cj.cell.name}/{cj.part} at {cj.corner.name}: no refinement result")
+            points.update(constraint.result_points(cj, results[cj.part]))
+        whole = constraint.plan(base[0].cell, pin, sizes=(len(full[0]), len(full[1])))
+        out += constraint.groups(base[0].cell, whole, points, full)
+    return out
 
 
 def stored_constraints(cell_name: str, corner_name: str, job: str = JOB, netlist_dir: Path | None = None) -> list[dict]:
     """Every constraint group of a cell from its stored search results (no simulation); [] for a cell without
     an ff group. A missing result, or one of another deck, netlist, model or ngspice, fails."""
-    out = []
-    for pin in constraint.pins(cellmod.get_cell(cell_name)):
-        cj = search_setup(cell_name, corner_name, pin, netlist_dir=netlist_dir, job=job)
+    searches = search_setups(cell_name, corner_name, netlist_dir=netlist_dir, job=job)
+
+    def read(cj: constraint.Job) -> dict:
         rp = folders.result_path(corner_name, cell_name, job, cj.part)
         if not rp.is_file():
             raise YocinError(f"{cell_name}/{cj.part} at {corner_name}: no stored constraint result {rp}; run yocin "
                              f"characterize")
-        out += constraint.result_groups(cj, json.loads(rp.read_text()))
-    return out
+        return json.loads(rp.read_text())
+
+    results = {cj.part: read(cj) for cj in searches}
+    for pin in dict.fromkeys(cj.pin for cj in searches):
+        _, more = refinement_jobs([cj for cj in searches if cj.pin == pin], results, netlist_dir)
+        results.update({cj.part: read(cj) for cj in more})
+    return constraint_groups(searches, results, netlist_dir)
 
 
 def check_fingerprint(su, res: dict) -> None:
@@ -505,9 +557,10 @@ def characterize(cells: list[str], corner: str, out: Path, jobs: int, resume: bo
              for c in cells]
     plans = one_group_where_short(plans, set(groups))
     results: dict[str, dict] = {cp.cell.name: {} for cp in plans}
-    searches = {cp.cell.name: [search_setup(cp.cell.name, corner, pin, nominal=nom, netlist_dir=netlist_dir, job=job)
-                               for pin in constraint.pins(cp.cell)] for cp in plans}
+    searches = {cp.cell.name: search_setups(cp.cell.name, corner, nominal=nom, netlist_dir=netlist_dir, job=job)
+                for cp in plans}
     found: dict[str, dict] = {cp.cell.name: {} for cp in plans}
+    lock, refined = threading.Lock(), set()
     with Progress() as prog:
         bars = {cp.cell.name: prog.add_task(cp.cell.name, total=sum(session.result_lines(s) for s in cp.shares.values())
                                             + sum(cj.result_lines() for cj in searches[cp.cell.name]))
@@ -524,9 +577,17 @@ def characterize(cells: list[str], corner: str, out: Path, jobs: int, resume: bo
 
         def search_task(cp: CellPlan, cj: constraint.Job) -> Task:
             def run() -> list[Task]:
-                res = search(cj, resume, lambda n: prog.advance(bars[cp.cell.name], n))
-                found[cp.cell.name][cj.pin] = res["groups"]
-                return []
+                mine = found[cp.cell.name]
+                mine[cj.part] = search(cj, resume, lambda n: prog.advance(bars[cp.cell.name], n))
+
+                # the pin's second round, once its base parts are in
+                base = [b for b in searches[cp.cell.name] if b.pin == cj.pin]
+                with lock:
+                    if cj.search.label or any(b.part not in mine for b in base) or (cp.cell.name, cj.pin) in refined:
+                        return []
+                    refined.add((cp.cell.name, cj.pin))
+                _, more = refinement_jobs(base, mine, netlist_dir)
+                return [search_task(cp, m) for m in more]
             # a search's transient runs the same prologue as a session's, at no finer a step (about 0.7 s on
             # sdfxtp_1 at tt), so it weighs the same
             return Task(f"{cp.cell.name}/{cj.part}", cj.cost * cp.weight, run)
@@ -542,7 +603,7 @@ def characterize(cells: list[str], corner: str, out: Path, jobs: int, resume: bo
             res = cp.merge(results[cp.cell.name])
             store(folders.result_path(corner, cp.cell.name, job), res)
             if not simulate_only:
-                bounds = [g for cj in searches[cp.cell.name] for g in found[cp.cell.name][cj.pin]]
+                bounds = constraint_groups(searches[cp.cell.name], found[cp.cell.name], netlist_dir)
                 written.append(write_models(cp, res, out, constraints=bounds))
         except YocinError as e:
             errors.append(str(e))

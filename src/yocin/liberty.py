@@ -152,8 +152,9 @@ def check_table(values, rows: int, columns: int | None, where: str) -> list:
 
 def constraint_groups(cell, constraints: list, t) -> tuple[dict[str, list], list[dict]]:
     """Each input pin's setup, hold and pulse-width groups with their tables in the header's time unit (t), and
-    the two lu_table_templates they use. A cell with an ff group takes setup_rising and hold_rising on every
-    pin of its next_state and min_pulse_width on its clock, each once; a cell without one takes none."""
+    the lu_table_templates they use, one a grid. A cell with an ff group takes setup_rising and hold_rising on
+    every pin of its next_state and min_pulse_width on its clock, each once; a cell without one takes none.
+    A pin's groups share one grid."""
     from yocin import cells as cellmod
 
     # check the groups against the cell's ff group
@@ -191,11 +192,10 @@ def constraint_groups(cell, constraints: list, t) -> tuple[dict[str, list], list
             raise YocinError(f"{where}: tables {sorted(tables) if isinstance(tables, dict) else tables!r}, "
                              "not rise and fall")
 
-        # check the grid is shared
+        # check the pin's grid is shared
         grid = (tuple(related), None if pulse else tuple(constrained))
-        if grids.setdefault(pulse, grid) != grid:
-            other = "min_pulse_width" if pulse else "setup and hold"
-            raise YocinError(f"{where}: its transitions differ from the other {other} groups'")
+        if grids.setdefault(pin, grid) != grid:
+            raise YocinError(f"{where}: its transitions differ from the pin's other groups'")
 
         # convert each table, fall_constraint first as the file orders its groups
         tabs = []
@@ -213,17 +213,20 @@ def constraint_groups(cell, constraints: list, t) -> tuple[dict[str, list], list
     if missing := [w for w in want if w not in found]:
         raise YocinError(f"{cell.name}: no {missing[0][1]} group for pin {missing[0][0]}")
 
-    # name the templates from their sizes
-    related, constrained = grids[False]
-    pulse_related = grids[True][0]
-    templates = [dict(name=f"yocin_constraint_{len(related)}x{len(constrained)}",
-                      variables=["related_pin_transition", "constrained_pin_transition"],
-                      indices=[row(t(x) for x in related), row(t(x) for x in constrained)]),
-                 dict(name=f"yocin_constraint_{len(pulse_related)}", variables=["related_pin_transition"],
-                      indices=[row(t(x) for x in pulse_related)])]
+    # name a template for each grid from its size, a second grid of one size with a suffix
+    templates, names = [], {}
+    for related, constrained in dict.fromkeys(grids.values()):
+        size = f"{len(related)}" if constrained is None else f"{len(related)}x{len(constrained)}"
+        same = sum(1 for x in templates if x["size"] == size)
+        names[(related, constrained)] = f"yocin_constraint_{size}" + (f"_{same + 1}" if same else "")
+        templates.append(dict(name=names[(related, constrained)], size=size,
+                              variables=["related_pin_transition"] + ([] if constrained is None else
+                                                                      ["constrained_pin_transition"]),
+                              indices=[row(t(x) for x in related)] + ([] if constrained is None else
+                                                                      [row(t(x) for x in constrained)])))
     for (pin, kind), g in found.items():
         for tab in g["tables"]:
-            tab["template"] = templates[kind == "min_pulse_width"]["name"]
+            tab["template"] = names[grids[pin]]
     by_pin = {p: [found[(p, k)] for k in CONSTRAINTS if (p, k) in found] for p in cell.inputs}
     return by_pin, templates
 

@@ -36,17 +36,19 @@ class Table:
         OpenSTA interpolates inside the grid. A point outside either index fails, naming `where`."""
         a = _interval(self.slews, slew, where, self, SLEW, "s")
         b = _interval(self.loads, load, where, self, LOAD, "F")
-
-        # weigh the four corners around the point
-        dx1 = (slew - self.slews[a]) / (self.slews[a + 1] - self.slews[a])
-        dx2 = (load - self.loads[b]) / (self.loads[b + 1] - self.loads[b])
-        y00, y01 = self.values[a][b], self.values[a][b + 1]
-        y10, y11 = self.values[a + 1][b], self.values[a + 1][b + 1]
-        return ((1 - dx1) * (1 - dx2) * y00 + dx1 * (1 - dx2) * y10
-                + dx1 * dx2 * y11 + (1 - dx1) * dx2 * y01)
+        return _bilinear(self.slews, self.loads, self.values, a, b, slew, load)
 
 
-def _interval(index: tuple[float, ...], x: float, where: str, table: Table, axis: str, unit: str) -> int:
+def _bilinear(xs: tuple, ys: tuple, values: tuple, a: int, b: int, x: float, y: float) -> float:
+    """values[x][y] at (x, y) inside the interval pair (a, b), linear in each axis."""
+    dx1 = (x - xs[a]) / (xs[a + 1] - xs[a])
+    dx2 = (y - ys[b]) / (ys[b + 1] - ys[b])
+    y00, y01 = values[a][b], values[a][b + 1]
+    y10, y11 = values[a + 1][b], values[a + 1][b + 1]
+    return (1 - dx1) * (1 - dx2) * y00 + dx1 * (1 - dx2) * y10 + dx1 * dx2 * y11 + (1 - dx1) * dx2 * y01
+
+
+def _interval(index: tuple[float, ...], x: float, where: str, table, axis: str, unit: str) -> int:
     """The lower grid line of the interval that holds x; the last grid line belongs to the last interval."""
     if not index[0] <= x <= index[-1]:
         raise YocinError(f"{where}: {axis} {x:.6g} {unit} is outside {table.name}'s index "
@@ -316,6 +318,20 @@ class ConstraintTable:
             raise YocinError(f"{self.source}, {self.name}: no grid point ({i}, {j}) in a table of "
                              f"{len(self.values)} x {len(self.values[0])}")
         return self.values[i][j]
+
+    def at(self, related: float, constrained: float | None, where: str) -> float:
+        """The table at (related s, constrained s), linear in each axis as OpenSTA interpolates inside the grid;
+        a table of one variable takes constrained None. A point outside an index fails, naming `where`."""
+        a = _interval(self.related, related, where, self, RELATED, "s")
+        if not self.constrained:
+            if constrained is not None:
+                raise YocinError(f"{where}: {self.name} has no {CONSTRAINED} axis ({self.source})")
+            x0, x1 = self.related[a], self.related[a + 1]
+            return self.values[a][0] + (related - x0) / (x1 - x0) * (self.values[a + 1][0] - self.values[a][0])
+        if constrained is None:
+            raise YocinError(f"{where}: {self.name} needs a {CONSTRAINED} ({self.source})")
+        b = _interval(self.constrained, constrained, where, self, CONSTRAINED, "s")
+        return _bilinear(self.related, self.constrained, self.values, a, b, related, constrained)
 
 
 @dataclass(frozen=True, eq=False)
