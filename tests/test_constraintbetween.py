@@ -412,30 +412,29 @@ def test_a_missing_setup_rising_group_fails(tmp_path):
 
 
 def test_committed_liberty_reads_on_its_own_indices():
-    print(f"read_tables: the committed {CELL} at {CORNER}, on the indices its file writes", flush=True)
+    print(f"read_tables: the committed {CELL} at {CORNER}, each pin on the indices its tables write", flush=True)
     text = COMMITTED.read_text()
     assert re.search(r'time_unit : "1ns";', text)
-
-    # take the written indices, related first in every two-variable template
     assert set(re.findall(r'variable_1 : "(\w+)";\s*variable_2 : "constrained_pin_transition"', text)) == \
         {"related_pin_transition"}
-    written = re.findall(r'_constraint \("[^"]*"\) \{\s*index_1 \("([^"]*)"\);(?:\s*index_2 \("([^"]*)"\);)?', text)
-    related = {w[0] for w in written}
-    constrained = {w[1] for w in written} - {""}
-    assert len(related) == 1 and len(constrained) == 1, (related, constrained)
-    related = si(w.strip() for w in related.pop().split(","))
-    constrained = si(w.strip() for w in constrained.pop().split(","))
 
-    # check every table and each pin's axes
+    # take each pin's written indices
     tables = cb.read_tables(COMMITTED, cells.get_cell(CELL))
     assert list(tables) == ["D", "SCD", "SCE", "CLK"]
     for pin, found in tables.items():
+        body = text[text.index(f'pin ("{pin}")'):]
+        body = body[:body.index("\n            }\n        }")] if "\n            }\n        }" in body else body
+        written = re.findall(r'_constraint \("[^"]*"\) \{\s*index_1 \("([^"]*)"\);(?:\s*index_2 \("([^"]*)"\);)?', body)
+        assert len(set(written)) == 1, (pin, set(written))
+        related = si(w.strip() for w in written[0][0].split(","))
+        constrained = si(w.strip() for w in written[0][1].split(",")) if written[0][1] else []
+
+        # check every table and the pin's axes
         for g in found:
             for name in cb.TABLES.values():
                 t = g.table(name)
                 assert t.related == near(related, rel=1e-12)
-                want = () if g.timing_type == PULSE_TYPE else near(constrained, rel=1e-12)
-                assert t.constrained == want
+                assert t.constrained == (() if g.timing_type == PULSE_TYPE else near(constrained, rel=1e-12))
         clock, data = cb.axes(found)
         assert clock == near(cb.middles(related), rel=1e-12)
         assert data == ([0.0] if pin == "CLK" else near(cb.middles(constrained), rel=1e-12))

@@ -51,8 +51,9 @@ Liberty and judges it.
   the output its `three_state` and capacitance, and the arcs their timing groups. ebufn_4 itself is left out of
   lib/, since its driver-off steps fail the swing check (see Three-state cells below).
 - sdfxtp_1 at tt_025C_1v80, the first sequential cell: its clock pin with stored 0 and 1, its quiet data pins,
-  CLK -> Q (rising_edge), setup_rising and hold_rising of D, SCD and SCE on a 3 x 3 grid, min_pulse_width high
-  and low, and the `ff` group (see Flip-flops below). A clocked chain starts at its clock.
+  CLK -> Q (rising_edge), setup_rising and hold_rising of D, SCD and SCE on a grid of 10 CLK by 9 pin
+  transitions, min_pulse_width high and low, and the `ff` group (see Flip-flops below). A clocked chain starts at
+  its clock.
 - Four planted faults.
 - Pin groups, side by side, longest job first. On the benchmark's 2.0 GHz machine they cut a221oi_2's critical
   path from 44 min in one session to 14 min in its C1 group.
@@ -173,6 +174,7 @@ Your results go to build/.
 | `yocin characterize --corner C --cells ...` | `--jobs N`, `--resume`, `--groups CELL=A1+A2,B1,..` | | The nominal job where needed, then each cell in pin groups, every job in one pool, longest first. Writes build/lib/<corner>/<cell>.lib and .cap.json. |
 | `yocin liberty --corner C --cells ...` | | | Liberty and cap.json again from stored results. |
 | `yocin heldout --cell CELL` | | A1 | Direct runs at points the capacitance model never saw. |
+| `yocin constraintbetween` | `--cell CELL`, `--lib F`, `--jobs N` | | A flip-flop's constraint tables at the log-middles of their grid against direct searches there (see Flip-flops below). signoff runs it as the between_sdfxtp_1 row. |
 | `yocin kitcap --corner C` | | A2 | The capacitance median against the kit's Liberty, at most 10 %, over every input pin and each three-state output's own capacitance. |
 | `yocin disablecheck --corner C --lib F` | `--direct` | | A three_state_disable group's delays at the grid point nearest the nominal point against a second simulation at two other pulls, within 15 %. |
 | `yocin effort --corner C` | `--report [PATH]` | R3 | g, p and tau from the stored sessions and two second simulations. Fails on a miss, or on a missed fit that signoff/pending does not list. |
@@ -344,18 +346,58 @@ levels. The measurements start at the measured edge, since the prologue crosses 
 | Data pins (D, SCD, SCE, quiet) | Block 1 measures them with CLK low and high and each SCE, as the cells file lists. Q holds the next state of the levels before the edge. Their Liberty figures are the mean over the listed states, and Miller, g and p are not applicable. |
 | Clock pin (CLK) | Block 1 measures it with stored 0 and stored 1, the data at the stored level, so Q holds through both edges. |
 | CLK -> Q, rising_edge | The prologue stores the level opposite to the one the edge captures. Block 3 runs every data state at the nominal point, then the grid in the slowest state for each output edge. The states differ only in data levels that the closed master latch ignores, so the arc has one timing group and no `when` groups. |
-| setup_rising, hold_rising | A search of its own deck (decks/constraint.sp.j2) for D, SCD and SCE on a 3 x 3 grid of CLK and pin transitions. |
-| min_pulse_width | The same search on the width of a high and a low CLK pulse, at the three CLK transitions. |
+| setup_rising, hold_rising | A search of its own deck (decks/constraint.sp.j2) for D, SCD and SCE on a grid of CLK and pin transitions. |
+| min_pulse_width | The same search on the width of a high and a low CLK pulse, at the CLK transitions. |
 
-Each constraint point is a bisection of at most 8 steps from a bracket. The value is the data-to-clock time at
-which clock-to-Q is 10 % longer than with the data long settled, or the capture fails, and the written value is
-the passing end of the final bracket. A bracket whose relaxed end does not capture cleanly, or whose tight end
-does, fails the point. SCE is searched with D and SCD apart, in both assignments, and the larger value is
-written.
+The value of a constraint point is the data-to-clock time at which clock-to-Q is 10 % longer than with the data
+long settled, or the capture fails. SCE is searched with D and SCD apart, in both assignments, and the larger
+value is written. A low pulse's data move once CLK is high again, and settle as long before the pulse as the
+prologue's data settle before its edge.
 
-`yocin constraintcheck` checks D's setup and hold values at the middle of the grid with a plain deck of its own.
-At each value plus 5 % Q must capture with clock-to-Q at most 10 % over the reference, and at the value minus
-5 % it must not.
+The grid runs from 10 ps to 1.5 ns, its k-th of n transitions at lo + (hi - lo) (k / (n - 1))^2, so that each
+interval is longer than the one before it by about the same amount. A hold value near zero, whose bound between
+grid points is 2 ps, bends along the CLK transition up to 1.5 ns. SCE's hold at slow clocks, near 50 ps, bends
+along the pin's transition between 50 and 200 ps.
+
+| Axis | Liberty variable | Transitions (ps) |
+|---|---|---|
+| CLK | related_pin_transition | 10, 28.4, 83.6, 175.6, 304.3, 469.9, 672.2, 911.4, 1187, 1500 |
+| D, SCD, SCE | constrained_pin_transition | 10, 33.3, 103.1, 219.5, 382.5, 592, 848.1, 1151, 1500 |
+
+Each point is a bisection from a bracket. It halves the bracket until it is 0.5 ps or 1 % of the value wide,
+whichever is wider, and at most 14 times, and the written value is the passing end of the final bracket. A point
+whose two neighbours before it along the pin's axis, or else along the CLK axis, were searched starts from their
+linear extrapolation, half the predicted step wide on each side and at least four resolutions. Where a seed's end
+does not hold, it becomes the bracket's other end and the search tries the full bracket's end instead. A full
+bracket whose relaxed end does not capture cleanly, or whose tight end does, fails the point.
+
+A pin of more than one state (SCE in its two assignments, CLK with Q moving to 0 and to 1) writes the largest
+over its states, and where they trade places between two grid points that largest bends. Read bilinearly, the
+table then lies above every state in the middle of the grid cell. Once a pin's base grid is searched, a second
+round adds the log-middle of a cell's interval, on each axis along which the largest state changes, wherever the
+table read at the cell's log-middle lies more than half the bound above the largest state read so. It searches
+the new rows over every column and the old rows over the new columns, and the pin's tables are written on its
+refined grid, in a template of their own. At tt SCE's grid gains CLK 782.7 and 1040 ps and pin 150.5, 289.8 and
+475.9 ps, a 12 x 12 grid (`yocin characterize --cells sky130_fd_sc_hd__sdfxtp_1` at e238930).
+
+The constraint deck's step rule is max step = stop/1000, not the session's stop/2000. Its values agree with
+those of stop/2000 within the search's resolution, in 60 % of the time.
+
+`yocin constraintcheck` checks D's setup and hold values at the grid point of index n // 2 on each axis (CLK
+469.9 ps, D 382.5 ps) with a plain deck of its own. At each value plus 5 % Q must capture with clock-to-Q at most
+10 % over the reference, and at the value minus 5 % it must not.
+
+`yocin constraintbetween` reads every setup_rising, hold_rising and min_pulse_width table at the log-middle of
+each interval of both axes, the last included, linearly in each axis as OpenSTA does. It searches each of those
+points with the characterisation's own search, so it judges the tables between their grid points, not the search
+itself. A pin of one state starts each point from the table's value, a bound wide on each side. A pin of more than
+one state runs each state alone, seeded as the characterisation seeds it, since the table holds only the largest.
+
+| Figure | What it is |
+|---|---|
+| constraint_err_ratio | The worst \|table - direct\| / max(5 % \|direct\|, 2 ps) over every table and middle. 1 is the limit, signoff's between_sdfxtp_1 row. |
+| constraint_optimism_ps | The most by which a table lies below its direct search, where STA would pass what the cell misses. |
+
 
 tests/test_yosys_map.py maps a registered AND onto lib/tt_025C_1v80 with Yosys. dfflibmap cannot take sdfxtp_1,
 whose next state is the scan mux, and stops with "D flip-flops are not supported". So a techmap puts the
