@@ -1,5 +1,6 @@
 """Helpers shared by the tests: a comparison with no absolute floor, the committed session fixtures, a
-step looked up by what it measures, and a table read between its grid lines as OpenSTA reads it."""
+step looked up by what it measures, a table read between its grid lines as OpenSTA reads it, and the head and
+clock pin of a made-up Liberty of constraint tables."""
 
 from pathlib import Path
 
@@ -43,3 +44,48 @@ def bilinear(i1, i2, rows, x, y) -> float:
     u, v = (x - i1[a]) / (i1[a + 1] - i1[a]), (y - i2[b]) / (i2[b + 1] - i2[b])
     return ((1 - u) * (1 - v) * rows[a][b] + u * (1 - v) * rows[a + 1][b] + (1 - u) * v * rows[a][b + 1]
             + u * v * rows[a + 1][b + 1])
+
+
+def constraint_library_head(related: int, constrained: int, constrained_first: bool = True) -> str:
+    """The head of a made-up Liberty of constraint tables, up to its cell: ns and pF, and the templates
+    related_first, constrained_first (unless left out) and pulse, of related x constrained placeholder points."""
+    def index(n: int) -> str:
+        return ", ".join(str(k) for k in range(1, n + 1))
+    swapped = f"""    lu_table_template ("constrained_first") {{
+        variable_1 : "constrained_pin_transition";
+        variable_2 : "related_pin_transition";
+        index_1 ("{index(constrained)}");
+        index_2 ("{index(related)}");
+    }}
+""" if constrained_first else ""
+    return f"""library ("made_up") {{
+    time_unit : "1ns";
+    capacitive_load_unit (1, "pf");
+    lu_table_template ("related_first") {{
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("{index(related)}");
+        index_2 ("{index(constrained)}");
+    }}
+{swapped}    lu_table_template ("pulse") {{
+        variable_1 : "related_pin_transition";
+        index_1 ("{index(related)}");
+    }}
+"""
+
+
+def constraint_clock_pin(index_ns: list[str], values_ns: list[str]) -> str:
+    """A made-up CLK pin with its high pulse's min_pulse_width in the head's pulse template."""
+    return f"""        pin ("CLK") {{
+            direction : "input";
+            clock : "true";
+            timing () {{
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                rise_constraint ("pulse") {{
+                    index_1 ("{', '.join(index_ns)}");
+                    values ("{', '.join(values_ns)}");
+                }}
+            }}
+        }}
+"""

@@ -9,7 +9,7 @@ import pytest
 from yocin import ROOT, YocinError, cells, constraint
 from yocin import constraintbetween as cb
 
-from common import bilinear, near
+from common import bilinear, constraint_library_head, near
 
 CELL = "sky130_fd_sc_hd__sdfxtp_1"
 CORNER = "tt_025C_1v80"
@@ -110,20 +110,7 @@ def liberty(index: dict | None = None, timing_type: dict | None = None) -> str:
             direction : "input";
 {clock}{groups}        }}
 """
-    return f"""library ("made_up") {{
-    time_unit : "1ns";
-    capacitive_load_unit (1, "pf");
-    lu_table_template ("related_first") {{
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1 ("1, 2, 3");
-        index_2 ("1, 2, 3, 4");
-    }}
-    lu_table_template ("pulse") {{
-        variable_1 : "related_pin_transition";
-        index_1 ("1, 2, 3");
-    }}
-    cell ("{CELL}") {{
+    return constraint_library_head(3, 4, constrained_first=False) + f"""    cell ("{CELL}") {{
 {pins}        pin ("Q") {{
             direction : "output";
             function : "IQ";

@@ -8,7 +8,7 @@ import pytest
 from yocin import YocinError, lookup
 from yocin import constraintcheck as cc
 
-from common import nominal_result
+from common import constraint_clock_pin, constraint_library_head, nominal_result
 
 CELL = "sky130_fd_sc_hd__sdfxtp_1"
 CORNER = "tt_025C_1v80"
@@ -52,39 +52,8 @@ def liberty(transposed: bool = False) -> str:
                 timing_type : "{constraint}";
 {tables}            }}
 """
-    return f"""library ("made_up") {{
-    time_unit : "1ns";
-    capacitive_load_unit (1, "pf");
-    lu_table_template ("related_first") {{
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1 ("1, 2, 3");
-        index_2 ("1, 2, 3");
-    }}
-    lu_table_template ("constrained_first") {{
-        variable_1 : "constrained_pin_transition";
-        variable_2 : "related_pin_transition";
-        index_1 ("1, 2, 3");
-        index_2 ("1, 2, 3");
-    }}
-    lu_table_template ("pulse") {{
-        variable_1 : "related_pin_transition";
-        index_1 ("1, 2, 3");
-    }}
-    cell ("{CELL}") {{
-        pin ("CLK") {{
-            direction : "input";
-            clock : "true";
-            timing () {{
-                related_pin : "CLK";
-                timing_type : "min_pulse_width";
-                rise_constraint ("pulse") {{
-                    index_1 ("{', '.join(RELATED_NS)}");
-                    values ("0.31, 0.32, 0.33");
-                }}
-            }}
-        }}
-        pin ("D") {{
+    return constraint_library_head(3, 3) + f"""    cell ("{CELL}") {{
+{constraint_clock_pin(RELATED_NS, ["0.31", "0.32", "0.33"])}        pin ("D") {{
             direction : "input";
 {groups}        }}
         pin ("Q") {{

@@ -7,7 +7,7 @@ import pytest
 
 from yocin import ROOT, YocinError, cells, liberty, lookup, sta
 
-from common import bilinear, near
+from common import bilinear, constraint_clock_pin, constraint_library_head, near
 
 CELL = "made_up_inv"
 SLEWS_NS = ["0.01", "0.1", "1.5"]
@@ -299,39 +299,8 @@ def constraint_library(transposed: bool = False) -> str:
     i1, i2, table = RELATED_NS, CONSTRAINED_NS, SETUP_NS
     if transposed:
         i1, i2, table = CONSTRAINED_NS, RELATED_NS, [list(r) for r in zip(*SETUP_NS)]
-    return f"""library ("made_up") {{
-    time_unit : "1ns";
-    capacitive_load_unit (1, "pf");
-    lu_table_template ("related_first") {{
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1 ("1, 2, 3");
-        index_2 ("1, 2, 3, 4");
-    }}
-    lu_table_template ("constrained_first") {{
-        variable_1 : "constrained_pin_transition";
-        variable_2 : "related_pin_transition";
-        index_1 ("1, 2, 3, 4");
-        index_2 ("1, 2, 3");
-    }}
-    lu_table_template ("pulse") {{
-        variable_1 : "related_pin_transition";
-        index_1 ("1, 2, 3");
-    }}
-    cell ("{FLOP}") {{
-        pin ("CLK") {{
-            direction : "input";
-            clock : "true";
-            timing () {{
-                related_pin : "CLK";
-                timing_type : "min_pulse_width";
-                rise_constraint ("pulse") {{
-                    index_1 ("{', '.join(RELATED_NS)}");
-                    values ("{', '.join(PULSE_NS)}");
-                }}
-            }}
-        }}
-        pin ("D") {{
+    return constraint_library_head(3, 4) + f"""    cell ("{FLOP}") {{
+{constraint_clock_pin(RELATED_NS, PULSE_NS)}        pin ("D") {{
             direction : "input";
             timing () {{
                 related_pin : "CLK";
