@@ -470,3 +470,13 @@ def test_stored_groups_take_the_second_round_where_the_states_trade_places(tmp_p
     sce, d = groups[("SCE", "hold_rising")], groups[("D", "hold_rising")]
     assert len(sce["related"]) == constraint.CLOCK_POINTS + 1 and len(d["related"]) == constraint.CLOCK_POINTS
     assert [row[0] for row in sce["tables"]["rise"]][3:7] == near([-30e-12, -30e-12, -35e-12, -30e-12])
+
+
+def test_a_part_costs_the_pool_half_a_session_transient_a_transient():
+    print("a search part's cost: its references and 7 transients a point, at half a session's steps each")
+    parts = jobs.search_setups(SDF, CORNER, nominal=nominal_result())
+    d = next(cj for cj in parts if cj.part == "constraint-D-setup-rise")
+    points, references = constraint.CLOCK_POINTS * constraint.DATA_POINTS, constraint.CLOCK_POINTS * 2
+    assert d.search.typical() == references + 7 * points
+    assert d.cost == (references + 7 * points) * constraint.STEP_PER_STOP // session.STEP_PER_STOP
+    assert d.cost * 2 == d.search.typical()

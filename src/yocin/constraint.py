@@ -37,8 +37,8 @@ MERGE = 0.15
 # The transient's step rule: max step stop/STEP_PER_STOP. At 1000 the values equal those at the session's 2000
 # within the resolution (0.37 ps at most, 18 points of D at tt) in 60 % of the time; at 500 they moved 2.75 ps.
 STEP_PER_STOP = 1000
-# The halvings a point takes on average at tt, for the pool's order only: 5.8 over sdfxtp_1's parts.
-TYPICAL_STEPS = 6
+# The transients a point takes on average at tt, for the pool's order only: 6.6 on SCE hold rise, 8.2 on D.
+TYPICAL_TRANSIENTS = 7
 PUSH = 1.10                # clock-to-Q this much over the reference is a miss
 # Q's settle at load_nom: the prologue's wait, and the time a run goes on after its last edge ends. At tt
 # the reference clock-to-Q is at most 0.56 ns on this grid.
@@ -146,8 +146,8 @@ class Plan:
         return len(self.references()) + len(self.points()) * (2 + STEPS)
 
     def typical(self) -> int:
-        """Transients of the deck when every point takes the typical halvings."""
-        return len(self.references()) + len(self.points()) * (2 + TYPICAL_STEPS)
+        """Transients of the deck when every point takes the typical count."""
+        return len(self.references()) + len(self.points()) * TYPICAL_TRANSIENTS
 
     @property
     def name(self) -> str:
@@ -464,7 +464,8 @@ class Job:
 
     @property
     def cost(self) -> int:
-        return self.search.typical()
+        """Its cost for the pool in a session's transients, each of which runs twice the steps of one here."""
+        return self.search.typical() * STEP_PER_STOP // session.STEP_PER_STOP
 
     def result_lines(self) -> int:
         """The RESULT lines a whole run prints, its end line too (the progress bar's share)."""

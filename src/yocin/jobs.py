@@ -588,8 +588,7 @@ def characterize(cells: list[str], corner: str, out: Path, jobs: int, resume: bo
                     refined.add((cp.cell.name, cj.pin))
                 _, more = refinement_jobs(base, mine, netlist_dir)
                 return [search_task(cp, m) for m in more]
-            # a search's transient runs the same prologue as a session's, at a coarser step (about 0.3 s on
-            # sdfxtp_1 at tt), and weighs the same
+            # weigh a search's transient by the cell's transistors, as a session's (its cost counts it at half)
             return Task(f"{cp.cell.name}/{cj.part}", cj.cost * cp.weight, run)
 
         first = [task(cp, cp.first()) for cp in plans]
