@@ -64,16 +64,17 @@ T_IN = 1e-9
 TWO_STATES = Cell("cell", ["A", "B"], {"A": "switching", "B": "switching"}, {"Y": Output("Y", "!A")})
 
 
-def synthetic(d_nom, grids, cell=TWO_STATES, states=(S1, S2)):
+def synthetic(d_nom, grids, cell=TWO_STATES, states=(S1, S2), transitions=None):
     """Block-3 steps of arc A->Y negative_unate, two side states, a 2x2 grid each.
-    d_nom: {input edge: (delay of S1, of S2)} at the nominal point; grids: {input edge: (S1 grid, S2 grid)}."""
+    d_nom: {input edge: (delay of S1, of S2)} at the nominal point; grids: {input edge: (S1 grid, S2 grid)};
+    transitions: grids of the same form, else each transition is twice its delay."""
     steps, results = [], {}
 
-    def add(edge, state, kind, d, i=-1, j=-1, sl=60e-12, ld=8e-15):
+    def add(edge, state, kind, d, i=-1, j=-1, sl=60e-12, ld=8e-15, t=None):
         out_edge = "fall" if edge == "rise" else "rise"
         s = Step(id=len(steps), block=3, pin="A", edge=edge, state=dict(state), k=0, sensitising=True,
                  output="Y", sense="negative_unate", kind=kind, i=i, j=j)
-        results[s.id] = dict(sl=sl, ld=ld, t_in=T_IN, t_out=T_IN + d, o_a=T_IN, o_b=T_IN + 2 * d,
+        results[s.id] = dict(sl=sl, ld=ld, t_in=T_IN, t_out=T_IN + d, o_a=T_IN, o_b=T_IN + (2 * d if t is None else t),
                              v_end=VDD if out_edge == "rise" else 0.0)
         steps.append(s)
 
@@ -82,7 +83,8 @@ def synthetic(d_nom, grids, cell=TWO_STATES, states=(S1, S2)):
             add(edge, st, "nominal", d_nom[edge][k])
             for i in range(2):
                 for j in range(2):
-                    add(edge, st, "grid", grids[edge][k][i][j], i, j, SLEWS[i], LOADS[j])
+                    t = None if transitions is None else transitions[edge][k][i][j]
+                    add(edge, st, "grid", grids[edge][k][i][j], i, j, SLEWS[i], LOADS[j], t)
     return cell, steps, results
 
 
@@ -140,6 +142,51 @@ def test_build_per_point_tie_keeps_the_nominal_pick():
     g = timing.build(cell, steps, results, VDD)[0]
     assert g["per_point"] == {"rise": [], "fall": []}
     assert timing.per_point_notes([g]) == []
+
+
+# Made-up tied states: S1 and S2 trade places from point to point within 0.2 % in delay, while S2's transitions
+# are 12 % larger. At (1, 1) S1's delay is 1.011 x S2's in D1_PAST, just past the 1 % tie, and 1.009 x in
+# D1_INSIDE, just inside it.
+D1 = [[100.2e-12, 200.0e-12], [300.4e-12, 400.0e-12]]
+D2 = [[100.0e-12, 200.3e-12], [300.0e-12, 400.5e-12]]
+T1 = [[20e-12, 40e-12], [60e-12, 80e-12]]
+T2 = [[22.4e-12, 44.8e-12], [67.2e-12, 89.6e-12]]
+D1_PAST = [[100.2e-12, 200.0e-12], [300.4e-12, 404.9e-12]]
+D1_INSIDE = [[100.2e-12, 200.0e-12], [300.4e-12, 404.1e-12]]
+
+
+@pytest.mark.parametrize("d1, d2, picked", [(60e-12, 50e-12, T1), (50e-12, 60e-12, T2)])
+def test_build_tied_states_keep_the_nominal_picks_transition(d1, d2, picked):
+    """Tied states trade places: the delay takes the slower at each point, the transition stays the nominal
+    pick's at every point, in both orders of the pick."""
+    cell, steps, results = synthetic({"rise": (d1, d2), "fall": (d1, d2)}, {"rise": (D1, D2), "fall": (D1, D2)},
+                                     transitions={"rise": (T1, T2), "fall": (T1, T2)})
+    g = timing.build(cell, steps, results, VDD)[0]
+    for out_edge in ("rise", "fall"):
+        assert g["tables"][out_edge]["delay"] == near([[100.2e-12, 200.3e-12], [300.4e-12, 400.5e-12]], rel=1e-9)
+        assert g["tables"][out_edge]["transition"] == near(picked, rel=1e-9)
+        assert all(p["transition_state"] == g["states"][out_edge] for p in g["per_point"][out_edge])
+        assert len(g["per_point"][out_edge]) == 2
+    notes = timing.per_point_notes([g])
+    assert [n for n in notes if n.startswith("rise_transition")] == []
+    assert len([n for n in notes if n.startswith("cell_rise")]) == 1
+
+
+@pytest.mark.parametrize("d1, transition_11", [(D1_PAST, 80e-12), (D1_INSIDE, 89.6e-12)])
+def test_build_state_past_the_tie_gives_its_transition(d1, transition_11):
+    """S2 is the pick. At (1, 1) S1 is slower by 1.1 %, past the tie, and that point takes S1's transition; at
+    0.9 % it keeps S2's. Every other point keeps S2's."""
+    cell, steps, results = synthetic({"rise": (50e-12, 60e-12), "fall": (50e-12, 60e-12)},
+                                     {"rise": (d1, D2), "fall": (d1, D2)},
+                                     transitions={"rise": (T1, T2), "fall": (T1, T2)})
+    g = timing.build(cell, steps, results, VDD)[0]
+    assert g["tables"]["rise"]["delay"][1][1] == near(d1[1][1], rel=1e-9)
+    assert g["tables"]["rise"]["transition"] == near([[22.4e-12, 44.8e-12], [67.2e-12, transition_11]], rel=1e-9)
+    notes = [n for n in timing.per_point_notes([g]) if n.startswith("rise_transition")]
+    if transition_11 == 80e-12:
+        assert len(notes) == 1 and "faster than the slowest at 1 of 4 grid points" in notes[0] and "(1,1):B=1" in notes[0]
+    else:
+        assert notes == []
 
 
 def test_build_each_output_edge_its_own_state():

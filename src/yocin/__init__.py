@@ -20,6 +20,11 @@ def pending_keys(path: Path = PENDING) -> set[str]:
     return {ln.split()[0] for ln in path.read_text().splitlines() if ln.strip() and not ln.startswith("#")}
 
 
+# States whose delays lie within 1 % of the largest are all slowest there. Tied states trade places from one grid
+# point to the next by a few tenths of a percent, while their transitions may differ by more than 10 %.
+SLOWEST_TIE = 0.01
+
+
 def first_largest(candidates: list[tuple], where: str):
     """The item of the (item, value) pair with the largest value; ties keep the first in list order.
 

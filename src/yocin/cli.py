@@ -102,8 +102,8 @@ def cmd_nominal(args) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
-    from yocin import bench, benchmark, chainreport, constraintbetween, constraintcheck, disablecheck, effort, jobs
-    from yocin import heldout, kitcap, kitmedian, libdiff
+    from yocin import bench, benchmark, chainreport, constraintbetween, constraintcheck, defaultbetween, disablecheck
+    from yocin import effort, heldout, jobs, kitcap, kitmedian, libdiff
     ap = argparse.ArgumentParser(prog="yocin", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("extract", help="Magic C-only extraction of the kit layouts into netlists/")
@@ -145,6 +145,7 @@ def main(argv: list[str] | None = None) -> int:
     disablecheck.add_parser(sub)
     constraintcheck.add_parser(sub)
     constraintbetween.add_parser(sub)
+    defaultbetween.add_parser(sub)
     kitcap.add_parser(sub)
     bench.add_parser(sub)
     benchmark.add_parser(sub)

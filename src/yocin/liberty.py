@@ -8,7 +8,7 @@ from pathlib import Path
 
 import jinja2
 
-from yocin import ROOT, YocinError
+from yocin import ROOT, SLOWEST_TIE, YocinError
 from yocin.waveform import Edge, Thresholds, driver_waveform
 
 TEMPLATE = ROOT / "liberty" / "cell.lib.j2"
@@ -101,8 +101,9 @@ def source_note(g: dict) -> str:
     if g["timing_type"] == "rising_edge":
         return (f"rising_edge group: block 3's grid in the slowest state at the nominal point for each output edge "
                 f"({edges})")
-    return (f"default group: per grid point the slowest sensitising side state of block 3 (at the nominal "
-            f"point: {edges})")
+    return (f"default group: per grid point the delay of the slowest sensitising side state of block 3, and the "
+            f"transition of the nominal point's slowest wherever its delay lies within {SLOWEST_TIE:.0%} of that, "
+            f"else the slowest's (at the nominal point: {edges})")
 
 
 def check_clock_group(cell, g: dict) -> None:

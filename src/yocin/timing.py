@@ -2,7 +2,7 @@
 
 from __future__ import annotations
 
-from yocin import YocinError, cells as cellmod, first_largest
+from yocin import SLOWEST_TIE, YocinError, cells as cellmod, first_largest
 from yocin.session import T_START, resolve_picks
 from yocin.waveform import RAIL, output_edge
 
@@ -86,8 +86,11 @@ def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
     state's own tables.
 
     A default group starts from the slowest state at the nominal point, and where another state of its sense is
-    slower at a grid point that point takes the slower state's delay and transition (signoff's arcs judge a
-    table without `when` against the slowest state); `per_point` lists those points for the Liberty comment.
+    slower at a grid point that point takes the slower state's delay (signoff's arcs judge a table without `when`
+    against the slowest state). Its transition stays the nominal pick's wherever the pick's delay lies within
+    SLOWEST_TIE of the slowest, so that it follows one state where tied states trade places from point to point,
+    and is the slowest state's elsewhere. `per_point` lists the points that take another state than the nominal
+    pick, for the Liberty comment.
     Delay runs from the input's input threshold to the output's output threshold; transition is the time
     between the output's slew thresholds. Tables are in seconds, index slews (s) and loads (F); [slew index]
     [load index].
@@ -167,10 +170,15 @@ def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
                 for n in range(1, len(tabs)):
                     if tabs[n][1][2][i][j] > tabs[best][1][2][i][j]:
                         best = n
-                delay[i][j], trans[i][j] = tabs[best][1][2][i][j], tabs[best][1][3][i][j]
-                if best:
-                    per_point.append(dict(i=i, j=j, state=tabs[best][0], delay=delay[i][j],
-                                          nominal_pick=tabs[0][1][2][i][j]))
+                delay[i][j] = tabs[best][1][2][i][j]
+
+                # keep the nominal pick's transition while its delay ties with the slowest
+                top = delay[i][j]
+                slow = 0 if tabs[0][1][2][i][j] >= top - SLOWEST_TIE * abs(top) else best
+                trans[i][j] = tabs[slow][1][3][i][j]
+                if best or slow:
+                    per_point.append(dict(i=i, j=j, state=tabs[best][0], transition_state=tabs[slow][0],
+                                          delay=delay[i][j], nominal_pick=tabs[0][1][2][i][j]))
         _rising_with_load(delay, slews, loads, f"{where} (slowest state per point)")
         g = groups.setdefault(arc, dict(related_pin=arc[0], output=arc[1], timing_sense=arc[2],
                                         timing_type=arc[3], when=None, tables={}, states={},
@@ -209,7 +217,7 @@ def build(cell, steps, results: dict[int, dict], vdd: float) -> list[dict]:
 
 
 def per_point_notes(groups: list[dict]) -> list[str]:
-    """One line per table whose nominal pick is not the slowest state at every grid point (Liberty header)."""
+    """One line per table that takes another state than the nominal pick at some grid point (Liberty header)."""
     out = []
     for g in groups:
         for out_edge in ("rise", "fall"):
@@ -217,12 +225,23 @@ def per_point_notes(groups: list[dict]) -> list[str]:
             if not pts:
                 continue
             st = ", ".join(f"{k}={v}" for k, v in g["states"][out_edge].items()) or "none"
-            worst = max(p["delay"] / p["nominal_pick"] - 1 for p in pts)
             n = len(g["tables"][out_edge]["slews"]) * len(g["tables"][out_edge]["loads"])
-            where = " ".join(f"({p['i']},{p['j']}):" + ",".join(f"{k}={v}" for k, v in p["state"].items())
-                             for p in pts)
-            out.append(f"cell_{out_edge}/{out_edge}_transition of {g['related_pin']}->{g['output']}: the "
-                       f"nominal point's slowest side state ({st}) is not the slowest at {len(pts)} of {n} "
-                       f"grid points; those take the slowest state there (delay up to {worst:+.2%}), "
-                       f"(slew index, load index):state {where}")
+            arc = f"{g['related_pin']}->{g['output']} {g['timing_sense']}"
+
+            # list the delay's points, then the transition's
+            slower = [p for p in pts if p["state"] != g["states"][out_edge]]
+            if slower:
+                worst = max(p["delay"] / p["nominal_pick"] - 1 for p in slower)
+                where = " ".join(f"({p['i']},{p['j']}):" + ",".join(f"{k}={v}" for k, v in p["state"].items())
+                                 for p in slower)
+                out.append(f"cell_{out_edge} of {arc}: the nominal point's slowest side state ({st}) is not the "
+                           f"slowest at {len(slower)} of {n} grid points; those take the slowest state there "
+                           f"(delay up to {worst:+.2%}), (slew index, load index):state {where}")
+            other = [p for p in pts if p["transition_state"] != g["states"][out_edge]]
+            if other:
+                where = " ".join(f"({p['i']},{p['j']}):" + ",".join(f"{k}={v}" for k, v in
+                                                                     p["transition_state"].items()) for p in other)
+                out.append(f"{out_edge}_transition of {arc}: the nominal point's slowest side state ({st}) is more "
+                           f"than {SLOWEST_TIE:.0%} faster than the slowest at {len(other)} of {n} grid points; those "
+                           f"take the slowest state's transition, (slew index, load index):state {where}")
     return out
