@@ -11,13 +11,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-import jinja2
-
 # The check reads the written Liberty with lookup and measures with a plain deck of its own; it never imports the
 # session, timing or liberty. A state group's tables at the grid points tell which state is slowest there.
 from yocin import ROOT, SLOWEST_TIE, YocinError, cells, folders, heldout, lookup
 from yocin.sta import shown
-from yocin.waveform import RAIL, Edge, output_edge
+from yocin.waveform import RAIL, Edge
 
 TEMPLATE = ROOT / "benches" / "default.sp.j2"
 JOB = "defaultbetween"
@@ -194,17 +192,9 @@ def render(bench: heldout.Plain, arc: Arc, runs: list[Run], cell, run_dir: Path,
     out = Edge(arc.out_edge, bench.thresholds, bench.vdd)
     sides = [p for p in cell.inputs if p != arc.pin]
 
-    # relative paths keep the run folder runnable where it lies
-    def relative(p: Path) -> str:
-        return os.path.relpath(Path(p).resolve(), Path(run_dir).resolve())
-
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATE.parent), undefined=jinja2.StrictUndefined,
-                             keep_trailing_newline=True)
-    return env.get_template(TEMPLATE.name).render(
-        cell=bench.cell, corner=bench.corner, process=bench.process, vdd=f"{bench.vdd:g}", temp=f"{bench.temp:g}",
-        models=str(Path(bench.models).resolve()), netlist=relative(bench.netlist), deck=deck,
-        supplies=[dict(node=p.lower(), level=f"{bench.levels[p] * bench.vdd:g}") for p in ports if p in bench.levels],
-        nodes=[p.lower() for p in ports], inputs=[p.lower() for p in cell.inputs],
+    # render the deck
+    return heldout.render_plain(
+        TEMPLATE, bench, ports, run_dir, deck=deck, inputs=[p.lower() for p in cell.inputs],
         outputs=[p.lower() for p in cell.outputs], pin=arc.pin.lower(), output=arc.output.lower(),
         edge=arc.edge, out_edge=arc.out_edge, v0=f"{edge.v0:g}", v1=f"{edge.v1:g}", frac=f"{edge.frac:.6g}",
         v_in=f"{edge.v_threshold_in:.6g}", v_out=f"{out.v_threshold_out:.6g}",

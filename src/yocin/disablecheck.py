@@ -4,13 +4,10 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
-
-import jinja2
 
 # The check stays independent of what it judges: it reads the Liberty with lookup and the conditions with kit,
 # measures with a deck of its own, and never imports the session, timing or liberty. The nominal job only
@@ -172,17 +169,9 @@ def render(bench: Setup, point: Point, note: Note, pulls: tuple[float, ...], run
     edge = Edge("rise", bench.thresholds, bench.vdd)
     ramp = edge.full_swing(point.slew)
 
-    # relative paths keep the run folder runnable where it lies
-    def relative(p: Path) -> str:
-        return os.path.relpath(Path(p).resolve(), Path(run_dir).resolve())
-
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATE.parent), undefined=jinja2.StrictUndefined,
-                             keep_trailing_newline=True)
-    return env.get_template(TEMPLATE.name).render(
-        cell=bench.cell, corner=bench.corner, process=bench.process, vdd=f"{bench.vdd:g}", temp=f"{bench.temp:g}",
-        models=str(Path(bench.models).resolve()), netlist=relative(bench.netlist),
-        supplies=[dict(node=p.lower(), level=f"{bench.levels[p] * bench.vdd:g}") for p in ports if p in bench.levels],
-        nodes=[p.lower() for p in ports], slew=_ps(point.slew), load=_ff(point.load),
+    # render the deck
+    return heldout.render_plain(
+        TEMPLATE, bench, ports, run_dir, slew=_ps(point.slew), load=_ff(point.load),
         ramp=_ps(ramp), t_start=_ps(T_START), t_end=_ps(T_START + ramp), t_pre=_ps(T_PRE),
         v_in=f"{edge.v_threshold_in:.6g}", move=f"{note.move:g}", pulls=[f"{p:.0f}" for p in pulls],
         extra=_ff(EXTRA_CAP), per_ramp=STEPS_PER_RAMP, per_stop=STEPS_PER_STOP)

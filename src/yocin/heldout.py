@@ -77,6 +77,21 @@ def plain(cell: str, corner_name: str) -> dict:
                 netlist=ROOT / "netlists" / f"{cell}.spice", levels=supply_level())
 
 
+def render_plain(template: Path, bench: Plain, ports: list[str], run_dir: Path, **fields) -> str:
+    """A plain deck's text from its template: the corner's conditions, the models, the netlist, the supplies and
+    the cell's nodes, then the deck's own fields."""
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(template.parent), undefined=jinja2.StrictUndefined,
+                             keep_trailing_newline=True)
+
+    # a relative netlist path keeps the run folder runnable where it lies
+    return env.get_template(template.name).render(
+        cell=bench.cell, corner=bench.corner, process=bench.process, vdd=f"{bench.vdd:g}", temp=f"{bench.temp:g}",
+        models=str(Path(bench.models).resolve()),
+        netlist=os.path.relpath(Path(bench.netlist).resolve(), Path(run_dir).resolve()),
+        supplies=[dict(node=p.lower(), level=f"{bench.levels[p] * bench.vdd:g}") for p in ports if p in bench.levels],
+        nodes=[p.lower() for p in ports], **fields)
+
+
 CLASSES = ("switching", "quiet", "clock")
 EDGES = ("rise", "fall")
 
