@@ -175,6 +175,7 @@ Your results go to build/.
 | `yocin liberty --corner C --cells ...` | | | Liberty and cap.json again from stored results. |
 | `yocin heldout --cell CELL` | | A1 | Direct runs at points the capacitance model never saw. |
 | `yocin constraintbetween` | `--cell CELL`, `--lib F`, `--jobs N` | | A flip-flop's constraint tables at the log-middles of their grid against direct searches there (see Flip-flops below). signoff runs it as the between_sdfxtp_1 row. |
+| `yocin defaultbetween` | `--cell CELL`, `--lib F`, `--jobs N` | | A cell's default timing groups between grid points where their state changes, against direct runs of every state there (see Capacitance table and Liberty below). signoff runs it as the default_fa_1 row. |
 | `yocin kitcap --corner C` | | A2 | The capacitance median against the kit's Liberty, at most 10 %, over every input pin and each three-state output's own capacitance. |
 | `yocin disablecheck --corner C --lib F` | `--direct` | | A three_state_disable group's delays at the grid point nearest the nominal point against a second simulation at two other pulls, within 15 %. |
 | `yocin effort --corner C` | `--report [PATH]` | R3 | g, p and tau from the stored sessions and two second simulations. Fails on a miss, or on a missed fit that signoff/pending does not list. |
@@ -476,17 +477,40 @@ point. The deck picks that state, and yocin checks the pick against the nominal 
 | rise_capacitance, fall_capacitance | The mean over sensitising states at the nominal point. |
 | capacitance | Their mean. |
 | rise_capacitance_range, fall_capacitance_range | (min, max) over every state at the nominal point and the table's grid points. |
-| NLDM tables of the default group (no `when`) | The slowest sensitising side state at every grid point. Delay by the input/output thresholds (50 %). |
+| NLDM tables of the default group (no `when`) | At every grid point the delay of the slowest sensitising side state. The transition is the nominal point's slowest state's wherever its delay lies within 1 % of that, else the slowest's. Delay by the input/output thresholds (50 %). |
 | NLDM index | 9 slews (8 geometric from 10 ps to default_max_transition, and the middle in log slew of the last interval) by 8 loads (geometric from 0.5 fF to C_max). |
 | NLDM tables of a state group | An arc with more than one sensitising state also has one group per state, with its own block-3 tables. |
 
 The block-3 grid runs in every sensitising state. Where the nominal point's pick is not the slowest state at a
-grid point, the default group takes the slowest state there, and the Liberty header's comment lists the point.
+grid point, the default group takes the slowest state's delay there, and the Liberty header's comment lists the
+point. States whose delays lie within 1 % of each other are tied. Their order can change from one grid point to
+the next by a few tenths of a percent, while their transitions differ by more than 10 %. A table that took the
+slowest state's transition at each point would then read between two states' transitions, near neither. So the
+default group keeps the pick's transition wherever the pick ties with the slowest, and takes the slowest's only
+where the pick is more than 1 % faster. The header's comment lists those points too.
 A state group carries `when` (its side inputs' literals in port order, `A2&!B1&!B2&!C1`) and `sdf_cond`
 (`A2 == 1'b1 && B1 == 1'b0 && ...`). A comment in each timing group names its source.
 
 OpenSTA as installed takes the tied state's group for the delay, else the slowest in max and the fastest in
 min analysis. It merges the output slew over all the arc's groups, though (`tests/test_sta_when.py`).
+
+`yocin defaultbetween` judges the default groups between their grid points. It labels each grid point of a default
+group that has state groups by the slowest state there, read from the state groups' delays, and by the states
+whose delay and transition the default group holds. At the log-middle between every two neighbouring grid points
+whose labels differ, along either axis, it runs every state of the arc in a plain deck of its own
+(benches/default.sp.j2). The pin ramps with the library's ramp and every output carries the point's load. The
+default group read there must lie within 5 % or 2 ps of one state whose delay lies within 1 % of the largest, in
+delay and transition at once.
+
+| Figure | What it is |
+|---|---|
+| default_err_ratio | The worst over places of the larger of \|table - direct\| / max(5 % \|direct\|, 2 ps) for delay and transition, against the nearest of those states. 1 is the limit, signoff's default_fa_1 row. |
+
+fa_1 is the one cell in lib/ whose default groups change state between grid points, so signoff runs the check on
+fa_1 alone. On a221oi_2 and mux2i_1 it finds no place and fails, since it has nothing to judge. On fa_1 it runs 92
+transients at the places of four tables in 27 s on 8 cores. Its worst place, from `signoff run
+signoff/yocin.toml` at 0580ae7, is CIN->COUT's rise at 1254 ps and 2.51 fF, where A&!B leads !A&B by 1.1 % in
+delay. There the table reads 362.49 and 78.24 ps against A&!B's 364.48 and 74.64 ps (default_err_ratio 0.965).
 
 ### Logical effort
 

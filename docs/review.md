@@ -72,6 +72,7 @@ F9 is a score, recorded.
 | id | finding (short) | fix shown by | state |
 |---|---|---|---|
 | S1 | sdfxtp_1's constraint tables up to 48 ps optimistic between 3 x 3 grid points | 10 x 9 grid, refined where states trade places; settled low pulses; searches to 0.5 ps; signoff between_sdfxtp_1: 11.25 before, 0.500 after | shown |
+| S2 | fa_1's default A->SUM transition misses between grid points where tied states trade places | transition stays the nominal pick's while it ties within 1 % in delay; signoff default_fa_1: 1.059 before, 0.965 after | shown |
 
 ## Planted faults (A4)
 
