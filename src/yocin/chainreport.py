@@ -337,8 +337,9 @@ def report_markdown(result: dict, chains: list[Chain], run_cmd: str, report_cmd:
                      f"{_fmt(p['own_pct'])} | {_fmt(p['slew_pct'])} | {_fmt(p['load_pct'])} | {_fmt(p['tops_pct'])} |")
     L += ["", "Causes, common to the chains. OpenSTA 3.1.0 loads a net with its receivers' rise_capacitance_range "
           "or fall_capacitance_range, the top in max analysis and the bottom in min, whatever the receivers' side "
-          "inputs are tied to, under set_case_analysis too (tests/test_sta_load.py). A range is a bound over every "
-          "side state and grid point, and its top is the slow-light Miller charge, which a slow net's receiver "
+          "inputs are tied to, under set_case_analysis too (tests/test_sta_load.py). A range is the (min, max) "
+          "over every state at the nominal point and the capacitance table's grid points (the table's state only), "
+          "and its top is the slow-light Miller charge, which a slow net's receiver "
           "really draws, so the max analysis of a fast chain is slow by the top's distance from the charge. "
           "OpenSTA times a tied arc's delay by the tied state's `when` group but carries an output slew merged "
           "over every timing group of the arc, the largest in max analysis, with sta_cond_default_arcs_enabled 0 "

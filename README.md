@@ -129,8 +129,10 @@ its last line is SIGNOFF PASS.
 On a clean clone with 8 CPUs (2.0 GHz Xeon), `.ci/run` took 25.6 min at b89d6ac, 29.1 min at aa462c8, 32.6 min
 at 2f17e8a, the first with nine slews in the NLDM index, 43.3 min at 99353cc, where every job ran about 1.45
 times as long as at 2f17e8a on the same machine, 40.2 min at 771dd60, 34.9 min at ac14dbd, the first with the
-three-state session, ebufn_4 left out (1149 tests passed, 3 listed misses, SIGNOFF PASS), and 41.8 min at
-2f43573, the first with sdfxtp_1 (1391 tests passed, 3 listed misses, SIGNOFF PASS). Its critical path is the
+three-state session, ebufn_4 left out (1149 tests passed, 3 listed misses, SIGNOFF PASS), 41.8 min at
+2f43573, the first with sdfxtp_1 (1391 tests passed, 3 listed misses, SIGNOFF PASS), 52.7 min at d10d816, the
+first with sdfxtp_1's 10 x 9 constraint grid and between_sdfxtp_1 (1468 passed), and 53.3 min at d55ae30, the
+first with default_fa_1 (1529 passed, 3 listed misses, SIGNOFF PASS). Its critical path is the
 characterisation, with the bench's jobs beside it. At 2f17e8a that was fa_1's, 20 min after the nominal job, its
 line job 119 s and then its three groups side by side, none waiting for a thread (29 min at 99353cc, again with
 no wait). At 2f43573 it took 26 min with every core busy, sdfxtp_1's last groups and constraint searches ending
@@ -285,6 +287,11 @@ than one output.
 | `block_1` | The outputs that block 1's switching run loads and its held run holds. |
 | `switching_outputs` (per pin and edge) | The outputs that switch in the table's state. |
 | `largest_by_output` (per pin and edge) | For each output that the pin sensitises, its own largest-C sensitising state at the nominal point, every output's level before the edge there, and C there. |
+
+The C and Miller tables are read bilinearly in ln slew and ln load, as the held-out check reads them. Read on
+linear axes, as Liberty tables are read, they lie nearer the specification's bound between grid points. Over the
+held-out check's 450 points on a221oi_2 (`yocin heldout` with its own seed and with seeds 1 to 8, at 57d37fa),
+the worst Miller reading is 0.93 of the bound on linear axes and 0.84 in ln slew and ln load.
 
 The held-out check drives each pin and edge in its table's state. It also drives every other state that is some
 output's own largest-C state, with four points of its own draw and the slow-light point, and compares those
@@ -476,7 +483,7 @@ point. The deck picks that state, and yocin checks the pick against the nominal 
 |---|---|
 | rise_capacitance, fall_capacitance | The mean over sensitising states at the nominal point. |
 | capacitance | Their mean. |
-| rise_capacitance_range, fall_capacitance_range | (min, max) over every state at the nominal point and the table's grid points. |
+| rise_capacitance_range, fall_capacitance_range | (min, max) over every state at the nominal point and the table's grid points (the table's state only). Other side states at other slews can lie outside it, so OpenSTA's min and max analysis bracket a receiver only in those states. |
 | NLDM tables of the default group (no `when`) | At every grid point the delay of the slowest sensitising side state. The transition is the nominal point's slowest state's wherever its delay lies within 1 % of that, else the slowest's. Delay by the input/output thresholds (50 %). |
 | NLDM index | 9 slews (8 geometric from 10 ps to default_max_transition, and the middle in log slew of the last interval) by 8 loads (geometric from 0.5 fF to C_max). |
 | NLDM tables of a state group | An arc with more than one sensitising state also has one group per state, with its own block-3 tables. |
@@ -577,6 +584,17 @@ OpenSTA loads a pin by its rise/fall_capacitance_range, the top in max analysis 
 | Loads | The receivers' charge lies in the capacitance-range bracket. |
 | Path bracket | The ngspice path lies in STA's [min, max] path bracket. |
 | Max path | The max-analysis path lies within 5 % of ngspice. |
+
+These checks hold at the chain bench's conditions. Its input is the library's ramp at cap.json's nominal slew of
+each edge, and its last output carries a fixed load of 4 x C(inv_1 A). Outside those conditions they can fail.
+The cases below fail in a review's runs outside the chain bench, which the project does not repeat.
+
+| Case | What fails |
+|---|---|
+| Four inv_1 as the end load, in place of the capacitor | Their range tops load the last stage, and inv_1 -> nand2_1 -> inv_1 is no longer within 5 % in max analysis. |
+| A 1.5 ns rising input edge | The range top of nand2_1 A loads the first stage, and the max-analysis path of inv_1 -> nand2_1 -> inv_1 misses the specification's 10 % (slow) with either end load. Both mux2i_1 S chains miss it too with four inv_1 as the end load. |
+| A 500 ps input edge with four inv_1 as the end load | The max-analysis path of inv_1 -> nand2_1 -> inv_1 misses the 10 % (slow). |
+| A 20 ps input edge with four inv_1 as the end load | The min-analysis path of inv_1 -> nand2_1 -> inv_1 misses the 10 % (fast). |
 
 Each chain is one Verilog file. The bench's chains are in `sta/chains/`.
 

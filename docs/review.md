@@ -64,7 +64,7 @@ F9 is a score, recorded.
 
 | id | finding (short) | fix shown by | state |
 |---|---|---|---|
-| F12 | chains tied in a fast state miss the max-analysis path bound whatever the timing groups hold: OpenSTA loads a receiver by its range top in max analysis whatever its ties, and carries a tied arc's output slew merged over every group | the range stays a bound over every state and grid point, and the tied chains stay kept cases, run by hand and reported (`sta/tied/`, now eight: the five and a221oi_2 leading nand4_1 (C) -> inv_1 in each state of A1, `test_chain.py::test_leading_chains_tie_each_sensitising_state_of_a1_once_ahead_of_nand4_1_c`). The chain report splits each stage's max-analysis delay error into the tables' own (the stage's group looked up as OpenSTA interpolates at ngspice's input slew and receiver charge), OpenSTA's input slew, the scalar load and the range tops, which add up to it (`src/yocin/chainreport.py`; `test_chainreport.py::test_split_parts_are_the_hand_lookups_and_add_up`, a lookup off the grid fails naming chain, stage and value `::test_a_lookup_off_the_grid_fails_naming_chain_stage_and_value`, a scalar run the lookup does not give again fails `::test_a_scalar_run_the_lookup_does_not_give_again_fails`, a study copy that still holds a range fails before OpenSTA reads it `test_chain.py::test_real_run_report_fails_before_opensta_reads_a_copy_with_a_range`). The lookup (`src/yocin/lookup.py`) is tested off the grid in both axes and in the last interval on a table whose corners all differ, and against OpenSTA's report_dcalc on nand2_1 within its printed digits (`test_lookup.py`). The two OpenSTA behaviours are tests on a small generated Liberty: `test_sta_load.py::test_load_is_the_range_top_in_max_and_bottom_in_min_per_net_edge` (tied in each state and under set_case_analysis), `test_sta_when.py::test_default_arcs_off_merge_the_slew_over_the_state_groups` and the strict xfails `::test_tied_output_slew_is_that_states`, `::test_tied_output_slew_is_that_states_with_default_arcs_off` (listed misses). Measured (the chain report for the tied chains, run at c9b7080): path ratios 0.926 to 1.414; in % of the ngspice path, range tops +3.0 to +9.8, tables' own -6.9 to +1.6, OpenSTA's input slew -0.7 to +2.0, scalar load -0.2 to +0.3; on `signoff/pending` as `brief:A3:tied-chains`. The gated chains' split is in the chain report for tt_025C_1v80 (range tops +4.1 to +6.7 %). The last slew interval, which a221oi_2's C1-Y@A1&!A2&!B1&!B2 group missed by -5.1 % between grid points, now has its log middle in the index (`test_session.py::test_nldm_slew_index_adds_the_middle_of_its_last_interval`); the group is back in lib/ and signoff's arcs pass 578 of 578, the old failing point (1117 ps, 7.071 fF) reading 91.43 ps against ngspice's 92.95 ps (-1.63 %) | shown |
+| F12 | chains tied in a fast state miss the max-analysis path bound whatever the timing groups hold: OpenSTA loads a receiver by its range top in max analysis whatever its ties, and carries a tied arc's output slew merged over every group | the range stays the (min, max) over every state at the nominal point and the capacitance table's grid points (the table's state only), and the tied chains stay kept cases, run by hand and reported (`sta/tied/`, now eight: the five and a221oi_2 leading nand4_1 (C) -> inv_1 in each state of A1, `test_chain.py::test_leading_chains_tie_each_sensitising_state_of_a1_once_ahead_of_nand4_1_c`). The chain report splits each stage's max-analysis delay error into the tables' own (the stage's group looked up as OpenSTA interpolates at ngspice's input slew and receiver charge), OpenSTA's input slew, the scalar load and the range tops, which add up to it (`src/yocin/chainreport.py`; `test_chainreport.py::test_split_parts_are_the_hand_lookups_and_add_up`, a lookup off the grid fails naming chain, stage and value `::test_a_lookup_off_the_grid_fails_naming_chain_stage_and_value`, a scalar run the lookup does not give again fails `::test_a_scalar_run_the_lookup_does_not_give_again_fails`, a study copy that still holds a range fails before OpenSTA reads it `test_chain.py::test_real_run_report_fails_before_opensta_reads_a_copy_with_a_range`). The lookup (`src/yocin/lookup.py`) is tested off the grid in both axes and in the last interval on a table whose corners all differ, and against OpenSTA's report_dcalc on nand2_1 within its printed digits (`test_lookup.py`). The two OpenSTA behaviours are tests on a small generated Liberty: `test_sta_load.py::test_load_is_the_range_top_in_max_and_bottom_in_min_per_net_edge` (tied in each state and under set_case_analysis), `test_sta_when.py::test_default_arcs_off_merge_the_slew_over_the_state_groups` and the strict xfails `::test_tied_output_slew_is_that_states`, `::test_tied_output_slew_is_that_states_with_default_arcs_off` (listed misses). Measured (the chain report for the tied chains, run at c9b7080): path ratios 0.926 to 1.414; in % of the ngspice path, range tops +3.0 to +9.8, tables' own -6.9 to +1.6, OpenSTA's input slew -0.7 to +2.0, scalar load -0.2 to +0.3; on `signoff/pending` as `brief:A3:tied-chains`. The gated chains' split is in the chain report for tt_025C_1v80 (range tops +4.1 to +6.7 %). The last slew interval, which a221oi_2's C1-Y@A1&!A2&!B1&!B2 group missed by -5.1 % between grid points, now has its log middle in the index (`test_session.py::test_nldm_slew_index_adds_the_middle_of_its_last_interval`); the group is back in lib/ and signoff's arcs pass 578 of 578, the old failing point (1117 ps, 7.071 fF) reading 91.43 ps against ngspice's 92.95 ps (-1.63 %) | shown |
 | F13 | ebufn_4's Z has no capacitance in the plan | block 4 of the session drives Z from a ramp with TE_B = 1 in each A state, at the nominal slew and over the capacitance tables' slews; C is the charge over the slew window, by hand from a real bench job's line (`test_three_state.py::test_real_bench_job_reads_levels_and_figures`), a wrong sign or reversed window fails (`::test_output_capacitance_of_the_wrong_sign_fails`, `::test_output_capacitance_reversed_window_fails`); the Liberty's capacitance, rise_capacitance and fall_capacitance of Z are the mean over the A states, and cap.json holds Z's tables (`::test_liberty_three_state_output_and_its_groups`, `::test_output_capacitance_by_hand`); Z's tables are indexed by the load plus Z's own capacitance, which STA adds to Z's net (`::test_liberty_indexes_the_outputs_tables_by_the_nets_whole_capacitance`); the held-out check drives Z on an instance of its own at four off-grid slews a state and edge and compares with Z's tables (`test_heldout.py::test_output_rows_compare_table_and_worst_line`, `::test_output_own_capacitance_direct_on_a_plain_capacitor`, `::test_interpolate_1d_off_grid_in_the_last_interval_on_the_ends_and_outside`); kitcap compares Z's capacitance with the kit's (`test_kitcap.py::test_three_state_output_is_one_row`). ebufn_4 itself stays out of lib/ (`brief:cell:sky130_fd_sc_hd__ebufn_4`, with a study copy's figures) | partly |
 
 ## Findings filed between reviews
@@ -73,6 +73,7 @@ F9 is a score, recorded.
 |---|---|---|---|
 | S1 | sdfxtp_1's constraint tables up to 48 ps optimistic between 3 x 3 grid points | 10 x 9 grid, refined where states trade places; settled low pulses; searches to 0.5 ps; signoff between_sdfxtp_1: 11.25 before, 0.500 after | shown |
 | S2 | fa_1's default A->SUM transition misses between grid points where tied states trade places | transition stays the nominal pick's while it ties within 1 % in delay; signoff default_fa_1: 1.059 before, 0.965 after | shown |
+| S3 | documents called a capacitance range a bound over every side state and grid point, named no chain-gate conditions, left cap.json's reading between grid points unsaid | range as written; chain bench conditions and failing cases; ln-ln bilinear reading, in the README | shown |
 
 ## Planted faults (A4)
 

@@ -56,7 +56,7 @@ Each stage's max-analysis delay error is split into four parts that add up to it
 | leading_a1_b1l_b2l | rise | 233.57 | +0.85 | -3.36 | +0.92 | +0.18 | +3.11 |
 | leading_a1_b1l_b2l | fall | 387.58 | +6.37 | +0.48 | +2.03 | -0.05 | +3.91 |
 
-Causes, common to the chains. OpenSTA 3.1.0 loads a net with its receivers' rise_capacitance_range or fall_capacitance_range, the top in max analysis and the bottom in min, whatever the receivers' side inputs are tied to, under set_case_analysis too (tests/test_sta_load.py). A range is a bound over every side state and grid point, and its top is the slow-light Miller charge, which a slow net's receiver really draws, so the max analysis of a fast chain is slow by the top's distance from the charge. OpenSTA times a tied arc's delay by the tied state's `when` group but carries an output slew merged over every timing group of the arc, the largest in max analysis, with sta_cond_default_arcs_enabled 0 too (tests/test_sta_when.py), so the next stage's delay takes the slowest state's slew. A range bottom lies below what the receivers draw, so min analysis is fast, and NLDM is characterised with a straight ramp, not the driving stage's real edge: the tables' own column shows that limit.
+Causes, common to the chains. OpenSTA 3.1.0 loads a net with its receivers' rise_capacitance_range or fall_capacitance_range, the top in max analysis and the bottom in min, whatever the receivers' side inputs are tied to, under set_case_analysis too (tests/test_sta_load.py). A range is the (min, max) over every state at the nominal point and the capacitance table's grid points (the table's state only), and its top is the slow-light Miller charge, which a slow net's receiver really draws, so the max analysis of a fast chain is slow by the top's distance from the charge. OpenSTA times a tied arc's delay by the tied state's `when` group but carries an output slew merged over every timing group of the arc, the largest in max analysis, with sta_cond_default_arcs_enabled 0 too (tests/test_sta_when.py), so the next stage's delay takes the slowest state's slew. A range bottom lies below what the receivers draw, so min analysis is fast, and NLDM is characterised with a straight ramp, not the driving stage's real edge: the tables' own column shows that limit.
 
 ## Chain `a1_b1h_b2l`: inv_1 -> nand4_1 (A; B high, C high, D high) -> a221oi_2 (A1; A2 high, B1 high, B2 low, C1 low)
 

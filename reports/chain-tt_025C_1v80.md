@@ -45,7 +45,7 @@ Each stage's max-analysis delay error is split into four parts that add up to it
 | mux_s_positive | rise | 275.88 | +1.68 | -2.43 | -0.11 | +0.14 | +4.07 |
 | mux_s_positive | fall | 324.32 | +4.77 | -0.23 | +0.16 | +0.41 | +4.43 |
 
-Causes, common to the chains. OpenSTA 3.1.0 loads a net with its receivers' rise_capacitance_range or fall_capacitance_range, the top in max analysis and the bottom in min, whatever the receivers' side inputs are tied to, under set_case_analysis too (tests/test_sta_load.py). A range is a bound over every side state and grid point, and its top is the slow-light Miller charge, which a slow net's receiver really draws, so the max analysis of a fast chain is slow by the top's distance from the charge. OpenSTA times a tied arc's delay by the tied state's `when` group but carries an output slew merged over every timing group of the arc, the largest in max analysis, with sta_cond_default_arcs_enabled 0 too (tests/test_sta_when.py), so the next stage's delay takes the slowest state's slew. A range bottom lies below what the receivers draw, so min analysis is fast, and NLDM is characterised with a straight ramp, not the driving stage's real edge: the tables' own column shows that limit.
+Causes, common to the chains. OpenSTA 3.1.0 loads a net with its receivers' rise_capacitance_range or fall_capacitance_range, the top in max analysis and the bottom in min, whatever the receivers' side inputs are tied to, under set_case_analysis too (tests/test_sta_load.py). A range is the (min, max) over every state at the nominal point and the capacitance table's grid points (the table's state only), and its top is the slow-light Miller charge, which a slow net's receiver really draws, so the max analysis of a fast chain is slow by the top's distance from the charge. OpenSTA times a tied arc's delay by the tied state's `when` group but carries an output slew merged over every timing group of the arc, the largest in max analysis, with sta_cond_default_arcs_enabled 0 too (tests/test_sta_when.py), so the next stage's delay takes the slowest state's slew. A range bottom lies below what the receivers draw, so min analysis is fast, and NLDM is characterised with a straight ramp, not the driving stage's real edge: the tables' own column shows that limit.
 
 ## Chain `clocked`: sdfxtp_1 (CLK; D high, SCD low, SCE low; D low for Q falling) -> nand2_1 (A; B high) -> inv_1
 
