@@ -1,6 +1,6 @@
 """Helpers shared by the tests: a comparison with no absolute floor, the committed session fixtures, a
-step looked up by what it measures, a table read between its grid lines as OpenSTA reads it, and the head and
-clock pin of a made-up Liberty of constraint tables."""
+step looked up by what it measures, a table read between its grid lines as OpenSTA reads it, the head and
+clock pin of a made-up Liberty of constraint tables, and a run by hand with signoff's variables unset."""
 
 from pathlib import Path
 
@@ -89,3 +89,11 @@ def constraint_clock_pin(index_ns: list[str], values_ns: list[str]) -> str:
             }}
         }}
 """
+
+
+@pytest.fixture
+def no_signoff(monkeypatch):
+    """A run by hand: signoff's work folder, corner and netlist unset."""
+    for name in ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    return monkeypatch

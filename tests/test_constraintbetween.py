@@ -9,12 +9,11 @@ import pytest
 from yocin import ROOT, YocinError, cells, constraint
 from yocin import constraintbetween as cb
 
-from common import bilinear, constraint_library_head, near
+from common import bilinear, constraint_library_head, near, no_signoff
 
 CELL = "sky130_fd_sc_hd__sdfxtp_1"
 CORNER = "tt_025C_1v80"
 COMMITTED = ROOT / "lib" / CORNER / f"{CELL}.lib"
-SIGNOFF = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_NETLIST")
 PS = 1e-12
 
 # A made-up Liberty of the cell. None of these numbers is a measurement. Its setup and hold tables are 3 x 4
@@ -433,13 +432,6 @@ def options(*argv: str) -> argparse.Namespace:
     parser = argparse.ArgumentParser()
     cb.add_parser(parser.add_subparsers())
     return parser.parse_args(["constraintbetween", *argv])
-
-
-@pytest.fixture
-def no_signoff(monkeypatch):
-    for name in SIGNOFF:
-        monkeypatch.delenv(name, raising=False)
-    return monkeypatch
 
 
 def test_setup_takes_the_options_without_signoff(no_signoff, tmp_path):

@@ -11,12 +11,11 @@ from yocin import ROOT, SLOWEST_TIE, YocinError, cells
 from yocin import defaultbetween as db
 from yocin.waveform import RAIL, Edge
 
-from common import bilinear, near
+from common import bilinear, near, no_signoff
 
 CELL = "sky130_fd_sc_hd__fa_1"
 CORNER = "tt_025C_1v80"
 COMMITTED = ROOT / "lib" / CORNER / f"{CELL}.lib"
-SIGNOFF = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_NETLIST")
 PS = 1e-12
 VDD = 1.8
 RISE, FALL = "A-SUM-negative_unate-rise", "A-SUM-negative_unate-fall"
@@ -401,8 +400,8 @@ BAD = {
     "a run the deck does not have": ({3: result_line(3) + "\n" + result_line(4)},
                                      r"run 4: a run the deck does not have"),
     "missing run": ({2: None}, r"run 2 \(B&!CIN at \(2,0\)-\(2,1\)\): no RESULT line"),
-    "empty measure": ({1: result_line(1, t_out="")}, r"run 1: measure t_out failed \(t_out=''\)"),
-    "non-numeric measure": ({1: result_line(1, o_b="2.8E-1O")}, r"run 1: measure o_b failed \(o_b='2.8E-1O'\)"),
+    "empty measure": ({1: result_line(1, t_out="")}, r"run 1: measure t_out failed \(empty value\)"),
+    "non-numeric measure": ({1: result_line(1, o_b="2.8E-1O")}, r"run 1: o_b=2\.8E-1O is not a number"),
     "not a finite number": ({1: result_line(1, v_end="nan")}, r"run 1: v_end is nan"),
     "not starting at its rail": ({1: result_line(1, v_pre=0.19)},
                                  r"run 1 .*: the output goes from 0\.190 V to 1\.800 V, not from 0 V to 1\.8 V"),
@@ -467,13 +466,6 @@ def options(*argv: str) -> argparse.Namespace:
     parser = argparse.ArgumentParser()
     db.add_parser(parser.add_subparsers())
     return parser.parse_args(["defaultbetween", *argv])
-
-
-@pytest.fixture
-def no_signoff(monkeypatch):
-    for name in SIGNOFF:
-        monkeypatch.delenv(name, raising=False)
-    return monkeypatch
 
 
 def test_run_with_no_state_change_fails(no_signoff, tmp_path, capsys):

@@ -331,7 +331,7 @@ def test_results_read():
 
 
 @pytest.mark.parametrize("broken, says", [
-    (GOOD.replace("t2=1.5e-10", "t2="), "meas t2 failed"),
+    (GOOD.replace("t2=1.5e-10", "t2="), "measure t2 failed"),
     (GOOD.replace("STEP 1 B fall\n", "STEP 1 B fall\nError: measure  t1  when(WHEN) : out of interval\n"), "ngspice: Error"),
     (GOOD.replace("q_hold=2.2e-15", "q_hold=nan"), "q_hold is nan"),
     (GOOD.replace("q_sw=2.3e-15", "q_sw=-2.3e-15"), "wrong charge sign on X_sw"),

@@ -244,7 +244,7 @@ def test_stored_level_read_at_the_rail_margin(v_q, seen):
     (GOOD.replace("v_q=1.7999", "v_q=0.0002"), "sdf/D fall at slew 50 ps load 5 fF in state CLK&!SCD&!SCE: Q shows "
                                                "level 0 (0.0002 V) at the edge's start, the stored level is 1"),
     (GOOD.replace(" v_q=1.7999", ""), "sdf/D fall at slew 50 ps load 5 fF: RESULT lacks v_q"),
-    (GOOD.replace("v_q=1.7999", "v_q="), "sdf/D fall at slew 50 ps load 5 fF: meas v_q failed"),
+    (GOOD.replace("v_q=1.7999", "v_q="), "sdf/D fall at slew 50 ps load 5 fF: measure v_q failed"),
     (GOOD.replace("t1=1.01e-9 t2=1.06e-9 q_sw=1.6e-15", "t1=0.99e-9 t2=1.04e-9 q_sw=1.6e-15"),
      "sdf/D fall at slew 50 ps load 5 fF: the window starts at 9.9e-10 s, before the measured edge at 1e-09 s"),
     (GOOD.replace("q_sw=1.6e-15", "q_sw=-1.6e-15"), "wrong charge sign on X_sw"),

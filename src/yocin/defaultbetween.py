@@ -227,16 +227,7 @@ def read_results(text: str, runs: list[Run], arc: Arc, vdd: float) -> list[tuple
                 raise YocinError(f"run {k}: a run the deck does not have: {line.strip()}")
             if k in found:
                 raise YocinError(f"run {k}: two RESULT lines")
-            values = {}
-            for key in RESULT_KEYS:
-                raw = fields[key]
-                try:
-                    values[key] = float(raw)
-                except ValueError:
-                    raise YocinError(f"run {k}: measure {key} failed ({key}={raw!r}): {line.strip()}") from None
-                if not math.isfinite(values[key]):
-                    raise YocinError(f"run {k}: {key} is {raw}")
-            found[k] = values
+            found[k] = {key: heldout.measured(fields[key], key, f"run {k}") for key in RESULT_KEYS}
         elif heldout._ERROR.search(line):
             errors.append(line.strip())
     if errors:

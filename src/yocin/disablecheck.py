@@ -197,17 +197,8 @@ def read_results(text: str, pulls: tuple[float, ...], vdd: float) -> dict[tuple[
                 raise YocinError(f"{name}: a run the deck does not have: {line.strip()}")
             if (edge, pull) in found:
                 raise YocinError(f"{name}: two RESULT lines")
-            values = {}
-            for key, raw in zip(RESULT_KEYS, match.groups()[2:]):
-                if raw == "":
-                    raise YocinError(f"{name}: measure {key} failed (empty value): {line.strip()}")
-                try:
-                    values[key] = float(raw)
-                except ValueError:
-                    raise YocinError(f"{name}: {key}={raw} is not a number") from None
-                if not math.isfinite(values[key]):
-                    raise YocinError(f"{name}: {key} is {raw}")
-            found[(edge, pull)] = values
+            found[(edge, pull)] = {key: heldout.measured(raw, key, name)
+                                   for key, raw in zip(RESULT_KEYS, match.groups()[2:])}
         elif heldout._ERROR.search(line):
             errors.append(line.strip())
     if errors:

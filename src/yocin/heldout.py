@@ -77,6 +77,20 @@ def plain(cell: str, corner_name: str) -> dict:
                 netlist=ROOT / "netlists" / f"{cell}.spice", levels=supply_level())
 
 
+def measured(raw: str, key: str, name: str) -> float:
+    """One measure of a RESULT line as a number. ngspice prints nothing after `=` when a measure fails, and an
+    empty, non-numeric or non-finite value fails, naming the run and the key."""
+    if raw == "":
+        raise YocinError(f"{name}: measure {key} failed (empty value)")
+    try:
+        value = float(raw)
+    except ValueError:
+        raise YocinError(f"{name}: {key}={raw} is not a number") from None
+    if not math.isfinite(value):
+        raise YocinError(f"{name}: {key} is {raw}")
+    return value
+
+
 def render_plain(template: Path, bench: Plain, ports: list[str], run_dir: Path, **fields) -> str:
     """A plain deck's text from its template: the corner's conditions, the models, the netlist, the supplies and
     the cell's nodes, then the deck's own fields."""
@@ -801,14 +815,7 @@ def read_results(text: str, steps: list[Step], vdd: float, cell: str) -> list[Di
             raw = found[k].get(key)
             if raw is None:
                 raise YocinError(f"{name(k)}: RESULT lacks {key}")
-            if raw == "":
-                raise YocinError(f"{name(k)}: meas {key} failed (empty value)")
-            try:
-                values[key] = float(raw)
-            except ValueError:
-                raise YocinError(f"{name(k)}: {key}={raw} is not a number") from None
-            if not math.isfinite(values[key]):
-                raise YocinError(f"{name(k)}: {key} is {raw}")
+            values[key] = measured(raw, key, name(k))
         # check the stored state before anything it would spoil
         for o, want in step.stored:
             v = values[level_key(o)]
